@@ -2,8 +2,9 @@
 // The core's nine outputs (q[7:0], tc) leave through umbrellapad output
 // drivers, one of every kind and drive, to the pad pins pad[8:0]; a tenth,
 // the tri-state driver, sends q[1] out on pad[9] when q[0] enables it.  The
-// clock and reset enter from the pads clk_pad, rst_pad through umbrellapad
-// receivers (umb_rx).
+// clock enters from clk_pad through the Schmitt receiver (umb_rx_st), the
+// active-low reset from rst_pad through the pull-up receiver (umb_rx_pu: an
+// unconnected rst_pad reads 1, out of reset).
 // Supply slices (umb_vdd, umb_vss), spacers and corners are physical only:
 // umbrellapad/ring.py / ring/ring.tcl add them with place_pad, place_io_fill
 // and place_corners.
@@ -15,8 +16,8 @@ module ring_top (
     wire [7:0] q;
     wire       tc;
     wire       clk, rst_n;
-    umb_rx         u_rxc  (.PAD(clk_pad), .Y(clk));
-    umb_rx         u_rxr  (.PAD(rst_pad), .Y(rst_n));
+    umb_rx_st      u_rxc  (.PAD(clk_pad), .Y(clk));
+    umb_rx_pu      u_rxr  (.PAD(rst_pad), .Y(rst_n));
     umb_drv_tsf_x1 u_pad9 (.A(q[1]), .OE(q[0]), .PAD(pad[9]));
     core u_core (.clk(clk), .rst_n(rst_n), .q(q), .tc(tc));
     umb_drv_sym_x1 u_pad0 (.A(q[0]), .PAD(pad[0]));

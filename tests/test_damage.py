@@ -14,7 +14,7 @@ from util import built, ROOT
 from umbrellapad import damage
 
 CELL = "umb_drv_sym_x1"
-ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc")
+ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc", "umb_clamp_dio", "umb_rx_st")
 
 
 def digest(paths):
@@ -119,6 +119,14 @@ class DamagedCopies(unittest.TestCase):
     def test_9_clamp_trigger_cut(self):
         self.check_lvs_caught("9")
         self.assertEqual(self.rows_of("9")[0]["cell"], "umb_clamp_rc")
+
+    def test_d1_diode_marker_removed(self):
+        self.check_lvs_caught("D1")
+        self.assertEqual(self.rows_of("D1")[0]["cell"], "umb_clamp_dio")
+
+    def test_d2_schmitt_feedback_cut(self):
+        self.check_lvs_caught("D2")
+        self.assertEqual(self.rows_of("D2")[0]["cell"], "umb_rx_st")
 
     def test_report_written(self):
         with open(damage.REPORT) as f:

@@ -54,6 +54,31 @@ class BadInput(unittest.TestCase):
         msg = self.gen_fails(".SUBCKT umb_drv_sym_x1", "missing_pin.cdl", cdl_path=case("missing_pin.cdl"))
         self.assertIn("PAD", msg)
 
+    def cell_fails(self, cell, field, fname, words=()):
+        with self.assertRaises(InputError) as e:
+            slices.generate(cell, self.out, sizing_path=case(fname))
+        msg = str(e.exception)
+        self.assertIn(field, msg)
+        self.assertIn(fname, msg)
+        for w in words:
+            self.assertIn(w, msg)
+        self.assertEqual(os.listdir(self.tmp), [], "half-written output left behind")
+
+    def test_clamp_taller_than_the_row(self):
+        self.cell_fails("umb_clamp_dio", "padclamp.dn", "clamp_too_tall.toml", ("rows.nrow_height",))
+
+    def test_clamp_wider_than_the_slice(self):
+        self.cell_fails("umb_clamp_ggn", "slice.width", "clamp_ggn_too_wide.toml", ("infeasible",))
+
+    def test_series_resistor_too_long(self):
+        self.cell_fails("umb_sres", "sres.res", "sres_too_long.toml", ("poly.9",))
+
+    def test_receiver_unknown_pull(self):
+        self.cell_fails("umb_rx_pu", "pull.direction", "rx_bad_pull.toml")
+
+    def test_hysteresis_long_l_on_wide_device(self):
+        self.cell_fails("umb_rx_st", "hysteresis.n", "rx_bad_hysteresis.toml", ("W is already minimal",))
+
     def test_failed_generation_keeps_previous_output(self):
         os.makedirs(self.out)
         open(os.path.join(self.out, "keep"), "w").write("old")

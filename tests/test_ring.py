@@ -59,7 +59,7 @@ class Ring(unittest.TestCase):
         self.assertEqual(self.r["die_um"], [130.0, 130.0])
         self.assertEqual(inst.get("umb_corner"), 4)
         for d in ring.DRIVERS:
-            self.assertEqual(inst.get(d), 2 if d == "umb_rx" else 1, d)
+            self.assertEqual(inst.get(d), 1, d)
         self.assertEqual((inst.get("umb_vdd"), inst.get("umb_vss")), (2, 2))
         self.assertTrue(any(k.startswith("umb_spacer_") for k in inst), "place_io_fill placed no spacer")
         # every row is full: 4 rows of 100 um between the 15 um corners

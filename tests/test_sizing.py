@@ -16,6 +16,8 @@ def extracted(cell):
         if not w or not w[0].startswith("X") or len(w) < 6:
             continue
         d, g, s, b, model = w[1:6]
+        if "fet" not in model:          # diodes and resistors (checked by LVS)
+            continue
         p = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", ln))
         t = "n" if "nfet" in model else "p"
         k = (g, t)
@@ -49,6 +51,8 @@ class Sizing(unittest.TestCase):
             lmap = {}
             for ls in sz.layout_stages():
                 dev = ls["dev"]
+                if ls["role"] == "diode":       # no gate (diodes: checked by LVS)
+                    continue
                 gates = [(ls["net_in"], "n"), (ls["net_in"], "p")]
                 if ls["role"] == "stack":      # enable devices: footer (EN) and header (ENB)
                     gates += [(sz.pins["en"], "n"), (sz.pins["en"] + "B", "p")]

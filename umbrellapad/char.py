@@ -76,6 +76,13 @@ def characterize(cells, corners, vecs, tag="char", jobs=None):
             clamp.report(cl)
         print(f"[{tag}] clamp benches: {', '.join(cl)} x {len(corners)} corners", flush=True)
     if tag == "char":
+        from . import receiver
+        rx = [c for c in cells if slices.load(c)[2].kind == "receiver"]
+        if rx:
+            receiver.run_all(rx, list(corners))
+            if set(corners) == set(sim.CORNERS) and set(rx) == set(receiver.names()):
+                receiver.report(rx)
+            print(f"[{tag}] receiver benches: {', '.join(rx)} x {len(corners)} corners", flush=True)
         from . import tristate
         tri = [c for c in cells if slices.load(c)[2].kind == "tristate"]
         if tri:

@@ -201,6 +201,9 @@ class Sizing:
         if dr.get("kind") == "rcclamp":
             self._rcclamp(d)
             return
+        if dr.get("kind") in ("padclamp", "sres"):
+            self._padclamp(d, dr["kind"])
+            return
         x = dr.get("x")
         if x not in ALLOWED_X or isinstance(x, bool):
             raise InputError(path, "driver.x", f"must be one of {ALLOWED_X}, got {x!r}")
@@ -237,6 +240,127 @@ class Sizing:
         if not isinstance(self.override, dict):
             raise InputError(path, "override", "must be a table of stage numbers")
         self.devices = self._derive()
+        self.fb_dev = self.pull_dev = None
+        self.pull = None
+        for sec in ("hysteresis", "pull"):
+            if sec in d and self.kind != "receiver":
+                raise InputError(path, sec, "only a receiver has this section")
+        if "hysteresis" in d:
+            self._hysteresis(d["hysteresis"])
+        if "pull" in d:
+            self._pull(d["pull"])
+
+    def _wl(self, sec, key, v, dev):
+        """[W, L] in um -> {"W", "L"} in nm, on the grid and not below the minimum."""
+        path, r, g = self.path, self.rules, self.rules.grid
+        if (not isinstance(v, list) or len(v) != 2
+                or not all(isinstance(q, (int, float)) and not isinstance(q, bool) for q in v)):
+            raise InputError(path, f"{sec}.{key}", "expected [W, L] in um")
+        W, L = round(v[0] * 1000), round(v[1] * 1000)
+        if W % g or L % (2 * g):
+            raise InputError(path, f"{sec}.{key}", "off the grid (L on a 10 nm grid)")
+        if W < r.devices[f"{dev}_wmin"] or L < r.devices[f"{dev}_lmin"]:
+            raise InputError(path, f"{sec}.{key}", f"{v} below the minimum {dev} geometry")
+        if L > r.devices[f"{dev}_lmin"] and W > r.devices[f"{dev}_wmin"]:
+            raise InputError(path, f"{sec}.{key}",
+                             f"{v}: a long L only where W is already minimal (a wider W does the rest)")
+        return {"W": W, "L": L}
+
+    def _hysteresis(self, h):
+        """Schmitt receiver: a weak feedback inverter from the output back to the
+        first stage's output (a ratioed latch the pad overdrives): the input
+        threshold moves up while the output is low and down while it is high."""
+        if not isinstance(h, dict):
+            raise InputError(self.path, "hysteresis", "must be a table with n and p")
+        if len(self.stages) != 2:
+            raise InputError(self.path, "driver.stages", "a Schmitt receiver has two stages")
+        self.fb_dev = {"kind": "FB", "n": self._wl("hysteresis", "n", h.get("n"), "nfet"),
+                       "p": self._wl("hysteresis", "p", h.get("p"), "pfet")}
+
+    def _pull(self, p):
+        """Weak pull-up (pfet, gate on VSS, VDD -> PAD) or pull-down (nfet, gate on
+        VDD, PAD -> VSS), always on: the option is chosen by the slice placed."""
+        if not isinstance(p, dict):
+            raise InputError(self.path, "pull", "must be a table with direction and wl")
+        d = p.get("direction")
+        if d not in ("up", "down"):
+            raise InputError(self.path, "pull.direction", f"must be 'up' or 'down', got {d!r}")
+        self.pull = d
+        r = self.rules
+        dev = "pfet" if d == "up" else "nfet"
+        wl = self._wl("pull", "wl", p.get("wl"), dev)
+        zero = {"W": 0, "L": r.devices["nfet_lmin"]}
+        self.pull_dev = {"kind": "PULLUP" if d == "up" else "PULLDN",
+                         "n": dict(zero) if d == "up" else wl, "p": wl if d == "up" else dict(zero)}
+
+    def _padclamp(self, d, kind):
+        """Pad clamps without a trigger (explicit sizes, not the driver vocabulary).
+
+        padclamp: [padclamp] ggn = [W, L]  grounded-gate nfet, drain PAD, gate,
+                  source and body on VSS;  dn = [W, L]  diode_pw2nd (n+ in the
+                  substrate: anode VSS, cathode PAD) as a W tall, L long island in
+                  the nfet row;  dp = [W, L]  diode_pd2nw (p+ in the n-well: anode
+                  PAD, cathode VDD) in the pfet row.  dn and dp share their contact
+                  columns, so they have the same L.
+        sres    : [sres] res = [w, l]  a kit poly resistor (res_generic_po) from
+                  PAD (pad side) to PADI (core side), body w wide, l long, in the
+                  pfet row;  clamp = [W, L]  the secondary clamp, a grounded-gate
+                  nfet on PADI."""
+        path, r = self.path, self.rules
+        self.kind = kind
+        self.x, self.taper, self.stages, self.override = 1, 1, [], {}
+        self.fb_dev = self.pull_dev = self.pull = None
+        sec = d.get(kind)
+        if not isinstance(sec, dict):
+            raise InputError(path, kind, "section missing")
+        known = {"padclamp": ("ggn", "dn", "dp"), "sres": ("res", "clamp")}[kind]
+        for k in sec:
+            if k not in known:
+                raise InputError(path, f"{kind}.{k}", f"unknown entry (expected {', '.join(known)})")
+        zero = {"W": 0, "L": r.devices["nfet_lmin"]}
+        g = r.grid
+
+        def size(key, what):
+            v = sec.get(key)
+            if (not isinstance(v, list) or len(v) != 2
+                    or not all(isinstance(q, (int, float)) and not isinstance(q, bool) for q in v)):
+                raise InputError(path, f"{kind}.{key}", f"expected [W, L] in um ({what})")
+            W, L = round(v[0] * 1000), round(v[1] * 1000)
+            if W % g or L % g or W <= 0 or L <= 0:
+                raise InputError(path, f"{kind}.{key}", f"{v}: positive and on the {g} nm grid")
+            return W, L
+        self.ggn_dev = self.diode_dev = self.res = None
+        if kind == "padclamp":
+            self.pins = {"out": "PAD", "vdd": "VDD", "vss": "VSS"}
+            self.side = {"out": "pad"}
+            if not any(k in sec for k in known):
+                raise InputError(path, kind, "names no clamp device (ggn, dn, dp)")
+            if "ggn" in sec:
+                self.ggn_dev = {"kind": "GGN", "n": self._wl(kind, "ggn", sec["ggn"], "nfet"), "p": dict(zero)}
+            if "dn" in sec or "dp" in sec:
+                dn = size("dn", "diode height and length") if "dn" in sec else None
+                dp = size("dp", "diode height and length") if "dp" in sec else None
+                if dn and dp and dn[1] != dp[1]:
+                    raise InputError(path, f"{kind}.dp", "dn and dp share contact columns: give them the same L")
+                ln = (dn or dp)[1]
+                mn = r("licon.1") + 2 * r("licon.5a")
+                for key, v in (("dn", dn), ("dp", dp)):
+                    if v and (v[0] < mn or v[1] < mn):
+                        raise InputError(path, f"{kind}.{key}", f"below {mn / 1000} um: no contact fits (licon.5a)")
+                self.diode_dev = {"kind": "DIODE", "n": {"W": dn[0] if dn else 0, "L": ln},
+                                  "p": {"W": dp[0] if dp else 0, "L": ln}}
+        else:
+            self.pins = {"in": "PAD", "out": "PADI", "vdd": "VDD", "vss": "VSS"}
+            self.side = {"in": "pad", "out": "core"}
+            for k in known:
+                if k not in sec:
+                    raise InputError(path, f"{kind}.{k}", "missing")
+            w, l = size("res", "resistor body width and length")
+            if w < r("rpoly.1"):
+                raise InputError(path, f"{kind}.res", f"width {w / 1000} below rpoly.1 ({r.um('rpoly.1')} um)")
+            self.res = {"w": w, "l": l}
+            self.ggn_dev = {"kind": "GGN", "n": self._wl(kind, "clamp", sec["clamp"], "nfet"), "p": dict(zero)}
+        self.devices = []
 
     def _rcclamp(self, d):
         """RC-triggered rail clamp: a C-R timer (a pfet capacitor from VDD to the
@@ -283,6 +407,10 @@ class Sizing:
     def directions(self):
         if self.kind == "rcclamp":
             return {"VDD": "INOUT", "VSS": "INOUT"}
+        if self.kind == "padclamp":
+            return {"PAD": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
+        if self.kind == "sres":
+            return {"PAD": "INOUT", "PADI": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
         d = {self.pins["in"]: "INPUT", self.pins["out"]: "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
         if self.kind == "tristate":
             d[self.pins["en"]] = "INPUT"
@@ -291,6 +419,8 @@ class Sizing:
     def pin_list(self):
         if self.kind == "rcclamp":
             return ["VDD", "VSS"]
+        if self.kind == "padclamp":
+            return ["PAD", "VDD", "VSS"]
         keys = ("in", "en", "out", "vdd", "vss") if self.kind == "tristate" else ("in", "out", "vdd", "vss")
         return [self.pins[k] for k in keys]
 
@@ -313,9 +443,22 @@ class Sizing:
                 out.append(dict(dev=st, role="chain", net_in=nets[k], net_out=nets[k + 1], margin=0))
             out.append(dict(dev=self.m_dev, role="nclamp", net_in="g", net_out="VDD", margin=0))
             return out
+        if self.kind in ("padclamp", "sres"):
+            out = []
+            if self.ggn_dev:
+                out.append(dict(dev=self.ggn_dev, role="ggn", net_in="VSS", net_out=self.pins["out"], margin=0,
+                                field=f"{self.kind}.{'ggn' if self.kind == 'padclamp' else 'clamp'}"))
+            if self.diode_dev:
+                out.append(dict(dev=self.diode_dev, role="diode", net_in=None, net_out=self.pins["out"], margin=0,
+                                field="padclamp"))
+            return out
         n = len(self.devices)
         nets = [self.pins["in"]] + [f"n{i}" for i in range(1, n)] + [self.pins["out"]]
         out = []
+        if self.pull_dev:
+            # the weak pull device first: its drain bus runs to the first gate (PAD)
+            out.append(dict(dev=self.pull_dev, role="rres", net_in="VSS" if self.pull == "up" else "VDD",
+                            net_out=nets[0], margin=0))
         if self.kind == "tristate":
             en = self.pins["en"]
             r = self.rules
@@ -335,6 +478,9 @@ class Sizing:
             if role == "stack":
                 margin = 600          # room for the enable gate contacts left of the island
             out.append(dict(dev=dev, role=role, net_in=nets[i], net_out=nets[i + 1], margin=margin))
+        if self.fb_dev:
+            # the feedback inverter last: gate on the output, drains back to n1 (met3)
+            out.append(dict(dev=self.fb_dev, role="fb", net_in=nets[-1], net_out=nets[1], margin=0))
         return out
 
     def _derive(self):

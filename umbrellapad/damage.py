@@ -41,7 +41,7 @@ import gdstk
 
 from . import ROOT
 from . import tools
-from .config import Rules
+from .config import Rules, Template
 
 BUILD = os.path.join(ROOT, "build")
 DAMAGE = os.path.join(BUILD, "damage")
@@ -605,7 +605,40 @@ def case_trigger_cut(cell="umb_clamp_rc"):
     return rows
 
 
-FIXED = [(case_trigger_cut, "umb_clamp_rc"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
+def case_diode_marker(cell="umb_clamp_dio"):
+    """The diode marker (areaid.diode) removed from the diode clamp: the islands
+    are plain diffusion and no diode is extracted."""
+    def f(top, r):
+        ps = on(top, r.layers["diode"])
+        if not ps:
+            raise tools.ToolError(f"{cell}: no diode marker to remove")
+        remove(top, ps)
+        return f"{len(ps)} areaid.diode shapes removed"
+    rows = _lvs_case("diode_marker_clamp_dio", "D1 diode clamp: diode marker removed", cell, f)
+    for row in rows:
+        row["cell"] = cell
+    return rows
+
+
+def case_feedback_cut(cell="umb_rx_st"):
+    """The Schmitt receiver's feedback link (the met3 run at the channel height
+    from the feedback inverter's drains back to n1) removed."""
+    def f(top, r):
+        t = Template(rules=r)
+        ps = [p for p in on(top, r.layers["met3"])
+              if not (nm_box(p)[1] >= t.vss_y and nm_box(p)[3] <= t.vss_y + t.vss_w)
+              and not (nm_box(p)[1] >= t.vdd_y and nm_box(p)[3] <= t.vdd_y + t.vdd_w)]
+        if not ps:
+            raise tools.ToolError(f"{cell}: no feedback met3 link")
+        remove(top, ps)
+        return f"met3 feedback link {nm_box(ps[0])} removed"
+    rows = _lvs_case("feedback_cut_rx_st", "D2 Schmitt receiver: feedback link cut", cell, f)
+    for row in rows:
+        row["cell"] = cell
+    return rows
+
+
+FIXED = [(case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
          (case_n1_cut_sf_x2, "umb_drv_sf_x2")]
 
 

@@ -16,6 +16,15 @@ FUNCTION = {
     "tsf": "Tri-state slow-fall asymmetric tapered driver: PAD = A when OE = 1, high impedance when OE = 0; "
            "the output stage is stacked with enable devices (footer gated by OE, header by OEB).",
     "rx": "Plain input receiver: two inverters tapered by 3 from the pad to the core.",
+    "rx_st": "Schmitt receiver: two inverters (x2, then tapered by 1.5) and a weak feedback inverter from Y back "
+             "to the first stage's output (a ratioed latch the pad overdrives), so the input threshold moves up "
+             "while Y is low and down while Y is high.",
+    "rx_pu": "Input receiver with a weak pull-up: the plain receiver plus an always-on long-L pfet (gate on VSS) "
+             "from VDD to PAD.  The pull option is chosen by the slice placed: `umb_rx` (none), `umb_rx_pu` (up), "
+             "`umb_rx_pd` (down).",
+    "rx_pd": "Input receiver with a weak pull-down: the plain receiver plus an always-on long-L nfet (gate on VDD) "
+             "from PAD to VSS.  The pull option is chosen by the slice placed: `umb_rx` (none), `umb_rx_pu` (up), "
+             "`umb_rx_pd` (down).",
 }
 
 
@@ -70,7 +79,7 @@ def markdown(cell):
     from . import slices, lef
     sz = slices.load(cell)[2]
     parts = cell.split("_")
-    kind = parts[2] if parts[1] == "drv" else parts[1]
+    kind = parts[2] if parts[1] == "drv" else "_".join(parts[1:])
     info = json.load(open(os.path.join(ROOT, "build", "cells", cell, "layout.json")))
     ip, op = sz.pins["in"], sz.pins["out"]
     func = f"{op} = {ip}" + (f" when {sz.pins['en']} = 1, else Z" if sz.kind == "tristate" else "")
@@ -106,6 +115,23 @@ def markdown(cell):
                  f"{f['tfall'] * 1e12:.1f} | {f['tf_tr']:.2f} | {f['ipeak_r'] * 1e3:.2f} | {f['ipeak_f'] * 1e3:.2f} | "
                  f"{f['energy_r'] * 1e12:.3f} | {f['energy_f'] * 1e12:.3f} | {max(f['cin_r'], f['cin_f']) * 1e15:.2f} | "
                  f"{leak:.2f} |")
+    if sz.kind == "receiver":
+        from . import receiver
+        try:
+            with open(os.path.join(receiver.OUT, f"char_{cell}.json")) as fh:
+                rx = json.load(fh)
+        except FileNotFoundError:
+            rx = {}
+        L += ["", f"Input thresholds (Y crosses VDD/2 on a {receiver.RAMP * 1e6:g} us triangle at PAD), pull current "
+              "(DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after "
+              f"{receiver.FLOAT_T * 1e6:g} us), post-extraction, 1.80 V, 25 C:", "",
+              "| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | "
+              "I at PAD = 1.8 V (uA) | floating PAD (V) |", "|---|---|---|---|---|---|---|"]
+        for corner in sim.CORNERS:
+            if corner in rx:
+                m = rx[corner]
+                L.append(f"| {corner} | {m['vt_rise']:.3f} | {m['vt_fall']:.3f} | {m['hysteresis'] * 1e3:.0f} | "
+                         f"{m['i_pad_at_0'] * 1e6:.3f} | {m['i_pad_at_vdd'] * 1e6:.3f} | {m['vfloat']:.3f} |")
     L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; "
           "layout `build/cells/" + cell + "/" + cell + ".mag`.  No ESD rating is claimed."]
     p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
@@ -139,8 +165,57 @@ def frame_markdown(cell):
     os.replace(p + ".tmp", p)
 
 
+PADCLAMP_TEXT = {
+    "umb_clamp_ggn": "Grounded-gate nfet pad clamp: a wide nfet from PAD to VSS, gate, source and body on VSS.  "
+                     "Off between the rails; its drain-body junction (and channel) conducts when PAD goes below VSS.  "
+                     "Above VDD it does not conduct in the kit's models (no snapback is modelled).",
+    "umb_clamp_dio": "Dual-diode pad clamp: diode_pw2nd (n+ island in the substrate, VSS to PAD) and diode_pd2nw "
+                     "(p+ island in the n-well, PAD to VDD) sharing their contact columns.",
+    "umb_sres": "Secondary series-resistor stage: a kit poly resistor (res_generic_po) from PAD to PADI and a "
+                "secondary grounded-gate nfet clamp on PADI.  Place it between a primary clamp and a receiver.",
+}
+
+
+def padclamp_markdown(cell, info):
+    from . import lef, clamp
+    with open(os.path.join(clamp.OUT, f"char_{cell}.json")) as f:
+        d = json.load(f)
+    sz = slices.load(cell)[2]
+    L = [f"# {cell}", "", PADCLAMP_TEXT.get(cell, ""), "No ESD rating is claimed.", "",
+         f"Size: {info['width'] / 1000:g} x {info['height'] / 1000:g} um, CLASS {lef.pad_class(cell)}; "
+         f"pins {', '.join(sz.pin_list())} (PAD on the pad side" + (", PADI on the core side" if sz.kind == "sres" else "")
+         + ", VDD / VSS met3 straps).", "", "Devices (um):", ""]
+    if sz.ggn_dev:
+        L.append(f"- grounded-gate nfet W/L {sz.ggn_dev['n']['W'] / 1000:g}/{sz.ggn_dev['n']['L'] / 1000:g}")
+    if sz.diode_dev:
+        for t, nm in (("n", "diode_pw2nd_05v5"), ("p", "diode_pd2nw_05v5")):
+            if sz.diode_dev[t]["W"]:
+                a, b = sz.diode_dev[t]["W"] / 1000, sz.diode_dev[t]["L"] / 1000
+                L.append(f"- {nm}: {a:g} x {b:g} island, area {a * b:g} um^2, perimeter {2 * (a + b):g} um")
+    if sz.res:
+        L.append(f"- res_generic_po: body {sz.res['w'] / 1000:g} wide, {sz.res['l'] / 1000:g} long "
+                 f"({sz.res['l'] / sz.res['w']:g} squares, drawn {clamp.r_nominal(cell):.0f} ohm at {clamp.SHEET} ohm/sq)")
+    L += ["", f"Post-extraction (kit full ngspice library), 1.80 V, 25 C; PAD through {clamp.RSRC:g} ohm; "
+          f"fast step 0 -> {clamp.OVER:g} V then -> {clamp.UNDER:g} V in {clamp.FAST * 1e9:g} ns; currents into PAD:", "",
+          "| corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | fast: PAD max / min (V) |"
+          + (" R (ohm) | fast: PADI min (V) |" if sz.res else ""),
+          "|---|---|---|---|---|---|" + ("---|---|" if sz.res else "")]
+    for corner in sim.CORNERS:
+        if corner in d:
+            m = d[corner]
+            L.append(f"| {corner} | {m['i_lk0'] * 1e9:.3f} | {m['i_lkv'] * 1e9:.3f} | {m['i_dcn'] * 1e3:.3f} | "
+                     f"{m['i_dcp'] * 1e3:.3f} | {m['fast_vmax']:.3f} / {m['fast_vmin']:.3f} |"
+                     + (f" {m['r_series']:.0f} | {m['fast_vimin']:.3f} |" if sz.res else ""))
+    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
+    with open(p + ".tmp", "w") as fh:
+        fh.write("\n".join(L) + "\n")
+    os.replace(p + ".tmp", p)
+
+
 def clamp_markdown(cell, info):
     from . import lef, clamp
+    if slices.load(cell)[2].kind != "rcclamp":
+        return padclamp_markdown(cell, info)
     with open(os.path.join(clamp.OUT, f"char_{cell}.json")) as f:
         d = json.load(f)
     L = [f"# {cell}", "", "RC-triggered VDD-VSS rail clamp: a C-R timer (pfet capacitor from VDD, long-L nfet "

@@ -115,6 +115,22 @@ quit -noprompt
         shutil.rmtree(w, ignore_errors=True)
 
 
+def diode_units(ln):
+    """Magic writes a diode's area in um^2 x 1e12 and its perimeter in um x 1e6
+    (what LVS compares against the CDL); the kit's models, under .option
+    scale=1u, read um^2 and um.  The simulation netlist gets the model's units."""
+    w = ln.split()
+    if len(w) < 4 or not w[0].upper().startswith("X") or "__diode_" not in ln:
+        return ln
+    out = []
+    for tok in w:
+        k, _, v = tok.partition("=")
+        if k in ("area", "perim") and v:
+            tok = f"{k}={float(v) / (1e12 if k == 'area' else 1e6):.6g}"
+        out.append(tok)
+    return " ".join(out)
+
+
 def canonical_netlist(path):
     """Magic writes the R+C netlist's elements in a run-dependent order; the
     simulator's numbers then differ in the fourth digit.  Sort the elements by
@@ -127,6 +143,7 @@ def canonical_netlist(path):
             lines.append(ln)
     out, body = [], []
     for ln in lines:
+        ln = diode_units(ln)
         w = ln.split()
         if w and w[0][0].upper() in "RCX" and not w[0].startswith("*"):
             body.append((w[0][0].upper(), " ".join(w[1:])))
@@ -186,6 +203,9 @@ def cell_checks(cell):
 
 STRIP = ["umb_vss", "umb_drv_sym_x1", "umb_drv_sf_x2", "umb_drv_sr_x4", "umb_spacer_5",
          "umb_drv_sym_x4", "umb_drv_sf_x1", "umb_vdd"]
+# the input side: clamps, the series resistor and the receivers abutted, with LVS
+STRIP_IO = ["umb_vss", "umb_clamp_dio", "umb_sres", "umb_rx_st", "umb_rx_pu", "umb_rx_pd",
+            "umb_clamp_ggn", "umb_clamp_rc", "umb_vdd"]
 
 
 def strip_schematic(name, members, path):
@@ -272,6 +292,8 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
             arrays += [(f"{c}_in_spacers", [sp, c, sp]) for c in cells if c != sp]
         if all(c in cells for c in STRIP):
             arrays.append(("strip8", STRIP))
+        if all(c in cells for c in STRIP_IO):
+            arrays.append(("strip_io", STRIP_IO))
         arr = []
         for k, a in enumerate(ex.map(array_check, *zip(*arrays)), 1):
             arr.append(a)
@@ -287,11 +309,23 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
     clres = clamp.run_all(clamps, list(corners), tag="post") if clamps else {}
     for c in clamps:
         for corner in corners:
-            ok, why = clamp.verdict(clres[c][corner])
+            ok, why = clamp.verdict(clres[c][corner], c)
             results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-            log(f"[clamp] {c} {corner}: {'off under the slow ramp, on under the fast ramp' if ok else '; '.join(why)}")
+            log(f"[clamp] {c} {corner}: {'off under the slow ramp, on under the fast ramp / beyond the rails' if ok else '; '.join(why)}")
             if not ok:
                 fails.append(f"{c} clamp bench {corner}: {'; '.join(why)}")
+    from . import receiver
+    rxs = [c for c in drivers if slices.load(c)[2].kind == "receiver"]
+    rxres = receiver.run_all(rxs, list(corners), tag="post") if rxs else {}
+    for c in rxs:
+        for corner in corners:
+            m = rxres[c][corner]
+            ok, why = receiver.verdict(c, m)
+            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
+            log(f"[receiver] {c} {corner}: " + (f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V, "
+                f"pull {max(m['i_pad_at_0'], m['i_pad_at_vdd']) * 1e6:.2f} uA" if ok else '; '.join(why)))
+            if not ok:
+                fails.append(f"{c} receiver bench {corner}: {'; '.join(why)}")
     tri = [c for c in drivers if slices.load(c)[2].kind == "tristate"]
     trires = tristate.run_all(tri, list(corners), tag="post") if tri else {}
     for c in tri:

@@ -72,11 +72,15 @@ def draw_driver(r, t, sizing, placement, nets=None):
         L.rect("li1", xc - lic // 2, yc - 175, xc + lic // 2, yc + 175)
         L.rect("mcon", xc - mc // 2, yc - mc // 2, xc + mc // 2, yc + mc // 2)
 
-    en_info = {}
+    en_info, fb_info = {}, {}
+    out_si = max(k for k, ls in enumerate(stages) if ls["role"] in ("chain", "stack", "nclamp", "ggn", "diode"))
     for si, (ls, pl) in enumerate(zip(stages, placement)):
         st, role = ls["dev"], ls["role"]
         nf, wn, wp, X, pitch, end = pl["nf"], pl["wn"], pl["wp"], pl["x"], pl["pitch"], pl["end"]
         net_in, net_out = ls["net_in"], ls["net_out"]
+        if role == "diode":
+            _draw_diode(r, t, L, X, X + pitch, wn, wp, contacts, net_out, si == out_si)
+            continue
         stack = role == "stack"
         Ln, Lp = st["n"]["L"], st["p"]["L"]
         xr = X + 2 * end + nf * pitch
@@ -106,13 +110,17 @@ def draw_driver(r, t, sizing, placement, nets=None):
         Lb = max(Ln if has_n else 0, Lp if has_p else 0)
         L.rect("poly", c0 - lic // 2 - r("licon.8"), ybar - bar_h2, gl[-1] + Lb // 2, ybar + bar_h2)
         poly_contact(c0, ybar)
-        if role == "rres":
+        if role == "ggn":
+            # grounded gate: tied to VSS by a met1 strip down to the p+ band (the
+            # strip overlaps the source column at c0, which is VSS as well)
+            L.rect("met1", c0 - mc // 2 - m1e, t.ptap_y + 100, c0 + mc // 2 + m1e, ybar + mc // 2 + m1e1)
+        elif role == "rres":
             # resistor: gate tied to the far rail by a met1 strip over the empty row
             if has_n:
                 L.rect("met1", c0 - mc // 2 - m1e, ybar - mc // 2 - m1e1, c0 + mc // 2 + m1e, t.ntap_y + t.ring_w - 100)
             else:
                 L.rect("met1", c0 - mc // 2 - m1e, t.ptap_y + 100, c0 + mc // 2 + m1e, ybar + mc // 2 + m1e1)
-        elif net_in in pins:
+        elif net_in in pins and role != "fb":
             top = Y_EN_MET3 + 185 if role == "eninv" else ybar + 160
             L.rect("met1", c0 - 160, ybar - 160, c0 + 160, ybar + 160)
             L.rect("via", c0 - 75, ybar - 75, c0 + 75, ybar + 75)
@@ -146,7 +154,7 @@ def draw_driver(r, t, sizing, placement, nets=None):
             if role == "ncap":
                 kind = "S"                      # capacitor: source and drain both on VSS
             h2 = mc // 2 + m1e1
-            if role in ("ncap", "nclamp", "rres") and kind == "S":
+            if role in ("ncap", "nclamp", "rres", "ggn") and kind == "S":
                 if has_n:
                     L.rect("li1", c - lic // 2, t.ptap_y + 100, c + lic // 2, nl[-1] + lic + r("li.5"))
                     L.rect("met1", c - mc // 2 - m1e, t.ptap_y + 100, c + mc // 2 + m1e, nm[-1] + mc + m1e1)
@@ -154,7 +162,7 @@ def draw_driver(r, t, sizing, placement, nets=None):
                     L.rect("li1", c - lic // 2, pl_[0] - r("li.5"), c + lic // 2, t.ntap_y + t.ring_w - 100)
                     L.rect("met1", c - mc // 2 - m1e, pm[0] - m1e1, c + mc // 2 + m1e, t.ntap_y + t.ring_w - 100)
                 continue
-            if role in ("nclamp", "rres"):
+            if role in ("nclamp", "rres", "ggn"):
                 drains.append(c)
                 if has_n:     # drain up to the channel track
                     L.rect("li1", c - lic // 2, nl[0] - r("li.5"), c + lic // 2, ybar + 175)
@@ -198,8 +206,15 @@ def draw_driver(r, t, sizing, placement, nets=None):
             L.fingers.append(dict(stage=si, finger=j, gate_x=g, L_n=Ln, L_p=Lp, wn=wn, wp=wp,
                                   enable=is_en[j]))
         # channel span of the stage output
-        last = si == len(placement) - 1
+        last = si == out_si
         if role == "ncap":
+            continue
+        if role == "fb":
+            # feedback inverter: a short bus over its drains, tied to n1 over met3
+            e = r("via.1a") // 2 + r("via.5a")          # the met3 link's via lands on it
+            x0, x1 = drains[0] - e, drains[-1] + e
+            L.channel_nets.append((net_out, x0, x1, drains, False))
+            fb_info.update(xf=(drains[0] + drains[-1]) // 2 // 5 * 5, net=net_out)
             continue
         if role == "rres":
             # the timer node runs to the last stage it gates (capacitor, first inverter)
@@ -209,7 +224,11 @@ def draw_driver(r, t, sizing, placement, nets=None):
             x1 = nx["x"] + nx["end"] + mc // 2 + m1e
             L.channel_nets.append((net_out, x0, x1, drains, False))
             continue
-        if last:
+        if last and si + 1 < len(placement):
+            # the output also gates the feedback inverter after it
+            nxt = placement[si + 1]
+            x0, x1 = drains[0] - 160, nxt["x"] + nxt["end"] + mc // 2 + m1e
+        elif last:
             x0, x1 = drains[0] - 160, drains[-1] + 160
         elif role == "eninv":
             x0, x1 = drains[0] - (mc // 2 + m1e), drains[-1] + 560
@@ -221,9 +240,131 @@ def draw_driver(r, t, sizing, placement, nets=None):
         L.channel_nets.append((net_out, x0, x1, drains, last))
     L.out_side = "vdd" if sizing.kind == "rcclamp" else sizing.side["out"]
     L.drain_bus_h2 = mc // 2 + m1e1
+    if getattr(sizing, "res", None):
+        _draw_resistor(r, t, L, sizing)
+    _merge_spans(L, r("met1.2"))
     if en_info:
         _route_enable(r, t, L, en_info)
+    if fb_info:
+        _route_feedback(r, t, L, fb_info)
     return L
+
+
+def _merge_spans(L, space):
+    """Spans of one net that touch or come closer than met1.2 become one (a pad
+    clamp's nfet and diode drains share the PAD bus)."""
+    out = []
+    for sp in sorted(L.channel_nets, key=lambda s: (s[0], s[1])):
+        if out and out[-1][0] == sp[0] and sp[1] < out[-1][2] + space:
+            n, x0, x1, d, last = out[-1]
+            out[-1] = (n, x0, max(x1, sp[2]), d + list(sp[3]), last or sp[4])
+        else:
+            out.append(tuple(sp))
+    L.channel_nets = out
+
+
+def _draw_diode(r, t, L, X, xr, wn, wp, contacts, net, last):
+    """A diode island pair: n+ diff in the nfet row (diode_pw2nd, anode the
+    substrate), p+ diff in the pfet row (diode_pd2nw, cathode the n-well), both
+    under the diode marker, every contact column on `net` over the channel."""
+    lic, mc = r("licon.1"), r("ct.1")
+    m1e, m1e1 = r("met1.4"), r("met1.5")
+    ybar, h2 = L.ybar, mc // 2 + m1e1
+    prow_top = t.prow_y + t.prow_h
+    ny0, ny1 = t.nrow_y, t.nrow_y + wn
+    py0, py1 = prow_top - wp, prow_top
+    for (has, y0, y1) in ((wn > 0, ny0, ny1), (wp > 0, py0, py1)):
+        if has:
+            L.rect("diff", X, y0, xr, y1)
+            L.rect("diode", X, y0, xr, y1)
+    # contact columns: li1 (licon.1 + li.3) and met1 (mcon + 2 met1.4 + met1.2) pitch
+    space = max(r("li.3"), mc + 2 * m1e + r("met1.2") - lic)
+    cols = [x + lic // 2 for x in _array(X, xr, lic, space, r("licon.5c"))]
+    for c in cols:
+        nl, nm = contacts(c, ny0, ny1) if wn else (None, None)
+        pl_, pm = contacts(c, py0, py1) if wp else (None, None)
+        L.rect("li1", c - lic // 2, nl[0] - r("li.5") if wn else ybar - 175,
+               c + lic // 2, pl_[-1] + lic + r("li.5") if wp else ybar + 175)
+        L.rect("met1", c - mc // 2 - m1e, nm[0] - m1e1 if wn else ybar - h2,
+               c + mc // 2 + m1e, pm[-1] + mc + m1e1 if wp else ybar + h2)
+    L.channel_nets.append((net, cols[0] - 160, cols[-1] + 160, cols, last))
+
+
+def _draw_resistor(r, t, L, sz):
+    """Series poly resistor (res_generic_po) across the pfet row: the body under
+    the poly.res marker, a contacted head at each end (licon in npc, li1, mcon,
+    met1).  Left head: a via and the PAD column (met2) up to the pad edge.
+    Right head: met1 down to the channel, where the PADI bus (the secondary
+    clamp's drains) is extended to meet it."""
+    from . import InputError
+    lic, mc = r("licon.1"), r("ct.1")
+    w, l = sz.res["w"], sz.res["l"]
+    head = lic + 2 * r("licon.8a") + 2 * 40          # licon with poly enclosure, room for the npc
+    total = l + 2 * head
+    x0 = (t.width - total) // 2 // 5 * 5
+    x1 = x0 + total
+    lo = t.ring_w + r("poly.9")
+    if x0 < lo:
+        raise InputError(sz.path, "sres.res", f"{l / 1000} um body with its heads needs {total / 1000} um; "
+                         f"the slice leaves {(t.width - 2 * lo) / 1000} um (ring + poly.9 each side)")
+    if w > t.prow_h:
+        raise InputError(sz.path, "sres.res", f"{w / 1000} um wide does not fit the pfet row "
+                         f"(rows.prow_height = {t.prow_h / 1000} um)")
+    yc = (t.prow_y + t.prow_h // 2) // 5 * 5
+    y0, y1 = yc - w // 2 // 5 * 5, yc - w // 2 // 5 * 5 + w
+    L.rect("poly", x0, y0, x1, y1)
+    L.rect("polyres", x0 + head, y0, x1 - head, y1)
+    heads = []
+    for xh in (x0 + head // 2 // 5 * 5, x1 - head // 2 // 5 * 5):
+        ys = _array(y0, y1, lic, r("licon.2"), r("licon.8a"))
+        for yy in ys:
+            L.rect("licon1", xh - lic // 2, yy, xh + lic // 2, yy + lic)
+        e = r("licon.15")
+        L.rect("npc", xh - lic // 2 - e, ys[0] - e, xh + lic // 2 + e, ys[-1] + lic + e)
+        L.rect("li1", xh - lic // 2, ys[0] - r("li.5"), xh + lic // 2, ys[-1] + lic + r("li.5"))
+        ms = _array(ys[0] - r("li.5"), ys[-1] + lic + r("li.5"), mc, r("ct.2"), 0)
+        for yy in ms:
+            L.rect("mcon", xh - mc // 2, yy, xh + mc // 2, yy + mc)
+        heads.append((xh, ms))
+    (xl, ml), (xr, mr) = heads
+    m1e, m1e1 = r("met1.4"), r("met1.5")
+    # left head: met1 pad, via, PAD column to the pad edge
+    L.rect("met1", xl - 160, ml[0] - m1e1, xl + 160, ml[-1] + mc + m1e1)
+    L.rect("via", xl - 75, yc - 75, xl + 75, yc + 75)
+    hw = t.pad_pin_w // 2
+    L.columns.append((sz.pins["in"], xl - hw, xl + hw, yc - 160, t.height, "pad"))
+    # right head: met1 down to the channel bus, which is extended to it
+    L.rect("met1", xr - mc // 2 - m1e, L.ybar - 145, xr + mc // 2 + m1e, mr[-1] + mc + m1e1)
+    k = [i for i, s in enumerate(L.channel_nets) if s[0] == sz.pins["out"]][0]
+    n, a, b, d, last = L.channel_nets[k]
+    L.channel_nets[k] = (n, min(a, xr - 160), max(b, xr + 160), d, last)
+    L.res_heads = (xl, xr, yc)
+
+
+def _route_feedback(r, t, L, e):
+    """Schmitt receiver: the feedback inverter's drain bus joins n1 over met3 at
+    the channel height (the output bus lies between them on the only track).
+    The n1 via stack sits right of the pad column (met2) and left of the output
+    strap (met2) with met2.2 to both."""
+    net, xf = e["net"], e["xf"]
+    span = [s for s in L.channel_nets if s[0] == net and s[2] < xf][0]
+    out = [s for s in L.channel_nets if s[4]][0]
+    pad = [c for c in L.columns if c[5] == "pad"]
+    s2, hw = r("met2.2"), r("via2.1a") // 2 + r("via2.5")     # met2 pad half width (x)
+    xn = max([span[1] + hw] + [c[2] + s2 + hw for c in pad])
+    xn = -(-xn // 5) * 5
+    if xn + hw + s2 > out[1] or xn + hw > span[2]:
+        from . import InputError
+        raise InputError(t.path, "rows.channel",
+                         f"no room for the feedback via on {net} between the pad column and the output bus")
+    y = L.ybar
+    v, v2 = r("via.1a"), r("via2.1a")
+    for x in (xn, xf):
+        L.rect("via", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
+        L.rect("met2", x - hw, y - 160, x + hw, y + 160)
+        L.rect("via2", x - v2 // 2, y - v2 // 2, x + v2 // 2, y + v2 // 2)
+    L.rect("met3", xn - 165, y - 165, xf + 165, y + 165)
+    L.blocked_x += [(xn - hw, xn + hw), (xf - hw, xf + hw)]
 
 
 def _route_enable(r, t, L, e):

@@ -57,7 +57,8 @@ def pad_class(cell):
     from . import slices
     if slices.is_driver(cell):
         k = slices.load(cell)[2].kind
-        return {"receiver": "PAD INPUT", "rcclamp": "PAD POWER"}.get(k, "PAD OUTPUT")
+        return {"receiver": "PAD INPUT", "rcclamp": "PAD POWER", "padclamp": "PAD INOUT",
+                "sres": "PAD INOUT"}.get(k, "PAD OUTPUT")
     import tomllib
     with open(os.path.join(slices.cell_dir(cell), "slice.toml"), "rb") as f:
         kind = tomllib.load(f)["slice"]["kind"]

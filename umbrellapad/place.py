@@ -58,10 +58,19 @@ def _problem(rules, tpl, sizing, path):
     for i, ls in enumerate(sizing.layout_stages()):
         st = ls["dev"]
         pitch, end = stage_geometry(rules, st)
+        if ls["role"] == "diode":
+            # a diode island has no gates: one "finger" as long as the sizing says
+            pitch, end = max(st["n"]["L"], st["p"]["L"]), 0
+            for t, h, key in (("n", tpl.nrow_h, "nrow_height"), ("p", tpl.prow_h, "prow_height")):
+                if st[t]["W"] > h:
+                    raise InputError(path, f"{ls.get('field', 'padclamp')}.d{t}",
+                                     f"diode {st[t]['W'] / 1000} um tall does not fit the template row "
+                                     f"(rows.{key} = {h / 1000} um)")
         stack = ls["role"] == "stack"
         hn = STACK_HN(tpl) if stack else tpl.nrow_h
         hp = STACK_HP(tpl) if stack else tpl.prow_h
-        stages.append(dict(i=i, Wn=st["n"]["W"] // g, Wp=st["p"]["W"] // g, stack=stack,
+        stages.append(dict(i=i, field=ls.get("field", f"driver.stages[{i}]"), single=ls["role"] == "diode",
+                           Wn=st["n"]["W"] // g, Wp=st["p"]["W"] // g, stack=stack,
                            hn=hn // g, hp=hp // g, margin=ls["margin"] // g,
                            pitch=pitch // g, end=end // g))
     x_lo = (tpl.ring_w + tpl.dev_gap) // g
@@ -89,7 +98,9 @@ def _nf_candidates(P, s):
     """Gate counts for which both devices split exactly into legal fingers.
     A stacked stage has 4k gates: k output and k enable fingers per device row,
     each pair (enable, output) sharing one series diffusion node."""
-    if s["stack"]:
+    if s["single"]:
+        c = [1]
+    elif s["stack"]:
         c = [nf for nf in range(4, 257, 4)
              if _divisor_ok(s["Wn"], nf // 2, P["wmin_n"], s["hn"])
              and _divisor_ok(s["Wp"], nf // 2, P["wmin_p"], s["hp"])]
@@ -97,7 +108,7 @@ def _nf_candidates(P, s):
         c = [nf for nf in range(1, 257)
              if _divisor_ok(s["Wn"], nf, P["wmin_n"], s["hn"]) and _divisor_ok(s["Wp"], nf, P["wmin_p"], s["hp"])]
     if not c:
-        raise InputError(P["path"], f"driver.stages[{s['i']}]",
+        raise InputError(P["path"], s["field"],
                          "infeasible: no finger count splits W_n and W_p into equal grid-aligned fingers "
                          "between the minimum width and the template row heights "
                          "(template rows.nrow_height / rows.prow_height)")

@@ -36,7 +36,7 @@ SC_GDS = os.path.join(SC, "gds", "sky130_fd_sc_hd.gds")
 SC_SPICE = os.path.join(SC, "spice", "sky130_fd_sc_hd.spice")
 UMB_LIB = os.path.join(ROOT, "lib", "umbrellapad__tt_1v80_25C.lib")
 
-DRIVERS = [f"umb_drv_{k}_x{x}" for k in ("sym", "sf", "sr") for x in (1, 2, 4)] + ["umb_drv_tsf_x1", "umb_rx"]
+DRIVERS = [f"umb_drv_{k}_x{x}" for k in ("sym", "sf", "sr") for x in (1, 2, 4)] + ["umb_drv_tsf_x1", "umb_rx_st", "umb_rx_pu"]
 FRAMES = ["umb_vdd", "umb_vss", "umb_corner"] + [f"umb_spacer_{w}" for w in (1, 2, 5, 10, 20)]
 CELLS = DRIVERS + FRAMES
 # ABC may pick neither the kit's low-power-flow cells nor its probe cells

@@ -38,10 +38,15 @@ def route(r, t, L, pad_net, width=None):
     if used > 1:
         raise InputError(t.path, "rows.channel_tracks", "only one channel track fits between the gate bars")
     pad_cols = []
+    named = set()
     for k, (net, x0, x1, drains, last) in assigned:
         y = L.ybar
         L.rect("met1", x0, y - h2, x1, y + h2)
-        if not last:
+        if not last and net not in named:
+            # one label per net: a second piece joined by other layers (the Schmitt
+            # feedback bus) stays unnamed, so a broken join cannot be hidden by
+            # two labels of the same name
+            named.add(net)
             L.labels.append(("met1", (x0 + x1) // 2 // 5 * 5, y, net))
         if last:
             # pad net: met2 strap over the bus, one via per drain column, met2 to the pad edge

@@ -208,10 +208,15 @@ def run_bench(deck_fn, out_dir, cell, corner, tag):
 def run_bench_all(run_fn, out_dir, cells, corners, tag):
     """run_fn(cell, corner, tag) for every cell and corner; one JSON per cell."""
     import json
-    out = {}
+    from concurrent.futures import ProcessPoolExecutor
+    out = {c: {} for c in cells}
+    jobs = [(c, corner) for c in cells for corner in corners]
+    if not jobs:
+        return out
+    with ProcessPoolExecutor(max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
+        for (c, corner), m in zip(jobs, ex.map(run_fn, *zip(*jobs), [tag] * len(jobs))):
+            out[c][corner] = m
     for c in cells:
-        for corner in corners:
-            out.setdefault(c, {})[corner] = run_fn(c, corner, tag)
         with open(os.path.join(out_dir, f"{tag}_{c}.json"), "w") as f:
             json.dump(out[c], f, indent=1, sort_keys=True)
     return out

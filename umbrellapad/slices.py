@@ -29,15 +29,18 @@ def sized_kind(cell):
         return tomllib.load(f).get("driver", {}).get("kind", "tapered")
 
 
+CLAMP_KINDS = ("rcclamp", "padclamp", "sres")
+
+
 def driver_names():
     """Slices with a signal path and timing (drivers, tri-state, receivers):
     generated from a sizing file (cells/<cell>/sizing.toml)."""
-    return [c for c in _sized() if sized_kind(c) != "rcclamp"]
+    return [c for c in _sized() if sized_kind(c) not in CLAMP_KINDS]
 
 
 def clamp_names():
     """Generated clamps (sizing file, no logic: DC / transient tests instead of timing)."""
-    return [c for c in _sized() if sized_kind(c) == "rcclamp"]
+    return [c for c in _sized() if sized_kind(c) in CLAMP_KINDS]
 
 
 def frame_names():

@@ -1,0 +1,56 @@
+# umb_clamp_ggn: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
+# Units um; core side at y = 0, pad side at y = SIZE height.
+# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
+# of 20.000, height 15.000). VDD/VSS met3 straps span the full width and
+# join neighbours with connect_by_abutment.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO umb_clamp_ggn
+  CLASS PAD INOUT ;
+  FOREIGN umb_clamp_ggn 0.000 0.000 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 20.000 BY 15.000 ;
+  SYMMETRY X Y R90 ;
+  PIN PAD
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 9.500 14.600 10.500 15.000 ;
+    END
+  END PAD
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 12.500 20.000 14.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 0.200 20.000 2.200 ;
+    END
+  END VSS
+  OBS
+    LAYER li1 ;
+      RECT 0.000 0.000 20.000 15.000 ;
+    LAYER met1 ;
+      RECT 0.000 0.000 20.000 15.000 ;
+    LAYER met2 ;
+      RECT 0.200 0.700 9.360 1.500 ;
+      RECT 0.200 13.200 9.360 14.000 ;
+      POLYGON 9.500 14.600 9.500 5.830 7.690 5.830 7.690 5.570 12.310 5.570 12.310 5.830 10.500 5.830 10.500 14.600 ;
+      RECT 10.640 0.700 19.800 1.500 ;
+      RECT 10.640 13.200 19.800 14.000 ;
+  END
+END umb_clamp_ggn
+
+END LIBRARY

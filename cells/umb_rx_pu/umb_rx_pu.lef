@@ -1,0 +1,67 @@
+# umb_rx_pu: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
+# Units um; core side at y = 0, pad side at y = SIZE height.
+# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
+# of 20.000, height 15.000). VDD/VSS met3 straps span the full width and
+# join neighbours with connect_by_abutment.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO umb_rx_pu
+  CLASS PAD INPUT ;
+  FOREIGN umb_rx_pu 0.000 0.000 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 20.000 BY 15.000 ;
+  SYMMETRY X Y R90 ;
+  PIN PAD
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 2.785 14.600 3.785 15.000 ;
+    END
+  END PAD
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 12.500 20.000 14.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 0.200 20.000 2.200 ;
+    END
+  END VSS
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 10.015 0.000 10.415 0.400 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 0.000 20.000 15.000 ;
+    LAYER met1 ;
+      RECT 0.000 0.000 20.000 15.000 ;
+    LAYER met2 ;
+      RECT 0.200 0.700 2.645 1.500 ;
+      RECT 0.200 13.200 2.645 14.000 ;
+      RECT 2.785 5.540 3.785 14.600 ;
+      RECT 3.925 0.700 9.875 1.500 ;
+      RECT 3.925 13.200 9.875 14.000 ;
+      RECT 10.015 0.400 10.415 5.830 ;
+      RECT 10.555 0.700 19.800 1.500 ;
+      RECT 10.555 13.200 19.800 14.000 ;
+  END
+END umb_rx_pu
+
+END LIBRARY

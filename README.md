@@ -122,6 +122,11 @@ straps in the x-intervals the pin columns leave free.
 | `umb_drv_sr_x1/_x2/_x4` | slow-rise asymmetric driver (INVU, INVD, INVU, INVD) | A, PAD |
 | `umb_drv_tsf_x1` | tri-state slow-fall driver (OE = 0: PAD in Z) | A, OE (core), PAD |
 | `umb_rx` | plain input receiver (INV1, INV3) | PAD (pad), Y (core) |
+| `umb_rx_st` | Schmitt receiver (INV x2, INV, weak feedback inverter Y -> n1) | PAD (pad), Y (core) |
+| `umb_rx_pu`, `umb_rx_pd` | receiver with a weak pull-up / pull-down (always-on long-L pfet / nfet on PAD) | PAD (pad), Y (core) |
+| `umb_clamp_ggn` | grounded-gate nfet pad clamp, 38.4/0.15 um, PAD to VSS | PAD (pad), VDD, VSS |
+| `umb_clamp_dio` | dual-diode pad clamp: diode_pw2nd_05v5 (VSS-PAD) and diode_pd2nw_05v5 (PAD-VDD) | PAD (pad), VDD, VSS |
+| `umb_sres` | secondary stage: res_generic_po (12 squares) PAD -> PADI, grounded-gate nfet clamp on PADI | PAD (pad), PADI (core) |
 | `umb_vdd`, `umb_vss` | supply slices: the strap brought to the pad edge on met2 | VDD, VSS |
 | `umb_spacer_1/2/5/10/20` | spacers (widths that divide the 20 um slice) | VDD, VSS |
 | `umb_corner` | 15 x 15 um corner, straps turn the corner | VDD, VSS |
@@ -144,8 +149,31 @@ rails. `umbrellapad/clamp.py` checks on the extracted netlist that it stays off
 under a 100 us VDD ramp, turns on under a 1 ns ramp, and reports its leakage at
 1.8 V at five corners (reports/clamp.md). No ESD rating is claimed.
 
-Not yet in the library: the Schmitt and pull-up/pull-down receivers, the diode
-and grounded-gate clamps and the series-resistor stage.
+Receivers (`umbrellapad/receiver.py`, reports/receivers.md): on the extracted
+netlist at five corners, a 10 us triangle at PAD gives the rising and falling
+input thresholds (PAD voltage when Y crosses VDD/2) and the hysteresis; the DC
+current at PAD held at each rail gives the pull current; a second instance with
+only 1 pF on PAD shows where a floating pad settles. The Schmitt receiver's
+hysteresis comes from a weak feedback inverter from Y back to the first stage's
+output (a ratioed latch the pad overdrives; its drains join n1 over met3). The
+pull option is chosen by the slice placed: `umb_rx` (none), `umb_rx_pu`
+(pull-up), `umb_rx_pd` (pull-down); the Verilog models carry `pullup` /
+`pulldown` on PAD. Verdicts: thresholds inside 10-90 % of VDD, at least 180 mV
+of hysteresis for the Schmitt receiver and under 20 mV for the others, pull
+currents between 1 and 100 uA, and a floating pad pulled to its rail in 2 us.
+
+Pad clamps and the series resistor (`umbrellapad/clamp.py`, reports/clamp.md,
+kit's full ngspice library for the diodes and the resistor): leakage at PAD =
+0 V and 1.8 V, the current 1 V beyond each rail, a slow PAD ramp (0 -> 1.8 V in
+100 us: stays off) and a fast step through 50 ohm (0 -> 3.3 V in 1 ns, then
+-> -1.5 V: the clamped side draws over 1 mA). The series stage's resistance is
+measured (within 0.5-2x of its drawn squares x 48.2 ohm/sq) and its PADI
+undershoot must stay at least 0.2 V above PAD's. Magic writes diode area and
+perimeter x 1e12 / x 1e6 (what LVS compares with the CDL); the simulation
+netlist is rewritten to the model's um^2 / um (`flow.diode_units`). The
+grounded-gate clamp does not conduct above VDD in the kit's models (no
+snapback is modelled), so it is only held to the negative side. No ESD rating
+is claimed.
 
 ## Checks (`make test`, `umbrellapad/signoff.py`)
 
@@ -177,7 +205,11 @@ any error.
   must be caught (a spacing cut below its rule, the only contact of a node
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
   shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
-  the tri-state slice, the RC clamp's trigger node cut).
+  the tri-state slice, the RC clamp's trigger node cut, the diode marker
+  removed from the diode clamp, the Schmitt receiver's feedback link cut).
+- a second strip (`strip_io`: VSS, diode clamp, series resistor, the three new
+  receivers, grounded-gate clamp, RC clamp, VDD) is DRC- and LVS-checked the
+  same way.
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md), `make kitref` (each driver beside sky130_fd_sc_hd clock
@@ -197,7 +229,8 @@ VSS ring around the die.
 `make ring` (`umbrellapad/ring.py`, `ring/ring.tcl`, `ring/core.v`, `ring/top.v`)
 builds a 130 x 130 um block (about 25 s on this machine; `build/ring/ring.json`
 records each step's time): an 8-bit counter synthesized by Yosys + ABC onto
-sky130_fd_sc_hd, its clock and reset in through two `umb_rx` receivers, its nine
+sky130_fd_sc_hd, its clock in through the Schmitt receiver `umb_rx_st` and its
+active-low reset through the pull-up receiver `umb_rx_pu`, its nine
 outputs through one driver of every kind and drive and one more through the
 tri-state driver,
 two VDD and two VSS slices, corners and spacers (`place_io_fill`); tapcells, a

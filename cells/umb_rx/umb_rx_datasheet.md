@@ -29,4 +29,14 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 626.0 | 413.4 | 948.7 | 529.8 | 0.56 | 0.36 | 0.53 | 0.540 | 0.040 | 9.39 | 0.10 |
 | fs | 495.3 | 467.4 | 809.8 | 606.0 | 0.75 | 0.44 | 0.48 | 0.554 | 0.041 | 9.47 | 3.24 |
 
+Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction, 1.80 V, 25 C:
+
+| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = 1.8 V (uA) | floating PAD (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.885 | 0.884 | 1 | 0.000 | -0.000 | 0.904 |
+| ss | 0.900 | 0.899 | 1 | 0.000 | -0.000 | 0.904 |
+| ff | 0.873 | 0.873 | 0 | 0.000 | -0.000 | 0.904 |
+| sf | 0.779 | 0.779 | 0 | 0.000 | -0.000 | 0.904 |
+| fs | 0.990 | 0.989 | 1 | 0.000 | -0.000 | 0.905 |
+
 Views: `umb_rx.lef`, `umb_rx.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_rx/umb_rx.mag`.  No ESD rating is claimed.
