@@ -2,6 +2,23 @@
 from . import InputError
 
 
+def netlist_ports(path, cell):
+    """Ports of `.subckt cell` in any SPICE netlist (an extracted one included),
+    continuation lines joined; None when the file holds no such subcircuit."""
+    joined = []
+    with open(path) as f:
+        for ln in f.read().splitlines():
+            if ln.startswith("+") and joined:
+                joined[-1] += " " + ln[1:]
+            else:
+                joined.append(ln)
+    for ln in joined:
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
+            return [p for p in w[2:] if "=" not in p]
+    return None
+
+
 def subckt_pins(path, cell):
     try:
         lines = open(path).read().splitlines()

@@ -37,11 +37,11 @@ def rc_netlist(cell):
 
 
 def pins_of(netlist, cell):
-    for ln in open(netlist):
-        w = ln.split()
-        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == cell:
-            return w[2:]
-    raise tools.ToolError(f"no .subckt {cell} in {netlist}")
+    from .cdl import netlist_ports
+    pins = netlist_ports(netlist, cell)
+    if not pins:
+        raise tools.ToolError(f"no .subckt {cell} in {netlist}")
+    return pins
 
 
 def run_corner(args):

@@ -136,38 +136,32 @@ def klayout_drc_gds(gds, cell, d, name="klayout_drc"):
     return sum(counts.values()), counts
 
 
-def extract_gds(gds, cell, d, name="extract"):
-    """Read a GDS copy into Magic in d and write the LVS netlist <cell>_lvs.spice."""
-    tools.magic(f"""gds read {os.path.abspath(gds)}
-load {cell}
-select top cell
+EXTRACT_LVS = """select top cell
 extract do local
 extract all
 ext2spice lvs
 ext2spice -o {cell}_lvs.spice
 quit -noprompt
-""", d, name)
+"""
+
+
+def _extract(head, cell, d, name):
+    tools.magic(head + EXTRACT_LVS.format(cell=cell), d, name)
     sp = os.path.join(d, f"{cell}_lvs.spice")
     if not os.path.exists(sp):
         raise tools.ToolError(f"magic extraction wrote no netlist; see {d}/{name}.log")
     return sp
+
+
+def extract_gds(gds, cell, d, name="extract"):
+    """Read a GDS copy into Magic in d and write the LVS netlist <cell>_lvs.spice."""
+    return _extract(f"gds read {os.path.abspath(gds)}\nload {cell}\n", cell, d, name)
 
 
 def extract_mag(cell, d, name="extract"):
     """Extract the Magic layout <cell>.mag in d (the flow.magic_checks lines) and write
     the LVS netlist <cell>_lvs.spice there."""
-    tools.magic(f"""load {cell}
-select top cell
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o {cell}_lvs.spice
-quit -noprompt
-""", d, name)
-    sp = os.path.join(d, f"{cell}_lvs.spice")
-    if not os.path.exists(sp):
-        raise tools.ToolError(f"magic extraction wrote no netlist; see {d}/{name}.log")
-    return sp
+    return _extract(f"load {cell}\n", cell, d, name)
 
 
 def lvs(spice, cdl, cell, d, name="lvs"):

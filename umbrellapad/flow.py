@@ -186,11 +186,8 @@ def lvs_check(cell):
 
 
 def _subckt_ports(netlist, cell):
-    for ln in open(netlist):
-        w = ln.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
-            return w[2:]
-    return []
+    from .cdl import netlist_ports
+    return netlist_ports(netlist, cell) or []
 
 
 def cell_checks(cell):
