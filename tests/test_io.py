@@ -105,10 +105,17 @@ class PadClamps(unittest.TestCase):
     def test_verdicts_five_corners(self):
         for c in self.pads():
             d = bench(clamp.OUT, "char", c)
-            self.assertEqual(sorted(d), sorted(sim.CORNERS), c)
+            want = set(sim.CORNERS) | (set(clamp.RES_CORNERS) if clamp.kind(c) == "sres" else set())
+            self.assertEqual(set(d), want, c)
             for corner, m in d.items():
                 ok, why = clamp.verdict(m, c)
                 self.assertTrue(ok, f"{c} {corner}: {why}")
+
+    def test_series_resistance_spread(self):
+        """The kit's resistor corners move the series resistance: ll < typical < hh."""
+        d = bench(clamp.OUT, "char", "umb_sres")
+        self.assertLess(d["ll"]["r_series"], d["tt"]["r_series"])
+        self.assertLess(d["tt"]["r_series"], d["hh"]["r_series"])
 
     def test_diode_clamp_both_sides(self):
         for corner, m in bench(clamp.OUT, "char", "umb_clamp_dio").items():

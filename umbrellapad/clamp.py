@@ -173,9 +173,23 @@ def verdict(m, cell=None, vdd=sim.VDD):
     return not bad, bad
 
 
+# the five fet corners all use the kit's typical resistors; its resistor spread
+# is in ll (res_low) and hh (res_high), both with the typical fets
+RES_CORNERS = ("ll", "hh")
+
+
 def run_all(cells, corners, tag="char"):
-    """Run the bench for every cell and corner; returns {cell: {corner: measures}}."""
-    return sim.run_bench_all(run, OUT, cells, corners, tag)
+    """Run the bench for every cell and corner; returns {cell: {corner: measures}}.
+    The series-resistor stage also runs at RES_CORNERS in the characterization."""
+    out = sim.run_bench_all(run, OUT, cells, corners, tag)
+    sres = [c for c in cells if kind(c) == "sres"]
+    if sres and tag == "char":
+        extra = sim.run_bench_all(run, OUT, sres, list(RES_CORNERS), tag + "_res")
+        for c in sres:
+            out[c].update(extra[c])
+            with open(os.path.join(OUT, f"{tag}_{c}.json"), "w") as f:
+                json.dump(out[c], f, indent=1, sort_keys=True)
+    return out
 
 def report(cells, corners=sim.CORNERS):
     L = ["# Clamps: DC and transient tests (post-extraction)", "", "## RC-triggered rail clamp", "",
@@ -199,14 +213,16 @@ def report(cells, corners=sim.CORNERS):
               f"PAD through {RSRC:g} ohm from a source (DC levels through 1 mohm).  Leakage: PAD at 0 V and 1.8 V.  "
               "DC clamp: current into PAD forced 1 V beyond each rail.  Slow ramp: PAD 0 -> 1.8 V in "
               f"{SLOW * 1e6:g} us.  Fast step: 0 -> {OVER:g} V in {FAST * 1e9:g} ns, held, then -> {UNDER:g} V "
-              f"in {FAST * 1e9:g} ns.  Currents are into PAD.  Kit full ngspice library (diodes, resistor).", "",
+              f"in {FAST * 1e9:g} ns.  Currents are into PAD.  Kit full ngspice library (diodes, resistor); "
+              "its five fet corners share the typical resistors, so the series stage also runs at ll "
+              "(res_low) and hh (res_high).", "",
               "| cell | corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | "
               "slow peak (nA) | fast: PAD max (V) | fast: PAD min (V) | fast: I max / min (mA) | R (ohm) | "
               "PADI min (V) | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for c in pads:
             with open(os.path.join(OUT, f"char_{c}.json")) as f:
                 d = json.load(f)
-            for corner in corners:
+            for corner in [k for k in tuple(corners) + RES_CORNERS if k in d]:
                 m = d[corner]
                 ok, why = verdict(m, c)
                 rs = (f"{m['r_series']:.0f} | {m['fast_vimin']:.3f}" if "r_series" in m else "- | -")

@@ -196,11 +196,12 @@ def padclamp_markdown(cell, info):
         L.append(f"- res_generic_po: body {sz.res['w'] / 1000:g} wide, {sz.res['l'] / 1000:g} long "
                  f"({sz.res['l'] / sz.res['w']:g} squares, drawn {clamp.r_nominal(cell):.0f} ohm at {clamp.SHEET} ohm/sq)")
     L += ["", f"Post-extraction (kit full ngspice library), 1.80 V, 25 C; PAD through {clamp.RSRC:g} ohm; "
-          f"fast step 0 -> {clamp.OVER:g} V then -> {clamp.UNDER:g} V in {clamp.FAST * 1e9:g} ns; currents into PAD:", "",
+          f"fast step 0 -> {clamp.OVER:g} V then -> {clamp.UNDER:g} V in {clamp.FAST * 1e9:g} ns; currents into PAD"
+          + ("; ll / hh: the kit's low / high resistor corners" if sz.res else "") + ":", "",
           "| corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | fast: PAD max / min (V) |"
           + (" R (ohm) | fast: PADI min (V) |" if sz.res else ""),
           "|---|---|---|---|---|---|" + ("---|---|" if sz.res else "")]
-    for corner in sim.CORNERS:
+    for corner in sim.CORNERS + clamp.RES_CORNERS:
         if corner in d:
             m = d[corner]
             L.append(f"| {corner} | {m['i_lk0'] * 1e9:.3f} | {m['i_lkv'] * 1e9:.3f} | {m['i_dcn'] * 1e3:.3f} | "

@@ -15,7 +15,7 @@ Slow ramp: VDD 0 -> 1.8 V in 100 us; fast ramp: 0 -> 1.8 V in 1 ns through 1 ohm
 
 ## Pad clamps and the series-resistor stage
 
-PAD through 50 ohm from a source (DC levels through 1 mohm).  Leakage: PAD at 0 V and 1.8 V.  DC clamp: current into PAD forced 1 V beyond each rail.  Slow ramp: PAD 0 -> 1.8 V in 100 us.  Fast step: 0 -> 3.3 V in 1 ns, held, then -> -1.5 V in 1 ns.  Currents are into PAD.  Kit full ngspice library (diodes, resistor).
+PAD through 50 ohm from a source (DC levels through 1 mohm).  Leakage: PAD at 0 V and 1.8 V.  DC clamp: current into PAD forced 1 V beyond each rail.  Slow ramp: PAD 0 -> 1.8 V in 100 us.  Fast step: 0 -> 3.3 V in 1 ns, held, then -> -1.5 V in 1 ns.  Currents are into PAD.  Kit full ngspice library (diodes, resistor); its five fet corners share the typical resistors, so the series stage also runs at ll (res_low) and hh (res_high).
 
 | cell | corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | slow peak (nA) | fast: PAD max (V) | fast: PAD min (V) | fast: I max / min (mA) | R (ohm) | PADI min (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -34,3 +34,5 @@ PAD through 50 ohm from a source (DC levels through 1 mohm).  Leakage: PAD at 0 
 | umb_sres | ff | 0.000 | 0.025 | -0.313 | 0.000 | 0.23 | 3.300 | -1.464 | 0.04 / -0.74 | 810 | -0.885 | ok |
 | umb_sres | sf | 0.000 | 0.034 | -0.321 | 0.000 | 0.23 | 3.300 | -1.464 | 0.04 / -0.74 | 810 | -0.882 | ok |
 | umb_sres | fs | 0.000 | 0.004 | -0.260 | 0.000 | 0.25 | 3.300 | -1.465 | 0.04 / -0.71 | 810 | -0.908 | ok |
+| umb_sres | ll | 0.000 | 0.008 | -0.305 | 0.000 | 0.23 | 3.300 | -1.462 | 0.04 / -0.77 | 741 | -0.904 | ok |
+| umb_sres | hh | -0.000 | 0.008 | -0.272 | 0.000 | 0.24 | 3.300 | -1.467 | 0.04 / -0.67 | 899 | -0.885 | ok |
