@@ -68,6 +68,37 @@ class Tools(unittest.TestCase):
         finally:
             shutil.rmtree(tmp)
 
+    def test_opensta_times_the_enable_arc(self):
+        """OE -> PAD of the tri-state slice: OpenSTA times the OE arcs and the
+        longest is the tt table's value at OE transition 0.1 ns, load 0.3 pF."""
+        from umbrellapad import tristate
+        want = tristate.enable_tables("umb_drv_tsf_x1", "tt")
+        tmp = tempfile.mkdtemp()
+        try:
+            v = os.path.join(tmp, "top.v")
+            with open(v, "w") as f:
+                f.write("module top(input a, input oe, output y);\n"
+                        "  umb_drv_tsf_x1 u0 (.A(a), .OE(oe), .PAD(y));\nendmodule\n")
+            tcl = os.path.join(tmp, "s.tcl")
+            with open(tcl, "w") as f:
+                f.write(f"read_liberty {LIBS[0]}\nread_verilog {v}\nlink_design top\n"
+                        "create_clock -name vclk -period 10\n"
+                        "set_input_delay 0 -clock vclk [get_ports {a oe}]\nset_output_delay 0 -clock vclk [get_ports y]\n"
+                        "set_input_transition 0.1 [get_ports {a oe}]\nset_load 0.3 [get_ports y]\n"
+                        "report_checks -from [get_ports oe] -path_delay max -format full -digits 4\n")
+            p = subprocess.run(["sta", "-no_init", "-exit", tcl], capture_output=True, text=True, timeout=120)
+            out = p.stdout + p.stderr
+            self.assertEqual(p.returncode, 0, out)
+            self.assertNotRegex(out, r"(?i)error|warning", out)
+            m = re.search(r"^\s*([0-9.]+)\s+([0-9.]+)\s+[\^v]\s+y \(out\)", out, re.M)
+            self.assertIsNotNone(m, out)
+            got = float(m.group(2))
+            # the longest OE arc: OpenSTA times enable and disable arcs alike
+            ref = max(want[(q, e)][1][2] for q in ("en", "dis") for e in ("r", "f")) * 1e9
+            self.assertAlmostEqual(got, ref, delta=0.002, msg=out)
+        finally:
+            shutil.rmtree(tmp)
+
     def test_yosys_reads_liberty(self):
         for lib in LIBS:
             p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
@@ -94,7 +125,7 @@ class VerilogFunction(unittest.TestCase):
 module tb; reg a = 0; reg oe = 1; wire y; {c} u (.{ip}(a), .{op}(y){oe});
 initial begin
   #5 $display("S0 %b", y); a = 1; #5 $display("S1 %b", y); a = 0; #5 $display("S2 %b", y);
-  a = 1; #0.01 $display("EARLY %b", y); #5 oe = 0; #1 $display("Z %b", y); $finish;
+  a = 1; #0.01 $display("EARLY %b", y); #5 oe = 0; #4 $display("Z %b", y); $finish;
 end
 endmodule
 """)

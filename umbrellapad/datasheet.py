@@ -115,6 +115,20 @@ def markdown(cell):
                  f"{f['tfall'] * 1e12:.1f} | {f['tf_tr']:.2f} | {f['ipeak_r'] * 1e3:.2f} | {f['ipeak_f'] * 1e3:.2f} | "
                  f"{f['energy_r'] * 1e12:.3f} | {f['energy_f'] * 1e12:.3f} | {max(f['cin_r'], f['cin_f']) * 1e15:.2f} | "
                  f"{leak:.2f} |")
+    if sz.kind == "tristate":
+        from . import tristate
+        from .char import LIB_TR, LIB_C
+        L += ["", f"Enable arcs OE -> PAD at OE transition {LIB_TR[1] * 1e9:g} ns, load {LIB_C[2] * 1e12:g} pF "
+              "(enable from Z held by a 10 kohm pull to the opposite rail; disable until PAD has moved 10 % of VDD "
+              "toward that pull):", "",
+              "| corner | Z -> 1 (ps) | Z -> 0 (ps) | 1 -> Z (ps) | 0 -> Z (ps) |", "|---|---|---|---|---|"]
+        for corner in sim.CORNERS:
+            try:
+                t = tristate.enable_tables(cell, corner)
+            except (FileNotFoundError, KeyError):
+                continue
+            L.append(f"| {corner} | " + " | ".join(f"{t[k][1][2] * 1e12:.1f}" for k in
+                                                   (("en", "r"), ("en", "f"), ("dis", "r"), ("dis", "f"))) + " |")
     if sz.kind == "receiver":
         from . import receiver
         try:

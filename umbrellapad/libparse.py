@@ -13,7 +13,9 @@ def read(path):
         for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)"
                              r" \(\w+\) \{\s*values \((.*?)\);", body, re.S):
             rows = re.findall(r'"([^"]+)"', t.group(2))
-            c["tables"][t.group(1)] = [[float(v) for v in r.split(",")] for r in rows]
+            # the first table of a kind is the input pin's arc (a tri-state slice's
+            # OE arcs follow it)
+            c["tables"].setdefault(t.group(1), [[float(v) for v in r.split(",")] for r in rows])
         cap = re.search(r"pin \(A\) \{.*?capacitance : ([0-9.eE+-]+);", body, re.S)
         c["cap_A"] = float(cap.group(1)) if cap else None
         cells[name] = c

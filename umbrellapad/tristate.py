@@ -82,7 +82,85 @@ def verdict(m, vdd=sim.VDD):
     return not bad, bad
 
 
+# ---------------------------------------------------------------- enable arcs
+T_EN, T_DIS = 2e-9, 12e-9       # OE rises (starts) at T_EN, falls at T_DIS
+EN_STOP = 24e-9
+RPULL = "10k"
+
+
+def enable_deck(cell, corner, path):
+    """OE -> PAD arcs on the Liberty grid (OE transition x load), one session.
+
+    Enable : PAD is held at the opposite rail by a 10 kohm pull while disabled;
+             OE rises; delay = OE 50 % -> PAD 50 %, transition 10-90 %.
+             A = 1 gives the rising arc (pull to VSS), A = 0 the falling arc
+             (pull to VDD).
+    Disable: OE falls; the driver had been holding PAD against the pull; the
+             delay is OE 50 % -> PAD moved 10 % of VDD from its held level
+             toward the pull.  It includes the load's RC with the 10 kohm pull
+             (0.1 x 10 kohm x C for a large C): a Z state has no crossing of its
+             own, and the pull is the bench's, stated here and in the Liberty
+             header.  From high (A = 1) it is the 1 -> Z arc, from low the 0 -> Z."""
+    from .char import LIB_TR, LIB_C
+    V = sim.VDD
+    pins = pins_of(rc_netlist(cell), cell)
+    conn = {"A": "a", "OE": "oe", "PAD": "pad", "VDD": "vdd", "VSS": "vss"}
+    L = [f"* tri-state enable arcs {cell} {corner}"] + sim.model_lines(corner) + [
+        f".include {rc_netlist(cell)}",
+        f".param tr={LIB_TR[0]} cl={LIB_C[0]} va=0 vpl=0 t1={T_EN} t2={T_DIS}",
+        f"VDD vdd 0 {V}", "VSS vss 0 0", "VA a 0 {va}",
+        f"VOE oe 0 PWL(0 0 {{t1}} 0 {{t1+tr/0.8}} {V} {{t2}} {V} {{t2+tr/0.8}} 0)",
+        "VPL pl 0 {vpl}", f"RP pad pl {RPULL}", "CL pad 0 {cl}",
+        "X1 " + " ".join(conn[p] for p in pins) + f" {cell}",
+        ".control", "set noaskquit", "option method=gear"]
+    h, lo, hi = V / 2, 0.1 * V, 0.9 * V
+    ten, tdis = T_EN, T_DIS
+    for i, tr in enumerate(LIB_TR):
+        for j, c in enumerate(LIB_C):
+            oe50_r = T_EN + tr / 0.8 / 2
+            oe50_f = T_DIS + tr / 0.8 / 2
+            for sense, va, vpl in (("r", V, 0.0), ("f", 0.0, V)):
+                tag = f"e{i}_{j}_{sense}"
+                edge = "rise" if sense == "r" else "fall"
+                sup = "i(vdd)" if sense == "r" else "i(vss)"
+                L += [f"alterparam tr={tr}", f"alterparam cl={c}", f"alterparam va={va}", f"alterparam vpl={vpl}",
+                      "reset", f"tran {sim.TSTEP} {EN_STOP}",
+                      f"meas tran tp when v(pad)={h} {edge}=1 td={ten}",
+                      f"meas tran ta when v(pad)={lo if sense == 'r' else hi} {edge}=1 td={ten}",
+                      f"meas tran tb when v(pad)={hi if sense == 'r' else lo} {edge}=1 td={ten}",
+                      f"meas tran vh find v(pad) at={tdis - 0.1e-9}",
+                      f"let vz = vh {'-' if sense == 'r' else '+'} {0.1 * V}",
+                      f"meas tran tz when v(pad)=$&vz {'fall' if sense == 'r' else 'rise'}=1 td={tdis}",
+                      f"let den = tp - {oe50_r}", "let slew = abs(tb - ta)", f"let dis = tz - {oe50_f}",
+                      f'echo "MEAS {tag}_en $&den"', f'echo "MEAS {tag}_slew $&slew"',
+                      f'echo "MEAS {tag}_dis $&dis"', f'echo "MEAS {tag}_vhold $&vh"', "destroy all"]
+    L += ["quit", ".endc", ".end"]
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+def run_enable(cell, corner, tag="char"):
+    return sim.run_bench(enable_deck, OUT, cell, corner, tag)
+
+
+def enable_tables(cell, corner, tag="char_enable"):
+    """{(quantity, sense): [[value per load] per OE transition]} in seconds."""
+    import json
+    from .char import LIB_TR, LIB_C
+    with open(os.path.join(OUT, f"{tag}_{cell}.json")) as f:
+        m = json.load(f)[corner]
+    out = {}
+    for q in ("en", "slew", "dis"):
+        for sense in ("r", "f"):
+            out[(q, sense)] = [[m[f"e{i}_{j}_{sense}_{q}"] for j in range(len(LIB_C))] for i in range(len(LIB_TR))]
+    return out
+
+
 def run_all(cells, corners, tag="char"):
-    """Run the bench for every cell and corner; returns {cell: {corner: measures}}."""
-    return sim.run_bench_all(run, OUT, cells, corners, tag)
+    """Run the bench for every cell and corner; returns {cell: {corner: measures}}.
+    The characterization also runs the enable-arc grid (char_enable_<cell>.json)."""
+    out = sim.run_bench_all(run, OUT, cells, corners, tag)
+    if tag == "char":
+        sim.run_bench_all(run_enable, OUT, cells, corners, tag + "_enable")
+    return out
 

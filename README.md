@@ -141,7 +141,13 @@ OEB the header bar over met2. `umbrellapad/tristate.py` checks, on the
 extracted netlist at tt and ss, that the output drives both levels when
 enabled, floats (a 10 kohm pull to VDD/2 holds PAD within 50 mV of 0.9 V) when
 disabled, and that the output gate stays at its rail while OE switches, so the
-pull-up and pull-down are never on together.
+pull-up and pull-down are never on together. Its OE -> PAD arcs are
+characterized on the Liberty grid (OE transition x load, five corners,
+`tristate.enable_deck`): `three_state_enable` from Z (PAD held at the opposite
+rail by a 10 kohm pull) to PAD 50 %, with its 10-90 % transition, and
+`three_state_disable` from OE 50 % until PAD has moved 10 % of VDD toward that
+pull (this includes the pull's RC with the load; a Z state has no crossing of
+its own). The Verilog model carries the same arcs at 0.1 ns / 0.3 pF.
 
 Rail clamp: a pfet capacitor from VDD and a long-L nfet resistor (gate on VDD)
 to VSS form the trigger node; two inverters drive a 36 um nfet across the

@@ -33,4 +33,14 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 321.6 | 698.8 | 172.4 | 200.2 | 1.16 | 2.49 | 1.87 | 0.869 | 0.274 | 6.43 | 1.12 |
 | fs | 324.7 | 643.0 | 153.0 | 213.4 | 1.39 | 3.00 | 1.74 | 0.899 | 0.271 | 6.49 | 30.75 |
 
+Enable arcs OE -> PAD at OE transition 0.1 ns, load 0.3 pF (enable from Z held by a 10 kohm pull to the opposite rail; disable until PAD has moved 10 % of VDD toward that pull):
+
+| corner | Z -> 1 (ps) | Z -> 0 (ps) | 1 -> Z (ps) | 0 -> Z (ps) |
+|---|---|---|---|---|
+| tt | 568.2 | 194.8 | 1075.8 | 483.3 |
+| ss | 699.9 | 219.9 | 1131.5 | 484.6 |
+| ff | 470.5 | 173.0 | 1048.1 | 481.6 |
+| sf | 545.6 | 179.1 | 1107.7 | 484.6 |
+| fs | 606.7 | 212.9 | 1053.1 | 481.7 |
+
 Views: `umb_drv_tsf_x1.lef`, `umb_drv_tsf_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_tsf_x1/umb_drv_tsf_x1.mag`.  No ESD rating is claimed.
