@@ -21,6 +21,19 @@ def bench(out_dir, tag, cell):
         return json.load(f)
 
 
+def simulate(tc, tmp, cell, tb_text):
+    """Compile a testbench with the cell's committed Verilog (iverilog -gspecify)
+    and return what vvp printed."""
+    tb = os.path.join(tmp, f"tb_{cell}.v")
+    with open(tb, "w") as f:
+        f.write(tb_text)
+    exe = os.path.join(tmp, cell)
+    r = subprocess.run(["iverilog", "-gspecify", "-o", exe, tb, os.path.join(ROOT, "cells", cell, f"{cell}.v")],
+                       capture_output=True, text=True)
+    tc.assertEqual(r.returncode, 0, r.stderr)
+    return subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
+
+
 class Receivers(unittest.TestCase):
     def test_every_option_present(self):
         opts = {c: receiver.options(c) for c in receiver.names()}
@@ -74,15 +87,8 @@ class Receivers(unittest.TestCase):
                 pull = receiver.options(c)["pull"]
                 if not pull:
                     continue
-                tb = os.path.join(tmp, f"tb_{c}.v")
-                with open(tb, "w") as f:
-                    f.write(f"`timescale 1ns/1ps\nmodule tb; wire p, y; {c} u (.PAD(p), .Y(y));\n"
-                            "initial begin #5 $display(\"F %b\", y); $finish; end\nendmodule\n")
-                exe = os.path.join(tmp, c)
-                r = subprocess.run(["iverilog", "-gspecify", "-o", exe, tb, os.path.join(ROOT, "cells", c, f"{c}.v")],
-                                   capture_output=True, text=True)
-                self.assertEqual(r.returncode, 0, r.stderr)
-                out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
+                out = simulate(self, tmp, c, f"`timescale 1ns/1ps\nmodule tb; wire p, y; {c} u (.PAD(p), .Y(y));\n"
+                               "initial begin #5 $display(\"F %b\", y); $finish; end\nendmodule\n")
                 v = re.findall(r"F (\w)", out)
                 self.assertEqual(v, ["1" if pull == "up" else "0"], f"{c} Verilog: {out}")
                 for corner in ("tt", "ss"):
@@ -152,17 +158,11 @@ class PadClamps(unittest.TestCase):
     def test_sres_verilog_passes_both_ways(self):
         tmp = tempfile.mkdtemp()
         try:
-            tb = os.path.join(tmp, "tb.v")
-            with open(tb, "w") as f:
-                f.write("`timescale 1ns/1ps\nmodule tb; reg a = 0; wire p, q; assign p = a;\n"
-                        "umb_sres u (.PAD(p), .PADI(q));\n"
-                        "initial begin #1 $display(\"Q %b\", q); a = 1; #1 $display(\"Q %b\", q); $finish; end\n"
-                        "endmodule\n")
-            exe = os.path.join(tmp, "x")
-            r = subprocess.run(["iverilog", "-o", exe, tb, os.path.join(ROOT, "cells", "umb_sres", "umb_sres.v")],
-                               capture_output=True, text=True)
-            self.assertEqual(r.returncode, 0, r.stderr)
-            out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
+            out = simulate(self, tmp, "umb_sres",
+                           "`timescale 1ns/1ps\nmodule tb; reg a = 0; wire p, q; assign p = a;\n"
+                           "umb_sres u (.PAD(p), .PADI(q));\n"
+                           "initial begin #1 $display(\"Q %b\", q); a = 1; #1 $display(\"Q %b\", q); $finish; end\n"
+                           "endmodule\n")
             self.assertEqual(re.findall(r"Q (\w)", out), ["0", "1"], out)
         finally:
             shutil.rmtree(tmp)

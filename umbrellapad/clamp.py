@@ -141,9 +141,11 @@ def pad_verdict(cell, m, vdd=sim.VDD):
         if not max(abs(m["slow_iin"]), abs(m["slow_iout"])) < OFF:
             bad.append(f"not off under the slow ramp ({max(abs(m['slow_iin']), abs(m['slow_iout'])) * 1e6:.2f} uA)")
         sd = sides(cell)
-        if "neg" in sd and not (-m["i_dcn"] > ON_DC and -m["fast_iout"] > ON_FAST):
-            if kind(cell) != "sres" or not -m["i_dcn"] > ON_DC:
-                bad.append(f"below VSS: {-m['i_dcn'] * 1e3:.3f} mA at -1 V, {-m['fast_iout'] * 1e3:.2f} mA on the fast step")
+        # the series stage's fast step is judged on PADI against PAD (below); its
+        # current through the resistor is not held to ON_FAST
+        fast_ok = kind(cell) == "sres" or -m["fast_iout"] > ON_FAST
+        if "neg" in sd and not (-m["i_dcn"] > ON_DC and fast_ok):
+            bad.append(f"below VSS: {-m['i_dcn'] * 1e3:.3f} mA at -1 V, {-m['fast_iout'] * 1e3:.2f} mA on the fast step")
         if "pos" in sd and not (m["i_dcp"] > ON_DC and m["fast_iin"] > ON_FAST):
             bad.append(f"above VDD: {m['i_dcp'] * 1e3:.3f} mA at 2.8 V, {m['fast_iin'] * 1e3:.2f} mA on the fast step")
         if kind(cell) == "sres":

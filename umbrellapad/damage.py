@@ -115,20 +115,9 @@ def remove(top, polys):
 # ---------------------------------------------------------------- checks on a copy
 def magic_drc_gds(gds, cell, d, name="magic_drc"):
     """Read a GDS copy into Magic in d, full DRC on the top cell: (count, [why])."""
-    txt = tools.magic(f"""gds read {os.path.abspath(gds)}
-load {cell}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "UMB_DRC [drc list count total]"
-foreach {{msg boxes}} [drc listall why] {{ puts "UMB_WHY $msg ([llength $boxes])" }}
-quit -noprompt
-""", d, name)
-    if "UMB_DRC " not in txt:
-        raise tools.ToolError(f"magic DRC printed no count; see {d}/{name}.log")
-    n = int(txt.split("UMB_DRC ")[1].split()[0])
-    return n, [l[8:] for l in txt.splitlines() if l.startswith("UMB_WHY ")]
+    txt = tools.magic(f"gds read {os.path.abspath(gds)}\nload {cell}\n" + tools.MAGIC_DRC + "quit -noprompt\n",
+                      d, name)
+    return tools.drc_result(txt, f"{d}/{name}.log")
 
 
 def klayout_drc_gds(gds, cell, d, name="klayout_drc"):
@@ -439,7 +428,7 @@ def _lvs_case(name, title, cell, damage_fn):
     g = write_copy(lib, cell, d, "damaged")
     ok, out = lvs_gds(g, cell, d)
     return [dict(case=title, damage=what, check="netgen LVS", value=lvs_final(out),
-                 caught=not ok, expect=True, detail=os.path.relpath(out, ROOT))]
+                 caught=not ok, expect=True, detail=os.path.relpath(out, ROOT), cell=cell)]
 
 
 def case_pin_via(cell):
@@ -563,10 +552,7 @@ def case_n1_cut_sf_x2(cell="umb_drv_sf_x2"):
     def f(top, r):
         seg, cut = cut_net_bus(top, r, "n1")
         return f"slot {cut} cut through n1 met1 bus {seg}"
-    rows = _lvs_case("n1_bus_cut_sf_x2", "7 sf_x2 n1 met1 bus cut", cell, f)
-    for r in rows:
-        r["cell"] = cell
-    return rows
+    return _lvs_case("n1_bus_cut_sf_x2", "7 sf_x2 n1 met1 bus cut", cell, f)
 
 
 # cases run on the cell given to run_all ...
@@ -581,10 +567,7 @@ def case_a_oe_swap(cell="umb_drv_tsf_x1"):
         la.text, lo.text = "OE", "A"
         return f"labels A at {tuple(round(v, 3) for v in la.origin)} and OE at " \
                f"{tuple(round(v, 3) for v in lo.origin)} exchanged"
-    rows = _lvs_case("a_oe_swap_tsf_x1", "8 A and OE swapped on the tri-state slice", cell, f)
-    for row in rows:
-        row["cell"] = cell
-    return rows
+    return _lvs_case("a_oe_swap_tsf_x1", "8 A and OE swapped on the tri-state slice", cell, f)
 
 
 def case_trigger_cut(cell="umb_clamp_rc"):
@@ -593,10 +576,7 @@ def case_trigger_cut(cell="umb_clamp_rc"):
     def f(top, r):
         seg, cut = cut_net_bus(top, r, "trig")
         return f"slot {cut} cut through the trigger node's met1 track {seg}"
-    rows = _lvs_case("trigger_cut_clamp_rc", "9 RC clamp trigger node cut", cell, f)
-    for row in rows:
-        row["cell"] = cell
-    return rows
+    return _lvs_case("trigger_cut_clamp_rc", "9 RC clamp trigger node cut", cell, f)
 
 
 def case_diode_marker(cell="umb_clamp_dio"):
@@ -608,10 +588,7 @@ def case_diode_marker(cell="umb_clamp_dio"):
             raise tools.ToolError(f"{cell}: no diode marker to remove")
         remove(top, ps)
         return f"{len(ps)} areaid.diode shapes removed"
-    rows = _lvs_case("diode_marker_clamp_dio", "D1 diode clamp: diode marker removed", cell, f)
-    for row in rows:
-        row["cell"] = cell
-    return rows
+    return _lvs_case("diode_marker_clamp_dio", "D1 diode clamp: diode marker removed", cell, f)
 
 
 def case_feedback_cut(cell="umb_rx_st"):
@@ -626,10 +603,7 @@ def case_feedback_cut(cell="umb_rx_st"):
             raise tools.ToolError(f"{cell}: no feedback met3 link")
         remove(top, ps)
         return f"met3 feedback link {nm_box(ps[0])} removed"
-    rows = _lvs_case("feedback_cut_rx_st", "D2 Schmitt receiver: feedback link cut", cell, f)
-    for row in rows:
-        row["cell"] = cell
-    return rows
+    return _lvs_case("feedback_cut_rx_st", "D2 Schmitt receiver: feedback link cut", cell, f)
 
 
 FIXED = [(case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),

@@ -54,21 +54,13 @@ def magic_checks(cell):
     """Magic full DRC, LVS extraction, and R+C extraction for simulation."""
     d = os.path.join(CELLS_OUT, cell)
     t0 = time.time()
-    txt = tools.magic(f"""load {cell}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "UMB_DRC [drc list count total]"
-foreach {{msg boxes}} [drc listall why] {{ puts "UMB_WHY $msg ([llength $boxes])" }}
-extract do local
+    txt = tools.magic(f"load {cell}\n" + tools.MAGIC_DRC + f"""extract do local
 extract all
 ext2spice lvs
 ext2spice -o {cell}_lvs.spice
 quit -noprompt
 """, d, "magic_drc_lvs")
-    drc = int(txt.split("UMB_DRC ")[1].split()[0])
-    why = [l[8:] for l in txt.splitlines() if l.startswith("UMB_WHY ")]
+    drc, why = tools.drc_result(txt, f"{d}/magic_drc_lvs.log")
     rc = os.path.join(d, "rc")
     shutil.rmtree(rc, ignore_errors=True)
     os.makedirs(rc)
@@ -248,12 +240,9 @@ def array_check(name, members):
                       f"label {net} c metal3", "port make"]
         lines += [
                   "extract do local", "extract all", "ext2spice lvs", f"ext2spice -o {name}_lvs.spice"]
-    lines += ["select top cell", "save " + name, "drc style drc(full)", "select top cell",
-              "drc check", "drc catchup", 'puts "UMB_DRC [drc list count total]"',
-              'foreach {msg boxes} [drc listall why] { puts "UMB_WHY $msg ([llength $boxes])" }',
-              f"gds write {name}.gds", "quit -noprompt"]
+    lines += ["select top cell", "save " + name, tools.MAGIC_DRC + f"gds write {name}.gds", "quit -noprompt"]
     txt = tools.magic("\n".join(lines) + "\n", d, "array")
-    drc = int(txt.split("UMB_DRC ")[1].split()[0])
+    drc, why = tools.drc_result(txt, f"{d}/array.log")
     # the saved array must hold every slice at its abutment offset (.mag units: 10 nm)
     offs, xx = [], 0
     for m in members:
@@ -270,7 +259,7 @@ def array_check(name, members):
         ok, _ = tools.netgen_lvs(f"{name}_lvs.spice", f"{name}.cdl", name, d)
         lvs_res = "match" if ok else "MISMATCH"
     return dict(array=name, members=members, magic_drc=drc, klayout_drc=sum(counts.values()), lvs=lvs_res,
-                magic_why=[l[8:] for l in txt.splitlines() if l.startswith("UMB_WHY ")],
+                magic_why=why,
                 klayout_why=counts)
 
 
@@ -302,36 +291,28 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
     simres = char.characterize(drivers, list(corners), char.vectors(liberty=False), tag="post")
     fails = []
     rows = []
-    from . import tristate, clamp
-    clres = clamp.run_all(clamps, list(corners), tag="post") if clamps else {}
-    for c in clamps:
-        for corner in corners:
-            ok, why = clamp.verdict(clres[c][corner], c)
-            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-            log(f"[clamp] {c} {corner}: {'off under the slow ramp, on under the fast ramp / beyond the rails' if ok else '; '.join(why)}")
-            if not ok:
-                fails.append(f"{c} clamp bench {corner}: {'; '.join(why)}")
-    from . import receiver
-    rxs = [c for c in drivers if slices.load(c)[2].kind == "receiver"]
-    rxres = receiver.run_all(rxs, list(corners), tag="post") if rxs else {}
-    for c in rxs:
-        for corner in corners:
-            m = rxres[c][corner]
-            ok, why = receiver.verdict(c, m)
-            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-            log(f"[receiver] {c} {corner}: " + (f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V, "
-                f"pull {max(m['i_pad_at_0'], m['i_pad_at_vdd']) * 1e6:.2f} uA" if ok else '; '.join(why)))
-            if not ok:
-                fails.append(f"{c} receiver bench {corner}: {'; '.join(why)}")
-    tri = [c for c in drivers if slices.load(c)[2].kind == "tristate"]
-    trires = tristate.run_all(tri, list(corners), tag="post") if tri else {}
-    for c in tri:
-        for corner in corners:
-            ok, why = tristate.verdict(trires[c][corner])
-            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-            log(f"[tristate] {c} {corner}: {'enable / Z / no shoot-through ok' if ok else '; '.join(why)}")
-            if not ok:
-                fails.append(f"{c} tri-state bench {corner}: {'; '.join(why)}")
+    from . import tristate, clamp, receiver
+
+    def bench(tag, what, names, run_all, verdict, ok_msg):
+        """Run a bench at the check corners; a failed verdict fails the cell."""
+        res = run_all(names, list(corners), tag="post") if names else {}
+        for c in names:
+            for corner in corners:
+                m = res[c][corner]
+                ok, why = verdict(c, m)
+                results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
+                log(f"[{tag}] {c} {corner}: " + (ok_msg(m) if ok else "; ".join(why)))
+                if not ok:
+                    fails.append(f"{c} {what} bench {corner}: {'; '.join(why)}")
+
+    bench("clamp", "clamp", clamps, clamp.run_all, lambda c, m: clamp.verdict(m, c),
+          lambda m: "off under the slow ramp, on under the fast ramp / beyond the rails")
+    bench("receiver", "receiver", [c for c in drivers if slices.load(c)[2].kind == "receiver"],
+          receiver.run_all, receiver.verdict,
+          lambda m: (f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V, "
+                     f"pull {max(m['i_pad_at_0'], m['i_pad_at_vdd']) * 1e6:.2f} uA"))
+    bench("tristate", "tri-state", [c for c in drivers if slices.load(c)[2].kind == "tristate"],
+          tristate.run_all, lambda c, m: tristate.verdict(m), lambda m: "enable / Z / no shoot-through ok")
     for c in cells:
         r = results[c]
         r["sim"] = {}

@@ -190,23 +190,14 @@ def merge(out_gds):
 def magic_drc_extract(d):
     """Magic on the merged GDS: full DRC, then extraction for LVS."""
     os.makedirs(d, exist_ok=True)
-    txt = tools.magic(f"""gds read {os.path.join(OUT, TOP + '.gds')}
-load {TOP}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "UMB_DRC [drc list count total]"
-foreach {{msg boxes}} [drc listall why] {{ puts "UMB_WHY $msg ([llength $boxes])" }}
-extract do local
+    txt = tools.magic(f"gds read {os.path.join(OUT, TOP + '.gds')}\nload {TOP}\n" + tools.MAGIC_DRC + f"""extract do local
 extract all
 feedback save extract_feedback.txt
 ext2spice lvs
 ext2spice -o {TOP}_lvs.spice
 quit -noprompt
 """, d, "magic")
-    drc = int(txt.split("UMB_DRC ")[1].split()[0])
-    why = [l[8:] for l in txt.splitlines() if l.startswith("UMB_WHY ")]
+    drc, why = tools.drc_result(txt, f"{d}/magic.log")
     fb = os.path.join(d, "extract_feedback.txt")
     warn = [m.group(1) for m in re.finditer(r'feedback add "(.*)"', open(fb).read())] if os.path.exists(fb) else []
     if not os.path.exists(os.path.join(d, f"{TOP}_lvs.spice")):

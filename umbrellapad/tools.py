@@ -106,3 +106,22 @@ def netgen_lvs(layout_spice, schematic, cell, cwd, name="lvs"):
     ok = ("Circuits match uniquely." in txt and "Netlists match uniquely" in txt
           and "property errors" not in txt.lower())
     return ok, out
+
+
+# Magic full DRC of the top cell (whatever is loaded), printing the count and the
+# reasons for drc_result(); used by the slice, array, ring and damage checks
+MAGIC_DRC = """select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "UMB_DRC [drc list count total]"
+foreach {msg boxes} [drc listall why] { puts "UMB_WHY $msg ([llength $boxes])" }
+"""
+
+
+def drc_result(txt, where):
+    """(count, [why]) from a Magic run's output that ran MAGIC_DRC."""
+    if "UMB_DRC " not in txt:
+        raise ToolError(f"magic DRC printed no count; see {where}")
+    n = int(txt.split("UMB_DRC ")[1].split()[0])
+    return n, [l[8:] for l in txt.splitlines() if l.startswith("UMB_WHY ")]
