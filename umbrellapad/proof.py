@@ -1,5 +1,5 @@
-"""The technique's proof on our slices (post-extraction, 5 corners, 10/100/1000
-minimum-inverter loads, 100 ps input):
+"""The technique's proof on our slices (post-extraction, every Liberty corner,
+10/100/1000 minimum-inverter loads, 100 ps input):
 
   * slow-fall driver (sf): on its slow (falling) edge the peak supply current is
     below the symmetric driver's falling-edge peak; its fast (rising) edge delay
@@ -8,18 +8,27 @@ minimum-inverter loads, 100 ps input):
 
 The peak supply current of an edge is the larger of the VDD and VSS rail peaks
 of the driver during that edge (the falling edge discharges the load into VSS).
-Writes reports/proof.md (committed) and build/reports/proof.csv."""
+Writes reports/proof.md (committed), build/reports/proof.csv and the figure
+rows of the proof (build/figures/proof.json): the request's two verdicts and
+the library's stated targets (slow-edge peak ratio <= 0.55, fast-edge delay
+ratio <= 0.85 at M <= 100)."""
 import csv
 import json
 import os
 import sys
 
-from . import ROOT, sim, slices
-from .char import PROOF_LOADS, load
-from .config import Rules, Template
+from . import ROOT, slices, figures
+from . import corners as C
+from .char import grids
+from .char.engine import load
+from .char.benches.timing import figures as vfig, works
 
 DRIVES = (1, 2, 4)
 PAPER_RATIO = {"sym": 0.9, "sf": 1.7, "sr": None}
+PEAK_RATIO_TARGET = 0.55
+FAST_RATIO_TARGET = 0.85          # at M <= 100
+
+figures.register("proof", "make proof")
 
 
 def areas(cell):
@@ -29,22 +38,19 @@ def areas(cell):
     return gate, diff, info["width"] * info["height"] / 1e6
 
 
-def evaluate(corners=sim.CORNERS):
+def evaluate(corners=C.ALL):
     rows, fails = [], []
     for corner in corners:
-        data = load("char", corner)
+        V = corner.vdd
         for x in DRIVES:
-            sym = data[f"umb_drv_sym_x{x}"]
+            sym = load(f"umb_drv_sym_x{x}", corner.name)["timing"]
             for kind, slow, fast, tp in (("sf", "f", "r", "tplh"), ("sr", "r", "f", "tphl")):
-                asy = data[f"umb_drv_{kind}_x{x}"]
-                for n in PROOF_LOADS:
-                    s = sim.figures(sym[f"proof{n}"])
-                    a = sim.figures(asy[f"proof{n}"])
-                    row = dict(corner=corner, drive=x, kind=kind, load=n,
+                asy = load(f"umb_drv_{kind}_x{x}", corner.name)["timing"]
+                for n in grids.PROOF_LOADS:
+                    s, a = vfig(sym[f"proof{n}"], V), vfig(asy[f"proof{n}"], V)
+                    row = dict(corner=corner.name, drive=x, kind=kind, load=n,
                                slow_edge="fall" if slow == "f" else "rise",
                                ipk_sym_mA=s[f"ipeak_{slow}"] * 1e3, ipk_asy_mA=a[f"ipeak_{slow}"] * 1e3,
-                               ipk_vdd_sym_mA=s[f"ipeak_vdd_{slow}"] * 1e3,
-                               ipk_vdd_asy_mA=a[f"ipeak_vdd_{slow}"] * 1e3,
                                tfast_sym_ps=s[tp] * 1e12, tfast_asy_ps=a[tp] * 1e12,
                                tslow_sym_ps=s["tphl" if tp == "tplh" else "tplh"] * 1e12,
                                tslow_asy_ps=a["tphl" if tp == "tplh" else "tplh"] * 1e12,
@@ -52,21 +58,50 @@ def evaluate(corners=sim.CORNERS):
                                e_slow_sym_pJ=s[f"energy_{slow}"] * 1e12, e_slow_asy_pJ=a[f"energy_{slow}"] * 1e12,
                                e_fast_sym_pJ=s[f"energy_{fast}"] * 1e12, e_fast_asy_pJ=a[f"energy_{fast}"] * 1e12)
                     row["ipk_ratio"] = row["ipk_asy_mA"] / row["ipk_sym_mA"]
+                    row["fast_ratio"] = row["tfast_asy_ps"] / row["tfast_sym_ps"]
                     row["peak_ok"] = row["ipk_asy_mA"] < row["ipk_sym_mA"]
                     row["fast_ok"] = row["tfast_asy_ps"] <= row["tfast_sym_ps"]
-                    if not (sim.works(sym[f"proof{n}"]) and sim.works(asy[f"proof{n}"])):
+                    if not (works(sym[f"proof{n}"], V) and works(asy[f"proof{n}"], V)):
                         row["peak_ok"] = row["fast_ok"] = False
                     rows.append(row)
                     if not row["peak_ok"]:
-                        fails.append(f"{corner} x{x} {kind} N={n}: slow-edge peak {row['ipk_asy_mA']:.3f} mA "
+                        fails.append(f"{corner.name} x{x} {kind} N={n}: slow-edge peak {row['ipk_asy_mA']:.3f} mA "
                                      f">= symmetric {row['ipk_sym_mA']:.3f} mA")
                     if not row["fast_ok"]:
-                        fails.append(f"{corner} x{x} {kind} N={n}: fast edge {row['tfast_asy_ps']:.1f} ps "
+                        fails.append(f"{corner.name} x{x} {kind} N={n}: fast edge {row['tfast_asy_ps']:.1f} ps "
                                      f"> symmetric {row['tfast_sym_ps']:.1f} ps")
     return rows, fails
 
 
-def report(rows, fails):
+def worst(rows, key, pred=lambda r: True):
+    r = max((r for r in rows if pred(r)), key=lambda r: r[key])
+    return r, f"{r['kind']}_x{r['drive']} {r['corner']} N={r['load']}"
+
+
+def figure_rows(rows):
+    out = []
+    n_ok = sum(r["peak_ok"] for r in rows)
+    r, where = worst(rows, "ipk_ratio")
+    out.append(dict(id="slow_peak_below_sym", figure="asymmetric driver's slow-edge peak below the symmetric's "
+                    "(every corner, drive, load)", target="all cases", value=f"{n_ok}/{len(rows)} cases",
+                    met=n_ok == len(rows), worst=f"ratio {r['ipk_ratio']:.3f} at {where}"))
+    n_ok = sum(r["fast_ok"] for r in rows)
+    r, where = worst(rows, "fast_ratio")
+    out.append(dict(id="fast_edge_no_slower", figure="asymmetric driver's fast-edge delay no worse than the "
+                    "symmetric's (every corner, drive, load)", target="all cases", value=f"{n_ok}/{len(rows)} cases",
+                    met=n_ok == len(rows), worst=f"ratio {r['fast_ratio']:.3f} at {where}"))
+    r, where = worst(rows, "ipk_ratio")
+    out.append(dict(id="slow_peak_ratio", figure="slow-edge peak ratio asym/sym, worst over corner x drive x load",
+                    target=f"<= {PEAK_RATIO_TARGET}", value=f"{r['ipk_ratio']:.3f}",
+                    met=r["ipk_ratio"] <= PEAK_RATIO_TARGET, worst=where))
+    r, where = worst(rows, "fast_ratio", lambda r: r["load"] <= 100)
+    out.append(dict(id="fast_delay_ratio", figure="fast-edge delay ratio asym/sym at M <= 100, worst over corner x drive",
+                    target=f"<= {FAST_RATIO_TARGET}", value=f"{r['fast_ratio']:.3f}",
+                    met=r["fast_ratio"] <= FAST_RATIO_TARGET, worst=where))
+    return out
+
+
+def report(rows, fails, corners=C.ALL):
     os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
     with open(os.path.join(ROOT, "build", "reports", "proof.csv"), "w", newline="") as f:
         w = csv.DictWriter(f, fieldnames=list(rows[0]))
@@ -74,8 +109,9 @@ def report(rows, fails):
         for r in rows:
             w.writerow({k: (f"{v:.4g}" if isinstance(v, float) else v) for k, v in r.items()})
     L = ["# Proof: asymmetric vs symmetric drivers (post-extraction)", "",
-         "Generated by `make proof` (umbrellapad.proof) from `build/char/char_<corner>.json`:",
-         "ngspice on the Magic R+C-extracted netlists, 1.80 V, 25 C, 100 ps input (10-90 %),",
+         "Generated by `make proof` (umbrellapad.proof) from the characterization (`build/char/<corner>/`):",
+         "ngspice on the Magic R+C-extracted netlists at every Liberty corner "
+         f"({', '.join(c.name for c in corners)}), 100 ps input (10-90 %),",
          "load of N minimum inverters (INV1: Wn 0.42, Wp 0.84, L 0.15 um).",
          "Peak = the larger of the driver's VDD and VSS rail peaks during the edge.", "",
          f"Result: **{'PASS' if not fails else 'FAIL'}** "
@@ -83,23 +119,20 @@ def report(rows, fails):
     if fails:
         L += ["Failures:", ""] + [f"- {x}" for x in fails] + [""]
     L += ["| corner | drive | driver | N | slow edge | peak sym (mA) | peak asym (mA) | ratio | "
-          "fast delay sym (ps) | fast delay asym (ps) | tf/tr sym | tf/tr asym | ok |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "fast delay sym (ps) | fast delay asym (ps) | ratio | tf/tr sym | tf/tr asym | ok |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         L.append(f"| {r['corner']} | x{r['drive']} | {r['kind']} | {r['load']} | {r['slow_edge']} | "
-                 f"{r['ipk_sym_mA']:.3f} | {r['ipk_asy_mA']:.3f} | {r['ipk_ratio']:.2f} | "
-                 f"{r['tfast_sym_ps']:.1f} | {r['tfast_asy_ps']:.1f} | {r['tf_tr_sym']:.2f} | "
+                 f"{r['ipk_sym_mA']:.3f} | {r['ipk_asy_mA']:.3f} | {r['ipk_ratio']:.3f} | "
+                 f"{r['tfast_sym_ps']:.1f} | {r['tfast_asy_ps']:.1f} | {r['fast_ratio']:.3f} | {r['tf_tr_sym']:.2f} | "
                  f"{r['tf_tr_asy']:.2f} | {'yes' if r['peak_ok'] and r['fast_ok'] else 'NO'} |")
     L += ["", "The paper (0.13 um) reports tf/tr of about 0.9 (symmetric) and 1.7 (asymmetric, slow fall);",
-          "shown for comparison only.", "", "## Area and energy (tt, N = 100)", "",
+          "shown for comparison only.", "", f"## Area and energy ({C.TYPICAL.name}, N = 100)", "",
           "| cell | gate area W*L (um^2) | drawn diffusion (um^2) | slice (um^2) | E rise (pJ) | E fall (pJ) |",
           "|---|---|---|---|---|---|"]
-    tt = load("char", "tt")
-    for c in slices.driver_names():
-        if c not in tt:
-            continue
+    for c in [f"umb_drv_{k}_x{x}" for k in ("sym", "sf", "sr") for x in DRIVES]:
         g, d, s = areas(c)
-        fg = sim.figures(tt[c]["proof100"])
+        fg = vfig(load(c, C.TYPICAL.name)["timing"]["proof100"], C.TYPICAL.vdd)
         L.append(f"| {c} | {g:.2f} | {d:.1f} | {s:.0f} | {fg['energy_r'] * 1e12:.3f} | {fg['energy_f'] * 1e12:.3f} |")
     os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
     with open(os.path.join(ROOT, "reports", "proof.md"), "w") as f:
@@ -109,6 +142,7 @@ def report(rows, fails):
 def main():
     rows, fails = evaluate()
     report(rows, fails)
+    figures.write("proof", figure_rows(rows))
     print(f"[proof] {len(rows)} cases, {len(fails)} failures; reports/proof.md")
     for x in fails:
         print("  FAIL " + x)

@@ -1,0 +1,43 @@
+"""Benches of the characterization: which bench runs on which kind of slice.
+
+  tapered, tristate, receiver : timing (proof vectors and the Liberty grid)
+  tristate                    : + tristate (function, Z, shoot-through) and enable (OE arcs)
+  receiver                    : + receiver (thresholds, hysteresis, pulls)
+  rcclamp                     : clamp (slow / fast ramp, leakage)
+  padclamp                    : padclamp (leakage, DC clamp, ramps, pad capacitance)
+  sres                        : padclamp + timing (PAD -> PADI arcs)
+Slices without devices (VDD, VSS, spacers, corner) have no bench."""
+from ... import InputError, slices
+
+BENCHES = {}
+
+
+def register(b):
+    BENCHES[b.name] = b
+    return b
+
+
+def kind(cell):
+    if cell not in slices.cell_names():
+        raise InputError("cells", cell, "no such slice (cells/<cell>/sizing.toml or slice.toml)")
+    return slices.sized_kind(cell) if slices.is_driver(cell) else "frame"
+
+
+PLAN = {"tapered": ("timing",), "tristate": ("timing", "tristate", "enable"),
+        "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
+        "sres": ("padclamp", "timing"), "frame": ()}
+
+
+def names_for(cell):
+    return PLAN[kind(cell)]
+
+
+def for_cell(cell, only=None):
+    from . import timing, tristate, receiver, clamp     # noqa: F401 (registration)
+    names = names_for(cell)
+    if only:
+        bad = [b for b in only if b not in BENCHES]
+        if bad:
+            raise InputError("--benches", ",".join(bad), f"unknown bench (known: {', '.join(sorted(BENCHES))})")
+        names = [n for n in names if n in only]
+    return [BENCHES[n] for n in names]

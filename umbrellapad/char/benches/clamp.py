@@ -1,0 +1,215 @@
+"""Clamp benches (R+C-extracted netlists).
+
+clamp (RC-triggered rail clamp):
+  slow ramp : VDD 0 -> VDD in SLOW: the timer node follows VDD, the clamp gate
+              stays low and the clamp draws almost nothing (stays off);
+  fast ramp : VDD 0 -> VDD in FAST (through 1 ohm): the timer node lags, the
+              clamp gate rises and the clamp conducts (turns on);
+  leakage   : DC current from VDD at the corner's VDD.
+padclamp (grounded-gate nfet, diodes) and the series-resistor stage (sres),
+PAD through RSRC from a source, rails at the corner's VDD:
+  leakage   : DC current into PAD at 0 V and at VDD;
+  DC clamp  : current into PAD forced 1 V beyond each rail;
+  slow ramp : PAD 0 -> VDD in SLOW: the clamp stays off;
+  fast ramp : the source steps 0 -> VDD + 1.5 V in FAST, holds, then to -1.5 V:
+              PAD extremes and the clamp's peak currents (turns on);
+  pad C     : PAD's small-signal capacitance at VDD/2 (charge of a 10 mV step);
+  sres      : the resistance (PAD at 1.0 V, PADI at 0.9 V), at the kit's
+              typical resistors and at its low / high resistor sets, and PADI's
+              undershoot behind the resistor beside PAD's.
+Models: the kit's combined library with its diode and resistor models
+(umbrellapad.corners.model_lines(corner, "pad")).  No ESD rating is claimed:
+only these ramps and levels are tested."""
+from ... import slices
+from ..engine import rc_netlist, pins_of
+from ..measure import Ctx, peak, value_at, integ
+from . import register
+from .timing import OPTIONS
+
+# the pad benches read levels and peak currents of diodes driven hard beyond the
+# rails: ngspice's default tolerances (the timing benches' tight step control makes
+# the diode corners of the ramps fail with "timestep too small")
+PAD_OPTIONS = ".options method=gear"
+
+SLOW, FAST = 100e-6, 1e-9
+OVER, UNDER = 1.5, -1.5        # fast step: VDD + OVER, then UNDER (V)
+RSRC = 50.0
+SHEET = 48.2                   # res_generic_po, ohm/square (kit model / Magic tech)
+ON_DC = 100e-6                 # a clamped side conducts at least this 1 V beyond its rail
+ON_FAST = 1e-3                 # and at least this on the fast step through RSRC
+OFF = 1e-6                     # leakage and the slow-ramp current stay below this
+
+
+def kind(cell):
+    return slices.load(cell)[2].kind
+
+
+def rail_clamp(sess, cell, corner):
+    from ... import corners as C
+    V = corner.vdd
+    net = rc_netlist(cell)
+    pins = pins_of(net, cell)
+    sess.load("\n".join([f"* rail clamp bench {cell} {corner.name}"] + C.model_lines(corner) + [
+        OPTIONS, f".include {net}", "VS src 0 PWL(0 0 1 0)", "RS src vdd 1", "VM vdd vddc 0",
+        "X1 " + " ".join({"VDD": "vddc", "VSS": "0"}[p] for p in pins) + f" {cell}", ".end"]),
+        f"{cell} clamp {corner.name}")
+    ctx = Ctx(cell, corner.name, "clamp")
+    m = {"vdd": V}
+    try:
+        sess.cmd(f"alter @vs[pwl] = [ 0 {V} 1 {V} ]")
+        sess.op("leak")
+        m["leak"] = ctx.finite("leak", float(sess.vec("vm#branch")[0]))
+        sess.clear()
+        for tag, tr, stop in (("slow", SLOW, SLOW * 1.2), ("fast", FAST, 60e-9)):
+            sess.cmd(f"alter @vs[pwl] = [ 0 0 1e-9 0 {1e-9 + tr:.9g} {V} {stop:.9g} {V} ]")
+            sess.tran(stop / 1000, stop, stop / 200, tag)
+            t, i, g = sess.vec("time"), sess.vec("vm#branch"), sess.vec("v(x1.g)")
+            sess.clear()
+            m[f"{tag}_ipk"] = peak(ctx, f"{tag}_ipk", t, i, 0, stop)
+            m[f"{tag}_gmax"] = peak(ctx, f"{tag}_gmax", t, g, 0, stop)
+        return m
+    finally:
+        sess.unload()
+
+
+def rail_verdict(m):
+    vdd = m["vdd"]
+    bad = []
+    if not (m["slow_gmax"] < 0.3 * vdd and m["slow_ipk"] < 100e-6):
+        bad.append(f"not off under the slow ramp (gate {m['slow_gmax']:.3f} V, {m['slow_ipk'] * 1e6:.1f} uA)")
+    if not (m["fast_gmax"] > 0.7 * vdd and m["fast_ipk"] > 1e-3):
+        bad.append(f"not on under the fast ramp (gate {m['fast_gmax']:.3f} V, {m['fast_ipk'] * 1e3:.2f} mA)")
+    if not m["leak"] < 1e-6:
+        bad.append(f"leakage {m['leak'] * 1e9:.1f} nA at {vdd:.2f} V")
+    return not bad, bad
+
+
+def pad_bench(sess, cell, corner, res="nom", full=True):
+    from ... import corners as C
+    V = corner.vdd
+    net = rc_netlist(cell)
+    pins = pins_of(net, cell)
+    sres = kind(cell) == "sres"
+    c1 = {"PAD": "pad", "PADI": "padi", "VDD": "vddc", "VSS": "0"}
+    L = [f"* pad clamp bench {cell} {corner.name} res {res}"] + C.model_lines(corner, "pad", res) + [
+        PAD_OPTIONS, f".include {net}", f"VDD vdd 0 {V}", "VM vdd vddc 0", "VP src 0 PWL(0 0 1 0)",
+        "RS src pad 1e-3", "X1 " + " ".join(c1[p] for p in pins) + f" {cell}"]
+    if sres:
+        c2 = {"PAD": "rpa", "PADI": "rpb", "VDD": "vdd", "VSS": "0"}
+        L += ["X2 " + " ".join(c2[p] for p in pins) + f" {cell}", "VRA rpa 0 1.0", "VRB rpb 0 0.9"]
+    sess.load("\n".join(L + [".end"]), f"{cell} padclamp {corner.name} {res}")
+    ctx = Ctx(cell, corner.name, f"padclamp/{res}")
+    m = {"vdd": V}
+    try:
+        for tag, v in (("lk0", 0.0), ("lkv", V), ("dcn", -1.0), ("dcp", V + 1.0)):
+            sess.cmd(f"alter @vp[pwl] = [ 0 {v} 1 {v} ]")
+            sess.op(tag)
+            m[f"i_{tag}"] = ctx.finite(f"i_{tag}", -float(sess.vec("vp#branch")[0]))   # into PAD
+            if sres and tag == "lk0":
+                m["r_series"] = ctx.finite("r_series", 0.1 / float(sess.vec("vrb#branch")[0]))
+            sess.clear()
+        if not full:
+            return m
+        # PAD capacitance at VDD/2: charge into PAD for a 10 mV step (ideal source)
+        h, dv, ts = V / 2, 0.01, 1e-9
+        sess.cmd(f"alter @vp[pwl] = [ 0 {h} {ts} {h} {ts + 1e-12:.9g} {h + dv} {ts + 2e-9:.9g} {h + dv} ]")
+        sess.tran(1e-12, ts + 2e-9, 20e-12, "cpad")
+        t, ip = sess.vec("time"), sess.vec("vp#branch")
+        sess.clear()
+        q0 = -integ(ctx, "c_pad", t, ip, ts, ts + 2e-9)
+        # subtract the DC current that flows anyway (leakage at the new level over the window)
+        idc = -value_at(ctx, "c_pad", t, ip, ts + 2e-9)
+        m["c_pad"] = ctx.finite("c_pad", (q0 - idc * 2e-9) / dv)
+        ramps = (("slow", [(0, 0), (1e-9, 0), (1e-9 + SLOW, V), (1.2 * SLOW, V)], 1.0, 1.2 * SLOW),
+                 ("fast", [(0, 0), (1e-9, 0), (2e-9, V + OVER), (12e-9, V + OVER), (13e-9, UNDER), (25e-9, UNDER)],
+                  RSRC, 25e-9))
+        for tag, pts, rs, stop in ramps:
+            sess.cmd("alter @vp[pwl] = [ " + " ".join(f"{a:.9g} {b:.9g}" for a, b in pts) + " ]")
+            sess.cmd(f"alter rs r={rs}")
+            sess.tran(stop / 2000, stop, stop / 500, tag)
+            t, ip, vp = sess.vec("time"), sess.vec("vp#branch"), sess.vec("v(pad)")
+            vi = sess.vec("v(padi)") if sres else None
+            sess.clear()
+            # i(vp) is the current into the source's + node: -i(vp) flows into PAD
+            m[f"{tag}_iin"] = peak(ctx, f"{tag}_iin", t, -ip, 0, stop)
+            m[f"{tag}_iout"] = -peak(ctx, f"{tag}_iout", t, ip, 0, stop)           # min current into PAD
+            m[f"{tag}_vmax"] = peak(ctx, f"{tag}_vmax", t, vp, 0, stop)
+            m[f"{tag}_vmin"] = -peak(ctx, f"{tag}_vmin", t, vp, 0, stop, -1.0)
+            if sres:
+                m[f"{tag}_vimax"] = peak(ctx, f"{tag}_vimax", t, vi, 0, stop)
+                m[f"{tag}_vimin"] = -peak(ctx, f"{tag}_vimin", t, vi, 0, stop, -1.0)
+        return m
+    finally:
+        sess.unload()
+
+
+def sides(cell):
+    """Which excursions a pad clamp must clamp: 'neg' (below VSS: ggn, dn,
+    sres's secondary nfet), 'pos' (above VDD: dp)."""
+    sz = slices.load(cell)[2]
+    s = set()
+    if sz.ggn_dev or (sz.diode_dev and sz.diode_dev["n"]["W"]):
+        s.add("neg")
+    if sz.diode_dev and sz.diode_dev["p"]["W"]:
+        s.add("pos")
+    return s
+
+
+def r_nominal(cell):
+    r = slices.load(cell)[2].res
+    return r["l"] / r["w"] * SHEET
+
+
+def pad_verdict(cell, m):
+    vdd = m["vdd"]
+    bad = []
+    for k, what in (("i_lk0", "PAD at 0 V"), ("i_lkv", f"PAD at {vdd:.2f} V")):
+        if not abs(m[k]) < OFF:
+            bad.append(f"leakage {m[k] * 1e9:.1f} nA with {what}")
+    if not max(abs(m["slow_iin"]), abs(m["slow_iout"])) < OFF:
+        bad.append(f"not off under the slow ramp ({max(abs(m['slow_iin']), abs(m['slow_iout'])) * 1e6:.2f} uA)")
+    sd = sides(cell)
+    # the series stage's fast step is judged on PADI against PAD (below); its
+    # current through the resistor is not held to ON_FAST
+    fast_ok = kind(cell) == "sres" or -m["fast_iout"] > ON_FAST
+    if "neg" in sd and not (-m["i_dcn"] > ON_DC and fast_ok):
+        bad.append(f"below VSS: {-m['i_dcn'] * 1e3:.3f} mA at -1 V, {-m['fast_iout'] * 1e3:.2f} mA on the fast step")
+    if "pos" in sd and not (m["i_dcp"] > ON_DC and m["fast_iin"] > ON_FAST):
+        bad.append(f"above VDD: {m['i_dcp'] * 1e3:.3f} mA at VDD + 1 V, {m['fast_iin'] * 1e3:.2f} mA on the fast step")
+    if kind(cell) == "sres":
+        rn = r_nominal(cell)
+        if not 0.5 * rn < m["r_series"] < 2 * rn:
+            bad.append(f"series resistance {m['r_series']:.0f} ohm, drawn {rn:.0f} ohm")
+        if not m["fast_vimin"] > m["fast_vmin"] + 0.2:
+            bad.append(f"PADI undershoot {m['fast_vimin']:.3f} V not held above PAD's {m['fast_vmin']:.3f} V")
+    return not bad, bad
+
+
+def verdict(cell, m):
+    if kind(cell) == "rcclamp":
+        return rail_verdict(m)
+    return pad_verdict(cell, m)
+
+
+@register
+class RailClamp:
+    name = "clamp"
+
+    @staticmethod
+    def run(sess, cell, corner, opts):
+        return rail_clamp(sess, cell, corner)
+
+
+@register
+class PadClamp:
+    name = "padclamp"
+
+    @staticmethod
+    def run(sess, cell, corner, opts):
+        m = pad_bench(sess, cell, corner)
+        if kind(cell) == "sres" and corner.name == "tt_025C_1v80":
+            # the kit's resistor spread: its low / high resistor parameter sets with typical fets
+            for res in ("low", "high"):
+                r = pad_bench(sess, cell, corner, res, full=False)
+                m[f"r_series_{res}"] = r["r_series"]
+        return m

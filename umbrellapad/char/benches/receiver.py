@@ -1,0 +1,104 @@
+"""Receiver bench (R+C-extracted netlist): input thresholds, hysteresis, pull
+current and the floating-pad level.
+
+  thresholds : PAD driven by an ideal source, a slow triangle 0 -> VDD -> 0
+               (RAMP each way, so the stage delays do not move the reading);
+               vt_rise / vt_fall = PAD voltage when Y crosses VDD/2 rising /
+               falling; hysteresis = vt_rise - vt_fall;
+  pull       : DC current the slice sources into PAD held at 0 V (pull-up) and
+               sinks from PAD held at VDD (pull-down);
+  floating   : a second instance whose PAD has only 1 pF and starts at VDD/2;
+               the pull must bring it to its rail (Y to match) within FLOAT_T.
+Verdict: both thresholds inside 10-90 % of VDD; a Schmitt receiver has at
+least HYST_MIN of hysteresis (a fraction of VDD) and any other receiver less
+than HYST_MAX_PLAIN; a pull sources / sinks between PULL_MIN and PULL_MAX and
+settles a floating pad."""
+from ... import slices
+from ..engine import rc_netlist, pins_of
+from ..measure import Ctx, cross, value_at
+from . import register
+from .timing import OPTIONS
+
+RAMP = 10e-6
+HYST_MIN_FRAC = 0.1                # a Schmitt receiver: at least 10 % of VDD
+HYST_MAX_PLAIN = 0.02              # a plain receiver: no hysteresis (V)
+PULL_MIN, PULL_MAX = 1e-6, 100e-6  # a weak pull: 1 .. 100 uA at the opposite rail
+FLOAT_T = 2e-6
+
+
+def options(cell):
+    sz = slices.load(cell)[2]
+    return dict(schmitt=sz.fb_dev is not None, pull=sz.pull)
+
+
+def names():
+    return [c for c in slices.driver_names() if slices.load(c)[2].kind == "receiver"]
+
+
+def run(sess, cell, corner):
+    from ... import corners as C
+    V = corner.vdd
+    net = rc_netlist(cell)
+    pins = pins_of(net, cell)
+    c1 = {"PAD": "pad", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    c2 = {"PAD": "fl", "Y": "yf", "VDD": "vdd", "VSS": "0"}
+    sess.load("\n".join([f"* receiver bench {cell} {corner.name}"] + C.model_lines(corner) + [
+        OPTIONS, f".include {net}", f"VDDC vdd 0 {V}", "VP pad 0 PWL(0 0 1 0)",
+        "X1 " + " ".join(c1[p] for p in pins) + f" {cell}",
+        "X2 " + " ".join(c2[p] for p in pins) + f" {cell}",
+        "CF fl 0 1p", f".ic v(fl)={V / 2}", ".end"]), f"{cell} receiver {corner.name}")
+    ctx = Ctx(cell, corner.name, "receiver")
+    m = {"vdd": V}
+    try:
+        for k, lvl, sign in (("i_pad_at_0", 0.0, 1.0), ("i_pad_at_vdd", V, -1.0)):
+            sess.cmd(f"alter @vp[pwl] = [ 0 {lvl} 1 {lvl} ]")
+            sess.op(k)
+            m[k] = ctx.finite(k, sign * float(sess.vec("vp#branch")[0]))
+            sess.clear()
+        sess.cmd(f"alter @vp[pwl] = [ 0 0 {RAMP:.9g} {V} {2 * RAMP:.9g} 0 ]")
+        sess.cmd(f"tran {RAMP / 2000:.9g} {2 * RAMP:.9g} 0 {RAMP / 2000:.9g} uic")
+        t, vp, y = sess.vec("time"), sess.vec("v(pad)"), sess.vec("v(y)")
+        fl, yf = sess.vec("v(fl)"), sess.vec("v(yf)")
+        sess.clear()
+        tr_ = cross(ctx, "vt_rise", t, y, V / 2, "rise", 0.0, RAMP)
+        tf_ = cross(ctx, "vt_fall", t, y, V / 2, "fall", RAMP)
+        m["vt_rise"] = value_at(ctx, "vt_rise", t, vp, tr_)
+        m["vt_fall"] = value_at(ctx, "vt_fall", t, vp, tf_)
+        m["hysteresis"] = m["vt_rise"] - m["vt_fall"]
+        m["vfloat"] = value_at(ctx, "vfloat", t, fl, FLOAT_T)
+        m["yfloat"] = value_at(ctx, "yfloat", t, yf, FLOAT_T)
+        return m
+    finally:
+        sess.unload()
+
+
+def verdict(cell, m):
+    vdd = m["vdd"]
+    o = options(cell)
+    bad = []
+    for k in ("vt_rise", "vt_fall"):
+        if not 0.1 * vdd < m[k] < 0.9 * vdd:
+            bad.append(f"{k} {m[k]:.3f} V outside 10-90 % of VDD")
+    h = m["hysteresis"]
+    if o["schmitt"] and h < HYST_MIN_FRAC * vdd:
+        bad.append(f"hysteresis {h * 1e3:.0f} mV below {HYST_MIN_FRAC * vdd * 1e3:.0f} mV")
+    if not o["schmitt"] and abs(h) > HYST_MAX_PLAIN:
+        bad.append(f"hysteresis {h * 1e3:.0f} mV in a receiver without feedback")
+    if o["pull"]:
+        i = m["i_pad_at_0"] if o["pull"] == "up" else m["i_pad_at_vdd"]
+        rail = vdd if o["pull"] == "up" else 0.0
+        if not PULL_MIN <= i <= PULL_MAX:
+            bad.append(f"pull-{o['pull']} current {i * 1e6:.2f} uA outside {PULL_MIN * 1e6:g}-{PULL_MAX * 1e6:g} uA")
+        if abs(m["vfloat"] - rail) > 0.1 * vdd or abs(m["yfloat"] - rail) > 0.1 * vdd:
+            bad.append(f"floating pad at {m['vfloat']:.3f} V, Y {m['yfloat']:.3f} V after {FLOAT_T * 1e6:g} us "
+                       f"(pull-{o['pull']})")
+    return not bad, bad
+
+
+@register
+class Receiver:
+    name = "receiver"
+
+    @staticmethod
+    def run(sess, cell, corner, opts):
+        return run(sess, cell, corner)

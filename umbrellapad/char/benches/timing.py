@@ -1,0 +1,209 @@
+"""Timing bench: the proof vectors and the Liberty grid of a slice with a
+signal path (driver, tri-state with OE on, receiver, series-resistor stage).
+
+Circuit (one per cell):  VA -> input pin;  VDDC / VSSC the cell's own rails
+(their currents are the cell's supply currents);  output -> C = {cload} and
+-> R = {rsw} -> N minimum inverters (INV1: Wn 0.42, Wp 0.84, L 0.15 um) on
+their own rail.  N identical inverters driven by one node draw N times one
+inverter's input current: one real INV1 is simulated and a current-controlled
+source draws (N-1) times its input current (exact for identical loads).
+The input is a linear ramp 0-100 % over tr/0.8 (10-90 % transition = tr), up
+at t1, down at t2 = t1 + W, end t2 + W.
+
+Steps: ngspice's own truncation-error control (gear, reltol 1e-5, trtol 1)
+with the step capped only at W/TMAX_DIV; the accuracy test re-runs sample
+vectors with a step cap ten times finer than the step the run took on its
+output edge (tests/test_char.py).
+Windows: W is estimated from the previous vector of the cell, and a vector is
+accepted only when the output is within SETTLE of its rail at t1, t2 and the
+end; otherwise W is doubled (up to MAX_TRIES), then it is an error."""
+import math
+
+from ... import slices
+from .. import grids
+from ..engine import rc_netlist, pins_of
+from ..measure import Ctx, cross, integ, peak, value_at, median_step
+from . import register
+
+SETTLE = 0.01          # output within 1 % of VDD of its rail before an edge and at a window's end
+TMAX_DIV = 25          # step cap: W / TMAX_DIV
+MAX_TRIES = 6
+W_MIN = 1.0e-9
+OPTIONS = ".options method=gear reltol=1e-5 trtol=1"
+
+INV1 = """.subckt umb_load_inv1 a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends"""
+
+
+def roles(cell):
+    """{pin: bench node}: input -> a, output -> pad, enable tied on, rails."""
+    sz = slices.load(cell)[2]
+    m = {sz.pins["in"]: "a", sz.pins["out"]: "pad", "VDD": "vdd", "VSS": "vss"}
+    if sz.kind == "tristate":
+        m[sz.pins["en"]] = "vdd"
+    return m, sz
+
+
+def vectors(cell):
+    """[(tag, tr, nload, cload)] in run order: proof loads, then the grid by
+    input transition and rising load (so each window is estimated from the last)."""
+    kind = slices.load(cell)[2].kind
+    v = [(f"proof{n}", grids.PROOF_TR, n, 0.0) for n in grids.proof_loads(kind)]
+    g = grids.grid_of(kind)
+    v += [(f"lib{i}_{j}", tr, 0, c) for i, tr in enumerate(g["tr"]) for j, c in enumerate(g["c"])]
+    return v
+
+
+def circuit(cell, corner, models, extra=()):
+    from ... import corners as C
+    net = rc_netlist(cell)
+    pins = pins_of(net, cell)
+    m, sz = roles(cell)
+    missing = [p for p in pins if p not in m]
+    if missing:
+        raise ValueError(f"{cell}: bench has no node for pin(s) {missing}")
+    v = corner.vdd
+    return "\n".join([f"* timing bench {cell} {corner.name}"] + C.model_lines(corner, models) + [
+        OPTIONS, INV1, f".include {net}",
+        f"VA a 0 PWL(0 0 1 0)",
+        f"VDDC vdd 0 {v}", "VSSC vss 0 0", f"VDDL vddl 0 {v}",
+        "X1 " + " ".join(m[p] for p in pins) + f" {cell}",
+        "CL pad 0 1e-15", "RL pad li 1e12", "VS li lg 0", "XL lg lo vddl 0 umb_load_inv1",
+        "FL li 0 VS 0"] + list(extra) + [".end"])
+
+
+def set_input(sess, pts):
+    """The input source's PWL points [(t, v)] (alter: no circuit reset needed)."""
+    sess.cmd("alter @va[pwl] = [ " + " ".join(f"{t:.12g} {v:.12g}" for t, v in pts) + " ]")
+
+
+def leakage(sess, corner, ctx):
+    """DC current from VDD with the input low and high (A)."""
+    out = {}
+    for tag, lvl in (("lo", 0.0), ("hi", corner.vdd)):
+        set_input(sess, [(0, lvl), (1, lvl)])
+        sess.op(ctx.vector)
+        out[f"leak_{tag}"] = ctx.finite(f"leak_{tag}", -float(sess.vec("vddc#branch")[0]))
+        sess.clear()
+    return out
+
+
+def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
+    """One vector (rise then fall) in a window of W per edge; returns (measures, settled)."""
+    V = corner.vdd
+    t1 = max(0.1e-9, tr)
+    t2 = t1 + W
+    tstop = t2 + W
+    ramp = tr / 0.8
+    set_input(sess, [(0, 0), (t1, 0), (t1 + ramp, V), (t2, V), (t2 + ramp, 0), (tstop, 0)])
+    # a zero capacitor is not allowed: the grid's lightest load is 1 fF, the proof's
+    # inverter loads carry no extra C (1e-21 F)
+    sess.cmd(f"alter cl c={max(c, 1e-21):.9g}")
+    sess.cmd(f"alter rl r={1e-3 if n else 1e12:.9g}")
+    sess.cmd(f"alter fl gain={max(n, 1) - 1:.9g}")
+    tmax = fine_tmax if fine_tmax else W / TMAX_DIV
+    sess.tran(tstop / 1000, tstop, tmax, ctx.vector)
+    t = sess.vec("time")
+    va, vp = sess.vec("v(a)"), sess.vec("v(pad)")
+    idd, iss, ia = sess.vec("vddc#branch"), sess.vec("vssc#branch"), sess.vec("va#branch")
+    sess.clear()
+    tol = SETTLE * V
+    v_t1 = value_at(ctx, "v_before", t, vp, t1)
+    v_t2 = value_at(ctx, "v_high", t, vp, t2)
+    v_end = value_at(ctx, "v_end", t, vp, tstop)
+    if abs(v_t1) > tol:
+        ctx.fail("v_before", f"output at {v_t1:.4g} V before the rising input (not low)")
+    settled = abs(v_t2 - V) <= tol and abs(v_end) <= tol
+    if not settled:
+        return dict(v_high=v_t2, v_end=v_end), False
+    h = V / 2
+    a_r = cross(ctx, "a_rise", t, va, h, "rise", t1)
+    a_f = cross(ctx, "a_fall", t, va, h, "fall", t2)
+    m = {}
+    m["tplh"] = cross(ctx, "tplh", t, vp, h, "rise", t1, t2) - a_r
+    m["tphl"] = cross(ctx, "tphl", t, vp, h, "fall", t2, tstop) - a_f
+    r10 = cross(ctx, "trise", t, vp, 0.1 * V, "rise", t1, t2)
+    r90 = cross(ctx, "trise", t, vp, 0.9 * V, "rise", r10, t2)
+    f90 = cross(ctx, "tfall", t, vp, 0.9 * V, "fall", t2, tstop)
+    f10 = cross(ctx, "tfall", t, vp, 0.1 * V, "fall", f90, tstop)
+    m["trise"], m["tfall"] = r90 - r10, f10 - f90
+    for e, (a, b) in (("r", (t1, t2)), ("f", (t2, tstop))):
+        # currents into a source's + node are positive: the cell draws -i(VDDC) from
+        # VDD and returns +i(VSSC) to VSS
+        m[f"ipk_vdd_{e}"] = peak(ctx, f"ipk_vdd_{e}", t, idd, a, b, -1.0)
+        m[f"ipk_vss_{e}"] = peak(ctx, f"ipk_vss_{e}", t, iss, a, b, 1.0)
+        m[f"qdd_{e}"] = -integ(ctx, f"qdd_{e}", t, idd, a, b)
+        m[f"qin_{e}"] = -integ(ctx, f"qin_{e}", t, ia, a, b)
+    # settling: last time the output was more than SETTLE from its final rail
+    for e, (a, b, rail) in (("r", (a_r, t2, V)), ("f", (a_f, tstop, 0.0))):
+        i0, i1 = t.searchsorted(a), t.searchsorted(b)
+        off = [k for k in range(i0, i1) if abs(vp[k] - rail) > tol]
+        m[f"settle_{e}"] = (t[off[-1] + 1] if off else t[i0]) - a
+    m["W"] = W
+    m["npts"] = int(len(t))
+    m["step_r"] = median_step(t, r10, r90)
+    m["step_f"] = median_step(t, f90, f10)
+    for k, x in m.items():
+        ctx.finite(k, x)
+    return m, True
+
+
+def w_estimate(prev, tr, n, c):
+    """Half window from the previous vector's settling, scaled by the load."""
+    if prev is None:
+        return max(W_MIN, 4e-9) + 2 * tr
+    ceff = lambda n_, c_: c_ + n_ * 3e-15 + 0.3e-12          # noqa: E731 (load + N inverters + own pad)
+    s = max(prev["settle_r"], prev["settle_f"]) * max(1.0, ceff(n, c) / ceff(prev["n"], prev["c"]))
+    return max(W_MIN, 2.5 * s) + 2 * tr
+
+
+def run_all(sess, cell, corner, opts, models="fet", vecs=None):
+    sess.load(circuit(cell, corner, models), f"{cell} timing {corner.name}")
+    try:
+        out = {"dc": leakage(sess, corner, Ctx(cell, corner.name, "dc"))}
+        prev = None
+        for tag, tr, n, c in (vecs or vectors(cell)):
+            ctx = Ctx(cell, corner.name, tag)
+            W = w_estimate(prev, tr, n, c)
+            for _ in range(MAX_TRIES):
+                m, ok = run_vector(sess, corner, ctx, tr, n, c, W)
+                if ok:
+                    break
+                W *= 2
+            else:
+                ctx.fail("settle", f"output not within {SETTLE:.0%} of its rail after a {W / 2 * 1e9:.3g} ns "
+                         f"window (high {m['v_high']:.4g} V, end {m['v_end']:.4g} V)")
+            m.update(tr=tr, n=n, c=c)
+            out[tag] = m
+            prev = m
+        return out
+    finally:
+        sess.unload()
+
+
+@register
+class Timing:
+    name = "timing"
+
+    @staticmethod
+    def run(sess, cell, corner, opts):
+        kind = slices.load(cell)[2].kind
+        return run_all(sess, cell, corner, opts, models="pad" if kind == "sres" else "fet")
+
+
+def figures(m, vdd):
+    """Derived per-edge figures of one vector's measures."""
+    f = dict(m)
+    for e in ("r", "f"):
+        f[f"ipeak_{e}"] = max(m[f"ipk_vdd_{e}"], m[f"ipk_vss_{e}"])
+        f[f"energy_{e}"] = m[f"qdd_{e}"] * vdd
+        f[f"cin_{e}"] = abs(m[f"qin_{e}"]) / vdd
+    f["tf_tr"] = m["tfall"] / m["trise"]
+    return f
+
+
+def works(m, vdd):
+    """Output follows input (the vector settled at both rails, delays positive)."""
+    return bool(m) and 0 < m.get("tplh", -1) and 0 < m.get("tphl", -1) and math.isfinite(m["tplh"])

@@ -1,0 +1,159 @@
+"""The characterization engine: one ngspice session per corner, every cell in a
+circuit of its own.
+
+A worker process holds one ngspice session (umbrellapad.char.ngspice) for one
+corner.  For each cell it loads the cell's bench circuit (models, the cell's
+R+C-extracted netlist, sources and loads), runs every vector of the bench,
+measures in numpy (umbrellapad.char.measure), writes
+build/char/<corner>/<cell>.json and unloads the circuit, so a cell's numbers
+depend on that cell, its vectors and its corner only.  Corners run side by
+side, the slowest first, one worker per core.
+
+  python -m umbrellapad.char [--corners tt_025C_1v80,...|all] [CELL ...]
+Progress lines: corner, cell, k of N, seconds, elapsed.  A failed measure, an
+output that does not settle or an ngspice error stops the run with a message
+naming cell, corner, vector and quantity; nothing is written for that cell."""
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+from .. import ROOT, InputError
+from .. import corners as C
+from .. import tools
+
+BUILD = os.path.join(ROOT, "build")
+CHAR = os.path.join(BUILD, "char")
+
+
+def rc_netlist(cell):
+    p = os.path.join(BUILD, "cells", cell, "rc", f"{cell}_rc.spice")
+    if not os.path.exists(p):
+        raise tools.ToolError(f"{p} missing: run the check (extraction) first")
+    return p
+
+
+def pins_of(netlist, cell):
+    from ..cdl import netlist_ports
+    pins = netlist_ports(netlist, cell)
+    if not pins:
+        raise tools.ToolError(f"no .subckt {cell} in {netlist}")
+    return pins
+
+
+def result_path(cell, corner, out=CHAR):
+    return os.path.join(out, corner, f"{cell}.json")
+
+
+def load(cell, corner, out=CHAR):
+    """{bench: results} of one cell at one corner."""
+    p = result_path(cell, corner, out)
+    if not os.path.exists(p):
+        raise tools.ToolError(f"{os.path.relpath(p, ROOT)} missing: run `make char` "
+                              f"(python -m umbrellapad.char --corners {corner} {cell})")
+    with open(p) as f:
+        return json.load(f)["benches"]
+
+
+def load_cost(cell, corner, out=CHAR):
+    with open(os.path.join(out, corner, f"{cell}.cost.json")) as f:
+        return json.load(f)
+
+
+class Log:
+    def __init__(self, corner, t0):
+        self.corner, self.t0 = corner, t0
+
+    def __call__(self, msg):
+        print(f"[char {self.corner} +{time.time() - self.t0:6.1f} s] {msg}", flush=True)
+
+
+def run_corner(corner_name, cells, bench_names, out, opts):
+    """Worker: one session, every (cell, bench) of one corner.  Returns
+    {cell: {bench: seconds}} or raises with the failing cell named."""
+    from .ngspice import Session
+    from . import benches
+    corner = C.get(corner_name)
+    sess = Session.get()
+    t0 = time.time()
+    log = Log(corner.name, opts.get("t_start", t0))
+    cost = {}
+    os.makedirs(os.path.join(out, corner.name), exist_ok=True)
+    for k, cell in enumerate(cells, 1):
+        res, cc = {}, {}
+        for b in benches.for_cell(cell, bench_names):
+            tb = time.time()
+            res[b.name] = b.run(sess, cell, corner, opts)
+            cc[b.name] = round(time.time() - tb, 2)
+        cost[cell] = cc
+        p = result_path(cell, corner.name, out)
+        for path, data in ((p, dict(cell=cell, corner=corner.name, benches=res)),
+                           (p[:-5] + ".cost.json", cc)):
+            tmp = path + ".tmp"
+            with open(tmp, "w") as f:
+                json.dump(data, f, indent=1, sort_keys=True)
+            os.replace(tmp, path)
+        log(f"{k}/{len(cells)} {cell}: " + ", ".join(f"{b} {s:.1f} s" for b, s in cc.items()))
+    return corner.name, cost, time.time() - t0
+
+
+# relative cost of a corner (cold and slow corners take the most steps): the
+# slowest are started first so the cores stay busy to the end
+_WEIGHT = {"ss": 1.3, "tt": 1.0, "sf": 1.1, "fs": 1.0, "ff": 0.9}
+
+
+def characterize(cells, corners, bench_names=None, out=CHAR, jobs=None, opts=None):
+    """Run every bench of every cell at every corner; returns {corner: {cell: cost}}."""
+    from . import benches
+    corners = [c if isinstance(c, C.Corner) else C.get(c) for c in corners]
+    for c in cells:
+        benches.for_cell(c, bench_names)           # unknown cell / bench: fail before starting
+    jobs = jobs or max(1, len(os.sched_getaffinity(0)))
+    order = sorted(corners, key=lambda c: (-_WEIGHT[c.process] * (1.2 if c.temp < 0 else 1.0), c.name))
+    t0 = time.time()
+    opts = dict(opts or {}, t_start=t0)
+    print(f"[char] {len(cells)} cells x {len(corners)} corners: one ngspice session per corner, "
+          f"{min(jobs, len(corners))} at a time", flush=True)
+    out_cost, errors = {}, []
+    with ProcessPoolExecutor(min(jobs, len(corners)), max_tasks_per_child=1) as ex:
+        futs = {ex.submit(run_corner, c.name, list(cells), bench_names, out, opts): c for c in order}
+        for k, f in enumerate(as_completed(futs), 1):
+            c = futs[f]
+            try:
+                name, cost, dt = f.result()
+                out_cost[name] = cost
+                print(f"[char {k}/{len(order)}] corner {name} done in {dt:.1f} s "
+                      f"(elapsed {time.time() - t0:.1f} s)", flush=True)
+            except Exception as e:          # noqa: BLE001 - reported with its corner, then raised
+                errors.append(f"corner {c.name}: {type(e).__name__}: {e}")
+                print(f"[char {k}/{len(order)}] corner {c.name} FAILED: {e}", flush=True)
+    if errors:
+        raise CharError("\n  ".join(["characterization failed:"] + errors))
+    print(f"[char] done in {time.time() - t0:.1f} s", flush=True)
+    return out_cost
+
+
+class CharError(Exception):
+    pass
+
+
+def main(argv=None):
+    import argparse
+    from .. import slices
+    ap = argparse.ArgumentParser(prog="umbrellapad.char")
+    ap.add_argument("--corners", default="all", help="comma list of corner names, or all")
+    ap.add_argument("--benches", default=None, help="comma list of benches (default: every bench of the cell)")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    try:
+        corners = C.select(a.corners)
+        cells = a.cells or slices.cell_names()
+        unknown = [c for c in cells if c not in slices.cell_names()]
+        if unknown:
+            raise InputError("command line", "cells", f"unknown cell(s) {', '.join(unknown)}")
+        characterize(cells, corners, a.benches.split(",") if a.benches else None)
+    except (InputError, CharError, tools.ToolError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,29 @@
+"""The characterization grids: Liberty indices per slice kind, the proof loads.
+
+Pad drivers (tapered, tri-state) are driven from core logic (input slews up to
+the core's 1.5 ns) and drive a board: their output tables reach 25 pF (the
+kit's gpiov2 is specified into 25 pF).  Receivers and the series-resistor stage
+take a board signal on PAD (slow slews) and drive core logic (tens to hundreds
+of fF).  Index values are in seconds and farads."""
+
+PROOF_LOADS = (10, 100, 1000)          # minimum inverters (the request's proof)
+PROOF_TR = 100e-12                     # input transition (10-90 %)
+
+GRIDS = {
+    "pad_out": dict(tr=(0.05e-9, 0.3e-9, 1.5e-9),
+                    c=(0.005e-12, 0.05e-12, 0.3e-12, 1e-12, 3e-12, 10e-12, 25e-12)),
+    "core_out": dict(tr=(0.05e-9, 0.2e-9, 1.0e-9, 4.0e-9),
+                     c=(0.001e-12, 0.005e-12, 0.02e-12, 0.05e-12, 0.1e-12, 0.3e-12)),
+}
+# the tri-state enable arcs: OE comes from core logic, PAD drives the board
+ENABLE = dict(tr=GRIDS["pad_out"]["tr"], c=GRIDS["pad_out"]["c"])
+
+
+def grid_of(kind):
+    return GRIDS["pad_out"] if kind in ("tapered", "tristate") else GRIDS["core_out"]
+
+
+def proof_loads(kind):
+    """Proof vectors per kind: drivers take all three loads; a receiver drives
+    core logic (10 and 100); the series stage none (its load is the receiver)."""
+    return {"tapered": PROOF_LOADS, "tristate": PROOF_LOADS, "receiver": PROOF_LOADS[:2]}.get(kind, ())
