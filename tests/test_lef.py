@@ -63,8 +63,15 @@ class PinsOnMetal(unittest.TestCase):
                     self.assertTrue(any(r[3] == width for r in rs), f"{cell}: {net} misses the north edge")
 
 
-@unittest.skipUnless(shutil.which("openroad") and os.path.exists(TLEF), "openroad / sky130hd tech LEF missing")
 class OpenROADRing(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        # a missing tool is a failure, never a skip
+        if not shutil.which("openroad"):
+            raise AssertionError("openroad not on PATH: the OpenROAD abutment test needs it")
+        if not os.path.exists(TLEF):
+            raise AssertionError(f"{TLEF} missing (FLOW_HOME={FLOW_HOME}): the sky130hd tech LEF is needed")
+
     def test_pads_abut(self):
         # the output drivers (input A from the core, PAD to the pad)
         cells = [c for c in slices.driver_names() if slices.load(c)[2].pins["in"] == "A"]

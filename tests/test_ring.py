@@ -13,7 +13,7 @@ from umbrellapad import ring, slices, lef
 from umbrellapad.config import Rules, Template
 from umbrellapad.frames import corner_straps
 
-TOOLS = all(shutil.which(t) for t in ("openroad", "yosys", "magic", "netgen", "klayout"))
+TOOLS = ("openroad", "yosys", "magic", "netgen", "klayout")
 
 
 class ImplantsReachEdges(unittest.TestCase):
@@ -42,10 +42,12 @@ class CornerStraps(unittest.TestCase):
         self.assertEqual(lef.pad_class("umb_corner"), "ENDCAP TOPLEFT")
 
 
-@unittest.skipUnless(TOOLS, "openroad / yosys / magic / netgen / klayout missing")
 class Ring(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        missing = [t for t in TOOLS if not shutil.which(t)]
+        if missing:     # a missing tool is a failure, never a skip
+            raise AssertionError(f"tools not on PATH, needed by the pad ring: {', '.join(missing)}")
         cls.rc = ring.run(threads=2)
         with open(os.path.join(ring.OUT, "ring.json")) as f:
             cls.r = json.load(f)
