@@ -15,6 +15,7 @@ from umbrellapad import damage
 
 CELL = "umb_drv_sym_x1"
 ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc", "umb_clamp_dio", "umb_rx_st")
+FRAMES = ("umb_vdd", "umb_spacer_5", "umb_corner")
 
 
 def digest(paths):
@@ -29,7 +30,7 @@ def digest(paths):
 
 def guarded():
     out = glob.glob(os.path.join(ROOT, "lib", "*"))
-    for c in (CELL,) + ASYM:
+    for c in (CELL,) + ASYM + FRAMES:
         out += (glob.glob(os.path.join(ROOT, "build", "cells", c, "*"))
                 + glob.glob(os.path.join(ROOT, "cells", c, "*")))
     return out
@@ -38,7 +39,7 @@ def guarded():
 class DamagedCopies(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        for c in (CELL,) + ASYM:
+        for c in (CELL,) + ASYM + FRAMES:
             built(c, f"{c}.gds")
         before = digest(guarded())
         cls.rows = damage.run_all(CELL)
@@ -58,7 +59,9 @@ class DamagedCopies(unittest.TestCase):
         self.assertEqual({r["case"] for r in rows},
                          {"clean copy", f"clean copy {ASYM[1]}", "4 LEF pin A moved (undamaged copy)",
                           "5 Liberty delay halved (undamaged copy)",
-                          "6 sf_x1 INVD<->INVU stages exchanged (undamaged copy)"})
+                          "6 sf_x1 INVD<->INVU stages exchanged (undamaged copy)",
+                          "N1 VDD-VSS met3 bridge (undamaged copy)", "N2 VDD strap cut (undamaged copy)",
+                          "N3 corner VDD arm cut (undamaged copy)"})
         for r in rows:
             self.assertFalse(r["caught"], f"undamaged copy {r['case']} fails {r['check']}: {r['value']} {r['detail']}")
 
@@ -127,6 +130,29 @@ class DamagedCopies(unittest.TestCase):
     def test_d2_schmitt_feedback_cut(self):
         self.check_lvs_caught("D2")
         self.assertEqual(self.rows_of("D2")[0]["cell"], "umb_rx_st")
+
+    def net_caught(self, case, cell, why):
+        rows = self.rows_of(case)
+        (bad,) = [r for r in rows if r["expect"]]
+        self.assertEqual(bad["cell"], cell)
+        self.assertTrue(bad["caught"], f"net check passed the damaged {cell} ({case}): {bad['detail']}")
+        self.assertIn(why, bad["detail"])
+        self.assertEqual(len(rows), 2, "the undamaged copy must run through the net check too")
+
+    def test_n1_supply_short(self):
+        self.net_caught("N1", "umb_vdd", "VDD and VSS are one net")
+
+    def test_n2_strap_cut(self):
+        self.net_caught("N2", "umb_spacer_5", "VDD met3 strap")
+
+    def test_n3_corner_arm_cut(self):
+        self.net_caught("N3", "umb_corner", "strap not continuous")
+
+    def test_t1_ntap_removed(self):
+        (r,) = self.rows_of("T1")
+        self.assertEqual((r["check"], r["cell"]), ("Magic DRC", CELL))
+        self.assertTrue(r["caught"], f"Magic DRC missed the removed n-well tap: {r['detail']}")
+        self.assertIn("nwell.4", r["detail"])
 
     def test_report_written(self):
         with open(damage.REPORT) as f:

@@ -28,6 +28,14 @@ Cases (each also run undamaged so a "caught" means something):
                     extracted by Magic -> LVS against the real hand CDL must not match
   n1_bus_cut_sf_x2  the met1 channel bus labelled n1 of umb_drv_sf_x2 cut (like
                     n2_bus_cut)                      -> LVS must not match
+  supply_short_vdd  umb_vdd with a met3 bar from the VSS to the VDD strap  -> net check
+  strap_cut_spacer_5 umb_spacer_5 with a met3.2-wide slot across the VDD strap -> net check
+  corner_arm_cut    umb_corner with a slot across the VDD strap's north arm -> net check
+  ntap_removed      umb_drv_sym_x1 with its n-well tap (the n+ guard band: tap under
+                    nsdm, and its licons) removed -> Magic DRC (nwell.4); the kit's
+                    KLayout deck has no n-well tap rule (its count is recorded)
+The net-check cases (device-less slices, which netgen cannot compare) each run
+their undamaged copy through the net check too.
 The LEF, Liberty, stage-swap and sf_x2 cases also run their check on the undamaged
 copy (its own row, expected clean).
 """
@@ -555,6 +563,102 @@ def case_n1_cut_sf_x2(cell="umb_drv_sf_x2"):
     return _lvs_case("n1_bus_cut_sf_x2", "7 sf_x2 n1 met1 bus cut", cell, f)
 
 
+def add_met3_bridge(top, rules, tpl, width=1000, overlap=100):
+    """A met3 bar from the VSS strap to the VDD strap at the middle of the slice."""
+    (x0, _), (x1, _) = top.bounding_box()
+    xc = round((x0 + x1) * 1000 / 2) // 5 * 5
+    y0, y1 = tpl.vss_y + tpl.vss_w - overlap, tpl.vdd_y + overlap
+    top.add(gdstk.rectangle(((xc - width // 2) / 1000, y0 / 1000), ((xc + width // 2) / 1000, y1 / 1000),
+                            *rules.layers["met3"]))
+    return (xc - width // 2, y0, xc + width // 2, y1)
+
+
+def cut_met3(top, rules, box):
+    """Cut a slot (box, nm) out of every met3 polygon it crosses (gdstk 'not')."""
+    m3 = [p for p in on(top, rules.layers["met3"])]
+    slot = gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000))
+    hit = [p for p in m3 if touches(p, slot)]
+    if not hit:
+        raise tools.ToolError(f"no met3 under the slot {box}")
+    layer, dt = rules.layers["met3"]
+    parts = gdstk.boolean(hit, slot, "not", layer=layer, datatype=dt)
+    remove(top, hit)
+    top.add(*parts)
+    return box
+
+
+def _net_case(name, title, cell, damage_fn):
+    """A device-less slice: the clean copy and the damaged copy, each extracted by
+    Magic and run through the net check (umbrellapad.netcheck)."""
+    from . import netcheck
+    rows = []
+    r, t = Rules(), Template()
+    for tag in ("clean", "damaged"):
+        d = case_dir(f"{name}_{tag}" if tag == "clean" else name)
+        lib, top = load_copy(cell)
+        what = damage_fn(top, r, t) if tag == "damaged" else "none"
+        g = write_copy(lib, cell, d, tag)
+        sp = extract_gds(g, cell, d)
+        res = netcheck.check(g, cell, spice=sp, rules=r, tpl=t)
+        rows.append(dict(case=title + (" (undamaged copy)" if tag == "clean" else ""), damage=what, cell=cell,
+                         check="net check (KLayout connectivity + Magic extraction)",
+                         value=res["net_check"], caught=res["net_check"] != netcheck.VERDICT_OK,
+                         expect=tag == "damaged", detail="; ".join(res["net_errors"]) or "all nets as drawn"))
+    return rows
+
+
+def case_supply_short(cell="umb_vdd"):
+    """VDD and VSS shorted by a met3 bar between the straps."""
+    def f(top, r, t):
+        return f"met3 bridge {add_met3_bridge(top, r, t)} nm from the VSS to the VDD strap"
+    return _net_case("supply_short_vdd", "N1 VDD-VSS met3 bridge", cell, f)
+
+
+def case_strap_cut(cell="umb_spacer_5"):
+    """The VDD met3 strap cut across its full height (a met3.2-wide slot)."""
+    def f(top, r, t):
+        (x0, _), (x1, _) = top.bounding_box()
+        xc = round((x0 + x1) * 1000 / 2) // 5 * 5
+        box = (xc - r("met3.2") // 2, t.vdd_y - 100, xc + r("met3.2") // 2, t.vdd_y + t.vdd_w + 100)
+        return f"slot {cut_met3(top, r, box)} nm across the VDD met3 strap"
+    return _net_case("strap_cut_spacer_5", "N2 VDD strap cut", cell, f)
+
+
+def case_corner_arm_cut(cell="umb_corner"):
+    """The corner's VDD strap cut across its north arm, between the label and the
+    arm end (the arm end is left on a net of its own)."""
+    def f(top, r, t):
+        from .frames import corner_straps
+        north = dict(corner_straps(t))["VDD"][1]
+        ym = (north[1] + 3 * north[3]) // 4 // 5 * 5
+        box = (north[0] - 100, ym, north[2] + 100, ym + r("met3.2"))
+        return f"slot {cut_met3(top, r, box)} nm across the VDD strap's north arm"
+    return _net_case("corner_arm_cut", "N3 corner VDD arm cut", cell, f)
+
+
+def case_ntap_removed(cell="umb_drv_sym_x1"):
+    """The n-well tap of a driver (the n+ guard band: tap under nsdm, and its licons)
+    removed: the n-well has no contacted tap.  Magic's deck has the rule (nwell.4);
+    the kit's KLayout deck has no n-well tap rule, so only Magic DRC can catch it
+    (the KLayout count on the damaged copy is given in the detail)."""
+    d = case_dir("ntap_removed")
+    r = Rules()
+    lib, top = load_copy(cell)
+    nsdm = on(top, r.layers["nsdm"])
+    taps = [p for p in on(top, r.layers["tap"]) if touches(p, nsdm)]
+    if not taps:
+        raise tools.ToolError(f"{cell}: no n-tap (tap under nsdm)")
+    lic = [p for p in on(top, r.layers["licon1"]) if touches(p, taps)]
+    remove(top, taps + lic)
+    g = write_copy(lib, cell, d, "damaged")
+    m, mw = magic_drc_gds(g, cell, d)
+    k, kw = klayout_drc_gds(g, cell, d)
+    dmg = f"{len(taps)} n-tap shapes (n+ guard band) and their {len(lic)} licons removed"
+    return [dict(case="T1 n-well tap removed", damage=dmg, cell=cell, check="Magic DRC", value=m,
+                 caught=m > 0, expect=True,
+                 detail=f"{mw}; KLayout deck (has no n-well tap rule): {k} {kw}")]
+
+
 # cases run on the cell given to run_all ...
 CASES = [case_clean, case_met1_spacing, case_pin_via, case_gate_licon, case_n2_cut, case_cdl_swap,
          case_lef_pin_moved, case_liberty_halved]
@@ -606,7 +710,9 @@ def case_feedback_cut(cell="umb_rx_st"):
     return _lvs_case("feedback_cut_rx_st", "D2 Schmitt receiver: feedback link cut", cell, f)
 
 
-FIXED = [(case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
+FIXED = [(case_supply_short, "umb_vdd"), (case_strap_cut, "umb_spacer_5"), (case_corner_arm_cut, "umb_corner"),
+         (case_ntap_removed, "umb_drv_sym_x1"),
+         (case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
          (case_n1_cut_sf_x2, "umb_drv_sf_x2")]
 
 

@@ -172,7 +172,7 @@ def frame_markdown(cell):
          "| pin | layer | rectangle (um) |", "|---|---|---|"]
     for layer, r, name in info["pins"]:
         L.append(f"| {name} | {layer} | {', '.join(f'{v / 1000:g}' for v in r)} |")
-    L += ["", "Checks: Magic DRC, KLayout deck, LVS (pins only: no devices), alone, abutted and between spacers."]
+    L += ["", "Checks: Magic DRC, KLayout deck, alone, abutted and between spacers; no devices, so no LVS: the net check (VDD and VSS distinct, labels on their straps, straps continuous edge to edge, no device, no other net)."]
     p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
     with open(p + ".tmp", "w") as fh:
         fh.write("\n".join(L) + "\n")

@@ -166,27 +166,32 @@ def lvs_check(cell):
     d = os.path.join(CELLS_OUT, cell)
     ok, out = tools.netgen_lvs(f"{cell}_lvs.spice", os.path.join(slices.cell_dir(cell), f"{cell}.cdl"),
                                cell, d)
-    if not ok and not slices.is_driver(cell):
-        # a slice without devices: netgen has nothing to compare ("Not checked"); the
-        # check is then that the pin lists are equal and every pin is its own net
-        txt = open(out).read()
-        ports = _subckt_ports(os.path.join(d, f"{cell}_lvs.spice"), cell)
-        if ("has no elements" in txt and "Cell pin lists are equivalent." in txt
-                and sorted(ports) == ["VDD", "VSS"]):
-            return dict(lvs="match", lvs_report=os.path.relpath(out, ROOT), lvs_note="no devices: pins only")
     return dict(lvs="match" if ok else "MISMATCH", lvs_report=os.path.relpath(out, ROOT))
 
 
-def _subckt_ports(netlist, cell):
-    from .cdl import netlist_ports
-    return netlist_ports(netlist, cell) or []
+def net_check(cell):
+    """A slice without devices: netgen has nothing to compare ("no elements ... Not
+    checked"), so it gets the net check instead of LVS (umbrellapad.netcheck: VDD and
+    VSS distinct, labels on their straps, straps continuous edge to edge, no device,
+    no other net), on the sign-off GDS and Magic's extraction of the layout."""
+    from . import netcheck
+    d = os.path.join(CELLS_OUT, cell)
+    with open(os.path.join(d, "layout.json")) as f:
+        width = json.load(f)["width"]
+    r = netcheck.check(os.path.join(d, f"{cell}.gds"), cell, spice=os.path.join(d, f"{cell}_lvs.spice"),
+                       width=width)
+    return dict(lvs=None, net_check=r["net_check"], net_errors=r["net_errors"], t_net=r["t_net"])
+
+
+def is_deviceless(cell):
+    return cell in slices.frame_names()
 
 
 def cell_checks(cell):
     r = {"cell": cell}
     r.update(magic_checks(cell))
     r.update(kl_check(cell))
-    r.update(lvs_check(cell))
+    r.update(net_check(cell) if is_deviceless(cell) else lvs_check(cell))
     return r
 
 
@@ -271,7 +276,8 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
         for k, r in enumerate(ex.map(cell_checks, cells), 1):
             results[r["cell"]] = r
             log(f"[check {k}/{n}] {r['cell']}: magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, "
-                f"LVS {r['lvs']}  ({r['t_magic'] + r['t_klayout']:.1f} s)")
+                + (f"LVS {r['lvs']}" if r["lvs"] else f"net check {r['net_check']} ({r['t_net']:.2f} s)")
+                + f"  ({r['t_magic'] + r['t_klayout']:.1f} s)")
         arrays = [(f"{c}_abut3", [c] * 3) for c in cells]
         sp = "umb_spacer_5"
         if sp in cells:     # each slice between spacer slices (the slice form of tap cells)
@@ -328,7 +334,10 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
             fails.append(f"{c}: Magic DRC {r['magic_drc']} {r['magic_why']}")
         if r["klayout_drc"]:
             fails.append(f"{c}: KLayout DRC {r['klayout_drc']} {r['klayout_why']}")
-        if r["lvs"] != "match":
+        if is_deviceless(c):
+            if r["net_check"] != "nets ok":
+                fails.append(f"{c}: net check failed: {'; '.join(r['net_errors'])}")
+        elif r["lvs"] != "match":
             fails.append(f"{c}: LVS mismatch ({r['lvs_report']})")
         rows.append(r)
     for a in arr:
@@ -342,14 +351,15 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
         json.dump(dict(cells=rows, arrays=arr, fails=fails), f, indent=1, sort_keys=True, default=str)
     # summary table
     log("")
-    log(f"{'cell':20s} {'MagicDRC':>8s} {'KLDRC':>6s} {'LVS':>8s} " +
+    log(f"{'cell':20s} {'MagicDRC':>8s} {'KLDRC':>6s} {'LVS':>8s} {'net check':>9s} " +
         " ".join(f"{c + ' tpLH/tpHL (ps) N=100':>22s}" for c in corners))
     for r in rows:
         s = []
         for corner in (corners if r["cell"] in drivers else ()):
             m = r["sim"][f"{corner}:100"]
             s.append(f"{(m.get('tplh') or 0) * 1e12:10.1f}/{(m.get('tphl') or 0) * 1e12:<10.1f} ")
-        log(f"{r['cell']:20s} {r['magic_drc']:8d} {r['klayout_drc']:6d} {r['lvs']:>8s} " + " ".join(s))
+        log(f"{r['cell']:20s} {r['magic_drc']:8d} {r['klayout_drc']:6d} {r['lvs'] or '-':>8s} "
+            f"{r.get('net_check', '-'):>9s} " + " ".join(s))
     for a in arr:
         log(f"{a['array']:28s} {a['magic_drc']:8d} {a['klayout_drc']:6d} {a['lvs'] or '':>8s}")
     log(f"[check] total {time.time() - t_all:.1f} s")

@@ -49,7 +49,12 @@ def main():
         if not a:
             return "-"
         return "ok" if not (a["magic_drc"] or a["klayout_drc"]) and a.get("lvs") in (None, "match") else "FAIL"
-    hdr = f"{'cell':22s} {'Magic DRC':>9s} {'KLayout':>8s} {'LVS':>6s} {'abut x3':>8s} {'in spacers':>10s} {'post-layout':>12s}"
+    def conn(r):
+        """(LVS, net check) columns: a device-less slice has no LVS, only its net check."""
+        if r.get("lvs") is None and "net_check" in r:
+            return "-", "ok" if r["net_check"] == "nets ok" else "FAIL"
+        return ("ok" if r.get("lvs") == "match" else "FAIL"), "-"
+    hdr = f"{'cell':22s} {'Magic DRC':>9s} {'KLayout':>8s} {'LVS':>6s} {'net check':>9s} {'abut x3':>8s} {'in spacers':>10s} {'post-layout':>12s}"
     print(hdr)
     print("-" * len(hdr))
     for r in chk["cells"]:
@@ -57,11 +62,12 @@ def main():
         sims = r.get("sim", {})
         simfail = any(f_.startswith(c + " ") and ("sim" in f_ or "bench" in f_) for f_ in chk.get("fails", []))
         post = "FAIL" if simfail or r.get("bench") == "FAIL" else ("ok" if sims or r.get("bench") else "-")
-        print(f"{c:22s} {r['magic_drc']:9d} {r['klayout_drc']:8d} {'ok' if r['lvs'] == 'match' else 'FAIL':>6s} "
+        lvs, nets = conn(r)
+        print(f"{c:22s} {r['magic_drc']:9d} {r['klayout_drc']:8d} {lvs:>6s} {nets:>9s} "
               f"{arr(c + '_abut3'):>8s} {arr(c + '_in_spacers'):>10s} {post:>12s}")
     if "strip8" in arrays:
         print(f"{'strip of 8 slices':22s} {arrays['strip8']['magic_drc']:9d} {arrays['strip8']['klayout_drc']:8d} "
-              f"{'ok' if arrays['strip8'].get('lvs') == 'match' else 'FAIL':>6s}")
+              f"{'ok' if arrays['strip8'].get('lvs') == 'match' else 'FAIL':>6s} {'-':>9s}")
     fails_chk = chk.get("fails", [])
     for f_ in fails_chk:
         print("  FAIL " + f_)

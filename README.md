@@ -194,6 +194,13 @@ any error.
   different slices (which is also LVS-checked against a netlist composed of the
   slices' hand CDLs).
 - netgen LVS against the hand CDL (property errors count as a mismatch).
+  The slices without devices (spacers, VDD / VSS slices, corner), which netgen
+  cannot compare ("no elements ... Not checked"), get a net check instead
+  (`umbrellapad/netcheck.py`, column "net check"): on KLayout's connectivity of
+  the sign-off GDS and Magic's extraction, VDD and VSS are distinct nets, every
+  pin label lies on its strap's net, each met3 strap is drawn in full and one
+  net reaches both side edges (the corner: both arm ends), there is no device
+  and no other net.
 - Magic R+C extraction; ngspice on the extracted netlists at tt and ss with 10,
   100 and 1000 minimum-inverter loads: the output follows the input.
 - `make char`: one ngspice session per corner (tt ss ff sf fs, in parallel)
@@ -215,7 +222,10 @@ any error.
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
   shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
   the tri-state slice, the RC clamp's trigger node cut, the diode marker
-  removed from the diode clamp, the Schmitt receiver's feedback link cut).
+  removed from the diode clamp, the Schmitt receiver's feedback link cut, a
+  VDD-VSS met3 bridge, a cut supply strap, a cut corner arm (net check), a
+  driver's n-well tap removed: Magic DRC nwell.4; the kit's KLayout deck has
+  no n-well tap rule).
 - a second strip (`strip_io`: VSS, diode clamp, series resistor, the three new
   receivers, grounded-gate clamp, RC clamp, VDD) is DRC- and LVS-checked the
   same way.

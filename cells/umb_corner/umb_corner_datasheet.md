@@ -12,4 +12,4 @@ Size: 15 x 15 um, CLASS ENDCAP TOPLEFT.
 | VSS | met3 | 12.8, 12.8, 15, 14.8 |
 | VSS | met3 | 12.8, 12.8, 14.8, 15 |
 
-Checks: Magic DRC, KLayout deck, LVS (pins only: no devices), alone, abutted and between spacers.
+Checks: Magic DRC, KLayout deck, alone, abutted and between spacers; no devices, so no LVS: the net check (VDD and VSS distinct, labels on their straps, straps continuous edge to edge, no device, no other net).

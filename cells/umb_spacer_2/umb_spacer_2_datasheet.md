@@ -10,4 +10,4 @@ Size: 2 x 15 um, CLASS PAD SPACER.
 | VSS | met3 | 0, 0.2, 2, 2.2 |
 | VDD | met3 | 0, 12.5, 2, 14.5 |
 
-Checks: Magic DRC, KLayout deck, LVS (pins only: no devices), alone, abutted and between spacers.
+Checks: Magic DRC, KLayout deck, alone, abutted and between spacers; no devices, so no LVS: the net check (VDD and VSS distinct, labels on their straps, straps continuous edge to edge, no device, no other net).
