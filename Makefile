@@ -6,12 +6,13 @@
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
 #   make datasheet  datasheets (cells/*/_datasheet.md, plots in build/datasheets)
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
+#   make extraction Magic R+C against KLayout-PEX, simple structures (reports/extraction.md)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 PY ?= .venv/bin/python
 export PYTHONHASHSEED := 0
 
-.PHONY: all check char views proof datasheet mismatch test cell clean venv
+.PHONY: all check char views proof datasheet mismatch extraction test cell clean venv
 
 all: $(PY)
 	$(PY) -m umbrellapad.flow build
@@ -39,6 +40,21 @@ kitref: $(PY)
 mismatch: $(PY)
 	$(PY) -m umbrellapad.mismatch
 
+# KLayout-PEX (the independent extractor) and FastCap2 live in their own venv:
+# klayout-pex installs on Python 3.12 only
+PY312 ?= $(firstword $(wildcard $(HOME)/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+PEX := .venv-pex/bin/kpex
+$(PEX): requirements-pex.txt
+	@test -n "$(PY312)" || { echo "no Python 3.12 found (set PY312=/path/to/python3.12)"; exit 1; }
+	rm -rf .venv-pex
+	$(PY312) -m venv .venv-pex
+	.venv-pex/bin/pip install -q --disable-pip-version-check -r requirements-pex.txt
+
+# the flow's R+C netlist of one driver against KPEX, plus hand / field-solver
+# checks on simple structures (reports/extraction.md); needs the build
+extraction: all $(PEX)
+	$(PY) -m umbrellapad.extraction
+
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)
 .PHONY: ring
@@ -48,7 +64,7 @@ ring: $(PY)
 cell: $(PY)
 	$(PY) -m umbrellapad.flow all $(CELL)
 
-test: $(PY)
+test: $(PY) $(PEX)
 	$(PY) -m umbrellapad.signoff
 
 $(PY):

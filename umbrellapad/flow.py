@@ -7,6 +7,7 @@ Cells run in parallel up to nproc; every step prints progress and time."""
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import time
@@ -73,9 +74,34 @@ quit -noprompt
 
 RC_DIR = "/tmp/umbrellapad-rc"      # fixed path: see rc_extract
 
+# Magic 8.3: `extresist` reads <cell>.ext and works on the cell under the box; in
+# batch mode nothing sets the box until `select top cell`, and without it the
+# command prints "Couldn't find def corresponding to box" and writes nothing.
+# (`extract do resistance` runs a pass of its own inside `extract all`, on the
+# nets its delay test picks, which is why R appeared at all before.)
+RC_EXTRACT = """load {cell}
+extract all
+select top cell
+extresist tolerance 10
+extresist all
+quit -noprompt
+"""
+RC_NETLIST = """ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o {cell}_rc.spice {cell}
+quit -noprompt
+"""
 
-def rc_extract(cell, d, rc):
-    """Magic's resistance extraction sums parasitics in an order that follows its
+
+def rc_extract(cell, d, rc, caps_once=True):
+    """R+C netlist for simulation: every net gets its resistance network
+    (extresist on all nets), each capacitance counted once (ground_caps_once;
+    caps_once=False keeps the capacitors as extresist writes them, for the
+    extraction check's damaged case).
+
+    Magic's resistance extraction sums parasitics in an order that follows its
     heap addresses, so the last digit of some values changes with address layout
     (and with the length of the working path).  For a reproducible netlist (and so
     a reproducible Liberty) it runs in a fixed folder with address randomization
@@ -88,23 +114,123 @@ def rc_extract(cell, d, rc):
         shutil.rmtree(w, ignore_errors=True)
         os.makedirs(w)
         shutil.copy(os.path.join(d, f"{cell}.mag"), w)
-        tools.magic(f"""load {cell}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -o {cell}_rc.spice
-quit -noprompt
-""", w, "magic_rc", norandom=True)
-        for f in os.listdir(w):
-            shutil.copy(os.path.join(w, f), rc)
-        shutil.rmtree(w, ignore_errors=True)
+        try:
+            txt = tools.magic(RC_EXTRACT.format(cell=cell), w, "magic_rc", norandom=True)
+            extresist_ran(txt, os.path.join(w, f"{cell}.ext"), cell, os.path.join(rc, "magic_rc.log"))
+            if caps_once:
+                ground_caps_once(os.path.join(w, f"{cell}.ext"), os.path.join(w, f"{cell}.res.ext"))
+            tools.magic(RC_NETLIST.format(cell=cell), w, "magic_rc_netlist", norandom=True)
+        finally:
+            for f in os.listdir(w):
+                shutil.copy(os.path.join(w, f), rc)
+            shutil.rmtree(w, ignore_errors=True)
+
+
+def extresist_ran(txt, ext, cell, where):
+    """extresist must have run and given every net of the .ext (each `node` line;
+    a substrate without geometry has none) its network: it logs "Adding  NET"
+    per net; "Couldn't find def" means it did nothing."""
+    if "Couldn't find def corresponding to box" in txt:
+        raise tools.ToolError(f"{cell}: extresist found no cell under the box and extracted nothing; see {where}")
+    if len(re.findall(r"^Total Nets: \d+", txt, re.M)) != 1:
+        raise tools.ToolError(f"{cell}: extresist printed no net count (one run expected); see {where}")
+    added = set(re.findall(r"^Adding  (\S+?)(?:;|$)", txt, re.M))
+    with open(ext) as f:
+        lines = [_ext_fields(ln) for ln in f]
+    # a resistor device's body (e.g. res_generic_po under rpm) is a node of the
+    # device, not a wire: it has no network of its own
+    bodies = set()
+    for f in lines:
+        if f[:2] == ["device", "rsubckt"]:
+            q = [t for t in f if t.startswith('"')]      # substrate, body, then the ends
+            bodies.add(q[1].strip('"'))
+    nets = [f[1].strip('"') for f in lines if f and f[0] == "node" and f[1].strip('"') not in bodies]
+    missing = sorted(set(nets) - added)
+    if missing or not nets:
+        raise tools.ToolError(f"{cell}: extresist gave no network to {', '.join(missing) or 'any net'}; "
+                              f"see {where}")
+    return len(nets)
+
+
+def _ext_fields(ln):
+    """Split a .ext line, keeping quoted names whole."""
+    return re.findall(r'"[^"]*"|\S+', ln)
+
+
+def ground_caps_once(ext, res_ext):
+    """Count every capacitance once in the R+C netlist.
+
+    extresist reads no substrate capacitance from the .ext: the capacitance it
+    spreads over a net's new nodes ("rnode", in proportion to their area) is the
+    sum of the net's coupling capacitors, moved to the substrate.  ext2spice then
+    writes the rnode capacitors to the substrate, keeps the net's own substrate
+    capacitance on the node that kept the net's name, and keeps every coupling
+    capacitor too: each coupling is counted three times (once as itself, once to
+    ground at each end) and the substrate part stays lumped.
+
+    Here, for every net with a network, the rnode capacitors are rescaled to sum
+    to the net's substrate capacitance (so it is spread by area along the net),
+    and that lumped substrate capacitance is taken off the node line; the
+    coupling capacitors stay, once, between the nets' named nodes.  Per net the
+    totals then equal Magic's plain C extraction of the same layout."""
+    with open(ext) as f:
+        lines = f.read().splitlines()
+    node_c = {}
+    for ln in lines:
+        f = _ext_fields(ln)
+        if f and f[0] in ("node", "substrate"):
+            node_c[f[1].strip('"')] = float(f[3])
+    with open(res_ext) as f:
+        rlines = f.read().splitlines()
+    spread = {}
+    for ln in rlines:
+        f = _ext_fields(ln)
+        if f and f[0] == "killnode":
+            raise tools.ToolError(f"{res_ext}: killnode {f[1]}: a net lost its named node; "
+                                  "its coupling capacitors would have no node")
+        if f and f[0] == "rnode":
+            net = _rc_net(f[1].strip('"'), node_c, res_ext)
+            c = float(f[3])
+            if c < 0:
+                raise tools.ToolError(f"{res_ext}: rnode {f[1]} has negative capacitance {c}")
+            spread[net] = spread.get(net, 0.0) + c
+    scale = {n: node_c[n] / s for n, s in spread.items() if s > 0}
+    out = []
+    for ln in rlines:
+        f = _ext_fields(ln)
+        if f and f[0] == "rnode":
+            net = _rc_net(f[1].strip('"'), node_c, res_ext)
+            if net in scale:
+                f[3] = f"{float(f[3]) * scale[net]:.6g}"
+            ln = " ".join(f)
+        out.append(ln)
+    _write(res_ext, out)
+    out = []
+    for ln in lines:
+        f = _ext_fields(ln)
+        if f and f[0] in ("node", "substrate") and f[1].strip('"') in scale:
+            f[3] = "0"
+            ln = " ".join(f)
+        out.append(ln)
+    _write(ext, out)
+    return {n: node_c[n] for n in scale}
+
+
+def _rc_net(name, nets, where):
+    """The net of an extresist node: the net's own name, or name.tK / name.nK."""
+    if name in nets:
+        return name
+    m = re.match(r"^(.*)\.[tn]\d+$", name)
+    if not m or m.group(1) not in nets:
+        raise tools.ToolError(f"{where}: rnode {name!r} belongs to no net of the .ext")
+    return m.group(1)
+
+
+def _write(path, lines):
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    os.replace(tmp, path)
 
 
 def diode_units(ln):
@@ -128,7 +254,9 @@ def canonical_netlist(path):
     simulator's numbers then differ in the fourth digit.  Sort the elements by
     their content and renumber them, so the same layout gives the same file."""
     lines = []
-    for ln in open(path).read().splitlines():
+    with open(path) as f:
+        text = f.read().splitlines()
+    for ln in text:
         if ln.startswith("+") and lines:
             lines[-1] += " " + ln[1:].strip()
         else:
@@ -138,6 +266,8 @@ def canonical_netlist(path):
         ln = diode_units(ln)
         w = ln.split()
         if w and w[0][0].upper() in "RCX" and not w[0].startswith("*"):
+            if w[0][0].upper() in "RC" and len(w) == 4:
+                w[1:3] = sorted(w[1:3])      # a two-terminal R or C has no direction
             body.append((w[0][0].upper(), " ".join(w[1:])))
         else:
             if body:
