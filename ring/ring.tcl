@@ -3,20 +3,22 @@
 # Run by umbrellapad/ring.py (`make ring`), in build/ring/, as
 #   openroad -no_init -exit <this file>
 # with $::env(UMB_RING_PARAMS) naming a Tcl file of `set` lines that ring.py
-# writes from the repository's sources (paths, the slice template's strap
-# positions, the thread count):
+# writes (paths and the thread count only):
 #   platform      ORFS sky130hd platform folder (tech LEF, std-cell LEF/lib, tracks)
-#   cell_lefs     our slices' LEFs (build/cells/<cell>/<cell>.lef)
+#   umb_lef       the library LEF (build/lib/umbrellapad.lef: sites and every cell)
+#   umb_tcl       the library's ring recipe (lib/umbrellapad.tcl)
 #   umb_lib       our Liberty (lib/umbrellapad__tt_1v80_25C.lib)
 #   netlist       the Yosys netlist (build/ring/ring_synth.v)
-#   slice_h       slice height (um): the IO row depth and the corner size
-#   vdd_band      {d0 d1}: VDD strap distance (um) from the die edge, every side
-#   vss_band      {d0 d1}: VSS strap distance (um) from the die edge, every side
+#   variant       "ring": the whole block; "misrotated": the pad ring only, built
+#                 with make_io_sites' default rotations (what the recipe prevents),
+#                 written to misrotated.def for the ring check to reject
 #   threads       worker threads
 #
-# Floorplan: 130 x 130 um die, a ring of umbrellapad slices 15 um deep on the
-# die edge (core side of every slice facing the core), four umb_corner corners,
-# spacers filling the gaps, a small sky130_fd_sc_hd core in the middle.
+# Floorplan: 456 x 456 um die (five 60 um I/O cells fit a row between the 78 um
+# corners), a ring of umbrellapad I/O cells, supply pads, fillers and corners
+# with their bond pads at the die edge, and an 84 um core of sky130_fd_sc_hd in
+# the middle.  The pad ring is the library's recipe (umb_* procs); the only
+# numbers here are the die, the core and the core's power grid.
 # Outputs (in the working folder): ring.def, ring.odb, ring_pwr.v (the routed
 # netlist with supplies), drt.rpt (detailed-route violations), and UMB lines on
 # stdout that ring.py reads.
@@ -24,63 +26,51 @@
 source $::env(UMB_RING_PARAMS)
 set_thread_count $threads
 
-set die 130
-set core_margin 27     ;# core area inset: 12 um of routing channel inside the ring
+set die 456
+set core_lo 186
+set core_hi 270
 
 # ------------------------------------------------------------------ libraries
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
 read_lef $platform/lef/sky130_fd_sc_hd_merged.lef
-foreach f $cell_lefs { read_lef $f }
+read_lef $umb_lef
 read_liberty $platform/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_liberty $umb_lib
 read_verilog $netlist
 link_design ring_top
 
-initialize_floorplan -die_area "0 0 $die $die" \
-  -core_area "$core_margin $core_margin [expr {$die - $core_margin}] [expr {$die - $core_margin}]" \
-  -site unithd
+initialize_floorplan -die_area "0 0 $die $die" -core_area "$core_lo $core_lo $core_hi $core_hi" -site unithd
 source $platform/make_tracks.tcl
+source $umb_tcl
 
 # ------------------------------------------------------------------ pad ring
-# IO rows: sites 1 um wide and slice_h deep, corners slice_h square.  Our slices
-# have the core side at y = 0, so the horizontal / vertical rows turn them by
-# R180 (south: core side up; the other rows follow from OpenROAD's rotation).
-make_fake_io_site -name UMB_IO -width 1 -height $slice_h
-make_fake_io_site -name UMB_CORNER -width $slice_h -height $slice_h
-make_io_sites -horizontal_site UMB_IO -vertical_site UMB_IO -corner_site UMB_CORNER \
-  -offset 0 -rotation_horizontal R180 -rotation_vertical R180
-
-# the pad plan: -location is the lower (left / bottom) edge along the row, um
-place_pad -row IO_SOUTH -location 15 u_pad0
-place_pad -row IO_SOUTH -location 35 -master umb_vdd u_vdd_s
-place_pad -row IO_SOUTH -location 55 u_pad1
-place_pad -row IO_SOUTH -location 75 u_pad8
-place_pad -row IO_SOUTH -location 95 u_rxc
-place_pad -row IO_EAST  -location 17 u_pad2
-place_pad -row IO_EAST  -location 40 -master umb_vss u_vss_e
-place_pad -row IO_EAST  -location 63 u_pad3
-place_pad -row IO_EAST  -location 86 u_pad9
-place_pad -row IO_NORTH -location 86 u_pad4
-place_pad -row IO_NORTH -location 63 -master umb_vdd u_vdd_n
-place_pad -row IO_NORTH -location 40 u_pad5
-place_pad -row IO_NORTH -location 17 u_rxr
-place_pad -row IO_WEST  -location 86 u_pad6
-place_pad -row IO_WEST  -location 63 -master umb_vss u_vss_w
-place_pad -row IO_WEST  -location 40 u_pad7
-
-place_corners umb_corner
-foreach row {IO_SOUTH IO_EAST IO_NORTH IO_WEST} {
-  place_io_fill -row $row umb_spacer_20 umb_spacer_10 umb_spacer_5 umb_spacer_2 umb_spacer_1
+set plan {
+  IO_SOUTH {u_clk u_rst u_vdd u_p0 u_p1}
+  IO_EAST  {u_p2 u_p3 u_p4 u_p5}
+  IO_NORTH {u_p6 u_p7 u_p8 u_vss}
+  IO_WEST  {u_p9 u_en u_clr}
+}
+if {$variant eq "misrotated"} {
+  # make_io_sites at its default rotation: every cell's core side on the die edge
+  make_io_sites -horizontal_site UMB_IO -vertical_site UMB_IO -corner_site UMB_IO_CORNER -offset 0
+  foreach {row insts} $plan { umb_io_place $row $insts }
+  place_corners umb_io_corner
+  foreach row {IO_SOUTH IO_EAST IO_NORTH IO_WEST} {
+    place_io_fill -row $row umb_io_fill_20 umb_io_fill_10 umb_io_fill_5 umb_io_fill_2 umb_io_fill_1
+  }
+  connect_by_abutment
+  foreach n [umb::ring_nets] {
+    puts "UMB ring_net [$n getName] [$n getSigType] [llength [$n getITerms]]"
+  }
+  umb_io_terminals
+  write_def misrotated.def
+  exit
 }
 
-# supply rings by abutment alone: every slice's and corner's VDD (VSS) strap
-# must land on one net, or the straps do not meet
-connect_by_abutment
+umb_io_sites
+foreach {row insts} $plan { umb_io_place $row $insts }
+set ring_nets [umb_io_ring]
 set block [ord::get_db_block]
-set ring_nets {}
-foreach n [$block getNets] {
-  if {[string match *_RING [$n getName]]} { lappend ring_nets $n }
-}
 set ring_insts 0
 foreach i [$block getInsts] {
   if {[string match umb_* [[$i getMaster] getName]]} { incr ring_insts }
@@ -91,19 +81,14 @@ foreach n $ring_nets {
 puts "UMB ring_insts $ring_insts"
 
 # the ring nets are the design's VDD / VSS; std cells join by name
+umb_io_join_rings VDD VSS
 add_global_connection -net VDD -pin_pattern {^(VDD|VPWR|VPB)$} -power
 add_global_connection -net VSS -pin_pattern {^(VSS|VGND|VNB)$} -ground
 global_connect
-foreach n $ring_nets {
-  set to [$block findNet [expr {[$n getSigType] eq "POWER" ? "VDD" : "VSS"}]]
-  foreach it [$n getITerms] { $it disconnect; $it connect $to }
-  odb::dbNet_destroy $n
-}
 
-# die pins on the pad-side pins of the drivers and of the supply slices
-foreach p {u_pad*/PAD u_rx*/PAD u_vdd_*/VDD u_vss_*/VSS} { place_io_terminals -allow_non_top_layer $p }
+# die pins on the bond pads (met5, the top layer)
+umb_io_terminals
 remove_io_rows
-
 
 # ------------------------------------------------------------------ core power
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
@@ -115,10 +100,10 @@ add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 13.6 -offset 5
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 
-# pdngen keeps the met4 stripes in the core area and knows nothing of the
-# slices' met3 straps: extend every stripe over the ring's straps of its net
-# (south and north rows) and drop a via3 array (M3M4_PR cuts, 0.4 um pitch)
-# where stripe and strap overlap.
+# pdngen keeps the met4 stripes in the core area: extend every stripe over the
+# straps of its net in the south and north rows (umb_io_strap_bands: where the
+# library's straps lie) and drop a via3 array (M3M4_PR cuts, 0.4 um pitch) where
+# stripe and strap overlap.
 proc umb_um {v} { return [expr {round($v * 1000)}] }
 proc umb_extend {net lo hi bands} {
   set block [ord::get_db_block]
@@ -147,14 +132,12 @@ proc umb_extend {net lo hi bands} {
   puts "UMB pdn_extend $net [llength $xs] $ncut"
 }
 set D [umb_um $die]
-lassign $vdd_band a b
-set vdd [list [umb_um $a] [umb_um $b]]
-lassign $vss_band a b
-set vss [list [umb_um $a] [umb_um $b]]
-umb_extend VDD [lindex $vdd 0] [expr {$D - [lindex $vdd 0]}] \
-  [list $vdd [list [expr {$D - [lindex $vdd 1]}] [expr {$D - [lindex $vdd 0]}]]]
-umb_extend VSS [lindex $vss 0] [expr {$D - [lindex $vss 0]}] \
-  [list $vss [list [expr {$D - [lindex $vss 1]}] [expr {$D - [lindex $vss 0]}]]]
+foreach {net band} [umb_io_strap_bands] {
+  lassign $band a b
+  set a [umb_um $a]
+  set b [umb_um $b]
+  umb_extend $net $a [expr {$D - $a}] [list [list $a $b] [list [expr {$D - $b}] [expr {$D - $a}]]]
+}
 
 # ------------------------------------------------------------------ place, route
 global_placement -density 0.35
@@ -168,6 +151,7 @@ detailed_route -output_drc drt.rpt -verbose 0
 
 write_def ring.def
 write_verilog -include_pwr_gnd ring_pwr.v
+write_verilog ring.v
 write_db ring.odb
 
 set n_std 0

@@ -76,7 +76,7 @@ class Determinism(unittest.TestCase):
             a, b = os.path.join(tmp, "a"), os.path.join(tmp, "b")
             slices.generate("umb_drv_sym_x2", a)
             slices.generate("umb_drv_sym_x2", b)
-            for f in ("umb_drv_sym_x2.mag", "umb_drv_sym_x2_gen.gds", "layout.json"):
+            for f in ("umb_drv_sym_x2.mag", os.path.join("work", "umb_drv_sym_x2_gen.gds"), "layout.json"):
                 self.assertTrue(filecmp.cmp(os.path.join(a, f), os.path.join(b, f), shallow=False), f)
             self.assertTrue(filecmp.cmp(os.path.join(a, "umb_drv_sym_x2.mag"),
                                         built("umb_drv_sym_x2", "umb_drv_sym_x2.mag"), shallow=False),

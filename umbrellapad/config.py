@@ -9,6 +9,7 @@ from . import ROOT, InputError
 
 RULES_FILE = os.path.join(ROOT, "rules", "sky130A.toml")
 TEMPLATE_FILE = os.path.join(ROOT, "templates", "slice.toml")
+PAD_TEMPLATE_FILE = os.path.join(ROOT, "templates", "pad.toml")
 
 
 def _load(path):
@@ -174,6 +175,71 @@ class Template:
             raise InputError(p, "straps", "VSS and VDD straps closer than met3.2")
         if self.ring_w < r("licon.1") + 2 * r("licon.7"):
             raise InputError(p, "guard.ring_width", "too narrow for a tap contact (licon.7)")
+
+
+class PadTemplate:
+    """templates/pad.toml: the I/O cell frame, the bond pad and the receiver link.
+    Lengths in nm.  `slice` is the slice Template the I/O cells are composed of."""
+
+    def __init__(self, path=PAD_TEMPLATE_FILE, rules=None, slice_tpl=None):
+        self.path = path
+        rules = rules or Rules()
+        self.slice = slice_tpl or Template(rules=rules)
+        d = _load(path)
+        g = rules.grid
+
+        def nm(sec, key):
+            if sec not in d:
+                raise InputError(path, sec, "section missing")
+            v = _num(path, d[sec], key, f"{sec}.{key}")
+            n = round(v * 1000)
+            if abs(v * 1000 - n) > 1e-6 or n % g:
+                raise InputError(path, f"{sec}.{key}", f"{v} um is off the {g} nm grid")
+            return n
+        self.width, self.height, self.site_w = nm("io", "width"), nm("io", "height"), nm("io", "site_width")
+        self.bx, self.by, self.bw = nm("bondpad", "x"), nm("bondpad", "y"), nm("bondpad", "width")
+        self.opening, self.enclosure = nm("bondpad", "opening"), nm("bondpad", "enclosure")
+        self.m2_top, self.m3_top, self.m4_top = (nm("bondpad", k) for k in ("m2_top", "m3_top", "m4_top"))
+        self.link_lo, self.link_hi, self.link_w = nm("link", "y_low"), nm("link", "y_high"), nm("link", "width")
+        self.check(rules)
+
+    @property
+    def bond_height(self):
+        """Height of the bond pad cell: the via bands, the opening and its met5 enclosure."""
+        return self.m4_top + 2 * self.enclosure + self.opening
+
+    def opening_rect(self):
+        """The passivation opening in bond pad cell coordinates (nm)."""
+        x0 = (self.bw - self.opening) // 2
+        y0 = self.m4_top + self.enclosure
+        return (x0, y0, x0 + self.opening, y0 + self.opening)
+
+    def check(self, r):
+        p, t = self.path, self.slice
+        if self.width % t.width:
+            raise InputError(p, "io.width", f"{self.width / 1000:g} um is not a whole number of "
+                             f"{t.width / 1000:g} um slices")
+        if self.width % self.site_w or t.height % self.site_w or self.site_w <= 0:
+            raise InputError(p, "io.site_width", "must divide the I/O width and the slice height")
+        if self.by < t.height + r("met2.3b"):
+            raise InputError(p, "bondpad.y", f"closer than met2.3b ({r.um('met2.3b')} um) to the slices' top edge")
+        if self.bx < r("met5.2") // 2 or self.bx + self.bw > self.width - r("met5.2") // 2:
+            raise InputError(p, "bondpad.x", "met5 of neighbouring I/O cells closer than met5.2")
+        if self.by + self.bond_height > self.height:
+            raise InputError(p, "io.height", f"bond pad (top at {(self.by + self.bond_height) / 1000:g} um) "
+                             "does not fit")
+        if self.opening + 2 * self.enclosure > self.bw:
+            raise InputError(p, "bondpad.opening", "opening plus enclosure wider than the plates")
+        if self.bw - self.opening + (self.bx * 2) < r("pad.2"):
+            raise InputError(p, "bondpad.opening", "openings of neighbouring I/O cells closer than pad.2")
+        v2 = r("via2.1a") + 2 * r("via2.5")
+        v3 = r("via3.1") + 2 * r("via3.5")
+        v4 = r("via4.1") + 2 * r("via4.4")
+        if self.m2_top < v2 or self.m3_top - self.m2_top < v3 or self.m4_top - self.m3_top < v4:
+            raise InputError(p, "bondpad.m2_top", "a via band is too narrow for its cut and enclosure")
+        if self.link_w < r("met3.1") or not (t.vss_y + t.vss_w + r("met3.2") <= self.link_lo - self.link_w // 2
+                                             and self.link_hi + self.link_w // 2 + r("met3.2") <= t.vdd_y):
+            raise InputError(p, "link", "the met3 link must lie between the straps with met3.2 to both")
 
 
 STAGE_KINDS = {

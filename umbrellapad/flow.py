@@ -49,6 +49,17 @@ def build(cells):
     write_views(cells)
 
 
+def build_all():
+    """`make`: every slice, then the pad cells built on them, then the library views
+    (build/lib/: merged LEF with the sites, CDL, Verilog, the ring recipe)."""
+    from . import iocells, ioviews
+    build(slices.cell_names())
+    iocells.build()
+    ioviews.write_verilog(iocells.names(), committed=False)
+    for p in ioviews.write_library():
+        log(f"[build] {os.path.relpath(p, ROOT)}")
+
+
 # ---------------------------------------------------------------- checks
 def magic_checks(cell):
     """Magic full DRC, LVS extraction, and R+C extraction for simulation."""
@@ -365,12 +376,22 @@ def main(argv=None):
     ap.add_argument("step", choices=["build", "check", "all"])
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    cells = a.cells or slices.cell_names()
+    from . import iocells, iocheck
+    cells = [c for c in a.cells if not iocells.is_io(c)] if a.cells else slices.cell_names()
+    pads = [c for c in a.cells if iocells.is_io(c)] if a.cells else iocells.names()
     try:
         if a.step in ("build", "all"):
-            build(cells)
+            if a.cells:
+                if cells:
+                    build(cells)
+                if pads:
+                    iocells.build(pads)
+            else:
+                build_all()
         if a.step in ("check", "all"):
-            return check(cells)
+            rc = check(cells) if cells else 0
+            rc_pads = iocheck.run(pads) if pads else 0
+            return rc or rc_pads
     except InputError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

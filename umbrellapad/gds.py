@@ -4,9 +4,23 @@ import datetime
 import gdstk
 
 
-def write_gds(r, L, path):
+def write_gds(r, L, path, refs=()):
+    """refs: [(cell, x nm, y nm, gds path)]: instances of cells taken, with their
+    whole tree, from the GDS files named (the parts of a composed cell)."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    have = {}
+    for name, _, _, src in refs:
+        if name in have:
+            continue
+        for c in gdstk.read_gds(src).cells:
+            if c.name not in have:
+                have[c.name] = c
+                lib.add(c)
+        if name not in have:
+            raise ValueError(f"{src}: no cell {name}")
     c = lib.new_cell(L.name)
+    for name, x, y, _ in refs:
+        c.add(gdstk.Reference(have[name], (x / 1000, y / 1000)))
     for layer in sorted(L.shapes):
         ld, dt = r.layers[layer]
         for (x0, y0, x1, y1) in L.shapes[layer]:

@@ -44,9 +44,9 @@ def klayout_values():
 
 
 def _aliases(name):
-    """The KLayout deck writes met1/met2/met3 as m1/m2/m3 and splits some rules
+    """The KLayout deck writes met1..met5 as m1..m5 and splits some rules
     into _a/_b variants (via.1a_a ...)."""
-    base = re.sub(r"^met([123])\.", r"m\1.", name)
+    base = re.sub(r"^met([1-5])\.", r"m\1.", name)
     return [name, base, name + "_a", base + "_a"]
 
 

@@ -1,9 +1,12 @@
-"""LEF view (CLASS PAD) of every slice, from the built layout.json and Magic's GDS.
+"""LEF view (CLASS PAD) of every slice and pad cell, from the built layout.json
+and Magic's GDS.
 
 Pins come from layout.json (the generator's pin rectangles); obstructions from
-the drawn shapes in the Magic-written GDS: met2/met3 shapes that are not pins,
-and one full-cell rectangle on li1 and met1.  No SITE is written: the slices
-are placed in an OpenROAD pad ring on sites made with make_fake_io_site.
+the drawn shapes in the Magic-written GDS (flattened): met2..met4 shapes that
+are not pins, and one full-cell rectangle on li1 and met1.  Every MACRO names
+its SITE (CLASS PAD), defined in lib/umbrellapad_sites.lef (sites_text()):
+UMB_SLICE / UMB_SLICE_CORNER for the slices, UMB_IO / UMB_IO_CORNER for the
+pad-height cells, so OpenROAD's make_io_sites needs no fake site.
 Output is written to cells/<cell>/<cell>.lef (committed) and to the build folder."""
 import json
 import os
@@ -44,7 +47,9 @@ def drawn(gds_path, cell, rules, layer):
 
 
 def _directions(cell):
-    from . import slices
+    from . import slices, iocells
+    if iocells.is_io(cell):
+        return iocells.directions(cell)
     if slices.is_driver(cell):
         return slices.load(cell)[2].directions()
     return DIRECTION
@@ -54,7 +59,9 @@ def pad_class(cell):
     """CLASS (after the word CLASS): drivers PAD OUTPUT, supply slices PAD POWER,
     spacers PAD SPACER, the corner ENDCAP TOPLEFT (what OpenROAD's place_corners
     takes for a corner master; the kit's sky130 pad corner is an ENDCAP too)."""
-    from . import slices
+    from . import slices, iocells
+    if iocells.is_io(cell):
+        return iocells.lef_class(cell)
     if slices.is_driver(cell):
         k = slices.load(cell)[2].kind
         return {"receiver": "PAD INPUT", "rcclamp": "PAD POWER", "padclamp": "PAD INOUT",
@@ -66,7 +73,67 @@ def pad_class(cell):
             "corner": "ENDCAP TOPLEFT"}[kind]
 
 
+SITES = (  # name, what, width and height from the templates (nm)
+    ("UMB_SLICE", "slice rows: 1 um wide, the slice height deep"),
+    ("UMB_SLICE_CORNER", "slice corner: slice height square"),
+    ("UMB_IO", "I/O rows: io.site_width wide, the pad cell height deep"),
+    ("UMB_IO_CORNER", "pad corner: pad cell height square"),
+)
+
+
+def site_sizes():
+    from .config import Template, PadTemplate
+    r = Rules()
+    t = Template(rules=r)
+    pt = PadTemplate(rules=r, slice_tpl=t)
+    return {"UMB_SLICE": (1000, t.height), "UMB_SLICE_CORNER": (t.height, t.height),
+            "UMB_IO": (pt.site_w, pt.height), "UMB_IO_CORNER": (pt.height, pt.height)}
+
+
+def site_of(cell):
+    """The SITE a cell's LEF names (None for the bond pad, a COVER cell)."""
+    from . import iocells
+    cls = pad_class(cell)
+    if cls.startswith("COVER"):
+        return None
+    io = iocells.is_io(cell)
+    if cls.startswith("ENDCAP"):
+        return "UMB_IO_CORNER" if io else "UMB_SLICE_CORNER"
+    return "UMB_IO" if io else "UMB_SLICE"
+
+
+def sites_text():
+    sz = site_sizes()
+    out = ["# umbrellapad I/O sites (CLASS PAD), written by umbrellapad/lef.py from the templates.",
+           "# Read after the technology LEF and before the cell LEFs; OpenROAD:",
+           "#   make_io_sites -horizontal_site UMB_IO -vertical_site UMB_IO -corner_site UMB_IO_CORNER ...",
+           "# (ring/umbrellapad.tcl: umb_io_sites gives the rotations that turn the cells to the core).",
+           "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    for name, what in SITES:
+        w, h = sz[name]
+        out += [f"# {what}", f"SITE {name}", "  CLASS PAD ;", "  SYMMETRY R90 ;", f"  SIZE {um(w)} BY {um(h)} ;",
+                f"END {name}", ""]
+    return "\n".join(out + ["END LIBRARY", ""])
+
+
+SITES_LEF = os.path.join(ROOT, "lib", "umbrellapad_sites.lef")
+
+
+def write_sites(committed=True):
+    dests = [os.path.join(BUILD_CELLS, "..", "lib", "umbrellapad_sites.lef")]
+    if committed:
+        dests.append(SITES_LEF)
+    txt = sites_text()
+    for p in dests:
+        os.makedirs(os.path.dirname(p), exist_ok=True)
+        with open(p + ".tmp", "w", newline="\n") as f:
+            f.write(txt)
+        os.replace(p + ".tmp", p)
+    return dests
+
+
 def lef_text(cell, d, rules=None):
+    from . import iocells
     rules = rules or Rules()
     with open(os.path.join(d, "layout.json")) as f:
         info = json.load(f)
@@ -74,21 +141,28 @@ def lef_text(cell, d, rules=None):
     pins = info["pins"]
     gds = os.path.join(d, f"{cell}.gds")
     cls = pad_class(cell)
-    if cls.startswith("ENDCAP"):
+    site = site_of(cell)
+    io = iocells.is_io(cell)
+    if cls.startswith("COVER"):
         head = [
-            f"# {cell}: LEF view of the umbrellapad corner slice, written by umbrellapad/lef.py.",
+            f"# {cell}: LEF view of the umbrellapad bond pad, written by umbrellapad/lef.py.",
+            "# Units um. The I/O cells carry it already; as a COVER BUMP cell it can also be",
+            "# placed on its own (place_bondpad) over a met2 landing of the same size.",
+        ]
+    elif cls.startswith("ENDCAP"):
+        head = [
+            f"# {cell}: LEF view of the umbrellapad {'pad' if io else 'slice'} corner, written by umbrellapad/lef.py.",
             "# Units um; drawn as place_corners puts it at the south-west die corner (R0):",
-            "# die corner at (0, 0), core at the opposite corner. Place on a",
-            f"# make_fake_io_site corner site {um(W)} x {um(H)}; the L-shaped VDD/VSS met3",
-            "# straps join both neighbouring rows with connect_by_abutment.",
+            f"# die corner at (0, 0), core at the opposite corner; SITE {site}",
+            f"# ({um(W)} x {um(H)}); the L-shaped VDD/VSS met3 straps join both",
+            "# neighbouring rows with connect_by_abutment.",
         ]
     else:
         head = [
-            f"# {cell}: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.",
-            "# Units um; core side at y = 0, pad side at y = SIZE height.",
-            "# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor",
-            f"# of {um(W)}, height {um(H)}). VDD/VSS met3 straps span the full width and",
-            "# join neighbours with connect_by_abutment.",
+            f"# {cell}: LEF view of an umbrellapad {'I/O cell' if io else 'I/O slice'}, written by umbrellapad/lef.py.",
+            f"# Units um; core side at y = 0, {'die edge' if io else 'pad side'} at y = SIZE height.",
+            f"# SITE {site} (lib/umbrellapad_sites.lef); VDD/VSS met3 straps span the full",
+            "# width and join neighbours with connect_by_abutment.",
         ]
     out = head + [
         "VERSION 5.8 ;",
@@ -101,7 +175,7 @@ def lef_text(cell, d, rules=None):
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {um(W)} BY {um(H)} ;",
         "  SYMMETRY X Y R90 ;",
-    ]
+    ] + ([f"  SITE {site} ;"] if site else [])
     byname = {}
     for layer, r, name in pins:
         byname.setdefault(name, []).append((layer, r))
@@ -116,9 +190,10 @@ def lef_text(cell, d, rules=None):
                     f"        {_shape(((r[0], r[1]), (r[2], r[1]), (r[2], r[3]), (r[0], r[3])))}"]
         out += ["    END", f"  END {name}"]
     out += ["  OBS"]
-    for layer in ("li1", "met1"):
-        out += [f"    LAYER {layer} ;", f"      RECT 0.000 0.000 {um(W)} {um(H)} ;"]
-    for layer in ("met2", "met3"):
+    if not cls.startswith("COVER"):
+        for layer in ("li1", "met1"):
+            out += [f"    LAYER {layer} ;", f"      RECT 0.000 0.000 {um(W)} {um(H)} ;"]
+    for layer in (("met2", "met3", "met4", "met5") if io else ("met2", "met3")):
         pr = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
               for l, r, _ in pins if l == layer]
         rest = sorted(_nm(p) for p in gdstk.boolean(drawn(gds, cell, rules, layer), pr, "not"))
@@ -146,6 +221,7 @@ def write_views(cells, committed=False):
     updates the committed cells/<cell>/<cell>.lef (the test compares the two)."""
     for cell in cells:
         write(cell, os.path.join(BUILD_CELLS, cell), committed=committed)
+    write_sites(committed=committed)
 
 
 def lef_pins(path):

@@ -1,20 +1,26 @@
-"""A real block: an OpenROAD pad ring of umbrellapad slices around a small core.
+"""A real block: an OpenROAD pad ring of umbrellapad I/O cells around a small core.
 
   python -m umbrellapad.ring          (make ring)
 
 Steps, all in build/ring/ (the kit's and ORFS's files are used where they lie):
-  1. build the slices the ring uses (umbrellapad.flow build: GDS, .mag, LEF);
-  2. Yosys + ABC: ring/core.v (8-bit counter) and ring/top.v (its nine outputs
-     through one driver slice of every kind and drive) onto sky130_fd_sc_hd;
-  3. OpenROAD, ring/ring.tcl: IO rows, place_pad, place_corners (umb_corner),
-     place_io_fill (our spacers), connect_by_abutment, the core (tapcells, power
-     grid joined to the slices' met3 straps, placement), global + detailed route,
-     DEF / ODB / Verilog with supplies;
-  4. merged GDS (KLayout, the def2stream way): the DEF's routing with our
-     slices' Magic-written GDS and the kit's sky130_fd_sc_hd GDS;
-  5. checks on the merged GDS: Magic drc(full), the kit's KLayout deck
+  1. build what the ring uses if missing (umbrellapad.flow build: slices, pad
+     cells, the library views in build/lib/);
+  2. Yosys + ABC: ring/core.v (8-bit counter) and ring/top.v (its outputs through
+     one output I/O of every kind and drive, four input I/Os, a VDD and a VSS
+     pad) onto sky130_fd_sc_hd, the I/O cells as black boxes;
+  3. OpenROAD, ring/ring.tcl with the library's recipe lib/umbrellapad.tcl:
+     I/O rows on the library's sites, the pads, corners, fillers,
+     connect_by_abutment, die pins on the bond pads, the core (tapcells, power
+     grid joined to the met3 straps, placement), global + detailed route;
+     then the same pad ring at make_io_sites' default rotation (misrotated.def);
+  4. the ring check (umbrellapad.ringcheck) on ring.def (must pass) and on
+     misrotated.def (must fail);
+  5. merged GDS (KLayout, the def2stream way): the DEF's routing with our cells'
+     Magic-written GDS and the kit's sky130_fd_sc_hd GDS;
+  6. checks on the merged GDS: Magic drc(full), the kit's KLayout deck
      sky130A_mr.drc (feol, beol, offgrid), and netgen LVS of the Magic-extracted
-     layout against OpenROAD's routed netlist (kit cell SPICE + our hand CDLs).
+     layout against OpenROAD's routed netlist (kit cell SPICE + the library CDL);
+  7. OpenSTA through every pad at the Liberty corners (umbrellapad.ringsta).
 Writes build/ring/ring.json and prints a summary; exit status 1 if any check fails."""
 import json
 import os
@@ -35,10 +41,14 @@ SC_LIB = os.path.join(SC, "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 SC_GDS = os.path.join(SC, "gds", "sky130_fd_sc_hd.gds")
 SC_SPICE = os.path.join(SC, "spice", "sky130_fd_sc_hd.spice")
 UMB_LIB = os.path.join(ROOT, "lib", "umbrellapad__tt_1v80_25C.lib")
+UMB_LEF = os.path.join(ROOT, "build", "lib", "umbrellapad.lef")
+UMB_CDL = os.path.join(ROOT, "build", "lib", "umbrellapad.cdl")
+UMB_TCL = os.path.join(ROOT, "lib", "umbrellapad.tcl")
 
-DRIVERS = [f"umb_drv_{k}_x{x}" for k in ("sym", "sf", "sr") for x in (1, 2, 4)] + ["umb_drv_tsf_x1", "umb_rx_st", "umb_rx_pu"]
-FRAMES = ["umb_vdd", "umb_vss", "umb_corner"] + [f"umb_spacer_{w}" for w in (1, 2, 5, 10, 20)]
-CELLS = DRIVERS + FRAMES
+SIGNAL = ([f"umb_io_drv_{k}_x{x}" for k in ("sym", "sf", "sr") for x in (1, 2, 4)]
+          + ["umb_io_drv_tsf_x1", "umb_io_rx_st", "umb_io_rx_pu", "umb_io_rx", "umb_io_rx_pd"])
+FRAMES = ["umb_io_vdd", "umb_io_vss", "umb_io_corner"] + [f"umb_io_fill_{w}" for w in (1, 2, 5, 10, 20)]
+CELLS = SIGNAL + FRAMES
 # ABC may pick neither the kit's low-power-flow cells nor its probe cells
 DONT_USE = ("*lpflow*", "*probe*")
 
@@ -55,7 +65,7 @@ def cell_file(cell, ext):
 def synth():
     dont = " ".join(f"-dont_use {p}" for p in DONT_USE)
     ys = f"""read_liberty -lib {SC_LIB}
-read_liberty -lib {UMB_LIB}
+read_verilog -lib {' '.join(cell_file(c, 'v') for c in SIGNAL + ['umb_io_vdd', 'umb_io_vss'])}
 read_verilog {os.path.join(SRC, 'core.v')} {os.path.join(SRC, 'top.v')}
 hierarchy -check -top {TOP}
 synth -top {TOP} -flatten
@@ -85,33 +95,52 @@ write_verilog -noattr -noexpr -nohex -nodec ring_synth.v
 
 
 # ---------------------------------------------------------------- 3. OpenROAD
-def pnr(threads):
-    from .config import Rules, Template
-    t = Template(rules=Rules())
-    H = t.height / 1000
-    # a strap at slice height [y, y + w] lies at [H - y - w, H - y] from the die edge
-    vdd = (H - (t.vdd_y + t.vdd_w) / 1000, H - t.vdd_y / 1000)
-    vss = (H - (t.vss_y + t.vss_w) / 1000, H - t.vss_y / 1000)
+def openroad(threads, variant):
+    """ring/ring.tcl for one variant ("ring" or "misrotated"); (rc, log text)."""
     params = [
         f"set platform {{{PLATFORM}}}",
-        "set cell_lefs [list " + " ".join(f"{{{cell_file(c, 'lef')}}}" for c in CELLS) + "]",
+        f"set umb_lef {{{UMB_LEF}}}",
+        f"set umb_tcl {{{UMB_TCL}}}",
         f"set umb_lib {{{UMB_LIB}}}",
         f"set netlist {{{os.path.join(OUT, 'ring_synth.v')}}}",
-        f"set slice_h {H:g}",
-        f"set vdd_band {{{vdd[0]:g} {vdd[1]:g}}}",
-        f"set vss_band {{{vss[0]:g} {vss[1]:g}}}",
+        f"set variant {variant}",
         f"set threads {threads}",
     ]
-    pf = os.path.join(OUT, "params.tcl")
+    pf = os.path.join(OUT, f"params_{variant}.tcl")
     with open(pf, "w") as f:
         f.write("\n".join(params) + "\n")
+    lg = os.path.join(OUT, f"openroad_{variant}.log")
+    rc = tools.run(["openroad", "-no_init", "-exit", os.path.join(SRC, "ring.tcl")], OUT, lg,
+                   env=dict(os.environ, UMB_RING_PARAMS=pf))
+    return rc, open(lg).read(), lg
+
+
+def misrotated(threads):
+    """The same pad ring at make_io_sites' default rotation (misrotated.def)."""
+    p = os.path.join(OUT, "misrotated.def")
+    if os.path.exists(p):
+        os.remove(p)
+    rc, txt, lg = openroad(threads, "misrotated")
+    if rc != 0 or not os.path.exists(p):
+        err = [l for l in txt.splitlines() if "ERROR" in l]
+        raise tools.ToolError(f"openroad (misrotated ring) failed (rc={rc}): {err[:3]}; see {lg}")
+    nets = [dict(net=w[2], type=w[3], iterms=int(w[4])) for w in (l.split() for l in txt.splitlines())
+            if w[:2] == ["UMB", "ring_net"]]
+    return dict(misrotated_ring_nets=nets)
+
+
+def ringchecks():
+    from . import ringcheck
+    good = ringcheck.check(os.path.join(OUT, "ring.def"), [UMB_LEF])
+    bad = ringcheck.check(os.path.join(OUT, "misrotated.def"), [UMB_LEF])
+    return dict(ringcheck=good, ringcheck_misrotated=bad)
+
+
+def pnr(threads):
     for stale in ("ring.def", "ring.odb", "ring_pwr.v", "drt.rpt"):
         if os.path.exists(os.path.join(OUT, stale)):
             os.remove(os.path.join(OUT, stale))
-    lg = os.path.join(OUT, "openroad.log")
-    rc = tools.run(["openroad", "-no_init", "-exit", os.path.join(SRC, "ring.tcl")], OUT, lg,
-                   env=dict(os.environ, UMB_RING_PARAMS=pf))
-    txt = open(lg).read()
+    rc, txt, lg = openroad(threads, "ring")
     if rc != 0 or not os.path.exists(os.path.join(OUT, "ring.def")):
         err = [l for l in txt.splitlines() if "ERROR" in l]
         raise tools.ToolError(f"openroad failed (rc={rc}): {err[:3]}; see {lg}")
@@ -162,9 +191,8 @@ def merge(out_gds):
     tech.load(os.path.join(PLATFORM, "sky130hd.lyt"))
     opt = tech.load_layout_options
     cfg = opt.lefdef_config
-    cfg.lef_files = ([os.path.join(PLATFORM, "lef", "sky130_fd_sc_hd.tlef"),
-                      os.path.join(PLATFORM, "lef", "sky130_fd_sc_hd_merged.lef")]
-                     + [cell_file(c, "lef") for c in CELLS])
+    cfg.lef_files = [os.path.join(PLATFORM, "lef", "sky130_fd_sc_hd.tlef"),
+                     os.path.join(PLATFORM, "lef", "sky130_fd_sc_hd_merged.lef"), UMB_LEF]
     cfg.read_lef_with_def = True
     opt.lefdef_config = cfg
     ly = db.Layout()
@@ -174,8 +202,12 @@ def merge(out_gds):
         if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
             c.clear()
     ly.read(SC_GDS)
-    for c in CELLS:
-        ly.read(cell_file(c, "gds"))
+    # each I/O cell's GDS holds its whole tree (parts, bond pad): a part that
+    # several files hold is replaced, not added to, by every later read
+    g = db.LoadLayoutOptions()
+    g.cell_conflict_resolution = db.LoadLayoutOptions.OverwriteCell
+    for c in sorted(k for k in def_components(os.path.join(OUT, "ring.def")) if k.startswith("umb_")):
+        ly.read(cell_file(c, "gds"), g)
     out = db.Layout()
     out.dbu = ly.dbu
     out.create_cell(TOP).copy_tree(ly.cell(TOP))
@@ -188,9 +220,12 @@ def merge(out_gds):
 
 # ---------------------------------------------------------------- 5. checks
 def magic_drc_extract(d):
-    """Magic on the merged GDS: full DRC, then extraction for LVS."""
+    """Magic on the merged GDS: full DRC, then extraction for LVS (devices and
+    connectivity only: no parasitic capacitance, which over the bond pads' plates
+    costs minutes)."""
     os.makedirs(d, exist_ok=True)
-    txt = tools.magic(f"gds read {os.path.join(OUT, TOP + '.gds')}\nload {TOP}\n" + tools.MAGIC_DRC + f"""extract do local
+    txt = tools.magic(f"gds read {os.path.join(OUT, TOP + '.gds')}\nload {TOP}\n" + tools.MAGIC_DRC + f"""extract no all
+extract do local
 extract all
 feedback save extract_feedback.txt
 ext2spice lvs
@@ -208,10 +243,8 @@ quit -noprompt
 def lvs(d):
     """netgen: the extracted layout against OpenROAD's routed netlist, read as
     Verilog over the kit's cell SPICE and our hand-written slice CDLs."""
-    cdls = sorted({os.path.join(ROOT, "cells", c, f"{c}.cdl") for c in CELLS})
     script = [f"set c1 [readnet spice {os.path.join(d, TOP + '_lvs.spice')}]",
-              f"set c2 [readnet spice {SC_SPICE}]"]
-    script += [f"readnet spice {f} $c2" for f in cdls]
+              f"set c2 [readnet spice {SC_SPICE}]", f"readnet spice {UMB_CDL} $c2"]
     script += [f"readnet verilog {os.path.join(OUT, 'ring_pwr.v')} $c2",
                f'lvs "$c1 {TOP}" "$c2 {TOP}" {tools.NETGEN_SETUP} {os.path.join(d, "lvs.out")}']
     with open(os.path.join(d, "lvs.tcl"), "w") as f:
@@ -244,6 +277,12 @@ def fails_of(r):
         f.append(f"KLayout DRC {r['klayout_drc']}: {r['klayout_why']}")
     if r["lvs"] != "match":
         f.append(f"LVS mismatch ({r['lvs_report']})")
+    if r["ringcheck"]["fails"]:
+        f.append(f"ring check on ring.def: {r['ringcheck']['fails']}")
+    if not r["ringcheck_misrotated"]["fails"]:
+        f.append("ring check passed the misrotated ring (it must fail)")
+    for s in r["sta"]["fails"]:
+        f.append(f"STA: {s}")
     return f
 
 
@@ -266,17 +305,26 @@ def run(threads=None, build=True):
         from . import flow
         missing = [c for c in CELLS
                    if not os.path.exists(os.path.join(flow.CELLS_OUT, c, f"{c}.gds"))]
-        if missing:
-            step("build slices", flow.build, missing)
+        if missing or not os.path.exists(UMB_LEF):
+            step("build library", flow.build_all)
     r.update(step("synthesis", synth))
     r.update(step("openroad", pnr, threads))
+    r.update(step("openroad misrotated ring", misrotated, threads))
+    r.update(step("ring check", ringchecks))
     gds = os.path.join(OUT, TOP + ".gds")
     r.update(step("merge gds", merge, gds))
     md = os.path.join(OUT, "magic")
-    r.update(step("magic drc+extract", magic_drc_extract, md))
-    kl = step("klayout drc", tools.klayout_drc, gds, TOP, os.path.join(OUT, "klayout_drc.lyrdb"), OUT)
+    # Magic (DRC, extraction) and the KLayout deck read the merged GDS side by side
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:
+        fm = ex.submit(step, "magic drc+extract", magic_drc_extract, md)
+        fk = ex.submit(step, "klayout drc", tools.klayout_drc, gds, TOP, os.path.join(OUT, "klayout_drc.lyrdb"), OUT)
+        r.update(fm.result())
+        kl = fk.result()
     r.update(klayout_drc=sum(kl.values()), klayout_why=kl)
     r.update(step("lvs", lvs, md))
+    from . import ringsta
+    r.update(sta=step("sta", ringsta.run, os.path.join(OUT, "ring.v"), os.path.join(OUT, "sta")))
     times["total"] = round(time.time() - t_all, 1)
     r["times_s"] = times
     r["threads"] = threads
@@ -291,6 +339,10 @@ def run(threads=None, build=True):
     log(f"[ring] abutment: {len(r['ring_nets'])} ring nets "
         + ", ".join(f"{n['type']} {n['iterms']} pins" for n in r["ring_nets"])
         + f"; detailed route violations {r['drt_violations']}")
+    log(f"[ring] ring check: ring.def {'PASS' if not r['ringcheck']['fails'] else 'FAIL'}; misrotated.def "
+        f"{'FAIL as it must' if r['ringcheck_misrotated']['fails'] else 'PASSED (wrong)'}: "
+        + "; ".join(r["ringcheck_misrotated"]["fails"][:4]))
+    log(f"[ring] STA: {r['sta']['summary']}")
     log(f"[ring] Magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, LVS {r['lvs']} "
         f"({r['lvs_devices']} devices, {r['lvs_nets']} nets); total {times['total']} s on {threads} threads")
     if r["fails"]:

@@ -156,11 +156,14 @@ def generate(cell, out_dir, rules=None, tpl=None, sizing_path=None, cdl_path=Non
         sizing, width = [ls["dev"] for ls in sz.layout_stages()], tpl.width
     tmp = out_dir.rstrip("/") + ".tmp"
     shutil.rmtree(tmp, ignore_errors=True)
-    os.makedirs(tmp)
+    # the generator's streams (same top cell as the sign-off GDS) stay in work/:
+    # the cell folder holds one GDS, <name>.gds, written by Magic
+    work = os.path.join(tmp, "work")
+    os.makedirs(work)
     try:
-        write_gds(rules, L, os.path.join(tmp, f"{name}_gen.gds"))
-        ts = int(hashlib.sha256(open(os.path.join(tmp, f"{name}_gen.gds"), "rb").read()).hexdigest()[:7], 16)
-        tools.magic(f"""gds read {name}_gen.gds
+        write_gds(rules, L, os.path.join(work, f"{name}_gen.gds"))
+        ts = int(hashlib.sha256(open(os.path.join(work, f"{name}_gen.gds"), "rb").read()).hexdigest()[:7], 16)
+        tools.magic(f"""gds read work/{name}_gen.gds
 load {name}
 cellname timestamp {name} {ts}
 save {name}
@@ -169,14 +172,14 @@ quit -noprompt
 """, tmp, "mag")
         if not os.path.exists(os.path.join(tmp, f"{name}.mag")):
             raise tools.ToolError(f"magic did not write {name}.mag")
-        if hint_gds(os.path.join(tmp, f"{name}.gds"), os.path.join(tmp, f"{name}_gen.gds"),
-                    os.path.join(tmp, f"{name}_hint.gds"), name, width, rules):
+        if hint_gds(os.path.join(tmp, f"{name}.gds"), os.path.join(work, f"{name}_gen.gds"),
+                    os.path.join(work, f"{name}_hint.gds"), name, width, rules):
             # second pass: Magic reads its own implants plus the edge strips with mask
             # hints on, so the strips (drawn, not derivable) are kept as MASKHINTS_*
             # properties in the .mag and written to the GDS
             os.remove(os.path.join(tmp, f"{name}.mag"))
             tools.magic(f"""gds maskhints yes
-gds read {name}_hint.gds
+gds read work/{name}_hint.gds
 load {name}
 cellname timestamp {name} {ts}
 save {name}

@@ -1,8 +1,7 @@
 # umb_clamp_dio: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
-# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 20.000, height 15.000). VDD/VSS met3 straps span the full width and
-# join neighbours with connect_by_abutment.
+# SITE UMB_SLICE (lib/umbrellapad_sites.lef); VDD/VSS met3 straps span the full
+# width and join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,6 +12,7 @@ MACRO umb_clamp_dio
   ORIGIN 0.000 0.000 ;
   SIZE 20.000 BY 15.000 ;
   SYMMETRY X Y R90 ;
+  SITE UMB_SLICE ;
   PIN PAD
     DIRECTION INOUT ;
     USE SIGNAL ;

@@ -1,0 +1,45 @@
+# umb_io_fill_2: LEF view of an umbrellapad I/O cell, written by umbrellapad/lef.py.
+# Units um; core side at y = 0, die edge at y = SIZE height.
+# SITE UMB_IO (lib/umbrellapad_sites.lef); VDD/VSS met3 straps span the full
+# width and join neighbours with connect_by_abutment.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO umb_io_fill_2
+  CLASS PAD SPACER ;
+  FOREIGN umb_io_fill_2 0.000 0.000 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.000 BY 78.000 ;
+  SYMMETRY X Y R90 ;
+  SITE UMB_IO ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 12.500 2.000 14.500 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 0.200 2.000 2.200 ;
+    END
+  END VSS
+  OBS
+    LAYER li1 ;
+      RECT 0.000 0.000 2.000 78.000 ;
+    LAYER met1 ;
+      RECT 0.000 0.000 2.000 78.000 ;
+    LAYER met2 ;
+      RECT 0.200 0.700 1.800 1.500 ;
+      RECT 0.200 13.200 1.800 14.000 ;
+  END
+END umb_io_fill_2
+
+END LIBRARY

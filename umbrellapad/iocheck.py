@@ -1,0 +1,276 @@
+"""Checks of the pad cells, on their sign-off GDS (Magic-written, the whole tree):
+
+  python -m umbrellapad.iocheck            (writes build/reports/iocheck.json)
+
+One layout (the catalog, build/iocheck/io_catalog.gds) holds every pad cell on
+its own (20 um apart: further than any rule reaches) and one strip of abutted
+pad cells; one Magic run and one KLayout run check it all:
+  alone    Magic drc(full), the kit's KLayout deck (feol, beol, offgrid), Magic
+           extraction and netgen LVS of every cell against its hand CDL over its
+           parts' hand CDLs (a cell without devices: pins only, as for the slices);
+  abutted  the strip: every I/O cell, filler and supply pad side by side, ordered
+           so that every kind (output / input I/O, supply pad, filler) abuts
+           every kind, itself included, on both sides (STRIP_KINDS); both DRCs
+           and LVS against a netlist composed of the hand CDLs.
+A violation is attributed to the cell (or the strip) whose box holds it."""
+import datetime
+import json
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import gdstk
+
+from . import ROOT, tools, iocells
+from .cdl import subckt_pins
+
+OUT = os.path.join(ROOT, "build", "iocheck")
+REPORT = os.path.join(ROOT, "build", "reports", "iocheck.json")
+TOP = "io_catalog"
+STRIP = "io_strip"
+GAP = 20000          # nm between the catalog's cells
+# an Eulerian circuit of the ordered pairs of kinds (output or tri-state I/O D,
+# input I/O R, supply pad S, filler F): every kind abuts every kind, itself too
+STRIP_KINDS = "DFFSFRFDSSRSDRRDD"
+
+
+def gds_of(cell):
+    return os.path.join(iocells.BUILD_CELLS, cell, f"{cell}.gds")
+
+
+def width_of(cell):
+    with open(os.path.join(iocells.BUILD_CELLS, cell, "layout.json")) as f:
+        d = json.load(f)
+    return d["width"], d["height"]
+
+
+def strip_members(cells):
+    """The strip: STRIP_KINDS with the cells of each kind in turn, then the cells
+    the circuit left out (drivers after the last driver)."""
+    def kind(c):
+        k = iocells.kind(c)
+        if k == "signal":
+            return "R" if iocells.directions(c)[iocells.load_spec(c)["pad"]] == "INPUT" else "D"
+        return {"supply": "S", "fill": "F"}.get(k)
+    by = {}
+    for c in cells:
+        if kind(c):
+            by.setdefault(kind(c), []).append(c)
+    if set(by) != set("DRSF"):
+        return []
+    used, nxt, out = set(), {k: 0 for k in by}, []
+    for k in STRIP_KINDS:
+        c = by[k][nxt[k] % len(by[k])]
+        nxt[k] += 1
+        out.append(c)
+        used.add(c)
+    rest = [c for k in "DRSF" for c in by[k] if c not in used]
+    return out + rest
+
+
+def cdls_of(cells):
+    """The hand CDLs a netlist of these cells needs: their parts' and their own."""
+    out = []
+    for c in cells:
+        for d in iocells.load_spec(c)["parts"] + [c]:
+            p = os.path.join(iocells.cell_dir(d), f"{d}.cdl")
+            if p not in out:
+                out.append(p)
+    return out
+
+
+def reference(path, cells, strip=None):
+    """The reference netlist: .include of the hand CDLs; the strip (if any) as the
+    members joined on VDD / VSS, every other pin of member k on its own net."""
+    L = [f"* pad cells: LVS reference composed of the hand-written CDLs"]
+    L += [f".include {p}" for p in cdls_of(sorted(set(cells + (strip or []))))]
+    if strip:
+        L.append(f".SUBCKT {STRIP} VDD VSS")
+        for k, m in enumerate(strip):
+            pins = subckt_pins(os.path.join(iocells.cell_dir(m), f"{m}.cdl"), m)
+            L.append(f"X{k} " + " ".join(p if p in ("VDD", "VSS") else f"{p}_{k}" for p in pins) + f" {m}")
+        L.append(".ENDS")
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+def catalog(cells, strip, path):
+    """The catalog GDS; returns {name: box nm} of every cell placed alone and of the strip."""
+    from .config import Rules, Template
+    r = Rules()
+    t = Template(rules=r)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    have = {}
+
+    def tree(c):
+        if c not in have:
+            for cc in gdstk.read_gds(gds_of(c)).cells:
+                if cc.name not in have:
+                    have[cc.name] = cc
+                    lib.add(cc)
+        return have[c]
+    top = gdstk.Cell(TOP)
+    boxes, x = {}, 0
+    row_h = 0
+    for c in cells:
+        w, h = width_of(c)
+        top.add(gdstk.Reference(tree(c), (x / 1000, 0)))
+        boxes[c] = (x, 0, x + w, h)
+        x += w + GAP
+        row_h = max(row_h, h)
+    if strip:
+        s = gdstk.Cell(STRIP)
+        xs = 0
+        for m in strip:
+            s.add(gdstk.Reference(tree(m), (xs / 1000, 0)))
+            xs += width_of(m)[0]
+        # the strip's supply ports on its shared straps
+        for net, y0, w in (("VSS", t.vss_y, t.vss_w), ("VDD", t.vdd_y, t.vdd_w)):
+            ld, dt = r.layers["met3_pin"]
+            s.add(gdstk.rectangle((1, y0 / 1000), (1.4, (y0 + w) / 1000), layer=ld, datatype=dt))
+            lt, tt = r.layers["met3_label"]
+            s.add(gdstk.Label(net, (1.2, (y0 + w / 2) / 1000), layer=lt, texttype=tt))
+        lib.add(s)
+        y = row_h + GAP
+        top.add(gdstk.Reference(s, (0, y / 1000)))
+        boxes[STRIP] = (0, y, xs, y + row_h)
+    lib.add(top)
+    lib.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
+    return boxes
+
+
+def magic_run(d, gds, names):
+    """One Magic session: full DRC of the catalog (every error box listed), then
+    extraction and one LVS netlist per name."""
+    spice = "".join(f"load {n}\next2spice lvs\next2spice -o {n}_lvs.spice\n" for n in names)
+    txt = tools.magic(f"""gds read {gds}
+load {TOP}
+""" + tools.MAGIC_DRC + """puts "UMB_SCALE [cif scale out]"
+foreach {msg boxes} [drc listall why] {
+  foreach b $boxes { puts "UMB_BOX [lindex $b 0] [lindex $b 1] $msg" }
+}
+extract no all
+extract do local
+extract all
+""" + spice + "quit -noprompt\n", d, "magic")
+    n, why = tools.drc_result(txt, f"{d}/magic.log")
+    boxes = []
+    scale = float(txt.split("UMB_SCALE ")[1].split()[0])     # um per Magic internal unit
+    for ln in txt.splitlines():
+        if ln.startswith("UMB_BOX "):
+            w = ln.split(None, 3)
+            boxes.append((float(w[1]) * scale, float(w[2]) * scale, w[3]))
+    return n, why, boxes
+
+
+def klayout_items(report):
+    """[(category, x um, y um)] of a KLayout report database."""
+    import xml.etree.ElementTree as ET
+    out = []
+    items = ET.parse(report).getroot().find("items")
+    for it in (items if items is not None else []):
+        cat = (it.findtext("category") or "?").strip("'")
+        v = " ".join((x.text or "") for x in it.iter("value"))
+        m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", v)
+        out.append((cat, float(m.group(1)) if m else None, float(m.group(2)) if m else None))
+    return out
+
+
+def owner(boxes, x_um, y_um, scale=1000):
+    if x_um is None:
+        return "?"
+    for name, (x0, y0, x1, y1) in boxes.items():
+        if x0 <= x_um * scale <= x1 and y0 <= y_um * scale <= y1:
+            return name
+    return "?"
+
+
+def lvs(name, d, ports):
+    ok, out = tools.netgen_lvs(f"{name}_lvs.spice", "reference.spice", name, d, name=f"lvs_{name}")
+    txt = open(out).read() if os.path.exists(out) else ""
+    if not ok and "has no elements" in txt and "Cell pin lists are equivalent." in txt:
+        # no devices: netgen compares nothing; the check is that the pin lists are equal
+        from .cdl import netlist_ports
+        got = netlist_ports(os.path.join(d, f"{name}_lvs.spice"), name) or []
+        if sorted(got) == sorted(ports):
+            return "match (no devices: pins only)"
+    return "match" if ok else "MISMATCH"
+
+
+def run(cells=None):
+    cells = cells or iocells.names()
+    t0 = time.time()
+    shutil.rmtree(OUT, ignore_errors=True)
+    os.makedirs(OUT)
+    strip = strip_members(cells)
+    gds = os.path.join(OUT, f"{TOP}.gds")
+    boxes = catalog(cells, strip, gds)
+    reference(os.path.join(OUT, "reference.spice"), cells, strip)
+    names = cells + ([STRIP] if strip else [])
+    times = {}
+
+    def timed(tag, fn, *a):
+        t = time.time()
+        r = fn(*a)
+        times[tag] = round(time.time() - t, 1)
+        return r
+    with ThreadPoolExecutor(2) as ex:
+        fm = ex.submit(timed, "magic", magic_run, OUT, gds, names)
+        fk = ex.submit(timed, "klayout", tools.klayout_drc, gds, TOP, os.path.join(OUT, "klayout.lyrdb"), OUT)
+        n_magic, why, mboxes = fm.result()
+        fk.result()
+    kitems = klayout_items(os.path.join(OUT, "klayout.lyrdb"))
+    t1 = time.time()
+    with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
+        ports = [subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c) for c in cells] + [["VDD", "VSS"]]
+        lv = dict(zip(names, ex.map(lvs, names, [OUT] * len(names), ports)))
+    times["lvs"] = round(time.time() - t1, 1)
+    rows = []
+    for nm in names:
+        mw = sorted({w for x, y, w in mboxes if owner(boxes, x, y) == nm})
+        kw = {}
+        for cat, x, y in kitems:
+            if owner(boxes, x, y) == nm:
+                kw[cat] = kw.get(cat, 0) + 1
+        rows.append(dict(name=nm, members=strip if nm == STRIP else None,
+                         magic_drc=sum(1 for x, y, w in mboxes if owner(boxes, x, y) == nm), magic_why=mw,
+                         klayout_drc=sum(kw.values()), klayout_why=kw, lvs=lv[nm]))
+    fails = []
+    for r in rows:
+        if r["magic_drc"]:
+            fails.append(f"{r['name']}: Magic DRC {r['magic_drc']} {r['magic_why']}")
+        if r["klayout_drc"]:
+            fails.append(f"{r['name']}: KLayout DRC {r['klayout_drc']} {r['klayout_why']}")
+        if not r["lvs"].startswith("match"):
+            fails.append(f"{r['name']}: LVS {r['lvs']} (build/iocheck/lvs_{r['name']}.out)")
+    stray_m = n_magic - sum(r["magic_drc"] for r in rows)
+    stray_k = len(kitems) - sum(r["klayout_drc"] for r in rows)
+    if stray_m or stray_k:
+        fails.append(f"catalog: {stray_m} Magic and {stray_k} KLayout violations outside every cell")
+    times["total"] = round(time.time() - t0, 1)
+    os.makedirs(os.path.dirname(REPORT), exist_ok=True)
+    with open(REPORT, "w") as f:
+        json.dump(dict(rows=rows, strip=strip, fails=fails, magic_total=n_magic, klayout_total=len(kitems),
+                       times_s=times), f, indent=1, sort_keys=True)
+    for k, r in enumerate(rows, 1):
+        print(f"[iocheck {k}/{len(rows)}] {r['name']}: Magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, "
+              f"LVS {r['lvs']}", flush=True)
+    print(f"[iocheck] strip of {len(strip)}: {' '.join(strip)}")
+    print(f"[iocheck] {len(cells)} cells and the strip: Magic {times['magic']} s, KLayout {times['klayout']} s "
+          f"(in parallel), LVS {times['lvs']} s; total {times['total']} s")
+    if fails:
+        print("FAIL:\n  " + "\n  ".join(fails))
+        return 1
+    print("PASS: pad cells clean alone and abutted")
+    return 0
+
+
+def main(argv=None):
+    return run(argv if argv else None)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
