@@ -1,4 +1,5 @@
-"""LEF view: committed LEF is reproducible, pins lie on drawn metal, OpenROAD abuts the slices."""
+"""LEF view: committed LEF is reproducible, pins lie on drawn metal, OpenROAD abuts the
+slices on the library's own sites."""
 import os
 import shutil
 import subprocess
@@ -78,13 +79,12 @@ class OpenROADRing(unittest.TestCase):
                 v += [f"  input a{k}; output p{k};", f"  {c} u{k} (.A(a{k}), .PAD(p{k}){oe});"]
             with open(os.path.join(tmp, "top.v"), "w") as f:
                 f.write("\n".join(v + ["endmodule", ""]))
-            tcl = [f"read_lef {TLEF}"] + [f"read_lef {committed(c)}" for c in cells] + [
+            # the slices' own sites (lib/umbrellapad_sites.lef): no make_fake_io_site
+            tcl = [f"read_lef {TLEF}", f"read_lef {lef.SITES_LEF}"] + [f"read_lef {committed(c)}" for c in cells] + [
                 "read_verilog top.v",
                 "link_design top",
                 "initialize_floorplan -die_area {0 0 300 300} -core_area {40 40 260 260} -site unithd",
-                "make_fake_io_site -name IOSITE -width 1 -height 15",
-                "make_fake_io_site -name IOCORNER -width 15 -height 15",
-                "make_io_sites -horizontal_site IOSITE -vertical_site IOSITE -corner_site IOCORNER"
+                "make_io_sites -horizontal_site UMB_SLICE -vertical_site UMB_SLICE -corner_site UMB_SLICE_CORNER"
                 " -offset 0 -rotation_horizontal R180 -rotation_vertical R180",
             ]
             tcl += [f"place_pad -row IO_SOUTH -location {60 + 20 * k} {i}" for k, i in enumerate(insts)]

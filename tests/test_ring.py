@@ -1,19 +1,30 @@
-"""The demonstration pad ring (umbrellapad.ring, `make ring`): OpenROAD places our
-slices with corners and spacers, the straps join by abutment, the core is routed,
-and the merged GDS is clean in Magic DRC, the kit's KLayout deck and netgen LVS.
-Also: every slice's Magic GDS carries its implants to the side edges (what lets
-slices abut outside Magic), and the corner's straps meet both rows."""
+"""The demonstration pad ring (umbrellapad.ring, `make ring`): OpenROAD builds a
+ring of the library's I/O cells, supply pads, fillers and corners with the
+library's recipe (lib/umbrellapad.tcl), the core is routed, and the merged GDS
+is clean in Magic DRC, the kit's KLayout deck and netgen LVS; the ring check
+passes it and rejects the same ring built at make_io_sites' default rotation;
+OpenSTA times every pad at every Liberty corner.  None of the old workarounds is
+used (no fake site, no -allow_non_top_layer, no bare clamp on its own pad, no
+rail clamp placed by hand).  Also: every ring cell's Magic GDS carries its
+implants to the side edges, and the corners' straps meet both rows."""
 import json
 import os
+import re
 import shutil
 import unittest
 
 from util import ROOT, built
-from umbrellapad import ring, slices, lef
-from umbrellapad.config import Rules, Template
+from umbrellapad import ring, slices, lef, iocells
+from umbrellapad.config import Rules, Template, PadTemplate
 from umbrellapad.frames import corner_straps
+from umbrellapad import pads
 
-TOOLS = all(shutil.which(t) for t in ("openroad", "yosys", "magic", "netgen", "klayout"))
+TOOLS = all(shutil.which(t) for t in ("openroad", "yosys", "magic", "netgen", "klayout", "sta"))
+
+
+def read(p):
+    with open(p) as f:
+        return f.read()
 
 
 class ImplantsReachEdges(unittest.TestCase):
@@ -29,26 +40,44 @@ class ImplantsReachEdges(unittest.TestCase):
 
 
 class CornerStraps(unittest.TestCase):
-    def test_arms_sit_where_the_rows_put_their_straps(self):
-        t = Template(rules=Rules())
-        H = t.height
+    def check(self, rects_of, H, t):
         for net, y0, w in (("VDD", t.vdd_y, t.vdd_w), ("VSS", t.vss_y, t.vss_w)):
-            rects = dict(corner_straps(t))[net]
-            a, b = H - y0 - w, H - y0       # a row slice turned to face the core
+            rects = dict(rects_of)[net]
+            a, b = H - y0 - w, H - y0       # a row cell turned to face the core
             self.assertIn((a, a, H, b), rects, f"{net}: no arm to the east edge at the south row's strap")
             self.assertIn((a, a, b, H), rects, f"{net}: no arm to the north edge at the west row's strap")
 
+    def test_arms_sit_where_the_rows_put_their_straps(self):
+        t = Template(rules=Rules())
+        self.check(corner_straps(t), t.height, t)
+        pt = PadTemplate()
+        self.check(pads.corner_straps(t, pt.height), pt.height, t)
+
     def test_corner_lef_class(self):
         self.assertEqual(lef.pad_class("umb_corner"), "ENDCAP TOPLEFT")
+        self.assertEqual(lef.pad_class("umb_io_corner"), "ENDCAP TOPLEFT")
 
 
-@unittest.skipUnless(TOOLS, "openroad / yosys / magic / netgen / klayout missing")
+class RecipeWithoutWorkarounds(unittest.TestCase):
+    def test_no_workaround_in_the_ring_script(self):
+        tcl = read(os.path.join(ROOT, "ring", "ring.tcl")) + read(ring.UMB_TCL)
+        code = "\n".join(l.split("#")[0] for l in tcl.splitlines())
+        self.assertNotIn("make_fake_io_site", code)
+        self.assertNotIn("-allow_non_top_layer", code)
+        self.assertNotRegex(code, r"place_pad[^\n]*-master")
+        top = read(os.path.join(ROOT, "ring", "top.v"))
+        for c in re.findall(r"^\s*(?:\(\* keep \*\)\s*)?(umb_\w+)\s", top, re.M):
+            self.assertTrue(iocells.is_io(c), f"ring/top.v instantiates {c}, not a placeable I/O cell")
+
+
+@unittest.skipUnless(TOOLS, "openroad / yosys / magic / netgen / klayout / sta missing")
 class Ring(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.rc = ring.run(threads=2)
         with open(os.path.join(ring.OUT, "ring.json")) as f:
             cls.r = json.load(f)
+        cls.log = read(os.path.join(ring.OUT, "openroad_ring.log"))
 
     def test_passes(self):
         self.assertEqual(self.rc, 0, self.r["fails"])
@@ -56,25 +85,41 @@ class Ring(unittest.TestCase):
 
     def test_pad_ring(self):
         inst = self.r["instances"]
-        self.assertEqual(self.r["die_um"], [130.0, 130.0])
-        self.assertEqual(inst.get("umb_corner"), 4)
-        for d in ring.DRIVERS:
+        self.assertEqual(self.r["die_um"], [456.0, 456.0])
+        self.assertEqual(inst.get("umb_io_corner"), 4)
+        for d in ring.SIGNAL:
             self.assertEqual(inst.get(d), 1, d)
-        self.assertEqual((inst.get("umb_vdd"), inst.get("umb_vss")), (2, 2))
-        self.assertTrue(any(k.startswith("umb_spacer_") for k in inst), "place_io_fill placed no spacer")
-        # every row is full: 4 rows of 100 um between the 15 um corners
+        self.assertEqual((inst.get("umb_io_vdd"), inst.get("umb_io_vss")), (1, 1))
+        self.assertTrue(any(k.startswith("umb_io_fill_") for k in inst), "place_io_fill placed no filler")
+        self.assertFalse(any(k.startswith("umb_") and not iocells.is_io(k) for k in inst),
+                         "a bare slice in the ring")
+        # every row is full: 4 rows of 300 um between the 78 um corners
         widths = {}
         for c in ring.CELLS:
             with open(built(c, "layout.json")) as f:
                 widths[c] = json.load(f)["width"]
-        row = sum(n * widths[c] for c, n in inst.items() if c.startswith("umb_") and c != "umb_corner")
-        self.assertEqual(row, 4 * 100000)
+        row = sum(n * widths[c] for c, n in inst.items() if c.startswith("umb_") and c != "umb_io_corner")
+        self.assertEqual(row, 4 * 300000)
 
     def test_abutment_makes_one_ring_per_supply(self):
         nets = self.r["ring_nets"]
         self.assertEqual(sorted(n["type"] for n in nets), ["GROUND", "POWER"], nets)
         for n in nets:
             self.assertEqual(n["iterms"], self.r["ring_insts"], n)
+
+    def test_no_workaround_messages(self):
+        for code in ("DRT-0302", "PAD-0120", "PAD-0033", "[ERROR"):
+            self.assertNotIn(code, self.log, code)
+        synth = read(os.path.join(ring.OUT, "ring_synth.v"))
+        for i in ("u_vdd", "u_vss"):
+            self.assertRegex(synth, rf"umb_io_v[ds]{{2}} {i} ", f"synthesis dropped the supply pad {i}")
+
+    def test_ring_check(self):
+        self.assertEqual(self.r["ringcheck"]["fails"], [])
+        self.assertEqual(self.r["ringcheck"]["pad_pins"], 16)
+        bad = self.r["ringcheck_misrotated"]
+        self.assertTrue(any(f.startswith("loops") for f in bad["fails"]), bad["fails"])
+        self.assertTrue(any(f.startswith("facing") for f in bad["fails"]), bad["fails"])
 
     def test_routed_and_clean(self):
         self.assertEqual(self.r["drt_violations"], 0)
@@ -85,9 +130,25 @@ class Ring(unittest.TestCase):
         self.assertEqual(self.r["lvs"], "match", self.r["lvs_report"])
         d = self.r["lvs_devices"]
         self.assertEqual(d[0], d[1])
-        # the top holds the 10 drivers, 2 receivers and the synthesized core cells
-        # (taps, fill, spacers, supply slices and corners hold no devices)
-        self.assertEqual(d[0], 12 + sum(self.r["core_cells"].values()))
+        # the top holds the 16 I/O and supply pads and the synthesized core cells
+        # (taps, fill, fillers and corners hold no devices)
+        self.assertEqual(d[0], 16 + sum(self.r["core_cells"].values()))
+
+    def test_ring_check_catches_damaged_rings(self):
+        from umbrellapad import iodamage
+        rows = iodamage.ring_cases()
+        for r in rows:
+            self.assertTrue(r["caught"], f"{r['case']}: {r['check']} did not catch it ({r['detail']})")
+        self.assertEqual(len(rows), 6)
+
+    def test_sta_every_pad(self):
+        s = self.r["sta"]
+        self.assertEqual(s["fails"], [])
+        self.assertGreaterEqual(len(s["corners"]), 5)
+        for tag, c in s["corners"].items():
+            self.assertEqual(len(c["pads"]), 14, tag)
+            for pad, v in c["pads"].items():
+                self.assertIsNotNone(v, f"{tag}: {pad} not timed")
 
 
 if __name__ == "__main__":

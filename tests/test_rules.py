@@ -9,7 +9,10 @@ from umbrellapad.kitcheck import cross_check, require_consistent
 KEY = ["poly.1a", "poly.2", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.11",
        "licon.14", "li.1", "li.3", "li.6", "ct.1", "ct.2", "met1.1", "met1.2", "met1.6",
        "via.1a", "via.2", "met2.1", "met2.2", "via2.1a", "met3.1", "met3.2", "difftap.3",
-       "nwell.1", "nwell.2a", "npc.1"]
+       "nwell.1", "nwell.2a", "npc.1",
+       # the bond pad and its via stack
+       "via3.1", "via3.2", "via3.4", "via3.5", "met4.1", "met4.2", "met4.3", "via4.1", "via4.2", "via4.4",
+       "met5.1", "met5.2", "met5.3", "pad.2"]
 
 
 class RuleTable(unittest.TestCase):

@@ -206,11 +206,12 @@ def part_dirs(cell):
     return [os.path.join(BUILD_CELLS, p) for p in deps]
 
 
-def layout_of(cell, rules=None, pt=None):
-    """(Layout of the cell's own shapes, refs [(cell, x, y, gds)], width, height, plan)."""
+def layout_of(cell, rules=None, pt=None, spec_path=None):
+    """(Layout of the cell's own shapes, refs [(cell, x, y, gds)], width, height, plan).
+    spec_path: another io.toml for the cell (bad-input tests)."""
     rules = rules or Rules()
     pt = pt or PadTemplate(rules=rules)
-    spec = load_spec(cell)
+    spec = load_spec(cell, spec_path)
     k = spec["kind"]
     check_cdl = lambda pins: check_pins(os.path.join(cell_dir(cell), f"{cell}.cdl"), cell, pins)
     if k == "bondpad":
@@ -243,9 +244,10 @@ def layout_of(cell, rules=None, pt=None):
     return L, refs, W, pt.height, pl
 
 
-def generate(cell, out_dir, rules=None, pt=None):
-    """Generate one pad cell into out_dir (atomically).  The parts must be built."""
-    L, refs, W, H, pl = layout_of(cell, rules, pt)
+def generate(cell, out_dir, rules=None, pt=None, spec_path=None):
+    """Generate one pad cell into out_dir (atomically).  The parts must be built.
+    Bad input raises InputError before anything is written."""
+    L, refs, W, H, pl = layout_of(cell, rules, pt, spec_path)
     rules = rules or Rules()
     tmp = out_dir.rstrip("/") + ".tmp"
     shutil.rmtree(tmp, ignore_errors=True)

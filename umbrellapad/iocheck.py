@@ -37,7 +37,10 @@ GAP = 20000          # nm between the catalog's cells
 STRIP_KINDS = "DFFSFRFDSSRSDRRDD"
 
 
-def gds_of(cell):
+def gds_of(cell, override=None):
+    """The cell's sign-off GDS (or, for a damaged copy, the file override names)."""
+    if override and cell in override:
+        return override[cell]
     return os.path.join(iocells.BUILD_CELLS, cell, f"{cell}.gds")
 
 
@@ -97,7 +100,7 @@ def reference(path, cells, strip=None):
         f.write("\n".join(L) + "\n")
 
 
-def catalog(cells, strip, path):
+def catalog(cells, strip, path, override=None):
     """The catalog GDS; returns {name: box nm} of every cell placed alone and of the strip."""
     from .config import Rules, Template
     r = Rules()
@@ -107,7 +110,7 @@ def catalog(cells, strip, path):
 
     def tree(c):
         if c not in have:
-            for cc in gdstk.read_gds(gds_of(c)).cells:
+            for cc in gdstk.read_gds(gds_of(c, override)).cells:
                 if cc.name not in have:
                     have[cc.name] = cc
                     lib.add(cc)
@@ -167,15 +170,17 @@ extract all
 
 
 def klayout_items(report):
-    """[(category, x um, y um)] of a KLayout report database."""
+    """[(category, cell, x um, y um)] of a KLayout report database (the deck reports
+    in the coordinates of the cell named)."""
     import xml.etree.ElementTree as ET
     out = []
     items = ET.parse(report).getroot().find("items")
     for it in (items if items is not None else []):
         cat = (it.findtext("category") or "?").strip("'")
+        cell = (it.findtext("cell") or "").strip()
         v = " ".join((x.text or "") for x in it.iter("value"))
         m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", v)
-        out.append((cat, float(m.group(1)) if m else None, float(m.group(2)) if m else None))
+        out.append((cat, cell, float(m.group(1)) if m else None, float(m.group(2)) if m else None))
     return out
 
 
@@ -200,14 +205,24 @@ def lvs(name, d, ports):
     return "match" if ok else "MISMATCH"
 
 
-def run(cells=None):
+def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=False):
+    """Check cells alone and the strip (default strip_members(cells)); override:
+    {cell: GDS} for damaged copies; out / report: where to work and report.
+    Returns 0 when clean, 1 otherwise; the report holds the rows."""
     cells = cells or iocells.names()
+    OUT = out
     t0 = time.time()
     shutil.rmtree(OUT, ignore_errors=True)
     os.makedirs(OUT)
-    strip = strip_members(cells)
+    strip = strip_members(cells) if strip is None else strip
     gds = os.path.join(OUT, f"{TOP}.gds")
-    boxes = catalog(cells, strip, gds)
+    boxes = catalog(cells, strip, gds, override)
+    lib = gdstk.read_gds(gds)
+    holders = {}                 # cell -> the catalog entries whose tree holds it
+    for c in lib.cells:
+        if c.name in boxes:
+            for dep in [c] + list(c.dependencies(True)):
+                holders.setdefault(dep.name if hasattr(dep, "name") else dep, set()).add(c.name)
     reference(os.path.join(OUT, "reference.spice"), cells, strip)
     names = cells + ([STRIP] if strip else [])
     times = {}
@@ -232,8 +247,9 @@ def run(cells=None):
     for nm in names:
         mw = sorted({w for x, y, w in mboxes if owner(boxes, x, y) == nm})
         kw = {}
-        for cat, x, y in kitems:
-            if owner(boxes, x, y) == nm:
+        for cat, cell, x, y in kitems:
+            mine = (owner(boxes, x, y) == nm) if cell == TOP else (nm in holders.get(cell, ()))
+            if mine:
                 kw[cat] = kw.get(cat, 0) + 1
         rows.append(dict(name=nm, members=strip if nm == STRIP else None,
                          magic_drc=sum(1 for x, y, w in mboxes if owner(boxes, x, y) == nm), magic_why=mw,
@@ -245,16 +261,19 @@ def run(cells=None):
         if r["klayout_drc"]:
             fails.append(f"{r['name']}: KLayout DRC {r['klayout_drc']} {r['klayout_why']}")
         if not r["lvs"].startswith("match"):
-            fails.append(f"{r['name']}: LVS {r['lvs']} (build/iocheck/lvs_{r['name']}.out)")
+            fails.append(f"{r['name']}: LVS {r['lvs']} ({os.path.relpath(OUT, ROOT)}/lvs_{r['name']}.out)")
     stray_m = n_magic - sum(r["magic_drc"] for r in rows)
-    stray_k = len(kitems) - sum(r["klayout_drc"] for r in rows)
+    stray_k = sum(1 for cat, cell, x, y in kitems
+                  if (owner(boxes, x, y) if cell == TOP else (holders.get(cell) and "ok")) in (None, "?"))
     if stray_m or stray_k:
         fails.append(f"catalog: {stray_m} Magic and {stray_k} KLayout violations outside every cell")
     times["total"] = round(time.time() - t0, 1)
-    os.makedirs(os.path.dirname(REPORT), exist_ok=True)
-    with open(REPORT, "w") as f:
+    os.makedirs(os.path.dirname(report), exist_ok=True)
+    with open(report, "w") as f:
         json.dump(dict(rows=rows, strip=strip, fails=fails, magic_total=n_magic, klayout_total=len(kitems),
                        times_s=times), f, indent=1, sort_keys=True)
+    if quiet:
+        return 1 if fails else 0
     for k, r in enumerate(rows, 1):
         print(f"[iocheck {k}/{len(rows)}] {r['name']}: Magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, "
               f"LVS {r['lvs']}", flush=True)

@@ -1,0 +1,9 @@
+# bad input: the driver's input A on no net
+[io]
+name  = "umb_io_drv_sym_x1"
+kind  = "signal"
+parts = ["umb_clamp_ggn", "umb_drv_sym_x1", "umb_clamp_dio"]
+pad   = "PAD"
+
+[nets]
+PAD = ["0.PAD", "1.PAD", "2.PAD"]

@@ -1,0 +1,191 @@
+"""The pad cells: bond pad, I/O cells composed of slices, supply pads, fillers,
+corner.  Their views equal the regenerated ones, every signal I/O has exactly
+one PAD pin, on met5 over the bond pad's opening, the library views hold every
+cell, each cell folder holds one GDS, bad io.toml files are refused, the cells
+are DRC / LVS clean alone and abutted (umbrellapad.iocheck), and the damaged
+copies are caught (umbrellapad.iodamage)."""
+import glob
+import json
+import os
+import shutil
+import tempfile
+import unittest
+
+from util import ROOT, BUILD, built, case
+from umbrellapad import InputError, iocells, ioviews, iocheck, iodamage, lef, slices
+from umbrellapad.cdl import subckt_pins
+from umbrellapad.config import PadTemplate, Rules
+
+SIGNAL = [c for c in iocells.names() if iocells.kind(c) == "signal"]
+
+
+def read(p):
+    with open(p) as f:
+        return f.read()
+
+
+class Registry(unittest.TestCase):
+    def test_one_io_per_driver_and_receiver(self):
+        """every driver, tri-state and receiver slice has its I/O cell, with pad clamps"""
+        have = {iocells.load_spec(c)["parts"][1 if "drv" in c else 2] for c in SIGNAL}
+        self.assertEqual(have, set(slices.driver_names()))
+        for c in SIGNAL:
+            parts = iocells.load_spec(c)["parts"]
+            self.assertIn("umb_clamp_dio", parts, c)
+            if "_rx" in c:
+                self.assertIn("umb_sres", parts, c)
+        for s in ("umb_io_vdd", "umb_io_vss"):
+            self.assertIn("umb_clamp_rc", iocells.load_spec(s)["parts"])
+
+    def test_cdl_composed_of_parts(self):
+        """the hand CDL instantiates exactly the parts of io.toml"""
+        for c in iocells.names():
+            spec = iocells.load_spec(c)
+            lines = read(os.path.join(iocells.cell_dir(c), f"{c}.cdl")).splitlines()
+            inst = sorted(ln.split()[-1] for ln in lines if ln.upper().startswith("X"))
+            self.assertEqual(inst, sorted(spec["parts"]), c)
+
+
+class Views(unittest.TestCase):
+    def test_committed_equal_regenerated(self):
+        for c in iocells.names():
+            with self.subTest(cell=c):
+                txt = lef.lef_text(c, os.path.join(BUILD, "cells", c))
+                self.assertEqual(read(os.path.join(iocells.cell_dir(c), f"{c}.lef")), txt, f"{c}: LEF")
+                self.assertEqual(read(os.path.join(iocells.cell_dir(c), f"{c}.v")), ioviews.verilog_text(c),
+                                 f"{c}: Verilog")
+        self.assertEqual(read(lef.SITES_LEF), lef.sites_text())
+
+    def test_every_lef_names_its_site(self):
+        for c in slices.cell_names() + iocells.names():
+            txt = read(os.path.join(iocells.cell_dir(c), f"{c}.lef"))
+            site = lef.site_of(c)
+            if site:
+                self.assertIn(f"  SITE {site} ;", txt, c)
+                self.assertIn(f"SITE {site}\n  CLASS PAD ;", lef.sites_text())
+            self.assertNotIn("make_fake_io_site", txt, c)
+
+    def test_one_pad_pin_on_met5_over_the_opening(self):
+        pt = PadTemplate()
+        ox0, oy0, ox1, oy1 = pt.opening_rect()
+        opening = (pt.bx + ox0, pt.by + oy0, pt.bx + ox1, pt.by + oy1)
+        for c in SIGNAL + ["umb_io_vdd", "umb_io_vss"]:
+            pad = iocells.load_spec(c)["pad"]
+            pins = [(l, r) for p, l, r in lef.lef_pins(os.path.join(iocells.cell_dir(c), f"{c}.lef")) if p == pad]
+            top = [r for l, r in pins if l == "met5"]
+            self.assertEqual(len(top), 1, f"{c}: {pad} has {len(top)} met5 shapes")
+            r = top[0]
+            self.assertTrue(r[0] <= opening[0] and r[1] <= opening[1] and r[2] >= opening[2] and r[3] >= opening[3],
+                            f"{c}: {pad} pin {r} does not hold the opening {opening}")
+            if pad == "PAD":
+                self.assertEqual([l for l, _ in pins], ["met5"], f"{c}: PAD on more than the top metal")
+
+    def test_pins_on_drawn_metal(self):
+        for c in iocells.names():
+            off = lef.pins_off_metal(os.path.join(iocells.cell_dir(c), f"{c}.lef"), built(c, f"{c}.gds"), c)
+            self.assertEqual(off, [], c)
+
+    def test_liberty_data(self):
+        for c in iocells.names():
+            d = ioviews.liberty_data(c)
+            with open(built(c, "layout.json")) as f:
+                info = json.load(f)
+            self.assertAlmostEqual(d["area"], info["width"] * info["height"] / 1e6)
+            pads = [p for p, v in d["pins"].items() if v.get("is_pad")]
+            cdl = subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c)
+            self.assertEqual(sorted(d["pins"]) + sorted(d["pg_pins"]),
+                             sorted(p for p in cdl if p not in ("VDD", "VSS")) + sorted(d["pg_pins"]), c)
+            if d["kind"] == "signal":
+                self.assertEqual(pads, ["PAD"], c)
+                self.assertEqual(d["pg_pins"], {"VDD": "primary_power", "VSS": "primary_ground"})
+                self.assertTrue(any("function" in v for v in d["pins"].values()), c)
+        self.assertEqual(ioviews.liberty_data("umb_io_drv_tsf_x1")["pins"]["PAD"]["three_state"], "!OE")
+
+
+class Library(unittest.TestCase):
+    def test_one_gds_per_cell_folder(self):
+        for d in sorted(glob.glob(os.path.join(BUILD, "cells", "*"))):
+            c = os.path.basename(d)
+            if c.endswith(".tmp"):
+                continue
+            self.assertEqual(sorted(os.path.basename(p) for p in glob.glob(os.path.join(d, "*.gds"))), [f"{c}.gds"])
+
+    def test_library_views_hold_every_cell(self):
+        cells = slices.cell_names() + iocells.names()
+        lef_txt = read(os.path.join(BUILD, "lib", "umbrellapad.lef"))
+        cdl = read(os.path.join(BUILD, "lib", "umbrellapad.cdl"))
+        v = read(os.path.join(BUILD, "lib", "umbrellapad.v"))
+        for c in cells:
+            self.assertEqual(lef_txt.count(f"\nMACRO {c}\n"), 1, c)
+            self.assertEqual(cdl.count(f".SUBCKT {c} "), 1, c)
+            self.assertEqual(v.count(f"\nmodule {c} ("), 1, c)
+        for s, _ in lef.SITES:
+            self.assertIn(f"SITE {s}\n", lef_txt)
+        self.assertEqual(read(os.path.join(BUILD, "lib", "umbrellapad.tcl")),
+                         read(os.path.join(ROOT, "lib", "umbrellapad.tcl")))
+
+
+class BadInput(unittest.TestCase):
+    def bad(self, name, field):
+        tmp = tempfile.mkdtemp()
+        try:
+            out = os.path.join(tmp, "cell")
+            with self.assertRaises(InputError) as e:
+                iocells.generate("umb_io_drv_sym_x1", out, spec_path=case(name))
+            self.assertIn(name, str(e.exception))
+            self.assertIn(f"[{field}", str(e.exception))
+            self.assertEqual(os.listdir(tmp), [], "a refused input left output behind")
+        finally:
+            shutil.rmtree(tmp)
+
+    def test_unknown_part(self):
+        self.bad("io_unknown_part.toml", "io.parts[1]")
+
+    def test_pin_on_two_nets(self):
+        self.bad("io_pin_twice.toml", "nets.X")
+
+    def test_core_pin_on_the_pad(self):
+        self.bad("io_core_pin_on_pad.toml", "nets.PAD")
+
+    def test_too_narrow(self):
+        self.bad("io_too_narrow.toml", "io.parts")
+
+    def test_pin_left_out(self):
+        self.bad("io_pin_left_out.toml", "nets")
+
+    def test_pad_template_too_low(self):
+        with self.assertRaises(InputError) as e:
+            PadTemplate(case("pad_too_low.toml"))
+        self.assertIn("[io.height]", str(e.exception))
+
+
+class Checks(unittest.TestCase):
+    """DRC (Magic, KLayout) and LVS of every pad cell alone and in the abutted strip
+    (about 25 s), and the damaged copies (about 20 s)."""
+
+    def test_clean_alone_and_abutted(self):
+        rc = iocheck.run()
+        with open(iocheck.REPORT) as f:
+            r = json.load(f)
+        self.assertEqual(r["fails"], [])
+        self.assertEqual(rc, 0)
+        names = {row["name"] for row in r["rows"]}
+        self.assertEqual(names, set(iocells.names()) | {iocheck.STRIP})
+        self.assertEqual(set(r["strip"]), {c for c in iocells.names() if iocells.kind(c) != "bondpad"
+                                            and iocells.kind(c) != "corner"})
+        # every ordered pair of kinds abuts in the strip
+        kinds = {c: ("F" if iocells.kind(c) == "fill" else "S" if iocells.kind(c) == "supply"
+                     else "R" if "_rx" in c else "D") for c in r["strip"]}
+        pairs = {kinds[a] + kinds[b] for a, b in zip(r["strip"], r["strip"][1:])}
+        self.assertEqual(pairs, {a + b for a in "DRSF" for b in "DRSF"})
+
+    def test_damaged_copies_caught(self):
+        # the ring's damaged copies need the ring: tests/test_ring.py runs them
+        rows = iodamage.run_all(ring=False)
+        for r in rows:
+            self.assertTrue(r["caught"], f"{r['case']}: {r['check']} did not catch it ({r['detail']})")
+        self.assertEqual([r["case"] for r in rows], ["stub_cut", "pad_spacing", "lef_pad_off"])
+
+
+if __name__ == "__main__":
+    unittest.main()
