@@ -1,8 +1,11 @@
 # umbrellapad -- the front door.
-#   make            build every slice (GDS, Magic .mag, LEF under build/)
-#   make check      Magic DRC, KLayout DRC, netgen LVS, R+C extraction, post-layout sim (tt, ss)
+#   make            build every slice and pad cell (GDS, Magic .mag, LEF under build/) and the
+#                   library views (build/lib/: merged LEF with the sites, CDL, Verilog, ring recipe)
+#   make check      Magic DRC, KLayout DRC, netgen LVS, R+C extraction, post-layout sim (tt, ss);
+#                   the pad cells alone and abutted (umbrellapad.iocheck)
 #   make char       characterization: one ngspice session per corner (tt ss ff sf fs)
-#   make views      regenerate the committed views (Liberty, Verilog, LEF) from build/
+#   make views      regenerate the committed views (Liberty, Verilog, LEF, sites) from build/
+#   make ringcheck DEF=top.def   check a pad ring of umbrellapad cells (loops, shorts, facing, bond pads)
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
 #   make datasheet  datasheets (cells/*/_datasheet.md, plots in build/datasheets)
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
@@ -24,6 +27,7 @@ char: $(PY)
 
 views: $(PY)
 	$(PY) -m umbrellapad.views
+	$(PY) -m umbrellapad.ioviews --commit
 
 proof: $(PY)
 	$(PY) -m umbrellapad.proof
@@ -41,9 +45,12 @@ mismatch: $(PY)
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)
-.PHONY: ring
+.PHONY: ring ringcheck
 ring: $(PY)
 	$(PY) -m umbrellapad.ring
+
+ringcheck: $(PY)
+	$(PY) -m umbrellapad.ringcheck $(DEF)
 
 cell: $(PY)
 	$(PY) -m umbrellapad.flow all $(CELL)

@@ -62,6 +62,16 @@ def main():
     if "strip8" in arrays:
         print(f"{'strip of 8 slices':22s} {arrays['strip8']['magic_drc']:9d} {arrays['strip8']['klayout_drc']:8d} "
               f"{'ok' if arrays['strip8'].get('lvs') == 'match' else 'FAIL':>6s}")
+    io = os.path.join(ROOT, "build", "reports", "iocheck.json")
+    if os.path.exists(io):
+        with open(io) as f:
+            ioc = json.load(f)
+        print(f"\n{'pad cell':22s} {'Magic DRC':>9s} {'KLayout':>8s} {'LVS':>6s}   (alone; io_strip: abutted)")
+        for r in ioc["rows"]:
+            print(f"{r['name']:22s} {r['magic_drc']:9d} {r['klayout_drc']:8d} "
+                  f"{'ok' if r['lvs'].startswith('match') else 'FAIL':>6s}")
+        for f_ in ioc["fails"]:
+            print("  FAIL " + f_)
     fails_chk = chk.get("fails", [])
     for f_ in fails_chk:
         print("  FAIL " + f_)
