@@ -160,15 +160,23 @@ class BadInput(unittest.TestCase):
 
 
 class Checks(unittest.TestCase):
-    """DRC (Magic, KLayout) and LVS of every pad cell alone and in the abutted strip
-    (about 25 s), and the damaged copies (about 20 s)."""
+    """DRC (Magic, KLayout), LVS and R+C extraction of every pad cell alone and in
+    the abutted strip (about 30 s, unless `make check` just ran it), and the
+    damaged copies (about 20 s)."""
+
+    @classmethod
+    def setUpClass(cls):
+        # `make check` (the sign-off's first stage) has run the check when its report is
+        # newer than every pad cell's GDS; otherwise run it here
+        newest = max(os.path.getmtime(built(c, f"{c}.gds")) for c in iocells.names())
+        if not os.path.exists(iocheck.REPORT) or os.path.getmtime(iocheck.REPORT) < newest:
+            iocheck.run()
+        with open(iocheck.REPORT) as f:
+            cls.r = json.load(f)
 
     def test_clean_alone_and_abutted(self):
-        rc = iocheck.run()
-        with open(iocheck.REPORT) as f:
-            r = json.load(f)
+        r = self.r
         self.assertEqual(r["fails"], [])
-        self.assertEqual(rc, 0)
         names = {row["name"] for row in r["rows"]}
         self.assertEqual(names, set(iocells.names()) | {iocheck.STRIP})
         self.assertEqual(set(r["strip"]), {c for c in iocells.names() if iocells.kind(c) != "bondpad"
@@ -178,6 +186,14 @@ class Checks(unittest.TestCase):
                      else "R" if "_rx" in c else "D") for c in r["strip"]}
         pairs = {kinds[a] + kinds[b] for a, b in zip(r["strip"], r["strip"][1:])}
         self.assertEqual(pairs, {a + b for a in "DRSF" for b in "DRSF"})
+
+    def test_rc_netlists(self):
+        from umbrellapad.cdl import netlist_ports
+        for c in iocells.names():
+            if iocells.kind(c) in ("signal", "supply"):
+                p = built(c, "rc", f"{c}_rc.spice")
+                self.assertEqual(sorted(netlist_ports(p, c)),
+                                 sorted(subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c)), c)
 
     def test_damaged_copies_caught(self):
         # the ring's damaged copies need the ring: tests/test_ring.py runs them

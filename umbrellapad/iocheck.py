@@ -8,6 +8,8 @@ pad cells; one Magic run and one KLayout run check it all:
   alone    Magic drc(full), the kit's KLayout deck (feol, beol, offgrid), Magic
            extraction and netgen LVS of every cell against its hand CDL over its
            parts' hand CDLs (a cell without devices: pins only, as for the slices);
+  rc       R+C netlist of every I/O and supply pad for the characterization
+           (build/cells/<cell>/rc/<cell>_rc.spice);
   abutted  the strip: every I/O cell, filler and supply pad side by side, ordered
            so that every kind (output / input I/O, supply pad, filler) abuts
            every kind, itself included, on both sides (STRIP_KINDS); both DRCs
@@ -205,6 +207,52 @@ def lvs(name, d, ports):
     return "match" if ok else "MISMATCH"
 
 
+def rc_extract(cell):
+    """R+C netlist of a pad cell for simulation (the characterization reads it):
+    the cell flattened (parts, bond pad and the cell's own wiring in one), Magic's
+    resistance and capacitance extraction as for the slices, written to
+    build/cells/<cell>/rc/<cell>_rc.spice in a canonical order."""
+    from .flow import canonical_netlist, RC_DIR
+    import fcntl
+    d = os.path.join(iocells.BUILD_CELLS, cell, "rc")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    os.makedirs(RC_DIR, exist_ok=True)
+    w = os.path.join(RC_DIR, cell)
+    with open(os.path.join(RC_DIR, f"{cell}.lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        shutil.rmtree(w, ignore_errors=True)
+        os.makedirs(w)
+        shutil.copy(gds_of(cell), w)
+        tools.magic(f"""gds read {cell}.gds
+load {cell}
+cellname rename {cell} {cell}_tree
+flatten {cell}
+load {cell}
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o {cell}_rc.spice
+quit -noprompt
+""", w, "magic_rc", norandom=True)
+        for f in os.listdir(w):
+            if f.endswith((".spice", ".log")):
+                shutil.copy(os.path.join(w, f), d)
+        shutil.rmtree(w, ignore_errors=True)
+    out = os.path.join(d, f"{cell}_rc.spice")
+    if not os.path.exists(out):
+        raise tools.ToolError(f"{cell}: RC extraction wrote no netlist (see {d}/magic_rc.log)")
+    canonical_netlist(out)
+    return out
+
+
 def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=False):
     """Check cells alone and the strip (default strip_members(cells)); override:
     {cell: GDS} for damaged copies; out / report: where to work and report.
@@ -243,6 +291,12 @@ def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=Fal
         ports = [subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c) for c in cells] + [["VDD", "VSS"]]
         lv = dict(zip(names, ex.map(lvs, names, [OUT] * len(names), ports)))
     times["lvs"] = round(time.time() - t1, 1)
+    if override is None:
+        t1 = time.time()
+        rc_cells = [c for c in cells if iocells.kind(c) in ("signal", "supply")]
+        with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
+            list(ex.map(rc_extract, rc_cells))
+        times["rc"] = round(time.time() - t1, 1)
     rows = []
     for nm in names:
         mw = sorted({w for x, y, w in mboxes if owner(boxes, x, y) == nm})
@@ -279,7 +333,7 @@ def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=Fal
               f"LVS {r['lvs']}", flush=True)
     print(f"[iocheck] strip of {len(strip)}: {' '.join(strip)}")
     print(f"[iocheck] {len(cells)} cells and the strip: Magic {times['magic']} s, KLayout {times['klayout']} s "
-          f"(in parallel), LVS {times['lvs']} s; total {times['total']} s")
+          f"(in parallel), LVS {times['lvs']} s, R+C extraction {times.get('rc', 0)} s; total {times['total']} s")
     if fails:
         print("FAIL:\n  " + "\n  ".join(fails))
         return 1
