@@ -32,14 +32,15 @@ class Sizing(unittest.TestCase):
         r = Rules()
         for cell in slices.driver_names():
             _, _, sz = slices.load(cell, r)
+            f = sz.rules           # the sizing's device flavour: its K and minimum geometry
             for i, st in enumerate(sz.devices):
                 pm, nm = STAGE_KINDS[st["kind"]]
                 for t, m in (("p", pm), ("n", nm)):
-                    want = m * r.K * sz.x * sz.taper ** i
+                    want = m * f.K * sz.x * sz.taper ** i
                     W, L = st[t]["W"], st[t]["L"]
                     self.assertAlmostEqual(W / L, want, delta=want * 0.01, msg=f"{cell} stage {i} {t}")
-                    wmin = r.devices["nfet_wmin" if t == "n" else "pfet_wmin"]
-                    lmin = r.devices["nfet_lmin" if t == "n" else "pfet_lmin"]
+                    wmin = f.devices["nfet_wmin" if t == "n" else "pfet_wmin"]
+                    lmin = f.devices["nfet_lmin" if t == "n" else "pfet_lmin"]
                     if L > lmin:     # a long L only where W is already minimal
                         self.assertEqual(W, wmin, f"{cell} stage {i} {t}: long L on a wide device")
 
@@ -66,6 +67,20 @@ class Sizing(unittest.TestCase):
             for k, w in want.items():
                 self.assertAlmostEqual(devs[k]["W"], w, places=3, msg=f"{cell} {k} W")
                 self.assertEqual(devs[k]["L"], lmap[k], f"{cell} {k} L")
+
+
+    def test_thick_oxide_vocabulary(self):
+        """K = 0.42/0.50 for g5v0d10v5: the vocabulary at x = 1, taper 3, and the
+        long-L rule below K (only INVU's n at x = 1: K/2 = 0.42 -> W 0.42, L 1.0)."""
+        from umbrellapad.config import Sizing
+        from util import case
+        r = Rules()
+        sz = Sizing(case("hv_vocabulary.toml"), r)
+        self.assertEqual(sz.rules.name, "g5v0d10v5")
+        got = [(s["kind"], s["n"]["W"], s["n"]["L"], s["p"]["W"], s["p"]["L"]) for s in sz.devices]
+        self.assertEqual(got, [("INVU", 420, 1000, 840, 500),      # n: K/2 < K -> Wmin, L = 2 Lmin
+                               ("INVD", 1260, 500, 1260, 500),     # 3K / 3K
+                               ("INV", 3780, 500, 7560, 500)])     # 9K / 18K
 
 
 if __name__ == "__main__":

@@ -77,6 +77,9 @@ class Rules:
             if self.devices[f"{k}_lmin"] < self._nm["poly.1a"]:
                 raise InputError(path, f"devices.{k}_lmin",
                                  "smaller than poly.1a: contradicts the rule table")
+        self.flavours = {CORE: self}
+        for name, fd in d.get("flavours", {}).items():
+            self.flavours[name] = Flavour(self, name, fd)
 
     def __call__(self, name):
         try:
@@ -98,6 +101,90 @@ class Rules:
     def K(self):
         """K of the technique: minimum (W/L) of the core nfet (pfet equal in sky130A)."""
         return self.devices["nfet_wmin"] / self.devices["nfet_lmin"]
+
+    name = "01v8"
+    marker = None
+
+    def flavour(self, name, where=None, field="flavour"):
+        """The rules of one device flavour: the core table itself ('01v8') or a
+        [flavours.<name>] section (its devices, its rules, its roles)."""
+        if name not in self.flavours:
+            raise InputError(where or self.path, field,
+                             f"unknown device flavour {name!r} (rule table has {', '.join(sorted(self.flavours))})")
+        return self.flavours[name]
+
+
+CORE = "01v8"
+
+
+class Flavour:
+    """A device flavour of the rule table ([flavours.<name>]): its devices and
+    minimum geometry, its own rules (kit names) and its roles: where the
+    generator asks for a core rule by name, the role names the kit rule this
+    flavour uses instead.  Every other rule is the core table's.  Behaves like
+    Rules for the generator (r('poly.1a') -> nm, r.devices, r.K, r.grid ...)."""
+
+    def __init__(self, base, name, d):
+        path = base.path
+        sec = f"flavours.{name}"
+        self.base, self.name, self.path = base, name, path
+        self.grid, self.layers = base.grid, base.layers
+        if not isinstance(d, dict):
+            raise InputError(path, sec, "must be a table")
+        self.devices = {}
+        for k in ("nfet", "pfet"):
+            if not isinstance(d.get(k), str):
+                raise InputError(path, f"{sec}.{k}", "missing device name")
+            self.devices[k] = d[k]
+            for q in ("wmin", "lmin"):
+                self.devices[f"{k}_{q}"] = round(_num(path, d, f"{k}_{q}", f"{sec}.{k}_{q}") * 1000)
+        self.marker = d.get("marker")
+        if self.marker not in base.layers:
+            raise InputError(path, f"{sec}.marker", f"{self.marker!r} is not a layer of [layers]")
+        self._um, self._nm = {}, {}
+        rules = d.get("rules", {})
+        for k in rules:
+            v = _num(path, rules, k, f"{sec}.rules.{k}")
+            nm = v * 1000
+            if v == 0 or abs(nm - round(nm)) > 1e-6 or round(nm) % self.grid:
+                raise InputError(path, f"{sec}.rules.{k}", f"{v} um: zero or off the {self.grid} nm grid")
+            self._um[k], self._nm[k] = v, round(nm)
+        self.roles = {}
+        for k, v in d.get("roles", {}).items():
+            if v not in self._nm:
+                raise InputError(path, f"{sec}.roles.{k}", f"names {v!r}, which is not in {sec}.rules")
+            base(k)                         # the core rule the role replaces must exist
+            self.roles[k] = v
+        for k in ("nfet", "pfet"):
+            if "poly.13" in self._nm and self.devices[f"{k}_lmin"] < self._nm["poly.13"]:
+                raise InputError(path, f"{sec}.{k}_lmin", "smaller than poly.13: contradicts the rule table")
+
+    def __call__(self, name):
+        if name in self.roles:
+            return self._nm[self.roles[name]]
+        if name in self._nm:
+            return self._nm[name]
+        return self.base(name)
+
+    def um(self, name):
+        if name in self.roles:
+            return self._um[self.roles[name]]
+        return self._um[name] if name in self._um else self.base.um(name)
+
+    def names(self):
+        """This flavour's own rules (the core table's are checked with the core)."""
+        return sorted(self._nm)
+
+    def snap_up(self, v):
+        return self.base.snap_up(v)
+
+    @property
+    def K(self):
+        """K of the technique for this flavour: Wmin / Lmin of its nfet."""
+        return self.devices["nfet_wmin"] / self.devices["nfet_lmin"]
+
+    def flavour(self, name, where=None, field="flavour"):
+        return self.base.flavour(name, where, field)
 
 
 class Template:
@@ -197,7 +284,16 @@ class Sizing:
         self.name = dr.get("name")
         if not isinstance(self.name, str) or not self.name:
             raise InputError(path, "driver.name", "missing cell name")
-        self.rules = rules
+        # the device flavour (the rule table's core devices or a [flavours.<name>]
+        # section) and the template the slice is drawn in, both named by the sizing
+        fl = dr.get("flavour", CORE)
+        if not isinstance(fl, str):
+            raise InputError(path, "driver.flavour", f"must be a flavour name, got {fl!r}")
+        self.flavour = fl
+        self.template = dr.get("template", "slice")
+        if not isinstance(self.template, str) or not self.template:
+            raise InputError(path, "driver.template", f"must be a template name, got {self.template!r}")
+        self.rules = rules = rules.flavour(fl, path, "driver.flavour")
         if dr.get("kind") == "rcclamp":
             self._rcclamp(d)
             return
@@ -235,7 +331,6 @@ class Sizing:
             if not isinstance(en, str) or not en:
                 raise InputError(path, "driver.enable", "a tri-state driver names its enable pin")
             self.pins = dict(self.pins, en=en)
-        self.rules = rules
         self.override = d.get("override", {})
         if not isinstance(self.override, dict):
             raise InputError(path, "override", "must be a table of stage numbers")

@@ -72,6 +72,64 @@ nowhere else, since it loads the stage before several times more (wider
 fingers do the rest). `tests/test_sizing.py` checks the rule and checks the
 extracted devices' W and L against the sizing file.
 
+## K for the 3.3 V slices (g5v0d10v5, thick oxide)
+
+The 3.3 V slices use the kit's 5 V thick-oxide devices
+`sky130_fd_pr__nfet_g5v0d10v5` and `__pfet_g5v0d10v5`. Their minimum
+geometry, from the kit's own files:
+
+| | value | where it comes from |
+|---|---|---|
+| Wmin | 0.42 um | difftap.2 (Magic tech: "Transistor width", the rule covers `mvnfet`/`mvpfet`); the smallest W bin of `nfet_g5v0d10v5__tt.pm3.spice` and `pfet_g5v0d10v5__tt.pm3.spice` (88 bins each, W 0.42-100 um). difftap.14 (MV diffusion width, 0.29 um) is looser and has no model. |
+| Lmin | 0.50 um | poly.13 (Magic tech: "MV NMOS/PMOS minimum length"); the smallest L bin of the same models (L 0.5-100 um) |
+
+so
+
+    K_hv = 0.42 / 0.50 = 0.84      (core: 2.8)
+
+and the vocabulary is the same table as above with K_hv: INVx has
+(W/L)p = 2 K_hv x, (W/L)n = K_hv x; INVDx K_hv x / K_hv x; INVUx
+2 K_hv x / K_hv x / 2. The same rule below K: a ratio at or above K_hv is drawn
+at L = 0.50 um with W = ratio x 0.50 um; a ratio below K_hv (INVU's nfet at
+x = 1: 0.42) keeps the minimum W = 0.42 um and takes the longer L
+(0.42 / 0.42 = 1.00 um); a long L is never paired with a W above the minimum.
+Since Wmin is the same as the core devices', the W of every stage equals the
+1.8 V slice's at the same x (INV27: nfet 11.34 um, pfet 22.68 um) and only L
+grows (0.15 -> 0.50 um). A sizing file selects the flavour with
+`flavour = "g5v0d10v5"` (`tests/cases/hv_vocabulary.toml`,
+`tests/test_sizing.py`).
+
+The flavour's numbers are a section of the rule table
+(`[flavours.g5v0d10v5]` in `rules/sky130A.toml`): the devices and their
+minimum W/L, the marking layer (`hvi`, 75/20), the kit's MV rules by their kit
+names, and the roles (where the generator uses a core rule, the MV rule that
+replaces it: difftap.3 -> difftap.15a, difftap.8 -> difftap.17,
+difftap.10 -> difftap.19, difftap.11 -> difftap.20):
+
+| rule | um | what | confirmed by |
+|---|---|---|---|
+| difftap.14 | 0.29 | MV diffusion width | Magic tech |
+| difftap.15a | 0.30 | MV diffusion spacing | Magic tech |
+| difftap.15b | 0.37 | MV n-diffusion to MV p-tap | Magic tech |
+| difftap.16 | 0.70 | MV butting tap length | Magic tech |
+| difftap.17 | 0.33 | n-well enclosure of MV p-diffusion | Magic tech |
+| difftap.19 | 0.33 | n-well enclosure of MV n-tap | Magic tech |
+| difftap.20 | 0.43 | HV n-well to p-tap | Magic tech states the sum difftap.20 + difftap.17 = 0.76 |
+| difftap.23+difftap.22 | 0.36 | LV to MV diffusion | Magic tech |
+| poly.13 | 0.50 | MV gate length | Magic tech |
+| nwell.8 | 2.0 | HV n-well to LV n-well | Magic tech |
+| hvi.1 / hvi.2a | 0.6 / 0.7 | hvi width / spacing | KLayout deck |
+| hvi.5 | 0.7 | hvi to hvi or LV n-well | Magic tech |
+| hvi.5+nsd/psd.5 | 0.825 | MV diffusion to LV n-well | Magic tech |
+| hvntm.1 / hvntm.2 | 0.7 / 0.7 | hvntm width / spacing | KLayout deck and Magic tech |
+| LU.2 / LU.3 | 15 / 15 | latch-up: diffusion to its tap at most | Magic tech |
+
+`tests/test_rules.py` confirms every entry of the section against the kit
+(`umbrellapad/kitcheck.py`: Magic rule labels such as `diff/tap.17` are read as
+`difftap.17`; a rule the kit states only inside a sum is confirmed when the
+table's parts add up to it), the device limits against the model bins, and
+catches a typo in the section (`tests/cases/rules_hv_contradict.toml`).
+
 ## The first slice family: symmetric tapered driver
 
 `umb_drv_sym_x1`, `_x2`, `_x4`: four INV stages, tapering factor 3, drive
