@@ -228,8 +228,19 @@ class Template:
         if not isinstance(t, int) or t < 1:
             raise InputError(path, "rows.channel_tracks", "must be an integer >= 1")
         self.channel_tracks = t
+        # the single region of the 1.8 V template (the generator draws regions)
+        self.name = os.path.splitext(os.path.basename(path))[0]
+        self.straps = [("VSS", self.vss_y, self.vss_w), ("VDD", self.vdd_y, self.vdd_w)]
+        self.supplies = ["VDD", "VSS"]
+        self.regions = [self]
+        self.region_name, self.flavour, self.pnet, self.nnet = "core", CORE, "VSS", "VDD"
+        self.marker_margin = 0
         if rules:
             self.check(rules)
+
+    @property
+    def multi(self):
+        return False
 
     # derived geometry
     @property
@@ -259,6 +270,190 @@ class Template:
             raise InputError(p, "straps", "strap narrower than met3.1")
         if self.vss_y + self.vss_w + r("met3.2") > self.vdd_y:
             raise InputError(p, "straps", "VSS and VDD straps closer than met3.2")
+        if self.ring_w < r("licon.1") + 2 * r("licon.7"):
+            raise InputError(p, "guard.ring_width", "too narrow for a tap contact (licon.7)")
+
+
+def template_path(name):
+    return os.path.join(ROOT, "templates", f"{name}.toml")
+
+
+def load_template(name_or_path, rules=None):
+    """A slice template by name (templates/<name>.toml) or path: the 1.8 V
+    single-region Template, or a RegionTemplate when the file lists [[region]]s."""
+    path = name_or_path if name_or_path.endswith(".toml") else template_path(name_or_path)
+    d = _load(path)
+    return RegionTemplate(path, rules) if "region" in d else Template(path, rules)
+
+
+class Region:
+    """One device region of a RegionTemplate: the 1.8 V template's row frame
+    (p+ band, nfet row, channel, pfet row in an n-well, n+ band) with its own
+    device flavour and band nets.  Has the attributes the generator reads from a
+    single-region Template (nrow_y, prow_y, ptap_y, ... width, height, pins)."""
+
+    def __init__(self, tpl, k, d, nm):
+        sec = f"region[{k}]"
+        self.path = tpl.path
+        for key in ("name", "flavour", "pband", "nband"):
+            if not isinstance(d.get(key), str) or not d[key]:
+                raise InputError(tpl.path, f"{sec}.{key}", "missing")
+        self.region_name, self.flavour = d["name"], d["flavour"]
+        self.pnet, self.nnet = d["pband"], d["nband"]
+        self.width, self.height = tpl.width, tpl.height
+        self.pin_w, self.pad_pin_w = tpl.pin_w, tpl.pad_pin_w
+        self.ring_w, self.dev_gap = tpl.ring_w, tpl.dev_gap
+        self.straps = tpl.straps
+        for attr, key in (("ptap_y", "ptap_y"), ("nrow_y", "nrow_y"), ("nrow_h", "nrow_height"),
+                          ("channel", "channel"), ("prow_h", "prow_height"), ("ntap_y", "ntap_y"),
+                          ("nwell_top", "nwell_top")):
+            setattr(self, attr, nm(d, key, f"{sec}.{key}"))
+        self.marker_margin = nm(d, "marker_margin", f"{sec}.marker_margin") if "marker_margin" in d else 0
+        tr = d.get("channel_tracks")
+        if not isinstance(tr, int) or isinstance(tr, bool) or tr < 1:
+            raise InputError(tpl.path, f"{sec}.channel_tracks", "must be an integer >= 1")
+        self.channel_tracks = tr
+        self.field = sec
+
+    @property
+    def prow_y(self):
+        return self.nrow_y + self.nrow_h + self.channel
+
+    def nwell_bottom(self, r):
+        return r.snap_up(self.nrow_y + self.nrow_h + r("difftap.9"))
+
+    def bottom(self, r):
+        """Lowest diffusion of the region (the p+ band)."""
+        return self.ptap_y
+
+    def check(self, r):
+        """The 1.8 V template's row checks, with the region's flavour rules."""
+        p, s = self.path, self.field
+        if self.ptap_y + self.ring_w + self.dev_gap > self.nrow_y:
+            raise InputError(p, f"{s}.nrow_y", "nfet row overlaps the p+ guard band + device_gap")
+        if self.prow_y + self.prow_h + self.dev_gap > self.ntap_y:
+            raise InputError(p, f"{s}.ntap_y", "n+ guard band overlaps the pfet row + device_gap")
+        if self.ntap_y + self.ring_w + r("difftap.10") > self.nwell_top:
+            raise InputError(p, f"{s}.nwell_top", "n-well does not enclose the n+ band (difftap.10 / its role)")
+        if self.prow_y - self.nwell_bottom(r) < r("difftap.8"):
+            raise InputError(p, f"{s}.channel", "too small: pdiff not enclosed by n-well")
+        if self.channel < 2 * r("licon.14") + r("licon.1"):
+            raise InputError(p, f"{s}.channel", "too small for a gate contact (licon.14)")
+        if self.dev_gap < max(r("difftap.3"), r("difftap.15b") if "difftap.15b" in r.names() else 0):
+            raise InputError(p, "guard.device_gap", "below the diffusion-to-tap spacing of the flavour")
+
+
+class RegionTemplate:
+    """A slice template of stacked device regions (templates/slice_hv.toml):
+    one slice width and height, any number of met3 straps ([[strap]] net, y,
+    width; a net may have more than one), and [[region]]s from the core side up.
+    Checked against the rule table: each region's rows with its flavour's rules;
+    between regions the kit's thick-oxide separation rules (nwell.8,
+    hvi.5+nsd/psd.5, hvi.5); every guard band under a strap of its own net;
+    straps inside the slice and met3.2 apart; latch-up reach LU.2 / LU.3."""
+
+    multi = True
+
+    def __init__(self, path, rules=None):
+        self.path = path
+        d = _load(path)
+        self.raw = d
+        self.name = os.path.splitext(os.path.basename(path))[0]
+        g = rules.grid if rules else 5
+
+        def nm(tab, key, field):
+            v = _num(path, tab, key, field)
+            n = round(v * 1000)
+            if abs(v * 1000 - n) > 1e-6 or n % g:
+                raise InputError(path, field, f"{v} um is off the {g} nm grid")
+            return n
+
+        for sec in ("slice", "straps", "pins", "guard"):
+            if not isinstance(d.get(sec), dict):
+                raise InputError(path, sec, "section missing")
+        self.width = nm(d["slice"], "width", "slice.width")
+        self.height = nm(d["slice"], "height", "slice.height")
+        if d["straps"].get("layer") != "met3":
+            raise InputError(path, "straps.layer", "umbrellapad straps are met3")
+        if d["pins"].get("layer") != "met2":
+            raise InputError(path, "pins.layer", "signal pins are met2")
+        self.strap_layer, self.pin_layer = "met3", "met2"
+        self.pin_w = nm(d["pins"], "width", "pins.width")
+        self.pad_pin_w = nm(d["pins"], "pad_width", "pins.pad_width")
+        self.ring_w = nm(d["guard"], "ring_width", "guard.ring_width")
+        self.dev_gap = nm(d["guard"], "device_gap", "guard.device_gap")
+        st = d.get("strap")
+        if not isinstance(st, list) or not st:
+            raise InputError(path, "strap", "at least one [[strap]] (net, y, width)")
+        self.straps = []
+        for k, s in enumerate(st):
+            if not isinstance(s.get("net"), str):
+                raise InputError(path, f"strap[{k}].net", "missing")
+            self.straps.append((s["net"], nm(s, "y", f"strap[{k}].y"), nm(s, "width", f"strap[{k}].width")))
+        self.supplies = sorted({n for n, _, _ in self.straps})
+        rg = d.get("region")
+        if not isinstance(rg, list) or not rg:
+            raise InputError(path, "region", "at least one [[region]]")
+        self.regions = [Region(self, k, x, nm) for k, x in enumerate(rg)]
+        names = [x.region_name for x in self.regions]
+        if len(set(names)) != len(names):
+            raise InputError(path, "region", f"region names repeat: {names}")
+        if rules:
+            self.check(rules)
+
+    def region(self, name, where=None, field="region"):
+        for x in self.regions:
+            if x.region_name == name:
+                return x
+        raise InputError(where or self.path, field,
+                         f"no region {name!r} in template {self.name} ({', '.join(x.region_name for x in self.regions)})")
+
+    def check(self, r):
+        p = self.path
+        prev = None
+        for k, reg in enumerate(self.regions):
+            f = r.flavour(reg.flavour, p, f"region[{k}].flavour")
+            reg.check(f)
+            if reg.ntap_y + reg.ring_w > self.height or reg.nwell_top > self.height:
+                raise InputError(p, f"region[{k}].nwell_top", "above the slice height")
+            # latch-up: the farthest device diffusion from its guard band (licon centre)
+            reach = max(reg.nrow_y + reg.nrow_h - (reg.ptap_y + reg.ring_w // 2),
+                        (reg.ntap_y + reg.ring_w // 2) - reg.prow_y)
+            if "LU.2" in f.names() and reach > f("LU.2"):
+                raise InputError(p, f"region[{k}]", f"rows farther than LU.2 ({f.um('LU.2')} um) from their guard band")
+            for net, (y0, y1) in ((reg.pnet, (reg.ptap_y, reg.ptap_y + reg.ring_w)),
+                                  (reg.nnet, (reg.ntap_y, reg.ntap_y + reg.ring_w))):
+                if not any(n == net and sy <= y0 and sy + sw >= y1 for n, sy, sw in self.straps):
+                    raise InputError(p, f"region[{k}]", f"the {net} guard band {y0 / 1000}-{y1 / 1000} um lies "
+                                     f"under no {net} strap")
+            if prev is not None:
+                pf = r.flavour(prev.flavour)
+                lo = reg.ptap_y - reg.marker_margin
+                if lo < prev.nwell_top:
+                    raise InputError(p, f"region[{k}].ptap_y", "overlaps the region below")
+                hv = [x for x in (f, pf) if x.name != CORE]
+                if hv and f.name != pf.name:
+                    h = hv[0]
+                    # thick-oxide region above a core region (or the reverse)
+                    if reg.ptap_y - prev.nwell_top < h("hvi.5+nsd/psd.5"):
+                        raise InputError(p, f"region[{k}].ptap_y",
+                                         f"MV diffusion closer than hvi.5+nsd/psd.5 ({h.um('hvi.5+nsd/psd.5')} um) "
+                                         "to the LV n-well below")
+                    if lo - prev.nwell_top < h("hvi.5"):
+                        raise InputError(p, f"region[{k}].marker_margin", "hvi closer than hvi.5 to the LV n-well")
+                    if reg.nwell_bottom(f) - prev.nwell_top < h("nwell.8"):
+                        raise InputError(p, f"region[{k}]", "HV n-well closer than nwell.8 to the LV n-well")
+                elif reg.nwell_bottom(f) - prev.nwell_top < r("nwell.2a"):
+                    raise InputError(p, f"region[{k}]", "n-wells closer than nwell.2a")
+            prev = reg
+        ss = sorted(self.straps, key=lambda s: s[1])
+        for k, (net, y, w) in enumerate(ss):
+            if y < 0 or y + w > self.height:
+                raise InputError(p, "strap", f"{net} strap outside the slice")
+            if w < r("met3.1"):
+                raise InputError(p, "strap", f"{net} strap narrower than met3.1")
+            if k and ss[k - 1][1] + ss[k - 1][2] + r("met3.2") > y:
+                raise InputError(p, "strap", f"{ss[k - 1][0]} and {net} straps closer than met3.2")
         if self.ring_w < r("licon.1") + 2 * r("licon.7"):
             raise InputError(p, "guard.ring_width", "too narrow for a tap contact (licon.7)")
 
@@ -337,9 +532,12 @@ class Sizing:
         self.devices = self._derive()
         self.fb_dev = self.pull_dev = None
         self.pull = None
+        self.ls_dev = self.ls_inv = None
         for sec in ("hysteresis", "pull"):
             if sec in d and self.kind != "receiver":
                 raise InputError(path, sec, "only a receiver has this section")
+        if "levelshift" in d:
+            self._levelshift(d["levelshift"])
         if "hysteresis" in d:
             self._hysteresis(d["hysteresis"])
         if "pull" in d:
@@ -360,6 +558,37 @@ class Sizing:
             raise InputError(path, f"{sec}.{key}",
                              f"{v}: a long L only where W is already minimal (a wider W does the rest)")
         return {"W": W, "L": L}
+
+    LS_REGIONS = ("core", "io")      # the template regions of the level shifter's two halves
+
+    def _levelshift(self, s):
+        """1.8 -> 3.3 V level shifter in front of the chain: a core-device inverter
+        A -> ab on the core supply (INV of drive `inv` in the core vocabulary,
+        region core), and a thick-oxide latch in region io: pull-downs n = [W, L]
+        gated by A and ab, cross-coupled pull-ups p = [W, L].  Its output ls
+        (= A at the I/O level) drives the first stage."""
+        path = self.path
+        if not isinstance(s, dict):
+            raise InputError(path, "levelshift", "must be a table with inv, n and p")
+        for k in s:
+            if k not in ("inv", "n", "p"):
+                raise InputError(path, f"levelshift.{k}", "unknown entry (expected inv, n, p)")
+        if self.kind != "tapered":
+            raise InputError(path, "levelshift", "only a tapered driver has a level shifter")
+        if self.rules.name == CORE:
+            raise InputError(path, "driver.flavour", "a level shifter drives a thick-oxide chain: name its flavour")
+        core = self.rules.flavour(CORE)
+        x = s.get("inv")
+        if x not in ALLOWED_X or isinstance(x, bool):
+            raise InputError(path, "levelshift.inv", f"must be one of {ALLOWED_X}, got {x!r}")
+        g = core.grid
+        ln, lp = core.devices["nfet_lmin"], core.devices["pfet_lmin"]
+        pn, nn = STAGE_KINDS["INV"]
+        self.ls_inv = {"kind": "INV", "flavour": CORE,
+                       "n": {"W": round(nn * core.K * x * ln / g) * g, "L": ln},
+                       "p": {"W": round(pn * core.K * x * lp / g) * g, "L": lp}}
+        self.ls_dev = {"kind": "LS", "n": self._wl("levelshift", "n", s.get("n"), "nfet"),
+                       "p": self._wl("levelshift", "p", s.get("p"), "pfet")}
 
     def _hysteresis(self, h):
         """Schmitt receiver: a weak feedback inverter from the output back to the
@@ -500,6 +729,10 @@ class Sizing:
                                  "p": {"W": round(2 * r.K * x * r.devices["pfet_lmin"] / g) * g, "L": r.devices["pfet_lmin"]}})
 
     def directions(self):
+        if self.supplies:
+            d = {self.pins["in"]: "INPUT", self.pins["out"]: "OUTPUT"}
+            d.update({s: "INOUT" for s in self.supplies})
+            return d
         if self.kind == "rcclamp":
             return {"VDD": "INOUT", "VSS": "INOUT"}
         if self.kind == "padclamp":
@@ -511,7 +744,11 @@ class Sizing:
             d[self.pins["en"]] = "INPUT"
         return d
 
+    supplies = None          # a region template's supply nets (set by slices.load)
+
     def pin_list(self):
+        if self.supplies:
+            return [self.pins["in"], self.pins["out"]] + list(self.supplies)
         if self.kind == "rcclamp":
             return ["VDD", "VSS"]
         if self.kind == "padclamp":
@@ -550,6 +787,20 @@ class Sizing:
         n = len(self.devices)
         nets = [self.pins["in"]] + [f"n{i}" for i in range(1, n)] + [self.pins["out"]]
         out = []
+        if self.ls_dev:
+            # level shifter: core inverter (aligned under the first latch half, so
+            # one met2 column from the A pin reaches both gates), then the latch
+            a, (rc, rio) = self.pins["in"], self.LS_REGIONS
+            out.append(dict(dev=self.ls_inv, role="chain", net_in=a, net_out="ab", margin=0, region=rc,
+                            align=(rio, 0)))
+            out.append(dict(dev=self.ls_dev, role="split", net_in=a, net_pin="ls", net_out="lsb", margin=0,
+                            region=rio, field="levelshift"))
+            out.append(dict(dev=self.ls_dev, role="split", net_in="ab", net_pin="lsb", net_out="ls", margin=0,
+                            region=rio, pin_from="bus", field="levelshift"))
+            nets[0] = "ls"
+            for i, st in enumerate(self.devices):
+                out.append(dict(dev=st, role="chain", net_in=nets[i], net_out=nets[i + 1], margin=0, region=rio))
+            return out
         if self.pull_dev:
             # the weak pull device first: its drain bus runs to the first gate (PAD)
             out.append(dict(dev=self.pull_dev, role="rres", net_in="VSS" if self.pull == "up" else "VDD",

@@ -54,12 +54,15 @@ def magic_checks(cell):
     """Magic full DRC, LVS extraction, and R+C extraction for simulation."""
     d = os.path.join(CELLS_OUT, cell)
     t0 = time.time()
-    txt = tools.magic(f"load {cell}\n" + tools.MAGIC_DRC + f"""extract do local
+    # extraction before the full DRC: Magic 8.3.629 extracts no thick-oxide nfet
+    # (mvnfet) after a drc(full) check of the same cell in the same session
+    txt = tools.magic(f"""load {cell}
+select top cell
+extract do local
 extract all
 ext2spice lvs
 ext2spice -o {cell}_lvs.spice
-quit -noprompt
-""", d, "magic_drc_lvs")
+""" + tools.MAGIC_DRC + "quit -noprompt\n", d, "magic_drc_lvs")
     drc, why = tools.drc_result(txt, f"{d}/magic_drc_lvs.log")
     rc = os.path.join(d, "rc")
     shutil.rmtree(rc, ignore_errors=True)
@@ -171,8 +174,10 @@ def lvs_check(cell):
         # check is then that the pin lists are equal and every pin is its own net
         txt = open(out).read()
         ports = _subckt_ports(os.path.join(d, f"{cell}_lvs.spice"), cell)
+        from .config import load_template
+        supplies = sorted(load_template(slices.template_name(cell)).supplies)
         if ("has no elements" in txt and "Cell pin lists are equivalent." in txt
-                and sorted(ports) == ["VDD", "VSS"]):
+                and sorted(ports) == supplies):
             return dict(lvs="match", lvs_report=os.path.relpath(out, ROOT), lvs_note="no devices: pins only")
     return dict(lvs="match" if ok else "MISMATCH", lvs_report=os.path.relpath(out, ROOT))
 
@@ -273,9 +278,10 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
             log(f"[check {k}/{n}] {r['cell']}: magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, "
                 f"LVS {r['lvs']}  ({r['t_magic'] + r['t_klayout']:.1f} s)")
         arrays = [(f"{c}_abut3", [c] * 3) for c in cells]
-        sp = "umb_spacer_5"
-        if sp in cells:     # each slice between spacer slices (the slice form of tap cells)
-            arrays += [(f"{c}_in_spacers", [sp, c, sp]) for c in cells if c != sp]
+        for sp, fam in (("umb_spacer_5", False), ("umb_hv_spacer_5", True)):
+            if sp in cells:     # each slice between spacer slices of its family (the slice form of tap cells)
+                arrays += [(f"{c}_in_spacers", [sp, c, sp]) for c in cells
+                           if c != sp and slices.is_hv(c) == fam]
         if all(c in cells for c in STRIP):
             arrays.append(("strip8", STRIP))
         if all(c in cells for c in STRIP_IO):
@@ -313,6 +319,22 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
                      f"pull {max(m['i_pad_at_0'], m['i_pad_at_vdd']) * 1e6:.2f} uA"))
     bench("tristate", "tri-state", [c for c in drivers if slices.load(c)[2].kind == "tristate"],
           tristate.run_all, lambda c, m: tristate.verdict(m), lambda m: "enable / Z / no shoot-through ok")
+    # 3.3 V drivers: the level-shifted output follows A with the I/O swing at
+    # 5, 10 and 25 pF (hvbench: kit-named corners, typical and slow)
+    from . import hvbench
+    hvd = [c for c in cells if c in slices.hv_driver_names()]
+    hvres = hvbench.run_all(hvd, list(hvbench.CHECK)) if hvd else {}
+    for c in hvd:
+        results[c]["hv"] = hvres[c]
+        for cn, m in hvres[c].items():
+            ok, why = hvbench.verdict(m)
+            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
+            log(f"[hv] {c} {cn}: " + ("PAD follows A with the I/O swing at " + ", ".join(
+                f"{k} (tpLH/tpHL {v['tplh'] * 1e9:.2f}/{v['tphl'] * 1e9:.2f} ns)"
+                for k, v in sorted(m["loads"].items(), key=lambda kv: float(kv[0][:-2])))
+                if ok else "; ".join(why)))
+            if not ok:
+                fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")
     for c in cells:
         r = results[c]
         r["sim"] = {}

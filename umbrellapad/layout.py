@@ -14,6 +14,7 @@ class Layout:
         self.channel_nets = []                # (net, x0, x1) spans for the track router
         self.columns = []                     # (net, x0, x1, y0, y1) met2 signal columns
         self.fingers = []                     # per finger facts for the invariant test
+        self.split_gates = []                 # split-gate contacts fed from met2: {net, x, y, dev}
 
     def rect(self, layer, x0, y0, x1, y1):
         assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
@@ -41,6 +42,47 @@ def draw_driver(r, t, sizing, placement, nets=None):
     inverter) and stack (the tri-state output stage: output fingers in series
     with enable fingers through virtual rails)."""
     L = Layout(sizing.name)
+    L.blocked_x = []
+    en_info, fb_info = draw_stages(r, t, L, sizing, sizing.layout_stages(), placement)
+    L.out_side = "vdd" if sizing.kind == "rcclamp" else sizing.side["out"]
+    L.drain_bus_h2 = r("ct.1") // 2 + r("met1.5")
+    if getattr(sizing, "res", None):
+        _draw_resistor(r, t, L, sizing)
+    _merge_spans(L, r("met1.2"))
+    if en_info:
+        _route_enable(r, t, L, en_info)
+    if fb_info:
+        _route_feedback(r, t, L, fb_info)
+    return L
+
+
+def split_bars(r, t):
+    """Split-gate stage (level-shifter half): y of the nfet gate bar (low in the
+    channel) and of the pfet gate bar (high), each contact midway between its
+    row (licon.14; licon.9+psdm.5a to p-diffusion) and the channel track, whose
+    bus its met1 pad clears by met1.2.  InputError if the channel is too low."""
+    from . import InputError
+    nrow_top = t.nrow_y + t.nrow_h
+    ybar = (nrow_top + t.channel // 2) // 5 * 5
+    lic, pad = r("licon.1") // 2, 160
+    clear = r("ct.1") // 2 + r("met1.5") + r("met1.2") + pad        # pad edge to the bus
+    lo_n, hi_n = nrow_top + r("licon.14") + lic, ybar - clear
+    lo_p, hi_p = ybar + clear, t.prow_y - r("licon.9+psdm.5a") - lic
+    if lo_n > hi_n or lo_p > hi_p:
+        raise InputError(t.path, f"{getattr(t, 'field', 'rows')}.channel",
+                         f"{t.channel / 1000} um leaves no room for split gate bars")
+    return (lo_n + hi_n) // 2 // 5 * 5, -(-(lo_p + hi_p) // 2 // 5) * 5
+
+
+def draw_stages(r, t, L, sizing, stages, placement):
+    """Draw placed stages into L on the rows of template / region t with the
+    rules (device flavour) r.  Sets L.ybar (the region's channel track) and
+    appends the stage-output spans to L.channel_nets.  Returns the tri-state
+    and Schmitt routing facts (en_info, fb_info).  Roles: chain, eninv, stack,
+    fb, rres, ncap, nclamp, ggn, diode, and split (a level-shifter half: nfet
+    and pfet gates on separate bars, net_in on the nfet, net_pin on the pfet).
+    A stage with bus_to (nm) drives a net that leaves the region: its span runs
+    to that x instead of to the next stage or a pin."""
     lic, mc = r("licon.1"), r("ct.1")
     nrow_top = t.nrow_y + t.nrow_h
     prow_top = t.prow_y + t.prow_h
@@ -49,8 +91,6 @@ def draw_driver(r, t, sizing, placement, nets=None):
     bar_h2 = lic // 2 + r("licon.8a")            # half height of the poly gate bar
     m1e, m1e1 = r("met1.4"), r("met1.5")
     L.ybar = ybar
-    L.blocked_x = []
-    stages = sizing.layout_stages()
     pins = set(sizing.pin_list())
 
     def contacts(x_c, y0, y1):
@@ -95,10 +135,16 @@ def draw_driver(r, t, sizing, placement, nets=None):
         cols = [X + end + j * pitch for j in range(nf + 1)]
         gates = [c + pitch // 2 for c in cols[:-1]]
         is_en = [stack and (j % 4 in (0, 3)) for j in range(nf)]
+        split = role == "split"
+        if split:
+            yn, yp = split_bars(r, t)
         for j, g in enumerate(gates):
             if is_en[j]:
                 L.rect("poly", g - Ln // 2, ny0 - 490, g + Ln // 2, ny1 + r("poly.8"))
                 L.rect("poly", g - Lp // 2, py0 - r("poly.8"), g + Lp // 2, py1 + 490)
+            elif split:
+                L.rect("poly", g - Ln // 2, ny0 - r("poly.8"), g + Ln // 2, yn)
+                L.rect("poly", g - Lp // 2, yp, g + Lp // 2, py1 + r("poly.8"))
             else:
                 if has_n:
                     L.rect("poly", g - Ln // 2, ny0 - r("poly.8"), g + Ln // 2, ybar)
@@ -108,9 +154,28 @@ def draw_driver(r, t, sizing, placement, nets=None):
         c0 = cols[0]
         gl = [g for j, g in enumerate(gates) if not is_en[j]]
         Lb = max(Ln if has_n else 0, Lp if has_p else 0)
-        L.rect("poly", c0 - lic // 2 - r("licon.8"), ybar - bar_h2, gl[-1] + Lb // 2, ybar + bar_h2)
-        poly_contact(c0, ybar)
-        if role == "ggn":
+        if split:
+            # two bars, each contacted at c0: the nfet gate (net_in) takes a via
+            # from a met2 column below; the pfet gate (net_pin) either rises from
+            # the previous stage's bus on a met1 stub or takes a via from a met2 link
+            for yc, Lg in ((yn, Ln), (yp, Lp)):
+                L.rect("poly", c0 - lic // 2 - r("licon.8"), yc - bar_h2, gl[-1] + Lg // 2, yc + bar_h2)
+                poly_contact(c0, yc)
+            L.rect("met1", c0 - 160, yn - 160, c0 + 160, yn + 160)
+            L.rect("via", c0 - 75, yn - 75, c0 + 75, yn + 75)
+            L.split_gates.append(dict(net=net_in, x=c0, y=yn, dev="n"))
+            if ls.get("pin_from") == "bus":
+                L.rect("met1", c0 - mc // 2 - m1e, ybar - mc // 2 - m1e1, c0 + mc // 2 + m1e, yp + mc // 2 + m1e1)
+            else:
+                L.rect("met1", c0 - 160, yp - 160, c0 + 160, yp + 160)
+                L.rect("via", c0 - 75, yp - 75, c0 + 75, yp + 75)
+                L.split_gates.append(dict(net=ls["net_pin"], x=c0, y=yp, dev="p"))
+        else:
+            L.rect("poly", c0 - lic // 2 - r("licon.8"), ybar - bar_h2, gl[-1] + Lb // 2, ybar + bar_h2)
+            poly_contact(c0, ybar)
+        if split:
+            pass
+        elif role == "ggn":
             # grounded gate: tied to VSS by a met1 strip down to the p+ band (the
             # strip overlaps the source column at c0, which is VSS as well)
             L.rect("met1", c0 - mc // 2 - m1e, t.ptap_y + 100, c0 + mc // 2 + m1e, ybar + mc // 2 + m1e1)
@@ -206,7 +271,7 @@ def draw_driver(r, t, sizing, placement, nets=None):
             L.fingers.append(dict(stage=si, finger=j, gate_x=g, L_n=Ln, L_p=Lp, wn=wn, wp=wp,
                                   enable=is_en[j]))
         # channel span of the stage output
-        last = si == out_si
+        last = si == out_si and "bus_to" not in ls
         if role == "ncap":
             continue
         if role == "fb":
@@ -233,21 +298,16 @@ def draw_driver(r, t, sizing, placement, nets=None):
         elif role == "eninv":
             x0, x1 = drains[0] - (mc // 2 + m1e), drains[-1] + 560
             en_info.update(xv=drains[-1] + 400, net=net_out, net_en=net_in, c0=c0)
+        elif "bus_to" in ls:
+            # the net leaves the region: the bus runs to the x where a met2 column takes it
+            x0 = min(drains[0] - (mc // 2 + m1e), ls["bus_to"] - 160)
+            x1 = max(drains[-1] + mc // 2 + m1e, ls["bus_to"] + 160)
         else:
             x0 = drains[0] - (mc // 2 + m1e)
             nxt = placement[si + 1]
             x1 = nxt["x"] + nxt["end"] + mc // 2 + m1e
         L.channel_nets.append((net_out, x0, x1, drains, last))
-    L.out_side = "vdd" if sizing.kind == "rcclamp" else sizing.side["out"]
-    L.drain_bus_h2 = mc // 2 + m1e1
-    if getattr(sizing, "res", None):
-        _draw_resistor(r, t, L, sizing)
-    _merge_spans(L, r("met1.2"))
-    if en_info:
-        _route_enable(r, t, L, en_info)
-    if fb_info:
-        _route_feedback(r, t, L, fb_info)
-    return L
+    return en_info, fb_info
 
 
 def _merge_spans(L, space):
@@ -390,9 +450,25 @@ def _route_enable(r, t, L, e):
 
 
 def draw_frame(r, t, L, width=None):
-    """Guard bands, side bars, n-well, implants, supply rails and the boundary.
-    width: slice width in nm (spacers may be narrower than the template width)."""
+    """Guard bands, side bars, n-well, implants, supply rails and the boundary of
+    every region of the template (the 1.8 V template is one region), the met3
+    straps and the boundary.  r: the rule table (each region's device flavour is
+    taken from it).  width: slice width in nm (spacers may be narrower)."""
     W, H = (width or t.width), t.height
+    L.rails = []
+    for reg in t.regions:
+        draw_region_frame(r.flavour(reg.flavour), reg, L, W)
+    for net, y, w in t.straps:
+        L.rect("met3", 0, y, W, y + w)
+    for net, y, w in t.straps:
+        L.pins.append(("met3", (0, y, W, y + w), net))
+    L.rect("prbndry", 0, 0, W, H)
+
+
+def draw_region_frame(r, t, L, W):
+    """One region's guard bands (p+ band t.pnet, n+ band t.nnet), side bars,
+    n-well, implants and rails; a thick-oxide flavour adds its marker (hvi)
+    over the region, t.marker_margin beyond its bands."""
     rw, gap = t.ring_w, t.dev_gap
     nwb = t.nwell_bottom(r)
     L.nwell_bottom = nwb
@@ -421,7 +497,7 @@ def draw_frame(r, t, L, width=None):
                 L.rect("li1", x0, ys[0] - r("li.5"), x1, ny1)
     L.rect("tap", ins, py0, W - ins, py1)
     L.rect("tap", ins, ny0, W - ins, ny1)
-    for (y0, y1, net) in ((py0, py1, "VSS"), (ny0, ny1, "VDD")):
+    for (y0, y1, net) in ((py0, py1, t.pnet), (ny0, ny1, t.nnet)):
         L.rect("li1", 0, y0, W, y1)
         L.rect("met1", 0, y0, W, y1)
         for y in _array(y0, y1, lic, r("licon.2"), r("licon.7")):
@@ -449,10 +525,7 @@ def draw_frame(r, t, L, width=None):
     else:
         L.rect("psdm", 0, py0 - r("nsd.5a"), W, nwb)
         L.rect("nsdm", 0, nwb, W, t.ntap_y - h)
-    # met3 straps
-    L.rect("met3", 0, t.vss_y, W, t.vss_y + t.vss_w)
-    L.rect("met3", 0, t.vdd_y, W, t.vdd_y + t.vdd_w)
-    L.pins.append(("met3", (0, t.vss_y, W, t.vss_y + t.vss_w), "VSS"))
-    L.pins.append(("met3", (0, t.vdd_y, W, t.vdd_y + t.vdd_w), "VDD"))
-    L.rect("prbndry", 0, 0, W, H)
-    L.rails = {"VSS": (py0, py1), "VDD": (ny0, ny1)}
+    if r.marker:
+        m = t.marker_margin
+        L.rect(r.marker, 0, py0 - m, W, max(t.nwell_top, ny1) + m)
+    L.rails += [(t.pnet, (py0, py1)), (t.nnet, (ny0, ny1))]

@@ -16,7 +16,7 @@ from .config import Rules
 BUILD_CELLS = os.path.join(ROOT, "build", "cells")
 
 DIRECTION = {"A": "INPUT", "OE": "INPUT", "PAD": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-USE = {"VDD": "POWER", "VSS": "GROUND"}
+USE = {"VDD": "POWER", "VSS": "GROUND", "VDDIO": "POWER", "VCCD": "POWER", "VSSIO": "GROUND", "VSSD": "GROUND"}
 
 
 def um(v):
@@ -66,6 +66,15 @@ def pad_class(cell):
             "corner": "ENDCAP TOPLEFT"}[kind]
 
 
+def _strap_nets(pins):
+    """Supply nets of the met3 straps, in the order of the 1.8 V views (VDD/VSS)."""
+    nets = []
+    for layer, r, name in sorted(pins, key=lambda p: -p[1][1]):
+        if layer == "met3" and name in USE and name not in nets:
+            nets.append(name)
+    return nets
+
+
 def lef_text(cell, d, rules=None):
     rules = rules or Rules()
     with open(os.path.join(d, "layout.json")) as f:
@@ -87,7 +96,7 @@ def lef_text(cell, d, rules=None):
             f"# {cell}: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.",
             "# Units um; core side at y = 0, pad side at y = SIZE height.",
             "# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor",
-            f"# of {um(W)}, height {um(H)}). VDD/VSS met3 straps span the full width and",
+            f"# of {um(W)}, height {um(H)}). {'/'.join(_strap_nets(pins))} met3 straps span the full width and",
             "# join neighbours with connect_by_abutment.",
         ]
     out = head + [

@@ -52,10 +52,10 @@ def stage_geometry(rules, st):
     return pitch, end
 
 
-def _problem(rules, tpl, sizing, path):
+def _problem(rules, tpl, sizing, path, layout_stages=None):
     g = rules.grid
     stages = []
-    for i, ls in enumerate(sizing.layout_stages()):
+    for i, ls in enumerate(layout_stages if layout_stages is not None else sizing.layout_stages()):
         st = ls["dev"]
         pitch, end = stage_geometry(rules, st)
         if ls["role"] == "diode":
@@ -73,6 +73,8 @@ def _problem(rules, tpl, sizing, path):
                            Wn=st["n"]["W"] // g, Wp=st["p"]["W"] // g, stack=stack,
                            hn=hn // g, hp=hp // g, margin=ls["margin"] // g,
                            pitch=pitch // g, end=end // g))
+        if ls.get("x_fixed") is not None:
+            stages[-1]["fixed"] = ls["x_fixed"] // g
     x_lo = (tpl.ring_w + tpl.dev_gap) // g
     x_hi = (tpl.width - tpl.ring_w - tpl.dev_gap) // g
     # pre-checks naming the template constraint that cannot hold
@@ -127,6 +129,8 @@ def solve_cpsat(P):
         m.Add(w == nf * s["pitch"] + 2 * s["end"] + s["margin"])
         x = m.NewIntVar(P["x_lo"], P["x_hi"], f"x{s['i']}")
         m.Add(x + w <= P["x_hi"])
+        if "fixed" in s:
+            m.Add(x == s["fixed"])
         half = m.NewIntVar(0, 128, f"h{s['i']}")
         o = m.NewBoolVar(f"odd{s['i']}")
         m.Add(nf == 2 * half + o)
@@ -165,6 +169,8 @@ def solve_z3(P):
         x = z3.Int(f"x{s['i']}")
         w = nf * s["pitch"] + 2 * s["end"] + s["margin"]
         o.add(x >= P["x_lo"], x + w <= P["x_hi"])
+        if "fixed" in s:
+            o.add(x == s["fixed"])
         nfv.append(nf); xv.append(x); wid.append(w)
         cost.append(W_WID * w + W_ODD * (nf % 2))
     for a in range(1, len(S)):
@@ -181,9 +187,11 @@ def solve_z3(P):
     return [dict(nf=mdl[nfv[k]].as_long(), x=mdl[xv[k]].as_long()) for k in range(len(S))]
 
 
-def place(rules, tpl, sizing, solver=None):
-    """Return per-stage placement in nm: nf, wn, wp, x, pitch, end."""
-    P = _problem(rules, tpl, sizing, sizing.path)
+def place(rules, tpl, sizing, solver=None, layout_stages=None):
+    """Return per-stage placement in nm: nf, wn, wp, x, pitch, end.
+    layout_stages: the stages of one region (default: all of the sizing's);
+    a stage with x_fixed (nm) is held at that x."""
+    P = _problem(rules, tpl, sizing, sizing.path, layout_stages)
     if solver is None:
         solver = "z3" if len(P["stages"]) <= 2 else "cpsat"
     sol = solve_z3(P) if solver == "z3" else solve_cpsat(P)

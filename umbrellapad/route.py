@@ -29,9 +29,16 @@ def left_edge(spans, ntracks, space):
 
 
 def route(r, t, L, pad_net, width=None):
-    W, H = (width or t.width), t.height
+    route_channel(r, t, L, pad_net, L.channel_nets, L.ybar)
+    return route_columns(r, t, L, width)
+
+
+def route_channel(r, t, L, pad_net, spans, y_track):
+    """Pack one channel's spans (at y_track) onto its met1 track(s); the output
+    span gets its pad / pin column.  t: the template or the region of the channel."""
+    H = t.height
     h2 = L.drain_bus_h2
-    assigned, used = left_edge(L.channel_nets, t.channel_tracks, r("met1.2"))
+    assigned, used = left_edge(spans, t.channel_tracks, r("met1.2"))
     if used > t.channel_tracks:
         raise InputError(t.path, "rows.channel_tracks",
                          f"channel needs {used} met1 tracks, template allows {t.channel_tracks}")
@@ -40,7 +47,7 @@ def route(r, t, L, pad_net, width=None):
     pad_cols = []
     named = set()
     for k, (net, x0, x1, drains, last) in assigned:
-        y = L.ybar
+        y = y_track
         L.rect("met1", x0, y - h2, x1, y + h2)
         if not last and net not in named:
             # one label per net: a second piece joined by other layers (the Schmitt
@@ -74,12 +81,18 @@ def route(r, t, L, pad_net, width=None):
             else:
                 hw = t.pad_pin_w // 2
                 L.columns.append((pad_net, xc - hw, xc + hw, y - 130, H, "pad"))
+
+
+def route_columns(r, t, L, width=None):
+    """met2 signal and supply columns to the slice edges, and the supply via
+    stacks from every rail to its strap in the x-intervals the columns leave free."""
+    W, H = (width or t.width), t.height
     blocked = []
     for (net, x0, x1, y0, y1, side) in L.columns:
         L.rect("met2", x0, y0, x1, y1)
         if side == "supply":
             # pad-side supply column: via2 array to the net's met3 strap
-            sy0, sy1 = (t.vss_y, t.vss_y + t.vss_w) if net == "VSS" else (t.vdd_y, t.vdd_y + t.vdd_w)
+            sy0, sy1 = [(sy, sy + sw) for n, sy, sw in t.straps if n == net and sy < y1 and sy + sw > y0][0]
             a, b = max(y0, sy0), min(y1, sy1)
             for vy in _array(a, b, r("via2.1a"), r("via2.2"), r("via2.5")):
                 for vx in _array(x0, x1, r("via2.1a"), r("via2.2"), r("via2.5")):
@@ -104,7 +117,7 @@ def route(r, t, L, pad_net, width=None):
         x = max(x, b1)
     if W - edge > x:
         free.append((x, W - edge))
-    for net, (y0, y1) in L.rails.items():
+    for net, (y0, y1) in L.rails:
         for (a, b) in free:
             if b - a < 2 * r("via.5a") + r("via2.1a") + 2 * r("via2.5"):
                 continue

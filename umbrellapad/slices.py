@@ -7,7 +7,7 @@ import os
 import shutil
 
 from . import ROOT, InputError
-from .config import Rules, Template, Sizing
+from .config import Rules, Template, Sizing, load_template
 from .cdl import check_pins
 from .place import place
 from .layout import draw_driver, draw_frame
@@ -23,34 +23,66 @@ def _sized():
                   for p in glob.glob(os.path.join(ROOT, "cells", "*", "sizing.toml")))
 
 
-def sized_kind(cell):
+def _toml(cell, fname):
     import tomllib
-    with open(os.path.join(cell_dir(cell), "sizing.toml"), "rb") as f:
-        return tomllib.load(f).get("driver", {}).get("kind", "tapered")
+    with open(os.path.join(cell_dir(cell), fname), "rb") as f:
+        return tomllib.load(f)
+
+
+def sized_kind(cell):
+    return _toml(cell, "sizing.toml").get("driver", {}).get("kind", "tapered")
+
+
+def template_name(cell):
+    """The template a slice is drawn in (driver.template / slice.template,
+    default the 1.8 V 'slice')."""
+    if os.path.exists(os.path.join(cell_dir(cell), "sizing.toml")):
+        return _toml(cell, "sizing.toml").get("driver", {}).get("template", "slice")
+    return _toml(cell, "slice.toml").get("slice", {}).get("template", "slice")
+
+
+def is_hv(cell):
+    """A 3.3 V slice (drawn in the region template slice_hv)."""
+    return template_name(cell) != "slice"
 
 
 CLAMP_KINDS = ("rcclamp", "padclamp", "sres")
 
 
 def driver_names():
-    """Slices with a signal path and timing (drivers, tri-state, receivers):
+    """1.8 V slices with a signal path and timing (drivers, tri-state, receivers):
     generated from a sizing file (cells/<cell>/sizing.toml)."""
-    return [c for c in _sized() if sized_kind(c) not in CLAMP_KINDS]
+    return [c for c in _sized() if sized_kind(c) not in CLAMP_KINDS and not is_hv(c)]
 
 
 def clamp_names():
-    """Generated clamps (sizing file, no logic: DC / transient tests instead of timing)."""
-    return [c for c in _sized() if sized_kind(c) in CLAMP_KINDS]
+    """1.8 V generated clamps (sizing file, no logic: DC / transient tests instead of timing)."""
+    return [c for c in _sized() if sized_kind(c) in CLAMP_KINDS and not is_hv(c)]
 
 
-def frame_names():
-    """Ring slices without logic (cells/<cell>/slice.toml): spacers, VDD, VSS."""
+def _framed():
     return sorted(os.path.basename(os.path.dirname(p))
                   for p in glob.glob(os.path.join(ROOT, "cells", "*", "slice.toml")))
 
 
+def frame_names():
+    """1.8 V ring slices without logic (cells/<cell>/slice.toml): spacers, VDD, VSS, corner."""
+    return [c for c in _framed() if not is_hv(c)]
+
+
+def hv_names():
+    """Every 3.3 V slice (sized or framed)."""
+    return sorted(c for c in _sized() + _framed() if is_hv(c))
+
+
+def hv_driver_names():
+    """3.3 V slices with a signal path (level-shifted drivers, receivers)."""
+    return [c for c in hv_names() if c in _sized() and sized_kind(c) not in CLAMP_KINDS]
+
+
 def cell_names():
-    return sorted(_sized() + frame_names())
+    """Every slice of the library (1.8 V and 3.3 V): what the build and the checks take."""
+    return sorted(_sized() + _framed())
 
 
 def is_driver(cell):
@@ -62,11 +94,16 @@ def cell_dir(cell):
 
 
 def load(cell, rules=None, tpl=None, sizing_path=None):
+    """(rules, template, sizing) of a sized slice; the template is the one the
+    sizing names (driver.template, default the 1.8 V slice) unless given."""
     rules = rules or Rules()
-    tpl = tpl or Template(rules=rules)
     sz = Sizing(sizing_path or os.path.join(cell_dir(cell), "sizing.toml"), rules)
     if sz.name != cell and sizing_path is None:
         raise InputError(sz.path, "driver.name", f"{sz.name!r} differs from the cell folder {cell!r}")
+    if tpl is None:
+        tpl = Template(rules=rules) if sz.template == "slice" else load_template(sz.template, rules)
+    if tpl.multi:
+        sz.supplies = tpl.supplies
     return rules, tpl, sz
 
 
@@ -149,10 +186,14 @@ def generate(cell, out_dir, rules=None, tpl=None, sizing_path=None, cdl_path=Non
         name = sz.name
         cdl = cdl_path or os.path.join(cell_dir(cell), f"{cell}.cdl")
         check_pins(cdl, name, sz.pin_list())
-        pl = place(rules, tpl, sz, solver=solver)
-        L = draw_driver(rules, tpl, sz, pl)
-        draw_frame(rules, tpl, L)
-        route(rules, tpl, L, sz.pins.get("out"))
+        if tpl.multi:
+            from . import hvlayout
+            L, pl = hvlayout.draw(rules, tpl, sz, solver=solver)
+        else:
+            pl = place(rules, tpl, sz, solver=solver)
+            L = draw_driver(rules, tpl, sz, pl)
+            draw_frame(rules, tpl, L)
+            route(rules, tpl, L, sz.pins.get("out"))
         sizing, width = [ls["dev"] for ls in sz.layout_stages()], tpl.width
     tmp = out_dir.rstrip("/") + ".tmp"
     shutil.rmtree(tmp, ignore_errors=True)

@@ -1,0 +1,133 @@
+"""Generator front for slices drawn in a region template (the 3.3 V slices).
+
+The sizing's stages carry the region they belong to; each region is placed
+(place.place with the region as template and its flavour's rules), drawn
+(layout.draw_stages) and its channel routed (route.route_channel) like a 1.8 V
+slice.  Nets that cross regions run on met2 columns:
+  * an input pin that gates stages in two regions (the level shifter's A): the
+    lower stage is placed under the upper one (stage `align`), so the pin's
+    core-side column rises straight through both gate contacts;
+  * a stage output consumed by a split gate in another region (ab): the bus
+    runs to the gate's x (`bus_to`), a met2 column rises from it;
+  * a split pfet gate fed from a later stage's output in the same channel
+    (ls): a via on that bus, met2 up to the gate bar's height and across.
+Then the frame of every region (guard bands, n-wells, implants, thick-oxide
+marker), the straps, and route.route_columns (pins, supply stacks)."""
+from . import InputError
+from .layout import Layout, draw_stages, draw_frame, _merge_spans
+from .place import place
+from .route import route_channel, route_columns
+
+
+def _by_region(sz, tpl):
+    stages = sz.layout_stages()
+    names = [r.region_name for r in tpl.regions]
+    out = {n: [] for n in names}
+    for ls in stages:
+        reg = ls.get("region")
+        if reg not in out:
+            raise InputError(sz.path, ls.get("field", "driver"),
+                             f"stage in region {reg!r}: template {tpl.name} has {', '.join(names)}")
+        out[reg].append(ls)
+    return out
+
+
+def place_regions(rules, tpl, sz, solver=None):
+    """{region: [placement]}: regions without aligned stages first, then the
+    others with each aligned stage held at the x of the stage it aligns to."""
+    by = _by_region(sz, tpl)
+    order = sorted(tpl.regions, key=lambda r: any("align" in ls for ls in by[r.region_name]))
+    pl = {}
+    for reg in order:
+        st = by[reg.region_name]
+        if not st:
+            pl[reg.region_name] = []
+            continue
+        for ls in st:
+            if "align" in ls:
+                other, k = ls["align"]
+                if other not in pl or k >= len(pl[other]):
+                    raise InputError(sz.path, "driver", f"stage aligned to {other}[{k}], which is not placed")
+                ls["x_fixed"] = pl[other][k]["x"]
+        f = rules.flavour(reg.flavour, tpl.path, f"{reg.field}.flavour")
+        pl[reg.region_name] = place(f, reg, sz, solver=solver, layout_stages=st)
+    return by, pl
+
+
+def draw(rules, tpl, sz, solver=None):
+    """Place, draw and route a sized slice in a region template.  Returns
+    (Layout, flat placement list with the region of each stage)."""
+    by, pl = place_regions(rules, tpl, sz, solver)
+    L = Layout(sz.name)
+    L.blocked_x = []
+    L.drain_bus_h2 = rules("ct.1") // 2 + rules("met1.5")
+    L.out_side = sz.side["out"]
+    # where a stage's output leaves its region for a split gate elsewhere
+    gate_x = {}
+    for reg in tpl.regions:
+        for ls, p in zip(by[reg.region_name], pl[reg.region_name]):
+            if ls["role"] == "split":
+                gate_x[ls["net_in"]] = (reg.region_name, p["x"] + p["end"])
+    channels = []
+    for reg in tpl.regions:
+        st = by[reg.region_name]
+        if not st:
+            continue
+        for ls in st:
+            g = gate_x.get(ls["net_out"])
+            if g and g[0] != reg.region_name:
+                ls["bus_to"] = g[1]
+        f = rules.flavour(reg.flavour)
+        L.channel_nets = []
+        draw_stages(f, reg, L, sz, st, pl[reg.region_name])
+        _merge_spans(L, rules("met1.2"))
+        channels.append((f, reg, L.channel_nets, L.ybar))
+    ybars = {reg.region_name: y for (_, reg, _, y) in channels}
+    _link_regions(rules, L, channels)
+    draw_frame(rules, tpl, L)
+    for f, reg, spans, y in channels:
+        route_channel(f, reg, L, sz.pins.get("out"), spans, y)
+    L.channel_nets = [s for (_, _, spans, _) in channels for s in spans]
+    L.ybar = ybars
+    route_columns(rules, tpl, L)
+    flat = []
+    for reg in tpl.regions:
+        for p in pl[reg.region_name]:
+            flat.append(dict(p, region=reg.region_name))
+    return L, flat
+
+
+def _link_regions(r, L, channels):
+    """The met2 links of the split gates (see the module docstring)."""
+    v, hw = r("via.1a") // 2, 160
+    for gt in L.split_gates:
+        net, x, y = gt["net"], gt["x"], gt["y"]
+        # 1. a pin column already at this x (the aligned stage below): extend it
+        cols = [k for k, c in enumerate(L.columns) if c[0] == net and c[1] <= x <= c[2]]
+        if cols:
+            k = cols[0]
+            c = L.columns[k]
+            L.columns[k] = c[:4] + (max(c[4], y + hw),) + c[5:]
+            continue
+        # 2. a bus of this net in some channel
+        for f, reg, spans, yb in channels:
+            sp = [s for s in spans if s[0] == net]
+            if not sp:
+                continue
+            n, x0, x1, drains, last = sp[0]
+            if yb < y and x0 <= x <= x1 and gt["dev"] == "n":
+                # from a lower channel straight up (the bus was run to this x)
+                L.rect("via", x - v, yb - v, x + v, yb + v)
+                L.rect("met2", x - hw, yb - 130, x + hw, y + hw)
+                L.blocked_x.append((x - hw, x + hw))
+                break
+            if abs(yb - y) < reg.channel and gt["dev"] == "p":
+                # same channel: a via on the bus right of the latch, met2 up to the
+                # pfet bar's height and left to the gate contact
+                xv = (drains[-1] + x1) // 2 // 5 * 5
+                L.rect("via", xv - v, yb - v, xv + v, yb + v)
+                L.rect("met2", xv - hw, yb - 130, xv + hw, y + hw)
+                L.rect("met2", min(x, xv) - hw, y - hw, max(x, xv) + hw, y + hw)
+                break
+        else:
+            raise InputError(reg.path, "region", f"no route to the split gate {net} at x = {x / 1000} um")
