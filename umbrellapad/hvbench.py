@@ -1,0 +1,256 @@
+"""Post-extraction bench of the 3.3 V slices (thick-oxide g5v0d10v5 devices).
+
+Corners are named as the kit's I/O libraries name theirs, with the core and
+the I/O voltage:  <process>_<[n]TTT>C_<core>v<VV>_<io>v<VV>
+(sky130_ef_io__gpiov2_pad_tt_tt_025C_1v80_3v30 -> tt_025C_1v80_3v30).  The
+kit's full ngspice library is loaded (libs.tech/ngspice/sky130.lib.spice, one
+section per process): the combined library fails on the g5v0d10v5 ESD fet.
+
+Driver bench (one ngspice session per corner for every driver; loads by
+alterparam + reset; loading the full library costs most of a session):
+A is driven 0 -> VCCD -> 0 with 100 ps edges (10-90 %), PAD carries C =
+5, 10 and 25 pF; VDDIO, VCCD, VSSIO and VSSD are separate sources so each
+supply's current is measured alone.  Measures: tpLH / tpHL (A at VCCD/2 to
+PAD at VDDIO/2), 10-90 % rise and fall at PAD, PAD's level before, high and
+after (the swing), peak VDDIO and VSSIO currents, VDDIO charge per edge.
+A measure that fails (no crossing) is an error naming cell, corner and load.
+
+  python -m umbrellapad.hvbench [--corners tt_025C_1v80_3v30,...] [CELL ...]
+writes build/hv/<cell>_<corner>.json and, for the full corner set,
+reports/hv_driver.md."""
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+
+from . import ROOT, InputError, tools
+
+OUT = os.path.join(ROOT, "build", "hv")
+REPORT = os.path.join(ROOT, "reports", "hv_driver.md")
+_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})_(\d)v(\d{2})$")
+OPTIONS = ".options method=gear reltol=1e-5 trtol=1"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vccd: float
+    vddio: float
+
+
+def parse(name, where="corner", field="corner"):
+    m = _NAME.match(name or "")
+    if not m:
+        raise InputError(where, field, f"unknown 3.3 V corner {name!r}: expected "
+                         "<tt|ss|ff|sf|fs>_<[n]TTT>C_<core>v<VV>_<io>v<VV>")
+    p, neg, t, a, b, c, d = m.groups()
+    return Corner(name, p, (-1 if neg else 1) * float(t), float(f"{a}.{b}"), float(f"{c}.{d}"))
+
+
+ALL = tuple(parse(n) for n in ("tt_025C_1v80_3v30", "ss_100C_1v60_3v00", "ff_n40C_1v95_3v60",
+                                "sf_025C_1v80_3v30", "fs_025C_1v80_3v30"))
+NAMES = tuple(c.name for c in ALL)
+CHECK = (ALL[0], ALL[1])          # the sign-off check corners: typical and slow
+LOADS = (5e-12, 10e-12, 25e-12)   # PAD loads
+TR = 100e-12                      # input transition (10-90 %)
+T1, THALF = 5e-9, 100e-9          # A rises at T1, falls at T1 + THALF
+TSTOP = T1 + 2 * THALF
+
+
+def get(name, where="--corners"):
+    for c in ALL:
+        if c.name == name:
+            return c
+    parse(name, where, "corners")
+    raise InputError(where, "corners", f"{name!r} is not one of the 3.3 V corners ({', '.join(NAMES)})")
+
+
+def lib_lines(c):
+    return [f".lib {os.path.join(tools.TECH, 'ngspice', 'sky130.lib.spice')} {c.process}", f".temp {c.temp:g}"]
+
+
+def rc_netlist(cell):
+    p = os.path.join(ROOT, "build", "cells", cell, "rc", f"{cell}_rc.spice")
+    if not os.path.exists(p):
+        raise tools.ToolError(f"{p} missing: run the check (R+C extraction) of {cell} first")
+    return p
+
+
+def driver_deck(cells, c, path, loads=LOADS):
+    """One session at corner c: every level-shifted driver of `cells`, each on
+    its own supply sources and its own PAD load, all driven by one A."""
+    from .cdl import netlist_ports
+    from . import slices
+    t2 = T1 + THALF
+    vc, vi = c.vccd, c.vddio
+    L = [f"* umbrellapad 3.3 V driver bench, corner {c.name}: {' '.join(cells)}"] + lib_lines(c) + [OPTIONS]
+    for cell in cells:
+        L.append(f".include {rc_netlist(cell)}")
+    L += [f".param cl={loads[0]}",
+          f"VA a 0 PWL(0 0 {T1} 0 {T1 + TR / 0.8} {vc} {t2} {vc} {t2 + TR / 0.8} 0)"]
+    for k, cell in enumerate(cells):
+        ports = netlist_ports(rc_netlist(cell), cell)
+        sz = slices.load(cell)[2]
+        conn = {sz.pins["in"]: f"a{k}", sz.pins["out"]: f"pad{k}", "VCCD": f"vccd{k}", "VDDIO": f"vddio{k}",
+                "VSSIO": f"vssio{k}", "VSSD": f"vssd{k}"}
+        missing = [p for p in ports if p not in conn]
+        if missing:
+            raise tools.ToolError(f"{cell}: bench has no node for port(s) {missing}")
+        L += [f"VA{k} a a{k} 0", f"VCCD{k} vccd{k} 0 {vc}", f"VDDIO{k} vddio{k} 0 {vi}",
+              f"VSSIO{k} vssio{k} 0 0", f"VSSD{k} vssd{k} 0 0",
+              f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell}", f"CL{k} pad{k} 0 {{cl}}"]
+    L += [".control", "set noaskquit"]
+    h, l = 0.9 * vi, 0.1 * vi
+    for cl in loads:
+        tag = f"{cl * 1e12:g}pF"
+        L += [f"alterparam cl={cl}", "reset", f"tran 10p {TSTOP} 0 1n"]
+        for k, cell in enumerate(cells):
+            p = f"v(pad{k})"
+            m = {"tplh": f"trig v(a) val={vc / 2} rise=1 targ {p} val={vi / 2} rise=1",
+                 "tphl": f"trig v(a) val={vc / 2} fall=1 targ {p} val={vi / 2} fall=1",
+                 "trise": f"trig {p} val={l} rise=1 targ {p} val={h} rise=1",
+                 "tfall": f"trig {p} val={h} fall=1 targ {p} val={l} fall=1",
+                 "vlo0": f"find {p} at={T1 - 1e-9}",
+                 "vhi": f"find {p} at={t2 - 1e-9}",
+                 "vlo": f"find {p} at={TSTOP - 1e-9}",
+                 "iddio_r": f"min i(VDDIO{k}) from={T1} to={t2}",
+                 "iddio_f": f"min i(VDDIO{k}) from={t2} to={TSTOP}",
+                 "issio_r": f"max i(VSSIO{k}) from={T1} to={t2}",
+                 "issio_f": f"max i(VSSIO{k}) from={t2} to={TSTOP}",
+                 "qddio_r": f"integ i(VDDIO{k}) from={T1} to={t2}",
+                 "qccd_r": f"integ i(VCCD{k}) from={T1} to={t2}"}
+            for q, expr in m.items():
+                L += [f"meas tran {q} {expr}", f'echo "MEAS {cell}:{tag}:{q} $&{q}"']
+        L.append("destroy all")
+    L += ["quit", ".endc", ".end"]
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+def run_corner(cells, corner):
+    """{cell: result} at one corner (one ngspice session)."""
+    c = corner if isinstance(corner, Corner) else get(corner)
+    os.makedirs(OUT, exist_ok=True)
+    p = os.path.join(OUT, f"drv_{c.name}.spice")
+    driver_deck(cells, c, p)
+    tools.spiceinit(OUT)
+    t0 = time.time()
+    tools.run(["ngspice", "-b", p], OUT, p + ".log", env=dict(os.environ, OMP_NUM_THREADS="1"))
+    with open(p + ".log") as f:
+        txt = f.read()
+    res = {}
+    for m in re.finditer(r"^MEAS (\S+):(\S+):(\w+) (\S+)", txt, re.M):
+        cell, tag, q, v = m.groups()
+        try:
+            val = float(v)
+        except ValueError:
+            val = None
+        res.setdefault(cell, {}).setdefault(tag, {})[q] = val
+    dt = time.time() - t0
+    out = {}
+    for cell in cells:
+        if cell not in res:
+            raise tools.ToolError(f"{cell} {c.name}: ngspice printed no measures; see {p}.log")
+        r = {"cell": cell, "corner": c.name, "vccd": c.vccd, "vddio": c.vddio, "t_s": dt, "loads": {}}
+        for tag, m in res[cell].items():
+            bad = [q for q, v in m.items() if v is None]
+            if bad:
+                raise tools.ToolError(f"{cell} {c.name} load {tag}: measure(s) {', '.join(bad)} failed "
+                                      f"(no crossing); see {p}.log")
+            r["loads"][tag] = dict(m, ipeak_vddio_r=-m["iddio_r"], ipeak_vddio_f=-m["iddio_f"],
+                                   ipeak_vssio_r=m["issio_r"], ipeak_vssio_f=m["issio_f"],
+                                   energy_r=-m["qddio_r"] * c.vddio)
+        with open(os.path.join(OUT, f"{cell}_{c.name}.json"), "w") as f:
+            json.dump(r, f, indent=1, sort_keys=True)
+        out[cell] = r
+    return out
+
+
+def verdict(res):
+    """(ok, [why]): PAD follows A with the full I/O swing at every load."""
+    why = []
+    vi = res["vddio"]
+    for tag, m in sorted(res["loads"].items()):
+        if not (m["vlo0"] < 0.1 * vi and m["vhi"] > 0.9 * vi and m["vlo"] < 0.1 * vi):
+            why.append(f"{tag}: PAD levels {m['vlo0']:.3f} / {m['vhi']:.3f} / {m['vlo']:.3f} V "
+                       f"(need < {0.1 * vi:.2f}, > {0.9 * vi:.2f}, < {0.1 * vi:.2f})")
+        for q in ("tplh", "tphl"):
+            if not (0 < m[q] < THALF):
+                why.append(f"{tag}: {q} {m[q] * 1e9:.2f} ns outside (0, {THALF * 1e9:g} ns)")
+    return not why, why
+
+
+def run_all(cells, corners):
+    """{cell: {corner: result}}: one session per corner, corners in parallel."""
+    out = {c: {} for c in cells}
+    if not cells or not corners:
+        return out
+    with ProcessPoolExecutor(max(1, min(len(corners), len(os.sched_getaffinity(0))))) as ex:
+        for res in ex.map(run_corner, [cells] * len(corners), corners):
+            for c, r in res.items():
+                out[c][r["corner"]] = r
+    return out
+
+
+def report(res, path=REPORT):
+    L = ["# 3.3 V driver: post-extraction bench", "",
+         "Generated by `python -m umbrellapad.hvbench` (all corners) on the Magic R+C-extracted netlist.",
+         f"A: 0 -> VCCD -> 0, {TR * 1e12:g} ps edges, {THALF * 1e9:g} ns apart; PAD loaded by C; the kit's full",
+         "ngspice library at each corner (`.options method=gear reltol=1e-5 trtol=1`).",
+         "Delays from A at VCCD/2 to PAD at VDDIO/2; edges 10-90 % of VDDIO; peak currents of the VDDIO",
+         "source (rising PAD) and of VSSIO (falling PAD).", "",
+         "| cell | corner | C (pF) | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | PAD high (V) | PAD low (V) "
+         "| peak I VDDIO rise (mA) | peak I VSSIO fall (mA) | E rise (pJ) | follows |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in sorted(res):
+        for cn in NAMES:
+            r = res[cell].get(cn)
+            if not r:
+                continue
+            ok, _ = verdict(r)
+            for tag in sorted(r["loads"], key=lambda s: float(s[:-2])):
+                m = r["loads"][tag]
+                L.append(f"| {cell} | {cn} | {tag[:-2]} | {m['tplh'] * 1e9:.2f} | {m['tphl'] * 1e9:.2f} | "
+                         f"{m['trise'] * 1e9:.2f} | {m['tfall'] * 1e9:.2f} | {m['vhi']:.3f} | {m['vlo']:.4f} | "
+                         f"{m['ipeak_vddio_r'] * 1e3:.2f} | {m['ipeak_vssio_f'] * 1e3:.2f} | "
+                         f"{m['energy_r'] * 1e12:.1f} | {'yes' if ok else '**no**'} |")
+    L.append("")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path + ".tmp", "w") as f:
+        f.write("\n".join(L) + "\n")
+    os.replace(path + ".tmp", path)
+    return path
+
+
+def main(argv=None):
+    from . import slices
+    ap = argparse.ArgumentParser(prog="umbrellapad.hvbench")
+    ap.add_argument("--corners", default="all")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    corners = list(ALL) if a.corners == "all" else [get(n.strip()) for n in a.corners.split(",") if n.strip()]
+    cells = a.cells or slices.hv_driver_names()
+    t0 = time.time()
+    res = run_all(cells, corners)
+    fails = 0
+    for c in cells:
+        for k in corners:
+            r = res[c][k.name]
+            ok, why = verdict(r)
+            fails += not ok
+            print(f"[hv] {c} {k.name}: " + ("follows A, full swing at " + ", ".join(sorted(r["loads"]))
+                                            if ok else "; ".join(why)) + f"  ({r['t_s']:.1f} s)", flush=True)
+    if set(k.name for k in corners) == set(NAMES):
+        print(f"[hv] report: {os.path.relpath(report(res), ROOT)}")
+    print(f"[hv] {len(cells)} cells x {len(corners)} corners in {time.time() - t0:.1f} s")
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
