@@ -220,19 +220,32 @@ def strip_schematic(name, members, path):
 
 
 def array_check(name, members):
-    """Abut slices left to right (x pitch = slice width) and run both DRCs."""
+    """Abut slices left to right (x pitch = slice width) and run both DRCs.
+    A member 'cell:MX' is placed mirrored about its horizontal centre line (the
+    orientation in which a ring row meets a corner's strap arms)."""
     from .config import Rules, Template
     t = Template(rules=Rules())
     d = os.path.join(BUILD, "arrays", name)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
     lines = []
+    orient = [m.partition(":")[2] for m in members]
+    members = [m.partition(":")[0] for m in members]
     for m in sorted(set(members)):
         shutil.copy(os.path.join(CELLS_OUT, m, f"{m}.mag"), d)
     lines += [f"load {name}"]
     x = 0
-    for m in members:
+    for m, o in zip(members, orient):
         lines += [f"box {x / 1000}um 0um {x / 1000}um 0um", f"getcell {m}"]
+        if o == "MX":
+            # Magic flips about the instance's drawn bounding box: move it back
+            # so that y -> height - y (checked on the saved transform below)
+            with open(os.path.join(CELLS_OUT, m, "layout.json")) as f:
+                h = json.load(f)["height"]
+            lines += ["upsidedown", "set bb [select bbox]",
+                      f"move up [expr {{{h / 1000} - ([lindex $bb 1] + [lindex $bb 3]) * 0.005}}]um"]
+        elif o:
+            raise ValueError(f"array {name}: unknown orientation {o!r} of {m}")
         with open(os.path.join(CELLS_OUT, m, "layout.json")) as f:
             x += json.load(f)["width"]
     lines += ["select top cell", 'puts "UMB_BBOX [box values]"']
@@ -257,6 +270,14 @@ def array_check(name, members):
     got = sorted(int(l.split()[3]) for l in open(os.path.join(d, name + ".mag")) if l.startswith("transform"))
     if got != sorted(offs):
         raise tools.ToolError(f"array {name}: instance offsets {got} != {offs}: slices did not abut")
+    if any(orient):
+        tr = [l.split()[1:] for l in open(os.path.join(d, name + ".mag")) if l.startswith("transform")]
+        for m, o in zip(members, orient):
+            with open(os.path.join(CELLS_OUT, m, "layout.json")) as f:
+                h = json.load(f)["height"] // 10
+            want = ["1", "0", "-1", str(h)] if o == "MX" else ["1", "0", "1", "0"]
+            if not any([q[0], q[1], q[4], q[5]] == want for q in tr):
+                raise tools.ToolError(f"array {name}: {m} not placed {o or 'R0'} in its row ({tr})")
     counts = tools.klayout_drc(os.path.join(d, f"{name}.gds"), name, os.path.join(d, "klayout.lyrdb"), d)
     lvs_res = None
     if lvs:
@@ -280,8 +301,12 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
         arrays = [(f"{c}_abut3", [c] * 3) for c in cells]
         for sp, fam in (("umb_spacer_5", False), ("umb_hv_spacer_5", True)):
             if sp in cells:     # each slice between spacer slices of its family (the slice form of tap cells)
-                arrays += [(f"{c}_in_spacers", [sp, c, sp]) for c in cells
-                           if c != sp and slices.is_hv(c) == fam]
+                for c in cells:
+                    if c == sp or slices.is_hv(c) != fam:
+                        continue
+                    # the 3.3 V corner meets ring rows whose straps face it mirrored
+                    s = f"{sp}:MX" if fam and c == "umb_hv_corner" else sp
+                    arrays.append((f"{c}_in_spacers", [s, c, s]))
         if all(c in cells for c in STRIP):
             arrays.append(("strip8", STRIP))
         if all(c in cells for c in STRIP_IO):

@@ -1,14 +1,16 @@
-"""Ring slices without logic: spacers, VDD and VSS slices (guard bands, n-well,
-rails and met3 straps of the template; supply slices add a met2 column from
-their strap to the pad edge), and the corner slice (met3 straps only, turned
-through 90 degrees)."""
+"""Ring slices without logic: spacers, supply slices (guard bands, n-wells,
+rails and met3 straps of the template; a supply slice adds a met2 column from
+its strap to the pad edge: kind vdd / vss in the 1.8 V template, kind supply
+with its net in a multi-supply template), and the corner slice (met3 straps
+only, turned through 90 degrees).  slice.template names the template (default
+the 1.8 V slice)."""
 import tomllib
 
 from . import InputError
 from .layout import Layout, draw_frame
 from .route import route
 
-KINDS = ("spacer", "vdd", "vss", "corner")
+KINDS = ("spacer", "vdd", "vss", "supply", "corner")
 COLUMN_W = 4000          # nm: the supply slice's met2 column to the pad edge
 
 
@@ -27,10 +29,18 @@ def load_spec(path, tpl, rules):
     name = s.get("name")
     if not isinstance(name, str):
         raise InputError(path, "slice.name", "missing")
+    pins = sorted(tpl.supplies)
+    net = {"vdd": "VDD", "vss": "VSS"}.get(kind)
+    if kind == "supply":
+        # a supply slice of a multi-supply template names the strap it brings out
+        net = s.get("net")
+        if net not in tpl.supplies:
+            raise InputError(path, "slice.net", f"{net!r} is not a strap of template {tpl.name} "
+                             f"({', '.join(tpl.supplies)})")
     if kind == "corner":
         if "width" in s:
             raise InputError(path, "slice.width", "a corner is square (height x height): give no width")
-        return dict(name=name, kind=kind, width=tpl.height, pins=["VDD", "VSS"])
+        return dict(name=name, kind=kind, width=tpl.height, pins=pins)
     w = s.get("width", tpl.width / 1000)
     if isinstance(w, bool) or not isinstance(w, (int, float)):
         raise InputError(path, "slice.width", "not a number")
@@ -38,11 +48,13 @@ def load_spec(path, tpl, rules):
     if wn <= 0 or wn > tpl.width or tpl.width % wn:
         raise InputError(path, "slice.width",
                          f"{w} um must divide the template slice width {tpl.width / 1000:g} um")
-    if wn < 2 * rules("difftap.10") + rules("licon.1") + 2 * rules("licon.7"):
-        raise InputError(path, "slice.width", f"{w} um is too narrow for a tap bar")
+    for reg in tpl.regions:
+        f = rules.flavour(reg.flavour)
+        if wn < 2 * max(f("difftap.10"), f("nsd.5a")) + f("licon.1") + 2 * f("licon.7"):
+            raise InputError(path, "slice.width", f"{w} um is too narrow for a tap bar ({reg.region_name} region)")
     if kind != "spacer" and wn < COLUMN_W + 2 * 1000:
         raise InputError(path, "slice.width", f"{w} um too narrow for the supply column")
-    return dict(name=name, kind=kind, width=wn, pins=["VDD", "VSS"])
+    return dict(name=name, kind=kind, width=wn, pins=pins, net=net)
 
 
 def corner_straps(tpl):
@@ -58,7 +70,7 @@ def corner_straps(tpl):
     the square's symmetry about its diagonal maps onto the same straps."""
     H = tpl.height
     out = []
-    for net, y0, w in (("VDD", tpl.vdd_y, tpl.vdd_w), ("VSS", tpl.vss_y, tpl.vss_w)):
+    for net, y0, w in reversed(tpl.straps):
         a, b = H - y0 - w, H - y0
         out.append((net, [(a, a, H, b), (a, a, b, H)]))
     return out
@@ -86,10 +98,11 @@ def draw(rules, tpl, spec):
     L.ybar = None
     L.drain_bus_h2 = 0
     W = spec["width"]
-    if spec["kind"] in ("vdd", "vss"):
-        net = spec["kind"].upper()
+    if spec["kind"] in ("vdd", "vss", "supply"):
+        # the column rises from the net's strap nearest the pad edge to the pad edge
+        net = spec["net"]
         xc = W // 2 // 5 * 5
-        y0 = tpl.vss_y if net == "VSS" else tpl.vdd_y
+        y0 = max(y for n, y, _ in tpl.straps if n == net)
         L.columns.append((net, xc - COLUMN_W // 2, xc + COLUMN_W // 2, y0, tpl.height, "supply"))
     draw_frame(rules, tpl, L, width=W)
     route(rules, tpl, L, None, width=W)

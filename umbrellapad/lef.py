@@ -62,7 +62,7 @@ def pad_class(cell):
     import tomllib
     with open(os.path.join(slices.cell_dir(cell), "slice.toml"), "rb") as f:
         kind = tomllib.load(f)["slice"]["kind"]
-    return {"spacer": "PAD SPACER", "vdd": "PAD POWER", "vss": "PAD POWER",
+    return {"spacer": "PAD SPACER", "vdd": "PAD POWER", "vss": "PAD POWER", "supply": "PAD POWER",
             "corner": "ENDCAP TOPLEFT"}[kind]
 
 

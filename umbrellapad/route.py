@@ -29,7 +29,8 @@ def left_edge(spans, ntracks, space):
 
 
 def route(r, t, L, pad_net, width=None):
-    route_channel(r, t, L, pad_net, L.channel_nets, L.ybar)
+    if L.channel_nets:
+        route_channel(r, t, L, pad_net, L.channel_nets, L.ybar)
     return route_columns(r, t, L, width)
 
 

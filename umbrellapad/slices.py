@@ -172,7 +172,9 @@ def generate(cell, out_dir, rules=None, tpl=None, sizing_path=None, cdl_path=Non
     if sizing_path is None and not is_driver(cell):
         from . import frames
         rules = rules or Rules()
-        tpl = tpl or Template(rules=rules)
+        if tpl is None:
+            tn = template_name(cell)
+            tpl = Template(rules=rules) if tn == "slice" else load_template(tn, rules)
         spec = frames.load_spec(os.path.join(cell_dir(cell), "slice.toml"), tpl, rules)
         if spec["name"] != cell:
             raise InputError(os.path.join(cell_dir(cell), "slice.toml"), "slice.name",
