@@ -14,7 +14,8 @@ from util import built, ROOT
 from umbrellapad import damage
 
 CELL = "umb_drv_sym_x1"
-ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc", "umb_clamp_dio", "umb_rx_st")
+ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc", "umb_clamp_dio", "umb_rx_st",
+        "umb_hv_drv_sym_x1")
 
 
 def digest(paths):
@@ -56,7 +57,8 @@ class DamagedCopies(unittest.TestCase):
     def test_clean_copy_passes(self):
         rows = [r for r in self.rows if not r["expect"]]
         self.assertEqual({r["case"] for r in rows},
-                         {"clean copy", f"clean copy {ASYM[1]}", "4 LEF pin A moved (undamaged copy)",
+                         {"clean copy", f"clean copy {ASYM[1]}", f"clean copy {damage.HV}",
+                          "4 LEF pin A moved (undamaged copy)",
                           "5 Liberty delay halved (undamaged copy)",
                           "6 sf_x1 INVD<->INVU stages exchanged (undamaged copy)"})
         for r in rows:
@@ -127,6 +129,21 @@ class DamagedCopies(unittest.TestCase):
     def test_d2_schmitt_feedback_cut(self):
         self.check_lvs_caught("D2")
         self.assertEqual(self.rows_of("D2")[0]["cell"], "umb_rx_st")
+
+    # the 3.3 V faults (umb_hv_drv_sym_x1)
+    def test_h1_level_shifter_inputs_swapped(self):
+        self.check_lvs_caught("H1")
+        (r,) = self.rows_of("H1")
+        self.assertEqual(r["cell"], damage.HV)
+        self.assertIn("Magic DRC of the copy: 0", r["damage"])     # a clean layout: only LVS sees the fault
+
+    def test_h2_thick_oxide_without_marker(self):
+        self.check_lvs_caught("H2")
+        self.assertEqual(self.rows_of("H2")[0]["cell"], damage.HV)
+
+    def test_h3_vddio_vccd_short(self):
+        self.check_lvs_caught("H3")
+        self.assertEqual(self.rows_of("H3")[0]["cell"], damage.HV)
 
     def test_report_written(self):
         with open(damage.REPORT) as f:

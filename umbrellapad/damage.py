@@ -28,6 +28,13 @@ Cases (each also run undamaged so a "caught" means something):
                     extracted by Magic -> LVS against the real hand CDL must not match
   n1_bus_cut_sf_x2  the met1 channel bus labelled n1 of umb_drv_sf_x2 cut (like
                     n2_bus_cut)                      -> LVS must not match
+  3.3 V (umb_hv_drv_sym_x1):
+  ls_input_swap_hv  the level shifter's two inputs exchanged: the A and ab met2
+                    columns slotted and crossed on met3 -> LVS must not match
+  hvi_removed_hv    the thick-oxide marker removed: the devices read as 1.8 V
+                                                     -> LVS must not match
+  vddio_vccd_short_hv  a met4 bridge from the VCCD strap to the VDDIO strap
+                                                     -> LVS must not match
 The LEF, Liberty, stage-swap and sf_x2 cases also run their check on the undamaged
 copy (its own row, expected clean).
 """
@@ -606,8 +613,106 @@ def case_feedback_cut(cell="umb_rx_st"):
     return _lvs_case("feedback_cut_rx_st", "D2 Schmitt receiver: feedback link cut", cell, f)
 
 
+HV = "umb_hv_drv_sym_x1"
+
+
+def _box(x0, y0, x1, y1, layer):
+    return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), *layer)
+
+
+def swap_ls_inputs(top, r, cell):
+    """Exchange the level shifter's two inputs in a copy of the layout: the met2
+    columns A (x1, from the pin) and ab (x2, from the core inverter's bus) each
+    land on a latch pull-down's gate pad at height yn.  Each column is slotted;
+    A leaves x1 at Ya on met3, rises at x2 + 0.7 um and lands on x2's pad; ab
+    leaves x2 at Yb on met3 and lands on x1's pad.  Returns a description."""
+    from . import slices, hvlayout, layout
+    rules, tpl, sz = slices.load(cell, r)
+    by, pl = hvlayout.place_regions(rules, tpl, sz)
+    io = [reg for reg in tpl.regions if any(ls["role"] == "split" for ls in by[reg.region_name])][0]
+    sp = [(ls, p) for ls, p in zip(by[io.region_name], pl[io.region_name]) if ls["role"] == "split"]
+    x1, x2 = [p["x"] + p["end"] for _, p in sp]
+    yn, _ = layout.split_bars(rules.flavour(io.flavour), io)
+    ya, yb = io.nrow_y + 1200, io.nrow_y + 2200          # over the I/O nfet row, free of met3
+    m2, m3, v2 = r.layers["met2"], r.layers["met3"], r.layers["via2"]
+    slots = [_box(x1 - 400, ya + 300, x1 + 400, yb - 300, m2),      # A column: A below, ab above
+             _box(x2 - 400, yb + 300, x2 + 400, yn - 400, m2)]      # ab column: ab below, A above
+    cols = [p for p in on(top, m2) if any(touches(p, [s]) for s in slots)]
+    if len(cols) != 2:
+        raise tools.ToolError(f"{cell}: expected the A and ab met2 columns under the slots, found {len(cols)}")
+    for c in cols:
+        parts = gdstk.boolean(c, slots, "not", layer=c.layer, datatype=c.datatype)
+        remove(top, [c])
+        top.add(*parts)
+    x2p = x2 + 700
+    hv, h3 = r("via2.1a") // 2, 165
+    top.add(_box(x1 - h3, ya - h3, x2p + h3, ya + h3, m3),          # A: met3 at ya from x1 to x2 + 0.7
+            _box(x2p - 185, ya - 185, x2p + 185, yn + 160, m2),     # A: met2 up to the pads' height
+            _box(x2, yn - 160, x2p + 185, yn + 160, m2),             # A: jog onto x2's pad
+            _box(x1 - h3, yb - h3, x2 + h3, yb + h3, m3))            # ab: met3 at yb from x2 to x1
+    for (x, y) in ((x1, ya), (x2p, ya), (x2, yb), (x1, yb)):
+        top.add(_box(x - hv, y - hv, x + hv, y + hv, v2))
+        top.add(_box(x - 185, y - 185, x + 185, y + 185, m2))
+    return (f"A column (x {x1 / 1000} um) and ab column (x {x2 / 1000} um) slotted; A -> met3 at "
+            f"{ya / 1000} um -> pad at x {x2 / 1000} um, ab -> met3 at {yb / 1000} um -> pad at x {x1 / 1000} um")
+
+
+def case_ls_input_swap(cell=HV):
+    """3.3 V fault: the level shifter's inputs swapped (A drives the pull-down
+    of ls, ab that of lsb: PAD = not A) in a copy of the sign-off GDS, rewired
+    with met2 / met3 / via2 (swap_ls_inputs) -> LVS against the hand CDL must
+    not match.  The damaged copy's Magic DRC count is reported with it."""
+    d = case_dir("ls_input_swap_hv")
+    r = Rules()
+    lib, top = load_copy(cell)
+    what = swap_ls_inputs(top, r, cell)
+    g = write_copy(lib, cell, d, "damaged")
+    m, mw = magic_drc_gds(g, cell, d)
+    ok, out = lvs_gds(g, cell, d)
+    return [dict(case="H1 level-shifter inputs swapped", damage=f"{what}; Magic DRC of the copy: {m}",
+                 check="netgen LVS", value=lvs_final(out), caught=not ok, expect=True,
+                 detail=os.path.relpath(out, ROOT), cell=cell)]
+
+
+def case_marker_removed(cell=HV):
+    """3.3 V fault: thick-oxide devices drawn without their marking layer (hvi
+    removed from a copy of the sign-off GDS): Magic reads the diffusion as
+    1.8 V devices, which LVS must not match with the hand CDL's g5v0d10v5."""
+    def f(top, r):
+        ps = on(top, r.layers["hvi"])
+        if not ps:
+            raise tools.ToolError(f"{cell}: no hvi to remove")
+        remove(top, ps)
+        return f"{len(ps)} hvi (75/20) shapes removed"
+    return _lvs_case("hvi_removed_hv", "H2 thick-oxide devices without hvi", cell, f)
+
+
+def case_vddio_vccd_short(cell=HV):
+    """3.3 V fault: VDDIO shorted to VCCD (a met4 bridge with via3 arrays from
+    the VCCD strap up to the VDDIO strap, in a copy of the sign-off GDS, right
+    of every device) -> LVS must not match."""
+    def f(top, r):
+        from .config import load_template
+        t = load_template("slice_hv", r)
+        (cx0, _), (cx1, _) = top.bounding_box()
+        w = r("via3.1")
+        s = {n: (y, y + wd) for n, y, wd in t.straps if n in ("VCCD", "VDDIO")}
+        x0 = round(cx1 * 1000) - 3000
+        x1 = x0 + 1000
+        y0, y1 = s["VCCD"][0] + 500, s["VDDIO"][1] - 500
+        top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), *r.layers["met4"]))
+        for (a, b) in ((y0, s["VCCD"][1] - 500), (s["VDDIO"][0] + 500, y1)):
+            for vy in range(a + 200, b - w - 199, 2 * w):
+                for vx in range(x0 + 200, x1 - w - 199, 2 * w):
+                    top.add(gdstk.rectangle((vx / 1000, vy / 1000), ((vx + w) / 1000, (vy + w) / 1000),
+                                            *r.layers["via3"]))
+        return f"met4 bridge x {x0 / 1000}-{x1 / 1000} um, y {y0 / 1000}-{y1 / 1000} um with via3 to both straps"
+    return _lvs_case("vddio_vccd_short_hv", "H3 VDDIO shorted to VCCD", cell, f)
+
+
 FIXED = [(case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
-         (case_n1_cut_sf_x2, "umb_drv_sf_x2")]
+         (case_n1_cut_sf_x2, "umb_drv_sf_x2"),
+         (case_clean_lvs, HV), (case_ls_input_swap, HV), (case_marker_removed, HV), (case_vddio_vccd_short, HV)]
 
 
 def run_all(cell="umb_drv_sym_x1", jobs=None):
