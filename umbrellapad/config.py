@@ -349,7 +349,8 @@ class RegionTemplate:
     width; a net may have more than one), and [[region]]s from the core side up.
     Checked against the rule table: each region's rows with its flavour's rules;
     between regions the kit's thick-oxide separation rules (nwell.8,
-    hvi.5+nsd/psd.5, hvi.5); every guard band under a strap of its own net;
+    hvi.5+nsd/psd.5, hvi.5, difftap.20 / difftap.19 from the n-well below;
+    adjacent thick-oxide regions share one hvi); every guard band under a strap of its own net;
     straps inside the slice and met3.2 apart; latch-up reach LU.2 / LU.3."""
 
     multi = True
@@ -429,9 +430,21 @@ class RegionTemplate:
             if prev is not None:
                 pf = r.flavour(prev.flavour)
                 lo = reg.ptap_y - reg.marker_margin
-                if lo < prev.nwell_top:
+                if reg.ptap_y < prev.nwell_top:
                     raise InputError(p, f"region[{k}].ptap_y", "overlaps the region below")
+                # the p+ band above the n-well below: nwell-to-p-tap and (the
+                # n+ band in that well) diffusion-to-p-tap spacings of that well
+                if reg.ptap_y - prev.nwell_top < max(f("difftap.11"), pf("difftap.11")):
+                    raise InputError(p, f"region[{k}].ptap_y", "p+ band closer than difftap.11 / difftap.20 "
+                                     "to the n-well below")
                 hv = [x for x in (f, pf) if x.name != CORE]
+                if hv and reg.ptap_y - (prev.ntap_y + prev.ring_w) < hv[0]("difftap.20") + hv[0]("difftap.19"):
+                    raise InputError(p, f"region[{k}].ptap_y", "p+ band closer than difftap.20+difftap.19 "
+                                     "to the n+ band below")
+                if hv and reg.nwell_bottom(f) - prev.nwell_top < hv[0]("nwell.8"):
+                    raise InputError(p, f"region[{k}]", "HV n-well closer than nwell.8 to the n-well below")
+                if not hv and reg.nwell_bottom(f) - prev.nwell_top < r("nwell.2a"):
+                    raise InputError(p, f"region[{k}]", "n-wells closer than nwell.2a")
                 if hv and f.name != pf.name:
                     h = hv[0]
                     # thick-oxide region above a core region (or the reverse)
@@ -441,10 +454,7 @@ class RegionTemplate:
                                          "to the LV n-well below")
                     if lo - prev.nwell_top < h("hvi.5"):
                         raise InputError(p, f"region[{k}].marker_margin", "hvi closer than hvi.5 to the LV n-well")
-                    if reg.nwell_bottom(f) - prev.nwell_top < h("nwell.8"):
-                        raise InputError(p, f"region[{k}]", "HV n-well closer than nwell.8 to the LV n-well")
-                elif reg.nwell_bottom(f) - prev.nwell_top < r("nwell.2a"):
-                    raise InputError(p, f"region[{k}]", "n-wells closer than nwell.2a")
+
             prev = reg
         ss = sorted(self.straps, key=lambda s: s[1])
         for k, (net, y, w) in enumerate(ss):
@@ -529,6 +539,17 @@ class Sizing:
         self.override = d.get("override", {})
         if not isinstance(self.override, dict):
             raise InputError(path, "override", "must be a table of stage numbers")
+        # a chain across template regions: per stage its region and device
+        # flavour (the vocabulary of stage i uses its flavour's K)
+        self.stage_regions = dr.get("regions")
+        fls = dr.get("flavours", [self.flavour] * len(stages))
+        if self.stage_regions is not None and (not isinstance(self.stage_regions, list)
+                                               or len(self.stage_regions) != len(stages)
+                                               or not all(isinstance(x, str) for x in self.stage_regions)):
+            raise InputError(path, "driver.regions", "one template region name per stage")
+        if not isinstance(fls, list) or len(fls) != len(stages):
+            raise InputError(path, "driver.flavours", "one device flavour per stage")
+        self.stage_rules = [rules.flavour(f, path, f"driver.flavours[{i}]") for i, f in enumerate(fls)]
         self.devices = self._derive()
         self.fb_dev = self.pull_dev = None
         self.pull = None
@@ -801,6 +822,16 @@ class Sizing:
             for i, st in enumerate(self.devices):
                 out.append(dict(dev=st, role="chain", net_in=nets[i], net_out=nets[i + 1], margin=0, region=rio))
             return out
+        if self.stage_regions:
+            # a chain across regions: a stage whose input comes from another region
+            # takes it on a met2 column landing on its gate pad (link_in)
+            for i, st in enumerate(self.devices):
+                ls = dict(dev=st, role="chain", net_in=nets[i], net_out=nets[i + 1], margin=0,
+                          region=self.stage_regions[i], field=f"driver.stages[{i}]")
+                if i and self.stage_regions[i] != self.stage_regions[i - 1]:
+                    ls["link_in"] = True
+                out.append(ls)
+            return out
         if self.pull_dev:
             # the weak pull device first: its drain bus runs to the first gate (PAD)
             out.append(dict(dev=self.pull_dev, role="rres", net_in="VSS" if self.pull == "up" else "VDD",
@@ -834,12 +865,14 @@ class Sizing:
 
         W/L >= K : L = Lmin, W = ratio*Lmin on the grid.
         W/L <  K : W is already minimal, so W = Wmin and L = Wmin/ratio (long L)."""
-        r = self.rules
-        g = r.grid
+        g = self.rules.grid
         out = []
         for i, s in enumerate(self.stages):
+            r = self.stage_rules[i]
             pm, nmul = STAGE_KINDS[s]
             st = {"kind": s}
+            if r is not self.rules:
+                st["flavour"] = r.name
             for t, m in (("p", pm), ("n", nmul)):
                 dev = "pfet" if t == "p" else "nfet"
                 wmin, lmin = r.devices[f"{dev}_wmin"], r.devices[f"{dev}_lmin"]

@@ -7,6 +7,7 @@ Cells run in parallel up to nproc; every step prints progress and time."""
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import time
@@ -352,11 +353,14 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
     for c in hvd:
         results[c]["hv"] = hvres[c]
         for cn, m in hvres[c].items():
-            ok, why = hvbench.verdict(m)
+            ok, why = hvbench.judge(m)
             results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-            log(f"[hv] {c} {cn}: " + ("PAD follows A with the I/O swing at " + ", ".join(
+            rx = "vt_rise" in m
+            log(f"[hv] {c} {cn}: " + (("Y follows PAD with the core swing" if rx else
+                                       "PAD follows A with the I/O swing") + " at " + ", ".join(
                 f"{k} (tpLH/tpHL {v['tplh'] * 1e9:.2f}/{v['tphl'] * 1e9:.2f} ns)"
-                for k, v in sorted(m["loads"].items(), key=lambda kv: float(kv[0][:-2])))
+                for k, v in sorted(m["loads"].items(), key=lambda kv: float(re.match(r"[0-9.]+", kv[0]).group())))
+                + (f"; thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V" if rx else "")
                 if ok else "; ".join(why)))
             if not ok:
                 fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")

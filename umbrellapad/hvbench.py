@@ -16,8 +16,12 @@ after (the swing), peak VDDIO and VSSIO currents, VDDIO charge per edge.
 A measure that fails (no crossing) is an error naming cell, corner and load.
 
   python -m umbrellapad.hvbench [--corners tt_025C_1v80_3v30,...] [CELL ...]
+Receiver bench (one session per corner for every receiver): PAD pulses
+0 -> VDDIO -> 0 into the receiver, Y loaded by 10, 100 and 1000 minimum core
+inverters; a slow triangle gives the input thresholds.
+
 writes build/hv/<cell>_<corner>.json and, for the full corner set,
-reports/hv_driver.md."""
+reports/hv_bench.md."""
 import argparse
 import json
 import os
@@ -30,7 +34,7 @@ from dataclasses import dataclass
 from . import ROOT, InputError, tools
 
 OUT = os.path.join(ROOT, "build", "hv")
-REPORT = os.path.join(ROOT, "reports", "hv_driver.md")
+REPORT = os.path.join(ROOT, "reports", "hv_bench.md")
 _NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})_(\d)v(\d{2})$")
 OPTIONS = ".options method=gear reltol=1e-5 trtol=1"
 
@@ -172,6 +176,117 @@ def run_corner(cells, corner):
     return out
 
 
+RX_LOADS = (10, 100, 1000)         # minimum core inverters behind the receiver
+RX_TR = 1e-9                       # PAD edge (10-90 %) of the timing vector
+RX_T1, RX_THALF = 2e-9, 20e-9
+RX_RAMP = 10e-6                    # PAD triangle 0 -> VDDIO -> 0, each way (thresholds)
+
+
+def rx_deck(cells, c, path, loads=RX_LOADS):
+    """One session at corner c for the level-shifting receivers: PAD pulses
+    0 -> VDDIO -> 0 (1 ns edges) into each receiver, Y loaded by N minimum core
+    inverters (one real INV1 of the core vocabulary on VCCD plus a
+    current-controlled source drawing N-1 times its input current, as the 1.8 V
+    benches do); then a slow triangle gives the input thresholds."""
+    from .cdl import netlist_ports
+    from . import slices, sim
+    t2 = RX_T1 + RX_THALF
+    tstop = RX_T1 + 2 * RX_THALF
+    vc, vi = c.vccd, c.vddio
+    L = [f"* umbrellapad 3.3 V receiver bench, corner {c.name}: {' '.join(cells)}"] + lib_lines(c) + [OPTIONS,
+         sim.INV1]
+    for cell in cells:
+        L.append(f".include {rc_netlist(cell)}")
+    L += [f".param nload={loads[0]} tr={RX_TR} th={RX_THALF} tp={RX_T1}",
+          f"VP p 0 PWL(0 0 {{tp}} 0 {{tp+tr/0.8}} {vi} {{tp+th}} {vi} {{tp+th+tr/0.8}} 0)",
+          f"VCCL vccl 0 {vc}"]
+    for k, cell in enumerate(cells):
+        ports = netlist_ports(rc_netlist(cell), cell)
+        sz = slices.load(cell)[2]
+        conn = {sz.pins["in"]: f"pad{k}", sz.pins["out"]: f"y{k}", "VCCD": f"vccd{k}", "VDDIO": f"vddio{k}",
+                "VSSIO": f"vssio{k}", "VSSD": f"vssd{k}"}
+        missing = [p for p in ports if p not in conn]
+        if missing:
+            raise tools.ToolError(f"{cell}: bench has no node for port(s) {missing}")
+        L += [f"VP{k} p pad{k} 0", f"VCCD{k} vccd{k} 0 {vc}", f"VDDIO{k} vddio{k} 0 {vi}",
+              f"VSSIO{k} vssio{k} 0 0", f"VSSD{k} vssd{k} 0 0",
+              f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell}",
+              f"VS{k} y{k} lg{k} 0", f"XL{k} lg{k} lo{k} vccl 0 umb_load_inv1", f"FL{k} y{k} 0 VS{k} {{nload-1}}"]
+    L += [".control", "set noaskquit"]
+    for n in loads:
+        L += [f"alterparam nload={n}", "reset", f"tran 10p {tstop} 0 0.5n"]
+        for k, cell in enumerate(cells):
+            y = f"v(y{k})"
+            m = {"tplh": f"trig v(p) val={vi / 2} rise=1 targ {y} val={vc / 2} rise=1",
+                 "tphl": f"trig v(p) val={vi / 2} fall=1 targ {y} val={vc / 2} fall=1",
+                 "trise": f"trig {y} val={0.1 * vc} rise=1 targ {y} val={0.9 * vc} rise=1",
+                 "tfall": f"trig {y} val={0.9 * vc} fall=1 targ {y} val={0.1 * vc} fall=1",
+                 "vlo0": f"find {y} at={RX_T1 - 0.5e-9}",
+                 "vhi": f"find {y} at={t2 - 0.5e-9}",
+                 "vlo": f"find {y} at={tstop - 0.5e-9}",
+                 "ipk_vccd": f"min i(VCCD{k}) from={RX_T1} to={tstop}"}
+            for q, expr in m.items():
+                L += [f"meas tran {q} {expr}", f'echo "MEAS {cell}:{n}inv:{q} $&{q}"']
+        L.append("destroy all")
+    # thresholds: a slow triangle at the lightest load
+    L += [f"alterparam nload={loads[0]}", f"alterparam tr={RX_RAMP * 0.8}", f"alterparam th={RX_RAMP}",
+          "alterparam tp=0", "reset", f"tran 1n {2 * RX_RAMP} 0 20n"]
+    for k, cell in enumerate(cells):
+        L += [f"meas tran vt_rise find v(p) when v(y{k})={vc / 2} rise=1",
+              f"meas tran vt_fall find v(p) when v(y{k})={vc / 2} fall=1",
+              f'echo "MEAS {cell}:dc:vt_rise $&vt_rise"', f'echo "MEAS {cell}:dc:vt_fall $&vt_fall"']
+    L += ["quit", ".endc", ".end"]
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+def run_rx_corner(cells, corner):
+    """{cell: result} for the receivers at one corner (one ngspice session)."""
+    c = corner if isinstance(corner, Corner) else get(corner)
+    os.makedirs(OUT, exist_ok=True)
+    p = os.path.join(OUT, f"rx_{c.name}.spice")
+    rx_deck(cells, c, p)
+    tools.spiceinit(OUT)
+    t0 = time.time()
+    tools.run(["ngspice", "-b", p], OUT, p + ".log", env=dict(os.environ, OMP_NUM_THREADS="1"))
+    with open(p + ".log") as f:
+        txt = f.read()
+    out = {}
+    for cell in cells:
+        r = {"cell": cell, "corner": c.name, "vccd": c.vccd, "vddio": c.vddio, "t_s": time.time() - t0,
+             "loads": {}}
+        for m in re.finditer(r"^MEAS %s:(\S+):(\w+) (\S+)" % re.escape(cell), txt, re.M):
+            tag, q, v = m.groups()
+            try:
+                val = float(v)
+            except ValueError:
+                raise tools.ToolError(f"{cell} {c.name} {tag}: measure {q} failed (no crossing); see {p}.log")
+            (r if tag == "dc" else r["loads"].setdefault(tag, {}))[q] = val
+        if not r["loads"] or "vt_rise" not in r:
+            raise tools.ToolError(f"{cell} {c.name}: ngspice printed no measures; see {p}.log")
+        with open(os.path.join(OUT, f"{cell}_{c.name}.json"), "w") as f:
+            json.dump(r, f, indent=1, sort_keys=True)
+        out[cell] = r
+    return out
+
+
+def rx_verdict(res):
+    """(ok, [why]): Y follows PAD with the full core swing at every load, and
+    both input thresholds lie inside 10-90 % of VDDIO."""
+    why = []
+    vc, vi = res["vccd"], res["vddio"]
+    for tag, m in sorted(res["loads"].items()):
+        if not (m["vlo0"] < 0.1 * vc and m["vhi"] > 0.9 * vc and m["vlo"] < 0.1 * vc):
+            why.append(f"{tag}: Y levels {m['vlo0']:.3f} / {m['vhi']:.3f} / {m['vlo']:.3f} V")
+        for q in ("tplh", "tphl"):
+            if not (0 < m[q] < RX_THALF):
+                why.append(f"{tag}: {q} {m[q] * 1e9:.2f} ns outside (0, {RX_THALF * 1e9:g} ns)")
+    for q in ("vt_rise", "vt_fall"):
+        if not (0.1 * vi < res[q] < 0.9 * vi):
+            why.append(f"{q} {res[q]:.3f} V outside 10-90 % of VDDIO")
+    return not why, why
+
+
 def verdict(res):
     """(ok, [why]): PAD follows A with the full I/O swing at every load."""
     why = []
@@ -186,20 +301,35 @@ def verdict(res):
     return not why, why
 
 
+def is_receiver(cell):
+    from . import slices
+    return slices.load(cell)[2].kind == "receiver"
+
+
 def run_all(cells, corners):
-    """{cell: {corner: result}}: one session per corner, corners in parallel."""
+    """{cell: {corner: result}}: per corner one session for the drivers and one
+    for the receivers, all in parallel."""
     out = {c: {} for c in cells}
     if not cells or not corners:
         return out
-    with ProcessPoolExecutor(max(1, min(len(corners), len(os.sched_getaffinity(0))))) as ex:
-        for res in ex.map(run_corner, [cells] * len(corners), corners):
-            for c, r in res.items():
+    rx = [c for c in cells if is_receiver(c)]
+    drv = [c for c in cells if c not in rx]
+    jobs = [(run_corner, drv, k) for k in corners if drv] + [(run_rx_corner, rx, k) for k in corners if rx]
+    with ProcessPoolExecutor(max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
+        futs = [ex.submit(f, cs, k) for f, cs, k in jobs]
+        for fu in futs:
+            for c, r in fu.result().items():
                 out[c][r["corner"]] = r
     return out
 
 
+def judge(res):
+    """The verdict of a driver or a receiver result."""
+    return rx_verdict(res) if "vt_rise" in res else verdict(res)
+
+
 def report(res, path=REPORT):
-    L = ["# 3.3 V driver: post-extraction bench", "",
+    L = ["# 3.3 V slices: post-extraction bench", "",
          "Generated by `python -m umbrellapad.hvbench` (all corners) on the Magic R+C-extracted netlist.",
          f"A: 0 -> VCCD -> 0, {TR * 1e12:g} ps edges, {THALF * 1e9:g} ns apart; PAD loaded by C; the kit's full",
          "ngspice library at each corner (`.options method=gear reltol=1e-5 trtol=1`).",
@@ -208,7 +338,7 @@ def report(res, path=REPORT):
          "| cell | corner | C (pF) | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | PAD high (V) | PAD low (V) "
          "| peak I VDDIO rise (mA) | peak I VSSIO fall (mA) | E rise (pJ) | follows |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for cell in sorted(res):
+    for cell in sorted(c for c in res if not is_receiver(c)):
         for cn in NAMES:
             r = res[cell].get(cn)
             if not r:
@@ -220,6 +350,25 @@ def report(res, path=REPORT):
                          f"{m['trise'] * 1e9:.2f} | {m['tfall'] * 1e9:.2f} | {m['vhi']:.3f} | {m['vlo']:.4f} | "
                          f"{m['ipeak_vddio_r'] * 1e3:.2f} | {m['ipeak_vssio_f'] * 1e3:.2f} | "
                          f"{m['energy_r'] * 1e12:.1f} | {'yes' if ok else '**no**'} |")
+    rx = sorted(c for c in res if is_receiver(c))
+    if rx:
+        L += ["", "## Level-shifting receivers", "",
+              f"PAD: 0 -> VDDIO -> 0 with {RX_TR * 1e9:g} ns edges; Y loaded by N minimum core inverters (INV1 on VCCD).",
+              "Delays from PAD at VDDIO/2 to Y at VCCD/2; thresholds: PAD voltage when Y crosses VCCD/2 on a",
+              f"{RX_RAMP * 1e6:g} us ramp each way (10 minimum inverters).", "",
+              "| cell | corner | N | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | Y high (V) | Y low (V) "
+              "| Vt rise (V) | Vt fall (V) | follows |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for cell in rx:
+            for cn in NAMES:
+                r = res[cell].get(cn)
+                if not r:
+                    continue
+                ok, _ = rx_verdict(r)
+                for tag in sorted(r["loads"], key=lambda s: int(s[:-3])):
+                    m = r["loads"][tag]
+                    L.append(f"| {cell} | {cn} | {tag[:-3]} | {m['tplh'] * 1e9:.3f} | {m['tphl'] * 1e9:.3f} | "
+                             f"{m['trise'] * 1e9:.3f} | {m['tfall'] * 1e9:.3f} | {m['vhi']:.3f} | {m['vlo']:.4f} | "
+                             f"{r['vt_rise']:.3f} | {r['vt_fall']:.3f} | {'yes' if ok else '**no**'} |")
     L.append("")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w") as f:
@@ -242,9 +391,9 @@ def main(argv=None):
     for c in cells:
         for k in corners:
             r = res[c][k.name]
-            ok, why = verdict(r)
+            ok, why = judge(r)
             fails += not ok
-            print(f"[hv] {c} {k.name}: " + ("follows A, full swing at " + ", ".join(sorted(r["loads"]))
+            print(f"[hv] {c} {k.name}: " + ("follows its input, full swing at " + ", ".join(sorted(r["loads"]))
                                             if ok else "; ".join(why)) + f"  ({r['t_s']:.1f} s)", flush=True)
     if set(k.name for k in corners) == set(NAMES):
         print(f"[hv] report: {os.path.relpath(report(res), ROOT)}")

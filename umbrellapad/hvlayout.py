@@ -50,7 +50,13 @@ def place_regions(rules, tpl, sz, solver=None):
                     raise InputError(sz.path, "driver", f"stage aligned to {other}[{k}], which is not placed")
                 ls["x_fixed"] = pl[other][k]["x"]
         f = rules.flavour(reg.flavour, tpl.path, f"{reg.field}.flavour")
-        pl[reg.region_name] = place(f, reg, sz, solver=solver, layout_stages=st)
+        for ls in st:
+            want = ls["dev"].get("flavour", sz.flavour)
+            if want != reg.flavour:
+                raise InputError(sz.path, ls.get("field", "driver"),
+                                 f"a {want} stage in region {reg.region_name} of {reg.flavour} devices")
+        out = any(ls["net_out"] == sz.pins.get("out") for ls in st)
+        pl[reg.region_name] = place(f, reg, sz, solver=solver, layout_stages=st, pack=not out)
     return by, pl
 
 
@@ -66,7 +72,7 @@ def draw(rules, tpl, sz, solver=None):
     gate_x = {}
     for reg in tpl.regions:
         for ls, p in zip(by[reg.region_name], pl[reg.region_name]):
-            if ls["role"] == "split":
+            if ls["role"] == "split" or ls.get("link_in"):
                 gate_x[ls["net_in"]] = (reg.region_name, p["x"] + p["end"])
     channels = []
     for reg in tpl.regions:
@@ -115,11 +121,12 @@ def _link_regions(r, L, channels):
             if not sp:
                 continue
             n, x0, x1, drains, last = sp[0]
-            if yb < y and x0 <= x <= x1 and gt["dev"] == "n":
-                # from a lower channel straight up (the bus was run to this x)
+            if yb != y and x0 <= x <= x1 and gt["dev"] in ("n", "g"):
+                # from another region's channel straight up or down (the bus was run to this x)
+                w = hw if gt["dev"] == "n" else v + r("via.4a")     # a chain gate's pad is narrow
                 L.rect("via", x - v, yb - v, x + v, yb + v)
-                L.rect("met2", x - hw, yb - 130, x + hw, y + hw)
-                L.blocked_x.append((x - hw, x + hw))
+                L.rect("met2", x - w, min(yb, y) - hw, x + w, max(yb, y) + hw)
+                L.blocked_x.append((x - w, x + w))
                 break
             if abs(yb - y) < reg.channel and gt["dev"] == "p":
                 # same channel: a via on the bus right of the latch, met2 up to the

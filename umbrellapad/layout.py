@@ -194,6 +194,13 @@ def draw_stages(r, t, L, sizing, stages, placement):
                 L.columns.append((net_in, c0 - hw, c0 + hw, ybar - 160, t.height, "pad"))
             else:
                 L.columns.append((net_in, c0 - t.pin_w // 2, c0 + t.pin_w // 2, 0, top, "core"))
+        elif ls.get("link_in"):
+            # the input arrives on a met2 column from another region: via on a met1
+            # pad narrow in x (via.4a), long in y (via.5a)
+            hx, hy = r("via.1a") // 2 + r("via.4a"), r("via.1a") // 2 + r("via.5a")
+            L.rect("met1", c0 - hx, ybar - hy, c0 + hx, ybar + hy)
+            L.rect("via", c0 - 75, ybar - 75, c0 + 75, ybar + 75)
+            L.split_gates.append(dict(net=net_in, x=c0, y=ybar, dev="g"))
         else:
             L.rect("met1", c0 - mc // 2 - m1e, ybar - mc // 2 - m1e1, c0 + mc // 2 + m1e, ybar + mc // 2 + m1e1)
         if stack:
@@ -293,6 +300,10 @@ def draw_stages(r, t, L, sizing, stages, placement):
             # the output also gates the feedback inverter after it
             nxt = placement[si + 1]
             x0, x1 = drains[0] - 160, nxt["x"] + nxt["end"] + mc // 2 + m1e
+        elif last and ls.get("link_in"):
+            # the input's met2 column lands at c0: the output bus reaches right, so
+            # the output column clears the input's
+            x0, x1 = drains[0] - 160, drains[-1] + 560
         elif last:
             x0, x1 = drains[0] - 160, drains[-1] + 160
         elif role == "eninv":
@@ -458,6 +469,17 @@ def draw_frame(r, t, L, width=None):
     L.rails = []
     for reg in t.regions:
         draw_region_frame(r.flavour(reg.flavour), reg, L, W)
+    # the thick-oxide marker: one rectangle over each run of regions of one marker
+    run = []
+    for reg in t.regions + [None]:
+        mk = r.flavour(reg.flavour).marker if reg else None
+        if run and (mk != run[0][0]):
+            m0, first, last = run[0][0], run[0][1], run[-1][1]
+            L.rect(m0, 0, first.ptap_y - first.marker_margin, W,
+                   max(last.nwell_top, last.ntap_y + last.ring_w) + last.marker_margin)
+            run = []
+        if mk:
+            run.append((mk, reg))
     for net, y, w in t.straps:
         L.rect("met3", 0, y, W, y + w)
     for net, y, w in t.straps:
@@ -467,8 +489,8 @@ def draw_frame(r, t, L, width=None):
 
 def draw_region_frame(r, t, L, W):
     """One region's guard bands (p+ band t.pnet, n+ band t.nnet), side bars,
-    n-well, implants and rails; a thick-oxide flavour adds its marker (hvi)
-    over the region, t.marker_margin beyond its bands."""
+    n-well, implants and rails.  (draw_frame adds a thick-oxide flavour's
+    marker, hvi, t.marker_margin beyond the bands of each run of such regions.)"""
     rw, gap = t.ring_w, t.dev_gap
     nwb = t.nwell_bottom(r)
     L.nwell_bottom = nwb
@@ -525,7 +547,4 @@ def draw_region_frame(r, t, L, W):
     else:
         L.rect("psdm", 0, py0 - r("nsd.5a"), W, nwb)
         L.rect("nsdm", 0, nwb, W, t.ntap_y - h)
-    if r.marker:
-        m = t.marker_margin
-        L.rect(r.marker, 0, py0 - m, W, max(t.nwell_top, ny1) + m)
     L.rails += [(t.pnet, (py0, py1)), (t.nnet, (ny0, ny1))]

@@ -142,8 +142,12 @@ def solve_cpsat(P):
     c2 = m.NewIntVar(0, 2 * 10 ** 6, "c2")
     m.Add(c2 == 2 * xv[last] + wid[last])
     m.AddAbsEquality(dev, c2 - 2 * P["centre"])
-    # odd finger counts are penalised only where an even count is possible
-    m.Minimize(W_WID * sum(wid) + W_ODD * sum(odd) + W_DEV * dev + sum(xv[:-1]))
+    # odd finger counts are penalised only where an even count is possible;
+    # a region without the slice's output stage packs every stage left
+    if P.get("pack"):
+        m.Minimize(W_WID * sum(wid) + W_ODD * sum(odd) + sum(xv))
+    else:
+        m.Minimize(W_WID * sum(wid) + W_ODD * sum(odd) + W_DEV * dev + sum(xv[:-1]))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
@@ -177,8 +181,11 @@ def solve_z3(P):
         o.add(xv[a] >= xv[a - 1] + wid[a - 1] + P["gap"])
     last = len(S) - 1
     d = 2 * xv[last] + wid[last] - 2 * P["centre"]
-    cost.append(W_DEV * z3.If(d >= 0, d, -d))
-    cost += xv[:-1]
+    if P.get("pack"):
+        cost += xv
+    else:
+        cost.append(W_DEV * z3.If(d >= 0, d, -d))
+        cost += xv[:-1]
     o.minimize(z3.Sum(cost))
     if o.check() != z3.sat:
         raise InputError(P["path"], "template.slice.width",
@@ -187,11 +194,13 @@ def solve_z3(P):
     return [dict(nf=mdl[nfv[k]].as_long(), x=mdl[xv[k]].as_long()) for k in range(len(S))]
 
 
-def place(rules, tpl, sizing, solver=None, layout_stages=None):
+def place(rules, tpl, sizing, solver=None, layout_stages=None, pack=False):
     """Return per-stage placement in nm: nf, wn, wp, x, pitch, end.
     layout_stages: the stages of one region (default: all of the sizing's);
-    a stage with x_fixed (nm) is held at that x."""
+    a stage with x_fixed (nm) is held at that x; pack: no output stage here
+    to centre, every stage packed left."""
     P = _problem(rules, tpl, sizing, sizing.path, layout_stages)
+    P["pack"] = pack
     if solver is None:
         solver = "z3" if len(P["stages"]) <= 2 else "cpsat"
     sol = solve_z3(P) if solver == "z3" else solve_cpsat(P)

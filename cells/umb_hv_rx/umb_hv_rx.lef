@@ -1,0 +1,104 @@
+# umb_hv_rx: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
+# Units um; core side at y = 0, pad side at y = SIZE height.
+# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
+# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
+# join neighbours with connect_by_abutment.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO umb_hv_rx
+  CLASS PAD INPUT ;
+  FOREIGN umb_hv_rx 0.000 0.000 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 30.000 BY 33.500 ;
+  SYMMETRY X Y R90 ;
+  PIN PAD
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.945 33.100 1.945 33.500 ;
+    END
+  END PAD
+  PIN VCCD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 6.500 30.000 8.500 ;
+      LAYER met3 ;
+        RECT 0.000 15.300 30.000 17.300 ;
+    END
+  END VCCD
+  PIN VDDIO
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 30.800 30.000 32.800 ;
+    END
+  END VDDIO
+  PIN VSSD
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 2.600 30.000 4.600 ;
+    END
+  END VSSD
+  PIN VSSIO
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met3 ;
+        RECT 0.000 0.200 30.000 2.200 ;
+      LAYER met3 ;
+        RECT 0.000 9.000 30.000 11.000 ;
+      LAYER met3 ;
+        RECT 0.000 17.700 30.000 19.700 ;
+    END
+  END VSSIO
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 15.000 0.000 15.400 0.400 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 0.000 30.000 33.500 ;
+    LAYER met1 ;
+      RECT 0.000 0.000 30.000 33.500 ;
+    LAYER met2 ;
+      RECT 0.200 0.700 0.805 1.500 ;
+      RECT 0.200 7.500 0.805 8.300 ;
+      RECT 0.200 9.500 0.805 10.300 ;
+      RECT 0.200 16.300 0.805 17.100 ;
+      RECT 0.200 17.900 0.805 18.700 ;
+      RECT 0.200 31.400 0.805 32.200 ;
+      RECT 0.945 12.640 1.945 33.100 ;
+      RECT 2.085 0.700 14.300 1.500 ;
+      RECT 2.085 7.500 14.300 8.300 ;
+      RECT 2.085 9.500 14.300 10.300 ;
+      RECT 2.085 16.300 14.300 17.100 ;
+      RECT 2.085 17.900 14.300 18.700 ;
+      RECT 2.085 31.400 14.300 32.200 ;
+      RECT 14.440 3.840 14.700 12.960 ;
+      POLYGON 15.400 3.870 15.560 3.870 15.560 4.130 14.840 4.130 14.840 3.870 15.000 3.870 15.000 0.400 15.400 0.400 ;
+      RECT 15.540 0.700 29.800 1.500 ;
+      RECT 15.540 7.500 29.800 8.300 ;
+      RECT 15.540 9.500 29.800 10.300 ;
+      RECT 15.540 16.300 29.800 17.100 ;
+      RECT 15.540 17.900 29.800 18.700 ;
+      RECT 15.540 31.400 29.800 32.200 ;
+  END
+END umb_hv_rx
+
+END LIBRARY
