@@ -8,6 +8,8 @@
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
+#   make hv         the 3.3 V slices' post-extraction bench at every 3.3 V corner
+#                   (reports/hv_bench.md, figures group hv; run after make check)
 PY ?= .venv/bin/python
 export PYTHONHASHSEED := 0
 
@@ -41,6 +43,11 @@ mismatch: $(PY)
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)
+# the 3.3 V drivers and receivers at every kit-named 3.3 V corner (the check runs tt and ss)
+.PHONY: hv
+hv: $(PY)
+	$(PY) -m umbrellapad.hvbench
+
 .PHONY: ring
 ring: $(PY)
 	$(PY) -m umbrellapad.ring

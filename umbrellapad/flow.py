@@ -364,6 +364,8 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
                 if ok else "; ".join(why)))
             if not ok:
                 fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")
+    if hvd and set(hvd) == set(slices.hv_driver_names()):
+        hvbench.write_figures(hvres)
     for c in cells:
         r = results[c]
         r["sim"] = {}

@@ -377,6 +377,84 @@ def report(res, path=REPORT):
     return path
 
 
+# the technique's pairs: (asymmetric cell, its slow edge) against the symmetric driver
+PROOF = (("umb_hv_drv_sf_x1", "f"), ("umb_hv_drv_sr_x1", "r"))
+SYM = "umb_hv_drv_sym_x1"
+GROUP = "hv"
+
+
+def figure_rows(res):
+    """Rows of the figures list from a bench result {cell: {corner: result}}.
+    A row is met only where every one of the five corners was measured and holds."""
+    rows = []
+    measured = sorted({cn for c in res for cn in res[c]}, key=NAMES.index)
+    every = set(measured) == set(NAMES)
+    at = f"at {', '.join(measured)}" + ("" if every else f" only ({len(measured)} of {len(NAMES)} corners)")
+    drv = [c for c in res if not is_receiver(c)]
+    rx = [c for c in res if is_receiver(c)]
+    if drv:
+        bad = [f"{c} {cn}" for c in drv for cn, r in res[c].items() if not verdict(r)[0]]
+        n = sum(len(r["loads"]) for c in drv for r in res[c].values())
+        rows.append(dict(id="hv_drivers_follow", figure="3.3 V drivers: PAD follows A with the full I/O swing at "
+                         "5, 10 and 25 pF (post-extraction)", target="every corner and load",
+                         value=f"{n - len(bad)} of {n} corner x load points {at}", met=every and not bad,
+                         worst=", ".join(bad)))
+    if rx:
+        bad = [f"{c} {cn}" for c in rx for cn, r in res[c].items() if not rx_verdict(r)[0]]
+        lo = min(min(r["vt_rise"], r["vt_fall"]) / r["vddio"] for c in rx for r in res[c].values())
+        hi = max(max(r["vt_rise"], r["vt_fall"]) / r["vddio"] for c in rx for r in res[c].values())
+        rows.append(dict(id="hv_receivers", figure="3.3 V level-shifting receivers: Y follows PAD with the core "
+                         "swing behind 10/100/1000 core inverters; thresholds inside 10-90 % of VDDIO",
+                         target="every corner", value=f"thresholds {lo * 100:.1f}-{hi * 100:.1f} % of VDDIO {at}",
+                         met=every and not bad, worst=", ".join(bad)))
+        vt = [(min(r["vt_rise"], r["vt_fall"]), f"{c} {cn}") for c in rx for cn, r in res[c].items()]
+        vh = [(max(r["vt_rise"], r["vt_fall"]), f"{c} {cn}") for c in rx for cn, r in res[c].items()]
+        lo, hi = min(vt), max(vh)
+        rows.append(dict(id="hv_receiver_lvcmos33", figure="3.3 V receivers: input thresholds inside the LVCMOS "
+                         "3.3 V input levels (VIL 0.8 V, VIH 2.0 V)", target="0.8 V < Vt < 2.0 V at every corner",
+                         value=f"{lo[0]:.3f}-{hi[0]:.3f} V {at}", met=every and lo[0] > 0.8 and hi[0] < 2.0,
+                         worst=lo[1] if lo[0] <= 0.8 else (hi[1] if hi[0] >= 2.0 else "")))
+    if SYM in res:
+        for cell, slow in PROOF:
+            if cell not in res:
+                continue
+            fast = "r" if slow == "f" else "f"
+            ip = {"r": "ipeak_vddio_r", "f": "ipeak_vssio_f"}
+            tp = {"r": "tplh", "f": "tphl"}
+            pk, dl = [], []
+            for cn in res[cell]:
+                if cn not in res[SYM]:
+                    continue
+                for tag, m in res[cell][cn]["loads"].items():
+                    s = res[SYM][cn]["loads"][tag]
+                    pk.append((m[ip[slow]] / s[ip[slow]], f"{cn} {tag}"))
+                    dl.append((m[tp[fast]] / s[tp[fast]], f"{cn} {tag}"))
+            if not pk:
+                continue
+            wp, wd = max(pk), max(dl)
+            edge = {"r": "rise", "f": "fall"}
+            rows.append(dict(id=f"hv_proof_peak_{cell}", figure=f"{cell}: slow-edge ({edge[slow]}) peak supply "
+                             f"current / symmetric driver's", target="< 1 at every corner and load",
+                             value=f"worst {wp[0]:.3f} {at}", met=every and wp[0] < 1, worst=wp[1]))
+            rows.append(dict(id=f"hv_proof_fast_{cell}", figure=f"{cell}: fast-edge ({edge[fast]}) delay / "
+                             f"symmetric driver's", target="<= 1 at every corner and load",
+                             value=f"worst {wd[0]:.3f} {at}", met=every and wd[0] <= 1, worst=wd[1]))
+    return rows
+
+
+def write_figures(res):
+    from . import figures
+    return figures.write(GROUP, figure_rows(res))
+
+
+def _register():
+    from . import figures
+    figures.register(GROUP, "make check (tt, ss) / make hv (every corner)")
+
+
+_register()
+
+
 def main(argv=None):
     from . import slices
     ap = argparse.ArgumentParser(prog="umbrellapad.hvbench")
@@ -397,6 +475,7 @@ def main(argv=None):
                                             if ok else "; ".join(why)) + f"  ({r['t_s']:.1f} s)", flush=True)
     if set(k.name for k in corners) == set(NAMES):
         print(f"[hv] report: {os.path.relpath(report(res), ROOT)}")
+    print(f"[hv] figures: {os.path.relpath(write_figures(res), ROOT)}")
     print(f"[hv] {len(cells)} cells x {len(corners)} corners in {time.time() - t0:.1f} s")
     return 1 if fails else 0
 
