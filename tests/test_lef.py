@@ -57,7 +57,7 @@ class PinsOnMetal(unittest.TestCase):
                         self.assertEqual((x0, x1), (0, width), f"{cell}: {name} strap not full width")
             if lef.pad_class(cell).startswith("ENDCAP"):
                 # the corner: each strap is an L with one arm on the east and one on the north edge
-                for net in ("VDD", "VSS"):
+                for net in sorted({p for p, l, _ in pins if l == "met3"}):     # every strap of its template
                     rs = [r for p, l, r in pins if p == net and l == "met3"]
                     self.assertTrue(any(r[2] == width for r in rs), f"{cell}: {net} misses the east edge")
                     self.assertTrue(any(r[3] == width for r in rs), f"{cell}: {net} misses the north edge")

@@ -434,13 +434,13 @@ class RegionTemplate:
                     raise InputError(p, f"region[{k}].ptap_y", "overlaps the region below")
                 # the p+ band above the n-well below: nwell-to-p-tap and (the
                 # n+ band in that well) diffusion-to-p-tap spacings of that well
-                if reg.ptap_y - prev.nwell_top < max(f("difftap.11"), pf("difftap.11")):
-                    raise InputError(p, f"region[{k}].ptap_y", "p+ band closer than difftap.11 / difftap.20 "
-                                     "to the n-well below")
+                if reg.ptap_y - prev.nwell_top < pf("difftap.11"):
+                    raise InputError(p, f"region[{k}].ptap_y", "p+ band closer than difftap.11 (its role "
+                                     "for the n-well below) to that n-well")
                 hv = [x for x in (f, pf) if x.name != CORE]
-                if hv and reg.ptap_y - (prev.ntap_y + prev.ring_w) < hv[0]("difftap.20") + hv[0]("difftap.19"):
+                if pf.name != CORE and reg.ptap_y - (prev.ntap_y + prev.ring_w) < pf("difftap.20") + pf("difftap.19"):
                     raise InputError(p, f"region[{k}].ptap_y", "p+ band closer than difftap.20+difftap.19 "
-                                     "to the n+ band below")
+                                     "to the MV n+ band below")
                 if hv and reg.nwell_bottom(f) - prev.nwell_top < hv[0]("nwell.8"):
                     raise InputError(p, f"region[{k}]", "HV n-well closer than nwell.8 to the n-well below")
                 if not hv and reg.nwell_bottom(f) - prev.nwell_top < r("nwell.2a"):

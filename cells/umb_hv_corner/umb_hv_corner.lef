@@ -1,7 +1,7 @@
 # umb_hv_corner: LEF view of the umbrellapad corner slice, written by umbrellapad/lef.py.
 # Units um; drawn as place_corners puts it at the south-west die corner (R0):
 # die corner at (0, 0), core at the opposite corner. Place on a
-# make_fake_io_site corner site 25.000 x 25.000; the L-shaped VDD/VSS met3
+# make_fake_io_site corner site 33.500 x 33.500; the L-shaped VDD/VSS met3
 # straps join both neighbouring rows with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
@@ -11,7 +11,7 @@ MACRO umb_hv_corner
   CLASS ENDCAP TOPLEFT ;
   FOREIGN umb_hv_corner 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 25.000 BY 25.000 ;
+  SIZE 33.500 BY 33.500 ;
   SYMMETRY X Y R90 ;
   PIN VCCD
     DIRECTION None ;
@@ -19,9 +19,13 @@ MACRO umb_hv_corner
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 16.500 16.500 18.500 25.000 ;
+        RECT 16.200 16.200 18.200 33.500 ;
       LAYER met3 ;
-        RECT 16.500 16.500 25.000 18.500 ;
+        RECT 16.200 16.200 33.500 18.200 ;
+      LAYER met3 ;
+        RECT 25.000 25.000 27.000 33.500 ;
+      LAYER met3 ;
+        RECT 25.000 25.000 33.500 27.000 ;
     END
   END VCCD
   PIN VDDIO
@@ -30,9 +34,9 @@ MACRO umb_hv_corner
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 0.500 0.500 2.500 25.000 ;
+        RECT 0.700 0.700 2.700 33.500 ;
       LAYER met3 ;
-        RECT 0.500 0.500 25.000 2.500 ;
+        RECT 0.700 0.700 33.500 2.700 ;
     END
   END VDDIO
   PIN VSSD
@@ -41,9 +45,9 @@ MACRO umb_hv_corner
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 20.400 20.400 22.400 25.000 ;
+        RECT 28.900 28.900 30.900 33.500 ;
       LAYER met3 ;
-        RECT 20.400 20.400 25.000 22.400 ;
+        RECT 28.900 28.900 33.500 30.900 ;
     END
   END VSSD
   PIN VSSIO
@@ -52,20 +56,24 @@ MACRO umb_hv_corner
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 14.000 14.000 16.000 25.000 ;
+        RECT 13.800 13.800 15.800 33.500 ;
       LAYER met3 ;
-        RECT 14.000 14.000 25.000 16.000 ;
+        RECT 13.800 13.800 33.500 15.800 ;
       LAYER met3 ;
-        RECT 22.800 22.800 24.800 25.000 ;
+        RECT 22.500 22.500 24.500 33.500 ;
       LAYER met3 ;
-        RECT 22.800 22.800 25.000 24.800 ;
+        RECT 22.500 22.500 33.500 24.500 ;
+      LAYER met3 ;
+        RECT 31.300 31.300 33.300 33.500 ;
+      LAYER met3 ;
+        RECT 31.300 31.300 33.500 33.300 ;
     END
   END VSSIO
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 25.000 25.000 ;
+      RECT 0.000 0.000 33.500 33.500 ;
     LAYER met1 ;
-      RECT 0.000 0.000 25.000 25.000 ;
+      RECT 0.000 0.000 33.500 33.500 ;
   END
 END umb_hv_corner
 

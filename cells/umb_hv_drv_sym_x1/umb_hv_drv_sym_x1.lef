@@ -1,7 +1,7 @@
 # umb_hv_drv_sym_x1: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
 # No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 30.000, height 25.000). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
+# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
 # join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
@@ -11,7 +11,7 @@ MACRO umb_hv_drv_sym_x1
   CLASS PAD OUTPUT ;
   FOREIGN umb_hv_drv_sym_x1 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 30.000 BY 25.000 ;
+  SIZE 30.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
   PIN A
     DIRECTION INPUT ;
@@ -26,7 +26,7 @@ MACRO umb_hv_drv_sym_x1
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 14.500 24.600 15.500 25.000 ;
+        RECT 14.500 33.100 15.500 33.500 ;
     END
   END PAD
   PIN VCCD
@@ -36,6 +36,8 @@ MACRO umb_hv_drv_sym_x1
     PORT
       LAYER met3 ;
         RECT 0.000 6.500 30.000 8.500 ;
+      LAYER met3 ;
+        RECT 0.000 15.300 30.000 17.300 ;
     END
   END VCCD
   PIN VDDIO
@@ -44,7 +46,7 @@ MACRO umb_hv_drv_sym_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 0.000 22.500 30.000 24.500 ;
+        RECT 0.000 30.800 30.000 32.800 ;
     END
   END VDDIO
   PIN VSSD
@@ -65,34 +67,44 @@ MACRO umb_hv_drv_sym_x1
         RECT 0.000 0.200 30.000 2.200 ;
       LAYER met3 ;
         RECT 0.000 9.000 30.000 11.000 ;
+      LAYER met3 ;
+        RECT 0.000 17.700 30.000 19.700 ;
     END
   END VSSIO
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 30.000 25.000 ;
+      RECT 0.000 0.000 30.000 33.500 ;
     LAYER met1 ;
-      RECT 0.000 0.000 30.000 25.000 ;
+      RECT 0.000 0.000 30.000 33.500 ;
     LAYER met2 ;
       RECT 0.200 0.700 1.105 1.500 ;
       RECT 0.200 7.500 1.105 8.300 ;
       RECT 0.200 9.500 1.105 10.300 ;
-      RECT 0.200 23.000 1.105 23.800 ;
-      RECT 1.245 0.400 1.645 14.575 ;
+      RECT 0.200 16.300 1.105 17.100 ;
+      RECT 0.200 17.900 1.105 18.700 ;
+      RECT 0.200 31.400 1.105 32.200 ;
+      RECT 1.245 0.400 1.645 22.975 ;
       RECT 1.785 0.700 3.015 1.500 ;
       RECT 1.785 7.500 3.015 8.300 ;
       RECT 1.785 9.500 3.015 10.300 ;
-      RECT 1.785 23.000 3.015 23.800 ;
-      RECT 3.155 3.870 3.475 14.575 ;
-      POLYGON 5.105 15.725 1.285 15.725 1.285 15.405 4.785 15.405 4.785 14.870 5.105 14.870 ;
+      RECT 1.785 16.300 3.015 17.100 ;
+      RECT 1.785 17.900 3.015 18.700 ;
+      RECT 1.785 31.400 3.015 32.200 ;
+      RECT 3.155 3.840 3.475 22.975 ;
+      POLYGON 5.105 24.125 1.285 24.125 1.285 23.805 4.785 23.805 4.785 23.270 5.105 23.270 ;
       RECT 3.615 0.700 14.360 1.500 ;
       RECT 3.615 7.500 14.360 8.300 ;
       RECT 3.615 9.500 14.360 10.300 ;
-      RECT 3.615 23.000 14.360 23.800 ;
-      POLYGON 15.940 15.130 15.500 15.130 15.500 24.600 14.500 24.600 14.500 15.130 14.060 15.130 14.060 14.870 15.940 14.870 ;
+      RECT 3.615 16.300 14.360 17.100 ;
+      RECT 3.615 17.900 14.360 18.700 ;
+      RECT 3.615 31.400 14.360 32.200 ;
+      POLYGON 15.940 23.530 15.500 23.530 15.500 33.100 14.500 33.100 14.500 23.530 14.060 23.530 14.060 23.270 15.940 23.270 ;
       RECT 15.640 0.700 29.800 1.500 ;
       RECT 15.640 7.500 29.800 8.300 ;
       RECT 15.640 9.500 29.800 10.300 ;
-      RECT 15.640 23.000 29.800 23.800 ;
+      RECT 15.640 16.300 29.800 17.100 ;
+      RECT 15.640 17.900 29.800 18.700 ;
+      RECT 15.640 31.400 29.800 32.200 ;
   END
 END umb_hv_drv_sym_x1
 

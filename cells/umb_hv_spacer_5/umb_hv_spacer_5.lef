@@ -1,7 +1,7 @@
 # umb_hv_spacer_5: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
 # No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 5.000, height 25.000). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
+# of 5.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
 # join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
@@ -11,7 +11,7 @@ MACRO umb_hv_spacer_5
   CLASS PAD SPACER ;
   FOREIGN umb_hv_spacer_5 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.000 BY 25.000 ;
+  SIZE 5.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
   PIN VCCD
     DIRECTION None ;
@@ -20,6 +20,8 @@ MACRO umb_hv_spacer_5
     PORT
       LAYER met3 ;
         RECT 0.000 6.500 5.000 8.500 ;
+      LAYER met3 ;
+        RECT 0.000 15.300 5.000 17.300 ;
     END
   END VCCD
   PIN VDDIO
@@ -28,7 +30,7 @@ MACRO umb_hv_spacer_5
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 0.000 22.500 5.000 24.500 ;
+        RECT 0.000 30.800 5.000 32.800 ;
     END
   END VDDIO
   PIN VSSD
@@ -49,18 +51,22 @@ MACRO umb_hv_spacer_5
         RECT 0.000 0.200 5.000 2.200 ;
       LAYER met3 ;
         RECT 0.000 9.000 5.000 11.000 ;
+      LAYER met3 ;
+        RECT 0.000 17.700 5.000 19.700 ;
     END
   END VSSIO
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 5.000 25.000 ;
+      RECT 0.000 0.000 5.000 33.500 ;
     LAYER met1 ;
-      RECT 0.000 0.000 5.000 25.000 ;
+      RECT 0.000 0.000 5.000 33.500 ;
     LAYER met2 ;
       RECT 0.200 0.700 4.800 1.500 ;
       RECT 0.200 7.500 4.800 8.300 ;
       RECT 0.200 9.500 4.800 10.300 ;
-      RECT 0.200 23.000 4.800 23.800 ;
+      RECT 0.200 16.300 4.800 17.100 ;
+      RECT 0.200 17.900 4.800 18.700 ;
+      RECT 0.200 31.400 4.800 32.200 ;
   END
 END umb_hv_spacer_5
 

@@ -1,7 +1,7 @@
 # umb_hv_vccd: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
 # No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 30.000, height 25.000). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
+# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
 # join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
@@ -11,7 +11,7 @@ MACRO umb_hv_vccd
   CLASS PAD POWER ;
   FOREIGN umb_hv_vccd 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 30.000 BY 25.000 ;
+  SIZE 30.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
   PIN VCCD
     DIRECTION None ;
@@ -19,9 +19,11 @@ MACRO umb_hv_vccd
     SHAPE ABUTMENT ;
     PORT
       LAYER met2 ;
-        RECT 13.000 24.600 17.000 25.000 ;
+        RECT 13.000 33.100 17.000 33.500 ;
       LAYER met3 ;
         RECT 0.000 6.500 30.000 8.500 ;
+      LAYER met3 ;
+        RECT 0.000 15.300 30.000 17.300 ;
     END
   END VCCD
   PIN VDDIO
@@ -30,7 +32,7 @@ MACRO umb_hv_vccd
     SHAPE ABUTMENT ;
     PORT
       LAYER met3 ;
-        RECT 0.000 22.500 30.000 24.500 ;
+        RECT 0.000 30.800 30.000 32.800 ;
     END
   END VDDIO
   PIN VSSD
@@ -51,23 +53,29 @@ MACRO umb_hv_vccd
         RECT 0.000 0.200 30.000 2.200 ;
       LAYER met3 ;
         RECT 0.000 9.000 30.000 11.000 ;
+      LAYER met3 ;
+        RECT 0.000 17.700 30.000 19.700 ;
     END
   END VSSIO
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 30.000 25.000 ;
+      RECT 0.000 0.000 30.000 33.500 ;
     LAYER met1 ;
-      RECT 0.000 0.000 30.000 25.000 ;
+      RECT 0.000 0.000 30.000 33.500 ;
     LAYER met2 ;
       RECT 0.200 0.700 12.720 1.500 ;
       RECT 0.200 7.500 12.720 8.300 ;
       RECT 0.200 9.500 12.720 10.300 ;
-      RECT 0.200 23.000 12.720 23.800 ;
-      RECT 13.000 6.500 17.000 24.600 ;
+      RECT 0.200 16.300 12.720 17.100 ;
+      RECT 0.200 17.900 12.720 18.700 ;
+      RECT 0.200 31.400 12.720 32.200 ;
+      RECT 13.000 15.300 17.000 33.100 ;
       RECT 17.280 0.700 29.800 1.500 ;
       RECT 17.280 7.500 29.800 8.300 ;
       RECT 17.280 9.500 29.800 10.300 ;
-      RECT 17.280 23.000 29.800 23.800 ;
+      RECT 17.280 16.300 29.800 17.100 ;
+      RECT 17.280 17.900 29.800 18.700 ;
+      RECT 17.280 31.400 29.800 32.200 ;
   END
 END umb_hv_vccd
 

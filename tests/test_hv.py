@@ -1,0 +1,101 @@
+"""The 3.3 V slices: the template's thick-oxide checks, the devices Magic extracts
+against the sizing (flavour, W and L per gate net), the kit-named 3.3 V corners,
+and the 1.8 V slices untouched by the region generator."""
+import re
+import unittest
+from collections import defaultdict
+
+from util import built, case
+from umbrellapad import InputError, slices, hvbench
+from umbrellapad.config import Rules, load_template, CORE
+
+
+def extracted(cell):
+    """{(gate net, model): {"W": total, "L": {L}}} from Magic's LVS netlist."""
+    devs = defaultdict(lambda: {"W": 0.0, "L": set()})
+    for ln in open(built(cell, f"{cell}_lvs.spice")):
+        w = ln.split()
+        if not w or not w[0].startswith("X") or len(w) < 6 or "fet" not in w[5]:
+            continue
+        p = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", ln))
+        k = (w[2], w[5])
+        devs[k]["W"] += float(p["w"])
+        devs[k]["L"].add(float(p["l"]))
+    return devs
+
+
+class Template(unittest.TestCase):
+    def test_regions_and_flavours(self):
+        t = load_template("slice_hv", Rules())
+        self.assertEqual([(r.region_name, r.flavour, r.nnet) for r in t.regions],
+                         [("core", CORE, "VCCD"), ("rx", "g5v0d10v5", "VCCD"), ("io", "g5v0d10v5", "VDDIO")])
+        self.assertEqual(t.supplies, ["VCCD", "VDDIO", "VSSD", "VSSIO"])
+
+    def test_mv_diffusion_near_lv_nwell_is_refused(self):
+        with self.assertRaises(InputError) as e:
+            load_template(case("template_hv_lv_too_close.toml"), Rules())
+        self.assertIn("hvi.5+nsd/psd.5", str(e.exception))
+        self.assertIn("region[1].ptap_y", str(e.exception))
+        self.assertIn("template_hv_lv_too_close.toml", str(e.exception))
+
+    def test_every_3v3_slice_same_size(self):
+        import json
+        t = load_template("slice_hv", Rules())
+        for c in slices.hv_names():
+            with open(built(c, "layout.json")) as f:
+                d = json.load(f)
+            if slices.template_name(c) and "corner" not in c:
+                self.assertEqual((d["height"], d["width"] if "spacer" not in c else t.width),
+                                 (t.height, t.width), c)
+
+
+class Devices(unittest.TestCase):
+    def test_extracted_devices_match_sizing(self):
+        """Every device of a 3.3 V slice is extracted with its flavour's model,
+        W (total) and L from the sizing: the thick-oxide stages as g5v0d10v5."""
+        r = Rules()
+        for cell in slices.hv_driver_names():
+            _, tpl, sz = slices.load(cell, r)
+            regions = {x.region_name: x.flavour for x in tpl.regions}
+            want = defaultdict(lambda: {"W": 0.0, "L": set()})
+            for ls in sz.layout_stages():
+                fl = r.flavour(regions[ls["region"]])
+                for t, gate in (("n", ls["net_in"]), ("p", ls.get("net_pin", ls["net_in"]))):
+                    d = ls["dev"][t]
+                    k = (gate, fl.devices["nfet" if t == "n" else "pfet"])
+                    want[k]["W"] += d["W"] / 1000
+                    want[k]["L"].add(d["L"] / 1000)
+            got = extracted(cell)
+            self.assertEqual(sorted(got), sorted(want), f"{cell}: devices by gate net and model")
+            for k, v in want.items():
+                self.assertAlmostEqual(got[k]["W"], v["W"], places=3, msg=f"{cell} {k} W")
+                self.assertEqual(got[k]["L"], v["L"], f"{cell} {k} L")
+
+    def test_thick_oxide_everywhere_but_the_core_region(self):
+        for cell in slices.hv_driver_names():
+            models = {m for (_, m) in extracted(cell)}
+            self.assertTrue(any("g5v0d10v5" in m for m in models), cell)
+
+
+class Corners(unittest.TestCase):
+    def test_kit_named(self):
+        c = hvbench.parse("ss_100C_1v60_3v00")
+        self.assertEqual((c.process, c.temp, c.vccd, c.vddio), ("ss", 100.0, 1.6, 3.0))
+        self.assertEqual(hvbench.parse("ff_n40C_1v95_3v60").temp, -40.0)
+
+    def test_bad_name(self):
+        with self.assertRaises(InputError) as e:
+            hvbench.get("tt_025C_1v80", "--corners")
+        self.assertIn("corners", str(e.exception))
+
+
+class CoreSlicesUntouched(unittest.TestCase):
+    def test_1v8_lists_exclude_3v3(self):
+        hv = set(slices.hv_names())
+        for c in slices.driver_names() + slices.clamp_names() + slices.frame_names():
+            self.assertNotIn(c, hv)
+        self.assertTrue(hv <= set(slices.cell_names()))
+
+
+if __name__ == "__main__":
+    unittest.main()

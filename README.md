@@ -31,10 +31,12 @@ Other targets: `make check` (checks only), `make cell CELL=umb_drv_sym_x1`
 |---|---|
 | `rules/sky130A.toml` | the rule table: every number the generator uses, keyed by the kit's rule name; cross-checked against the kit's Magic tech file and KLayout deck (`umbrellapad/kitcheck.py`, also run before every build) |
 | `templates/slice.toml` | the slice template: width, height, met3 straps, pin layer, guard bands, n-well edges, rows |
+| `templates/slice_hv.toml` | the 3.3 V slice template: the same, as three stacked device regions (core / rx / io) with their flavours and straps |
 | `cells/<slice>/sizing.toml` | the driver sizing in the technique's vocabulary; receivers add `[hysteresis]` or `[pull]`; clamps give explicit device sizes (`[rcclamp]`, `[padclamp]`, `[sres]`) |
 | `cells/<slice>/<slice>.cdl` | the hand-written reference schematic (LVS) |
 | `umbrellapad/config.py` | loading and validating rules, template, sizing; K and the W/L derivation |
 | `umbrellapad/place.py` | CP-SAT / z3 placement model |
+| `umbrellapad/hvlayout.py`, `hvbench.py` | region templates: per-region placement, drawing and routing, met2 links between regions; the 3.3 V post-extraction bench (kit-named corners, figures group hv) |
 | `umbrellapad/layout.py` | geometry: device rows, gate bars, contact columns, guard bands, implants, straps |
 | `umbrellapad/route.py` | track router: channel tracks (left-edge), met2 pin columns, supply via stacks |
 | `umbrellapad/gds.py`, `slices.py` | GDS writer; generator front end (GDS -> Magic `.mag`, atomic output) |
@@ -239,6 +241,82 @@ netlist is rewritten to the model's um^2 / um (`flow.diode_units`). The
 grounded-gate clamp does not conduct above VDD in the kit's models (no
 snapback is modelled), so it is only held to the negative side. No ESD rating
 is claimed.
+
+## The 3.3 V slices (`templates/slice_hv.toml`)
+
+Every 3.3 V slice is 30 x 33.5 um (one size for all; no row site) and is drawn
+by the same generator from the same kinds of sources: a sizing file (or
+`slice.toml`) that names `template = "slice_hv"` and its device `flavour`, and
+a hand CDL. The template stacks three device regions from the core side, each
+the 1.8 V frame in small (p+ band under its nfet row, n-well over its pfet row
+with an n+ band, side bars):
+
+| region | devices | supply | y (um) |
+|---|---|---|---|
+| core | sky130_fd_pr__*fet_01v8 | VCCD | 0.7-8.5 |
+| rx | *fet_g5v0d10v5 under hvi | VCCD | 9.5-17.45 |
+| io | *fet_g5v0d10v5 under hvi | VDDIO | 17.9-32.55 |
+
+met3 straps, full width, joined by abutment: VSSIO 0.2-2.2, VSSD 2.6-4.6,
+VCCD 6.5-8.5, VSSIO 9.0-11.0, VCCD 15.3-17.3, VSSIO 17.7-19.7,
+VDDIO 30.8-32.8 (each guard band lies under a strap of its own net). Signal
+pins are met2: core-side pins at y = 0, PAD at the top edge.
+
+- One p-substrate: every p+ tap of a 3.3 V slice is VSSIO (Magic joins all
+  substrate taps into one node, and the kit's own level shifters share one
+  ground), so every nfet body in the hand CDLs is VSSIO. VSSD is a separate
+  metal net carried across on its strap; no device of these slices uses it and
+  the VSSD supply slice brings it to its pad.
+- Thick oxide: the generator draws hvi (75/20) over the rx and io regions as one
+  rectangle, 0.185 um beyond their guard bands (Magic reads the diffusion under
+  it as MV devices and writes hvi and hvntm itself). The template check
+  (`config.RegionTemplate.check`, the flavour's rules) keeps MV diffusion
+  hvi.5+nsd/psd.5 = 0.825 um from the core n-well, hvi hvi.5 from it, HV n-wells
+  nwell.8 = 2.0 um from any other n-well, each p+ band difftap.20 (+ difftap.19
+  from an MV n+ band) above the n-well below, and every row within LU.2 / LU.3
+  of its guard band; the rx and io p+ bands are the guard rings between
+  core-supply and I/O-supply devices. A template that breaks one of these is
+  refused, naming the rule (`tests/cases/template_hv_lv_too_close.toml`); the
+  same layout drawn regardless is flagged by Magic's full DRC.
+- The generator places each region like a 1.8 V slice (CP-SAT / z3, the
+  region's flavour rules: MV diffusion spacing, n-well enclosures), routes its
+  channel, and joins regions with met2 columns: a pin that gates stages in two
+  regions (the level shifter's A) rises straight through both gate contacts
+  (the lower stage is placed under the upper one); a net that leaves a region
+  runs its bus to the x of the gate it feeds and drops a column there. A region
+  without the slice's output stage packs its stages left.
+
+| slice | what | pins |
+|---|---|---|
+| `umb_hv_drv_sym_x1` | 1.8 -> 3.3 V level shifter, then the symmetric 4-stage tapered driver (INV1, INV3, INV9, INV27 at K_hv) | A (core), PAD (pad) |
+| `umb_hv_drv_sf_x1`, `umb_hv_drv_sr_x1` | the same level shifter, slow-fall (INVD, INVU, INVD, INVU) / slow-rise (INVU, INVD, INVU, INVD) | A, PAD |
+| `umb_hv_rx` | level-shifting receiver: thick-oxide INV1 on VCCD (3.3 V-tolerant gate, core-level output), core INV3 | PAD (pad), Y (core) |
+| `umb_hv_vddio`, `_vssio`, `_vccd`, `_vssd` | supply slices: the strap nearest the pad edge brought to the pad edge on met2 | straps |
+| `umb_hv_spacer_5` | 5 um spacer | straps |
+| `umb_hv_corner` | 33.5 x 33.5 um corner, all seven straps turn the corner | straps |
+
+Level shifter (`[levelshift]` in the sizing): a core inverter A -> ab (INV1 of
+the core vocabulary, on VCCD) in the core region, and in the io region a
+thick-oxide latch: pull-downs n = 2.52/0.50 gated by A and ab, cross-coupled
+pull-ups p = 0.42/1.00 (K_hv/2: minimum W, longer L). Its output ls = A at
+3.3 V drives stage 1. Each latch half is a split-gate stage: the nfet gate bar
+low in the channel (fed from a met2 column below), the pfet gate bar high (fed
+from the other half's output bus: on a met1 stub, or on met2 over the channel).
+
+Checks: every 3.3 V slice in `make check` as the 1.8 V ones (Magic full DRC,
+the KLayout deck, netgen LVS against the hand CDL, R+C extraction, alone,
+abutted x3 and between two `umb_hv_spacer_5`; the corner between two mirrored
+spacers, as ring rows meet its strap arms), and the post-extraction bench
+(`umbrellapad/hvbench.py`) at the kit-named corners tt_025C_1v80_3v30 and
+ss_100C_1v60_3v00 (`make hv`: also ff_n40C_1v95_3v60, sf_025C_1v80_3v30,
+fs_025C_1v80_3v30; reports/hv_bench.md), on the kit's full ngspice library:
+the drivers' PAD follows A with the I/O swing at 5, 10 and 25 pF; the
+receiver's Y follows PAD with the core swing behind 10, 100 and 1000 minimum
+core inverters, with its input thresholds. The results are the figures group
+`hv` (drivers, receiver thresholds, and the proof: each asymmetric driver's
+slow-edge supply peak and fast-edge delay against the symmetric one's). Note:
+Magic 8.3.629 extracts no thick-oxide nfet after a `drc(full)` check in the
+same session, so `flow.magic_checks` extracts before it checks.
 
 ## Checks (`make test`, `umbrellapad/signoff.py`)
 
