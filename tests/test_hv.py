@@ -77,6 +77,22 @@ class Devices(unittest.TestCase):
             self.assertTrue(any("g5v0d10v5" in m for m in models), cell)
 
 
+class Deterministic(unittest.TestCase):
+    def test_same_sources_same_mag(self):
+        import filecmp
+        import os
+        import tempfile
+        cell = "umb_hv_drv_sym_x1"
+        with tempfile.TemporaryDirectory() as tmp:
+            a, b = os.path.join(tmp, "a"), os.path.join(tmp, "b")
+            slices.generate(cell, a)
+            slices.generate(cell, b)
+            for f in (f"{cell}.mag", "layout.json"):
+                self.assertTrue(filecmp.cmp(os.path.join(a, f), os.path.join(b, f), shallow=False), f)
+            self.assertTrue(filecmp.cmp(os.path.join(a, f"{cell}.mag"), built(cell, f"{cell}.mag"), shallow=False),
+                            "the build's .mag differs from a regeneration")
+
+
 class Corners(unittest.TestCase):
     def test_kit_named(self):
         c = hvbench.parse("ss_100C_1v60_3v00")

@@ -6,8 +6,10 @@ the I/O voltage:  <process>_<[n]TTT>C_<core>v<VV>_<io>v<VV>
 kit's full ngspice library is loaded (libs.tech/ngspice/sky130.lib.spice, one
 section per process): the combined library fails on the g5v0d10v5 ESD fet.
 
-Driver bench (one ngspice session per corner for every driver; loads by
-alterparam + reset; loading the full library costs most of a session):
+One ngspice session per corner runs every driver and receiver (loads by
+alterparam + reset; loading the full library costs most of a session).
+
+Driver bench:
 A is driven 0 -> VCCD -> 0 with 100 ps edges (10-90 %), PAD carries C =
 5, 10 and 25 pF; VDDIO, VCCD, VSSIO and VSSD are separate sources so each
 supply's current is measured alone.  Measures: tpLH / tpHL (A at VCCD/2 to
@@ -16,9 +18,9 @@ after (the swing), peak VDDIO and VSSIO currents, VDDIO charge per edge.
 A measure that fails (no crossing) is an error naming cell, corner and load.
 
   python -m umbrellapad.hvbench [--corners tt_025C_1v80_3v30,...] [CELL ...]
-Receiver bench (one session per corner for every receiver): PAD pulses
+Receiver bench: PAD pulses
 0 -> VDDIO -> 0 into the receiver, Y loaded by 10, 100 and 1000 minimum core
-inverters; a slow triangle gives the input thresholds.
+inverters; a DC sweep of PAD up and down gives the input thresholds.
 
 writes build/hv/<cell>_<corner>.json and, for the full corner set,
 reports/hv_bench.md."""
@@ -86,36 +88,37 @@ def rc_netlist(cell):
     return p
 
 
-def driver_deck(cells, c, path, loads=LOADS):
-    """One session at corner c: every level-shifted driver of `cells`, each on
-    its own supply sources and its own PAD load, all driven by one A."""
+def _ports(cell, conn):
     from .cdl import netlist_ports
+    ports = netlist_ports(rc_netlist(cell), cell)
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise tools.ToolError(f"{cell}: bench has no node for port(s) {missing}")
+    return " ".join(conn[p] for p in ports)
+
+
+def driver_parts(cells, c, loads=LOADS):
+    """(circuit lines, measure lines of the timing tran) of the driver bench:
+    one instance of every level-shifted driver per load, each on its own supply
+    sources and its own PAD load, all driven by one A (no alterparam / reset:
+    with the full library a reset costs a library parse)."""
     from . import slices
     t2 = T1 + THALF
     vc, vi = c.vccd, c.vddio
-    L = [f"* umbrellapad 3.3 V driver bench, corner {c.name}: {' '.join(cells)}"] + lib_lines(c) + [OPTIONS]
-    for cell in cells:
-        L.append(f".include {rc_netlist(cell)}")
-    L += [f".param cl={loads[0]}",
-          f"VA a 0 PWL(0 0 {T1} 0 {T1 + TR / 0.8} {vc} {t2} {vc} {t2 + TR / 0.8} 0)"]
-    for k, cell in enumerate(cells):
-        ports = netlist_ports(rc_netlist(cell), cell)
-        sz = slices.load(cell)[2]
-        conn = {sz.pins["in"]: f"a{k}", sz.pins["out"]: f"pad{k}", "VCCD": f"vccd{k}", "VDDIO": f"vddio{k}",
-                "VSSIO": f"vssio{k}", "VSSD": f"vssd{k}"}
-        missing = [p for p in ports if p not in conn]
-        if missing:
-            raise tools.ToolError(f"{cell}: bench has no node for port(s) {missing}")
-        L += [f"VA{k} a a{k} 0", f"VCCD{k} vccd{k} 0 {vc}", f"VDDIO{k} vddio{k} 0 {vi}",
-              f"VSSIO{k} vssio{k} 0 0", f"VSSD{k} vssd{k} 0 0",
-              f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell}", f"CL{k} pad{k} 0 {{cl}}"]
-    L += [".control", "set noaskquit"]
+    ckt = [f"VA a 0 PWL(0 0 {T1} 0 {T1 + TR / 0.8} {vc} {t2} {vc} {t2 + TR / 0.8} 0)"]
+    ms = []
     h, l = 0.9 * vi, 0.1 * vi
-    for cl in loads:
-        tag = f"{cl * 1e12:g}pF"
-        L += [f"alterparam cl={cl}", "reset", f"tran 10p {TSTOP} 0 1n"]
-        for k, cell in enumerate(cells):
-            p = f"v(pad{k})"
+    for k, cell in enumerate(cells):
+        sz = slices.load(cell)[2]
+        for j, cl in enumerate(loads):
+            n = f"{k}_{j}"
+            tag = f"{cl * 1e12:g}pF"
+            conn = {sz.pins["in"]: f"a{n}", sz.pins["out"]: f"pad{n}", "VCCD": f"vccd{n}", "VDDIO": f"vddio{n}",
+                    "VSSIO": f"vssio{n}", "VSSD": f"vssd{n}"}
+            ckt += [f"VA{n} a a{n} 0", f"VCCD{n} vccd{n} 0 {vc}", f"VDDIO{n} vddio{n} 0 {vi}",
+                    f"VSSIO{n} vssio{n} 0 0", f"VSSD{n} vssd{n} 0 0",
+                    f"X{n} {_ports(cell, conn)} {cell}", f"CL{n} pad{n} 0 {cl}"]
+            p = f"v(pad{n})"
             m = {"tplh": f"trig v(a) val={vc / 2} rise=1 targ {p} val={vi / 2} rise=1",
                  "tphl": f"trig v(a) val={vc / 2} fall=1 targ {p} val={vi / 2} fall=1",
                  "trise": f"trig {p} val={l} rise=1 targ {p} val={h} rise=1",
@@ -123,29 +126,108 @@ def driver_deck(cells, c, path, loads=LOADS):
                  "vlo0": f"find {p} at={T1 - 1e-9}",
                  "vhi": f"find {p} at={t2 - 1e-9}",
                  "vlo": f"find {p} at={TSTOP - 1e-9}",
-                 "iddio_r": f"min i(VDDIO{k}) from={T1} to={t2}",
-                 "iddio_f": f"min i(VDDIO{k}) from={t2} to={TSTOP}",
-                 "issio_r": f"max i(VSSIO{k}) from={T1} to={t2}",
-                 "issio_f": f"max i(VSSIO{k}) from={t2} to={TSTOP}",
-                 "qddio_r": f"integ i(VDDIO{k}) from={T1} to={t2}",
-                 "qccd_r": f"integ i(VCCD{k}) from={T1} to={t2}"}
+                 "iddio_r": f"min i(VDDIO{n}) from={T1} to={t2}",
+                 "iddio_f": f"min i(VDDIO{n}) from={t2} to={TSTOP}",
+                 "issio_r": f"max i(VSSIO{n}) from={T1} to={t2}",
+                 "issio_f": f"max i(VSSIO{n}) from={t2} to={TSTOP}",
+                 "qddio_r": f"integ i(VDDIO{n}) from={T1} to={t2}",
+                 "qccd_r": f"integ i(VCCD{n}) from={T1} to={t2}"}
             for q, expr in m.items():
-                L += [f"meas tran {q} {expr}", f'echo "MEAS {cell}:{tag}:{q} $&{q}"']
-        L.append("destroy all")
+                ms += [f"meas tran {q} {expr}", f'echo "MEAS {cell}:{tag}:{q} $&{q}"']
+    return ckt, ms
+
+
+RX_LOADS = (10, 100, 1000)         # minimum core inverters behind the receiver
+RX_TR = 1e-9                       # PAD edge (10-90 %) of the timing vector
+RX_T1, RX_THALF = 2e-9, 20e-9
+RX_DV = 0.01                       # DC sweep step of PAD (thresholds), V
+
+
+def rx_parts(cells, c, loads=RX_LOADS):
+    """(circuit lines, measure lines of the timing tran, measure lines of the
+    ramp tran) of the receiver bench: per load an instance whose PAD pulses
+    0 -> VDDIO -> 0 (1 ns edges) and whose Y drives N minimum core inverters
+    (one real INV1 of the core vocabulary on VCCD plus a current-controlled
+    source drawing N-1 times its input current, as the 1.8 V benches do); one
+    more instance (10 inverters) on a DC source swept up and then down gives
+    the input thresholds (the sweep starts each point from the last solution,
+    so a hysteresis would show)."""
+    from . import slices, sim
+    t2 = RX_T1 + RX_THALF
+    tstop = RX_T1 + 2 * RX_THALF
+    vc, vi = c.vccd, c.vddio
+    ckt = [sim.INV1, f"VP p 0 PWL(0 0 {RX_T1} 0 {RX_T1 + RX_TR / 0.8} {vi} {t2} {vi} {t2 + RX_TR / 0.8} 0)",
+           "VT pt 0 DC 0", f"VCCL vccl 0 {vc}"]
+    ms, mr = [], []
+    for k, cell in enumerate(cells):
+        sz = slices.load(cell)[2]
+        for j, nl in enumerate(loads + (loads[0],)):
+            n = f"{k}_{j}"
+            src = "p" if j < len(loads) else "pt"
+            conn = {sz.pins["in"]: f"rpad{n}", sz.pins["out"]: f"ry{n}", "VCCD": f"rvccd{n}",
+                    "VDDIO": f"rvddio{n}", "VSSIO": f"rvssio{n}", "VSSD": f"rvssd{n}"}
+            ckt += [f"VPR{n} {src} rpad{n} 0", f"VCCDR{n} rvccd{n} 0 {vc}", f"VDDIOR{n} rvddio{n} 0 {vi}",
+                    f"VSSIOR{n} rvssio{n} 0 0", f"VSSDR{n} rvssd{n} 0 0",
+                    f"XR{n} {_ports(cell, conn)} {cell}",
+                    f"VSR{n} ry{n} rlg{n} 0", f"XLR{n} rlg{n} rlo{n} vccl 0 umb_load_inv1",
+                    f"FLR{n} ry{n} 0 VSR{n} {nl - 1}"]
+            y = f"v(ry{n})"
+            if src == "pt":
+                mr += [(f"meas dc vt_rise when {y}={vc / 2} rise=1", f'echo "MEAS {cell}:dc:vt_rise $&vt_rise"'),
+                       (f"meas dc vt_fall when {y}={vc / 2} fall=1", f'echo "MEAS {cell}:dc:vt_fall $&vt_fall"')]
+                continue
+            m = {"tplh": f"trig v(p) val={vi / 2} rise=1 targ {y} val={vc / 2} rise=1",
+                 "tphl": f"trig v(p) val={vi / 2} fall=1 targ {y} val={vc / 2} fall=1",
+                 "trise": f"trig {y} val={0.1 * vc} rise=1 targ {y} val={0.9 * vc} rise=1",
+                 "tfall": f"trig {y} val={0.9 * vc} fall=1 targ {y} val={0.1 * vc} fall=1",
+                 "vlo0": f"find {y} at={RX_T1 - 0.5e-9}",
+                 "vhi": f"find {y} at={t2 - 0.5e-9}",
+                 "vlo": f"find {y} at={tstop - 0.5e-9}"}
+            for q, expr in m.items():
+                ms += [f"meas tran {q} {expr}", f'echo "MEAS {cell}:{nl}inv:{q} $&{q}"']
+    return ckt, ms, mr
+
+
+def bench_deck(cells, c, path):
+    """One session at corner c for every 3.3 V driver and receiver of `cells`:
+    the kit's full library is parsed once; one timing tran (every driver and
+    receiver instance, TSTOP of the drivers) and, with receivers, one ramp tran."""
+    rx = [x for x in cells if is_receiver(x)]
+    drv = [x for x in cells if x not in rx]
+    L = [f"* umbrellapad 3.3 V bench, corner {c.name}: {' '.join(cells)}"] + lib_lines(c) + [OPTIONS]
+    L += [f".include {rc_netlist(x)}" for x in cells]
+    ms, mr = [], []
+    if drv:
+        ckt, m = driver_parts(drv, c)
+        L += ckt
+        ms += m
+    if rx:
+        ckt, m, r = rx_parts(rx, c)
+        L += ckt
+        ms += m
+        mr += r
+    tstop = TSTOP if drv else RX_T1 + 2 * RX_THALF
+    L += [".control", "set noaskquit", f"tran 10p {tstop} 0 {'1n' if drv else '0.5n'}"] + ms + ["destroy all"]
+    if mr:
+        # thresholds: PAD swept up (rising threshold), then down (falling)
+        vi = c.vddio
+        L += [f"dc VT 0 {vi} {RX_DV}"] + [x for m, e in mr[0::2] for x in (m, e)] + ["destroy all"]
+        L += [f"dc VT {vi} 0 {-RX_DV}"] + [x for m, e in mr[1::2] for x in (m, e)] + ["destroy all"]
     L += ["quit", ".endc", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(L) + "\n")
 
 
 def run_corner(cells, corner):
-    """{cell: result} at one corner (one ngspice session)."""
+    """{cell: result} at one corner (one ngspice session for every cell)."""
     c = corner if isinstance(corner, Corner) else get(corner)
     os.makedirs(OUT, exist_ok=True)
-    p = os.path.join(OUT, f"drv_{c.name}.spice")
-    driver_deck(cells, c, p)
+    p = os.path.join(OUT, f"bench_{c.name}.spice")
+    bench_deck(cells, c, p)
     tools.spiceinit(OUT)
     t0 = time.time()
     tools.run(["ngspice", "-b", p], OUT, p + ".log", env=dict(os.environ, OMP_NUM_THREADS="1"))
+    dt = time.time() - t0
     with open(p + ".log") as f:
         txt = f.read()
     res = {}
@@ -154,116 +236,24 @@ def run_corner(cells, corner):
         try:
             val = float(v)
         except ValueError:
-            val = None
+            raise tools.ToolError(f"{cell} {c.name} {tag}: measure {q} failed (no crossing); see {p}.log")
         res.setdefault(cell, {}).setdefault(tag, {})[q] = val
-    dt = time.time() - t0
     out = {}
     for cell in cells:
         if cell not in res:
             raise tools.ToolError(f"{cell} {c.name}: ngspice printed no measures; see {p}.log")
         r = {"cell": cell, "corner": c.name, "vccd": c.vccd, "vddio": c.vddio, "t_s": dt, "loads": {}}
         for tag, m in res[cell].items():
-            bad = [q for q, v in m.items() if v is None]
-            if bad:
-                raise tools.ToolError(f"{cell} {c.name} load {tag}: measure(s) {', '.join(bad)} failed "
-                                      f"(no crossing); see {p}.log")
-            r["loads"][tag] = dict(m, ipeak_vddio_r=-m["iddio_r"], ipeak_vddio_f=-m["iddio_f"],
-                                   ipeak_vssio_r=m["issio_r"], ipeak_vssio_f=m["issio_f"],
-                                   energy_r=-m["qddio_r"] * c.vddio)
-        with open(os.path.join(OUT, f"{cell}_{c.name}.json"), "w") as f:
-            json.dump(r, f, indent=1, sort_keys=True)
-        out[cell] = r
-    return out
-
-
-RX_LOADS = (10, 100, 1000)         # minimum core inverters behind the receiver
-RX_TR = 1e-9                       # PAD edge (10-90 %) of the timing vector
-RX_T1, RX_THALF = 2e-9, 20e-9
-RX_RAMP = 10e-6                    # PAD triangle 0 -> VDDIO -> 0, each way (thresholds)
-
-
-def rx_deck(cells, c, path, loads=RX_LOADS):
-    """One session at corner c for the level-shifting receivers: PAD pulses
-    0 -> VDDIO -> 0 (1 ns edges) into each receiver, Y loaded by N minimum core
-    inverters (one real INV1 of the core vocabulary on VCCD plus a
-    current-controlled source drawing N-1 times its input current, as the 1.8 V
-    benches do); then a slow triangle gives the input thresholds."""
-    from .cdl import netlist_ports
-    from . import slices, sim
-    t2 = RX_T1 + RX_THALF
-    tstop = RX_T1 + 2 * RX_THALF
-    vc, vi = c.vccd, c.vddio
-    L = [f"* umbrellapad 3.3 V receiver bench, corner {c.name}: {' '.join(cells)}"] + lib_lines(c) + [OPTIONS,
-         sim.INV1]
-    for cell in cells:
-        L.append(f".include {rc_netlist(cell)}")
-    L += [f".param nload={loads[0]} tr={RX_TR} th={RX_THALF} tp={RX_T1}",
-          f"VP p 0 PWL(0 0 {{tp}} 0 {{tp+tr/0.8}} {vi} {{tp+th}} {vi} {{tp+th+tr/0.8}} 0)",
-          f"VCCL vccl 0 {vc}"]
-    for k, cell in enumerate(cells):
-        ports = netlist_ports(rc_netlist(cell), cell)
-        sz = slices.load(cell)[2]
-        conn = {sz.pins["in"]: f"pad{k}", sz.pins["out"]: f"y{k}", "VCCD": f"vccd{k}", "VDDIO": f"vddio{k}",
-                "VSSIO": f"vssio{k}", "VSSD": f"vssd{k}"}
-        missing = [p for p in ports if p not in conn]
-        if missing:
-            raise tools.ToolError(f"{cell}: bench has no node for port(s) {missing}")
-        L += [f"VP{k} p pad{k} 0", f"VCCD{k} vccd{k} 0 {vc}", f"VDDIO{k} vddio{k} 0 {vi}",
-              f"VSSIO{k} vssio{k} 0 0", f"VSSD{k} vssd{k} 0 0",
-              f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell}",
-              f"VS{k} y{k} lg{k} 0", f"XL{k} lg{k} lo{k} vccl 0 umb_load_inv1", f"FL{k} y{k} 0 VS{k} {{nload-1}}"]
-    L += [".control", "set noaskquit"]
-    for n in loads:
-        L += [f"alterparam nload={n}", "reset", f"tran 10p {tstop} 0 0.5n"]
-        for k, cell in enumerate(cells):
-            y = f"v(y{k})"
-            m = {"tplh": f"trig v(p) val={vi / 2} rise=1 targ {y} val={vc / 2} rise=1",
-                 "tphl": f"trig v(p) val={vi / 2} fall=1 targ {y} val={vc / 2} fall=1",
-                 "trise": f"trig {y} val={0.1 * vc} rise=1 targ {y} val={0.9 * vc} rise=1",
-                 "tfall": f"trig {y} val={0.9 * vc} fall=1 targ {y} val={0.1 * vc} fall=1",
-                 "vlo0": f"find {y} at={RX_T1 - 0.5e-9}",
-                 "vhi": f"find {y} at={t2 - 0.5e-9}",
-                 "vlo": f"find {y} at={tstop - 0.5e-9}",
-                 "ipk_vccd": f"min i(VCCD{k}) from={RX_T1} to={tstop}"}
-            for q, expr in m.items():
-                L += [f"meas tran {q} {expr}", f'echo "MEAS {cell}:{n}inv:{q} $&{q}"']
-        L.append("destroy all")
-    # thresholds: a slow triangle at the lightest load
-    L += [f"alterparam nload={loads[0]}", f"alterparam tr={RX_RAMP * 0.8}", f"alterparam th={RX_RAMP}",
-          "alterparam tp=0", "reset", f"tran 1n {2 * RX_RAMP} 0 20n"]
-    for k, cell in enumerate(cells):
-        L += [f"meas tran vt_rise find v(p) when v(y{k})={vc / 2} rise=1",
-              f"meas tran vt_fall find v(p) when v(y{k})={vc / 2} fall=1",
-              f'echo "MEAS {cell}:dc:vt_rise $&vt_rise"', f'echo "MEAS {cell}:dc:vt_fall $&vt_fall"']
-    L += ["quit", ".endc", ".end"]
-    with open(path, "w") as f:
-        f.write("\n".join(L) + "\n")
-
-
-def run_rx_corner(cells, corner):
-    """{cell: result} for the receivers at one corner (one ngspice session)."""
-    c = corner if isinstance(corner, Corner) else get(corner)
-    os.makedirs(OUT, exist_ok=True)
-    p = os.path.join(OUT, f"rx_{c.name}.spice")
-    rx_deck(cells, c, p)
-    tools.spiceinit(OUT)
-    t0 = time.time()
-    tools.run(["ngspice", "-b", p], OUT, p + ".log", env=dict(os.environ, OMP_NUM_THREADS="1"))
-    with open(p + ".log") as f:
-        txt = f.read()
-    out = {}
-    for cell in cells:
-        r = {"cell": cell, "corner": c.name, "vccd": c.vccd, "vddio": c.vddio, "t_s": time.time() - t0,
-             "loads": {}}
-        for m in re.finditer(r"^MEAS %s:(\S+):(\w+) (\S+)" % re.escape(cell), txt, re.M):
-            tag, q, v = m.groups()
-            try:
-                val = float(v)
-            except ValueError:
-                raise tools.ToolError(f"{cell} {c.name} {tag}: measure {q} failed (no crossing); see {p}.log")
-            (r if tag == "dc" else r["loads"].setdefault(tag, {}))[q] = val
-        if not r["loads"] or "vt_rise" not in r:
-            raise tools.ToolError(f"{cell} {c.name}: ngspice printed no measures; see {p}.log")
+            if tag == "dc":
+                r.update(m)
+            elif is_receiver(cell):
+                r["loads"][tag] = m
+            else:
+                r["loads"][tag] = dict(m, ipeak_vddio_r=-m["iddio_r"], ipeak_vddio_f=-m["iddio_f"],
+                                       ipeak_vssio_r=m["issio_r"], ipeak_vssio_f=m["issio_f"],
+                                       energy_r=-m["qddio_r"] * c.vddio)
+        if is_receiver(cell) and "vt_rise" not in r:
+            raise tools.ToolError(f"{cell} {c.name}: no threshold measures; see {p}.log")
         with open(os.path.join(OUT, f"{cell}_{c.name}.json"), "w") as f:
             json.dump(r, f, indent=1, sort_keys=True)
         out[cell] = r
@@ -307,18 +297,13 @@ def is_receiver(cell):
 
 
 def run_all(cells, corners):
-    """{cell: {corner: result}}: per corner one session for the drivers and one
-    for the receivers, all in parallel."""
+    """{cell: {corner: result}}: one session per corner, corners in parallel."""
     out = {c: {} for c in cells}
     if not cells or not corners:
         return out
-    rx = [c for c in cells if is_receiver(c)]
-    drv = [c for c in cells if c not in rx]
-    jobs = [(run_corner, drv, k) for k in corners if drv] + [(run_rx_corner, rx, k) for k in corners if rx]
-    with ProcessPoolExecutor(max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as ex:
-        futs = [ex.submit(f, cs, k) for f, cs, k in jobs]
-        for fu in futs:
-            for c, r in fu.result().items():
+    with ProcessPoolExecutor(max(1, min(len(corners), len(os.sched_getaffinity(0))))) as ex:
+        for res in ex.map(run_corner, [cells] * len(corners), corners):
+            for c, r in res.items():
                 out[c][r["corner"]] = r
     return out
 
@@ -354,8 +339,8 @@ def report(res, path=REPORT):
     if rx:
         L += ["", "## Level-shifting receivers", "",
               f"PAD: 0 -> VDDIO -> 0 with {RX_TR * 1e9:g} ns edges; Y loaded by N minimum core inverters (INV1 on VCCD).",
-              "Delays from PAD at VDDIO/2 to Y at VCCD/2; thresholds: PAD voltage when Y crosses VCCD/2 on a",
-              f"{RX_RAMP * 1e6:g} us ramp each way (10 minimum inverters).", "",
+              "Delays from PAD at VDDIO/2 to Y at VCCD/2; thresholds: PAD voltage when Y crosses VCCD/2 in a",
+              f"DC sweep of PAD up and then down ({RX_DV * 1e3:g} mV steps, 10 minimum inverters).", "",
               "| cell | corner | N | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | Y high (V) | Y low (V) "
               "| Vt rise (V) | Vt fall (V) | follows |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for cell in rx:
