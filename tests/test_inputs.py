@@ -79,6 +79,16 @@ class BadInput(unittest.TestCase):
     def test_hysteresis_long_l_on_wide_device(self):
         self.cell_fails("umb_rx_st", "hysteresis.n", "rx_bad_hysteresis.toml", ("W is already minimal",))
 
+    # the 3.3 V slices
+    def test_level_shifter_needs_thick_oxide(self):
+        self.cell_fails("umb_hv_drv_sym_x1", "driver.flavour", "hv_ls_core_flavour.toml")
+
+    def test_level_shifter_long_l_on_wide_pullup(self):
+        self.cell_fails("umb_hv_drv_sym_x1", "levelshift.p", "hv_ls_long_l_wide.toml", ("W is already minimal",))
+
+    def test_stage_flavour_matches_its_region(self):
+        self.cell_fails("umb_hv_rx", "driver.stages[1]", "hv_rx_wrong_region.toml", ("region rx",))
+
     def test_failed_generation_keeps_previous_output(self):
         os.makedirs(self.out)
         open(os.path.join(self.out, "keep"), "w").write("old")

@@ -1,0 +1,13 @@
+# latch pull-ups with a long L on a W above the minimum: refused (a wider W does the rest)
+[driver]
+name     = "umb_hv_drv_sym_x1"
+kind     = "tapered"
+template = "slice_hv"
+flavour  = "g5v0d10v5"
+x        = 1
+taper    = 3
+stages   = ["INV", "INV", "INV", "INV"]
+[levelshift]
+inv = 1
+n   = [2.52, 0.5]
+p   = [0.84, 1.0]
