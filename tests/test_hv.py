@@ -77,6 +77,32 @@ class Devices(unittest.TestCase):
             self.assertTrue(any("g5v0d10v5" in m for m in models), cell)
 
 
+class AbutOutsideMagic(unittest.TestCase):
+    def test_implants_and_hvi_reach_the_side_edges(self):
+        """Magic's GDS of every 3.3 V slice carries nsdm / psdm and hvi to both
+        side edges, so slices abutted by another tool (a KLayout merge of an
+        OpenROAD ring) leave no gap at the seams."""
+        import json
+        import gdstk
+        r = Rules()
+        for cell in slices.hv_names():
+            if "corner" in cell:
+                continue
+            with self.subTest(cell=cell):
+                with open(built(cell, "layout.json")) as f:
+                    width = json.load(f)["width"]
+                hints = slices.edge_hints(built(cell, f"{cell}.gds"), cell, width, r)
+                self.assertEqual({k: rects for k, (_, rects) in hints.items()}, {"nsdm": [], "psdm": []})
+                lib = gdstk.read_gds(built(cell, f"{cell}.gds"))
+                top = [c for c in lib.top_level() if c.name == cell][0]
+                hvi = gdstk.boolean([p for p in top.get_polygons() if (p.layer, p.datatype) == r.layers["hvi"]],
+                                    [], "or")
+                self.assertTrue(hvi, cell)
+                (x0, _), (x1, _) = hvi[0].bounding_box()
+                self.assertLessEqual(x0, 0)
+                self.assertGreaterEqual(round(x1 * 1000), width)
+
+
 class Deterministic(unittest.TestCase):
     def test_same_sources_same_mag(self):
         import filecmp

@@ -23,7 +23,8 @@ The EDA tools (Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45) and the kit
 nothing was substituted.
 
 Other targets: `make check` (checks only), `make cell CELL=umb_drv_sym_x1`
-(build and check one slice), `make clean`.
+(build and check one slice), `make hv` (the 3.3 V bench at every 3.3 V corner,
+after a check), `make clean`.
 
 ## Layout of the sources
 
