@@ -350,7 +350,11 @@ any error.
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
   shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
   the tri-state slice, the RC clamp's trigger node cut, the diode marker
-  removed from the diode clamp, the Schmitt receiver's feedback link cut).
+  removed from the diode clamp, the Schmitt receiver's feedback link cut; on
+  `umb_hv_drv_sym_x1`: the level shifter's two inputs swapped (the A and ab
+  met2 columns crossed on met3, a copy Magic's DRC passes), the thick-oxide
+  devices without hvi (read as 1.8 V devices), VDDIO shorted to VCCD by a met4
+  bridge: each caught by LVS).
 - a second strip (`strip_io`: VSS, diode clamp, series resistor, the three new
   receivers, grounded-gate clamp, RC clamp, VDD) is DRC- and LVS-checked the
   same way.
