@@ -12,6 +12,8 @@
 #   make extraction Magic R+C against KLayout-PEX, simple structures (reports/extraction.md)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
+#   make hv         the 3.3 V slices' post-extraction bench at every 3.3 V corner
+#                   (reports/hv_bench.md, figures group hv; run after make check)
 PY ?= .venv/bin/python
 export PYTHONHASHSEED := 0
 
@@ -61,6 +63,11 @@ extraction: all $(PEX)
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)
+# the 3.3 V drivers and receivers at every kit-named 3.3 V corner (the check runs tt and ss)
+.PHONY: hv
+hv: $(PY)
+	$(PY) -m umbrellapad.hvbench
+
 .PHONY: ring ringcheck
 ring: $(PY)
 	$(PY) -m umbrellapad.ring

@@ -66,12 +66,15 @@ def magic_checks(cell):
     """Magic full DRC, LVS extraction, and R+C extraction for simulation."""
     d = os.path.join(CELLS_OUT, cell)
     t0 = time.time()
-    txt = tools.magic(f"load {cell}\n" + tools.MAGIC_DRC + f"""extract do local
+    # extraction before the full DRC: Magic 8.3.629 extracts no thick-oxide nfet
+    # (mvnfet) after a drc(full) check of the same cell in the same session
+    txt = tools.magic(f"""load {cell}
+select top cell
+extract do local
 extract all
 ext2spice lvs
 ext2spice -o {cell}_lvs.spice
-quit -noprompt
-""", d, "magic_drc_lvs")
+""" + tools.MAGIC_DRC + "quit -noprompt\n", d, "magic_drc_lvs")
     drc, why = tools.drc_result(txt, f"{d}/magic_drc_lvs.log")
     rc = os.path.join(d, "rc")
     shutil.rmtree(rc, ignore_errors=True)
@@ -361,19 +364,32 @@ def strip_schematic(name, members, path):
 
 
 def array_check(name, members):
-    """Abut slices left to right (x pitch = slice width) and run both DRCs."""
+    """Abut slices left to right (x pitch = slice width) and run both DRCs.
+    A member 'cell:MX' is placed mirrored about its horizontal centre line (the
+    orientation in which a ring row meets a corner's strap arms)."""
     from .config import Rules, Template
     t = Template(rules=Rules())
     d = os.path.join(BUILD, "arrays", name)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
     lines = []
+    orient = [m.partition(":")[2] for m in members]
+    members = [m.partition(":")[0] for m in members]
     for m in sorted(set(members)):
         shutil.copy(os.path.join(CELLS_OUT, m, f"{m}.mag"), d)
     lines += [f"load {name}"]
     x = 0
-    for m in members:
+    for m, o in zip(members, orient):
         lines += [f"box {x / 1000}um 0um {x / 1000}um 0um", f"getcell {m}"]
+        if o == "MX":
+            # Magic flips about the instance's drawn bounding box: move it back
+            # so that y -> height - y (checked on the saved transform below)
+            with open(os.path.join(CELLS_OUT, m, "layout.json")) as f:
+                h = json.load(f)["height"]
+            lines += ["upsidedown", "set bb [select bbox]",
+                      f"move up [expr {{{h / 1000} - ([lindex $bb 1] + [lindex $bb 3]) * 0.005}}]um"]
+        elif o:
+            raise ValueError(f"array {name}: unknown orientation {o!r} of {m}")
         with open(os.path.join(CELLS_OUT, m, "layout.json")) as f:
             x += json.load(f)["width"]
     lines += ["select top cell", 'puts "UMB_BBOX [box values]"']
@@ -398,6 +414,14 @@ def array_check(name, members):
     got = sorted(int(l.split()[3]) for l in open(os.path.join(d, name + ".mag")) if l.startswith("transform"))
     if got != sorted(offs):
         raise tools.ToolError(f"array {name}: instance offsets {got} != {offs}: slices did not abut")
+    if any(orient):
+        tr = [l.split()[1:] for l in open(os.path.join(d, name + ".mag")) if l.startswith("transform")]
+        for m, o in zip(members, orient):
+            with open(os.path.join(CELLS_OUT, m, "layout.json")) as f:
+                h = json.load(f)["height"] // 10
+            want = ["1", "0", "-1", str(h)] if o == "MX" else ["1", "0", "1", "0"]
+            if not any([q[0], q[1], q[4], q[5]] == want for q in tr):
+                raise tools.ToolError(f"array {name}: {m} not placed {o or 'R0'} in its row ({tr})")
     counts = tools.klayout_drc(os.path.join(d, f"{name}.gds"), name, os.path.join(d, "klayout.lyrdb"), d)
     lvs_res = None
     if lvs:
@@ -420,9 +444,14 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
                 + (f"LVS {r['lvs']}" if r["lvs"] else f"net check {r['net_check']} ({r['t_net']:.2f} s)")
                 + f"  ({r['t_magic'] + r['t_klayout']:.1f} s)")
         arrays = [(f"{c}_abut3", [c] * 3) for c in cells]
-        sp = "umb_spacer_5"
-        if sp in cells:     # each slice between spacer slices (the slice form of tap cells)
-            arrays += [(f"{c}_in_spacers", [sp, c, sp]) for c in cells if c != sp]
+        for sp, fam in (("umb_spacer_5", False), ("umb_hv_spacer_5", True)):
+            if sp in cells:     # each slice between spacer slices of its family (the slice form of tap cells)
+                for c in cells:
+                    if c == sp or slices.is_hv(c) != fam:
+                        continue
+                    # the 3.3 V corner meets ring rows whose straps face it mirrored
+                    s = f"{sp}:MX" if fam and c == "umb_hv_corner" else sp
+                    arrays.append((f"{c}_in_spacers", [s, c, s]))
         if all(c in cells for c in STRIP):
             arrays.append(("strip8", STRIP))
         if all(c in cells for c in STRIP_IO):
@@ -460,6 +489,27 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
                      f"pull {max(m['i_pad_at_0'], m['i_pad_at_vdd']) * 1e6:.2f} uA"))
     bench("tristate", "tri-state", [c for c in drivers if slices.load(c)[2].kind == "tristate"],
           tristate.run_all, lambda c, m: tristate.verdict(m), lambda m: "enable / Z / no shoot-through ok")
+    # 3.3 V drivers: the level-shifted output follows A with the I/O swing at
+    # 5, 10 and 25 pF (hvbench: kit-named corners, typical and slow)
+    from . import hvbench
+    hvd = [c for c in cells if c in slices.hv_driver_names()]
+    hvres = hvbench.run_all(hvd, list(hvbench.CHECK)) if hvd else {}
+    for c in hvd:
+        results[c]["hv"] = hvres[c]
+        for cn, m in hvres[c].items():
+            ok, why = hvbench.judge(m)
+            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
+            rx = "vt_rise" in m
+            log(f"[hv] {c} {cn}: " + (("Y follows PAD with the core swing" if rx else
+                                       "PAD follows A with the I/O swing") + " at " + ", ".join(
+                f"{k} (tpLH/tpHL {v['tplh'] * 1e9:.2f}/{v['tphl'] * 1e9:.2f} ns)"
+                for k, v in sorted(m["loads"].items(), key=lambda kv: float(re.match(r"[0-9.]+", kv[0]).group())))
+                + (f"; thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V" if rx else "")
+                if ok else "; ".join(why)))
+            if not ok:
+                fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")
+    if hvd and set(hvd) == set(slices.hv_driver_names()):
+        hvbench.write_figures(hvres)
     for c in cells:
         r = results[c]
         r["sim"] = {}

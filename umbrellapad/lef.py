@@ -19,7 +19,7 @@ from .config import Rules
 BUILD_CELLS = os.path.join(ROOT, "build", "cells")
 
 DIRECTION = {"A": "INPUT", "OE": "INPUT", "PAD": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-USE = {"VDD": "POWER", "VSS": "GROUND"}
+USE = {"VDD": "POWER", "VSS": "GROUND", "VDDIO": "POWER", "VCCD": "POWER", "VSSIO": "GROUND", "VSSD": "GROUND"}
 
 
 def um(v):
@@ -69,7 +69,7 @@ def pad_class(cell):
     import tomllib
     with open(os.path.join(slices.cell_dir(cell), "slice.toml"), "rb") as f:
         kind = tomllib.load(f)["slice"]["kind"]
-    return {"spacer": "PAD SPACER", "vdd": "PAD POWER", "vss": "PAD POWER",
+    return {"spacer": "PAD SPACER", "vdd": "PAD POWER", "vss": "PAD POWER", "supply": "PAD POWER",
             "corner": "ENDCAP TOPLEFT"}[kind]
 
 
@@ -78,6 +78,8 @@ SITES = (  # name, what, width and height from the templates (nm)
     ("UMB_SLICE_CORNER", "slice corner: slice height square"),
     ("UMB_IO", "I/O rows: io.site_width wide, the pad cell height deep"),
     ("UMB_IO_CORNER", "pad corner: pad cell height square"),
+    ("UMB_HV_SLICE", "3.3 V slice rows: 1 um wide, the 3.3 V slice height deep"),
+    ("UMB_HV_CORNER", "3.3 V slice corner: 3.3 V slice height square"),
 )
 
 
@@ -86,8 +88,11 @@ def site_sizes():
     r = Rules()
     t = Template(rules=r)
     pt = PadTemplate(rules=r, slice_tpl=t)
+    from .config import load_template
+    hv = load_template("slice_hv", r)
     return {"UMB_SLICE": (1000, t.height), "UMB_SLICE_CORNER": (t.height, t.height),
-            "UMB_IO": (pt.site_w, pt.height), "UMB_IO_CORNER": (pt.height, pt.height)}
+            "UMB_IO": (pt.site_w, pt.height), "UMB_IO_CORNER": (pt.height, pt.height),
+            "UMB_HV_SLICE": (1000, hv.height), "UMB_HV_CORNER": (hv.height, hv.height)}
 
 
 def site_of(cell):
@@ -96,10 +101,12 @@ def site_of(cell):
     cls = pad_class(cell)
     if cls.startswith("COVER"):
         return None
+    from . import slices
     io = iocells.is_io(cell)
+    hv = cell in slices.hv_names()
     if cls.startswith("ENDCAP"):
-        return "UMB_IO_CORNER" if io else "UMB_SLICE_CORNER"
-    return "UMB_IO" if io else "UMB_SLICE"
+        return "UMB_IO_CORNER" if io else ("UMB_HV_CORNER" if hv else "UMB_SLICE_CORNER")
+    return "UMB_IO" if io else ("UMB_HV_SLICE" if hv else "UMB_SLICE")
 
 
 def sites_text():
@@ -132,6 +139,15 @@ def write_sites(committed=True):
     return dests
 
 
+def _strap_nets(pins):
+    """Supply nets of the met3 straps, in the order of the 1.8 V views (VDD/VSS)."""
+    nets = []
+    for layer, r, name in sorted(pins, key=lambda p: -p[1][1]):
+        if layer == "met3" and name in USE and name not in nets:
+            nets.append(name)
+    return nets
+
+
 def lef_text(cell, d, rules=None):
     from . import iocells
     rules = rules or Rules()
@@ -161,7 +177,7 @@ def lef_text(cell, d, rules=None):
         head = [
             f"# {cell}: LEF view of an umbrellapad {'I/O cell' if io else 'I/O slice'}, written by umbrellapad/lef.py.",
             f"# Units um; core side at y = 0, {'die edge' if io else 'pad side'} at y = SIZE height.",
-            f"# SITE {site} (lib/umbrellapad_sites.lef); VDD/VSS met3 straps span the full",
+            f"# SITE {site} (lib/umbrellapad_sites.lef); {'/'.join(_strap_nets(pins))} met3 straps span the full",
             "# width and join neighbours with connect_by_abutment.",
         ]
     out = head + [

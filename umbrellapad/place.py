@@ -52,10 +52,10 @@ def stage_geometry(rules, st):
     return pitch, end
 
 
-def _problem(rules, tpl, sizing, path):
+def _problem(rules, tpl, sizing, path, layout_stages=None):
     g = rules.grid
     stages = []
-    for i, ls in enumerate(sizing.layout_stages()):
+    for i, ls in enumerate(layout_stages if layout_stages is not None else sizing.layout_stages()):
         st = ls["dev"]
         pitch, end = stage_geometry(rules, st)
         if ls["role"] == "diode":
@@ -73,6 +73,8 @@ def _problem(rules, tpl, sizing, path):
                            Wn=st["n"]["W"] // g, Wp=st["p"]["W"] // g, stack=stack,
                            hn=hn // g, hp=hp // g, margin=ls["margin"] // g,
                            pitch=pitch // g, end=end // g))
+        if ls.get("x_fixed") is not None:
+            stages[-1]["fixed"] = ls["x_fixed"] // g
     x_lo = (tpl.ring_w + tpl.dev_gap) // g
     x_hi = (tpl.width - tpl.ring_w - tpl.dev_gap) // g
     # pre-checks naming the template constraint that cannot hold
@@ -127,6 +129,8 @@ def solve_cpsat(P):
         m.Add(w == nf * s["pitch"] + 2 * s["end"] + s["margin"])
         x = m.NewIntVar(P["x_lo"], P["x_hi"], f"x{s['i']}")
         m.Add(x + w <= P["x_hi"])
+        if "fixed" in s:
+            m.Add(x == s["fixed"])
         half = m.NewIntVar(0, 128, f"h{s['i']}")
         o = m.NewBoolVar(f"odd{s['i']}")
         m.Add(nf == 2 * half + o)
@@ -138,8 +142,12 @@ def solve_cpsat(P):
     c2 = m.NewIntVar(0, 2 * 10 ** 6, "c2")
     m.Add(c2 == 2 * xv[last] + wid[last])
     m.AddAbsEquality(dev, c2 - 2 * P["centre"])
-    # odd finger counts are penalised only where an even count is possible
-    m.Minimize(W_WID * sum(wid) + W_ODD * sum(odd) + W_DEV * dev + sum(xv[:-1]))
+    # odd finger counts are penalised only where an even count is possible;
+    # a region without the slice's output stage packs every stage left
+    if P.get("pack"):
+        m.Minimize(W_WID * sum(wid) + W_ODD * sum(odd) + sum(xv))
+    else:
+        m.Minimize(W_WID * sum(wid) + W_ODD * sum(odd) + W_DEV * dev + sum(xv[:-1]))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
@@ -165,14 +173,19 @@ def solve_z3(P):
         x = z3.Int(f"x{s['i']}")
         w = nf * s["pitch"] + 2 * s["end"] + s["margin"]
         o.add(x >= P["x_lo"], x + w <= P["x_hi"])
+        if "fixed" in s:
+            o.add(x == s["fixed"])
         nfv.append(nf); xv.append(x); wid.append(w)
         cost.append(W_WID * w + W_ODD * (nf % 2))
     for a in range(1, len(S)):
         o.add(xv[a] >= xv[a - 1] + wid[a - 1] + P["gap"])
     last = len(S) - 1
     d = 2 * xv[last] + wid[last] - 2 * P["centre"]
-    cost.append(W_DEV * z3.If(d >= 0, d, -d))
-    cost += xv[:-1]
+    if P.get("pack"):
+        cost += xv
+    else:
+        cost.append(W_DEV * z3.If(d >= 0, d, -d))
+        cost += xv[:-1]
     o.minimize(z3.Sum(cost))
     if o.check() != z3.sat:
         raise InputError(P["path"], "template.slice.width",
@@ -181,9 +194,13 @@ def solve_z3(P):
     return [dict(nf=mdl[nfv[k]].as_long(), x=mdl[xv[k]].as_long()) for k in range(len(S))]
 
 
-def place(rules, tpl, sizing, solver=None):
-    """Return per-stage placement in nm: nf, wn, wp, x, pitch, end."""
-    P = _problem(rules, tpl, sizing, sizing.path)
+def place(rules, tpl, sizing, solver=None, layout_stages=None, pack=False):
+    """Return per-stage placement in nm: nf, wn, wp, x, pitch, end.
+    layout_stages: the stages of one region (default: all of the sizing's);
+    a stage with x_fixed (nm) is held at that x; pack: no output stage here
+    to centre, every stage packed left."""
+    P = _problem(rules, tpl, sizing, sizing.path, layout_stages)
+    P["pack"] = pack
     if solver is None:
         solver = "z3" if len(P["stages"]) <= 2 else "cpsat"
     sol = solve_z3(P) if solver == "z3" else solve_cpsat(P)
