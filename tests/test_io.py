@@ -1,6 +1,6 @@
-"""Receivers and pad clamps: the bench verdicts at five corners, the committed
-reports equal the regenerated ones, and the Verilog models of the pull
-receivers and the series-resistor stage agree with the extracted netlists."""
+"""Receivers and pad clamps: the bench verdicts at every Liberty corner, the
+committed reports equal the regenerated ones, and the Verilog models of the
+pull receivers and the series-resistor stage agree with the extracted netlists."""
 import json
 import os
 import re
@@ -10,15 +10,15 @@ import tempfile
 import unittest
 
 from util import BUILD, ROOT
-from umbrellapad import clamp, receiver, sim, slices
+from umbrellapad import slices
+from umbrellapad import corners as C
+from umbrellapad.char.engine import load
+from umbrellapad.char.benches import clamp, receiver
 
 
-def bench(out_dir, tag, cell):
-    p = os.path.join(out_dir, f"{tag}_{cell}.json")
-    if not os.path.exists(p):
-        raise AssertionError(f"{p} missing: run `make char` (and the check) first")
-    with open(p) as f:
-        return json.load(f)
+def bench(name, cell):
+    """{corner: measures} of one bench of a cell at every Liberty corner."""
+    return {k.name: load(cell, k.name)[name] for k in C.ALL}
 
 
 def simulate(tc, tmp, cell, tb_text):
@@ -40,28 +40,27 @@ class Receivers(unittest.TestCase):
         self.assertTrue(any(o["schmitt"] for o in opts.values()), "no Schmitt receiver")
         self.assertEqual({o["pull"] for o in opts.values()} >= {"up", "down", None}, True, opts)
 
-    def test_verdicts_five_corners(self):
+    def test_verdicts_every_corner(self):
         for c in receiver.names():
-            d = bench(receiver.OUT, "char", c)
-            self.assertEqual(sorted(d), sorted(sim.CORNERS), c)
+            d = bench("receiver", c)
             for corner, m in d.items():
                 ok, why = receiver.verdict(c, m)
                 self.assertTrue(ok, f"{c} {corner}: {why}")
 
     def test_schmitt_hysteresis_and_plain_none(self):
         for c in receiver.names():
-            for corner, m in bench(receiver.OUT, "char", c).items():
+            for corner, m in bench("receiver", c).items():
                 if receiver.options(c)["schmitt"]:
-                    self.assertGreater(m["hysteresis"], receiver.HYST_MIN, f"{c} {corner}")
-                    self.assertGreater(m["vt_rise"], 0.5 * sim.VDD, f"{c} {corner}")
-                    self.assertLess(m["vt_fall"], 0.5 * sim.VDD, f"{c} {corner}")
+                    self.assertGreater(m["hysteresis"], receiver.HYST_MIN_FRAC * m["vdd"], f"{c} {corner}")
+                    self.assertGreater(m["vt_rise"], 0.5 * m["vdd"], f"{c} {corner}")
+                    self.assertLess(m["vt_fall"], 0.5 * m["vdd"], f"{c} {corner}")
                 else:
                     self.assertLess(abs(m["hysteresis"]), receiver.HYST_MAX_PLAIN, f"{c} {corner}")
 
     def test_verdict_can_fail(self):
         """The verdict rejects a Schmitt receiver without hysteresis and a pull
         that does not settle the pad (numbers of a plain receiver)."""
-        m = bench(receiver.OUT, "char", "umb_rx")["tt"]
+        m = bench("receiver", "umb_rx")[C.TYPICAL.name]
         self.assertFalse(receiver.verdict("umb_rx_st", m)[0])
         self.assertFalse(receiver.verdict("umb_rx_pu", m)[0])
         self.assertFalse(receiver.verdict("umb_rx_pd", m)[0])
@@ -91,9 +90,9 @@ class Receivers(unittest.TestCase):
                                "initial begin #5 $display(\"F %b\", y); $finish; end\nendmodule\n")
                 v = re.findall(r"F (\w)", out)
                 self.assertEqual(v, ["1" if pull == "up" else "0"], f"{c} Verilog: {out}")
-                for corner in ("tt", "ss"):
-                    m = bench(receiver.OUT, "post", c)[corner]
-                    self.assertEqual("1" if m["yfloat"] > sim.VDD / 2 else "0", v[0], f"{c} {corner}")
+                for corner in (C.TYPICAL, C.SLOW):
+                    m = load(c, corner.name)["receiver"]
+                    self.assertEqual("1" if m["yfloat"] > corner.vdd / 2 else "0", v[0], f"{c} {corner.name}")
         finally:
             shutil.rmtree(tmp)
 
@@ -108,25 +107,27 @@ class PadClamps(unittest.TestCase):
         self.assertTrue(any(s.diode_dev for s in kinds.values()), "no diode clamp")
         self.assertTrue(any(s.res for s in kinds.values()), "no series-resistor stage")
 
-    def test_verdicts_five_corners(self):
+    def test_verdicts_every_corner(self):
         for c in self.pads():
-            d = bench(clamp.OUT, "char", c)
-            want = set(sim.CORNERS) | (set(clamp.RES_CORNERS) if clamp.kind(c) == "sres" else set())
-            self.assertEqual(set(d), want, c)
-            for corner, m in d.items():
-                ok, why = clamp.verdict(m, c)
+            for corner, m in bench("padclamp", c).items():
+                ok, why = clamp.verdict(c, m)
                 self.assertTrue(ok, f"{c} {corner}: {why}")
 
     def test_series_resistance_spread(self):
-        """The kit's resistor corners move the series resistance: ll < typical < hh."""
-        d = bench(clamp.OUT, "char", "umb_sres")
-        self.assertLess(d["ll"]["r_series"], d["tt"]["r_series"])
-        self.assertLess(d["tt"]["r_series"], d["hh"]["r_series"])
+        """The kit's resistor sets move the series resistance: low < typical < high."""
+        m = bench("padclamp", "umb_sres")[C.TYPICAL.name]
+        self.assertLess(m["r_series_low"], m["r_series"])
+        self.assertLess(m["r_series"], m["r_series_high"])
 
     def test_diode_clamp_both_sides(self):
-        for corner, m in bench(clamp.OUT, "char", "umb_clamp_dio").items():
-            self.assertLess(m["fast_vmax"], clamp.OVER - 0.2, corner)
+        for corner, m in bench("padclamp", "umb_clamp_dio").items():
+            self.assertLess(m["fast_vmax"], m["vdd"] + clamp.OVER - 0.2, corner)
             self.assertGreater(m["fast_vmin"], clamp.UNDER + 0.1, corner)
+
+    def test_pad_capacitance_measured(self):
+        for c in self.pads():
+            for corner, m in bench("padclamp", c).items():
+                self.assertTrue(0.1e-15 < m["c_pad"] < 10e-12, f"{c} {corner}: C(PAD) {m['c_pad']}")
 
     def test_extracted_diodes_in_model_units(self):
         """LVS sees Magic's x1e12 / x1e6 units; the simulation netlist um^2 / um."""
@@ -139,9 +140,9 @@ class PadClamps(unittest.TestCase):
     def test_verdict_can_fail(self):
         """A diode clamp's numbers do not pass as a series stage, a grounded-gate
         clamp's do not pass as a diode clamp (no positive-side clamping)."""
-        ggn = bench(clamp.OUT, "char", "umb_clamp_ggn")["tt"]
-        self.assertFalse(clamp.verdict(ggn, "umb_clamp_dio")[0])
-        self.assertFalse(clamp.verdict(ggn, "umb_sres")[0])
+        ggn = bench("padclamp", "umb_clamp_ggn")[C.TYPICAL.name]
+        self.assertFalse(clamp.verdict("umb_clamp_dio", ggn)[0])
+        self.assertFalse(clamp.verdict("umb_sres", ggn)[0])
 
     def test_report_equals_regenerated(self):
         p = os.path.join(ROOT, "reports", "clamp.md")
@@ -155,12 +156,13 @@ class PadClamps(unittest.TestCase):
             with open(p, "w") as f:
                 f.write(committed)
 
-    def test_sres_verilog_passes_both_ways(self):
+    def test_sres_verilog_follows_pad(self):
+        """PADI follows PAD (PAD -> PADI, the direction the Liberty times)."""
         tmp = tempfile.mkdtemp()
         try:
             out = simulate(self, tmp, "umb_sres",
-                           "`timescale 1ns/1ps\nmodule tb; reg a = 0; wire p, q; assign p = a;\n"
-                           "umb_sres u (.PAD(p), .PADI(q));\n"
+                           "`timescale 1ns/1ps\nmodule tb; reg a = 0; wire q;\n"
+                           "umb_sres u (.PAD(a), .PADI(q));\n"
                            "initial begin #1 $display(\"Q %b\", q); a = 1; #1 $display(\"Q %b\", q); $finish; end\n"
                            "endmodule\n")
             self.assertEqual(re.findall(r"Q (\w)", out), ["0", "1"], out)

@@ -1,13 +1,12 @@
 """Local mismatch (umbrellapad.mismatch): the kit's MC_MM_SWITCH really draws
 per-instance values (spread > 0 with 1, none with 0) and `setseed` makes a
-session repeatable.  One cell, a few samples."""
-import shutil
-import tempfile
+chunk repeatable.  One cell, a few samples, the characterization's engine."""
 import unittest
+from concurrent.futures import ProcessPoolExecutor
 
 from util import built
 from umbrellapad import mismatch
-from umbrellapad.char import pins_of
+from umbrellapad import corners as C
 
 CELL = "umb_drv_sym_x1"
 N = 4
@@ -16,24 +15,23 @@ N = 4
 class Mismatch(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        net = built(CELL, "rc", f"{CELL}_rc.spice")
-        cls.items = [(CELL, net, pins_of(net, CELL))]
-        cls.tmp = tempfile.mkdtemp()
+        built(CELL, "rc", f"{CELL}_rc.spice")
+        cls.ex = ProcessPoolExecutor(1)
 
     @classmethod
     def tearDownClass(cls):
-        shutil.rmtree(cls.tmp)
+        cls.ex.shutdown()
 
     def session(self, tag, mm, seed=7):
-        _, samples, _, _ = mismatch.run_session((tag, self.items, "tt", N, seed, mm, self.tmp, 0))
+        _, samples, _ = self.ex.submit(mismatch.run_session, (tag, CELL, C.TYPICAL.name, N, seed, mm)).result()
         self.assertEqual(len(samples), N)
         for s in samples:
-            self.assertTrue(mismatch.figures(s[CELL])["works"], s)
+            self.assertTrue(s["tplh"] > 0 and s["tphl"] > 0, s)
         return samples
 
     def test_mismatch_on_spreads_and_repeats(self):
         a = self.session("on_a", 1)
-        tplh = [s[CELL]["tplh"] for s in a]
+        tplh = [s["tplh"] for s in a]
         self.assertGreater(len(set(tplh)), 1, f"no spread with MC_MM_SWITCH=1: {tplh}")
         self.assertGreater(max(tplh) - min(tplh), 1e-12, tplh)   # > 1 ps
         b = self.session("on_b", 1)

@@ -358,9 +358,16 @@ def move_lef_pin(src, dst, pin="A", dx=2000):
 def halve_lib_entry(src, dst, cell, table="cell_rise", tr=0.2, c=0.5):
     """Copy a Liberty file with the one entry of <cell>'s <table> that carries the
     largest bilinear weight at (tr ns, c pF) halved.  Returns (i, j, old, new) text."""
-    from . import libparse
-    from .liberty import f4
-    idx1, idx2, _ = libparse.read(src)
+    from .char import libread
+    from .char.liberty import f4
+    from . import slices
+    lib = libread.read(src)
+    op = slices.load(cell)[2].pins["out"]
+    comb = [t for cg in lib.find("cell", cell) for pin in cg.find("pin", op) for t in pin.find("timing")
+            if t.attrs.get("timing_type", "combinational") == "combinational"]
+    if not comb:
+        raise tools.ToolError(f"no combinational arc of {cell} in {src}")
+    idx1, idx2, _ = libread.table(comb[0].one(table), lib)
     txt = open(src).read()
 
     def seg(idx, v):
@@ -497,8 +504,10 @@ def case_lef_pin_moved(cell):
                  detail=off1)]
 
 
-def case_liberty_halved(cell, corner="tt"):
-    from . import arccheck, liberty, slices
+def case_liberty_halved(cell, corner=None):
+    from .char import arccheck, liberty
+    from . import corners as C, views
+    corner = corner or C.TYPICAL
     d = case_dir("liberty_delay_halved")
     name = liberty.lib_name(corner) + ".lib"
     src = os.path.join(ROOT, "lib", name)
@@ -507,10 +516,10 @@ def case_liberty_halved(cell, corner="tt"):
     clean = os.path.join(d, "clean", name)
     shutil.copyfile(src, clean)
     bad = os.path.join(d, "damaged", name)
-    tr, c = arccheck.TR, arccheck.C
+    tr, c = arccheck.TR, arccheck.CL
     i, j, old, new = halve_lib_entry(src, bad, cell, "cell_rise", tr * 1e9, c * 1e12)
     dmg = f"copy of {name}, {cell} cell_rise[{i}][{j}] {old} -> {new} ns"
-    regen = liberty.write(corner, slices.driver_names(), out_dir=os.path.join(d, "regen"))
+    regen = liberty.write(corner, views.liberty_cells(), out_dir=os.path.join(d, "regen"))
     cmp0 = filecmp.cmp(clean, regen, shallow=False)
     cmp1 = filecmp.cmp(bad, regen, shallow=False)
     res = arccheck.resim([cell], tr, c, corner)          # one ngspice run serves both copies

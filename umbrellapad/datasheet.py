@@ -4,8 +4,11 @@ and supply current for the three proof loads at tt (from a waveform session)."""
 import json
 import os
 
-from . import ROOT, sim, slices, tools
-from .char import PROOF_LOADS, load, rc_netlist, pins_of, CHAR
+from . import ROOT, slices
+from . import corners as C
+from .char import grids
+from .char.engine import load
+from .char.benches.timing import figures as vfig
 
 OUT = os.path.join(ROOT, "build", "datasheets")
 
@@ -28,26 +31,29 @@ FUNCTION = {
 }
 
 
+def _wave_worker(cells):
+    from .char.ngspice import Session
+    from .char.benches import timing
+    import numpy as np
+    sess = Session.get()
+    corner = C.TYPICAL
+    for cell in cells:
+        res = load(cell, corner.name)["timing"]
+        vecs = [(f"proof{n}", grids.PROOF_TR, n, 0.0, res[f"proof{n}"]["W"])
+                for n in grids.proof_loads(slices.load(cell)[2].kind)]
+        w = timing.waveforms(sess, cell, corner, vecs)
+        np.savez_compressed(os.path.join(OUT, f"wave_{cell}.npz"),
+                            **{f"{k}_{q}": a for k, (t, v, i) in w.items() for q, a in (("t", t), ("v", v), ("i", i))})
+    return len(cells)
+
+
 def waveforms(cells):
-    """One tt session, the three proof loads, wrdata per cell and load."""
-    os.makedirs(CHAR, exist_ok=True)
-    items = [(c, rc_netlist(c), pins_of(rc_netlist(c), c)) for c in cells]
-    deck = os.path.join(CHAR, "wave_tt.spice")
-    vecs = [(f"proof{n}", 100e-12, n, 0.0) for n in PROOF_LOADS]
-    sim.deck(items, "tt", vecs, deck)
-    txt = open(deck).read()
-    out = []
-    for tag, _, n, _ in vecs:
-        lines = [f"wrdata {os.path.join(CHAR, f'wave_{c}_{n}.txt')} v(pad{k}) i(vdd{k}) i(vss{k})"
-                 for k, c in enumerate(cells)]
-        # insert the wrdata lines after this vector's tran
-        marker = f"alterparam nload={max(n, 1)}"
-        i = txt.index(marker)
-        j = txt.index("destroy all", i)
-        txt = txt[:j] + "\n".join(lines) + "\n" + txt[j:]
-    with open(deck, "w") as f:
-        f.write(txt)
-    sim.run(deck, CHAR)
+    """The proof vectors' waveforms at the typical corner (one session per core)."""
+    from concurrent.futures import ProcessPoolExecutor
+    os.makedirs(OUT, exist_ok=True)
+    jobs = max(1, min(len(cells), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(jobs, max_tasks_per_child=1) as ex:
+        list(ex.map(_wave_worker, [cells[k::jobs] for k in range(jobs)]))
 
 
 def plot(cell):
@@ -55,20 +61,22 @@ def plot(cell):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
+    d = np.load(os.path.join(OUT, f"wave_{cell}.npz"))
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=90)
-    for n in PROOF_LOADS:
-        d = np.loadtxt(os.path.join(CHAR, f"wave_{cell}_{n}.txt"))
-        t = d[:, 0] * 1e9
-        ax[0].plot(t, d[:, 1], label=f"N={n}")
-        ax[1].plot(t, -d[:, 3] * 1e3, label=f"N={n}")
-    ax[0].set_ylabel("V(PAD) [V]")
+    tmax = 0
+    for n in grids.proof_loads(slices.load(cell)[2].kind):
+        t = d[f"proof{n}_t"] * 1e9
+        tmax = max(tmax, t[-1])
+        ax[0].plot(t, d[f"proof{n}_v"], label=f"N={n}")
+        ax[1].plot(t, d[f"proof{n}_i"] * 1e3, label=f"N={n}")
+    ax[0].set_ylabel("V(out) [V]")
     ax[1].set_ylabel("-I(VDD) [mA]")
     ax[1].set_xlabel("time [ns]")
     ax[0].legend(fontsize=7)
-    ax[0].set_title(f"{cell}, tt, 1.8 V, 100 ps input, N minimum-inverter loads", fontsize=9)
+    ax[0].set_title(f"{cell}, {C.TYPICAL.name}, 100 ps input, N minimum-inverter loads", fontsize=9)
     for a in ax:
         a.grid(alpha=0.3)
-        a.set_xlim(0, sim.TSTOP * 1e9)
+        a.set_xlim(0, tmax)
     fig.tight_layout()
     os.makedirs(OUT, exist_ok=True)
     fig.savefig(os.path.join(OUT, f"{cell}.png"))
@@ -100,53 +108,44 @@ def markdown(cell):
     for i, (d, p) in enumerate(zip(info["sizing"], info["placement"])):
         L.append(f"| {i + 1} | {d['kind']} | {d['n']['W'] / 1000:g}/{d['n']['L'] / 1000:g} | "
                  f"{d['p']['W'] / 1000:g}/{d['p']['L'] / 1000:g} | {p['nf']} |")
-    L += ["", "Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:", "",
+    L += ["", "Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:", "",
           "| corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | "
           "E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for corner in sim.CORNERS:
-        try:
-            res = load("char", corner)[cell]
-        except (FileNotFoundError, KeyError):
-            continue
-        f = sim.figures(res["proof100"])
-        leak = (res["dc"]["leak_lo"] + res["dc"]["leak_hi"]) / 2 * sim.VDD * 1e9
+    for k in C.ALL:
+        res = load(cell, k.name)["timing"]
+        corner = k.name
+        f = vfig(res["proof100"], k.vdd)
+        leak = (res["dc"]["leak_lo"] + res["dc"]["leak_hi"]) / 2 * k.vdd * 1e9
         L.append(f"| {corner} | {f['tplh'] * 1e12:.1f} | {f['tphl'] * 1e12:.1f} | {f['trise'] * 1e12:.1f} | "
                  f"{f['tfall'] * 1e12:.1f} | {f['tf_tr']:.2f} | {f['ipeak_r'] * 1e3:.2f} | {f['ipeak_f'] * 1e3:.2f} | "
                  f"{f['energy_r'] * 1e12:.3f} | {f['energy_f'] * 1e12:.3f} | {max(f['cin_r'], f['cin_f']) * 1e15:.2f} | "
                  f"{leak:.2f} |")
     if sz.kind == "tristate":
-        from . import tristate
-        from .char import LIB_TR, LIB_C
-        L += ["", f"Enable arcs OE -> PAD at OE transition {LIB_TR[1] * 1e9:g} ns, load {LIB_C[2] * 1e12:g} pF "
-              "(enable from Z held by a 10 kohm pull to the opposite rail; disable until PAD has moved 10 % of VDD "
-              "toward that pull):", "",
+        from .char.benches.tristate import enable_tables
+        E = grids.ENABLE
+        L += ["", f"Enable arcs OE -> PAD at OE transition {E['tr'][1] * 1e9:g} ns (enable: load {E['c'][2] * 1e12:g} pF, "
+              "from Z held by a 10 kohm pull to the opposite rail; disable: the driver's PAD current into a "
+              "VDD/2 source falling to 10 % of its enabled value):", "",
               "| corner | Z -> 1 (ps) | Z -> 0 (ps) | 1 -> Z (ps) | 0 -> Z (ps) |", "|---|---|---|---|---|"]
-        for corner in sim.CORNERS:
-            try:
-                t = tristate.enable_tables(cell, corner)
-            except (FileNotFoundError, KeyError):
-                continue
-            L.append(f"| {corner} | " + " | ".join(f"{t[k][1][2] * 1e12:.1f}" for k in
-                                                   (("en", "r"), ("en", "f"), ("dis", "r"), ("dis", "f"))) + " |")
+        for k in C.ALL:
+            t = enable_tables(load(cell, k.name)["enable"])
+            L.append(f"| {k.name} | {t[('en', 'r')][1][2] * 1e12:.1f} | {t[('en', 'f')][1][2] * 1e12:.1f} | "
+                     f"{t[('dis', 'f')][1] * 1e12:.1f} | {t[('dis', 'r')][1] * 1e12:.1f} |")
     if sz.kind == "receiver":
-        from . import receiver
-        try:
-            with open(os.path.join(receiver.OUT, f"char_{cell}.json")) as fh:
-                rx = json.load(fh)
-        except FileNotFoundError:
-            rx = {}
+        from .char.benches import receiver
         L += ["", f"Input thresholds (Y crosses VDD/2 on a {receiver.RAMP * 1e6:g} us triangle at PAD), pull current "
               "(DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after "
-              f"{receiver.FLOAT_T * 1e6:g} us), post-extraction, 1.80 V, 25 C:", "",
+              f"{receiver.FLOAT_T * 1e6:g} us), post-extraction:", "",
               "| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | "
-              "I at PAD = 1.8 V (uA) | floating PAD (V) |", "|---|---|---|---|---|---|---|"]
-        for corner in sim.CORNERS:
-            if corner in rx:
-                m = rx[corner]
+              "I at PAD = VDD (uA) | floating PAD (V) |", "|---|---|---|---|---|---|---|"]
+        for k in C.ALL:
+            corner = k.name
+            m = load(cell, corner)["receiver"]
+            if True:
                 L.append(f"| {corner} | {m['vt_rise']:.3f} | {m['vt_fall']:.3f} | {m['hysteresis'] * 1e3:.0f} | "
                          f"{m['i_pad_at_0'] * 1e6:.3f} | {m['i_pad_at_vdd'] * 1e6:.3f} | {m['vfloat']:.3f} |")
-    L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; "
+    L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad__<corner>.lib`; "
           "layout `build/cells/" + cell + "/" + cell + ".mag`.  No ESD rating is claimed."]
     p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
     with open(p + ".tmp", "w") as fh:
@@ -191,9 +190,9 @@ PADCLAMP_TEXT = {
 
 
 def padclamp_markdown(cell, info):
-    from . import lef, clamp
-    with open(os.path.join(clamp.OUT, f"char_{cell}.json")) as f:
-        d = json.load(f)
+    from . import lef
+    from .char.benches import clamp
+    d = {k.name: load(cell, k.name)["padclamp"] for k in C.ALL}
     sz = slices.load(cell)[2]
     L = [f"# {cell}", "", PADCLAMP_TEXT.get(cell, ""), "No ESD rating is claimed.", "",
          f"Size: {info['width'] / 1000:g} x {info['height'] / 1000:g} um, CLASS {lef.pad_class(cell)}; "
@@ -209,18 +208,20 @@ def padclamp_markdown(cell, info):
     if sz.res:
         L.append(f"- res_generic_po: body {sz.res['w'] / 1000:g} wide, {sz.res['l'] / 1000:g} long "
                  f"({sz.res['l'] / sz.res['w']:g} squares, drawn {clamp.r_nominal(cell):.0f} ohm at {clamp.SHEET} ohm/sq)")
-    L += ["", f"Post-extraction (kit full ngspice library), 1.80 V, 25 C; PAD through {clamp.RSRC:g} ohm; "
-          f"fast step 0 -> {clamp.OVER:g} V then -> {clamp.UNDER:g} V in {clamp.FAST * 1e9:g} ns; currents into PAD"
-          + ("; ll / hh: the kit's low / high resistor corners" if sz.res else "") + ":", "",
-          "| corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | fast: PAD max / min (V) |"
-          + (" R (ohm) | fast: PADI min (V) |" if sz.res else ""),
-          "|---|---|---|---|---|---|" + ("---|---|" if sz.res else "")]
-    for corner in sim.CORNERS + clamp.RES_CORNERS:
-        if corner in d:
-            m = d[corner]
-            L.append(f"| {corner} | {m['i_lk0'] * 1e9:.3f} | {m['i_lkv'] * 1e9:.3f} | {m['i_dcn'] * 1e3:.3f} | "
-                     f"{m['i_dcp'] * 1e3:.3f} | {m['fast_vmax']:.3f} / {m['fast_vmin']:.3f} |"
-                     + (f" {m['r_series']:.0f} | {m['fast_vimin']:.3f} |" if sz.res else ""))
+    L += ["", f"Post-extraction at every Liberty corner; PAD through {clamp.RSRC:g} ohm; fast step 0 -> VDD + "
+          f"{clamp.OVER:g} V then -> {clamp.UNDER:g} V in {clamp.FAST * 1e9:g} ns; currents into PAD; PAD capacitance "
+          "at VDD/2:", "",
+          "| corner | leak 0 V (nA) | leak VDD (nA) | I at -1 V (mA) | I at VDD + 1 V (mA) | fast: PAD max / min (V) | "
+          "C(PAD) (fF) |" + (" R (ohm) | fast: PADI min (V) |" if sz.res else ""),
+          "|---|---|---|---|---|---|---|" + ("---|---|" if sz.res else "")]
+    for corner, m in d.items():
+        L.append(f"| {corner} | {m['i_lk0'] * 1e9:.3f} | {m['i_lkv'] * 1e9:.3f} | {m['i_dcn'] * 1e3:.3f} | "
+                 f"{m['i_dcp'] * 1e3:.3f} | {m['fast_vmax']:.3f} / {m['fast_vmin']:.3f} | {m['c_pad'] * 1e15:.1f} |"
+                 + (f" {m['r_series']:.0f} | {m['fast_vimin']:.3f} |" if sz.res else ""))
+    if sz.res:
+        m = d[C.TYPICAL.name]
+        L += ["", f"The kit's resistor spread at {C.TYPICAL.name}: R = {m['r_series_low']:.0f} ohm (low set), "
+              f"{m['r_series']:.0f} (typical), {m['r_series_high']:.0f} (high set)."]
     p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
     with open(p + ".tmp", "w") as fh:
         fh.write("\n".join(L) + "\n")
@@ -228,11 +229,11 @@ def padclamp_markdown(cell, info):
 
 
 def clamp_markdown(cell, info):
-    from . import lef, clamp
+    from . import lef
+    from .char.benches import clamp
     if slices.load(cell)[2].kind != "rcclamp":
         return padclamp_markdown(cell, info)
-    with open(os.path.join(clamp.OUT, f"char_{cell}.json")) as f:
-        d = json.load(f)
+    d = {k.name: load(cell, k.name)["clamp"] for k in C.ALL}
     L = [f"# {cell}", "", "RC-triggered VDD-VSS rail clamp: a C-R timer (pfet capacitor from VDD, long-L nfet "
          "resistor to VSS) and two inverters gate a 36 um nfet across the rails.  No ESD rating is claimed.", "",
          f"Size: {info['width'] / 1000:g} x {info['height'] / 1000:g} um, CLASS {lef.pad_class(cell)}; "
@@ -241,12 +242,11 @@ def clamp_markdown(cell, info):
     for i, (s, p) in enumerate(zip(info["sizing"], info["placement"])):
         L.append(f"| {i + 1} | {s['kind']} | {s['n']['W'] / 1000:g}/{s['n']['L'] / 1000:g} | "
                  f"{s['p']['W'] / 1000:g}/{s['p']['L'] / 1000:g} | {p['nf']} |")
-    L += ["", f"Post-extraction, slow ramp 0 -> 1.8 V in {clamp.SLOW * 1e6:g} us, fast ramp in {clamp.FAST * 1e9:g} ns:", "",
-          "| corner | slow: peak I (uA) | fast: peak I (mA) | fast: gate max (V) | leakage at 1.8 V (nA) |",
+    L += ["", f"Post-extraction, slow ramp 0 -> VDD in {clamp.SLOW * 1e6:g} us, fast ramp in {clamp.FAST * 1e9:g} ns:", "",
+          "| corner | slow: peak I (uA) | fast: peak I (mA) | fast: gate max (V) | leakage at VDD (nA) |",
           "|---|---|---|---|---|"]
-    for corner in sim.CORNERS:
-        if corner in d:
-            m = d[corner]
+    for corner, m in d.items():
+        if True:
             L.append(f"| {corner} | {m['slow_ipk'] * 1e6:.3f} | {m['fast_ipk'] * 1e3:.2f} | {m['fast_gmax']:.3f} | "
                      f"{m['leak'] * 1e9:.3f} |")
     p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")

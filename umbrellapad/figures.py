@@ -96,7 +96,7 @@ def _load_groups():
 
 
 # modules whose import registers their groups
-MODULES = ["proof", "hvbench"]
+MODULES = ["proof", "hvbench", "mismatch"]
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 from . import ROOT, InputError
-from . import slices, tools, sim
+from . import slices, tools
 
 BUILD = os.path.join(ROOT, "build")
 CELLS_OUT = os.path.join(BUILD, "cells")
@@ -433,7 +433,53 @@ def array_check(name, members):
                 klayout_why=counts)
 
 
-def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
+def has_bench(cell):
+    from .char.benches import names_for
+    return bool(names_for(cell))
+
+
+def _check_corners():
+    from . import corners as C
+    return [C.TYPICAL, C.SLOW]
+
+
+CHECK_CORNERS = _check_corners()      # the check's typical and slow corner
+
+
+def postlayout_verdicts(cells, corners=None):
+    """Post-layout verdicts of the cells with benches from the characterization's results."""
+    from .char import verdicts
+    return verdicts.run([c for c in cells if has_bench(c)], corners or CHECK_CORNERS)
+
+
+def postlayout(cells):
+    """The check's post-layout verdicts at its corners from the characterization's
+    results (the sign-off runs the characterization once for all corners)."""
+    from . import hvbench
+    fails = []
+    for c, cn, ok, why, said in postlayout_verdicts(cells):
+        log(f"[post-layout] {c} {cn}: " + (said if ok else "; ".join(why)))
+        if not ok:
+            fails.append(f"{c} post-layout {cn}: {'; '.join(why)}")
+    hvd = [c for c in cells if c in slices.hv_driver_names()]
+    if hvd:
+        hvres = hvbench.run_all(hvd, list(hvbench.CHECK))
+        for c in hvd:
+            for cn, m in hvres[c].items():
+                ok, why = hvbench.judge(m)
+                log(f"[hv] {c} {cn}: " + ("PAD / Y follows its input with the right swing" if ok else "; ".join(why)))
+                if not ok:
+                    fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")
+        if set(hvd) == set(slices.hv_driver_names()):
+            hvbench.write_figures(hvres)
+    if fails:
+        log("FAIL:\n  " + "\n  ".join(fails))
+        return 1
+    log("PASS: post-layout verdicts")
+    return 0
+
+
+def check(cells, sim=True):
     t_all = time.time()
     n = len(cells)
     results = {}
@@ -461,38 +507,22 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
             arr.append(a)
             log(f"[array {k}/{len(arrays)}] {a['array']}: magic DRC {a['magic_drc']}, KLayout DRC {a['klayout_drc']}"
                 + (f", LVS {a['lvs']}" if a["lvs"] else ""))
-    from . import char
-    drivers = [c for c in cells if c in slices.driver_names()]
-    clamps = [c for c in cells if c in slices.clamp_names()]
-    simres = char.characterize(drivers, list(corners), char.vectors(liberty=False), tag="post")
     fails = []
     rows = []
-    from . import tristate, clamp, receiver
-
-    def bench(tag, what, names, run_all, verdict, ok_msg):
-        """Run a bench at the check corners; a failed verdict fails the cell."""
-        res = run_all(names, list(corners), tag="post") if names else {}
-        for c in names:
-            for corner in corners:
-                m = res[c][corner]
-                ok, why = verdict(c, m)
-                results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-                log(f"[{tag}] {c} {corner}: " + (ok_msg(m) if ok else "; ".join(why)))
-                if not ok:
-                    fails.append(f"{c} {what} bench {corner}: {'; '.join(why)}")
-
-    bench("clamp", "clamp", clamps, clamp.run_all, lambda c, m: clamp.verdict(m, c),
-          lambda m: "off under the slow ramp, on under the fast ramp / beyond the rails")
-    bench("receiver", "receiver", [c for c in drivers if slices.load(c)[2].kind == "receiver"],
-          receiver.run_all, receiver.verdict,
-          lambda m: (f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V, "
-                     f"pull {max(m['i_pad_at_0'], m['i_pad_at_vdd']) * 1e6:.2f} uA"))
-    bench("tristate", "tri-state", [c for c in drivers if slices.load(c)[2].kind == "tristate"],
-          tristate.run_all, lambda c, m: tristate.verdict(m), lambda m: "enable / Z / no shoot-through ok")
+    if sim:
+        from .char import engine
+        simcells = [c for c in cells if has_bench(c)]
+        if simcells:
+            engine.characterize(simcells, CHECK_CORNERS)
+    for c, cn, ok, why, said in (postlayout_verdicts(cells) if sim else []):
+        results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
+        log(f"[post-layout] {c} {cn}: " + (said if ok else "; ".join(why)))
+        if not ok:
+            fails.append(f"{c} post-layout {cn}: {'; '.join(why)}")
     # 3.3 V drivers: the level-shifted output follows A with the I/O swing at
     # 5, 10 and 25 pF (hvbench: kit-named corners, typical and slow)
     from . import hvbench
-    hvd = [c for c in cells if c in slices.hv_driver_names()]
+    hvd = [c for c in cells if c in slices.hv_driver_names()] if sim else []
     hvres = hvbench.run_all(hvd, list(hvbench.CHECK)) if hvd else {}
     for c in hvd:
         results[c]["hv"] = hvres[c]
@@ -512,15 +542,6 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
         hvbench.write_figures(hvres)
     for c in cells:
         r = results[c]
-        r["sim"] = {}
-        for corner in (corners if c in drivers else ()):
-            # a receiver drives core logic: it is held to 10 and 100 inverter loads
-            rx = slices.load(c)[2].kind == "receiver"
-            for n_ in (loads[:2] if rx else loads):
-                m = sim.figures(simres[corner].get(c, {}).get(f"proof{n_}", {}))
-                r["sim"][f"{corner}:{n_}"] = m
-                if not sim.works(m):
-                    fails.append(f"{c} post-layout sim {corner} load {n_}: output does not follow input")
         if r["magic_drc"]:
             fails.append(f"{c}: Magic DRC {r['magic_drc']} {r['magic_why']}")
         if r["klayout_drc"]:
@@ -542,15 +563,10 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
         json.dump(dict(cells=rows, arrays=arr, fails=fails), f, indent=1, sort_keys=True, default=str)
     # summary table
     log("")
-    log(f"{'cell':20s} {'MagicDRC':>8s} {'KLDRC':>6s} {'LVS':>8s} {'net check':>9s} " +
-        " ".join(f"{c + ' tpLH/tpHL (ps) N=100':>22s}" for c in corners))
+    log(f"{'cell':20s} {'MagicDRC':>8s} {'KLDRC':>6s} {'LVS':>8s} {'net check':>9s} {'post-layout':>11s}")
     for r in rows:
-        s = []
-        for corner in (corners if r["cell"] in drivers else ()):
-            m = r["sim"][f"{corner}:100"]
-            s.append(f"{(m.get('tplh') or 0) * 1e12:10.1f}/{(m.get('tphl') or 0) * 1e12:<10.1f} ")
         log(f"{r['cell']:20s} {r['magic_drc']:8d} {r['klayout_drc']:6d} {r['lvs'] or '-':>8s} "
-            f"{r.get('net_check', '-'):>9s} " + " ".join(s))
+            f"{r.get('net_check', '-'):>9s} {r.get('bench', '-'):>11s}")
     for a in arr:
         log(f"{a['array']:28s} {a['magic_drc']:8d} {a['klayout_drc']:6d} {a['lvs'] or '':>8s}")
     log(f"[check] total {time.time() - t_all:.1f} s")
@@ -563,13 +579,17 @@ def check(cells, corners=("tt", "ss"), loads=(10, 100, 1000)):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.flow")
-    ap.add_argument("step", choices=["build", "check", "all"])
+    ap.add_argument("step", choices=["build", "check", "all", "postlayout"])
+    ap.add_argument("--no-sim", action="store_true",
+                    help="layout checks only (the sign-off simulates in its characterization stage)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     from . import iocells, iocheck
     cells = [c for c in a.cells if not iocells.is_io(c)] if a.cells else slices.cell_names()
     pads = [c for c in a.cells if iocells.is_io(c)] if a.cells else iocells.names()
     try:
+        if a.step == "postlayout":
+            return postlayout(cells)
         if a.step in ("build", "all"):
             if a.cells:
                 if cells:
@@ -579,7 +599,7 @@ def main(argv=None):
             else:
                 build_all()
         if a.step in ("check", "all"):
-            rc = check(cells) if cells else 0
+            rc = check(cells, sim=not a.no_sim) if cells else 0
             rc_pads = iocheck.run(pads) if pads else 0
             return rc or rc_pads
     except InputError as e:

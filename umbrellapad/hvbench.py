@@ -152,11 +152,12 @@ def rx_parts(cells, c, loads=RX_LOADS):
     more instance (10 inverters) on a DC source swept up and then down gives
     the input thresholds (the sweep starts each point from the last solution,
     so a hysteresis would show)."""
-    from . import slices, sim
+    from . import slices
     t2 = RX_T1 + RX_THALF
     tstop = RX_T1 + 2 * RX_THALF
     vc, vi = c.vccd, c.vddio
-    ckt = [sim.INV1, f"VP p 0 PWL(0 0 {RX_T1} 0 {RX_T1 + RX_TR / 0.8} {vi} {t2} {vi} {t2 + RX_TR / 0.8} 0)",
+    from .char.benches.timing import INV1
+    ckt = [INV1, f"VP p 0 PWL(0 0 {RX_T1} 0 {RX_T1 + RX_TR / 0.8} {vi} {t2} {vi} {t2 + RX_TR / 0.8} 0)",
            "VT pt 0 DC 0", f"VCCL vccl 0 {vc}"]
     ms, mr = [], []
     for k, cell in enumerate(cells):

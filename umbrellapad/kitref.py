@@ -26,8 +26,31 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import ROOT, sim, tools
-from .char import PROOF_LOADS, PROOF_TR
+from . import ROOT, tools
+from . import corners as C
+from .char.grids import PROOF_LOADS, PROOF_TR
+from .char.benches.timing import figures as _vfig, works as _vworks
+
+
+class _Sim:
+    """The characterization's per-vector figures, under the names this module uses."""
+    VDD = C.TYPICAL.vdd
+    CORNERS = tuple(c.name for c in C.ALL)
+    THALF = 0.0
+
+    @staticmethod
+    def figures(m):
+        f = _vfig(m, _Sim.VDD)
+        f["ipeak_vdd_r"], f["ipeak_vdd_f"] = m["ipk_vdd_r"], m["ipk_vdd_f"]
+        f["ipeak_vss_r"], f["ipeak_vss_f"] = m["ipk_vss_r"], m["ipk_vss_f"]
+        return f
+
+    @staticmethod
+    def works(m):
+        return _vworks(m, _Sim.VDD)
+
+
+sim = _Sim
 
 OUT = os.path.join(ROOT, "build", "kitref")
 REF = os.path.join(tools.PDK_ROOT, tools.PDK, "libs.ref")
@@ -167,7 +190,10 @@ def nearest(drive_w, kit):
 
 
 # ---------------------------------------------------------------- (a) clkbufs
-def clkbuf_session(corner):
+def _clkbuf_worker(corner_name):
+    from .char.ngspice import Session
+    from .char.benches import timing
+    corner = C.get(corner_name)
     os.makedirs(OUT, exist_ok=True)
     wp = os.path.join(OUT, "kref_clkbuf.spice")
     L = ["* wrappers: the kit's clkbufs (netlist included where it lies) on the bench pins",
@@ -175,16 +201,25 @@ def clkbuf_session(corner):
     for n in CLKBUFS:
         L += [f".subckt {wrap(n)} A PAD VDD VSS",
               f"X0 A VSS VSS VDD VDD PAD {clkbuf(n)}", ".ends"]
-    with open(wp, "w") as f:
+    with open(wp + ".tmp", "w") as f:
         f.write("\n".join(L) + "\n")
-    items = [(wrap(n), wp, ["A", "PAD", "VDD", "VSS"]) for n in CLKBUFS]
-    for c in OURS:
-        cdl = os.path.join(ROOT, "cells", c, f"{c}.cdl")
-        items.append((c, cdl, ["A", "PAD", "VDD", "VSS"]))
+    os.replace(wp + ".tmp", wp)
+    roles = {"A": "a", "PAD": "pad", "VDD": "vdd", "VSS": "vss"}
+    items = [(wrap(n), wp) for n in CLKBUFS] + [(c, os.path.join(ROOT, "cells", c, f"{c}.cdl")) for c in OURS]
     vecs = [(f"proof{n}", PROOF_TR, n, 0.0) for n in PROOF_LOADS] + [C1P]
-    deck = os.path.join(OUT, f"kref_clkbuf_{corner}.spice")
-    sim.deck(items, corner, vecs, deck)
-    return sim.run(deck, OUT)
+    sess = Session.get()
+    out = {}
+    for name, net in items:
+        out[name] = timing.run_all(sess, name, corner, {}, vecs=vecs, ref=(net, name, roles))
+    return out
+
+
+def clkbuf_session(corner):
+    """The kit's clkbufs and our hand CDLs (schematic) in the characterization's
+    timing bench, one session (its own process) at the corner."""
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
+        return ex.submit(_clkbuf_worker, corner if isinstance(corner, str) else corner.name).result()
 
 
 # ---------------------------------------------------------------- (b) gpiov2

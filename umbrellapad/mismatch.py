@@ -1,297 +1,184 @@
-"""Local mismatch (Monte Carlo) on the drivers, tt corner, post-extraction.
+"""Local mismatch (Monte Carlo) on the drivers, post-extraction.
 
 The kit's core fets carry a per-instance Vth mismatch term
   sw_mm_vth0_* * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1,1) / sqrt(l*w*mult)
 in their subcircuit (.param of sky130_fd_pr__nfet_01v8 / __pfet_01v8), so every
 finger of the Magic-extracted netlists draws its own value.  With
-MC_MM_SWITCH=1 (mismatch_factor=1, the kit's tt_mm section) each `reset` in a
-.control `repeat` loop re-expands the circuit and draws new values; `setseed N`
-before the loop makes a session repeatable.
+MC_MM_SWITCH=1 (mismatch_factor=1, the kit's tt_mm section) every `reset`
+re-expands the circuit and draws new values; `setseed N` before the circuit is
+loaded makes a chunk of samples repeatable.
 
-Run groups: one circuit per drive x holds umb_drv_sym_xN, _sf_xN and _sr_xN,
-each with its own rails and its own load, so sample k of every cell comes from
-the same run (independent draws per instance): the asymmetric driver's sample k
-is paired with the symmetric driver's sample k.  The samples of a drive are
-split into fixed chunks (CHUNK samples, seed = f(corner, drive, chunk)), one
-ngspice session per chunk, sessions in parallel: the numbers do not depend on
-the number of cores.
+Engine: the characterization's (umbrellapad.char): one ngspice session per
+worker process, each cell in a circuit of its own, the same step control
+(gear, reltol 1e-5, trtol 1) and settle checks as the Liberty grid.  Samples
+of a cell are split into fixed chunks (CHUNK samples, seed = f(corner, cell,
+chunk)), so the numbers do not depend on the number of cores.  The
+asymmetric driver's sample k is compared with the symmetric driver's sample k
+(independent draws of both).
 
-Bench (as the proof bench of sim.py, shortened): 100 ps input (10-90 %),
-load of NLOAD minimum inverters = one real INV1 plus a CCCS drawing (N-1)x its
-input current.  The load inverter's fets get mult=NLOAD: in the kit's model
-`mult` only divides the mismatch term (the device itself is not multiplied),
-so the one simulated inverter carries the mismatch of the mean of N independent
-inverters, not one draw copied N times.  Window: A rises at T1, falls at
-T1 + THALF, stop at T1 + 2*THALF (THALF = 1.2 ns; the slowest edge at 100 loads
-settles within ~0.6 ns).
+Bench: the proof bench (umbrellapad.char.benches.timing): 100 ps input
+(10-90 %), load of NLOAD minimum inverters = one real INV1 plus a CCCS drawing
+(N-1)x its input current; the window is the characterization's accepted window
+of that vector at that corner, and a sample is accepted only when its output
+settles within 1 % of the rail (else the window is doubled, then an error).
 
-  python -m umbrellapad.mismatch [--samples 200] [--corners tt] [--jobs N]
-writes build/mismatch/mismatch.csv, build/mismatch/mismatch_hist.png and
-reports/mismatch.md."""
+  python -m umbrellapad.mismatch [--samples 200] [--corners tt_025C_1v80] [--jobs N]
+writes build/mismatch/mismatch.csv, build/mismatch/mismatch_hist.png,
+reports/mismatch.md and the figure rows (group mismatch: fast-edge
+3 sigma / mean <= 5 % under mismatch)."""
 import argparse
 import csv
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import ROOT, sim, tools
+from . import ROOT, figures as FIG
+from . import corners as C
+from .char import grids
 
 OUT = os.path.join(ROOT, "build", "mismatch")
 DRIVES = (1, 2, 4)
 KINDS = ("sym", "sf", "sr")
 NLOAD = 100
-TR = 100e-12
-T1 = 0.1e-9
-THALF = 1.2e-9
-TSTOP = T1 + 2 * THALF
-TSTEP = 20e-12
 CHUNK = 25
 SAMPLES = 200
+CI_SAMPLES = 25              # what `make test` runs (the figure row states the count)
 BASE_SEED = 1000
 NREPEAT = 3
 NNOM = 2
-VDD = sim.VDD
-QUANTITIES = ("tplh", "tphl", "ivdd_r", "ivdd_f", "ivss_r", "ivss_f", "vhi", "vlo")
+SIGMA_TARGET = 0.05          # fast-edge 3 sigma / mean
 # slow edge ("r"/"f") and fast-edge delay of each kind
 SLOW = {"sf": "f", "sr": "r"}
 FAST = {"sym": ("tplh", "tphl"), "sf": ("tplh",), "sr": ("tphl",)}
 
-
-def model_lines(corner, mm):
-    lines = sim.model_lines(corner)
-    lines[0] = (f".param MC_MM_SWITCH={int(mm)} MC_PR_SWITCH=0 corner_factor=1 "
-                "process_mc_factor=1 mismatch_factor=1")
-    return lines
+FIG.register("mismatch", "make mismatch (make test: a reduced sample count)")
 
 
 def cell_name(kind, x):
     return f"umb_drv_{kind}_x{x}"
 
 
-def snapshot(cells, dest):
-    """Copy the R+C netlists once, so every session reads the same files even if
-    a concurrent build rewrites build/cells."""
-    from .char import rc_netlist, pins_of
-    os.makedirs(dest, exist_ok=True)
-    items = []
-    for c in cells:
-        src = rc_netlist(c)
-        dst = os.path.join(dest, os.path.basename(src))
-        shutil.copyfile(src, dst)
-        with open(dst) as f:
-            complete = ".ends" in f.read().lower()
-        if not complete:
-            raise tools.ToolError(f"{src} looks incomplete (no .ends): is a build running?")
-        items.append((c, dst, pins_of(dst, c)))
-    return items
+def mm_lines(corner, mm):
+    lines = C.model_lines(corner)
+    lines[0] = (f".param MC_MM_SWITCH={int(mm)} MC_PR_SWITCH=0 corner_factor=1 "
+                "process_mc_factor=1 mismatch_factor=1")
+    return lines
 
 
-def deck(items, corner, nsamp, seed, out_path, mm=1, nload=NLOAD):
-    """items: [(cell, netlist, pins)]; nsamp transient runs, each after a reset."""
-    t2 = T1 + THALF
-    L = [f"* umbrellapad mismatch, corner {corner}, MC_MM_SWITCH={int(mm)}, seed {seed}"]
-    L += model_lines(corner, mm)
-    L.append(f""".subckt umb_mm_load_inv1 a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 mult={nload}
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 mult={nload}
-.ends""")
-    for p in sorted(set(p for (_, p, _) in items)):
-        L.append(f".include {p}")
-    L.append(f"VA a 0 DC 0 PWL(0 0 {T1} 0 {T1 + TR / 0.8} {VDD} {t2} {VDD} {t2 + TR / 0.8} 0)")
-    L.append(f"VDDL vddl 0 {VDD}")
-    for k, (name, _, pins) in enumerate(items):
-        conn = {"A": "a", "PAD": f"pad{k}", "VDD": f"vdd{k}", "VSS": f"vss{k}"}
-        L.append(f"VDD{k} vdd{k} 0 {VDD}")
-        L.append(f"VSS{k} vss{k} 0 0")
-        L.append(f"X{k} " + " ".join(conn[p] for p in pins) + f" {name}")
-        L.append(f"VS{k} pad{k} lg{k} 0")
-        L.append(f"XL{k} lg{k} lo{k} vddl 0 umb_mm_load_inv1")
-        L.append(f"FL{k} pad{k} 0 VS{k} {nload - 1}")
-    L.append(".control")
-    L.append("set noaskquit")
-    L.append("option method=gear noinit")
-    L.append(f"setseed {seed}")
-    L.append(f"repeat {nsamp}")
-    L.append("reset")
-    L.append(f"tran {TSTEP} {TSTOP}")
-    L.append('echo "MMSAMPLE"')
-    for k, (name, _, _) in enumerate(items):
-        p = f"v(pad{k})"
-        m = {"tplh": f"trig v(a) val={VDD/2} rise=1 targ {p} val={VDD/2} rise=1",
-             "tphl": f"trig v(a) val={VDD/2} fall=1 targ {p} val={VDD/2} fall=1",
-             "ivdd_r": f"min i(vdd{k}) from={T1} to={t2}",
-             "ivdd_f": f"min i(vdd{k}) from={t2} to={TSTOP}",
-             "ivss_r": f"max i(vss{k}) from={T1} to={t2}",
-             "ivss_f": f"max i(vss{k}) from={t2} to={TSTOP}",
-             "vhi": f"find {p} at={t2 - 0.05e-9}",
-             "vlo": f"find {p} at={TSTOP - 0.05e-9}"}
-        for q, expr in m.items():
-            L.append(f"meas tran {q} {expr}")
-            L.append(f'echo "MM {name}:{q} $&{q}"')
-    L.append("destroy all")
-    L.append("end")
-    L.append("quit")
-    L.append(".endc")
-    L.append(".end")
-    with open(out_path, "w") as f:
-        f.write("\n".join(L) + "\n")
-
-
-def parse(txt):
-    """-> list of samples, each {cell: {quantity: value or None}}."""
-    samples = []
-    for ln in txt.splitlines():
-        if ln.startswith("MMSAMPLE"):
-            samples.append({})
-        elif ln.startswith("MM ") and samples:
-            m = re.match(r"MM (\S+):(\w+) (\S+)", ln)
-            if not m:
-                continue
-            cell, q, v = m.groups()
-            try:
-                val = float(v)
-            except ValueError:
-                val = None
-            samples[-1].setdefault(cell, {})[q] = val
-    return samples
+def circuit(cell, corner, mm):
+    from .char.benches import timing
+    txt = timing.circuit(cell, corner, "fet")
+    head = C.model_lines(corner)
+    return txt.replace("\n".join(head), "\n".join(mm_lines(corner, mm)), 1)
 
 
 def run_session(args):
-    """One ngspice session: (tag, items, corner, nsamp, seed, mm) -> (tag, samples, seconds).
-    Progress: ngspice's output is followed and every finished sample reported."""
-    tag, items, corner, nsamp, seed, mm, workdir, progress = args
-    os.makedirs(workdir, exist_ok=True)
-    path = os.path.join(workdir, f"{tag}.spice")
-    deck(items, corner, nsamp, seed, path, mm=mm)
-    log = path + ".log"
-    # ngspice starts 2 OpenMP threads unless `num_threads` is set before the circuit is
-    # read (OMP_NUM_THREADS is overridden); with more threads than free cores every
-    # device-load barrier waits for a descheduled thread (6x slower, same numbers)
-    init = os.path.join(workdir, ".spiceinit")
-    if not os.path.exists(init):              # atomic: sessions share the folder
-        with open(f"{init}.{os.getpid()}", "w") as f:
-            f.write("set num_threads=1\n")
-        os.replace(f"{init}.{os.getpid()}", init)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    """One chunk: (tag, cell, corner name, nsamp, seed, mm) -> (tag, [measures], seconds).
+    The worker's ngspice session loads the cell's circuit after `setseed`."""
+    tag, cell, corner_name, nsamp, seed, mm = args
+    from .char.ngspice import Session
+    from .char.engine import load
+    from .char.benches import timing
+    from .char.measure import Ctx
+    corner = C.get(corner_name)
+    sess = Session.get()
     t0 = time.time()
-    done = 0
-    with open(log, "w") as f:
-        p = subprocess.Popen(["ngspice", "-b", path], cwd=workdir, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True, env=env)
-        for ln in p.stdout:
-            f.write(ln)
-            if ln.startswith("MMSAMPLE"):
-                done += 1
-                if progress and (done % progress == 0 or done == nsamp):
-                    print(f"[mismatch] session {tag}: {done}/{nsamp} samples "
-                          f"({time.time() - t0:.0f} s)", flush=True)
-        p.stdout.close()
-        _, status, ru = os.wait4(p.pid, 0)
-        p.returncode = rc = os.waitstatus_to_exitcode(status)
-        cpu = ru.ru_utime + ru.ru_stime
-    with open(log) as f:
-        samples = parse(f.read())
-    if len(samples) != nsamp:
-        raise tools.ToolError(f"ngspice session {tag} (rc={rc}) gave {len(samples)}/{nsamp} "
-                              f"samples; see {log}")
-    return tag, samples, time.time() - t0, cpu
-
-
-def figures(m):
-    """Peaks (A, positive) and delays (s) of one cell in one sample."""
-    f = sim.figures({k: v for k, v in m.items() if k in ("ivdd_r", "ivdd_f", "ivss_r", "ivss_f")})
-    f.update({k: m.get(k) for k in ("tplh", "tphl")})
-    f["works"] = (m.get("vhi") is not None and m.get("vlo") is not None and m["vhi"] > 0.9 * VDD
-                  and m["vlo"] < 0.1 * VDD and bool(m.get("tplh")) and bool(m.get("tphl"))
-                  and 0 < m["tplh"] < THALF and 0 < m["tphl"] < THALF)
-    return f
+    W0 = load(cell, corner.name)["timing"][f"proof{NLOAD}"]["W"]
+    sess.cmd(f"setseed {seed}")
+    sess.load(circuit(cell, corner, mm), f"{cell} mismatch {tag}")
+    out = []
+    try:
+        for k in range(nsamp):
+            sess.cmd("reset")
+            ctx = Ctx(cell, corner.name, f"{tag} sample {k}")
+            W = W0
+            for _ in range(timing.MAX_TRIES):
+                m, ok = timing.run_vector(sess, corner, ctx, grids.PROOF_TR, NLOAD, 0.0, W)
+                if ok:
+                    break
+                W *= 2
+            else:
+                ctx.fail("settle", f"output not settled in a {W * 1e9:.3g} ns window")
+            out.append({q: m[q] for q in ("tplh", "tphl", "ipk_vdd_r", "ipk_vdd_f", "ipk_vss_r", "ipk_vss_f")})
+    finally:
+        sess.unload()
+    return tag, out, time.time() - t0
 
 
 def usable_cpus():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0))
 
 
-def drive_of(tag):
-    return int(tag.split("_x")[1].split("_")[0])
-
-
-def sessions(corners, samples, items_of):
-    """Session plan: per corner and drive, ceil(samples/CHUNK) mismatch chunks
-    (seed fixed per corner, drive and chunk); plus per corner and drive one
-    nominal session (MC_MM_SWITCH=0, NNOM samples: must all be equal) and one
-    repeat of the start of chunk 0 (same seed, NREPEAT samples: must be equal)."""
+def sessions(corners, samples):
+    """Per corner and cell: ceil(samples/CHUNK) mismatch chunks (seed fixed per
+    corner, cell and chunk), one nominal chunk (MC_MM_SWITCH=0, NNOM samples: must
+    all be equal) and one repeat of the start of chunk 0 (same seed: must be equal)."""
     plan, extra = [], []
     nch = math.ceil(samples / CHUNK)
     for ci, corner in enumerate(corners):
         for x in DRIVES:
-            for j in range(nch):
-                n = min(CHUNK, samples - j * CHUNK)
-                seed = BASE_SEED + 10000 * ci + 100 * x + j
-                plan.append((f"{corner}_x{x}_c{j}", items_of[x], corner, n, seed, 1, OUT, 5))
-            extra.append((f"nom_{corner}_x{x}", items_of[x], corner, NNOM, BASE_SEED, 0,
-                          os.path.join(OUT, "nominal"), 0))
-            extra.append((f"repeat_{corner}_x{x}_c0", items_of[x], corner, min(NREPEAT, samples),
-                          BASE_SEED + 10000 * ci + 100 * x, 1, os.path.join(OUT, "repeat"), 0))
+            for ki, kind in enumerate(KINDS):
+                cell = cell_name(kind, x)
+                for j in range(nch):
+                    n = min(CHUNK, samples - j * CHUNK)
+                    seed = BASE_SEED + 10000 * ci + 1000 * ki + 100 * x + j
+                    plan.append((f"{corner.name}_{cell}_c{j}", cell, corner.name, n, seed, 1))
+                extra.append((f"nom_{corner.name}_{cell}", cell, corner.name, NNOM, BASE_SEED, 0))
+                extra.append((f"repeat_{corner.name}_{cell}_c0", cell, corner.name, min(NREPEAT, samples),
+                              BASE_SEED + 10000 * ci + 1000 * ki + 100 * x, 1))
     return plan, extra
 
 
-def sample_row(corner, x, index, seed, s):
-    r = dict(corner=corner, drive=x, sample=index, seed=seed)
+def sample_row(corner, x, index, by_kind):
+    r = dict(corner=corner, drive=x, sample=index)
     for kind in KINDS:
-        f = figures(s.get(cell_name(kind, x), {}))
-        r[f"{kind}_tplh_ps"] = (f["tplh"] or math.nan) * 1e12
-        r[f"{kind}_tphl_ps"] = (f["tphl"] or math.nan) * 1e12
+        m = by_kind[kind]
+        r[f"{kind}_tplh_ps"] = m["tplh"] * 1e12
+        r[f"{kind}_tphl_ps"] = m["tphl"] * 1e12
         for e in ("r", "f"):
-            r[f"{kind}_ipk_{e}_mA"] = f[f"ipeak_{e}"] * 1e3
-        r[f"{kind}_works"] = f["works"]
+            r[f"{kind}_ipk_{e}_mA"] = max(m[f"ipk_vdd_{e}"], m[f"ipk_vss_{e}"]) * 1e3
+        r[f"{kind}_works"] = m["tplh"] > 0 and m["tphl"] > 0
     return r
 
 
 def simulate(corners, samples, jobs):
-    cells = [cell_name(k, x) for x in DRIVES for k in KINDS]
-    items = snapshot(cells, os.path.join(OUT, "netlists"))
-    by = {c: it for c, it in zip(cells, items)}
-    items_of = {x: [by[cell_name(k, x)] for k in KINDS] for x in DRIVES}
-    plan, extra = sessions(corners, samples, items_of)
+    plan, extra = sessions(corners, samples)
     allp = plan + extra
-    jobs = min(jobs, len(allp))
-    print(f"[mismatch] {len(cells)} cells, {samples} samples per cell, corners {','.join(corners)}: "
-          f"{len(plan)} ngspice sessions of <= {CHUNK} samples (+ {len(extra)} short nominal/repeat "
-          f"sessions), {jobs} in parallel", flush=True)
+    jobs = max(1, min(jobs, len(allp)))
+    print(f"[mismatch] {len(DRIVES) * len(KINDS)} cells, {samples} samples per cell, corners "
+          f"{','.join(c.name for c in corners)}: {len(plan)} chunks of <= {CHUNK} samples "
+          f"(+ {len(extra)} short nominal/repeat chunks), {jobs} sessions in parallel", flush=True)
     res = {}
-    cpu_total = 0.0
+    t0 = time.time()
+    cpu = 0.0
     with ProcessPoolExecutor(jobs) as ex:
-        # the heaviest circuits (x4) first, so that no long session is left for the end
-        futs = [ex.submit(run_session, a) for a in sorted(plan, key=lambda a: -drive_of(a[0]))]
-        futs += [ex.submit(run_session, a) for a in extra]
+        # the heaviest circuits (x4) first, so that no long chunk is left for the end
+        order = sorted(plan, key=lambda a: -int(a[1].rsplit("_x", 1)[1])) + extra
+        futs = [ex.submit(run_session, a) for a in order]
         for k, fu in enumerate(as_completed(futs), 1):
-            tag, smp, dt, cpu = fu.result()
+            tag, smp, dt = fu.result()
             res[tag] = smp
-            cpu_total += cpu
-            print(f"[mismatch] session {tag} done ({len(smp)} samples, {dt:.1f} s, cpu {cpu:.1f} s); "
-                  f"{k}/{len(allp)} sessions finished", flush=True)
-    # reassemble in plan order: sample index = chunk * CHUNK + position
-    rows = []
-    for (tag, _, corner, _, seed, _, _, _) in plan:
-        j = int(tag.rsplit("_c", 1)[1])
-        rows += [sample_row(corner, drive_of(tag), j * CHUNK + i, seed, s) for i, s in enumerate(res[tag])]
-    checks = []
+            cpu += dt
+            print(f"[mismatch {k}/{len(allp)}] {tag}: {len(smp)} samples, {dt:.1f} s "
+                  f"(elapsed {time.time() - t0:.0f} s)", flush=True)
+    nch = math.ceil(samples / CHUNK)
+    rows, checks = [], []
     for corner in corners:
         for x in DRIVES:
-            nom = res[f"nom_{corner}_x{x}"]
-            rep = res[f"repeat_{corner}_x{x}_c0"]
-            checks.append(dict(corner=corner, drive=x, nominal=sample_row(corner, x, -1, 0, nom[0]),
-                               off_equal=all(v == nom[0] for v in nom[1:]),
-                               repeat_equal=rep == res[f"{corner}_x{x}_c0"][:len(rep)], nrep=len(rep)))
-    return rows, checks, jobs, len(allp), cpu_total
+            per = {kind: sum((res[f"{corner.name}_{cell_name(kind, x)}_c{j}"] for j in range(nch)), [])
+                   for kind in KINDS}
+            rows += [sample_row(corner.name, x, i, {k: per[k][i] for k in KINDS}) for i in range(samples)]
+            nom = {k: res[f"nom_{corner.name}_{cell_name(k, x)}"] for k in KINDS}
+            checks.append(dict(corner=corner.name, drive=x,
+                               nominal=sample_row(corner.name, x, -1, {k: nom[k][0] for k in KINDS}),
+                               off_equal=all(all(v == nom[k][0] for v in nom[k][1:]) for k in KINDS),
+                               repeat_equal=all(res[f"repeat_{corner.name}_{cell_name(k, x)}_c0"]
+                                                == res[f"{corner.name}_{cell_name(k, x)}_c0"][:NREPEAT]
+                                                for k in KINDS),
+                               nrep=min(NREPEAT, samples)))
+    return rows, checks, jobs, len(allp), cpu
 
 
 def stats(v):
@@ -377,21 +264,19 @@ def report(delay, adv, checks, samples, corners, wall, cpu, jobs, nsess, path):
          "- Models: the kit's continuous core-fet models with `MC_MM_SWITCH=1 mismatch_factor=1`",
          "  (what the kit's `tt_mm` section sets): a per-instance AGAUSS Vth term on every fet finger",
          "  of the Magic **R+C-extracted** netlists (the netlist level of the proof; not reduced).",
-         f"- Corner(s): {', '.join(corners)}; 1.80 V, 25 C; {samples} samples per driver.",
-         f"- Bench: the proof bench with a shorter window, {THALF * 1e9:.1f} ns per edge "
-         f"({TSTOP * 1e9:.1f} ns transient instead of 16.2 ns; TSTEP {TSTEP * 1e12:.0f} ps, gear):",
-         f"  100 ps input (10-90 %), load of {NLOAD} minimum inverters (one INV1 + a CCCS drawing",
-         f"  {NLOAD - 1}x its input current). The load fets get `mult={NLOAD}`: in the kit's models `mult`",
-         "  only divides the mismatch term, so the load carries the mismatch of the mean of",
-         f"  {NLOAD} independent inverters rather than one draw copied {NLOAD} times.",
-         "- One circuit per drive holds sym, sf and sr, each with its own rails, load and independent",
-         "  draws; sample k of an asymmetric driver is paired with sample k of the symmetric one.",
-         f"- Sessions: {nsess} ngspice sessions (chunks of <= {CHUNK} samples in a `repeat` loop with",
-         "  `reset`, `setseed` fixed per corner, drive and chunk, so the numbers do not depend on the",
-         f"  number of cores; plus the short checks below), {jobs} in parallel.",
+         f"- Corner(s): {', '.join(corners)}; {samples} samples per driver.",
+         "- Bench and step control: the characterization's proof bench and engine (gear, reltol 1e-5,",
+         f"  trtol 1; settle check): 100 ps input (10-90 %), load of {NLOAD} minimum inverters (one INV1 +",
+         f"  a CCCS drawing {NLOAD - 1}x its input current).  The load inverter is one draw (the CCCS copies",
+         "  its current), so the load's own spread is that of one inverter.",
+         "- Each driver is a circuit of its own; sample k of an asymmetric driver is compared with",
+         "  sample k of the symmetric one (independent draws of both).",
+         f"- Sessions: {nsess} chunks (<= {CHUNK} samples each: `setseed` fixed per corner, cell and chunk,",
+         "  then `reset` per sample, so the numbers do not depend on the number of cores; plus the",
+         f"  short checks below), {jobs} sessions in parallel.",
          f"- Wall time of this run: **{wall:.0f} s** with {jobs} parallel sessions on {usable_cpus()} "
          f"usable cores (of {os.cpu_count()});",
-         f"  ngspice CPU time summed over all sessions {cpu:.0f} s (about {cpu / 2:.0f} s of wall time on 2 cores).",
+         f"  session time summed over all chunks {cpu:.0f} s (about {cpu / 2:.0f} s of wall time on 2 cores).",
          f"- Seeded and repeatable: the first {nrep} samples of each drive's chunk 0, re-run in a new",
          f"  session with the same seed: **{'identical' if rep_ok else 'DIFFERENT'}** (every measure as printed).",
          f"- Mismatch active: spread > 0 below; with `MC_MM_SWITCH=0` ({NNOM} samples per drive) every",
@@ -423,23 +308,36 @@ def report(delay, adv, checks, samples, corners, wall, cpu, jobs, nsess, path):
     return allok and rep_ok and off_ok
 
 
+def figure_rows(delay, samples):
+    worst = max(delay, key=lambda d: 3 * d["sigma"] / d["mean"])
+    v = 3 * worst["sigma"] / worst["mean"]
+    return [dict(id="fast_edge_3sigma", figure=f"fast-edge delay 3 sigma / mean under local mismatch "
+                 f"({samples} samples per driver, worst driver and edge)", target=f"<= {SIGMA_TARGET:.0%}",
+                 value=f"{v:.2%}", met=v <= SIGMA_TARGET,
+                 worst=f"{worst['cell']} {worst['edge']} {worst['corner']}")]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.mismatch")
     ap.add_argument("--samples", type=int, default=SAMPLES)
-    ap.add_argument("--corners", default="tt")
+    ap.add_argument("--corners", default=C.TYPICAL.name)
     ap.add_argument("--jobs", type=int, default=usable_cpus())
+    ap.add_argument("--report", default=os.path.join(ROOT, "reports", "mismatch.md"),
+                    help="where the report goes (the sign-off's reduced run writes under build/)")
     a = ap.parse_args(argv)
-    corners = a.corners.split(",")
+    cs = C.select(a.corners)
+    corners = [c.name for c in cs]
     t0 = time.time()
     os.makedirs(OUT, exist_ok=True)
-    rows, checks, jobs, nsess, cpu = simulate(corners, a.samples, a.jobs)
+    rows, checks, jobs, nsess, cpu = simulate(cs, a.samples, a.jobs)
     write_csv(rows, os.path.join(OUT, "mismatch.csv"))
     plot(rows, corners[0], os.path.join(OUT, "mismatch_hist.png"))
     delay, adv = summarize(rows, checks, corners)
     wall = time.time() - t0
     os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
-    ok = report(delay, adv, checks, a.samples, corners, wall, cpu, jobs, nsess,
-                os.path.join(ROOT, "reports", "mismatch.md"))
+    os.makedirs(os.path.dirname(os.path.abspath(a.report)), exist_ok=True)
+    ok = report(delay, adv, checks, a.samples, corners, wall, cpu, jobs, nsess, a.report)
+    FIG.write("mismatch", figure_rows(delay, a.samples))
     for d in delay:
         print(f"[mismatch] {d['corner']} {d['cell']} {d['edge']}: nominal {d['nominal']:.1f} ps, "
               f"mean {d['mean']:.1f} ps, sigma {d['sigma']:.2f} ps ({d['works']}/{d['n']} working)")
@@ -450,7 +348,7 @@ def main(argv=None):
         print(f"[mismatch] {c['corner']} x{c['drive']}: same seed -> "
               f"{'identical' if c['repeat_equal'] else 'DIFFERENT'}; MC_MM_SWITCH=0 -> "
               f"{'no spread' if c['off_equal'] else 'SPREAD'}")
-    print(f"[mismatch] done in {wall:.0f} s (ngspice cpu {cpu:.0f} s); reports/mismatch.md, "
+    print(f"[mismatch] done in {wall:.0f} s (session time {cpu:.0f} s); reports/mismatch.md, "
           "build/mismatch/mismatch.csv, build/mismatch/mismatch_hist.png")
     return 0 if ok else 1
 

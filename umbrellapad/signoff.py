@@ -32,10 +32,15 @@ def stage(name, args):
 
 def main():
     t_all = time.time()
-    stages = [stage("build + check", ["umbrellapad.flow", "all"]),
+    stages = [stage("build + check", ["umbrellapad.flow", "all", "--no-sim"]),
               stage("characterization", ["umbrellapad.char"]),
+              stage("post-layout verdicts", ["umbrellapad.flow", "postlayout"]),
+              stage("Liberty sanity", ["umbrellapad.char.sanity"]),
               stage("proof", ["umbrellapad.proof"]),
+              stage("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report",
+                                           os.path.join(ROOT, "build", "reports", "mismatch_ci.md")]),
               stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"])]
+    tests_out = stages[-1]["out"]
     print("\n===== [signoff] summary\n")
     try:
         with open(os.path.join(ROOT, "build", "reports", "check.json")) as f:
@@ -82,12 +87,12 @@ def main():
     for f_ in fails_chk:
         print("  FAIL " + f_)
     tests = re.findall(r"^(test_\w+) \(([\w.]+)\)[^\n]*?(?:\n[^\n]*?)?\.\.\. (ok|FAIL|ERROR|skipped[^\n]*)",
-                       stages[3]["out"], re.M)
+                       tests_out, re.M)
     print(f"\n{'unit test':64s} result")
     print("-" * 72)
     for name, where, res in tests:
         print(f"{where.split('.', 1)[-1] + '.' + name if not where.endswith(name) else where:64s} {res}")
-    verdict = re.findall(r"^(Ran \d+ tests.*|OK.*|FAILED.*)$", stages[3]["out"], re.M)
+    verdict = re.findall(r"^(Ran \d+ tests.*|OK.*|FAILED.*)$", tests_out, re.M)
     print("unittest: " + "; ".join(verdict[-2:]) + " (tests whose output interleaves are counted there)")
     dm = os.path.join(ROOT, "build", "reports", "damage.md")
     if os.path.exists(dm):
@@ -96,9 +101,15 @@ def main():
     print(f"\n{'stage':24s} {'time (s)':>9s} result")
     for s in stages:
         print(f"{s['name']:24s} {s['t']:9.1f} {'ok' if s['rc'] == 0 else 'FAIL'}")
+    # the figures list: every stated target with its measured value; the rows not met
+    fig = stage("figures list", ["umbrellapad.figures"])
+    stages.append(fig)
     total = time.time() - t_all
     print(f"{'total':24s} {total:9.1f}")
     bad = [s["name"] for s in stages if s["rc"] != 0]
+    skipped = [t for t in tests if t[2].startswith("skipped")]
+    if skipped:
+        bad.append(f"{len(skipped)} skipped unit test(s): nothing may be skipped")
     os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
     with open(os.path.join(ROOT, "build", "reports", "signoff.json"), "w") as f:
         json.dump(dict(stages=[{k: v for k, v in s.items() if k != "out"} for s in stages],

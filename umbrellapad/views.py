@@ -1,26 +1,41 @@
-"""Write the timing views from the characterization: Liberty per corner,
-Verilog per cell, then the proof report.
+"""Write the views from the characterization: one Liberty file per corner
+(every slice), the Verilog of every slice, the LEF.
 
   python -m umbrellapad.views"""
 import os
 import sys
 
-from . import slices, sim, liberty, verilog, lef
-from .char import CHAR
+from . import ROOT, slices, lef, verilog
+from . import corners as C
+from .char import liberty
+from .char.engine import result_path
+
+
+def timing_cells():
+    return slices.driver_names()
+
+
+def liberty_cells():
+    """Every 1.8 V slice (the 3.3 V slices have their own corners)."""
+    return [c for c in slices.cell_names() if not slices.is_hv(c)]
 
 
 def main():
-    cells = slices.driver_names()
-    for corner in sim.CORNERS:
-        if not os.path.exists(os.path.join(CHAR, f"char_{corner}.json")):
-            print(f"error: build/char/char_{corner}.json missing: run `make char`", file=sys.stderr)
-            return 2
+    from .char.benches import names_for
+    cells = liberty_cells()
+    missing = [(c, k.name) for k in C.ALL for c in cells if names_for(c) and not os.path.exists(result_path(c, k.name))]
+    if missing:
+        print(f"error: no characterization for {len(missing)} (cell, corner) pairs, e.g. {missing[0]}: "
+              "run `make char`", file=sys.stderr)
+        return 2
+    for corner in C.ALL:
         p = liberty.write(corner, cells)
-        print(f"[views] {os.path.relpath(p)}")
+        print(f"[views] {os.path.relpath(p, ROOT)}")
     lef.write_views(slices.cell_names(), committed=True)
     print("[views] cells/*/*.lef")
-    for p in verilog.write(cells) + verilog.write_frames(slices.frame_names() + slices.clamp_names()):
-        print(f"[views] {os.path.relpath(p)}")
+    for p in (verilog.write(timing_cells()) + verilog.write_frames(slices.frame_names() + slices.clamp_names())
+              + verilog.write_hv(slices.hv_names())):
+        print(f"[views] {os.path.relpath(p, ROOT)}")
     return 0
 
 

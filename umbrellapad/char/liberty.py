@@ -13,11 +13,11 @@ import json
 import math
 import os
 
-from ... import ROOT
-from ... import corners as C
-from ... import slices
-from .. import grids
-from ..engine import load
+from .. import ROOT
+from .. import corners as C
+from .. import slices
+from . import grids
+from .engine import load
 
 LIBDIR = os.path.join(ROOT, "lib")
 

@@ -15,7 +15,7 @@ import math
 import os
 import sys
 
-from ... import ROOT
+from .. import ROOT
 from . import libread
 
 DELAY = ("cell_rise", "cell_fall")

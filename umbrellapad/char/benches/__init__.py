@@ -20,12 +20,14 @@ def register(b):
 def kind(cell):
     if cell not in slices.cell_names():
         raise InputError("cells", cell, "no such slice (cells/<cell>/sizing.toml or slice.toml)")
+    if slices.is_hv(cell):
+        return "hv"          # the 3.3 V slices: umbrellapad.hvbench
     return slices.sized_kind(cell) if slices.is_driver(cell) else "frame"
 
 
 PLAN = {"tapered": ("timing",), "tristate": ("timing", "tristate", "enable"),
         "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
-        "sres": ("padclamp", "timing"), "frame": ()}
+        "sres": ("padclamp", "timing"), "frame": (), "hv": ()}
 
 
 def names_for(cell):

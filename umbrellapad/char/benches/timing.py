@@ -56,20 +56,28 @@ def vectors(cell):
     return v
 
 
-def circuit(cell, corner, models, extra=()):
+def circuit(cell, corner, models, extra=(), ref=None):
+    """The bench circuit of a slice (its R+C netlist), or of a reference
+    ref = (netlist path, subckt name, {pin: role}) with roles a / pad / vdd / vss
+    (the kit's cells and our hand CDLs in umbrellapad.kitref)."""
     from ... import corners as C
-    net = rc_netlist(cell)
-    pins = pins_of(net, cell)
-    m, sz = roles(cell)
+    if ref is None:
+        net = rc_netlist(cell)
+        pins = pins_of(net, cell)
+        m, _ = roles(cell)
+        name = cell
+    else:
+        net, name, m = ref
+        pins = pins_of(net, name)
     missing = [p for p in pins if p not in m]
     if missing:
-        raise ValueError(f"{cell}: bench has no node for pin(s) {missing}")
+        raise ValueError(f"{name}: bench has no node for pin(s) {missing}")
     v = corner.vdd
-    return "\n".join([f"* timing bench {cell} {corner.name}"] + C.model_lines(corner, models) + [
+    return "\n".join([f"* timing bench {name} {corner.name}"] + C.model_lines(corner, models) + [
         OPTIONS, INV1, f".include {net}",
-        f"VA a 0 PWL(0 0 1 0)",
+        "VA a 0 PWL(0 0 1 0)",
         f"VDDC vdd 0 {v}", "VSSC vss 0 0", f"VDDL vddl 0 {v}",
-        "X1 " + " ".join(m[p] for p in pins) + f" {cell}",
+        "X1 " + " ".join(m[p] for p in pins) + f" {name}",
         "CL pad 0 1e-15", "RL pad li 1e12", "VS li lg 0", "XL lg lo vddl 0 umb_load_inv1",
         "FL li 0 VS 0"] + list(extra) + [".end"])
 
@@ -108,6 +116,7 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
     t = sess.vec("time")
     va, vp = sess.vec("v(a)"), sess.vec("v(pad)")
     idd, iss, ia = sess.vec("vddc#branch"), sess.vec("vssc#branch"), sess.vec("va#branch")
+    il = sess.vec("vs#branch") if n else None
     sess.clear()
     tol = SETTLE * V
     v_t1 = value_at(ctx, "v_before", t, vp, t1)
@@ -136,6 +145,9 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
         m[f"ipk_vss_{e}"] = peak(ctx, f"ipk_vss_{e}", t, iss, a, b, 1.0)
         m[f"qdd_{e}"] = -integ(ctx, f"qdd_{e}", t, idd, a, b)
         m[f"qin_{e}"] = -integ(ctx, f"qin_{e}", t, ia, a, b)
+    if n:
+        # one load inverter's input charge on the rising edge (its input capacitance x VDD)
+        m["qload_r"] = integ(ctx, "qload_r", t, il, t1, t2)
     # settling: last time the output was more than SETTLE from its final rail
     for e, (a, b, rail) in (("r", (a_r, t2, V)), ("f", (a_f, tstop, 0.0))):
         i0, i1 = t.searchsorted(a), t.searchsorted(b)
@@ -150,6 +162,29 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
     return m, True
 
 
+def waveforms(sess, cell, corner, vecs, models="fet"):
+    """{tag: (t, v(pad), i drawn from VDD)} of vectors [(tag, tr, n, c, W)] (the
+    datasheet's plots; W from the characterization's accepted window)."""
+    sess.load(circuit(cell, corner, models), f"{cell} waveforms {corner.name}")
+    out = {}
+    try:
+        V = corner.vdd
+        for tag, tr, n, c, W in vecs:
+            t1 = max(0.1e-9, tr)
+            t2, tstop = t1 + W, t1 + 2 * W
+            ramp = tr / 0.8
+            set_input(sess, [(0, 0), (t1, 0), (t1 + ramp, V), (t2, V), (t2 + ramp, 0), (tstop, 0)])
+            sess.cmd(f"alter cl c={max(c, 1e-21):.9g}")
+            sess.cmd(f"alter rl r={1e-3 if n else 1e12:.9g}")
+            sess.cmd(f"alter fl gain={max(n, 1) - 1:.9g}")
+            sess.tran(tstop / 1000, tstop, W / TMAX_DIV, tag)
+            out[tag] = (sess.vec("time"), sess.vec("v(pad)"), -sess.vec("vddc#branch"))
+            sess.clear()
+    finally:
+        sess.unload()
+    return out
+
+
 def w_estimate(prev, tr, n, c):
     """Half window from the previous vector's settling, scaled by the load."""
     if prev is None:
@@ -159,8 +194,8 @@ def w_estimate(prev, tr, n, c):
     return max(W_MIN, 2.5 * s) + 2 * tr
 
 
-def run_all(sess, cell, corner, opts, models="fet", vecs=None):
-    sess.load(circuit(cell, corner, models), f"{cell} timing {corner.name}")
+def run_all(sess, cell, corner, opts, models="fet", vecs=None, ref=None):
+    sess.load(circuit(cell, corner, models, ref=ref), f"{cell} timing {corner.name}")
     try:
         out = {"dc": leakage(sess, corner, Ctx(cell, corner.name, "dc"))}
         prev = None

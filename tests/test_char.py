@@ -1,0 +1,154 @@
+"""The characterization engine: a cell's numbers depend on that cell alone; the
+step control agrees with a ten times finer step; a window that does not settle,
+a measure that fails and an unknown corner are errors that name what failed,
+and leave no half-written Liberty behind."""
+import json
+import os
+import shutil
+import tempfile
+import unittest
+from concurrent.futures import ProcessPoolExecutor
+
+from util import ROOT
+from umbrellapad import InputError
+from umbrellapad import corners as C
+from umbrellapad.char import engine, liberty
+from umbrellapad.char.measure import MeasureError
+
+
+def _in_session(fn, *args):
+    with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
+        return ex.submit(fn, *args).result()
+
+
+def _accuracy(cell, corner_name, tags):
+    """(production, fine) measures of vectors `tags`: the fine run caps the step at a
+    tenth of the smallest median step the production run took on its output edges."""
+    from umbrellapad.char.ngspice import Session
+    from umbrellapad.char.benches import timing
+    from umbrellapad.char.measure import Ctx
+    corner = C.get(corner_name)
+    sess = Session.get()
+    vecs = {v[0]: v for v in timing.vectors(cell)}
+    done = engine.load(cell, corner_name)["timing"]
+    sess.load(timing.circuit(cell, corner, "fet"), cell)
+    out = []
+    try:
+        for tag in tags:
+            _, tr, n, c = vecs[tag]
+            W = done[tag]["W"]
+            ctx = Ctx(cell, corner_name, tag)
+            m, ok = timing.run_vector(sess, corner, ctx, tr, n, c, W)
+            f, ok2 = timing.run_vector(sess, corner, ctx, tr, n, c, W,
+                                       fine_tmax=min(m["step_r"], m["step_f"]) / 10)
+            out.append((tag, m, f, ok and ok2))
+    finally:
+        sess.unload()
+    return out
+
+
+def _short_window(cell, corner_name):
+    """A vector forced into a window too short to settle: the bench must refuse it."""
+    from umbrellapad.char.ngspice import Session
+    from umbrellapad.char.benches import timing
+    timing.MAX_TRIES = 1
+    timing.W_MIN = 0.05e-9
+    timing.w_estimate = lambda prev, tr, n, c: 0.05e-9
+    try:
+        timing.run_all(Session.get(), cell, C.get(corner_name), {}, vecs=[("lib0_5", 0.05e-9, 0, 0.3e-12)])
+    except MeasureError as e:
+        return str(e)
+    return None
+
+
+def _no_crossing(cell, corner_name):
+    import numpy as np
+    from umbrellapad.char.measure import Ctx, cross
+    t = np.linspace(0, 1e-9, 11)
+    try:
+        cross(Ctx(cell, corner_name, "lib0_0"), "tplh", t, np.zeros_like(t), 0.9, "rise", 0.0)
+    except MeasureError as e:
+        return str(e)
+    return None
+
+
+class Independence(unittest.TestCase):
+    def test_cell_results_do_not_depend_on_other_cells(self):
+        """umb_rx characterized alone and after another cell in the same session:
+        identical results, and identical Liberty text for the cell."""
+        tmp = tempfile.mkdtemp()
+        try:
+            a, b = os.path.join(tmp, "alone"), os.path.join(tmp, "with")
+            engine.characterize(["umb_rx"], [C.TYPICAL], out=a, jobs=1)
+            engine.characterize(["umb_rx_st", "umb_rx"], [C.TYPICAL], out=b, jobs=1)
+            ra = json.load(open(engine.result_path("umb_rx", C.TYPICAL.name, a)))
+            rb = json.load(open(engine.result_path("umb_rx", C.TYPICAL.name, b)))
+            self.assertEqual(ra, rb)
+        finally:
+            shutil.rmtree(tmp)
+
+
+class StepAccuracy(unittest.TestCase):
+    """Lightest and heaviest loads of a pad driver and a receiver, typical and
+    slow corner: delay within 1 %, transition and peak within 2 % of a run whose
+    step is capped at a tenth of the step the production run took."""
+
+    def check(self, cell, corner, tags):
+        for tag, m, f, ok in _in_session(_accuracy, cell, corner.name, tags):
+            self.assertTrue(ok, f"{cell} {corner.name} {tag}: did not settle")
+            for q, tol in (("tplh", 0.01), ("tphl", 0.01), ("trise", 0.02), ("tfall", 0.02),
+                           ("ipk_vdd_r", 0.02), ("ipk_vss_f", 0.02), ("ipk_vdd_f", 0.02), ("ipk_vss_r", 0.02)):
+                rel = abs(m[q] - f[q]) / abs(f[q])
+                self.assertLess(rel, tol, f"{cell} {corner.name} {tag} {q}: {m[q]:.5g} vs finer {f[q]:.5g} "
+                                f"({rel:.2%}; {m['npts']} vs {f['npts']} points)")
+
+    def test_pad_driver(self):
+        for corner in (C.TYPICAL, C.SLOW):
+            self.check("umb_drv_sym_x1", corner, ["lib0_0", "lib2_6"])
+
+    def test_receiver(self):
+        for corner in (C.TYPICAL, C.SLOW):
+            self.check("umb_rx_st", corner, ["lib0_0", "lib3_5"])
+
+
+class Errors(unittest.TestCase):
+    def test_unsettled_window_is_an_error(self):
+        msg = _in_session(_short_window, "umb_rx", C.TYPICAL.name)
+        self.assertIsNotNone(msg, "a window too short to settle was accepted")
+        for word in ("umb_rx", C.TYPICAL.name, "lib0_5", "settle"):
+            self.assertIn(word, msg)
+
+    def test_failed_measure_is_an_error(self):
+        msg = _no_crossing("umb_rx", C.TYPICAL.name)
+        self.assertIsNotNone(msg)
+        for word in ("umb_rx", C.TYPICAL.name, "lib0_0", "tplh", "never"):
+            self.assertIn(word, msg)
+
+    def test_unknown_corner(self):
+        for bad in ("tt", "tt_027C_1v80", "xx_025C_1v80"):
+            with self.assertRaises(InputError) as e:
+                C.get(bad, "--corners", "corners")
+            self.assertIn("corners", str(e.exception))
+        self.assertEqual(engine.main(["--corners", "tt_027C_1v80", "umb_rx"]), 2)
+
+    def test_no_half_written_liberty(self):
+        """A cell without results: the writer stops and leaves no file."""
+        tmp = tempfile.mkdtemp()
+        try:
+            out = os.path.join(tmp, "lib")
+            real = engine.CHAR
+            engine_load = liberty.load
+            liberty.load = lambda cell, corner: engine.load(cell, corner, out=os.path.join(tmp, "nochar"))
+            try:
+                with self.assertRaises(Exception):
+                    liberty.write(C.TYPICAL, ["umb_rx"], out_dir=out)
+            finally:
+                liberty.load = engine_load
+            self.assertFalse(os.path.exists(out) and os.listdir(out), os.listdir(out) if os.path.exists(out) else "")
+            self.assertEqual(real, engine.CHAR)
+        finally:
+            shutil.rmtree(tmp)
+
+
+if __name__ == "__main__":
+    unittest.main()
