@@ -27,3 +27,16 @@ def proof_loads(kind):
     """Proof vectors per kind: drivers take all three loads; a receiver drives
     core logic (10 and 100); the series stage none (its load is the receiver)."""
     return {"tapered": PROOF_LOADS, "tristate": PROOF_LOADS, "receiver": PROOF_LOADS[:2]}.get(kind, ())
+
+
+# Step control (ngspice's truncation-error control; no coarse step cap), per grid.
+# Checked by tests/test_char.py against runs whose step is capped at a tenth of the
+# step taken (delay within 1 %, transition and peak within 2 %, typical and slow
+# corner): the pad drivers hold it with trtol 3; the receivers' regenerative
+# falling edge needs trtol 1 (1.3 % delay error at trtol 3, ss_n40C_1v60).
+OPTIONS = {"pad_out": ".options method=gear reltol=1e-5 trtol=3",
+           "core_out": ".options method=gear reltol=1e-5 trtol=1"}
+
+
+def options_of(kind):
+    return OPTIONS["pad_out" if kind in ("tapered", "tristate") else "core_out"]

@@ -29,7 +29,7 @@ SETTLE = 0.01          # output within 1 % of VDD of its rail before an edge and
 TMAX_DIV = 25          # step cap: W / TMAX_DIV
 MAX_TRIES = 6
 W_MIN = 1.0e-9
-OPTIONS = ".options method=gear reltol=1e-5 trtol=1"
+OPTIONS = ".options method=gear reltol=1e-5 trtol=1"      # the benches other than the timing grid
 
 INV1 = """.subckt umb_load_inv1 a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
@@ -64,17 +64,19 @@ def circuit(cell, corner, models, extra=(), ref=None):
     if ref is None:
         net = rc_netlist(cell)
         pins = pins_of(net, cell)
-        m, _ = roles(cell)
+        m, sz = roles(cell)
         name = cell
+        opts = grids.options_of(sz.kind)
     else:
         net, name, m = ref
         pins = pins_of(net, name)
+        opts = grids.OPTIONS["pad_out"]
     missing = [p for p in pins if p not in m]
     if missing:
         raise ValueError(f"{name}: bench has no node for pin(s) {missing}")
     v = corner.vdd
     return "\n".join([f"* timing bench {name} {corner.name}"] + C.model_lines(corner, models) + [
-        OPTIONS, INV1, f".include {net}",
+        opts, INV1, f".include {net}",
         "VA a 0 PWL(0 0 1 0)",
         f"VDDC vdd 0 {v}", "VSSC vss 0 0", f"VDDL vddl 0 {v}",
         "X1 " + " ".join(m[p] for p in pins) + f" {name}",

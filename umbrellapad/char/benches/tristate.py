@@ -26,7 +26,7 @@ from .. import grids
 from ..engine import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at
 from . import register
-from .timing import OPTIONS
+from .. import grids
 
 T_EN, T_DIS = 2e-9, 12e-9
 RPULL = 10e3
@@ -47,7 +47,7 @@ def _base(cell, corner, extra):
     pins = pins_of(net, cell)
     m = _conn(cell)
     return "\n".join([f"* tri-state bench {cell} {corner.name}"] + C.model_lines(corner) + [
-        OPTIONS, f".include {net}", f"VDDC vdd 0 {corner.vdd}", "VSSC vss 0 0",
+        grids.OPTIONS["pad_out"], f".include {net}", f"VDDC vdd 0 {corner.vdd}", "VSSC vss 0 0",
         "VA a 0 PWL(0 0 1 0)", "VOE oe 0 PWL(0 0 1 0)",
         "X1 " + " ".join(m[p] for p in pins) + f" {cell}"] + extra + [".end"])
 
