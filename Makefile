@@ -6,6 +6,7 @@
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
 #   make datasheet  datasheets (cells/*/_datasheet.md, plots in build/datasheets)
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
+#   make parasitics post-layout vs schematic: wiring C per node, delay (reports/parasitics.md)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 PY ?= .venv/bin/python
@@ -38,6 +39,12 @@ kitref: $(PY)
 
 mismatch: $(PY)
 	$(PY) -m umbrellapad.mismatch
+
+# what the layout adds to the schematic: wiring C per node, delay / transition /
+# peak current post-layout vs the hand CDL (needs the extraction of make check)
+.PHONY: parasitics
+parasitics: $(PY)
+	$(PY) -m umbrellapad.parasitics
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)

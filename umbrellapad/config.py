@@ -72,6 +72,10 @@ class Rules:
             self.devices[k] = dv[k]
             for q in ("wmin", "lmin"):
                 self.devices[f"{k}_{q}"] = round(_num(path, dv, f"{k}_{q}", f"devices.{k}_{q}") * 1000)
+        # wire capacitance per layer (optional section: only the placer needs it)
+        self.caps = {}
+        for k, v in d.get("parasitics", {}).items():
+            self.caps[k] = _num(path, d["parasitics"], k, f"parasitics.{k}")
         # consistency with the drawing rules
         for k in ("nfet", "pfet"):
             if self.devices[f"{k}_lmin"] < self._nm["poly.1a"]:
@@ -86,6 +90,19 @@ class Rules:
 
     def um(self, name):
         return self._um[name]
+
+    def cap(self, layer):
+        """(area aF/um^2, perimeter aF/um) of a wiring layer to substrate."""
+        try:
+            return self.caps[f"{layer}.area"], self.caps[f"{layer}.perim"]
+        except KeyError:
+            raise InputError(self.path, f"parasitics.{layer}.area",
+                             "wire capacitance used by the placer is missing")
+
+    def wire_af(self, layer, width_nm, length_nm):
+        """Capacitance (aF) of a wire of this width and length, to substrate."""
+        a, p = self.cap(layer)
+        return (a * width_nm / 1000 + 2 * p) * length_nm / 1000
 
     def names(self):
         return sorted(self._nm)

@@ -214,11 +214,28 @@ def add_met1_spacing_violation(top, rules, gap=100, size=300, clear=450):
     raise tools.ToolError("no free place for a met1 spacing violation")
 
 
+def pin_met2(top, rules, lb):
+    """The met2 shapes of the pin's column: the polygon under the label and every
+    met2 polygon joined to it (Magic writes a column that changes width as
+    several abutting rectangles)."""
+    allm2 = on(top, rules.layers["met2"])
+    got = [p for p in allm2 if p.contain(lb.origin)]
+    grow = True
+    while got and grow:
+        grow = False
+        near = gdstk.offset(got, 0.001)
+        for p in allm2:
+            if all(p is not q for q in got) and touches(p, near):
+                got.append(p)
+                grow = True
+    return got
+
+
 def remove_pin_via(top, rules, pin="A"):
     """Delete every via (68/44) on the met2 shape under the pin label.  Returns the
     removed via boxes and the met1 shape they landed on."""
     lb = label(top, pin, rules.layers["met2_label"])
-    m2 = [p for p in on(top, rules.layers["met2"]) if p.contain(lb.origin)]
+    m2 = pin_met2(top, rules, lb)
     if not m2:
         raise tools.ToolError(f"no met2 under pin {pin}")
     vias = [v for v in on(top, rules.layers["via"]) if touches(v, m2)]
@@ -233,7 +250,7 @@ def remove_gate_licon(top, rules, pin="A"):
     """Follow the pin down (met2 -> via -> met1 -> mcon -> li1) to the stage-1 gate pad
     and delete every licon there that sits on poly (the gate contact)."""
     lb = label(top, pin, rules.layers["met2_label"])
-    m2 = [p for p in on(top, rules.layers["met2"]) if p.contain(lb.origin)]
+    m2 = pin_met2(top, rules, lb)
     vias = [v for v in on(top, rules.layers["via"]) if touches(v, m2)]
     m1 = [p for p in on(top, rules.layers["met1"]) if touches(p, vias)]
     mc = [p for p in on(top, rules.layers["mcon"]) if touches(p, m1)]

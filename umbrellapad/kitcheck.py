@@ -75,9 +75,45 @@ def cross_check(rules):
     return ok, bad, unknown
 
 
+# the Magic tech file's layer groups for the rule table's wiring layers
+CAP_TYPES = {"poly": "*poly", "li1": "allli", "met1": "allm1", "met2": "allm2"}
+
+
+def magic_caps():
+    """{(layer, 'area' | 'perim'): aF} of the nominal extraction variant (the
+    first defaultareacap / defaultperimeter line of each layer group)."""
+    out = {}
+    inv = {v: k for k, v in CAP_TYPES.items()}
+    with open(MAGIC_TECH) as f:
+        lines = f.read().splitlines()
+    for ln in lines:
+        w = ln.split()
+        if len(w) == 4 and w[0] in ("defaultareacap", "defaultperimeter") and w[1] in inv:
+            key = (inv[w[1]], "area" if w[0] == "defaultareacap" else "perim")
+            out.setdefault(key, float(w[3]))
+    return out
+
+
+def cross_check_caps(rules):
+    """[(entry, table value, kit value)] of the parasitics entries that differ."""
+    kit = magic_caps()
+    bad = []
+    for k, v in sorted(rules.caps.items()):
+        layer, _, what = k.partition(".")
+        kv = kit.get((layer, what))
+        if kv is None or abs(kv - v) > 1e-9:
+            bad.append((k, v, kv))
+    return bad
+
+
 def require_consistent(rules):
     """Raise InputError naming the first rule-table entry that contradicts the kit."""
     from . import InputError
+    cb = cross_check_caps(rules)
+    if cb:
+        k, v, kv = cb[0]
+        raise InputError(rules.path, f"parasitics.{k}",
+                         f"{v} aF contradicts the kit's Magic extraction ({kv})")
     _, bad, _ = cross_check(rules)
     if bad:
         name, v, src, found = bad[0]

@@ -14,6 +14,7 @@ class Layout:
         self.channel_nets = []                # (net, x0, x1) spans for the track router
         self.columns = []                     # (net, x0, x1, y0, y1) met2 signal columns
         self.fingers = []                     # per finger facts for the invariant test
+        self.narrow = {}                      # net -> met2 width of its pin column above the pin
 
     def rect(self, layer, x0, y0, x1, y1):
         assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
@@ -53,13 +54,13 @@ def draw_driver(r, t, sizing, placement, nets=None):
     stages = sizing.layout_stages()
     pins = set(sizing.pin_list())
 
-    def contacts(x_c, y0, y1):
+    def contacts(x_c, y0, y1, mcons=True):
         """licon and mcon stacks of one contact column over diff [y0, y1]."""
         lys = _array(y0, y1, lic, r("licon.2"), r("licon.5a"))
         mys = _array(y0, y1, mc, r("ct.2"), 0)
         for y in lys:
             L.rect("licon1", x_c - lic // 2, y, x_c + lic // 2, y + lic)
-        for y in mys:
+        for y in (mys if mcons else []):
             L.rect("mcon", x_c - mc // 2, y, x_c + mc // 2, y + mc)
         return lys, mys
 
@@ -85,8 +86,16 @@ def draw_driver(r, t, sizing, placement, nets=None):
         Ln, Lp = st["n"]["L"], st["p"]["L"]
         xr = X + 2 * end + nf * pitch
         sh = 300 if stack else 0                  # place.STACK_SHIFT
-        ny0, ny1 = t.nrow_y + sh, t.nrow_y + sh + wn
-        py0, py1 = prow_top - sh - wp, prow_top - sh
+        if pl.get("align") == "channel":
+            # compact inverter: fingers against the channel (short drains and gates);
+            # a stacked stage keeps poly.2 from its enable gates' end caps to the bar
+            clear = bar_h2 + r("poly.2") + r("poly.8") if stack else 0
+            ny1 = min(nrow_top, ybar - clear) if stack else nrow_top
+            py0 = max(t.prow_y, ybar + clear) if stack else t.prow_y
+            ny0, py1 = ny1 - wn, py0 + wp
+        else:
+            ny0, ny1 = t.nrow_y + sh, t.nrow_y + sh + wn
+            py0, py1 = prow_top - sh - wp, prow_top - sh
         has_n, has_p = wn > 0, wp > 0          # clamp, capacitor, resistor: one row only
         if has_n:
             L.rect("diff", X, ny0, xr, ny1)
@@ -109,7 +118,32 @@ def draw_driver(r, t, sizing, placement, nets=None):
         gl = [g for j, g in enumerate(gates) if not is_en[j]]
         Lb = max(Ln if has_n else 0, Lp if has_p else 0)
         L.rect("poly", c0 - lic // 2 - r("licon.8"), ybar - bar_h2, gl[-1] + Lb // 2, ybar + bar_h2)
-        poly_contact(c0, ybar)
+        if pl.get("pin_left"):
+            # the input pin's contact left of the island: its met2 column then runs
+            # over field instead of over the stage's source column
+            xp = (X - r("licon.14") - lic // 2) // 5 * 5
+            L.rect("poly", xp - lic // 2 - r("licon.8"), ybar - bar_h2, c0, ybar + bar_h2)
+            poly_contact(xp, ybar)
+        else:
+            xp = c0
+            poly_contact(c0, ybar)
+        strap = pl.get("strap", True)     # met1 over the li1 contact columns
+        # gate strap: on a multi-finger stage whose drains cross the channel on met1,
+        # the channel's li1 is free: an li1 strip over the gate bar, contacted at
+        # every column position that does not cross the channel, so no gate sits
+        # behind more than a few squares of poly
+        kinds = [("S", "X", "D", "X")[j % 4] if stack else ("S", "D")[j % 2] for j in range(nf + 1)]
+        gstrap = strap and has_n and has_p and role in ("chain", "stack", "eninv", "fb") and len(gl) >= 2
+        if gstrap:
+            bar_end = gl[-1] + Lb // 2
+            xs_ = [c for j, c in enumerate(cols)
+                   if j > 0 and kinds[j] != "D" and c + lic // 2 + r("licon.8") <= bar_end]
+            for xc in xs_:
+                L.rect("licon1", xc - lic // 2, ybar - lic // 2, xc + lic // 2, ybar + lic // 2)
+            e = r("licon.15")
+            x_end = (xs_[-1] if xs_ else c0) + lic // 2
+            L.rect("npc", c0 - lic // 2 - e, ybar - lic // 2 - e, x_end + e, ybar + lic // 2 + e)
+            L.rect("li1", c0 - lic // 2, ybar - lic // 2 - r("li.5"), x_end + r("li.5"), ybar + lic // 2 + r("li.5"))
         if role == "ggn":
             # grounded gate: tied to VSS by a met1 strip down to the p+ band (the
             # strip overlaps the source column at c0, which is VSS as well)
@@ -122,13 +156,16 @@ def draw_driver(r, t, sizing, placement, nets=None):
                 L.rect("met1", c0 - mc // 2 - m1e, t.ptap_y + 100, c0 + mc // 2 + m1e, ybar + mc // 2 + m1e1)
         elif net_in in pins and role != "fb":
             top = Y_EN_MET3 + 185 if role == "eninv" else ybar + 160
-            L.rect("met1", c0 - 160, ybar - 160, c0 + 160, ybar + 160)
-            L.rect("via", c0 - 75, ybar - 75, c0 + 75, ybar + 75)
+            L.rect("met1", xp - 160, ybar - 160, xp + 160, ybar + 160)
+            L.rect("via", xp - 75, ybar - 75, xp + 75, ybar + 75)
             if role == "chain" and sizing.side["in"] == "pad":
                 hw = t.pad_pin_w // 2
-                L.columns.append((net_in, c0 - hw, c0 + hw, ybar - 160, t.height, "pad"))
+                L.columns.append((net_in, xp - hw, xp + hw, ybar - 160, t.height, "pad"))
             else:
-                L.columns.append((net_in, c0 - t.pin_w // 2, c0 + t.pin_w // 2, 0, top, "core"))
+                L.columns.append((net_in, xp - t.pin_w // 2, xp + t.pin_w // 2, 0, top, "core"))
+                if role == "chain":
+                    # above the pin square the column is only as wide as its via needs
+                    L.narrow[net_in] = max(r("met2.1"), r("via.1a") + 2 * r("met2.4"))
         else:
             L.rect("met1", c0 - mc // 2 - m1e, ybar - mc // 2 - m1e1, c0 + mc // 2 + m1e, ybar + mc // 2 + m1e1)
         if stack:
@@ -148,9 +185,10 @@ def draw_driver(r, t, sizing, placement, nets=None):
         # contact columns
         drains, xs = [], []
         for j, c in enumerate(cols):
-            nl, nm = contacts(c, ny0, ny1) if has_n else (None, None)
-            pl_, pm = contacts(c, py0, py1) if has_p else (None, None)
             kind = ("S", "X", "D", "X")[j % 4] if stack else ("S", "D")[j % 2]
+            thin = not strap and kind == "D"
+            nl, nm = contacts(c, ny0, ny1, not thin) if has_n else (None, None)
+            pl_, pm = contacts(c, py0, py1, not thin) if has_p else (None, None)
             if role == "ncap":
                 kind = "S"                      # capacitor: source and drain both on VSS
             h2 = mc // 2 + m1e1
@@ -178,6 +216,20 @@ def draw_driver(r, t, sizing, placement, nets=None):
                 if stack:
                     L.rect("met1", c - mc // 2 - m1e, nm[0] - m1e1, c + mc // 2 + m1e, nm[-1] + mc + m1e1)
                     L.rect("met1", c - mc // 2 - m1e, pm[0] - m1e1, c + mc // 2 + m1e, pm[-1] + mc + m1e1)
+                    # the virtual-rail tracks cross the source columns on met1: li1
+                    # passes under them, met1 (with mcons) carries the rest to the rails
+                    t0, t1, t2, t3 = L.vtrack
+                    for (ya, yb, lo_) in ((t.ptap_y + t.ring_w, t0 - r("met1.2"), True),
+                                          (t3 + r("met1.2"), t.ntap_y, False)):
+                        ms = _array(ya, yb, mc, r("ct.2"), r("met1.5"))
+                        if not ms:
+                            continue
+                        if lo_:
+                            L.rect("met1", c - mc // 2 - m1e, t.ptap_y + 100, c + mc // 2 + m1e, yb)
+                        else:
+                            L.rect("met1", c - mc // 2 - m1e, ya, c + mc // 2 + m1e, t.ntap_y + t.ring_w - 100)
+                        for y in ms:
+                            L.rect("mcon", c - mc // 2, y, c + mc // 2, y + mc)
                 else:
                     L.rect("met1", c - mc // 2 - m1e, t.ptap_y + 100, c + mc // 2 + m1e, nm[-1] + mc + m1e1)
                     L.rect("met1", c - mc // 2 - m1e, pm[0] - m1e1, c + mc // 2 + m1e, t.ntap_y + t.ring_w - 100)
@@ -194,8 +246,16 @@ def draw_driver(r, t, sizing, placement, nets=None):
                 L.rect("mcon", c - mc // 2, yp - mc // 2, c + mc // 2, yp + mc // 2)
             else:
                 drains.append(c)
-                L.rect("li1", c - lic // 2, nl[0] - r("li.5"), c + lic // 2, pl_[-1] + lic + r("li.5"))
-                L.rect("met1", c - mc // 2 - m1e, nm[0] - m1e1, c + mc // 2 + m1e, pm[-1] + mc + m1e1)
+                if gstrap:      # li1 on the fingers only; met1 crosses the channel
+                    L.rect("li1", c - lic // 2, nl[0] - r("li.5"), c + lic // 2, nl[-1] + lic + r("li.5"))
+                    L.rect("li1", c - lic // 2, pl_[0] - r("li.5"), c + lic // 2, pl_[-1] + lic + r("li.5"))
+                else:
+                    L.rect("li1", c - lic // 2, nl[0] - r("li.5"), c + lic // 2, pl_[-1] + lic + r("li.5"))
+                if strap:
+                    L.rect("met1", c - mc // 2 - m1e, nm[0] - m1e1, c + mc // 2 + m1e, pm[-1] + mc + m1e1)
+                else:
+                    # li1 alone joins the nfet and pfet drains; one mcon under the channel track
+                    L.rect("mcon", c - mc // 2, ybar - mc // 2, c + mc // 2, ybar + mc // 2)
         if xs:
             t0, t1, t2, t3 = L.vtrack
             L.rect("met1", xs[0] - mc // 2 - m1e, t0, xs[-1] + mc // 2 + m1e, t1)

@@ -76,7 +76,14 @@ def route(r, t, L, pad_net, width=None):
                 L.columns.append((pad_net, xc - hw, xc + hw, y - 130, H, "pad"))
     blocked = []
     for (net, x0, x1, y0, y1, side) in L.columns:
-        L.rect("met2", x0, y0, x1, y1)
+        nw = getattr(L, "narrow", {}).get(net) if side == "core" else None
+        if nw:
+            # the pin square at the core edge, then a column as narrow as its via
+            xc = (x0 + x1) // 2
+            L.rect("met2", x0, y0, x1, y0 + t.pin_w)
+            L.rect("met2", xc - nw // 2, y0, xc + nw // 2, y1)
+        else:
+            L.rect("met2", x0, y0, x1, y1)
         if side == "supply":
             # pad-side supply column: via2 array to the net's met3 strap
             sy0, sy1 = (t.vss_y, t.vss_y + t.vss_w) if net == "VSS" else (t.vdd_y, t.vdd_y + t.vdd_w)

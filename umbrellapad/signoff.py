@@ -1,7 +1,8 @@
 """Sign-off: every check of the library in one run (what `make test` and CI run).
 
 Stages (each timed): build + check (Magic DRC, KLayout deck, LVS, extraction,
-post-layout benches, arrays, the 8-slice strip), characterization (5 corners),
+post-layout benches, arrays, the 8-slice strip), parasitics (post-layout vs
+schematic, reports/parasitics.md), characterization (5 corners),
 the proof, the unit tests (views equal the regenerated ones, arc re-simulation,
 Verilog vs extraction, XOR against the kit, damaged copies, the pad ring, ...).
 Prints a summary (cell x check, damaged copy -> check that caught it, stage
@@ -33,9 +34,11 @@ def stage(name, args):
 def main():
     t_all = time.time()
     stages = [stage("build + check", ["umbrellapad.flow", "all"]),
+              stage("parasitics", ["umbrellapad.parasitics"]),
               stage("characterization", ["umbrellapad.char"]),
               stage("proof", ["umbrellapad.proof"]),
-              stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"])]
+              stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"]),
+              stage("figures list", ["umbrellapad.figures"])]
     print("\n===== [signoff] summary\n")
     try:
         with open(os.path.join(ROOT, "build", "reports", "check.json")) as f:
@@ -66,12 +69,12 @@ def main():
     for f_ in fails_chk:
         print("  FAIL " + f_)
     tests = re.findall(r"^(test_\w+) \(([\w.]+)\)[^\n]*?(?:\n[^\n]*?)?\.\.\. (ok|FAIL|ERROR|skipped[^\n]*)",
-                       stages[3]["out"], re.M)
+                       stages[4]["out"], re.M)
     print(f"\n{'unit test':64s} result")
     print("-" * 72)
     for name, where, res in tests:
         print(f"{where.split('.', 1)[-1] + '.' + name if not where.endswith(name) else where:64s} {res}")
-    verdict = re.findall(r"^(Ran \d+ tests.*|OK.*|FAILED.*)$", stages[3]["out"], re.M)
+    verdict = re.findall(r"^(Ran \d+ tests.*|OK.*|FAILED.*)$", stages[4]["out"], re.M)
     print("unittest: " + "; ".join(verdict[-2:]) + " (tests whose output interleaves are counted there)")
     dm = os.path.join(ROOT, "build", "reports", "damage.md")
     if os.path.exists(dm):

@@ -14,7 +14,7 @@ module umb_drv_sf_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2778, 0.5591);
+        (A => PAD) = (0.2196, 0.4287);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_drv_sf_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2141, 0.4318);
+        (A => PAD) = (0.1888, 0.3786);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ MACRO umb_drv_sf_x4
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.245 0.000 1.645 0.400 ;
+        RECT 0.955 0.000 1.355 0.400 ;
     END
   END A
   PIN PAD
@@ -26,7 +26,7 @@ MACRO umb_drv_sf_x4
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 9.505 14.600 10.505 15.000 ;
+        RECT 9.635 14.600 10.635 15.000 ;
     END
   END PAD
   PIN VDD
@@ -53,14 +53,14 @@ MACRO umb_drv_sf_x4
     LAYER met1 ;
       RECT 0.000 0.000 20.000 15.000 ;
     LAYER met2 ;
-      RECT 0.200 0.700 1.105 1.500 ;
-      RECT 0.200 13.200 1.105 14.000 ;
-      RECT 1.245 0.400 1.645 5.860 ;
-      RECT 1.785 0.700 9.365 1.500 ;
-      RECT 1.785 13.200 9.365 14.000 ;
-      POLYGON 9.505 14.600 9.505 5.830 7.265 5.830 7.265 5.570 12.745 5.570 12.745 5.830 10.505 5.830 10.505 14.600 ;
-      RECT 10.645 0.700 19.800 1.500 ;
-      RECT 10.645 13.200 19.800 14.000 ;
+      RECT 0.200 0.700 0.815 1.500 ;
+      RECT 0.200 13.200 0.815 14.000 ;
+      RECT 1.025 0.400 1.285 5.860 ;
+      RECT 1.495 0.700 9.495 1.500 ;
+      RECT 1.495 13.200 9.495 14.000 ;
+      POLYGON 9.635 14.600 9.635 5.830 7.395 5.830 7.395 5.570 12.875 5.570 12.875 5.830 10.635 5.830 10.635 14.600 ;
+      RECT 10.775 0.700 19.800 1.500 ;
+      RECT 10.775 13.200 19.800 14.000 ;
   END
 END umb_drv_sf_x4
 

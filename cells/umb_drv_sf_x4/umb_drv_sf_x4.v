@@ -14,7 +14,7 @@ module umb_drv_sf_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.1854, 0.3813);
+        (A => PAD) = (0.1707, 0.3505);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_drv_sr_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.4802, 0.2795);
+        (A => PAD) = (0.3945, 0.2175);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ MACRO umb_drv_sr_x2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.245 0.000 1.645 0.400 ;
+        RECT 3.830 0.000 4.230 0.400 ;
     END
   END A
   PIN PAD
@@ -53,11 +53,11 @@ MACRO umb_drv_sr_x2
     LAYER met1 ;
       RECT 0.000 0.000 20.000 15.000 ;
     LAYER met2 ;
-      RECT 0.200 0.700 1.105 1.500 ;
-      RECT 0.200 13.200 1.105 14.000 ;
-      RECT 1.245 0.400 1.645 5.860 ;
-      RECT 1.785 0.700 9.360 1.500 ;
-      RECT 1.785 13.200 9.360 14.000 ;
+      RECT 0.200 0.700 3.690 1.500 ;
+      RECT 0.200 13.200 3.690 14.000 ;
+      RECT 3.900 0.400 4.160 5.860 ;
+      RECT 4.370 0.700 9.360 1.500 ;
+      RECT 4.370 13.200 9.360 14.000 ;
       POLYGON 9.500 14.600 9.500 5.830 8.550 5.830 8.550 5.570 11.450 5.570 11.450 5.830 10.500 5.830 10.500 14.600 ;
       RECT 10.640 0.700 19.800 1.500 ;
       RECT 10.640 13.200 19.800 14.000 ;

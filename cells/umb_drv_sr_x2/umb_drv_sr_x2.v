@@ -14,7 +14,7 @@ module umb_drv_sr_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.4131, 0.2217);
+        (A => PAD) = (0.3625, 0.1909);
     endspecify
 endmodule
 `endcelldefine

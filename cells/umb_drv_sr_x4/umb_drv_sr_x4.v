@@ -14,7 +14,7 @@ module umb_drv_sr_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.3542, 0.2045);
+        (A => PAD) = (0.3258, 0.1844);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_drv_sym_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.3174, 0.3226);
+        (A => PAD) = (0.2667, 0.2654);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_drv_sym_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2549, 0.2671);
+        (A => PAD) = (0.2349, 0.2426);
     endspecify
 endmodule
 `endcelldefine

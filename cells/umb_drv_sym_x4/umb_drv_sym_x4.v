@@ -14,7 +14,7 @@ module umb_drv_sym_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2241, 0.2518);
+        (A => PAD) = (0.2148, 0.237);
     endspecify
 endmodule
 `endcelldefine

@@ -64,11 +64,11 @@ MACRO umb_drv_tsf_x1
       RECT 0.200 0.700 1.105 1.500 ;
       RECT 0.200 13.200 1.105 14.000 ;
       RECT 1.245 0.400 1.645 8.185 ;
-      POLYGON 2.435 9.870 6.970 9.870 6.970 12.975 6.650 12.975 6.650 10.130 2.115 10.130 2.115 5.570 2.435 5.570 ;
-      RECT 3.035 0.400 3.435 5.860 ;
+      POLYGON 2.435 9.870 6.970 9.870 6.970 10.560 6.650 10.560 6.650 10.130 2.115 10.130 2.115 5.570 2.435 5.570 ;
+      RECT 3.105 0.400 3.365 5.860 ;
       RECT 3.575 0.700 6.510 1.500 ;
       RECT 3.575 13.200 6.510 14.000 ;
-      RECT 6.650 1.725 6.970 8.185 ;
+      RECT 6.650 3.675 6.970 8.185 ;
       RECT 7.110 0.700 11.755 1.500 ;
       RECT 7.110 13.200 11.755 14.000 ;
       POLYGON 11.895 14.600 11.895 5.830 7.935 5.830 7.935 5.570 16.855 5.570 16.855 5.830 12.895 5.830 12.895 14.600 ;

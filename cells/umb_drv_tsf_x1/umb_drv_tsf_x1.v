@@ -17,8 +17,8 @@ module umb_drv_tsf_x1 (
 );
     bufif1 (PAD, A, OE);
     specify
-        (A => PAD) = (0.3187, 0.6577);
-        (OE => PAD) = (0.5682, 0.1948, 0.4833, 0.5682, 1.076, 0.1948);
+        (A => PAD) = (0.2527, 0.5169);
+        (OE => PAD) = (0.546, 0.1857, 0.4724, 0.546, 1.052, 0.1857);
     endspecify
 endmodule
 `endcelldefine

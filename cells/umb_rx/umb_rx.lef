@@ -18,7 +18,7 @@ MACRO umb_rx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.945 14.600 1.945 15.000 ;
+        RECT 1.075 14.600 2.075 15.000 ;
     END
   END PAD
   PIN VDD
@@ -44,7 +44,7 @@ MACRO umb_rx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 10.015 0.000 10.415 0.400 ;
+        RECT 2.795 0.000 3.195 0.400 ;
     END
   END Y
   OBS
@@ -53,14 +53,12 @@ MACRO umb_rx
     LAYER met1 ;
       RECT 0.000 0.000 20.000 15.000 ;
     LAYER met2 ;
-      RECT 0.200 0.700 0.805 1.500 ;
-      RECT 0.200 13.200 0.805 14.000 ;
-      RECT 0.945 5.540 1.945 14.600 ;
-      RECT 2.085 0.700 9.875 1.500 ;
-      RECT 2.085 13.200 9.875 14.000 ;
-      RECT 10.015 0.400 10.415 5.830 ;
-      RECT 10.555 0.700 19.800 1.500 ;
-      RECT 10.555 13.200 19.800 14.000 ;
+      RECT 0.200 0.700 0.935 1.500 ;
+      RECT 0.200 13.200 0.935 14.000 ;
+      RECT 1.075 5.540 2.075 14.600 ;
+      RECT 2.795 0.400 3.195 5.830 ;
+      RECT 3.335 0.700 19.800 1.500 ;
+      RECT 3.335 13.200 19.800 14.000 ;
   END
 END umb_rx
 

@@ -14,7 +14,7 @@ module umb_rx (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5489, 0.4267);
+        (PAD => Y) = (0.5046, 0.3694);
     endspecify
 endmodule
 `endcelldefine

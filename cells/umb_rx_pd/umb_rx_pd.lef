@@ -44,7 +44,7 @@ MACRO umb_rx_pd
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 10.015 0.000 10.415 0.400 ;
+        RECT 7.505 0.000 7.905 0.400 ;
     END
   END Y
   OBS
@@ -56,11 +56,9 @@ MACRO umb_rx_pd
       RECT 0.200 0.700 5.645 1.500 ;
       RECT 0.200 13.200 5.645 14.000 ;
       RECT 5.785 5.540 6.785 14.600 ;
-      RECT 6.925 0.700 9.875 1.500 ;
-      RECT 6.925 13.200 9.875 14.000 ;
-      RECT 10.015 0.400 10.415 5.830 ;
-      RECT 10.555 0.700 19.800 1.500 ;
-      RECT 10.555 13.200 19.800 14.000 ;
+      RECT 7.505 0.400 7.905 5.830 ;
+      RECT 8.045 0.700 19.800 1.500 ;
+      RECT 8.045 13.200 19.800 14.000 ;
   END
 END umb_rx_pd
 

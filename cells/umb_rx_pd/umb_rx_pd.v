@@ -15,7 +15,7 @@ module umb_rx_pd (
     pulldown (PAD);
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5479, 0.4246);
+        (PAD => Y) = (0.5046, 0.3695);
     endspecify
 endmodule
 `endcelldefine

@@ -44,7 +44,7 @@ MACRO umb_rx_pu
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 10.015 0.000 10.415 0.400 ;
+        RECT 4.505 0.000 4.905 0.400 ;
     END
   END Y
   OBS
@@ -56,11 +56,9 @@ MACRO umb_rx_pu
       RECT 0.200 0.700 2.645 1.500 ;
       RECT 0.200 13.200 2.645 14.000 ;
       RECT 2.785 5.540 3.785 14.600 ;
-      RECT 3.925 0.700 9.875 1.500 ;
-      RECT 3.925 13.200 9.875 14.000 ;
-      RECT 10.015 0.400 10.415 5.830 ;
-      RECT 10.555 0.700 19.800 1.500 ;
-      RECT 10.555 13.200 19.800 14.000 ;
+      RECT 4.505 0.400 4.905 5.830 ;
+      RECT 5.045 0.700 19.800 1.500 ;
+      RECT 5.045 13.200 19.800 14.000 ;
   END
 END umb_rx_pu
 

@@ -15,7 +15,7 @@ module umb_rx_pu (
     pullup (PAD);
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.552, 0.43);
+        (PAD => Y) = (0.5046, 0.3695);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ MACRO umb_rx_st
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.945 14.600 1.945 15.000 ;
+        RECT 1.075 14.600 2.075 15.000 ;
     END
   END PAD
   PIN VDD
@@ -44,7 +44,7 @@ MACRO umb_rx_st
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.065 0.000 6.465 0.400 ;
+        RECT 3.050 0.000 3.450 0.400 ;
     END
   END Y
   OBS
@@ -53,20 +53,16 @@ MACRO umb_rx_st
     LAYER met1 ;
       RECT 0.000 0.000 20.000 15.000 ;
     LAYER met2 ;
-      RECT 0.200 0.700 0.805 1.500 ;
-      RECT 0.200 13.200 0.805 14.000 ;
-      RECT 0.945 5.540 1.945 14.600 ;
-      RECT 2.085 5.540 2.455 5.860 ;
-      RECT 2.595 0.700 5.925 1.500 ;
-      RECT 2.595 13.200 5.925 14.000 ;
-      POLYGON 6.465 5.570 9.825 5.570 9.825 5.830 2.705 5.830 2.705 5.570 6.065 5.570 6.065 0.400 6.465 0.400 ;
-      RECT 6.605 0.700 9.965 1.500 ;
-      RECT 6.605 13.200 9.965 14.000 ;
-      RECT 10.105 5.540 10.475 5.860 ;
-      RECT 10.615 0.700 19.800 1.500 ;
-      RECT 10.615 13.200 19.800 14.000 ;
+      RECT 0.200 0.700 0.935 1.500 ;
+      RECT 0.200 13.200 0.935 14.000 ;
+      RECT 1.075 5.540 2.075 14.600 ;
+      RECT 2.215 5.540 2.585 5.860 ;
+      POLYGON 3.450 5.570 3.670 5.570 3.670 5.830 2.835 5.830 2.835 5.570 3.050 5.570 3.050 0.400 3.450 0.400 ;
+      RECT 3.950 5.540 4.320 5.860 ;
+      RECT 4.460 0.700 19.800 1.500 ;
+      RECT 4.460 13.200 19.800 14.000 ;
     LAYER met3 ;
-      RECT 2.105 5.535 10.455 5.865 ;
+      RECT 2.235 5.535 4.300 5.865 ;
   END
 END umb_rx_st
 

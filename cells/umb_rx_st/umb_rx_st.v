@@ -14,7 +14,7 @@ module umb_rx_st (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5699, 0.5264);
+        (PAD => Y) = (0.5188, 0.4489);
     endspecify
 endmodule
 `endcelldefine

@@ -29,17 +29,18 @@ Other targets: `make check` (checks only), `make cell CELL=umb_drv_sym_x1`
 
 | path | what |
 |---|---|
-| `rules/sky130A.toml` | the rule table: every number the generator uses, keyed by the kit's rule name; cross-checked against the kit's Magic tech file and KLayout deck (`umbrellapad/kitcheck.py`, also run before every build) |
+| `rules/sky130A.toml` | the rule table: every number the generator uses, keyed by the kit's rule name, and the wire capacitance per layer (`[parasitics]`) the placer weighs; cross-checked against the kit's Magic tech file and KLayout deck (`umbrellapad/kitcheck.py`, also run before every build) |
 | `templates/slice.toml` | the slice template: width, height, met3 straps, pin layer, guard bands, n-well edges, rows |
 | `cells/<slice>/sizing.toml` | the driver sizing in the technique's vocabulary; receivers add `[hysteresis]` or `[pull]`; clamps give explicit device sizes (`[rcclamp]`, `[padclamp]`, `[sres]`) |
 | `cells/<slice>/<slice>.cdl` | the hand-written reference schematic (LVS) |
 | `umbrellapad/config.py` | loading and validating rules, template, sizing; K and the W/L derivation |
-| `umbrellapad/place.py` | CP-SAT / z3 placement model |
+| `umbrellapad/place.py` | CP-SAT / z3 placement model (wiring seen by the delay, finger counts, row alignment, positions) |
 | `umbrellapad/layout.py` | geometry: device rows, gate bars, contact columns, guard bands, implants, straps |
 | `umbrellapad/route.py` | track router: channel tracks (left-edge), met2 pin columns, supply via stacks |
 | `umbrellapad/gds.py`, `slices.py` | GDS writer; generator front end (GDS -> Magic `.mag`, atomic output) |
 | `umbrellapad/flow.py`, `tools.py`, `sim.py`, `char.py` | build/check driver, tool runners, ngspice engine, characterization |
 | `umbrellapad/liberty.py`, `verilog.py`, `lef.py`, `datasheet.py` | the views |
+| `umbrellapad/fingers.py`, `parasitics.py` | the hand CDL per finger with the layout's junction convention; post-layout vs schematic (reports/parasitics.md) |
 | `umbrellapad/proof.py`, `mismatch.py`, `kitref.py`, `tristate.py` | proof, mismatch, kit comparison, tri-state bench and enable arcs |
 | `umbrellapad/receiver.py`, `clamp.py` | receiver bench (thresholds, hysteresis, pulls); clamp benches (rail clamp, pad clamps, series resistor) |
 | `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, XOR against the kit, the pad ring |
@@ -102,17 +103,61 @@ Each stage is an nfet and a pfet with the same finger count, so every gate is
 one straight poly line from the nfet row through the channel to the pfet row,
 joined by a poly gate bar in the channel with its contact over the first
 (source) column. CP-SAT picks per stage the finger count and equal finger
-widths (n x w equals the sized W exactly) and the stage positions; objective:
-least row length, then even finger counts (sources at both island ends), then
-the output stage centred in the slice: the pad tap is at its centre so the
-fingers are common-centroid about it. Every finger of a device has the same
-finger width, the same contact count per column and the same contact-to-gate
-spacing (checked on Magic's GDS by `tests/test_layout.py`).
+widths (n x w equals the sized W exactly), the row alignment and the stage
+positions, lexicographically (each tier solved and fixed before the next):
+
+1. what the delay sees: for every node of the signal path (the input pin and
+   each stage output) the estimated wire capacitance -- drain columns, gate
+   lines and bar beyond the diffusion, the channel span to the last gate the
+   node reaches -- divided by the gate area it drives, with the kit's wire
+   capacitance per layer (`[parasitics]` of the rule table, cross-checked
+   against the Magic extraction numbers by `kitcheck`);
+2. even finger counts (sources at both island ends);
+3. the output stage centred in the slice: the pad tap is at its centre so the
+   fingers are common-centroid about it (receivers, whose output leaves on the
+   core side, have no centre);
+4. least row length, 5. channel alignment, 6. packed left (a unique optimum:
+   CP-SAT and z3 agree, `tests/test_layout.py`).
+
+Row alignment: every inverter, and the tri-state's stacked output stage, sits
+against the channel (nfet top-aligned to the nfet row's top, pfet bottom-aligned
+to the pfet row's bottom), so a 0.42 um stage is a compact inverter whose drain
+columns and gate lines are as short as its fingers, not stretched across the
+rows of the output stage; only the one-row clamp devices keep the rails. Stages
+joined by a node abut at difftap.3, the chain packed against the centred output
+stage. Every finger of a device has the same finger width, the same contact
+count per column and the same contact-to-gate spacing (checked on Magic's GDS
+by `tests/test_layout.py`).
 Sources run on li1 + met1 columns straight into the guard bands and supply
-rails; drains run on li1 + met1 columns from the nfet to the pfet row; the
-router packs the stage-output spans on met1 channel tracks (left-edge), drops
-met2 columns to the pins, and stacks via/via2 from the met1 rails to the met3
-straps in the x-intervals the pin columns leave free.
+rails (the stacked stage's sources pass under its virtual-rail tracks on li1).
+Drains: a single-finger inner stage joins its nfet and pfet drains on li1 alone
+(an mcon meets the channel track); every other stage runs li1 + met1 columns,
+and on a multi-finger stage the li1 stops at the fingers, the met1 crosses the
+channel, and an li1 strap over the gate bar contacts it at every column that
+does not cross the channel (no gate sits behind more than a few squares of
+poly). The driver's input pin contacts its stage-1 gate left of the island,
+and above the pin square its met2 column is as narrow as its via. The router
+packs the stage-output spans on met1 channel tracks (left-edge), drops met2
+columns to the pins, and stacks via/via2 from the met1 rails to the met3 straps
+in the x-intervals the pin columns leave free.
+
+## Parasitics (`make parasitics`, reports/parasitics.md)
+
+`umbrellapad/parasitics.py` compares each driver, the tri-state driver and the
+receivers post-layout (the Magic R+C netlist) against the schematic (the hand
+CDL written per finger by `umbrellapad/fingers.py`, with the AD/AS/PD/PS Magic
+gives the same finger structure, computed from the sizing and the rule
+numbers; `tests/test_parasitics.py` checks them against Magic's extraction) on
+one bench: M = 10 / 100 / 1000 INV1 loads, 100 ps input, tt_025C_1v80 and
+ss_100C_1v60, one ngspice process per corner (each slice its own circuit),
+`method=gear reltol=1e-5 trtol=1`, outputs settled within 1 % of their rail
+before each measure (else an error naming cell, corner and vector). Per node:
+the extracted wiring capacitance against the gate capacitance it drives; per
+vector: delay, transition and peak supply current of both views. The targets
+(delay within 10 % at M = 100, the fast-edge ratio within 0.03 of the
+schematic's, input pin capacitance at most 2x the stage-1 gate) are rows of the
+figures list (group `parasitics`). About 55 s on two cores; run by `make test`
+after the check.
 
 ## The slices
 
@@ -184,7 +229,7 @@ is claimed.
 
 ## Checks (`make test`, `umbrellapad/signoff.py`)
 
-The sign-off runs four timed stages and prints a summary table (cell x check,
+The sign-off runs six timed stages and prints a summary table (cell x check,
 the damaged copies and the check that caught each, stage times); it fails on
 any error.
 
@@ -196,6 +241,8 @@ any error.
 - netgen LVS against the hand CDL (property errors count as a mismatch).
 - Magic R+C extraction; ngspice on the extracted netlists at tt and ss with 10,
   100 and 1000 minimum-inverter loads: the output follows the input.
+- `make parasitics`: post-layout vs schematic per node and vector
+  (reports/parasitics.md, figures group `parasitics`).
 - `make char`: one ngspice session per corner (tt ss ff sf fs, in parallel)
   runs the proof vectors and the Liberty grid for every driver and receiver.
 - `make proof`: the technique's proof (reports/proof.md): at every corner,
@@ -213,10 +260,15 @@ any error.
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
   shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
   the tri-state slice, the RC clamp's trigger node cut, the diode marker
-  removed from the diode clamp, the Schmitt receiver's feedback link cut).
+  removed from the diode clamp, the Schmitt receiver's feedback link cut),
+  the schematic's per-finger junctions against Magic's, a wire-capacitance
+  typo in the rule table, an output that does not settle in the parasitics
+  bench.
 - a second strip (`strip_io`: VSS, diode clamp, series resistor, the three new
   receivers, grounded-gate clamp, RC clamp, VDD) is DRC- and LVS-checked the
   same way.
+- the figures list (`python -m umbrellapad.figures`, reports/figures.md): every
+  stated target with its measured value.
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md), `make kitref` (each driver beside sky130_fd_sc_hd clock

@@ -7,11 +7,11 @@ Slow ramp: VDD 0 -> 1.8 V in 100 us; fast ramp: 0 -> 1.8 V in 1 ns through 1 ohm
 
 | cell | corner | slow: peak I (uA) | slow: clamp gate max (V) | fast: peak I (mA) | fast: clamp gate max (V) | leakage at 1.8 V (nA) | verdict |
 |---|---|---|---|---|---|---|---|
-| umb_clamp_rc | tt | 0.01 | 0.225 | 15.85 | 1.787 | 0.55 | off slow / on fast |
-| umb_clamp_rc | ss | 0.01 | 0.186 | 14.37 | 1.788 | 0.05 | off slow / on fast |
-| umb_clamp_rc | ff | 0.05 | 0.324 | 17.42 | 1.784 | 7.51 | off slow / on fast |
-| umb_clamp_rc | sf | 0.25 | 0.386 | 16.67 | 1.785 | 0.18 | off slow / on fast |
-| umb_clamp_rc | fs | 0.01 | 0.182 | 15.03 | 1.788 | 2.22 | off slow / on fast |
+| umb_clamp_rc | tt | 0.01 | 0.239 | 15.85 | 1.786 | 0.55 | off slow / on fast |
+| umb_clamp_rc | ss | 0.01 | 0.180 | 14.37 | 1.788 | 0.05 | off slow / on fast |
+| umb_clamp_rc | ff | 0.14 | 0.369 | 17.41 | 1.784 | 7.51 | off slow / on fast |
+| umb_clamp_rc | sf | 0.71 | 0.428 | 16.66 | 1.785 | 0.18 | off slow / on fast |
+| umb_clamp_rc | fs | 0.01 | 0.158 | 15.03 | 1.788 | 2.22 | off slow / on fast |
 
 ## Pad clamps and the series-resistor stage
 

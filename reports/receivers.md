@@ -5,23 +5,23 @@ Thresholds: PAD voltage when Y crosses VDD/2 on a 10 us triangle 0 -> 1.8 -> 0 V
 
 | cell | option | corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = 1.8 V (uA) | floating PAD (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| umb_rx | plain | tt | 0.885 | 0.884 | 1 | 0.000 | -0.000 | 0.904 | ok |
-| umb_rx | plain | ss | 0.900 | 0.899 | 1 | 0.000 | -0.000 | 0.904 | ok |
+| umb_rx | plain | tt | 0.885 | 0.884 | 0 | 0.000 | -0.000 | 0.904 | ok |
+| umb_rx | plain | ss | 0.899 | 0.899 | 1 | 0.000 | -0.000 | 0.904 | ok |
 | umb_rx | plain | ff | 0.873 | 0.873 | 0 | 0.000 | -0.000 | 0.904 | ok |
 | umb_rx | plain | sf | 0.779 | 0.779 | 0 | 0.000 | -0.000 | 0.904 | ok |
-| umb_rx | plain | fs | 0.990 | 0.989 | 1 | 0.000 | -0.000 | 0.905 | ok |
-| umb_rx_pd | pull-down | tt | 0.885 | 0.884 | 1 | 0.000 | 13.843 | 0.000 | ok |
-| umb_rx_pd | pull-down | ss | 0.900 | 0.898 | 1 | 0.000 | 11.863 | 0.000 | ok |
+| umb_rx | plain | fs | 0.990 | 0.990 | 0 | 0.000 | -0.000 | 0.905 | ok |
+| umb_rx_pd | pull-down | tt | 0.885 | 0.884 | 0 | 0.000 | 13.843 | 0.000 | ok |
+| umb_rx_pd | pull-down | ss | 0.899 | 0.899 | 1 | 0.000 | 11.863 | 0.000 | ok |
 | umb_rx_pd | pull-down | ff | 0.873 | 0.873 | 0 | 0.000 | 16.000 | 0.000 | ok |
-| umb_rx_pd | pull-down | sf | 0.779 | 0.779 | 1 | 0.000 | 14.907 | 0.000 | ok |
-| umb_rx_pd | pull-down | fs | 0.990 | 0.989 | 1 | 0.000 | 12.823 | 0.000 | ok |
-| umb_rx_pu | pull-up | tt | 0.885 | 0.884 | 1 | 11.418 | 0.000 | 1.800 | ok |
-| umb_rx_pu | pull-up | ss | 0.900 | 0.899 | 1 | 9.655 | -0.000 | 1.800 | ok |
+| umb_rx_pd | pull-down | sf | 0.779 | 0.779 | 0 | 0.000 | 14.907 | 0.000 | ok |
+| umb_rx_pd | pull-down | fs | 0.990 | 0.990 | 0 | 0.000 | 12.823 | 0.000 | ok |
+| umb_rx_pu | pull-up | tt | 0.885 | 0.884 | 0 | 11.418 | 0.000 | 1.800 | ok |
+| umb_rx_pu | pull-up | ss | 0.899 | 0.899 | 1 | 9.655 | -0.000 | 1.800 | ok |
 | umb_rx_pu | pull-up | ff | 0.873 | 0.873 | 0 | 12.970 | 0.000 | 1.800 | ok |
-| umb_rx_pu | pull-up | sf | 0.779 | 0.779 | 1 | 9.792 | -0.000 | 1.800 | ok |
-| umb_rx_pu | pull-up | fs | 0.990 | 0.989 | 1 | 13.162 | 0.000 | 1.800 | ok |
-| umb_rx_st | Schmitt | tt | 1.012 | 0.464 | 548 | 0.000 | -0.000 | 0.905 | ok |
-| umb_rx_st | Schmitt | ss | 1.026 | 0.442 | 584 | 0.000 | -0.000 | 0.905 | ok |
-| umb_rx_st | Schmitt | ff | 1.002 | 0.476 | 526 | 0.000 | -0.000 | 0.905 | ok |
-| umb_rx_st | Schmitt | sf | 0.911 | 0.359 | 552 | 0.000 | -0.000 | 0.904 | ok |
-| umb_rx_st | Schmitt | fs | 1.105 | 0.569 | 536 | 0.000 | -0.000 | 0.906 | ok |
+| umb_rx_pu | pull-up | sf | 0.779 | 0.779 | 0 | 9.792 | -0.000 | 1.800 | ok |
+| umb_rx_pu | pull-up | fs | 0.990 | 0.990 | 0 | 13.162 | 0.000 | 1.800 | ok |
+| umb_rx_st | Schmitt | tt | 1.012 | 0.464 | 548 | 0.000 | 0.000 | 0.905 | ok |
+| umb_rx_st | Schmitt | ss | 1.025 | 0.442 | 583 | 0.000 | -0.000 | 0.905 | ok |
+| umb_rx_st | Schmitt | ff | 1.002 | 0.476 | 526 | 0.000 | 0.000 | 0.905 | ok |
+| umb_rx_st | Schmitt | sf | 0.911 | 0.359 | 552 | 0.000 | 0.000 | 0.904 | ok |
+| umb_rx_st | Schmitt | fs | 1.105 | 0.568 | 536 | 0.000 | 0.000 | 0.905 | ok |
