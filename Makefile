@@ -10,6 +10,7 @@
 #   make datasheet  datasheets (cells/*/_datasheet.md, plots in build/datasheets)
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
 #   make extraction Magic R+C against KLayout-PEX, simple structures (reports/extraction.md)
+#   make parasitics post-layout vs schematic: wiring C per node, delay (reports/parasitics.md)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 #   make hv         the 3.3 V slices' post-extraction bench at every 3.3 V corner
@@ -60,6 +61,11 @@ $(PEX): requirements-pex.txt
 # checks on simple structures (reports/extraction.md); needs the build
 extraction: all $(PEX)
 	$(PY) -m umbrellapad.extraction
+# what the layout adds to the schematic: wiring C per node, delay / transition /
+# peak current post-layout vs the hand CDL (needs the extraction of make check)
+.PHONY: parasitics
+parasitics: $(PY)
+	$(PY) -m umbrellapad.parasitics
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)

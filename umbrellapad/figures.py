@@ -96,7 +96,7 @@ def _load_groups():
 
 
 # modules whose import registers their groups
-MODULES = ["proof", "hvbench", "mismatch"]
+MODULES = ["proof", "hvbench", "mismatch", "parasitics"]
 
 
 def main(argv=None):

@@ -90,7 +90,14 @@ def route_columns(r, t, L, width=None):
     W, H = (width or t.width), t.height
     blocked = []
     for (net, x0, x1, y0, y1, side) in L.columns:
-        L.rect("met2", x0, y0, x1, y1)
+        nw = getattr(L, "narrow", {}).get(net) if side == "core" else None
+        if nw:
+            # the pin square at the core edge, then a column as narrow as its via
+            xc = (x0 + x1) // 2
+            L.rect("met2", x0, y0, x1, y0 + t.pin_w)
+            L.rect("met2", xc - nw // 2, y0, xc + nw // 2, y1)
+        else:
+            L.rect("met2", x0, y0, x1, y1)
         if side == "supply":
             # pad-side supply column: via2 array to the net's met3 strap
             sy0, sy1 = [(sy, sy + sw) for n, sy, sw in t.straps if n == net and sy < y1 and sy + sw > y0][0]

@@ -1,7 +1,8 @@
 """Sign-off: every check of the library in one run (what `make test` and CI run).
 
 Stages (each timed): build + check (Magic DRC, KLayout deck, LVS, extraction,
-post-layout benches, arrays, the 8-slice strip), characterization (5 corners),
+post-layout benches, arrays, the 8-slice strip), parasitics (post-layout vs
+schematic, reports/parasitics.md), characterization (5 corners),
 the proof, the unit tests (views equal the regenerated ones, arc re-simulation,
 Verilog vs extraction, XOR against the kit, damaged copies, the pad ring, ...).
 Prints a summary (cell x check, damaged copy -> check that caught it, stage
@@ -35,6 +36,8 @@ def main():
     stages = [stage("build + check", ["umbrellapad.flow", "all", "--no-sim"]),
               stage("characterization", ["umbrellapad.char"]),
               stage("post-layout verdicts", ["umbrellapad.flow", "postlayout"]),
+              stage("bench reports", ["umbrellapad.char.reports"]),
+              stage("parasitics", ["umbrellapad.parasitics"]),
               stage("Liberty sanity", ["umbrellapad.char.sanity"]),
               stage("proof", ["umbrellapad.proof"]),
               stage("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report",
