@@ -8,5 +8,9 @@ class InputError(Exception):
 
     def __init__(self, path, field, msg):
         self.path, self.field = path, field
+        self.msg = msg
         super().__init__(f"{os.path.relpath(path, ROOT) if os.path.isabs(path) else path}: "
                          f"[{field}] {msg}")
+
+    def __reduce__(self):            # picklable across worker processes
+        return (InputError, (self.path, self.field, self.msg))

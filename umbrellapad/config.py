@@ -196,6 +196,13 @@ class Flavour:
     def snap_up(self, v):
         return self.base.snap_up(v)
 
+    def wire_af(self, layer, width_nm, length_nm):
+        """Wiring capacitance: the layers are the core table's."""
+        return self.base.wire_af(layer, width_nm, length_nm)
+
+    def cap(self, layer):
+        return self.base.cap(layer)
+
     @property
     def K(self):
         """K of the technique for this flavour: Wmin / Lmin of its nfet."""

@@ -153,7 +153,10 @@ def _problem(rules, tpl, sizing, path, layout_stages=None):
                            Wn=st["n"]["W"] // g, Wp=st["p"]["W"] // g, stack=stack, role=ls["role"],
                            hn=hn // g, hp=hp // g, margin=ls["margin"] // g,
                            pitch=pitch // g, end=end // g,
-                           aligns=("channel", "rail") if ls["role"] in ALIGNABLE + ("stack",) else ("rail",),
+                           # a region of a multi-region slice keeps its stages on the rails
+                           # (its links between regions are drawn for rail-aligned rows)
+                           aligns=(("channel", "rail") if ls["role"] in ALIGNABLE + ("stack",)
+                                   and layout_stages is None else ("rail",)),
                            area=(st["n"]["W"] * st["n"]["L"] + st["p"]["W"] * st["p"]["L"]) / 1e6))
         if ls.get("x_fixed") is not None:
             stages[-1]["fixed"] = ls["x_fixed"] // g
@@ -202,7 +205,8 @@ def _problem(rules, tpl, sizing, path, layout_stages=None):
     out_pin = getattr(sizing, "pins", {}).get("out")
     for s, ls in zip(stages, lstages):
         s["drives_pin"] = ls["net_out"] == out_pin
-        s["pin_left"] = bool(core_in) and ls["role"] == "chain" and ls["net_in"] == core_in and not s["margin"]
+        s["pin_left"] = (bool(core_in) and ls["role"] == "chain" and ls["net_in"] == core_in and not s["margin"]
+                         and layout_stages is None)      # a region's pin contacts stay as its links expect
         opts = []
         for nf in _nf_candidates(P, s):
             for al in s["aligns"]:
