@@ -3,7 +3,8 @@
 #                   library views (build/lib/: merged LEF with the sites, CDL, Verilog, ring recipe)
 #   make check      Magic DRC, KLayout DRC, netgen LVS, R+C extraction, post-layout sim (tt, ss);
 #                   the pad cells alone and abutted (umbrellapad.iocheck)
-#   make char       characterization: one ngspice session per corner (tt ss ff sf fs)
+#   make char       characterization: one ngspice session per corner, the kit's 8 PVT corners
+#   make release    refuses while the figures list (reports/figures.md) holds a row not met
 #   make views      regenerate the committed views (Liberty, Verilog, LEF, sites) from build/
 #   make ringcheck DEF=top.def   check a pad ring of umbrellapad cells (loops, shorts, facing, bond pads)
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
@@ -28,6 +29,12 @@ check: all
 
 char: $(PY)
 	$(PY) -m umbrellapad.char
+	$(PY) -m umbrellapad.char.reports
+
+# a release is cut only when every figure in reports/figures.md is met
+.PHONY: release
+release: $(PY)
+	$(PY) -m umbrellapad.figures --release
 
 views: $(PY)
 	$(PY) -m umbrellapad.views

@@ -47,6 +47,21 @@ def _accuracy(cell, corner_name, tags):
     return out
 
 
+def _reduced_vs_full(cell, corner_name, tags):
+    """The timing bench on the simulation netlist (resistors below flow.R_MERGE
+    merged) and on the full R+C netlist, same vectors and windows."""
+    from umbrellapad.char.ngspice import Session
+    from umbrellapad.char.benches import timing
+    corner = C.get(corner_name)
+    vecs = [v for v in timing.vectors(cell) if v[0] in tags]
+    full = engine.rc_netlist(cell).replace("_rc.spice", "_rc_full.spice")
+    roles, _ = timing.roles(cell)
+    sess = Session.get()
+    a = timing.run_all(sess, cell, corner, {}, vecs=vecs)
+    b = timing.run_all(sess, cell, corner, {}, vecs=vecs, ref=(full, cell, roles))
+    return a, b
+
+
 def _short_window(cell, corner_name):
     """A vector forced into a window too short to settle: the bench must refuse it."""
     from umbrellapad.char.ngspice import Session
@@ -109,6 +124,21 @@ class StepAccuracy(unittest.TestCase):
     def test_receiver(self):
         for corner in (C.TYPICAL, C.SLOW):
             self.check("umb_rx_st", corner, ["lib0_0", "lib3_5"])
+
+
+class ReducedNetlist(unittest.TestCase):
+    """Merging the extraction's sub-0.5-ohm resistors (flow.merge_small_r) moves
+    delays by less than 0.5 % and transitions and peaks by less than 1 %."""
+
+    def test_merged_netlist_matches_full(self):
+        for cell in ("umb_drv_sr_x4", "umb_rx_st"):
+            tags = ["proof10", "lib0_0"]
+            a, b = _in_session(_reduced_vs_full, cell, C.TYPICAL.name, tags)
+            for tag in tags:
+                for q, tol in (("tplh", 0.005), ("tphl", 0.005), ("trise", 0.01), ("tfall", 0.01),
+                               ("ipk_vdd_r", 0.01), ("ipk_vss_f", 0.01)):
+                    rel = abs(a[tag][q] - b[tag][q]) / abs(b[tag][q])
+                    self.assertLess(rel, tol, f"{cell} {tag} {q}: merged {a[tag][q]:.5g} vs full {b[tag][q]:.5g}")
 
 
 class Errors(unittest.TestCase):

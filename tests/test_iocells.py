@@ -203,5 +203,44 @@ class Checks(unittest.TestCase):
         self.assertEqual([r["case"] for r in rows], ["stub_cut", "pad_spacing", "lef_pad_off"])
 
 
+
+def _io_resim(cell, roles, tr, c):
+    from umbrellapad.char.ngspice import Session
+    from umbrellapad.char.benches import timing
+    from umbrellapad import corners as C
+    net = os.path.join(ROOT, "build", "cells", cell, "rc", f"{cell}_rc.spice")
+    r = timing.run_all(Session.get(), cell, C.TYPICAL, {}, models="pad", vecs=[("x", tr, 0, c)],
+                       ref=(net, cell, roles))
+    return r["x"]
+
+
+class PadCellLiberty(unittest.TestCase):
+    """The pad cells' Liberty is composed from their parts (char.ioliberty): one
+    arc of an output and of an input pad cell re-simulated on the pad cell's own
+    R+C-extracted netlist, within 10 % of the table."""
+
+    def check(self, cell, roles, out_pin, tr, c):
+        from concurrent.futures import ProcessPoolExecutor
+        from umbrellapad import corners as C
+        from umbrellapad.char import liberty, libread
+        lib = libread.read(liberty.lib_path(C.TYPICAL))
+        (cg,) = lib.find("cell", cell)
+        (pin,) = cg.find("pin", out_pin)
+        comb = [t for t in pin.find("timing") if t.attrs.get("timing_type") == "combinational"][0]
+        with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
+            m = ex.submit(_io_resim, cell, roles, tr, c).result()
+        for q, tab in (("tplh", "cell_rise"), ("tphl", "cell_fall")):
+            i1, i2, rows = libread.table(comb.one(tab), lib)
+            want = libread.interp(i1, i2, rows, tr * 1e9, c * 1e12)
+            got = m[q] * 1e9
+            self.assertLess(abs(got - want) / got, 0.10, f"{cell} {tab}: simulated {got:.4f} ns, table {want:.4f} ns")
+
+    def test_output_pad_cell(self):
+        self.check("umb_io_drv_sf_x2", {"A": "a", "PAD": "pad", "VDD": "vdd", "VSS": "vss"}, "PAD", 0.2e-9, 2e-12)
+
+    def test_input_pad_cell(self):
+        self.check("umb_io_rx_st", {"PAD": "a", "Y": "pad", "VDD": "vdd", "VSS": "vss"}, "Y", 0.5e-9, 0.03e-12)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -146,9 +146,10 @@ class Ring(unittest.TestCase):
     def test_sta_every_pad(self):
         s = self.r["sta"]
         self.assertEqual(s["fails"], [])
-        self.assertGreaterEqual(len(s["corners"]), 5)
+        self.assertEqual(len(s["corners"]), 8)
         for tag, c in s["corners"].items():
             self.assertEqual(len(c["pads"]), 14, tag)
+            self.assertEqual(c["note"] != "", tag.endswith(("sf_025C_1v80", "fs_025C_1v80")), tag)
             for pad, v in c["pads"].items():
                 self.assertIsNotNone(v, f"{tag}: {pad} not timed")
 

@@ -62,17 +62,23 @@ def main():
         if r.get("lvs") is None and "net_check" in r:
             return "-", "ok" if r["net_check"] == "nets ok" else "FAIL"
         return ("ok" if r.get("lvs") == "match" else "FAIL"), "-"
-    hdr = f"{'cell':22s} {'Magic DRC':>9s} {'KLayout':>8s} {'LVS':>6s} {'net check':>9s} {'abut x3':>8s} {'in spacers':>10s} {'post-layout':>12s}"
+    try:
+        with open(os.path.join(ROOT, "build", "reports", "postlayout.json")) as f:
+            pl = json.load(f)
+    except FileNotFoundError:
+        pl = {"fails": [], "cells": []}
+    hdr = (f"{'cell':22s} {'Magic DRC':>9s} {'KLayout':>8s} {'LVS':>6s} {'net check':>9s} "
+           f"{'row (sp c c c sp)':>17s} {'post-layout':>12s}")
     print(hdr)
     print("-" * len(hdr))
     for r in chk["cells"]:
         c = r["cell"]
-        sims = r.get("sim", {})
-        simfail = any(f_.startswith(c + " ") and ("sim" in f_ or "bench" in f_) for f_ in chk.get("fails", []))
-        post = "FAIL" if simfail or r.get("bench") == "FAIL" else ("ok" if sims or r.get("bench") else "-")
+        from .flow import has_bench
+        post = ("FAIL" if any(f_.startswith(c + " ") for f_ in pl["fails"]) else
+                ("ok" if c in pl["cells"] and has_bench(c) else "-"))
         lvs, nets = conn(r)
-        print(f"{c:22s} {r['magic_drc']:9d} {r['klayout_drc']:8d} {lvs:>6s} {nets:>9s} "
-              f"{arr(c + '_abut3'):>8s} {arr(c + '_in_spacers'):>10s} {post:>12s}")
+        row = arr(c + "_row") if (c + "_row") in arrays else arr(c + "_abut3")
+        print(f"{c:22s} {r['magic_drc']:9d} {r['klayout_drc']:8d} {lvs:>6s} {nets:>9s} {row:>17s} {post:>12s}")
     if "strip8" in arrays:
         print(f"{'strip of 8 slices':22s} {arrays['strip8']['magic_drc']:9d} {arrays['strip8']['klayout_drc']:8d} "
               f"{'ok' if arrays['strip8'].get('lvs') == 'match' else 'FAIL':>6s} {'-':>9s}")

@@ -61,13 +61,13 @@ def main():
          "the last `make char`).", ""]
     rows = costs()
     if rows:
-        benches = sorted({b for _, _, cc in rows for b in cc})
-        L += ["## (a) Cost per (cell, corner), seconds of one core (last `make char`)", "",
+        benches = sorted({b for _, _, cc in rows for b in cc if not b.endswith("_wall")})
+        L += ["## (a) Cost per (cell, corner), CPU seconds (last `make char`)", "",
               "| cell | " + " | ".join(k.name for k in C.ALL) + " | total |",
               "|---|" + "---|" * (len(C.ALL) + 1)]
         by = {}
         for c, k, cc in rows:
-            by.setdefault(c, {})[k] = sum(cc.values())
+            by.setdefault(c, {})[k] = sum(v for b, v in cc.items() if not b.endswith("_wall"))
         for c in sorted(by):
             L.append(f"| {c} | " + " | ".join(f"{by[c].get(k.name, 0):.1f}" for k in C.ALL)
                      + f" | {sum(by[c].values()):.1f} |")

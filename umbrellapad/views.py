@@ -16,14 +16,17 @@ def timing_cells():
 
 
 def liberty_cells():
-    """Every 1.8 V slice (the 3.3 V slices have their own corners)."""
-    return [c for c in slices.cell_names() if not slices.is_hv(c)]
+    """Every 1.8 V slice and pad cell (the 3.3 V slices have their own corners)."""
+    from . import iocells
+    return [c for c in slices.cell_names() if not slices.is_hv(c)] + iocells.names()
 
 
 def main():
     from .char.benches import names_for
     cells = liberty_cells()
-    missing = [(c, k.name) for k in C.ALL for c in cells if names_for(c) and not os.path.exists(result_path(c, k.name))]
+    from . import iocells
+    missing = [(c, k.name) for k in C.ALL for c in cells
+               if not iocells.is_io(c) and names_for(c) and not os.path.exists(result_path(c, k.name))]
     if missing:
         print(f"error: no characterization for {len(missing)} (cell, corner) pairs, e.g. {missing[0]}: "
               "run `make char`", file=sys.stderr)

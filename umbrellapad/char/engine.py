@@ -83,9 +83,11 @@ def run_corner(corner_name, cells, bench_names, out, opts):
     for k, cell in enumerate(cells, 1):
         res, cc = {}, {}
         for b in benches.for_cell(cell, bench_names):
-            tb = time.time()
+            tb, cb = time.time(), time.process_time()
             res[b.name] = b.run(sess, cell, corner, opts)
-            cc[b.name] = round(time.time() - tb, 2)
+            # CPU seconds of this process (ngspice runs in it): what the cost report sums
+            cc[b.name] = round(time.process_time() - cb, 2)
+            cc[b.name + "_wall"] = round(time.time() - tb, 2)
         cost[cell] = cc
         p = result_path(cell, corner.name, out)
         for path, data in ((p, dict(cell=cell, corner=corner.name, benches=res)),
@@ -94,7 +96,8 @@ def run_corner(corner_name, cells, bench_names, out, opts):
             with open(tmp, "w") as f:
                 json.dump(data, f, indent=1, sort_keys=True)
             os.replace(tmp, path)
-        log(f"{k}/{len(cells)} {cell}: " + ", ".join(f"{b} {s:.1f} s" for b, s in cc.items()))
+        log(f"{k}/{len(cells)} {cell}: " + ", ".join(f"{b} {s:.1f} s cpu" for b, s in cc.items()
+                                                      if not b.endswith("_wall")))
     return corner.name, cost, time.time() - t0
 
 

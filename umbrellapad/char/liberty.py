@@ -198,7 +198,159 @@ def pg_pins(w):
     w.a("    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }")
 
 
+def io_area(cell):
+    with open(os.path.join(ROOT, "build", "cells", cell, "layout.json")) as f:
+        d = json.load(f)
+    return d["width"] * d["height"] / 1e6
+
+
+def io_cell_text(w, cell):
+    """A pad cell, composed from its parts (umbrellapad.char.ioliberty)."""
+    from .. import iocells
+    from . import ioliberty as IO
+    s = IO.spec(cell)
+    V = w.c.vdd
+    where = f"{cell} at {w.c.name}"
+    w.a(f"  cell ({cell}) {{")
+    w.a("    pad_cell : true;")
+    w.a(f"    area : {f4(io_area(cell))};")
+    if s["kind"] == "bondpad":
+        w.a("    dont_touch : true;")
+        w.a("    cell_leakage_power : 0;")
+        w.a("    pin (PAD) {")
+        w.a("      direction : inout;")
+        w.a("      is_pad : true;")
+        w.a(f"      capacitance : {f4(IO.net_c(IO._rc(cell), 'PAD') * 1e12, where)};")
+        w.a("    }")
+        w.a("  }")
+        return
+    if s["kind"] != "signal":
+        rc = [p for p in s["parts"] if p in slices.clamp_names()]
+        leak = sum(load(p, w.c.name)["clamp"]["leak"] for p in rc) * V * 1e9
+        w.a("    dont_touch : true;")
+        w.a(f"    cell_leakage_power : {f4(leak, where)};")
+        pg_pins(w)
+        w.a("  }")
+        return
+    pg_pins(w)
+    dirs = iocells.directions(cell)
+    if "A" in dirs:
+        t = IO.output_tables(cell, w.c)
+        g = grids.GRIDS["pad_out"]
+        res, b = t["res"], t["bench"]
+        drv_sz = slices.load(t["driver"])[2]
+        m = res[f"lib{len(g['tr']) // 2}_0"]
+        cin = max(abs(m["qin_r"]), abs(m["qin_f"])) / V * 1e12
+        lk = [sum(abs(load(c, w.c.name)["padclamp"][k]) for c in t["clamps"]) for k in ("i_lk0", "i_lkv")]
+        leak_lo = (res["dc"]["leak_lo"] + lk[0]) * V * 1e9
+        leak_hi = (res["dc"]["leak_hi"] + lk[1]) * V * 1e9
+        w.a(f"    cell_leakage_power : {f4((leak_lo + leak_hi) / 2, where)};")
+        w.a(f'    leakage_power () {{ when : "!A"; value : {f4(leak_lo, where)}; related_pg_pin : VDD; }}')
+        w.a(f'    leakage_power () {{ when : "A"; value : {f4(leak_hi, where)}; related_pg_pin : VDD; }}')
+        w.a("    pin (A) {")
+        w.a("      direction : input;")
+        w.a(f"      capacitance : {f4(cin, where)};")
+        w.a(f"      max_transition : {f4(max(g['tr']) * 1e9)};")
+        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
+        w.a("    }")
+        tri = "OE" in dirs
+        slews = [v for q in ("trise", "tfall") for r in t[q] for v in r]
+        if tri:
+            from .benches.tristate import enable_tables
+            et = enable_tables(b["enable"])
+            gE = grids.ENABLE
+            for k in (("en", "r"), ("en", "f"), ("slew", "r"), ("slew", "f")):
+                et[k] = [[IO._interp_c(gE["c"], row, c + t["cx"]) for c in gE["c"]] for row in et[k]]
+            slews += [v for sd in ("r", "f") for r in et[("slew", sd)] for v in r]
+            w.a("    pin (OE) {")
+            w.a("      direction : input;")
+            w.a(f"      capacitance : {f4(abs(b['tristate']['q_oe']) / V * 1e12, where)};")
+            w.a(f"      max_transition : {f4(max(grids.ENABLE['tr']) * 1e9)};")
+            w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
+            w.a("    }")
+        w.a("    pin (PAD) {")
+        w.a("      direction : output;")
+        w.a("      is_pad : true;")
+        w.a('      function : "A";')
+        if tri:
+            w.a('      three_state : "!OE";')
+        w.a(f"      max_capacitance : {f4(max(g['c']) * 1e12)};")
+        w.a(f"      max_transition : {f4(max(slews) * 1e9)};")
+        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
+        w.a("      timing () {")
+        w.a('        related_pin : "A";')
+        w.a("        timing_sense : positive_unate;")
+        w.a("        timing_type : combinational;")
+        for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
+                       ("fall_transition", "tfall")):
+            w.table(grp, "umb_pad_delay", t[q], 1e9, f"{where} {grp}")
+        w.a("      }")
+        if tri:
+            w.a("      timing () {")
+            w.a('        related_pin : "OE";')
+            w.a("        timing_sense : positive_unate;")
+            w.a("        timing_type : three_state_enable;")
+            for grp, key in (("cell_rise", ("en", "r")), ("rise_transition", ("slew", "r")),
+                             ("cell_fall", ("en", "f")), ("fall_transition", ("slew", "f"))):
+                w.table(grp, "umb_pad_delay", et[key], 1e9, f"{where} enable {grp}")
+            w.a("      }")
+            w.a("      timing () {")
+            w.a('        related_pin : "OE";')
+            w.a("        timing_sense : negative_unate;")
+            w.a("        timing_type : three_state_disable;")
+            for grp, key in (("cell_rise", ("dis", "r")), ("rise_transition", ("dslew", "r")),
+                             ("cell_fall", ("dis", "f")), ("fall_transition", ("dslew", "f"))):
+                w.table(grp, "umb_oe_delay", [et[key]], 1e9, f"{where} disable {grp}")
+            w.a("      }")
+        w.a("      internal_power () {")
+        w.a('        related_pin : "A";')
+        w.a("        related_pg_pin : VDD;")
+        w.table("rise_power", "umb_pad_power", t["e_r"], 1e12, f"{where} rise_power")
+        w.table("fall_power", "umb_pad_power", t["e_f"], 1e12, f"{where} fall_power")
+        w.a("      }")
+        w.a("    }")
+    else:
+        t = IO.input_tables(cell, w.c)
+        g = grids.GRIDS["core_out"]
+        (ds, dr) = t["leak"]
+        leak = ((ds["leak_lo"] + dr["leak_lo"]) + (ds["leak_hi"] + dr["leak_hi"])) / 2 * V * 1e9
+        w.a(f"    cell_leakage_power : {f4(leak, where)};")
+        w.a("    pin (PAD) {")
+        w.a("      direction : input;")
+        w.a("      is_pad : true;")
+        w.a(f"      capacitance : {f4(t['cpad'] * 1e12, where)};")
+        w.a(f"      max_transition : {f4(max(g['tr']) * 1e9)};")
+        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
+        w.a("    }")
+        slews = [v for q in ("trise", "tfall") for r in t[q] for v in r]
+        w.a("    pin (Y) {")
+        w.a("      direction : output;")
+        w.a('      function : "PAD";')
+        w.a(f"      max_capacitance : {f4(max(g['c']) * 1e12)};")
+        w.a(f"      max_transition : {f4(max(slews) * 1e9)};")
+        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
+        w.a("      timing () {")
+        w.a('        related_pin : "PAD";')
+        w.a("        timing_sense : positive_unate;")
+        w.a("        timing_type : combinational;")
+        for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
+                       ("fall_transition", "tfall")):
+            w.table(grp, "umb_core_delay", t[q], 1e9, f"{where} {grp}")
+        w.a("      }")
+        w.a("      internal_power () {")
+        w.a('        related_pin : "PAD";')
+        w.a("        related_pg_pin : VDD;")
+        w.table("rise_power", "umb_core_power", t["e_r"], 1e12, f"{where} rise_power")
+        w.table("fall_power", "umb_core_power", t["e_f"], 1e12, f"{where} fall_power")
+        w.a("      }")
+        w.a("    }")
+    w.a("  }")
+
+
 def cell_text(w, cell):
+    from .. import iocells
+    if iocells.is_io(cell):
+        return io_cell_text(w, cell)
     from .benches import kind as bkind
     k = bkind(cell)
     w.a(f"  cell ({cell}) {{")

@@ -1,0 +1,66 @@
+"""The figures list: rows are collected into reports/figures.md, rows not met are
+printed, a registered group the run did not write fails, and a release is
+refused while a row is not met."""
+import io
+import os
+import shutil
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+
+from util import ROOT  # noqa: F401 (sys.path)
+from umbrellapad import figures
+
+
+class FiguresList(unittest.TestCase):
+    def setUp(self):
+        self.tmp = tempfile.mkdtemp()
+        self.saved = (figures.OUT, figures.REPORT, dict(figures.GROUPS), list(figures.MODULES))
+        figures.OUT = os.path.join(self.tmp, "figures")
+        figures.REPORT = os.path.join(self.tmp, "figures.md")
+        figures.GROUPS.clear()
+        figures.MODULES[:] = []
+
+    def tearDown(self):
+        figures.OUT, figures.REPORT = self.saved[0], self.saved[1]
+        figures.GROUPS.clear()
+        figures.GROUPS.update(self.saved[2])
+        figures.MODULES[:] = self.saved[3]
+        shutil.rmtree(self.tmp)
+
+    def run_main(self, argv):
+        buf = io.StringIO()
+        with redirect_stdout(buf):
+            rc = figures.main(argv)
+        return rc, buf.getvalue()
+
+    def test_unmet_rows_printed_and_release_refused(self):
+        figures.register("g", "make g")
+        figures.write("g", [dict(id="a", figure="a thing", target="<= 1", value="0.5", met=True),
+                            dict(id="b", figure="another", target="<= 1", value="1.7", met=False, worst="x1 tt")])
+        rc, out = self.run_main([])
+        self.assertEqual(rc, 0)
+        self.assertIn("NOT MET  [g] another: 1.7", out)
+        self.assertNotIn("a thing", out)
+        self.assertIn("another", open(figures.REPORT).read())
+        rc, out = self.run_main(["--release"])
+        self.assertEqual(rc, 1)
+        self.assertIn("release refused", out)
+
+    def test_missing_group_fails(self):
+        figures.register("g", "make g")
+        figures.register("h", "make h")
+        figures.write("g", [dict(id="a", figure="a", target="x", value="y", met=True)])
+        rc, out = self.run_main([])
+        self.assertEqual(rc, 1)
+        self.assertIn("MISSING  figures group 'h'", out)
+
+    def test_bad_rows_refused(self):
+        with self.assertRaises(ValueError):
+            figures.write("g", [dict(id="a", figure="a", target="x", value="y")])
+        with self.assertRaises(ValueError):
+            figures.write("g", [dict(id="a", figure="a", target="x", value="y", met=True)] * 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -394,13 +394,15 @@ any error.
   pin label lies on its strap's net, each met3 strap is drawn in full and one
   net reaches both side edges (the corner: both arm ends), there is no device
   and no other net.
-- Magic R+C extraction (`flow.rc_extract`, below); ngspice on the extracted
-  netlists at tt and ss with 10, 100 and 1000 minimum-inverter loads: the
-  output follows the input.
+- Magic R+C extraction (`flow.rc_extract`, below); the post-layout verdicts
+  (`flow postlayout`, from the characterization at tt_025C_1v80 and
+  ss_100C_1v60): drivers follow their input at 10, 100 and 1000
+  minimum-inverter loads, receivers at 10 and 100, and each bench's verdict
+  (tri-state, receiver, clamps) holds.
 - `make parasitics`: post-layout vs schematic per node and vector
   (reports/parasitics.md, figures group `parasitics`).
-- `make char`: one ngspice session per corner (tt ss ff sf fs, in parallel)
-  runs the proof vectors and the Liberty grid for every driver and receiver.
+- `make char`: the characterization (below): every slice at the kit's eight
+  PVT corners; then the Liberty sanity check (`python -m umbrellapad.char.sanity`).
 - `make proof`: the technique's proof (reports/proof.md): at every corner,
   drive and load the asymmetric driver's slow-edge supply peak is below the
   symmetric driver's and its fast edge is no slower.
@@ -468,6 +470,62 @@ buffers and sky130_fd_io gpiov2, reports/kitref.md), `make datasheet`
 (`cells/<slice>/<slice>_datasheet.md`, plots in build/datasheets),
 `python -m umbrellapad.speed` (session vs one process per run,
 reports/speed.md), `make views` (rewrite the committed views from build/).
+
+## Characterization (`make char`, `umbrellapad/char/`)
+
+One ngspice session per corner, each cell in a circuit of its own.  A worker
+process holds one ngspice instance (the shared library, driven through ctypes:
+`char/ngspice.py`) for one corner; for each cell it loads the cell's bench
+circuit (the corner's models, the cell's R+C-extracted netlist, sources and
+loads), runs every vector, measures in numpy (`char/measure.py`) and unloads
+it, so a cell's numbers depend on that cell, its vectors and its corner only
+(a test characterizes a cell alone and after another cell: identical results).
+Corners run side by side, the slowest first, one per core.  Progress lines
+name the corner, the cell, k of N and the elapsed time; costs are CPU seconds
+per (cell, corner) in `build/char/<corner>/<cell>.cost.json`
+(`python -m umbrellapad.speed` sums them in reports/speed.md and runs the
+engine against the former design on the same cells).
+
+- Corners (`umbrellapad/corners.py`), named as the kit names its Liberty
+  corners: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60,
+  ff_n40C_1v95, ff_100C_1v95, sf_025C_1v80, fs_025C_1v80 (the first six are
+  sky130_fd_sc_hd's).  A name the library does not have is an error naming
+  the field.  Models: the kit's combined (continuous) library, only the files
+  a bench needs (0.2 s to parse); the pad clamps add the combined resistor
+  models and the kit's 05v5 diode models with their corner parameters (the
+  combined library's own diode models stall ngspice's transient on the
+  extracted diode clamp; the whole ngspice library section takes ~35 s).
+- Step control: ngspice's truncation-error control (gear, reltol 1e-5;
+  trtol 3 for the pad drivers, 1 for the receivers, `char/grids.py`), the
+  step capped only at a window's 1/25.  tests/test_char.py re-runs the
+  lightest and heaviest vectors of a driver and a receiver at the typical
+  and the slow corner with the step capped at a tenth of the step the run
+  took on its output edge: delays within 1 %, transitions and peaks within 2 %.
+- Windows: each vector's window is estimated from the last one of the cell;
+  a vector is accepted only when the output is within 1 % of VDD of its rail
+  before the edge and at the end of each half, otherwise the window doubles
+  (up to six times), then it is an error.  A measure that fails (no
+  crossing), a NaN, an output that does not settle: an error naming cell,
+  corner, vector and quantity, never a number.
+- Simulation netlist: the extraction's resistors below 0.5 ohm (contact and
+  via meshes) are merged (`flow.merge_small_r`; `<cell>_rc_full.spice` keeps
+  them): delays move by < 0.5 %, transitions and peaks by < 1 % (tested),
+  each transient costs about half the CPU.
+- Benches (`char/benches/`): timing (the proof's 10/100/1000-inverter loads
+  and the Liberty grid: pad drivers 3 input transitions 0.05-1.5 ns x 7 loads
+  5 fF-25 pF; receivers and the series stage 4 transitions 0.05-4 ns x 6 loads
+  1 fF-0.3 pF), tri-state (function, Z, shoot-through; OE arcs), receiver
+  (thresholds, hysteresis, pulls), rail clamp, pad clamps (leakage, DC clamp,
+  ramps, PAD capacitance; the series stage's resistance at the kit's low /
+  typical / high resistor sets).
+- Liberty (`char/liberty.py`): `lib/umbrellapad__<corner>.lib`, every 1.8 V
+  slice and pad cell; the tri-state disable arc is a property of the driver
+  (PAD held at VDD/2 by a source; OE 50 % to the driver's PAD current at 10 %
+  of its enabled value; its transition the current's 90-10 % fall), indexed
+  by the OE transition; pad cells are composed from their parts
+  (`char/ioliberty.py`).  Every table is checked (`char/sanity.py`): finite,
+  delays and transitions positive and non-decreasing in load, internal power
+  >= 0, max_capacitance / max_transition consistent with the tables.
 
 ## The corner slice
 
