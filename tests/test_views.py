@@ -151,14 +151,14 @@ class Tools(unittest.TestCase):
                           "create_clock -name vclk -period 10\n"
                           "set_input_delay 0 -clock vclk [get_ports {a oe}]\nset_output_delay 0 -clock vclk [get_ports y]\n"
                           f"set_input_transition {E['tr'][1] * 1e9:g} [get_ports {{a oe}}]\n"
-                          f"set_load {E['c'][2] * 1e12:g} [get_ports y]\n"
+                          f"set_load {E['c'][1] * 1e12:g} [get_ports y]\n"
                           "report_checks -from [get_ports oe] -path_delay max -format full -digits 4\n")
         self.assertEqual(rc, 0, out)
         self.assertNotRegex(out, r"(?i)error|warning", out)
         m = re.search(r"^\s*([0-9.]+)\s+([0-9.]+)\s+[\^v]\s+y \(out\)", out, re.M)
         self.assertIsNotNone(m, out)
         got = float(m.group(2))
-        ref = max([t[("en", e)][1][2] for e in ("r", "f")] + [t[("dis", e)][1] for e in ("r", "f")]) * 1e9
+        ref = max([t[("en", e)][1][1] for e in ("r", "f")] + [t[("dis", e)][1] for e in ("r", "f")]) * 1e9
         self.assertAlmostEqual(got, ref, delta=0.002, msg=out)
 
     def test_yosys_reads_every_liberty(self):

@@ -121,16 +121,18 @@ def markdown(cell):
                  f"{f['tfall'] * 1e12:.1f} | {f['tf_tr']:.2f} | {f['ipeak_r'] * 1e3:.2f} | {f['ipeak_f'] * 1e3:.2f} | "
                  f"{f['energy_r'] * 1e12:.3f} | {f['energy_f'] * 1e12:.3f} | {max(f['cin_r'], f['cin_f']) * 1e15:.2f} | "
                  f"{leak:.2f} |")
+    if sz.kind in ("tapered", "tristate"):
+        L += board_tables(cell)
     if sz.kind == "tristate":
         from .char.benches.tristate import enable_tables
         E = grids.ENABLE
-        L += ["", f"Enable arcs OE -> PAD at OE transition {E['tr'][1] * 1e9:g} ns (enable: load {E['c'][2] * 1e12:g} pF, "
+        L += ["", f"Enable arcs OE -> PAD at OE transition {E['tr'][1] * 1e9:g} ns (enable: load {E['c'][1] * 1e12:g} pF, "
               "from Z held by a 10 kohm pull to the opposite rail; disable: the driver's PAD current into a "
               "VDD/2 source falling to 10 % of its enabled value):", "",
               "| corner | Z -> 1 (ps) | Z -> 0 (ps) | 1 -> Z (ps) | 0 -> Z (ps) |", "|---|---|---|---|---|"]
         for k in C.ALL:
             t = enable_tables(load(cell, k.name)["enable"])
-            L.append(f"| {k.name} | {t[('en', 'r')][1][2] * 1e12:.1f} | {t[('en', 'f')][1][2] * 1e12:.1f} | "
+            L.append(f"| {k.name} | {t[('en', 'r')][1][1] * 1e12:.1f} | {t[('en', 'f')][1][1] * 1e12:.1f} | "
                      f"{t[('dis', 'f')][1] * 1e12:.1f} | {t[('dis', 'r')][1] * 1e12:.1f} |")
     if sz.kind == "receiver":
         from .char.benches import receiver
@@ -151,6 +153,63 @@ def markdown(cell):
     with open(p + ".tmp", "w") as fh:
         fh.write("\n".join(L) + "\n")
     os.replace(p + ".tmp", p)
+
+
+# operating and limit conditions, from the kit (no ESD rating is claimed)
+RATINGS = [
+    "Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is "
+    "characterized over (its Liberty corners, the supplies and temperatures of the kit's own "
+    "sky130_fd_sc_hd corners).",
+    "Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only "
+    "the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit "
+    "characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD "
+    "beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.",
+    "No ESD rating is claimed.",
+]
+
+
+def _interp(xs, ys, x):
+    k = max(j for j in range(len(xs) - 1) if xs[j] <= x) if x > xs[0] else 0
+    k = min(k, len(xs) - 2)
+    return ys[k] + (x - xs[k]) / (xs[k + 1] - xs[k]) * (ys[k + 1] - ys[k])
+
+
+def board_tables(cell):
+    """What a board designer reads first: output levels vs current, the current at
+    the LVCMOS levels, PAD capacitance, maximum toggle rate into 5 and 25 pF,
+    ratings and temperature range (every Liberty corner)."""
+    from .char.benches import dcout
+    g = grids.GRIDS["pad_out"]
+    io = sorted(dcout.IOUT)
+    L = ["", "DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; "
+         "'not held' where the driver cannot hold the level inside the rails at that current), the current "
+         f"at the LVCMOS 1.8 V levels (PAD forced to VDD - {dcout.VLIMIT} V high, {dcout.VLIMIT} V low), "
+         f"the output's small-signal C(PAD) (output low, {dcout.F_AC / 1e6:g} MHz) and the maximum toggle rate "
+         "(half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; "
+         "the larger of rise and fall) into 5 and 25 pF:", "",
+         "| corner | " + " | ".join(f"VOH @ {i * 1e3:g} mA (V)" for i in io) + " | "
+         + " | ".join(f"VOL @ {i * 1e3:g} mA (V)" for i in io)
+         + " | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |",
+         "|---|" + "---|" * (2 * len(io) + 5)]
+    for k in C.ALL:
+        b = load(cell, k.name)
+        m = b["dcout"]
+
+        def lvl(v):
+            return f"{v:.3f}" if 0.0 <= v <= k.vdd else "not held"
+        res = b["timing"]
+        i = 1                      # the grid's 0.3 ns input transition
+        fm = []
+        for c in (5e-12, 25e-12):
+            tr = _interp(g["c"], [res[f"lib{i}_{j}"]["trise"] for j in range(len(g["c"]))], c)
+            tf = _interp(g["c"], [res[f"lib{i}_{j}"]["tfall"] for j in range(len(g["c"]))], c)
+            fm.append(1.0 / (2 * max(tr, tf) / 0.8) / 1e6)
+        L.append(f"| {k.name} | " + " | ".join(lvl(m[f"voh_{x * 1e3:g}mA"]) for x in io) + " | "
+                 + " | ".join(lvl(m[f"vol_{x * 1e3:g}mA"]) for x in io)
+                 + f" | {m['i_voh_limit'] * 1e3:.2f} | {m['i_vol_limit'] * 1e3:.2f} | {m['c_pad'] * 1e12:.3f} | "
+                 f"{fm[0]:.0f} | {fm[1]:.0f} |")
+    L += ["", "Ratings:", ""] + [f"- {r}" for r in RATINGS]
+    return L
 
 
 def frame_markdown(cell):

@@ -113,7 +113,17 @@ quit -noprompt
 """
 
 
-def rc_extract(cell, d, rc, caps_once=True):
+FLAT_PREP = """gds read {gds}
+load {cell}
+cellname rename {cell} {cell}_tree
+flatten {cell}
+load {cell}
+save {cell}
+quit -noprompt
+"""
+
+
+def rc_extract(cell, d, rc, caps_once=True, gds=None):
     """R+C netlist for simulation: every net gets its resistance network
     (extresist on all nets), each capacitance counted once (ground_caps_once;
     caps_once=False keeps the capacitors as extresist writes them, for the
@@ -131,7 +141,12 @@ def rc_extract(cell, d, rc, caps_once=True):
         fcntl.flock(lk, fcntl.LOCK_EX)
         shutil.rmtree(w, ignore_errors=True)
         os.makedirs(w)
-        shutil.copy(os.path.join(d, f"{cell}.mag"), w)
+        if gds:
+            # a hierarchical cell (a pad cell): flattened into one .mag first
+            shutil.copy(gds, w)
+            tools.magic(FLAT_PREP.format(gds=os.path.basename(gds), cell=cell), w, "magic_flat", norandom=True)
+        else:
+            shutil.copy(os.path.join(d, f"{cell}.mag"), w)
         try:
             txt = tools.magic(RC_EXTRACT.format(cell=cell), w, "magic_rc", norandom=True)
             extresist_ran(txt, os.path.join(w, f"{cell}.ext"), cell, os.path.join(rc, "magic_rc.log"))
@@ -162,7 +177,9 @@ def extresist_ran(txt, ext, cell, where):
         if f[:2] == ["device", "rsubckt"]:
             q = [t for t in f if t.startswith('"')]      # substrate, body, then the ends
             bodies.add(q[1].strip('"'))
-    nets = [f[1].strip('"') for f in lines if f and f[0] == "node" and f[1].strip('"') not in bodies]
+    # the passivation opening (Magic's glass, over a bond pad) is a node of no conductor
+    nets = [f[1].strip('"') for f in lines if f and f[0] == "node" and f[1].strip('"') not in bodies
+            and not (len(f) > 6 and f[6] == "glass")]
     missing = sorted(set(nets) - added)
     if missing or not nets:
         raise tools.ToolError(f"{cell}: extresist gave no network to {', '.join(missing) or 'any net'}; "
@@ -193,11 +210,14 @@ def ground_caps_once(ext, res_ext):
     totals then equal Magic's plain C extraction of the same layout."""
     with open(ext) as f:
         lines = f.read().splitlines()
-    node_c = {}
+    node_c, alias = {}, {}
     for ln in lines:
         f = _ext_fields(ln)
         if f and f[0] in ("node", "substrate"):
             node_c[f[1].strip('"')] = float(f[3])
+        elif f and f[0] == "equiv" and len(f) >= 3:
+            # another name of a net (a flattened cell's label): extresist may name rnodes by it
+            alias[f[2].strip('"')] = f[1].strip('"')
     with open(res_ext) as f:
         rlines = f.read().splitlines()
     spread = {}
@@ -207,7 +227,7 @@ def ground_caps_once(ext, res_ext):
             raise tools.ToolError(f"{res_ext}: killnode {f[1]}: a net lost its named node; "
                                   "its coupling capacitors would have no node")
         if f and f[0] == "rnode":
-            net = _rc_net(f[1].strip('"'), node_c, res_ext)
+            net = _rc_net(f[1].strip('"'), node_c, res_ext, alias)
             c = float(f[3])
             if c < 0:
                 raise tools.ToolError(f"{res_ext}: rnode {f[1]} has negative capacitance {c}")
@@ -217,7 +237,7 @@ def ground_caps_once(ext, res_ext):
     for ln in rlines:
         f = _ext_fields(ln)
         if f and f[0] == "rnode":
-            net = _rc_net(f[1].strip('"'), node_c, res_ext)
+            net = _rc_net(f[1].strip('"'), node_c, res_ext, alias)
             if net in scale:
                 f[3] = f"{float(f[3]) * scale[net]:.6g}"
             ln = " ".join(f)
@@ -234,14 +254,15 @@ def ground_caps_once(ext, res_ext):
     return {n: node_c[n] for n in scale}
 
 
-def _rc_net(name, nets, where):
-    """The net of an extresist node: the net's own name, or name.tK / name.nK."""
-    if name in nets:
-        return name
-    m = re.match(r"^(.*)\.[tn]\d+$", name)
-    if not m or m.group(1) not in nets:
-        raise tools.ToolError(f"{where}: rnode {name!r} belongs to no net of the .ext")
-    return m.group(1)
+def _rc_net(name, nets, where, alias=None):
+    """The net of an extresist node: the net's own name (or another name of it,
+    `equiv` in the .ext), or that name with .tK / .nK."""
+    alias = alias or {}
+    for n in (name, re.sub(r"\.[tn]\d+$", "", name)):
+        n = alias.get(n, n)
+        if n in nets:
+            return n
+    raise tools.ToolError(f"{where}: rnode {name!r} belongs to no net of the .ext")
 
 
 def _write(path, lines):

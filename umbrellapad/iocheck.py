@@ -208,48 +208,45 @@ def lvs(name, d, ports):
 
 
 def rc_extract(cell):
-    """R+C netlist of a pad cell for simulation (the characterization reads it):
-    the cell flattened (parts, bond pad and the cell's own wiring in one), Magic's
-    resistance and capacitance extraction as for the slices, written to
-    build/cells/<cell>/rc/<cell>_rc.spice in a canonical order."""
-    from .flow import canonical_netlist, RC_DIR
-    import fcntl
+    """R+C netlist of a pad cell for simulation and for its Liberty: the cell
+    flattened (parts, bond pad and the cell's own wiring in one) and extracted
+    as the slices are (flow.rc_extract: resistance on every net, each
+    capacitance once), canonical, with the sub-0.5-ohm resistors merged
+    (build/cells/<cell>/rc/<cell>_rc.spice; <cell>_rc_full.spice keeps them).
+    The bond pad alone has no device: its one net's capacitance comes from
+    Magic's plain C extraction (<cell>_rc.spice holds its capacitors)."""
+    from .flow import canonical_netlist, merge_small_r, rc_extract as flow_rc, FLAT_PREP, RC_DIR
     d = os.path.join(iocells.BUILD_CELLS, cell, "rc")
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
-    os.makedirs(RC_DIR, exist_ok=True)
-    w = os.path.join(RC_DIR, cell)
-    with open(os.path.join(RC_DIR, f"{cell}.lock"), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        shutil.rmtree(w, ignore_errors=True)
-        os.makedirs(w)
-        shutil.copy(gds_of(cell), w)
-        tools.magic(f"""gds read {cell}.gds
-load {cell}
-cellname rename {cell} {cell}_tree
-flatten {cell}
-load {cell}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -o {cell}_rc.spice
-quit -noprompt
-""", w, "magic_rc", norandom=True)
-        for f in os.listdir(w):
-            if f.endswith((".spice", ".log")):
-                shutil.copy(os.path.join(w, f), d)
-        shutil.rmtree(w, ignore_errors=True)
     out = os.path.join(d, f"{cell}_rc.spice")
+    if iocells.kind(cell) == "bondpad":
+        import fcntl
+        os.makedirs(RC_DIR, exist_ok=True)
+        w = os.path.join(RC_DIR, cell)
+        with open(os.path.join(RC_DIR, f"{cell}.lock"), "w") as lk:
+            fcntl.flock(lk, fcntl.LOCK_EX)
+            shutil.rmtree(w, ignore_errors=True)
+            os.makedirs(w)
+            shutil.copy(gds_of(cell), w)
+            tools.magic(FLAT_PREP.format(gds=os.path.basename(gds_of(cell)), cell=cell), w, "magic_flat")
+            tools.magic(f"load {cell}\nextract all\next2spice lvs\next2spice cthresh 0\n"
+                        f"ext2spice -o {cell}_rc.spice\nquit -noprompt\n", w, "magic_c")
+            for f in os.listdir(w):
+                if f.endswith((".spice", ".log")):
+                    shutil.copy(os.path.join(w, f), d)
+            shutil.rmtree(w, ignore_errors=True)
+        if not os.path.exists(out):
+            raise tools.ToolError(f"{cell}: C extraction wrote no netlist (see {d}/magic_c.log)")
+        canonical_netlist(out)
+        return out
+    flow_rc(cell, None, d, gds=gds_of(cell))
     if not os.path.exists(out):
         raise tools.ToolError(f"{cell}: RC extraction wrote no netlist (see {d}/magic_rc.log)")
     canonical_netlist(out)
+    full = os.path.join(d, f"{cell}_rc_full.spice")
+    os.replace(out, full)
+    merge_small_r(full, out)
     return out
 
 
@@ -293,7 +290,7 @@ def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=Fal
     times["lvs"] = round(time.time() - t1, 1)
     if override is None:
         t1 = time.time()
-        rc_cells = [c for c in cells if iocells.kind(c) in ("signal", "supply")]
+        rc_cells = [c for c in cells if iocells.kind(c) in ("signal", "bondpad")]
         with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
             list(ex.map(rc_extract, rc_cells))
         times["rc"] = round(time.time() - t1, 1)

@@ -32,7 +32,7 @@ def text(cell, b, corner=C.TYPICAL):
         from .char.benches.tristate import enable_tables
         from .char.grids import ENABLE
         t = enable_tables(b["enable"])
-        ez1, ez0 = t[("en", "r")][1][2] * 1e9, t[("en", "f")][1][2] * 1e9
+        ez1, ez0 = t[("en", "r")][1][1] * 1e9, t[("en", "f")][1][1] * 1e9
         # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
         e0z, e1z = t[("dis", "r")][1] * 1e9, t[("dis", "f")][1] * 1e9
         return module(cell, [
@@ -40,7 +40,7 @@ def text(cell, b, corner=C.TYPICAL):
             f"A -> PAD delays: ngspice on the Magic R+C-extracted netlist, corner {corner},",
             "OE = 1, 100 ps input transition, load of 100 minimum inverters (umbrellapad.char).",
             "OE -> PAD (01, 10, 0z, z1, 1z, z0): the Liberty enable / disable arcs at",
-            f"OE transition {ENABLE['tr'][1] * 1e9:g} ns, load {ENABLE['c'][2] * 1e12:g} pF "
+            f"OE transition {ENABLE['tr'][1] * 1e9:g} ns, load {ENABLE['c'][1] * 1e12:g} pF "
             "(umbrellapad.char.benches.tristate)."],
             ["input  A", "input  OE", "output PAD"],
             "    bufif1 (PAD, A, OE);\n    specify\n"

@@ -90,6 +90,14 @@ def run_corner(corner_name, cells, bench_names, out, opts):
             cc[b.name + "_wall"] = round(time.time() - tb, 2)
         cost[cell] = cc
         p = result_path(cell, corner.name, out)
+        if bench_names and os.path.exists(p):
+            # a run of some benches keeps the cell's other benches' results
+            with open(p) as f:
+                old = json.load(f)["benches"]
+            old.update(res)
+            res = old
+            with open(p[:-5] + ".cost.json") as f:
+                cc = dict(json.load(f), **cc)
         for path, data in ((p, dict(cell=cell, corner=corner.name, benches=res)),
                            (p[:-5] + ".cost.json", cc)):
             tmp = path + ".tmp"

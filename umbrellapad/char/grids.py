@@ -15,8 +15,10 @@ GRIDS = {
     "core_out": dict(tr=(0.05e-9, 0.2e-9, 1.0e-9, 4.0e-9),
                      c=(0.001e-12, 0.005e-12, 0.02e-12, 0.05e-12, 0.1e-12, 0.3e-12)),
 }
-# the tri-state enable arcs: OE comes from core logic, PAD drives the board
-ENABLE = dict(tr=GRIDS["pad_out"]["tr"], c=GRIDS["pad_out"]["c"])
+# the tri-state enable arcs: OE comes from core logic, PAD drives the board (the
+# driver's load range on four points: each point costs two transients of the
+# library's largest slice)
+ENABLE = dict(tr=GRIDS["pad_out"]["tr"], c=(0.005e-12, 0.3e-12, 3e-12, 25e-12))
 
 
 def grid_of(kind):

@@ -103,9 +103,10 @@ def output_tables(cell, corner):
     V = corner.vdd
     res = b["timing"]
     out = {q: shifted(res, g, q, cx) for q in ("tplh", "tphl", "trise", "tfall")}
+    from .benches.timing import internal_energy
     e = {}
     for edge in ("r", "f"):
-        t = [[res[f"lib{i}_{j}"][f"qdd_{edge}"] * V - (g["c"][j] * V * V if edge == "r" else 0.0)
+        t = [[internal_energy(res[f"lib{i}_{j}"], g["c"][j], V, edge)
               for j in range(len(g["c"]))] for i in range(len(g["tr"]))]
         e[edge] = [[_interp_c(g["c"], row, c + cx) + (cx * V * V if edge == "r" else 0.0) for c in g["c"]]
                    for row in t]
@@ -139,9 +140,9 @@ def input_tables(cell, corner):
             rows["tphl"].append(d1["tphl"] + _interp_tr(g["tr"], col["tphl"], d1["tfall"]))
             rows["trise"].append(_interp_tr(g["tr"], col["trise"], d1["trise"]))
             rows["tfall"].append(_interp_tr(g["tr"], col["tfall"], d1["tfall"]))
+            from .benches.timing import internal_energy
             for edge, sl in (("r", d1["trise"]), ("f", d1["tfall"])):
-                ecol = [rr[f"lib{k}_{j}"][f"qdd_{edge}"] * V - (c * V * V if edge == "r" else 0.0)
-                        for k in range(len(g["tr"]))]
+                ecol = [internal_energy(rr[f"lib{k}_{j}"], c, V, edge) for k in range(len(g["tr"]))]
                 rows[f"e_{edge}"].append(_interp_tr(g["tr"], ecol, sl))
         for q in out:
             out[q].append(rows[q])

@@ -156,7 +156,7 @@ def timing_cell(w, cell, b, sz, kind):
         w.a("        timing_type : three_state_enable;")
         for grp, key in (("cell_rise", ("en", "r")), ("rise_transition", ("slew", "r")),
                          ("cell_fall", ("en", "f")), ("fall_transition", ("slew", "f"))):
-            w.table(grp, "umb_pad_delay", et[key], 1e9, f"{where} enable {grp}")
+            w.table(grp, "umb_enable_delay", et[key], 1e9, f"{where} enable {grp}")
         w.a("      }")
         w.a("      timing () {")
         w.a(f'        related_pin : "{en}";')
@@ -170,15 +170,10 @@ def timing_cell(w, cell, b, sz, kind):
     w.a("      internal_power () {")
     w.a(f'        related_pin : "{ip}";')
     w.a("        related_pg_pin : VDD;")
+    from .benches.timing import internal_energy
     for grp, e in (("rise_power", "r"), ("fall_power", "f")):
-        rows = []
-        for i in range(len(g["tr"])):
-            row = []
-            for j, c in enumerate(g["c"]):
-                m = res[f"lib{i}_{j}"]
-                en = m[f"qdd_{e}"] * V - (c * V * V if e == "r" else 0.0)
-                row.append(en)
-            rows.append(row)
+        rows = [[internal_energy(res[f"lib{i}_{j}"], c, V, e, passive=kind == "sres")
+                 for j, c in enumerate(g["c"])] for i in range(len(g["tr"]))]
         w.table(grp, f"{t}_power", rows, 1e12, f"{where} {grp}")
     w.a("      }")
     w.a("    }")
@@ -292,7 +287,7 @@ def io_cell_text(w, cell):
             w.a("        timing_type : three_state_enable;")
             for grp, key in (("cell_rise", ("en", "r")), ("rise_transition", ("slew", "r")),
                              ("cell_fall", ("en", "f")), ("fall_transition", ("slew", "f"))):
-                w.table(grp, "umb_pad_delay", et[key], 1e9, f"{where} enable {grp}")
+                w.table(grp, "umb_enable_delay", et[key], 1e9, f"{where} enable {grp}")
             w.a("      }")
             w.a("      timing () {")
             w.a('        related_pin : "OE";')
@@ -393,7 +388,10 @@ def header(w, cells):
     a("   OE 50 % -> PAD 50 %, transition 10-90 %; three_state_disable a property of the driver: PAD held")
     a("   at VDD/2 by an ideal source, OE 50 % -> the driver's PAD current down to 10 % of its enabled")
     a("   value, transition = that current's fall from 90 % to 10 % (indexed by the OE transition only).")
-    a("   Internal power: the edge's energy from VDD less C*VDD^2 on the rising output edge. */")
+    a("   Internal power: the edge's energy from VDD less the energy the external load took from VDD")
+    a("   (C * VDD * the output's swing, rising edge); the series-resistor stage's load charges from PAD.")
+    a("   three_state_disable delays may be negative at a slow OE edge: the enable devices cut the")
+    a("   driver's current before OE crosses its 50 % point. */")
     a(f"library ({lib_name(c)}) {{")
     for k, v in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
                  ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),
@@ -425,6 +423,12 @@ def header(w, cells):
         a("    variable_1 : input_transition_time; variable_2 : total_output_net_capacitance;")
         a(f'    index_1 ("{i1}"); index_2 ("{i2}");')
         a("  }")
+    gE = grids.ENABLE
+    a("  lu_table_template (umb_enable_delay) {")
+    a("    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;")
+    a('    index_1 ("' + ", ".join(f4(x * 1e9) for x in gE["tr"]) + '"); index_2 ("'
+      + ", ".join(f4(x * 1e12) for x in gE["c"]) + '");')
+    a("  }")
     a("  lu_table_template (umb_oe_delay) {")
     a("    variable_1 : input_net_transition;")
     a('    index_1 ("' + ", ".join(f4(x * 1e9) for x in grids.ENABLE["tr"]) + '");')

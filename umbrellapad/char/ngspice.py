@@ -121,13 +121,18 @@ class Session:
         self.loaded = None
 
     def vec(self, name):
+        """A vector of the current plot: real (numpy float) or complex (an AC run)."""
         p = self.lib.ngGet_Vec_Info(name.encode())
         if not p:
             raise SpiceError(f"ngspice: no vector {name!r} ({self.loaded})")
         v = p.contents
-        if not v.realdata:
-            raise SpiceError(f"ngspice: vector {name!r} is complex or empty ({self.loaded})")
-        return np.ctypeslib.as_array(v.realdata, shape=(v.length,)).copy()
+        if v.realdata:
+            return np.ctypeslib.as_array(v.realdata, shape=(v.length,)).copy()
+        if v.compdata and v.length:
+            a = np.ctypeslib.as_array(ctypes.cast(v.compdata, ctypes.POINTER(ctypes.c_double)),
+                                      shape=(2 * v.length,)).copy()
+            return a[0::2] + 1j * a[1::2]
+        raise SpiceError(f"ngspice: vector {name!r} is empty ({self.loaded})")
 
     def tran(self, tstep, tstop, tmax=None, context=""):
         self.cmd(f"tran {tstep:.12g} {tstop:.12g}" + ("" if tmax is None else f" 0 {tmax:.12g}"), context)

@@ -1,6 +1,7 @@
 """Benches of the characterization: which bench runs on which kind of slice.
 
   tapered, tristate, receiver : timing (proof vectors and the Liberty grid)
+  tapered, tristate           : + dcout (VOH / VOL at IOH / IOL, current at the LVCMOS levels, C(PAD))
   tristate                    : + tristate (function, Z, shoot-through) and enable (OE arcs)
   receiver                    : + receiver (thresholds, hysteresis, pulls)
   rcclamp                     : clamp (slow / fast ramp, leakage)
@@ -25,7 +26,7 @@ def kind(cell):
     return slices.sized_kind(cell) if slices.is_driver(cell) else "frame"
 
 
-PLAN = {"tapered": ("timing",), "tristate": ("timing", "tristate", "enable"),
+PLAN = {"tapered": ("timing", "dcout"), "tristate": ("timing", "tristate", "enable", "dcout"),
         "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
         "sres": ("padclamp", "timing"), "frame": (), "hv": ()}
 
@@ -35,7 +36,7 @@ def names_for(cell):
 
 
 def for_cell(cell, only=None):
-    from . import timing, tristate, receiver, clamp     # noqa: F401 (registration)
+    from . import timing, tristate, receiver, clamp, dcout     # noqa: F401 (registration)
     names = names_for(cell)
     if only:
         bad = [b for b in only if b not in BENCHES]

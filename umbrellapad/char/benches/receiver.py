@@ -46,7 +46,8 @@ def run(sess, cell, corner):
         OPTIONS, f".include {net}", f"VDDC vdd 0 {V}", "VP pad 0 PWL(0 0 1 0)",
         "X1 " + " ".join(c1[p] for p in pins) + f" {cell}",
         "X2 " + " ".join(c2[p] for p in pins) + f" {cell}",
-        "CF fl 0 1p", f".ic v(fl)={V / 2}", ".end"]), f"{cell} receiver {corner.name}")
+        # the floating pad: 1 pF and 1 Tohm (DC-defined; 1 s time constant against the 2 us read)
+        "CF fl 0 1p", "RF fl 0 1e12", f".ic v(fl)={V / 2}", ".end"]), f"{cell} receiver {corner.name}")
     ctx = Ctx(cell, corner.name, "receiver")
     m = {"vdd": V}
     try:

@@ -30,6 +30,7 @@ TMAX_DIV = 25          # step cap: W / TMAX_DIV
 MAX_TRIES = 6
 W_MIN = 1.0e-9
 OPTIONS = ".options method=gear reltol=1e-5 trtol=1"      # the benches other than the timing grid
+QD_C, QI_C = 1e-10, 1e-13     # charge meters: v(qd) * QD_C = charge into the VDD source, v(qi) * QI_C into VA
 
 INV1 = """.subckt umb_load_inv1 a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
@@ -81,7 +82,13 @@ def circuit(cell, corner, models, extra=(), ref=None):
         f"VDDC vdd 0 {v}", "VSSC vss 0 0", f"VDDL vddl 0 {v}",
         "X1 " + " ".join(m[p] for p in pins) + f" {name}",
         "CL pad 0 1e-15", "RL pad li 1e12", "VS li lg 0", "XL lg lo vddl 0 umb_load_inv1",
-        "FL li 0 VS 0"] + list(extra) + [".end"])
+        "FL li 0 VS 0",
+        # charge meters: the supply's and the input's charge integrated by the simulator
+        # itself (consistent with its own integration of the circuit's charges; a
+        # trapezoid over the samples is off by up to 0.2 % at 25 pF, as much as the
+        # internal energy is)
+        "FQD 0 qd VDDC 1", f"CQD qd 0 {QD_C}", "RQD qd 0 1e15",
+        "FQI 0 qi VA 1", f"CQI qi 0 {QI_C}", "RQI qi 0 1e15"] + list(extra) + [".end"])
 
 
 def set_input(sess, pts):
@@ -118,6 +125,7 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
     t = sess.vec("time")
     va, vp = sess.vec("v(a)"), sess.vec("v(pad)")
     idd, iss, ia = sess.vec("vddc#branch"), sess.vec("vssc#branch"), sess.vec("va#branch")
+    qd, qi = sess.vec("v(qd)") * QD_C, sess.vec("v(qi)") * QI_C
     il = sess.vec("vs#branch") if n else None
     sess.clear()
     tol = SETTLE * V
@@ -145,8 +153,8 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
         # VDD and returns +i(VSSC) to VSS
         m[f"ipk_vdd_{e}"] = peak(ctx, f"ipk_vdd_{e}", t, idd, a, b, -1.0)
         m[f"ipk_vss_{e}"] = peak(ctx, f"ipk_vss_{e}", t, iss, a, b, 1.0)
-        m[f"qdd_{e}"] = -integ(ctx, f"qdd_{e}", t, idd, a, b)
-        m[f"qin_{e}"] = -integ(ctx, f"qin_{e}", t, ia, a, b)
+        m[f"qdd_{e}"] = -(value_at(ctx, f"qdd_{e}", t, qd, b) - value_at(ctx, f"qdd_{e}", t, qd, a))
+        m[f"qin_{e}"] = -(value_at(ctx, f"qin_{e}", t, qi, b) - value_at(ctx, f"qin_{e}", t, qi, a))
     if n:
         # one load inverter's input charge on the rising edge (its input capacitance x VDD)
         m["qload_r"] = integ(ctx, "qload_r", t, il, t1, t2)
@@ -156,6 +164,7 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
         off = [k for k in range(i0, i1) if abs(vp[k] - rail) > tol]
         m[f"settle_{e}"] = (t[off[-1] + 1] if off else t[i0]) - a
     m["W"] = W
+    m["v0"], m["v1"], m["v2"] = v_t1, v_t2, v_end       # output before, after the rise, at the end
     m["npts"] = int(len(t))
     m["step_r"] = median_step(t, r10, r90)
     m["step_f"] = median_step(t, f90, f10)
@@ -228,6 +237,16 @@ class Timing:
     def run(sess, cell, corner, opts):
         kind = slices.load(cell)[2].kind
         return run_all(sess, cell, corner, opts, models="pad" if kind == "sres" else "fet")
+
+
+def internal_energy(m, c, vdd, edge, passive=False):
+    """The edge's energy from VDD less what the external load C took from it:
+    on the rising edge C * VDD * (the output's actual swing in the window).  A
+    passive stage (the series resistor) does not charge its load from VDD."""
+    e = m[f"qdd_{edge}"] * vdd
+    if edge == "r" and not passive:
+        e -= c * vdd * (m["v1"] - m["v0"])
+    return e
 
 
 def figures(m, vdd):
