@@ -80,20 +80,18 @@ class Sanity(unittest.TestCase):
 
 
 class ArcResim(unittest.TestCase):
-    """A point between the table's grid points is re-simulated in a fresh session
-    and compared with the table."""
+    """The sign-off's Liberty arcs stage (python -m umbrellapad.char.arccheck)
+    re-simulated one arc per timing slice between its grid points in a fresh
+    session: every arc within 10 % of its table.  (Its damaged case, a halved
+    table entry, is in test_damage.)"""
 
     def test_one_arc_per_cell_within_10pct(self):
-        errs = arccheck.arc_errors(TT, [c for c in CELLS if slices.load(c)[2].kind != "receiver"])
-        self.assertEqual(errs, [], arccheck.fmt(errs))
-
-    def test_receivers_within_10pct(self):
-        rx = [c for c in CELLS if slices.load(c)[2].kind == "receiver"]
-        g = grids.GRIDS["core_out"]
-        tr = (g["tr"][1] + g["tr"][2]) / 2
-        c = (g["c"][2] + g["c"][3]) / 2
-        errs = arccheck.arc_errors(TT, rx, tr, c)
-        self.assertEqual(errs, [], arccheck.fmt(errs))
+        import json
+        p = os.path.join(ROOT, "build", "reports", "arccheck.json")
+        self.assertTrue(os.path.exists(p), f"{p} missing: run python -m umbrellapad.char.arccheck (a sign-off stage)")
+        d = json.load(open(p))
+        self.assertEqual(d["errors"], [])
+        self.assertEqual(sorted(d["cells"]), sorted(CELLS + ["umb_sres"]))
 
 
 def run_sta(libs, verilog_text, script, top="top"):

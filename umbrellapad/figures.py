@@ -96,7 +96,7 @@ def _load_groups():
 
 
 # modules whose import registers their groups
-MODULES = ["proof", "hvbench", "mismatch", "parasitics"]
+MODULES = ["proof", "hvbench", "mismatch", "parasitics", "char.arccheck", "char.reports"]
 
 
 def main(argv=None):

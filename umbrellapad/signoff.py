@@ -39,6 +39,7 @@ def main():
               stage("bench reports", ["umbrellapad.char.reports"]),
               stage("parasitics", ["umbrellapad.parasitics"]),
               stage("Liberty sanity", ["umbrellapad.char.sanity"]),
+              stage("Liberty arcs", ["umbrellapad.char.arccheck"]),
               stage("proof", ["umbrellapad.proof"]),
               stage("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report",
                                            os.path.join(ROOT, "build", "reports", "mismatch_ci.md")]),

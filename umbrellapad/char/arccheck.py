@@ -7,8 +7,11 @@ unit tests and by the damaged-Liberty case.
 from concurrent.futures import ProcessPoolExecutor
 
 from .. import corners as C
+from .. import figures as _figures
 from .. import slices
 from . import libread
+
+_figures.register("arccheck", "the sign-off's Liberty arcs stage (python -m umbrellapad.char.arccheck)")
 
 TR, CL = 0.2e-9, 0.5e-12        # between the pad grid's 0.05/0.3 ns and 0.3/1 pF
 TOL = 0.10
@@ -70,3 +73,42 @@ def fmt(errs):
     return "; ".join(f"{cl} {tab}: sim {'-' if g is None else f'{g:.4f}'} ns, table "
                      f"{'-' if w is None else f'{w:.4f}'} ns" + ("" if r is None else f" ({r:.1%})")
                      for cl, tab, g, w, r in errs)
+
+
+def main(argv=None):
+    """Every timing slice's combinational arc re-simulated at a point between the
+    grid points of its own grid, typical corner; writes build/reports/arccheck.json
+    and the figures row; non-zero when an arc is off by more than TOL."""
+    import json
+    import os
+    import sys
+    from .. import ROOT, figures, views
+    from . import grids, liberty
+    cells = views.timing_cells() + ["umb_sres"]
+    pad = [c for c in cells if slices.load(c)[2].kind in ("tapered", "tristate")]
+    core = [c for c in cells if c not in pad]
+    g = grids.GRIDS["core_out"]
+    pts = {"pad": (TR, CL, pad),
+           "core": ((g["tr"][1] + g["tr"][2]) / 2, (g["c"][2] + g["c"][3]) / 2, core)}
+    lib = liberty.lib_path(C.TYPICAL)
+    errs, rows = [], {}
+    for k, (tr, c, cs) in pts.items():
+        res = resim(cs, tr, c)
+        e = arc_errors(lib, cs, tr, c, res=res)
+        errs += e
+        for cl in cs:
+            rows[cl] = dict(tr=tr, c=c, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
+    os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "reports", "arccheck.json"), "w") as f:
+        json.dump(dict(errors=[list(map(str, e)) for e in errs], cells=rows), f, indent=1, sort_keys=True)
+    figures.write("arccheck", [dict(id="liberty_resim", figure="one arc per timing slice re-simulated between "
+                                    f"grid points, {C.TYPICAL.name}", target=f"within {TOL:.0%} of the table",
+                                    value=f"{len(cells) * 2 - len(errs)}/{len(cells) * 2} arcs within",
+                                    met=not errs, worst=fmt(errs)[:200])])
+    print(f"[arccheck] {len(cells)} cells, {len(errs)} arcs off" + (": " + fmt(errs) if errs else ""))
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -5,13 +5,41 @@ reports/clamp.md (every Liberty corner).
 import os
 import sys
 
-from .. import ROOT, slices
-from .benches import receiver, clamp
+from .. import ROOT, slices, figures
+from .. import corners as C
+from .benches import receiver, clamp, tristate
+from .engine import load
+
+figures.register("benches", "the sign-off's bench reports (python -m umbrellapad.char.reports)")
+
+
+def verdict_rows():
+    """The benches' verdicts as figure rows: every cell at every Liberty corner."""
+    out = []
+    for what, cells, fn in (
+            ("receiver verdict (thresholds in 10-90 % of VDD, hysteresis, pulls)", receiver.names(),
+             lambda c, k: receiver.verdict(c, load(c, k)["receiver"])),
+            ("pad clamp / series stage verdict (leakage, off slow, on beyond the rails, R, PADI)",
+             [c for c in slices.clamp_names() if clamp.kind(c) != "rcclamp"],
+             lambda c, k: clamp.pad_verdict(c, load(c, k)["padclamp"])),
+            ("rail clamp verdict (off under the slow ramp, on under the fast ramp, leakage)",
+             [c for c in slices.clamp_names() if clamp.kind(c) == "rcclamp"],
+             lambda c, k: clamp.rail_verdict(load(c, k)["clamp"])),
+            ("tri-state verdict (drives both levels, Z, no shoot-through)",
+             [c for c in slices.driver_names() if slices.load(c)[2].kind == "tristate"],
+             lambda c, k: tristate.verdict(load(c, k)["tristate"]))):
+        bad = [(c, k.name, why) for c in cells for k in C.ALL for ok, why in [fn(c, k.name)] if not ok]
+        n = len(cells) * len(C.ALL)
+        out.append(dict(id=what.split(" verdict")[0].replace(" / ", "_").replace(" ", "_"), figure=what,
+                        target="every cell, every corner", value=f"{n - len(bad)}/{n} hold", met=not bad,
+                        worst="; ".join(f"{c} {k}: {'; '.join(w)}" for c, k, w in bad[:3])))
+    return out
 
 
 def main():
     for p in (receiver.report(receiver.names()), clamp.report(slices.clamp_names())):
         print(f"[reports] {os.path.relpath(p, ROOT)}")
+    figures.write("benches", verdict_rows())
     return 0
 
 

@@ -87,8 +87,12 @@ def circuit(cell, corner, models, extra=(), ref=None):
         # itself (consistent with its own integration of the circuit's charges; a
         # trapezoid over the samples is off by up to 0.2 % at 25 pF, as much as the
         # internal energy is)
-        "FQD 0 qd VDDC 1", f"CQD qd 0 {QD_C}", "RQD qd 0 1e15",
-        "FQI 0 qi VA 1", f"CQI qi 0 {QI_C}", "RQI qi 0 1e15"] + list(extra) + [".end"])
+        # (each meter's capacitor is shorted by a switch at the operating point and
+        # released at 1 ps, so it starts from 0 whatever DC current flows)
+        "FQD 0 qd VDDC 1", f"CQD qd 0 {QD_C}", "SQD qd 0 qrst 0 umb_qsw",
+        "FQI 0 qi VA 1", f"CQI qi 0 {QI_C}", "SQI qi 0 qrst 0 umb_qsw",
+        "VQR qrst 0 PWL(0 1 1e-12 1 2e-12 0)", ".model umb_qsw sw vt=0.5 vh=0.1 ron=1e-3 roff=1e18"]
+        + list(extra) + [".end"])
 
 
 def set_input(sess, pts):
