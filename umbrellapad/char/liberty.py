@@ -166,6 +166,10 @@ def timing_cell(w, cell, b, sz, kind):
                          ("cell_fall", ("dis", "f")), ("fall_transition", ("dslew", "f"))):
             w.table(grp, "umb_oe_delay", [et[key]], 1e9, f"{where} disable {grp}")
         w.a("      }")
+    if kind == "sres":
+        # a passive stage: its load charges from PAD, not from VDD; no internal power
+        w.a("    }")
+        return
     # internal energy: the edge's supply energy less the energy the load takes (rise: C V^2)
     w.a("      internal_power () {")
     w.a(f'        related_pin : "{ip}";')
@@ -389,9 +393,10 @@ def header(w, cells):
     a("   at VDD/2 by an ideal source, OE 50 % -> the driver's PAD current down to 10 % of its enabled")
     a("   value, transition = that current's fall from 90 % to 10 % (indexed by the OE transition only).")
     a("   Internal power: the edge's energy from VDD less the energy the external load took from VDD")
-    a("   (C * VDD * the output's swing, rising edge); the series-resistor stage's load charges from PAD.")
-    a("   three_state_disable delays may be negative at a slow OE edge: the enable devices cut the")
-    a("   driver's current before OE crosses its 50 % point. */")
+    a("   (C * VDD * the output's swing, rising edge); the series-resistor stage has none (a passive")
+    a("   stage: its load charges from PAD).")
+    a("   OE arc delays may be negative at a slow OE edge: the enable devices switch the driver")
+    a("   before OE crosses its 50 % point. */")
     a(f"library ({lib_name(c)}) {{")
     for k, v in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
                  ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),

@@ -1,9 +1,9 @@
 """Sanity of every Liberty table (what any characterization must satisfy):
 
-  * every value finite; delays and transitions > 0 (a three_state_disable
-    delay may be negative: at a slow OE edge the enable devices cut the
-    driver's current before OE crosses 50 %; its transition is > 0); internal
-    power >= 0;
+  * every value finite; delays and transitions > 0 (an OE arc's delay,
+    three_state_enable / three_state_disable, may be negative: at a slow OE
+    edge the enable devices switch the driver before OE crosses 50 %; its
+    transition is > 0); internal power >= 0;
   * delay and transition non-decreasing in load (along index_2);
   * transition non-decreasing in input slew (along index_1) for the series
     resistor stage, where the output is the input filtered by an RC (for the
@@ -48,7 +48,7 @@ def check(path):
                     if not all(math.isfinite(v) for v in flat):
                         errs.append(f"{where}: value not finite")
                         continue
-                    neg_ok = kind == "three_state_disable" and tg.kind in DELAY
+                    neg_ok = kind in ("three_state_enable", "three_state_disable") and tg.kind in DELAY
                     if tg.kind in DELAY + SLEW and not neg_ok and not all(v > 0 for v in flat):
                         errs.append(f"{where}: value <= 0 ({min(flat)})")
                     if tg.kind in POWER and not all(v >= 0 for v in flat):
