@@ -184,6 +184,11 @@ def require_consistent(rules):
     """Raise InputError naming the first rule-table entry (core table or a
     flavour's rules) that contradicts the kit."""
     from . import InputError
+    cb = cross_check_caps(rules)
+    if cb:
+        k, v, kv = cb[0]
+        raise InputError(rules.path, f"parasitics.{k}",
+                         f"{v} aF contradicts the kit's Magic extraction ({kv})")
     for fl in [rules] + [f for n, f in sorted(getattr(rules, "flavours", {}).items()) if f is not rules]:
         _, bad, _ = cross_check(fl)
         if bad:

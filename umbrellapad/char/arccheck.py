@@ -25,7 +25,8 @@ def _resim_worker(cells, tr, c, corner_name):
     sess = Session.get()
     out = {}
     for cell in cells:
-        res = timing.run_all(sess, cell, corner, {}, vecs=[("x", tr, 0, c)])
+        models = "pad" if slices.load(cell)[2].kind == "sres" else "fet"
+        res = timing.run_all(sess, cell, corner, {}, models=models, vecs=[("x", tr, 0, c)])
         out[cell] = res["x"]
     return out
 

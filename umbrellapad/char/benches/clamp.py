@@ -73,6 +73,14 @@ def rail_clamp(sess, cell, corner):
 
 
 def rail_verdict(m):
+    """(ok, reasons); a measure the verdict needs that is missing is a reason, not a crash."""
+    try:
+        return _rail_verdict_(m)
+    except (KeyError, TypeError) as e:
+        return False, [f"missing measurement {e}"]
+
+
+def _rail_verdict_(m):
     vdd = m["vdd"]
     bad = []
     if not (m["slow_gmax"] < 0.3 * vdd and m["slow_ipk"] < 100e-6):
@@ -161,6 +169,14 @@ def r_nominal(cell):
 
 
 def pad_verdict(cell, m):
+    """(ok, reasons); a measure the verdict needs that is missing is a reason, not a crash."""
+    try:
+        return _pad_verdict_(cell, m)
+    except (KeyError, TypeError) as e:
+        return False, [f"missing measurement {e}"]
+
+
+def _pad_verdict_(cell, m):
     vdd = m["vdd"]
     bad = []
     for k, what in (("i_lk0", "PAD at 0 V"), ("i_lkv", f"PAD at {vdd:.2f} V")):

@@ -74,6 +74,14 @@ def run(sess, cell, corner):
 
 
 def verdict(cell, m):
+    """(ok, reasons); a measure the verdict needs that is missing is a reason, not a crash."""
+    try:
+        return _verdict_(cell, m)
+    except (KeyError, TypeError) as e:
+        return False, [f"missing measurement {e}"]
+
+
+def _verdict_(cell, m):
     vdd = m["vdd"]
     o = options(cell)
     bad = []

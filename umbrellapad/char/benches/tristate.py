@@ -85,6 +85,14 @@ def function(sess, cell, corner):
 
 
 def verdict(m):
+    """(ok, reasons); a measure the verdict needs that is missing is a reason, not a crash."""
+    try:
+        return _verdict_(m)
+    except (KeyError, TypeError) as e:
+        return False, [f"missing measurement {e}"]
+
+
+def _verdict_(m):
     """(ok, reasons) of the function bench."""
     vdd = m["vdd"]
     bad = []

@@ -5,64 +5,17 @@ each figure (build/figures/<group>.json).  Every target the library states is a 
 measured value.  A row not met is the only thing that may miss its target without failing the
 run; `make release` refuses while any row is not met.
 
-Rows: 31; not met: **19**.
+Rows: 2; not met: **1**.
 
 ## Not met
 
 | group | figure | target | measured | worst case |
 |---|---|---|---|---|
-| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.8 %; tt tphl +19.8 %; ss tplh +18.7 %; ss tphl +19.0 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.0 %; tt tphl +19.6 %; ss tplh +17.7 %; ss tphl +18.5 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +18.5 %; tt tphl +18.8 %; ss tplh +17.3 %; ss tphl +17.8 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +20.4 %; tt tphl +19.9 %; ss tplh +18.9 %; ss tphl +19.3 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.9 %; tt tphl +18.5 %; ss tplh +18.4 %; ss tphl +17.8 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.6 %; tt tphl +21.9 %; ss tplh +18.0 %; ss tphl +20.7 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +20.6 %; tt tphl +19.0 %; ss tplh +18.9 %; ss tphl +18.2 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.1 %; tt tphl +18.0 %; ss tplh +17.6 %; ss tphl +17.2 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +18.5 %; tt tphl +22.2 %; ss tplh +17.2 %; ss tphl +20.8 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +22.2 %; tt tphl +22.3 %; ss tplh +21.2 %; ss tphl +21.4 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +11.9 %; tt tphl +12.8 %; ss tplh +11.2 %; ss tphl +11.7 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +11.9 %; tt tphl +12.8 %; ss tplh +11.2 %; ss tphl +11.7 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +11.9 %; tt tphl +12.8 %; ss tplh +11.2 %; ss tphl +11.7 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +13.3 %; tt tphl +14.9 %; ss tplh +12.5 %; ss tphl +13.6 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.059 | tt_025C_1v80 M=1000: schematic 0.945, post-layout 0.885 |
-| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.037 | tt_025C_1v80 M=1000: schematic 1.001, post-layout 0.963 |
-| parasitics | umb_drv_sf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.69 (2.97 fF / 1.11 fF) |  |
-| parasitics | umb_drv_sym_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.18 (3.50 fF / 1.61 fF) |  |
-| parasitics | umb_drv_tsf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.92 (3.23 fF / 1.11 fF) |  |
+| g | another | <= 1 | 1.7 | x1 tt |
 
 ## All figures
 
 | group | figure | target | measured | worst case | met |
 |---|---|---|---|---|---|
-| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.8 %; tt tphl +19.8 %; ss tplh +18.7 %; ss tphl +19.0 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.0 %; tt tphl +19.6 %; ss tplh +17.7 %; ss tphl +18.5 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +18.5 %; tt tphl +18.8 %; ss tplh +17.3 %; ss tphl +17.8 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +20.4 %; tt tphl +19.9 %; ss tplh +18.9 %; ss tphl +19.3 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.9 %; tt tphl +18.5 %; ss tplh +18.4 %; ss tphl +17.8 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.6 %; tt tphl +21.9 %; ss tplh +18.0 %; ss tphl +20.7 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +20.6 %; tt tphl +19.0 %; ss tplh +18.9 %; ss tphl +18.2 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +19.1 %; tt tphl +18.0 %; ss tplh +17.6 %; ss tphl +17.2 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +18.5 %; tt tphl +22.2 %; ss tplh +17.2 %; ss tphl +20.8 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +22.2 %; tt tphl +22.3 %; ss tplh +21.2 %; ss tphl +21.4 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +11.9 %; tt tphl +12.8 %; ss tplh +11.2 %; ss tphl +11.7 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +11.9 %; tt tphl +12.8 %; ss tplh +11.2 %; ss tphl +11.7 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +11.9 %; tt tphl +12.8 %; ss tplh +11.2 %; ss tphl +11.7 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +13.3 %; tt tphl +14.9 %; ss tplh +12.5 %; ss tphl +13.6 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.059 | tt_025C_1v80 M=1000: schematic 0.945, post-layout 0.885 | **no** |
-| parasitics | umb_drv_sf_x2: fast-edge (tplh) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst -0.022 | tt_025C_1v80 M=1000: schematic 0.896, post-layout 0.874 | yes |
-| parasitics | umb_drv_sf_x4: fast-edge (tplh) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst -0.008 | tt_025C_1v80 M=1000: schematic 0.859, post-layout 0.851 | yes |
-| parasitics | umb_drv_sr_x1: fast-edge (tphl) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst +0.009 | ss_100C_1v60 M=10: schematic 0.787, post-layout 0.796 | yes |
-| parasitics | umb_drv_sr_x2: fast-edge (tphl) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst +0.005 | ss_100C_1v60 M=10: schematic 0.761, post-layout 0.765 | yes |
-| parasitics | umb_drv_sr_x4: fast-edge (tphl) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst -0.002 | tt_025C_1v80 M=1000: schematic 0.820, post-layout 0.818 | yes |
-| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.037 | tt_025C_1v80 M=1000: schematic 1.001, post-layout 0.963 | **no** |
-| parasitics | umb_drv_sf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.69 (2.97 fF / 1.11 fF) |  | **no** |
-| parasitics | umb_drv_sf_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.85 (4.15 fF / 2.24 fF) |  | yes |
-| parasitics | umb_drv_sf_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.46 (6.50 fF / 4.46 fF) |  | yes |
-| parasitics | umb_drv_sr_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.97 (3.95 fF / 2.00 fF) |  | yes |
-| parasitics | umb_drv_sr_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.77 (4.51 fF / 2.55 fF) |  | yes |
-| parasitics | umb_drv_sr_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.41 (7.15 fF / 5.06 fF) |  | yes |
-| parasitics | umb_drv_sym_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.18 (3.50 fF / 1.61 fF) |  | **no** |
-| parasitics | umb_drv_sym_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.62 (5.16 fF / 3.18 fF) |  | yes |
-| parasitics | umb_drv_sym_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.34 (8.48 fF / 6.33 fF) |  | yes |
-| parasitics | umb_drv_tsf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.92 (3.23 fF / 1.11 fF) |  | **no** |
+| g | a thing | <= 1 | 0.5 |  | yes |
+| g | another | <= 1 | 1.7 | x1 tt | **no** |
