@@ -10,3 +10,7 @@ class InputError(Exception):
         self.path, self.field = path, field
         super().__init__(f"{os.path.relpath(path, ROOT) if os.path.isabs(path) else path}: "
                          f"[{field}] {msg}")
+        self.msg = msg
+
+    def __reduce__(self):        # picklable across worker processes
+        return (InputError, (self.path, self.field, self.msg))

@@ -196,6 +196,13 @@ class Flavour:
     def snap_up(self, v):
         return self.base.snap_up(v)
 
+    def cap(self, layer):
+        """Wiring capacitance: the wiring layers are the core table's."""
+        return self.base.cap(layer)
+
+    def wire_af(self, layer, width_nm, length_nm):
+        return self.base.wire_af(layer, width_nm, length_nm)
+
     @property
     def K(self):
         """K of the technique for this flavour: Wmin / Lmin of its nfet."""

@@ -583,7 +583,7 @@ def main(argv=None):
     ap.add_argument("--no-sim", action="store_true",
                     help="layout checks only (the sign-off simulates in its characterization stage)")
     ap.add_argument("cells", nargs="*")
-    a = ap.parse_args(argv)
+    a = ap.parse_intermixed_args(argv)     # the cells may follow --no-sim
     from . import iocells, iocheck
     cells = [c for c in a.cells if not iocells.is_io(c)] if a.cells else slices.cell_names()
     pads = [c for c in a.cells if iocells.is_io(c)] if a.cells else iocells.names()

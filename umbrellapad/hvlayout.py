@@ -36,7 +36,7 @@ def place_regions(rules, tpl, sz, solver=None):
     """{region: [placement]}: regions without aligned stages first, then the
     others with each aligned stage held at the x of the stage it aligns to."""
     by = _by_region(sz, tpl)
-    order = sorted(tpl.regions, key=lambda r: any("align" in ls for ls in by[r.region_name]))
+    order = sorted(tpl.regions, key=lambda r: any("align" in ls or ls.get("link_in") for ls in by[r.region_name]))
     pl = {}
     for reg in order:
         st = by[reg.region_name]
@@ -49,6 +49,17 @@ def place_regions(rules, tpl, sz, solver=None):
                 if other not in pl or k >= len(pl[other]):
                     raise InputError(sz.path, "driver", f"stage aligned to {other}[{k}], which is not placed")
                 ls["x_fixed"] = pl[other][k]["x"]
+            if ls.get("link_in"):
+                # the input comes on a met2 column from the stage that drives it in
+                # another region: keep the gate right of that stage's island, clear
+                # of the driving stage's own input column (at its first column)
+                src = [(o, k) for o in pl for k, q in enumerate(by[o]) if q["net_out"] == ls["net_in"]]
+                if not src:
+                    raise InputError(sz.path, ls.get("field", "driver"),
+                                     f"stage fed by {ls['net_in']} from a region not yet placed")
+                o, k = src[0]
+                p = pl[o][k]
+                ls["x_min"] = p["x"] + p["nf"] * p["pitch"] + 2 * p["end"] + rules("met2.2")
         f = rules.flavour(reg.flavour, tpl.path, f"{reg.field}.flavour")
         for ls in st:
             want = ls["dev"].get("flavour", sz.flavour)

@@ -157,6 +157,16 @@ def _problem(rules, tpl, sizing, path, layout_stages=None):
                            area=(st["n"]["W"] * st["n"]["L"] + st["p"]["W"] * st["p"]["L"]) / 1e6))
         if ls.get("x_fixed") is not None:
             stages[-1]["fixed"] = ls["x_fixed"] // g
+        if ls.get("x_min") is not None:
+            stages[-1]["x_min"] = -(-ls["x_min"] // g)
+    if getattr(rules, "marker", None) and any(s["aligns"] == ("rail",) for s in stages):
+        # a thick-oxide region: Magic keeps the marker (hvi) drawn beyond the hvi it
+        # derives from the devices as mask hints and checks them for hvi.5 (0.7 um);
+        # a rail-aligned n-diffusion next to a channel-aligned one leaves the hints
+        # a diagonal gap below that.  One alignment per region: rail, as the stages
+        # that can only be rail-aligned (split gates, clamps) take it
+        for s in stages:
+            s["aligns"] = ("rail",)
     x_lo = (tpl.ring_w + tpl.dev_gap) // g
     x_hi = (tpl.width - tpl.ring_w - tpl.dev_gap) // g
     # pre-checks naming the template constraint that cannot hold
@@ -202,7 +212,10 @@ def _problem(rules, tpl, sizing, path, layout_stages=None):
     out_pin = getattr(sizing, "pins", {}).get("out")
     for s, ls in zip(stages, lstages):
         s["drives_pin"] = ls["net_out"] == out_pin
-        s["pin_left"] = bool(core_in) and ls["role"] == "chain" and ls["net_in"] == core_in and not s["margin"]
+        # (a stage aligned under another region's stage keeps its pin column on its
+        # gate contact: the column rises straight on to the aligned stage's gate)
+        s["pin_left"] = bool(core_in) and ls["role"] == "chain" and ls["net_in"] == core_in and not s["margin"] \
+            and "align" not in ls
         opts = []
         for nf in _nf_candidates(P, s):
             for al in s["aligns"]:
@@ -211,7 +224,7 @@ def _problem(rules, tpl, sizing, path, layout_stages=None):
                 if not s["single"]:
                     dr, gt = _wiring(rules, tpl, ls, nf, al, s["hn"] * g, s["hp"] * g, s["drives_pin"])
                     cost = round(dr * out_w[s["i"]] + gt * in_w[s["i"]])
-                lo, hi = P["x_lo"], P["x_hi"]
+                lo, hi = max(P["x_lo"], s.get("x_min", 0)), P["x_hi"]
                 if s["pin_left"]:
                     # room for the pin contact left of the island: licon.14 to the
                     # diffusion, li.3 from its li1 pad to the side bar's li1
@@ -389,7 +402,8 @@ def solve_z3(P):
 def place(rules, tpl, sizing, solver=None, layout_stages=None, pack=False):
     """Return per-stage placement in nm: nf, wn, wp, x, pitch, end, align.
     layout_stages: the stages of one region (default: all of the sizing's);
-    a stage with x_fixed (nm) is held at that x; pack: no output stage here
+    a stage with x_fixed (nm) is held at that x, one with x_min (nm) starts no
+    further left; pack: no output stage here
     to centre, every stage packed left."""
     P = _problem(rules, tpl, sizing, sizing.path, layout_stages)
     if pack:
