@@ -16,7 +16,7 @@ from umbrellapad import damage
 CELL = "umb_drv_sym_x1"
 ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc", "umb_clamp_dio", "umb_rx_st",
         "umb_hv_drv_sym_x1")
-FRAMES = ("umb_vdd", "umb_spacer_5", "umb_corner")
+FRAMES = ("umb_vdd", "umb_spacer_5", "umb_corner", "umb_hv_vddio")
 
 
 def digest(paths):
@@ -63,7 +63,8 @@ class DamagedCopies(unittest.TestCase):
                           "5 Liberty delay halved (undamaged copy)",
                           "6 sf_x1 INVD<->INVU stages exchanged (undamaged copy)",
                           "N1 VDD-VSS met3 bridge (undamaged copy)", "N2 VDD strap cut (undamaged copy)",
-                          "N3 corner VDD arm cut (undamaged copy)"})
+                          "N3 corner VDD arm cut (undamaged copy)",
+                          "H4 VDDIO-VSSIO met3 bridge (undamaged copy)"})
         for r in rows:
             self.assertFalse(r["caught"], f"undamaged copy {r['case']} fails {r['check']}: {r['value']} {r['detail']}")
 
@@ -170,6 +171,9 @@ class DamagedCopies(unittest.TestCase):
     def test_h3_vddio_vccd_short(self):
         self.check_lvs_caught("H3")
         self.assertEqual(self.rows_of("H3")[0]["cell"], damage.HV)
+
+    def test_h4_vddio_vssio_bridge(self):
+        self.net_caught("H4", damage.HV_SUPPLY, "VDDIO and VSSIO are one net")
 
     def test_report_written(self):
         with open(damage.REPORT) as f:

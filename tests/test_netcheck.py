@@ -2,7 +2,9 @@
 slice and the corner passes; copies changed in memory (KLayout only, no Magic:
 the Magic-extraction side is exercised by test_damage's N cases) fail it with the
 reason named: a stray met1 island (another net), a transistor (device layers), a
-pin label moved off its strap, a VDD-VSS met3 bridge, a strap notch."""
+pin label moved off its strap, a VDD-VSS met3 bridge, a strap notch; in the 3.3 V
+template a VDDIO-VSSIO bridge, the VCCD slice without its join, a corner arm short
+of the edge, and hvi, which only a thick-oxide template may draw."""
 import os
 import tempfile
 import time
@@ -12,7 +14,7 @@ import klayout.db as db
 
 from util import built
 from umbrellapad import netcheck, slices
-from umbrellapad.config import Rules, Template
+from umbrellapad.config import Rules, Template, load_template
 
 
 class NetCheck(unittest.TestCase):
@@ -20,6 +22,7 @@ class NetCheck(unittest.TestCase):
     def setUpClass(cls):
         cls.r = Rules()
         cls.t = Template(rules=cls.r)
+        cls.hv = load_template("slice_hv", cls.r)
         cls.tmp = tempfile.TemporaryDirectory()
 
     @classmethod
@@ -32,10 +35,28 @@ class NetCheck(unittest.TestCase):
         t0 = time.time()
         for c in cells:
             with self.subTest(cell=c):
-                res = netcheck.check(built(c, f"{c}.gds"), c, rules=self.r, tpl=self.t)
+                res = netcheck.check(built(c, f"{c}.gds"), c, rules=self.r)
                 self.assertEqual(res["net_check"], netcheck.VERDICT_OK, res["net_errors"])
                 self.assertEqual(res["n_nets"], 2)
         print(f"\nnet check of {len(cells)} slices: {time.time() - t0:.2f} s")
+
+    def test_every_hv_deviceless_slice_passes(self):
+        """The 3.3 V spacer, supply slices and corner in their own template: four
+        supply nets; VCCD (two straps) and VSSIO (three) are one net each in their
+        supply slice, and in the others as many nets as the template has straps
+        of that name at most (VSSIO's meet in the substrate)."""
+        cells = slices.hv_frame_names()
+        self.assertEqual(len(cells), 6, cells)
+        for c in cells:
+            with self.subTest(cell=c):
+                res = netcheck.check(built(c, f"{c}.gds"), c, rules=self.r)
+                self.assertEqual(res["net_check"], netcheck.VERDICT_OK, res["net_errors"])
+                self.assertEqual(sorted(res["nets"]), ["VCCD", "VDDIO", "VSSD", "VSSIO"])
+                joined = {"umb_hv_vccd": "VCCD", "umb_hv_vssio": "VSSIO"}.get(c)
+                if joined:
+                    self.assertEqual(len(res["nets"][joined]), 1, res["nets"])
+        self.assertEqual(len(netcheck.check(built("umb_hv_spacer_5", "umb_hv_spacer_5.gds"), "umb_hv_spacer_5",
+                                            rules=self.r)["nets"]["VCCD"]), 2)
 
     def changed(self, cell, edit):
         ly = db.Layout()
@@ -44,7 +65,7 @@ class NetCheck(unittest.TestCase):
         edit(ly, top)
         p = os.path.join(self.tmp.name, f"{cell}_{edit.__name__}.gds")
         ly.write(p)
-        return netcheck.check(p, cell, rules=self.r, tpl=self.t)
+        return netcheck.check(p, cell, rules=self.r)
 
     def fails(self, cell, edit, why):
         res = self.changed(cell, edit)
@@ -91,6 +112,37 @@ class NetCheck(unittest.TestCase):
             top.shapes(self.L(ly, "met3")).clear()
             top.shapes(self.L(ly, "met3")).insert(m3 - db.Region(db.Box(14800, 0, 15000, 15000)))
         self.fails("umb_corner", short, "does not reach the edge")
+
+    # ---- the 3.3 V template
+    def test_hv_vddio_vssio_bridge(self):
+        def bridge(ly, top):
+            top.shapes(self.L(ly, "met3")).insert(db.Box(2000, 19600, 3000, 30900))
+        self.fails("umb_hv_spacer_5", bridge, "VDDIO and VSSIO are one net")
+
+    def test_hv_vccd_straps_not_joined_in_its_supply_slice(self):
+        """The VCCD slice's column joins the core and the rx VCCD straps: without
+        its via2 on the core strap, VCCD is two nets there (allowed elsewhere)."""
+        def unjoin(ly, top):
+            li = self.L(ly, "via2")
+            y0, w = min((y, w) for n, y, w in self.hv.straps if n == "VCCD")
+            keep = db.Region(top.shapes(li)) - db.Region(db.Box(10000, y0, 20000, y0 + w))
+            top.shapes(li).clear()
+            top.shapes(li).insert(keep)
+        self.fails("umb_hv_vccd", unjoin, "the labels VCCD lie on 2 different nets")
+
+    def test_hv_corner_arm_short_of_edge(self):
+        def short(ly, top):
+            H = self.hv.height
+            m3 = db.Region(top.shapes(self.L(ly, "met3")))
+            top.shapes(self.L(ly, "met3")).clear()
+            top.shapes(self.L(ly, "met3")).insert(m3 - db.Region(db.Box(H - 200, 0, H, H)))
+        self.fails("umb_hv_corner", short, "does not reach the edge")
+
+    def test_hv_marker_is_no_stray(self):
+        """hvi is allowed in the 3.3 V template, not in the 1.8 V one."""
+        def hvi(ly, top):
+            top.shapes(self.L(ly, "hvi")).insert(db.Box(1000, 3000, 3000, 6000))
+        self.fails("umb_spacer_5", hvi, "layer 75/20 drawn")
 
 
 if __name__ == "__main__":

@@ -43,6 +43,8 @@ their undamaged copy through the net check too.
                                                      -> LVS must not match
   vddio_vccd_short_hv  a met4 bridge from the VCCD strap to the VDDIO strap
                                                      -> LVS must not match
+  vddio_vssio_bridge_hv  umb_hv_vddio with a met3 bar from the VSSIO strap of the
+                    io region to the VDDIO strap     -> net check
 The LEF, Liberty, stage-swap and sf_x2 cases also run their check on the undamaged
 copy (its own row, expected clean).
 """
@@ -625,7 +627,8 @@ def _net_case(name, title, cell, damage_fn):
     Magic and run through the net check (umbrellapad.netcheck)."""
     from . import netcheck
     rows = []
-    r, t = Rules(), Template()
+    r = Rules()
+    t = netcheck.template_of(cell, r)
     for tag in ("clean", "damaged"):
         d = case_dir(f"{name}_{tag}" if tag == "clean" else name)
         lib, top = load_copy(cell)
@@ -840,11 +843,29 @@ def case_vddio_vccd_short(cell=HV):
     return _lvs_case("vddio_vccd_short_hv", "H3 VDDIO shorted to VCCD", cell, f)
 
 
+HV_SUPPLY = "umb_hv_vddio"
+
+
+def case_vddio_vssio_bridge(cell=HV_SUPPLY):
+    """3.3 V supply slice: a met3 bar from the io region's VSSIO strap to the
+    VDDIO strap, a quarter of the width in (clear of the supply column)."""
+    def f(top, r, t):
+        vs_y, vs_w = max((y, w) for n, y, w in t.straps if n == "VSSIO")     # the io region's
+        vd_y = min(y for n, y, _ in t.straps if n == "VDDIO")
+        x0 = t.width // 4 // 5 * 5
+        box = (x0 - 500, vs_y + vs_w - 100, x0 + 500, vd_y + 100)
+        top.add(gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000),
+                                *r.layers["met3"]))
+        return f"met3 bridge {box} nm from the VSSIO strap to the VDDIO strap"
+    return _net_case("vddio_vssio_bridge_hv", "H4 VDDIO-VSSIO met3 bridge", cell, f)
+
+
 FIXED = [(case_supply_short, "umb_vdd"), (case_strap_cut, "umb_spacer_5"), (case_corner_arm_cut, "umb_corner"),
          (case_ntap_removed, "umb_drv_sym_x1"),
          (case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
          (case_n1_cut_sf_x2, "umb_drv_sf_x2"),
-         (case_clean_lvs, HV), (case_ls_input_swap, HV), (case_marker_removed, HV), (case_vddio_vccd_short, HV)]
+         (case_clean_lvs, HV), (case_ls_input_swap, HV), (case_marker_removed, HV), (case_vddio_vccd_short, HV),
+         (case_vddio_vssio_bridge, HV_SUPPLY)]
 
 
 def run_all(cell="umb_drv_sym_x1", jobs=None):

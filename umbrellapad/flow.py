@@ -315,9 +315,9 @@ def lvs_check(cell):
 
 def net_check(cell):
     """A slice without devices: netgen has nothing to compare ("no elements ... Not
-    checked"), so it gets the net check instead of LVS (umbrellapad.netcheck: VDD and
-    VSS distinct, labels on their straps, straps continuous edge to edge, no device,
-    no other net), on the sign-off GDS and Magic's extraction of the layout."""
+    checked"), so it gets the net check instead of LVS (umbrellapad.netcheck: the
+    supplies distinct, labels on their straps, straps continuous edge to edge, no
+    device, no other net), on the sign-off GDS and Magic's extraction of the layout."""
     from . import netcheck
     d = os.path.join(CELLS_OUT, cell)
     with open(os.path.join(d, "layout.json")) as f:
@@ -328,7 +328,8 @@ def net_check(cell):
 
 
 def is_deviceless(cell):
-    return cell in slices.frame_names()
+    """A slice without devices (1.8 V or 3.3 V): net check instead of LVS."""
+    return cell in slices.deviceless_names()
 
 
 def cell_checks(cell):

@@ -99,10 +99,12 @@ def draw(rules, tpl, spec):
     L.drain_bus_h2 = 0
     W = spec["width"]
     if spec["kind"] in ("vdd", "vss", "supply"):
-        # the column rises from the net's strap nearest the pad edge to the pad edge
+        # the column rises from the net's strap nearest the core edge to the pad
+        # edge, joining every strap of its net on the way (a multi-supply template
+        # may run a net on several straps: its supply slice ties them together)
         net = spec["net"]
         xc = W // 2 // 5 * 5
-        y0 = max(y for n, y, _ in tpl.straps if n == net)
+        y0 = min(y for n, y, _ in tpl.straps if n == net)
         L.columns.append((net, xc - COLUMN_W // 2, xc + COLUMN_W // 2, y0, tpl.height, "supply"))
     draw_frame(rules, tpl, L, width=W)
     route(rules, tpl, L, None, width=W)

@@ -1,4 +1,6 @@
-"""Net check of the slices without devices (spacers, VDD / VSS slices, corner).
+"""Net check of the slices without devices (spacers, supply slices, corners),
+in the 1.8 V template (VDD / VSS) and the 3.3 V template (VDDIO / VSSIO / VCCD /
+VSSD on seven straps).
 
 netgen has nothing to compare in a cell without devices ("has no elements and/or
 nodes. Not checked."), so these slices are not LVS-checked; they are checked for
@@ -6,17 +8,23 @@ what they are, on the sign-off GDS (KLayout connectivity, klayout.db
 LayoutToNetlist) and on Magic's extraction of it:
 
   devices   Magic's extracted netlist holds no device, and the GDS draws no diff,
-            poly, diode, resistor or other device layer (only the layers in ALLOWED)
-  taps      every tap is under nsdm (n-tap, joins the n-well) or psdm (p-tap,
+            poly, diode, resistor or other device layer (only the layers in ALLOWED,
+            and the thick-oxide marker of a template whose regions use one)
+  taps      every tap is under nsdm (n-tap, joins its n-well) or psdm (p-tap,
             joins the substrate)
+  straps    every met3 strap where the template puts it (frames / template) is
+            drawn in full (strap rectangle minus met3 is empty), reaches its ends
+            (the two side edges of a row slice; the east and the north arm end of
+            each L of a corner) and is one net from end to end
   labels    exactly the CDL's pins are labelled; each label lies on a shape of its
-            layer, and all labels of one name are on one net
-  distinct  VDD and VSS are different nets
-  straps    each net's met3 strap, where the template puts it (frames / template),
-            is drawn in full (strap rectangle minus met3 is empty), is on the net of
-            its label, and one net reaches both ends: the two side edges of a row
-            slice, the east and the north arm end of the corner
-  nothing else   every net of the cell is VDD or VSS (no other net)
+            layer, on a net that holds a strap of its name; all nets of one name
+            are one net where the template has one strap of that name and in the
+            supply slice of that name (its column joins the straps); elsewhere
+            the straps of one name (3.3 V: VCCD on two, VSSIO on three; the
+            VSSIO ones meet in the substrate through the p+ bands) may be
+            separate nets, which the row's supply slices join
+  distinct  the nets of different names are different (no short)
+  nothing else   every net of the cell carries a pin label (no other net)
 
   python -m umbrellapad.netcheck CELL [GDS]     # prints the verdict
 """
@@ -38,31 +46,59 @@ VERDICT_OK = "nets ok"
 
 
 def expected_straps(cell, width, tpl):
-    """{net: [(rect nm, [(end point nm), ...])]}: the template's met3 straps of the
-    slice and the points where each must reach the cell edge (1 nm inside)."""
+    """{net: [strap]}, strap = [(rect nm, [(end point nm), ...]), ...]: the
+    template's met3 straps of the slice (every part of one strap must be one net)
+    and the points where each reaches the cell edge (1 nm inside).  A row slice's
+    strap is one rectangle reaching both side edges; a corner's is an L, one arm
+    reaching the east edge, one the north edge."""
     from .frames import corner_straps
+    out = {}
     if slices_kind(cell) == "corner":
         H = tpl.height
-        out = {}
         for net, (east, north) in corner_straps(tpl):
             ye = (east[1] + east[3]) // 2
             xn = (north[0] + north[2]) // 2
-            out[net] = [(east, [(H - 1, ye)]), (north, [(xn, H - 1)])]
+            out.setdefault(net, []).append([(east, [(H - 1, ye)]), (north, [(xn, H - 1)])])
         return out
-    out = {}
-    for net, y0, w in (("VDD", tpl.vdd_y, tpl.vdd_w), ("VSS", tpl.vss_y, tpl.vss_w)):
+    for net, y0, w in tpl.straps:
         yc = y0 + w // 2
-        out[net] = [((0, y0, width, y0 + w), [(1, yc), (width - 1, yc)])]
+        out.setdefault(net, []).append([((0, y0, width, y0 + w), [(1, yc), (width - 1, yc)])])
     return out
 
 
-def slices_kind(cell):
+def joined_names(cell, tpl):
+    """The supply names whose straps must be one net in this slice: a name with
+    one strap in the template, and the net a supply slice brings out."""
+    import collections
+    n = collections.Counter(net for net, _, _ in tpl.straps)
+    out = {net for net, k in n.items() if k == 1}
+    spec = _slice_toml(cell)
+    kind = spec.get("kind")
+    if kind in ("vdd", "vss"):
+        out.add(kind.upper())
+    elif kind == "supply":
+        out.add(spec.get("net"))
+    return out
+
+
+def template_of(cell, rules):
+    """The template a slice is drawn in (the 1.8 V slice or a region template)."""
+    from .config import load_template
+    tn = slices.template_name(cell)
+    return Template(rules=rules) if tn == "slice" else load_template(tn, rules)
+
+
+def _slice_toml(cell):
     import tomllib
     p = os.path.join(slices.cell_dir(cell), "slice.toml")
     if not os.path.exists(p):
-        return None
+        return {}
     with open(p, "rb") as f:
-        return tomllib.load(f).get("slice", {}).get("kind")
+        return tomllib.load(f).get("slice", {})
+
+
+def slices_kind(cell):
+    return _slice_toml(cell).get("kind")
 
 
 def magic_devices(spice, cell):
@@ -89,7 +125,7 @@ def check(gds, cell, spice=None, width=None, pins=None, rules=None, tpl=None):
     width: the slice width in nm (default: the GDS boundary); pins: the CDL's pins."""
     t0 = time.time()
     r = rules or Rules()
-    t = tpl or Template(rules=r)
+    t = tpl or template_of(cell, r)
     err = []
     ly = db.Layout()
     ly.read(gds)
@@ -111,6 +147,10 @@ def check(gds, cell, spice=None, width=None, pins=None, rules=None, tpl=None):
         if devs:
             err.append(f"Magic extracted {len(devs)} device(s): {devs[:3]}")
     allowed = {tuple(r.layers[n]) for n in ALLOWED}
+    for reg in getattr(t, "regions", []):
+        mk = r.flavour(reg.flavour).marker
+        if mk:
+            allowed.add(tuple(r.layers[mk]))     # hvi: the thick-oxide region marker
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         if (info.layer, info.datatype) in allowed:
@@ -186,42 +226,59 @@ def check(gds, cell, spice=None, width=None, pins=None, rules=None, tpl=None):
             lab_net.setdefault(sh.text_string, set()).add(nid)
     if sorted(lab_net) != sorted(pins):
         err.append(f"labels {sorted(lab_net)} on shapes, the CDL's pins are {sorted(pins)}")
-    for name, ids in lab_net.items():
-        if len(ids) > 1:
-            err.append(f"the labels {name} lie on {len(ids)} different nets")
-    net_of = {name: next(iter(ids)) for name, ids in lab_net.items() if len(ids) == 1}
 
-    # ---- VDD and VSS distinct
-    if "VDD" in net_of and "VSS" in net_of and net_of["VDD"] == net_of["VSS"]:
-        err.append("VDD and VSS are one net (short)")
-
-    # ---- straps: drawn in full, on their label's net, reaching both ends
+    # ---- straps: drawn in full, reaching the edges, each one net edge to edge
     met3 = db.Region(top.begin_shapes_rec(ly.find_layer(*r.layers["met3"]))) \
         if ly.find_layer(*r.layers["met3"]) is not None else db.Region()
     straps = expected_straps(cell, W, t)
-    for name, parts in straps.items():
-        for rect, ends in parts:
-            gap = db.Region(db.Box(*rect)) - met3
-            if not gap.is_empty():
-                err.append(f"{name} met3 strap {rect} not drawn in full: missing {gap.area() / 1e6:.3f} um^2 "
-                           f"at {[str(p.bbox()) for p in gap.each()][:3]}")
-            for (x, y) in ends:
-                nid = net_at("met3", x, y)
-                if nid is None:
-                    err.append(f"{name} strap does not reach the edge at ({x}, {y}) nm")
-                elif name in net_of and nid != net_of[name]:
-                    err.append(f"the {name} strap end at ({x}, {y}) nm is not on the {name} label's net")
-    # every strap end of one name on one net (the strap is continuous edge to edge)
-    for name, parts in straps.items():
-        ids = {net_at("met3", x, y) for _, ends in parts for (x, y) in ends}
-        if len(ids) > 1:
-            err.append(f"the {name} strap's ends are on {len(ids)} nets (strap not continuous)")
+    strap_nets = {}                 # name -> [net id of each strap]
+    for name, group in straps.items():
+        for parts in group:
+            ids = set()
+            for rect, ends in parts:
+                gap = db.Region(db.Box(*rect)) - met3
+                if not gap.is_empty():
+                    err.append(f"{name} met3 strap {rect} not drawn in full: missing {gap.area() / 1e6:.3f} um^2 "
+                               f"at {[str(p.bbox()) for p in gap.each()][:3]}")
+                for (x, y) in ends:
+                    nid = net_at("met3", x, y)
+                    if nid is None:
+                        err.append(f"{name} strap does not reach the edge at ({x}, {y}) nm")
+                    else:
+                        ids.add(nid)
+            if len(ids) > 1:
+                err.append(f"the {name} strap {parts[0][0]}'s ends are on {len(ids)} nets (strap not continuous)")
+            if len(ids) == 1:
+                nid = ids.pop()
+                strap_nets.setdefault(name, []).append(nid)
+                if nid not in lab_net.get(name, ()):
+                    err.append(f"the {name} strap {parts[0][0]} is not on a {name} label's net")
 
+    # ---- labels on straps: a label's net holds a strap of its name; the straps of
+    # one name are one net where the template has one strap of that name, and in
+    # the supply slice of that name (its column joins them); elsewhere a net with
+    # several straps (the 3.3 V VCCD and VSSIO) may run them as separate nets that
+    # the supply slices of the row join
+    joins = joined_names(cell, t)
+    for name, ids in lab_net.items():
+        off = ids - set(strap_nets.get(name, ()))
+        if off and name in straps:
+            err.append(f"{len(off)} net(s) labelled {name} hold no {name} strap")
+        if len(ids) > 1 and name in joins:
+            err.append(f"the labels {name} lie on {len(ids)} different nets")
+
+    # ---- the supplies distinct (VDD / VSS; VDDIO / VSSIO / VCCD / VSSD)
+    pinned = sorted(lab_net)
+    for i, a in enumerate(pinned):
+        for b in pinned[i + 1:]:
+            if lab_net[a] & lab_net[b]:
+                err.append(f"{a} and {b} are one net (short)")
     # ---- nothing else: every net is a labelled one
     nets = {}
     for n in circ.each_net():
         nets[n.cluster_id] = n.expanded_name()
-    others = [nm for cid, nm in nets.items() if cid not in set(net_of.values())]
+    labelled = set().union(*lab_net.values()) if lab_net else set()
+    others = [nm for cid, nm in nets.items() if cid not in labelled]
     if others:
         err.append(f"{len(others)} net(s) besides the pins: {others[:5]}")
     for sc in circ.each_subcircuit():

@@ -99,12 +99,13 @@ def route_columns(r, t, L, width=None):
         else:
             L.rect("met2", x0, y0, x1, y1)
         if side == "supply":
-            # pad-side supply column: via2 array to the net's met3 strap
-            sy0, sy1 = [(sy, sy + sw) for n, sy, sw in t.straps if n == net and sy < y1 and sy + sw > y0][0]
-            a, b = max(y0, sy0), min(y1, sy1)
-            for vy in _array(a, b, r("via2.1a"), r("via2.2"), r("via2.5")):
-                for vx in _array(x0, x1, r("via2.1a"), r("via2.2"), r("via2.5")):
-                    L.rect("via2", vx, vy, vx + r("via2.1a"), vy + r("via2.1a"))
+            # pad-side supply column: a via2 array to every met3 strap of its net
+            # it crosses (a template with several straps of one net joins them here)
+            for sy0, sy1 in [(sy, sy + sw) for n, sy, sw in t.straps if n == net and sy < y1 and sy + sw > y0]:
+                a, b = max(y0, sy0), min(y1, sy1)
+                for vy in _array(a, b, r("via2.1a"), r("via2.2"), r("via2.5")):
+                    for vx in _array(x0, x1, r("via2.1a"), r("via2.2"), r("via2.5")):
+                        L.rect("via2", vx, vy, vx + r("via2.1a"), vy + r("via2.1a"))
         if side == "supply":
             L.pins.append(("met2", (x0, H - t.pin_w, x1, H), net))
         elif side == "core":

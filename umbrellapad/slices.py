@@ -70,6 +70,17 @@ def frame_names():
     return [c for c in _framed() if not is_hv(c)]
 
 
+def deviceless_names():
+    """Every ring slice without devices, 1.8 V and 3.3 V (spacers, supply slices,
+    corners): what the net check takes instead of LVS."""
+    return _framed()
+
+
+def hv_frame_names():
+    """3.3 V ring slices without logic (spacer, VDDIO / VSSIO / VCCD / VSSD, corner)."""
+    return [c for c in _framed() if is_hv(c)]
+
+
 def hv_names():
     """Every 3.3 V slice (sized or framed)."""
     return sorted(c for c in _sized() + _framed() if is_hv(c))
