@@ -2,11 +2,13 @@
 against the sizing (flavour, W and L per gate net), the kit-named 3.3 V corners,
 and the 1.8 V slices untouched by the region generator."""
 import re
+import os
 import unittest
 from collections import defaultdict
 
 from util import built, case
-from umbrellapad import InputError, slices, hvbench
+from umbrellapad import InputError, slices
+from umbrellapad import corners as C
 from umbrellapad.config import Rules, load_template, CORE
 
 
@@ -121,14 +123,65 @@ class Deterministic(unittest.TestCase):
 
 class Corners(unittest.TestCase):
     def test_kit_named(self):
-        c = hvbench.parse("ss_100C_1v60_3v00")
-        self.assertEqual((c.process, c.temp, c.vccd, c.vddio), ("ss", 100.0, 1.6, 3.0))
-        self.assertEqual(hvbench.parse("ff_n40C_1v95_3v60").temp, -40.0)
+        c = C.parse("ss_100C_1v60_3v00")
+        self.assertEqual((c.process, c.temp, c.vdd, c.vddio, c.hv), ("ss", 100.0, 1.6, 3.0, True))
+        self.assertEqual(C.parse("ff_n40C_1v95_3v60").temp, -40.0)
+        self.assertFalse(C.get("tt_025C_1v80").hv)
+        self.assertEqual([k.name for k in C.for_cell("umb_hv_rx", C.select("all"))], list(C.HV_NAMES))
+        self.assertEqual([k.name for k in C.for_cell("umb_rx", C.select("all"))], list(C.NAMES))
 
     def test_bad_name(self):
-        with self.assertRaises(InputError) as e:
-            hvbench.get("tt_025C_1v80", "--corners")
-        self.assertIn("corners", str(e.exception))
+        for bad in ("tt_025C_1v80_3v", "tt_025C_1v80_3v31"):
+            with self.assertRaises(InputError) as e:
+                C.get(bad, "--corners", "corners")
+            self.assertIn("corners", str(e.exception))
+        from umbrellapad import hvbench
+        self.assertEqual(hvbench.main(["--no-run", "--corners", "tt_025C_1v80", "umb_hv_rx"]), 2)
+
+    def test_hv_models_are_the_kits_files(self):
+        """The fast model set names, per process, the kit's own corner and
+        mismatch files of exactly the four fets (read from corners/<p>.spice)."""
+        for k in C.HV:
+            L = C.model_lines(k, "hv")
+            inc = [ln.split()[1] for ln in L if ln.startswith(".include")]
+            for dev in C.HV_DEVICES:
+                self.assertTrue(any(f"sky130_fd_pr__{dev}__{k.process}" in p for p in inc), (k.name, dev))
+                self.assertTrue(any(f"sky130_fd_pr__{dev}__mismatch" in p for p in inc), (k.name, dev))
+            for p in inc:
+                self.assertTrue(os.path.exists(p), p)
+            self.assertIn(f".temp {k.temp:g}", L)
+
+    def test_hv_models_match_the_full_library(self):
+        """A thick-oxide inverter (the latch pull-down's size) driving a core
+        inverter, 50 fF: delays with the fast model set equal those with the
+        kit's whole ngspice library section (tt; the full load costs ~35 s)."""
+        import subprocess
+        import tempfile
+        from umbrellapad import tools
+        k = C.HV_TYPICAL
+        ckt = ["VDD vdd 0 3.3", "VC vc 0 1.8", "VIN a 0 PULSE(0 3.3 1n 0.1n 0.1n 5n 10n)",
+               "XN y a 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.52 L=0.5",
+               "XP y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5.04 L=0.5",
+               "XN2 z y 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15",
+               "XP2 z y vc vc sky130_fd_pr__pfet_01v8 W=0.84 L=0.15", "C1 y 0 50f",
+               ".options method=gear reltol=1e-5 trtol=1", ".control", "tran 1p 12n",
+               "meas tran tphl trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1",
+               "meas tran tplh trig v(a) val=1.65 fall=1 targ v(y) val=1.65 rise=1",
+               "meas tran tz trig v(a) val=1.65 rise=1 targ v(z) val=0.9 rise=1",
+               'echo "RES $&tphl $&tplh $&tz"', ".endc", ".end"]
+        out = {}
+        with tempfile.TemporaryDirectory() as d:
+            for name, models in (("fast", C.model_lines(k, "hv")), ("full", C.full_lib_lines(k))):
+                p = os.path.join(d, f"{name}.sp")
+                with open(p, "w") as f:
+                    f.write("\n".join([f"* {name}"] + models + ckt) + "\n")
+                tools.spiceinit(d)
+                r = subprocess.run(["ngspice", "-b", p], cwd=d, capture_output=True, text=True, timeout=300)
+                m = re.search(r"^RES (\S+) (\S+) (\S+)", r.stdout, re.M)
+                self.assertIsNotNone(m, f"{name}: {r.stdout[-2000:]} {r.stderr[-2000:]}")
+                out[name] = [float(x) for x in m.groups()]
+        for a, b in zip(out["fast"], out["full"]):
+            self.assertAlmostEqual(a / b, 1.0, places=6, msg=out)
 
 
 class CoreSlicesUntouched(unittest.TestCase):

@@ -441,10 +441,10 @@ def has_bench(cell):
 
 def _check_corners():
     from . import corners as C
-    return [C.TYPICAL, C.SLOW]
+    return [C.TYPICAL, C.SLOW, C.HV_TYPICAL, C.HV_SLOW]
 
 
-CHECK_CORNERS = _check_corners()      # the check's typical and slow corner
+CHECK_CORNERS = _check_corners()      # the check's typical and slow corners (1.8 V and 3.3 V)
 
 
 def postlayout_verdicts(cells, corners=None):
@@ -455,29 +455,38 @@ def postlayout_verdicts(cells, corners=None):
 
 def postlayout(cells):
     """The check's post-layout verdicts at its corners from the characterization's
-    results (the sign-off runs the characterization once for all corners)."""
-    from . import hvbench
+    results (the sign-off runs the characterization once for all corners); with
+    every 3.3 V slice at every 3.3 V corner characterized, the 3.3 V bench report
+    and figures group from the same results."""
     fails = []
     for c, cn, ok, why, said in postlayout_verdicts(cells):
         log(f"[post-layout] {c} {cn}: " + (said if ok else "; ".join(why)))
         if not ok:
             fails.append(f"{c} post-layout {cn}: {'; '.join(why)}")
-    hvd = [c for c in cells if c in slices.hv_driver_names()]
-    if hvd:
-        hvres = hvbench.run_all(hvd, list(hvbench.CHECK))
-        for c in hvd:
-            for cn, m in hvres[c].items():
-                ok, why = hvbench.judge(m)
-                log(f"[hv] {c} {cn}: " + ("PAD / Y follows its input with the right swing" if ok else "; ".join(why)))
-                if not ok:
-                    fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")
-        if set(hvd) == set(slices.hv_driver_names()):
-            hvbench.write_figures(hvres)
+    hv_report(cells)
     if fails:
         log("FAIL:\n  " + "\n  ".join(fails))
         return 1
     log("PASS: post-layout verdicts")
     return 0
+
+
+def hv_report(cells):
+    """reports/hv_bench.md and the figures group hv from the engine's results,
+    when every 3.3 V driver and receiver has them at every 3.3 V corner (else the
+    check's two corners: the figures rows then say so)."""
+    from . import hvbench, corners as C
+    from .char.engine import result_path
+    hvd = slices.hv_driver_names()
+    if not set(hvd) <= set(cells):
+        return
+    have = [k for k in C.HV if all(os.path.exists(result_path(c, k.name)) for c in hvd)]
+    if not have:
+        return
+    res = hvbench.results(hvd, have)
+    if len(have) == len(C.HV):
+        log(f"[hv] report: {os.path.relpath(hvbench.report(res), ROOT)}")
+    log(f"[hv] figures: {os.path.relpath(hvbench.write_figures(res), ROOT)}")
 
 
 def check(cells, sim=True):
@@ -520,27 +529,8 @@ def check(cells, sim=True):
         log(f"[post-layout] {c} {cn}: " + (said if ok else "; ".join(why)))
         if not ok:
             fails.append(f"{c} post-layout {cn}: {'; '.join(why)}")
-    # 3.3 V drivers: the level-shifted output follows A with the I/O swing at
-    # 5, 10 and 25 pF (hvbench: kit-named corners, typical and slow)
-    from . import hvbench
-    hvd = [c for c in cells if c in slices.hv_driver_names()] if sim else []
-    hvres = hvbench.run_all(hvd, list(hvbench.CHECK)) if hvd else {}
-    for c in hvd:
-        results[c]["hv"] = hvres[c]
-        for cn, m in hvres[c].items():
-            ok, why = hvbench.judge(m)
-            results[c]["bench"] = "ok" if ok and results[c].get("bench", "ok") == "ok" else "FAIL"
-            rx = "vt_rise" in m
-            log(f"[hv] {c} {cn}: " + (("Y follows PAD with the core swing" if rx else
-                                       "PAD follows A with the I/O swing") + " at " + ", ".join(
-                f"{k} (tpLH/tpHL {v['tplh'] * 1e9:.2f}/{v['tphl'] * 1e9:.2f} ns)"
-                for k, v in sorted(m["loads"].items(), key=lambda kv: float(re.match(r"[0-9.]+", kv[0]).group())))
-                + (f"; thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V" if rx else "")
-                if ok else "; ".join(why)))
-            if not ok:
-                fails.append(f"{c} 3.3 V bench {cn}: {'; '.join(why)}")
-    if hvd and set(hvd) == set(slices.hv_driver_names()):
-        hvbench.write_figures(hvres)
+    if sim:
+        hv_report(cells)
     for c in cells:
         r = results[c]
         if r["magic_drc"]:

@@ -9,7 +9,9 @@ build/char/<corner>/<cell>.json and unloads the circuit, so a cell's numbers
 depend on that cell, its vectors and its corner only.  Corners run side by
 side, the slowest first, one worker per core.
 
-  python -m umbrellapad.char [--corners tt_025C_1v80,...|all] [CELL ...]
+  python -m umbrellapad.char [--corners tt_025C_1v80,...|all|lv|hv] [CELL ...]
+(all: the 1.8 V corners for the 1.8 V slices and the 3.3 V corners, e.g.
+tt_025C_1v80_3v30, for the 3.3 V slices; each cell runs at its family's corners)
 Progress lines: corner, cell, k of N, seconds, elapsed.  A failed measure, an
 output that does not settle or an ngspice error stops the run with a message
 naming cell, corner, vector and quantity; nothing is written for that cell."""
@@ -75,6 +77,7 @@ def run_corner(corner_name, cells, bench_names, out, opts):
     from .ngspice import Session
     from . import benches
     corner = C.get(corner_name)
+    cells = [c for c in cells if C.for_cell(c, [corner])]       # the corner's family only
     sess = Session.get()
     t0 = time.time()
     log = Log(corner.name, opts.get("t_start", t0))
@@ -109,6 +112,8 @@ def characterize(cells, corners, bench_names=None, out=CHAR, jobs=None, opts=Non
     corners = [c if isinstance(c, C.Corner) else C.get(c) for c in corners]
     for c in cells:
         benches.for_cell(c, bench_names)           # unknown cell / bench: fail before starting
+    # a corner runs the cells of its family (1.8 V or 3.3 V) that have a bench
+    corners = [k for k in corners if any(C.for_cell(c, [k]) and benches.for_cell(c, bench_names) for c in cells)]
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     order = sorted(corners, key=lambda c: (-_WEIGHT[c.process] * (1.2 if c.temp < 0 else 1.0), c.name))
     t0 = time.time()
@@ -142,7 +147,8 @@ def main(argv=None):
     import argparse
     from .. import slices
     ap = argparse.ArgumentParser(prog="umbrellapad.char")
-    ap.add_argument("--corners", default="all", help="comma list of corner names, or all")
+    ap.add_argument("--corners", default="all",
+                    help="comma list of corner names, or all (1.8 V and 3.3 V), lv (1.8 V), hv (3.3 V)")
     ap.add_argument("--benches", default=None, help="comma list of benches (default: every bench of the cell)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)

@@ -5,7 +5,11 @@
                    10, 100 and 1000 minimum inverters, receivers 10 and 100);
   tri-state      : + enabled drives both levels, disabled floats, no shoot-through;
   receivers      : + thresholds, hysteresis, pulls (benches.receiver.verdict);
-  clamps         : off under the slow ramp, on under the fast ramp / beyond the rails."""
+  clamps         : off under the slow ramp, on under the fast ramp / beyond the rails;
+  3.3 V slices   : the output follows at the proof loads (drivers 5 / 10 / 25 pF,
+                   receiver 10 / 100 / 1000 core inverters); the receiver's
+                   thresholds (benches.hv.verdict).
+A cell is judged at the corners of its family (corners.for_cell)."""
 from .. import slices
 from . import grids
 from .engine import load
@@ -16,9 +20,12 @@ from .benches.timing import works
 
 def verdict(cell, corner):
     k = bkind(cell)
-    if k == "frame":
+    if k in ("frame", "hv_frame"):
         return True, [], "no devices"
     b = load(cell, corner.name)
+    if k in ("hv_tapered", "hv_receiver"):
+        from .benches import hv
+        return hv.verdict(cell, corner, b)
     bad, said = [], []
     if "timing" in b and k != "sres":
         for n in grids.proof_loads(k):
@@ -50,5 +57,7 @@ def verdict(cell, corner):
 
 
 def run(cells, corners):
-    """[(cell, corner, ok, reasons, summary)] for every cell and corner."""
-    return [(c, k.name) + verdict(c, k) for c in cells for k in corners]
+    """[(cell, corner, ok, reasons, summary)] for every cell and every corner of
+    its family among `corners`."""
+    from .. import corners as C
+    return [(c, k.name) + verdict(c, k) for c in cells for k in C.for_cell(c, corners)]

@@ -6,7 +6,11 @@
   rcclamp                     : clamp (slow / fast ramp, leakage)
   padclamp                    : padclamp (leakage, DC clamp, ramps, pad capacitance)
   sres                        : padclamp + timing (PAD -> PADI arcs)
-Slices without devices (VDD, VSS, spacers, corner) have no bench."""
+  3.3 V drivers (hv)          : hv_timing (proof loads 5 / 10 / 25 pF and the pad grid)
+  3.3 V receiver (hv)         : hv_timing (10 / 100 / 1000 core inverters, core grid) + hv_receiver
+Slices without devices (VDD, VSS, spacers, corners, 3.3 V supply slices) have no bench.
+A 3.3 V slice runs at the 3.3 V corners only, a 1.8 V slice at the 1.8 V ones
+(corners.for_cell)."""
 from ... import InputError, slices
 
 BENCHES = {}
@@ -21,13 +25,16 @@ def kind(cell):
     if cell not in slices.cell_names():
         raise InputError("cells", cell, "no such slice (cells/<cell>/sizing.toml or slice.toml)")
     if slices.is_hv(cell):
-        return "hv"          # the 3.3 V slices: umbrellapad.hvbench
+        if not slices.is_driver(cell):
+            return "hv_frame"
+        return "hv_receiver" if slices.sized_kind(cell) == "receiver" else "hv_tapered"
     return slices.sized_kind(cell) if slices.is_driver(cell) else "frame"
 
 
 PLAN = {"tapered": ("timing",), "tristate": ("timing", "tristate", "enable"),
         "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
-        "sres": ("padclamp", "timing"), "frame": (), "hv": ()}
+        "sres": ("padclamp", "timing"), "frame": (),
+        "hv_tapered": ("hv_timing",), "hv_receiver": ("hv_timing", "hv_receiver"), "hv_frame": ()}
 
 
 def names_for(cell):
@@ -35,7 +42,7 @@ def names_for(cell):
 
 
 def for_cell(cell, only=None):
-    from . import timing, tristate, receiver, clamp     # noqa: F401 (registration)
+    from . import timing, tristate, receiver, clamp, hv     # noqa: F401 (registration)
     names = names_for(cell)
     if only:
         bad = [b for b in only if b not in BENCHES]

@@ -1,0 +1,280 @@
+"""Benches of the 3.3 V slices (thick-oxide g5v0d10v5 devices, level shifting),
+at the kit-named 3.3 V corners (corners.HV: core and I/O voltage).
+
+Models: corners.model_lines(corner, "hv") -- the kit's ngspice models of the
+four fets the slices use (thick-oxide and core), loaded in about half a second.
+
+hv_timing (one circuit per cell in the corner's session):
+  driver    A (0 -> VCCD) -> PAD (0 -> VDDIO).  Proof vectors: PAD loaded by
+            5, 10 and 25 pF (PROOF_PF), 100 ps input; then the Liberty grid of
+            the pad drivers (grids.GRIDS["pad_out"], loads up to 25 pF).
+  receiver  PAD (0 -> VDDIO) -> Y (0 -> VCCD).  Proof vectors: Y loaded by 10,
+            100 and 1000 minimum core inverters (INV1 of the 1.8 V vocabulary on
+            VCCD: one real inverter plus a current-controlled source drawing N-1
+            times its input current), 100 ps input; then the core loads of
+            grids.GRIDS["core_out"] at PAD transitions up to 0.5 ns (GRIDS).
+  Every supply is its own source (VCCD, VDDIO, VSSIO, VSSD), so each one's
+  current is measured alone.  Delays from the input at half its swing to the
+  output at half its own swing; transitions 10-90 % of the output swing.
+  Steps: ngspice's truncation-error control with the grid's options
+  (grids.options_of); no coarse step cap (W / TMAX_DIV).  A vector is accepted
+  only when the output is within SETTLE of its rail before each edge and at
+  the end of the window; the window doubles up to MAX_TRIES times, then it is
+  an error naming cell, corner and vector.  A measure that fails is an error.
+hv_receiver: thresholds of the level-shifting receiver: PAD swept (DC) up from
+  0 to VDDIO and back down in DV steps, the PAD voltage where Y crosses
+  VCCD / 2 each way; hysteresis = their difference."""
+import math
+
+from ... import slices
+from .. import grids
+from ..engine import rc_netlist, pins_of
+from ..measure import Ctx, cross, integ, peak, value_at, median_step
+from . import register
+from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, w_estimate
+
+PROOF_PF = (5e-12, 10e-12, 25e-12)     # the drivers' proof loads (the 3.3 V release)
+PROOF_N = (10, 100, 1000)              # minimum core inverters behind the receiver
+SUPPLIES = ("VCCD", "VDDIO", "VSSIO", "VSSD")
+DV = 0.005                             # threshold sweep step (V)
+HYST_MAX_PLAIN = 0.02                  # a receiver without feedback: no hysteresis (V)
+
+
+def is_receiver(cell):
+    return slices.load(cell)[2].kind == "receiver"
+
+
+def swings(cell, corner):
+    """(input swing, output swing) of a 3.3 V slice at a corner."""
+    return (corner.vddio, corner.vdd) if is_receiver(cell) else (corner.vdd, corner.vddio)
+
+
+def grid_kind(cell):
+    return "receiver" if is_receiver(cell) else "tapered"
+
+
+# Liberty grids.  Drivers: the pad drivers' grid (input from core logic, loads to
+# 25 pF).  Receiver: core loads; PAD transitions to 0.5 ns only: the receiver
+# switches at 0.67-0.99 V, a quarter of VDDIO, so on a slower PAD edge Y rises
+# before PAD reaches its 50 % point (at 1 ns the 50 %-to-50 % delay is
+# -0.007 ns at ff_n40C_1v95_3v60, at 4 ns -0.7 ns): a negative delay, which
+# the tables do not hold (figures row hv_rx_slew).
+GRIDS = {"tapered": grids.GRIDS["pad_out"],
+         "receiver": dict(tr=(0.05e-9, 0.2e-9, 0.5e-9), c=grids.GRIDS["core_out"]["c"])}
+
+
+def grid_of(cell):
+    return GRIDS[grid_kind(cell)]
+
+
+def vectors(cell):
+    """[(tag, tr, nload, cload)]: proof loads, then the Liberty grid by input
+    transition and rising load."""
+    if is_receiver(cell):
+        v = [(f"proof{n}", grids.PROOF_TR, n, 0.0) for n in PROOF_N]
+    else:
+        v = [(f"proof{c * 1e12:g}pF", grids.PROOF_TR, 0, c) for c in PROOF_PF]
+    g = grid_of(cell)
+    return v + [(f"lib{i}_{j}", tr, 0, c) for i, tr in enumerate(g["tr"]) for j, c in enumerate(g["c"])]
+
+
+def circuit(cell, corner, extra=()):
+    from ... import corners as C
+    if not corner.hv:
+        raise ValueError(f"{cell}: a 3.3 V slice needs a 3.3 V corner, not {corner.name}")
+    net = rc_netlist(cell)
+    pins = pins_of(net, cell)
+    sz = slices.load(cell)[2]
+    m = {sz.pins["in"]: "a", sz.pins["out"]: "out"}
+    m.update({s: s.lower() for s in SUPPLIES})
+    missing = [p for p in pins if p not in m]
+    if missing:
+        raise ValueError(f"{cell}: bench has no node for pin(s) {missing}")
+    return "\n".join([f"* 3.3 V timing bench {cell} {corner.name}"] + C.model_lines(corner, "hv") + [
+        grids.options_of(grid_kind(cell)), INV1, f".include {net}",
+        "VA a 0 PWL(0 0 1 0)",
+        f"VVCCD vccd 0 {corner.vdd}", f"VVDDIO vddio 0 {corner.vddio}", "VVSSIO vssio 0 0", "VVSSD vssd 0 0",
+        f"VDDL vddl 0 {corner.vdd}",
+        "X1 " + " ".join(m[p] for p in pins) + f" {cell}",
+        "CL out 0 1e-15", "RL out li 1e12", "VS li lg 0", "XL lg lo vddl 0 umb_load_inv1",
+        "FL li 0 VS 0"] + list(extra) + [".end"])
+
+
+def _isrc(s):
+    return f"v{s.lower()}#branch"
+
+
+def leakage(sess, cell, corner, ctx):
+    """DC current drawn from VCCD and VDDIO with the input low and high (A)."""
+    vin, _ = swings(cell, corner)
+    out = {}
+    for tag, lvl in (("lo", 0.0), ("hi", vin)):
+        set_input(sess, [(0, lvl), (1, lvl)])
+        sess.op(ctx.vector)
+        for s in ("VCCD", "VDDIO"):
+            q = f"leak_{s.lower()}_{tag}"
+            out[q] = ctx.finite(q, -float(sess.vec(_isrc(s))[0]))
+        sess.clear()
+    return out
+
+
+def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
+    """One vector (rise then fall) in a window of W per edge; returns (measures, settled)."""
+    vin, vout = swings(cell, corner)
+    t1 = max(0.1e-9, tr)
+    t2 = t1 + W
+    tstop = t2 + W
+    ramp = tr / 0.8
+    set_input(sess, [(0, 0), (t1, 0), (t1 + ramp, vin), (t2, vin), (t2 + ramp, 0), (tstop, 0)])
+    sess.cmd(f"alter cl c={max(c, 1e-21):.9g}")
+    sess.cmd(f"alter rl r={1e-3 if n else 1e12:.9g}")
+    sess.cmd(f"alter fl gain={max(n, 1) - 1:.9g}")
+    sess.tran(tstop / 1000, tstop, fine_tmax or W / TMAX_DIV, ctx.vector)
+    t = sess.vec("time")
+    va, vp = sess.vec("v(a)"), sess.vec("v(out)")
+    cur = {s: sess.vec(_isrc(s)) for s in SUPPLIES}
+    ia = sess.vec("va#branch")
+    il = sess.vec("vs#branch") if n else None
+    sess.clear()
+    tol = SETTLE * vout
+    v_t1 = value_at(ctx, "v_before", t, vp, t1)
+    v_t2 = value_at(ctx, "v_high", t, vp, t2)
+    v_end = value_at(ctx, "v_end", t, vp, tstop)
+    if abs(v_t1) > tol:
+        ctx.fail("v_before", f"output at {v_t1:.4g} V before the rising input (not low)")
+    if not (abs(v_t2 - vout) <= tol and abs(v_end) <= tol):
+        return dict(v_high=v_t2, v_end=v_end), False
+    a_r = cross(ctx, "a_rise", t, va, vin / 2, "rise", t1)
+    a_f = cross(ctx, "a_fall", t, va, vin / 2, "fall", t2)
+    m = {"tplh": cross(ctx, "tplh", t, vp, vout / 2, "rise", t1, t2) - a_r,
+         "tphl": cross(ctx, "tphl", t, vp, vout / 2, "fall", t2, tstop) - a_f}
+    r10 = cross(ctx, "trise", t, vp, 0.1 * vout, "rise", t1, t2)
+    r90 = cross(ctx, "trise", t, vp, 0.9 * vout, "rise", r10, t2)
+    f90 = cross(ctx, "tfall", t, vp, 0.9 * vout, "fall", t2, tstop)
+    f10 = cross(ctx, "tfall", t, vp, 0.1 * vout, "fall", f90, tstop)
+    m["trise"], m["tfall"] = r90 - r10, f10 - f90
+    for e, (a, b) in (("r", (t1, t2)), ("f", (t2, tstop))):
+        # a supply source's current into its + node is positive: a cell draws -i from
+        # VCCD / VDDIO and returns +i to VSSIO / VSSD
+        for s in ("VCCD", "VDDIO"):
+            k = s.lower()
+            m[f"ipk_{k}_{e}"] = peak(ctx, f"ipk_{k}_{e}", t, cur[s], a, b, -1.0)
+            m[f"q{k}_{e}"] = -integ(ctx, f"q{k}_{e}", t, cur[s], a, b)
+        for s in ("VSSIO", "VSSD"):
+            k = s.lower()
+            m[f"ipk_{k}_{e}"] = peak(ctx, f"ipk_{k}_{e}", t, cur[s], a, b, 1.0)
+        m[f"qin_{e}"] = -integ(ctx, f"qin_{e}", t, ia, a, b)
+    if n:
+        m["qload_r"] = integ(ctx, "qload_r", t, il, t1, t2)
+    for e, (a, b, rail) in (("r", (a_r, t2, vout)), ("f", (a_f, tstop, 0.0))):
+        i0, i1 = t.searchsorted(a), t.searchsorted(b)
+        off = [k for k in range(i0, i1) if abs(vp[k] - rail) > tol]
+        m[f"settle_{e}"] = (t[off[-1] + 1] if off else t[i0]) - a
+    m["W"] = W
+    m["npts"] = int(len(t))
+    m["step_r"] = median_step(t, r10, r90)
+    m["step_f"] = median_step(t, f90, f10)
+    for k, x in m.items():
+        ctx.finite(k, x)
+    return m, True
+
+
+def run_all(sess, cell, corner, opts, vecs=None):
+    sess.load(circuit(cell, corner), f"{cell} hv_timing {corner.name}")
+    try:
+        out = {"dc": leakage(sess, cell, corner, Ctx(cell, corner.name, "dc"))}
+        prev = None
+        for tag, tr, n, c in (vecs or vectors(cell)):
+            ctx = Ctx(cell, corner.name, tag)
+            W = w_estimate(prev, tr, n, c)
+            for _ in range(MAX_TRIES):
+                m, ok = run_vector(sess, cell, corner, ctx, tr, n, c, W)
+                if ok:
+                    break
+                W *= 2
+            else:
+                ctx.fail("settle", f"output not within {SETTLE:.0%} of its rail after a {W / 2 * 1e9:.3g} ns "
+                         f"window (high {m['v_high']:.4g} V, end {m['v_end']:.4g} V)")
+            m.update(tr=tr, n=n, c=c)
+            out[tag] = m
+            prev = m
+        return out
+    finally:
+        sess.unload()
+
+
+def thresholds(sess, cell, corner):
+    """Input thresholds of a level-shifting receiver: PAD swept by DC steps of
+    DV up from 0 to VDDIO and then down (each point starts from the last
+    solution, so a hysteresis shows); the PAD voltage where Y crosses VCCD / 2."""
+    vin, vout = swings(cell, corner)
+    sess.load(circuit(cell, corner), f"{cell} hv_receiver {corner.name}")
+    ctx = Ctx(cell, corner.name, "thresholds")
+    m = {"vddio": vin, "vccd": vout}
+    try:
+        for q, a, b, edge in (("vt_rise", 0.0, vin, "rise"), ("vt_fall", vin, 0.0, "fall")):
+            sess.cmd(f"dc va {a:.6g} {b:.6g} {DV if b > a else -DV:.6g}", q)
+            x, y = sess.vec("v(a)"), sess.vec("v(out)")
+            sess.clear()
+            if edge == "fall":          # crossings want a rising abscissa
+                x, y = x[::-1], y[::-1]
+                edge = "rise"           # Y rises as PAD rises, read from the low end
+            m[q] = cross(ctx, q, x, y, vout / 2, "rise", x[0])
+            if q == "vt_rise":
+                m["y_low"] = value_at(ctx, "y_low", x, y, 0.0)
+                m["y_high"] = value_at(ctx, "y_high", x, y, vin)
+        m["hysteresis"] = m["vt_rise"] - m["vt_fall"]
+        return m
+    finally:
+        sess.unload()
+
+
+@register
+class HvTiming:
+    name = "hv_timing"
+
+    @staticmethod
+    def run(sess, cell, corner, opts):
+        return run_all(sess, cell, corner, opts)
+
+
+@register
+class HvReceiver:
+    name = "hv_receiver"
+
+    @staticmethod
+    def run(sess, cell, corner, opts):
+        return thresholds(sess, cell, corner)
+
+
+# ---------------------------------------------------------------- verdicts
+def follows(m, vout):
+    """The vector settled at both rails with positive, finite delays."""
+    return bool(m) and 0 < m.get("tplh", -1) and 0 < m.get("tphl", -1) and math.isfinite(m["tplh"])
+
+
+def proof_tags(cell):
+    return [v[0] for v in vectors(cell) if v[0].startswith("proof")]
+
+
+def verdict(cell, corner, b):
+    """(ok, [why], summary) of one 3.3 V slice at one corner from its results."""
+    vin, vout = swings(cell, corner)
+    bad, said = [], []
+    t = b["hv_timing"]
+    for tag in proof_tags(cell):
+        if not follows(t.get(tag), vout):
+            bad.append(f"{tag}: output does not follow input")
+    ref = t[proof_tags(cell)[1]]
+    said.append(f"tpLH/tpHL {ref['tplh'] * 1e9:.3f}/{ref['tphl'] * 1e9:.3f} ns at {proof_tags(cell)[1][5:]}")
+    if is_receiver(cell):
+        m = b["hv_receiver"]
+        for q in ("vt_rise", "vt_fall"):
+            if not 0.1 * vin < m[q] < 0.9 * vin:
+                bad.append(f"{q} {m[q]:.3f} V outside 10-90 % of VDDIO")
+        if abs(m["hysteresis"]) > HYST_MAX_PLAIN:
+            bad.append(f"hysteresis {m['hysteresis'] * 1e3:.0f} mV in a receiver without feedback")
+        if not (m["y_low"] < 0.1 * vout and m["y_high"] > 0.9 * vout):
+            bad.append(f"Y {m['y_low']:.3f} / {m['y_high']:.3f} V: not the core swing")
+        said.append(f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V")
+    return not bad, bad, "; ".join(said)
