@@ -34,4 +34,18 @@ SITE UMB_IO_CORNER
   SIZE 78.000 BY 78.000 ;
 END UMB_IO_CORNER
 
+# 3.3 V slice rows: 1 um wide, the 3.3 V slice height deep
+SITE UMB_HV_SLICE
+  CLASS PAD ;
+  SYMMETRY R90 ;
+  SIZE 1.000 BY 33.500 ;
+END UMB_HV_SLICE
+
+# 3.3 V slice corner: 3.3 V slice height square
+SITE UMB_HV_CORNER
+  CLASS PAD ;
+  SYMMETRY R90 ;
+  SIZE 33.500 BY 33.500 ;
+END UMB_HV_CORNER
+
 END LIBRARY

@@ -35,7 +35,8 @@ class Regenerated(unittest.TestCase):
             shutil.rmtree(tmp)
 
     def test_one_file_per_kit_corner(self):
-        got = sorted(f for f in os.listdir(os.path.join(ROOT, "lib")) if f.endswith(".lib"))
+        got = sorted(f for f in os.listdir(os.path.join(ROOT, "lib")) if f.endswith(".lib")
+                     and f.startswith("umbrellapad__"))      # (the 3.3 V files: test_hv_views)
         self.assertEqual(got, sorted(os.path.basename(p) for p in LIBS))
         for c, p in zip(C.ALL, LIBS):
             txt = open(p).read()

@@ -114,38 +114,37 @@ def write(cells, corner=C.TYPICAL):
     return out
 
 
-def hv_text(cell):
+HV_REF = {"tapered": "proof10pF", "receiver": "proof100"}     # the 3.3 V specify's vector
+
+
+def hv_text(cell, b=None):
     """A 3.3 V slice: function, and for a driver or receiver a specify block from
-    the 3.3 V bench at its typical corner and 10 pF (drivers) / 100 core
-    inverters (receiver) (umbrellapad.hvbench; build/hv/)."""
-    import json
-    from . import slices, hvbench
+    the characterization at the typical 3.3 V corner: 100 ps input, PAD load
+    10 pF (drivers) / Y behind 100 minimum core inverters (receiver)
+    (umbrellapad.char.benches.hv).  b: the cell's results at that corner
+    (default: read from build/char)."""
+    from . import slices
+    from .char.benches import hv
     from .config import load_template
     sup = tuple(sorted(load_template(slices.template_name(cell)).supplies))
     if cell not in slices.hv_driver_names():
         return module(cell, [f"{cell}: umbrellapad 3.3 V ring slice without logic (supply straps only)."],
                       [], "", timescale=False, supplies=sup)
-    c = hvbench.ALL[0]
-    p = os.path.join(hvbench.OUT, f"{cell}_{c.name}.json")
-    if not os.path.exists(p):
-        raise FileNotFoundError(f"{p} missing: run the check (the 3.3 V bench) first")
-    with open(p) as f:
-        r = json.load(f)
+    c = C.HV_TYPICAL
+    b = b if b is not None else load(cell, c.name)
+    tag = HV_REF[hv.grid_kind(cell)]
+    m = b["hv_timing"][tag]
+    tplh, tphl = m["tplh"] * 1e9, m["tphl"] * 1e9
     sz = slices.load(cell)[2]
     ip, op = sz.pins["in"], sz.pins["out"]
-    rx = hvbench.is_receiver(cell)
-    want = "n100" if rx else "10p"
-    tag = [k for k in r["loads"] if k.lower().startswith(want.lower())]
-    if not tag:
-        raise KeyError(f"{cell} {c.name}: no {want} vector in {p} ({sorted(r['loads'])})")
-    m = r["loads"][tag[0]]
-    tplh, tphl = m["tplh"] * 1e9, m["tphl"] * 1e9
+    rx = hv.is_receiver(cell)
     what = ("level-shifting receiver (3.3 V PAD to the 1.8 V core)" if rx else
             "3.3 V output driver behind a 1.8 -> 3.3 V level shifter")
+    load_txt = "Y behind 100 minimum core inverters" if rx else "PAD load 10 pF"
     return module(cell, [
         f"{cell}: umbrellapad {what} ({op} = {ip}).",
         f"Delays: ngspice on the Magic R+C-extracted netlist, corner {c.name}, 100 ps input,",
-        f"load {tag[0]} (umbrellapad.hvbench)."],
+        f"{load_txt} (umbrellapad.char.benches.hv)."],
         [f"input  {ip}", f"output {op}"],
         f"    buf ({op}, {ip});\n    specify\n        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
         "    endspecify\n", supplies=sup)

@@ -1,5 +1,6 @@
 """Write the views from the characterization: one Liberty file per corner
-(every slice), the Verilog of every slice, the LEF.
+(every 1.8 V slice; lib/umbrellapad__<corner>.lib), one per 3.3 V corner (every
+3.3 V slice; lib/umbrellapad_hv__<corner>.lib), the Verilog of every slice, the LEF.
 
   python -m umbrellapad.views"""
 import os
@@ -7,7 +8,7 @@ import sys
 
 from . import ROOT, slices, lef, verilog
 from . import corners as C
-from .char import liberty
+from .char import liberty, liberty_hv
 from .char.engine import result_path
 
 
@@ -24,12 +25,17 @@ def main():
     from .char.benches import names_for
     cells = liberty_cells()
     missing = [(c, k.name) for k in C.ALL for c in cells if names_for(c) and not os.path.exists(result_path(c, k.name))]
+    missing += [(c, k.name) for k in C.HV for c in liberty_hv.cells()
+                if names_for(c) and not os.path.exists(result_path(c, k.name))]
     if missing:
         print(f"error: no characterization for {len(missing)} (cell, corner) pairs, e.g. {missing[0]}: "
               "run `make char`", file=sys.stderr)
         return 2
     for corner in C.ALL:
         p = liberty.write(corner, cells)
+        print(f"[views] {os.path.relpath(p, ROOT)}")
+    for corner in C.HV:
+        p = liberty_hv.write(corner)
         print(f"[views] {os.path.relpath(p, ROOT)}")
     lef.write_views(slices.cell_names(), committed=True)
     print("[views] cells/*/*.lef")

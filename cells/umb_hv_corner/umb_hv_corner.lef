@@ -1,8 +1,8 @@
-# umb_hv_corner: LEF view of the umbrellapad corner slice, written by umbrellapad/lef.py.
+# umb_hv_corner: LEF view of the umbrellapad slice corner, written by umbrellapad/lef.py.
 # Units um; drawn as place_corners puts it at the south-west die corner (R0):
-# die corner at (0, 0), core at the opposite corner. Place on a
-# make_fake_io_site corner site 33.500 x 33.500; the L-shaped VDD/VSS met3
-# straps join both neighbouring rows with connect_by_abutment.
+# die corner at (0, 0), core at the opposite corner; SITE UMB_HV_CORNER
+# (33.500 x 33.500); the L-shaped VDD/VSS met3 straps join both
+# neighbouring rows with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,6 +13,7 @@ MACRO umb_hv_corner
   ORIGIN 0.000 0.000 ;
   SIZE 33.500 BY 33.500 ;
   SYMMETRY X Y R90 ;
+  SITE UMB_HV_CORNER ;
   PIN VCCD
     DIRECTION None ;
     USE POWER ;

@@ -1,8 +1,7 @@
 # umb_hv_drv_sym_x1: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
-# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
-# join neighbours with connect_by_abutment.
+# SITE UMB_HV_SLICE (lib/umbrellapad_sites.lef); VDDIO/VSSIO/VCCD/VSSD met3 straps span the full
+# width and join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,6 +12,7 @@ MACRO umb_hv_drv_sym_x1
   ORIGIN 0.000 0.000 ;
   SIZE 30.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
+  SITE UMB_HV_SLICE ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -83,7 +83,7 @@ MACRO umb_hv_drv_sym_x1
       RECT 0.200 16.300 1.105 17.100 ;
       RECT 0.200 17.900 1.105 18.700 ;
       RECT 0.200 31.400 1.105 32.200 ;
-      RECT 1.245 0.400 1.645 22.975 ;
+      RECT 1.315 0.400 1.575 22.975 ;
       RECT 1.785 0.700 3.015 1.500 ;
       RECT 1.785 7.500 3.015 8.300 ;
       RECT 1.785 9.500 3.015 10.300 ;

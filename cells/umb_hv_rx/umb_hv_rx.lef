@@ -1,8 +1,7 @@
 # umb_hv_rx: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
-# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
-# join neighbours with connect_by_abutment.
+# SITE UMB_HV_SLICE (lib/umbrellapad_sites.lef); VDDIO/VSSIO/VCCD/VSSD met3 straps span the full
+# width and join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,6 +12,7 @@ MACRO umb_hv_rx
   ORIGIN 0.000 0.000 ;
   SIZE 30.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
+  SITE UMB_HV_SLICE ;
   PIN PAD
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -68,7 +68,7 @@ MACRO umb_hv_rx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 15.000 0.000 15.400 0.400 ;
+        RECT 3.085 0.000 3.485 0.400 ;
     END
   END Y
   OBS
@@ -84,20 +84,14 @@ MACRO umb_hv_rx
       RECT 0.200 17.900 0.805 18.700 ;
       RECT 0.200 31.400 0.805 32.200 ;
       RECT 0.945 12.640 1.945 33.100 ;
-      RECT 2.085 0.700 14.300 1.500 ;
-      RECT 2.085 7.500 14.300 8.300 ;
-      RECT 2.085 9.500 14.300 10.300 ;
-      RECT 2.085 16.300 14.300 17.100 ;
-      RECT 2.085 17.900 14.300 18.700 ;
-      RECT 2.085 31.400 14.300 32.200 ;
-      RECT 14.440 3.840 14.700 12.960 ;
-      POLYGON 15.400 3.870 15.560 3.870 15.560 4.130 14.840 4.130 14.840 3.870 15.000 3.870 15.000 0.400 15.400 0.400 ;
-      RECT 15.540 0.700 29.800 1.500 ;
-      RECT 15.540 7.500 29.800 8.300 ;
-      RECT 15.540 9.500 29.800 10.300 ;
-      RECT 15.540 16.300 29.800 17.100 ;
-      RECT 15.540 17.900 29.800 18.700 ;
-      RECT 15.540 31.400 29.800 32.200 ;
+      RECT 2.525 3.840 2.785 12.960 ;
+      POLYGON 3.485 3.870 3.645 3.870 3.645 4.130 2.925 4.130 2.925 3.870 3.085 3.870 3.085 0.400 3.485 0.400 ;
+      RECT 3.625 0.700 29.800 1.500 ;
+      RECT 3.625 7.500 29.800 8.300 ;
+      RECT 3.625 9.500 29.800 10.300 ;
+      RECT 3.625 16.300 29.800 17.100 ;
+      RECT 3.625 17.900 29.800 18.700 ;
+      RECT 3.625 31.400 29.800 32.200 ;
   END
 END umb_hv_rx
 

@@ -1,8 +1,7 @@
 # umb_hv_vccd: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
-# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
-# join neighbours with connect_by_abutment.
+# SITE UMB_HV_SLICE (lib/umbrellapad_sites.lef); VDDIO/VSSIO/VCCD/VSSD met3 straps span the full
+# width and join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,6 +12,7 @@ MACRO umb_hv_vccd
   ORIGIN 0.000 0.000 ;
   SIZE 30.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
+  SITE UMB_HV_SLICE ;
   PIN VCCD
     DIRECTION None ;
     USE POWER ;
@@ -69,7 +69,7 @@ MACRO umb_hv_vccd
       RECT 0.200 16.300 12.720 17.100 ;
       RECT 0.200 17.900 12.720 18.700 ;
       RECT 0.200 31.400 12.720 32.200 ;
-      RECT 13.000 15.300 17.000 33.100 ;
+      RECT 13.000 6.500 17.000 33.100 ;
       RECT 17.280 0.700 29.800 1.500 ;
       RECT 17.280 7.500 29.800 8.300 ;
       RECT 17.280 9.500 29.800 10.300 ;

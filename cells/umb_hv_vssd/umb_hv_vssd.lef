@@ -1,8 +1,7 @@
 # umb_hv_vssd: LEF view of an umbrellapad I/O slice, written by umbrellapad/lef.py.
 # Units um; core side at y = 0, pad side at y = SIZE height.
-# No SITE: place on OpenROAD make_fake_io_site rows (width 1 um or any divisor
-# of 30.000, height 33.500). VDDIO/VSSIO/VCCD/VSSD met3 straps span the full width and
-# join neighbours with connect_by_abutment.
+# SITE UMB_HV_SLICE (lib/umbrellapad_sites.lef); VDDIO/VSSIO/VCCD/VSSD met3 straps span the full
+# width and join neighbours with connect_by_abutment.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,6 +12,7 @@ MACRO umb_hv_vssd
   ORIGIN 0.000 0.000 ;
   SIZE 30.000 BY 33.500 ;
   SYMMETRY X Y R90 ;
+  SITE UMB_HV_SLICE ;
   PIN VCCD
     DIRECTION None ;
     USE POWER ;

@@ -9,7 +9,8 @@
   * an output pin's max_capacitance is its tables' largest load and its
     max_transition at least the largest transition in its tables; an input
     pin's max_transition is the largest input transition its arcs are indexed by.
-  python -m umbrellapad.char.sanity [LIB ...]     (default: lib/*.lib)"""
+  python -m umbrellapad.char.sanity [LIB ...]     (default: lib/umbrellapad*__*.lib: the 1.8 V
+                                                 and the 3.3 V files)"""
 import glob
 import math
 import os
@@ -80,7 +81,7 @@ def check(path):
 
 
 def main(argv=None):
-    paths = (argv if argv is not None else sys.argv[1:]) or sorted(glob.glob(os.path.join(ROOT, "lib", "umbrellapad__*.lib")))
+    paths = (argv if argv is not None else sys.argv[1:]) or sorted(glob.glob(os.path.join(ROOT, "lib", "umbrellapad*__*.lib")))
     bad = []
     for p in paths:
         e = check(p)

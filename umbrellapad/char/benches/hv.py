@@ -278,3 +278,27 @@ def verdict(cell, corner, b):
             bad.append(f"Y {m['y_low']:.3f} / {m['y_high']:.3f} V: not the core swing")
         said.append(f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V")
     return not bad, bad, "; ".join(said)
+
+
+def waveforms(sess, cell, corner, vecs):
+    """{tag: (t, v(out), current drawn from the output's supply)} of vectors
+    [(tag, tr, n, c, W)] (the datasheet's plots; W from the accepted window)."""
+    vin, vout = swings(cell, corner)
+    sup = "VCCD" if is_receiver(cell) else "VDDIO"
+    sess.load(circuit(cell, corner), f"{cell} waveforms {corner.name}")
+    out = {}
+    try:
+        for tag, tr, n, c, W in vecs:
+            t1 = max(0.1e-9, tr)
+            t2, tstop = t1 + W, t1 + 2 * W
+            ramp = tr / 0.8
+            set_input(sess, [(0, 0), (t1, 0), (t1 + ramp, vin), (t2, vin), (t2 + ramp, 0), (tstop, 0)])
+            sess.cmd(f"alter cl c={max(c, 1e-21):.9g}")
+            sess.cmd(f"alter rl r={1e-3 if n else 1e12:.9g}")
+            sess.cmd(f"alter fl gain={max(n, 1) - 1:.9g}")
+            sess.tran(tstop / 1000, tstop, W / TMAX_DIV, tag)
+            out[tag] = (sess.vec("time"), sess.vec("v(out)"), -sess.vec(_isrc(sup)))
+            sess.clear()
+    finally:
+        sess.unload()
+    return out
