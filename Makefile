@@ -3,7 +3,8 @@
 #                   library views (build/lib/: merged LEF with the sites, CDL, Verilog, ring recipe)
 #   make check      Magic DRC, KLayout DRC, netgen LVS, R+C extraction, post-layout sim (tt, ss);
 #                   the pad cells alone and abutted (umbrellapad.iocheck)
-#   make char       characterization: one ngspice session per corner (tt ss ff sf fs)
+#   make char       characterization: one ngspice session per corner (the 8 kit-named 1.8 V
+#                   corners and the 5 3.3 V ones, e.g. tt_025C_1v80_3v30)
 #   make views      regenerate the committed views (Liberty, Verilog, LEF, sites) from build/
 #   make ringcheck DEF=top.def   check a pad ring of umbrellapad cells (loops, shorts, facing, bond pads)
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
@@ -13,8 +14,8 @@
 #   make parasitics post-layout vs schematic: wiring C per node, delay (reports/parasitics.md)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
-#   make hv         the 3.3 V slices' post-extraction bench at every 3.3 V corner
-#                   (reports/hv_bench.md, figures group hv; run after make check)
+#   make hv         the 3.3 V slices characterized at every 3.3 V corner
+#                   (reports/hv_bench.md, figures group hv; after make check)
 PY ?= .venv/bin/python
 export PYTHONHASHSEED := 0
 

@@ -29,7 +29,7 @@ The EDA tools (Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45) and the kit
 nothing was substituted.
 
 Other targets: `make check` (checks only), `make cell CELL=umb_drv_sym_x1`
-(build and check one slice), `make hv` (the 3.3 V bench at every 3.3 V corner,
+(build and check one slice), `make hv` (the 3.3 V slices characterized at every 3.3 V corner,
 after a check), `make clean`.
 
 ## Layout of the sources
@@ -43,7 +43,7 @@ after a check), `make clean`.
 | `cells/<slice>/<slice>.cdl` | the hand-written reference schematic (LVS) |
 | `umbrellapad/config.py` | loading and validating rules, template, sizing; K and the W/L derivation |
 | `umbrellapad/place.py` | CP-SAT / z3 placement model (wiring seen by the delay, finger counts, row alignment, positions) |
-| `umbrellapad/hvlayout.py`, `hvbench.py` | region templates: per-region placement, drawing and routing, met2 links between regions; the 3.3 V post-extraction bench (kit-named corners, figures group hv) |
+| `umbrellapad/hvlayout.py`, `hvbench.py` | region templates: per-region placement, drawing and routing, met2 links between regions; the 3.3 V bench report and figures group hv from the characterization (`umbrellapad/char/benches/hv.py`, `char/liberty_hv.py`) |
 | `umbrellapad/layout.py` | geometry: device rows, gate bars, contact columns, guard bands, implants, straps |
 | `umbrellapad/route.py` | track router: channel tracks (left-edge), met2 pin columns, supply via stacks |
 | `umbrellapad/gds.py`, `slices.py` | GDS writer; generator front end (GDS -> Magic `.mag`, atomic output) |
@@ -301,7 +301,7 @@ is claimed.
 
 ## The 3.3 V slices (`templates/slice_hv.toml`)
 
-Every 3.3 V slice is 30 x 33.5 um (one size for all; no row site) and is drawn
+Every 3.3 V slice is 30 x 33.5 um (one size for all; LEF SITE UMB_HV_SLICE, 1 x 33.5 um) and is drawn
 by the same generator from the same kinds of sources: a sizing file (or
 `slice.toml`) that names `template = "slice_hv"` and its device `flavour`, and
 a hand CDL. The template stacks three device regions from the core side, each
@@ -348,7 +348,7 @@ pins are met2: core-side pins at y = 0, PAD at the top edge.
 | `umb_hv_drv_sym_x1` | 1.8 -> 3.3 V level shifter, then the symmetric 4-stage tapered driver (INV1, INV3, INV9, INV27 at K_hv) | A (core), PAD (pad) |
 | `umb_hv_drv_sf_x1`, `umb_hv_drv_sr_x1` | the same level shifter, slow-fall (INVD, INVU, INVD, INVU) / slow-rise (INVU, INVD, INVU, INVD) | A, PAD |
 | `umb_hv_rx` | level-shifting receiver: thick-oxide INV1 on VCCD (3.3 V-tolerant gate, core-level output), core INV3 | PAD (pad), Y (core) |
-| `umb_hv_vddio`, `_vssio`, `_vccd`, `_vssd` | supply slices: the strap nearest the pad edge brought to the pad edge on met2 | straps |
+| `umb_hv_vddio`, `_vssio`, `_vccd`, `_vssd` | supply slices: a met2 column from the net's strap nearest the core edge to the pad edge, with via2 arrays to every strap of the net it crosses (so the two VCCD straps, and the three VSSIO straps, are joined in metal there) | straps |
 | `umb_hv_spacer_5` | 5 um spacer | straps |
 | `umb_hv_corner` | 33.5 x 33.5 um corner, all seven straps turn the corner | straps |
 
@@ -363,17 +363,59 @@ from the other half's output bus: on a met1 stub, or on met2 over the channel).
 Checks: every 3.3 V slice in `make check` as the 1.8 V ones (Magic full DRC,
 the KLayout deck, netgen LVS against the hand CDL, R+C extraction, alone,
 abutted x3 and between two `umb_hv_spacer_5`; the corner between two mirrored
-spacers, as ring rows meet its strap arms), and the post-extraction bench
-(`umbrellapad/hvbench.py`) at the kit-named corners tt_025C_1v80_3v30 and
-ss_100C_1v60_3v00 (`make hv`: also ff_n40C_1v95_3v60, sf_025C_1v80_3v30,
-fs_025C_1v80_3v30; reports/hv_bench.md), on the kit's full ngspice library:
-the drivers' PAD follows A with the I/O swing at 5, 10 and 25 pF; the
-receiver's Y follows PAD with the core swing behind 10, 100 and 1000 minimum
-core inverters, with its input thresholds. The results are the figures group
-`hv` (drivers, receiver thresholds, and the proof: each asymmetric driver's
-slow-edge supply peak and fast-edge delay against the symmetric one's). Note:
-Magic 8.3.629 extracts no thick-oxide nfet after a `drc(full)` check in the
-same session, so `flow.magic_checks` extracts before it checks.
+spacers, as ring rows meet its strap arms). The device-less 3.3 V slices
+(spacer, supply slices, corner) get the net check (below) in the 3.3 V
+template: VDDIO, VSSIO, VCCD, VSSD distinct, every one of the seven straps (the
+corner: its seven L-shaped straps) drawn in full and one net from end to end,
+labels on their straps' nets, hvi allowed as the thick-oxide marker, no device,
+no other net. The straps of one net are one net where the template has one of
+them (VDDIO, VSSD) and in that net's supply slice (its column joins them); in
+the other slices VCCD runs on two separate metal nets (the core and the rx
+n-well bands) and VSSIO on three that meet in the substrate, joined by the
+row's supply slices. Note: Magic 8.3.629 extracts no thick-oxide nfet after a
+`drc(full)` check in the same session, so `flow.magic_checks` extracts before
+it checks.
+
+Characterization (`umbrellapad/char/benches/hv.py`, `python -m umbrellapad.char
+--corners hv`, part of `make char` / the sign-off's characterization stage): the
+kit-named 3.3 V corners of `umbrellapad/corners.py` (a corner with the core and
+the I/O voltage: tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60,
+sf_025C_1v80_3v30, fs_025C_1v80_3v30), one circuit per cell in the corner's
+ngspice session, the engine's step control and settle checks, every supply its
+own source. Models: `corners.model_lines(corner, "hv")` takes from the kit's
+ngspice library only what the slices use -- the lines of
+`libs.tech/ngspice/corners/<process>.spice` that include the corner and
+mismatch files of nfet/pfet_g5v0d10v5 and nfet/pfet_01v8, the LOD parameters
+and the parameter block of `all.spice` -- and loads in 0.5 s instead of the
+whole section's 35 s with identical results (`tests/test_hv.py` compares both on
+a thick-oxide and a core inverter at tt). The combined library stops on the
+g5v0d10v5 ESD fet.
+
+- drivers: A 0 -> VCCD, PAD loaded by 5, 10 and 25 pF (proof) and the pad
+  drivers' Liberty grid (input transition 0.05 / 0.3 / 1.5 ns x PAD load 0.005,
+  0.05, 0.3, 1, 3, 10, 25 pF);
+- receiver: PAD 0 -> VDDIO, Y behind 10, 100 and 1000 minimum core inverters
+  (proof) and the grid PAD transition 0.05 / 0.2 / 0.5 ns x Y load 0.001 ...
+  0.3 pF; input thresholds from a DC sweep of PAD up and down. The grid stops
+  at 0.5 ns: the receiver switches at 0.67-0.99 V (a quarter of VDDIO), so on a
+  slower PAD edge Y moves before PAD reaches 50 % and the 50 %-to-50 % delay is
+  negative (-0.007 ns at 1 ns, ff_n40C_1v95_3v60): figures row `hv_rx_slew`.
+
+The check (tt and ss) and the sign-off's post-layout stage judge every 3.3 V
+slice from these results (output follows at every proof load; receiver
+thresholds inside 10-90 % of VDDIO, no hysteresis); with every 3.3 V corner
+characterized the post-layout stage (and `make hv`) writes reports/hv_bench.md
+and the figures group `hv` (drivers, receiver thresholds, the proof: each
+asymmetric driver's slow-edge supply peak and fast-edge delay against the
+symmetric one's).
+
+Views (`make views`): `lib/umbrellapad_hv__<corner>.lib` per 3.3 V corner with
+every 3.3 V slice (pg_pins VCCD, VDDIO, VSSIO, VSSD with their voltage_map; A
+and Y related to VCCD, PAD to VDDIO; internal power: the energy from the
+supplies of the cell's devices less C V^2 of the output's supply on its rising
+edge), sane by `umbrellapad.char.sanity`; the Verilog with a specify block from
+tt_025C_1v80_3v30 (drivers 10 pF, receiver 100 inverters); LEF; datasheets
+(`make datasheet`). `tests/test_hv_views.py` regenerates and compares them.
 
 ## Checks (`make test`, `umbrellapad/signoff.py`)
 
@@ -387,13 +429,13 @@ any error.
   different slices (which is also LVS-checked against a netlist composed of the
   slices' hand CDLs).
 - netgen LVS against the hand CDL (property errors count as a mismatch).
-  The slices without devices (spacers, VDD / VSS slices, corner), which netgen
-  cannot compare ("no elements ... Not checked"), get a net check instead
-  (`umbrellapad/netcheck.py`, column "net check"): on KLayout's connectivity of
-  the sign-off GDS and Magic's extraction, VDD and VSS are distinct nets, every
-  pin label lies on its strap's net, each met3 strap is drawn in full and one
-  net reaches both side edges (the corner: both arm ends), there is no device
-  and no other net.
+  The slices without devices (spacers, VDD / VSS slices, corner; the 3.3 V
+  spacer, supply slices and corner), which netgen cannot compare ("no elements
+  ... Not checked"), get a net check instead (`umbrellapad/netcheck.py`, column
+  "net check"): on KLayout's connectivity of the sign-off GDS and Magic's
+  extraction, the supplies are distinct nets, every pin label lies on its
+  strap's net, each met3 strap is drawn in full and one net reaches both side
+  edges (the corner: both arm ends), there is no device and no other net.
 - Magic R+C extraction (`flow.rc_extract`, below); ngspice on the extracted
   netlists at tt and ss with 10, 100 and 1000 minimum-inverter loads: the
   output follows the input.
@@ -424,7 +466,8 @@ any error.
   no n-well tap rule; on `umb_hv_drv_sym_x1`: the level shifter's two inputs
   swapped (the A and ab met2 columns crossed on met3, a copy Magic's DRC
   passes), the thick-oxide devices without hvi (read as 1.8 V devices), VDDIO
-  shorted to VCCD by a met4 bridge: each caught by LVS).
+  shorted to VCCD by a met4 bridge: each caught by LVS; on `umb_hv_vddio`: a
+  VDDIO-VSSIO met3 bridge, caught by the net check).
 - the pad cells (`umbrellapad/iocheck.py`): every one alone and all of them in
   an abutted strip, Magic DRC, the kit's KLayout deck and LVS (see "Pad cells").
 - the schematic's per-finger junctions against Magic's, a wire-capacitance
