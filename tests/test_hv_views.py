@@ -2,7 +2,8 @@
 from the characterization, every 3.3 V slice, four pg_pins with their
 voltage_map, sane tables, a damaged table caught, OpenSTA and Yosys read every
 file, OpenSTA times a driver and the receiver), Verilog (committed ==
-regenerated, function and specify delay in iverilog).
+regenerated, function and specify delay in iverilog); the 3.3 V benches' step
+control against a ten times finer step.
 
 Cost: a few seconds (the characterization itself runs in the sign-off's
 characterization stage, every 3.3 V corner)."""
@@ -155,6 +156,52 @@ endmodule
                 self.assertIn("EARLY 0", out, f"{c}: specify delay not applied")
         finally:
             shutil.rmtree(tmp)
+
+
+
+def _hv_accuracy(cell, corner_name, tags):
+    """(production, fine) measures of vectors `tags`: the fine run caps the step
+    at a tenth of the smallest median step the production run took on its edges."""
+    from umbrellapad.char.ngspice import Session
+    from umbrellapad.char.measure import Ctx
+    corner = C.get(corner_name)
+    sess = Session.get()
+    vecs = {v[0]: v for v in hv.vectors(cell)}
+    done = load(cell, corner_name)["hv_timing"]
+    sess.load(hv.circuit(cell, corner), cell)
+    out = []
+    try:
+        for tag in tags:
+            _, tr, n, c = vecs[tag]
+            W = done[tag]["W"]
+            ctx = Ctx(cell, corner_name, tag)
+            m, ok = hv.run_vector(sess, cell, corner, ctx, tr, n, c, W)
+            f, ok2 = hv.run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=min(m["step_r"], m["step_f"]) / 10)
+            out.append((tag, m, f, ok and ok2))
+    finally:
+        sess.unload()
+    return out
+
+
+class StepAccuracy(unittest.TestCase):
+    """The 3.3 V benches' step control (the grids' options: drivers trtol 3,
+    receiver trtol 1) against a step capped at a tenth of the one taken, slow
+    3.3 V corner, lightest and heaviest load: delay within 1 %, transition and
+    peak current within 2 %."""
+
+    def test_driver_and_receiver(self):
+        from concurrent.futures import ProcessPoolExecutor
+        k = C.HV_SLOW
+        for cell, tags, out in (("umb_hv_drv_sym_x1", ["lib0_0", "lib2_6"], "vddio"),
+                                ("umb_hv_rx", ["lib0_0", "lib2_5"], "vccd")):
+            with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
+                res = ex.submit(_hv_accuracy, cell, k.name, tags).result()
+            for tag, m, f, ok in res:
+                self.assertTrue(ok, f"{cell} {tag}: did not settle")
+                for q, tol in (("tplh", 0.01), ("tphl", 0.01), ("trise", 0.02), ("tfall", 0.02),
+                               (f"ipk_{out}_r", 0.02), ("ipk_vssio_f", 0.02)):
+                    rel = abs(m[q] - f[q]) / abs(f[q])
+                    self.assertLess(rel, tol, f"{cell} {k.name} {tag} {q}: {m[q]:.5g} vs finer {f[q]:.5g} ({rel:.2%})")
 
 
 if __name__ == "__main__":

@@ -403,10 +403,13 @@ def hv_frame_markdown(cell):
     os.replace(p + ".tmp", p)
 
 
-def main():
+def main(argv=None):
+    """python -m umbrellapad.datasheet [--hv]   (--hv: the 3.3 V slices only)"""
+    import sys
     from concurrent.futures import ProcessPoolExecutor
-    cells = slices.driver_names()
-    for c in slices.frame_names() + slices.clamp_names():
+    argv = sys.argv[1:] if argv is None else argv
+    cells = [] if "--hv" in argv else slices.driver_names()
+    for c in ([] if "--hv" in argv else slices.frame_names() + slices.clamp_names()):
         frame_markdown(c)
     for c in cells:
         markdown(c)
@@ -415,7 +418,8 @@ def main():
     hv = slices.hv_driver_names()
     for c in hv:
         hv_markdown(c)
-    waveforms(cells)
+    if cells:
+        waveforms(cells)
     os.makedirs(OUT, exist_ok=True)
     with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
         ex.submit(_hv_wave_worker, hv).result()

@@ -2,7 +2,7 @@
 (every 1.8 V slice; lib/umbrellapad__<corner>.lib), one per 3.3 V corner (every
 3.3 V slice; lib/umbrellapad_hv__<corner>.lib), the Verilog of every slice, the LEF.
 
-  python -m umbrellapad.views"""
+  python -m umbrellapad.views [--hv]"""
 import os
 import sys
 
@@ -21,9 +21,19 @@ def liberty_cells():
     return [c for c in slices.cell_names() if not slices.is_hv(c)]
 
 
-def main():
+def write_hv():
+    """The 3.3 V views: Liberty per 3.3 V corner, Verilog, LEF of the 3.3 V slices."""
+    out = [liberty_hv.write(corner) for corner in C.HV]
+    lef.write_views(slices.hv_names(), committed=True)
+    return out + verilog.write_hv(slices.hv_names())
+
+
+def main(argv=None):
+    """python -m umbrellapad.views [--hv]   (--hv: the 3.3 V slices' views only)"""
     from .char.benches import names_for
-    cells = liberty_cells()
+    argv = sys.argv[1:] if argv is None else argv
+    hv_only = "--hv" in argv
+    cells = [] if hv_only else liberty_cells()
     missing = [(c, k.name) for k in C.ALL for c in cells if names_for(c) and not os.path.exists(result_path(c, k.name))]
     missing += [(c, k.name) for k in C.HV for c in liberty_hv.cells()
                 if names_for(c) and not os.path.exists(result_path(c, k.name))]
@@ -31,16 +41,15 @@ def main():
         print(f"error: no characterization for {len(missing)} (cell, corner) pairs, e.g. {missing[0]}: "
               "run `make char`", file=sys.stderr)
         return 2
-    for corner in C.ALL:
-        p = liberty.write(corner, cells)
-        print(f"[views] {os.path.relpath(p, ROOT)}")
-    for corner in C.HV:
-        p = liberty_hv.write(corner)
-        print(f"[views] {os.path.relpath(p, ROOT)}")
-    lef.write_views(slices.cell_names(), committed=True)
-    print("[views] cells/*/*.lef")
-    for p in (verilog.write(timing_cells()) + verilog.write_frames(slices.frame_names() + slices.clamp_names())
-              + verilog.write_hv(slices.hv_names())):
+    if not hv_only:
+        for corner in C.ALL:
+            p = liberty.write(corner, cells)
+            print(f"[views] {os.path.relpath(p, ROOT)}")
+        lef.write_views(slices.cell_names(), committed=True)
+        print("[views] cells/*/*.lef")
+        for p in verilog.write(timing_cells()) + verilog.write_frames(slices.frame_names() + slices.clamp_names()):
+            print(f"[views] {os.path.relpath(p, ROOT)}")
+    for p in write_hv():
         print(f"[views] {os.path.relpath(p, ROOT)}")
     return 0
 

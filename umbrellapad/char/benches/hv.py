@@ -68,14 +68,15 @@ def grid_of(cell):
 
 
 def vectors(cell):
-    """[(tag, tr, nload, cload)]: proof loads, then the Liberty grid by input
-    transition and rising load."""
+    """[(tag, tr, nload, cload)]: the Liberty grid by input transition and
+    rising load, then the proof loads (each window is estimated from the vector
+    before it, so the lightest load starts with a short one)."""
     if is_receiver(cell):
         v = [(f"proof{n}", grids.PROOF_TR, n, 0.0) for n in PROOF_N]
     else:
         v = [(f"proof{c * 1e12:g}pF", grids.PROOF_TR, 0, c) for c in PROOF_PF]
     g = grid_of(cell)
-    return v + [(f"lib{i}_{j}", tr, 0, c) for i, tr in enumerate(g["tr"]) for j, c in enumerate(g["c"])]
+    return [(f"lib{i}_{j}", tr, 0, c) for i, tr in enumerate(g["tr"]) for j, c in enumerate(g["c"])] + v
 
 
 def circuit(cell, corner, extra=()):
