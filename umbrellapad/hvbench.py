@@ -58,6 +58,7 @@ def results(cells, corners=None):
                                                 energy_r=m["qvddio_r"] * k.vddio)
             if is_receiver(cell):
                 r.update({q: b["hv_receiver"][q] for q in ("vt_rise", "vt_fall", "hysteresis")})
+                r["slow"] = {t: b["hv_timing"][t] for t in b["hv_timing"] if t.startswith("slow")}
             r["ok"], r["why"], _ = hv.verdict(cell, k, b)
             out[cell][k.name] = r
     return out
@@ -162,11 +163,14 @@ def figure_rows(res):
                          value=f"{lo[0]:.3f}-{hi[0]:.3f} V {at}", met=every and lo[0] > 0.8 and hi[0] < 2.0,
                          worst=lo[1] if lo[0] <= 0.8 else (hi[1] if hi[0] >= 2.0 else "")))
         tmax = max(hv.GRIDS["receiver"]["tr"])
+        slow = {tr: min((r["slow"][f"slow{tr * 1e9:g}ns"]["tplh"], f"{c} {cn}") for c in rx
+                        for cn, r in res[c].items()) for tr in hv.RX_SLOW_TR}
         rows.append(dict(id="hv_rx_slew", figure="3.3 V receiver: Liberty PAD-transition range (50 % delay "
                          "positive; the 1.8 V receivers' tables reach 4 ns)", target="PAD transitions to 4 ns",
-                         value=f"to {tmax * 1e9:g} ns: the receiver switches at "
-                         f"{lo[0]:.2f}-{hi[0]:.2f} V, so on slower PAD edges Y moves before PAD's 50 % point "
-                         "(delay at 1 ns: -0.007 ns at ff_n40C_1v95_3v60)", met=False, worst=lo[1]))
+                         value=f"to {tmax * 1e9:g} ns: the receiver switches at {lo[0]:.2f}-{hi[0]:.2f} V, so on "
+                         "slower PAD edges Y rises before PAD's 50 % point; lowest tpLH "
+                         + ", ".join(f"{d * 1e9:.3f} ns at {tr * 1e9:g} ns" for tr, (d, _) in slow.items()) + f" {at}",
+                         met=False, worst=", ".join(f"{w} ({tr * 1e9:g} ns)" for tr, (_, w) in slow.items())))
     if SYM in res:
         for cell, slow in PROOF:
             if cell not in res:

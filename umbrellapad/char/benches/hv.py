@@ -56,9 +56,9 @@ def grid_kind(cell):
 # Liberty grids.  Drivers: the pad drivers' grid (input from core logic, loads to
 # 25 pF).  Receiver: core loads; PAD transitions to 0.5 ns only: the receiver
 # switches at 0.67-0.99 V, a quarter of VDDIO, so on a slower PAD edge Y rises
-# before PAD reaches its 50 % point (at 1 ns the 50 %-to-50 % delay is
-# -0.007 ns at ff_n40C_1v95_3v60, at 4 ns -0.7 ns): a negative delay, which
-# the tables do not hold (figures row hv_rx_slew).
+# before PAD reaches its 50 % point: a negative delay, which the tables do
+# not hold.  The vectors slow1ns / slow4ns measure it (figures row hv_rx_slew).
+RX_SLOW_TR = (1e-9, 4e-9)              # the receiver's PAD edges beyond its grid (slow1ns, slow4ns)
 GRIDS = {"tapered": grids.GRIDS["pad_out"],
          "receiver": dict(tr=(0.05e-9, 0.2e-9, 0.5e-9), c=grids.GRIDS["core_out"]["c"])}
 
@@ -72,7 +72,10 @@ def vectors(cell):
     rising load, then the proof loads (each window is estimated from the vector
     before it, so the lightest load starts with a short one)."""
     if is_receiver(cell):
+        # + two slow PAD edges beyond the grid, lightest load: how far the 50 % delay
+        # falls below zero there (the figures row hv_rx_slew; not in the Liberty)
         v = [(f"proof{n}", grids.PROOF_TR, n, 0.0) for n in PROOF_N]
+        v += [(f"slow{tr * 1e9:g}ns", tr, 0, grid_of(cell)["c"][0]) for tr in RX_SLOW_TR]
     else:
         v = [(f"proof{c * 1e12:g}pF", grids.PROOF_TR, 0, c) for c in PROOF_PF]
     g = grid_of(cell)

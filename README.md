@@ -399,7 +399,8 @@ g5v0d10v5 ESD fet.
   0.3 pF; input thresholds from a DC sweep of PAD up and down. The grid stops
   at 0.5 ns: the receiver switches at 0.67-0.99 V (a quarter of VDDIO), so on a
   slower PAD edge Y moves before PAD reaches 50 % and the 50 %-to-50 % delay is
-  negative (-0.007 ns at 1 ns, ff_n40C_1v95_3v60): figures row `hv_rx_slew`.
+  negative; two more vectors (PAD edges of 1 and 4 ns, lightest load) measure
+  it for the figures row `hv_rx_slew`.
 
 The check (tt and ss) and the sign-off's post-layout stage judge every 3.3 V
 slice from these results (output follows at every proof load; receiver
