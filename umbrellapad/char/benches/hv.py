@@ -4,15 +4,17 @@ at the kit-named 3.3 V corners (corners.HV: core and I/O voltage).
 Models: corners.model_lines(corner, "hv") -- the kit's ngspice models of the
 four fets the slices use (thick-oxide and core), loaded in about half a second.
 
-hv_timing (one circuit per cell in the corner's session):
-  driver    A (0 -> VCCD) -> PAD (0 -> VDDIO).  Proof vectors: PAD loaded by
-            5, 10 and 25 pF (PROOF_PF), 100 ps input; then the Liberty grid of
-            the pad drivers (grids.GRIDS["pad_out"], loads up to 25 pF).
-  receiver  PAD (0 -> VDDIO) -> Y (0 -> VCCD).  Proof vectors: Y loaded by 10,
-            100 and 1000 minimum core inverters (INV1 of the 1.8 V vocabulary on
-            VCCD: one real inverter plus a current-controlled source drawing N-1
-            times its input current), 100 ps input; then the core loads of
-            grids.GRIDS["core_out"] at PAD transitions up to 0.5 ns (GRIDS).
+hv_timing (one circuit per cell in the corner's session), the Liberty grid first
+(GRIDS), then the proof vectors (100 ps input):
+  driver    A (0 -> VCCD) -> PAD (0 -> VDDIO).  Grid: the pad drivers' (input
+            transition 0.05 / 0.3 / 1.5 ns, PAD load 0.005 ... 25 pF); proof:
+            PAD loaded by 5, 10 and 25 pF (PROOF_PF).
+  receiver  PAD (0 -> VDDIO) -> Y (0 -> VCCD).  Grid: PAD transition 0.05 /
+            0.2 / 0.5 ns, Y load 0.001 ... 0.3 pF; proof: Y behind 10, 100 and
+            1000 minimum core inverters (INV1 of the 1.8 V vocabulary on VCCD:
+            one real inverter plus a current-controlled source drawing N-1
+            times its input current); then PAD edges of 1 and 4 ns at the
+            lightest load (slow1ns, slow4ns: beyond the grid, see GRIDS).
   Every supply is its own source (VCCD, VDDIO, VSSIO, VSSD), so each one's
   current is measured alone.  Delays from the input at half its swing to the
   output at half its own swing; transitions 10-90 % of the output swing.
