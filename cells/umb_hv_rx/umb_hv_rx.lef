@@ -68,7 +68,7 @@ MACRO umb_hv_rx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.875 0.000 2.275 0.400 ;
+        RECT 3.085 0.000 3.485 0.400 ;
     END
   END Y
   OBS
@@ -83,14 +83,15 @@ MACRO umb_hv_rx
       RECT 0.200 16.300 0.805 17.100 ;
       RECT 0.200 17.900 0.805 18.700 ;
       RECT 0.200 31.400 0.805 32.200 ;
-      POLYGON 0.945 33.100 0.945 12.640 1.315 12.640 1.315 3.840 1.575 3.840 1.575 12.640 1.945 12.640 1.945 33.100 ;
-      POLYGON 2.275 3.870 2.435 3.870 2.435 4.130 1.715 4.130 1.715 3.870 1.875 3.870 1.875 0.400 2.275 0.400 ;
-      RECT 2.415 0.700 29.800 1.500 ;
-      RECT 2.415 7.500 29.800 8.300 ;
-      RECT 2.415 9.500 29.800 10.300 ;
-      RECT 2.415 16.300 29.800 17.100 ;
-      RECT 2.415 17.900 29.800 18.700 ;
-      RECT 2.415 31.400 29.800 32.200 ;
+      RECT 0.945 12.640 1.945 33.100 ;
+      RECT 2.525 3.840 2.785 12.960 ;
+      POLYGON 3.485 3.870 3.645 3.870 3.645 4.130 2.925 4.130 2.925 3.870 3.085 3.870 3.085 0.400 3.485 0.400 ;
+      RECT 3.625 0.700 29.800 1.500 ;
+      RECT 3.625 7.500 29.800 8.300 ;
+      RECT 3.625 9.500 29.800 10.300 ;
+      RECT 3.625 16.300 29.800 17.100 ;
+      RECT 3.625 17.900 29.800 18.700 ;
+      RECT 3.625 31.400 29.800 32.200 ;
   END
 END umb_hv_rx
 

@@ -69,7 +69,7 @@ MACRO umb_hv_vccd
       RECT 0.200 16.300 12.720 17.100 ;
       RECT 0.200 17.900 12.720 18.700 ;
       RECT 0.200 31.400 12.720 32.200 ;
-      RECT 13.000 15.300 17.000 33.100 ;
+      RECT 13.000 6.500 17.000 33.100 ;
       RECT 17.280 0.700 29.800 1.500 ;
       RECT 17.280 7.500 29.800 8.300 ;
       RECT 17.280 9.500 29.800 10.300 ;
