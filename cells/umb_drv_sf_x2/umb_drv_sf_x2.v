@@ -14,7 +14,7 @@ module umb_drv_sf_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2089, 0.389);
+        (A => PAD) = (0.209, 0.389);
     endspecify
 endmodule
 `endcelldefine

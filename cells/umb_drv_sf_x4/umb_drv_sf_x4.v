@@ -14,7 +14,7 @@ module umb_drv_sf_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.1952, 0.3673);
+        (A => PAD) = (0.1953, 0.3673);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_drv_sr_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.4022, 0.228);
+        (A => PAD) = (0.4023, 0.228);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_drv_sr_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.3735, 0.2063);
+        (A => PAD) = (0.3736, 0.2063);
     endspecify
 endmodule
 `endcelldefine

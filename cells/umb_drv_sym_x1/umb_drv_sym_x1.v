@@ -14,7 +14,7 @@ module umb_drv_sym_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2811, 0.2779);
+        (A => PAD) = (0.2812, 0.2779);
     endspecify
 endmodule
 `endcelldefine

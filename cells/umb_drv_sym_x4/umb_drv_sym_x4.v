@@ -14,7 +14,7 @@ module umb_drv_sym_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (0.2417, 0.2643);
+        (A => PAD) = (0.2418, 0.2643);
     endspecify
 endmodule
 `endcelldefine

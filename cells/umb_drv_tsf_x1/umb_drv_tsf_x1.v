@@ -17,7 +17,7 @@ module umb_drv_tsf_x1 (
 );
     bufif1 (PAD, A, OE);
     specify
-        (A => PAD) = (0.2628, 0.5274);
+        (A => PAD) = (0.2629, 0.5274);
         (OE => PAD) = (0.627, 0.2251, 0.04009, 0.627, 0.596, 0.2251);
     endspecify
 endmodule

@@ -16,7 +16,7 @@ module umb_hv_drv_sf_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (6.547, 10.03);
+        (A => PAD) = (6.539, 10.02);
     endspecify
 endmodule
 `endcelldefine

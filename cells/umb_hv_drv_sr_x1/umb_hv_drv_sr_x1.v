@@ -16,7 +16,7 @@ module umb_hv_drv_sr_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (12.31, 5.34);
+        (A => PAD) = (12.3, 5.333);
     endspecify
 endmodule
 `endcelldefine

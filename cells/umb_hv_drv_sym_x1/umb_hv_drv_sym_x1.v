@@ -16,7 +16,7 @@ module umb_hv_drv_sym_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (7.107, 5.446);
+        (A => PAD) = (7.096, 5.439);
     endspecify
 endmodule
 `endcelldefine

@@ -16,7 +16,7 @@ module umb_hv_rx (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5284, 0.7838);
+        (PAD => Y) = (0.5284, 0.784);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ MACRO umb_io_drv_sr_x4
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 21.245 0.000 21.645 0.400 ;
+        RECT 20.955 0.000 21.355 0.400 ;
     END
   END A
   PIN PAD
@@ -55,16 +55,16 @@ MACRO umb_io_drv_sr_x4
     LAYER met2 ;
       RECT 0.200 0.700 9.360 1.500 ;
       RECT 0.200 13.200 9.360 14.000 ;
-      POLYGON 12.310 5.830 10.500 5.830 10.500 15.500 29.935 15.500 29.935 5.830 27.265 5.830 27.265 5.570 33.605 5.570 33.605 5.830 30.935 5.830 30.935 15.500 49.500 15.500 49.500 5.830 42.995 5.830 42.995 5.570 57.005 5.570 57.005 5.830 50.500 5.830 50.500 15.500 58.000 15.500 58.000 17.100 2.000 17.100 2.000 15.500 9.500 15.500 9.500 5.830 7.690 5.830 7.690 5.570 12.310 5.570 ;
+      POLYGON 12.310 5.830 10.500 5.830 10.500 15.500 30.065 15.500 30.065 5.830 27.395 5.830 27.395 5.570 33.735 5.570 33.735 5.830 31.065 5.830 31.065 15.500 49.500 15.500 49.500 5.830 42.995 5.830 42.995 5.570 57.005 5.570 57.005 5.830 50.500 5.830 50.500 15.500 58.000 15.500 58.000 17.100 2.000 17.100 2.000 15.500 9.500 15.500 9.500 5.830 7.690 5.830 7.690 5.570 12.310 5.570 ;
       RECT 10.640 0.700 19.800 1.500 ;
       RECT 10.640 13.200 19.800 14.000 ;
-      RECT 20.200 0.700 21.105 1.500 ;
-      RECT 20.200 13.200 21.105 14.000 ;
-      RECT 21.245 0.400 21.645 5.860 ;
-      RECT 21.785 0.700 29.795 1.500 ;
-      RECT 21.785 13.200 29.795 14.000 ;
-      RECT 31.075 0.700 39.800 1.500 ;
-      RECT 31.075 13.200 39.800 14.000 ;
+      RECT 20.200 0.700 20.815 1.500 ;
+      RECT 20.200 13.200 20.815 14.000 ;
+      RECT 21.025 0.400 21.285 5.860 ;
+      RECT 21.495 0.700 29.925 1.500 ;
+      RECT 21.495 13.200 29.925 14.000 ;
+      RECT 31.205 0.700 39.800 1.500 ;
+      RECT 31.205 13.200 39.800 14.000 ;
       RECT 40.200 0.700 49.360 1.500 ;
       RECT 40.200 13.200 49.360 14.000 ;
       RECT 50.640 0.700 59.800 1.500 ;

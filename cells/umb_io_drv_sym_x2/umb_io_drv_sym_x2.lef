@@ -18,7 +18,7 @@ MACRO umb_io_drv_sym_x2
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 21.245 0.000 21.645 0.400 ;
+        RECT 23.830 0.000 24.230 0.400 ;
     END
   END A
   PIN PAD
@@ -58,11 +58,11 @@ MACRO umb_io_drv_sym_x2
       POLYGON 12.310 5.830 10.500 5.830 10.500 15.500 29.500 15.500 29.500 5.830 28.550 5.830 28.550 5.570 31.450 5.570 31.450 5.830 30.500 5.830 30.500 15.500 49.500 15.500 49.500 5.830 42.995 5.830 42.995 5.570 57.005 5.570 57.005 5.830 50.500 5.830 50.500 15.500 58.000 15.500 58.000 17.100 2.000 17.100 2.000 15.500 9.500 15.500 9.500 5.830 7.690 5.830 7.690 5.570 12.310 5.570 ;
       RECT 10.640 0.700 19.800 1.500 ;
       RECT 10.640 13.200 19.800 14.000 ;
-      RECT 20.200 0.700 21.105 1.500 ;
-      RECT 20.200 13.200 21.105 14.000 ;
-      RECT 21.245 0.400 21.645 5.860 ;
-      RECT 21.785 0.700 29.360 1.500 ;
-      RECT 21.785 13.200 29.360 14.000 ;
+      RECT 20.200 0.700 23.690 1.500 ;
+      RECT 20.200 13.200 23.690 14.000 ;
+      RECT 23.900 0.400 24.160 5.860 ;
+      RECT 24.370 0.700 29.360 1.500 ;
+      RECT 24.370 13.200 29.360 14.000 ;
       RECT 30.640 0.700 39.800 1.500 ;
       RECT 30.640 13.200 39.800 14.000 ;
       RECT 40.200 0.700 49.360 1.500 ;

@@ -69,11 +69,11 @@ MACRO umb_io_drv_tsf_x1
       RECT 20.200 0.700 21.105 1.500 ;
       RECT 20.200 13.200 21.105 14.000 ;
       RECT 21.245 0.400 21.645 8.185 ;
-      POLYGON 22.435 9.870 26.970 9.870 26.970 12.975 26.650 12.975 26.650 10.130 22.115 10.130 22.115 5.570 22.435 5.570 ;
-      RECT 23.035 0.400 23.435 5.860 ;
+      POLYGON 22.435 9.870 26.970 9.870 26.970 10.560 26.650 10.560 26.650 10.130 22.115 10.130 22.115 5.570 22.435 5.570 ;
+      RECT 23.105 0.400 23.365 5.860 ;
       RECT 23.575 0.700 26.510 1.500 ;
       RECT 23.575 13.200 26.510 14.000 ;
-      RECT 26.650 1.725 26.970 8.185 ;
+      RECT 26.650 3.675 26.970 8.185 ;
       RECT 27.110 0.700 31.755 1.500 ;
       RECT 27.110 13.200 31.755 14.000 ;
       RECT 33.035 0.700 39.800 1.500 ;

@@ -44,7 +44,7 @@ MACRO umb_io_rx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 50.015 0.000 50.415 0.400 ;
+        RECT 42.795 0.000 43.195 0.400 ;
     END
   END Y
   OBS
@@ -65,16 +65,14 @@ MACRO umb_io_rx
       POLYGON 33.300 5.570 36.365 5.570 36.365 5.830 29.840 5.830 29.840 5.570 32.900 5.570 32.900 0.000 33.300 0.000 ;
       RECT 33.440 0.700 39.800 1.500 ;
       RECT 33.440 13.200 39.800 14.000 ;
-      RECT 40.200 0.700 40.805 1.500 ;
-      RECT 40.200 13.200 40.805 14.000 ;
-      RECT 40.945 5.540 41.945 15.000 ;
-      RECT 42.085 0.700 49.875 1.500 ;
-      RECT 42.085 13.200 49.875 14.000 ;
-      RECT 50.015 0.400 50.415 5.830 ;
-      RECT 50.555 0.700 59.800 1.500 ;
-      RECT 50.555 13.200 59.800 14.000 ;
+      RECT 40.200 0.700 40.935 1.500 ;
+      RECT 40.200 13.200 40.935 14.000 ;
+      RECT 41.075 5.540 42.075 15.000 ;
+      RECT 42.795 0.400 43.195 5.830 ;
+      RECT 43.335 0.700 59.800 1.500 ;
+      RECT 43.335 13.200 59.800 14.000 ;
     LAYER met3 ;
-      POLYGON 41.645 8.200 41.245 8.200 41.245 3.700 32.900 3.700 32.900 3.300 41.645 3.300 ;
+      POLYGON 41.775 8.200 41.375 8.200 41.375 3.700 32.900 3.700 32.900 3.300 41.775 3.300 ;
       RECT 2.000 15.500 58.000 18.700 ;
     LAYER met4 ;
       RECT 2.000 17.100 58.000 20.500 ;

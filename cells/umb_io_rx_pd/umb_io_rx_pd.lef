@@ -44,7 +44,7 @@ MACRO umb_io_rx_pd
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 50.015 0.000 50.415 0.400 ;
+        RECT 47.505 0.000 47.905 0.400 ;
     END
   END Y
   OBS
@@ -68,11 +68,9 @@ MACRO umb_io_rx_pd
       RECT 40.200 0.700 45.645 1.500 ;
       RECT 40.200 13.200 45.645 14.000 ;
       RECT 45.785 5.540 46.785 15.000 ;
-      RECT 46.925 0.700 49.875 1.500 ;
-      RECT 46.925 13.200 49.875 14.000 ;
-      RECT 50.015 0.400 50.415 5.830 ;
-      RECT 50.555 0.700 59.800 1.500 ;
-      RECT 50.555 13.200 59.800 14.000 ;
+      RECT 47.505 0.400 47.905 5.830 ;
+      RECT 48.045 0.700 59.800 1.500 ;
+      RECT 48.045 13.200 59.800 14.000 ;
     LAYER met3 ;
       POLYGON 46.485 8.200 46.085 8.200 46.085 3.700 32.900 3.700 32.900 3.300 46.485 3.300 ;
       RECT 2.000 15.500 58.000 18.700 ;

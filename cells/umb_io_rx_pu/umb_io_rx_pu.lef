@@ -44,7 +44,7 @@ MACRO umb_io_rx_pu
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 50.015 0.000 50.415 0.400 ;
+        RECT 44.505 0.000 44.905 0.400 ;
     END
   END Y
   OBS
@@ -68,11 +68,9 @@ MACRO umb_io_rx_pu
       RECT 40.200 0.700 42.645 1.500 ;
       RECT 40.200 13.200 42.645 14.000 ;
       RECT 42.785 5.540 43.785 15.000 ;
-      RECT 43.925 0.700 49.875 1.500 ;
-      RECT 43.925 13.200 49.875 14.000 ;
-      RECT 50.015 0.400 50.415 5.830 ;
-      RECT 50.555 0.700 59.800 1.500 ;
-      RECT 50.555 13.200 59.800 14.000 ;
+      RECT 44.505 0.400 44.905 5.830 ;
+      RECT 45.045 0.700 59.800 1.500 ;
+      RECT 45.045 13.200 59.800 14.000 ;
     LAYER met3 ;
       POLYGON 43.485 8.200 43.085 8.200 43.085 3.700 32.900 3.700 32.900 3.300 43.485 3.300 ;
       RECT 2.000 15.500 58.000 18.700 ;

@@ -44,7 +44,7 @@ MACRO umb_io_rx_st
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 46.065 0.000 46.465 0.400 ;
+        RECT 43.050 0.000 43.450 0.400 ;
     END
   END Y
   OBS
@@ -65,21 +65,17 @@ MACRO umb_io_rx_st
       POLYGON 33.300 5.570 36.365 5.570 36.365 5.830 29.840 5.830 29.840 5.570 32.900 5.570 32.900 0.000 33.300 0.000 ;
       RECT 33.440 0.700 39.800 1.500 ;
       RECT 33.440 13.200 39.800 14.000 ;
-      RECT 40.200 0.700 40.805 1.500 ;
-      RECT 40.200 13.200 40.805 14.000 ;
-      RECT 40.945 5.540 41.945 15.000 ;
-      RECT 42.085 5.540 42.455 5.860 ;
-      RECT 42.595 0.700 45.925 1.500 ;
-      RECT 42.595 13.200 45.925 14.000 ;
-      POLYGON 46.465 5.570 49.825 5.570 49.825 5.830 42.705 5.830 42.705 5.570 46.065 5.570 46.065 0.400 46.465 0.400 ;
-      RECT 46.605 0.700 49.965 1.500 ;
-      RECT 46.605 13.200 49.965 14.000 ;
-      RECT 50.105 5.540 50.475 5.860 ;
-      RECT 50.615 0.700 59.800 1.500 ;
-      RECT 50.615 13.200 59.800 14.000 ;
+      RECT 40.200 0.700 40.935 1.500 ;
+      RECT 40.200 13.200 40.935 14.000 ;
+      RECT 41.075 5.540 42.075 15.000 ;
+      RECT 42.215 5.540 42.585 5.860 ;
+      POLYGON 43.450 5.570 43.670 5.570 43.670 5.830 42.835 5.830 42.835 5.570 43.050 5.570 43.050 0.400 43.450 0.400 ;
+      RECT 43.950 5.540 44.320 5.860 ;
+      RECT 44.460 0.700 59.800 1.500 ;
+      RECT 44.460 13.200 59.800 14.000 ;
     LAYER met3 ;
-      POLYGON 41.645 8.200 41.245 8.200 41.245 3.700 32.900 3.700 32.900 3.300 41.645 3.300 ;
-      RECT 42.105 5.535 50.455 5.865 ;
+      POLYGON 41.775 8.200 41.375 8.200 41.375 3.700 32.900 3.700 32.900 3.300 41.775 3.300 ;
+      RECT 42.235 5.535 44.300 5.865 ;
       RECT 2.000 15.500 58.000 18.700 ;
     LAYER met4 ;
       RECT 2.000 17.100 58.000 20.500 ;

@@ -14,7 +14,7 @@ module umb_rx (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5059, 0.37);
+        (PAD => Y) = (0.506, 0.37);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_rx_pu (
     pullup (PAD);
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5059, 0.3701);
+        (PAD => Y) = (0.506, 0.3701);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module umb_rx_st (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5224, 0.4562);
+        (PAD => Y) = (0.5225, 0.4563);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_sres (
 );
     buf (PADI, PAD);
     specify
-        (PAD => PADI) = (0.02209, 0.02194);
+        (PAD => PADI) = (0.02208, 0.02193);
     endspecify
 endmodule
 `endcelldefine

@@ -10,12 +10,15 @@ Devices (um):
 - diode_pw2nd_05v5: 3.2 x 14 island, area 44.8 um^2, perimeter 34.4 um
 - diode_pd2nw_05v5: 6.5 x 14 island, area 91 um^2, perimeter 41 um
 
-Post-extraction (kit full ngspice library), 1.80 V, 25 C; PAD through 50 ohm; fast step 0 -> 3.3 V then -> -1.5 V in 1 ns; currents into PAD:
+Post-extraction at every Liberty corner; PAD through 50 ohm; fast step 0 -> VDD + 1.5 V then -> -1.5 V in 1 ns; currents into PAD; PAD capacitance at VDD/2:
 
-| corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | fast: PAD max / min (V) |
-|---|---|---|---|---|---|
-| tt | -0.002 | 0.001 | -1.207 | 5.704 | 2.857 / -1.353 |
-| ss | -0.002 | 0.001 | -1.207 | 5.704 | 2.857 / -1.353 |
-| ff | -0.002 | 0.001 | -1.207 | 5.704 | 2.857 / -1.353 |
-| sf | -0.002 | 0.001 | -1.207 | 5.704 | 2.857 / -1.353 |
-| fs | -0.002 | 0.001 | -1.207 | 5.704 | 2.857 / -1.353 |
+| corner | leak 0 V (nA) | leak VDD (nA) | I at -1 V (mA) | I at VDD + 1 V (mA) | fast: PAD max / min (V) | C(PAD) (fF) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | -0.002 | 0.002 | -1.198 | 5.559 | 2.858 / -1.354 | 76.2 |
+| tt_100C_1v80 | -0.186 | 0.118 | -1.694 | 15.738 | 2.731 / -1.334 | 78.1 |
+| ss_100C_1v60 | -0.185 | 0.118 | -1.694 | 15.738 | 2.531 / -1.334 | 89.0 |
+| ss_n40C_1v60 | -0.002 | 0.001 | -0.854 | 0.763 | 2.742 / -1.367 | 83.7 |
+| ff_n40C_1v95 | -0.002 | 0.002 | -0.854 | 0.763 | 3.092 / -1.367 | 64.9 |
+| ff_100C_1v95 | -0.186 | 0.119 | -1.694 | 15.738 | 2.881 / -1.334 | 68.6 |
+| sf_025C_1v80 | -0.002 | 0.002 | -1.198 | 5.559 | 2.858 / -1.354 | 70.2 |
+| fs_025C_1v80 | -0.002 | 0.002 | -1.198 | 5.559 | 2.858 / -1.354 | 82.7 |

@@ -12,12 +12,15 @@ Size: 20 x 15 um, CLASS PAD POWER; pins VDD, VSS (met3 straps).
 | 4 | INV | 1.68/0.15 | 3.36/0.15 | 1 |
 | 5 | CLAMP | 36/0.15 | 0/0.15 | 12 |
 
-Post-extraction, slow ramp 0 -> 1.8 V in 100 us, fast ramp in 1 ns:
+Post-extraction, slow ramp 0 -> VDD in 100 us, fast ramp in 1 ns:
 
-| corner | slow: peak I (uA) | fast: peak I (mA) | fast: gate max (V) | leakage at 1.8 V (nA) |
+| corner | slow: peak I (uA) | fast: peak I (mA) | fast: gate max (V) | leakage at VDD (nA) |
 |---|---|---|---|---|
-| tt | 0.014 | 15.85 | 1.787 | 0.548 |
-| ss | 0.014 | 14.37 | 1.788 | 0.055 |
-| ff | 0.051 | 17.42 | 1.784 | 7.510 |
-| sf | 0.253 | 16.67 | 1.785 | 0.177 |
-| fs | 0.009 | 15.03 | 1.788 | 2.225 |
+| tt_025C_1v80 | 0.013 | 16.15 | 1.791 | 0.481 |
+| tt_100C_1v80 | 0.028 | 14.67 | 1.790 | 24.475 |
+| ss_100C_1v60 | 0.006 | 10.30 | 1.595 | 2.629 |
+| ss_n40C_1v60 | 0.010 | 12.47 | 1.600 | 0.023 |
+| ff_n40C_1v95 | 0.013 | 22.27 | 1.936 | 0.157 |
+| ff_100C_1v95 | 0.237 | 18.80 | 1.934 | 232.994 |
+| sf_025C_1v80 | 0.546 | 16.98 | 1.789 | 0.156 |
+| fs_025C_1v80 | 0.008 | 15.31 | 1.792 | 1.982 |

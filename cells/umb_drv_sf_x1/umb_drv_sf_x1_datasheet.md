@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INVD | 3.78/0.15 | 3.78/0.15 | 2 |
 | 4 | INVU | 5.67/0.15 | 22.68/0.15 | 6 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 277.8 | 559.1 | 124.4 | 172.0 | 1.38 | 3.06 | 1.86 | 0.728 | 0.169 | 6.02 | 3.74 |
-| ss | 323.8 | 661.8 | 133.7 | 189.7 | 1.42 | 2.69 | 1.62 | 0.715 | 0.168 | 5.98 | 0.21 |
-| ff | 243.3 | 476.1 | 117.5 | 155.5 | 1.32 | 3.41 | 2.12 | 0.744 | 0.172 | 6.06 | 54.75 |
-| sf | 277.5 | 596.4 | 134.0 | 165.1 | 1.23 | 2.80 | 1.93 | 0.710 | 0.169 | 6.01 | 0.64 |
-| fs | 284.9 | 546.1 | 116.7 | 180.7 | 1.55 | 3.31 | 1.77 | 0.738 | 0.169 | 6.07 | 16.89 |
+| tt_025C_1v80 | 228.2 | 437.3 | 118.3 | 162.7 | 1.37 | 2.89 | 1.91 | 0.676 | 0.141 | 2.62 | 3.26 |
+| tt_100C_1v80 | 229.8 | 445.9 | 121.9 | 184.1 | 1.51 | 2.98 | 1.78 | 0.699 | 0.148 | 2.65 | 174.97 |
+| ss_100C_1v60 | 310.1 | 612.4 | 149.9 | 231.5 | 1.54 | 1.98 | 1.18 | 0.527 | 0.113 | 2.59 | 15.15 |
+| ss_n40C_1v60 | 319.5 | 634.2 | 158.6 | 184.6 | 1.16 | 1.66 | 1.30 | 0.490 | 0.108 | 2.53 | 0.03 |
+| ff_n40C_1v95 | 182.7 | 338.6 | 100.0 | 125.8 | 1.26 | 3.82 | 2.71 | 0.803 | 0.163 | 2.65 | 1.05 |
+| ff_100C_1v95 | 189.2 | 358.5 | 107.9 | 156.3 | 1.45 | 3.86 | 2.36 | 0.850 | 0.188 | 2.70 | 1865.23 |
+| sf_025C_1v80 | 230.5 | 457.7 | 126.8 | 156.1 | 1.23 | 2.62 | 1.99 | 0.666 | 0.141 | 2.61 | 0.55 |
+| fs_025C_1v80 | 231.4 | 433.9 | 113.1 | 172.1 | 1.52 | 3.14 | 1.81 | 0.687 | 0.141 | 2.64 | 15.03 |
 
-Views: `umb_drv_sf_x1.lef`, `umb_drv_sf_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sf_x1/umb_drv_sf_x1.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.333 | not held | not held | 0.569 | not held | not held | 1.94 | 1.79 | 0.020 | 108 | 22 |
+| tt_100C_1v80 | 1.339 | not held | not held | 0.876 | not held | not held | 1.96 | 1.54 | 0.020 | 96 | 19 |
+| ss_100C_1v60 | 0.884 | not held | not held | not held | not held | not held | 1.52 | 1.12 | 0.022 | 73 | 15 |
+| ss_n40C_1v60 | 0.160 | not held | not held | not held | not held | not held | 1.33 | 1.44 | 0.021 | 90 | 18 |
+| ff_n40C_1v95 | 1.576 | 0.807 | not held | 0.330 | not held | not held | 2.32 | 2.53 | 0.019 | 146 | 29 |
+| ff_100C_1v95 | 1.567 | 0.932 | not held | 0.480 | not held | not held | 2.29 | 1.90 | 0.019 | 118 | 24 |
+| sf_025C_1v80 | 1.265 | not held | not held | 0.486 | not held | not held | 1.77 | 1.91 | 0.020 | 116 | 23 |
+| fs_025C_1v80 | 1.377 | 0.195 | not held | 0.829 | not held | not held | 2.10 | 1.66 | 0.020 | 100 | 20 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sf_x1.lef`, `umb_drv_sf_x1.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sf_x1/umb_drv_sf_x1.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INVD | 7.56/0.15 | 7.56/0.15 | 3 |
 | 4 | INVU | 11.34/0.15 | 45.36/0.15 | 7 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 214.1 | 431.8 | 78.1 | 108.8 | 1.39 | 5.41 | 3.30 | 0.874 | 0.290 | 6.92 | 6.33 |
-| ss | 241.4 | 494.4 | 83.6 | 118.6 | 1.42 | 4.77 | 2.94 | 0.852 | 0.290 | 6.86 | 0.28 |
-| ff | 189.2 | 386.7 | 73.4 | 100.6 | 1.37 | 6.19 | 3.66 | 0.894 | 0.293 | 6.98 | 110.52 |
-| sf | 215.0 | 448.6 | 82.0 | 107.8 | 1.31 | 5.10 | 3.34 | 0.870 | 0.290 | 6.91 | 1.10 |
-| fs | 215.7 | 423.0 | 75.8 | 110.9 | 1.46 | 5.84 | 3.21 | 0.884 | 0.291 | 6.96 | 27.72 |
+| tt_025C_1v80 | 209.0 | 389.0 | 74.9 | 106.4 | 1.42 | 4.70 | 3.28 | 0.825 | 0.270 | 3.78 | 5.50 |
+| tt_100C_1v80 | 210.7 | 394.4 | 78.0 | 118.5 | 1.52 | 4.88 | 3.09 | 0.854 | 0.290 | 3.84 | 315.10 |
+| ss_100C_1v60 | 275.7 | 525.6 | 95.6 | 144.6 | 1.51 | 3.23 | 2.10 | 0.645 | 0.216 | 3.73 | 22.66 |
+| ss_n40C_1v60 | 284.8 | 557.2 | 97.7 | 119.0 | 1.22 | 2.72 | 2.25 | 0.600 | 0.205 | 3.61 | 0.03 |
+| ff_n40C_1v95 | 167.5 | 314.3 | 62.5 | 85.4 | 1.37 | 6.29 | 4.49 | 0.975 | 0.315 | 3.83 | 2.04 |
+| ff_100C_1v95 | 174.2 | 329.9 | 69.7 | 103.7 | 1.49 | 6.31 | 4.00 | 1.040 | 0.387 | 3.92 | 4002.48 |
+| sf_025C_1v80 | 211.6 | 401.2 | 78.8 | 104.8 | 1.33 | 4.39 | 3.33 | 0.811 | 0.270 | 3.77 | 0.94 |
+| fs_025C_1v80 | 209.4 | 383.9 | 72.7 | 109.2 | 1.50 | 5.01 | 3.19 | 0.839 | 0.270 | 3.80 | 24.61 |
 
-Views: `umb_drv_sf_x2.lef`, `umb_drv_sf_x2.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sf_x2/umb_drv_sf_x2.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.598 | 1.341 | not held | 0.212 | 0.541 | not held | 3.94 | 3.64 | 0.037 | 219 | 44 |
+| tt_100C_1v80 | 1.597 | 1.345 | not held | 0.254 | 0.790 | not held | 3.96 | 3.15 | 0.038 | 195 | 39 |
+| ss_100C_1v60 | 1.341 | 0.907 | not held | 0.345 | not held | not held | 3.09 | 2.37 | 0.041 | 152 | 31 |
+| ss_n40C_1v60 | 1.317 | 0.198 | not held | 0.229 | not held | not held | 2.70 | 3.02 | 0.039 | 182 | 37 |
+| ff_n40C_1v95 | 1.781 | 1.583 | 0.857 | 0.154 | 0.334 | not held | 4.72 | 5.02 | 0.035 | 288 | 58 |
+| ff_100C_1v95 | 1.773 | 1.568 | 0.921 | 0.212 | 0.481 | not held | 4.58 | 3.81 | 0.036 | 233 | 47 |
+| sf_025C_1v80 | 1.581 | 1.280 | not held | 0.203 | 0.484 | not held | 3.61 | 3.83 | 0.037 | 232 | 47 |
+| fs_025C_1v80 | 1.611 | 1.381 | 0.200 | 0.223 | 0.672 | not held | 4.23 | 3.44 | 0.037 | 206 | 42 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sf_x2.lef`, `umb_drv_sf_x2.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sf_x2/umb_drv_sf_x2.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INVD | 15.12/0.15 | 15.12/0.15 | 6 |
 | 4 | INVU | 22.68/0.15 | 90.72/0.15 | 14 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 185.4 | 381.3 | 56.2 | 78.8 | 1.40 | 9.54 | 5.42 | 1.231 | 0.529 | 8.83 | 12.57 |
-| ss | 206.8 | 430.9 | 60.3 | 84.6 | 1.40 | 8.40 | 4.80 | 1.192 | 0.521 | 8.72 | 0.55 |
-| ff | 165.9 | 346.8 | 52.9 | 73.2 | 1.38 | 10.47 | 5.97 | 1.220 | 0.538 | 8.94 | 221.33 |
-| sf | 186.3 | 393.3 | 57.9 | 79.2 | 1.37 | 8.96 | 5.51 | 1.212 | 0.529 | 8.78 | 2.21 |
-| fs | 185.9 | 374.5 | 55.3 | 80.6 | 1.46 | 9.77 | 5.34 | 1.261 | 0.525 | 8.89 | 54.43 |
+| tt_025C_1v80 | 195.3 | 367.3 | 55.0 | 77.9 | 1.42 | 7.24 | 5.17 | 1.106 | 0.504 | 6.11 | 10.93 |
+| tt_100C_1v80 | 195.7 | 372.6 | 57.4 | 85.6 | 1.49 | 7.49 | 4.96 | 1.149 | 0.555 | 6.22 | 628.27 |
+| ss_100C_1v60 | 254.3 | 490.5 | 70.1 | 104.2 | 1.49 | 4.90 | 3.38 | 0.869 | 0.399 | 6.01 | 44.54 |
+| ss_n40C_1v60 | 265.9 | 520.8 | 70.4 | 86.5 | 1.23 | 4.09 | 3.53 | 0.809 | 0.376 | 5.76 | 0.06 |
+| ff_n40C_1v95 | 157.9 | 300.2 | 46.2 | 63.1 | 1.37 | 9.55 | 6.97 | 1.303 | 0.596 | 6.19 | 4.08 |
+| ff_100C_1v95 | 162.6 | 318.0 | 51.2 | 76.6 | 1.50 | 9.66 | 6.56 | 1.410 | 0.789 | 6.38 | 8017.68 |
+| sf_025C_1v80 | 198.2 | 375.9 | 57.5 | 77.3 | 1.35 | 6.76 | 5.23 | 1.085 | 0.503 | 6.08 | 1.89 |
+| fs_025C_1v80 | 194.6 | 363.9 | 53.7 | 79.5 | 1.48 | 7.53 | 5.04 | 1.128 | 0.505 | 6.14 | 48.30 |
 
-Views: `umb_drv_sf_x4.lef`, `umb_drv_sf_x4.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sf_x4/umb_drv_sf_x4.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.702 | 1.594 | 1.332 | 0.102 | 0.216 | 0.550 | 7.77 | 7.19 | 0.066 | 429 | 88 |
+| tt_100C_1v80 | 1.701 | 1.592 | 1.336 | 0.121 | 0.258 | 0.799 | 7.81 | 6.22 | 0.068 | 382 | 78 |
+| ss_100C_1v60 | 1.478 | 1.336 | 0.899 | 0.151 | 0.350 | not held | 6.11 | 4.70 | 0.073 | 299 | 61 |
+| ss_n40C_1v60 | 1.474 | 1.313 | 0.190 | 0.106 | 0.233 | not held | 5.37 | 6.01 | 0.069 | 358 | 73 |
+| ff_n40C_1v95 | 1.866 | 1.777 | 1.575 | 0.077 | 0.159 | 0.343 | 9.28 | 9.88 | 0.061 | 560 | 115 |
+| ff_100C_1v95 | 1.862 | 1.769 | 1.560 | 0.104 | 0.216 | 0.490 | 9.01 | 7.50 | 0.063 | 455 | 93 |
+| sf_025C_1v80 | 1.694 | 1.577 | 1.271 | 0.098 | 0.207 | 0.493 | 7.14 | 7.56 | 0.066 | 452 | 93 |
+| fs_025C_1v80 | 1.707 | 1.607 | 1.373 | 0.106 | 0.227 | 0.681 | 8.34 | 6.81 | 0.066 | 404 | 83 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sf_x4.lef`, `umb_drv_sf_x4.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sf_x4/umb_drv_sf_x4.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INVU | 1.89/0.15 | 7.56/0.15 | 2 |
 | 4 | INVD | 11.34/0.15 | 11.34/0.15 | 4 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 480.2 | 279.5 | 241.0 | 89.8 | 0.37 | 1.51 | 3.69 | 0.682 | 0.178 | 6.84 | 3.28 |
-| ss | 550.4 | 319.7 | 259.6 | 97.0 | 0.37 | 1.33 | 3.31 | 0.665 | 0.175 | 6.78 | 0.21 |
-| ff | 432.5 | 247.9 | 232.1 | 83.2 | 0.36 | 1.63 | 4.06 | 0.700 | 0.181 | 6.89 | 44.59 |
-| sf | 501.0 | 290.6 | 259.1 | 87.7 | 0.34 | 1.38 | 3.74 | 0.672 | 0.177 | 6.83 | 0.56 |
-| fs | 472.9 | 273.1 | 229.5 | 90.8 | 0.40 | 1.65 | 3.55 | 0.693 | 0.179 | 6.87 | 14.79 |
+| tt_025C_1v80 | 402.3 | 228.0 | 234.0 | 85.4 | 0.37 | 1.48 | 3.63 | 0.645 | 0.154 | 3.57 | 2.87 |
+| tt_100C_1v80 | 410.0 | 229.3 | 239.3 | 95.6 | 0.40 | 1.52 | 3.40 | 0.668 | 0.159 | 3.63 | 142.90 |
+| ss_100C_1v60 | 545.2 | 302.8 | 292.2 | 115.4 | 0.39 | 1.02 | 2.35 | 0.503 | 0.122 | 3.54 | 13.37 |
+| ss_n40C_1v60 | 556.9 | 320.0 | 314.5 | 93.9 | 0.30 | 0.86 | 2.55 | 0.469 | 0.116 | 3.40 | 0.02 |
+| ff_n40C_1v95 | 329.8 | 185.4 | 204.4 | 68.3 | 0.33 | 1.88 | 4.97 | 0.765 | 0.181 | 3.60 | 0.91 |
+| ff_100C_1v95 | 346.9 | 189.5 | 218.1 | 83.8 | 0.38 | 1.88 | 4.37 | 0.818 | 0.195 | 3.70 | 1460.60 |
+| sf_025C_1v80 | 424.1 | 234.7 | 251.9 | 83.3 | 0.33 | 1.34 | 3.72 | 0.634 | 0.153 | 3.56 | 0.48 |
+| fs_025C_1v80 | 393.3 | 225.1 | 222.5 | 88.4 | 0.40 | 1.61 | 3.52 | 0.655 | 0.155 | 3.58 | 13.20 |
 
-Views: `umb_drv_sr_x1.lef`, `umb_drv_sr_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sr_x1/umb_drv_sr_x1.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | not held | not held | not held | 0.229 | 0.597 | not held | 0.93 | 3.46 | 0.021 | 64 | 13 |
+| tt_100C_1v80 | not held | not held | not held | 0.270 | 0.895 | not held | 0.94 | 3.01 | 0.022 | 66 | 13 |
+| ss_100C_1v60 | not held | not held | not held | 0.354 | not held | not held | 0.73 | 2.33 | 0.023 | 52 | 10 |
+| ss_n40C_1v60 | not held | not held | not held | 0.244 | not held | not held | 0.64 | 2.96 | 0.022 | 43 | 9 |
+| ff_n40C_1v95 | 0.501 | not held | not held | 0.173 | 0.374 | not held | 1.09 | 4.62 | 0.019 | 73 | 15 |
+| ff_100C_1v95 | 0.662 | not held | not held | 0.230 | 0.524 | not held | 1.08 | 3.57 | 0.020 | 74 | 15 |
+| sf_025C_1v80 | not held | not held | not held | 0.221 | 0.535 | not held | 0.85 | 3.60 | 0.020 | 58 | 12 |
+| fs_025C_1v80 | not held | not held | not held | 0.238 | 0.731 | not held | 1.01 | 3.31 | 0.022 | 70 | 14 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sr_x1.lef`, `umb_drv_sr_x1.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sr_x1/umb_drv_sr_x1.mag`.  No ESD rating is claimed.

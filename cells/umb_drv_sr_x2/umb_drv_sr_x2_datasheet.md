@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INVU | 3.78/0.15 | 15.12/0.15 | 3 |
 | 4 | INVD | 22.68/0.15 | 22.68/0.15 | 8 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 413.1 | 221.7 | 143.9 | 59.0 | 0.41 | 2.73 | 6.20 | 0.819 | 0.318 | 7.12 | 5.76 |
-| ss | 482.8 | 248.3 | 154.8 | 64.4 | 0.42 | 2.44 | 5.53 | 0.801 | 0.314 | 7.04 | 0.33 |
-| ff | 365.0 | 199.7 | 136.9 | 54.5 | 0.40 | 2.98 | 6.82 | 0.837 | 0.324 | 7.19 | 83.49 |
-| sf | 411.9 | 228.8 | 152.2 | 60.5 | 0.40 | 2.49 | 6.22 | 0.802 | 0.315 | 7.09 | 1.01 |
-| fs | 424.0 | 216.8 | 138.7 | 58.6 | 0.42 | 2.94 | 6.08 | 0.831 | 0.321 | 7.20 | 25.26 |
+| tt_025C_1v80 | 373.6 | 206.3 | 138.1 | 55.7 | 0.40 | 2.59 | 5.98 | 0.766 | 0.292 | 4.12 | 5.04 |
+| tt_100C_1v80 | 381.2 | 205.2 | 143.4 | 61.7 | 0.43 | 2.66 | 5.67 | 0.799 | 0.302 | 4.21 | 261.51 |
+| ss_100C_1v60 | 519.9 | 268.5 | 175.3 | 74.7 | 0.43 | 1.78 | 3.89 | 0.601 | 0.230 | 4.08 | 22.95 |
+| ss_n40C_1v60 | 529.7 | 288.0 | 182.4 | 60.0 | 0.33 | 1.53 | 4.07 | 0.561 | 0.220 | 3.86 | 0.04 |
+| ff_n40C_1v95 | 297.6 | 169.6 | 118.6 | 44.7 | 0.38 | 3.32 | 8.16 | 0.906 | 0.343 | 4.15 | 1.65 |
+| ff_100C_1v95 | 318.0 | 170.4 | 129.1 | 54.0 | 0.42 | 3.35 | 7.32 | 0.990 | 0.374 | 4.31 | 2791.10 |
+| sf_025C_1v80 | 375.6 | 212.5 | 146.5 | 54.5 | 0.37 | 2.37 | 6.08 | 0.752 | 0.291 | 4.07 | 0.87 |
+| fs_025C_1v80 | 380.4 | 202.6 | 133.0 | 57.2 | 0.43 | 2.80 | 5.82 | 0.781 | 0.293 | 4.16 | 22.50 |
 
-Views: `umb_drv_sr_x2.lef`, `umb_drv_sr_x2.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sr_x2/umb_drv_sr_x2.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.306 | not held | not held | 0.107 | 0.226 | 0.579 | 1.87 | 6.98 | 0.037 | 128 | 26 |
+| tt_100C_1v80 | 1.314 | not held | not held | 0.125 | 0.267 | 0.848 | 1.89 | 6.08 | 0.039 | 131 | 26 |
+| ss_100C_1v60 | 0.832 | not held | not held | 0.152 | 0.350 | not held | 1.47 | 4.71 | 0.042 | 103 | 21 |
+| ss_n40C_1v60 | 0.048 | not held | not held | 0.110 | 0.241 | not held | 1.28 | 5.99 | 0.038 | 87 | 17 |
+| ff_n40C_1v95 | 1.550 | 0.522 | not held | 0.083 | 0.171 | 0.368 | 2.19 | 9.36 | 0.034 | 147 | 29 |
+| ff_100C_1v95 | 1.541 | 0.680 | not held | 0.109 | 0.228 | 0.517 | 2.16 | 7.20 | 0.036 | 148 | 30 |
+| sf_025C_1v80 | 1.230 | not held | not held | 0.104 | 0.218 | 0.524 | 1.70 | 7.28 | 0.036 | 115 | 23 |
+| fs_025C_1v80 | 1.355 | not held | not held | 0.111 | 0.235 | 0.693 | 2.02 | 6.68 | 0.039 | 140 | 28 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sr_x2.lef`, `umb_drv_sr_x2.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sr_x2/umb_drv_sr_x2.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INVU | 7.56/0.15 | 30.24/0.15 | 6 |
 | 4 | INVD | 45.36/0.15 | 45.36/0.15 | 16 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 354.2 | 204.5 | 96.4 | 43.9 | 0.45 | 4.78 | 10.23 | 1.077 | 0.604 | 9.15 | 11.28 |
-| ss | 401.6 | 228.0 | 104.1 | 45.7 | 0.44 | 4.26 | 9.06 | 1.058 | 0.584 | 8.99 | 0.63 |
-| ff | 318.7 | 183.0 | 91.7 | 41.7 | 0.45 | 5.35 | 11.10 | 1.115 | 0.613 | 9.27 | 165.37 |
-| sf | 357.2 | 210.9 | 97.1 | 42.0 | 0.43 | 4.53 | 10.08 | 1.061 | 0.596 | 9.06 | 2.00 |
-| fs | 355.7 | 200.1 | 93.6 | 45.5 | 0.49 | 5.14 | 9.45 | 1.102 | 0.611 | 9.27 | 49.24 |
+| tt_025C_1v80 | 343.3 | 206.2 | 93.8 | 41.9 | 0.45 | 4.29 | 8.79 | 0.993 | 0.558 | 6.72 | 9.85 |
+| tt_100C_1v80 | 352.0 | 204.1 | 98.0 | 46.1 | 0.47 | 4.41 | 8.51 | 1.048 | 0.582 | 6.92 | 515.94 |
+| ss_100C_1v60 | 464.7 | 265.2 | 120.6 | 55.2 | 0.46 | 2.91 | 5.84 | 0.782 | 0.439 | 6.65 | 44.68 |
+| ss_n40C_1v60 | 474.0 | 287.1 | 121.2 | 45.2 | 0.37 | 2.51 | 5.88 | 0.730 | 0.420 | 6.23 | 0.07 |
+| ff_n40C_1v95 | 276.6 | 169.4 | 79.5 | 34.0 | 0.43 | 5.55 | 11.81 | 1.174 | 0.657 | 6.78 | 3.26 |
+| ff_100C_1v95 | 297.4 | 169.5 | 86.9 | 40.8 | 0.47 | 5.62 | 11.08 | 1.324 | 0.742 | 7.11 | 5543.64 |
+| sf_025C_1v80 | 347.6 | 211.3 | 98.0 | 40.6 | 0.41 | 3.98 | 8.95 | 0.969 | 0.557 | 6.63 | 1.72 |
+| fs_025C_1v80 | 344.3 | 203.2 | 91.6 | 43.2 | 0.47 | 4.53 | 8.55 | 1.016 | 0.559 | 6.81 | 43.84 |
 
-Views: `umb_drv_sr_x4.lef`, `umb_drv_sr_x4.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sr_x4/umb_drv_sr_x4.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.586 | 1.306 | not held | 0.053 | 0.108 | 0.229 | 3.73 | 13.91 | 0.068 | 254 | 51 |
+| tt_100C_1v80 | 1.585 | 1.314 | not held | 0.061 | 0.126 | 0.269 | 3.77 | 12.12 | 0.071 | 260 | 53 |
+| ss_100C_1v60 | 1.325 | 0.834 | not held | 0.073 | 0.154 | 0.352 | 2.94 | 9.41 | 0.077 | 205 | 42 |
+| ss_n40C_1v60 | 1.294 | 0.058 | not held | 0.054 | 0.111 | 0.243 | 2.56 | 11.99 | 0.070 | 172 | 35 |
+| ff_n40C_1v95 | 1.769 | 1.550 | 0.529 | 0.042 | 0.084 | 0.173 | 4.38 | 18.58 | 0.060 | 291 | 59 |
+| ff_100C_1v95 | 1.763 | 1.540 | 0.685 | 0.054 | 0.110 | 0.230 | 4.31 | 14.31 | 0.066 | 293 | 60 |
+| sf_025C_1v80 | 1.566 | 1.230 | not held | 0.052 | 0.105 | 0.221 | 3.40 | 14.48 | 0.066 | 229 | 46 |
+| fs_025C_1v80 | 1.601 | 1.354 | 0.003 | 0.055 | 0.112 | 0.238 | 4.03 | 13.32 | 0.070 | 277 | 56 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sr_x4.lef`, `umb_drv_sr_x4.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sr_x4/umb_drv_sr_x4.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INV | 3.78/0.15 | 7.56/0.15 | 2 |
 | 4 | INV | 11.34/0.15 | 22.68/0.15 | 4 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 317.4 | 322.6 | 134.2 | 94.9 | 0.71 | 2.82 | 3.60 | 0.741 | 0.211 | 6.41 | 3.48 |
-| ss | 369.3 | 368.6 | 145.2 | 100.2 | 0.69 | 2.49 | 3.23 | 0.721 | 0.209 | 6.36 | 0.18 |
-| ff | 278.5 | 286.7 | 125.9 | 87.6 | 0.70 | 3.24 | 3.90 | 0.758 | 0.214 | 6.45 | 57.63 |
-| sf | 317.7 | 335.4 | 143.1 | 92.8 | 0.65 | 2.61 | 3.64 | 0.735 | 0.209 | 6.39 | 0.60 |
-| fs | 325.5 | 315.7 | 128.9 | 95.3 | 0.74 | 3.07 | 3.44 | 0.758 | 0.211 | 6.46 | 15.67 |
+| tt_025C_1v80 | 281.2 | 277.9 | 132.2 | 92.9 | 0.70 | 2.60 | 3.47 | 0.703 | 0.190 | 3.14 | 3.02 |
+| tt_100C_1v80 | 284.0 | 280.5 | 135.8 | 103.8 | 0.76 | 2.70 | 3.25 | 0.727 | 0.199 | 3.19 | 175.25 |
+| ss_100C_1v60 | 382.8 | 370.8 | 165.1 | 124.3 | 0.75 | 1.81 | 2.25 | 0.549 | 0.151 | 3.11 | 13.63 |
+| ss_n40C_1v60 | 394.0 | 391.8 | 174.5 | 101.7 | 0.58 | 1.51 | 2.43 | 0.511 | 0.143 | 2.99 | 0.02 |
+| ff_n40C_1v95 | 225.2 | 225.1 | 111.7 | 74.8 | 0.67 | 3.42 | 4.72 | 0.832 | 0.222 | 3.17 | 1.03 |
+| ff_100C_1v95 | 235.5 | 232.6 | 120.9 | 91.5 | 0.76 | 3.50 | 4.16 | 0.888 | 0.251 | 3.25 | 2077.22 |
+| sf_025C_1v80 | 284.2 | 286.2 | 140.2 | 90.9 | 0.65 | 2.37 | 3.53 | 0.691 | 0.190 | 3.12 | 0.51 |
+| fs_025C_1v80 | 284.8 | 274.4 | 127.0 | 95.6 | 0.75 | 2.82 | 3.37 | 0.714 | 0.191 | 3.16 | 13.91 |
 
-Views: `umb_drv_sym_x1.lef`, `umb_drv_sym_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sym_x1/umb_drv_sym_x1.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.286 | not held | not held | 0.229 | 0.597 | not held | 1.81 | 3.46 | 0.026 | 124 | 25 |
+| tt_100C_1v80 | 1.296 | not held | not held | 0.270 | 0.895 | not held | 1.83 | 3.01 | 0.026 | 128 | 26 |
+| ss_100C_1v60 | 0.770 | not held | not held | 0.354 | not held | not held | 1.43 | 2.33 | 0.028 | 100 | 20 |
+| ss_n40C_1v60 | not held | not held | not held | 0.244 | not held | not held | 1.26 | 2.96 | 0.026 | 85 | 17 |
+| ff_n40C_1v95 | 1.540 | 0.587 | not held | 0.173 | 0.374 | not held | 2.16 | 4.62 | 0.024 | 146 | 29 |
+| ff_100C_1v95 | 1.530 | 0.766 | not held | 0.230 | 0.525 | not held | 2.12 | 3.57 | 0.025 | 148 | 30 |
+| sf_025C_1v80 | 1.212 | not held | not held | 0.221 | 0.535 | not held | 1.67 | 3.60 | 0.025 | 113 | 23 |
+| fs_025C_1v80 | 1.334 | not held | not held | 0.238 | 0.731 | not held | 1.95 | 3.31 | 0.026 | 135 | 27 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sym_x1.lef`, `umb_drv_sym_x1.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sym_x1/umb_drv_sym_x1.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INV | 7.56/0.15 | 15.12/0.15 | 3 |
 | 4 | INV | 22.68/0.15 | 45.36/0.15 | 8 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 254.9 | 267.1 | 82.9 | 64.8 | 0.78 | 5.04 | 5.91 | 0.927 | 0.385 | 7.64 | 5.86 |
-| ss | 286.8 | 300.0 | 90.0 | 68.3 | 0.76 | 4.62 | 5.40 | 0.917 | 0.381 | 7.56 | 0.26 |
-| ff | 225.3 | 241.3 | 78.3 | 60.6 | 0.77 | 5.92 | 6.65 | 0.947 | 0.390 | 7.75 | 105.41 |
-| sf | 256.5 | 276.9 | 87.3 | 60.7 | 0.70 | 4.86 | 6.00 | 0.910 | 0.386 | 7.60 | 1.03 |
-| fs | 255.4 | 261.2 | 80.8 | 65.4 | 0.81 | 5.56 | 5.84 | 0.947 | 0.385 | 7.72 | 26.11 |
+| tt_025C_1v80 | 255.2 | 260.1 | 82.1 | 63.5 | 0.77 | 4.49 | 5.62 | 0.880 | 0.364 | 4.76 | 5.08 |
+| tt_100C_1v80 | 258.8 | 260.7 | 85.7 | 70.2 | 0.82 | 4.65 | 5.35 | 0.915 | 0.385 | 4.86 | 316.25 |
+| ss_100C_1v60 | 339.8 | 341.3 | 104.5 | 84.2 | 0.81 | 3.09 | 3.69 | 0.691 | 0.289 | 4.71 | 22.76 |
+| ss_n40C_1v60 | 349.1 | 365.0 | 106.4 | 68.3 | 0.64 | 2.62 | 3.88 | 0.645 | 0.274 | 4.48 | 0.04 |
+| ff_n40C_1v95 | 203.7 | 212.7 | 68.6 | 51.4 | 0.75 | 6.01 | 7.62 | 1.037 | 0.427 | 4.81 | 1.80 |
+| ff_100C_1v95 | 214.3 | 218.6 | 75.8 | 62.0 | 0.82 | 6.10 | 6.91 | 1.126 | 0.497 | 4.98 | 3930.43 |
+| sf_025C_1v80 | 258.6 | 267.6 | 86.1 | 62.5 | 0.73 | 4.19 | 5.70 | 0.863 | 0.363 | 4.72 | 0.88 |
+| fs_025C_1v80 | 255.6 | 255.8 | 79.9 | 64.9 | 0.81 | 4.79 | 5.50 | 0.896 | 0.365 | 4.80 | 23.12 |
 
-Views: `umb_drv_sym_x2.lef`, `umb_drv_sym_x2.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sym_x2/umb_drv_sym_x2.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.585 | 1.307 | not held | 0.107 | 0.226 | 0.579 | 3.73 | 6.98 | 0.047 | 254 | 51 |
+| tt_100C_1v80 | 1.584 | 1.314 | not held | 0.125 | 0.267 | 0.848 | 3.76 | 6.08 | 0.048 | 262 | 53 |
+| ss_100C_1v60 | 1.325 | 0.830 | not held | 0.152 | 0.350 | not held | 2.94 | 4.71 | 0.051 | 205 | 42 |
+| ss_n40C_1v60 | 1.298 | not held | not held | 0.110 | 0.241 | not held | 2.58 | 5.99 | 0.048 | 173 | 35 |
+| ff_n40C_1v95 | 1.769 | 1.555 | 0.711 | 0.083 | 0.171 | 0.368 | 4.45 | 9.36 | 0.042 | 301 | 61 |
+| ff_100C_1v95 | 1.762 | 1.544 | 0.853 | 0.109 | 0.228 | 0.517 | 4.36 | 7.20 | 0.045 | 304 | 61 |
+| sf_025C_1v80 | 1.567 | 1.238 | not held | 0.104 | 0.218 | 0.524 | 3.43 | 7.28 | 0.046 | 231 | 47 |
+| fs_025C_1v80 | 1.599 | 1.351 | not held | 0.111 | 0.235 | 0.693 | 4.01 | 6.68 | 0.047 | 276 | 56 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sym_x2.lef`, `umb_drv_sym_x2.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sym_x2/umb_drv_sym_x2.mag`.  No ESD rating is claimed.

@@ -21,14 +21,36 @@ Stages (W/L in um, total over fingers):
 | 3 | INV | 15.12/0.15 | 30.24/0.15 | 6 |
 | 4 | INV | 45.36/0.15 | 90.72/0.15 | 16 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 224.1 | 251.8 | 60.9 | 48.7 | 0.80 | 9.15 | 9.35 | 1.288 | 0.720 | 10.26 | 11.47 |
-| ss | 250.6 | 281.5 | 63.5 | 51.1 | 0.80 | 7.91 | 8.71 | 1.269 | 0.717 | 10.09 | 0.50 |
-| ff | 200.3 | 225.5 | 55.8 | 46.0 | 0.82 | 10.48 | 10.77 | 1.336 | 0.730 | 10.48 | 209.21 |
-| sf | 226.6 | 259.7 | 63.6 | 49.1 | 0.77 | 8.70 | 9.73 | 1.253 | 0.726 | 10.18 | 2.03 |
-| fs | 223.6 | 246.0 | 57.8 | 50.0 | 0.86 | 9.50 | 9.70 | 1.310 | 0.714 | 10.39 | 50.93 |
+| tt_025C_1v80 | 241.8 | 264.3 | 62.3 | 50.7 | 0.81 | 6.91 | 8.24 | 1.214 | 0.701 | 8.04 | 9.94 |
+| tt_100C_1v80 | 244.2 | 264.8 | 64.8 | 55.5 | 0.86 | 7.14 | 8.06 | 1.276 | 0.757 | 8.25 | 625.42 |
+| ss_100C_1v60 | 316.8 | 342.3 | 79.0 | 65.8 | 0.83 | 4.70 | 5.55 | 0.957 | 0.551 | 7.93 | 44.31 |
+| ss_n40C_1v60 | 329.2 | 368.0 | 79.2 | 54.1 | 0.68 | 3.93 | 5.65 | 0.892 | 0.520 | 7.48 | 0.07 |
+| ff_n40C_1v95 | 195.5 | 216.3 | 52.2 | 41.4 | 0.79 | 9.05 | 11.02 | 1.433 | 0.833 | 8.13 | 3.54 |
+| ff_100C_1v95 | 204.7 | 223.6 | 56.9 | 50.6 | 0.89 | 9.34 | 10.69 | 1.605 | 1.039 | 8.48 | 7822.77 |
+| sf_025C_1v80 | 245.9 | 270.0 | 64.8 | 49.5 | 0.76 | 6.43 | 8.40 | 1.186 | 0.698 | 7.96 | 1.74 |
+| fs_025C_1v80 | 240.6 | 261.5 | 60.9 | 52.0 | 0.85 | 7.20 | 8.04 | 1.241 | 0.703 | 8.12 | 45.07 |
 
-Views: `umb_drv_sym_x4.lef`, `umb_drv_sym_x4.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sym_x4/umb_drv_sym_x4.mag`.  No ESD rating is claimed.
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.698 | 1.586 | 1.312 | 0.053 | 0.108 | 0.229 | 7.53 | 13.91 | 0.086 | 505 | 104 |
+| tt_100C_1v80 | 1.697 | 1.585 | 1.319 | 0.061 | 0.126 | 0.269 | 7.59 | 12.12 | 0.089 | 518 | 107 |
+| ss_100C_1v60 | 1.474 | 1.327 | 0.851 | 0.073 | 0.154 | 0.352 | 5.93 | 9.41 | 0.096 | 407 | 84 |
+| ss_n40C_1v60 | 1.470 | 1.302 | 0.038 | 0.054 | 0.111 | 0.243 | 5.22 | 11.99 | 0.089 | 345 | 71 |
+| ff_n40C_1v95 | 1.863 | 1.770 | 1.559 | 0.042 | 0.084 | 0.173 | 8.97 | 18.58 | 0.077 | 599 | 123 |
+| ff_100C_1v95 | 1.859 | 1.763 | 1.547 | 0.054 | 0.110 | 0.230 | 8.79 | 14.31 | 0.083 | 601 | 124 |
+| sf_025C_1v80 | 1.691 | 1.569 | 1.246 | 0.052 | 0.105 | 0.221 | 6.92 | 14.48 | 0.084 | 460 | 94 |
+| fs_025C_1v80 | 1.704 | 1.600 | 1.356 | 0.055 | 0.112 | 0.238 | 8.08 | 13.32 | 0.088 | 548 | 113 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Views: `umb_drv_sym_x4.lef`, `umb_drv_sym_x4.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sym_x4/umb_drv_sym_x4.mag`.  No ESD rating is claimed.

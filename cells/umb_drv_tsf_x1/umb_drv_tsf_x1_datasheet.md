@@ -23,24 +23,49 @@ Stages (W/L in um, total over fingers):
 | 4 | INVD | 3.78/0.15 | 3.78/0.15 | 2 |
 | 5 | INVU | 11.34/0.15 | 45.36/0.15 | 24 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 318.7 | 657.7 | 159.7 | 204.4 | 1.28 | 2.76 | 1.82 | 0.881 | 0.272 | 6.44 | 6.72 |
-| ss | 370.5 | 774.9 | 173.0 | 226.9 | 1.31 | 2.40 | 1.59 | 0.860 | 0.268 | 6.41 | 0.39 |
-| ff | 278.7 | 566.1 | 148.4 | 186.5 | 1.26 | 3.17 | 2.05 | 0.899 | 0.277 | 6.48 | 98.13 |
-| sf | 321.6 | 698.8 | 172.4 | 200.2 | 1.16 | 2.49 | 1.87 | 0.869 | 0.274 | 6.43 | 1.12 |
-| fs | 324.7 | 643.0 | 153.0 | 213.4 | 1.39 | 3.00 | 1.74 | 0.899 | 0.271 | 6.49 | 30.75 |
+| tt_025C_1v80 | 262.9 | 527.4 | 141.1 | 184.8 | 1.31 | 2.66 | 1.94 | 0.793 | 0.236 | 2.65 | 5.86 |
+| tt_100C_1v80 | 263.9 | 537.7 | 145.8 | 209.2 | 1.43 | 2.78 | 1.80 | 0.822 | 0.255 | 2.68 | 315.98 |
+| ss_100C_1v60 | 357.7 | 738.7 | 180.2 | 267.0 | 1.48 | 1.81 | 1.17 | 0.620 | 0.187 | 2.61 | 27.59 |
+| ss_n40C_1v60 | 371.7 | 773.3 | 189.9 | 213.1 | 1.12 | 1.48 | 1.28 | 0.576 | 0.178 | 2.55 | 0.05 |
+| ff_n40C_1v95 | 209.6 | 410.4 | 117.5 | 141.4 | 1.20 | 3.56 | 2.79 | 0.939 | 0.275 | 2.68 | 1.86 |
+| ff_100C_1v95 | 215.5 | 437.1 | 127.8 | 176.7 | 1.38 | 3.73 | 2.41 | 1.003 | 0.345 | 2.73 | 3351.49 |
+| sf_025C_1v80 | 267.2 | 550.9 | 151.7 | 180.3 | 1.19 | 2.40 | 2.00 | 0.779 | 0.238 | 2.64 | 0.96 |
+| fs_025C_1v80 | 264.9 | 522.6 | 134.5 | 193.1 | 1.44 | 2.91 | 1.85 | 0.808 | 0.233 | 2.66 | 27.37 |
 
-Enable arcs OE -> PAD at OE transition 0.1 ns, load 0.3 pF (enable from Z held by a 10 kohm pull to the opposite rail; disable until PAD has moved 10 % of VDD toward that pull):
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+
+| corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.335 | not held | not held | 0.477 | not held | not held | 1.95 | 1.92 | 0.049 | 121 | 24 |
+| tt_100C_1v80 | 1.344 | not held | not held | 0.610 | not held | not held | 1.98 | 1.63 | 0.049 | 105 | 21 |
+| ss_100C_1v60 | 0.797 | not held | not held | not held | not held | not held | 1.50 | 1.19 | 0.052 | 78 | 16 |
+| ss_n40C_1v60 | not held | not held | not held | 1.505 | not held | not held | 1.28 | 1.62 | 0.051 | 83 | 17 |
+| ff_n40C_1v95 | 1.585 | 0.681 | not held | 0.307 | 0.977 | not held | 2.37 | 2.76 | 0.047 | 155 | 31 |
+| ff_100C_1v95 | 1.577 | 0.965 | not held | 0.443 | not held | not held | 2.34 | 2.02 | 0.047 | 131 | 26 |
+| sf_025C_1v80 | 1.262 | not held | not held | 0.436 | not held | not held | 1.78 | 2.05 | 0.048 | 115 | 23 |
+| fs_025C_1v80 | 1.381 | not held | not held | 0.537 | not held | not held | 2.11 | 1.79 | 0.050 | 111 | 22 |
+
+Ratings:
+
+- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
+- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
+- No ESD rating is claimed.
+
+Enable arcs OE -> PAD at OE transition 0.3 ns (enable: load 0.3 pF, from Z held by a 10 kohm pull to the opposite rail; disable: the driver's PAD current into a VDD/2 source falling to 10 % of its enabled value):
 
 | corner | Z -> 1 (ps) | Z -> 0 (ps) | 1 -> Z (ps) | 0 -> Z (ps) |
 |---|---|---|---|---|
-| tt | 568.2 | 194.8 | 1075.8 | 483.3 |
-| ss | 699.9 | 219.9 | 1131.5 | 484.6 |
-| ff | 470.5 | 173.0 | 1048.1 | 481.6 |
-| sf | 545.6 | 179.1 | 1107.7 | 484.6 |
-| fs | 606.7 | 212.9 | 1053.1 | 481.7 |
+| tt_025C_1v80 | 627.0 | 225.1 | 596.0 | 40.1 |
+| tt_100C_1v80 | 611.7 | 236.0 | 643.7 | 48.9 |
+| ss_100C_1v60 | 908.1 | 316.2 | 742.2 | 35.5 |
+| ss_n40C_1v60 | 965.1 | 286.8 | 681.5 | 9.7 |
+| ff_n40C_1v95 | 480.2 | 174.5 | 524.7 | 46.8 |
+| ff_100C_1v95 | 465.3 | 189.7 | 619.0 | 58.9 |
+| sf_025C_1v80 | 605.5 | 204.0 | 633.5 | 49.8 |
+| fs_025C_1v80 | 666.0 | 248.0 | 571.6 | 30.2 |
 
-Views: `umb_drv_tsf_x1.lef`, `umb_drv_tsf_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_tsf_x1/umb_drv_tsf_x1.mag`.  No ESD rating is claimed.
+Views: `umb_drv_tsf_x1.lef`, `umb_drv_tsf_x1.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_tsf_x1/umb_drv_tsf_x1.mag`.  No ESD rating is claimed.

@@ -19,24 +19,30 @@ Stages (W/L in um, total over fingers):
 | 1 | INV | 0.42/0.15 | 0.84/0.15 | 1 |
 | 2 | INV | 1.26/0.15 | 2.52/0.15 | 1 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 548.9 | 426.7 | 868.0 | 564.2 | 0.65 | 0.40 | 0.51 | 0.547 | 0.041 | 9.41 | 0.66 |
-| ss | 608.6 | 475.1 | 935.0 | 618.8 | 0.66 | 0.35 | 0.44 | 0.531 | 0.041 | 9.36 | 0.05 |
-| ff | 514.0 | 389.7 | 840.1 | 514.4 | 0.61 | 0.43 | 0.58 | 0.562 | 0.041 | 9.45 | 7.82 |
-| sf | 626.0 | 413.4 | 948.7 | 529.8 | 0.56 | 0.36 | 0.53 | 0.540 | 0.040 | 9.39 | 0.10 |
-| fs | 495.3 | 467.4 | 809.8 | 606.0 | 0.75 | 0.44 | 0.48 | 0.554 | 0.041 | 9.47 | 3.24 |
+| tt_025C_1v80 | 506.0 | 370.0 | 855.6 | 549.7 | 0.64 | 0.41 | 0.52 | 0.534 | 0.030 | 4.68 | 0.58 |
+| tt_100C_1v80 | 488.9 | 410.0 | 864.1 | 634.6 | 0.73 | 0.42 | 0.48 | 0.551 | 0.031 | 4.73 | 26.50 |
+| ss_100C_1v60 | 612.1 | 520.1 | 1057.8 | 791.0 | 0.75 | 0.28 | 0.32 | 0.412 | 0.025 | 4.65 | 2.85 |
+| ss_n40C_1v60 | 677.4 | 436.2 | 1166.9 | 591.2 | 0.51 | 0.23 | 0.38 | 0.385 | 0.023 | 4.54 | 0.01 |
+| ff_n40C_1v95 | 450.1 | 295.0 | 755.7 | 419.2 | 0.55 | 0.51 | 0.74 | 0.637 | 0.035 | 4.71 | 0.17 |
+| ff_100C_1v95 | 443.5 | 344.4 | 791.5 | 538.5 | 0.68 | 0.52 | 0.64 | 0.671 | 0.038 | 4.79 | 247.19 |
+| sf_025C_1v80 | 587.1 | 350.7 | 935.3 | 512.3 | 0.55 | 0.36 | 0.55 | 0.527 | 0.030 | 4.66 | 0.09 |
+| fs_025C_1v80 | 446.7 | 412.7 | 797.2 | 592.9 | 0.74 | 0.45 | 0.49 | 0.538 | 0.032 | 4.70 | 2.90 |
 
-Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction, 1.80 V, 25 C:
+Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction:
 
-| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = 1.8 V (uA) | floating PAD (V) |
+| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = VDD (uA) | floating PAD (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.885 | 0.884 | 1 | 0.000 | -0.000 | 0.904 |
-| ss | 0.900 | 0.899 | 1 | 0.000 | -0.000 | 0.904 |
-| ff | 0.873 | 0.873 | 0 | 0.000 | -0.000 | 0.904 |
-| sf | 0.779 | 0.779 | 0 | 0.000 | -0.000 | 0.904 |
-| fs | 0.990 | 0.989 | 1 | 0.000 | -0.000 | 0.905 |
+| tt_025C_1v80 | 0.884 | 0.884 | 0 | 0.000 | -0.000 | 0.904 |
+| tt_100C_1v80 | 0.916 | 0.916 | 0 | 0.000 | -0.000 | 0.904 |
+| ss_100C_1v60 | 0.848 | 0.847 | 1 | 0.000 | -0.000 | 0.804 |
+| ss_n40C_1v60 | 0.776 | 0.771 | 6 | 0.000 | -0.000 | 0.804 |
+| ff_n40C_1v95 | 0.909 | 0.909 | 0 | 0.000 | -0.000 | 0.980 |
+| ff_100C_1v95 | 0.963 | 0.963 | 0 | 0.000 | -0.000 | 0.980 |
+| sf_025C_1v80 | 0.778 | 0.778 | 0 | 0.000 | -0.000 | 0.904 |
+| fs_025C_1v80 | 0.989 | 0.989 | 0 | 0.000 | -0.000 | 0.905 |
 
-Views: `umb_rx.lef`, `umb_rx.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_rx/umb_rx.mag`.  No ESD rating is claimed.
+Views: `umb_rx.lef`, `umb_rx.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_rx/umb_rx.mag`.  No ESD rating is claimed.

@@ -20,24 +20,30 @@ Stages (W/L in um, total over fingers):
 | 2 | INV | 0.42/0.15 | 0.84/0.15 | 1 |
 | 3 | INV | 1.26/0.15 | 2.52/0.15 | 1 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 547.9 | 424.6 | 868.6 | 564.4 | 0.65 | 0.40 | 0.51 | 0.538 | 0.050 | 75.02 | 0.66 |
-| ss | 607.1 | 472.4 | 935.8 | 618.8 | 0.66 | 0.35 | 0.44 | 0.522 | 0.050 | 66.19 | 0.05 |
-| ff | 513.2 | 387.6 | 840.7 | 514.5 | 0.61 | 0.43 | 0.58 | 0.553 | 0.050 | 84.62 | 7.82 |
-| sf | 625.3 | 410.5 | 949.6 | 529.7 | 0.56 | 0.36 | 0.53 | 0.531 | 0.050 | 79.74 | 0.10 |
-| fs | 493.9 | 465.6 | 810.3 | 606.3 | 0.75 | 0.44 | 0.48 | 0.545 | 0.050 | 70.48 | 3.24 |
+| tt_025C_1v80 | 505.8 | 370.1 | 855.2 | 548.3 | 0.64 | 0.41 | 0.52 | 0.525 | 0.040 | 31.45 | 0.58 |
+| tt_100C_1v80 | 488.8 | 410.0 | 863.8 | 634.3 | 0.73 | 0.42 | 0.48 | 0.542 | 0.041 | 27.29 | 26.50 |
+| ss_100C_1v60 | 611.9 | 520.1 | 1057.7 | 790.2 | 0.75 | 0.28 | 0.32 | 0.404 | 0.033 | 16.95 | 2.85 |
+| ss_n40C_1v60 | 677.0 | 436.3 | 1166.1 | 591.0 | 0.51 | 0.23 | 0.38 | 0.378 | 0.030 | 35.20 | 0.01 |
+| ff_n40C_1v95 | 449.8 | 295.0 | 755.9 | 418.4 | 0.55 | 0.51 | 0.74 | 0.626 | 0.046 | 41.57 | 0.17 |
+| ff_100C_1v95 | 443.3 | 344.5 | 791.2 | 538.2 | 0.68 | 0.52 | 0.64 | 0.659 | 0.049 | 29.39 | 247.19 |
+| sf_025C_1v80 | 586.9 | 350.8 | 935.9 | 511.8 | 0.55 | 0.36 | 0.55 | 0.518 | 0.040 | 33.75 | 0.09 |
+| fs_025C_1v80 | 446.5 | 412.8 | 796.8 | 592.6 | 0.74 | 0.45 | 0.49 | 0.529 | 0.041 | 19.03 | 2.90 |
 
-Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction, 1.80 V, 25 C:
+Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction:
 
-| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = 1.8 V (uA) | floating PAD (V) |
+| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = VDD (uA) | floating PAD (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.885 | 0.884 | 1 | 0.000 | 13.843 | 0.000 |
-| ss | 0.900 | 0.898 | 1 | 0.000 | 11.863 | 0.000 |
-| ff | 0.873 | 0.873 | 0 | 0.000 | 16.000 | 0.000 |
-| sf | 0.779 | 0.779 | 1 | 0.000 | 14.907 | 0.000 |
-| fs | 0.990 | 0.989 | 1 | 0.000 | 12.823 | 0.000 |
+| tt_025C_1v80 | 0.884 | 0.884 | 0 | 0.000 | 13.935 | 0.000 |
+| tt_100C_1v80 | 0.916 | 0.916 | 0 | 0.000 | 11.096 | 0.000 |
+| ss_100C_1v60 | 0.848 | 0.847 | 1 | 0.000 | 7.164 | 0.000 |
+| ss_n40C_1v60 | 0.776 | 0.771 | 6 | 0.000 | 10.851 | 0.000 |
+| ff_n40C_1v95 | 0.909 | 0.909 | 0 | 0.000 | 25.455 | 0.000 |
+| ff_100C_1v95 | 0.963 | 0.963 | 0 | 0.000 | 15.294 | 0.000 |
+| sf_025C_1v80 | 0.778 | 0.778 | 0 | 0.000 | 15.008 | 0.000 |
+| fs_025C_1v80 | 0.989 | 0.989 | 0 | 0.000 | 12.907 | 0.000 |
 
-Views: `umb_rx_pd.lef`, `umb_rx_pd.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_rx_pd/umb_rx_pd.mag`.  No ESD rating is claimed.
+Views: `umb_rx_pd.lef`, `umb_rx_pd.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_rx_pd/umb_rx_pd.mag`.  No ESD rating is claimed.

@@ -20,24 +20,30 @@ Stages (W/L in um, total over fingers):
 | 2 | INV | 0.42/0.15 | 0.84/0.15 | 1 |
 | 3 | INV | 1.26/0.15 | 2.52/0.15 | 1 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 552.0 | 430.0 | 868.5 | 564.7 | 0.65 | 0.40 | 0.51 | 0.546 | 0.208 | 63.26 | 10277.14 |
-| ss | 613.0 | 479.0 | 935.5 | 619.4 | 0.66 | 0.35 | 0.44 | 0.530 | 0.183 | 55.41 | 8689.12 |
-| ff | 516.5 | 392.3 | 840.5 | 514.6 | 0.61 | 0.43 | 0.57 | 0.562 | 0.231 | 70.18 | 11680.42 |
-| sf | 629.1 | 416.5 | 949.2 | 530.0 | 0.56 | 0.36 | 0.53 | 0.539 | 0.185 | 56.04 | 8813.16 |
-| fs | 498.6 | 470.4 | 810.3 | 606.3 | 0.75 | 0.44 | 0.48 | 0.553 | 0.234 | 71.08 | 11849.28 |
+| tt_025C_1v80 | 506.0 | 370.1 | 855.3 | 549.0 | 0.64 | 0.41 | 0.52 | 0.532 | 0.096 | 25.96 | 10269.36 |
+| tt_100C_1v80 | 488.9 | 410.1 | 863.7 | 633.9 | 0.73 | 0.42 | 0.48 | 0.549 | 0.100 | 27.09 | 10605.60 |
+| ss_100C_1v60 | 612.6 | 520.1 | 1058.0 | 790.7 | 0.75 | 0.28 | 0.32 | 0.409 | 0.048 | 14.68 | 5015.20 |
+| ss_n40C_1v60 | 676.9 | 436.4 | 1166.8 | 590.9 | 0.51 | 0.23 | 0.38 | 0.382 | 0.063 | 21.08 | 4536.24 |
+| ff_n40C_1v95 | 450.0 | 295.1 | 756.0 | 418.4 | 0.55 | 0.51 | 0.74 | 0.636 | 0.125 | 29.35 | 16661.19 |
+| ff_100C_1v95 | 443.5 | 344.4 | 791.3 | 538.0 | 0.68 | 0.52 | 0.64 | 0.669 | 0.135 | 31.57 | 17207.85 |
+| sf_025C_1v80 | 587.1 | 350.7 | 935.9 | 512.9 | 0.55 | 0.36 | 0.55 | 0.525 | 0.089 | 23.80 | 8802.09 |
+| fs_025C_1v80 | 446.9 | 412.6 | 796.9 | 592.7 | 0.74 | 0.45 | 0.49 | 0.536 | 0.071 | 17.99 | 11845.12 |
 
-Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction, 1.80 V, 25 C:
+Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction:
 
-| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = 1.8 V (uA) | floating PAD (V) |
+| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = VDD (uA) | floating PAD (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.885 | 0.884 | 1 | 11.418 | 0.000 | 1.800 |
-| ss | 0.900 | 0.899 | 1 | 9.655 | -0.000 | 1.800 |
-| ff | 0.873 | 0.873 | 0 | 12.970 | 0.000 | 1.800 |
-| sf | 0.779 | 0.779 | 1 | 9.792 | -0.000 | 1.800 |
-| fs | 0.990 | 0.989 | 1 | 13.162 | 0.000 | 1.800 |
+| tt_025C_1v80 | 0.884 | 0.884 | 0 | 11.410 | 0.000 | 1.800 |
+| tt_100C_1v80 | 0.916 | 0.916 | 0 | 11.755 | 0.000 | 1.800 |
+| ss_100C_1v60 | 0.848 | 0.847 | 1 | 6.265 | 0.000 | 1.600 |
+| ss_n40C_1v60 | 0.776 | 0.771 | 6 | 5.670 | 0.000 | 1.600 |
+| ff_n40C_1v95 | 0.909 | 0.909 | 0 | 17.088 | 0.000 | 1.950 |
+| ff_100C_1v95 | 0.963 | 0.963 | 0 | 17.396 | 0.000 | 1.950 |
+| sf_025C_1v80 | 0.778 | 0.778 | 0 | 9.780 | 0.000 | 1.800 |
+| fs_025C_1v80 | 0.989 | 0.989 | 0 | 13.158 | 0.000 | 1.800 |
 
-Views: `umb_rx_pu.lef`, `umb_rx_pu.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_rx_pu/umb_rx_pu.mag`.  No ESD rating is claimed.
+Views: `umb_rx_pu.lef`, `umb_rx_pu.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_rx_pu/umb_rx_pu.mag`.  No ESD rating is claimed.

@@ -20,24 +20,30 @@ Stages (W/L in um, total over fingers):
 | 2 | INV | 1.26/0.15 | 2.52/0.15 | 1 |
 | 3 | FB | 0.42/0.3 | 0.42/0.15 | 1 |
 
-Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverters:
+Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minimum inverters:
 
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 569.9 | 526.4 | 919.1 | 638.5 | 0.69 | 0.43 | 0.48 | 0.604 | 0.132 | 11.17 | 0.81 |
-| ss | 617.1 | 571.0 | 988.8 | 694.3 | 0.70 | 0.37 | 0.42 | 0.583 | 0.125 | 11.09 | 0.06 |
-| ff | 542.3 | 499.0 | 890.0 | 588.3 | 0.66 | 0.48 | 0.54 | 0.628 | 0.143 | 11.25 | 10.19 |
-| sf | 650.3 | 548.7 | 1000.1 | 618.5 | 0.62 | 0.39 | 0.50 | 0.589 | 0.147 | 11.13 | 0.14 |
-| fs | 510.7 | 549.8 | 861.4 | 672.9 | 0.78 | 0.47 | 0.45 | 0.620 | 0.123 | 11.26 | 3.90 |
+| tt_025C_1v80 | 522.5 | 456.3 | 882.1 | 605.5 | 0.69 | 0.43 | 0.49 | 0.571 | 0.102 | 6.40 | 0.71 |
+| tt_100C_1v80 | 510.6 | 483.5 | 895.7 | 689.6 | 0.77 | 0.44 | 0.45 | 0.594 | 0.100 | 6.50 | 33.45 |
+| ss_100C_1v60 | 623.5 | 601.7 | 1093.0 | 852.7 | 0.78 | 0.29 | 0.30 | 0.437 | 0.070 | 6.35 | 3.34 |
+| ss_n40C_1v60 | 680.6 | 620.6 | 1193.3 | 662.7 | 0.56 | 0.24 | 0.35 | 0.402 | 0.087 | 6.12 | 0.01 |
+| ff_n40C_1v95 | 467.0 | 399.3 | 778.7 | 476.7 | 0.61 | 0.56 | 0.69 | 0.687 | 0.144 | 6.45 | 0.22 |
+| ff_100C_1v95 | 469.3 | 417.0 | 822.5 | 591.0 | 0.72 | 0.56 | 0.60 | 0.736 | 0.132 | 6.62 | 325.36 |
+| sf_025C_1v80 | 602.9 | 464.9 | 959.2 | 581.1 | 0.61 | 0.39 | 0.51 | 0.556 | 0.113 | 6.36 | 0.12 |
+| fs_025C_1v80 | 461.8 | 483.4 | 827.3 | 641.2 | 0.77 | 0.47 | 0.46 | 0.582 | 0.096 | 6.44 | 3.48 |
 
-Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction, 1.80 V, 25 C:
+Input thresholds (Y crosses VDD/2 on a 10 us triangle at PAD), pull current (DC, PAD at the opposite rail) and a floating PAD (1 pF, from VDD/2, after 2 us), post-extraction:
 
-| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = 1.8 V (uA) | floating PAD (V) |
+| corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = VDD (uA) | floating PAD (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.012 | 0.464 | 548 | 0.000 | -0.000 | 0.905 |
-| ss | 1.026 | 0.442 | 584 | 0.000 | -0.000 | 0.905 |
-| ff | 1.002 | 0.476 | 526 | 0.000 | -0.000 | 0.905 |
-| sf | 0.911 | 0.359 | 552 | 0.000 | -0.000 | 0.904 |
-| fs | 1.105 | 0.569 | 536 | 0.000 | -0.000 | 0.906 |
+| tt_025C_1v80 | 1.009 | 0.462 | 547 | 0.000 | -0.000 | 0.905 |
+| tt_100C_1v80 | 1.036 | 0.623 | 412 | 0.000 | -0.000 | 0.905 |
+| ss_100C_1v60 | 0.966 | 0.471 | 495 | 0.000 | -0.000 | 0.804 |
+| ss_n40C_1v60 | 0.981 | 0.175 | 806 | 0.000 | -0.000 | 0.804 |
+| ff_n40C_1v95 | 1.029 | 0.412 | 617 | 0.000 | 0.000 | 0.980 |
+| ff_100C_1v95 | 1.098 | 0.717 | 382 | 0.000 | 0.000 | 0.980 |
+| sf_025C_1v80 | 0.910 | 0.359 | 551 | 0.000 | -0.000 | 0.904 |
+| fs_025C_1v80 | 1.100 | 0.565 | 535 | 0.000 | -0.000 | 0.905 |
 
-Views: `umb_rx_st.lef`, `umb_rx_st.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_rx_st/umb_rx_st.mag`.  No ESD rating is claimed.
+Views: `umb_rx_st.lef`, `umb_rx_st.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_rx_st/umb_rx_st.mag`.  No ESD rating is claimed.

@@ -10,14 +10,17 @@ Devices (um):
 - grounded-gate nfet W/L 6.4/0.15
 - res_generic_po: body 1 wide, 12 long (12 squares, drawn 578 ohm at 48.2 ohm/sq)
 
-Post-extraction (kit full ngspice library), 1.80 V, 25 C; PAD through 50 ohm; fast step 0 -> 3.3 V then -> -1.5 V in 1 ns; currents into PAD; ll / hh: the kit's low / high resistor corners:
+Post-extraction at every Liberty corner; PAD through 50 ohm; fast step 0 -> VDD + 1.5 V then -> -1.5 V in 1 ns; currents into PAD; PAD capacitance at VDD/2:
 
-| corner | leak 0 V (nA) | leak 1.8 V (nA) | I at -1 V (mA) | I at 2.8 V (mA) | fast: PAD max / min (V) | R (ohm) | fast: PADI min (V) |
-|---|---|---|---|---|---|---|---|
-| tt | -0.000 | 0.008 | -0.289 | 0.000 | 3.300 / -1.465 | 810 | -0.895 |
-| ss | 0.000 | 0.005 | -0.262 | 0.000 | 3.300 / -1.465 | 810 | -0.908 |
-| ff | 0.000 | 0.025 | -0.313 | 0.000 | 3.300 / -1.464 | 810 | -0.885 |
-| sf | 0.000 | 0.034 | -0.321 | 0.000 | 3.300 / -1.464 | 810 | -0.882 |
-| fs | 0.000 | 0.004 | -0.260 | 0.000 | 3.300 / -1.465 | 810 | -0.908 |
-| ll | 0.000 | 0.008 | -0.305 | 0.000 | 3.300 / -1.462 | 741 | -0.904 |
-| hh | -0.000 | 0.008 | -0.272 | 0.000 | 3.300 / -1.467 | 899 | -0.885 |
+| corner | leak 0 V (nA) | leak VDD (nA) | I at -1 V (mA) | I at VDD + 1 V (mA) | fast: PAD max / min (V) | C(PAD) (fF) | R (ohm) | fast: PADI min (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | -0.000 | 0.008 | -0.287 | 0.000 | 3.300 / -1.465 | 6.3 | 811 | -0.901 |
+| tt_100C_1v80 | 0.000 | 0.241 | -0.306 | 0.000 | 3.300 / -1.464 | 6.4 | 855 | -0.849 |
+| ss_100C_1v60 | 0.000 | 0.074 | -0.300 | 0.000 | 3.100 / -1.464 | 6.7 | 870 | -0.846 |
+| ss_n40C_1v60 | -0.000 | 0.003 | -0.298 | 0.000 | 3.100 / -1.465 | 6.5 | 791 | -0.917 |
+| ff_n40C_1v95 | -0.000 | 0.004 | -0.319 | 0.000 | 3.450 / -1.464 | 6.0 | 765 | -0.916 |
+| ff_100C_1v95 | 0.000 | 0.801 | -0.311 | 0.000 | 3.450 / -1.463 | 6.1 | 840 | -0.853 |
+| sf_025C_1v80 | 0.000 | 0.015 | -0.324 | 0.000 | 3.300 / -1.464 | 5.9 | 811 | -0.884 |
+| fs_025C_1v80 | -0.000 | 0.005 | -0.253 | 0.000 | 3.300 / -1.466 | 6.6 | 811 | -0.916 |
+
+The kit's resistor spread at tt_025C_1v80: R = 733 ohm (low set), 811 (typical), 905 (high set).
