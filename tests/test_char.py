@@ -16,6 +16,11 @@ from umbrellapad.char import engine, liberty
 from umbrellapad.char.measure import MeasureError
 
 
+def _raise_measure():
+    from umbrellapad.char.measure import Ctx
+    Ctx("umb_rx", C.TYPICAL.name, "en0_0_r").fail("v_start", "planted")
+
+
 def _in_session(fn, *args):
     with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
         return ex.submit(fn, *args).result()
@@ -153,6 +158,15 @@ class Errors(unittest.TestCase):
         self.assertIsNotNone(msg)
         for word in ("umb_rx", C.TYPICAL.name, "lib0_0", "tplh", "never"):
             self.assertIn(word, msg)
+
+    def test_measure_error_crosses_the_pool(self):
+        """A measure failing in a worker reaches the parent whole (naming cell,
+        corner and vector), not as a broken process pool."""
+        with self.assertRaises(MeasureError) as e:
+            _in_session(_raise_measure)
+        self.assertEqual((e.exception.cell, e.exception.corner, e.exception.vector),
+                         ("umb_rx", C.TYPICAL.name, "en0_0_r"))
+        self.assertIn("v_start", str(e.exception))
 
     def test_unknown_corner(self):
         for bad in ("tt", "tt_027C_1v80", "xx_025C_1v80"):

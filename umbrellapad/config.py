@@ -873,10 +873,12 @@ class Sizing:
         tapered : the chain, stage i from net[i] to net[i+1].
         tristate: an enable inverter (EN -> ENB, INV of drive 1) first, then the
                   chain; the output stage is stacked: every output finger is in
-                  series with an enable finger of the same width (footer nfet
-                  gated by EN, header pfet gated by ENB) through a virtual rail,
-                  and both are twice the vocabulary's width so each series pair
-                  drives like the single device of the vocabulary."""
+                  series with an enable finger of the same width (nfet gated by
+                  EN, pfet gated by ENB) through a series node (the enable
+                  nfet on the output side, the enable pfet on the VDD side:
+                  place.stack_pattern), and both are twice the vocabulary's
+                  width so each series pair drives like the single device of
+                  the vocabulary."""
         if self.kind == "rcclamp":
             n = len(self.devices)
             nets = ["trig"] + [f"i{k}" for k in range(1, n)] + ["g"]

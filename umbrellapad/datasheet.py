@@ -17,7 +17,7 @@ FUNCTION = {
     "sf": "Slow-fall asymmetric tapered driver (INVD/INVU stages): fast rise, deliberately slow fall.",
     "sr": "Slow-rise asymmetric tapered driver (INVU/INVD stages): fast fall, deliberately slow rise.",
     "tsf": "Tri-state slow-fall asymmetric tapered driver: PAD = A when OE = 1, high impedance when OE = 0; "
-           "the output stage is stacked with enable devices (footer gated by OE, header by OEB).",
+           "the output stage is stacked with enable devices (nfet gated by OE on the PAD side, pfet gated by OEB on the VDD side).",
     "rx": "Plain input receiver: two inverters tapered by 3 from the pad to the core.",
     "rx_st": "Schmitt receiver: two inverters (x2, then tapered by 1.5) and a weak feedback inverter from Y back "
              "to the first stage's output (a ratioed latch the pad overdrives), so the input threshold moves up "

@@ -22,7 +22,7 @@ the models' `.option scale=1.0u`)."""
 import os
 
 from . import InputError
-from .place import place
+from .place import place, stack_pattern
 
 
 def cdl_devices(path, cell):
@@ -74,9 +74,9 @@ def _stage_devices(sz, pl):
             continue
         nf, pitch, end = p["nf"], p["pitch"], p["end"]
         stack = role == "stack"
-        kinds = [("S", "X", "D", "X")[j % 4] if stack else ("S", "D")[j % 2] for j in range(nf + 1)]
-        is_en = [stack and j % 4 in (0, 3) for j in range(nf)]
+        kinds, en_n, en_p = stack_pattern(nf, stack)
         for t in ("n", "p"):
+            is_en = en_n if t == "n" else en_p
             dev = ls["dev"][t]
             if dev["W"] == 0:
                 continue

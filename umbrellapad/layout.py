@@ -4,6 +4,8 @@ Input: rules, template, sizing, placement.  Output: a Layout (shapes, labels,
 the channel nets and the signal columns the router needs)."""
 from collections import defaultdict
 
+from .place import stack_pattern
+
 
 class Layout:
     def __init__(self, name):
@@ -33,8 +35,8 @@ def _array(lo, hi, size, space, enc):
     return [start + k * (size + space) for k in range(n)]
 
 
-Y_EN_MET3 = 8000      # tri-state: height of the met3 run carrying the enable to the footer bar
-Y_ENB_MET2 = 10000    # tri-state: height of the met2 run carrying the inverted enable to the header bar
+Y_EN_MET3 = 8000      # tri-state: height of the met3 run carrying the enable to the nfet enable bar
+Y_ENB_MET2 = 10000    # tri-state: height of the met2 run carrying the inverted enable to the pfet enable bar
 
 
 def draw_driver(r, t, sizing, placement, nets=None):
@@ -143,25 +145,28 @@ def draw_stages(r, t, L, sizing, stages, placement):
             L.rect("diff", X, py0, xr, py1)
         cols = [X + end + j * pitch for j in range(nf + 1)]
         gates = [c + pitch // 2 for c in cols[:-1]]
-        is_en = [stack and (j % 4 in (0, 3)) for j in range(nf)]
+        kinds, en_n, en_p = stack_pattern(nf, stack)
         split = role == "split"
         if split:
             yn, yp = split_bars(r, t)
         for j, g in enumerate(gates):
-            if is_en[j]:
-                L.rect("poly", g - Ln // 2, ny0 - 490, g + Ln // 2, ny1 + r("poly.8"))
-                L.rect("poly", g - Lp // 2, py0 - r("poly.8"), g + Lp // 2, py1 + 490)
-            elif split:
+            if split:
                 L.rect("poly", g - Ln // 2, ny0 - r("poly.8"), g + Ln // 2, yn)
                 L.rect("poly", g - Lp // 2, yp, g + Lp // 2, py1 + r("poly.8"))
-            else:
-                if has_n:
-                    L.rect("poly", g - Ln // 2, ny0 - r("poly.8"), g + Ln // 2, ybar)
-                if has_p:
-                    L.rect("poly", g - Lp // 2, ybar, g + Lp // 2, py1 + r("poly.8"))
+                continue
+            # an enable finger's gate runs to its enable bar (below the nfets /
+            # above the pfets), an output finger's to the channel gate bar
+            if en_n[j]:
+                L.rect("poly", g - Ln // 2, ny0 - 490, g + Ln // 2, ny1 + r("poly.8"))
+            elif has_n:
+                L.rect("poly", g - Ln // 2, ny0 - r("poly.8"), g + Ln // 2, ybar)
+            if en_p[j]:
+                L.rect("poly", g - Lp // 2, py0 - r("poly.8"), g + Lp // 2, py1 + 490)
+            elif has_p:
+                L.rect("poly", g - Lp // 2, ybar, g + Lp // 2, py1 + r("poly.8"))
         # channel gate bar and its contact at the first (source) column
         c0 = cols[0]
-        gl = [g for j, g in enumerate(gates) if not is_en[j]]
+        gl = [g for j, g in enumerate(gates) if not (en_n[j] and en_p[j])]
         Lb = max(Ln if has_n else 0, Lp if has_p else 0)
         if split:
             # two bars, each contacted at c0: the nfet gate (net_in) takes a via
@@ -197,7 +202,6 @@ def draw_stages(r, t, L, sizing, stages, placement):
             # the channel's li1 is free: an li1 strip over the gate bar, contacted at
             # every column position that does not cross the channel, so no gate sits
             # behind more than a few squares of poly
-            kinds = [("S", "X", "D", "X")[j % 4] if stack else ("S", "D")[j % 2] for j in range(nf + 1)]
             gstrap = strap and has_n and has_p and role in ("chain", "stack", "eninv", "fb") and len(gl) >= 2
             if gstrap:
                 bar_end = gl[-1] + Lb // 2
@@ -246,9 +250,10 @@ def draw_stages(r, t, L, sizing, stages, placement):
             # enable bars below the nfets / above the pfets, contacts left of the island
             xe = X - r("licon.14") - lic // 2 - 5
             ye_n, ye_p = ny0 - 415, py1 + 415
-            ge = [g for j, g in enumerate(gates) if is_en[j]]
-            L.rect("poly", xe, ny0 - 490, ge[-1] + Ln // 2, ny0 - 340)
-            L.rect("poly", xe, py1 + 340, ge[-1] + Lp // 2, py1 + 490)
+            ge_n = [g for j, g in enumerate(gates) if en_n[j]]
+            ge_p = [g for j, g in enumerate(gates) if en_p[j]]
+            L.rect("poly", xe, ny0 - 490, ge_n[-1] + Ln // 2, ny0 - 340)
+            L.rect("poly", xe, py1 + 340, ge_p[-1] + Lp // 2, py1 + 490)
             for yc in (ye_n, ye_p):
                 poly_contact(xe, yc)
                 L.rect("met1", xe - 160, yc - 145, xe + 160, yc + 145)
@@ -259,7 +264,7 @@ def draw_stages(r, t, L, sizing, stages, placement):
         # contact columns
         drains, xs = [], []
         for j, c in enumerate(cols):
-            kind = ("S", "X", "D", "X")[j % 4] if stack else ("S", "D")[j % 2]
+            kind = kinds[j]
             thin = not strap and kind == "D"
             nl, nm = contacts(c, ny0, ny1, not thin) if has_n else (None, None)
             pl_, pm = contacts(c, py0, py1, not thin) if has_p else (None, None)
@@ -338,7 +343,7 @@ def draw_stages(r, t, L, sizing, stages, placement):
             L.labels.append(("met1", (xs[0] + xs[-1]) // 2 // 5 * 5, (t2 + t3) // 2, "vddv"))
         for j, g in enumerate(gates):
             L.fingers.append(dict(stage=si, finger=j, gate_x=g, L_n=Ln, L_p=Lp, wn=wn, wp=wp,
-                                  enable=is_en[j]))
+                                  enable_n=en_n[j], enable_p=en_p[j]))
         # channel span of the stage output
         last = si == out_si and "bus_to" not in ls
         if role == "ncap":
@@ -503,9 +508,9 @@ def _route_feedback(r, t, L, e):
 def _route_enable(r, t, L, e):
     """Tri-state enable routes (fixed topology, one crossing resolved on met3):
     EN : its core-side met2 column rises to Y_EN_MET3, met3 runs right to the
-         enable contacts, met2 drops to the footer bar contact;
+         enable contacts, met2 drops to the nfet enable bar contact;
     ENB: from the enable inverter's channel bus, met2 up to Y_ENB_MET2, right to
-         the enable contacts, up to the header bar contact."""
+         the enable contacts, up to the pfet enable bar contact."""
     xe, c0, xv = e["xe"], e["c0"], e["xv"]
     v2, v2e = r("via2.1a"), r("via2.5")
     y3 = Y_EN_MET3

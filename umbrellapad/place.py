@@ -42,6 +42,30 @@ from . import InputError
 STACK_SHIFT = 300
 
 
+def stack_pattern(nf, stack=True):
+    """(kinds, en_n, en_p) of a stage of nf fingers: the contact-column kinds
+    ('S' rail, 'D' stage output, 'X' series node) and, per gate, whether the
+    nfet / pfet finger there is an enable finger.
+
+    Plain stage: columns S D S D ..., no enable fingers.  Stacked tri-state
+    output, per 4 fingers (columns S X D X S):
+      nfet row  S [out] X [en]  D [en]  X [out] S   enable nfet at PAD
+      pfet row  S [en]  X [out] D [out] X [en]  S   enable pfet at VDD
+    The enable nfet sits on the PAD side: while OE switches with the output
+    nfet held on (n3 high), the series node under it stays at VSS, so n3 is
+    not dragged through the output nfet's gate capacitance (with the enable
+    nfet at VSS that node fell from PAD's level and pulled n3 down by up to
+    131 mV, extracted).  The enable pfet stays at VDD: in Z with the output
+    pfet on, the series pair then leaks as a stack of two off devices; an
+    enable pfet at PAD leaks alone (2.7 uA into a 10 kohm pull at
+    ff_100C_1v95, 2.2x the stack's, past the enable bench's 1 % of VDD),
+    while the nfets' off leakage is negligible either way."""
+    if not stack:
+        return [("S", "D")[j % 2] for j in range(nf + 1)], [False] * nf, [False] * nf
+    return ([("S", "X", "D", "X")[j % 4] for j in range(nf + 1)],
+            [j % 4 in (1, 2) for j in range(nf)], [j % 4 in (0, 3) for j in range(nf)])
+
+
 STACK_CLEAR = 165 + 210 + 130   # gate bar half height + poly.2 + poly.8 end cap
 
 

@@ -15,7 +15,14 @@ import numpy as np
 class MeasureError(Exception):
     def __init__(self, cell, corner, vector, quantity, why):
         self.cell, self.corner, self.vector, self.quantity = cell, corner, vector, quantity
+        self.why = why
         super().__init__(f"{cell} at {corner}, vector {vector}: {quantity}: {why}")
+
+    def __reduce__(self):
+        # raised in a worker process: it must cross back to the parent whole (the
+        # default pickling calls __init__ with the message alone, which breaks the
+        # pool and loses cell, corner and vector)
+        return type(self), (self.cell, self.corner, self.vector, self.quantity, self.why)
 
 
 class Ctx:

@@ -251,12 +251,19 @@ after the check.
 | `umb_clamp_rc` | RC-triggered rail clamp (C-R timer, two inverters, 36 um nfet) | VDD, VSS |
 
 Tri-state output stage: every output finger is in series with an enable
-finger of the same width (nfet footer gated by OE, pfet header gated by OEB)
-through a virtual-rail node; output and enable devices are twice the
-vocabulary's INVU widths so each series pair drives like INVU. The enable bars
-run below the nfets and above the pfets; OE reaches the footer bar over met3,
-OEB the header bar over met2. `umbrellapad/tristate.py` checks, on the
-extracted netlist at tt and ss, that the output drives both levels when
+finger of the same width (nfet gated by OE, pfet gated by OEB) through a
+series node (vssv, vddv); output and enable devices are twice the
+vocabulary's INVU widths so each series pair drives like INVU. The enable
+nfet sits on the PAD side of the output nfet: while OE switches with n3 held
+high, vssv stays at VSS and n3 is not dragged through the output nfet's gate
+capacitance (with the enable nfet at VSS, vssv fell from PAD's level and
+pulled n3 down by 78-131 mV, past the 0.1 V shoot-through verdict at 4 of 8
+corners; now 27-41 mV). The enable pfet stays on the VDD side: in Z the pfet
+pair then leaks as a stack (an enable pfet at PAD leaks 2.7 uA alone at
+ff_100C_1v95, more than the enable bench's 1 % of VDD into 10 kohm). The
+enable bars run below the nfets and above the pfets; OE reaches the nfet
+enable bar over met3, OEB the pfet enable bar over met2.
+`umbrellapad/tristate.py` checks, on the extracted netlist at tt and ss, that the output drives both levels when
 enabled, floats (a 10 kohm pull to VDD/2 holds PAD within 50 mV of 0.9 V) when
 disabled, and that the output gate stays at its rail while OE switches, so the
 pull-up and pull-down are never on together. Its OE -> PAD arcs are
