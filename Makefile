@@ -39,7 +39,8 @@ proof: $(PY)
 datasheet: $(PY)
 	$(PY) -m umbrellapad.datasheet
 
-# our drivers beside the kit's clkbufs and gpiov2 (reports/kitref.md, build/kitref/)
+# our drivers beside the kit's clkbufs and gpiov2 (reports/kitref.md, build/kitref/);
+# reads the drivers' characterization (make char) at every corner
 .PHONY: kitref
 kitref: $(PY)
 	$(PY) -m umbrellapad.kitref

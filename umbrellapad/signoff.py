@@ -2,8 +2,9 @@
 
 Stages (each timed): build + check (Magic DRC, KLayout deck, LVS, extraction,
 post-layout benches, arrays, the 8-slice strip), parasitics (post-layout vs
-schematic, reports/parasitics.md), characterization (5 corners),
-the proof, the unit tests (views equal the regenerated ones, arc re-simulation,
+schematic, reports/parasitics.md), characterization (8 corners),
+the proof, the kit references (reduced: typical corner, gpiov2 at one load;
+tests/test_kitref.py reads it), the unit tests (views equal the regenerated ones, arc re-simulation,
 Verilog vs extraction, XOR against the kit, damaged copies, the pad ring, ...).
 Prints a summary (cell x check, damaged copy -> check that caught it, stage
 times) and exits non-zero on any failure."""
@@ -40,6 +41,7 @@ def main():
               stage("parasitics", ["umbrellapad.parasitics"]),
               stage("Liberty sanity", ["umbrellapad.char.sanity"]),
               stage("proof", ["umbrellapad.proof"]),
+              stage("kit references (reduced)", ["umbrellapad.kitref", "--ci"]),
               stage("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report",
                                            os.path.join(ROOT, "build", "reports", "mismatch_ci.md")]),
               stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"])]

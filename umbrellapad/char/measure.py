@@ -14,8 +14,13 @@ import numpy as np
 
 class MeasureError(Exception):
     def __init__(self, cell, corner, vector, quantity, why):
-        self.cell, self.corner, self.vector, self.quantity = cell, corner, vector, quantity
+        self.cell, self.corner, self.vector, self.quantity, self.why = cell, corner, vector, quantity, why
         super().__init__(f"{cell} at {corner}, vector {vector}: {quantity}: {why}")
+
+    def __reduce__(self):
+        # rebuilt from its fields: raised in a pool worker, it reaches the parent intact
+        # (the default pickling passes only the message and the pool breaks instead)
+        return (MeasureError, (self.cell, self.corner, self.vector, self.quantity, self.why))
 
 
 class Ctx:

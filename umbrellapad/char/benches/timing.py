@@ -58,8 +58,9 @@ def vectors(cell):
 
 def circuit(cell, corner, models, extra=(), ref=None):
     """The bench circuit of a slice (its R+C netlist), or of a reference
-    ref = (netlist path, subckt name, {pin: role}) with roles a / pad / vdd / vss
-    (the kit's cells and our hand CDLs in umbrellapad.kitref)."""
+    ref = (netlist path, subckt name, {pin: role}[, options line]) with roles
+    a / pad / vdd / vss (the kit's cells and our hand CDLs in umbrellapad.kitref;
+    the options line defaults to the pad drivers' step control)."""
     from ... import corners as C
     if ref is None:
         net = rc_netlist(cell)
@@ -68,9 +69,9 @@ def circuit(cell, corner, models, extra=(), ref=None):
         name = cell
         opts = grids.options_of(sz.kind)
     else:
-        net, name, m = ref
+        net, name, m = ref[:3]
         pins = pins_of(net, name)
-        opts = grids.OPTIONS["pad_out"]
+        opts = ref[3] if len(ref) > 3 else grids.OPTIONS["pad_out"]
     missing = [p for p in pins if p not in m]
     if missing:
         raise ValueError(f"{name}: bench has no node for pin(s) {missing}")

@@ -433,6 +433,15 @@ any error.
 - a second strip (`strip_io`: VSS, diode clamp, series resistor, the three new
   receivers, grounded-gate clamp, RC clamp, VDD) is DRC- and LVS-checked the
   same way.
+- the kit references, reduced (`python -m umbrellapad.kitref --ci`,
+  build/kitref/ci/): the kit's sky130_fd_sc_hd clkbuf_1..16 and our nine driver
+  CDLs in the characterization's timing bench at the typical corner, our
+  post-layout figures beside them, and sky130_fd_io gpiov2 at VDDIO 3.3 V into
+  100 x C_in(INV1) on the kit's full ngspice library (about 3 min on one core,
+  nearly all of it the gpiov2: 90 s to load the library, 90 s for its
+  transient; the clkbuf session takes 12 s beside it); tests/test_kitref.py reads
+  it. `make kitref` runs the whole comparison (every corner, gpiov2 at 3.3 and
+  1.8 V and three loads, the step-control re-runs) and rewrites reports/kitref.md.
 - the figures list (`python -m umbrellapad.figures`, reports/figures.md): every
   stated target with its measured value.
 
@@ -464,7 +473,8 @@ kit's OpenRCX table and a FastCap2 solve (about 5 min).
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md), `make kitref` (each driver beside sky130_fd_sc_hd clock
-buffers and sky130_fd_io gpiov2, reports/kitref.md), `make datasheet`
+buffers and sky130_fd_io gpiov2, reports/kitref.md; needs `make char` for the
+nine drivers at every corner), `make datasheet`
 (`cells/<slice>/<slice>_datasheet.md`, plots in build/datasheets),
 `python -m umbrellapad.speed` (session vs one process per run,
 reports/speed.md), `make views` (rewrite the committed views from build/).
