@@ -84,8 +84,9 @@ class FakeSession:
     PAD that follows OUT after `delay` with a linear edge of `edge` (or never
     rises: rise=False), so the bench's checks are exercised without the pad."""
 
-    def __init__(self, delay=1e-9, edge=0.5e-9, rise=True, low=0.0):
+    def __init__(self, delay=1e-9, edge=0.5e-9, rise=True, low=0.0, late=None, tail=0.0):
         self.delay, self.edge, self.rise, self.low = delay, edge, rise, low
+        self.late, self.tail = late, tail     # a 1 mA, 1 ns pulse `late` after each edge; a 1/t tail
         self.cmds, self.vio, self.tries = [], kitgpio.VDDIO_RUNS[0], 0
 
     def load(self, text, context=""):
@@ -107,7 +108,7 @@ class FakeSession:
 
     def tran(self, tstep, tstop, tmax=None, context=""):
         self.tries += 1
-        self.t = np.linspace(0, tstop, 4001)
+        self.t = np.linspace(0, tstop, 40001)
         pt, pv = zip(*self.pwl)
         self.out = np.interp(self.t, pt, pv)
         t1, t2 = self.pwl[1][0], self.pwl[3][0]
@@ -119,6 +120,14 @@ class FakeSession:
         self.pad = np.clip(up - dn, 0, v) + self.low
         # the rails deliver C dV/dt to the pad (one supply) and a little static current
         self.i = -1e-12 * np.gradient(self.pad, self.t) - 1e-6
+        for a in (a_r, a_f):
+            if self.late:
+                self.i -= np.where((self.t > a + self.late) & (self.t < a + self.late + 1e-9), 1e-3, 0.0)
+            self.i -= np.where(self.t > a + 1e-9, self.tail * 1e-9 / np.maximum(self.t - a, 1e-9), 0.0)
+
+    def op(self, context=""):
+        self.t = np.zeros(1)
+        self.i = np.full(1, -1e-6)
 
     def vec(self, name):
         if name == "time":
@@ -142,14 +151,29 @@ class GpioBenchChecks(unittest.TestCase):
         self.assertAlmostEqual(m["tplh"], 1e-9, delta=5e-12)
         self.assertAlmostEqual(m["tphl"], 1e-9, delta=5e-12)
         self.assertAlmostEqual(m["trise"], 0.4e-9, delta=5e-12)      # 10-90 % of a 0.5 ns linear edge
-        self.assertAlmostEqual(m["energy_r"], 1e-12 * 3.3 ** 2, delta=1e-14)   # C V^2, static removed
+        self.assertAlmostEqual(m["energy_r"], 1e-12 * 3.3 ** 2, delta=1e-14)   # C V^2, DC current removed
 
     def test_window_grows_until_pad_settles(self):
-        s = FakeSession(delay=13e-9)               # settles after the first 10 ns window
+        # PAD rises 1.3 W_FIRST after the input: not high at the end of the first window; in
+        # 2 W_FIRST it is, but its edge's energy falls in the second half; 4 W_FIRST holds both
+        s = FakeSession(delay=1.3 * kitgpio.W_FIRST)
+        m = self.run_fake(s)["v3.3_proof100"]
+        self.assertEqual(s.tries, 3)
+        self.assertAlmostEqual(m["W"], 4 * kitgpio.W_FIRST)
+        self.assertAlmostEqual(m["tplh"], 1.3 * kitgpio.W_FIRST, delta=20e-12)
+
+    def test_window_grows_until_energy_settles(self):
+        s = FakeSession(late=0.7 * kitgpio.W_FIRST)    # a supply pulse in the first window's second half
         m = self.run_fake(s)["v3.3_proof100"]
         self.assertEqual(s.tries, 2)
         self.assertAlmostEqual(m["W"], 2 * kitgpio.W_FIRST)
-        self.assertAlmostEqual(m["tplh"], 13e-9, delta=20e-12)
+        self.assertAlmostEqual(m["energy_r"], 1e-12 * 3.3 ** 2 + 1e-12 * 3.3, delta=2e-14)
+
+    def test_energy_never_settles_is_an_error(self):
+        with self.assertRaises(MeasureError) as e:
+            self.run_fake(FakeSession(tail=1e-3))       # 1/t: every doubling adds the same charge
+        self.assertIn("energy", str(e.exception))
+        self.assertIn("v3.3_proof100", str(e.exception))
 
     def test_never_settles_is_an_error(self):
         with self.assertRaises(MeasureError) as e:

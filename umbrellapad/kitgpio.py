@@ -4,7 +4,7 @@ for umbrellapad.kitref).
 The pad netlist (libs.ref/sky130_fd_io/spice, read where it lies) holds ESD and
 5 V-class devices the combined library does not model, so it runs on the kit's
 full ngspice library (libs.tech/ngspice/sky130.lib.spice, the corner's process
-section; about 35-90 s to load).  One libngspice session in a process of its
+section; 85-120 s to load on this machine).  One libngspice session in a process of its
 own: the pad is parsed once, loads and supplies change with `alter`, and every
 transient starts from its own operating point.
 
@@ -41,9 +41,15 @@ OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL}"
 # to it gives the same point in 9 s instead of 32 s (measured, typical corner).
 OP_OPTIONS = ".options noopiter gminsteps=0 srcsteps=0"
 SETTLE = 0.01                   # PAD within 1 % of VDDIO of its rail
+# The pad's supplies keep drawing after PAD has settled (VDDIO: about 0.6 mA for
+# some 6 ns after the falling edge, then a tail of microamps over tens of ns
+# against a DC current of nanoamps, typical corner): an edge's energy counts the
+# charge over the window, and the window is accepted when its second half adds
+# at most ENERGY_SETTLE to each edge's energy.
+ENERGY_SETTLE = 0.02
 TMAX_DIV = 25                   # step cap: W / TMAX_DIV
 MAX_TRIES = 4
-W_FIRST = 10e-9                 # first window of a supply; then from the last vector's settling
+W_FIRST = 20e-9                 # first window of a supply; a heavier load starts from the last one
 T1 = 0.5e-9                     # rising input starts here
 
 GPIO_TIES = {
@@ -99,8 +105,18 @@ def set_supply(sess, vio):
         sess.cmd(f"alter {s} dc = {vio:.6g}")
 
 
-def run_vector(sess, corner, ctx, vio, c, W, fine_tmax=None):
-    """Rise then fall of PAD in windows of W; returns (measures, settled)."""
+def dc_currents(sess, ctx, level):
+    """{supply: DC current drawn (A)} with OUT held at `level` (operating point)."""
+    sess.cmd(f"alter @vout[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
+    sess.op(ctx.vector)
+    out = {s: ctx.finite(f"idc_{s}", -float(sess.vec(f"{s}#branch")[0])) for s, _, _ in SUPPLIES}
+    sess.clear()
+    return out
+
+
+def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=True):
+    """Rise then fall of PAD in windows of W; returns (measures, settled).
+    dc = {"lo": {supply: A}, "hi": {...}}: the DC currents with OUT low / high."""
     t1, ramp = T1, PROOF_TR / 0.8
     t2, tstop = t1 + W, t1 + 2 * W
     sess.cmd("alter @vout[pwl] = [ " + " ".join(f"{t:.12g} {v:.12g}" for t, v in (
@@ -118,7 +134,7 @@ def run_vector(sess, corner, ctx, vio, c, W, fine_tmax=None):
     if abs(v1) > tol:
         ctx.fail("v_before", f"PAD at {v1:.4g} V before the rising input (not within {SETTLE:.0%} of 0)")
     if abs(v2 - vio) > tol or abs(v3) > tol:
-        return dict(v_high=v2, v_end=v3), False
+        return dict(v_high=v2, v_end=v3, why="PAD"), False
     h = vio / 2
     a_r = cross(ctx, "out_rise", t, vo, VCCD / 2, "rise", t1)
     a_f = cross(ctx, "out_fall", t, vo, VCCD / 2, "fall", t2)
@@ -130,19 +146,26 @@ def run_vector(sess, corner, ctx, vio, c, W, fine_tmax=None):
     f10 = cross(ctx, "tfall", t, vp, 0.1 * vio, "fall", f90, tstop)
     m["trise"], m["tfall"] = r90 - r10, f10 - f90
     levels = {s: (vio if lvl == "vio" else lvl) for s, _, lvl in SUPPLIES}
-    for e, (a, b) in (("r", (t1, t2)), ("f", (t2, tstop))):
+    for e, (a, b), state in (("r", (t1, t2), "hi"), ("f", (t2, tstop), "lo")):
         m[f"ipk_vdd_{e}"] = peak(ctx, f"ipk_vdd_{e}", t, cur["vvddio"], a, b, -1.0)
         m[f"ipk_vss_{e}"] = peak(ctx, f"ipk_vss_{e}", t, iss, a, b, 1.0)
-        # charge drawn from each positive supply during the window, less its static
-        # current (mean over the window's last tenth, where PAD has settled) x W
-        etot = 0.0
+        # energy of the edge: charge drawn from each positive supply over the window
+        # above its DC current in the state the edge leads to, x its voltage; the
+        # same over the window's first half tells whether the edge has died out
+        full = half = 0.0
         for s, lvl in levels.items():
             q = -integ(ctx, f"q_{s}_{e}", t, cur[s], a, b)
-            ist = -integ(ctx, f"istatic_{s}_{e}", t, cur[s], b - W / 10, b) / (W / 10)
-            m[f"q_{s}_{e}"], m[f"istatic_{s}_{e}"] = q, ist
-            etot += (q - ist * W) * lvl
-        m[f"energy_{e}"] = etot
-        m[f"energy_io_{e}"] = (m[f"q_vvddio_{e}"] - m[f"istatic_vvddio_{e}"] * W) * vio
+            qh = -integ(ctx, f"q_{s}_{e}", t, cur[s], a, a + W / 2)
+            m[f"q_{s}_{e}"] = q
+            full += (q - dc[state][s] * W) * lvl
+            half += (qh - dc[state][s] * W / 2) * lvl
+            if s == "vvddio":
+                m[f"energy_io_{e}"] = (q - dc[state][s] * W) * lvl
+        m[f"energy_{e}"], m[f"energy_half_{e}"] = full, half
+    if energy_settle:
+        late = max(abs(m[f"energy_{e}"] - m[f"energy_half_{e}"]) / abs(m[f"energy_{e}"]) for e in "rf")
+        if late > ENERGY_SETTLE:
+            return dict(late=late, why="energy"), False
     for e, (a, b, rail) in (("r", (a_r, t2, vio)), ("f", (a_f, tstop, 0.0))):
         i0, i1 = t.searchsorted(a), t.searchsorted(b)
         off = np.nonzero(np.abs(vp[i0:i1] - rail) > tol)[0]
@@ -174,24 +197,34 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
     out = {}
     k, total = 0, len(vios) * len(loads)
     try:
+        dcs = {}
         for vio in vios:
             set_supply(sess, vio)
-            prev = None
+            ctx = Ctx(GPIO, corner.name, f"v{vio:g}_dc")
+            dcs[vio] = dc = {"lo": dc_currents(sess, ctx, 0.0), "hi": dc_currents(sess, ctx, VCCD)}
+            out[f"v{vio:g}_dc"] = dc
+            W = W_FIRST
             for n in loads:
                 k += 1
                 tb = time.time()
                 ctx = Ctx(GPIO, corner.name, tag(vio, n))
-                W = W_FIRST if prev is None else max(2e-9, 3.0 * max(prev["settle_r"], prev["settle_f"]))
                 for _ in range(MAX_TRIES):
-                    m, ok = run_vector(sess, corner, ctx, vio, cin * n, W)
+                    m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, dc)
                     if ok:
                         break
+                    log(f"[kitref gpiov2] {tag(vio, n)}: not settled in a {W * 1e9:.3g} ns window "
+                        + (f"(PAD {m['v_high']:.4g} V high, {m['v_end']:.4g} V end)" if m["why"] == "PAD" else
+                           f"(the window's second half adds {m['late']:.1%} to an edge's energy)")
+                        + ": doubled")
                     W *= 2
                 else:
-                    ctx.fail("settle", f"PAD not within {SETTLE:.0%} of its rail after a {W / 2 * 1e9:.3g} ns "
-                             f"window (high {m['v_high']:.4g} V, end {m['v_end']:.4g} V)")
+                    ctx.fail("settle", f"not settled after a {W / 2 * 1e9:.3g} ns window: " +
+                             (f"PAD not within {SETTLE:.0%} of its rail (high {m['v_high']:.4g} V, end "
+                              f"{m['v_end']:.4g} V)" if m["why"] == "PAD" else
+                              f"the window's second half adds {m['late']:.1%} to an edge's energy "
+                              f"(at most {ENERGY_SETTLE:.0%})"))
                 m.update(vio=vio, n=n, c=cin * n)
-                out[tag(vio, n)] = prev = m
+                out[tag(vio, n)] = m          # the next (heavier) load starts from this window
                 log(f"[kitref gpiov2 {k}/{total}] {tag(vio, n)}: W {W * 1e9:.3g} ns, {m['npts']} points, "
                     f"{time.time() - tb:.1f} s (elapsed {time.time() - t0:.1f} s)")
         if accuracy:
@@ -204,7 +237,8 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
             W = min(ref["W"], 1.5 * max(ref["settle_r"], ref["settle_f"]) + PROOF_TR / 0.8)
             tb = time.time()
             ctx = Ctx(GPIO, corner.name, tag(vio, n) + " (fine step)")
-            m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, fine_tmax=tmax)
+            # the energy is not compared (the window is shorter): delays, transitions, peaks
+            m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, dcs[vio], fine_tmax=tmax, energy_settle=False)
             if not ok:
                 ctx.fail("settle", f"fine-step run did not settle in its {W * 1e9:.3g} ns window")
             out["accuracy"] = dict(vector=tag(vio, n), tmax=tmax, fine=m, seconds=time.time() - tb)
@@ -213,14 +247,6 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
     finally:
         sess.unload()
     return out
-
-
-def deviation(ref, fine):
-    """Largest relative deviation of the run from its fine-step re-run, per group."""
-    d = lambda k: abs(ref[k] / fine[k] - 1.0)          # noqa: E731
-    return dict(delay=max(d("tplh"), d("tphl")), transition=max(d("trise"), d("tfall")),
-                peak=max(d(f"ipk_{r}_{e}") for r in ("vdd", "vss") for e in ("r", "f")),
-                energy=max(d("energy_r"), d("energy_f")))
 
 
 def session(corner, cin, loads, vios=VDDIO_RUNS, accuracy=None):

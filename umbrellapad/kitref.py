@@ -227,7 +227,7 @@ def build_rows(corner, kb, post, kit, ours_facts, loads=PROOF_LOADS):
 def gpio_rows(gpio, cin, gfacts, corner=C.TYPICAL):
     rows = []
     for tag, m in gpio.items():
-        if tag == "accuracy":
+        if tag == "accuracy" or tag.endswith("_dc"):
             continue
         rows.append(row(f"kit gpiov2 (VDDIO {m['vio']:g} V)", GPIO, corner.name, m["vio"], m["n"],
                         cin * m["n"], gfacts, G.figures(m)))
@@ -335,20 +335,23 @@ def write_report(rows, meta):
           "IN_H, TIE_*) float. The pad load is not inverters (their 1.8 V gates would see a "
           f"{G.VDDIO_RUNS[0]:g} V swing) but a capacitor N x C_in(INV1) on PAD. Delays from OUT at 0.9 V to "
           "PAD at VDDIO/2; transitions 10-90 % of VDDIO; peak over the VDDIO and VSSIO rails; energy "
-          "summed over every positive supply (VDDIO, VDDIO_Q, VDDA, VSWITCH, VCCD, VCCHIB), each less its "
-          "static current (mean over the last tenth of the window) x W. Also run with every VDDIO-side "
+          "summed over every positive supply (VDDIO, VDDIO_Q, VDDA, VSWITCH, VCCD, VCCHIB): the charge "
+          "each delivers over the edge's window above its DC current (operating point with OUT held "
+          "in the state the edge leads to) x its voltage. Also run with every VDDIO-side "
           f"supply at {G.VDDIO_RUNS[1]:g} V, the swing of our drivers.",
           "",
           f"Steps as the characterization: `{G.OPTIONS}` (the pad drivers' setting), the step capped only "
           f"at W/{G.TMAX_DIV}; each vector's window W is doubled until PAD is within {G.SETTLE * 100:g} % of its "
-          "rail before the rising input, at the end of the high half and at the end (else the run stops "
-          "with an error naming the vector)."
+          "rail before the rising input, at the end of the high half and at the end, and the window's "
+          f"second half adds at most {G.ENERGY_SETTLE * 100:g} % to each edge's energy (the pad keeps "
+          "drawing from VDDIO after PAD has settled: " + meta["gpio_tail"] + "); else the run stops "
+          "with an error naming the vector."
           + (f" Step-control check, VDDIO {ga['vio']:g} V N = {ga['n']}: delay {pct(ga['dev']['delay'])}, "
-             f"transition {pct(ga['dev']['transition'])}, peak {pct(ga['dev']['peak'])}, energy "
-             f"{pct(ga['dev']['energy'])} from a re-run with the step capped at {ga['tmax'] * 1e12:.2g} ps "
-             f"(a tenth of the step taken on the edges; window {ga['fine_W'] * 1e9:.2g} ns, the edges and "
-             f"their settling, against {ga['W'] * 1e9:.2g} ns; {ga['fine_points']} points against "
-             f"{ga['points']}, {ga['seconds']:.0f} s)."
+             f"transition {pct(ga['dev']['transition'])}, peak {pct(ga['dev']['peak'])} from a re-run with "
+             f"the step capped at {ga['tmax'] * 1e12:.2g} ps (a tenth of the step taken on the edges; window "
+             f"{ga['fine_W'] * 1e9:.2g} ns, the edges and PAD's settling, against {ga['W'] * 1e9:.2g} ns, so "
+             f"the energy is not compared; {ga['fine_points']} points against {ga['points']}, "
+             f"{ga['seconds']:.0f} s)."
              if ga else ""), ""]
     L += ["## Area", "",
           "| cell | cell area (um^2) | gate area W*L (um^2) | output stage Wn / Wp (um) | nearest clkbuf by drive |",
@@ -474,7 +477,6 @@ def run(corners, gpio_loads, gpio_vios, out, report, accuracy=True):
         a = gpio["accuracy"]
         ref = gpio[a["vector"]]
         dev = check_accuracy(GPIO, T.name, ref, a["fine"])
-        dev["energy"] = G.deviation(ref, a["fine"])["energy"]
         acc_out["gpio"] = dict(vio=ref["vio"], n=ref["n"], dev=dev, tmax=a["tmax"],
                                points=ref["npts"], fine_points=a["fine"]["npts"], fine_W=a["fine"]["W"],
                                W=ref["W"], seconds=a["seconds"])
@@ -486,7 +488,16 @@ def run(corners, gpio_loads, gpio_vios, out, report, accuracy=True):
     write_json(dict(corners=[c.name for c in corners], cin=cin, accuracy=acc_out, gpio=gpio,
                     clkbuf={c: {k: v for k, v in r.items() if k != "accuracy"} for c, r in kb.items()}),
                os.path.join(out, "kitref.json"))
+    tail = "not run"
+    if gpio:
+        vio, n = gpio_vios[0], (100 if 100 in gpio_loads else gpio_loads[0])
+        m, dc = gpio[G.tag(vio, n)], gpio[f"v{vio:g}_dc"]
+        tail = (f"VDDIO {vio:g} V, N = {n}: the falling edge's energy is {m['energy_half_f'] * 1e12:.2f} pJ "
+                f"over the window's first {m['W'] / 2 * 1e9:.3g} ns and {m['energy_f'] * 1e12:.2f} pJ over "
+                f"{m['W'] * 1e9:.3g} ns; the DC current from VDDIO is {dc['lo']['vvddio'] * 1e9:.2g} nA "
+                f"with PAD low, {dc['hi']['vvddio'] * 1e9:.2g} nA with PAD high")
     meta = dict(corners=[c.name for c in corners], cin=cin, near=near, gpio_wh=gwh, accuracy=acc_out,
+                gpio_tail=tail,
                 runtime=time.time() - t0, t_kb=sum(t_kb.values()), t_gpio=t_gpio[0])
     if report:
         write_report(rows, meta)

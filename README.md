@@ -438,10 +438,11 @@ any error.
   CDLs in the characterization's timing bench at the typical corner, our
   post-layout figures beside them, and sky130_fd_io gpiov2 at VDDIO 3.3 V into
   100 x C_in(INV1) on the kit's full ngspice library (about 3 min on one core,
-  nearly all of it the gpiov2: 90 s to load the library, 90 s for its
-  transient; the clkbuf session takes 12 s beside it); tests/test_kitref.py reads
-  it. `make kitref` runs the whole comparison (every corner, gpiov2 at 3.3 and
-  1.8 V and three loads, the step-control re-runs) and rewrites reports/kitref.md.
+  nearly all of it the gpiov2: 85-120 s to load the library, two operating
+  points of 9 s, about 55 s for its transient; the clkbuf session, 12 s, runs
+  beside it); tests/test_kitref.py (4 s) reads it. `make kitref` runs the whole
+  comparison (every corner, gpiov2 at 3.3 and 1.8 V and three loads, the
+  step-control re-runs; about 17 min) and rewrites reports/kitref.md.
 - the figures list (`python -m umbrellapad.figures`, reports/figures.md): every
   stated target with its measured value.
 
