@@ -17,8 +17,8 @@ module umb_drv_tsf_x1 (
 );
     bufif1 (PAD, A, OE);
     specify
-        (A => PAD) = (0.2629, 0.5274);
-        (OE => PAD) = (0.627, 0.2251, 0.04009, 0.627, 0.596, 0.2251);
+        (A => PAD) = (0.2694, 0.5299);
+        (OE => PAD) = (0.628, 0.2159, 0.02446, 0.628, 0.5971, 0.2159);
     endspecify
 endmodule
 `endcelldefine

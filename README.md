@@ -263,25 +263,28 @@ pair then leaks as a stack (an enable pfet at PAD leaks 2.7 uA alone at
 ff_100C_1v95, more than the enable bench's 1 % of VDD into 10 kohm). The
 enable bars run below the nfets and above the pfets; OE reaches the nfet
 enable bar over met3, OEB the pfet enable bar over met2.
-`umbrellapad/tristate.py` checks, on the extracted netlist at tt and ss, that the output drives both levels when
+`umbrellapad/char/benches/tristate.py` checks, on the extracted netlist at every corner, that the output drives both levels when
 enabled, floats (a 10 kohm pull to VDD/2 holds PAD within 50 mV of 0.9 V) when
 disabled, and that the output gate stays at its rail while OE switches, so the
 pull-up and pull-down are never on together. Its OE -> PAD arcs are
-characterized on the Liberty grid (OE transition x load, five corners,
-`tristate.enable_deck`): `three_state_enable` from Z (PAD held at the opposite
-rail by a 10 kohm pull) to PAD 50 %, with its 10-90 % transition, and
-`three_state_disable` from OE 50 % until PAD has moved 10 % of VDD toward that
-pull (this includes the pull's RC with the load; a Z state has no crossing of
-its own). The Verilog model carries the same arcs at 0.1 ns / 0.3 pF.
+characterized on their own grid (OE transition 0.05 / 0.3 / 1.5 ns x load 5 fF,
+0.3, 3, 25 pF, every corner): `three_state_enable` from Z (PAD held at the
+opposite rail by a 10 kohm pull) to PAD 50 %, with its 10-90 % transition, and
+`three_state_disable` as a property of the driver, not of a test load: PAD held
+at VDD/2 by an ideal source, from OE 50 % until the driver's PAD current has
+fallen to 10 % of its enabled value, its transition that current's fall from
+90 % to 10 % (indexed by the OE transition only).  At a slow OE edge an OE arc
+can be negative (the enable devices switch before OE's midpoint).  The Verilog
+model carries the same arcs at 0.3 ns / 0.3 pF.
 
 Rail clamp: a pfet capacitor from VDD and a long-L nfet resistor (gate on VDD)
 to VSS form the trigger node; two inverters drive a 36 um nfet across the
-rails. `umbrellapad/clamp.py` checks on the extracted netlist that it stays off
+rails. `umbrellapad/char/benches/clamp.py` checks on the extracted netlist that it stays off
 under a 100 us VDD ramp, turns on under a 1 ns ramp, and reports its leakage at
-1.8 V at five corners (reports/clamp.md). No ESD rating is claimed.
+VDD at every corner (reports/clamp.md). No ESD rating is claimed.
 
-Receivers (`umbrellapad/receiver.py`, reports/receivers.md): on the extracted
-netlist at five corners, a 10 us triangle at PAD gives the rising and falling
+Receivers (`umbrellapad/char/benches/receiver.py`, reports/receivers.md): on the extracted
+netlist at every corner, a 10 us triangle at PAD gives the rising and falling
 input thresholds (PAD voltage when Y crosses VDD/2) and the hysteresis; the DC
 current at PAD held at each rail gives the pull current; a second instance with
 only 1 pF on PAD shows where a floating pad settles. The Schmitt receiver's
@@ -289,15 +292,16 @@ hysteresis comes from a weak feedback inverter from Y back to the first stage's
 output (a ratioed latch the pad overdrives; its drains join n1 over met3). The
 pull option is chosen by the slice placed: `umb_rx` (none), `umb_rx_pu`
 (pull-up), `umb_rx_pd` (pull-down); the Verilog models carry `pullup` /
-`pulldown` on PAD. Verdicts: thresholds inside 10-90 % of VDD, at least 180 mV
-of hysteresis for the Schmitt receiver and under 20 mV for the others, pull
+`pulldown` on PAD. Verdicts: thresholds inside 10-90 % of VDD, at least 10 % of
+VDD of hysteresis for the Schmitt receiver and under 20 mV for the others, pull
 currents between 1 and 100 uA, and a floating pad pulled to its rail in 2 us.
 
-Pad clamps and the series resistor (`umbrellapad/clamp.py`, reports/clamp.md,
-kit's full ngspice library for the diodes and the resistor): leakage at PAD =
-0 V and 1.8 V, the current 1 V beyond each rail, a slow PAD ramp (0 -> 1.8 V in
-100 us: stays off) and a fast step through 50 ohm (0 -> 3.3 V in 1 ns, then
--> -1.5 V: the clamped side draws over 1 mA). The series stage's resistance is
+Pad clamps and the series resistor (`umbrellapad/char/benches/clamp.py`,
+reports/clamp.md; the combined library's resistor models and the kit's 05v5
+diode models): leakage at PAD = 0 V and VDD, the current 1 V beyond each rail,
+a slow PAD ramp (0 -> VDD in 100 us: stays off), a fast step through 50 ohm
+(0 -> VDD + 1.5 V in 1 ns, then -> -1.5 V: the clamped side draws over 1 mA)
+and PAD's small-signal capacitance at VDD/2. The series stage's resistance is
 measured (within 0.5-2x of its drawn squares x 48.2 ohm/sq) and its PADI
 undershoot must stay at least 0.2 V above PAD's. Magic writes diode area and
 perimeter x 1e12 / x 1e6 (what LVS compares with the CDL); the simulation

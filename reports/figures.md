@@ -5,17 +5,85 @@ each figure (build/figures/<group>.json).  Every target the library states is a 
 measured value.  A row not met is the only thing that may miss its target without failing the
 run; `make release` refuses while any row is not met.
 
-Rows: 2; not met: **1**.
+Rows: 49; not met: **22**.
 
 ## Not met
 
 | group | figure | target | measured | worst case |
 |---|---|---|---|---|
-| g | another | <= 1 | 1.7 | x1 tt |
+| hv | 3.3 V receivers: input thresholds inside the LVCMOS 3.3 V input levels (VIL 0.8 V, VIH 2.0 V) | 0.8 V < Vt < 2.0 V at every corner | 0.674-0.994 V at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | umb_hv_rx sf_025C_1v80_3v30 |
+| hv | 3.3 V receiver: Liberty PAD-transition range (50 % delay positive; the 1.8 V receivers' tables reach 4 ns) | PAD transitions to 4 ns | to 0.5 ns: the receiver switches at 0.67-0.99 V, so on slower PAD edges Y rises before PAD's 50 % point; lowest tpLH -0.007 ns at 1 ns, -0.709 ns at 4 ns at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | umb_hv_rx ff_n40C_1v95_3v60 (1 ns), umb_hv_rx ff_n40C_1v95_3v60 (4 ns) |
+| mismatch | fast-edge delay 3 sigma / mean under local mismatch (25 samples per driver, worst driver and edge) | <= 5% | 6.43% | umb_drv_sym_x1 tplh tt_025C_1v80 |
+| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +25.5 %; tt tphl +22.5 %; ss tplh +22.7 %; ss tphl +20.8 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +32.5 %; tt tphl +23.2 %; ss tplh +27.6 %; ss tphl +21.2 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +36.8 %; tt tphl +24.7 %; ss tplh +30.7 %; ss tphl +22.3 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +23.0 %; tt tphl +26.6 %; ss tplh +20.8 %; ss tphl +24.3 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +24.2 %; tt tphl +28.8 %; ss tplh +21.4 %; ss tphl +26.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.7 %; tt tphl +37.5 %; ss tplh +23.1 %; ss tphl +33.2 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.9 %; tt tphl +25.2 %; ss tplh +24.1 %; ss tphl +22.9 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +30.8 %; tt tphl +27.0 %; ss tplh +26.2 %; ss tphl +24.3 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +34.9 %; tt tphl +36.9 %; ss tplh +29.1 %; ss tphl +32.5 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.4 %; tt tphl +26.2 %; ss tplh +24.6 %; ss tphl +24.1 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.0 %; tt tphl +13.4 %; ss tplh +11.2 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.0 %; tt tphl +16.9 %; ss tplh +12.8 %; ss tphl +14.8 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.065 | tt_025C_1v80 M=1000: schematic 0.945, post-layout 0.880 |
+| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.045 | tt_025C_1v80 M=1000: schematic 1.009, post-layout 0.965 |
+| parasitics | umb_drv_sf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.37 (2.62 fF / 1.11 fF) |  |
+| parasitics | umb_drv_tsf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.39 (2.65 fF / 1.11 fF) |  |
+| proof | slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.656 | sr_x4 ss_n40C_1v60 N=10 |
 
 ## All figures
 
 | group | figure | target | measured | worst case | met |
 |---|---|---|---|---|---|
-| g | a thing | <= 1 | 0.5 |  | yes |
-| g | another | <= 1 | 1.7 | x1 tt | **no** |
+| arccheck | one arc per timing slice re-simulated between grid points, tt_025C_1v80 | within 10% of the table | 30/30 arcs within |  | yes |
+| benches | receiver verdict (thresholds in 10-90 % of VDD, hysteresis, pulls) | every cell, every corner | 32/32 hold |  | yes |
+| benches | pad clamp / series stage verdict (leakage, off slow, on beyond the rails, R, PADI) | every cell, every corner | 24/24 hold |  | yes |
+| benches | rail clamp verdict (off under the slow ramp, on under the fast ramp, leakage) | every cell, every corner | 8/8 hold |  | yes |
+| benches | tri-state verdict (drives both levels, Z, no shoot-through) | every cell, every corner | 8/8 hold |  | yes |
+| hv | 3.3 V drivers: PAD follows A with the full I/O swing at 5, 10 and 25 pF (post-extraction) | every corner and load | 45 of 45 corner x load points at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
+| hv | 3.3 V level-shifting receivers: Y follows PAD with the core swing behind 10/100/1000 core inverters; thresholds inside 10-90 % of VDDIO | every corner | thresholds 20.4-30.1 % of VDDIO at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
+| hv | 3.3 V receivers: input thresholds inside the LVCMOS 3.3 V input levels (VIL 0.8 V, VIH 2.0 V) | 0.8 V < Vt < 2.0 V at every corner | 0.674-0.994 V at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | umb_hv_rx sf_025C_1v80_3v30 | **no** |
+| hv | 3.3 V receiver: Liberty PAD-transition range (50 % delay positive; the 1.8 V receivers' tables reach 4 ns) | PAD transitions to 4 ns | to 0.5 ns: the receiver switches at 0.67-0.99 V, so on slower PAD edges Y rises before PAD's 50 % point; lowest tpLH -0.007 ns at 1 ns, -0.709 ns at 4 ns at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | umb_hv_rx ff_n40C_1v95_3v60 (1 ns), umb_hv_rx ff_n40C_1v95_3v60 (4 ns) | **no** |
+| hv | umb_hv_drv_sf_x1: slow-edge (fall) peak supply current / symmetric driver's | < 1 at every corner and load | worst 0.541 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | sf_025C_1v80_3v30 5pF | yes |
+| hv | umb_hv_drv_sf_x1: fast-edge (rise) delay / symmetric driver's | <= 1 at every corner and load | worst 0.938 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ss_100C_1v60_3v00 25pF | yes |
+| hv | umb_hv_drv_sr_x1: slow-edge (rise) peak supply current / symmetric driver's | < 1 at every corner and load | worst 0.696 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ff_n40C_1v95_3v60 25pF | yes |
+| hv | umb_hv_drv_sr_x1: fast-edge (fall) delay / symmetric driver's | <= 1 at every corner and load | worst 0.993 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ff_n40C_1v95_3v60 25pF | yes |
+| mismatch | fast-edge delay 3 sigma / mean under local mismatch (25 samples per driver, worst driver and edge) | <= 5% | 6.43% | umb_drv_sym_x1 tplh tt_025C_1v80 | **no** |
+| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +25.5 %; tt tphl +22.5 %; ss tplh +22.7 %; ss tphl +20.8 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +32.5 %; tt tphl +23.2 %; ss tplh +27.6 %; ss tphl +21.2 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +36.8 %; tt tphl +24.7 %; ss tplh +30.7 %; ss tphl +22.3 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +23.0 %; tt tphl +26.6 %; ss tplh +20.8 %; ss tphl +24.3 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +24.2 %; tt tphl +28.8 %; ss tplh +21.4 %; ss tphl +26.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.7 %; tt tphl +37.5 %; ss tplh +23.1 %; ss tphl +33.2 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.9 %; tt tphl +25.2 %; ss tplh +24.1 %; ss tphl +22.9 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +30.8 %; tt tphl +27.0 %; ss tplh +26.2 %; ss tphl +24.3 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +34.9 %; tt tphl +36.9 %; ss tplh +29.1 %; ss tphl +32.5 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.4 %; tt tphl +26.2 %; ss tplh +24.6 %; ss tphl +24.1 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.0 %; tt tphl +13.4 %; ss tplh +11.2 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.0 %; tt tphl +16.9 %; ss tplh +12.8 %; ss tphl +14.8 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.065 | tt_025C_1v80 M=1000: schematic 0.945, post-layout 0.880 | **no** |
+| parasitics | umb_drv_sf_x2: fast-edge (tplh) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst -0.019 | tt_025C_1v80 M=1000: schematic 0.896, post-layout 0.877 | yes |
+| parasitics | umb_drv_sf_x4: fast-edge (tplh) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst +0.011 | tt_025C_1v80 M=100: schematic 0.797, post-layout 0.808 | yes |
+| parasitics | umb_drv_sr_x1: fast-edge (tphl) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst +0.012 | ss_100C_1v60 M=10: schematic 0.787, post-layout 0.799 | yes |
+| parasitics | umb_drv_sr_x2: fast-edge (tphl) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst +0.013 | tt_025C_1v80 M=10: schematic 0.768, post-layout 0.780 | yes |
+| parasitics | umb_drv_sr_x4: fast-edge (tphl) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst +0.005 | ss_100C_1v60 M=10: schematic 0.760, post-layout 0.765 | yes |
+| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.045 | tt_025C_1v80 M=1000: schematic 1.009, post-layout 0.965 | **no** |
+| parasitics | umb_drv_sf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.37 (2.62 fF / 1.11 fF) |  | **no** |
+| parasitics | umb_drv_sf_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.69 (3.78 fF / 2.24 fF) |  | yes |
+| parasitics | umb_drv_sf_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.37 (6.11 fF / 4.46 fF) |  | yes |
+| parasitics | umb_drv_sr_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.78 (3.57 fF / 2.00 fF) |  | yes |
+| parasitics | umb_drv_sr_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.61 (4.11 fF / 2.55 fF) |  | yes |
+| parasitics | umb_drv_sr_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.33 (6.72 fF / 5.06 fF) |  | yes |
+| parasitics | umb_drv_sym_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.95 (3.14 fF / 1.61 fF) |  | yes |
+| parasitics | umb_drv_sym_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.49 (4.76 fF / 3.19 fF) |  | yes |
+| parasitics | umb_drv_sym_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.27 (8.04 fF / 6.33 fF) |  | yes |
+| parasitics | umb_drv_tsf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.39 (2.65 fF / 1.11 fF) |  | **no** |
+| proof | asymmetric driver's slow-edge peak below the symmetric's (every corner, drive, load) | all cases | 144/144 cases | ratio 0.656 at sr_x4 ss_n40C_1v60 N=10 | yes |
+| proof | asymmetric driver's fast-edge delay no worse than the symmetric's (every corner, drive, load) | all cases | 144/144 cases | ratio 0.911 at sr_x1 fs_025C_1v80 N=1000 | yes |
+| proof | slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.656 | sr_x4 ss_n40C_1v60 N=10 | **no** |
+| proof | fast-edge delay ratio asym/sym at M <= 100, worst over corner x drive | <= 0.85 | 0.824 | sr_x1 ff_n40C_1v95 N=100 | yes |
