@@ -145,22 +145,50 @@ proc umb_io_terminals {} {
       set pins PAD
     }
     foreach p $pins {
-      # a supply net has no die pin of its own: make one (named as the net), so
-      # place_io_terminals puts it on the bond pad
-      set net [[$i findITerm $p] getNet]
+      # a supply net has no die pin of its own: make one (named as the net)
+      set it [$i findITerm $p]
+      set net [$it getNet]
       if {$net ne "NULL" && [llength [$net getBTerms]] == 0} {
         set bt [odb::dbBTerm_create $net [$net getName]]
         $bt setIoType INOUT
         $bt setSigType [$net getSigType]
       }
-      place_io_terminals [$i getName]/$p
+      if {$p eq "PAD"} {
+        place_io_terminals [$i getName]/$p
+      } else {
+        # a supply pad's pin is a power pin of its Liberty cell, which
+        # place_io_terminals passes over: its die pin is drawn on the pad's own
+        # top-metal shape (the bond pad plate), as place_io_terminals does for PAD
+        umb_supply_terminal $i $it
+      }
     }
   }
 }
 
-# where the corner cell's met3 straps lie, as distances from the die edge (um):
-# the corner is drawn at the south-west die corner, so its pins' lower-left x is
-# that distance (each strap is an L from (d0, d0))
+proc umb_supply_terminal {inst iterm} {
+  set net [$iterm getNet]
+  set bt [lindex [$net getBTerms] 0]
+  set top ""
+  set box ""
+  foreach g [$iterm getGeometries] {
+    lassign $g layer rect
+    if {$top eq "" || [$layer getRoutingLevel] > [$top getRoutingLevel]} {
+      set top $layer
+      set box $rect
+    } elseif {[$layer getRoutingLevel] == [$top getRoutingLevel]} {
+      if {[$rect area] > [$box area]} { set box $rect }
+    }
+  }
+  if {$top eq ""} { error "umb_supply_terminal: [$inst getName]/[[$iterm getMTerm] getName] has no shape" }
+  set bp [odb::dbBPin_create $bt]
+  odb::dbBox_create $bp $top [$box xMin] [$box yMin] [$box xMax] [$box yMax]
+  $bp setPlacementStatus FIRM
+  set dbu [[[ord::get_db_block] getTech] getDbUnitsPerMicron]
+  puts [format "UMB supply terminal %s on %s at (%.3f, %.3f) - (%.3f, %.3f) um" [$net getName] [$top getName] \
+          [expr {[$box xMin] / double($dbu)}] [expr {[$box yMin] / double($dbu)}] \
+          [expr {[$box xMax] / double($dbu)}] [expr {[$box yMax] / double($dbu)}]]
+}
+
 proc umb_io_strap_bands {} {
   set m [[ord::get_db] findMaster $::umb::corner]
   set dbu [[[ord::get_db_block] getTech] getDbUnitsPerMicron]

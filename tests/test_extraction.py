@@ -26,7 +26,9 @@ def kpex_of(cell):
 
 
 def rc(cell):
-    return built(cell, "rc", f"{cell}_rc.spice")
+    """The flow's R+C extraction as Magic wrote it (canonical order); the simulation
+    netlist beside it has the sub-0.5-ohm resistors merged (tests/test_char.py)."""
+    return built(cell, "rc", f"{cell}_rc_full.spice")
 
 
 class Extraction(unittest.TestCase):

@@ -190,7 +190,9 @@ class Checks(unittest.TestCase):
     def test_rc_netlists(self):
         from umbrellapad.cdl import netlist_ports
         for c in iocells.names():
-            if iocells.kind(c) in ("signal", "supply"):
+            # the signal pad cells (simulated, composed Liberty checked on them); the
+            # bond pad's plain C extraction holds no devices and is read for its C only
+            if iocells.kind(c) == "signal":
                 p = built(c, "rc", f"{c}_rc.spice")
                 self.assertEqual(sorted(netlist_ports(p, c)),
                                  sorted(subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c)), c)

@@ -18,7 +18,8 @@ from .config import Rules
 
 BUILD_CELLS = os.path.join(ROOT, "build", "cells")
 
-DIRECTION = {"A": "INPUT", "OE": "INPUT", "PAD": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+DIRECTION = {"A": "INPUT", "OE": "INPUT", "PAD": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT",
+             "VDDIO": "INOUT", "VCCD": "INOUT", "VSSIO": "INOUT", "VSSD": "INOUT"}
 USE = {"VDD": "POWER", "VSS": "GROUND", "VDDIO": "POWER", "VCCD": "POWER", "VSSIO": "GROUND", "VSSD": "GROUND"}
 
 

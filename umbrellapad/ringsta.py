@@ -102,8 +102,12 @@ def run(netlist=None, out=None):
             fails.append(f"{tag}: sta failed (rc {p.returncode}); see {out}/{tag}.log")
             continue
         r = parse(txt)
-        if re.search(r"(?i)warning|black box|error", txt):
-            fails.append(f"{tag}: sta warned; see {out}/{tag}.log")
+        # the kit's physical-only cells (fillers, tap cells) have no Liberty anywhere:
+        # OpenSTA's black box note for them is expected; any other warning is a failure
+        warn = [ln for ln in txt.splitlines() if re.search(r"(?i)warning|black box|error", ln)
+                and not re.search(r"module sky130_fd_sc_hd__(fill_\d+|tapvpwrvgnd_1) not found", ln)]
+        if warn:
+            fails.append(f"{tag}: sta warned ({warn[0].strip()[:120]}); see {out}/{tag}.log")
         res[tag] = dict(kit=os.path.basename(kit), note=note, pads=r)
         for pad, v in sorted(r.items()):
             if v is None:

@@ -15,7 +15,7 @@ MACRO umb_hv_corner
   SYMMETRY X Y R90 ;
   SITE UMB_HV_CORNER ;
   PIN VCCD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -30,7 +30,7 @@ MACRO umb_hv_corner
     END
   END VCCD
   PIN VDDIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -41,7 +41,7 @@ MACRO umb_hv_corner
     END
   END VDDIO
   PIN VSSD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
@@ -52,7 +52,7 @@ MACRO umb_hv_corner
     END
   END VSSD
   PIN VSSIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT

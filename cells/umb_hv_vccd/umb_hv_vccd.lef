@@ -14,7 +14,7 @@ MACRO umb_hv_vccd
   SYMMETRY X Y R90 ;
   SITE UMB_HV_SLICE ;
   PIN VCCD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -27,7 +27,7 @@ MACRO umb_hv_vccd
     END
   END VCCD
   PIN VDDIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -36,7 +36,7 @@ MACRO umb_hv_vccd
     END
   END VDDIO
   PIN VSSD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
@@ -45,7 +45,7 @@ MACRO umb_hv_vccd
     END
   END VSSD
   PIN VSSIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT

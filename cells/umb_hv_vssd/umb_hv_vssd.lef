@@ -14,7 +14,7 @@ MACRO umb_hv_vssd
   SYMMETRY X Y R90 ;
   SITE UMB_HV_SLICE ;
   PIN VCCD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -25,7 +25,7 @@ MACRO umb_hv_vssd
     END
   END VCCD
   PIN VDDIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -34,7 +34,7 @@ MACRO umb_hv_vssd
     END
   END VDDIO
   PIN VSSD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
@@ -45,7 +45,7 @@ MACRO umb_hv_vssd
     END
   END VSSD
   PIN VSSIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT

@@ -14,7 +14,7 @@ MACRO umb_hv_vssio
   SYMMETRY X Y R90 ;
   SITE UMB_HV_SLICE ;
   PIN VCCD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -25,7 +25,7 @@ MACRO umb_hv_vssio
     END
   END VCCD
   PIN VDDIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
@@ -34,7 +34,7 @@ MACRO umb_hv_vssio
     END
   END VDDIO
   PIN VSSD
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
@@ -43,7 +43,7 @@ MACRO umb_hv_vssio
     END
   END VSSD
   PIN VSSIO
-    DIRECTION None ;
+    DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
