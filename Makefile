@@ -6,6 +6,7 @@
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
 #   make datasheet  datasheets (cells/*/_datasheet.md, plots in build/datasheets)
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
+#   make ssn        simultaneous switching through a package, every corner (reports/ssn.md, build/ssn/)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 PY ?= .venv/bin/python
@@ -38,6 +39,11 @@ kitref: $(PY)
 
 mismatch: $(PY)
 	$(PY) -m umbrellapad.mismatch
+
+# banks of 8 / 16 output slices through a package, every corner, the kit's gpiov2 beside
+.PHONY: ssn
+ssn: $(PY)
+	$(PY) -m umbrellapad.ssn
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)

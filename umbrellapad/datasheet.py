@@ -146,6 +146,11 @@ def markdown(cell):
                 m = rx[corner]
                 L.append(f"| {corner} | {m['vt_rise']:.3f} | {m['vt_fall']:.3f} | {m['hysteresis'] * 1e3:.0f} | "
                          f"{m['i_pad_at_0'] * 1e6:.3f} | {m['i_pad_at_vdd'] * 1e6:.3f} | {m['vfloat']:.3f} |")
+    if kind in ("sym", "sf", "sr"):
+        x = cell.rsplit("_x", 1)[1]
+        L += ["", f"Simultaneous switching (banks of 8 and 16 of this slice through a package, every corner, beside "
+              f"the kit's gpiov2): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x{x}.png` "
+              "(`make ssn`)."]
     L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; "
           "layout `build/cells/" + cell + "/" + cell + ".mag`.  No ESD rating is claimed."]
     p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")

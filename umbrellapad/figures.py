@@ -96,7 +96,7 @@ def _load_groups():
 
 
 # modules whose import registers their groups
-MODULES = []
+MODULES = ["ssn"]
 
 
 def main(argv=None):

@@ -35,7 +35,8 @@ def main():
     stages = [stage("build + check", ["umbrellapad.flow", "all"]),
               stage("characterization", ["umbrellapad.char"]),
               stage("proof", ["umbrellapad.proof"]),
-              stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"])]
+              stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"]),
+              stage("ssn (reduced)", ["umbrellapad.ssn", "--reduced", "--jobs", "2"])]
     print("\n===== [signoff] summary\n")
     try:
         with open(os.path.join(ROOT, "build", "reports", "check.json")) as f:
