@@ -77,6 +77,19 @@ class Package(unittest.TestCase):
             ssn.lef_bands(case("ssn_bus.lef"), "toy_pad", "VSSIO")
 
 
+class Kit(unittest.TestCase):
+    def test_gpio_output_side(self):
+        from umbrellapad import kitref
+        w = ssn.gpio_out_wrapper()
+        self.assertEqual(w[0].split()[2:], kitref.subckts(kitref.IO_SPICE)[ssn.GPIO][0])   # the top cell's pins
+        inst = [ln.split()[-1] for ln in w[1:-1]]
+        self.assertEqual(sorted(inst), ["sky130_fd_io__gpiov2_ctl", "sky130_fd_io__gpiov2_opath"])
+
+    def test_gpio_buses(self):
+        rd, rs, desc = ssn.gpio_strap(ssn.tech_numbers())
+        self.assertTrue(0.01 < rd < 1.0 and 0.01 < rs < 1.0, desc)
+
+
 class Checks(unittest.TestCase):
     def test_clean_run(self):
         sl = slots8()

@@ -24,13 +24,13 @@ Bench (one per slice kind and drive, N = 8 and 16 switching outputs):
     to board ground.  The push-out is the latest switching output's delay minus
     the delay of one output switching alone in the same package (the N = 1 bank).
 
-Beside the kit: the same bank with sky130_fd_io__top_gpiov2 (80 um wide; its
-VDDIO / VSSIO buses composed the same way from the bands of the kit's LEF) in
-every slot, VDDIO = VDDIO_Q = VDD of the corner (the same swing), SLOW = 0 and 1,
-the kit's full ngspice library.  Several gpiov2 do not find their operating point
-from scratch by Newton, gmin or source stepping; its operating point is found by
-ngspice's transient operating point (optran) alone, and the settling check before
-the first edge proves it.
+Beside the kit (--gpio-corners): the same bank with the output side of
+sky130_fd_io__top_gpiov2 (the kit's gpiov2_ctl + gpiov2_opath with the top cell's
+nets; 80 um wide, its VDDIO / VSSIO buses composed the same way from the bands of
+the kit's LEF) in every slot, VDDIO = VDDIO_Q = VDD of the corner (the same
+swing), SLOW = 0 and 1, the kit's full ngspice library, its operating point by
+ngspice's transient op (optran).  Behind the package it finds no operating
+point (reports/ssn.md says what was tried), so the default sweep leaves it out.
 
 One ngspice session per corner (`source` of one circuit per bank, alterparam +
 reset per load), `.options method=gear reltol=1e-5 trtol=1`.  Every output
@@ -67,14 +67,14 @@ RAMP = TR / 0.8                              # linear ramp 0-100 %
 T1 = 1e-9                                    # inputs rise
 # half period per bench family and load (every output's settling is checked)
 # (gpiov2: one half period for both loads, so its input source never changes: no re-elaboration)
-THALF = {("ours", 5e-12): 20e-9, ("ours", 25e-12): 60e-9, ("gpio", 5e-12): 60e-9, ("gpio", 25e-12): 60e-9}
-TSTEP, TMAX = 10e-12, 50e-12                 # print step; step ceiling (LTE controls below it)
-TMAX_GPIO = 200e-12                          # the kit's bank: a looser ceiling (still LTE-controlled)
+THALF = {("ours", 5e-12): 30e-9, ("ours", 25e-12): 150e-9, ("gpio", 5e-12): 60e-9, ("gpio", 25e-12): 60e-9}
+TSTEP, TMAX = 10e-12, 200e-12                # print step; step ceiling (LTE controls below it)
+TMAX_GPIO = TMAX
 OPTRAN = (1e-9, 200e-9)                      # gpiov2 bank: transient operating point, step and span
 SETTLE = 0.01                                # outputs within 1 % of the rail
 GPIO_SLOW = (0, 1)
 GPIO = "sky130_fd_io__top_gpiov2"
-GPIO_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")   # the kit's bank is ~60x our devices: two corners
+GPIO_CORNERS = ()          # the kit's bank: opt in with --gpio-corners (see the module text: no operating point)
 PLOT_CASE = dict(corner="tt_025C_1v80", n=16, load=5e-12)
 # the CI set: a corner pair, the smallest drive, N = 8, both loads, no gpiov2
 REDUCED = dict(corners=("tt_025C_1v80", "ss_100C_1v60"), drives=(1,), ns=(8,), loads=(5e-12,))
@@ -326,17 +326,42 @@ GPIO_SOURCES = ["VVCCD vccd 0 {vdd}", "VVCCHIB vcchib 0 {vdd}", "VVDDA vdda 0 {v
                 "VVSWITCH vswitch 0 {vdd}", "VENH enh 0 {vdd}", "VHLDH hldh 0 {vdd}"]
 
 
+GPIO_OUT = "umb_ssn_gpiov2_out"
+
+
+def gpio_out_wrapper():
+    """The output side of sky130_fd_io__top_gpiov2: the kit's own gpiov2_ctl and
+    gpiov2_opath instances with the top cell's nets (copied from its netlist line
+    by line, so any net name follows the kit), the analog mux (ANALOG_EN = 0) and the
+    input path (INP_DIS = 1) left out.  Same pins as the top cell."""
+    from .kitref import IO_SPICE, subckts
+    db = subckts(IO_SPICE)
+    pins, body = db[GPIO]
+    L = [f".subckt {GPIO_OUT} " + " ".join(pins)]
+    keep = ("sky130_fd_io__gpiov2_ctl", "sky130_fd_io__gpiov2_opath")
+    found = []
+    for w in body:
+        pos = [t for t in w[1:] if "=" not in t]
+        if pos and pos[-1] in keep:
+            L.append(" ".join(w))
+            found.append(pos[-1])
+    if sorted(found) != sorted(keep):
+        raise tools.ToolError(f"{IO_SPICE}: {GPIO} does not hold one each of {', '.join(keep)} (found {found})")
+    L.append(".ends")
+    return L
+
+
 def gpio_bench(n, corner, rstrap, pk, load0, path):
     from .kitref import IO_SPICE, GPIO_TIES, subckts
     pins = subckts(IO_SPICE)[GPIO][0]
     L = [f"* umbrellapad SSN bank: {n} x {GPIO} + 2 quiet, {corner.name} (kit's full ngspice library)"]
-    L += CORNERS.full_lib_lines(corner) + [f".include {IO_SPICE}"]
+    L += CORNERS.full_lib_lines(corner) + [f".include {IO_SPICE}"] + gpio_out_wrapper()
     sl = _common(L, corner, n, rstrap, pk, "gpio", load0)
     L += GPIO_SOURCES
     for j, s in enumerate(sl):
         if s in ("PVDD", "PVSS"):
             continue
-        L.append(f"XG{j} " + " ".join(gpio_conn(pins, GPIO_TIES, j, input_of(s), f"vdd{j}", f"vss{j}")) + f" {GPIO}")
+        L.append(f"XG{j} " + " ".join(gpio_conn(pins, GPIO_TIES, j, input_of(s), f"vdd{j}", f"vss{j}")) + f" {GPIO_OUT}")
     L.append("VSLOW slow 0 0")
     L.append(".end")
     _write(path, L)
@@ -853,27 +878,42 @@ def report(data, rows, meta, fig_rows, comps):
                 b = next((r for r in fig_rows if r["id"] == f"{q}_{kind}_n16"), None)
                 if a and b:
                     L.append(f"| {q} {kind} | {a['value']} | {b['value']} |")
-    for c in [x for x in corners if x in ("tt_025C_1v80", "ss_100C_1v60")] + \
-             [x for x in corners if x not in ("tt_025C_1v80", "ss_100C_1v60")]:
-        rr = [r for r in rows if r["corner"] == c]
-        if c not in ("tt_025C_1v80", "ss_100C_1v60"):
-            continue
-        L += ["", f"## Measured, {c}", ""] + md_table(rr)
+    for c in [x for x in corners if x in ("tt_025C_1v80", "ss_100C_1v60")]:
+        L += ["", f"## Measured, {c}", ""] + md_table([r for r in rows if r["corner"] == c])
     L += ["", "Other corners: `build/ssn/ssn.csv` (same columns).", ""]
+    from .kitref import gpio_facts, our_facts
+    gf = gpio_facts()[0]
+    o4 = our_facts(cell_of("sym", max(DRIVES)))
     L += ["## Beside the kit: sky130_fd_io__top_gpiov2", "",
-          f"The same bank and package with `{GPIO}` (the kit's SPICE where it lies, the kit's full ngspice library "
-          "for its 5 V-class and ESD devices) in every slot, its output enabled in push-pull (the ties of "
+          f"Bench (`gpio_bench`): the same bank and package with the output side of `{GPIO}` in every slot: the "
+          "kit's own `gpiov2_ctl` and `gpiov2_opath` instances with the top cell's nets, from the kit's SPICE where "
+          "it lies (the analog mux, ANALOG_EN = 0, and the input path, INP_DIS = 1, left out), the kit's full ngspice "
+          "library for its 5 V-class and ESD devices, the output enabled in push-pull (the ties of "
           "`umbrellapad.kitref`), SLOW = 0 and SLOW = 1, at the same swing: VDDIO = VDDIO_Q = the corner's VDD. "
           "VDDIO and VDDIO_Q share the bank's VDD rail and pad, VSSIO and VSSIO_Q its VSS rail and pad; VCCD, "
           "VCCHIB, VDDA, VSWITCH (and the _H controls) are ideal sources at the corner's VDD, VSSD and VSSA board "
           f"ground: in a ring they come from their own pads. Buses between neighbouring gpiov2 cells: {gs[0]:.3f} ohm "
           f"(VDDIO), {gs[1]:.3f} ohm (VSSIO) per cell ({gs[2]}, the kit's Magic tech sheet resistance). Its energy "
-          "is summed over every supply it draws from. Its output stage is 280 / 280 um of g5v0d10v5 fets "
-          "against 45 / 91 um for our x4."
-          f" Corners: {', '.join(gcs) if gcs else 'none in this run'}.", ""]
-    for c in gcs:
-        rr = [r for r in rows if r["corner"] == c and (r["bench"].startswith("gpio") or r["bench"].endswith("_x4"))]
-        L += [f"### {c}: gpiov2 beside our x4", ""] + md_table(rr) + [""]
+          f"is summed over every supply it draws from. Its output stage is {gf['wn']:.0f} / {gf['wp']:.0f} um "
+          f"(n / p, g5v0d10v5 fets on PAD) against {o4['wn']:.1f} / {o4['wp']:.1f} um for our "
+          f"{cell_of('sym', max(DRIVES))}.", ""]
+    if gcs:
+        L.append(f"Corners: {', '.join(gcs)}.")
+        for c in gcs:
+            rr = [r for r in rows if r["corner"] == c and (r["bench"].startswith("gpio") or r["bench"].endswith(f"_x{max(DRIVES)}"))]
+            L += ["", f"### {c}: gpiov2 beside our x{max(DRIVES)}", ""] + md_table(rr)
+        L.append("")
+    else:
+        L += ["**Not measured in this run (blocked).** A bank of gpiov2 at VDDIO = 1.8 V behind the package finds no "
+              "operating point in ngspice 45 at reltol = 1e-5. For the smallest bank (one switching gpiov2 and the two "
+              "quiet ones), with the kit's top cell and with its output side alone, Newton, gmin stepping and source "
+              "stepping fail, and ngspice's transient operating point fails (timestep too small) at 1 ns steps; one "
+              "gpiov2 with two of our slices as the quiet outputs fails the same way, also with a 20 ns supply ramp "
+              "at 50 ps steps, and at 10 ps steps had not finished after 20 CPU minutes; starting the transient from "
+              "one gpiov2's own operating point (.ic on its 576 nodes per instance) aborts at the first step. One "
+              "gpiov2 with ideal supplies does converge (the single-pad comparison of `make kitref`, "
+              "reports/kitref.md). The bench stays in the module: `python -m umbrellapad.ssn --gpio-corners "
+              "tt_025C_1v80` runs it.", ""]
     L += ["## Cost", "",
           f"This run: {meta['runtime']:.0f} s wall, {meta['cpu']:.0f} s of ngspice sessions in all, {meta['jobs']} "
           "sessions side by side. Per corner: " + ", ".join(f"{c} {t:.0f} s" for c, t in meta["times"].items()) + ".",
@@ -892,7 +932,10 @@ def main(argv=None):
     ap.add_argument("--reduced", action="store_true", help="the CI set (REDUCED); writes its figure rows only")
     ap.add_argument("--corners", default=None, help="comma list of corner names (default: every corner)")
     ap.add_argument("--jobs", type=int, default=None, help="sessions side by side (default: min(corners, cores/2))")
+    ap.add_argument("--drives", default=None, help="comma list of drives (default: 1,2,4)")
     ap.add_argument("--no-gpio", action="store_true")
+    ap.add_argument("--gpio-corners", default=None,
+                    help="corners at which to run the gpiov2 bank too (default none: it finds no operating point)")
     a = ap.parse_args(argv)
     t0 = time.time()
     if a.reduced:
@@ -901,6 +944,14 @@ def main(argv=None):
     else:
         corners = CORNERS.select(a.corners)
         drives, ns, loads, gcs = DRIVES, NS, LOADS, GPIO_CORNERS
+        if a.drives:
+            drives = tuple(int(x) for x in a.drives.split(","))
+            bad = [x for x in drives if x not in DRIVES]
+            if bad:
+                ap.error(f"--drives: {bad} not among the library's drives {DRIVES}")
+    if a.gpio_corners and not a.reduced:
+        gcs = tuple(CORNERS.get(c.strip(), "--gpio-corners", "gpio-corners").name
+                    for c in a.gpio_corners.split(",") if c.strip())
     if a.no_gpio:
         gcs = ()
     names = [c.name for c in corners]
@@ -936,15 +987,18 @@ def main(argv=None):
             print("  " + e)
         return 1
     data = {c: data[c] for c in names}
-    scope = ("reduced set: " + ", ".join(names) + f"; x{drives[0]}; {loads[0] * 1e12:g} pF") if a.reduced else \
-        "every corner, drive and load"
+    full = not a.reduced and len(names) == len(CORNERS.ALL) and tuple(drives) == DRIVES
+    scope = "every corner, drive and load" if full else (
+        ("reduced set: " if a.reduced else "partial run: ") + ", ".join(names)
+        + f"; x{', x'.join(map(str, drives))}; " + ", ".join(f"{l * 1e12:g} pF" for l in loads))
     rows_fig = figure_rows(data, names, drives, ns, loads, scope)
     figures.write("ssn", rows_fig)
     rows = table_rows(data)
     tag = "ssn_reduced" if a.reduced else "ssn"
     write_csv(rows, os.path.join(OUT, f"{tag}.csv"))
     with open(os.path.join(OUT, f"{tag}.json"), "w") as f:
-        json.dump(dict(data=data, times=times), f, indent=1, sort_keys=True)
+        json.dump(dict(data=data, times=times, corners=names, drives=list(drives), ns=list(ns),
+                       loads=list(loads), gpio_corners=list(gcs), jobs=jobs), f, indent=1, sort_keys=True)
     runtime = time.time() - t0
     if not a.reduced:
         pngs = plots(out_dir, drives) if plot_on else []

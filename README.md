@@ -41,6 +41,7 @@ Other targets: `make check` (checks only), `make cell CELL=umb_drv_sym_x1`
 | `umbrellapad/flow.py`, `tools.py`, `sim.py`, `char.py` | build/check driver, tool runners, ngspice engine, characterization |
 | `umbrellapad/liberty.py`, `verilog.py`, `lef.py`, `datasheet.py` | the views |
 | `umbrellapad/proof.py`, `mismatch.py`, `kitref.py`, `tristate.py` | proof, mismatch, kit comparison, tri-state bench and enable arcs |
+| `umbrellapad/ssn.py` | simultaneous switching: banks of 8 / 16 output slices through a package (`make ssn`, reports/ssn.md) |
 | `umbrellapad/receiver.py`, `clamp.py` | receiver bench (thresholds, hysteresis, pulls); clamp benches (rail clamp, pad clamps, series resistor) |
 | `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, XOR against the kit, the pad ring |
 | `lib/` | Liberty per corner (committed, regenerated and compared by the tests) |
@@ -223,7 +224,11 @@ reports/mismatch.md), `make kitref` (each driver beside sky130_fd_sc_hd clock
 buffers and sky130_fd_io gpiov2, reports/kitref.md), `make datasheet`
 (`cells/<slice>/<slice>_datasheet.md`, plots in build/datasheets),
 `python -m umbrellapad.speed` (session vs one process per run,
-reports/speed.md), `make views` (rewrite the committed views from build/).
+reports/speed.md), `make views` (rewrite the committed views from build/),
+`make ssn` (simultaneous switching noise: banks of 8 and 16 abutted output
+slices, R+C-extracted, through a bond-wire package, every corner;
+reports/ssn.md, plots build/ssn/; the sign-off runs its reduced set,
+`python -m umbrellapad.ssn --reduced`).
 
 ## The corner slice and the demonstration ring (`make ring`)
 
