@@ -148,8 +148,8 @@ def markdown(cell):
                          f"{m['i_pad_at_0'] * 1e6:.3f} | {m['i_pad_at_vdd'] * 1e6:.3f} | {m['vfloat']:.3f} |")
     if kind in ("sym", "sf", "sr"):
         x = cell.rsplit("_x", 1)[1]
-        L += ["", f"Simultaneous switching (banks of 8 and 16 of this slice through a package, every corner, beside "
-              f"the kit's gpiov2): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x{x}.png` "
+        L += ["", f"Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): "
+              f"`reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x{x}.png` "
               "(`make ssn`)."]
     L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; "
           "layout `build/cells/" + cell + "/" + cell + ".mag`.  No ESD rating is claimed."]

@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 277.5 | 596.4 | 134.0 | 165.1 | 1.23 | 2.80 | 1.93 | 0.710 | 0.169 | 6.01 | 0.64 |
 | fs | 284.9 | 546.1 | 116.7 | 180.7 | 1.55 | 3.31 | 1.77 | 0.738 | 0.169 | 6.07 | 16.89 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x1.png` (`make ssn`).
+
 Views: `umb_drv_sf_x1.lef`, `umb_drv_sf_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sf_x1/umb_drv_sf_x1.mag`.  No ESD rating is claimed.

@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 215.0 | 448.6 | 82.0 | 107.8 | 1.31 | 5.10 | 3.34 | 0.870 | 0.290 | 6.91 | 1.10 |
 | fs | 215.7 | 423.0 | 75.8 | 110.9 | 1.46 | 5.84 | 3.21 | 0.884 | 0.291 | 6.96 | 27.72 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x2.png` (`make ssn`).
+
 Views: `umb_drv_sf_x2.lef`, `umb_drv_sf_x2.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sf_x2/umb_drv_sf_x2.mag`.  No ESD rating is claimed.

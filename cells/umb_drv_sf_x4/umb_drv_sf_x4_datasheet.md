@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 186.3 | 393.3 | 57.9 | 79.2 | 1.37 | 8.96 | 5.51 | 1.212 | 0.529 | 8.78 | 2.21 |
 | fs | 185.9 | 374.5 | 55.3 | 80.6 | 1.46 | 9.77 | 5.34 | 1.261 | 0.525 | 8.89 | 54.43 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x4.png` (`make ssn`).
+
 Views: `umb_drv_sf_x4.lef`, `umb_drv_sf_x4.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sf_x4/umb_drv_sf_x4.mag`.  No ESD rating is claimed.

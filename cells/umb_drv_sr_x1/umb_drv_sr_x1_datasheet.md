@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 501.0 | 290.6 | 259.1 | 87.7 | 0.34 | 1.38 | 3.74 | 0.672 | 0.177 | 6.83 | 0.56 |
 | fs | 472.9 | 273.1 | 229.5 | 90.8 | 0.40 | 1.65 | 3.55 | 0.693 | 0.179 | 6.87 | 14.79 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x1.png` (`make ssn`).
+
 Views: `umb_drv_sr_x1.lef`, `umb_drv_sr_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sr_x1/umb_drv_sr_x1.mag`.  No ESD rating is claimed.

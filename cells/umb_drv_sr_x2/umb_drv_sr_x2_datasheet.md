@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 411.9 | 228.8 | 152.2 | 60.5 | 0.40 | 2.49 | 6.22 | 0.802 | 0.315 | 7.09 | 1.01 |
 | fs | 424.0 | 216.8 | 138.7 | 58.6 | 0.42 | 2.94 | 6.08 | 0.831 | 0.321 | 7.20 | 25.26 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x2.png` (`make ssn`).
+
 Views: `umb_drv_sr_x2.lef`, `umb_drv_sr_x2.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sr_x2/umb_drv_sr_x2.mag`.  No ESD rating is claimed.

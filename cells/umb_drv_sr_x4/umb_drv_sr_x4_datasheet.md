@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 357.2 | 210.9 | 97.1 | 42.0 | 0.43 | 4.53 | 10.08 | 1.061 | 0.596 | 9.06 | 2.00 |
 | fs | 355.7 | 200.1 | 93.6 | 45.5 | 0.49 | 5.14 | 9.45 | 1.102 | 0.611 | 9.27 | 49.24 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x4.png` (`make ssn`).
+
 Views: `umb_drv_sr_x4.lef`, `umb_drv_sr_x4.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sr_x4/umb_drv_sr_x4.mag`.  No ESD rating is claimed.

@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 317.7 | 335.4 | 143.1 | 92.8 | 0.65 | 2.61 | 3.64 | 0.735 | 0.209 | 6.39 | 0.60 |
 | fs | 325.5 | 315.7 | 128.9 | 95.3 | 0.74 | 3.07 | 3.44 | 0.758 | 0.211 | 6.46 | 15.67 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x1.png` (`make ssn`).
+
 Views: `umb_drv_sym_x1.lef`, `umb_drv_sym_x1.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sym_x1/umb_drv_sym_x1.mag`.  No ESD rating is claimed.

@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 256.5 | 276.9 | 87.3 | 60.7 | 0.70 | 4.86 | 6.00 | 0.910 | 0.386 | 7.60 | 1.03 |
 | fs | 255.4 | 261.2 | 80.8 | 65.4 | 0.81 | 5.56 | 5.84 | 0.947 | 0.385 | 7.72 | 26.11 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x2.png` (`make ssn`).
+
 Views: `umb_drv_sym_x2.lef`, `umb_drv_sym_x2.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sym_x2/umb_drv_sym_x2.mag`.  No ESD rating is claimed.

@@ -31,4 +31,6 @@ Post-extraction figures, 1.80 V, 25 C, 100 ps input, load of 100 minimum inverte
 | sf | 226.6 | 259.7 | 63.6 | 49.1 | 0.77 | 8.70 | 9.73 | 1.253 | 0.726 | 10.18 | 2.03 |
 | fs | 223.6 | 246.0 | 57.8 | 50.0 | 0.86 | 9.50 | 9.70 | 1.310 | 0.714 | 10.39 | 50.93 |
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x4.png` (`make ssn`).
+
 Views: `umb_drv_sym_x4.lef`, `umb_drv_sym_x4.v`, `lib/umbrellapad__<corner>_1v80_25C.lib`; layout `build/cells/umb_drv_sym_x4/umb_drv_sym_x4.mag`.  No ESD rating is claimed.
