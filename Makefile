@@ -40,7 +40,7 @@ kitref: $(PY)
 mismatch: $(PY)
 	$(PY) -m umbrellapad.mismatch
 
-# banks of 8 / 16 output slices through a package, every corner, the kit's gpiov2 beside
+# banks of 8 / 16 output slices through a package, every corner (reports/ssn.md, build/ssn/)
 .PHONY: ssn
 ssn: $(PY)
 	$(PY) -m umbrellapad.ssn
