@@ -13,6 +13,7 @@
 #   make mismatch   local-mismatch Monte Carlo of the drivers, tt (reports/mismatch.md)
 #   make extraction Magic R+C against KLayout-PEX, simple structures (reports/extraction.md)
 #   make parasitics post-layout vs schematic: wiring C per node, delay (reports/parasitics.md)
+#   make ssn        simultaneous switching through a package, every corner (reports/ssn.md, build/ssn/)
 #   make test       build + check + char + proof + unit tests (what CI runs)
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 #   make hv         the 3.3 V slices characterized at every 3.3 V corner
@@ -75,6 +76,10 @@ extraction: all $(PEX)
 .PHONY: parasitics
 parasitics: $(PY)
 	$(PY) -m umbrellapad.parasitics
+# banks of 8 / 16 output slices through a package, every corner (reports/ssn.md, build/ssn/)
+.PHONY: ssn
+ssn: $(PY)
+	$(PY) -m umbrellapad.ssn
 
 # a real block: an OpenROAD pad ring of our slices around a small core, routed,
 # merged GDS checked by Magic DRC, the kit's KLayout deck and netgen LVS (build/ring/)

@@ -97,7 +97,7 @@ def _load_groups():
 
 
 # modules whose import registers their groups
-MODULES = ["proof", "hvbench", "mismatch", "parasitics", "char.arccheck", "char.reports"]
+MODULES = ["proof", "hvbench", "mismatch", "parasitics", "char.arccheck", "char.reports", "ssn"]
 
 
 def main(argv=None):

@@ -45,6 +45,7 @@ def main():
               stage("kit references (reduced)", ["umbrellapad.kitref", "--ci"]),
               stage("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report",
                                            os.path.join(ROOT, "build", "reports", "mismatch_ci.md")]),
+              stage("ssn (reduced)", ["umbrellapad.ssn", "--reduced", "--jobs", "2"]),
               stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"])]
     tests_out = stages[-1]["out"]
     print("\n===== [signoff] summary\n")

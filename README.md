@@ -51,6 +51,7 @@ after a check), `make clean`.
 | `umbrellapad/liberty.py`, `verilog.py`, `lef.py`, `datasheet.py` | the views |
 | `umbrellapad/fingers.py`, `parasitics.py` | the hand CDL per finger with the layout's junction convention; post-layout vs schematic (reports/parasitics.md) |
 | `umbrellapad/proof.py`, `mismatch.py`, `kitref.py`, `tristate.py` | proof, mismatch, kit comparison, tri-state bench and enable arcs |
+| `umbrellapad/ssn.py` | simultaneous switching: banks of 8 / 16 output slices through a package (`make ssn`, reports/ssn.md) |
 | `umbrellapad/receiver.py`, `clamp.py` | receiver bench (thresholds, hysteresis, pulls); clamp benches (rail clamp, pad clamps, series resistor) |
 | `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, kit-copy search (every kit cell at any placement and orientation, coverage >= 95 %), the pad ring |
 | `umbrellapad/extraction.py`, `kpex_sidewall.py`, `fieldsolve.py` | the R+C extraction against KLayout-PEX, the simple structures, the FastCap2 reference (the last two run in `.venv-pex`) |
@@ -535,7 +536,11 @@ buffers and sky130_fd_io gpiov2, reports/kitref.md; needs `make char` for the
 nine drivers at every corner), `make datasheet`
 (`cells/<slice>/<slice>_datasheet.md`, plots in build/datasheets),
 `python -m umbrellapad.speed` (session vs one process per run,
-reports/speed.md), `make views` (rewrite the committed views from build/).
+reports/speed.md), `make views` (rewrite the committed views from build/),
+`make ssn` (simultaneous switching noise: banks of 8 and 16 abutted output
+slices, R+C-extracted, through a bond-wire package, every corner;
+reports/ssn.md, plots build/ssn/; the sign-off runs its reduced set,
+`python -m umbrellapad.ssn --reduced`).
 
 ## Characterization (`make char`, `umbrellapad/char/`)
 
