@@ -7,6 +7,7 @@
 #                   corners and the 5 3.3 V ones, e.g. tt_025C_1v80_3v30)
 #   make release    refuses while the figures list (reports/figures.md) holds a row not met
 #   make views      regenerate the committed views (Liberty, Verilog, LEF, sites) from build/
+#   make ring       the 1.8 V demonstration ring; make ring-hv the mixed ring (3.3 V I/O, 1.8 V core)
 #   make ringcheck DEF=top.def   check a pad ring of umbrellapad cells (loops, shorts, facing, bond pads)
 #   make proof      the asymmetric-vs-symmetric proof (reports/proof.md)
 #   make datasheet  datasheets (cells/*/_datasheet.md, plots in build/datasheets)
@@ -18,6 +19,11 @@
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 #   make hv         the 3.3 V slices characterized at every 3.3 V corner
 #                   (reports/hv_bench.md, figures group hv; after make check)
+#   make hv-proof   the 3.3 V proof from the characterization (reports/hv_proof.md; after make hv)
+#   make hv-mismatch  local mismatch of the 3.3 V drivers, tt and ss (reports/hv_mismatch.md)
+#   make hv-ssn     banks of 3.3 V drivers through a package, every 3.3 V corner (reports/hv_ssn.md)
+#   make hv-kitref  gpiov2 at 3.3 V, SLOW = 0 and 1, beside our 3.3 V drivers (reports/hv_kitref.md)
+#   make hv-reports all four
 PY ?= .venv/bin/python
 export PYTHONHASHSEED := 0
 
@@ -87,10 +93,28 @@ ssn: $(PY)
 .PHONY: hv
 hv: $(PY)
 	$(PY) -m umbrellapad.hvbench
+	$(PY) -m umbrellapad.char.arccheck --hv
 
-.PHONY: ring ringcheck
+# the 3.3 V release's proof, mismatch, SSN and kit comparison (after make hv)
+.PHONY: hv-proof hv-mismatch hv-ssn hv-kitref hv-reports
+hv-proof: $(PY)
+	$(PY) -m umbrellapad.hvproof
+hv-mismatch: $(PY)
+	$(PY) -m umbrellapad.hvmismatch --corners tt_025C_1v80_3v30,ss_100C_1v60_3v00
+hv-ssn: $(PY)
+	$(PY) -m umbrellapad.hvssn
+hv-kitref: $(PY)
+	$(PY) -m umbrellapad.hvkitref
+hv-reports: hv-proof hv-mismatch hv-ssn hv-kitref
+
+.PHONY: ring ring-hv ringcheck
 ring: $(PY)
 	$(PY) -m umbrellapad.ring
+
+# the mixed ring: the same 1.8 V core with 3.3 V I/O (umb_io_hv_* on VDDIO / VSSIO, VCCD /
+# VSSD supply pads), OpenROAD, merged DRC / LVS, STA at the 3.3 V corners (build/ring_hv/)
+ring-hv: $(PY)
+	$(PY) -m umbrellapad.ring --hv
 
 ringcheck: $(PY)
 	$(PY) -m umbrellapad.ringcheck $(DEF)

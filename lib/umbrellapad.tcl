@@ -4,20 +4,29 @@
 # LEF build/lib/umbrellapad.lef, which holds the sites), then the cell LEFs;
 # link the design, initialize_floorplan, source this file, then:
 #
-#   umb_io_sites                  the I/O rows (sites UMB_IO, corners UMB_IO_CORNER),
-#                                 every cell turned so its core side faces the core
+#   umb_io_family lv|hv           which pad family the ring is built of: lv (default) the
+#                                 1.8 V pad cells (umb_io_*: sites UMB_IO / UMB_IO_CORNER,
+#                                 corner umb_io_corner, fillers umb_io_fill_*), hv the 3.3 V
+#                                 pad cells (umb_io_hv_*: UMB_HV_IO / UMB_HV_IO_CORNER,
+#                                 umb_io_hv_corner, umb_io_hv_fill_*); call it first
+#   umb_io_sites                  the I/O rows on the family's sites, every cell turned
+#                                 so its core side faces the core
 #   umb_io_place ROW INSTS        place the I/O instances of one row (IO_SOUTH,
 #                                 IO_EAST, IO_NORTH, IO_WEST) evenly along it, in order
 #                                 (counter-clockwise: S left to right, E bottom to top,
 #                                 N right to left, W top to bottom); or place_pad yourself
 #   umb_io_ring                   corners, fillers, connect_by_abutment; stops with an
-#                                 error unless the straps make one VDD and one VSS ring
-#   umb_io_join_rings VDD VSS     the ring nets become the design's supply nets
+#                                 error unless the straps make one ring net per supply pin
+#                                 of the corner (lv: VDD, VSS; hv: VCCD, VDDIO, VSSD, VSSIO),
+#                                 each holding every ring cell
+#   umb_io_join_rings VDD VSS     the ring nets become the design's supply nets (lv); in
+#                                 general umb_io_join_rings {PIN NET PIN NET ...}: the ring
+#                                 of the cells' supply pin PIN becomes net NET
 #   umb_io_terminals              die pins on the bond pads: every I/O cell's PAD and the
-#                                 supply pads' VDD / VSS (top metal, no other option)
-#   umb_io_strap_bands            {VDD {d0 d1} VSS {d0 d1}}: where the met3 straps lie,
-#                                 as distances (um) from the die edge, read from the
-#                                 corner cell (for joining a core power grid to them)
+#                                 supply pads' supply pin on top metal (no other option)
+#   umb_io_strap_bands            {PIN {{d0 d1} ...} ...}: where the met3 straps of each
+#                                 supply pin lie, as distances (um) from the die edge, read
+#                                 from the corner cell (for joining a core power grid to them)
 #
 # Then check the DEF:  python -m umbrellapad.ringcheck top.def
 # Nothing here holds a number of the library: sizes, straps and rotations come
@@ -25,16 +34,57 @@
 # drawn for (core side at y = 0: rows turned R180).
 
 namespace eval umb {
+  variable family lv
+  variable prefix umb_io_
+  variable site UMB_IO
+  variable corner_site UMB_IO_CORNER
   variable corner umb_io_corner
-  variable fillers {umb_io_fill_20 umb_io_fill_10 umb_io_fill_5 umb_io_fill_2 umb_io_fill_1}
   variable rows {IO_SOUTH IO_EAST IO_NORTH IO_WEST}
+}
+
+proc umb_io_family {family} {
+  switch -- $family {
+    lv { set p umb_io_;    set s UMB_IO }
+    hv { set p umb_io_hv_; set s UMB_HV_IO }
+    default { utl::error PAD 9006 "umbrellapad: pad family $family is not lv or hv" }
+  }
+  set ::umb::family $family
+  set ::umb::prefix $p
+  set ::umb::site $s
+  set ::umb::corner_site ${s}_CORNER
+  set ::umb::corner ${p}corner
+}
+
+# the family's fillers (every <prefix>fill_<w> master the LEFs hold), widest first
+proc umb::fillers {} {
+  set out {}
+  foreach lib [[ord::get_db] getLibs] {
+    foreach m [$lib getMasters] {
+      if {[regexp "^${::umb::prefix}fill_\\d+\$" [$m getName]]} { lappend out [list [$m getWidth] [$m getName]] }
+    }
+  }
+  set names {}
+  foreach f [lsort -integer -decreasing -index 0 $out] { lappend names [lindex $f 1] }
+  if {$names eq {}} { utl::error PAD 9007 "umbrellapad: no ${::umb::prefix}fill_* master in the LEFs" }
+  return $names
+}
+
+# the supply pins of the family (the corner's pins of USE POWER / GROUND)
+proc umb::supply_pins {} {
+  set m [[ord::get_db] findMaster $::umb::corner]
+  if {$m eq "NULL"} { utl::error PAD 9008 "umbrellapad: no corner master $::umb::corner in the LEFs" }
+  set out {}
+  foreach mt [$m getMTerms] {
+    if {[$mt getSigType] in {POWER GROUND}} { lappend out [$mt getName] }
+  }
+  return [lsort $out]
 }
 
 # The cells are drawn with their core side at y = 0; the south row holds them
 # turned R180 (core side up, towards the core), and OpenROAD turns the other
 # rows from it.  The default (R0) puts every cell's core side on the die edge.
 proc umb_io_sites {{offset 0}} {
-  make_io_sites -horizontal_site UMB_IO -vertical_site UMB_IO -corner_site UMB_IO_CORNER \
+  make_io_sites -horizontal_site $::umb::site -vertical_site $::umb::site -corner_site $::umb::corner_site \
     -offset $offset -rotation_horizontal R180 -rotation_vertical R180
 }
 
@@ -84,15 +134,17 @@ proc umb_io_place {row insts} {
 
 proc umb_io_ring {} {
   place_corners $::umb::corner
+  set fillers [umb::fillers]
   foreach row $::umb::rows {
-    place_io_fill -row $row {*}$::umb::fillers
+    place_io_fill -row $row {*}$fillers
   }
   connect_by_abutment
   set nets [umb::ring_nets]
-  set types {}
-  foreach n $nets { lappend types [$n getSigType] }
-  if {[lsort $types] ne {GROUND POWER}} {
-    utl::error PAD 9004 "umbrellapad: the straps make [llength $nets] ring nets ($types), not one VDD and one VSS ring"
+  set pins [umb::supply_pins]
+  set got {}
+  foreach n $nets { lappend got [umb::ring_pin $n] }
+  if {[lsort $got] ne $pins} {
+    utl::error PAD 9004 "umbrellapad: the straps make [llength $nets] ring nets (of pins [lsort $got]), not one ring per supply pin ($pins)"
   }
   set n_ring 0
   foreach i [[ord::get_db_block] getInsts] {
@@ -106,6 +158,19 @@ proc umb_io_ring {} {
   return $nets
 }
 
+# the supply pin a ring net joins (every cell's pin on it has the same name)
+proc umb::ring_pin {net} {
+  set names {}
+  foreach it [$net getITerms] {
+    set n [[$it getMTerm] getName]
+    if {[lsearch $names $n] < 0} { lappend names $n }
+  }
+  if {[llength $names] != 1} {
+    utl::error PAD 9009 "umbrellapad: ring net [$net getName] joins pins [lsort $names] (one supply pin per ring)"
+  }
+  return [lindex $names 0]
+}
+
 proc umb::ring_nets {} {
   set out {}
   foreach n [[ord::get_db_block] getNets] {
@@ -115,12 +180,25 @@ proc umb::ring_nets {} {
 }
 
 # connect_by_abutment names the ring nets itself: move their pins to the design's
-# supply nets (created if missing) and drop the ring nets
-proc umb_io_join_rings {vdd vss} {
+# supply nets (created if missing) and drop the ring nets.  Either VDD VSS (the lv
+# family: the POWER ring becomes net VDD, the GROUND ring net VSS) or one list
+# {PIN NET ...}: the ring of supply pin PIN becomes net NET.
+proc umb_io_join_rings {args} {
   set block [ord::get_db_block]
+  if {[llength $args] == 2} {
+    lassign $args vdd vss
+    set map {}
+    foreach n [umb::ring_nets] {
+      lappend map [umb::ring_pin $n] [expr {[$n getSigType] eq "POWER" ? $vdd : $vss}]
+    }
+  } else {
+    set map [lindex $args 0]
+  }
   foreach n [umb::ring_nets] {
     set type [$n getSigType]
-    set name [expr {$type eq "POWER" ? $vdd : $vss}]
+    set pin [umb::ring_pin $n]
+    if {![dict exists $map $pin]} { utl::error PAD 9010 "umbrellapad: umb_io_join_rings names no net for the $pin ring" }
+    set name [dict get $map $pin]
     set to [$block findNet $name]
     if {$to eq "NULL"} {
       set to [odb::dbNet_create $block $name]
@@ -132,18 +210,27 @@ proc umb_io_join_rings {vdd vss} {
   }
 }
 
+# the pin of a pad cell on its bond pad: PAD, or a supply pad's (CLASS PAD POWER)
+# supply pin with a shape on the top routing layer (the bond pad plate)
+proc umb::bond_pin {master} {
+  if {[$master findMTerm PAD] ne "NULL"} { return PAD }
+  if {[$master getType] ne "PAD_POWER"} { return "" }
+  set top [[[ord::get_db_block] getTech] getRoutingLayerCount]
+  foreach mt [$master getMTerms] {
+    foreach mp [$mt getMPins] {
+      foreach b [$mp getGeometry] {
+        if {[$b getTechLayer] ne "NULL" && [[$b getTechLayer] getRoutingLevel] == $top} { return [$mt getName] }
+      }
+    }
+  }
+  return ""
+}
+
 proc umb_io_terminals {} {
   foreach i [[ord::get_db_block] getInsts] {
     set m [[$i getMaster] getName]
     if {![string match umb_io_* $m]} { continue }
-    set pins {}
-    if {$m eq "umb_io_vdd"} {
-      set pins VDD
-    } elseif {$m eq "umb_io_vss"} {
-      set pins VSS
-    } elseif {[[$i getMaster] findMTerm PAD] ne "NULL"} {
-      set pins PAD
-    }
+    set pins [umb::bond_pin [$i getMaster]]
     foreach p $pins {
       # a supply net has no die pin of its own: make one (named as the net)
       set it [$i findITerm $p]
@@ -193,19 +280,19 @@ proc umb_io_strap_bands {} {
   set m [[ord::get_db] findMaster $::umb::corner]
   set dbu [[[ord::get_db_block] getTech] getDbUnitsPerMicron]
   set out {}
-  foreach net {VDD VSS} {
-    set lo {}; set hi {}
+  foreach net [umb::supply_pins] {
+    set bands {}
     foreach mp [[$m findMTerm $net] getMPins] {
       foreach b [$mp getGeometry] {
         if {[[$b getTechLayer] getName] ne "met3"} { continue }
+        # each strap is an L of two arms; both give the same band
         set w [expr {min([$b xMax] - [$b xMin], [$b yMax] - [$b yMin])}]
         set d0 [expr {min([$b xMin], [$b yMin])}]
-        lappend lo $d0
-        lappend hi [expr {$d0 + $w}]
+        set band [list [expr {$d0 / double($dbu)}] [expr {($d0 + $w) / double($dbu)}]]
+        if {[lsearch -exact $bands $band] < 0} { lappend bands $band }
       }
     }
-    lappend out $net [list [expr {[tcl::mathfunc::min {*}$lo] / double($dbu)}] \
-                           [expr {[tcl::mathfunc::max {*}$hi] / double($dbu)}]]
+    lappend out $net [lsort -real -index 0 $bands]
   }
   return $out
 }

@@ -48,4 +48,18 @@ SITE UMB_HV_CORNER
   SIZE 33.500 BY 33.500 ;
 END UMB_HV_CORNER
 
+# 3.3 V I/O rows: the 3.3 V pad template's io.site_width wide, its pad cell height deep
+SITE UMB_HV_IO
+  CLASS PAD ;
+  SYMMETRY R90 ;
+  SIZE 1.000 BY 96.500 ;
+END UMB_HV_IO
+
+# 3.3 V pad corner: the 3.3 V pad cell height square
+SITE UMB_HV_IO_CORNER
+  CLASS PAD ;
+  SYMMETRY R90 ;
+  SIZE 96.500 BY 96.500 ;
+END UMB_HV_IO_CORNER
+
 END LIBRARY

@@ -9,10 +9,14 @@
 #   umb_tcl       the library's ring recipe (lib/umbrellapad.tcl)
 #   umb_lib       our Liberty (lib/umbrellapad__tt_1v80_25C.lib)
 #   netlist       the Yosys netlist (build/ring/ring_synth.v)
-#   variant       "ring": the whole block; "misrotated": the pad ring only, built
+#   variant       "ring": the whole block; "padring": the pad ring only, by the
+#                 recipe (padring.def); "misrotated": the pad ring only, built
 #                 with make_io_sites' default rotations (what the recipe prevents),
 #                 written to misrotated.def for the ring check to reject
 #   threads       worker threads
+#   family        lv: the 1.8 V ring (umb_io_* around a 1.8 V core, supplies VDD / VSS);
+#                 hv: the mixed ring (3.3 V I/O umb_io_hv_* on VDDIO / VSSIO with VCCD /
+#                 VSSD supply pads around the same 1.8 V core on VCCD / VSSD)
 #
 # Floorplan: 456 x 456 um die (five 60 um I/O cells fit a row between the 78 um
 # corners), a ring of umbrellapad I/O cells, supply pads, fillers and corners
@@ -26,9 +30,36 @@
 source $::env(UMB_RING_PARAMS)
 set_thread_count $threads
 
-set die 456
-set core_lo 186
-set core_hi 270
+if {$family eq "hv"} {
+  # 3.3 V pad cells 60 x 96.5 um: five fit a row between the 96.5 um corners of a
+  # 543 um die (rows of 350 um, a whole number of the 5 um sites): 18 pads, 20 places
+  set die 543
+  set core_lo 230
+  set core_hi 314
+  # the core's supplies: the ring nets of VCCD / VSSD; the I/O supplies keep their names
+  set core_pwr VCCD
+  set core_gnd VSSD
+  set join {VCCD VCCD VSSD VSSD VDDIO VDDIO VSSIO VSSIO}
+  set plan {
+    IO_SOUTH {u_clk u_rst u_vccd u_p0 u_p1}
+    IO_EAST  {u_p2 u_vddio u_p3 u_p4 u_p5}
+    IO_NORTH {u_p6 u_p7 u_vssio u_p8}
+    IO_WEST  {u_p9 u_vssd u_en u_clr}
+  }
+} else {
+  set die 456
+  set core_lo 186
+  set core_hi 270
+  set core_pwr VDD
+  set core_gnd VSS
+  set join {VDD VSS}
+  set plan {
+    IO_SOUTH {u_clk u_rst u_vdd u_p0 u_p1}
+    IO_EAST  {u_p2 u_p3 u_p4 u_p5}
+    IO_NORTH {u_p6 u_p7 u_p8 u_vss}
+    IO_WEST  {u_p9 u_en u_clr}
+  }
+}
 
 # ------------------------------------------------------------------ libraries
 read_lef $platform/lef/sky130_fd_sc_hd.tlef
@@ -42,21 +73,28 @@ link_design ring_top
 initialize_floorplan -die_area "0 0 $die $die" -core_area "$core_lo $core_lo $core_hi $core_hi" -site unithd
 source $platform/make_tracks.tcl
 source $umb_tcl
+umb_io_family $family
 
 # ------------------------------------------------------------------ pad ring
-set plan {
-  IO_SOUTH {u_clk u_rst u_vdd u_p0 u_p1}
-  IO_EAST  {u_p2 u_p3 u_p4 u_p5}
-  IO_NORTH {u_p6 u_p7 u_p8 u_vss}
-  IO_WEST  {u_p9 u_en u_clr}
+if {$variant eq "padring"} {
+  # the pad ring alone, by the recipe (no core placement or routing)
+  umb_io_sites
+  foreach {row insts} $plan { umb_io_place $row $insts }
+  foreach n [umb_io_ring] {
+    puts "UMB ring_net [$n getName] [$n getSigType] [llength [$n getITerms]]"
+  }
+  if {[llength $join] == 2} { umb_io_join_rings {*}$join } else { umb_io_join_rings $join }
+  umb_io_terminals
+  write_def padring.def
+  exit
 }
 if {$variant eq "misrotated"} {
   # make_io_sites at its default rotation: every cell's core side on the die edge
-  make_io_sites -horizontal_site UMB_IO -vertical_site UMB_IO -corner_site UMB_IO_CORNER -offset 0
+  make_io_sites -horizontal_site $::umb::site -vertical_site $::umb::site -corner_site $::umb::corner_site -offset 0
   foreach {row insts} $plan { umb_io_place $row $insts }
-  place_corners umb_io_corner
+  place_corners $::umb::corner
   foreach row {IO_SOUTH IO_EAST IO_NORTH IO_WEST} {
-    place_io_fill -row $row umb_io_fill_20 umb_io_fill_10 umb_io_fill_5 umb_io_fill_2 umb_io_fill_1
+    place_io_fill -row $row {*}[umb::fillers]
   }
   connect_by_abutment
   foreach n [umb::ring_nets] {
@@ -80,10 +118,10 @@ foreach n $ring_nets {
 }
 puts "UMB ring_insts $ring_insts"
 
-# the ring nets are the design's VDD / VSS; std cells join by name
-umb_io_join_rings VDD VSS
-add_global_connection -net VDD -pin_pattern {^(VDD|VPWR|VPB)$} -power
-add_global_connection -net VSS -pin_pattern {^(VSS|VGND|VNB)$} -ground
+# the ring nets are the design's supplies; std cells join the core's by name
+if {[llength $join] == 2} { umb_io_join_rings {*}$join } else { umb_io_join_rings $join }
+add_global_connection -net $core_pwr -pin_pattern "^($core_pwr|VPWR|VPB)\$" -power
+add_global_connection -net $core_gnd -pin_pattern "^($core_gnd|VGND|VNB)\$" -ground
 global_connect
 
 # die pins on the bond pads (met5, the top layer)
@@ -93,7 +131,7 @@ remove_io_rows
 # ------------------------------------------------------------------ core power
 tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 global_connect
-set_voltage_domain -name CORE -power VDD -ground VSS
+set_voltage_domain -name CORE -power $core_pwr -ground $core_gnd
 define_pdn_grid -name core -voltage_domains CORE
 add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
 add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 13.6 -offset 5
@@ -132,11 +170,18 @@ proc umb_extend {net lo hi bands} {
   puts "UMB pdn_extend $net [llength $xs] $ncut"
 }
 set D [umb_um $die]
-foreach {net band} [umb_io_strap_bands] {
-  lassign $band a b
-  set a [umb_um $a]
-  set b [umb_um $b]
-  umb_extend $net $a [expr {$D - $a}] [list [list $a $b] [list [expr {$D - $b}] [expr {$D - $a}]]]
+foreach {net bands} [umb_io_strap_bands] {
+  if {$net ni [list $core_pwr $core_gnd]} { continue }
+  set vb {}
+  set lo $D
+  foreach band $bands {
+    lassign $band a b
+    set a [umb_um $a]
+    set b [umb_um $b]
+    set lo [expr {min($lo, $a)}]
+    lappend vb [list $a $b] [list [expr {$D - $b}] [expr {$D - $a}]]
+  }
+  umb_extend $net $lo [expr {$D - $lo}] $vb
 }
 
 # ------------------------------------------------------------------ place, route

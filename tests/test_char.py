@@ -27,8 +27,9 @@ def _in_session(fn, *args):
 
 
 def _accuracy(cell, corner_name, tags):
-    """(production, fine) measures of vectors `tags`: the fine run caps the step at a
-    tenth of the smallest median step the production run took on its output edges."""
+    """(production, fine) measures of vectors `tags`: the production measures are the
+    characterization's (build/char); the fine run caps the step at a tenth of the
+    smallest median step the production run took on its output edges."""
     from umbrellapad.char.ngspice import Session
     from umbrellapad.char.benches import timing
     from umbrellapad.char.measure import Ctx
@@ -41,12 +42,13 @@ def _accuracy(cell, corner_name, tags):
     try:
         for tag in tags:
             _, tr, n, c = vecs[tag]
-            W = done[tag]["W"]
+            # the production run is the characterization's, read back (a re-run of the
+            # vector in its window gives the same numbers to the last bit)
+            m = done[tag]
             ctx = Ctx(cell, corner_name, tag)
-            m, ok = timing.run_vector(sess, corner, ctx, tr, n, c, W)
-            f, ok2 = timing.run_vector(sess, corner, ctx, tr, n, c, W,
+            f, ok2 = timing.run_vector(sess, corner, ctx, tr, n, c, m["W"],
                                        fine_tmax=min(m["step_r"], m["step_f"]) / 10)
-            out.append((tag, m, f, ok and ok2))
+            out.append((tag, m, f, ok2))
     finally:
         sess.unload()
     return out

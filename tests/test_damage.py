@@ -15,7 +15,7 @@ from umbrellapad import damage
 
 CELL = "umb_drv_sym_x1"
 ASYM = ("umb_drv_sf_x1", "umb_drv_sf_x2", "umb_drv_tsf_x1", "umb_clamp_rc", "umb_clamp_dio", "umb_rx_st",
-        "umb_hv_drv_sym_x1")
+        "umb_hv_drv_sym_x1", "umb_hv_clamp_rc", "umb_hv_clamp_dio", "umb_hv_rx_st", "umb_hv_drv_tsf_x1")
 FRAMES = ("umb_vdd", "umb_spacer_5", "umb_corner", "umb_hv_vddio")
 
 
@@ -134,6 +134,10 @@ class DamagedCopies(unittest.TestCase):
         self.check_lvs_caught("D2")
         self.assertEqual(self.rows_of("D2")[0]["cell"], "umb_rx_st")
 
+    def test_h7_hv_schmitt_feedback_cut(self):
+        self.check_lvs_caught("H7")
+        self.assertEqual(self.rows_of("H7")[0]["cell"], "umb_hv_rx_st")
+
     def net_caught(self, case, cell, why):
         rows = self.rows_of(case)
         (bad,) = [r for r in rows if r["expect"]]
@@ -172,8 +176,20 @@ class DamagedCopies(unittest.TestCase):
         self.check_lvs_caught("H3")
         self.assertEqual(self.rows_of("H3")[0]["cell"], damage.HV)
 
+    def test_h5_hv_clamp_trigger_cut(self):
+        self.check_lvs_caught("H5")
+        self.assertEqual(self.rows_of("H5")[0]["cell"], damage.HV_RC)
+
+    def test_h6_hv_diode_marker_removed(self):
+        self.check_lvs_caught("H6")
+        self.assertEqual(self.rows_of("H6")[0]["cell"], damage.HV_DIO)
+
     def test_h4_vddio_vssio_bridge(self):
         self.net_caught("H4", damage.HV_SUPPLY, "VDDIO and VSSIO are one net")
+
+    def test_h8_tristate_enable_link_cut(self):
+        self.check_lvs_caught("H8")
+        self.assertEqual(self.rows_of("H8")[0]["cell"], damage.HV_TRI)
 
     def test_report_written(self):
         with open(damage.REPORT) as f:

@@ -15,14 +15,15 @@ from umbrellapad import figures
 class FiguresList(unittest.TestCase):
     def setUp(self):
         self.tmp = tempfile.mkdtemp()
-        self.saved = (figures.OUT, figures.REPORT, dict(figures.GROUPS), list(figures.MODULES))
+        self.saved = (figures.OUT, figures.REPORT, dict(figures.GROUPS), list(figures.MODULES), figures.FULL)
         figures.OUT = os.path.join(self.tmp, "figures")
+        figures.FULL = os.path.join(self.tmp, "figures_full")
         figures.REPORT = os.path.join(self.tmp, "figures.md")
         figures.GROUPS.clear()
         figures.MODULES[:] = []
 
     def tearDown(self):
-        figures.OUT, figures.REPORT = self.saved[0], self.saved[1]
+        figures.OUT, figures.REPORT, figures.FULL = self.saved[0], self.saved[1], self.saved[4]
         figures.GROUPS.clear()
         figures.GROUPS.update(self.saved[2])
         figures.MODULES[:] = self.saved[3]
@@ -33,6 +34,21 @@ class FiguresList(unittest.TestCase):
         with redirect_stdout(buf):
             rc = figures.main(argv)
         return rc, buf.getvalue()
+
+    def test_long_sweep_rows_stay_listed(self):
+        """a long sweep's committed rows are listed (marked) when the run did not
+        write the group; the run's own rows win when it did"""
+        figures.write("long", [dict(id="a", figure="bounce", target="<= 0.55", value="0.6", met=False)],
+                      committed="make long")
+        shutil.rmtree(figures.OUT)
+        rc, out = self.run_main([])
+        self.assertEqual(rc, 0)
+        self.assertIn("NOT MET  [long] bounce: 0.6 (committed run of `make long`)", out)
+        rc, out = self.run_main(["--release"])
+        self.assertEqual(rc, 1)
+        figures.write("long", [dict(id="a", figure="bounce", target="<= 0.55", value="0.5", met=True)])
+        rc, out = self.run_main(["--release"])
+        self.assertEqual(rc, 0, out)
 
     def test_unmet_rows_printed_and_release_refused(self):
         figures.register("g", "make g")

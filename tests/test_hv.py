@@ -62,8 +62,13 @@ class Devices(unittest.TestCase):
             want = defaultdict(lambda: {"W": 0.0, "L": set()})
             for ls in sz.layout_stages():
                 fl = r.flavour(regions[ls["region"]])
-                for t, gate in (("n", ls["net_in"]), ("p", ls.get("net_pin", ls["net_in"]))):
+                gates = [("n", ls["net_in"]), ("p", ls.get("net_pin", ls["net_in"]))]
+                if ls["role"] == "stack":          # the tri-state's enable devices, as wide
+                    gates += [("n", ls["en_n"]), ("p", ls["en_p"])]
+                for t, gate in gates:
                     d = ls["dev"][t]
+                    if not d["W"]:
+                        continue        # a one-device stage (the receivers' pull)
                     k = (gate, fl.devices["nfet" if t == "n" else "pfet"])
                     want[k]["W"] += d["W"] / 1000
                     want[k]["L"].add(d["L"] / 1000)

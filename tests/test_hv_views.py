@@ -49,7 +49,9 @@ class Regenerated(unittest.TestCase):
                 self.assertIn(f"voltage_map ({net}, {v:.2f});", txt)
 
     def test_every_3v3_slice_in_every_file(self):
-        want = set(slices.hv_names())
+        """every 3.3 V slice and every 3.3 V pad cell"""
+        from umbrellapad import iocells
+        want = set(slices.hv_names()) | set(iocells.hv_names())
         for p in LIBS:
             txt = open(p).read()
             self.assertEqual(set(re.findall(r"^  cell \((\w+)\)", txt, re.M)), want, p)
@@ -63,6 +65,17 @@ class Regenerated(unittest.TestCase):
         rx = txt[txt.index("cell (umb_hv_rx)"):]
         self.assertRegex(rx, r"pin \(PAD\) \{[^}]*related_power_pin : VDDIO;")
         self.assertRegex(rx, r"pin \(Y\) \{[^}]*related_power_pin : VCCD;")
+
+    def test_tristate_pins(self):
+        """The 3.3 V tri-state driver: OE on VCCD, PAD three-state on !OE with
+        enable and disable arcs from OE."""
+        txt = open(TT).read()
+        c = txt[txt.index("cell (umb_hv_drv_tsf_x1)"):]
+        c = c[:c.index("\n  cell (")] if "\n  cell (" in c else c
+        self.assertRegex(c, r"pin \(OE\) \{[^}]*related_power_pin : VCCD;")
+        self.assertIn('three_state : "!OE";', c)
+        for tt in ("three_state_enable", "three_state_disable"):
+            self.assertIn(f"timing_type : {tt};", c)
 
     def test_driver_grid_reaches_25pF(self):
         self.assertGreaterEqual(max(hv.GRIDS["tapered"]["c"]), 25e-12)
@@ -137,13 +150,18 @@ class VerilogFunction(unittest.TestCase):
             for c in slices.hv_driver_names():
                 sz = slices.load(c)[2]
                 ip, op = sz.pins["in"], sz.pins["out"]
+                tri = sz.kind == "tristate"
+                en = f", .{sz.pins['en']}(e)" if tri else ""
+                # a tri-state driver: enabled first, then disabled (Z) at the end
+                z = '  #50 e = 0; #50 $display("SZ %b", y);\n' if tri else ""
                 tb = os.path.join(tmp, f"tb_{c}.v")
                 with open(tb, "w") as f:
                     f.write(f"""`timescale 1ns/1ps
-module tb; reg a = 0; wire y; {c} u (.{ip}(a), .{op}(y));
+module tb; reg a = 0; reg e = 1; wire y; {c} u (.{ip}(a){en}, .{op}(y));
 initial begin
   #50 $display("S0 %b", y); a = 1; #50 $display("S1 %b", y); a = 0; #50 $display("S2 %b", y);
-  a = 1; #0.01 $display("EARLY %b", y); $finish;
+  a = 1; #0.01 $display("EARLY %b", y);
+{z}  $finish;
 end
 endmodule
 """)
@@ -154,14 +172,17 @@ endmodule
                 out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
                 self.assertEqual(re.findall(r"S\d (\w)", out), ["0", "1", "0"], f"{c}: {out}")
                 self.assertIn("EARLY 0", out, f"{c}: specify delay not applied")
+                if tri:
+                    self.assertIn("SZ z", out, f"{c}: not high impedance with OE = 0")
         finally:
             shutil.rmtree(tmp)
 
 
 
 def _hv_accuracy(cell, corner_name, tags):
-    """(production, fine) measures of vectors `tags`: the fine run caps the step
-    at a tenth of the smallest median step the production run took on its edges."""
+    """(production, fine) measures of vectors `tags`: the production measures are
+    the characterization's (build/char); the fine run caps the step at a tenth of
+    the smallest median step the production run took on its edges."""
     from umbrellapad.char.ngspice import Session
     from umbrellapad.char.measure import Ctx
     corner = C.get(corner_name)
@@ -173,11 +194,13 @@ def _hv_accuracy(cell, corner_name, tags):
     try:
         for tag in tags:
             _, tr, n, c = vecs[tag]
-            W = done[tag]["W"]
+            # the production run is the characterization's, read back (a re-run of the
+            # vector in its window gives the same numbers to the last bit)
+            m = done[tag]
             ctx = Ctx(cell, corner_name, tag)
-            m, ok = hv.run_vector(sess, cell, corner, ctx, tr, n, c, W)
-            f, ok2 = hv.run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=min(m["step_r"], m["step_f"]) / 10)
-            out.append((tag, m, f, ok and ok2))
+            f, ok2 = hv.run_vector(sess, cell, corner, ctx, tr, n, c, m["W"],
+                                   fine_tmax=min(m["step_r"], m["step_f"]) / 10)
+            out.append((tag, m, f, ok2))
     finally:
         sess.unload()
     return out

@@ -86,6 +86,10 @@ class BadInput(unittest.TestCase):
     def test_level_shifter_long_l_on_wide_pullup(self):
         self.cell_fails("umb_hv_drv_sym_x1", "levelshift.p", "hv_ls_long_l_wide.toml", ("W is already minimal",))
 
+    def test_enable_latch_only_on_a_tristate(self):
+        self.cell_fails("umb_hv_drv_sym_x1", "levelshift.en_p", "hv_ls_enable_on_tapered.toml",
+                        ("only a tri-state driver",))
+
     def test_stage_flavour_matches_its_region(self):
         self.cell_fails("umb_hv_rx", "driver.stages[1]", "hv_rx_wrong_region.toml", ("region rx",))
 

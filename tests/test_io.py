@@ -149,7 +149,7 @@ class PadClamps(unittest.TestCase):
         with open(p) as f:
             committed = f.read()
         try:
-            clamp.report(slices.clamp_names())
+            clamp.report(slices.clamp_names(), hv=slices.hv_clamp_names())   # as `make char` writes it
             with open(p) as f:
                 self.assertEqual(f.read(), committed, "reports/clamp.md differs from `make char`'s numbers")
         finally:

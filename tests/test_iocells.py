@@ -7,6 +7,8 @@ copies are caught (umbrellapad.iodamage)."""
 import glob
 import json
 import os
+import re
+import tomllib
 import shutil
 import tempfile
 import unittest
@@ -16,7 +18,8 @@ from umbrellapad import InputError, iocells, ioviews, iocheck, iodamage, lef, sl
 from umbrellapad.cdl import subckt_pins
 from umbrellapad.config import PadTemplate, Rules
 
-SIGNAL = [c for c in iocells.names() if iocells.kind(c) == "signal"]
+SIGNAL = [c for c in iocells.names() if iocells.kind(c) == "signal" and not iocells.is_hv(c)]
+HV = iocells.hv_names()
 
 
 def read(p):
@@ -37,11 +40,50 @@ class Registry(unittest.TestCase):
         for s in ("umb_io_vdd", "umb_io_vss"):
             self.assertIn("umb_clamp_rc", iocells.load_spec(s)["parts"])
 
+    def test_one_hv_pad_cell_per_hv_slice(self):
+        """every 3.3 V slice but the clamps has its pad cell (picked up from the slice
+        list), 60 um wide: a signal pad the pad clamps of templates/pad_hv.toml
+        [compose] and its slice, a supply pad its slice and the rail clamps of its
+        net, spacers filling the rest evenly either side"""
+        with open(iocells.PAD_TEMPLATE_HV, "rb") as f:
+            comp = tomllib.load(f)["compose"]
+        self.assertTrue(comp["pad_clamps"], "3.3 V signal pads without a pad clamp")
+        self.assertIn("umb_hv_clamp_rc", comp["rail_clamps"].get("VDDIO", []))
+        want = set()
+        for c in slices.hv_names():
+            if c in slices._sized() and slices.sized_kind(c) in slices.CLAMP_KINDS:
+                continue
+            k = slices._toml(c, "slice.toml")["slice"]["kind"] if c not in slices._sized() else "signal"
+            want.add("umb_io_hv_corner" if k == "corner" else
+                     "umb_io_hv_fill_" + c.rsplit("_", 1)[1] if k == "spacer" else "umb_io_hv_" + c[len("umb_hv_"):])
+        self.assertEqual(set(HV), want)
+        for c in HV:
+            spec = iocells.load_spec(c)
+            if spec["kind"] not in ("signal", "supply"):
+                continue
+            parts = spec["parts"]
+            sl = spec["slice"]
+            if spec["kind"] == "signal":
+                group = comp["pad_clamps"] + [sl]
+            else:
+                net = slices._toml(sl, "slice.toml")["slice"]["net"]
+                group = [sl] + comp["rail_clamps"].get(net, [])
+            k = next(i for i in range(len(parts)) if parts[i:i + len(group)] == group)
+            left, right = parts[:k], parts[k + len(group):]
+            self.assertTrue(all(re.fullmatch(r"umb_hv_spacer_\d+", p) for p in left + right), (c, parts))
+            w = lambda ps: sum(int(p.rsplit("_", 1)[1]) for p in ps)
+            self.assertLessEqual(abs(w(left) - w(right)), 1, f"{c}: group not centred: {parts}")
+            self.assertEqual(w(left + right) + 30 * len(group), 60, f"{c}: {parts} do not fill 60 um")
+            if spec["kind"] == "signal":
+                pads = sorted(int(r.split(".")[0]) for r in spec["nets"]["PAD"])
+                self.assertEqual(pads, list(range(k, k + len(group))), f"{c}: a clamp's PAD not on the pad net")
+
     def test_cdl_composed_of_parts(self):
-        """the hand CDL instantiates exactly the parts of io.toml"""
+        """the CDL (hand-written; a 3.3 V pad cell's from its composition) instantiates
+        exactly the parts"""
         for c in iocells.names():
             spec = iocells.load_spec(c)
-            lines = read(os.path.join(iocells.cell_dir(c), f"{c}.cdl")).splitlines()
+            lines = read(iocells.cdl_path(c)).splitlines()
             inst = sorted(ln.split()[-1] for ln in lines if ln.upper().startswith("X"))
             self.assertEqual(inst, sorted(spec["parts"]), c)
 
@@ -66,10 +108,10 @@ class Views(unittest.TestCase):
             self.assertNotIn("make_fake_io_site", txt, c)
 
     def test_one_pad_pin_on_met5_over_the_opening(self):
-        pt = PadTemplate()
-        ox0, oy0, ox1, oy1 = pt.opening_rect()
-        opening = (pt.bx + ox0, pt.by + oy0, pt.bx + ox1, pt.by + oy1)
-        for c in SIGNAL + ["umb_io_vdd", "umb_io_vss"]:
+        for c in SIGNAL + ["umb_io_vdd", "umb_io_vss"] + [h for h in HV if iocells.kind(h) in ("signal", "supply")]:
+            pt = iocells.pad_template(c)
+            ox0, oy0, ox1, oy1 = pt.opening_rect()
+            opening = (pt.bx + ox0, pt.by + oy0, pt.bx + ox1, pt.by + oy1)
             pad = iocells.load_spec(c)["pad"]
             pins = [(l, r) for p, l, r in lef.lef_pins(os.path.join(iocells.cell_dir(c), f"{c}.lef")) if p == pad]
             top = [r for l, r in pins if l == "met5"]
@@ -92,12 +134,13 @@ class Views(unittest.TestCase):
                 info = json.load(f)
             self.assertAlmostEqual(d["area"], info["width"] * info["height"] / 1e6)
             pads = [p for p, v in d["pins"].items() if v.get("is_pad")]
-            cdl = subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c)
-            self.assertEqual(sorted(d["pins"]) + sorted(d["pg_pins"]),
-                             sorted(p for p in cdl if p not in ("VDD", "VSS")) + sorted(d["pg_pins"]), c)
+            cdl = subckt_pins(iocells.cdl_path(c), c)
+            self.assertEqual(sorted(list(d["pins"]) + list(d["pg_pins"])), sorted(cdl), c)
             if d["kind"] == "signal":
                 self.assertEqual(pads, ["PAD"], c)
-                self.assertEqual(d["pg_pins"], {"VDD": "primary_power", "VSS": "primary_ground"})
+                self.assertEqual(d["pg_pins"], {"VCCD": "primary_power", "VDDIO": "primary_power",
+                                                "VSSD": "primary_ground", "VSSIO": "primary_ground"}
+                                 if iocells.is_hv(c) else {"VDD": "primary_power", "VSS": "primary_ground"})
                 self.assertTrue(any("function" in v for v in d["pins"].values()), c)
         self.assertEqual(ioviews.liberty_data("umb_io_drv_tsf_x1")["pins"]["PAD"]["three_state"], "!OE")
 
@@ -153,6 +196,12 @@ class BadInput(unittest.TestCase):
     def test_pin_left_out(self):
         self.bad("io_pin_left_out.toml", "nets")
 
+    def test_hv_pad_clamp_not_a_slice(self):
+        with self.assertRaises(InputError) as e:
+            iocells.hv_specs(case("pad_hv_unknown_clamp.toml"))
+        self.assertIn("pad_hv_unknown_clamp.toml", str(e.exception))
+        self.assertIn("[compose.pad_clamps]", str(e.exception))
+
     def test_pad_template_too_low(self):
         with self.assertRaises(InputError) as e:
             PadTemplate(case("pad_too_low.toml"))
@@ -178,14 +227,15 @@ class Checks(unittest.TestCase):
         r = self.r
         self.assertEqual(r["fails"], [])
         names = {row["name"] for row in r["rows"]}
-        self.assertEqual(names, set(iocells.names()) | {iocheck.STRIP})
-        self.assertEqual(set(r["strip"]), {c for c in iocells.names() if iocells.kind(c) != "bondpad"
-                                            and iocells.kind(c) != "corner"})
-        # every ordered pair of kinds abuts in the strip
-        kinds = {c: ("F" if iocells.kind(c) == "fill" else "S" if iocells.kind(c) == "supply"
-                     else "R" if "_rx" in c else "D") for c in r["strip"]}
-        pairs = {kinds[a] + kinds[b] for a, b in zip(r["strip"], r["strip"][1:])}
-        self.assertEqual(pairs, {a + b for a in "DRSF" for b in "DRSF"})
+        self.assertEqual(names, set(iocells.names()) | {iocheck.STRIP, iocheck.STRIP_HV})
+        for key, hv in (("strip", False), ("strip_hv", True)):
+            self.assertEqual(set(r[key]), {c for c in iocells.names() if iocells.kind(c) != "bondpad"
+                                           and iocells.kind(c) != "corner" and iocells.is_hv(c) == hv})
+            # every ordered pair of kinds abuts in the strip
+            kinds = {c: ("F" if iocells.kind(c) == "fill" else "S" if iocells.kind(c) == "supply"
+                         else "R" if "_rx" in c else "D") for c in r[key]}
+            pairs = {kinds[a] + kinds[b] for a, b in zip(r[key], r[key][1:])}
+            self.assertEqual(pairs, {a + b for a in "DRSF" for b in "DRSF"}, key)
 
     def test_rc_netlists(self):
         from umbrellapad.cdl import netlist_ports
@@ -194,15 +244,14 @@ class Checks(unittest.TestCase):
             # bond pad's plain C extraction holds no devices and is read for its C only
             if iocells.kind(c) == "signal":
                 p = built(c, "rc", f"{c}_rc.spice")
-                self.assertEqual(sorted(netlist_ports(p, c)),
-                                 sorted(subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c)), c)
+                self.assertEqual(sorted(netlist_ports(p, c)), sorted(subckt_pins(iocells.cdl_path(c), c)), c)
 
     def test_damaged_copies_caught(self):
         # the ring's damaged copies need the ring: tests/test_ring.py runs them
         rows = iodamage.run_all(ring=False)
         for r in rows:
             self.assertTrue(r["caught"], f"{r['case']}: {r['check']} did not catch it ({r['detail']})")
-        self.assertEqual([r["case"] for r in rows], ["stub_cut", "pad_spacing", "lef_pad_off"])
+        self.assertEqual([r["case"] for r in rows], ["stub_cut", "hv_stub_cut", "pad_spacing", "lef_pad_off"])
 
 
 
@@ -242,6 +291,85 @@ class PadCellLiberty(unittest.TestCase):
 
     def test_input_pad_cell(self):
         self.check("umb_io_rx_st", {"PAD": "a", "Y": "pad", "VDD": "vdd", "VSS": "vss"}, "Y", 0.5e-9, 0.03e-12)
+
+    def test_hv_output_pad_cell(self):
+        """a 3.3 V pad cell's A -> PAD (the slice's tables at C + the pad cell's PAD
+        wiring) against the pad cell's own R+C netlist in the slice's bench, at the
+        typical 3.3 V corner, between grid loads (0.3 ns, 2 pF) and at the lightest
+        load (where the bond pad's wiring weighs most)"""
+        from concurrent.futures import ProcessPoolExecutor
+        from umbrellapad import corners as C
+        from umbrellapad.char import liberty_hv, libread
+        cell = "umb_io_hv_drv_sym_x1"
+        lib = libread.read(liberty_hv.lib_path(C.HV[0]))
+        (cg,) = lib.find("cell", cell)
+        (pin,) = cg.find("pin", "PAD")
+        comb = [t for t in pin.find("timing") if t.attrs.get("timing_type") == "combinational"][0]
+        for tr, c in ((0.3e-9, 2e-12), (0.05e-9, 5e-15)):
+            with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
+                m = ex.submit(_hv_resim, cell, tr, c).result()
+            for q, tab in (("tplh", "cell_rise"), ("tphl", "cell_fall")):
+                i1, i2, rows = libread.table(comb.one(tab), lib)
+                want = libread.interp(i1, i2, rows, tr * 1e9, c * 1e12)
+                got = m[q] * 1e9
+                self.assertLess(abs(got - want) / got, 0.10,
+                                f"{cell} {tab} at {tr * 1e9:g} ns, {c * 1e12:g} pF: simulated {got:.4f} ns, "
+                                f"table {want:.4f} ns")
+
+
+class HvPadCellLibertyComposition(unittest.TestCase):
+    """The 3.3 V pad cells' Liberty adds their clamps as the 1.8 V pad cells' does
+    (char.liberty_hv): on every 3.3 V corner, a signal pad's PAD capacitance (a
+    receiver's) holds its slice's and its pad clamps' C(PAD); its VDDIO leakage in
+    each input state is its slice's plus its pad clamps' PAD current at that rail;
+    the VDDIO supply pad's leakage is its rail clamp's (0.4 s)"""
+
+    def test_clamps_in_the_pad_cells(self):
+        from umbrellapad import corners as C
+        from umbrellapad.char import liberty_hv, libread
+        from umbrellapad.char.engine import load
+        for corner in C.HV:
+            lib = libread.read(liberty_hv.lib_path(corner))
+
+            def cell(n):
+                (g,) = lib.find("cell", n)
+                return g
+
+            def vddio_leak(g):
+                return {lk.attrs.get("when", "").strip('"'): float(lk.attrs["value"])
+                        for lk in g.find("leakage_power") if lk.attrs["related_pg_pin"] == "VDDIO"}
+            for c in HV:
+                spec = iocells.load_spec(c)
+                clamps = [p for p in spec["parts"] if slices.is_driver(p) and slices.sized_kind(p) == "padclamp"]
+                if spec["kind"] == "supply":
+                    rail = [p for p in spec["parts"] if slices.is_driver(p) and slices.sized_kind(p) == "rcclamp"]
+                    want = sum(load(p, corner.name)["clamp"]["leak"] for p in rail) * corner.vddio * 1e9
+                    got = float(cell(c).attrs["cell_leakage_power"])
+                    self.assertAlmostEqual(got, want, delta=1e-3 * max(want, 1e-9), msg=f"{c} {corner.name}")
+                    continue
+                if spec["kind"] != "signal":
+                    continue
+                self.assertTrue(clamps, c)
+                sl = spec["slice"]
+                b = {p: load(p, corner.name)["padclamp"] for p in clamps}
+                mine, its = vddio_leak(cell(c)), vddio_leak(cell(sl))
+                for when in mine:
+                    key = "i_lk0" if when.startswith("!") else "i_lkv"
+                    add = sum(abs(v[key]) for v in b.values()) * corner.vddio * 1e9
+                    self.assertAlmostEqual(mine[when] - its[when], add, delta=2e-3 * its[when] + 1e-3 * add + 1e-4,
+                                           msg=f"{c} {corner.name} when {when}")
+                if "PAD" in [p.name for p in cell(sl).find("pin") if p.attrs.get("direction") == "input"]:
+                    cp = float(cell(c).one("pin", "PAD").attrs["capacitance"])
+                    cs = float(cell(sl).one("pin", "PAD").attrs["capacitance"])
+                    self.assertGreaterEqual(cp, cs + sum(v["c_pad"] for v in b.values()) * 1e12 - 1e-4,
+                                            f"{c} {corner.name}: C(PAD) {cp} pF")
+
+
+def _hv_resim(cell, tr, c):
+    from umbrellapad.char.ngspice import Session
+    from umbrellapad.char.benches import hv
+    from umbrellapad import corners as C
+    return hv.run_all(Session.get(), cell, C.HV[0], {}, vecs=[("x", tr, 0, c)])["x"]
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import json
 import unittest
 
 from util import ROOT, built
-from umbrellapad import slices, lef
+from umbrellapad import flow, slices, lef
 from umbrellapad.cdl import subckt_pins
 from umbrellapad.config import Rules
 
@@ -25,12 +25,17 @@ lef_pins = lef.lef_pins
 
 class Reproducible(unittest.TestCase):
     def test_committed_equals_regenerated(self):
+        # the build stage (`make`, the sign-off's first stage) generated build/ from
+        # these very sources when its stamp matches them: read that generation;
+        # else generate every slice again here
+        fresh = flow.build_is_fresh()
         tmp = tempfile.mkdtemp()
         try:
             for cell in slices.cell_names():
                 with self.subTest(cell=cell):
-                    d = os.path.join(tmp, cell)
-                    slices.generate(cell, d)
+                    d = os.path.dirname(built(cell, f"{cell}.gds")) if fresh else os.path.join(tmp, cell)
+                    if not fresh:
+                        slices.generate(cell, d)
                     txt = lef.lef_text(cell, d)
                     with open(committed(cell), newline="") as f:
                         self.assertEqual(f.read(), txt, f"{cell}: committed LEF differs from sources")

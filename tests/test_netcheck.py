@@ -46,7 +46,7 @@ class NetCheck(unittest.TestCase):
         supply slice, and in the others as many nets as the template has straps
         of that name at most (VSSIO's meet in the substrate)."""
         cells = slices.hv_frame_names()
-        self.assertEqual(len(cells), 6, cells)
+        self.assertEqual(len(cells), 10, cells)      # 5 spacers, 4 supply slices, the corner
         for c in cells:
             with self.subTest(cell=c):
                 res = netcheck.check(built(c, f"{c}.gds"), c, rules=self.r)

@@ -92,7 +92,9 @@ class ArcResim(unittest.TestCase):
         self.assertTrue(os.path.exists(p), f"{p} missing: run python -m umbrellapad.char.arccheck (a sign-off stage)")
         d = json.load(open(p))
         self.assertEqual(d["errors"], [])
-        self.assertEqual(sorted(d["cells"]), sorted(CELLS + ["umb_sres"]))
+        from umbrellapad.char.benches import hv
+        rx_hv = [c for c in slices.hv_driver_names() if hv.is_receiver(c)]
+        self.assertEqual(sorted(d["cells"]), sorted(CELLS + ["umb_sres"] + rx_hv))
 
 
 def run_sta(libs, verilog_text, script, top="top"):

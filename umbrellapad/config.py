@@ -12,7 +12,8 @@ TEMPLATE_FILE = os.path.join(ROOT, "templates", "slice.toml")
 PAD_TEMPLATE_FILE = os.path.join(ROOT, "templates", "pad.toml")
 
 
-def _load(path):
+def load_toml(path):
+    """The TOML file at path; InputError naming it when missing or malformed."""
     try:
         with open(path, "rb") as f:
             return tomllib.load(f)
@@ -38,7 +39,7 @@ class Rules:
 
     def __init__(self, path=RULES_FILE):
         self.path = path
-        d = _load(path)
+        d = load_toml(path)
         for sec in ("meta", "layers", "devices", "rules"):
             if sec not in d:
                 raise InputError(path, sec, "section missing")
@@ -215,7 +216,7 @@ class Flavour:
 class Template:
     def __init__(self, path=TEMPLATE_FILE, rules=None):
         self.path = path
-        d = _load(path)
+        d = load_toml(path)
         self.raw = d
         g = rules.grid if rules else 5
 
@@ -306,8 +307,14 @@ class PadTemplate:
     def __init__(self, path=PAD_TEMPLATE_FILE, rules=None, slice_tpl=None):
         self.path = path
         rules = rules or Rules()
-        self.slice = slice_tpl or Template(rules=rules)
-        d = _load(path)
+        d = load_toml(path)
+        # [io] slice_template names the slice template the parts obey (default the 1.8 V one)
+        st = d.get("io", {}).get("slice_template", "slice")
+        if not isinstance(st, str) or not os.path.exists(template_path(st)):
+            raise InputError(path, "io.slice_template", f"{st!r} is not a template of templates/")
+        self.slice_template = st
+        self.slice = slice_tpl or load_template(st, rules)
+        self.supplies = sorted({n for n, _, _ in self.slice.straps})
         g = rules.grid
 
         def nm(sec, key):
@@ -322,7 +329,10 @@ class PadTemplate:
         self.bx, self.by, self.bw = nm("bondpad", "x"), nm("bondpad", "y"), nm("bondpad", "width")
         self.opening, self.enclosure = nm("bondpad", "opening"), nm("bondpad", "enclosure")
         self.m2_top, self.m3_top, self.m4_top = (nm("bondpad", k) for k in ("m2_top", "m3_top", "m4_top"))
-        self.link_lo, self.link_hi, self.link_w = nm("link", "y_low"), nm("link", "y_high"), nm("link", "width")
+        if "link" in d:
+            self.link_lo, self.link_hi, self.link_w = nm("link", "y_low"), nm("link", "y_high"), nm("link", "width")
+        else:
+            self.link_lo = self.link_hi = self.link_w = None      # no met3 link in this frame
         self.check(rules)
 
     @property
@@ -341,8 +351,8 @@ class PadTemplate:
         if self.width % t.width:
             raise InputError(p, "io.width", f"{self.width / 1000:g} um is not a whole number of "
                              f"{t.width / 1000:g} um slices")
-        if self.width % self.site_w or t.height % self.site_w or self.site_w <= 0:
-            raise InputError(p, "io.site_width", "must divide the I/O width and the slice height")
+        if self.site_w <= 0 or self.width % self.site_w or t.width % self.site_w:
+            raise InputError(p, "io.site_width", "must divide the I/O width and the slice width")
         if self.by < t.height + r("met2.3b"):
             raise InputError(p, "bondpad.y", f"closer than met2.3b ({r.um('met2.3b')} um) to the slices' top edge")
         if self.bx < r("met5.2") // 2 or self.bx + self.bw > self.width - r("met5.2") // 2:
@@ -359,8 +369,11 @@ class PadTemplate:
         v4 = r("via4.1") + 2 * r("via4.4")
         if self.m2_top < v2 or self.m3_top - self.m2_top < v3 or self.m4_top - self.m3_top < v4:
             raise InputError(p, "bondpad.m2_top", "a via band is too narrow for its cut and enclosure")
-        if self.link_w < r("met3.1") or not (t.vss_y + t.vss_w + r("met3.2") <= self.link_lo - self.link_w // 2
-                                             and self.link_hi + self.link_w // 2 + r("met3.2") <= t.vdd_y):
+        if self.link_w is None:
+            return
+        lo, hi = self.link_lo - self.link_w // 2, self.link_hi + self.link_w // 2
+        if self.link_w < r("met3.1") or any(y0 - r("met3.2") < hi and lo < y0 + w + r("met3.2")
+                                            for _, y0, w in t.straps):
             raise InputError(p, "link", "the met3 link must lie between the straps with met3.2 to both")
 
 
@@ -372,7 +385,7 @@ def load_template(name_or_path, rules=None):
     """A slice template by name (templates/<name>.toml) or path: the 1.8 V
     single-region Template, or a RegionTemplate when the file lists [[region]]s."""
     path = name_or_path if name_or_path.endswith(".toml") else template_path(name_or_path)
-    d = _load(path)
+    d = load_toml(path)
     return RegionTemplate(path, rules) if "region" in d else Template(path, rules)
 
 
@@ -408,6 +421,21 @@ class Region:
     @property
     def prow_y(self):
         return self.nrow_y + self.nrow_h + self.channel
+
+    def _band_strap(self, net, y0):
+        for n, y, w in self.straps:
+            if n == net and y <= y0 + self.ring_w and y + w >= y0:
+                return y, w
+        raise InputError(self.path, f"{self.field}.ntap_y", f"no {net} strap over the band at {y0 / 1000} um")
+
+    @property
+    def vdd_y(self):
+        """Lower edge of the strap over the n+ band (the rail clamp's column lands on it)."""
+        return self._band_strap(self.nnet, self.ntap_y)[0]
+
+    @property
+    def vdd_w(self):
+        return self._band_strap(self.nnet, self.ntap_y)[1]
 
     def nwell_bottom(self, r):
         return r.snap_up(self.nrow_y + self.nrow_h + r("difftap.9"))
@@ -447,7 +475,7 @@ class RegionTemplate:
 
     def __init__(self, path, rules=None):
         self.path = path
-        d = _load(path)
+        d = load_toml(path)
         self.raw = d
         self.name = os.path.splitext(os.path.basename(path))[0]
         g = rules.grid if rules else 5
@@ -572,7 +600,7 @@ class Sizing:
 
     def __init__(self, path, rules):
         self.path = path
-        d = _load(path)
+        d = load_toml(path)
         if "driver" not in d:
             raise InputError(path, "driver", "section missing")
         dr = d["driver"]
@@ -589,6 +617,11 @@ class Sizing:
         if not isinstance(self.template, str) or not self.template:
             raise InputError(path, "driver.template", f"must be a template name, got {self.template!r}")
         self.rules = rules = rules.flavour(fl, path, "driver.flavour")
+        # a clamp drawn in a region template names the region its devices sit in
+        # (its rails are that region's bands: slices.load renames VDD / VSS to them)
+        self.region = dr.get("region")
+        if self.region is not None and (not isinstance(self.region, str) or not self.region):
+            raise InputError(path, "driver.region", f"must be a template region name, got {self.region!r}")
         if dr.get("kind") == "rcclamp":
             self._rcclamp(d)
             return
@@ -682,10 +715,12 @@ class Sizing:
         if not isinstance(s, dict):
             raise InputError(path, "levelshift", "must be a table with inv, n and p")
         for k in s:
-            if k not in ("inv", "n", "p"):
-                raise InputError(path, f"levelshift.{k}", "unknown entry (expected inv, n, p)")
-        if self.kind != "tapered":
-            raise InputError(path, "levelshift", "only a tapered driver has a level shifter")
+            if k not in ("inv", "n", "p", "en_n", "en_p"):
+                raise InputError(path, f"levelshift.{k}", "unknown entry (expected inv, n, p, en_n, en_p)")
+            if k in ("en_n", "en_p") and self.kind != "tristate":
+                raise InputError(path, f"levelshift.{k}", "only a tri-state driver has an enable level shifter")
+        if self.kind not in ("tapered", "tristate"):
+            raise InputError(path, "levelshift", "only a driver (tapered or tri-state) has a level shifter")
         if self.rules.name == CORE:
             raise InputError(path, "driver.flavour", "a level shifter drives a thick-oxide chain: name its flavour")
         core = self.rules.flavour(CORE)
@@ -700,6 +735,10 @@ class Sizing:
                        "p": {"W": round(pn * core.K * x * lp / g) * g, "L": lp}}
         self.ls_dev = {"kind": "LS", "n": self._wl("levelshift", "n", s.get("n"), "nfet"),
                        "p": self._wl("levelshift", "p", s.get("p"), "pfet")}
+        # a tri-state driver's enable latch: en_n / en_p, default the data latch's
+        self.ls_en = {"kind": "LS",
+                      "n": self._wl("levelshift", "en_n", s["en_n"], "nfet") if "en_n" in s else self.ls_dev["n"],
+                      "p": self._wl("levelshift", "en_p", s["en_p"], "pfet") if "en_p" in s else self.ls_dev["p"]}
 
     def _hysteresis(self, h):
         """Schmitt receiver: a weak feedback inverter from the output back to the
@@ -707,8 +746,12 @@ class Sizing:
         threshold moves up while the output is low and down while it is high."""
         if not isinstance(h, dict):
             raise InputError(self.path, "hysteresis", "must be a table with n and p")
-        if len(self.stages) != 2:
+        if self.stage_regions is None and len(self.stages) != 2:
             raise InputError(self.path, "driver.stages", "a Schmitt receiver has two stages")
+        if self.stage_regions is not None and (len(self.stages) < 3 or len(set(self.stage_regions[:2])) != 1
+                                               or self.stage_regions[2] == self.stage_regions[0]):
+            raise InputError(self.path, "driver.regions", "a Schmitt receiver across regions has its first two "
+                             "stages (and the feedback inverter) in one region and the third in another")
         self.fb_dev = {"kind": "FB", "n": self._wl("hysteresis", "n", h.get("n"), "nfet"),
                        "p": self._wl("hysteresis", "p", h.get("p"), "pfet")}
 
@@ -840,8 +883,15 @@ class Sizing:
                                  "p": {"W": round(2 * r.K * x * r.devices["pfet_lmin"] / g) * g, "L": r.devices["pfet_lmin"]}})
 
     def directions(self):
+        if self.supplies and self.kind in ("rcclamp", "padclamp"):
+            d = {s: "INOUT" for s in self.supplies}
+            if self.kind == "padclamp":
+                d["PAD"] = "INOUT"
+            return d
         if self.supplies:
             d = {self.pins["in"]: "INPUT", self.pins["out"]: "OUTPUT"}
+            if self.kind == "tristate":
+                d[self.pins["en"]] = "INPUT"
             d.update({s: "INOUT" for s in self.supplies})
             return d
         if self.kind == "rcclamp":
@@ -858,8 +908,13 @@ class Sizing:
     supplies = None          # a region template's supply nets (set by slices.load)
 
     def pin_list(self):
+        if self.supplies and self.kind == "rcclamp":
+            return list(self.supplies)
+        if self.supplies and self.kind == "padclamp":
+            return ["PAD"] + list(self.supplies)
         if self.supplies:
-            return [self.pins["in"], self.pins["out"]] + list(self.supplies)
+            en = [self.pins["en"]] if self.kind == "tristate" else []
+            return [self.pins["in"]] + en + [self.pins["out"]] + list(self.supplies)
         if self.kind == "rcclamp":
             return ["VDD", "VSS"]
         if self.kind == "padclamp":
@@ -881,22 +936,23 @@ class Sizing:
                   the vocabulary."""
         if self.kind == "rcclamp":
             n = len(self.devices)
+            vdd = self.pins["vdd"]
             nets = ["trig"] + [f"i{k}" for k in range(1, n)] + ["g"]
-            out = [dict(dev=self.r_dev, role="rres", net_in="VDD", net_out="trig", margin=0),
+            out = [dict(dev=self.r_dev, role="rres", net_in=vdd, net_out="trig", margin=0),
                    dict(dev=self.c_dev, role="ncap", net_in="trig", net_out=None, margin=0)]
             for k, st in enumerate(self.devices):
                 out.append(dict(dev=st, role="chain", net_in=nets[k], net_out=nets[k + 1], margin=0))
-            out.append(dict(dev=self.m_dev, role="nclamp", net_in="g", net_out="VDD", margin=0))
-            return out
+            out.append(dict(dev=self.m_dev, role="nclamp", net_in="g", net_out=vdd, margin=0))
+            return self._in_region(out)
         if self.kind in ("padclamp", "sres"):
             out = []
             if self.ggn_dev:
-                out.append(dict(dev=self.ggn_dev, role="ggn", net_in="VSS", net_out=self.pins["out"], margin=0,
-                                field=f"{self.kind}.{'ggn' if self.kind == 'padclamp' else 'clamp'}"))
+                out.append(dict(dev=self.ggn_dev, role="ggn", net_in=self.pins["vss"], net_out=self.pins["out"],
+                                margin=0, field=f"{self.kind}.{'ggn' if self.kind == 'padclamp' else 'clamp'}"))
             if self.diode_dev:
                 out.append(dict(dev=self.diode_dev, role="diode", net_in=None, net_out=self.pins["out"], margin=0,
                                 field="padclamp"))
-            return out
+            return self._in_region(out)
         n = len(self.devices)
         nets = [self.pins["in"]] + [f"n{i}" for i in range(1, n)] + [self.pins["out"]]
         out = []
@@ -904,6 +960,8 @@ class Sizing:
             # level shifter: core inverter (aligned under the first latch half, so
             # one met2 column from the A pin reaches both gates), then the latch
             a, (rc, rio) = self.pins["in"], self.LS_REGIONS
+            if self.kind == "tristate":
+                return self._hv_tristate_stages(nets)
             out.append(dict(dev=self.ls_inv, role="chain", net_in=a, net_out="ab", margin=0, region=rc,
                             align=(rio, 0)))
             out.append(dict(dev=self.ls_dev, role="split", net_in=a, net_pin="ls", net_out="lsb", margin=0,
@@ -916,13 +974,28 @@ class Sizing:
             return out
         if self.stage_regions:
             # a chain across regions: a stage whose input comes from another region
-            # takes it on a met2 column landing on its gate pad (link_in)
+            # takes it on a met2 column landing on its gate pad (link_in).  A pull
+            # device sits first in the first stage's region (its bus runs to the PAD
+            # gate); a Schmitt feedback inverter (gate on n2, drains on n1) follows
+            # stage 2 in the region of stages 1 and 2, and the stage fed by n2 in
+            # the next region is held under its gate (one met2 column from the n2
+            # bus, which ends on that gate).
+            r0 = self.stage_regions[0]
+            if self.pull_dev:
+                out.append(dict(dev=self.pull_dev, role="rres", net_in="VSSIO" if self.pull == "up" else "VDDIO",
+                                net_out=nets[0], margin=0, region=r0, field="pull"))
             for i, st in enumerate(self.devices):
                 ls = dict(dev=st, role="chain", net_in=nets[i], net_out=nets[i + 1], margin=0,
                           region=self.stage_regions[i], field=f"driver.stages[{i}]")
                 if i and self.stage_regions[i] != self.stage_regions[i - 1]:
                     ls["link_in"] = True
+                    if self.fb_dev and i == 2:
+                        k = sum(1 for q in out if q["region"] == r0)
+                        ls["align"] = (r0, k - 1)
                 out.append(ls)
+                if self.fb_dev and i == 1:
+                    out.append(dict(dev=self.fb_dev, role="fb", net_in=nets[2], net_out=nets[1], margin=0,
+                                    region=r0, field="hysteresis"))
             return out
         if self.pull_dev:
             # the weak pull device first: its drain bus runs to the first gate (PAD)
@@ -950,6 +1023,65 @@ class Sizing:
         if self.fb_dev:
             # the feedback inverter last: gate on the output, drains back to n1 (met3)
             out.append(dict(dev=self.fb_dev, role="fb", net_in=nets[-1], net_out=nets[1], margin=0))
+        return out
+
+    def _in_region(self, stages):
+        """A clamp's stages, each in the sizing's region (driver.region) if it names one."""
+        if self.region:
+            for ls in stages:
+                ls["region"] = self.region
+        return stages
+
+    ENINV = ("INVU", 2)   # the 3.3 V tri-state's enable inverter: INVU2 of the thick-oxide vocabulary
+
+    def _hv_tristate_stages(self, nets):
+        """A level-shifted tri-state driver (two regions): the enable has a
+        level shifter of its own, left of the data's (core inverters EN -> ENb
+        and A -> ab, each aligned under its latch's first half).  The enable
+        latch (its own sizes: levelshift.en_n / en_p) output ENls (= EN at the
+        I/O level) gates the enable nfets and
+        an enable inverter (INVU2, thick oxide, on VDDIO) whose output ENn
+        gates the enable pfets: the latch's weak pull-ups alone would charge
+        the 45 um of enable pfet gate in about 10 ns.  INVU: a strong pull-up
+        (the enable pfets turn off fast) and a weak pull-down (they turn on
+        slowly, so the output pfet's series node moves slowly while the held
+        output gate n3 is coupled to it).  Both leave the channel on
+        met3 to the stacked output stage (hvlayout).  The chain follows the data
+        latch; its last stage is stacked as in the 1.8 V tri-state driver (both
+        devices twice the vocabulary's width), with both enable devices on the
+        PAD side (place.stack_pattern, pfet_en_out)."""
+        a, en, (rc, rio) = self.pins["in"], self.pins["en"], self.LS_REGIONS
+        r, g, (kind, x) = self.rules, self.rules.grid, self.ENINV
+        n = len(self.devices)
+        enb, enls, enlsb, enn = en + "b", en + "ls", en + "lsb", en + "n"
+        pn, nn = STAGE_KINDS[kind]
+        eninv = {"kind": kind}
+        for t, m, dev in (("n", nn, "nfet"), ("p", pn, "pfet")):
+            # the vocabulary's rule: W = ratio x Lmin at or above K, else Wmin and a longer L
+            wmin, lmin = r.devices[f"{dev}_wmin"], r.devices[f"{dev}_lmin"]
+            ratio = m * r.K * x
+            eninv[t] = ({"W": round(ratio * lmin / g) * g, "L": lmin} if ratio * lmin >= wmin - 1e-9
+                        else {"W": wmin, "L": round(wmin / ratio / (2 * g)) * 2 * g})
+        out = [dict(dev=self.ls_inv, role="chain", net_in=en, net_out=enb, margin=0, region=rc, align=(rio, 0)),
+               dict(dev=self.ls_inv, role="chain", net_in=a, net_out="ab", margin=0, region=rc, align=(rio, 3)),
+               dict(dev=self.ls_en, role="split", net_in=en, net_pin=enls, net_out=enlsb, margin=0,
+                    region=rio, field="levelshift"),
+               dict(dev=self.ls_en, role="split", net_in=enb, net_pin=enlsb, net_out=enls, margin=0,
+                    region=rio, pin_from="bus", field="levelshift"),
+               dict(dev=eninv, role="chain", net_in=enls, net_out=enn, margin=0, region=rio, field="driver.enable"),
+               dict(dev=self.ls_dev, role="split", net_in=a, net_pin="ls", net_out="lsb", margin=0,
+                    region=rio, field="levelshift"),
+               dict(dev=self.ls_dev, role="split", net_in="ab", net_pin="lsb", net_out="ls", margin=0,
+                    region=rio, pin_from="bus", field="levelshift")]
+        nets = ["ls"] + nets[1:]
+        for i, st in enumerate(self.devices):
+            ls = dict(dev=st, role="chain", net_in=nets[i], net_out=nets[i + 1], margin=0, region=rio,
+                      field=f"driver.stages[{i}]")
+            if i == n - 1:
+                ls.update(role="stack", margin=600, en_n=enls, en_p=enn, pfet_en_out=True,
+                          dev={"kind": st["kind"], "n": dict(st["n"], W=2 * st["n"]["W"]),
+                               "p": dict(st["p"], W=2 * st["p"]["W"])})
+            out.append(ls)
         return out
 
     def _derive(self):

@@ -99,9 +99,10 @@ def for_cell(cell, corners):
     return [c for c in corners if c.hv == hv]
 
 
-MODEL_SETS = ("fet", "pad", "hv")
+MODEL_SETS = ("fet", "pad", "hv", "hvpad")
 RES_SPREAD = ("nom", "low", "high")              # the kit's resistor parameter sets
 DIODES = ("pw2nd_05v5", "pd2nw_05v5")
+HV_DIODES = ("pw2nd_11v0", "pd2nw_11v0")       # what the kit reads under hvi (the 3.3 V pad clamp)
 
 
 def _junction_params(tech, process):
@@ -134,6 +135,10 @@ def model_lines(corner, models="fet", res="nom", tech=None):
           own diode models stall ngspice's transient on our extracted diode
           clamp (a 25 ns step did not finish in 60 s; these run it in 0.4 s),
           and the ngspice library's whole section takes about 35 s to load.
+    hvpad: hv + the kit's 11 V diodes (pw2nd_11v0, pd2nw_11v0: islands under
+          hvi, the 3.3 V diode clamp), their model files as the kit's ngspice
+          library includes them; their junction multipliers come with the
+          g5v0d10v5 corner files hv loads.
     hv  : the 3.3 V slices: the thick-oxide fets (nfet / pfet_g5v0d10v5) and the
           core fets (nfet / pfet_01v8: level-shifter inverter, receiver stage,
           load inverters) as the kit's ngspice library models them, and
@@ -150,6 +155,15 @@ def model_lines(corner, models="fet", res="nom", tech=None):
     tech = tech or tools.TECH
     if models == "hv":
         return hv_model_lines(c, tech)
+    if models == "hvpad":
+        L = hv_model_lines(c, tech)
+        ref = os.path.join(os.path.dirname(tech), "libs.ref", "sky130_fd_pr", "spice")
+        dl = []
+        for dn in HV_DIODES:
+            dl += [f".include {ref}/sky130_fd_pr__diode_{dn}.model.spice",
+                   f".subckt sky130_fd_pr__diode_{dn} n p area=1 perim=1",
+                   f"D0 n p sky130_fd_pr__diode_{dn} area={{area}} pj={{perim}}", ".ends"]
+        return L[:-1] + dl + L[-1:]
     d = os.path.join(tech, "combined", "continuous")
     L = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
          f".include {d}/parameters_fet_{c.process}.spice",

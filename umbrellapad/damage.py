@@ -43,8 +43,12 @@ their undamaged copy through the net check too.
                                                      -> LVS must not match
   vddio_vccd_short_hv  a met4 bridge from the VCCD strap to the VDDIO strap
                                                      -> LVS must not match
+  trigger_cut_hv_clamp_rc   umb_hv_clamp_rc's trigger node cut  -> LVS must not match
+  diode_marker_hv_clamp_dio umb_hv_clamp_dio without its diode marker -> LVS must not match
   vddio_vssio_bridge_hv  umb_hv_vddio with a met3 bar from the VSSIO strap of the
                     io region to the VDDIO strap     -> net check
+  enable_link_cut_hv  umb_hv_drv_tsf_x1 with the met3 run of its level-shifted
+                    enable (OEls) removed            -> LVS must not match
 The LEF, Liberty, stage-swap and sf_x2 cases also run their check on the undamaged
 copy (its own row, expected clean).
 """
@@ -461,6 +465,13 @@ def case_met1_spacing(cell):
             dict(case="1 met1 spacing", damage=dmg, check="KLayout DRC", value=k, caught=k > 0, expect=True, detail=kw)]
 
 
+def remove_found(top, ps, missing):
+    """Remove the shapes ps from top; a ToolError saying `missing` when there are none."""
+    if not ps:
+        raise tools.ToolError(missing)
+    remove(top, ps)
+
+
 def _lvs_case(name, title, cell, damage_fn):
     d = case_dir(name)
     r = Rules()
@@ -716,6 +727,8 @@ def case_trigger_cut(cell="umb_clamp_rc"):
     def f(top, r):
         seg, cut = cut_net_bus(top, r, "trig")
         return f"slot {cut} cut through the trigger node's met1 track {seg}"
+    if cell == HV_RC:
+        return _lvs_case("trigger_cut_hv_clamp_rc", "H5 3.3 V RC clamp trigger node cut", cell, f)
     return _lvs_case("trigger_cut_clamp_rc", "9 RC clamp trigger node cut", cell, f)
 
 
@@ -724,10 +737,10 @@ def case_diode_marker(cell="umb_clamp_dio"):
     are plain diffusion and no diode is extracted."""
     def f(top, r):
         ps = on(top, r.layers["diode"])
-        if not ps:
-            raise tools.ToolError(f"{cell}: no diode marker to remove")
-        remove(top, ps)
+        remove_found(top, ps, f"{cell}: no diode marker to remove")
         return f"{len(ps)} areaid.diode shapes removed"
+    if cell == HV_DIO:
+        return _lvs_case("diode_marker_hv_clamp_dio", "H6 3.3 V diode clamp: diode marker removed", cell, f)
     return _lvs_case("diode_marker_clamp_dio", "D1 diode clamp: diode marker removed", cell, f)
 
 
@@ -739,14 +752,13 @@ def case_feedback_cut(cell="umb_rx_st"):
         ps = [p for p in on(top, r.layers["met3"])
               if not (nm_box(p)[1] >= t.vss_y and nm_box(p)[3] <= t.vss_y + t.vss_w)
               and not (nm_box(p)[1] >= t.vdd_y and nm_box(p)[3] <= t.vdd_y + t.vdd_w)]
-        if not ps:
-            raise tools.ToolError(f"{cell}: no feedback met3 link")
-        remove(top, ps)
+        remove_found(top, ps, f"{cell}: no feedback met3 link")
         return f"met3 feedback link {nm_box(ps[0])} removed"
     return _lvs_case("feedback_cut_rx_st", "D2 Schmitt receiver: feedback link cut", cell, f)
 
 
 HV = "umb_hv_drv_sym_x1"
+HV_RC, HV_DIO = "umb_hv_clamp_rc", "umb_hv_clamp_dio"      # the 3.3 V clamps: the same faults
 
 
 def _box(x0, y0, x1, y1, layer):
@@ -813,9 +825,7 @@ def case_marker_removed(cell=HV):
     1.8 V devices, which LVS must not match with the hand CDL's g5v0d10v5."""
     def f(top, r):
         ps = on(top, r.layers["hvi"])
-        if not ps:
-            raise tools.ToolError(f"{cell}: no hvi to remove")
-        remove(top, ps)
+        remove_found(top, ps, f"{cell}: no hvi to remove")
         return f"{len(ps)} hvi (75/20) shapes removed"
     return _lvs_case("hvi_removed_hv", "H2 thick-oxide devices without hvi", cell, f)
 
@@ -843,6 +853,37 @@ def case_vddio_vccd_short(cell=HV):
     return _lvs_case("vddio_vccd_short_hv", "H3 VDDIO shorted to VCCD", cell, f)
 
 
+def case_hv_feedback_cut(cell="umb_hv_rx_st"):
+    """3.3 V Schmitt receiver: the feedback link (the met3 run at the io
+    region's channel height from the feedback inverter's drains back to n1)
+    removed: every met3 shape outside the template's straps."""
+    def f(top, r):
+        from .config import load_template
+        t = load_template("slice_hv", r)
+        ps = [p for p in on(top, r.layers["met3"])
+              if not any(nm_box(p)[1] >= y and nm_box(p)[3] <= y + w for _, y, w in t.straps)]
+        remove_found(top, ps, f"{cell}: no feedback met3 link")
+        return f"met3 feedback link {nm_box(ps[0])} removed"
+    return _lvs_case("feedback_cut_hv_rx_st", "H7 3.3 V Schmitt receiver: feedback link cut", cell, f)
+
+
+HV_TRI = "umb_hv_drv_tsf_x1"
+
+
+def case_enable_link_cut(cell=HV_TRI):
+    """3.3 V tri-state fault (the enables reach the stacked output stage on met3,
+    a route no other slice has): the met3 run of the level-shifted enable
+    (labelled OEls) removed from a copy of the sign-off GDS, so the enable
+    nfets' gates float -> LVS must not match."""
+    def f(top, r):
+        lb = label(top, "OEls", r.layers["met3_label"])
+        x, y = lb.origin
+        ps = [p for p in on(top, r.layers["met3"]) if p.contain((x, y))]
+        remove_found(top, ps, f"{cell}: no met3 under the OEls label")
+        return f"met3 enable run {nm_box(ps[0])} (OEls) removed"
+    return _lvs_case("enable_link_cut_hv", "H8 3.3 V tri-state enable met3 run cut", cell, f)
+
+
 HV_SUPPLY = "umb_hv_vddio"
 
 
@@ -865,7 +906,8 @@ FIXED = [(case_supply_short, "umb_vdd"), (case_strap_cut, "umb_spacer_5"), (case
          (case_trigger_cut, "umb_clamp_rc"), (case_diode_marker, "umb_clamp_dio"), (case_feedback_cut, "umb_rx_st"), (case_a_oe_swap, "umb_drv_tsf_x1"), (case_stage_swap, "umb_drv_sf_x1"), (case_clean_lvs, "umb_drv_sf_x2"),
          (case_n1_cut_sf_x2, "umb_drv_sf_x2"),
          (case_clean_lvs, HV), (case_ls_input_swap, HV), (case_marker_removed, HV), (case_vddio_vccd_short, HV),
-         (case_vddio_vssio_bridge, HV_SUPPLY)]
+         (case_vddio_vssio_bridge, HV_SUPPLY), (case_trigger_cut, HV_RC), (case_diode_marker, HV_DIO),
+         (case_hv_feedback_cut, "umb_hv_rx_st"), (case_enable_link_cut, HV_TRI)]
 
 
 def run_all(cell="umb_drv_sym_x1", jobs=None):

@@ -12,7 +12,13 @@ Producers (the proof, the benches, the parasitics and SSN reports, ...) call
 and lands in build/figures/<group>.json.  `python -m umbrellapad.figures`
 collects every group into reports/figures.md and prints the rows not met; it
 fails when a group listed in GROUPS was not produced by the run (a figure may
-not vanish silently).  `--release` fails while any row is not met."""
+not vanish silently).  `--release` fails while any row is not met.
+
+A full sweep too long for the sign-off (the SSN banks of every corner, the kit's
+gpiov2 at 3.3 V) writes its rows with `committed="make <target>"`: they also land
+in reports/figures_full/<group>.json, committed, and every later run lists them
+(marked with the target that regenerates them) so an unmet figure of a long
+sweep stays in the list between its runs."""
 import json
 import os
 import sys
@@ -20,6 +26,7 @@ import sys
 from . import ROOT
 
 OUT = os.path.join(ROOT, "build", "figures")
+FULL = os.path.join(ROOT, "reports", "figures_full")
 REPORT = os.path.join(ROOT, "reports", "figures.md")
 
 # every group the sign-off must produce, and the make target that produces it
@@ -30,7 +37,7 @@ def register(group, target):
     GROUPS[group] = target
 
 
-def write(group, rows):
+def write(group, rows, committed=None):
     seen = set()
     for r in rows:
         for k in ("id", "figure", "target", "value", "met"):
@@ -46,18 +53,33 @@ def write(group, rows):
     with open(tmp, "w") as f:
         json.dump(dict(group=group, rows=rows), f, indent=1, sort_keys=True)
     os.replace(tmp, p)
+    if committed:
+        os.makedirs(FULL, exist_ok=True)
+        q = os.path.join(FULL, f"{group}.json")
+        with open(q + ".tmp", "w") as f:
+            json.dump(dict(group=group, target=committed, rows=rows), f, indent=1, sort_keys=True)
+            f.write("\n")
+        os.replace(q + ".tmp", q)
     return p
 
 
 def collect(groups=None):
-    """{group: rows} of every group present in build/figures."""
+    """{group: rows} of every group present in build/figures, then the committed
+    rows of the long sweeps (reports/figures_full) this run did not produce,
+    each value marked with the target that regenerates it."""
     out = {}
-    if not os.path.isdir(OUT):
-        return out
-    for fn in sorted(os.listdir(OUT)):
-        if fn.endswith(".json"):
-            with open(os.path.join(OUT, fn)) as f:
+    for d_, mark in ((OUT, False), (FULL, True)):
+        if not os.path.isdir(d_):
+            continue
+        for fn in sorted(os.listdir(d_)):
+            if not fn.endswith(".json"):
+                continue
+            with open(os.path.join(d_, fn)) as f:
                 d = json.load(f)
+            if mark:
+                if d["group"] in out:
+                    continue
+                d["rows"] = [dict(r, value=f"{r['value']} (committed run of `{d['target']}`)") for r in d["rows"]]
             out[d["group"]] = d["rows"]
     return out
 
@@ -97,7 +119,7 @@ def _load_groups():
 
 
 # modules whose import registers their groups
-MODULES = ["proof", "hvbench", "mismatch", "parasitics", "char.arccheck", "char.reports", "ssn"]
+MODULES = ["proof", "hvbench", "mismatch", "parasitics", "char.arccheck", "char.reports", "ssn", "hvproof", "hvmismatch"]
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ from .layout import Layout, draw_frame
 from .route import route
 
 KINDS = ("spacer", "vdd", "vss", "supply", "corner")
+SITE_W = 1000           # nm: the LEF site width of every slice row (lef.SITES)
 COLUMN_W = 4000          # nm: the supply slice's met2 column to the pad edge
 
 
@@ -45,16 +46,27 @@ def load_spec(path, tpl, rules):
     if isinstance(w, bool) or not isinstance(w, (int, float)):
         raise InputError(path, "slice.width", "not a number")
     wn = round(w * 1000)
-    if wn <= 0 or wn > tpl.width or tpl.width % wn:
+    # a ring gap is filled by any sum of slice widths (OpenROAD's place_io_fill,
+    # widest first): a width is a whole number of the 1 um LEF site, up to the
+    # slice width (the 3.3 V 20 um spacer does not divide the 30 um slice)
+    if wn <= 0 or wn > tpl.width or wn % SITE_W:
         raise InputError(path, "slice.width",
-                         f"{w} um must divide the template slice width {tpl.width / 1000:g} um")
+                         f"{w} um must be a whole number of {SITE_W / 1000:g} um sites, at most the "
+                         f"template slice width {tpl.width / 1000:g} um")
     for reg in tpl.regions:
         f = rules.flavour(reg.flavour)
-        if wn < 2 * max(f("difftap.10"), f("nsd.5a")) + f("licon.1") + 2 * f("licon.7"):
+        if not tap_fits(f, wn):
             raise InputError(path, "slice.width", f"{w} um is too narrow for a tap bar ({reg.region_name} region)")
     if kind != "spacer" and wn < COLUMN_W + 2 * 1000:
         raise InputError(path, "slice.width", f"{w} um too narrow for the supply column")
     return dict(name=name, kind=kind, width=wn, pins=pins, net=net)
+
+
+def tap_fits(r, W):
+    """A contacted tap bar fits a slice W nm wide in a region of rules r: the
+    contact enclosed by licon.7 along the bar, by licon.5a across it
+    (layout.draw_region_frame)."""
+    return W - 2 * max(r("difftap.10"), r("nsd.5a")) >= r("licon.1") + 2 * r("licon.5a")
 
 
 def corner_straps(tpl):

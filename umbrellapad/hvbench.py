@@ -57,8 +57,9 @@ def results(cells, corners=None):
                                                 ipeak_vssio_r=m["ipk_vssio_r"], ipeak_vssio_f=m["ipk_vssio_f"],
                                                 energy_r=m["qvddio_r"] * k.vddio)
             if is_receiver(cell):
-                r.update({q: b["hv_receiver"][q] for q in ("vt_rise", "vt_fall", "hysteresis")})
-                r["slow"] = {t: b["hv_timing"][t] for t in b["hv_timing"] if t.startswith("slow")}
+                r.update({q: b["hv_receiver"][q] for q in ("vt_rise", "vt_fall", "hysteresis",
+                                                            "i_pad_at_0", "i_pad_at_vddio")})
+                r["lib"] = {t: b["hv_timing"][t] for t in b["hv_timing"] if t.startswith("lib")}
             r["ok"], r["why"], _ = hv.verdict(cell, k, b)
             out[cell][k.name] = r
     return out
@@ -104,8 +105,10 @@ def report(res, path=REPORT):
               "inverters (INV1 on VCCD).",
               "Delays from PAD at VDDIO/2 to Y at VCCD/2; thresholds: PAD voltage where Y crosses VCCD/2 in a",
               f"DC sweep of PAD up and then down ({hv.DV * 1e3:g} mV steps).", "",
+              "Pull: DC current into PAD held at 0 V (pull-up) or out of PAD held at VDDIO (pull-down).", "",
               "| cell | corner | N | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) "
-              "| Vt rise (V) | Vt fall (V) | follows |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "| Vt rise (V) | Vt fall (V) | hysteresis (mV) | pull (uA) | follows |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for cell in rx:
             for cn in NAMES:
                 r = res[cell].get(cn)
@@ -115,7 +118,9 @@ def report(res, path=REPORT):
                     m = r["loads"][tag]
                     L.append(f"| {cell} | {cn} | {tag[:-3]} | {m['tplh'] * 1e9:.3f} | {m['tphl'] * 1e9:.3f} | "
                              f"{m['trise'] * 1e9:.3f} | {m['tfall'] * 1e9:.3f} | "
-                             f"{r['vt_rise']:.3f} | {r['vt_fall']:.3f} | {'yes' if r['ok'] else '**no**'} |")
+                             f"{r['vt_rise']:.3f} | {r['vt_fall']:.3f} | {r['hysteresis'] * 1e3:.0f} | "
+                             f"{max(r['i_pad_at_0'], r['i_pad_at_vddio']) * 1e6:.2f} | "
+                             f"{'yes' if r['ok'] else '**no**'} |")
     L.append("")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w") as f:
@@ -124,9 +129,9 @@ def report(res, path=REPORT):
     return path
 
 
-# the technique's pairs: (asymmetric cell, its slow edge) against the symmetric driver
-PROOF = (("umb_hv_drv_sf_x1", "f"), ("umb_hv_drv_sr_x1", "r"))
-SYM = "umb_hv_drv_sym_x1"
+# the technique's pairs: (asymmetric cell, its slow edge, the symmetric driver of its drive)
+PROOF = tuple((f"umb_hv_drv_{k}_x{x}", e, f"umb_hv_drv_sym_x{x}")
+              for x in (1, 2, 4) for k, e in (("sf", "f"), ("sr", "r")))
 GROUP = "hv"
 
 
@@ -162,40 +167,45 @@ def figure_rows(res):
                          "3.3 V input levels (VIL 0.8 V, VIH 2.0 V)", target="0.8 V < Vt < 2.0 V at every corner",
                          value=f"{lo[0]:.3f}-{hi[0]:.3f} V {at}", met=every and lo[0] > 0.8 and hi[0] < 2.0,
                          worst=lo[1] if lo[0] <= 0.8 else (hi[1] if hi[0] >= 2.0 else "")))
-        tmax = max(hv.GRIDS["receiver"]["tr"])
-        slow = {tr: min((r["slow"][f"slow{tr * 1e9:g}ns"]["tplh"], f"{c} {cn}") for c in rx
-                        for cn, r in res[c].items()) for tr in hv.RX_SLOW_TR}
+        g = hv.GRIDS["receiver"]
+        tmax = max(g["tr"])
+        # the lowest 50 % delay (either edge, any load) at each PAD transition of the grid
+        low = {}
+        for i, tr in enumerate(g["tr"]):
+            low[tr] = min((min(m["tplh"], m["tphl"]), f"{c} {cn}") for c in rx for cn, r in res[c].items()
+                          for tag, m in r["lib"].items() if tag.startswith(f"lib{i}_"))
+        ok = tmax >= 4e-9 and all(d > 0 for d, _ in low.values())
         rows.append(dict(id="hv_rx_slew", figure="3.3 V receiver: Liberty PAD-transition range (50 % delay "
                          "positive; the 1.8 V receivers' tables reach 4 ns)", target="PAD transitions to 4 ns",
-                         value=f"to {tmax * 1e9:g} ns: the receiver switches at {lo[0]:.2f}-{hi[0]:.2f} V, so on "
-                         "slower PAD edges Y rises before PAD's 50 % point; lowest tpLH "
-                         + ", ".join(f"{d * 1e9:.3f} ns at {tr * 1e9:g} ns" for tr, (d, _) in slow.items()) + f" {at}",
-                         met=False, worst=", ".join(f"{w} ({tr * 1e9:g} ns)" for tr, (_, w) in slow.items())))
-    if SYM in res:
-        for cell, slow in PROOF:
-            if cell not in res:
+                         value=f"to {tmax * 1e9:g} ns; lowest delay "
+                         + ", ".join(f"{d * 1e9:.3f} ns at {tr * 1e9:g} ns" for tr, (d, _) in low.items()
+                                     if tr >= 1e-9) + f" {at}",
+                         met=every and ok,
+                         worst=", ".join(f"{w} ({tr * 1e9:g} ns)" for tr, (d, w) in low.items() if d <= 0)))
+    for cell, slow, sym in PROOF:
+        if cell not in res or sym not in res:
+            continue
+        fast = "r" if slow == "f" else "f"
+        ip = {"r": "ipeak_vddio_r", "f": "ipeak_vssio_f"}
+        tp = {"r": "tplh", "f": "tphl"}
+        pk, dl = [], []
+        for cn in res[cell]:
+            if cn not in res[sym]:
                 continue
-            fast = "r" if slow == "f" else "f"
-            ip = {"r": "ipeak_vddio_r", "f": "ipeak_vssio_f"}
-            tp = {"r": "tplh", "f": "tphl"}
-            pk, dl = [], []
-            for cn in res[cell]:
-                if cn not in res[SYM]:
-                    continue
-                for tag, m in res[cell][cn]["loads"].items():
-                    s = res[SYM][cn]["loads"][tag]
-                    pk.append((m[ip[slow]] / s[ip[slow]], f"{cn} {tag}"))
-                    dl.append((m[tp[fast]] / s[tp[fast]], f"{cn} {tag}"))
-            if not pk:
-                continue
-            wp, wd = max(pk), max(dl)
-            edge = {"r": "rise", "f": "fall"}
-            rows.append(dict(id=f"hv_proof_peak_{cell}", figure=f"{cell}: slow-edge ({edge[slow]}) peak supply "
-                             f"current / symmetric driver's", target="< 1 at every corner and load",
-                             value=f"worst {wp[0]:.3f} {at}", met=every and wp[0] < 1, worst=wp[1]))
-            rows.append(dict(id=f"hv_proof_fast_{cell}", figure=f"{cell}: fast-edge ({edge[fast]}) delay / "
-                             f"symmetric driver's", target="<= 1 at every corner and load",
-                             value=f"worst {wd[0]:.3f} {at}", met=every and wd[0] <= 1, worst=wd[1]))
+            for tag, m in res[cell][cn]["loads"].items():
+                s = res[sym][cn]["loads"][tag]
+                pk.append((m[ip[slow]] / s[ip[slow]], f"{cn} {tag}"))
+                dl.append((m[tp[fast]] / s[tp[fast]], f"{cn} {tag}"))
+        if not pk:
+            continue
+        wp, wd = max(pk), max(dl)
+        edge = {"r": "rise", "f": "fall"}
+        rows.append(dict(id=f"hv_proof_peak_{cell}", figure=f"{cell}: slow-edge ({edge[slow]}) peak supply "
+                         f"current / {sym}'s", target="< 1 at every corner and load",
+                         value=f"worst {wp[0]:.3f} {at}", met=every and wp[0] < 1, worst=wp[1]))
+        rows.append(dict(id=f"hv_proof_fast_{cell}", figure=f"{cell}: fast-edge ({edge[fast]}) delay / "
+                         f"{sym}'s", target="<= 1 at every corner and load",
+                         value=f"worst {wd[0]:.3f} {at}", met=every and wd[0] <= 1, worst=wd[1]))
     return rows
 
 

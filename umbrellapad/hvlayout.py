@@ -14,7 +14,7 @@ slice.  Nets that cross regions run on met2 columns:
 Then the frame of every region (guard bands, n-wells, implants, thick-oxide
 marker), the straps, and route.route_columns (pins, supply stacks)."""
 from . import InputError
-from .layout import Layout, draw_stages, draw_frame, _merge_spans
+from .layout import Layout, draw_stages, draw_frame, _merge_spans, _route_feedback
 from .place import place
 from .route import route_channel, route_columns
 
@@ -23,7 +23,8 @@ def _by_region(sz, tpl):
     stages = sz.layout_stages()
     names = [r.region_name for r in tpl.regions]
     out = {n: [] for n in names}
-    for ls in stages:
+    for k, ls in enumerate(stages):
+        ls["order"] = k
         reg = ls.get("region")
         if reg not in out:
             raise InputError(sz.path, ls.get("field", "driver"),
@@ -32,11 +33,35 @@ def _by_region(sz, tpl):
     return out
 
 
+def _order(tpl, by):
+    """Regions in placement order: a region after every region its aligned
+    stages align to and its linked stages take their input from (template
+    order otherwise); a cycle keeps the rest in template order."""
+    made = {ls["net_out"]: r.region_name for r in tpl.regions for ls in by[r.region_name]}
+
+    def needs(r):
+        n = set()
+        for ls in by[r.region_name]:
+            if "align" in ls:
+                n.add(ls["align"][0])
+            if ls.get("link_in") and ls["net_in"] in made:
+                n.add(made[ls["net_in"]])
+        n.discard(r.region_name)
+        return n
+    rest, order = list(tpl.regions), []
+    while rest:
+        done = {r.region_name for r in order}
+        nxt = next((r for r in rest if needs(r) <= done), rest[0])
+        rest.remove(nxt)
+        order.append(nxt)
+    return order
+
+
 def place_regions(rules, tpl, sz, solver=None):
     """{region: [placement]}: regions without aligned stages first, then the
     others with each aligned stage held at the x of the stage it aligns to."""
     by = _by_region(sz, tpl)
-    order = sorted(tpl.regions, key=lambda r: any("align" in ls or ls.get("link_in") for ls in by[r.region_name]))
+    order = _order(tpl, by)
     pl = {}
     for reg in order:
         st = by[reg.region_name]
@@ -73,12 +98,13 @@ def place_regions(rules, tpl, sz, solver=None):
 
 def draw(rules, tpl, sz, solver=None):
     """Place, draw and route a sized slice in a region template.  Returns
-    (Layout, flat placement list with the region of each stage)."""
+    (Layout, flat placement list with the region of each stage, in the
+    sizing's stage order)."""
     by, pl = place_regions(rules, tpl, sz, solver)
     L = Layout(sz.name)
     L.blocked_x = []
     L.drain_bus_h2 = rules("ct.1") // 2 + rules("met1.5")
-    L.out_side = sz.side["out"]
+    L.out_side = "vdd" if sz.kind == "rcclamp" else sz.side["out"]
     # where a stage's output leaves its region for a split gate elsewhere
     gate_x = {}
     for reg in tpl.regions:
@@ -96,9 +122,14 @@ def draw(rules, tpl, sz, solver=None):
                 ls["bus_to"] = g[1]
         f = rules.flavour(reg.flavour)
         L.channel_nets = []
-        draw_stages(f, reg, L, sz, st, pl[reg.region_name])
+        en_info, fb = draw_stages(f, reg, L, sz, st, pl[reg.region_name])
         _merge_spans(L, rules("met1.2"))
+        if fb:
+            _route_feedback(f, reg, L, fb)
         channels.append((f, reg, L.channel_nets, L.ybar))
+        if en_info:
+            stack = [ls for ls in st if ls["role"] == "stack"][0]
+            _route_enable_hv(f, L, en_info, stack, L.channel_nets, L.ybar)
     ybars = {reg.region_name: y for (_, reg, _, y) in channels}
     _link_regions(rules, L, channels)
     draw_frame(rules, tpl, L)
@@ -109,9 +140,66 @@ def draw(rules, tpl, sz, solver=None):
     route_columns(rules, tpl, L)
     flat = []
     for reg in tpl.regions:
-        for p in pl[reg.region_name]:
-            flat.append(dict(p, region=reg.region_name))
-    return L, flat
+        for ls, p in zip(by[reg.region_name], pl[reg.region_name]):
+            flat.append((ls["order"], dict(p, region=reg.region_name)))
+    return L, [p for _, p in sorted(flat, key=lambda q: q[0])]
+
+
+ENB_DROP = 1000         # the enable's met3 run lies this far below the channel track (nm)
+ENB_OFF = 100           # the inverted enable's via stack: this far right of its stage's drain (via.5a)
+
+
+def _route_enable_hv(r, L, e, stack, spans, ybar):
+    """The level-shifted enables to the stacked output stage's enable bars
+    (contacts at xe left of the island, ye_n below the nfets, ye_p above the
+    pfets), over met3 between the region's straps:
+      EN (en_n, the enable latch's output): via2 on the met2 link that rises
+          from its bus to the first latch half's pfet gate (_link_regions puts
+          that link's via midway between the drain and the bus end), met3 down
+          ENB_DROP and along to xe, met2 down to the nfet enable bar;
+      ENB (en_p, the enable inverter's output): a via stack on its bus, met3
+          along the channel track to xe, met2 up to the pfet enable bar.
+    Every met2 link of the latches (at yn / yp, the split gate bars) clears
+    the via stacks' met2 pads by met2.2 in y."""
+    from . import InputError
+    v, v2 = r("via.1a") // 2, r("via2.1a") // 2
+    px, py = v2 + r("via2.5"), v2 + r("via2.4")     # met2 pad around via2 (covers via1's enclosure)
+    m3 = 165                                         # met3 half width: met3.1 and via2 enclosure
+    xe = e["xe"]
+
+    def span(net):
+        sp = [q for q in spans if q[0] == net]
+        if not sp:
+            raise InputError(stack.get("field", "driver"), "region", f"no channel bus of {net} to take to the enables")
+        return sp[0]
+
+    def stack_at(x, y, via1=True):
+        if via1:
+            L.rect("via", x - v, y - v, x + v, y + v)
+        L.rect("met2", x - px, y - py, x + px, y + py)
+        L.rect("via2", x - v2, y - v2, x + v2, y + v2)
+        L.blocked_x.append((x - px, x + px))
+    # EN: on the latch's pfet-gate link
+    n, x0, x1, drains, _ = span(stack["en_n"])
+    xa = (drains[-1] + x1) // 2 // 5 * 5        # _link_regions' via on this bus
+    ya = ybar - ENB_DROP
+    stack_at(xa, ybar, via1=False)
+    L.rect("met3", xa - m3, ya - m3, xa + m3, ybar + m3)
+    L.rect("met3", xa - m3, ya - m3, xe + m3, ya + m3)
+    stack_at(xe, ya, via1=False)
+    L.rect("met2", xe - 160, e["ye_n"] - 160, xe + 160, ya + py)
+    # ENB: on the enable inverter's bus
+    n, x0, x1, drains, _ = span(stack["en_p"])
+    xb = drains[-1] + ENB_OFF
+    if xb + v + r("via.5a") > x1:
+        raise InputError(stack.get("field", "driver"), "region", f"the {n} bus ends too close to its drain for a via")
+    stack_at(xb, ybar)
+    L.rect("met3", xb - m3, ybar - m3, xe + m3, ybar + m3)
+    stack_at(xe, ybar, via1=False)
+    L.rect("met2", xe - 160, ybar - py, xe + 160, e["ye_p"] + 160)
+    L.blocked_x.append((xe - 160, xe + 160))
+    L.labels.append(("met3", (xa + xe) // 2 // 5 * 5, ya, stack["en_n"]))
+    L.labels.append(("met3", (xb + xe) // 2 // 5 * 5, ybar, stack["en_p"]))
 
 
 def _link_regions(r, L, channels):

@@ -26,10 +26,9 @@ import os
 import shutil
 import sys
 import time
-import tomllib
 
 from . import ROOT, InputError, tools
-from .config import Rules, Template, PadTemplate
+from .config import Rules, Template, PadTemplate, load_toml
 from .cdl import check_pins
 from . import pads
 from .gds import write_gds
@@ -39,34 +38,195 @@ KINDS = ("bondpad", "signal", "supply", "fill", "corner")
 BONDPAD = "umb_bondpad"
 
 
+PAD_TEMPLATE_HV = os.path.join(ROOT, "templates", "pad_hv.toml")
+
+
 def cell_dir(cell):
     return os.path.join(ROOT, "cells", cell)
 
 
+def cdl_path(cell):
+    """The cell's CDL: the hand-written cells/<cell>/<cell>.cdl, or, for a 3.3 V pad
+    cell (composed by rule, hv_specs), the one the build writes from its composition
+    (build/cells/<cell>/<cell>.cdl: the parts' hand CDLs as instances)."""
+    p = os.path.join(cell_dir(cell), f"{cell}.cdl")
+    if cell in hv_specs():
+        return os.path.join(BUILD_CELLS, cell, f"{cell}.cdl")
+    return p
+
+
 def names():
-    """Every pad cell (cells/<cell>/io.toml), the bond pad first."""
-    out = sorted(c for c in os.listdir(os.path.join(ROOT, "cells"))
-                 if os.path.exists(os.path.join(cell_dir(c), "io.toml")))
+    """Every pad cell (cells/<cell>/io.toml and the 3.3 V pad cells), the bond pad first."""
+    out = sorted([c for c in os.listdir(os.path.join(ROOT, "cells"))
+                  if os.path.exists(os.path.join(cell_dir(c), "io.toml"))] + list(hv_specs()))
     return sorted(out, key=lambda c: c != BONDPAD)
 
 
+def hv_names():
+    """The 3.3 V pad cells (one per 3.3 V slice that is not a clamp; see hv_specs)."""
+    return sorted(hv_specs())
+
+
 def is_io(cell):
-    return os.path.exists(os.path.join(cell_dir(cell), "io.toml"))
+    return os.path.exists(os.path.join(cell_dir(cell), "io.toml")) or cell in hv_specs()
+
+
+def is_hv(cell):
+    return cell in hv_specs()
 
 
 def kind(cell):
     return load_spec(cell)["kind"]
 
 
+def pad_template(spec_or_cell, rules=None):
+    """The PadTemplate a pad cell is drawn in (templates/pad.toml or pad_hv.toml)."""
+    from .config import PadTemplate
+    spec = spec_or_cell if isinstance(spec_or_cell, dict) else load_spec(spec_or_cell)
+    if spec.get("template") == "pad_hv":
+        return PadTemplate(PAD_TEMPLATE_HV, rules=rules)
+    return PadTemplate(rules=rules)
+
+
+_HV = {}
+
+
+def hv_specs(path=None):
+    """{cell: spec} of the 3.3 V pad cells, derived from the 3.3 V slices of the
+    library and the composition rule of templates/pad_hv.toml ([compose]):
+      umb_hv_<x> a driver / tri-state / receiver -> umb_io_hv_<x> (kind signal):
+                 the pad clamps and the slice (left to right), centred, spacers
+                 either side; every
+                 part's PAD on the bond pad, the slice's core-side pins the cell's;
+      umb_hv_<x> a supply slice of net N -> umb_io_hv_<x> (kind supply, N on the
+                 bond pad), with the rail clamps [compose.rail_clamps] N names;
+      umb_hv_spacer_<w> -> umb_io_hv_fill_<w> (kind fill);
+      the corner slice -> umb_io_hv_corner (kind corner, the pad height square).
+    3.3 V clamp slices (pad clamps, rail clamps, series stages) are parts only."""
+    path = path or PAD_TEMPLATE_HV
+    key = path
+    if key in _HV:
+        return _HV[key]
+    from . import slices
+    from .config import load_template
+    d = load_toml(path)
+    io, comp = d.get("io", {}), d.get("compose", {})
+    tpl = load_template(io.get("slice_template", "slice_hv"))
+    W = round(float(io.get("width", 0)) * 1000)
+    hv = slices.hv_names()
+    clamps = comp.get("pad_clamps", [])
+    rails = comp.get("rail_clamps", {})
+    if not isinstance(clamps, list) or not isinstance(rails, dict):
+        raise InputError(path, "compose", "pad_clamps is a list of slices, rail_clamps a table net = [slices]")
+    for where, lst in [("compose.pad_clamps", clamps)] + [(f"compose.rail_clamps.{n}", v) for n, v in rails.items()]:
+        if not isinstance(lst, list):
+            raise InputError(path, where, "a list of 3.3 V slice names")
+        for c in lst:
+            if c not in hv:
+                raise InputError(path, where, f"{c!r} is not a 3.3 V slice of the library")
+
+    def width(c):
+        if os.path.exists(os.path.join(slices.cell_dir(c), "slice.toml")):
+            return round(float(slices._toml(c, "slice.toml")["slice"].get("width", tpl.width / 1000)) * 1000)
+        return tpl.width
+
+    def framed_kind(c):
+        if os.path.exists(os.path.join(slices.cell_dir(c), "slice.toml")):
+            s = slices._toml(c, "slice.toml")["slice"]
+            return s["kind"], s.get("net")
+        return None, None
+
+    spacers = sorted((c for c in hv if framed_kind(c)[0] == "spacer"), key=lambda c: (-width(c), c))
+
+    def fill(n, where):
+        out = []
+        for sp in spacers:
+            while n >= width(sp):
+                out.append(sp)
+                n -= width(sp)
+        if n:
+            raise InputError(path, where, f"{n / 1000:g} um left that no 3.3 V spacer fills")
+        return out
+
+    def centred(group, where):
+        rest = W - sum(width(c) for c in group)
+        if rest < 0:
+            raise InputError(path, where, f"{', '.join(group)} are wider than the I/O cell ({W / 1000:g} um)")
+        step = min((width(s) for s in spacers), default=1)
+        left = rest // 2 // step * step
+        lf, rf = fill(left, where), fill(rest - left, where)
+        return lf + group + rf, len(lf)
+
+    out = {}
+    for c in hv:
+        if not c.startswith("umb_hv_"):
+            continue
+        name = "umb_io_hv_" + c[len("umb_hv_"):]
+        fk, net = framed_kind(c)
+        if fk is None:
+            if slices.sized_kind(c) in slices.CLAMP_KINDS:
+                continue
+            # the clamps left of the slice: a receiver's PAD pin lies at its left edge
+            parts, k0 = centred(clamps + [c], "compose.pad_clamps")
+            nets = {"PAD": []}
+            for k, part in enumerate(parts):
+                if part not in clamps + [c]:
+                    continue
+                from .cdl import subckt_pins
+                for pin in subckt_pins(os.path.join(slices.cell_dir(part), f"{part}.cdl"), part):
+                    if pin in tpl.supplies:
+                        continue
+                    ref = f"{k}.{pin}"
+                    if pin == "PAD":
+                        nets["PAD"].append(ref)
+                    elif pin in nets:
+                        raise InputError(path, "compose.pad_clamps", f"{part}.{pin}: pin {pin} is also on another part")
+                    else:
+                        nets[pin] = [ref]
+            out[name] = dict(name=name, kind="signal", parts=parts, pad="PAD", nets=nets, path=path,
+                             template="pad_hv", slice=c)
+        elif fk == "supply":
+            parts, k0 = centred([c] + rails.get(net, []), f"compose.rail_clamps.{net}")
+            out[name] = dict(name=name, kind="supply", parts=parts, pad=net, nets={net: [f"{k0}.{net}"]},
+                             path=path, template="pad_hv", slice=c)
+        elif fk == "spacer":
+            name = "umb_io_hv_fill_" + c.rsplit("_", 1)[-1]
+            out[name] = dict(name=name, kind="fill", parts=[c], pad=None, nets={}, path=path,
+                             template="pad_hv", slice=c)
+        elif fk == "corner":
+            out["umb_io_hv_corner"] = dict(name="umb_io_hv_corner", kind="corner", parts=[], pad=None,
+                                           nets={}, path=path, template="pad_hv", slice=c)
+    _HV[key] = out
+    return out
+
+
+def composed_cdl(spec, pins, supplies):
+    """The CDL of a 3.3 V pad cell from its composition: one instance per part (the
+    parts' hand CDLs), the nets of the spec, the supplies shared."""
+    from .cdl import subckt_pins
+    from . import slices
+    cell = spec["name"]
+    net_of = {}
+    for net, refs in spec["nets"].items():
+        for ref in refs:
+            a, _, b = ref.partition(".")
+            net_of[(int(a), b)] = net
+    L = [f"* {cell} -- 3.3 V pad cell composed by umbrellapad.iocells (templates/pad_hv.toml [compose])",
+         f"* of {', '.join(spec['parts']) or 'no parts'}; LVS reference over the parts' hand-written CDLs.",
+         f".SUBCKT {cell} {' '.join(pins)}"]
+    for k, part in enumerate(spec["parts"]):
+        pp = subckt_pins(os.path.join(slices.cell_dir(part), f"{part}.cdl"), part)
+        conn = [p if p in supplies else net_of.get((k, p), f"{p}_{k}") for p in pp]
+        L.append(f"X{k} {' '.join(conn)} {part}")
+    L.append(".ENDS")
+    return "\n".join(L) + "\n"
+
+
 def load_spec(cell, path=None):
+    if path is None and cell in hv_specs():
+        return hv_specs()[cell]
     path = path or os.path.join(cell_dir(cell), "io.toml")
-    try:
-        with open(path, "rb") as f:
-            d = tomllib.load(f)
-    except FileNotFoundError:
-        raise InputError(path, "-", "file not found")
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(path, "-", f"malformed TOML: {e}")
+    d = load_toml(path)
     io = d.get("io")
     if not isinstance(io, dict):
         raise InputError(path, "io", "section missing")
@@ -148,12 +308,19 @@ def plan(spec, pt, infos):
     return out
 
 
-def pin_list(spec, pl):
-    """Pins of the composed cell, in the CDL's order: core pins, pad net, VDD, VSS."""
+def pin_list(spec, pl, supplies=("VDD", "VSS")):
+    """Pins of the composed cell, in the CDL's order: core pins, pad net, the supplies
+    (VDD, VSS; a 3.3 V cell's VCCD, VDDIO, VSSD, VSSIO)."""
     pins = [n for n, _, _ in sorted(pl["core"])]
-    if pl["pad"] and pl["pad"] not in ("VDD", "VSS"):
+    if pl["pad"] and pl["pad"] not in supplies:
         pins.append(pl["pad"])
-    return pins + ["VDD", "VSS"]
+    return pins + list(supplies)
+
+
+def supplies_of(cell):
+    """The supply pins of a pad cell (its slice template's strap nets)."""
+    spec = load_spec(cell)
+    return ["VCCD", "VDDIO", "VSSD", "VSSIO"] if spec.get("template") == "pad_hv" else ["VDD", "VSS"]
 
 
 def _part_dirs(part):
@@ -169,7 +336,7 @@ def directions(cell):
     k = spec["kind"]
     if k == "bondpad":
         return {"PAD": "INOUT"}
-    d = {"VDD": "INOUT", "VSS": "INOUT"}
+    d = {n: "INOUT" for n in supplies_of(cell)}
     if k != "signal":
         return d
     parts = spec["parts"]
@@ -210,15 +377,25 @@ def layout_of(cell, rules=None, pt=None, spec_path=None):
     """(Layout of the cell's own shapes, refs [(cell, x, y, gds)], width, height, plan).
     spec_path: another io.toml for the cell (bad-input tests)."""
     rules = rules or Rules()
-    pt = pt or PadTemplate(rules=rules)
     spec = load_spec(cell, spec_path)
+    pt = pt or pad_template(spec, rules)
     k = spec["kind"]
-    check_cdl = lambda pins: check_pins(os.path.join(cell_dir(cell), f"{cell}.cdl"), cell, pins)
+    hv = spec.get("template") == "pad_hv"
+    if hv:
+        # the 3.3 V cells use the library's one bond pad cell: its plates must be the ones
+        # templates/pad.toml draws
+        base = PadTemplate(rules=rules)
+        for key in ("bx", "bw", "opening", "enclosure", "m2_top", "m3_top", "m4_top"):
+            if getattr(pt, key) != getattr(base, key):
+                raise InputError(pt.path, "bondpad", f"{key} differs from templates/pad.toml (the bond pad cell)")
+    # a 3.3 V cell's CDL is written from its composition (composed_cdl), no hand CDL to check
+    check_cdl = (lambda pins: None) if hv else (
+        lambda pins: check_pins(os.path.join(cell_dir(cell), f"{cell}.cdl"), cell, pins))
     if k == "bondpad":
         check_cdl(["PAD"])
         return pads.draw_bondpad(rules, pt, cell), [], pt.bw, pt.bond_height, None
     if k == "corner":
-        check_cdl(["VDD", "VSS"])
+        check_cdl(pt.supplies)
         return pads.draw_corner(pt.slice, pt.height, cell), [], pt.height, pt.height, None
     infos = [part_info(p) for p in spec["parts"]]
     W = sum(i["width"] for i in infos)
@@ -226,7 +403,7 @@ def layout_of(cell, rules=None, pt=None, spec_path=None):
         raise InputError(spec["path"], "io.parts", f"parts are {W / 1000:g} um wide; an I/O cell is "
                          f"{pt.width / 1000:g} um (templates/pad.toml io.width)")
     pl = plan(spec, pt, infos)
-    check_cdl(pin_list(spec, pl))
+    check_cdl(pin_list(spec, pl, pt.supplies))
     placed, refs, x = [], [], 0
     for p, info in zip(spec["parts"], infos):
         placed.append((p, x, info))
@@ -237,7 +414,7 @@ def layout_of(cell, rules=None, pt=None, spec_path=None):
         refs.append((BONDPAD, pt.bx, pt.by, os.path.join(BUILD_CELLS, BONDPAD, f"{BONDPAD}.gds")))
         for kk, pin in pl["pad_pins"]:
             info = placed[kk][2]
-            rc = [r for l, r, n in info["pins"] if n == pin][0]
+            rc = [r for l, r, n in info["pins"] if n == pin and l == "met2"][0]
             if placed[kk][1] + rc[0] < pt.bx or placed[kk][1] + rc[2] > pt.bx + pt.bw:
                 raise InputError(spec["path"], f"nets.{pl['pad']}", f"{kk}.{pin} lies outside the bond pad's plates")
     L = pads.draw_io(rules, pt, cell, placed, pl, pt.height, bondpad=bond)
@@ -249,10 +426,16 @@ def generate(cell, out_dir, rules=None, pt=None, spec_path=None):
     Bad input raises InputError before anything is written."""
     L, refs, W, H, pl = layout_of(cell, rules, pt, spec_path)
     rules = rules or Rules()
+    spec = load_spec(cell, spec_path)
     tmp = out_dir.rstrip("/") + ".tmp"
     shutil.rmtree(tmp, ignore_errors=True)
     os.makedirs(os.path.join(tmp, "work"))
     try:
+        if spec.get("template") == "pad_hv":
+            sup = pad_template(spec, rules).supplies
+            pins = pin_list(spec, pl, sup) if pl else list(sup)
+            with open(os.path.join(tmp, f"{cell}.cdl"), "w", newline="\n") as f:
+                f.write(composed_cdl(spec, pins, sup))
         gen = os.path.join(tmp, "work", f"{cell}_gen.gds")
         write_gds(rules, L, gen, refs)
         ts = int(hashlib.sha256(open(gen, "rb").read()).hexdigest()[:7], 16)

@@ -33,6 +33,7 @@ OUT = os.path.join(ROOT, "build", "iocheck")
 REPORT = os.path.join(ROOT, "build", "reports", "iocheck.json")
 TOP = "io_catalog"
 STRIP = "io_strip"
+STRIP_HV = "io_strip_hv"      # the 3.3 V pad cells' strip (their own frame and straps)
 GAP = 20000          # nm between the catalog's cells
 # an Eulerian circuit of the ordered pairs of kinds (output or tri-state I/O D,
 # input I/O R, supply pad S, filler F): every kind abuts every kind, itself too
@@ -77,36 +78,40 @@ def strip_members(cells):
 
 
 def cdls_of(cells):
-    """The hand CDLs a netlist of these cells needs: their parts' and their own."""
+    """The CDLs a netlist of these cells needs: their parts' (hand-written) and their own."""
     out = []
     for c in cells:
         for d in iocells.load_spec(c)["parts"] + [c]:
-            p = os.path.join(iocells.cell_dir(d), f"{d}.cdl")
+            p = iocells.cdl_path(d) if iocells.is_io(d) else os.path.join(iocells.cell_dir(d), f"{d}.cdl")
             if p not in out:
                 out.append(p)
     return out
 
 
-def reference(path, cells, strip=None):
-    """The reference netlist: .include of the hand CDLs; the strip (if any) as the
-    members joined on VDD / VSS, every other pin of member k on its own net."""
+def reference(path, cells, strips=None):
+    """The reference netlist: .include of the CDLs; each strip (name -> members) as
+    the members joined on their supplies, every other pin of member k on its own net."""
+    strips = {k: v for k, v in (strips or {}).items() if v}
     L = [f"* pad cells: LVS reference composed of the hand-written CDLs"]
-    L += [f".include {p}" for p in cdls_of(sorted(set(cells + (strip or []))))]
-    if strip:
-        L.append(f".SUBCKT {STRIP} VDD VSS")
+    L += [f".include {p}" for p in cdls_of(sorted(set(cells + [m for v in strips.values() for m in v])))]
+    for name, strip in strips.items():
+        sup = iocells.supplies_of(strip[0])
+        L.append(f".SUBCKT {name} {' '.join(sup)}")
         for k, m in enumerate(strip):
-            pins = subckt_pins(os.path.join(iocells.cell_dir(m), f"{m}.cdl"), m)
-            L.append(f"X{k} " + " ".join(p if p in ("VDD", "VSS") else f"{p}_{k}" for p in pins) + f" {m}")
+            pins = subckt_pins(iocells.cdl_path(m), m)
+            L.append(f"X{k} " + " ".join(p if p in sup else f"{p}_{k}" for p in pins) + f" {m}")
         L.append(".ENDS")
     with open(path, "w") as f:
         f.write("\n".join(L) + "\n")
 
 
-def catalog(cells, strip, path, override=None):
-    """The catalog GDS; returns {name: box nm} of every cell placed alone and of the strip."""
-    from .config import Rules, Template
+def catalog(cells, strips, path, override=None):
+    """The catalog GDS; returns {name: box nm} of every cell placed alone and of each
+    strip (name -> members), one row each."""
+    from .config import Rules
     r = Rules()
-    t = Template(rules=r)
+    if not isinstance(strips, dict):
+        strips = {STRIP: strips}
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     have = {}
 
@@ -126,41 +131,48 @@ def catalog(cells, strip, path, override=None):
         boxes[c] = (x, 0, x + w, h)
         x += w + GAP
         row_h = max(row_h, h)
-    if strip:
-        s = gdstk.Cell(STRIP)
-        xs = 0
+    y = row_h + GAP
+    for name, strip in strips.items():
+        if not strip:
+            continue
+        s = gdstk.Cell(name)
+        xs, sh = 0, 0
         for m in strip:
             s.add(gdstk.Reference(tree(m), (xs / 1000, 0)))
             xs += width_of(m)[0]
-        # the strip's supply ports on its shared straps
-        for net, y0, w in (("VSS", t.vss_y, t.vss_w), ("VDD", t.vdd_y, t.vdd_w)):
+            sh = max(sh, width_of(m)[1])
+        # the strip's supply ports on its shared straps (every strap of the family's template)
+        for net, y0, w in iocells.pad_template(strip[0], r).slice.straps:
             ld, dt = r.layers["met3_pin"]
             s.add(gdstk.rectangle((1, y0 / 1000), (1.4, (y0 + w) / 1000), layer=ld, datatype=dt))
             lt, tt = r.layers["met3_label"]
             s.add(gdstk.Label(net, (1.2, (y0 + w / 2) / 1000), layer=lt, texttype=tt))
         lib.add(s)
-        y = row_h + GAP
         top.add(gdstk.Reference(s, (0, y / 1000)))
-        boxes[STRIP] = (0, y, xs, y + row_h)
+        boxes[name] = (0, y, xs, y + sh)
+        y += sh + GAP
     lib.add(top)
     lib.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
     return boxes
 
 
 def magic_run(d, gds, names):
-    """One Magic session: full DRC of the catalog (every error box listed), then
-    extraction and one LVS netlist per name."""
+    """One Magic session: extraction and one LVS netlist per name, then full DRC of
+    the catalog (every error box listed).  Extraction comes first: Magic 8.3.629
+    extracts no thick-oxide nfet after a drc(full) check in the same session (as
+    flow.magic_checks)."""
     spice = "".join(f"load {n}\next2spice lvs\next2spice -o {n}_lvs.spice\n" for n in names)
     txt = tools.magic(f"""gds read {gds}
 load {TOP}
-""" + tools.MAGIC_DRC + """puts "UMB_SCALE [cif scale out]"
-foreach {msg boxes} [drc listall why] {
-  foreach b $boxes { puts "UMB_BOX [lindex $b 0] [lindex $b 1] $msg" }
-}
 extract no all
 extract do local
 extract all
-""" + spice + "quit -noprompt\n", d, "magic")
+""" + spice + f"load {TOP}\n" + tools.MAGIC_DRC + """puts "UMB_SCALE [cif scale out]"
+foreach {msg boxes} [drc listall why] {
+  foreach b $boxes { puts "UMB_BOX [lindex $b 0] [lindex $b 1] $msg" }
+}
+quit -noprompt
+""", d, "magic")
     n, why = tools.drc_result(txt, f"{d}/magic.log")
     boxes = []
     scale = float(txt.split("UMB_SCALE ")[1].split()[0])     # um per Magic internal unit
@@ -250,26 +262,29 @@ def rc_extract(cell):
     return out
 
 
-def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=False):
-    """Check cells alone and the strip (default strip_members(cells)); override:
-    {cell: GDS} for damaged copies; out / report: where to work and report.
+def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=False, strip_hv=None):
+    """Check cells alone and the strips (default strip_members of the 1.8 V cells, and
+    of the 3.3 V cells for strip_hv); override: {cell: GDS} for damaged copies;
+    out / report: where to work and report.
     Returns 0 when clean, 1 otherwise; the report holds the rows."""
     cells = cells or iocells.names()
     OUT = out
     t0 = time.time()
     shutil.rmtree(OUT, ignore_errors=True)
     os.makedirs(OUT)
-    strip = strip_members(cells) if strip is None else strip
+    strip = strip_members([c for c in cells if not iocells.is_hv(c)]) if strip is None else strip
+    strip_hv = strip_members([c for c in cells if iocells.is_hv(c)]) if strip_hv is None else strip_hv
+    strips = {k: v for k, v in ((STRIP, strip), (STRIP_HV, strip_hv)) if v}
     gds = os.path.join(OUT, f"{TOP}.gds")
-    boxes = catalog(cells, strip, gds, override)
+    boxes = catalog(cells, strips, gds, override)
     lib = gdstk.read_gds(gds)
     holders = {}                 # cell -> the catalog entries whose tree holds it
     for c in lib.cells:
         if c.name in boxes:
             for dep in [c] + list(c.dependencies(True)):
                 holders.setdefault(dep.name if hasattr(dep, "name") else dep, set()).add(c.name)
-    reference(os.path.join(OUT, "reference.spice"), cells, strip)
-    names = cells + ([STRIP] if strip else [])
+    reference(os.path.join(OUT, "reference.spice"), cells, strips)
+    names = cells + list(strips)
     times = {}
 
     def timed(tag, fn, *a):
@@ -285,7 +300,8 @@ def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=Fal
     kitems = klayout_items(os.path.join(OUT, "klayout.lyrdb"))
     t1 = time.time()
     with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
-        ports = [subckt_pins(os.path.join(iocells.cell_dir(c), f"{c}.cdl"), c) for c in cells] + [["VDD", "VSS"]]
+        ports = ([subckt_pins(iocells.cdl_path(c), c) for c in cells]
+                 + [iocells.supplies_of(v[0]) for v in strips.values()])
         lv = dict(zip(names, ex.map(lvs, names, [OUT] * len(names), ports)))
     times["lvs"] = round(time.time() - t1, 1)
     if override is None:
@@ -302,7 +318,7 @@ def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=Fal
             mine = (owner(boxes, x, y) == nm) if cell == TOP else (nm in holders.get(cell, ()))
             if mine:
                 kw[cat] = kw.get(cat, 0) + 1
-        rows.append(dict(name=nm, members=strip if nm == STRIP else None,
+        rows.append(dict(name=nm, members=strips.get(nm),
                          magic_drc=sum(1 for x, y, w in mboxes if owner(boxes, x, y) == nm), magic_why=mw,
                          klayout_drc=sum(kw.values()), klayout_why=kw, lvs=lv[nm]))
     fails = []
@@ -321,15 +337,16 @@ def run(cells=None, strip=None, override=None, out=OUT, report=REPORT, quiet=Fal
     times["total"] = round(time.time() - t0, 1)
     os.makedirs(os.path.dirname(report), exist_ok=True)
     with open(report, "w") as f:
-        json.dump(dict(rows=rows, strip=strip, fails=fails, magic_total=n_magic, klayout_total=len(kitems),
+        json.dump(dict(rows=rows, strip=strip, strip_hv=strip_hv, fails=fails, magic_total=n_magic, klayout_total=len(kitems),
                        times_s=times), f, indent=1, sort_keys=True)
     if quiet:
         return 1 if fails else 0
     for k, r in enumerate(rows, 1):
         print(f"[iocheck {k}/{len(rows)}] {r['name']}: Magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, "
               f"LVS {r['lvs']}", flush=True)
-    print(f"[iocheck] strip of {len(strip)}: {' '.join(strip)}")
-    print(f"[iocheck] {len(cells)} cells and the strip: Magic {times['magic']} s, KLayout {times['klayout']} s "
+    for nm, v in strips.items():
+        print(f"[iocheck] {nm} of {len(v)}: {' '.join(v)}")
+    print(f"[iocheck] {len(cells)} cells and {len(strips)} strip(s): Magic {times['magic']} s, KLayout {times['klayout']} s "
           f"(in parallel), LVS {times['lvs']} s, R+C extraction {times.get('rc', 0)} s; total {times['total']} s")
     if fails:
         print("FAIL:\n  " + "\n  ".join(fails))

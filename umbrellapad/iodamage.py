@@ -6,6 +6,8 @@ Each case writes its copy under build/damage/io/<case>/ (nothing under cells/,
 lib/ or build/cells/ is touched) and runs the check that must catch it:
   stub_cut        umb_io_drv_sym_x1 without the met2 stub joining the dual-diode
                   clamp's PAD to the bond pad          -> iocheck LVS must not match
+  hv_stub_cut     umb_io_hv_drv_sym_x1 (a 3.3 V pad cell) without the met2 stub joining
+                  the driver's PAD to the bond pad     -> iocheck LVS must not match
   pad_spacing     umb_bondpad's opening widened to 59.5 um inside umb_io_drv_sym_x1,
                   two copies abutted (openings 0.5 um apart) -> KLayout pad.2 > 0
   lef_pad_off     the committed LEF of umb_io_drv_sym_x1 with its PAD rectangle
@@ -70,6 +72,35 @@ def stub_cut():
     row = json.load(open(os.path.join(d, "iocheck.json")))["rows"][0]
     return dict(case="stub_cut", check="iocheck LVS", caught=rc == 1 and not row["lvs"].startswith("match"),
                 detail=f"LVS {row['lvs']}")
+
+
+HV_CELL = "umb_io_hv_drv_sym_x1"
+
+
+def hv_stub_cut():
+    """LVS must fail when a 3.3 V pad cell's driver PAD is cut from the bond pad."""
+    import json
+    d = case_dir("hv_stub_cut")
+    lib = gdstk.read_gds(iocheck.gds_of(HV_CELL))
+    top = [c for c in lib.cells if c.name == HV_CELL][0]
+    spec = iocells.load_spec(HV_CELL)
+    with open(os.path.join(iocells.BUILD_CELLS, HV_CELL, "layout.json")) as f:
+        parts = json.load(f)["parts"]
+    x = [px for n, px, py in parts if n == spec["slice"]][0] / 1000
+    h = iocells.pad_template(spec).slice.height / 1000
+    # the stub rises from the slice's pad-side pin (top edge) into the bond pad
+    stubs = [p for p in top.polygons if (p.layer, p.datatype) == (69, 20)
+             and x <= p.bounding_box()[0][0] < x + 30 and p.bounding_box()[1][1] > h]
+    if not stubs:
+        raise RuntimeError(f"{HV_CELL}: no met2 stub over {spec['slice']} found")
+    top.remove(*stubs)
+    gds = os.path.join(d, f"{HV_CELL}.gds")
+    _write(lib, gds)
+    rc = iocheck.run([HV_CELL], strip=[], strip_hv=[], override={HV_CELL: gds}, out=os.path.join(d, "check"),
+                     report=os.path.join(d, "iocheck.json"), quiet=True)
+    row = json.load(open(os.path.join(d, "iocheck.json")))["rows"][0]
+    return dict(case="hv_stub_cut", check="iocheck LVS", caught=rc == 1 and not row["lvs"].startswith("match"),
+                detail=f"LVS {row['lvs']}, {len(stubs)} stub(s) removed")
 
 
 def pad_spacing():
@@ -184,7 +215,7 @@ def ring_cases():
 
 
 def run_all(ring=True):
-    rows = [stub_cut(), pad_spacing(), lef_pad_off()] + (ring_cases() if ring else [])
+    rows = [stub_cut(), hv_stub_cut(), pad_spacing(), lef_pad_off()] + (ring_cases() if ring else [])
     os.makedirs(os.path.dirname(REPORT), exist_ok=True)
     L = ["| case | check | caught | detail |", "|---|---|---|---|"]
     L += [f"| {r['case']} | {r['check']} | {'yes' if r['caught'] else 'NO'} | {r['detail'][:160]} |" for r in rows]

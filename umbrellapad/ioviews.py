@@ -32,12 +32,17 @@ def verilog_text(cell):
     spec = iocells.load_spec(cell)
     k = spec["kind"]
     dirs = iocells.directions(cell)
-    pins = [p for p in subckt_pins(os.path.join(iocells.cell_dir(cell), f"{cell}.cdl"), cell)
-            if p not in ("VDD", "VSS")]
+    sup = iocells.supplies_of(cell)
+    pins = [p for p in subckt_pins(iocells.cdl_path(cell), cell) if p not in sup]
     ports = [f"{dirs[p].lower():6s} {p}" for p in pins]
+    hv = iocells.is_hv(cell)
+    rail = [p for p in spec["parts"] if p != spec.get("slice") and not p.startswith("umb_hv_spacer_")]
     what = {"bondpad": "bond pad (metal only)", "corner": "pad corner (supply straps only)",
-            "fill": "pad-height filler (supply straps only)", "supply": f"{spec['pad']} supply pad with the RC rail clamp",
+            "fill": "pad-height filler (supply straps only)",
+            "supply": f"{spec['pad']} supply pad" + ("" if hv and not rail else " with the RC rail clamp"),
             "signal": "I/O cell"}[k]
+    if hv:
+        what = "3.3 V " + what
     body = ""
     internal = sorted({n for n, refs in spec["nets"].items() if len(refs) > 1 and n != spec["pad"]})
     for n in internal:
@@ -47,17 +52,17 @@ def verilog_text(cell):
         for net, refs in spec["nets"].items():
             for ref in refs:
                 a, _, b = ref.partition(".")
-                if int(a) == idx and net not in ("VDD", "VSS"):
+                if int(a) == idx and net not in sup:
                     conn[b] = net
         ppins = [p for p in subckt_pins(os.path.join(iocells.cell_dir(part), f"{part}.cdl"), part)
-                 if p not in ("VDD", "VSS")]
+                 if p not in sup]
         sig = ", ".join(f".{p}({conn[p]})" for p in ppins)
-        body += (f"    {part} u_{idx} (\n`ifdef USE_POWER_PINS\n        .VDD(VDD), .VSS(VSS)"
+        body += (f"    {part} u_{idx} (\n`ifdef USE_POWER_PINS\n        " + ", ".join(f".{n}({n})" for n in sup)
                  + ("," if sig else "") + "\n`endif\n" + (f"        {sig}\n" if sig else "") + "    );\n")
     comments = [f"{cell}: umbrellapad {what}."]
     if spec["parts"]:
         comments.append("Structural: " + ", ".join(spec["parts"]) + " (their models carry the function and timing).")
-    return module(cell, comments, ports, body, timescale=False)
+    return module(cell, comments, ports, body, timescale=False, supplies=sup)
 
 
 def write_verilog(cells, committed):
@@ -68,6 +73,7 @@ def write_verilog(cells, committed):
         if committed:
             dests.append(os.path.join(iocells.cell_dir(cell), f"{cell}.v"))
         for p in dests:
+            os.makedirs(os.path.dirname(p), exist_ok=True)
             with open(p + ".tmp", "w", newline="\n") as f:
                 f.write(txt)
             os.replace(p + ".tmp", p)
@@ -84,8 +90,9 @@ def liberty_data(cell):
     info = _info(cell)
     dirs = iocells.directions(cell)
     pins = {}
-    for p in subckt_pins(os.path.join(iocells.cell_dir(cell), f"{cell}.cdl"), cell):
-        if p in ("VDD", "VSS"):
+    sup = iocells.supplies_of(cell) if spec["kind"] != "bondpad" else []
+    for p in subckt_pins(iocells.cdl_path(cell), cell):
+        if p in sup:
             continue
         d = {"direction": dirs[p].lower()}
         if p == spec["pad"] or spec["kind"] == "bondpad":
@@ -103,7 +110,7 @@ def liberty_data(cell):
     out = dict(cell=cell, kind=k, area=round(info["width"] * info["height"] / 1e6, 3),
                width_um=info["width"] / 1000, height_um=info["height"] / 1000,
                pad_cell=k in ("signal", "supply"),
-               pg_pins={"VDD": "primary_power", "VSS": "primary_ground"} if k != "bondpad" else {},
+               pg_pins={n: "primary_ground" if n.startswith("VSS") else "primary_power" for n in sup},
                pins=pins, parts=spec["parts"],
                pad_pin=spec["pad"] if k in ("signal", "supply") else ("PAD" if k == "bondpad" else None),
                lef_class=iocells.lef_class(cell))
@@ -132,7 +139,7 @@ def library_lef(cells):
 def library_cdl(cells):
     out = ["* umbrellapad: every cell's hand-written CDL (LVS reference), parts before the cells that use them."]
     for c in cells:
-        out += ["", f"* ---- {c}"] + open(os.path.join(iocells.cell_dir(c), f"{c}.cdl")).read().rstrip().splitlines()
+        out += ["", f"* ---- {c}"] + open(iocells.cdl_path(c)).read().rstrip().splitlines()
     return "\n".join(out) + "\n"
 
 

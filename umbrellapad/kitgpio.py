@@ -84,16 +84,30 @@ def tag(vio, n):
     return f"v{vio:g}_proof{n}"
 
 
-def circuit(corner, vio=VDDIO_RUNS[0], options=OPTIONS):
+def level(lvl, vio, vccd=VCCD):
+    """A supply's voltage: VDDIO-side ("vio") or VCCD-side."""
+    return vio if lvl == "vio" else vccd
+
+
+def ties(slow=0):
+    """GPIO_TIES with the SLOW pin at 0 (fast slew) or VCCD (slow slew)."""
+    t = dict(GPIO_TIES)
+    if slow:
+        t["SLOW"] = ("vccd", "slow slew")
+    return t
+
+
+def circuit(corner, vio=VDDIO_RUNS[0], options=OPTIONS, vccd=VCCD, slow=0):
     pins = subckts(IO_SPICE)[GPIO][0]
     missing = [p for p in GPIO_TIES if p not in pins]
     if missing:
         raise ValueError(f"{IO_SPICE}: {GPIO} has no pin(s) {missing}")
-    conn = [GPIO_TIES.get(p, (p.lower().replace("[", "_").replace("]", ""), ""))[0] for p in pins]
+    tie = ties(slow)
+    conn = [tie.get(p, (p.lower().replace("[", "_").replace("]", ""), ""))[0] for p in pins]
     L = ([f"* gpiov2 output path {corner.name}"] + C.full_lib_lines(corner)
          + [options, OP_OPTIONS, f".include {IO_SPICE}"])
     for s, node, lvl in SUPPLIES:
-        L.append(f"{s} {node} 0 {vio if lvl == 'vio' else lvl}")
+        L.append(f"{s} {node} 0 {level(lvl, vio, vccd)}")
     L += [f"{s} {node} 0 0" for s, node in GROUNDS]
     L += [f"venh enh 0 {vio}", f"vhldh hldh 0 {vio}", "vout out 0 PWL(0 0 1 0)",
           f"XG {' '.join(conn)} {GPIO}", "cl pad 0 1e-15", ".end"]
@@ -114,13 +128,13 @@ def dc_currents(sess, ctx, level):
     return out
 
 
-def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=True):
+def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=True, vccd=VCCD):
     """Rise then fall of PAD in windows of W; returns (measures, settled).
     dc = {"lo": {supply: A}, "hi": {...}}: the DC currents with OUT low / high."""
     t1, ramp = T1, PROOF_TR / 0.8
     t2, tstop = t1 + W, t1 + 2 * W
     sess.cmd("alter @vout[pwl] = [ " + " ".join(f"{t:.12g} {v:.12g}" for t, v in (
-        (0, 0), (t1, 0), (t1 + ramp, VCCD), (t2, VCCD), (t2 + ramp, 0), (tstop, 0))) + " ]")
+        (0, 0), (t1, 0), (t1 + ramp, vccd), (t2, vccd), (t2 + ramp, 0), (tstop, 0))) + " ]")
     sess.cmd(f"alter cl c={c:.9g}")
     sess.tran(tstop / 1000, tstop, fine_tmax or W / TMAX_DIV, ctx.vector)
     t, vo, vp = sess.vec("time"), sess.vec("v(out)"), sess.vec("v(pad)")
@@ -136,8 +150,8 @@ def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=T
     if abs(v2 - vio) > tol or abs(v3) > tol:
         return dict(v_high=v2, v_end=v3, why="PAD"), False
     h = vio / 2
-    a_r = cross(ctx, "out_rise", t, vo, VCCD / 2, "rise", t1)
-    a_f = cross(ctx, "out_fall", t, vo, VCCD / 2, "fall", t2)
+    a_r = cross(ctx, "out_rise", t, vo, vccd / 2, "rise", t1)
+    a_f = cross(ctx, "out_fall", t, vo, vccd / 2, "fall", t2)
     m = {"tplh": cross(ctx, "tplh", t, vp, h, "rise", t1, t2) - a_r,
          "tphl": cross(ctx, "tphl", t, vp, h, "fall", t2, tstop) - a_f}
     r10 = cross(ctx, "trise", t, vp, 0.1 * vio, "rise", t1, t2)
@@ -145,7 +159,7 @@ def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=T
     f90 = cross(ctx, "tfall", t, vp, 0.9 * vio, "fall", t2, tstop)
     f10 = cross(ctx, "tfall", t, vp, 0.1 * vio, "fall", f90, tstop)
     m["trise"], m["tfall"] = r90 - r10, f10 - f90
-    levels = {s: (vio if lvl == "vio" else lvl) for s, _, lvl in SUPPLIES}
+    levels = {s: level(lvl, vio, vccd) for s, _, lvl in SUPPLIES}
     for e, (a, b), state in (("r", (t1, t2), "hi"), ("f", (t2, tstop), "lo")):
         m[f"ipk_vdd_{e}"] = peak(ctx, f"ipk_vdd_{e}", t, cur["vvddio"], a, b, -1.0)
         m[f"ipk_vss_{e}"] = peak(ctx, f"ipk_vss_{e}", t, iss, a, b, 1.0)
@@ -183,17 +197,21 @@ def figures(m):
     return f
 
 
-def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess=None):
+def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess=None, vccd=VCCD, slow=0,
+        w_first=W_FIRST, max_tries=MAX_TRIES):
     """Worker (its own process): {tag: measures} for every supply in `vios` and
     load N in `loads` (C = N x cin).  accuracy = (vio, n): re-run that vector with
-    the step capped at a tenth of the step taken on its edges -> out['accuracy']."""
+    the step capped at a tenth of the step taken on its edges -> out['accuracy'].
+    vccd: the core supply (OUT's swing, the VCCD-side controls); slow: SLOW = 0 / 1;
+    w_first: the first window; max_tries: how many windows (each twice the last)."""
     import time
     from .char.ngspice import Session
     corner = C.get(corner_name)
     sess = sess or Session.get()
     t0 = time.time()
-    sess.load(circuit(corner, vios[0]), f"{GPIO} {corner.name}")
-    log(f"[kitref gpiov2] {corner.name}: pad netlist and full ngspice library loaded in {time.time() - t0:.1f} s")
+    sess.load(circuit(corner, vios[0], vccd=vccd, slow=slow), f"{GPIO} {corner.name} SLOW={slow}")
+    log(f"[kitref gpiov2] {corner.name} SLOW={slow}: pad netlist and full ngspice library loaded in "
+        f"{time.time() - t0:.1f} s")
     out = {}
     k, total = 0, len(vios) * len(loads)
     try:
@@ -201,18 +219,18 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
         for vio in vios:
             set_supply(sess, vio)
             ctx = Ctx(GPIO, corner.name, f"v{vio:g}_dc")
-            dcs[vio] = dc = {"lo": dc_currents(sess, ctx, 0.0), "hi": dc_currents(sess, ctx, VCCD)}
+            dcs[vio] = dc = {"lo": dc_currents(sess, ctx, 0.0), "hi": dc_currents(sess, ctx, vccd)}
             out[f"v{vio:g}_dc"] = dc
-            W = W_FIRST
+            W = w_first
             for n in loads:
                 k += 1
                 tb = time.time()
                 ctx = Ctx(GPIO, corner.name, tag(vio, n))
-                for _ in range(MAX_TRIES):
-                    m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, dc)
+                for _ in range(max_tries):
+                    m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, dc, vccd=vccd)
                     if ok:
                         break
-                    log(f"[kitref gpiov2] {tag(vio, n)}: not settled in a {W * 1e9:.3g} ns window "
+                    log(f"[kitref gpiov2] {corner.name} SLOW={slow} {tag(vio, n)}: not settled in a {W * 1e9:.3g} ns window "
                         + (f"(PAD {m['v_high']:.4g} V high, {m['v_end']:.4g} V end)" if m["why"] == "PAD" else
                            f"(the window's second half adds {m['late']:.1%} to an edge's energy)")
                         + ": doubled")
@@ -225,7 +243,7 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
                               f"(at most {ENERGY_SETTLE:.0%})"))
                 m.update(vio=vio, n=n, c=cin * n)
                 out[tag(vio, n)] = m          # the next (heavier) load starts from this window
-                log(f"[kitref gpiov2 {k}/{total}] {tag(vio, n)}: W {W * 1e9:.3g} ns, {m['npts']} points, "
+                log(f"[kitref gpiov2 {k}/{total}] {corner.name} SLOW={slow} {tag(vio, n)}: W {W * 1e9:.3g} ns, {m['npts']} points, "
                     f"{time.time() - tb:.1f} s (elapsed {time.time() - t0:.1f} s)")
         if accuracy:
             vio, n = accuracy
@@ -238,7 +256,8 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
             tb = time.time()
             ctx = Ctx(GPIO, corner.name, tag(vio, n) + " (fine step)")
             # the energy is not compared (the window is shorter): delays, transitions, peaks
-            m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, dcs[vio], fine_tmax=tmax, energy_settle=False)
+            m, ok = run_vector(sess, corner, ctx, vio, cin * n, W, dcs[vio], fine_tmax=tmax, energy_settle=False,
+                               vccd=vccd)
             if not ok:
                 ctx.fail("settle", f"fine-step run did not settle in its {W * 1e9:.3g} ns window")
             out["accuracy"] = dict(vector=tag(vio, n), tmax=tmax, fine=m, seconds=time.time() - tb)
@@ -249,13 +268,16 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
     return out
 
 
-def session(corner, cin, loads, vios=VDDIO_RUNS, accuracy=None):
+def session(corner, cin, loads, vios=VDDIO_RUNS, accuracy=None, vccd=VCCD, slow=0, w_first=W_FIRST,
+            max_tries=MAX_TRIES):
     """run() in a process of its own (ngspice keeps global state)."""
     from concurrent.futures import ProcessPoolExecutor
     name = corner if isinstance(corner, str) else corner.name
     with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
-        return ex.submit(_run_flushed, name, cin, tuple(loads), tuple(vios), accuracy).result()
+        return ex.submit(_run_flushed, name, cin, tuple(loads), tuple(vios), accuracy, vccd, slow, w_first,
+                         max_tries).result()
 
 
-def _run_flushed(*a):
-    return run(*a, log=lambda s: print(s, flush=True))
+def _run_flushed(name, cin, loads, vios, accuracy, vccd=VCCD, slow=0, w_first=W_FIRST, max_tries=MAX_TRIES):
+    return run(name, cin, loads, vios, accuracy, log=lambda s: print(s, flush=True), vccd=vccd, slow=slow,
+               w_first=w_first, max_tries=max_tries)

@@ -234,10 +234,10 @@ def gpio_rows(gpio, cin, gfacts, corner=C.TYPICAL):
     return rows
 
 
-def write_csv(rows, path):
+def write_csv(rows, path, cols=COLS):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path + ".tmp", "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=COLS, lineterminator="\n")
+        w = csv.DictWriter(f, fieldnames=cols, lineterminator="\n")
         w.writeheader()
         for r in rows:
             w.writerow({k: (f"{v:.5g}" if isinstance(v, float) else v) for k, v in r.items()})

@@ -145,7 +145,7 @@ def draw_stages(r, t, L, sizing, stages, placement):
             L.rect("diff", X, py0, xr, py1)
         cols = [X + end + j * pitch for j in range(nf + 1)]
         gates = [c + pitch // 2 for c in cols[:-1]]
-        kinds, en_n, en_p = stack_pattern(nf, stack)
+        kinds, en_n, en_p = stack_pattern(nf, stack, ls.get("pfet_en_out", False))
         split = role == "split"
         if split:
             yn, yp = split_bars(r, t)
@@ -353,7 +353,7 @@ def draw_stages(r, t, L, sizing, stages, placement):
             e = r("via.1a") // 2 + r("via.5a")          # the met3 link's via lands on it
             x0, x1 = drains[0] - e, drains[-1] + e
             L.channel_nets.append((net_out, x0, x1, drains, False))
-            fb_info.update(xf=(drains[0] + drains[-1]) // 2 // 5 * 5, net=net_out)
+            fb_info.update(xf=(drains[0] + drains[-1]) // 2 // 5 * 5, net=net_out, net_in=net_in, y=ybar)
             continue
         if role == "rres":
             # the timer node runs to the last stage it gates (capacitor, first inverter)
@@ -486,7 +486,9 @@ def _route_feedback(r, t, L, e):
     strap (met2) with met2.2 to both."""
     net, xf = e["net"], e["xf"]
     span = [s for s in L.channel_nets if s[0] == net and s[2] < xf][0]
-    out = [s for s in L.channel_nets if s[4]][0]
+    # the bus between them: the feedback gate's net (the output, or n2 of a
+    # receiver whose output is in another region)
+    out = [s for s in L.channel_nets if s[0] == e["net_in"]][0]
     pad = [c for c in L.columns if c[5] == "pad"]
     s2, hw = r("met2.2"), r("via2.1a") // 2 + r("via2.5")     # met2 pad half width (x)
     xn = max([span[1] + hw] + [c[2] + s2 + hw for c in pad])
@@ -495,7 +497,7 @@ def _route_feedback(r, t, L, e):
         from . import InputError
         raise InputError(t.path, "rows.channel",
                          f"no room for the feedback via on {net} between the pad column and the output bus")
-    y = L.ybar
+    y = e.get("y", L.ybar)
     v, v2 = r("via.1a"), r("via2.1a")
     for x in (xn, xf):
         L.rect("via", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
@@ -589,8 +591,12 @@ def draw_region_frame(r, t, L, W):
     for (y0, y1, net) in ((py0, py1, t.pnet), (ny0, ny1, t.nnet)):
         L.rect("li1", 0, y0, W, y1)
         L.rect("met1", 0, y0, W, y1)
+        # licon.7 is the tap's enclosure in one direction (y here, the band is
+        # 0.8 um tall); a spacer too narrow for it in x too (1 um in a thick-oxide
+        # region, whose n-well encloses its n+ tap by difftap.19) keeps licon.5a in x
+        ex = r("licon.7") if W - 2 * ins >= lic + 2 * r("licon.7") else r("licon.5a")
         for y in _array(y0, y1, lic, r("licon.2"), r("licon.7")):
-            for x in _array(ins, W - ins, lic, r("licon.2"), r("licon.7")):
+            for x in _array(ins, W - ins, lic, r("licon.2"), ex):
                 L.rect("licon1", x, y, x + lic, y + lic)
         for y in _array(y0, y1, mc, r("ct.2"), r("met1.5")):
             for x in _array(0, W, mc, r("ct.2"), 2 * r("ct.2")):

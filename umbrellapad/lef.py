@@ -81,6 +81,8 @@ SITES = (  # name, what, width and height from the templates (nm)
     ("UMB_IO_CORNER", "pad corner: pad cell height square"),
     ("UMB_HV_SLICE", "3.3 V slice rows: 1 um wide, the 3.3 V slice height deep"),
     ("UMB_HV_CORNER", "3.3 V slice corner: 3.3 V slice height square"),
+    ("UMB_HV_IO", "3.3 V I/O rows: the 3.3 V pad template's io.site_width wide, its pad cell height deep"),
+    ("UMB_HV_IO_CORNER", "3.3 V pad corner: the 3.3 V pad cell height square"),
 )
 
 
@@ -91,7 +93,9 @@ def site_sizes():
     pt = PadTemplate(rules=r, slice_tpl=t)
     from .config import load_template
     hv = load_template("slice_hv", r)
-    return {"UMB_SLICE": (1000, t.height), "UMB_SLICE_CORNER": (t.height, t.height),
+    from .iocells import PAD_TEMPLATE_HV
+    hp = PadTemplate(PAD_TEMPLATE_HV, rules=r)
+    return {"UMB_HV_IO": (hp.site_w, hp.height), "UMB_HV_IO_CORNER": (hp.height, hp.height),"UMB_SLICE": (1000, t.height), "UMB_SLICE_CORNER": (t.height, t.height),
             "UMB_IO": (pt.site_w, pt.height), "UMB_IO_CORNER": (pt.height, pt.height),
             "UMB_HV_SLICE": (1000, hv.height), "UMB_HV_CORNER": (hv.height, hv.height)}
 
@@ -104,6 +108,8 @@ def site_of(cell):
         return None
     from . import slices
     io = iocells.is_io(cell)
+    if io and iocells.is_hv(cell):
+        return "UMB_HV_IO_CORNER" if cls.startswith("ENDCAP") else "UMB_HV_IO"
     hv = cell in slices.hv_names()
     if cls.startswith("ENDCAP"):
         return "UMB_IO_CORNER" if io else ("UMB_HV_CORNER" if hv else "UMB_SLICE_CORNER")
@@ -228,6 +234,7 @@ def write(cell, d, committed=True):
     if committed:
         dests.append(os.path.join(ROOT, "cells", cell, f"{cell}.lef"))
     for p in dests:
+        os.makedirs(os.path.dirname(p), exist_ok=True)
         with open(p, "w", newline="\n") as f:
             f.write(txt)
     return dests

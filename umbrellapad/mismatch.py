@@ -74,36 +74,48 @@ def circuit(cell, corner, mm):
     return txt.replace("\n".join(head), "\n".join(mm_lines(corner, mm)), 1)
 
 
-def run_session(args):
-    """One chunk: (tag, cell, corner name, nsamp, seed, mm) -> (tag, [measures], seconds).
-    The worker's ngspice session loads the cell's circuit after `setseed`."""
-    tag, cell, corner_name, nsamp, seed, mm = args
+def run_chunk(tag, cell, corner, nsamp, seed, text, label, W0, run, keys, what):
+    """nsamp samples of one circuit in the worker's ngspice session: `setseed`, load
+    text, then per sample `reset` (a new mismatch draw) and run(sess, ctx, W) ->
+    (measures, settled), the window W doubled from W0 until the output settles
+    (else an error naming `what`) -> [{key: value}]."""
     from .char.ngspice import Session
-    from .char.engine import load
-    from .char.benches import timing
+    from .char.benches.timing import MAX_TRIES
     from .char.measure import Ctx
-    corner = C.get(corner_name)
     sess = Session.get()
-    t0 = time.time()
-    W0 = load(cell, corner.name)["timing"][f"proof{NLOAD}"]["W"]
     sess.cmd(f"setseed {seed}")
-    sess.load(circuit(cell, corner, mm), f"{cell} mismatch {tag}")
+    sess.load(text, label)
     out = []
     try:
         for k in range(nsamp):
             sess.cmd("reset")
             ctx = Ctx(cell, corner.name, f"{tag} sample {k}")
             W = W0
-            for _ in range(timing.MAX_TRIES):
-                m, ok = timing.run_vector(sess, corner, ctx, grids.PROOF_TR, NLOAD, 0.0, W)
+            for _ in range(MAX_TRIES):
+                m, ok = run(sess, ctx, W)
                 if ok:
                     break
                 W *= 2
             else:
-                ctx.fail("settle", f"output not settled in a {W * 1e9:.3g} ns window")
-            out.append({q: m[q] for q in ("tplh", "tphl", "ipk_vdd_r", "ipk_vdd_f", "ipk_vss_r", "ipk_vss_f")})
+                ctx.fail("settle", f"{what} not settled in a {W * 1e9:.3g} ns window")
+            out.append({q: m[q] for q in keys})
     finally:
         sess.unload()
+    return out
+
+
+def run_session(args):
+    """One chunk: (tag, cell, corner name, nsamp, seed, mm) -> (tag, [measures], seconds).
+    The worker's ngspice session loads the cell's circuit after `setseed`."""
+    tag, cell, corner_name, nsamp, seed, mm = args
+    from .char.engine import load
+    from .char.benches import timing
+    corner = C.get(corner_name)
+    t0 = time.time()
+    W0 = load(cell, corner.name)["timing"][f"proof{NLOAD}"]["W"]
+    out = run_chunk(tag, cell, corner, nsamp, seed, circuit(cell, corner, mm), f"{cell} mismatch {tag}", W0,
+                    lambda sess, ctx, W: timing.run_vector(sess, corner, ctx, grids.PROOF_TR, NLOAD, 0.0, W),
+                    ("tplh", "tphl", "ipk_vdd_r", "ipk_vdd_f", "ipk_vss_r", "ipk_vss_f"), "output")
     return tag, out, time.time() - t0
 
 
@@ -111,23 +123,31 @@ def usable_cpus():
     return len(os.sched_getaffinity(0))
 
 
+def cell_chunks(corner, ci, ki, x, cell, samples, base_seed=BASE_SEED):
+    """The chunks of one cell at one corner (ci, ki, x: the corner's, the kind's index
+    and the drive, which fix the seeds) -> (mismatch chunks, [nominal, repeat])."""
+    main = []
+    for j in range(math.ceil(samples / CHUNK)):
+        n = min(CHUNK, samples - j * CHUNK)
+        main.append((f"{corner.name}_{cell}_c{j}", cell, corner.name, n,
+                     base_seed + 10000 * ci + 1000 * ki + 100 * x + j, 1))
+    extra = [(f"nom_{corner.name}_{cell}", cell, corner.name, NNOM, base_seed, 0),
+             (f"repeat_{corner.name}_{cell}_c0", cell, corner.name, min(NREPEAT, samples),
+              base_seed + 10000 * ci + 1000 * ki + 100 * x, 1)]
+    return main, extra
+
+
 def sessions(corners, samples):
     """Per corner and cell: ceil(samples/CHUNK) mismatch chunks (seed fixed per
     corner, cell and chunk), one nominal chunk (MC_MM_SWITCH=0, NNOM samples: must
     all be equal) and one repeat of the start of chunk 0 (same seed: must be equal)."""
     plan, extra = [], []
-    nch = math.ceil(samples / CHUNK)
     for ci, corner in enumerate(corners):
         for x in DRIVES:
             for ki, kind in enumerate(KINDS):
-                cell = cell_name(kind, x)
-                for j in range(nch):
-                    n = min(CHUNK, samples - j * CHUNK)
-                    seed = BASE_SEED + 10000 * ci + 1000 * ki + 100 * x + j
-                    plan.append((f"{corner.name}_{cell}_c{j}", cell, corner.name, n, seed, 1))
-                extra.append((f"nom_{corner.name}_{cell}", cell, corner.name, NNOM, BASE_SEED, 0))
-                extra.append((f"repeat_{corner.name}_{cell}_c0", cell, corner.name, min(NREPEAT, samples),
-                              BASE_SEED + 10000 * ci + 1000 * ki + 100 * x, 1))
+                p, e = cell_chunks(corner, ci, ki, x, cell_name(kind, x), samples)
+                plan += p
+                extra += e
     return plan, extra
 
 
@@ -143,6 +163,21 @@ def sample_row(corner, x, index, by_kind):
     return r
 
 
+def run_chunks(fn, chunks, jobs, label, **pool):
+    """fn(chunk) -> (tag, samples, seconds) over the chunks in `jobs` worker processes
+    (pool: more ProcessPoolExecutor options), progress as each ends -> ({tag: samples}, cpu seconds)."""
+    res, cpu, t0 = {}, 0.0, time.time()
+    with ProcessPoolExecutor(jobs, **pool) as ex:
+        futs = [ex.submit(fn, a) for a in chunks]
+        for k, fu in enumerate(as_completed(futs), 1):
+            tag, smp, dt = fu.result()
+            res[tag] = smp
+            cpu += dt
+            print(f"[{label} {k}/{len(chunks)}] {tag}: {len(smp)} samples, {dt:.1f} s "
+                  f"(elapsed {time.time() - t0:.0f} s)", flush=True)
+    return res, cpu
+
+
 def simulate(corners, samples, jobs):
     plan, extra = sessions(corners, samples)
     allp = plan + extra
@@ -150,19 +185,9 @@ def simulate(corners, samples, jobs):
     print(f"[mismatch] {len(DRIVES) * len(KINDS)} cells, {samples} samples per cell, corners "
           f"{','.join(c.name for c in corners)}: {len(plan)} chunks of <= {CHUNK} samples "
           f"(+ {len(extra)} short nominal/repeat chunks), {jobs} sessions in parallel", flush=True)
-    res = {}
-    t0 = time.time()
-    cpu = 0.0
-    with ProcessPoolExecutor(jobs) as ex:
-        # the heaviest circuits (x4) first, so that no long chunk is left for the end
-        order = sorted(plan, key=lambda a: -int(a[1].rsplit("_x", 1)[1])) + extra
-        futs = [ex.submit(run_session, a) for a in order]
-        for k, fu in enumerate(as_completed(futs), 1):
-            tag, smp, dt = fu.result()
-            res[tag] = smp
-            cpu += dt
-            print(f"[mismatch {k}/{len(allp)}] {tag}: {len(smp)} samples, {dt:.1f} s "
-                  f"(elapsed {time.time() - t0:.0f} s)", flush=True)
+    # the heaviest circuits (x4) first, so that no long chunk is left for the end
+    order = sorted(plan, key=lambda a: -int(a[1].rsplit("_x", 1)[1])) + extra
+    res, cpu = run_chunks(run_session, order, jobs, "mismatch")
     nch = math.ceil(samples / CHUNK)
     rows, checks = [], []
     for corner in corners:

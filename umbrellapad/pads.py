@@ -46,7 +46,7 @@ def corner_straps(tpl, H):
     (0, 0), core at (H, H); each strap lies where the rows' cells, turned to
     face the core, put theirs."""
     out = []
-    for net, y0, w in (("VDD", tpl.vdd_y, tpl.vdd_w), ("VSS", tpl.vss_y, tpl.vss_w)):
+    for net, y0, w in reversed(tpl.straps):
         a, b = H - y0 - w, H - y0
         out.append((net, [(a, a, H, b), (a, a, b, H)]))
     return out
@@ -100,8 +100,8 @@ def draw_io(r, pt, name, placed, plan, height, bondpad=True):
         L.labels.append(("met3", (min(ax, bx) + max(ax, bx)) // 2 // 5 * 5, pt.link_lo, net))
     for net, k, pin in plan["core"]:
         L.pins.append(("met2", pin_rect(k, pin), net))
-    L.pins.append(("met3", (0, t.vss_y, W, t.vss_y + t.vss_w), "VSS"))
-    L.pins.append(("met3", (0, t.vdd_y, W, t.vdd_y + t.vdd_w), "VDD"))
+    for net, y0, w in t.straps:
+        L.pins.append(("met3", (0, y0, W, y0 + w), net))
     L.rect("prbndry", 0, 0, W, height)
     L.fingers = []
     return L

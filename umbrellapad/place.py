@@ -42,7 +42,7 @@ from . import InputError
 STACK_SHIFT = 300
 
 
-def stack_pattern(nf, stack=True):
+def stack_pattern(nf, stack=True, pfet_en_out=False):
     """(kinds, en_n, en_p) of a stage of nf fingers: the contact-column kinds
     ('S' rail, 'D' stage output, 'X' series node) and, per gate, whether the
     nfet / pfet finger there is an enable finger.
@@ -59,11 +59,18 @@ def stack_pattern(nf, stack=True):
     pfet on, the series pair then leaks as a stack of two off devices; an
     enable pfet at PAD leaks alone (2.7 uA into a 10 kohm pull at
     ff_100C_1v95, 2.2x the stack's, past the enable bench's 1 % of VDD),
-    while the nfets' off leakage is negligible either way."""
+    while the nfets' off leakage is negligible either way.
+    pfet_en_out: the enable pfet on the output side too (pfet row as the nfet
+    row: S [out] X [en] D [en] X [out] S), so the output pfet's source stays on
+    the rail while the enable switches (the 3.3 V tri-state driver: with the
+    enable pfet at VDDIO, the series node's swing of VDDIO/2 coupled the held-low
+    output gate up by 0.11-0.16 V through the 45 um output pfet, extracted; its
+    thick-oxide pfets' off leakage is small either way)."""
     if not stack:
         return [("S", "D")[j % 2] for j in range(nf + 1)], [False] * nf, [False] * nf
+    en_n = [j % 4 in (1, 2) for j in range(nf)]
     return ([("S", "X", "D", "X")[j % 4] for j in range(nf + 1)],
-            [j % 4 in (1, 2) for j in range(nf)], [j % 4 in (0, 3) for j in range(nf)])
+            en_n, list(en_n) if pfet_en_out else [j % 4 in (0, 3) for j in range(nf)])
 
 
 STACK_CLEAR = 165 + 210 + 130   # gate bar half height + poly.2 + poly.8 end cap

@@ -38,6 +38,24 @@ def areas(cell):
     return gate, diff, info["width"] * info["height"] / 1e6
 
 
+def judge(row, ok, unit, where, digits):
+    """The asymmetric driver against the symmetric one in a proof row (times in
+    tfast_*_<unit>, stated with `digits` decimals): ratios, and whether the slow edge's
+    peak is lower and the fast edge no slower; neither holds when an output does not
+    follow (ok false) -> the failures, each naming `where`."""
+    row["ipk_ratio"] = row["ipk_asy_mA"] / row["ipk_sym_mA"]
+    row["fast_ratio"] = row[f"tfast_asy_{unit}"] / row[f"tfast_sym_{unit}"]
+    row["peak_ok"] = ok and row["ipk_asy_mA"] < row["ipk_sym_mA"]
+    row["fast_ok"] = ok and row[f"tfast_asy_{unit}"] <= row[f"tfast_sym_{unit}"]
+    fails = []
+    if not row["peak_ok"]:
+        fails.append(f"{where}: slow-edge peak {row['ipk_asy_mA']:.3f} mA >= symmetric {row['ipk_sym_mA']:.3f} mA")
+    if not row["fast_ok"]:
+        fails.append(f"{where}: fast edge {row[f'tfast_asy_{unit}']:.{digits}f} {unit} > symmetric "
+                     f"{row[f'tfast_sym_{unit}']:.{digits}f} {unit}")
+    return fails
+
+
 def evaluate(corners=C.ALL):
     rows, fails = [], []
     for corner in corners:
@@ -57,19 +75,9 @@ def evaluate(corners=C.ALL):
                                tf_tr_sym=s["tf_tr"], tf_tr_asy=a["tf_tr"],
                                e_slow_sym_pJ=s[f"energy_{slow}"] * 1e12, e_slow_asy_pJ=a[f"energy_{slow}"] * 1e12,
                                e_fast_sym_pJ=s[f"energy_{fast}"] * 1e12, e_fast_asy_pJ=a[f"energy_{fast}"] * 1e12)
-                    row["ipk_ratio"] = row["ipk_asy_mA"] / row["ipk_sym_mA"]
-                    row["fast_ratio"] = row["tfast_asy_ps"] / row["tfast_sym_ps"]
-                    row["peak_ok"] = row["ipk_asy_mA"] < row["ipk_sym_mA"]
-                    row["fast_ok"] = row["tfast_asy_ps"] <= row["tfast_sym_ps"]
-                    if not (works(sym[f"proof{n}"], V) and works(asy[f"proof{n}"], V)):
-                        row["peak_ok"] = row["fast_ok"] = False
+                    fails += judge(row, works(sym[f"proof{n}"], V) and works(asy[f"proof{n}"], V), "ps",
+                                   f"{corner.name} x{x} {kind} N={n}", 1)
                     rows.append(row)
-                    if not row["peak_ok"]:
-                        fails.append(f"{corner.name} x{x} {kind} N={n}: slow-edge peak {row['ipk_asy_mA']:.3f} mA "
-                                     f">= symmetric {row['ipk_sym_mA']:.3f} mA")
-                    if not row["fast_ok"]:
-                        fails.append(f"{corner.name} x{x} {kind} N={n}: fast edge {row['tfast_asy_ps']:.1f} ps "
-                                     f"> symmetric {row['tfast_sym_ps']:.1f} ps")
     return rows, fails
 
 

@@ -1,6 +1,10 @@
 """A real block: an OpenROAD pad ring of umbrellapad I/O cells around a small core.
 
   python -m umbrellapad.ring          (make ring)
+  python -m umbrellapad.ring --hv     (make ring-hv: the mixed ring, build/ring_hv/: the same
+                                       core on VCCD / VSSD inside 3.3 V pad cells, ring/top_hv.v;
+                                       the merge adds the substrate cut over the core, and a
+                                       damaged copy without it must fail LVS)
 
 Steps, all in build/ring/ (the kit's and ORFS's files are used where they lie):
   1. build what the ring uses if missing (umbrellapad.flow build: slices, pad
@@ -45,10 +49,37 @@ UMB_LEF = os.path.join(ROOT, "build", "lib", "umbrellapad.lef")
 UMB_CDL = os.path.join(ROOT, "build", "lib", "umbrellapad.cdl")
 UMB_TCL = os.path.join(ROOT, "lib", "umbrellapad.tcl")
 
+FAMILY = "lv"
+TOP_V = os.path.join(SRC, "top.v")
 SIGNAL = ([f"umb_io_drv_{k}_x{x}" for k in ("sym", "sf", "sr") for x in (1, 2, 4)]
           + ["umb_io_drv_tsf_x1", "umb_io_rx_st", "umb_io_rx_pu", "umb_io_rx", "umb_io_rx_pd"])
-FRAMES = ["umb_io_vdd", "umb_io_vss", "umb_io_corner"] + [f"umb_io_fill_{w}" for w in (1, 2, 5, 10, 20)]
+SUPPLY_PADS = ["umb_io_vdd", "umb_io_vss"]
+FRAMES = SUPPLY_PADS + ["umb_io_corner"] + [f"umb_io_fill_{w}" for w in (1, 2, 5, 10, 20)]
 CELLS = SIGNAL + FRAMES
+SUPPLIES = ["VDD", "VSS"]
+LV = dict(FAMILY=FAMILY, OUT=OUT, TOP_V=TOP_V, UMB_LIB=UMB_LIB, SIGNAL=SIGNAL, SUPPLY_PADS=SUPPLY_PADS,
+          FRAMES=FRAMES, CELLS=CELLS, SUPPLIES=SUPPLIES)
+
+
+def hv_settings():
+    """The mixed ring (make ring-hv): the same 1.8 V core inside a ring of 3.3 V pad
+    cells (ring/top_hv.v), in build/ring_hv/, timed with the 3.3 V Liberty."""
+    from . import iocells
+    hv = iocells.hv_names()
+    sig = sorted({m for m in re.findall(r"^\s*(?:\(\* keep \*\)\s*)?(umb_io_hv_\w+)\s",
+                                         open(os.path.join(SRC, "top_hv.v")).read(), re.M)})
+    sup = [c for c in sig if iocells.kind(c) == "supply"]
+    sig = [c for c in sig if c not in sup]
+    frames = sup + ["umb_io_hv_corner"] + [c for c in hv if iocells.kind(c) == "fill"]
+    return dict(FAMILY="hv", OUT=os.path.join(ROOT, "build", "ring_hv"), TOP_V=os.path.join(SRC, "top_hv.v"),
+                UMB_LIB=os.path.join(ROOT, "lib", "umbrellapad_hv__tt_025C_1v80_3v30.lib"),
+                SIGNAL=sig, SUPPLY_PADS=sup, FRAMES=frames, CELLS=sig + frames,
+                SUPPLIES=["VCCD", "VDDIO", "VSSD", "VSSIO"])
+
+
+def configure(family):
+    """Point the module at one ring: lv (make ring) or hv (make ring-hv)."""
+    globals().update(LV if family == "lv" else hv_settings())
 # ABC may pick neither the kit's low-power-flow cells nor its probe cells
 DONT_USE = ("*lpflow*", "*probe*")
 
@@ -65,8 +96,8 @@ def cell_file(cell, ext):
 def synth():
     dont = " ".join(f"-dont_use {p}" for p in DONT_USE)
     ys = f"""read_liberty -lib {SC_LIB}
-read_verilog -lib {' '.join(cell_file(c, 'v') for c in SIGNAL + ['umb_io_vdd', 'umb_io_vss'])}
-read_verilog {os.path.join(SRC, 'core.v')} {os.path.join(SRC, 'top.v')}
+read_verilog -lib {' '.join(cell_file(c, 'v') for c in SIGNAL + SUPPLY_PADS)}
+read_verilog {os.path.join(SRC, 'core.v')} {TOP_V}
 hierarchy -check -top {TOP}
 synth -top {TOP} -flatten
 dfflibmap -liberty {SC_LIB} {dont}
@@ -104,6 +135,7 @@ def openroad(threads, variant):
         f"set umb_lib {{{UMB_LIB}}}",
         f"set netlist {{{os.path.join(OUT, 'ring_synth.v')}}}",
         f"set variant {variant}",
+        f"set family {FAMILY}",
         f"set threads {threads}",
     ]
     pf = os.path.join(OUT, f"params_{variant}.tcl")
@@ -127,6 +159,30 @@ def misrotated(threads):
     nets = [dict(net=w[2], type=w[3], iterms=int(w[4])) for w in (l.split() for l in txt.splitlines())
             if w[:2] == ["UMB", "ring_net"]]
     return dict(misrotated_ring_nets=nets)
+
+
+def pad_ring(threads=1):
+    """The pad ring alone (no core placement or routing), built by the recipe
+    (padring.def) and at make_io_sites' default rotation (misrotated.def), both
+    through the ring check: the cheap part of the ring for the unit tests (a few
+    seconds).  Returns dict(nets (abutment), good, bad (ring check results))."""
+    os.makedirs(OUT, exist_ok=True)
+    if not os.path.exists(os.path.join(OUT, "ring_synth.v")):
+        synth()
+    from . import ringcheck
+    out = {}
+    for variant in ("padring", "misrotated"):
+        p = os.path.join(OUT, f"{variant}.def")
+        if os.path.exists(p):
+            os.remove(p)
+        rc, txt, lg = openroad(threads, variant)
+        if rc != 0 or not os.path.exists(p):
+            err = [l for l in txt.splitlines() if "ERROR" in l]
+            raise tools.ToolError(f"openroad ({variant}) failed (rc={rc}): {err[:3]}; see {lg}")
+        out[variant] = dict(nets=[dict(net=w[2], type=w[3], iterms=int(w[4]))
+                                  for w in (l.split() for l in txt.splitlines()) if w[:2] == ["UMB", "ring_net"]],
+                            check=ringcheck.check(p, [UMB_LEF]), log=txt)
+    return out
 
 
 def ringchecks():
@@ -211,6 +267,8 @@ def merge(out_gds):
     out = db.Layout()
     out.dbu = ly.dbu
     out.create_cell(TOP).copy_tree(ly.cell(TOP))
+    if FAMILY == "hv":
+        substrate_cut(out, out.cell(TOP))
     empty = sorted(c.name for c in out.each_cell() if c.is_empty())
     if empty:
         raise tools.ToolError(f"merged GDS: cells without layout: {empty}")
@@ -218,20 +276,49 @@ def merge(out_gds):
     return dict(gds_cells=out.cells(), gds_bytes=os.path.getsize(out_gds))
 
 
+SUBCUT_GAP = 5.0       # um: the substrate cut's distance from the pad rows
+
+
+def substrate_cut(ly, top):
+    """The mixed ring's two grounds on one p-substrate: the 3.3 V slices' taps are
+    VSSIO, the 1.8 V core's (its tap cells) VSSD.  The kit's substrate-cut layer
+    (areaid.substratecut; Magic's isosub, which takes the p-well under it out of the
+    global substrate) over the whole core region inside the pad rows, SUBCUT_GAP from
+    them, makes the core's substrate a node of its own in the extraction (the kit's
+    way of keeping substrate domains apart), so the extracted layout holds VSSD and
+    VSSIO as the two nets the schematic has, not one net through the substrate."""
+    import klayout.db as db
+    from . import iocells
+    from .ringcheck import read_def
+    from .config import Rules
+    d = read_def(os.path.join(OUT, "ring.def"))
+    x0, y0, x1, y1 = (v / d["dbu"] for v in d["die"])
+    H = iocells.pad_template("umb_io_hv_corner").height / 1000
+    a = H + SUBCUT_GAP
+    li = ly.layer(*Rules().layers["substratecut"])
+    top.shapes(li).insert(db.DBox(x0 + a, y0 + a, x1 - a, y1 - a))
+
+
 # ---------------------------------------------------------------- 5. checks
-def magic_drc_extract(d):
-    """Magic on the merged GDS: full DRC, then extraction for LVS (devices and
+def magic_drc_extract(d, gds=None, drc=True):
+    """Magic on the merged GDS (or `gds`): extraction for LVS (devices and
     connectivity only: no parasitic capacitance, which over the bond pads' plates
-    costs minutes)."""
+    costs minutes), then full DRC (drc=False: extraction only)."""
     os.makedirs(d, exist_ok=True)
-    txt = tools.magic(f"gds read {os.path.join(OUT, TOP + '.gds')}\nload {TOP}\n" + tools.MAGIC_DRC + f"""extract no all
+    # extraction first: Magic 8.3.629 extracts no thick-oxide nfet after a drc(full)
+    # check in the same session (as flow.magic_checks)
+    txt = tools.magic(f"gds read {gds or os.path.join(OUT, TOP + '.gds')}\nload {TOP}\n" + f"""extract no all
 extract do local
 extract all
 feedback save extract_feedback.txt
 ext2spice lvs
 ext2spice -o {TOP}_lvs.spice
-quit -noprompt
-""", d, "magic")
+load {TOP}
+""" + (tools.MAGIC_DRC if drc else "") + "quit -noprompt\n", d, "magic")
+    if not drc:
+        if not os.path.exists(os.path.join(d, f"{TOP}_lvs.spice")):
+            raise tools.ToolError(f"magic extraction wrote no netlist; see {d}/magic.log")
+        return {}
     drc, why = tools.drc_result(txt, f"{d}/magic.log")
     fb = os.path.join(d, "extract_feedback.txt")
     warn = [m.group(1) for m in re.finditer(r'feedback add "(.*)"', open(fb).read())] if os.path.exists(fb) else []
@@ -263,12 +350,35 @@ def lvs(d):
                 lvs_subcircuits_matched=txt.count("Netlists match uniquely"))
 
 
+def without_substrate_cut():
+    """The damaged case of the mixed ring: its merged GDS without the substrate cut,
+    extracted and compared as the ring is.  LVS must fail (the core's VSSD and the
+    I/O's VSSIO become one net through the substrate)."""
+    import klayout.db as db
+    from .config import Rules
+    d = os.path.join(OUT, "no_subcut")
+    import shutil
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    ly = db.Layout()
+    ly.read(os.path.join(OUT, TOP + ".gds"))
+    li = ly.find_layer(*Rules().layers["substratecut"])
+    n = 0
+    if li is not None:
+        n = ly.cell(TOP).shapes(li).size()
+        ly.clear_layer(li)
+    gds = os.path.join(d, TOP + ".gds")
+    ly.write(gds)
+    magic_drc_extract(d, gds, drc=False)
+    res = lvs(d)
+    return dict(removed_shapes=n, lvs=res["lvs"], caught=res["lvs"] != "match" and n > 0)
+
+
 def fails_of(r):
     f = []
-    types = sorted(n["type"] for n in r["ring_nets"])
-    if types != ["GROUND", "POWER"] or any(n["iterms"] != r["ring_insts"] for n in r["ring_nets"]):
-        f.append(f"connect_by_abutment: ring nets {r['ring_nets']} (want one VDD and one VSS ring "
-                 f"holding all {r['ring_insts']} slices and corners)")
+    if len(r["ring_nets"]) != len(SUPPLIES) or any(n["iterms"] != r["ring_insts"] for n in r["ring_nets"]):
+        f.append(f"connect_by_abutment: ring nets {r['ring_nets']} (want one ring per supply "
+                 f"{'/'.join(SUPPLIES)} holding all {r['ring_insts']} pad cells and corners)")
     if r["drt_violations"]:
         f.append(f"detailed route: {r['drt_violations']} violations (build/ring/drt.rpt)")
     if r["magic_drc"]:
@@ -281,12 +391,15 @@ def fails_of(r):
         f.append(f"ring check on ring.def: {r['ringcheck']['fails']}")
     if not r["ringcheck_misrotated"]["fails"]:
         f.append("ring check passed the misrotated ring (it must fail)")
+    if "no_subcut" in r and not r["no_subcut"]["caught"]:
+        f.append(f"the ring without its substrate cut passed LVS ({r['no_subcut']})")
     for s in r["sta"]["fails"]:
         f.append(f"STA: {s}")
     return f
 
 
-def run(threads=None, build=True):
+def run(threads=None, build=True, family="lv"):
+    configure(family)
     threads = threads or min(4, len(os.sched_getaffinity(0)))
     os.makedirs(OUT, exist_ok=True)
     t_all = time.time()
@@ -304,7 +417,7 @@ def run(threads=None, build=True):
         # outputs that other checks read
         from . import flow
         missing = [c for c in CELLS
-                   if not os.path.exists(os.path.join(flow.CELLS_OUT, c, f"{c}.gds"))]
+                   if not all(os.path.exists(os.path.join(flow.CELLS_OUT, c, f"{c}.{e}")) for e in ("gds", "v"))]
         if missing or not os.path.exists(UMB_LEF):
             step("build library", flow.build_all)
     r.update(step("synthesis", synth))
@@ -323,8 +436,11 @@ def run(threads=None, build=True):
         kl = fk.result()
     r.update(klayout_drc=sum(kl.values()), klayout_why=kl)
     r.update(step("lvs", lvs, md))
+    if FAMILY == "hv":
+        r["no_subcut"] = step("damaged: no substrate cut", without_substrate_cut)
     from . import ringsta
-    r.update(sta=step("sta", ringsta.run, os.path.join(OUT, "ring.v"), os.path.join(OUT, "sta")))
+    r.update(sta=step("sta", ringsta.run, os.path.join(OUT, "ring.v"), os.path.join(OUT, "sta"), FAMILY))
+    r["family"] = FAMILY
     times["total"] = round(time.time() - t_all, 1)
     r["times_s"] = times
     r["threads"] = threads
@@ -357,9 +473,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.ring")
     ap.add_argument("--threads", type=int, default=None)
     ap.add_argument("--no-build", action="store_true", help="use the slices already in build/cells")
+    ap.add_argument("--hv", action="store_true",
+                    help="the mixed ring: 3.3 V I/O around the 1.8 V core (build/ring_hv/, make ring-hv)")
     a = ap.parse_args(argv)
     try:
-        return run(a.threads, build=not a.no_build)
+        return run(a.threads, build=not a.no_build, family="hv" if a.hv else "lv")
     except (tools.ToolError, subprocess.SubprocessError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

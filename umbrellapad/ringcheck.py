@@ -4,10 +4,12 @@
 
 (an ODB: `write_def` it from OpenROAD first).  Default LEF: build/lib/umbrellapad.lef.
 Checks, each naming the instances at fault:
-  loops    the met3 pins of USE POWER (VDD) and of USE GROUND (VSS) of the ring's
-           cells each merge into one closed loop around the core (one polygon
-           with the die centre in its hole);
-  short    no VDD strap touches or overlaps a VSS strap;
+  loops    the met3 pins of each supply pin (USE POWER / GROUND: VDD and VSS of the
+           1.8 V cells; VCCD, VDDIO, VSSD, VSSIO of the 3.3 V ones) of the ring's
+           cells merge into closed loops around the core (polygons with the die
+           centre in their hole), as many as the cells have straps of it (one
+           per strap: VSSIO three, VCCD two), and nothing else;
+  short    no strap of one supply touches or overlaps a strap of another;
   facing   every ring cell of the library faces the core: a row cell's core
            side (y = 0 as drawn) turned towards the core (away from the nearest
            die edge), a corner's core corner (drawn at the south-west die corner)
@@ -192,13 +194,28 @@ def library_bondpads():
     """{cell: opening box in cell um} of the library's I/O and supply pads."""
     from . import iocells
     from .config import PadTemplate
-    pt = PadTemplate()
-    x0, y0, x1, y1 = pt.opening_rect()
-    out = {}
+    out, pts = {}, {}
     for c in iocells.names():
         if iocells.kind(c) in ("signal", "supply"):
+            spec = iocells.load_spec(c)
+            key = spec.get("template", "pad")
+            if key not in pts:
+                pts[key] = iocells.pad_template(spec)
+            pt = pts[key]
+            x0, y0, x1, y1 = pt.opening_rect()
             out[c] = ((pt.bx + x0) / 1000, (pt.by + y0) / 1000, (pt.bx + x1) / 1000, (pt.by + y1) / 1000)
     return out
+
+
+def supply_pin(m):
+    """The pin of a supply pad (CLASS PAD POWER) on its bond pad: a supply pin with a
+    shape on the top metal (None if there is none)."""
+    if not m["cls"].startswith("PAD POWER"):
+        return None
+    for name, p in sorted(m["pins"].items()):
+        if p["use"] in ("POWER", "GROUND") and any(l == TOP_METAL for l, _ in p["shapes"]):
+            return name
+    return None
 
 
 def library_cells():
@@ -231,28 +248,40 @@ def check(def_path, lef_paths=None):
         m = macros.get(master)
         if m and (m["cls"].startswith(("PAD", "ENDCAP"))):
             ring[name] = (master, placement(m, x, y, o, dbu))
-    # loops and shorts
-    reg = {"POWER": db.Region(), "GROUND": db.Region()}
+    # loops and shorts: per supply pin name
+    reg, straps = {}, {}
     for name, (master, t) in ring.items():
         for pin, p in macros[master]["pins"].items():
-            if p["use"] in reg:
-                for layer, r in p["shapes"]:
-                    if layer == "met3":
-                        reg[p["use"]].insert(t * box_um(r, dbu))
+            if p["use"] in ("POWER", "GROUND"):
+                rects = [r for layer, r in p["shapes"] if layer == "met3"]
+                if not rects:
+                    continue
+                reg.setdefault(pin, db.Region())
+                for r in rects:
+                    reg[pin].insert(t * box_um(r, dbu))
+                if not macros[master]["cls"].startswith("ENDCAP"):
+                    # a row cell's straps of this supply: one full-width rectangle each
+                    straps[pin] = max(straps.get(pin, 0), len(rects))
     loops = {}
-    for use, net in (("POWER", "VDD"), ("GROUND", "VSS")):
-        polys = list(reg[use].merged().each())
+    for net in sorted(reg):
+        want = straps.get(net, 1)
+        polys = list(reg[net].merged().each())
         closed = [p for p in polys if p.holes() and not p.inside(db.Point(round(cx), round(cy)))
                   and db.Polygon(list(p.each_point_hull())).inside(db.Point(round(cx), round(cy)))]
-        loops[net] = dict(pieces=len(polys), closed=len(closed))
-        if len(polys) != 1 or len(closed) != 1:
+        loops[net] = dict(pieces=len(polys), closed=len(closed), straps=want)
+        if len(polys) != want or len(closed) != want:
             fails.append(f"loops: the {net} straps make {len(polys)} piece(s), {len(closed)} closed around the core "
-                         "(want one closed loop)")
-    touch = (reg["POWER"].sized(1) & reg["GROUND"]).merged()
-    shorts = [f"({b.left / dbu:g}, {b.bottom / dbu:g})" for b in (p.bbox() for p in touch.each())]
+                         + ("(want one closed loop)" if want == 1 else f"(want {want} closed loops, one per strap)"))
+    shorts = []
+    nets = sorted(reg)
+    for i, a in enumerate(nets):
+        for b in nets[i + 1:]:
+            touch = (reg[a].sized(1) & reg[b]).merged()
+            shorts += [f"{a}-{b} ({bb.left / dbu:g}, {bb.bottom / dbu:g})" for bb in (p.bbox() for p in touch.each())]
     if shorts:
-        fails.append(f"short: VDD touches VSS at {len(shorts)} place(s): {', '.join(shorts[:6])}"
-                     + (" ..." if len(shorts) > 6 else ""))
+        pairs = sorted({x.split()[0] for x in shorts})
+        fails.append(f"short: {', '.join(p.replace('-', ' touches ') for p in pairs)} at {len(shorts)} place(s): "
+                     f"{', '.join(shorts[:6])}" + (" ..." if len(shorts) > 6 else ""))
     # facing
     wrong = []
     for name, (master, t) in sorted(ring.items()):
@@ -295,7 +324,7 @@ def check(def_path, lef_paths=None):
         m = macros.get(master)
         if not m or not m["cls"].startswith("PAD"):
             continue
-        pin = "PAD" if "PAD" in m["pins"] else ({"umb_io_vdd": "VDD", "umb_io_vss": "VSS"}.get(master))
+        pin = "PAD" if "PAD" in m["pins"] else supply_pin(m)
         if pin is None:
             continue
         pads += 1
@@ -353,8 +382,9 @@ def main(argv=None):
     if a.json:
         with open(a.json, "w") as f:
             json.dump(r, f, indent=1, sort_keys=True)
-    print(f"ring check {r['def_file']}: {r['ring_cells']} ring cells; VDD {r['loops']['VDD']}, "
-          f"VSS {r['loops']['VSS']}; {r['shorts']} VDD-VSS touches; {r['facing_wrong']} not facing the core; "
+    print(f"ring check {r['def_file']}: {r['ring_cells']} ring cells; "
+          + ", ".join(f"{n} {v}" for n, v in sorted(r["loops"].items()))
+          + f"; {r['shorts']} supply-supply touches; {r['facing_wrong']} not facing the core; "
           f"{r['pad_pins']} pad pins, {r['no_bondpad']} without a bond pad")
     for f in r["fails"]:
         print(f"FAIL {f}")

@@ -15,7 +15,14 @@ What is timed, per pad: every output pad cell from its flop to the pad port;
 every input pad cell from its pad port (through the series stage and the
 receiver) into the core; the clock pad's path is the clock network.
 Fails (as an error naming the pad and corner) when a pad has no timed path or a
-path has negative slack."""
+path has negative slack.
+
+The mixed ring (family hv, `make ring-hv`): the 3.3 V pad cells are leaf cells of
+lib/umbrellapad_hv__<corner>.lib, timed at every 3.3 V corner with the kit's
+sky130_fd_sc_hd Liberty of the corner's core part (tt_025C_1v80_3v30 with
+tt_025C_1v80, ss_100C_1v60_3v00 with ss_100C_1v60, ff_n40C_1v95_3v60 with
+ff_n40C_1v95; sf / fs with tt_025C_1v80, said in the report); the same ten output
+pads (every 3.3 V driver kind and drive and the 3.3 V tri-state pad)."""
 import glob
 import os
 import re
@@ -31,13 +38,14 @@ INPUTS = {"u_clk": "clk_pad", "u_rst": "rst_pad", "u_en": "en_pad", "u_clr": "cl
 PERIOD, LOAD, EXT = 20.0, 1.0, 1.0
 
 
-def corners():
+def corners(family="lv"):
     """[(our Liberty, the kit's sky130_fd_sc_hd Liberty paired with it, note)]."""
-    from .char import liberty
+    from .char import liberty, liberty_hv
     out = []
-    for c in C.ALL:
-        ours = liberty.lib_path(c)
-        kit = os.path.join(SC_LIBDIR, f"sky130_fd_sc_hd__{c.name}.lib")
+    for c in (C.HV if family == "hv" else C.ALL):
+        ours = (liberty_hv if family == "hv" else liberty).lib_path(c)
+        core = c.name.rsplit("_", 1)[0] if c.hv else c.name      # the corner without its I/O voltage
+        kit = os.path.join(SC_LIBDIR, f"sky130_fd_sc_hd__{core}.lib")
         note = ""
         if not os.path.exists(kit):
             kit = os.path.join(SC_LIBDIR, f"sky130_fd_sc_hd__{C.TYPICAL.name}.lib")
@@ -46,7 +54,11 @@ def corners():
     return out
 
 
-def script(ours, kit, netlist):
+def outputs(family="lv"):
+    return OUTPUTS
+
+
+def script(ours, kit, netlist, family="lv"):
     ins = " ".join(p for i, p in INPUTS.items() if i != "u_clk")
     L = [f"read_liberty {kit}", f"read_liberty {ours}", f"read_verilog {netlist}", "link_design ring_top",
          f"create_clock -name clk -period {PERIOD} [get_ports clk_pad]",
@@ -54,7 +66,7 @@ def script(ours, kit, netlist):
          f"set_output_delay {EXT} -clock clk [get_ports pad*]",
          "set_propagated_clock [all_clocks]",
          f"set_load {LOAD} [get_ports pad*]"]
-    for i in OUTPUTS:
+    for i in outputs(family):
         L.append(f'puts "UMB_PAD {i}"')
         L.append(f"report_checks -through [get_pins {i}/PAD] -path_delay max -digits 3")
     for i in INPUTS:
@@ -81,19 +93,19 @@ def parse(txt):
     return out
 
 
-def run(netlist=None, out=None):
+def run(netlist=None, out=None, family="lv"):
     netlist = netlist or os.path.join(ROOT, "build", "ring", "ring.v")
     out = out or os.path.join(ROOT, "build", "ring", "sta")
     os.makedirs(out, exist_ok=True)
     res, fails, rows = {}, [], []
-    cs = corners()
+    cs = corners(family)
     if not cs:
         fails.append("no Liberty in lib/")
     for ours, kit, note in cs:
         tag = os.path.basename(ours)[:-4]
         tcl = os.path.join(out, f"{tag}.tcl")
         with open(tcl, "w") as f:
-            f.write(script(ours, kit, netlist))
+            f.write(script(ours, kit, netlist, family))
         p = subprocess.run(["sta", "-no_init", "-exit", tcl], capture_output=True, text=True, timeout=300)
         txt = p.stdout + p.stderr
         with open(os.path.join(out, f"{tag}.log"), "w") as f:
@@ -116,7 +128,7 @@ def run(netlist=None, out=None):
                 fails.append(f"{tag}: {pad} slack {v[1]} ns")
     worst = min((v[1] for t in res.values() for v in t["pads"].values() if v), default=None)
     n = sum(1 for t in res.values() for v in t["pads"].values() if v)
-    summary = (f"{n} pad paths timed at {len(res)} corners ({len(OUTPUTS)} output and {len(INPUTS)} input "
+    summary = (f"{n} pad paths timed at {len(res)} corners ({len(outputs(family))} output and {len(INPUTS)} input "
                f"pads each, the input pads from their pad port), worst slack {worst} ns")
     return dict(corners=res, fails=fails, summary=summary, not_timed=[])
 

@@ -6,47 +6,124 @@ schematic, reports/parasitics.md), characterization (8 corners),
 the proof, the kit references (reduced: typical corner, gpiov2 at one load;
 tests/test_kitref.py reads it), the unit tests (views equal the regenerated ones, arc re-simulation,
 Verilog vs extraction, XOR against the kit, damaged copies, the pad ring, ...).
+Stages that do not read each other's output run side by side (STAGES: what
+each reads), the unit tests last (one process per test module on every core,
+umbrellapad.testrun); each stage's output lines carry its tag.
 Prints a summary (cell x check, damaged copy -> check that caught it, stage
-times) and exits non-zero on any failure."""
+wall and CPU seconds) and exits non-zero on any failure."""
 import json
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 from . import ROOT
 
 PY = sys.executable
 
+# (name, module args, the stages whose output it reads).  A stage starts as soon as
+# every stage it reads has passed; at most len(cores) stages run side by side (each
+# stage runs its own jobs on every core), the one that the most work waits on first,
+# so both cores stay busy to the end.  Every stage runs, also after a failed one
+# (as when they ran one after the other): the summary names every failure.
+_MM = os.path.join(ROOT, "build", "reports", "mismatch_ci.md")
+_HVMM = os.path.join(ROOT, "build", "reports", "hv_mismatch_ci.md")
+STAGES = [
+    ("build + check", ["umbrellapad.flow", "all", "--no-sim"], []),
+    ("characterization", ["umbrellapad.char"], ["build + check"]),
+    ("post-layout verdicts", ["umbrellapad.flow", "postlayout"], ["characterization"]),
+    ("bench reports", ["umbrellapad.char.reports"], ["characterization"]),
+    ("parasitics", ["umbrellapad.parasitics"], ["build + check"]),
+    ("Liberty sanity", ["umbrellapad.char.sanity"], []),
+    ("Liberty arcs", ["umbrellapad.char.arccheck"], ["build + check"]),
+    ("proof", ["umbrellapad.proof"], ["characterization"]),
+    ("kit references (reduced)", ["umbrellapad.kitref", "--ci"], ["characterization"]),
+    ("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report", _MM], ["characterization"]),
+    ("ssn (reduced)", ["umbrellapad.ssn", "--reduced", "--jobs", "2"], ["build + check"]),
+    ("3.3 V proof", ["umbrellapad.hvproof"], ["characterization"]),
+    ("3.3 V mismatch (reduced)", ["umbrellapad.hvmismatch", "--samples", "8", "--jobs", "2", "--report", _HVMM],
+     ["characterization"]),   # reads the nominal runs of build/char
+    ("unit tests", ["umbrellapad.testrun"], None),          # None: after every other stage
+]
+# seconds of CPU per stage on this machine (2 cores): which ready stage starts first
+_COST = {"build + check": 900, "characterization": 1800, "unit tests": 700, "kit references (reduced)": 200,
+         "ssn (reduced)": 160, "mismatch (reduced)": 150, "parasitics": 90, "Liberty arcs": 25,
+         "3.3 V mismatch (reduced)": 30}
+
+
+class _Stage:
+    def __init__(self, name, args, tag):
+        self.name, self.args, self.tag = name, args, tag
+        self.t0 = time.time()
+        print(f"\n===== [signoff] {name}: {' '.join(args)}", flush=True)
+        self.p = subprocess.Popen([PY, "-m"] + args, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  text=True)
+        self.out = []
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+
+    def _read(self):
+        for ln in self.p.stdout:
+            print(f"{self.tag}| {ln}", end="", flush=True)
+            self.out.append(ln)
+
+    def poll(self):
+        """The result dict once the stage ended (wall and CPU seconds of the
+        stage's process tree), else None."""
+        pid, status, ru = os.wait4(self.p.pid, os.WNOHANG)
+        if pid == 0:
+            return None
+        self.p.returncode = os.waitstatus_to_exitcode(status)
+        self.reader.join()
+        t = time.time() - self.t0
+        cpu = ru.ru_utime + ru.ru_stime
+        print(f"===== [signoff] {self.name}: {'ok' if self.p.returncode == 0 else 'FAIL'} in {t:.1f} s "
+              f"({cpu:.0f} s CPU)", flush=True)
+        return dict(name=self.name, rc=self.p.returncode, t=t, cpu=cpu, out="".join(self.out))
+
 
 def stage(name, args):
-    t0 = time.time()
-    print(f"\n===== [signoff] {name}: {' '.join(args)}", flush=True)
-    p = subprocess.Popen([PY, "-m"] + args, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    out = []
-    for ln in p.stdout:
-        print(ln, end="", flush=True)
-        out.append(ln)
-    rc = p.wait()
-    return dict(name=name, rc=rc, t=time.time() - t0, out="".join(out))
+    """One stage on its own (the figures list at the end)."""
+    s = _Stage(name, args, "fig")
+    while True:
+        r = s.poll()
+        if r:
+            return r
+        time.sleep(0.2)
+
+
+def run_stages(spec, slots):
+    names = [n for n, _, _ in spec]
+    deps = {n: (d if d is not None else [m for m in names if m != n]) for n, _, d in spec}
+    args = {n: a for n, a, _ in spec}
+    tags = {n: "".join(w[0] for w in re.findall(r"[A-Za-z]+", n))[:4] for n in names}
+
+    def weight(n):      # the stage's CPU plus the most that waits on it
+        after = [m for m in names if n in deps[m]]
+        return _COST.get(n, 60) + max((weight(m) for m in after), default=0)
+    todo = sorted(names, key=lambda n: (-weight(n), names.index(n)))
+    done, running = {}, {}
+    while todo or running:
+        for n in list(todo):
+            if len(running) >= slots:
+                break
+            if all(d in done for d in deps[n]):
+                todo.remove(n)
+                running[n] = _Stage(n, args[n], tags[n])
+        for n, s in list(running.items()):
+            r = s.poll()
+            if r:
+                done[n] = r
+                del running[n]
+        time.sleep(0.2)
+    return [done[n] for n in names]
 
 
 def main():
     t_all = time.time()
-    stages = [stage("build + check", ["umbrellapad.flow", "all", "--no-sim"]),
-              stage("characterization", ["umbrellapad.char"]),
-              stage("post-layout verdicts", ["umbrellapad.flow", "postlayout"]),
-              stage("bench reports", ["umbrellapad.char.reports"]),
-              stage("parasitics", ["umbrellapad.parasitics"]),
-              stage("Liberty sanity", ["umbrellapad.char.sanity"]),
-              stage("Liberty arcs", ["umbrellapad.char.arccheck"]),
-              stage("proof", ["umbrellapad.proof"]),
-              stage("kit references (reduced)", ["umbrellapad.kitref", "--ci"]),
-              stage("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report",
-                                           os.path.join(ROOT, "build", "reports", "mismatch_ci.md")]),
-              stage("ssn (reduced)", ["umbrellapad.ssn", "--reduced", "--jobs", "2"]),
-              stage("unit tests", ["unittest", "discover", "-s", "tests", "-v"])]
+    stages = run_stages(STAGES, max(1, len(os.sched_getaffinity(0))))
     tests_out = stages[-1]["out"]
     print("\n===== [signoff] summary\n")
     try:
@@ -111,14 +188,23 @@ def main():
     if os.path.exists(dm):
         print("\ndamaged copies (each must be caught):\n")
         print(open(dm).read())
-    print(f"\n{'stage':24s} {'time (s)':>9s} result")
+    print(f"\n{'stage':24s} {'time (s)':>9s} {'CPU (s)':>8s} result")
     for s in stages:
-        print(f"{s['name']:24s} {s['t']:9.1f} {'ok' if s['rc'] == 0 else 'FAIL'}")
+        print(f"{s['name']:24s} {s['t']:9.1f} {s['cpu']:8.0f} {'ok' if s['rc'] == 0 else 'FAIL'}")
+    # the sign-off's own time is a figure: make test within 30 min on 2 cores
+    from . import figures
+    ncpu, wall = len(os.sched_getaffinity(0)), time.time() - t_all
+    figures.write("ci", [dict(id="ci_time", figure="make test (the sign-off) wall time on 2 cores",
+                              target="<= 1800 s on 2 cores",
+                              value=f"{wall:.0f} s on {ncpu} core(s)" + ("" if ncpu <= 2 else
+                                                                          " (not a 2-core run: not the figure)"),
+                              met=ncpu <= 2 and wall <= 1800)])
     # the figures list: every stated target with its measured value; the rows not met
     fig = stage("figures list", ["umbrellapad.figures"])
     stages.append(fig)
     total = time.time() - t_all
-    print(f"{'total':24s} {total:9.1f}")
+    print(f"{'total':24s} {total:9.1f} {sum(s['cpu'] for s in stages):8.0f}   "
+          f"(stages side by side on {len(os.sched_getaffinity(0))} cores)")
     bad = [s["name"] for s in stages if s["rc"] != 0]
     skipped = [t for t in tests if t[2].startswith("skipped")]
     if skipped:

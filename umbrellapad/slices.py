@@ -91,6 +91,11 @@ def hv_driver_names():
     return [c for c in hv_names() if c in _sized() and sized_kind(c) not in CLAMP_KINDS]
 
 
+def hv_clamp_names():
+    """3.3 V clamps (pad clamps, the VDDIO rail clamp): DC / transient tests, no timing."""
+    return [c for c in hv_names() if c in _sized() and sized_kind(c) in CLAMP_KINDS]
+
+
 def cell_names():
     """Every slice of the library (1.8 V and 3.3 V): what the build and the checks take."""
     return sorted(_sized() + _framed())
@@ -115,6 +120,14 @@ def load(cell, rules=None, tpl=None, sizing_path=None):
         tpl = Template(rules=rules) if sz.template == "slice" else load_template(sz.template, rules)
     if tpl.multi:
         sz.supplies = tpl.supplies
+        if sz.kind in CLAMP_KINDS:
+            # a clamp's rails are its region's bands (VDDIO / VSSIO in the io region)
+            if not sz.region:
+                raise InputError(sz.path, "driver.region", f"a clamp in template {tpl.name} names its region")
+            reg = tpl.region(sz.region, sz.path, "driver.region")
+            sz.pins = dict(sz.pins, vdd=reg.nnet, vss=reg.pnet)
+    elif sz.region:
+        raise InputError(sz.path, "driver.region", f"template {sz.template} has no regions")
     return rules, tpl, sz
 
 

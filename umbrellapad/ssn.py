@@ -67,7 +67,9 @@ RAMP = TR / 0.8                              # linear ramp 0-100 %
 T1 = 1e-9                                    # inputs rise
 # half period per bench family and load (every output's settling is checked)
 # (gpiov2: one half period for both loads, so its input source never changes: no re-elaboration)
-THALF = {("ours", 5e-12): 30e-9, ("ours", 25e-12): 150e-9, ("gpio", 5e-12): 60e-9, ("gpio", 25e-12): 60e-9}
+THALF = {("ours", 5e-12): 30e-9, ("ours", 25e-12): 150e-9, ("gpio", 5e-12): 60e-9, ("gpio", 25e-12): 60e-9,
+         # the 3.3 V drivers (umbrellapad.hvssn): ns-scale edges, the slowest 78 ns 10-90 % (ss, 25 pF)
+         ("hv", 5e-12): 80e-9, ("hv", 25e-12): 300e-9}
 TSTEP, TMAX = 10e-12, 200e-12                # print step; step ceiling (LTE controls below it)
 TMAX_GPIO = TMAX
 OPTRAN = (1e-9, 200e-9)                      # gpiov2 bank: transient operating point, step and span
@@ -195,7 +197,7 @@ def lef_bands(path, macro, pin):
 
 
 def gpio_strap(tech):
-    from .kitref import IO_LEF
+    from .kitnet import IO_LEF
     res = []
     desc = []
     for pin in ("VDDIO", "VSSIO"):
@@ -239,18 +241,26 @@ def ports(path, cell, need):
     return p
 
 
+def family_of(key):
+    return "gpio" if key.startswith("gpio") else ("hv" if key.startswith("umb_hv_") else "ours")
+
+
 def thalf(key, load):
-    return THALF[("gpio" if key.startswith("gpio") else "ours", load)]
+    return THALF[(family_of(key), load)]
 
 
-def _common(L, corner, n, rstrap, pk, family, load0):
-    """Parameters, inputs, straps, package (shared by both benches); returns the slots."""
+def _common(L, corner, n, rstrap, pk, family, load0, vdd=None, vin=None):
+    """Parameters, inputs, straps, package (shared by every bench); returns the slots.
+    vdd: the outputs' supply (default the corner's VDD); vin: the inputs' swing
+    when it differs from vdd (a level-shifting driver)."""
     R, Lw = pk["R"], pk["L"]
     sl = slots(n)
     pv, ps = sl.index("PVDD"), sl.index("PVSS")
-    L += [f".param vdd={corner.vdd:g} cl={load0:g} t1={T1:g} t2={T1 + THALF[(family, load0)]:g}",
+    L += [f".param vdd={vdd or corner.vdd:g} cl={load0:g} t1={T1:g} t2={T1 + THALF[(family, load0)]:g}"
+          + (f" vin={vin:g}" if vin else ""),
           ".options method=gear reltol=1e-5 trtol=1 klu",
-          f"VIN vin 0 PWL(0 0 {{t1}} 0 {{t1+{RAMP:g}}} {{vdd}} {{t2}} {{vdd}} {{t2+{RAMP:g}}} 0)",
+          f"VIN vin 0 PWL(0 0 {{t1}} 0 {{t1+{RAMP:g}}} {{{'vin' if vin else 'vdd'}}} {{t2}} "
+          f"{{{'vin' if vin else 'vdd'}}} {{t2+{RAMP:g}}} 0)",
           "* met3 straps (or the kit's buses) between neighbouring slots"]
     for j in range(len(sl) - 1):
         L += [f"RSD{j} vdd{j} vdd{j + 1} {rstrap[0]:.6g}", f"RSS{j} vss{j} vss{j + 1} {rstrap[1]:.6g}"]
@@ -334,7 +344,7 @@ def gpio_out_wrapper():
     gpiov2_opath instances with the top cell's nets (copied from its netlist line
     by line, so any net name follows the kit), the analog mux (ANALOG_EN = 0) and the
     input path (INP_DIS = 1) left out.  Same pins as the top cell."""
-    from .kitref import IO_SPICE, subckts
+    from .kitnet import IO_SPICE, subckts
     db = subckts(IO_SPICE)
     pins, body = db[GPIO]
     L = [f".subckt {GPIO_OUT} " + " ".join(pins)]
@@ -352,7 +362,8 @@ def gpio_out_wrapper():
 
 
 def gpio_bench(n, corner, rstrap, pk, load0, path):
-    from .kitref import IO_SPICE, GPIO_TIES, subckts
+    from .kitnet import IO_SPICE, subckts
+    from .kitgpio import GPIO_TIES
     pins = subckts(IO_SPICE)[GPIO][0]
     L = [f"* umbrellapad SSN bank: {n} x {GPIO} + 2 quiet, {corner.name} (kit's full ngspice library)"]
     L += CORNERS.full_lib_lines(corner) + [f".include {IO_SPICE}"] + gpio_out_wrapper()
@@ -381,8 +392,9 @@ def windows(key, load):
     return T1, T1 + th, T1 + 2 * th
 
 
-def measures(key, sl, load, vdd, extra=()):
-    """[(name, meas expression)] for one run (names short: ngspice lowercases them)."""
+def measures(key, sl, load, vdd, extra=(), vin=None):
+    """[(name, meas expression)] for one run (names short: ngspice lowercases them).
+    vin: the inputs' swing when it differs from the outputs' vdd."""
     t1, t2, ts = windows(key, load)
     sw = [j for j, s in enumerate(sl) if s == "D"]
     outs = [j for j, s in enumerate(sl) if s not in ("PVDD", "PVSS")]
@@ -394,7 +406,7 @@ def measures(key, sl, load, vdd, extra=()):
         fr = f"from={a:g} to={b:g}"
         d = "rise" if e == "r" else "fall"
         for j in sw:
-            m.append((f"d{e}{j}", f"trig v(vin) val={h:g} {d}=1 targ v(pin{j}) val={h:g} {d}=1"))
+            m.append((f"d{e}{j}", f"trig v(vin) val={(vin or vdd) / 2:g} {d}=1 targ v(pin{j}) val={h:g} {d}=1"))
         for j in ends + [ps]:
             m += [(f"sx{e}{j}", f"max v(vss{j}) {fr}"), (f"sn{e}{j}", f"min v(vss{j}) {fr}")]
         for j in ends + [pv]:
@@ -462,6 +474,14 @@ def run_deck(deck, out_dir, progress=None, nruns=0):
                 for tag in runs[seen:]:
                     seen += 1
                     progress(f"run {seen}/{nruns} {tag} ({time.time() - t0:.0f} s)")
+    res = read_log(logp)
+    if rc != 0 and not res:
+        raise tools.ToolError(f"ngspice failed on {deck} (rc {rc}); see {logp} and {deck}.err")
+    return res
+
+
+def read_log(logp):
+    """{tag: {q: value or None}} from a session's log (its RUN and MEAS lines)."""
     res = {}
     with open(logp) as f:
         txt = f.read()
@@ -473,8 +493,6 @@ def run_deck(deck, out_dir, progress=None, nruns=0):
             res.setdefault(tag, {})[q] = float(v)
         except ValueError:
             res.setdefault(tag, {})[q] = None
-    if rc != 0 and not res:
-        raise tools.ToolError(f"ngspice failed on {deck} (rc {rc}); see {logp} and {deck}.err")
     return res
 
 
@@ -530,13 +548,15 @@ def lkey(load):
     return f"{load * 1e12:g}p"
 
 
-def collect(corner, res, benches, loads, lw):
-    """{'<key>|<load>': figures}; every bank's push-out against its family's N = 1 bank."""
+def collect(corner, res, benches, loads, lw, vdd=None):
+    """{'<key>|<load>': figures}; every bank's push-out against its family's N = 1 bank.
+    vdd: the outputs' swing (default the corner's core VDD)."""
+    vdd = corner.vdd if vdd is None else vdd
     out = {}
     for key, _, sl, extra in benches:
         for load in loads:
             tag = f"{key}|{lkey(load)}"
-            out[tag] = derive(f"{corner.name} {tag}", res.get(tag, {}), key, sl, load, corner.vdd, lw, extra)
+            out[tag] = derive(f"{corner.name} {tag}", res.get(tag, {}), key, sl, load, vdd, lw, extra)
     for tag, f in out.items():
         ref = out[re.sub(r"_n\d+\|", "_n1|", tag)]
         for e in ("r", "f"):
@@ -550,16 +570,31 @@ def cell_of(kind, x):
     return f"umb_drv_{kind}_x{x}"
 
 
-def corner_benches(corner, drives, ns, gpio, tech, pk, out_dir):
-    """Write the bank circuits of one corner -> [(key, path, slots, extra supplies)]."""
-    rs = our_strap(tech)
+def driver_benches(corner, drives, ns, out_dir, cell_of, bench):
+    """Write the driver banks of one corner, every kind and drive at N = 1 and each
+    of ns -> [(key, path, slots, ())]; bench(cell, n, path) writes one, returns its slots."""
     benches = []
     for x in drives:
         for kind in KINDS:
             cell = cell_of(kind, x)
             for n in (1,) + tuple(ns):
                 p = os.path.join(out_dir, f"bank_{cell}_n{n}_{corner.name}.cir")
-                benches.append((f"{cell}_n{n}", p, our_bench(cell, n, corner, rs[:2], pk, LOADS[0], p), ()))
+                benches.append((f"{cell}_n{n}", p, bench(cell, n, p), ()))
+    return benches
+
+
+def load_item(key, sl, extra, load, vdd, vin=None):
+    """One load's run of a driver bank: (tag, commands, tstop, tmax, measures, saves)."""
+    _, t2, ts = windows(key, load)
+    return (f"{key}|{lkey(load)}", [f"alterparam cl={load:g}", f"alterparam t2={t2:g}", "reset"], ts, TMAX,
+            measures(key, sl, load, vdd, extra, vin=vin), saves(sl, extra))
+
+
+def corner_benches(corner, drives, ns, gpio, tech, pk, out_dir):
+    """Write the bank circuits of one corner -> [(key, path, slots, extra supplies)]."""
+    rs = our_strap(tech)
+    benches = driver_benches(corner, drives, ns, out_dir, cell_of,
+                             lambda cell, n, p: our_bench(cell, n, corner, rs[:2], pk, LOADS[0], p))
     if gpio:
         gs = gpio_strap(tech)
         for n in (1,) + tuple(ns):
@@ -580,19 +615,17 @@ def corner_job(corner, drives, ns, loads, gpio, tech, pk, out_dir, plot=False):
             items = by_path[path] = []
             runs.append((path, items))
         for load in loads:
+            if not key.startswith("gpio"):
+                items.append(load_item(key, sl, extra, load, corner.vdd))
+                continue
             tag = f"{key}|{lkey(load)}"
-            t1, t2, ts = windows(key, load)
-            if key.startswith("gpio"):
-                # the kit's netlist is large: `alter` the loads and SLOW, no re-elaboration; the
-                # operating point straight by ngspice's transient op (gmin / source stepping fail)
-                cmds = ([] if items else [f"optran 0 0 0 {OPTRAN[0]:g} {OPTRAN[1]:g} 0"])
-                cmds += [f"alter cl{j} = {load:g}" for j, s in enumerate(sl) if s not in ("PVDD", "PVSS")]
-                cmds.append(f"alter vslow dc = {corner.vdd * int(key[len('gpio_slow')]):g}")
-                tmax = TMAX_GPIO
-            else:
-                cmds = [f"alterparam cl={load:g}", f"alterparam t2={t2:g}", "reset"]
-                tmax = TMAX
-            items.append((tag, cmds, ts, tmax, measures(key, sl, load, corner.vdd, extra), saves(sl, extra)))
+            _, _, ts = windows(key, load)
+            # the kit's netlist is large: `alter` the loads and SLOW, no re-elaboration; the
+            # operating point straight by ngspice's transient op (gmin / source stepping fail)
+            cmds = ([] if items else [f"optran 0 0 0 {OPTRAN[0]:g} {OPTRAN[1]:g} 0"])
+            cmds += [f"alter cl{j} = {load:g}" for j, s in enumerate(sl) if s not in ("PVDD", "PVSS")]
+            cmds.append(f"alter vslow dc = {corner.vdd * int(key[len('gpio_slow')]):g}")
+            items.append((tag, cmds, ts, TMAX_GPIO, measures(key, sl, load, corner.vdd, extra), saves(sl, extra)))
     waves = {}
     if plot:
         for key, path, sl, _ in benches:
@@ -623,9 +656,10 @@ def rail_of(edge):
     return "vdd" if edge == "r" else "vss"
 
 
-def comparisons(data, corners, drives, ns, loads):
+def comparisons(data, corners, drives, ns, loads, cell_of=cell_of):
     """{(kind, n): {'bounce': [...], 'push': [...], 'glitch': [...]}} with
-    (value, where, asym, sym) per corner, drive and load."""
+    (value, where, asym, sym) per corner, drive and load (cell_of(kind, x): the
+    bank's cell name)."""
     out = {}
     for n in ns:
         for kind in ASYM:
@@ -646,9 +680,10 @@ def comparisons(data, corners, drives, ns, loads):
     return out
 
 
-def figure_rows(data, corners, drives, ns, loads, scope):
+def figure_rows(data, corners, drives, ns, loads, scope, cell_of=cell_of):
     rows = []
-    for (kind, n), d in sorted(comparisons(data, corners, drives, ns, loads).items(), key=lambda t: (t[0][1], t[0][0])):
+    for (kind, n), d in sorted(comparisons(data, corners, drives, ns, loads, cell_of).items(),
+                               key=lambda t: (t[0][1], t[0][0])):
         se, fe = SLOW_EDGE[kind], FAST_EDGE[kind]
         rl = rail_of(se)
         what = "VSS bounce" if rl == "vss" else "VDD droop"
@@ -780,12 +815,13 @@ def md_table(rows):
     return L
 
 
-def scaling(data, corners, drives, loads):
-    """Per kind and edge: median and range over corner x drive x load of value(N=16) / value(N=8)."""
+def scaling(data, corners, drives, loads, cell_of=cell_of, vss="VSS", vdd="VDD"):
+    """Per kind and edge: median and range over corner x drive x load of value(N=16) / value(N=8)
+    (vss, vdd: the rails' names in the labels)."""
     import statistics
     out = []
     for kind in KINDS:
-        for q, lab in (("vss_f", "VSS bounce, fall"), ("vdd_r", "VDD droop, rise"),
+        for q, lab in (("vss_f", f"{vss} bounce, fall"), ("vdd_r", f"{vdd} droop, rise"),
                        ("glitch_f", "quiet glitch, fall"), ("glitch_r", "quiet glitch, rise"),
                        ("pushout_r", "push-out, rise"), ("pushout_f", "push-out, fall")):
             r = []
@@ -799,6 +835,33 @@ def scaling(data, corners, drives, loads):
             if r:
                 out.append((kind, lab, statistics.median(r), min(r), max(r)))
     return out
+
+
+def figure_lines(fig_rows, comps, corners):
+    """The report's figures section: the figure rows, then per corner the worst over drives and loads."""
+    L = ["## Figures", "",
+         "| figure | target | measured (worst case) | where | met |", "|---|---|---|---|---|"]
+    for r in fig_rows:
+        L.append(f"| {r['figure']} | {r['target']} | {r['value']} | {r['worst']} | {'yes' if r['met'] else '**no**'} |")
+    L += ["", "Per corner (worst over drives and loads):", "",
+          "| corner | kind | N | bounce kind/sym (slow edge) | push-out kind - sym (fast edge, ps) | quiet glitch kind/sym (slow edge) |",
+          "|---|---|---|---|---|---|"]
+    for c in corners:
+        for (kind, n), d in sorted(comps.items(), key=lambda t: (t[0][1], t[0][0])):
+            sel = lambda k: [v for v in d[k] if v[1].startswith(c + ",")]      # noqa: E731
+            b, p, g = max(sel("bounce")), max(sel("push")), max(sel("glitch"))
+            L.append(f"| {c} | {kind} | {n} | {b[0]:.3f} | {p[0] * 1e12:+.1f} | {g[0]:.3f} |")
+    return L
+
+
+def scaling_lines(sc):
+    """The report's N = 8 -> 16 section from scaling()."""
+    L = ["", "## From N = 8 to N = 16", "",
+         "value(N = 16) / value(N = 8) over every corner, drive and load: median (min - max).", "",
+         "| kind | quantity | median | range |", "|---|---|---|---|"]
+    for kind, lab, med, lo, hi in sc:
+        L.append(f"| {kind} | {lab} | {med:.2f} | {lo:.2f} - {hi:.2f} |")
+    return L
 
 
 def report(data, rows, meta, fig_rows, comps):
@@ -852,25 +915,10 @@ def report(data, rows, meta, fig_rows, comps):
          f"- Corners: {', '.join(corners)} (the library's Liberty corners: process, temperature, VDD). "
          f"Drives x{', x'.join(map(str, drives))}; loads {', '.join(f'{l * 1e12:g} pF' for l in loads)}.", ""]
     gcs = meta["gpio_corners"]
-    L += ["## Figures", "",
-          "| figure | target | measured (worst case) | where | met |", "|---|---|---|---|---|"]
-    for r in fig_rows:
-        L.append(f"| {r['figure']} | {r['target']} | {r['value']} | {r['worst']} | {'yes' if r['met'] else '**no**'} |")
-    L += ["", "Per corner (worst over drives and loads):", "",
-          "| corner | kind | N | bounce kind/sym (slow edge) | push-out kind - sym (fast edge, ps) | quiet glitch kind/sym (slow edge) |",
-          "|---|---|---|---|---|---|"]
-    for c in corners:
-        for (kind, n), d in sorted(comps.items(), key=lambda t: (t[0][1], t[0][0])):
-            sel = lambda k: [v for v in d[k] if v[1].startswith(c + ",")]
-            b, p, g = max(sel("bounce")), max(sel("push")), max(sel("glitch"))
-            L.append(f"| {c} | {kind} | {n} | {b[0]:.3f} | {p[0] * 1e12:+.1f} | {g[0]:.3f} |")
+    L += figure_lines(fig_rows, comps, corners)
     sc = scaling(data, corners, drives, loads)
     if sc:
-        L += ["", "## From N = 8 to N = 16", "",
-              "value(N = 16) / value(N = 8) over every corner, drive and load: median (min - max).", "",
-              "| kind | quantity | median | range |", "|---|---|---|---|"]
-        for kind, lab, med, lo, hi in sc:
-            L.append(f"| {kind} | {lab} | {med:.2f} | {lo:.2f} - {hi:.2f} |")
+        L += scaling_lines(sc)
         L += ["", "Figure rows at N = 8 and N = 16 side by side:", "", "| row | N = 8 | N = 16 |", "|---|---|---|"]
         for kind in ASYM:
             for q in ("bounce", "pushout", "glitch"):
@@ -927,10 +975,41 @@ def report(data, rows, meta, fig_rows, comps):
 
 
 # ---------------------------------------------------------------- main
+def run_sessions(order, total, jobs, label, t0, job):
+    """job(corner) -> (figures, seconds) for each (k, corner) of order, `jobs` side by
+    side, progress printed under label -> ({corner: figures}, {corner: seconds}, errors);
+    a failed session's error is printed and listed, the others go on."""
+    data, times, errors = {}, {}, []
+
+    def one(k, c):
+        print(f"[{label} {k}/{total}] {c.name}: session started ({time.time() - t0:.0f} s)", flush=True)
+        try:
+            d, dt = job(c)
+        except (MeasureError, tools.ToolError) as e:
+            print(f"[{label} {k}/{total}] {c.name}: ERROR {e}", flush=True)
+            errors.append(str(e))
+            return
+        data[c.name], times[c.name] = d, dt
+        print(f"[{label} {k}/{total}] {c.name}: done in {dt:.0f} s ({time.time() - t0:.0f} s elapsed)", flush=True)
+    with ThreadPoolExecutor(jobs) as ex:
+        list(ex.map(lambda kc: one(*kc), order))
+    if errors:
+        print(f"[{label}] FAILED: {len(errors)} session(s) with errors:", flush=True)
+        for e in errors:
+            print("  " + e)
+    return data, times, errors
+
+
+def summary(label, fig_rows, runtime, times):
+    for r in fig_rows:
+        print(f"  {'met    ' if r['met'] else 'NOT MET'} {r['figure']}: {r['value']} (target {r['target']}; {r['worst']})")
+    print(f"[{label}] done in {runtime:.0f} s (sessions {sum(times.values()):.0f} s)", flush=True)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.ssn")
     ap.add_argument("--reduced", action="store_true", help="the CI set (REDUCED); writes its figure rows only")
-    ap.add_argument("--corners", default=None, help="comma list of corner names (default: every corner)")
+    ap.add_argument("--corners", default=None, help="comma list of corner names, or lv (default: every 1.8 V corner)")
     ap.add_argument("--jobs", type=int, default=None, help="sessions side by side (default: min(corners, cores/2))")
     ap.add_argument("--drives", default=None, help="comma list of drives (default: 1,2,4)")
     ap.add_argument("--no-gpio", action="store_true")
@@ -942,7 +1021,7 @@ def main(argv=None):
         corners = [CORNERS.get(c) for c in REDUCED["corners"]]
         drives, ns, loads, gcs = REDUCED["drives"], REDUCED["ns"], REDUCED["loads"], ()
     else:
-        corners = CORNERS.select(a.corners)
+        corners = CORNERS.select(a.corners or "lv")   # the 1.8 V slices: the 1.8 V corners
         drives, ns, loads, gcs = DRIVES, NS, LOADS, GPIO_CORNERS
         if a.drives:
             drives = tuple(int(x) for x in a.drives.split(","))
@@ -963,28 +1042,13 @@ def main(argv=None):
     print(f"[ssn] {'reduced set' if a.reduced else 'full sweep'}: {len(corners)} corner(s), drives {drives}, N {ns}, "
           f"loads {[f'{l * 1e12:g} pF' for l in loads]}, gpiov2 at {list(gcs) or 'none'}; {jobs} session(s) side by side",
           flush=True)
-    data, times, errors = {}, {}, []
-
-    def one(k, c):
-        t = time.time()
-        print(f"[ssn {k}/{len(corners)}] {c.name}: session started ({time.time() - t0:.0f} s)", flush=True)
-        try:
-            d, dt = corner_job(c, drives, ns, loads, c.name in gcs, tech, pk, out_dir,
-                               plot=plot_on and c.name == PLOT_CASE["corner"])
-        except (MeasureError, tools.ToolError) as e:
-            print(f"[ssn {k}/{len(corners)}] {c.name}: ERROR {e}", flush=True)
-            errors.append(str(e))
-            return
-        data[c.name], times[c.name] = d, dt
-        print(f"[ssn {k}/{len(corners)}] {c.name}: done in {dt:.0f} s ({time.time() - t0:.0f} s elapsed)", flush=True)
     # the longest sessions first (gpiov2 corners)
     order = sorted(enumerate(corners, 1), key=lambda kc: kc[1].name not in gcs)
-    with ThreadPoolExecutor(jobs) as ex:
-        list(ex.map(lambda kc: one(*kc), order))
+    data, times, errors = run_sessions(
+        order, len(corners), jobs, "ssn", t0,
+        lambda c: corner_job(c, drives, ns, loads, c.name in gcs, tech, pk, out_dir,
+                             plot=plot_on and c.name == PLOT_CASE["corner"]))
     if errors:
-        print(f"[ssn] FAILED: {len(errors)} session(s) with errors:", flush=True)
-        for e in errors:
-            print("  " + e)
         return 1
     data = {c: data[c] for c in names}
     full = not a.reduced and len(names) == len(CORNERS.ALL) and tuple(drives) == DRIVES
@@ -993,6 +1057,8 @@ def main(argv=None):
         + f"; x{', x'.join(map(str, drives))}; " + ", ".join(f"{l * 1e12:g} pF" for l in loads))
     rows_fig = figure_rows(data, names, drives, ns, loads, scope)
     figures.write("ssn", rows_fig)
+    if full:   # the full sweep's rows stay in the list between runs (the sign-off runs the reduced set)
+        figures.write("ssn_full", rows_fig, committed="make ssn")
     rows = table_rows(data)
     tag = "ssn_reduced" if a.reduced else "ssn"
     write_csv(rows, os.path.join(OUT, f"{tag}.csv"))
@@ -1006,9 +1072,7 @@ def main(argv=None):
                     runtime=runtime, cpu=sum(times.values()), jobs=jobs, times=times)
         report(data, rows, meta, rows_fig, comparisons(data, names, drives, ns, loads))
         print(f"[ssn] reports/ssn.md, build/ssn/ssn.csv, {len(pngs)} plot(s)", flush=True)
-    for r in rows_fig:
-        print(f"  {'met    ' if r['met'] else 'NOT MET'} {r['figure']}: {r['value']} (target {r['target']}; {r['worst']})")
-    print(f"[ssn] done in {runtime:.0f} s (sessions {sum(times.values()):.0f} s)", flush=True)
+    summary("ssn", rows_fig, runtime, times)
     return 0
 
 

@@ -127,6 +127,12 @@ def hv_text(cell, b=None):
     from .char.benches import hv
     from .config import load_template
     sup = tuple(sorted(load_template(slices.template_name(cell)).supplies))
+    if cell in slices.hv_clamp_names():
+        pad = slices.sized_kind(cell) == "padclamp"
+        what = ("pad clamp (no logic: off between VSSIO and VDDIO)" if pad else
+                "VDDIO rail clamp (no logic)")
+        return module(cell, [f"{cell}: umbrellapad 3.3 V {what}."], ["inout PAD"] if pad else [], "",
+                      timescale=False, supplies=sup)
     if cell not in slices.hv_driver_names():
         return module(cell, [f"{cell}: umbrellapad 3.3 V ring slice without logic (supply straps only)."],
                       [], "", timescale=False, supplies=sup)
@@ -141,6 +147,27 @@ def hv_text(cell, b=None):
     what = ("level-shifting receiver (3.3 V PAD to the 1.8 V core)" if rx else
             "3.3 V output driver behind a 1.8 -> 3.3 V level shifter")
     load_txt = "Y behind 100 minimum core inverters" if rx else "PAD load 10 pF"
+    if sz.kind == "tristate":
+        from .char.benches.tristate import enable_tables
+        from .char.grids import ENABLE
+        en = sz.pins["en"]
+        t = enable_tables(b["enable"])
+        ez1, ez0 = t[("en", "r")][1][1] * 1e9, t[("en", "f")][1][1] * 1e9
+        # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
+        e0z, e1z = t[("dis", "r")][1] * 1e9, t[("dis", "f")][1] * 1e9
+        return module(cell, [
+            f"{cell}: umbrellapad 3.3 V tri-state driver behind 1.8 -> 3.3 V level shifters "
+            f"({op} = {ip} when {en} = 1, else Z).",
+            f"{ip} -> {op} delays: ngspice on the Magic R+C-extracted netlist, corner {c.name}, {en} = 1,",
+            f"100 ps input, {load_txt} (umbrellapad.char.benches.hv).",
+            f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the Liberty enable / disable arcs at",
+            f"{en} transition {ENABLE['tr'][1] * 1e9:g} ns, load {ENABLE['c'][1] * 1e12:g} pF "
+            "(umbrellapad.char.benches.tristate)."],
+            [f"input  {ip}", f"input  {en}", f"output {op}"],
+            f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
+            f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
+            f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
+            "    endspecify\n", supplies=sup)
     return module(cell, [
         f"{cell}: umbrellapad {what} ({op} = {ip}).",
         f"Delays: ngspice on the Magic R+C-extracted netlist, corner {c.name}, 100 ps input,",

@@ -17,15 +17,17 @@ def timing_cells():
 
 
 def liberty_cells():
-    """Every 1.8 V slice and pad cell (the 3.3 V slices have their own corners)."""
+    """Every 1.8 V slice and pad cell (the 3.3 V slices and pad cells have their own corners)."""
     from . import iocells
-    return [c for c in slices.cell_names() if not slices.is_hv(c)] + iocells.names()
+    return [c for c in slices.cell_names() if not slices.is_hv(c)] + [c for c in iocells.names()
+                                                                       if not iocells.is_hv(c)]
 
 
 def write_hv():
     """The 3.3 V views: Liberty per 3.3 V corner, Verilog, LEF of the 3.3 V slices."""
     out = [liberty_hv.write(corner) for corner in C.HV]
-    lef.write_views(slices.hv_names(), committed=True)
+    from . import iocells
+    lef.write_views(slices.hv_names() + iocells.hv_names(), committed=True)
     return out + verilog.write_hv(slices.hv_names())
 
 
@@ -39,7 +41,7 @@ def main(argv=None):
     missing = [(c, k.name) for k in C.ALL for c in cells
                if not iocells.is_io(c) and names_for(c) and not os.path.exists(result_path(c, k.name))]
     missing += [(c, k.name) for k in C.HV for c in liberty_hv.cells()
-                if names_for(c) and not os.path.exists(result_path(c, k.name))]
+                if not iocells.is_io(c) and names_for(c) and not os.path.exists(result_path(c, k.name))]
     if missing:
         print(f"error: no characterization for {len(missing)} (cell, corner) pairs, e.g. {missing[0]}: "
               "run `make char`", file=sys.stderr)

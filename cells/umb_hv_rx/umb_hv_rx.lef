@@ -68,7 +68,7 @@ MACRO umb_hv_rx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.085 0.000 3.485 0.400 ;
+        RECT 6.725 0.000 7.125 0.400 ;
     END
   END Y
   OBS
@@ -83,15 +83,28 @@ MACRO umb_hv_rx
       RECT 0.200 16.300 0.805 17.100 ;
       RECT 0.200 17.900 0.805 18.700 ;
       RECT 0.200 31.400 0.805 32.200 ;
-      RECT 0.945 12.640 1.945 33.100 ;
-      RECT 2.525 3.840 2.785 12.960 ;
-      POLYGON 3.485 3.870 3.645 3.870 3.645 4.130 2.925 4.130 2.925 3.870 3.085 3.870 3.085 0.400 3.485 0.400 ;
-      RECT 3.625 0.700 29.800 1.500 ;
-      RECT 3.625 7.500 29.800 8.300 ;
-      RECT 3.625 9.500 29.800 10.300 ;
-      RECT 3.625 16.300 29.800 17.100 ;
-      RECT 3.625 17.900 29.800 18.700 ;
-      RECT 3.625 31.400 29.800 32.200 ;
+      RECT 0.945 23.240 1.945 33.100 ;
+      RECT 2.525 12.640 2.785 23.560 ;
+      RECT 2.925 0.700 4.375 1.500 ;
+      RECT 2.925 7.500 4.375 8.300 ;
+      RECT 2.925 9.500 4.375 10.300 ;
+      RECT 2.925 16.300 4.375 17.100 ;
+      RECT 2.925 17.900 4.375 18.700 ;
+      RECT 2.925 31.400 4.375 32.200 ;
+      RECT 4.515 3.840 4.775 12.960 ;
+      RECT 4.915 0.700 6.585 1.500 ;
+      RECT 4.915 7.500 6.585 8.300 ;
+      RECT 4.915 9.500 6.585 10.300 ;
+      RECT 4.915 16.300 6.585 17.100 ;
+      RECT 4.915 17.900 6.585 18.700 ;
+      RECT 4.915 31.400 6.585 32.200 ;
+      POLYGON 7.125 3.870 7.515 3.870 7.515 4.130 6.335 4.130 6.335 3.870 6.725 3.870 6.725 0.400 7.125 0.400 ;
+      RECT 7.265 0.700 29.800 1.500 ;
+      RECT 7.265 7.500 29.800 8.300 ;
+      RECT 7.265 9.500 29.800 10.300 ;
+      RECT 7.265 16.300 29.800 17.100 ;
+      RECT 7.265 17.900 29.800 18.700 ;
+      RECT 7.265 31.400 29.800 32.200 ;
   END
 END umb_hv_rx
 

@@ -16,7 +16,7 @@ module umb_hv_rx (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5284, 0.784);
+        (PAD => Y) = (0.7013, 0.4059);
     endspecify
 endmodule
 `endcelldefine

@@ -31,10 +31,34 @@ def _resim_worker(cells, tr, c, corner_name):
     return out
 
 
+def _resim_hv_worker(cells, tr, c, corner_name):
+    from .ngspice import Session
+    from .benches import hv
+    corner = C.get(corner_name)
+    sess = Session.get()
+    return {cell: hv.run_all(sess, cell, corner, {}, vecs=[("x", tr, 0, c)])["x"] for cell in cells}
+
+
 def resim(cells, tr=TR, c=CL, corner=C.TYPICAL):
-    """{cell: measures} of a fresh simulation at input transition tr (s), load c (F)."""
+    """{cell: measures} of a fresh simulation at input transition tr (s), load c (F)
+    (a 3.3 V corner: the 3.3 V bench, benches.hv)."""
+    worker = _resim_hv_worker if corner.hv else _resim_worker
     with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
-        return ex.submit(_resim_worker, list(cells), tr, c, corner.name).result()
+        return ex.submit(worker, list(cells), tr, c, corner.name).result()
+
+
+def _resim_hv_worker(cells, tr, c, corner_name):
+    from .ngspice import Session
+    from .benches import hv
+    corner = C.get(corner_name)
+    sess = Session.get()
+    return {cell: hv.run_all(sess, cell, corner, {}, vecs=[("x", tr, 0, c)])["x"] for cell in cells}
+
+
+def resim_hv(cells, tr, c, corner=C.HV_TYPICAL):
+    """resim() for 3.3 V slices (benches.hv)."""
+    with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
+        return ex.submit(_resim_hv_worker, list(cells), tr, c, corner.name).result()
 
 
 def arc_errors(lib_path, cells, tr=TR, c=CL, corner=C.TYPICAL, res=None, tol=TOL):
@@ -76,6 +100,36 @@ def fmt(errs):
                      for cl, tab, g, w, r in errs)
 
 
+def main_hv():
+    """The 3.3 V Liberty: every 3.3 V driver's and the receiver's A -> PAD /
+    PAD -> Y arc re-simulated at a point between its grid's points, typical
+    3.3 V corner (drivers 0.2 ns / 0.5 pF; receiver the core grid's midpoint);
+    writes build/reports/arccheck_hv.json; non-zero when an arc is off by more
+    than TOL.  (`make hv`; not in the sign-off: about 4 s of CPU a cell.)"""
+    import json
+    import os
+    from .. import ROOT
+    from . import liberty_hv
+    from .benches import hv
+    k = C.HV_TYPICAL
+    cells = slices.hv_driver_names()
+    drv = [c for c in cells if not hv.is_receiver(c)]
+    g = hv.GRIDS["receiver"]
+    pts = {"pad": (TR, CL, drv), "core": ((g["tr"][1] + g["tr"][2]) / 2, (g["c"][2] + g["c"][3]) / 2,
+                                         [c for c in cells if c not in drv])}
+    errs, rows = [], {}
+    for tr, c, cs in pts.values():
+        res = resim(cs, tr, c, k)
+        errs += arc_errors(liberty_hv.lib_path(k), cs, tr, c, k, res=res)
+        for cl in cs:
+            rows[cl] = dict(tr=tr, c=c, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
+    os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "reports", "arccheck_hv.json"), "w") as f:
+        json.dump(dict(errors=[list(map(str, e)) for e in errs], cells=rows), f, indent=1, sort_keys=True)
+    print(f"[arccheck hv] {len(cells)} cells, {len(errs)} arcs off" + (": " + fmt(errs) if errs else ""))
+    return 1 if errs else 0
+
+
 def main(argv=None):
     """Every timing slice's combinational arc re-simulated at a point between the
     grid points of its own grid, typical corner; writes build/reports/arccheck.json
@@ -99,11 +153,23 @@ def main(argv=None):
         errs += e
         for cl in cs:
             rows[cl] = dict(tr=tr, c=c, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
+    # the 3.3 V receivers at the typical 3.3 V corner, between the slow PAD edges
+    # of their grid (1 and 4 ns) and two core loads
+    from . import liberty_hv
+    from .benches import hv
+    hvc = [c for c in slices.hv_driver_names() if hv.is_receiver(c)]
+    g = hv.GRIDS["receiver"]
+    tr, c = (g["tr"][2] + g["tr"][3]) / 2, (g["c"][2] + g["c"][3]) / 2
+    res = resim_hv(hvc, tr, c)
+    errs += arc_errors(liberty_hv.lib_path(C.HV_TYPICAL), hvc, tr, c, res=res)
+    for cl in hvc:
+        rows[cl] = dict(tr=tr, c=c, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
+    cells = cells + hvc
     os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
     with open(os.path.join(ROOT, "build", "reports", "arccheck.json"), "w") as f:
         json.dump(dict(errors=[list(map(str, e)) for e in errs], cells=rows), f, indent=1, sort_keys=True)
     figures.write("arccheck", [dict(id="liberty_resim", figure="one arc per timing slice re-simulated between "
-                                    f"grid points, {C.TYPICAL.name}", target=f"within {TOL:.0%} of the table",
+                                    f"grid points, {C.TYPICAL.name} (3.3 V receivers: {C.HV_TYPICAL.name})", target=f"within {TOL:.0%} of the table",
                                     value=f"{len(cells) * 2 - len(errs)}/{len(cells) * 2} arcs within",
                                     met=not errs, worst=fmt(errs)[:200])])
     print(f"[arccheck] {len(cells)} cells, {len(errs)} arcs off" + (": " + fmt(errs) if errs else ""))
@@ -112,4 +178,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     import sys
-    sys.exit(main())
+    sys.exit(main_hv() if "--hv" in sys.argv[1:] else main())

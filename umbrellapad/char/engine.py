@@ -126,7 +126,12 @@ def characterize(cells, corners, bench_names=None, out=CHAR, jobs=None, opts=Non
     # a corner runs the cells of its family (1.8 V or 3.3 V) that have a bench
     corners = [k for k in corners if any(C.for_cell(c, [k]) and benches.for_cell(c, bench_names) for c in cells)]
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
-    order = sorted(corners, key=lambda c: (-_WEIGHT[c.process] * (1.2 if c.temp < 0 else 1.0), c.name))
+    # longest first: a corner's weight times the cells it runs (a 3.3 V corner runs
+    # the 3.3 V slices only), so the short corners fill the cores at the end
+    def cost(k):
+        n = sum(1 for c in cells if C.for_cell(c, [k]) and benches.for_cell(c, bench_names))
+        return n * _WEIGHT[k.process] * (1.2 if k.temp < 0 else 1.0)
+    order = sorted(corners, key=lambda c: (-cost(c), c.name))
     t0 = time.time()
     opts = dict(opts or {}, t_start=t0)
     print(f"[char] {len(cells)} cells x {len(corners)} corners: one ngspice session per corner, "

@@ -74,6 +74,66 @@ class Writer:
         self.a(f"{indent}}}")
 
 
+def input_pin(w, pin, cap, max_tr, pwr="VDD", gnd="VSS"):
+    """An input pin (cap, max_tr: the formatted numbers); PAD is a pad pin."""
+    w.a(f"    pin ({pin}) {{")
+    w.a("      direction : input;")
+    if pin == "PAD":
+        w.a("      is_pad : true;")
+    w.a(f"      capacitance : {cap};")
+    w.a(f"      max_transition : {max_tr};")
+    w.a(f"      related_power_pin : {pwr}; related_ground_pin : {gnd};")
+    w.a("    }")
+
+
+def output_pin(w, pin, function, en, max_c, max_tr, pwr="VDD", gnd="VSS"):
+    """The head of an output pin (closed by the caller after its arcs): en, the
+    enable pin of a tri-state output (or None); max_c, max_tr in F and s."""
+    w.a(f"    pin ({pin}) {{")
+    w.a("      direction : output;")
+    if pin == "PAD":
+        w.a("      is_pad : true;")
+    w.a(f'      function : "{function}";')
+    if en:
+        w.a(f'      three_state : "!{en}";')
+    w.a(f"      max_capacitance : {f4(max_c * 1e12)};")
+    w.a(f"      max_transition : {f4(max_tr * 1e9)};")
+    w.a(f"      related_power_pin : {pwr}; related_ground_pin : {gnd};")
+
+
+def combinational_arc(w, pin, tabs, tmpl, where):
+    """The positive-unate arc from `pin`: tabs {'tplh'|'trise'|'tphl'|'tfall': rows (s)}."""
+    w.a("      timing () {")
+    w.a(f'        related_pin : "{pin}";')
+    w.a("        timing_sense : positive_unate;")
+    w.a("        timing_type : combinational;")
+    for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
+                   ("fall_transition", "tfall")):
+        w.table(grp, tmpl, tabs[q], 1e9, f"{where} {grp}")
+    w.a("      }")
+
+
+def tristate_arcs(w, en, et, where, prefix="umb"):
+    """The OE -> output arcs (benches.tristate.enable_tables et): enable on the OE
+    transition x load grid, disable by the OE transition only."""
+    w.a("      timing () {")
+    w.a(f'        related_pin : "{en}";')
+    w.a("        timing_sense : positive_unate;")
+    w.a("        timing_type : three_state_enable;")
+    for grp, key in (("cell_rise", ("en", "r")), ("rise_transition", ("slew", "r")),
+                     ("cell_fall", ("en", "f")), ("fall_transition", ("slew", "f"))):
+        w.table(grp, f"{prefix}_enable_delay", et[key], 1e9, f"{where} enable {grp}")
+    w.a("      }")
+    w.a("      timing () {")
+    w.a(f'        related_pin : "{en}";')
+    w.a("        timing_sense : negative_unate;")
+    w.a("        timing_type : three_state_disable;")
+    for grp, key in (("cell_rise", ("dis", "r")), ("rise_transition", ("dslew", "r")),
+                     ("cell_fall", ("dis", "f")), ("fall_transition", ("dslew", "f"))):
+        w.table(grp, f"{prefix}_oe_delay", [et[key]], 1e9, f"{where} disable {grp}")
+    w.a("      }")
+
+
 def _grid_rows(res, g, q, cell, corner):
     rows = []
     for i in range(len(g["tr"])):
@@ -106,66 +166,23 @@ def timing_cell(w, cell, b, sz, kind):
     w.a(f'    leakage_power () {{ when : "{ip}"; value : {f4(leak_hi, where)}; related_pg_pin : VDD; }}')
     w.a("    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }")
     w.a("    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }")
-    w.a(f"    pin ({ip}) {{")
-    w.a("      direction : input;")
-    if ip == "PAD":
-        w.a("      is_pad : true;")
-    w.a(f"      capacitance : {f4(cin, where + ' input capacitance')};")
-    w.a(f"      max_transition : {f4(max(g['tr']) * 1e9)};")
-    w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-    w.a("    }")
+    input_pin(w, ip, f4(cin, where + ' input capacitance'), f4(max(g['tr']) * 1e9))
     tri = kind == "tristate"
     if tri:
         ten = b["tristate"]
-        w.a(f"    pin ({sz.pins['en']}) {{")
-        w.a("      direction : input;")
-        w.a(f"      capacitance : {f4(abs(ten['q_oe']) / V * 1e12, where + ' OE capacitance')};")
-        w.a(f"      max_transition : {f4(max(grids.ENABLE['tr']) * 1e9)};")
-        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-        w.a("    }")
+        input_pin(w, sz.pins['en'], f4(abs(ten['q_oe']) / V * 1e12, where + ' OE capacitance'),
+                  f4(max(grids.ENABLE['tr']) * 1e9))
     tabs = {q: _grid_rows(res, g, q, cell, w.c.name) for q in ("tplh", "tphl", "trise", "tfall")}
     slews = [v for q in ("trise", "tfall") for r in tabs[q] for v in r]
     if tri:
         from .benches.tristate import enable_tables
         et = enable_tables(b["enable"])
         slews += [v for s in ("r", "f") for r in et[("slew", s)] for v in r]
-    w.a(f"    pin ({op}) {{")
-    w.a("      direction : output;")
-    if op == "PAD":
-        w.a("      is_pad : true;")
-    w.a(f'      function : "{ip}";')
-    if tri:
-        w.a(f'      three_state : "!{sz.pins["en"]}";')
-    w.a(f"      max_capacitance : {f4(max(g['c']) * 1e12)};")
     # the largest transition the tables hold: the output's own slew at its largest load
-    w.a(f"      max_transition : {f4(max(slews) * 1e9)};")
-    w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-    w.a("      timing () {")
-    w.a(f'        related_pin : "{ip}";')
-    w.a("        timing_sense : positive_unate;")
-    w.a("        timing_type : combinational;")
-    for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
-                   ("fall_transition", "tfall")):
-        w.table(grp, f"{t}_delay", tabs[q], 1e9, f"{where} {grp}")
-    w.a("      }")
+    output_pin(w, op, ip, sz.pins["en"] if tri else None, max(g['c']), max(slews))
+    combinational_arc(w, ip, tabs, f"{t}_delay", where)
     if tri:
-        en = sz.pins["en"]
-        w.a("      timing () {")
-        w.a(f'        related_pin : "{en}";')
-        w.a("        timing_sense : positive_unate;")
-        w.a("        timing_type : three_state_enable;")
-        for grp, key in (("cell_rise", ("en", "r")), ("rise_transition", ("slew", "r")),
-                         ("cell_fall", ("en", "f")), ("fall_transition", ("slew", "f"))):
-            w.table(grp, "umb_enable_delay", et[key], 1e9, f"{where} enable {grp}")
-        w.a("      }")
-        w.a("      timing () {")
-        w.a(f'        related_pin : "{en}";')
-        w.a("        timing_sense : negative_unate;")
-        w.a("        timing_type : three_state_disable;")
-        for grp, key in (("cell_rise", ("dis", "r")), ("rise_transition", ("dslew", "r")),
-                         ("cell_fall", ("dis", "f")), ("fall_transition", ("dslew", "f"))):
-            w.table(grp, "umb_oe_delay", [et[key]], 1e9, f"{where} disable {grp}")
-        w.a("      }")
+        tristate_arcs(w, sz.pins["en"], et, where)
     if kind == "sres":
         # a passive stage: its load charges from PAD, not from VDD; no internal power
         w.a("    }")
@@ -246,12 +263,7 @@ def io_cell_text(w, cell):
         w.a(f"    cell_leakage_power : {f4((leak_lo + leak_hi) / 2, where)};")
         w.a(f'    leakage_power () {{ when : "!A"; value : {f4(leak_lo, where)}; related_pg_pin : VDD; }}')
         w.a(f'    leakage_power () {{ when : "A"; value : {f4(leak_hi, where)}; related_pg_pin : VDD; }}')
-        w.a("    pin (A) {")
-        w.a("      direction : input;")
-        w.a(f"      capacitance : {f4(cin, where)};")
-        w.a(f"      max_transition : {f4(max(g['tr']) * 1e9)};")
-        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-        w.a("    }")
+        input_pin(w, "A", f4(cin, where), f4(max(g['tr']) * 1e9))
         tri = "OE" in dirs
         slews = [v for q in ("trise", "tfall") for r in t[q] for v in r]
         if tri:
@@ -261,46 +273,11 @@ def io_cell_text(w, cell):
             for k in (("en", "r"), ("en", "f"), ("slew", "r"), ("slew", "f")):
                 et[k] = [[IO._interp_c(gE["c"], row, c + t["cx"]) for c in gE["c"]] for row in et[k]]
             slews += [v for sd in ("r", "f") for r in et[("slew", sd)] for v in r]
-            w.a("    pin (OE) {")
-            w.a("      direction : input;")
-            w.a(f"      capacitance : {f4(abs(b['tristate']['q_oe']) / V * 1e12, where)};")
-            w.a(f"      max_transition : {f4(max(grids.ENABLE['tr']) * 1e9)};")
-            w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-            w.a("    }")
-        w.a("    pin (PAD) {")
-        w.a("      direction : output;")
-        w.a("      is_pad : true;")
-        w.a('      function : "A";')
+            input_pin(w, "OE", f4(abs(b['tristate']['q_oe']) / V * 1e12, where), f4(max(grids.ENABLE['tr']) * 1e9))
+        output_pin(w, "PAD", "A", "OE" if tri else None, max(g['c']), max(slews))
+        combinational_arc(w, "A", t, "umb_pad_delay", where)
         if tri:
-            w.a('      three_state : "!OE";')
-        w.a(f"      max_capacitance : {f4(max(g['c']) * 1e12)};")
-        w.a(f"      max_transition : {f4(max(slews) * 1e9)};")
-        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-        w.a("      timing () {")
-        w.a('        related_pin : "A";')
-        w.a("        timing_sense : positive_unate;")
-        w.a("        timing_type : combinational;")
-        for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
-                       ("fall_transition", "tfall")):
-            w.table(grp, "umb_pad_delay", t[q], 1e9, f"{where} {grp}")
-        w.a("      }")
-        if tri:
-            w.a("      timing () {")
-            w.a('        related_pin : "OE";')
-            w.a("        timing_sense : positive_unate;")
-            w.a("        timing_type : three_state_enable;")
-            for grp, key in (("cell_rise", ("en", "r")), ("rise_transition", ("slew", "r")),
-                             ("cell_fall", ("en", "f")), ("fall_transition", ("slew", "f"))):
-                w.table(grp, "umb_enable_delay", et[key], 1e9, f"{where} enable {grp}")
-            w.a("      }")
-            w.a("      timing () {")
-            w.a('        related_pin : "OE";')
-            w.a("        timing_sense : negative_unate;")
-            w.a("        timing_type : three_state_disable;")
-            for grp, key in (("cell_rise", ("dis", "r")), ("rise_transition", ("dslew", "r")),
-                             ("cell_fall", ("dis", "f")), ("fall_transition", ("dslew", "f"))):
-                w.table(grp, "umb_oe_delay", [et[key]], 1e9, f"{where} disable {grp}")
-            w.a("      }")
+            tristate_arcs(w, "OE", et, where)
         w.a("      internal_power () {")
         w.a('        related_pin : "A";')
         w.a("        related_pg_pin : VDD;")
@@ -314,28 +291,10 @@ def io_cell_text(w, cell):
         (ds, dr) = t["leak"]
         leak = ((ds["leak_lo"] + dr["leak_lo"]) + (ds["leak_hi"] + dr["leak_hi"])) / 2 * V * 1e9
         w.a(f"    cell_leakage_power : {f4(leak, where)};")
-        w.a("    pin (PAD) {")
-        w.a("      direction : input;")
-        w.a("      is_pad : true;")
-        w.a(f"      capacitance : {f4(t['cpad'] * 1e12, where)};")
-        w.a(f"      max_transition : {f4(max(g['tr']) * 1e9)};")
-        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-        w.a("    }")
+        input_pin(w, "PAD", f4(t['cpad'] * 1e12, where), f4(max(g['tr']) * 1e9))
         slews = [v for q in ("trise", "tfall") for r in t[q] for v in r]
-        w.a("    pin (Y) {")
-        w.a("      direction : output;")
-        w.a('      function : "PAD";')
-        w.a(f"      max_capacitance : {f4(max(g['c']) * 1e12)};")
-        w.a(f"      max_transition : {f4(max(slews) * 1e9)};")
-        w.a("      related_power_pin : VDD; related_ground_pin : VSS;")
-        w.a("      timing () {")
-        w.a('        related_pin : "PAD";')
-        w.a("        timing_sense : positive_unate;")
-        w.a("        timing_type : combinational;")
-        for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
-                       ("fall_transition", "tfall")):
-            w.table(grp, "umb_core_delay", t[q], 1e9, f"{where} {grp}")
-        w.a("      }")
+        output_pin(w, "Y", "PAD", None, max(g['c']), max(slews))
+        combinational_arc(w, "PAD", t, "umb_core_delay", where)
         w.a("      internal_power () {")
         w.a('        related_pin : "PAD";')
         w.a("        related_pg_pin : VDD;")
@@ -397,7 +356,19 @@ def header(w, cells):
     a("   stage: its load charges from PAD).")
     a("   OE arc delays may be negative at a slow OE edge: the enable devices switch the driver")
     a("   before OE crosses its 50 % point. */")
-    a(f"library ({lib_name(c)}) {{")
+    library_head(w, lib_name(c), max(max(g["tr"]) for g in grids.GRIDS.values()))
+    a(f"  voltage_map (VDD, {c.vdd:.2f});")
+    a("  voltage_map (VSS, 0.0);")
+    table_templates(w, TEMPLATES, grids.GRIDS)
+    enable_templates(w, "umb")
+
+
+def library_head(w, name, max_tr):
+    """The library group's opening and attributes, through the operating conditions
+    (max_tr: the largest input transition of the grids, s)."""
+    c = w.c
+    a = w.a
+    a(f"library ({name}) {{")
     for k, v in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
                  ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),
                  ("leakage_power_unit", '"1nW"'), ("capacitive_load_unit", None),
@@ -405,7 +376,7 @@ def header(w, cells):
                  ("default_cell_leakage_power", "0"), ("default_fanout_load", "1"),
                  ("default_inout_pin_cap", "0"), ("default_input_pin_cap", "0"),
                  ("default_output_pin_cap", "0"),
-                 ("default_max_transition", f4(max(max(g["tr"]) for g in grids.GRIDS.values()) * 1e9)),
+                 ("default_max_transition", f4(max_tr * 1e9)),
                  ("input_threshold_pct_rise", "50"), ("input_threshold_pct_fall", "50"),
                  ("output_threshold_pct_rise", "50"), ("output_threshold_pct_fall", "50"),
                  ("slew_lower_threshold_pct_rise", "10"), ("slew_upper_threshold_pct_rise", "90"),
@@ -414,10 +385,13 @@ def header(w, cells):
         a(f"  {k} (1, pf);" if v is None else f"  {k} : {v};")
     a(f"  operating_conditions ({c.name}) {{ process : 1.0; temperature : {c.temp:g}; voltage : {c.vdd:.2f}; }}")
     a(f"  default_operating_conditions : {c.name};")
-    a(f"  voltage_map (VDD, {c.vdd:.2f});")
-    a("  voltage_map (VSS, 0.0);")
-    for gk, name in TEMPLATES.items():
-        g = grids.GRIDS[gk]
+
+
+def table_templates(w, templates, grid_of):
+    """The delay and power table templates: templates {grid key: name}, grid_of {grid key: grid}."""
+    a = w.a
+    for gk, name in templates.items():
+        g = grid_of[gk]
         i1 = ", ".join(f4(x * 1e9) for x in g["tr"])
         i2 = ", ".join(f4(x * 1e12) for x in g["c"])
         a(f"  lu_table_template ({name}_delay) {{")
@@ -428,15 +402,20 @@ def header(w, cells):
         a("    variable_1 : input_transition_time; variable_2 : total_output_net_capacitance;")
         a(f'    index_1 ("{i1}"); index_2 ("{i2}");')
         a("  }")
+
+
+def enable_templates(w, prefix):
+    """The templates of the tri-state OE arcs (grids.ENABLE): <prefix>_enable_delay, <prefix>_oe_delay."""
+    a = w.a
     gE = grids.ENABLE
-    a("  lu_table_template (umb_enable_delay) {")
+    a(f"  lu_table_template ({prefix}_enable_delay) {{")
     a("    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;")
     a('    index_1 ("' + ", ".join(f4(x * 1e9) for x in gE["tr"]) + '"); index_2 ("'
       + ", ".join(f4(x * 1e12) for x in gE["c"]) + '");')
     a("  }")
-    a("  lu_table_template (umb_oe_delay) {")
+    a(f"  lu_table_template ({prefix}_oe_delay) {{")
     a("    variable_1 : input_net_transition;")
-    a('    index_1 ("' + ", ".join(f4(x * 1e9) for x in grids.ENABLE["tr"]) + '");')
+    a('    index_1 ("' + ", ".join(f4(x * 1e9) for x in gE["tr"]) + '");')
     a("  }")
 
 
@@ -448,8 +427,12 @@ def write(corner, cells, out_dir=LIBDIR):
     for cell in sorted(cells):
         cell_text(w, cell)
     w.a("}")
-    os.makedirs(out_dir, exist_ok=True)
-    path = lib_path(c, out_dir)
+    return write_text(w, lib_path(c, out_dir))
+
+
+def write_text(w, path):
+    """Write the writer's lines to path atomically -> path."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     tmp = path + ".tmp"
     with open(tmp, "w") as f:
         f.write("\n".join(w.L) + "\n")

@@ -3,16 +3,19 @@ characterization (build/char/<corner>/<cell>.json, benches.hv):
 lib/umbrellapad_hv__<corner>.lib (e.g. umbrellapad_hv__tt_025C_1v80_3v30.lib).
 
 Every 3.3 V slice: the level-shifted drivers (A on VCCD -> PAD on VDDIO), the
-level-shifting receiver (PAD on VDDIO -> Y on VCCD), and the supply, spacer and
-corner slices (area, power pins, no devices).  Four pg_pins with their
+level-shifting receiver (PAD on VDDIO -> Y on VCCD), the clamps (as the 1.8 V
+clamps: leakage at VDDIO, PAD's capacitance; no timing), and the supply,
+spacer and corner slices (area, power pins, no devices).  Four pg_pins with their
 voltage_map: VCCD (core), VDDIO (I/O), VSSIO (the one p-substrate: every
 device's ground), VSSD (core ground, carried across).  Each signal pin names
 the supply of its own swing (related_power_pin), so a tool reads A and Y at
 VCCD levels and PAD at VDDIO levels.
 
+The tri-state driver adds OE (on VCCD), three_state "!OE" on PAD and the
+three_state_enable / three_state_disable arcs of benches.tristate.
 Grids (benches.hv.GRIDS): drivers input transition 0.05 / 0.3 / 1.5 ns x PAD
 load 0.005 ... 25 pF (the pad drivers' grid); receiver PAD transition 0.05 /
-0.2 / 0.5 ns x Y load 0.001 ... 0.3 pF.  Units: ns, pF, V, mA, pJ, nW.  Delay
+0.2 / 1 / 4 ns x Y load 0.001 ... 0.3 pF.  Units: ns, pF, V, mA, pJ, nW.  Delay
 thresholds 50 % of each pin's own swing, transitions 10 / 90 %.
 Internal power: the edge's energy from the supplies that power the cell's
 devices (drivers: VCCD and VDDIO; receiver: VCCD), less C * V^2 of the
@@ -23,7 +26,8 @@ from .. import ROOT
 from .. import corners as C
 from .. import slices
 from .engine import load
-from .liberty import LIBDIR, LibertyError, Writer, f4, area_um2, _grid_rows
+from .liberty import (LIBDIR, LibertyError, Writer, f4, area_um2, _grid_rows, input_pin, output_pin,
+                      combinational_arc, tristate_arcs, library_head, table_templates, enable_templates, write_text)
 
 SUPPLY_PINS = (("VCCD", "primary_power"), ("VDDIO", "primary_power"),
                ("VSSIO", "primary_ground"), ("VSSD", "primary_ground"))
@@ -31,7 +35,9 @@ TEMPLATES = {"tapered": "umb_hv_pad", "receiver": "umb_hv_core"}
 
 
 def cells():
-    return slices.hv_names()
+    """Every 3.3 V slice and 3.3 V pad cell (umbrellapad.iocells.hv_names)."""
+    from .. import iocells
+    return slices.hv_names() + iocells.hv_names()
 
 
 def lib_name(corner):
@@ -74,7 +80,20 @@ def pg_pins(w):
         w.a(f"    pg_pin ({net}) {{ voltage_name : {net}; pg_type : {kind}; }}")
 
 
-def timing_cell(w, cell, b):
+def _at(cs, vals, c):
+    """vals over the grid loads cs, at load c: piecewise linear (past the last point on
+    its last segment, as umbrellapad.char.ioliberty does)."""
+    from .ioliberty import _interp_c
+    return _interp_c(cs, vals, c)
+
+
+def timing_cell(w, cell, b, cx=0.0, pad_c=0.0, pad_leak=(0.0, 0.0)):
+    """The timing of 3.3 V slice `cell` (b: its results).  For a pad cell built on it:
+    cx (F) is what the pad cell adds on a driver's PAD (its tables are the driver's
+    at each load C + cx, internal energy likewise, less C V^2 of the external load);
+    pad_c (F) what it adds to a receiver's PAD pin capacitance; pad_leak (A, A) the
+    current its pad clamps draw from PAD at the input low and high (PAD follows the
+    input through a driver and is the receiver's input), on VDDIO."""
     from .benches import hv
     c = w.c
     sz = slices.load(cell)[2]
@@ -91,6 +110,8 @@ def timing_cell(w, cell, b):
     dc = res["dc"]
     leak = {tag: {s: dc[f"leak_{s.lower()}_{tag}"] * volts(c, s) * 1e9 for s in ("VCCD", "VDDIO")}
             for tag in ("lo", "hi")}
+    for tag, lk in (("lo", pad_leak[0]), ("hi", pad_leak[1])):
+        leak[tag]["VDDIO"] += lk * c.vddio * 1e9
     tot = {tag: sum(v.values()) for tag, v in leak.items()}
     w.a(f"    cell_leakage_power : {f4((tot['lo'] + tot['hi']) / 2, where)};")
     for tag, when in (("lo", f"!{ip}"), ("hi", ip)):
@@ -98,32 +119,28 @@ def timing_cell(w, cell, b):
             w.a(f'    leakage_power () {{ when : "{when}"; value : {f4(leak[tag][s], where)}; '
                 f"related_pg_pin : {s}; }}")
     pg_pins(w)
-    w.a(f"    pin ({ip}) {{")
-    w.a("      direction : input;")
-    if ip == "PAD":
-        w.a("      is_pad : true;")
-    w.a(f"      capacitance : {f4(cin, where + ' input capacitance')};")
-    w.a(f"      max_transition : {f4(max(g['tr']) * 1e9)};")
-    w.a(f"      related_power_pin : {in_sup}; related_ground_pin : VSSIO;")
-    w.a("    }")
+    input_pin(w, ip, f4(cin + (pad_c * 1e12 if ip == 'PAD' else 0.0), where + ' input capacitance'),
+              f4(max(g['tr']) * 1e9), in_sup, "VSSIO")
+    tri = sz.kind == "tristate"
+    if tri:
+        from . import grids
+        from .benches.tristate import enable_tables
+        en = sz.pins["en"]
+        input_pin(w, en, f4(abs(b['tristate']['q_oe']) / vin * 1e12, where + ' OE capacitance'),
+                  f4(max(grids.ENABLE['tr']) * 1e9), "VCCD", "VSSIO")
     tabs = {q: _grid_rows(res, g, q, cell, c.name) for q in ("tplh", "tphl", "trise", "tfall")}
+    if cx:
+        tabs = {q: [[_at(g["c"], row, cl + cx) for cl in g["c"]] for row in t] for q, t in tabs.items()}
     slews = [v for q in ("trise", "tfall") for r in tabs[q] for v in r]
-    w.a(f"    pin ({op}) {{")
-    w.a("      direction : output;")
-    if op == "PAD":
-        w.a("      is_pad : true;")
-    w.a(f'      function : "{ip}";')
-    w.a(f"      max_capacitance : {f4(max(g['c']) * 1e12)};")
-    w.a(f"      max_transition : {f4(max(slews) * 1e9)};")
-    w.a(f"      related_power_pin : {out_sup}; related_ground_pin : VSSIO;")
-    w.a("      timing () {")
-    w.a(f'        related_pin : "{ip}";')
-    w.a("        timing_sense : positive_unate;")
-    w.a("        timing_type : combinational;")
-    for grp, q in (("cell_rise", "tplh"), ("rise_transition", "trise"), ("cell_fall", "tphl"),
-                   ("fall_transition", "tfall")):
-        w.table(grp, f"{t}_delay", tabs[q], 1e9, f"{where} {grp}")
-    w.a("      }")
+    if tri:
+        et = enable_tables(b["enable"])
+        slews += [v for s in ("r", "f") for r in et[("slew", s)] for v in r]
+    output_pin(w, op, ip, en if tri else None, max(g['c']), max(slews), out_sup, "VSSIO")
+    combinational_arc(w, ip, tabs, f"{t}_delay", where)
+    if tri:
+        # OE -> PAD arcs (benches.tristate: enable on the OE transition x load grid,
+        # disable by the OE transition only)
+        tristate_arcs(w, en, et, where, "umb_hv")
     # internal energy of an edge: the energy from the supplies that power a device of
     # the cell (its hand CDL), less C * V^2 of the output's supply on the rising
     # output edge; one group, related to the output's supply.  A supply that only
@@ -136,25 +153,132 @@ def timing_cell(w, cell, b):
     for grp, e in (("rise_power", "r"), ("fall_power", "f")):
         rows = []
         for i in range(len(g["tr"])):
-            row = []
-            for j, cl in enumerate(g["c"]):
-                mm = res[f"lib{i}_{j}"]
-                en = sum(mm[f"q{s.lower()}_{e}"] * volts(c, s) for s in powered)
-                row.append(en - (cl * vout * vout if e == "r" else 0.0))
-            rows.append(row)
+            ens = [sum(res[f"lib{i}_{j}"][f"q{s.lower()}_{e}"] * volts(c, s) for s in powered)
+                   for j in range(len(g["c"]))]
+            rows.append([(_at(g["c"], ens, cl + cx) if cx else ens[j]) - (cl * vout * vout if e == "r" else 0.0)
+                         for j, cl in enumerate(g["c"])])
         w.table(grp, f"{t}_power", rows, 1e12, f"{where} {grp}")
     w.a("      }")
     w.a("    }")
 
 
+def pad_parts(cell):
+    """(slice, pad clamps, rail clamps) of a 3.3 V pad cell; any other part with
+    devices (not a spacer) has no composition rule: an error naming it."""
+    from .. import iocells
+    from .benches import kind as bkind
+    s = iocells.load_spec(cell)
+    sl = s.get("slice")
+    pad, rail, other = [], [], []
+    for p in s["parts"]:
+        if p == sl or not slices.is_driver(p):
+            continue
+        k = bkind(p)
+        (pad if k == "padclamp" else rail if k == "rcclamp" else other).append(p)
+    if other:
+        raise LibertyError(f"{cell}: no Liberty composition for the parts {', '.join(other)}")
+    if rail and s["kind"] != "supply":
+        raise LibertyError(f"{cell}: a rail clamp ({', '.join(rail)}) in a {s['kind']} cell")
+    if pad and s["kind"] != "signal":
+        raise LibertyError(f"{cell}: a pad clamp ({', '.join(pad)}) in a {s['kind']} cell")
+    return sl, pad, rail
+
+
+def pad_extra(cell, corner):
+    """(slice, C (F), pad clamps): what a 3.3 V pad cell adds on its slice's PAD, as
+    umbrellapad.char.ioliberty composes the 1.8 V pad cells: each pad clamp's C(PAD)
+    (small-signal at VDDIO / 2, its bench at this corner) plus the wiring the pad cell
+    adds (its extracted PAD net less the PAD nets of the slice and the clamps)."""
+    from . import ioliberty as IO
+    c = corner if isinstance(corner, C.Corner) else C.get(corner)
+    sl, clamps, _ = pad_parts(cell)
+    wire = IO.net_c(IO._rc(cell), "PAD") - sum(IO.net_c(IO._rc(p), "PAD") for p in [sl] + clamps)
+    if wire < 0:
+        raise LibertyError(f"{cell}: the pad cell's PAD net holds less capacitance than its parts'")
+    return sl, wire + sum(load(p, c.name)["padclamp"]["c_pad"] for p in clamps), clamps
+
+
+def pad_leak(cell, corner):
+    """(A at PAD low, A at PAD high): the current the pad clamps of a 3.3 V pad cell
+    draw from PAD held at each rail (their bench at this corner)."""
+    c = corner if isinstance(corner, C.Corner) else C.get(corner)
+    _, clamps, _ = pad_parts(cell)
+    return tuple(sum(abs(load(p, c.name)["padclamp"][k]) for p in clamps) for k in ("i_lk0", "i_lkv"))
+
+
+def io_tables(cell, corner):
+    """{'tplh'|'tphl'|'trise'|'tfall': rows over the slice's grid, 'cx': F, 'slice', 'grid'}
+    of a 3.3 V output pad cell: the slice's tables at each load C + cx (as its Liberty)."""
+    from .benches import hv
+    c = corner if isinstance(corner, C.Corner) else C.get(corner)
+    sl, cx, _ = pad_extra(cell, c)
+    res = load(sl, c.name)["hv_timing"]
+    g = hv.grid_of(sl)
+    tabs = {q: [[_at(g["c"], row, cl + cx) for cl in g["c"]] for row in _grid_rows(res, g, q, sl, c.name)]
+            for q in ("tplh", "tphl", "trise", "tfall")}
+    return dict(tabs, cx=cx, slice=sl, grid=g)
+
+
+def io_cell_text(w, cell):
+    """A 3.3 V pad cell (umbrellapad.iocells.hv_specs), composed from its parts as
+    umbrellapad.char.ioliberty composes the 1.8 V ones: a signal pad the slice's timing
+    with what the pad cell adds on PAD (the pad clamps' C(PAD) and the wiring:
+    pad_extra) and the pad clamps' leakage on VDDIO; a supply pad its rail clamps'
+    leakage from VDDIO; the spacers nothing.  A part of another kind: an error."""
+    from .. import iocells
+    s = iocells.load_spec(cell)
+    where = f"{cell} at {w.c.name}"
+    sl, _, rail = pad_parts(cell)
+    w.a(f"  cell ({cell}) {{")
+    w.a("    pad_cell : true;")
+    w.a(f"    area : {f4(area_um2(cell))};")
+    if s["kind"] == "signal":
+        sl, extra, _ = pad_extra(cell, w.c)
+        from .benches import hv
+        rx = hv.is_receiver(sl)
+        timing_cell(w, sl, load(sl, w.c.name), cx=0.0 if rx else extra, pad_c=extra if rx else 0.0,
+                    pad_leak=pad_leak(cell, w.c))
+    else:
+        # a supply pad: its rail clamps' DC current from VDDIO at the corner's VDDIO
+        w.a("    dont_touch : true;")
+        lk = sum(load(p, w.c.name)["clamp"]["leak"] for p in rail) * w.c.vddio * 1e9
+        w.a(f"    cell_leakage_power : {f4(lk, where + ' leakage') if rail else 0};")
+        if rail:
+            w.a(f"    leakage_power () {{ value : {f4(lk, where + ' leakage')}; related_pg_pin : VDDIO; }}")
+        pg_pins(w)
+    w.a("  }")
+
+
 def cell_text(w, cell):
+    from .. import iocells
+    if iocells.is_io(cell):
+        return io_cell_text(w, cell)
     from .benches import kind as bkind
     k = bkind(cell)
     w.a(f"  cell ({cell}) {{")
     w.a("    pad_cell : true;")
     w.a(f"    area : {f4(area_um2(cell))};")
-    if k in ("hv_tapered", "hv_receiver"):
+    if k in ("hv_tapered", "hv_tristate", "hv_receiver"):
         timing_cell(w, cell, load(cell, w.c.name))
+    elif k == "padclamp":
+        # pad clamp: leakage the current PAD draws held at each rail, times VDDIO;
+        # PAD's small-signal capacitance at VDDIO / 2 (benches.clamp)
+        b = load(cell, w.c.name)["padclamp"]
+        where = f"{cell} at {w.c.name}"
+        lk = (abs(b["i_lk0"]) + abs(b["i_lkv"])) / 2 * w.c.vddio * 1e9
+        w.a(f"    cell_leakage_power : {f4(lk, where + ' leakage')};")
+        pg_pins(w)
+        w.a("    pin (PAD) {")
+        w.a("      direction : input;")         # as the 1.8 V pad clamps
+        w.a("      is_pad : true;")
+        w.a(f"      capacitance : {f4(b['c_pad'] * 1e12, where + ' pad capacitance')};")
+        w.a("      related_power_pin : VDDIO; related_ground_pin : VSSIO;")
+        w.a("    }")
+    elif k == "rcclamp":
+        # rail clamp: its DC current from VDDIO at the corner's VDDIO
+        b = load(cell, w.c.name)["clamp"]
+        w.a(f"    cell_leakage_power : {f4(b['leak'] * w.c.vddio * 1e9, cell + ' leakage')};")
+        pg_pins(w)
     elif k == "hv_frame":
         # supply, spacer and corner slices: no devices (their net check proves it)
         w.a("    dont_touch : true;")
@@ -176,37 +300,12 @@ def header(w):
     a("   Delays from the input at 50 % of its supply to the output at 50 % of its supply; transitions 10-90 %.")
     a("   Internal power: the edge's energy from the supplies that power the cell's devices, less C*V^2 of")
     a("   the output's supply on the rising output edge, related to the output's supply. */")
-    a(f"library ({lib_name(c)}) {{")
-    for k, v in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
-                 ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),
-                 ("leakage_power_unit", '"1nW"'), ("capacitive_load_unit", None),
-                 ("nom_process", "1.0"), ("nom_temperature", f"{c.temp:.1f}"), ("nom_voltage", f"{c.vdd:.2f}"),
-                 ("default_cell_leakage_power", "0"), ("default_fanout_load", "1"),
-                 ("default_inout_pin_cap", "0"), ("default_input_pin_cap", "0"),
-                 ("default_output_pin_cap", "0"),
-                 ("default_max_transition", f4(max(max(g["tr"]) for g in hv.GRIDS.values()) * 1e9)),
-                 ("input_threshold_pct_rise", "50"), ("input_threshold_pct_fall", "50"),
-                 ("output_threshold_pct_rise", "50"), ("output_threshold_pct_fall", "50"),
-                 ("slew_lower_threshold_pct_rise", "10"), ("slew_upper_threshold_pct_rise", "90"),
-                 ("slew_lower_threshold_pct_fall", "10"), ("slew_upper_threshold_pct_fall", "90"),
-                 ("slew_derate_from_library", "1"), ("in_place_swap_mode", "match_footprint")):
-        a(f"  {k} (1, pf);" if v is None else f"  {k} : {v};")
-    a(f"  operating_conditions ({c.name}) {{ process : 1.0; temperature : {c.temp:g}; voltage : {c.vdd:.2f}; }}")
-    a(f"  default_operating_conditions : {c.name};")
+    library_head(w, lib_name(c), max(max(g["tr"]) for g in hv.GRIDS.values()))
     for net, _ in SUPPLY_PINS:
         a(f"  voltage_map ({net}, {volts(c, net):.2f});")
-    for gk, name in TEMPLATES.items():
-        g = hv.GRIDS[gk]
-        i1 = ", ".join(f4(x * 1e9) for x in g["tr"])
-        i2 = ", ".join(f4(x * 1e12) for x in g["c"])
-        a(f"  lu_table_template ({name}_delay) {{")
-        a("    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;")
-        a(f'    index_1 ("{i1}"); index_2 ("{i2}");')
-        a("  }")
-        a(f"  power_lut_template ({name}_power) {{")
-        a("    variable_1 : input_transition_time; variable_2 : total_output_net_capacitance;")
-        a(f'    index_1 ("{i1}"); index_2 ("{i2}");')
-        a("  }")
+    table_templates(w, TEMPLATES, hv.GRIDS)
+    # the tri-state driver's OE -> PAD arcs (benches.tristate, grids.ENABLE)
+    enable_templates(w, "umb_hv")
 
 
 def write(corner, cell_list=None, out_dir=LIBDIR):
@@ -219,13 +318,7 @@ def write(corner, cell_list=None, out_dir=LIBDIR):
     for cell in sorted(cell_list or cells()):
         cell_text(w, cell)
     w.a("}")
-    os.makedirs(out_dir, exist_ok=True)
-    path = lib_path(c, out_dir)
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write("\n".join(w.L) + "\n")
-    os.replace(tmp, path)
-    return path
+    return write_text(w, lib_path(c, out_dir))
 
 
 def main():

@@ -5,7 +5,8 @@
                    10, 100 and 1000 minimum inverters, receivers 10 and 100);
   tri-state      : + enabled drives both levels, disabled floats, no shoot-through;
   receivers      : + thresholds, hysteresis, pulls (benches.receiver.verdict);
-  clamps         : off under the slow ramp, on under the fast ramp / beyond the rails;
+  clamps         : off under the slow ramp, on under the fast ramp / beyond the rails
+                   (the 3.3 V clamps the same, at the corner's VDDIO);
   3.3 V slices   : the output follows at the proof loads (drivers 5 / 10 / 25 pF,
                    receiver 10 / 100 / 1000 core inverters); the receiver's
                    thresholds (benches.hv.verdict).
@@ -23,7 +24,7 @@ def verdict(cell, corner):
     if k in ("frame", "hv_frame"):
         return True, [], "no devices"
     b = load(cell, corner.name)
-    if k in ("hv_tapered", "hv_receiver"):
+    if k in ("hv_tapered", "hv_tristate", "hv_receiver"):
         from .benches import hv
         return hv.verdict(cell, corner, b)
     bad, said = [], []

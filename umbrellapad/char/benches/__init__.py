@@ -8,7 +8,9 @@
   padclamp                    : padclamp (leakage, DC clamp, ramps, pad capacitance)
   sres                        : padclamp + timing (PAD -> PADI arcs)
   3.3 V drivers (hv)          : hv_timing (proof loads 5 / 10 / 25 pF and the pad grid)
+  3.3 V tri-state (hv)        : hv_timing (OE = 1) + tristate and enable at the 3.3 V levels
   3.3 V receiver (hv)         : hv_timing (10 / 100 / 1000 core inverters, core grid) + hv_receiver
+  3.3 V clamps (hv)           : clamp / padclamp as above, at the corner's VDDIO
 Slices without devices (VDD, VSS, spacers, corners, 3.3 V supply slices) have no bench.
 A 3.3 V slice runs at the 3.3 V corners only, a 1.8 V slice at the 1.8 V ones
 (corners.for_cell)."""
@@ -28,14 +30,16 @@ def kind(cell):
     if slices.is_hv(cell):
         if not slices.is_driver(cell):
             return "hv_frame"
-        return "hv_receiver" if slices.sized_kind(cell) == "receiver" else "hv_tapered"
+        if slices.sized_kind(cell) in ("rcclamp", "padclamp"):
+            return slices.sized_kind(cell)         # the clamp benches at the corner's VDDIO
+        return {"receiver": "hv_receiver", "tristate": "hv_tristate"}.get(slices.sized_kind(cell), "hv_tapered")
     return slices.sized_kind(cell) if slices.is_driver(cell) else "frame"
 
 
 PLAN = {"tapered": ("timing", "dcout"), "tristate": ("timing", "tristate", "enable", "dcout"),
         "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
         "sres": ("padclamp", "timing"), "frame": (),
-        "hv_tapered": ("hv_timing",), "hv_receiver": ("hv_timing", "hv_receiver"), "hv_frame": ()}
+        "hv_tapered": ("hv_timing",), "hv_tristate": ("hv_timing", "tristate", "enable"), "hv_receiver": ("hv_timing", "hv_receiver"), "hv_frame": ()}
 
 
 def names_for(cell):

@@ -14,6 +14,8 @@ PAD through RSRC from a source, rails at the corner's VDD:
   fast ramp : the source steps 0 -> VDD + 1.5 V in FAST, holds, then to -1.5 V:
               PAD extremes and the clamp's peak currents (turns on);
   pad C     : PAD's small-signal capacitance at VDD/2 (charge of a 10 mV step);
+  I-V       : (3.3 V pad clamps) the DC current into PAD at IV_BELOW and at
+              VDDIO + IV_ABOVE;
   sres      : the resistance (PAD at 1.0 V, PADI at 0.9 V), at the kit's
               typical resistors and at its low / high resistor sets, and PADI's
               undershoot behind the resistor beside PAD's.
@@ -22,7 +24,7 @@ Models: the kit's combined library with its diode and resistor models
 only these ramps and levels are tested."""
 from ... import slices
 from ..engine import rc_netlist, pins_of
-from ..measure import Ctx, peak, value_at, integ
+from ..measure import Ctx, peak, value_at, integ, cross
 from . import register
 from .timing import OPTIONS
 
@@ -37,6 +39,9 @@ RSRC = 50.0
 SHEET = 48.2                   # res_generic_po, ohm/square (kit model / Magic tech)
 ON_DC = 100e-6                 # a clamped side conducts at least this 1 V beyond its rail
 ON_FAST = 1e-3                 # and at least this on the fast step through RSRC
+IV_BELOW = (-1.0, -0.8, -0.6, -0.4)             # PAD levels of the 3.3 V I-V (V)
+IV_ABOVE = (0.4, 0.6, 0.8, 1.0)                 # and above VDDIO by (V)
+HV_FAST_STOP = 1e-6            # 3.3 V rail clamp: the fast window holds the whole on-time
 OFF = 1e-6                     # leakage and the slow-ramp current stay below this
 
 
@@ -44,14 +49,37 @@ def kind(cell):
     return slices.load(cell)[2].kind
 
 
-def rail_clamp(sess, cell, corner):
+def rails(cell, corner):
+    """(V, pin map, extra lines) of a clamp bench.  A 1.8 V clamp sits between
+    VDD and VSS at the corner's VDD.  A 3.3 V clamp sits between its region's
+    rails (VDDIO / VSSIO) at the corner's VDDIO: they take the bench's clamped
+    supply (vddc) and ground; VCCD is held at the corner's core voltage and VSSD
+    at ground (they only pass through the slice)."""
+    sz = slices.load(cell)[2]
+    if not slices.is_hv(cell):
+        return corner.vdd, {"VDD": "vddc", "VSS": "0"}, []
+    if corner.vddio is None:
+        raise ValueError(f"{cell}: a 3.3 V slice at the 1.8 V corner {corner.name}")
+    pm = {sz.pins["vdd"]: "vddc", sz.pins["vss"]: "0"}
+    extra = []
+    for s in sz.supplies:
+        if s not in pm:
+            pm[s] = "0" if s.startswith("VSS") else "vccd"
+    if "vccd" in pm.values():
+        extra.append(f"VCC vccd 0 {corner.vdd}")
+    return corner.vddio, pm, extra
+
+
+def rail_clamp(sess, cell, corner, ton=True):
+    """ton: measure a 3.3 V clamp's on-time after the fast ramp (an error if its gate never falls)."""
     from ... import corners as C
-    V = corner.vdd
+    V, pm, extra = rails(cell, corner)
     net = rc_netlist(cell)
     pins = pins_of(net, cell)
-    sess.load("\n".join([f"* rail clamp bench {cell} {corner.name}"] + C.model_lines(corner) + [
-        OPTIONS, f".include {net}", "VS src 0 PWL(0 0 1 0)", "RS src vdd 1", "VM vdd vddc 0",
-        "X1 " + " ".join({"VDD": "vddc", "VSS": "0"}[p] for p in pins) + f" {cell}", ".end"]),
+    models = C.model_lines(corner, "hv") if slices.is_hv(cell) else C.model_lines(corner)
+    sess.load("\n".join([f"* rail clamp bench {cell} {corner.name}"] + models + [
+        OPTIONS, f".include {net}", "VS src 0 PWL(0 0 1 0)", "RS src vdd 1", "VM vdd vddc 0"] + extra + [
+        "X1 " + " ".join(pm[p] for p in pins) + f" {cell}", ".end"]),
         f"{cell} clamp {corner.name}")
     ctx = Ctx(cell, corner.name, "clamp")
     m = {"vdd": V}
@@ -60,13 +88,18 @@ def rail_clamp(sess, cell, corner):
         sess.op("leak")
         m["leak"] = ctx.finite("leak", float(sess.vec("vm#branch")[0]))
         sess.clear()
-        for tag, tr, stop in (("slow", SLOW, SLOW * 1.2), ("fast", FAST, 60e-9)):
+        for tag, tr, stop in (("slow", SLOW, SLOW * 1.2), ("fast", FAST, HV_FAST_STOP if slices.is_hv(cell) else 60e-9)):
             sess.cmd(f"alter @vs[pwl] = [ 0 0 1e-9 0 {1e-9 + tr:.9g} {V} {stop:.9g} {V} ]")
             sess.tran(stop / 1000, stop, stop / 200, tag)
             t, i, g = sess.vec("time"), sess.vec("vm#branch"), sess.vec("v(x1.g)")
             sess.clear()
             m[f"{tag}_ipk"] = peak(ctx, f"{tag}_ipk", t, i, 0, stop)
             m[f"{tag}_gmax"] = peak(ctx, f"{tag}_gmax", t, g, 0, stop)
+            if tag == "fast" and slices.is_hv(cell) and ton:
+                # how long the fast ramp holds the clamp on: the clamp gate above
+                # V / 2 from its rise to its fall (reported; no ESD rating is claimed)
+                up = cross(ctx, "fast_ton", t, g, V / 2, "rise", 0)
+                m["fast_ton"] = cross(ctx, "fast_ton", t, g, V / 2, "fall", up) - up
         return m
     finally:
         sess.unload()
@@ -94,14 +127,15 @@ def _rail_verdict_(m):
 
 def pad_bench(sess, cell, corner, res="nom", full=True):
     from ... import corners as C
-    V = corner.vdd
+    V, pm, extra = rails(cell, corner)
     net = rc_netlist(cell)
     pins = pins_of(net, cell)
     sres = kind(cell) == "sres"
-    c1 = {"PAD": "pad", "PADI": "padi", "VDD": "vddc", "VSS": "0"}
-    L = [f"* pad clamp bench {cell} {corner.name} res {res}"] + C.model_lines(corner, "pad", res) + [
+    c1 = dict(pm, PAD="pad", PADI="padi")
+    models = C.model_lines(corner, "hvpad") if slices.is_hv(cell) else C.model_lines(corner, "pad", res)
+    L = [f"* pad clamp bench {cell} {corner.name} res {res}"] + models + [
         PAD_OPTIONS, f".include {net}", f"VDD vdd 0 {V}", "VM vdd vddc 0", "VP src 0 PWL(0 0 1 0)",
-        "RS src pad 1e-3", "X1 " + " ".join(c1[p] for p in pins) + f" {cell}"]
+        "RS src pad 1e-3"] + extra + ["X1 " + " ".join(c1[p] for p in pins) + f" {cell}"]
     if sres:
         c2 = {"PAD": "rpa", "PADI": "rpb", "VDD": "vdd", "VSS": "0"}
         L += ["X2 " + " ".join(c2[p] for p in pins) + f" {cell}", "VRA rpa 0 1.0", "VRB rpb 0 0.9"]
@@ -118,6 +152,15 @@ def pad_bench(sess, cell, corner, res="nom", full=True):
             sess.clear()
         if not full:
             return m
+        if slices.is_hv(cell):
+            # the 3.3 V pad clamps' I-V beyond each rail (DC, PAD forced through 1 mohm)
+            iv = []
+            for v in IV_BELOW + tuple(V + d for d in IV_ABOVE):
+                sess.cmd(f"alter @vp[pwl] = [ 0 {v:.6g} 1 {v:.6g} ]")
+                sess.op(f"iv {v:.3g}")
+                iv.append([round(v, 6), ctx.finite(f"iv at {v:.3g} V", -float(sess.vec("vp#branch")[0]))])
+                sess.clear()
+            m["iv"] = iv
         # PAD capacitance at VDD/2: charge into PAD for a 10 mV step (ideal source)
         h, dv, ts = V / 2, 0.01, 1e-9
         sess.cmd(f"alter @vp[pwl] = [ 0 {h} {ts} {h} {ts + 1e-12:.9g} {h + dv} {ts + 2e-9:.9g} {h + dv} ]")
@@ -231,8 +274,59 @@ class PadClamp:
         return m
 
 
-def report(cells, corners=None):
-    """reports/clamp.md from the characterization's results."""
+def hv_report_lines(cells):
+    """The 3.3 V clamps' section of reports/clamp.md (every 3.3 V corner, rails at VDDIO)."""
+    from ... import corners as C
+    from ..engine import load
+    L = ["", "## 3.3 V clamps (thick oxide, io region: VDDIO / VSSIO)", "",
+         "The same benches at every 3.3 V corner with the rails at the corner's VDDIO (VCCD at its core voltage, "
+         "VSSD at ground); models: the kit's g5v0d10v5 fets and, for the diode clamp, its 11 V diodes "
+         "(diode_pw2nd_11v0 / diode_pd2nw_11v0: what the kit reads under hvi).  Rail clamp: VDDIO 0 -> VDDIO in "
+         f"{SLOW * 1e6:g} us (a normal power-up) and in {FAST * 1e9:g} ns through 1 ohm (an ESD-like edge); on-time: "
+         "the clamp gate above VDDIO / 2 after the fast ramp.  No ESD rating is claimed.", ""]
+    rail = [c for c in cells if kind(c) == "rcclamp"]
+    if rail:
+        L += ["| cell | corner | slow: peak I (uA) | slow: clamp gate max (V) | fast: peak I (mA) | "
+              "fast: clamp gate max (V) | fast: on-time (ns) | leakage at VDDIO (nA) | verdict |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for c in rail:
+            for k in C.HV:
+                m = load(c, k.name)["clamp"]
+                ok, why = rail_verdict(m)
+                L.append(f"| {c} | {k.name} | {m['slow_ipk'] * 1e6:.2f} | {m['slow_gmax']:.3f} | "
+                         f"{m['fast_ipk'] * 1e3:.2f} | {m['fast_gmax']:.3f} | {m['fast_ton'] * 1e9:.2f} | "
+                         f"{m['leak'] * 1e9:.2f} | {'off slow / on fast' if ok else '; '.join(why)} |")
+    pads = [c for c in cells if kind(c) == "padclamp"]
+    if pads:
+        L += ["", "| cell | corner | leak 0 V (nA) | leak VDDIO (nA) | I at -1 V (mA) | I at VDDIO + 1 V (mA) | "
+              "slow peak (nA) | fast: PAD max (V) | fast: PAD min (V) | fast: I max / min (mA) | C(PAD) (fF) | "
+              "verdict |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c in pads:
+            for k in C.HV:
+                m = load(c, k.name)["padclamp"]
+                ok, why = pad_verdict(c, m)
+                L.append(f"| {c} | {k.name} | {m['i_lk0'] * 1e9:.3f} | {m['i_lkv'] * 1e9:.3f} | "
+                         f"{m['i_dcn'] * 1e3:.3f} | {m['i_dcp'] * 1e3:.3f} | "
+                         f"{max(abs(m['slow_iin']), abs(m['slow_iout'])) * 1e9:.2f} | {m['fast_vmax']:.3f} | "
+                         f"{m['fast_vmin']:.3f} | {m['fast_iin'] * 1e3:.2f} / {m['fast_iout'] * 1e3:.2f} | "
+                         f"{m['c_pad'] * 1e15:.1f} | {'ok' if ok else '; '.join(why)} |")
+    if pads:
+        lv = ", ".join(f"{v:g} V" for v in IV_BELOW)
+        hv_ = ", ".join(f"VDDIO + {d:g} V" for d in IV_ABOVE)
+        L += ["", f"I-V (DC current into PAD, mA) at PAD = {lv} and {hv_}:", "",
+              "| cell | corner | " + " | ".join(f"{v:g} V" for v in IV_BELOW) + " | "
+              + " | ".join(f"+{d:g} V" for d in IV_ABOVE) + " |",
+              "|---|---|" + "---|" * (len(IV_BELOW) + len(IV_ABOVE))]
+        for c in pads:
+            for k in C.HV:
+                m = load(c, k.name)["padclamp"]
+                L.append(f"| {c} | {k.name} | " + " | ".join(f"{i * 1e3:.4g}" for _, i in m["iv"]) + " |")
+    return L
+
+
+def report(cells, corners=None, hv=()):
+    """reports/clamp.md from the characterization's results (hv: the 3.3 V clamps,
+    in their own section at the 3.3 V corners)."""
     import os
     from ... import ROOT
     from ... import corners as C
@@ -280,6 +374,8 @@ def report(cells, corners=None):
                          f"{max(abs(m['slow_iin']), abs(m['slow_iout'])) * 1e9:.2f} | {m['fast_vmax']:.3f} | "
                          f"{m['fast_vmin']:.3f} | {m['fast_iin'] * 1e3:.2f} / {m['fast_iout'] * 1e3:.2f} | "
                          f"{m['c_pad'] * 1e15:.1f} | {rs} | {'ok' if ok else '; '.join(why)} |")
+    if hv:
+        L += hv_report_lines(hv)
     p = os.path.join(ROOT, "reports", "clamp.md")
     with open(p + ".tmp", "w") as f:
         f.write("\n".join(L) + "\n")

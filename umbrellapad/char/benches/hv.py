@@ -6,15 +6,15 @@ four fets the slices use (thick-oxide and core), loaded in about half a second.
 
 hv_timing (one circuit per cell in the corner's session), the Liberty grid first
 (GRIDS), then the proof vectors (100 ps input):
-  driver    A (0 -> VCCD) -> PAD (0 -> VDDIO).  Grid: the pad drivers' (input
+  driver    A (0 -> VCCD) -> PAD (0 -> VDDIO); a tri-state driver with OE tied
+            to VCCD (its enable arcs: benches.tristate).  Grid: the pad drivers' (input
             transition 0.05 / 0.3 / 1.5 ns, PAD load 0.005 ... 25 pF); proof:
             PAD loaded by 5, 10 and 25 pF (PROOF_PF).
   receiver  PAD (0 -> VDDIO) -> Y (0 -> VCCD).  Grid: PAD transition 0.05 /
-            0.2 / 0.5 ns, Y load 0.001 ... 0.3 pF; proof: Y behind 10, 100 and
+            0.2 / 1 / 4 ns, Y load 0.001 ... 0.3 pF; proof: Y behind 10, 100 and
             1000 minimum core inverters (INV1 of the 1.8 V vocabulary on VCCD:
             one real inverter plus a current-controlled source drawing N-1
-            times its input current); then PAD edges of 1 and 4 ns at the
-            lightest load (slow1ns, slow4ns: beyond the grid, see GRIDS).
+            times its input current).
   Every supply is its own source (VCCD, VDDIO, VSSIO, VSSD), so each one's
   current is measured alone.  Delays from the input at half its swing to the
   output at half its own swing; transitions 10-90 % of the output swing.
@@ -25,7 +25,11 @@ hv_timing (one circuit per cell in the corner's session), the Liberty grid first
   an error naming cell, corner and vector.  A measure that fails is an error.
 hv_receiver: thresholds of the level-shifting receiver: PAD swept (DC) up from
   0 to VDDIO and back down in DV steps, the PAD voltage where Y crosses
-  VCCD / 2 each way; hysteresis = their difference."""
+  VCCD / 2 each way; hysteresis = their difference; the pull current (PAD held
+  at 0 V and at VDDIO) and a floating PAD (1 pF, from VDDIO / 2).  Verdict as
+  the 1.8 V receivers' (benches.receiver) with VDDIO for VDD: thresholds inside
+  10-90 % of VDDIO, Schmitt hysteresis >= HYST_MIN_FRAC of VDDIO, pulls
+  PULL_MIN-PULL_MAX and a floating pad at its rail."""
 import math
 
 from ... import slices
@@ -42,8 +46,15 @@ DV = 0.005                             # threshold sweep step (V)
 HYST_MAX_PLAIN = 0.02                  # a receiver without feedback: no hysteresis (V)
 
 
+def slice_of(cell):
+    """The 3.3 V slice whose bench a cell runs: itself, or a 3.3 V pad cell's slice
+    (the pad cell's own R+C netlist in the slice's bench: the Liberty check)."""
+    from ... import iocells
+    return iocells.load_spec(cell)["slice"] if iocells.is_hv(cell) else cell
+
+
 def is_receiver(cell):
-    return slices.load(cell)[2].kind == "receiver"
+    return slices.load(slice_of(cell))[2].kind == "receiver"
 
 
 def swings(cell, corner):
@@ -56,13 +67,11 @@ def grid_kind(cell):
 
 
 # Liberty grids.  Drivers: the pad drivers' grid (input from core logic, loads to
-# 25 pF).  Receiver: core loads; PAD transitions to 0.5 ns only: the receiver
-# switches at 0.67-0.99 V, a quarter of VDDIO, so on a slower PAD edge Y rises
-# before PAD reaches its 50 % point: a negative delay, which the tables do
-# not hold.  The vectors slow1ns / slow4ns measure it (figures row hv_rx_slew).
-RX_SLOW_TR = (1e-9, 4e-9)              # the receiver's PAD edges beyond its grid (slow1ns, slow4ns)
-GRIDS = {"tapered": grids.GRIDS["pad_out"],
-         "receiver": dict(tr=(0.05e-9, 0.2e-9, 0.5e-9), c=grids.GRIDS["core_out"]["c"])}
+# 25 pF).  Receivers: the 1.8 V receivers' grid (PAD transitions 0.05 ... 4 ns,
+# core loads): the input stage on VDDIO switches near VDDIO / 2, so the 50 %
+# delay stays positive on slow PAD edges (the figures row hv_rx_slew reads the
+# lowest delay at every transition of the grid).
+GRIDS = {"tapered": grids.GRIDS["pad_out"], "receiver": grids.GRIDS["core_out"]}
 
 
 def grid_of(cell):
@@ -74,10 +83,7 @@ def vectors(cell):
     rising load, then the proof loads (each window is estimated from the vector
     before it, so the lightest load starts with a short one)."""
     if is_receiver(cell):
-        # + two slow PAD edges beyond the grid, lightest load: how far the 50 % delay
-        # falls below zero there (the figures row hv_rx_slew; not in the Liberty)
         v = [(f"proof{n}", grids.PROOF_TR, n, 0.0) for n in PROOF_N]
-        v += [(f"slow{tr * 1e9:g}ns", tr, 0, grid_of(cell)["c"][0]) for tr in RX_SLOW_TR]
     else:
         v = [(f"proof{c * 1e12:g}pF", grids.PROOF_TR, 0, c) for c in PROOF_PF]
     g = grid_of(cell)
@@ -90,13 +96,17 @@ def circuit(cell, corner, extra=()):
         raise ValueError(f"{cell}: a 3.3 V slice needs a 3.3 V corner, not {corner.name}")
     net = rc_netlist(cell)
     pins = pins_of(net, cell)
-    sz = slices.load(cell)[2]
+    sz = slices.load(slice_of(cell))[2]
     m = {sz.pins["in"]: "a", sz.pins["out"]: "out"}
+    if sz.kind == "tristate":
+        m[sz.pins["en"]] = "vccd"          # enabled: OE tied to the core supply
     m.update({s: s.lower() for s in SUPPLIES})
     missing = [p for p in pins if p not in m]
     if missing:
         raise ValueError(f"{cell}: bench has no node for pin(s) {missing}")
-    return "\n".join([f"* 3.3 V timing bench {cell} {corner.name}"] + C.model_lines(corner, "hv") + [
+    # a 3.3 V pad cell holds its pad clamp's 11 V diodes beside the slice
+    models = "hvpad" if slice_of(cell) != cell else "hv"
+    return "\n".join([f"* 3.3 V timing bench {cell} {corner.name}"] + C.model_lines(corner, models) + [
         grids.options_of(grid_kind(cell)), INV1, f".include {net}",
         "VA a 0 PWL(0 0 1 0)",
         f"VVCCD vccd 0 {corner.vdd}", f"VVDDIO vddio 0 {corner.vddio}", "VVSSIO vssio 0 0", "VVSSD vssd 0 0",
@@ -209,12 +219,32 @@ def run_all(sess, cell, corner, opts, vecs=None):
         sess.unload()
 
 
+def options(cell):
+    """The receiver's options: Schmitt feedback, pull direction (None, up, down)."""
+    sz = slices.load(cell)[2]
+    return dict(schmitt=sz.fb_dev is not None, pull=sz.pull)
+
+
 def thresholds(sess, cell, corner):
     """Input thresholds of a level-shifting receiver: PAD swept by DC steps of
     DV up from 0 to VDDIO and then down (each point starts from the last
-    solution, so a hysteresis shows); the PAD voltage where Y crosses VCCD / 2."""
+    solution, so a hysteresis shows); the PAD voltage where Y crosses VCCD / 2.
+    Then the pull: DC current the slice sources into PAD held at 0 V and sinks
+    from PAD held at VDDIO; and, on a slice with a pull, a second instance whose
+    PAD has only 1 pF (and 1 Tohm), starting at VDDIO / 2: PAD and Y read after
+    FLOAT_T."""
+    from .receiver import FLOAT_T
     vin, vout = swings(cell, corner)
-    sess.load(circuit(cell, corner), f"{cell} hv_receiver {corner.name}")
+    pull = options(cell)["pull"]
+    extra = []
+    if pull:
+        pins = pins_of(rc_netlist(cell), cell)
+        sz = slices.load(cell)[2]
+        m2 = {sz.pins["in"]: "fl", sz.pins["out"]: "yf"}
+        m2.update({s: s.lower() for s in SUPPLIES})
+        extra = ["X2 " + " ".join(m2[p] for p in pins) + f" {cell}", "CF fl 0 1p", "RF fl 0 1e12",
+                 f".ic v(fl)={vin / 2:.6g}"]
+    sess.load(circuit(cell, corner, extra), f"{cell} hv_receiver {corner.name}")
     ctx = Ctx(cell, corner.name, "thresholds")
     m = {"vddio": vin, "vccd": vout}
     try:
@@ -230,6 +260,22 @@ def thresholds(sess, cell, corner):
                 m["y_low"] = value_at(ctx, "y_low", x, y, 0.0)
                 m["y_high"] = value_at(ctx, "y_high", x, y, vin)
         m["hysteresis"] = m["vt_rise"] - m["vt_fall"]
+        ctx = Ctx(cell, corner.name, "pull")
+        # a source's current into its + node is positive: the slice sources current
+        # into PAD held low (the source takes it in) and sinks it from PAD held high
+        for k, lvl, sign in (("i_pad_at_0", 0.0, 1.0), ("i_pad_at_vddio", vin, -1.0)):
+            set_input(sess, [(0, lvl), (1, lvl)])
+            sess.op(k)
+            m[k] = ctx.finite(k, sign * float(sess.vec("va#branch")[0]))
+            sess.clear()
+        if not pull:
+            return m
+        set_input(sess, [(0, 0.0), (1, 0.0)])
+        sess.cmd(f"tran {FLOAT_T / 2000:.9g} {FLOAT_T:.9g} 0 {FLOAT_T / 2000:.9g} uic", "floating")
+        t = sess.vec("time")
+        m["vfloat"] = value_at(ctx, "vfloat", t, sess.vec("v(fl)"), FLOAT_T)
+        m["yfloat"] = value_at(ctx, "yfloat", t, sess.vec("v(yf)"), FLOAT_T)
+        sess.clear()
         return m
     finally:
         sess.unload()
@@ -273,15 +319,36 @@ def verdict(cell, corner, b):
             bad.append(f"{tag}: output does not follow input")
     ref = t[proof_tags(cell)[1]]
     said.append(f"tpLH/tpHL {ref['tplh'] * 1e9:.3f}/{ref['tphl'] * 1e9:.3f} ns at {proof_tags(cell)[1][5:]}")
+    if "tristate" in b:
+        from .tristate import verdict as tverdict
+        ok, why = tverdict(b["tristate"])
+        bad += why
+        if ok:
+            said.append("enable / Z / no shoot-through")
     if is_receiver(cell):
+        from .receiver import HYST_MIN_FRAC, PULL_MIN, PULL_MAX, FLOAT_T
         m = b["hv_receiver"]
+        o = options(cell)
         for q in ("vt_rise", "vt_fall"):
             if not 0.1 * vin < m[q] < 0.9 * vin:
                 bad.append(f"{q} {m[q]:.3f} V outside 10-90 % of VDDIO")
-        if abs(m["hysteresis"]) > HYST_MAX_PLAIN:
-            bad.append(f"hysteresis {m['hysteresis'] * 1e3:.0f} mV in a receiver without feedback")
+        h = m["hysteresis"]
+        if o["schmitt"] and h < HYST_MIN_FRAC * vin:
+            bad.append(f"hysteresis {h * 1e3:.0f} mV below {HYST_MIN_FRAC * vin * 1e3:.0f} mV")
+        if not o["schmitt"] and abs(h) > HYST_MAX_PLAIN:
+            bad.append(f"hysteresis {h * 1e3:.0f} mV in a receiver without feedback")
         if not (m["y_low"] < 0.1 * vout and m["y_high"] > 0.9 * vout):
             bad.append(f"Y {m['y_low']:.3f} / {m['y_high']:.3f} V: not the core swing")
+        if o["pull"]:
+            i = m["i_pad_at_0"] if o["pull"] == "up" else m["i_pad_at_vddio"]
+            rail, yrail = (vin, vout) if o["pull"] == "up" else (0.0, 0.0)
+            if not PULL_MIN <= i <= PULL_MAX:
+                bad.append(f"pull-{o['pull']} current {i * 1e6:.2f} uA outside {PULL_MIN * 1e6:g}-"
+                           f"{PULL_MAX * 1e6:g} uA")
+            if abs(m["vfloat"] - rail) > 0.1 * vin or abs(m["yfloat"] - yrail) > 0.1 * vout:
+                bad.append(f"floating pad at {m['vfloat']:.3f} V, Y {m['yfloat']:.3f} V after "
+                           f"{FLOAT_T * 1e6:g} us (pull-{o['pull']})")
+            said.append(f"pull-{o['pull']} {i * 1e6:.1f} uA")
         said.append(f"thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V")
     return not bad, bad, "; ".join(said)
 

@@ -20,9 +20,14 @@ enable   : the OE -> PAD arcs.
            down to 10 % of its enabled value; transition = its fall from 90 %
            to 10 % of that value.  Indexed by the OE transition only.
            cell_fall / fall_transition: 1 -> Z (the driver had held PAD high);
-           cell_rise / rise_transition: 0 -> Z."""
+           cell_rise / rise_transition: 0 -> Z.
+The 3.3 V tri-state driver (level-shifted A and OE) runs the same benches at
+the 3.3 V corners: A and OE swing VCCD, PAD swings VDDIO (every level, pull
+and threshold of PAD above is then of VDDIO), each supply its own source.
+The disable window doubles (up to MAX_TRIES times) until the driver's current
+has fallen below 1 % of its enabled value: the 3.3 V enable pfet turns off
+as the enable latch's weak pull-up charges its gates."""
 from ... import slices
-from .. import grids
 from ..engine import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at
 from . import register
@@ -30,11 +35,22 @@ from .. import grids
 
 T_EN, T_DIS = 2e-9, 12e-9
 RPULL = 10e3
+MAX_TRIES = 6
 
 
 def _conn(cell):
     sz = slices.load(cell)[2]
-    return {sz.pins["in"]: "a", sz.pins["en"]: "oe", sz.pins["out"]: "pad", "VDD": "vdd", "VSS": "vss"}
+    m = {sz.pins["in"]: "a", sz.pins["en"]: "oe", sz.pins["out"]: "pad"}
+    if slices.is_hv(cell):
+        m.update(VDDIO="vdd", VSSIO="vss", VCCD="vccd", VSSD="vssd")
+    else:
+        m.update(VDD="vdd", VSS="vss")
+    return m
+
+
+def levels(cell, corner):
+    """(input swing of A and OE, PAD swing)."""
+    return (corner.vdd, corner.vddio) if slices.is_hv(cell) else (corner.vdd, corner.vdd)
 
 
 def _pwl(pts):
@@ -46,19 +62,26 @@ def _base(cell, corner, extra):
     net = rc_netlist(cell)
     pins = pins_of(net, cell)
     m = _conn(cell)
-    return "\n".join([f"* tri-state bench {cell} {corner.name}"] + C.model_lines(corner) + [
-        grids.OPTIONS["pad_out"], f".include {net}", f"VDDC vdd 0 {corner.vdd}", "VSSC vss 0 0",
+    if slices.is_hv(cell):
+        # VDDC / VSSC: the output's supply (VDDIO / VSSIO); the core supply apart
+        sup = C.model_lines(corner, "hv") + [grids.OPTIONS["pad_out"], f".include {net}",
+                                             f"VDDC vdd 0 {corner.vddio}", "VSSC vss 0 0",
+                                             f"VCCD vccd 0 {corner.vdd}", "VSSD vssd 0 0"]
+    else:
+        sup = C.model_lines(corner) + [grids.OPTIONS["pad_out"], f".include {net}",
+                                       f"VDDC vdd 0 {corner.vdd}", "VSSC vss 0 0"]
+    return "\n".join([f"* tri-state bench {cell} {corner.name}"] + sup + [
         "VA a 0 PWL(0 0 1 0)", "VOE oe 0 PWL(0 0 1 0)",
         "X1 " + " ".join(m[p] for p in pins) + f" {cell}"] + extra + [".end"])
 
 
 def function(sess, cell, corner):
-    V = corner.vdd
+    Vi, V = levels(cell, corner)
     n = 1e-9
     tr = 0.1e-9
-    a = [(0, 0), (5 * n, 0), (5 * n + tr, V), (15 * n, V), (15 * n + tr, 0), (35 * n, 0), (35 * n + tr, V)]
-    oe = [(0, V), (10 * n, V), (10 * n + tr, 0), (25 * n, 0), (25 * n + tr, V), (30 * n, V), (30 * n + tr, 0),
-          (45 * n, 0), (45 * n + tr, V)]
+    a = [(0, 0), (5 * n, 0), (5 * n + tr, Vi), (15 * n, Vi), (15 * n + tr, 0), (35 * n, 0), (35 * n + tr, Vi)]
+    oe = [(0, Vi), (10 * n, Vi), (10 * n + tr, 0), (25 * n, 0), (25 * n + tr, Vi), (30 * n, Vi), (30 * n + tr, 0),
+          (45 * n, 0), (45 * n + tr, Vi)]
     sess.load(_base(cell, corner, [f"VH half 0 {V / 2}", "CL pad 0 0.2p", f"RP pad half {RPULL:g}"]),
               f"{cell} tristate {corner.name}")
     try:
@@ -113,7 +136,7 @@ def _verdict_(m):
 
 def enable(sess, cell, corner):
     """The OE -> PAD arcs (module docstring)."""
-    V = corner.vdd
+    Vi, V = levels(cell, corner)
     out = {}
     g = grids.ENABLE
     # three_state_enable: pull to the opposite rail, load C
@@ -125,7 +148,7 @@ def enable(sess, cell, corner):
             # the enabled driver's level against the pull (DC): what PAD settles to
             sess.cmd(f"alter @va[pwl] = {_pwl([(0, va), (1, va)])}")
             sess.cmd(f"alter @vpl[dc]={vpl}")
-            sess.cmd(f"alter @voe[pwl] = {_pwl([(0, V), (1, V)])}")
+            sess.cmd(f"alter @voe[pwl] = {_pwl([(0, Vi), (1, Vi)])}")
             sess.op(f"en_{sense}_dc")
             final[sense] = float(sess.vec("v(pad)")[0])
             sess.clear()
@@ -135,12 +158,12 @@ def enable(sess, cell, corner):
                     tag = f"en{i}_{j}_{sense}"
                     ctx = Ctx(cell, corner.name, tag)
                     W = 2e-9 + 2 * tr + c * 2e3
-                    for _ in range(6):
+                    for _ in range(MAX_TRIES):
                         sess.cmd(f"alter @va[pwl] = {_pwl([(0, va), (1, va)])}")
                         sess.cmd(f"alter @vpl[dc]={vpl}")
                         sess.cmd(f"alter cl c={c:.9g}")
                         t1 = T_EN
-                        sess.cmd(f"alter @voe[pwl] = {_pwl([(0, 0), (t1, 0), (t1 + tr / 0.8, V), (t1 + W, V)])}")
+                        sess.cmd(f"alter @voe[pwl] = {_pwl([(0, 0), (t1, 0), (t1 + tr / 0.8, Vi), (t1 + W, Vi)])}")
                         sess.tran((t1 + W) / 1000, t1 + W, W / 25, tag)
                         t, vp, vo = sess.vec("time"), sess.vec("v(pad)"), sess.vec("v(oe)")
                         sess.clear()
@@ -156,7 +179,7 @@ def enable(sess, cell, corner):
                         ctx.fail("settle", f"PAD at {end:.4g} V after a {W * 1e9:.3g} ns window "
                                  f"(driver holds {final[sense]:.4g} V)")
                     edge = "rise" if sense == "r" else "fall"
-                    o50 = cross(ctx, "oe50", t, vo, V / 2, "rise", t1)
+                    o50 = cross(ctx, "oe50", t, vo, Vi / 2, "rise", t1)
                     p50 = cross(ctx, "enable", t, vp, V / 2, edge, t1)
                     lo, hi = (0.1 * V, 0.9 * V) if sense == "r" else (0.9 * V, 0.1 * V)
                     a_ = cross(ctx, "slew", t, vp, lo, edge, t1)
@@ -173,20 +196,24 @@ def enable(sess, cell, corner):
                 ctx = Ctx(cell, corner.name, tag)
                 t2 = T_EN
                 W = 2e-9 + 2 * tr
-                sess.cmd(f"alter @va[pwl] = {_pwl([(0, va), (1, va)])}")
-                sess.cmd(f"alter @voe[pwl] = {_pwl([(0, V), (t2, V), (t2 + tr / 0.8, 0), (t2 + W, 0)])}")
-                sess.tran((t2 + W) / 1000, t2 + W, W / 50, tag)
-                t, vo, ip = sess.vec("time"), sess.vec("v(oe)"), sess.vec("vpr#branch")
-                sess.clear()
-                on = abs(value_at(ctx, "i_on", t, ip, t2))
-                off = abs(value_at(ctx, "i_off", t, ip, t2 + W))
-                if not on > 1e-4:
-                    ctx.fail("i_on", f"enabled driver carries only {on * 1e3:.4g} mA into PAD at VDD/2")
-                if not off < 0.01 * on:
-                    ctx.fail("i_off", f"PAD current {off * 1e3:.4g} mA after {W * 1e9:.3g} ns, "
+                for _ in range(MAX_TRIES):
+                    sess.cmd(f"alter @va[pwl] = {_pwl([(0, va), (1, va)])}")
+                    sess.cmd(f"alter @voe[pwl] = {_pwl([(0, Vi), (t2, Vi), (t2 + tr / 0.8, 0), (t2 + W, 0)])}")
+                    sess.tran((t2 + W) / 1000, t2 + W, W / 50, tag)
+                    t, vo, ip = sess.vec("time"), sess.vec("v(oe)"), sess.vec("vpr#branch")
+                    sess.clear()
+                    on = abs(value_at(ctx, "i_on", t, ip, t2))
+                    off = abs(value_at(ctx, "i_off", t, ip, t2 + W))
+                    if not on > 1e-4:
+                        ctx.fail("i_on", f"enabled driver carries only {on * 1e3:.4g} mA into PAD at VDD/2")
+                    if off < 0.01 * on:
+                        break
+                    W *= 2
+                else:
+                    ctx.fail("i_off", f"PAD current {off * 1e3:.4g} mA after {W / 2 * 1e9:.3g} ns, "
                              f"not below 1 % of the enabled {on * 1e3:.4g} mA")
                 mag = abs(ip)
-                o50 = cross(ctx, "oe50", t, vo, V / 2, "fall", t2)
+                o50 = cross(ctx, "oe50", t, vo, Vi / 2, "fall", t2)
                 i90 = cross(ctx, "disable", t, mag, 0.9 * on, "fall", t2)
                 i10 = cross(ctx, "disable", t, mag, 0.1 * on, "fall", i90)
                 out[tag] = dict(delay=i10 - o50, slew=i10 - i90, i_on=on)

@@ -1,0 +1,3 @@
+* umb_hv_spacer_10 -- 3.3 V spacer slice (no devices); hand-written LVS reference.
+.SUBCKT umb_hv_spacer_10 VCCD VDDIO VSSD VSSIO
+.ENDS

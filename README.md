@@ -52,10 +52,13 @@ after a check), `make clean`.
 | `umbrellapad/fingers.py`, `parasitics.py` | the hand CDL per finger with the layout's junction convention; post-layout vs schematic (reports/parasitics.md) |
 | `umbrellapad/proof.py`, `mismatch.py`, `kitref.py`, `tristate.py` | proof, mismatch, kit comparison, tri-state bench and enable arcs |
 | `umbrellapad/ssn.py` | simultaneous switching: banks of 8 / 16 output slices through a package (`make ssn`, reports/ssn.md) |
+| `umbrellapad/hvproof.py`, `hvmismatch.py`, `hvssn.py`, `hvkitref.py` | the 3.3 V release's proof, mismatch, SSN and gpiov2 comparison (`make hv-reports`) |
 | `umbrellapad/receiver.py`, `clamp.py` | receiver bench (thresholds, hysteresis, pulls); clamp benches (rail clamp, pad clamps, series resistor) |
 | `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, kit-copy search (every kit cell at any placement and orientation, coverage >= 95 %), the pad ring |
 | `umbrellapad/extraction.py`, `kpex_sidewall.py`, `fieldsolve.py` | the R+C extraction against KLayout-PEX, the simple structures, the FastCap2 reference (the last two run in `.venv-pex`) |
 | `templates/pad.toml`, `cells/<pad cell>/io.toml` | the pad template; what each pad cell is made of |
+| `templates/pad_hv.toml` | the 3.3 V pad template and the composition rule of the 3.3 V pad cells (one per 3.3 V slice) |
+| `ring/top.v`, `ring/top_hv.v`, `ring/ring.tcl` | the demonstration ring (1.8 V) and the mixed ring (3.3 V I/O, 1.8 V core) |
 | `umbrellapad/pads.py`, `iocells.py`, `ioviews.py`, `iocheck.py`, `iodamage.py` | pad cells: geometry, generation, views (and the library views), checks, damaged copies |
 | `umbrellapad/ringcheck.py`, `ringsta.py`, `lib/umbrellapad.tcl` | the ring check, STA of the ring, the ring recipe for OpenROAD |
 | `lib/` | Liberty per corner (committed, regenerated and compared by the tests) |
@@ -359,10 +362,40 @@ pins are met2: core-side pins at y = 0, PAD at the top edge.
 |---|---|---|
 | `umb_hv_drv_sym_x1` | 1.8 -> 3.3 V level shifter, then the symmetric 4-stage tapered driver (INV1, INV3, INV9, INV27 at K_hv) | A (core), PAD (pad) |
 | `umb_hv_drv_sf_x1`, `umb_hv_drv_sr_x1` | the same level shifter, slow-fall (INVD, INVU, INVD, INVU) / slow-rise (INVU, INVD, INVU, INVD) | A, PAD |
-| `umb_hv_rx` | level-shifting receiver: thick-oxide INV1 on VCCD (3.3 V-tolerant gate, core-level output), core INV3 | PAD (pad), Y (core) |
+| `umb_hv_drv_{sym,sf,sr}_x2`, `_x4` | the same at drive 2 and 4 (stage i at x 3^i; every W equals the 1.8 V slice's at the same x, L = 0.50 um; no long L: the only ratio below K_hv is INVU's nfet at x = 1) | A, PAD |
+| `umb_hv_drv_tsf_x1` | tri-state slow-fall driver (OE = 0: PAD in Z): A and OE each through a level shifter, stacked output stage (below) | A, OE (core), PAD |
+| `umb_hv_rx` | level-shifting receiver (x = 1, taper 2): thick-oxide INV1 on VDDIO in the io region (the input threshold: 1.31-1.83 V post-extraction over the 3.3 V corners, inside the LVCMOS 3.3 V levels 0.8 / 2.0 V), thick-oxide INV2 on VCCD in the rx region (the level-down: its gate takes 3.3 V), core INV4, INV8 | PAD (pad), Y (core) |
+| `umb_hv_rx_st` | Schmitt (x = 2, taper 1.5): thick-oxide INV2, INV3 on VDDIO with a weak feedback inverter n2 -> n1 (0.42/1.0 both), level-down INV4.5 on VCCD, core INV6.75; hysteresis 360-515 mV | PAD, Y |
+| `umb_hv_rx_pu`, `umb_hv_rx_pd` | `umb_hv_rx` with an always-on thick-oxide pull: pfet 0.42/2.0 VDDIO -> PAD (gate VSSIO; 9-31 uA into PAD at 0 V) / nfet 0.42/4.0 PAD -> VSSIO (gate VDDIO; 12-49 uA out of PAD at VDDIO) | PAD, Y |
 | `umb_hv_vddio`, `_vssio`, `_vccd`, `_vssd` | supply slices: a met2 column from the net's strap nearest the core edge to the pad edge, with via2 arrays to every strap of the net it crosses (so the two VCCD straps, and the three VSSIO straps, are joined in metal there) | straps |
-| `umb_hv_spacer_5` | 5 um spacer | straps |
+| `umb_hv_spacer_1/2/5/10/20` | spacers 1, 2, 5, 10, 20 um wide (whole 1 um sites; 20 + 10 fill one slice) | straps |
 | `umb_hv_corner` | 33.5 x 33.5 um corner, all seven straps turn the corner | straps |
+| `umb_hv_clamp_ggn` | grounded-gate thick-oxide nfet pad clamp, nfet_g5v0d10v5 38.4/0.50 um (12 fingers), PAD to VSSIO | PAD (pad), straps |
+| `umb_hv_clamp_dio` | dual-diode pad clamp: n+ island 3.2 x 14 um (VSSIO-PAD), p+ island 6.5 x 14 um in the VDDIO n-well (PAD-VDDIO); under hvi the kit reads them as diode_pw2nd_11v0 / diode_pd2nw_11v0 | PAD (pad), straps |
+| `umb_hv_clamp_rc` | RC-triggered VDDIO rail clamp, all thick oxide: pfet capacitor 13/5 um, nfet resistor 0.42/2 um (gate on VDDIO), INV1, INV4 (K_hv), clamp nfet 38.4/0.50 um | straps |
+
+The 3.3 V clamps (`driver.region = "io"` in their sizing) are the 1.8 V clamp
+kinds (`padclamp`, `rcclamp`) drawn in the io region: their rails are that
+region's bands (VSSIO below, VDDIO above, every device under hvi), so the
+generator, the router and the hand CDLs name VDDIO / VSSIO where the 1.8 V
+clamps name VDD / VSS; VCCD and VSSD only pass through. The diode islands are
+the 1.8 V diode clamp's; the kit's Magic tech and LVS read n+ / p+ islands
+under the diode marker *and* hvi as its 11 V diodes (`mvndiode`, `mvpdiode`:
+diode_pw2nd_11v0, diode_pd2nw_11v0; the 05v5 ones are the same islands without
+hvi, which the VDDIO n-well and the 3.3 V PAD diffusion need; the kit's gpiov2
+uses the 11v0 ones too). The clamp benches (`char/benches/clamp.py`) run them
+at every 3.3 V corner with the rails at the corner's VDDIO (VCCD at its core
+voltage), models `corners.model_lines(corner, "hvpad")` (the hv set plus the
+kit's 11v0 diode model files); reports/clamp.md has their section, the
+datasheets their tables, the 3.3 V Liberty their leakage and C(PAD). The rail
+clamp stays off through a 100 us VDDIO power-up (peak current at most 21 uA,
+clamp gate at most 0.87 V, at ff_n40C_1v95_3v60 / fs_025C_1v80_3v30), turns on
+under a 1 ns ramp (8.7-17.5 mA) and holds on for 3.6-9.5 ns (reported, the clamp
+gate above VDDIO / 2): the timer resistor must conduct from the lowest VDDIO
+(with 0.42/6.0 um the trigger node followed VDDIO up to 0.88 V during the
+power-up and the clamp drew 110 uA at ff_n40C_1v95_3v60), and the capacitor is
+what the 30 um slice holds; an event of some 100 ns needs a larger timer than
+fits. No ESD rating is claimed.
 
 Level shifter (`[levelshift]` in the sizing): a core inverter A -> ab (INV1 of
 the core vocabulary, on VCCD) in the core region, and in the io region a
@@ -372,11 +405,33 @@ pull-ups p = 0.42/1.00 (K_hv/2: minimum W, longer L). Its output ls = A at
 low in the channel (fed from a met2 column below), the pfet gate bar high (fed
 from the other half's output bus: on a met1 stub, or on met2 over the channel).
 
+Tri-state (`umb_hv_drv_tsf_x1`, `config.Sizing._hv_tristate_stages`): OE has a
+level shifter of its own beside A's (core inverter OE -> OEb aligned under its
+latch; latch pull-ups `levelshift.en_p`). The latch output OEls (= OE at
+3.3 V) gates the enable nfets of the stacked output stage and an enable
+inverter (INVU2, thick oxide) whose output OEn gates the enable pfets: the
+latch's weak pull-ups alone took about 10 ns to turn 45 um of enable pfet off.
+Both enables reach the enable bars on met3 between the io region's straps
+(`hvlayout._route_enable_hv`: OEls from the met2 link of the latch's own pfet
+gate, down 1 um and along; OEn along the channel track). Both enable devices
+sit on the PAD side of the output devices (`place.stack_pattern`,
+`pfet_en_out`): with the enable pfet at VDDIO, its series node swinging
+VDDIO/2 coupled the held output gate up by 0.11-0.16 V through the 45 um output
+pfet (extracted). The tri-state bench (`char/benches/tristate.py`: function,
+Z, no shoot-through, and the OE arcs) runs at the 3.3 V corners with A and OE
+on VCCD and PAD on VDDIO, its thresholds unchanged (levels 0.1 V from the rails
+4.9 ns after each edge against 10 kohm to VDDIO/2, the output gate within 0.1 V
+of its rail); to hold them at ss_100C_1v60_3v00 the slice departs from the
+vocabulary where its sizing says so: latch pull-ups K (data) and 2K (enable)
+instead of K/2, and the output pair widened (nfet 7.20, pfet 24.80 for the
+vocabulary's 5.67 and 22.68, both doubled in the stack; 16 gates fill the
+30 um slice).
+
 Checks: every 3.3 V slice in `make check` as the 1.8 V ones (Magic full DRC,
 the KLayout deck, netgen LVS against the hand CDL, R+C extraction, alone,
 abutted x3 and between two `umb_hv_spacer_5`; the corner between two mirrored
 spacers, as ring rows meet its strap arms). The device-less 3.3 V slices
-(spacer, supply slices, corner) get the net check (below) in the 3.3 V
+(spacers, supply slices, corner) get the net check (below) in the 3.3 V
 template: VDDIO, VSSIO, VCCD, VSSD distinct, every one of the seven straps (the
 corner: its seven L-shaped straps) drawn in full and one net from end to end,
 labels on their straps' nets, hvi allowed as the thick-oxide marker, no device,
@@ -406,21 +461,27 @@ g5v0d10v5 ESD fet.
 - drivers: A 0 -> VCCD, PAD loaded by 5, 10 and 25 pF (proof) and the pad
   drivers' Liberty grid (input transition 0.05 / 0.3 / 1.5 ns x PAD load 0.005,
   0.05, 0.3, 1, 3, 10, 25 pF);
-- receiver: PAD 0 -> VDDIO, Y behind 10, 100 and 1000 minimum core inverters
-  (proof) and the grid PAD transition 0.05 / 0.2 / 0.5 ns x Y load 0.001 ...
-  0.3 pF; input thresholds from a DC sweep of PAD up and down. The grid stops
-  at 0.5 ns: the receiver switches at 0.67-0.99 V (a quarter of VDDIO), so on a
-  slower PAD edge Y moves before PAD reaches 50 % and the 50 %-to-50 % delay is
-  negative; two more vectors (PAD edges of 1 and 4 ns, lightest load) measure
-  it for the figures row `hv_rx_slew`.
+- receivers: PAD 0 -> VDDIO, Y behind 10, 100 and 1000 minimum core inverters
+  (proof) and the 1.8 V receivers' grid PAD transition 0.05 / 0.2 / 1 / 4 ns x
+  Y load 0.001 ... 0.3 pF; input thresholds from a DC sweep of PAD up and down;
+  the pull current (PAD held at 0 V and at VDDIO) and an open PAD (1 pF from
+  VDDIO/2, read after 2 us). The input stage on VDDIO switches below VDDIO/2
+  at sf and the level-down stage (low threshold in VCCD) lags a rising PAD
+  and leads a falling one, so the two cancel and the 50 % delay stays positive
+  to 4 ns (lowest 0.19 ns, the Schmitt at sf; the figures row `hv_rx_slew`).
+  A Schmitt slice needs a hysteresis of at least 10 % of VDDIO, a pull
+  1-100 uA and an open PAD at its rail (the 1.8 V receivers' verdict).
 
 The check (tt and ss) and the sign-off's post-layout stage judge every 3.3 V
 slice from these results (output follows at every proof load; receiver
-thresholds inside 10-90 % of VDDIO, no hysteresis); with every 3.3 V corner
+thresholds inside 10-90 % of VDDIO, hysteresis only with feedback, pulls); with every 3.3 V corner
 characterized the post-layout stage (and `make hv`) writes reports/hv_bench.md
 and the figures group `hv` (drivers, receiver thresholds, the proof: each
 asymmetric driver's slow-edge supply peak and fast-edge delay against the
-symmetric one's).
+symmetric one's of the same drive). `make hv` also re-simulates one arc of
+every 3.3 V timing slice between grid points against its Liberty table
+(`python -m umbrellapad.char.arccheck --hv`, within 10 %, about 19 s; not in the
+sign-off).
 
 Views (`make views`): `lib/umbrellapad_hv__<corner>.lib` per 3.3 V corner with
 every 3.3 V slice (pg_pins VCCD, VDDIO, VSSIO, VSSD with their voltage_map; A
@@ -430,11 +491,53 @@ edge), sane by `umbrellapad.char.sanity`; the Verilog with a specify block from
 tt_025C_1v80_3v30 (drivers 10 pF, receiver 100 inverters); LEF; datasheets
 (`make datasheet`). `tests/test_hv_views.py` regenerates and compares them.
 
+### The 3.3 V proof, mismatch, SSN and kit comparison (`make hv-reports`)
+
+Each runs over the slice list's 3.3 V drivers (`umb_hv_drv_<kind>_x<d>`: an
+asymmetric kind ends in `sf` or `sr` and is compared with `sym` of its drive),
+so new drives and the tri-state driver join without a code change.
+
+- `make hv-proof` (`umbrellapad/hvproof.py`, reports/hv_proof.md, figures
+  group `hv_proof`): from the characterization at every 3.3 V corner, PAD at
+  5, 10 and 25 pF: each asymmetric driver's slow-edge peak I/O current (the
+  larger of the VDDIO and VSSIO peaks) below the symmetric driver's, its fast
+  edge no slower, and the stated ratios (<= 0.55, <= 0.85); the receivers behind
+  10 / 100 / 1000 minimum core inverters. About 1 s (it simulates nothing);
+  in `make test`.
+- `make hv-mismatch` (`umbrellapad/hvmismatch.py`, reports/hv_mismatch.md,
+  group `hv_mismatch`): the machinery of `umbrellapad/mismatch.py` on the 3.3 V
+  bench at 10 pF, tt and ss, with `mc_mm_switch=1` in the kit's ngspice models
+  (thick-oxide mismatch on toxe, voff and nfactor, slopes from the kit's
+  `*_g5v0d10v5__mismatch.corner.spice`). `make test` runs 8 samples at tt.
+- `make hv-ssn` (`umbrellapad/hvssn.py`, reports/hv_ssn.md): the bench of
+  `umbrellapad/ssn.py` with the 3.3 V slices, the VDDIO / VSSIO supply slices
+  and the 3.3 V template's straps; inputs swing VCCD, outputs VDDIO. Not in
+  `make test` (its smallest set costs about 140 s of ngspice).
+- `make hv-kitref` (`umbrellapad/hvkitref.py`, reports/hv_kitref.md): gpiov2
+  (`umbrellapad/kitgpio.py`, DM = 110, SLOW = 0 and 1) at every 3.3 V corner on
+  the same loads, beside our drivers; a session that fails is reported as
+  blocked with its error. Not in `make test` (the kit's full library takes
+  100 s or more to load per session).
+
 ## Checks (`make test`, `umbrellapad/signoff.py`)
 
-The sign-off runs six timed stages and prints a summary table (cell x check,
-the damaged copies and the check that caught each, stage times); it fails on
-any error.
+The sign-off runs timed stages and prints a summary table (cell x check,
+the damaged copies and the check that caught each, stage wall and CPU
+seconds); it fails on any error. Stages that do not read each other's output
+run side by side, two at a time on two cores (`signoff.STAGES` names what each
+reads: the characterization, parasitics, SSN and the Liberty arcs after the
+check; the proof, kit references and mismatch after the characterization; the
+unit tests after everything), so no core idles behind a one-core stage (the
+gpiov2's library load, a last corner). The unit tests run one process per test
+module, two modules at a time, the longest first (`python -m
+umbrellapad.testrun`: each module's verbose output whole, a time per test, the
+slowest listed at the end). The kit's KLayout deck runs in a long-lived KLayout
+per worker (`tools.KLayoutDRC`: a fresh DRC engine per run, the report byte for
+byte that of `klayout -b -r`, `tests/test_klayout.py`), which saves KLayout's
+start-up (about 2.5 s of CPU) on each of the ~100 runs. Tests that compare
+committed views with a fresh generation read the build's generation when its
+source stamp (`build/reports/sources.json`, written by the build) matches the
+sources.
 
 - Magic DRC (`drc(full)`, whole cell) and the kit's KLayout deck
   `sky130A_mr.drc` with feol, beol and offgrid: every slice alone, three abutted
@@ -482,7 +585,8 @@ any error.
   swapped (the A and ab met2 columns crossed on met3, a copy Magic's DRC
   passes), the thick-oxide devices without hvi (read as 1.8 V devices), VDDIO
   shorted to VCCD by a met4 bridge: each caught by LVS; on `umb_hv_vddio`: a
-  VDDIO-VSSIO met3 bridge, caught by the net check).
+  VDDIO-VSSIO met3 bridge, caught by the net check; on `umb_hv_drv_tsf_x1`:
+  the met3 run of the level-shifted enable removed, caught by LVS).
 - the pad cells (`umbrellapad/iocheck.py`): every one alone and all of them in
   an abutted strip, Magic DRC, the kit's KLayout deck and LVS (see "Pad cells").
 - the schematic's per-finger junctions against Magic's, a wire-capacitance
@@ -674,25 +778,100 @@ cell and of the strip against the hand CDLs. Damaged copies
 0.5 um apart (KLayout `pad.2`), the LEF PAD moved off met5, and five damaged
 rings (ring check).
 
+## 3.3 V pad cells (`umb_io_hv_*`, `templates/pad_hv.toml`)
+
+Every 3.3 V slice that is not a clamp has a pad cell, derived from the slice list
+by the composition rule of `templates/pad_hv.toml` (`iocells.hv_specs`), so a
+3.3 V slice added to the library gets its pad cell with no other source: a driver,
+tri-state driver or receiver `umb_hv_<x>` gives the I/O cell `umb_io_hv_<x>` (the
+slice and the template's `[compose] pad_clamps`, centred, the widest 3.3 V
+spacers either side; every part's PAD on the bond pad, the slice's core-side pins
+the cell's pins); a supply slice gives a supply pad (its net on the bond pad, with
+the `[compose.rail_clamps]` of that net); a spacer `umb_hv_spacer_<w>` a pad-height
+filler `umb_io_hv_fill_<w>`; the template the corner `umb_io_hv_corner` (96.5 um
+square, the seven straps turning the corner as L-shapes). The cells are 60 x 96.5
+um (two 3.3 V slice widths, the 33.5 um slices, 0.5 um, the library's one bond pad
+cell `umb_bondpad` at y = 34, 1.5 um to the die edge); the bond pad's plates
+must equal `templates/pad.toml`'s (checked). LEF SITE `UMB_HV_IO` (1 um: the
+narrowest 3.3 V spacer, so `place_io_fill` closes every gap) and
+`UMB_HV_IO_CORNER`; CLASS PAD OUTPUT / INPUT / POWER / SPACER, ENDCAP TOPLEFT, the
+bond pad a COVER cell as for the 1.8 V cells; pins PAD (met5, over the opening),
+the core-side pins (met2) and the supplies VCCD, VDDIO, VSSD, VSSIO (met3 straps,
+ABUTMENT). A 3.3 V pad cell's CDL is written by the build from its composition
+(`build/cells/<cell>/<cell>.cdl`: one instance per part over the parts' hand
+CDLs, `iocells.cdl_path`), not from the layout; LVS checks the layout's wiring
+against it.
+
+| cell | parts | pins |
+|---|---|---|
+| `umb_io_hv_drv_sym_x1`, `_sf_x1`, `_sr_x1` | `umb_hv_clamp_dio`, the driver | A (core), PAD |
+| `umb_io_hv_rx`, `_rx_st`, `_rx_pu`, `_rx_pd` | `umb_hv_clamp_dio`, the receiver | PAD, Y (core) |
+| `umb_io_hv_vddio` | `umb_hv_vddio`, `umb_hv_clamp_rc` (the RC rail clamp) | VDDIO on the bond pad |
+| `umb_io_hv_vssio`, `_vccd`, `_vssd` | 3 x `umb_hv_spacer_5`, the supply slice, 3 x `umb_hv_spacer_5` | its net on the bond pad |
+| `umb_io_hv_fill_<w>` (1, 2, 5, 10, 20) | `umb_hv_spacer_<w>` | supplies |
+| `umb_io_hv_corner` | (straps only) | supplies |
+
+Clamps (`[compose]`): every 3.3 V signal pad carries the dual-diode pad clamp
+`umb_hv_clamp_dio` left of its slice (a receiver's PAD pin lies at its left edge,
+under the bond pad only with a part beside it); the slice (30 um) and one clamp
+(30 um) fill the 60 um cell. One clamp, and the diode: it conducts for either
+polarity beyond a rail (above VDDIO into the VDDIO pad's rail clamp), where the
+grounded-gate nfet `umb_hv_clamp_ggn` conducts only below VSSIO; both would make a
+90 um cell off the bond pad's 60 um pitch. The kit's gpiov2 has no separate pad
+clamp either: its netlist protects the pad with the output driver's wide drains
+and, on the input path, a series resistor (`res75only_small`) with two local
+grounded-gate nfets (`esd_nfet_g5v0d10v5` 5.4/0.6 um, `gpio_ovtv2_buf_localesd`).
+The VDDIO supply pad carries the RC rail clamp `umb_hv_clamp_rc`. No ESD rating is
+claimed.
+
+Views: Liberty in `lib/umbrellapad_hv__<corner>.lib` at every 3.3 V corner
+(`char/liberty_hv.py`): a driver's A -> PAD is the slice's table at each load C +
+C_x, C_x what the pad cell adds on PAD, composed as the 1.8 V pad cells' (`char/ioliberty.py`):
+the pad clamp's C(PAD) (its bench, small-signal at VDDIO / 2: 53-68 fF over the
+3.3 V corners) plus the wiring (the pad cell's R+C-extracted PAD net less its
+parts': 45 fF, nearly all the bond pad), so C_x = 99-113 fF; internal energy
+likewise; a receiver's PAD capacitance grows by the same C_x, its tables are the
+slice's; the VDDIO leakage in each input state adds the pad clamp's PAD current
+at that rail; the VDDIO supply pad's leakage is its rail clamp's (0.05-0.82 nA
+from VDDIO); the other supply pads, fillers and corner have no devices. `tests/test_iocells.py` re-simulates A -> PAD
+of `umb_io_hv_drv_sym_x1` on the pad cell's own R+C netlist, its clamp diodes
+included (the slice's bench: `benches.hv.slice_of`, with the kit's 11 V diode
+models) at two grid points within 10 % of the table (measured -1.3 ... +1.5 %). Verilog
+(structural over the parts, four supply pins), LEF and datasheet
+(`cells/umb_io_hv_*/`, `make datasheet`: delays, edges and toggle rate at 5 and
+25 pF per 3.3 V corner, the receiver's PAD capacitance and thresholds, ratings;
+VOH / VOL at load current are not characterized for the 3.3 V drivers).
+
+Checks (`iocheck`): every 3.3 V pad cell alone and a second strip (`io_strip_hv`,
+every kind abutting every kind) in the same catalog, Magic DRC, the KLayout deck,
+LVS, R+C extraction. Magic extracts before its DRC there (Magic 8.3.629
+extracts no thick-oxide nfet after a `drc(full)` check in the same session).
+
 ## The ring recipe and the ring check
 
 `lib/umbrellapad.tcl` is the pad-ring recipe for OpenROAD as Tcl procs, with no
-number of the library in it: `umb_io_sites` (I/O rows on the library's sites,
-turned R180 so every cell faces the core; OpenROAD's default rotation puts
-every core side on the die edge), `umb_io_place ROW INSTS` (pads evenly along a
-row), `umb_io_ring` (corners, fillers, `connect_by_abutment`, and an error
-unless the straps make one VDD and one VSS ring), `umb_io_join_rings VDD VSS`,
-`umb_io_terminals` (die pins on the bond pads: every PAD, the supply pads' VDD /
-VSS) and `umb_io_strap_bands` (where the straps lie, read from the corner's LEF,
-for joining a core grid).
+number of the library in it: `umb_io_family lv|hv` (which pad cells: the 1.8 V
+`umb_io_*` on sites UMB_IO, or the 3.3 V `umb_io_hv_*` on UMB_HV_IO; default
+lv), `umb_io_sites` (I/O rows on the family's sites, turned R180 so every cell
+faces the core; OpenROAD's default rotation puts every core side on the die
+edge), `umb_io_place ROW INSTS` (pads evenly along a row), `umb_io_ring`
+(corners, the family's fillers found in the LEFs, `connect_by_abutment`, and an
+error unless the straps make one ring net per supply pin of the corner, each
+holding every ring cell), `umb_io_join_rings VDD VSS` (or `{PIN NET ...}`: the
+ring of each supply pin becomes a design net), `umb_io_terminals` (die pins on the
+bond pads: every PAD, each supply pad's supply pin with a top-metal shape) and
+`umb_io_strap_bands` (where each supply pin's straps lie, one band per strap,
+read from the corner's LEF, for joining a core grid).
 
 `python -m umbrellapad.ringcheck top.def [--lef ...]` (or `make ringcheck
 DEF=top.def`) checks any ring of our cells from its DEF and the library LEF:
-the met3 VDD and VSS pins each merge into one closed loop around the core, no
-VDD strap touches a VSS strap, every ring cell faces the core (row cells' core
-side away from the nearest die edge, corners towards the die centre), and every
-PAD (and supply pad) is on met5 under a bond pad with its net's one die pin on
-the opening. It exits 1 on a failure, naming the instances.
+the met3 straps of each supply pin (VDD, VSS; VCCD, VDDIO, VSSD, VSSIO) merge
+into closed loops around the core, one per strap the cells have of it (VSSIO
+three, VCCD two), no strap of one supply touches another's, every ring cell
+faces the core (row cells' core side away from the nearest die edge, corners
+towards the die centre), and every PAD (and supply pad) is on met5 under a bond
+pad with its net's one die pin on the opening. It exits 1 on a failure, naming
+the instances.
 
 ## The demonstration ring (`make ring`)
 
@@ -722,3 +901,43 @@ Slices abutted outside Magic need their implants to reach the side edges:
 Magic regrows nsdm/psdm from the taps (0.055 um short of each edge), so the
 generator adds the missing edge strips as Magic mask hints
 (`slices.edge_hints`), which Magic keeps in the `.mag` and writes to the GDS.
+
+## The mixed ring (`make ring-hv`)
+
+`make ring-hv` (`python -m umbrellapad.ring --hv`, `ring/top_hv.v`, the same
+`ring/ring.tcl` with `family hv`, build/ring_hv/) puts the demonstration ring's
+1.8 V core (the 8-bit counter on sky130_fd_sc_hd, powered from VCCD / VSSD) in a
+ring of 3.3 V pad cells: ten output pads (one of every 3.3 V driver kind and
+drive, sym / sf / sr x1 / x2 / x4, and the 3.3 V tri-state pad, which sends q[1]
+out while the core's q[0] drives its OE; each with its 1.8 -> 3.3 V level
+shifter), four inputs through the four level-shifting
+receivers (Schmitt for the clock, pull-up for the active-low reset, plain, pull-down),
+every signal pad with its dual-diode pad clamp, the four supply pads VDDIO (with
+the RC rail clamp), VSSIO, VCCD, VSSD, corners and fillers, on a
+543 x 543 um die (five 60 um cells per row between the 96.5 um corners; rows of
+350 um, a whole number of the 1 um sites: 18 pads in 20 places, rows of 5, 5, 4, 4). The recipe with `umb_io_family hv`,
+no workaround (no fake site, no `-allow_non_top_layer`): `connect_by_abutment`
+makes four ring nets (VCCD, VDDIO, VSSD, VSSIO) of all 74 ring cells; the core's
+met4 stripes reach the VCCD straps (both) and the VSSD strap of the south and
+north rows through via3 arrays. Merged GDS as for `make ring`; the 3.3 V slices'
+taps are VSSIO and the core's tap cells VSSD on the one p-substrate, so the
+merge draws the kit's substrate-cut layer (areaid.substratecut 81/53, Magic's
+isosub) over the core region, 5 um inside the pad rows: the core's substrate is
+then a node of its own and the extraction holds VSSD and VSSIO apart, as the
+netlist has them (the damaged copy without it must fail LVS: VSSIO and VSSD
+become one net). Results on this machine (2 threads, 82.5 s at load 30, 211 s when the
+characterization ran beside it): Magic DRC 0, the
+KLayout deck 0, LVS match (48 devices, 55 nets: hierarchical, every pad cell with its clamp), 0 detailed-route violations,
+the ring check passes `ring.def` and rejects `misrotated.def` (loops, facing),
+the copy without the substrate cut fails LVS, OpenSTA times 14 pads at each of
+the five 3.3 V corners with the 3.3 V Liberty and the kit's sky130_fd_sc_hd
+Liberty of the corner's core part (sf / fs with tt, said in the report), worst
+slack 11.32 ns at a 20 ns clock (ss_100C_1v60_3v00, the sr_x4 pad; the tri-state
+pad's OE arc 12.37 ns) (with the clamps' C(PAD) in the pad cells' Liberty). The unit tests (`tests/test_ring.py`
+`HvPadRing`, 3-9 s) build the mixed ring's pad ring alone (`ring.pad_ring`:
+no core placement or routing) and run the ring check on it and on its
+misrotated copy, and check that `ring/top_hv.v` places every 3.3 V signal and
+supply pad of the library, each signal pad with a pad clamp and the VDDIO pad with
+the rail clamp; the whole mixed ring stays behind `make ring-hv`.
+`ring/top_hv.v` names its pad cells: a 3.3 V pad cell added to the library is in
+the pad cells' checks at once, in the mixed ring when top_hv.v instantiates it.

@@ -46,3 +46,43 @@ PAD through 50 ohm from a source (DC levels through 1 mohm).  Leakage: PAD at 0 
 | umb_sres | ff_100C_1v95 | 0.000 | 0.801 | -0.311 | 0.000 | 0.96 | 3.450 | -1.463 | 0.03 / -0.74 | 6.1 | 840 | -0.853 | ok |
 | umb_sres | sf_025C_1v80 | 0.000 | 0.015 | -0.324 | 0.000 | 0.18 | 3.300 | -1.464 | 0.03 / -0.73 | 5.9 | 811 | -0.884 | ok |
 | umb_sres | fs_025C_1v80 | -0.000 | 0.005 | -0.253 | 0.000 | 0.20 | 3.300 | -1.466 | 0.04 / -0.69 | 6.6 | 811 | -0.916 | ok |
+
+## 3.3 V clamps (thick oxide, io region: VDDIO / VSSIO)
+
+The same benches at every 3.3 V corner with the rails at the corner's VDDIO (VCCD at its core voltage, VSSD at ground); models: the kit's g5v0d10v5 fets and, for the diode clamp, its 11 V diodes (diode_pw2nd_11v0 / diode_pd2nw_11v0: what the kit reads under hvi).  Rail clamp: VDDIO 0 -> VDDIO in 100 us (a normal power-up) and in 1 ns through 1 ohm (an ESD-like edge); on-time: the clamp gate above VDDIO / 2 after the fast ramp.  No ESD rating is claimed.
+
+| cell | corner | slow: peak I (uA) | slow: clamp gate max (V) | fast: peak I (mA) | fast: clamp gate max (V) | fast: on-time (ns) | leakage at VDDIO (nA) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| umb_hv_clamp_rc | tt_025C_1v80_3v30 | 16.40 | 0.786 | 12.91 | 3.292 | 5.56 | 0.11 | off slow / on fast |
+| umb_hv_clamp_rc | ss_100C_1v60_3v00 | 6.61 | 0.716 | 8.69 | 2.996 | 9.45 | 0.74 | off slow / on fast |
+| umb_hv_clamp_rc | ff_n40C_1v95_3v60 | 21.03 | 0.796 | 17.53 | 3.587 | 3.56 | 0.06 | off slow / on fast |
+| umb_hv_clamp_rc | sf_025C_1v80_3v30 | 0.03 | 0.273 | 14.23 | 3.290 | 5.06 | 0.82 | off slow / on fast |
+| umb_hv_clamp_rc | fs_025C_1v80_3v30 | 7.89 | 0.865 | 11.58 | 3.293 | 6.27 | 0.05 | off slow / on fast |
+
+| cell | corner | leak 0 V (nA) | leak VDDIO (nA) | I at -1 V (mA) | I at VDDIO + 1 V (mA) | slow peak (nA) | fast: PAD max (V) | fast: PAD min (V) | fast: I max / min (mA) | C(PAD) (fF) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| umb_hv_clamp_dio | tt_025C_1v80_3v30 | -0.003 | 0.004 | -1.607 | 0.644 | 3.63 | 4.612 | -1.333 | 3.84 / -3.53 | 60.3 | ok |
+| umb_hv_clamp_dio | ss_100C_1v60_3v00 | -0.008 | 0.014 | -1.909 | 1.699 | 3.72 | 4.273 | -1.322 | 4.64 / -3.77 | 67.8 | ok |
+| umb_hv_clamp_dio | ff_n40C_1v95_3v60 | -0.004 | 0.004 | -1.348 | 0.175 | 3.52 | 4.934 | -1.343 | 3.40 / -3.33 | 53.3 | ok |
+| umb_hv_clamp_dio | sf_025C_1v80_3v30 | -0.003 | 0.004 | -1.607 | 0.644 | 3.65 | 4.612 | -1.333 | 3.83 / -3.54 | 58.7 | ok |
+| umb_hv_clamp_dio | fs_025C_1v80_3v30 | -0.003 | 0.004 | -1.607 | 0.644 | 3.61 | 4.612 | -1.333 | 3.85 / -3.52 | 62.3 | ok |
+| umb_hv_clamp_ggn | tt_025C_1v80_3v30 | -0.000 | 0.094 | -2.025 | 0.000 | 1.00 | 4.800 | -1.284 | 0.14 / -4.41 | 21.9 | ok |
+| umb_hv_clamp_ggn | ss_100C_1v60_3v00 | 0.000 | 0.714 | -2.178 | 0.000 | 1.48 | 4.500 | -1.286 | 0.14 / -4.34 | 23.6 | ok |
+| umb_hv_clamp_ggn | ff_n40C_1v95_3v60 | -0.000 | 0.045 | -1.982 | 0.000 | 0.97 | 5.100 | -1.279 | 0.13 / -4.55 | 20.4 | ok |
+| umb_hv_clamp_ggn | sf_025C_1v80_3v30 | -0.000 | 0.710 | -2.416 | 0.000 | 1.42 | 4.800 | -1.266 | 0.12 / -4.79 | 19.9 | ok |
+| umb_hv_clamp_ggn | fs_025C_1v80_3v30 | -0.000 | 0.044 | -1.706 | 0.000 | 1.07 | 4.800 | -1.300 | 0.15 / -4.07 | 23.9 | ok |
+
+I-V (DC current into PAD, mA) at PAD = -1 V, -0.8 V, -0.6 V, -0.4 V and VDDIO + 0.4 V, VDDIO + 0.6 V, VDDIO + 0.8 V, VDDIO + 1 V:
+
+| cell | corner | -1 V | -0.8 V | -0.6 V | -0.4 V | +0.4 V | +0.6 V | +0.8 V | +1 V |
+|---|---|---|---|---|---|---|---|---|---|
+| umb_hv_clamp_dio | tt_025C_1v80_3v30 | -1.607 | -0.6336 | -0.02381 | -2.021e-05 | 1.069e-07 | 3.102e-05 | 0.009172 | 0.6443 |
+| umb_hv_clamp_dio | ss_100C_1v60_3v00 | -1.909 | -0.9311 | -0.1576 | -0.001101 | 4.356e-05 | 0.004142 | 0.2519 | 1.699 |
+| umb_hv_clamp_dio | ff_n40C_1v95_3v60 | -1.348 | -0.3827 | -0.0008741 | -8.987e-08 | 5.002e-09 | 1.382e-07 | 0.0001977 | 0.1754 |
+| umb_hv_clamp_dio | sf_025C_1v80_3v30 | -1.607 | -0.6336 | -0.02381 | -2.021e-05 | 1.069e-07 | 3.102e-05 | 0.009172 | 0.6443 |
+| umb_hv_clamp_dio | fs_025C_1v80_3v30 | -1.607 | -0.6336 | -0.02381 | -2.021e-05 | 1.069e-07 | 3.102e-05 | 0.009172 | 0.6443 |
+| umb_hv_clamp_ggn | tt_025C_1v80_3v30 | -2.025 | -0.639 | -0.03215 | -0.0002429 | 1.055e-07 | 1.114e-07 | 1.182e-07 | 1.255e-07 |
+| umb_hv_clamp_ggn | ss_100C_1v60_3v00 | -2.178 | -0.899 | -0.1213 | -0.001527 | 7.981e-07 | 8.413e-07 | 8.872e-07 | 9.35e-07 |
+| umb_hv_clamp_ggn | ff_n40C_1v95_3v60 | -1.982 | -0.6005 | -0.02103 | -5.944e-05 | 5.048e-08 | 5.275e-08 | 5.548e-08 | 5.912e-08 |
+| umb_hv_clamp_ggn | sf_025C_1v80_3v30 | -2.416 | -0.8911 | -0.09504 | -0.001276 | 8.044e-07 | 8.558e-07 | 9.104e-07 | 9.713e-07 |
+| umb_hv_clamp_ggn | fs_025C_1v80_3v30 | -1.706 | -0.4609 | -0.0106 | -4.441e-05 | 4.911e-08 | 5.184e-08 | 5.548e-08 | 5.821e-08 |

@@ -53,4 +53,6 @@ Ratings:
 - Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
 - No ESD rating is claimed.
 
+Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x4.png` (`make ssn`).
+
 Views: `umb_drv_sym_x4.lef`, `umb_drv_sym_x4.v`, `lib/umbrellapad__<corner>.lib`; layout `build/cells/umb_drv_sym_x4/umb_drv_sym_x4.mag`.  No ESD rating is claimed.
