@@ -3,6 +3,7 @@ step control agrees with a ten times finer step; a window that does not settle,
 a measure that fails and an unknown corner are errors that name what failed,
 and leave no half-written Liberty behind."""
 import json
+import re
 import os
 import shutil
 import tempfile
@@ -106,8 +107,29 @@ class Independence(unittest.TestCase):
             ra = json.load(open(engine.result_path("umb_rx", C.TYPICAL.name, a)))
             rb = json.load(open(engine.result_path("umb_rx", C.TYPICAL.name, b)))
             self.assertEqual(ra, rb)
+            # the cell's Liberty group from each run, and from the committed library
+            # (characterized with every other cell of the library: adding and removing
+            # cells leaves the cell's text byte-identical)
+            texts = [cell_group(out) for out in (a, b)]
+            with open(liberty.lib_path(C.TYPICAL)) as f:
+                committed = re.search(r"^  cell \(umb_rx\) \{\n.*?^  \}\n", f.read(), re.M | re.S).group(0)
+            self.assertEqual(texts[0], texts[1])
+            self.assertEqual(texts[0], committed, "umb_rx characterized alone: Liberty text differs from the "
+                             "committed library's (characterized with every cell)")
         finally:
             shutil.rmtree(tmp)
+
+
+def cell_group(out, cell="umb_rx", corner=C.TYPICAL):
+    """The Liberty text of one cell from the characterization results in `out`."""
+    saved = liberty.load
+    liberty.load = lambda c, k: engine.load(c, k, out)
+    try:
+        w = liberty.Writer(corner)
+        liberty.cell_text(w, cell)
+    finally:
+        liberty.load = saved
+    return "\n".join(w.L) + "\n"
 
 
 class StepAccuracy(unittest.TestCase):

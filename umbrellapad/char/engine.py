@@ -25,42 +25,8 @@ from .. import ROOT, InputError
 from .. import corners as C
 from .. import tools
 
-BUILD = os.path.join(ROOT, "build")
-CHAR = os.path.join(BUILD, "char")
-
-
-def rc_netlist(cell):
-    p = os.path.join(BUILD, "cells", cell, "rc", f"{cell}_rc.spice")
-    if not os.path.exists(p):
-        raise tools.ToolError(f"{p} missing: run the check (extraction) first")
-    return p
-
-
-def pins_of(netlist, cell):
-    from ..cdl import netlist_ports
-    pins = netlist_ports(netlist, cell)
-    if not pins:
-        raise tools.ToolError(f"no .subckt {cell} in {netlist}")
-    return pins
-
-
-def result_path(cell, corner, out=CHAR):
-    return os.path.join(out, corner, f"{cell}.json")
-
-
-def load(cell, corner, out=CHAR):
-    """{bench: results} of one cell at one corner."""
-    p = result_path(cell, corner, out)
-    if not os.path.exists(p):
-        raise tools.ToolError(f"{os.path.relpath(p, ROOT)} missing: run `make char` "
-                              f"(python -m umbrellapad.char --corners {corner} {cell})")
-    with open(p) as f:
-        return json.load(f)["benches"]
-
-
-def load_cost(cell, corner, out=CHAR):
-    with open(os.path.join(out, corner, f"{cell}.cost.json")) as f:
-        return json.load(f)
+from .results import BUILD, CHAR, rc_netlist, pins_of, result_path, load, load_cost  # noqa: F401 (re-exported)
+from . import benches
 
 
 class Log:
@@ -75,7 +41,6 @@ def run_corner(corner_name, cells, bench_names, out, opts):
     """Worker: one session, every (cell, bench) of one corner.  Returns
     {cell: {bench: seconds}} or raises with the failing cell named."""
     from .ngspice import Session
-    from . import benches
     corner = C.get(corner_name)
     cells = [c for c in cells if C.for_cell(c, [corner])]       # the corner's family only
     sess = Session.get()
@@ -119,7 +84,6 @@ _WEIGHT = {"ss": 1.3, "tt": 1.0, "sf": 1.1, "fs": 1.0, "ff": 0.9}
 
 def characterize(cells, corners, bench_names=None, out=CHAR, jobs=None, opts=None):
     """Run every bench of every cell at every corner; returns {corner: {cell: cost}}."""
-    from . import benches
     corners = [c if isinstance(c, C.Corner) else C.get(c) for c in corners]
     for c in cells:
         benches.for_cell(c, bench_names)           # unknown cell / bench: fail before starting

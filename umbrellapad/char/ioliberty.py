@@ -26,7 +26,7 @@ import os
 
 from .. import ROOT, iocells
 from . import grids
-from .engine import load
+from .results import load
 
 CELLS = os.path.join(ROOT, "build", "cells")
 

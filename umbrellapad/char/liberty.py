@@ -17,7 +17,7 @@ from .. import ROOT
 from .. import corners as C
 from .. import slices
 from . import grids
-from .engine import load
+from .results import load
 
 LIBDIR = os.path.join(ROOT, "lib")
 

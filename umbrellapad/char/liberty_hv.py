@@ -25,7 +25,7 @@ import os
 from .. import ROOT
 from .. import corners as C
 from .. import slices
-from .engine import load
+from .results import load
 from .liberty import (LIBDIR, LibertyError, Writer, f4, area_um2, _grid_rows, input_pin, output_pin,
                       combinational_arc, tristate_arcs, library_head, table_templates, enable_templates, write_text)
 

@@ -8,7 +8,7 @@ import sys
 from .. import ROOT, slices, figures
 from .. import corners as C
 from .benches import receiver, clamp, tristate
-from .engine import load
+from .results import load
 
 figures.register("benches", "the sign-off's bench reports (python -m umbrellapad.char.reports)")
 

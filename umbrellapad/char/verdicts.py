@@ -13,7 +13,7 @@
 A cell is judged at the corners of its family (corners.for_cell)."""
 from .. import slices
 from . import grids
-from .engine import load
+from .results import load
 from .benches import kind as bkind
 from .benches import tristate, receiver, clamp
 from .benches.timing import works

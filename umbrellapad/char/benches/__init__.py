@@ -15,13 +15,7 @@ Slices without devices (VDD, VSS, spacers, corners, 3.3 V supply slices) have no
 A 3.3 V slice runs at the 3.3 V corners only, a 1.8 V slice at the 1.8 V ones
 (corners.for_cell)."""
 from ... import InputError, slices
-
-BENCHES = {}
-
-
-def register(b):
-    BENCHES[b.name] = b
-    return b
+from .registry import BENCHES, register  # noqa: F401 (the benches register themselves there)
 
 
 def kind(cell):

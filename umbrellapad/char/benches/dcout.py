@@ -9,9 +9,9 @@
 A tri-state driver is measured enabled."""
 import math
 
-from ..engine import rc_netlist  # noqa: F401 (the circuit reads it)
+from ..results import rc_netlist  # noqa: F401 (the circuit reads it)
 from ..measure import Ctx
-from . import register
+from .registry import register
 from . import timing
 
 IOUT = (2e-3, 4e-3, 8e-3)

@@ -34,9 +34,9 @@ import math
 
 from ... import slices
 from .. import grids
-from ..engine import rc_netlist, pins_of
+from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
-from . import register
+from .registry import register
 from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, w_estimate
 
 PROOF_PF = (5e-12, 10e-12, 25e-12)     # the drivers' proof loads (the 3.3 V release)

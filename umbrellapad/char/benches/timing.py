@@ -21,9 +21,9 @@ import math
 
 from ... import slices
 from .. import grids
-from ..engine import rc_netlist, pins_of
+from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
-from . import register
+from .registry import register
 
 SETTLE = 0.01          # output within 1 % of VDD of its rail before an edge and at a window's end
 TMAX_DIV = 25          # step cap: W / TMAX_DIV

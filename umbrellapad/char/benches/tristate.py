@@ -28,9 +28,9 @@ The disable window doubles (up to MAX_TRIES times) until the driver's current
 has fallen below 1 % of its enabled value: the 3.3 V enable pfet turns off
 as the enable latch's weak pull-up charges its gates."""
 from ... import slices
-from ..engine import rc_netlist, pins_of
+from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at
-from . import register
+from .registry import register
 from .. import grids
 
 T_EN, T_DIS = 2e-9, 12e-9
