@@ -25,7 +25,7 @@ from .. import ROOT, InputError
 from .. import corners as C
 from .. import tools
 
-from .results import BUILD, CHAR, rc_netlist, pins_of, result_path, load, load_cost  # noqa: F401 (re-exported)
+from .results import BUILD, CHAR, rc_netlist, pins_of, result_path, load, load_cost, load_vcost  # noqa: F401 (re-exported)
 from . import benches
 
 
@@ -50,6 +50,7 @@ def run_corner(corner_name, cells, bench_names, out, opts):
     os.makedirs(os.path.join(out, corner.name), exist_ok=True)
     for k, cell in enumerate(cells, 1):
         res, cc = {}, {}
+        opts["vcost"] = {}
         for b in benches.for_cell(cell, bench_names):
             tb, cb = time.time(), time.process_time()
             res[b.name] = b.run(sess, cell, corner, opts)
@@ -66,8 +67,9 @@ def run_corner(corner_name, cells, bench_names, out, opts):
             res = old
             with open(p[:-5] + ".cost.json") as f:
                 cc = dict(json.load(f), **cc)
+        vc = opts.pop("vcost")
         for path, data in ((p, dict(cell=cell, corner=corner.name, benches=res)),
-                           (p[:-5] + ".cost.json", cc)):
+                           (p[:-5] + ".cost.json", cc), (p[:-5] + ".vcost.json", vc)):
             tmp = path + ".tmp"
             with open(tmp, "w") as f:
                 json.dump(data, f, indent=1, sort_keys=True)

@@ -44,3 +44,20 @@ def load(cell, corner, out=CHAR):
 def load_cost(cell, corner, out=CHAR):
     with open(os.path.join(out, corner, f"{cell}.cost.json")) as f:
         return json.load(f)
+
+
+def cost_note(opts, tag, cpu, npts, tries):
+    """Note one vector's cost (CPU seconds of this process, the simulator's time
+    points, the windows tried) in opts["vcost"], where the engine collects them
+    per cell (build/char/<corner>/<cell>.vcost.json; the speed report reads them).
+    Tag "load" is the circuit's parse, its models with it."""
+    if opts is not None and "vcost" in opts:
+        opts["vcost"][tag] = dict(cpu=round(cpu, 3), npts=int(npts), tries=int(tries))
+
+
+def load_vcost(cell, corner, out=CHAR):
+    p = os.path.join(out, corner, f"{cell}.vcost.json")
+    if not os.path.exists(p):
+        return {}
+    with open(p) as f:
+        return json.load(f)

@@ -31,11 +31,13 @@ hv_receiver: thresholds of the level-shifting receiver: PAD swept (DC) up from
   10-90 % of VDDIO, Schmitt hysteresis >= HYST_MIN_FRAC of VDDIO, pulls
   PULL_MIN-PULL_MAX and a floating pad at its rail."""
 import math
+import time
 
 from ... import slices
 from .. import grids
 from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
+from ..results import cost_note
 from .registry import register
 from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, w_estimate
 
@@ -196,14 +198,18 @@ def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
 
 
 def run_all(sess, cell, corner, opts, vecs=None):
+    t_load = time.process_time()
     sess.load(circuit(cell, corner), f"{cell} hv_timing {corner.name}")
     try:
+        cost_note(opts, "load", time.process_time() - t_load, 0, 0)
         out = {"dc": leakage(sess, cell, corner, Ctx(cell, corner.name, "dc"))}
         prev = None
         for tag, tr, n, c in (vecs or vectors(cell)):
             ctx = Ctx(cell, corner.name, tag)
             W = w_estimate(prev, tr, n, c)
+            t_vec, tries = time.process_time(), 0
             for _ in range(MAX_TRIES):
+                tries += 1
                 m, ok = run_vector(sess, cell, corner, ctx, tr, n, c, W)
                 if ok:
                     break
@@ -212,6 +218,7 @@ def run_all(sess, cell, corner, opts, vecs=None):
                 ctx.fail("settle", f"output not within {SETTLE:.0%} of its rail after a {W / 2 * 1e9:.3g} ns "
                          f"window (high {m['v_high']:.4g} V, end {m['v_end']:.4g} V)")
             m.update(tr=tr, n=n, c=c)
+            cost_note(opts, tag, time.process_time() - t_vec, m["npts"], tries)
             out[tag] = m
             prev = m
         return out

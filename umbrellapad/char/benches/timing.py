@@ -18,11 +18,13 @@ Windows: W is estimated from the previous vector of the cell, and a vector is
 accepted only when the output is within SETTLE of its rail at t1, t2 and the
 end; otherwise W is doubled (up to MAX_TRIES), then it is an error."""
 import math
+import time
 
 from ... import slices
 from .. import grids
 from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
+from ..results import cost_note
 from .registry import register
 
 SETTLE = 0.01          # output within 1 % of VDD of its rail before an edge and at a window's end
@@ -211,14 +213,18 @@ def w_estimate(prev, tr, n, c):
 
 
 def run_all(sess, cell, corner, opts, models="fet", vecs=None, ref=None):
+    t_load = time.process_time()
     sess.load(circuit(cell, corner, models, ref=ref), f"{cell} timing {corner.name}")
     try:
+        cost_note(opts, "load", time.process_time() - t_load, 0, 0)
         out = {"dc": leakage(sess, corner, Ctx(cell, corner.name, "dc"))}
         prev = None
         for tag, tr, n, c in (vecs or vectors(cell)):
             ctx = Ctx(cell, corner.name, tag)
             W = w_estimate(prev, tr, n, c)
+            t_vec, tries = time.process_time(), 0
             for _ in range(MAX_TRIES):
+                tries += 1
                 m, ok = run_vector(sess, corner, ctx, tr, n, c, W)
                 if ok:
                     break
@@ -227,6 +233,7 @@ def run_all(sess, cell, corner, opts, models="fet", vecs=None, ref=None):
                 ctx.fail("settle", f"output not within {SETTLE:.0%} of its rail after a {W / 2 * 1e9:.3g} ns "
                          f"window (high {m['v_high']:.4g} V, end {m['v_end']:.4g} V)")
             m.update(tr=tr, n=n, c=c)
+            cost_note(opts, tag, time.process_time() - t_vec, m["npts"], tries)
             out[tag] = m
             prev = m
         return out
