@@ -80,3 +80,40 @@ class FiguresList(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CommittedOutputs(unittest.TestCase):
+    """The sign-off fails when it regenerates a committed report, Liberty file or
+    view differently (signoff.snapshot / changed); the figures list's own `ci` row
+    (the run's wall time) is not compared."""
+
+    def test_a_changed_report_is_caught(self):
+        import shutil
+        import tempfile
+        from umbrellapad import signoff
+        tmp = tempfile.mkdtemp()
+        try:
+            os.makedirs(os.path.join(tmp, "reports"))
+            fig = os.path.join(tmp, "reports", "figures.md")
+            rep = os.path.join(tmp, "reports", "proof.md")
+            with open(fig, "w") as f:
+                f.write("# Figures list\nRows: 2; not met: 1.\n| ci | make test | <= 1800 s | 1900 s |  | **no** |\n"
+                        "| proof | ratio | <= 0.55 | 0.60 |  | **no** |\n")
+            with open(rep, "w") as f:
+                f.write("proof\n")
+            a = signoff.snapshot(tmp)
+            with open(fig, "w") as f:       # only the run's own time moved
+                f.write("# Figures list\nRows: 2; not met: 0.\n| ci | make test | <= 1800 s | 1700 s |  | yes |\n"
+                        "| proof | ratio | <= 0.55 | 0.60 |  | **no** |\n")
+            self.assertEqual(signoff.changed(a, signoff.snapshot(tmp)), [])
+            with open(rep, "w") as f:       # a regenerated report differs
+                f.write("proof, another number\n")
+            with open(os.path.join(tmp, "reports", "new.md"), "w") as f:
+                f.write("x\n")
+            self.assertEqual(signoff.changed(a, signoff.snapshot(tmp)),
+                             [os.path.join("reports", "new.md"), os.path.join("reports", "proof.md")])
+            with open(fig, "a") as f:       # a figure row changed
+                f.write("| ssn | bounce | <= 0.55 | 0.61 |  | **no** |\n")
+            self.assertIn(os.path.join("reports", "figures.md"), signoff.changed(a, signoff.snapshot(tmp)))
+        finally:
+            shutil.rmtree(tmp)

@@ -45,5 +45,38 @@ class Mismatch(unittest.TestCase):
             self.assertEqual(s, a[0], "spread with MC_MM_SWITCH=0")
 
 
+class CommittedSamples(unittest.TestCase):
+    """The sign-off re-runs the first samples of the committed full run
+    (mismatch.run_ci); its comparison catches a changed sample, a missing chunk and
+    a missing file, and the committed file holds every cell of both families."""
+
+    def test_compare_catches_a_change(self):
+        import json
+        import os
+        import tempfile
+        from umbrellapad import hvmismatch
+        for path in (mismatch.SAMPLES_JSON, hvmismatch.SAMPLES_JSON):
+            with open(path) as f:
+                ref = json.load(f)["samples"]
+            self.assertTrue(ref, path)
+            self.assertEqual(mismatch.compare_samples(path, ref), [])
+            tag = sorted(ref)[0]
+            bad = {tag: [dict(s) for s in ref[tag]]}
+            bad[tag][0]["tplh"] *= 1.0 + 1e-4
+            self.assertTrue(any("sample 0 tplh" in b for b in mismatch.compare_samples(path, bad)))
+            self.assertTrue(mismatch.compare_samples(path, {"nosuch_c0": ref[tag]}))
+        self.assertTrue(mismatch.compare_samples(os.path.join(tempfile.mkdtemp(), "none.json"), {}))
+
+    def test_committed_run_covers_every_driver(self):
+        import json
+        plan, _ = mismatch.sessions([C.TYPICAL], mismatch.SAMPLES)
+        with open(mismatch.SAMPLES_JSON) as f:
+            ref = json.load(f)["samples"]
+        for tag, *_ in plan:
+            if tag.endswith("_c0"):
+                self.assertIn(tag, ref)
+                self.assertEqual(len(ref[tag]), mismatch.CI_SAMPLES, tag)
+
+
 if __name__ == "__main__":
     unittest.main()

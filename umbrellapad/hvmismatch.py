@@ -40,12 +40,12 @@ REPORT = os.path.join(ROOT, "reports", "hv_mismatch.md")
 GROUP = "hv_mismatch"
 LOAD = 10e-12
 SAMPLES = 200
-CI_SAMPLES = 8
+SAMPLES_JSON = os.path.join(ROOT, "reports", "figures_full", "hv_mismatch_samples.json")
 CHUNK = MM.CHUNK
 BASE_SEED = 3000
 SIGMA_TARGET = MM.SIGMA_TARGET
 
-FIG.register(GROUP, "make hv-mismatch (make test: a reduced sample count)")
+FIG.register(GROUP, "make hv-mismatch")
 
 
 def tag_of():
@@ -121,7 +121,7 @@ def simulate(corners, samples, jobs, cells):
                                off_equal=all(v == nom[0] for v in nom[1:]),
                                repeat_equal=res[f"repeat_{corner.name}_{cell}_c0"]
                                == per[corner.name, cell][:MM.NREPEAT], nrep=min(MM.NREPEAT, samples)))
-    return per, checks, jobs, len(allp), cpu
+    return per, checks, jobs, len(allp), cpu, MM.first_samples(res, main)
 
 
 def peak(m, e):
@@ -244,7 +244,9 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--corners", default=C.HV_TYPICAL.name)
     ap.add_argument("--jobs", type=int, default=MM.usable_cpus())
-    ap.add_argument("--report", default=REPORT, help="where the report goes (the sign-off's reduced run: build/)")
+    ap.add_argument("--report", default=REPORT)
+    ap.add_argument("--ci", action="store_true",
+                    help="the sign-off's check: the first samples of the full run, against the committed ones")
     a = ap.parse_args(argv)
     if a.samples < 2:
         ap.error("--samples: at least 2")
@@ -252,14 +254,20 @@ def main(argv=None):
     if any(not k.hv for k in corners):
         ap.error(f"--corners: 3.3 V corners only ({', '.join(C.HV_NAMES)})")
     cells = driver_cells()
+    if a.ci:
+        return MM.run_ci(corners, a.jobs, lambda cs: plan(cs, SAMPLES, cells), run_session, "hv-mismatch",
+                         SAMPLES_JSON)
     t0 = time.time()
     os.makedirs(OUT, exist_ok=True)
-    per, checks, jobs, nsess, cpu = simulate(corners, a.samples, a.jobs, cells)
+    per, checks, jobs, nsess, cpu, first = simulate(corners, a.samples, a.jobs, cells)
+    MM.write_samples(SAMPLES_JSON, first, f"make hv-mismatch: the first {MM.CI_SAMPLES} samples of each cell's "
+                     f"first chunk ({a.samples} samples per cell, {', '.join(c.name for c in corners)}), "
+                     "re-run by the sign-off")
     delay, adv, rows = summarize(per, checks, corners, cells)
     MM.write_csv(rows, os.path.join(OUT, "hv_mismatch.csv"))
     wall = time.time() - t0
     ok = report(delay, adv, checks, a.samples, corners, wall, cpu, jobs, nsess, a.report)
-    FIG.write(GROUP, figure_rows(delay, adv, a.samples, corners))
+    FIG.write(GROUP, figure_rows(delay, adv, a.samples, corners), committed="make hv-mismatch")
     for d in delay:
         print(f"[hv-mismatch] {d['corner']} {d['cell']} {d['edge']}: nominal {d['nominal']:.3f} ns, mean "
               f"{d['mean']:.3f} ns, sigma {d['sigma'] * 1e3:.1f} ps")

@@ -28,6 +28,7 @@ reports/mismatch.md and the figure rows (group mismatch: fast-edge
 3 sigma / mean <= 5 % under mismatch)."""
 import argparse
 import csv
+import json
 import math
 import os
 import sys
@@ -44,7 +45,10 @@ KINDS = ("sym", "sf", "sr")
 NLOAD = 100
 CHUNK = 25
 SAMPLES = 200
-CI_SAMPLES = 25              # what `make test` runs (the figure row states the count)
+CI_SAMPLES = 5               # what `make test` runs: the first samples of every cell's chunk 0,
+                             # compared with the committed full run's (SAMPLES_JSON)
+SAMPLES_JSON = os.path.join(ROOT, "reports", "figures_full", "mismatch_samples.json")
+CI_RTOL = 1e-6               # the same seed, circuit and simulator give the same sample
 BASE_SEED = 1000
 NREPEAT = 3
 NNOM = 2
@@ -53,7 +57,7 @@ SIGMA_TARGET = 0.05          # fast-edge 3 sigma / mean
 SLOW = {"sf": "f", "sr": "r"}
 FAST = {"sym": ("tplh", "tphl"), "sf": ("tplh",), "sr": ("tphl",)}
 
-FIG.register("mismatch", "make mismatch (make test: a reduced sample count)")
+FIG.register("mismatch", "make mismatch")
 
 
 def cell_name(kind, x):
@@ -178,6 +182,56 @@ def run_chunks(fn, chunks, jobs, label, **pool):
     return res, cpu
 
 
+def ci_chunks(chunks, extra, nsamp=CI_SAMPLES):
+    """The sign-off's chunks from a full run's plan: the start of every cell's
+    chunk 0 (its seed: the full run's first samples) and the nominal chunks."""
+    first = [(tag, cell, corner, min(nsamp, n), seed, mm) for tag, cell, corner, n, seed, mm in chunks
+             if tag.endswith("_c0")]
+    return first + [e for e in extra if e[0].startswith("nom_")]
+
+
+def first_samples(res, chunks, nsamp=CI_SAMPLES):
+    """{chunk-0 tag: its first nsamp samples} of a run's results."""
+    return {tag: res[tag][:nsamp] for tag, *_ in chunks if tag.endswith("_c0")}
+
+
+def write_samples(path, samples, what):
+    """The committed first samples of a full run (what the sign-off re-runs); a run
+    at other corners adds its chunks to the file's."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    old = {}
+    if os.path.exists(path):
+        with open(path) as f:
+            old = json.load(f)["samples"]
+    with open(path + ".tmp", "w") as f:
+        json.dump(dict(what=what, samples=dict(old, **samples)), f, indent=1, sort_keys=True)
+        f.write("\n")
+    os.replace(path + ".tmp", path)
+
+
+def compare_samples(path, got, rtol=CI_RTOL):
+    """The sign-off's samples against the committed first samples of the full run:
+    [differences] (a missing file, chunk or sample is one too)."""
+    if not os.path.exists(path):
+        return [f"{os.path.relpath(path, ROOT)} missing: run the full sweep (it commits the first samples)"]
+    with open(path) as f:
+        ref = json.load(f)["samples"]
+    bad = []
+    for tag, smp in sorted(got.items()):
+        want = ref.get(tag)
+        if want is None:
+            bad.append(f"{tag}: not in the committed run")
+            continue
+        for k, (a, b) in enumerate(zip(smp, want)):
+            for q in sorted(b):
+                x, y = a.get(q), b[q]
+                if x is None or abs(x - y) > rtol * max(abs(x), abs(y)):
+                    bad.append(f"{tag} sample {k} {q}: {x!r} now, {y!r} committed")
+        if len(want) < len(smp):
+            bad.append(f"{tag}: {len(want)} committed samples, {len(smp)} run")
+    return bad
+
+
 def simulate(corners, samples, jobs):
     plan, extra = sessions(corners, samples)
     allp = plan + extra
@@ -203,7 +257,35 @@ def simulate(corners, samples, jobs):
                                                 == res[f"{corner.name}_{cell_name(k, x)}_c0"][:NREPEAT]
                                                 for k in KINDS),
                                nrep=min(NREPEAT, samples)))
-    return rows, checks, jobs, len(allp), cpu
+    return rows, checks, jobs, len(allp), cpu, first_samples(res, plan)
+
+
+def run_ci(corners, jobs, plan_of, run, label, samples_json):
+    """The sign-off's check of a committed full run: the first CI_SAMPLES samples of
+    every cell's chunk 0 (the full run's seeds) must equal the committed ones, the
+    samples must spread (mismatch on) and the nominal chunks (mismatch off) must
+    not.  plan_of(corners) -> (chunks, extra) of the full run.  Returns 0 / 1."""
+    plan, extra = plan_of(corners)
+    chunks = ci_chunks(plan, extra)
+    jobs = max(1, min(jobs, len(chunks)))
+    print(f"[{label}] sign-off check: {CI_SAMPLES} samples of each cell's first chunk and the nominal "
+          f"chunks ({len(chunks)} chunks, {jobs} sessions) against {os.path.relpath(samples_json, ROOT)}",
+          flush=True)
+    t0 = time.time()
+    res, cpu = run_chunks(run, chunks, jobs, label, max_tasks_per_child=1)
+    got = first_samples(res, chunks)
+    bad = compare_samples(samples_json, got)
+    flat = [s for tag, *_ in chunks if tag.startswith("nom_") for s in [res[tag]] if any(x != s[0] for x in s[1:])]
+    spread = [tag for tag, smp in got.items() if len(smp) > 1 and all(x == smp[0] for x in smp[1:])]
+    for b in bad[:20]:
+        print(f"[{label}] DIFFERS {b}", flush=True)
+    print(f"[{label}] {len(got)} chunks x {CI_SAMPLES} samples: "
+          + ("equal to the committed full run" if not bad else f"{len(bad)} difference(s) from the committed run"
+             " (re-run the full sweep and commit it, or find what moved)")
+          + f"; mismatch off -> {'no spread' if not flat else 'SPREAD in ' + ', '.join(flat)}"
+          + f"; mismatch on -> {'spread' if not spread else 'NO spread in ' + ', '.join(spread)}"
+          + f" ({time.time() - t0:.0f} s, session time {cpu:.0f} s)", flush=True)
+    return 1 if bad or flat or spread else 0
 
 
 def stats(v):
@@ -347,14 +429,19 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--corners", default=C.TYPICAL.name)
     ap.add_argument("--jobs", type=int, default=usable_cpus())
-    ap.add_argument("--report", default=os.path.join(ROOT, "reports", "mismatch.md"),
-                    help="where the report goes (the sign-off's reduced run writes under build/)")
+    ap.add_argument("--report", default=os.path.join(ROOT, "reports", "mismatch.md"))
+    ap.add_argument("--ci", action="store_true",
+                    help="the sign-off's check: the first samples of the full run, against the committed ones")
     a = ap.parse_args(argv)
     cs = [c for c in C.select(a.corners) if not c.hv]     # the 1.8 V drivers
+    if a.ci:
+        return run_ci(cs, a.jobs, lambda cs_: sessions(cs_, SAMPLES), run_session, "mismatch", SAMPLES_JSON)
     corners = [c.name for c in cs]
     t0 = time.time()
     os.makedirs(OUT, exist_ok=True)
-    rows, checks, jobs, nsess, cpu = simulate(cs, a.samples, a.jobs)
+    rows, checks, jobs, nsess, cpu, first = simulate(cs, a.samples, a.jobs)
+    write_samples(SAMPLES_JSON, first, f"make mismatch: the first {CI_SAMPLES} samples of each cell's first "
+                  f"chunk ({a.samples} samples per cell, {', '.join(corners)}), re-run by the sign-off")
     write_csv(rows, os.path.join(OUT, "mismatch.csv"))
     plot(rows, corners[0], os.path.join(OUT, "mismatch_hist.png"))
     delay, adv = summarize(rows, checks, corners)
@@ -362,7 +449,7 @@ def main(argv=None):
     os.makedirs(os.path.join(ROOT, "reports"), exist_ok=True)
     os.makedirs(os.path.dirname(os.path.abspath(a.report)), exist_ok=True)
     ok = report(delay, adv, checks, a.samples, corners, wall, cpu, jobs, nsess, a.report)
-    FIG.write("mismatch", figure_rows(delay, a.samples))
+    FIG.write("mismatch", figure_rows(delay, a.samples), committed="make mismatch")
     for d in delay:
         print(f"[mismatch] {d['corner']} {d['cell']} {d['edge']}: nominal {d['nominal']:.1f} ps, "
               f"mean {d['mean']:.1f} ps, sigma {d['sigma']:.2f} ps ({d['works']}/{d['n']} working)")

@@ -11,6 +11,7 @@ each reads), the unit tests last (one process per test module on every core,
 umbrellapad.testrun); each stage's output lines carry its tag.
 Prints a summary (cell x check, damaged copy -> check that caught it, stage
 wall and CPU seconds) and exits non-zero on any failure."""
+import hashlib
 import json
 import os
 import re
@@ -28,8 +29,6 @@ PY = sys.executable
 # stage runs its own jobs on every core), the one that the most work waits on first,
 # so both cores stay busy to the end.  Every stage runs, also after a failed one
 # (as when they ran one after the other): the summary names every failure.
-_MM = os.path.join(ROOT, "build", "reports", "mismatch_ci.md")
-_HVMM = os.path.join(ROOT, "build", "reports", "hv_mismatch_ci.md")
 STAGES = [
     ("build + check", ["umbrellapad.flow", "all", "--no-sim"], []),
     ("characterization", ["umbrellapad.char"], ["build + check"]),
@@ -40,17 +39,49 @@ STAGES = [
     ("Liberty arcs", ["umbrellapad.char.arccheck"], ["build + check"]),
     ("proof", ["umbrellapad.proof"], ["characterization"]),
     ("kit references (reduced)", ["umbrellapad.kitref", "--ci"], ["characterization"]),
-    ("mismatch (reduced)", ["umbrellapad.mismatch", "--samples", "25", "--report", _MM], ["characterization"]),
+    ("mismatch (vs committed)", ["umbrellapad.mismatch", "--ci"], ["characterization"]),
     ("ssn (reduced)", ["umbrellapad.ssn", "--reduced", "--jobs", "2"], ["build + check"]),
     ("3.3 V proof", ["umbrellapad.hvproof"], ["characterization"]),
-    ("3.3 V mismatch (reduced)", ["umbrellapad.hvmismatch", "--samples", "8", "--jobs", "2", "--report", _HVMM],
+    ("3.3 V mismatch (vs committed)", ["umbrellapad.hvmismatch", "--ci"],
      ["characterization"]),   # reads the nominal runs of build/char
     ("unit tests", ["umbrellapad.testrun"], None),          # None: after every other stage
 ]
 # seconds of CPU per stage on this machine (2 cores): which ready stage starts first
 _COST = {"build + check": 900, "characterization": 1800, "unit tests": 700, "kit references (reduced)": 200,
-         "ssn (reduced)": 160, "mismatch (reduced)": 150, "parasitics": 90, "Liberty arcs": 25,
-         "3.3 V mismatch (reduced)": 30}
+         "ssn (reduced)": 160, "mismatch (vs committed)": 40, "parasitics": 90, "Liberty arcs": 25,
+         "3.3 V mismatch (vs committed)": 60}
+
+
+# committed outputs the sign-off regenerates (reports, Liberty, views): what a run
+# writes there must equal what is committed, or the committed file is stale
+WATCH = ("reports", "lib", "cells")
+
+
+def _normal(rel, data):
+    """A committed file's content as compared: the figures list without its `ci`
+    rows (the run's own wall time) and its row count."""
+    if rel == os.path.join("reports", "figures.md"):
+        lines = data.decode().splitlines(keepends=True)
+        data = "".join(ln for ln in lines if not ln.startswith(("| ci |", "Rows: "))).encode()
+    return hashlib.sha256(data).hexdigest()
+
+
+def snapshot(root=ROOT, watch=WATCH):
+    """{path relative to root: content digest} of every file under the watched folders."""
+    out = {}
+    for d in watch:
+        for dp, _, files in os.walk(os.path.join(root, d)):
+            for f in files:
+                p = os.path.join(dp, f)
+                rel = os.path.relpath(p, root)
+                with open(p, "rb") as fh:
+                    out[rel] = _normal(rel, fh.read())
+    return out
+
+
+def changed(before, after):
+    """Files the run changed, added or removed (sorted)."""
+    return sorted(p for p in set(before) | set(after) if before.get(p) != after.get(p))
 
 
 class _Stage:
@@ -123,6 +154,7 @@ def run_stages(spec, slots):
 
 def main():
     t_all = time.time()
+    before = snapshot()
     stages = run_stages(STAGES, max(1, len(os.sched_getaffinity(0))))
     tests_out = stages[-1]["out"]
     print("\n===== [signoff] summary\n")
@@ -206,6 +238,13 @@ def main():
     print(f"{'total':24s} {total:9.1f} {sum(s['cpu'] for s in stages):8.0f}   "
           f"(stages side by side on {len(os.sched_getaffinity(0))} cores)")
     bad = [s["name"] for s in stages if s["rc"] != 0]
+    moved = changed(before, snapshot())
+    if moved:
+        print("\ncommitted outputs this run regenerated differently (the committed ones are stale: commit "
+              "the regenerated files, or find what moved):")
+        for p in moved:
+            print(f"  {p}")
+        bad.append(f"{len(moved)} committed output(s) differ from this run's")
     skipped = [t for t in tests if t[2].startswith("skipped")]
     if skipped:
         bad.append(f"{len(skipped)} skipped unit test(s): nothing may be skipped")
