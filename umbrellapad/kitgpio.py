@@ -35,7 +35,7 @@ VDDIO_RUNS = (3.3, 1.8)         # native supply first; 1.8 V = our drivers' swin
 # edges and stops unless delays are within 1 %, transitions and peaks within 2 %
 # (measured: 0.01 %, 0.06 %, 0.04 %; trtol 1 takes 1.5x the points).
 TRTOL = 3
-OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL}"
+OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL} klu"
 # The operating point: ngspice's gmin stepping and source stepping both fail on
 # the pad and it falls back to its transient op, which converges; going straight
 # to it gives the same point in 9 s instead of 32 s (measured, typical corner).

@@ -98,7 +98,7 @@ ROLES = {"A": "a", "PAD": "pad", "VDD": "vdd", "VSS": "vss"}
 # (clkbuf_16, N = 100: VDD peak of the falling edge 6.7 % off the fine-step run;
 # 3.8 % at trtol 1; at N = 10 clkbuf_4's 2.3 % at trtol 0.5 and 0.3); trtol 0.2
 # holds it at N = 10, 100 and 1000 (worst 1.1 %), for about twice the points.
-REF_OPTIONS = ".options method=gear reltol=1e-5 trtol=0.2"
+REF_OPTIONS = ".options method=gear reltol=1e-5 trtol=0.2 klu"
 
 
 def refs(out, kit=CLKBUFS, ours=OURS):

@@ -144,7 +144,7 @@ def _cell_circuit(cell, corner, d):
     V = c.vdd
     en = sz.pins.get("en") if sz.kind == "tristate" else None
     L = [f"* parasitics bench {cell} {corner}"] + corners.model_lines(c) + [
-        ".options method=gear reltol=1e-5 trtol=1",
+        ".options method=gear reltol=1e-5 trtol=1 klu",
         INV1, f".include {post}", f".include {sch}",
         f".param vdd={V} tr={TR} t1={T1} thalf={THALF[LOADS[0]]} mload={LOADS[0]}",
         "VA a 0 DC 0 PWL(0 0 {t1} 0 {t1+tr/0.8} {vdd} {t1+thalf} {vdd} {t1+thalf+tr/0.8} 0)",

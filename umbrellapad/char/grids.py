@@ -36,12 +36,12 @@ def proof_loads(kind):
 # step taken (delay within 1 %, transition and peak within 2 %, typical and slow
 # corner): the pad drivers hold it with trtol 3; the receivers' regenerative
 # falling edge needs trtol 1 (1.3 % delay error at trtol 3, ss_n40C_1v60).
-OPTIONS = {"pad_out": ".options method=gear reltol=1e-5 trtol=3",
-           "core_out": ".options method=gear reltol=1e-5 trtol=1",
+OPTIONS = {"pad_out": ".options method=gear reltol=1e-5 trtol=3 klu",
+           "core_out": ".options method=gear reltol=1e-5 trtol=1 klu",
            # the series-resistor stage: its output follows its input within a
            # fraction of a per mille at slow input edges; a tenth of the receivers'
            # tolerance keeps its tables monotonic in load (it is the cheapest cell)
-           "passive": ".options method=gear reltol=1e-6 trtol=1"}
+           "passive": ".options method=gear reltol=1e-6 trtol=1 klu"}
 
 
 def options_of(kind):

@@ -31,7 +31,7 @@ from .timing import OPTIONS
 # the pad benches read levels and peak currents of diodes driven hard beyond the
 # rails: ngspice's default tolerances (the timing benches' tight step control makes
 # the diode corners of the ramps fail with "timestep too small")
-PAD_OPTIONS = ".options method=gear"
+PAD_OPTIONS = ".options method=gear klu"
 
 SLOW, FAST = 100e-6, 1e-9
 OVER, UNDER = 1.5, -1.5        # fast step: VDD + OVER, then UNDER (V)

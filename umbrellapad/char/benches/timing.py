@@ -31,7 +31,7 @@ SETTLE = 0.01          # output within 1 % of VDD of its rail before an edge and
 TMAX_DIV = 25          # step cap: W / TMAX_DIV
 MAX_TRIES = 6
 W_MIN = 1.0e-9
-OPTIONS = ".options method=gear reltol=1e-5 trtol=1"      # the benches other than the timing grid
+OPTIONS = ".options method=gear reltol=1e-5 trtol=1 klu"      # the benches other than the timing grid
 QD_C, QI_C = 1e-10, 1e-13     # charge meters: v(qd) * QD_C = charge into the VDD source, v(qi) * QI_C into VA
 
 INV1 = """.subckt umb_load_inv1 a y vdd vss
