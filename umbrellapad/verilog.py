@@ -52,7 +52,7 @@ def text(cell, b, corner=C.TYPICAL):
     extra = ""
     if sz.pull:
         what += f" with a weak pull-{sz.pull}: an undriven {ip} reads {1 if sz.pull == 'up' else 0}"
-        extra = f"    pull{sz.pull} ({ip});\n"
+        extra = f"    pull{sz.pull} u_pull ({ip});\n"     # named: Yosys reads no anonymous pull gate
     if sz.fb_dev:
         what = "Schmitt receiver (hysteresis: see the datasheet; not modelled here)"
     return module(cell, [

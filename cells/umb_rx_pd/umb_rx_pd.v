@@ -12,7 +12,7 @@ module umb_rx_pd (
     input  PAD,
     output Y
 );
-    pulldown (PAD);
+    pulldown u_pull (PAD);
     buf (Y, PAD);
     specify
         (PAD => Y) = (0.5058, 0.3701);

@@ -12,7 +12,7 @@ module umb_rx_pu (
     input  PAD,
     output Y
 );
-    pullup (PAD);
+    pullup u_pull (PAD);
     buf (Y, PAD);
     specify
         (PAD => Y) = (0.506, 0.3701);
