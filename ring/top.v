@@ -7,7 +7,8 @@
 // reads 1), the count enable through the plain input I/O, the synchronous clear
 // through the pull-down I/O (an open clr_pad reads 0).  The supply pads (VDD
 // and VSS, each with the RC rail clamp) are instances too: they have only
-// supply pins, so they carry keep for synthesis.
+// supply pins, and synthesis keeps them because their modules in the library
+// Verilog are marked keep (no attribute needed here).
 module ring_top (
     input  wire       clk_pad,
     input  wire       rst_pad,
@@ -18,8 +19,8 @@ module ring_top (
     wire [7:0] q;
     wire       tc;
     wire       clk, rst_n, en, clr;
-    (* keep *) umb_io_vdd u_vdd ();
-    (* keep *) umb_io_vss u_vss ();
+    umb_io_vdd        u_vdd ();
+    umb_io_vss        u_vss ();
     umb_io_rx_st      u_clk (.PAD(clk_pad), .Y(clk));
     umb_io_rx_pu      u_rst (.PAD(rst_pad), .Y(rst_n));
     umb_io_rx         u_en  (.PAD(en_pad),  .Y(en));

@@ -10,8 +10,9 @@
 // the clock, pull-up for the active-low reset, plain for enable, pull-down for
 // clear).  Every signal pad carries its pad clamp.  Four supply pads bring
 // VDDIO (with the RC rail clamp), VSSIO (the I/O supply and the substrate) and
-// VCCD, VSSD (the core supply) to bond pads; they have only supply pins, so
-// they carry keep for synthesis.
+// VCCD, VSSD (the core supply) to bond pads; they have only supply pins, and
+// synthesis keeps them because their modules in the library Verilog are marked
+// keep (no attribute needed here).
 module ring_top (
     input  wire       clk_pad,
     input  wire       rst_pad,
@@ -22,10 +23,10 @@ module ring_top (
     wire [7:0] q;
     wire       tc;
     wire       clk, rst_n, en, clr;
-    (* keep *) umb_io_hv_vddio u_vddio ();
-    (* keep *) umb_io_hv_vssio u_vssio ();
-    (* keep *) umb_io_hv_vccd  u_vccd ();
-    (* keep *) umb_io_hv_vssd  u_vssd ();
+    umb_io_hv_vddio u_vddio ();
+    umb_io_hv_vssio u_vssio ();
+    umb_io_hv_vccd  u_vccd ();
+    umb_io_hv_vssd  u_vssd ();
     umb_io_hv_rx_st u_clk (.PAD(clk_pad), .Y(clk));
     umb_io_hv_rx_pu u_rst (.PAD(rst_pad), .Y(rst_n));
     umb_io_hv_rx    u_en  (.PAD(en_pad),  .Y(en));

@@ -11,9 +11,11 @@ import json
 import os
 import re
 import shutil
+import subprocess
+import tempfile
 import unittest
 
-from util import ROOT, built
+from util import ROOT, BUILD, built
 from umbrellapad import ring, slices, lef, iocells
 from umbrellapad.config import Rules, Template, PadTemplate
 from umbrellapad.frames import corner_straps
@@ -80,6 +82,57 @@ class RecipeWithoutWorkarounds(unittest.TestCase):
         top = read(os.path.join(ROOT, "ring", "top.v"))
         for c in re.findall(r"^\s*(?:\(\* keep \*\)\s*)?(umb_\w+)\s", top, re.M):
             self.assertTrue(iocells.is_io(c), f"ring/top.v instantiates {c}, not a placeable I/O cell")
+
+
+def synth_kept(lib_text, cells, tmp):
+    """Yosys as a user runs it: the library's Verilog read as black boxes
+    (read_verilog -lib), a top instantiating `cells` with no attribute, synth
+    -flatten and opt_clean -purge.  Returns the instance names left in the netlist."""
+    lib = os.path.join(tmp, "umbrellapad.v")
+    with open(lib, "w") as f:
+        f.write(lib_text)
+    with open(os.path.join(tmp, "top.v"), "w") as f:
+        f.write("module top (input a, output y);\n" + "".join(f"    {c} u_{c} ();\n" for c in cells)
+                + "    assign y = ~a;\nendmodule\n")
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {lib}; read_verilog top.v; hierarchy -check -top top; "
+                        "synth -top top -flatten; opt_clean -purge; write_verilog -noattr out.v"],
+                       cwd=tmp, capture_output=True, text=True, timeout=120)
+    if p.returncode != 0:
+        raise AssertionError(f"yosys failed: {p.stdout}{p.stderr}")
+    return set(re.findall(r"^\s*umb_\w+\s+(u_\w+)\s*\(", read(os.path.join(tmp, "out.v")), re.M))
+
+
+class SupplyPadsKept(unittest.TestCase):
+    """A supply pad has only supply pins (under USE_POWER_PINS), so nothing in a
+    netlist connects to it; its module in the library Verilog carries (* keep *),
+    which Yosys honours for every instance: the user's top needs no attribute
+    (ring/top.v and ring/top_hv.v have none).  About 1 s."""
+
+    def setUp(self):
+        self.tmp = tempfile.mkdtemp()
+        lib = os.path.join(BUILD, "lib", "umbrellapad.v")
+        self.assertTrue(os.path.exists(lib), f"{lib} missing: run `make` (the build) before the tests")
+        self.lib = read(lib)
+        self.pads = [c for c in iocells.names() if iocells.kind(c) == "supply"]
+
+    def tearDown(self):
+        shutil.rmtree(self.tmp)
+
+    def test_every_supply_pad_survives_synthesis(self):
+        self.assertEqual(len(self.pads), 6, self.pads)       # VDD, VSS; VDDIO, VSSIO, VCCD, VSSD
+        got = synth_kept(self.lib, self.pads + ["umb_clamp_rc"], self.tmp)
+        self.assertEqual(got, {f"u_{c}" for c in self.pads + ["umb_clamp_rc"]})
+
+    def test_without_keep_they_are_dropped(self):
+        """the damaged case: the same library with the attribute removed loses them"""
+        bare = self.lib.replace("(* keep *)\n", "")
+        self.assertNotEqual(bare, self.lib)
+        self.assertEqual(synth_kept(bare, self.pads, self.tmp), set())
+
+    def test_ring_tops_carry_no_attribute(self):
+        for top in ("top.v", "top_hv.v"):
+            code = "\n".join(l.split("//")[0] for l in read(os.path.join(ROOT, "ring", top)).splitlines())
+            self.assertNotIn("(*", code, top)
 
 
 class HvPadRing(unittest.TestCase):
