@@ -147,11 +147,15 @@ class Views(unittest.TestCase):
 
 class Library(unittest.TestCase):
     def test_one_gds_per_cell_folder(self):
+        """A recursive glob of build/cells finds one GDS per cell, <cell>/<cell>.gds:
+        no generator stream (<cell>_gen.gds, _hint.gds: the cell's own top-cell name)
+        and no copy of it (the pad cells' R+C extraction input) beside it."""
         for d in sorted(glob.glob(os.path.join(BUILD, "cells", "*"))):
             c = os.path.basename(d)
             if c.endswith(".tmp"):
                 continue
-            self.assertEqual(sorted(os.path.basename(p) for p in glob.glob(os.path.join(d, "*.gds"))), [f"{c}.gds"])
+            self.assertEqual(sorted(os.path.relpath(p, d) for p in glob.glob(os.path.join(d, "**", "*.gds"),
+                                                                              recursive=True)), [f"{c}.gds"])
 
     def test_library_views_hold_every_cell(self):
         cells = slices.cell_names() + iocells.names()

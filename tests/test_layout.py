@@ -76,8 +76,12 @@ class Determinism(unittest.TestCase):
             a, b = os.path.join(tmp, "a"), os.path.join(tmp, "b")
             slices.generate("umb_drv_sym_x2", a)
             slices.generate("umb_drv_sym_x2", b)
-            for f in ("umb_drv_sym_x2.mag", os.path.join("work", "umb_drv_sym_x2_gen.gds"), "layout.json"):
+            for f in ("umb_drv_sym_x2.mag", "layout.json"):
                 self.assertTrue(filecmp.cmp(os.path.join(a, f), os.path.join(b, f), shallow=False), f)
+            for d in (a, b):
+                # the generator's streams (<cell>_gen.gds, _hint.gds) are gone: one GDS, Magic's
+                self.assertEqual(sorted(f for _, _, fs in os.walk(d) for f in fs if f.endswith(".gds")),
+                                 ["umb_drv_sym_x2.gds"])
             self.assertTrue(filecmp.cmp(os.path.join(a, "umb_drv_sym_x2.mag"),
                                         built("umb_drv_sym_x2", "umb_drv_sym_x2.mag"), shallow=False),
                             "build/ .mag differs from a fresh generation")

@@ -194,8 +194,10 @@ def rc_extract(cell, d, rc, caps_once=True, gds=None):
                 ground_caps_once(os.path.join(w, f"{cell}.ext"), os.path.join(w, f"{cell}.res.ext"))
             tools.magic(RC_NETLIST.format(cell=cell), w, "magic_rc_netlist", norandom=True)
         finally:
+            # everything but the input GDS (a copy of <cell>.gds: the cell folder keeps one GDS)
             for f in os.listdir(w):
-                shutil.copy(os.path.join(w, f), rc)
+                if not (gds and f == os.path.basename(gds)):
+                    shutil.copy(os.path.join(w, f), rc)
             shutil.rmtree(w, ignore_errors=True)
 
 

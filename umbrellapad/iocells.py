@@ -19,7 +19,8 @@ cells/<cell>/<cell>.cdl.  io.toml:
 The parts are placed hierarchically (Magic `use`), the bond pad cell above
 them; the composed cell's own shapes are the met2 stubs, the link and its pins.
 Output per cell in build/cells/<cell>/: <cell>.mag, <cell>.gds (Magic-written,
-the whole tree), layout.json; generator streams in build/cells/<cell>/work/."""
+the whole tree), layout.json; the generator's stream (work/<cell>_gen.gds) is
+deleted once Magic has read it, so the folder holds one GDS."""
 import hashlib
 import json
 import os
@@ -458,6 +459,9 @@ quit -noprompt
                     pins=[(l, list(r), n) for (l, r, n) in L.pins], ybar=None, fingers=[])
         with open(os.path.join(tmp, "layout.json"), "w") as f:
             json.dump(info, f, indent=1, sort_keys=True)
+        # the generator's stream has this cell's top cell and copies of its parts: it is
+        # deleted once Magic has written <cell>.mag and <cell>.gds (one GDS per folder)
+        shutil.rmtree(os.path.join(tmp, "work"))
         shutil.rmtree(out_dir, ignore_errors=True)
         os.replace(tmp, out_dir)
     except BaseException:

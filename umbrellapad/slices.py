@@ -223,8 +223,10 @@ def generate(cell, out_dir, rules=None, tpl=None, sizing_path=None, cdl_path=Non
         sizing, width = [ls["dev"] for ls in sz.layout_stages()], tpl.width
     tmp = out_dir.rstrip("/") + ".tmp"
     shutil.rmtree(tmp, ignore_errors=True)
-    # the generator's streams (same top cell as the sign-off GDS) stay in work/:
-    # the cell folder holds one GDS, <name>.gds, written by Magic
+    # the generator's streams (work/<name>_gen.gds, _hint.gds: the same top cell as
+    # the sign-off GDS) live only while Magic reads them and are deleted before the
+    # folder is renamed into place: build/cells/<name>/ holds one GDS, <name>.gds,
+    # written by Magic, and no other stream with a top cell of that name
     work = os.path.join(tmp, "work")
     os.makedirs(work)
     try:
@@ -260,6 +262,7 @@ quit -noprompt
                     pins=[(l, list(r), n) for (l, r, n) in L.pins])
         with open(os.path.join(tmp, "layout.json"), "w") as f:
             json.dump(info, f, indent=1, sort_keys=True)
+        shutil.rmtree(work)
         shutil.rmtree(out_dir, ignore_errors=True)
         os.replace(tmp, out_dir)
     except BaseException:
