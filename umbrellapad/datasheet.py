@@ -31,6 +31,56 @@ FUNCTION = {
 }
 
 
+def path(cell):
+    return os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
+
+
+def _emit(cell, L, write):
+    """The datasheet's text; written to cells/<cell>/<cell>_datasheet.md when `write`."""
+    txt = "\n".join(L) + "\n"
+    if write:
+        p = path(cell)
+        os.makedirs(os.path.dirname(p), exist_ok=True)
+        with open(p + ".tmp", "w") as fh:
+            fh.write(txt)
+        os.replace(p + ".tmp", p)
+    return txt
+
+
+def writers(hv_only=False):
+    """[(cell, the function that writes its datasheet)], in `make datasheet` order:
+    every cell whose datasheet is generated (from build/ and build/char)."""
+    from . import iocells
+    out = []
+    if not hv_only:
+        out += [(c, io_markdown) for c in iocells.names() if not iocells.is_hv(c)]
+    out += [(c, hv_io_markdown) for c in iocells.hv_names()]
+    if not hv_only:
+        out += [(c, frame_markdown) for c in slices.frame_names() + slices.clamp_names()]
+        out += [(c, markdown) for c in slices.driver_names()]
+    out += [(c, hv_frame_markdown) for c in slices.hv_frame_names()]
+    out += [(c, hv_clamp_markdown) for c in slices.hv_clamp_names()]
+    out += [(c, hv_markdown) for c in slices.hv_driver_names()]
+    return out
+
+
+def text(cell, fn=None):
+    """The datasheet of `cell` as `make datasheet` writes it (nothing written);
+    fn: its writer from writers() (looked up when not given)."""
+    fn = fn or dict(writers())[cell]
+    return fn(cell, write=False)
+
+
+def stale(cell, committed=None, fn=None):
+    """The lines in which the committed datasheet (or the text `committed`) differs
+    from a fresh generation: [] when it is current."""
+    import difflib
+    old = committed if committed is not None else (open(path(cell)).read() if os.path.exists(path(cell)) else "")
+    new = text(cell, fn)
+    return [ln for ln in difflib.unified_diff(old.splitlines(), new.splitlines(), "committed", "regenerated",
+                                              n=0, lineterm="") if ln[:1] in "+-" and ln[:3] not in ("---", "+++")]
+
+
 def _wave_worker(cells):
     from .char.ngspice import Session
     from .char.benches import timing
@@ -83,7 +133,7 @@ def plot(cell):
     plt.close(fig)
 
 
-def markdown(cell):
+def markdown(cell, write=True):
     from . import slices, lef
     sz = slices.load(cell)[2]
     parts = cell.split("_")
@@ -154,23 +204,104 @@ def markdown(cell):
               "(`make ssn`)."]
     L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad__<corner>.lib`; "
           "layout `build/cells/" + cell + "/" + cell + ".mag`.  No ESD rating is claimed."]
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
-# operating and limit conditions, from the kit (no ESD rating is claimed)
-RATINGS = [
-    "Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is "
-    "characterized over (its Liberty corners, the supplies and temperatures of the kit's own "
-    "sky130_fd_sc_hd corners).",
-    "Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only "
-    "the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit "
-    "characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD "
-    "beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.",
-    "No ESD rating is claimed.",
-]
+def _devices_of(cell):
+    """The kit devices of a cell: its hand CDL, or its parts' for a pad cell."""
+    from . import iocells, kitlimits
+    if iocells.is_io(cell):
+        parts = iocells.load_spec(cell).get("parts", [])
+        return kitlimits.devices([os.path.join(slices.cell_dir(p), f"{p}.cdl") for p in parts])
+    return kitlimits.devices([os.path.join(slices.cell_dir(cell), f"{cell}.cdl")])
+
+
+def _pins_of(cell):
+    """{signal pin: direction} of a slice or pad cell."""
+    from . import iocells
+    sup = {"VDD", "VSS", "VCCD", "VSSD", "VDDIO", "VSSIO"}
+    if iocells.is_io(cell):
+        d = iocells.directions(cell) if iocells.kind(cell) == "signal" else {}
+    else:
+        d = slices.load(cell)[2].directions()
+    return {p: v.lower() for p, v in d.items() if p not in sup}
+
+
+def _num(x):
+    return f"{x:.4f}".rstrip("0").rstrip(".")
+
+
+def ratings(cell):
+    """The datasheet's ratings: the characterized operating range (the library's
+    Liberty corners) and the absolute maximum ratings as the kit states them for the
+    cell's devices, supplies and pins, each with the kit file it is read from
+    (umbrellapad.kitlimits); a limit the kit does not state is said to be not stated."""
+    from . import iocells, kitlimits as K
+    hv = iocells.is_hv(cell) if iocells.is_io(cell) else slices.is_hv(cell)
+    if hv:
+        ks = C.HV
+        op = (f"VCCD {min(k.vdd for k in ks):.2f}-{max(k.vdd for k in ks):.2f} V, VDDIO "
+              f"{min(k.vddio for k in ks):.2f}-{max(k.vddio for k in ks):.2f} V")
+        libs = "lib/umbrellapad_hv__<corner>.lib"
+        rails = [("VCCD", "core"), ("VDDIO", "io")]
+    else:
+        ks = C.ALL
+        op = f"VDD {min(k.vdd for k in ks):.2f}-{max(k.vdd for k in ks):.2f} V"
+        libs = "lib/umbrellapad__<corner>.lib"
+        rails = [("VDD", "core")]
+    t0, t1 = min(k.temp for k in ks), max(k.temp for k in ks)
+    L = ["", "Ratings (no ESD rating is claimed):", "",
+         f"- Operating range: {op}, junction temperature {t0:g} to {t1:g} C: the range the library is characterized "
+         f"over (its Liberty corners, {libs}); outside it nothing here is characterized.",
+         "- Absolute maximum ratings: this library claims only what the kit states, read from the kit's own files "
+         "(paths below $PDK_ROOT/sky130A, by `umbrellapad/kitlimits.py`): for the supplies and pins, the Liberty of "
+         "the kit's own cells built of the same devices; for the devices, the kit's LVS deck and models.  Where the "
+         "kit states no limit the row says so and none is claimed here.", "",
+         "| what | the kit states | kit file |", "|---|---|---|"]
+    pins = _pins_of(cell)
+    for net, kind in rails:
+        r = K.rail(kind)
+        if r["vmax"] is None:
+            L.append(f"| {net} | not stated | {K.rel(r['pattern'])} (no file) |")
+            continue
+        L.append(f"| {net} (supply) | no absolute maximum stated; the highest supply in the Liberty of {r['what']} "
+                 f"({K.RAILS[kind]['devices']}): {_num(r['vmax'])} V | {K.rel(r['vmax_file'])} (voltage_map {K.RAILS[kind]['rail']}, "
+                 f"the highest of {r['files']} files) |")
+        side = [p for p in pins if (p == "PAD") == (kind == "io")] if hv else list(pins)
+        for p in side:
+            lo, hi = ("vimin", "vimax") if pins[p] == "input" else ("vomin", "vomax")
+            a, b = r["pins"].get(lo), r["pins"].get(hi)
+            if not (a and b):
+                L.append(f"| {p} ({pins[p]}) | not stated ({lo} / {hi} in no file) | {K.rel(r['pattern'])} |")
+                continue
+            if a["frac"] is not None and b["frac"] is not None:
+                rng = (f"{_num(a['frac'])} x {net} to {_num(b['frac'])} x {net} (at {_num(a['supply'])} V: "
+                       f"{_num(a['value'])} to {_num(b['value'])} V)")
+            else:
+                rng = f"{_num(a['value'])} to {_num(b['value'])} V at {net} = {_num(a['supply'])} V"
+            grp = "input_voltage" if lo == "vimin" else "output_voltage"
+            L.append(f"| {p} ({pins[p]}) | {rng}: {lo} / {hi} of {r['what']} | {K.rel(a['file'])} ({grp} "
+                     f"{K.RAILS[kind]['group']}; stated in {a['stated_in']} of {r['files']} files"
+                     + (", the same fraction of the supply in each" if a["frac"] is not None else "") + ") |")
+    soa_anywhere = []
+    for dev in _devices_of(cell):
+        desc, volts = K.device_class(dev)
+        keys, soa_anywhere = K.soa(dev)
+        bv, bvf = K.breakdown(dev)
+        what = [f'device class "{desc}"' if volts else "no voltage class"]
+        what.append(f"SOA limits: {', '.join(sorted(k + '_max' for k in keys))}" if keys else "no SOA limit")
+        files = [K.rel(K.LVS_DECK)]
+        if bv is not None:
+            what.append(f"reverse breakdown in its model bv = {_num(bv)} V")
+            files.append(K.rel(bvf))
+        L.append(f"| {dev} | {'; '.join(what)} | {'; '.join(files)} |")
+    if soa_anywhere:
+        L += ["", "SOA: the kit states terminal-voltage limits (`<device>__vds_max`, `vgs_max`, `vbs_max`, ...) in "
+              + " and ".join(f"`{K.rel(p)}`" for p in K.PARAMS if os.path.exists(p)) + " for "
+              + ", ".join(soa_anywhere) + " only; for the devices above neither there nor in their model files "
+              "(`libs.ref/sky130_fd_pr/spice/<device>__*.spice`).  A device class is the LVS deck's name for the "
+              "device (its `Extracting ...` line), not a stated limit."]
+    return L
 
 
 def _lvl(v, vdd):
@@ -184,6 +315,25 @@ def _interp(xs, ys, x):
     return ys[k] + (x - xs[k]) / (xs[k + 1] - xs[k]) * (ys[k + 1] - ys[k])
 
 
+FMAX_SWING = 0.8          # a 10-90 % transition covers 0.8 of the swing
+
+
+def fmax(tr, tf):
+    """The maximum toggle rate (Hz): half a period holds one full output edge, the
+    slower of the rising and falling 10-90 % transitions scaled to the full swing."""
+    return 1.0 / (2 * max(tr, tf) / FMAX_SWING)
+
+
+def fmax_note(grid, tr_in):
+    """How f max is obtained (the datasheets say it under their tables)."""
+    loads = ", ".join(f"{c * 1e12:g}" for c in grid["c"])
+    return (f"f max: the toggle rate whose half period holds one full output edge, f max = {FMAX_SWING:g} / "
+            f"(2 x max(tr, tf)), tr / tf the 10-90 % transitions at {tr_in * 1e9:g} ns input.  It is not measured "
+            "by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges "
+            f"from a settled output; loads {loads} pF), interpolated linearly in load between grid loads (5 pF "
+            "lies between 3 and 10 pF; 25 pF is a grid load).")
+
+
 def board_tables(cell):
     """What a board designer reads first: output levels vs current, the current at
     the LVCMOS levels, PAD capacitance, maximum toggle rate into 5 and 25 pF,
@@ -195,8 +345,7 @@ def board_tables(cell):
          "'not held' where the driver cannot hold the level inside the rails at that current), the current "
          f"at the LVCMOS 1.8 V levels (PAD forced to VDD - {dcout.VLIMIT} V high, {dcout.VLIMIT} V low), "
          f"the output's small-signal C(PAD) (output low, {dcout.F_AC / 1e6:g} MHz) and the maximum toggle rate "
-         "(half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; "
-         "the larger of rise and fall) into 5 and 25 pF:", "",
+         "into 5 and 25 pF (f max, defined below the table):", "",
          "| corner | " + " | ".join(f"VOH @ {i * 1e3:g} mA (V)" for i in io) + " | "
          + " | ".join(f"VOL @ {i * 1e3:g} mA (V)" for i in io)
          + " | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |",
@@ -213,21 +362,21 @@ def board_tables(cell):
         for c in (5e-12, 25e-12):
             tr = _interp(g["c"], [res[f"lib{i}_{j}"]["trise"] for j in range(len(g["c"]))], c)
             tf = _interp(g["c"], [res[f"lib{i}_{j}"]["tfall"] for j in range(len(g["c"]))], c)
-            fm.append(1.0 / (2 * max(tr, tf) / 0.8) / 1e6)
+            fm.append(fmax(tr, tf) / 1e6)
         L.append(f"| {k.name} | " + " | ".join(lvl(m[f"voh_{x * 1e3:g}mA"]) for x in io) + " | "
                  + " | ".join(lvl(m[f"vol_{x * 1e3:g}mA"]) for x in io)
                  + f" | {m['i_voh_limit'] * 1e3:.2f} | {m['i_vol_limit'] * 1e3:.2f} | {m['c_pad'] * 1e12:.3f} | "
                  f"{fm[0]:.0f} | {fm[1]:.0f} |")
-    L += ["", "Ratings:", ""] + [f"- {r}" for r in RATINGS]
-    return L
+    L += ["", fmax_note(g, g["tr"][1])]
+    return L + ratings(cell)
 
 
-def frame_markdown(cell):
+def frame_markdown(cell, write=True):
     from . import lef
     import tomllib
     info = json.load(open(os.path.join(ROOT, "build", "cells", cell, "layout.json")))
     if cell in slices.clamp_names():
-        return clamp_markdown(cell, info)
+        return clamp_markdown(cell, info, write)
     with open(os.path.join(slices.cell_dir(cell), "slice.toml"), "rb") as f:
         kind = tomllib.load(f)["slice"]["kind"]
     what = {"spacer": "Spacer: fills the ring between slices and carries the met3 VDD/VSS straps, "
@@ -241,10 +390,7 @@ def frame_markdown(cell):
     for layer, r, name in info["pins"]:
         L.append(f"| {name} | {layer} | {', '.join(f'{v / 1000:g}' for v in r)} |")
     L += ["", "Checks: Magic DRC, KLayout deck, alone, abutted and between spacers; no devices, so no LVS: the net check (VDD and VSS distinct, labels on their straps, straps continuous edge to edge, no device, no other net)."]
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
 PADCLAMP_TEXT = {
@@ -258,7 +404,7 @@ PADCLAMP_TEXT = {
 }
 
 
-def padclamp_markdown(cell, info):
+def padclamp_markdown(cell, info, write=True):
     from . import lef
     from .char.benches import clamp
     d = {k.name: load(cell, k.name)["padclamp"] for k in C.ALL}
@@ -291,17 +437,14 @@ def padclamp_markdown(cell, info):
         m = d[C.TYPICAL.name]
         L += ["", f"The kit's resistor spread at {C.TYPICAL.name}: R = {m['r_series_low']:.0f} ohm (low set), "
               f"{m['r_series']:.0f} (typical), {m['r_series_high']:.0f} (high set)."]
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
-def clamp_markdown(cell, info):
+def clamp_markdown(cell, info, write=True):
     from . import lef
     from .char.benches import clamp
     if slices.load(cell)[2].kind != "rcclamp":
-        return padclamp_markdown(cell, info)
+        return padclamp_markdown(cell, info, write)
     d = {k.name: load(cell, k.name)["clamp"] for k in C.ALL}
     L = [f"# {cell}", "", "RC-triggered VDD-VSS rail clamp: a C-R timer (pfet capacitor from VDD, long-L nfet "
          "resistor to VSS) and two inverters gate a 36 um nfet across the rails.  No ESD rating is claimed.", "",
@@ -318,13 +461,10 @@ def clamp_markdown(cell, info):
         if True:
             L.append(f"| {corner} | {m['slow_ipk'] * 1e6:.3f} | {m['fast_ipk'] * 1e3:.2f} | {m['fast_gmax']:.3f} | "
                      f"{m['leak'] * 1e9:.3f} |")
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
-def io_markdown(cell):
+def io_markdown(cell, write=True):
     """A pad cell's datasheet: what it is made of, its pins and, from its parts'
     characterization at every Liberty corner (composed as its Liberty is), what a
     board designer reads first."""
@@ -356,12 +496,13 @@ def io_markdown(cell):
 
             def at(q, cl):
                 return _interp(g["c"], t[q][1], cl)
-            fm = [1.0 / (2 * max(at("trise", cl), at("tfall", cl)) / 0.8) / 1e6 for cl in (5e-12, 25e-12)]
+            fm = [fmax(at("trise", cl), at("tfall", cl)) / 1e6 for cl in (5e-12, 25e-12)]
             L.append(f"| {c.name} | {t['cx'] * 1e12:.3f} | {at('tplh', 5e-12) * 1e9:.3f} / {at('tphl', 5e-12) * 1e9:.3f} | "
                      f"{at('tplh', 25e-12) * 1e9:.3f} / {at('tphl', 25e-12) * 1e9:.3f} | "
                      f"{at('trise', 25e-12) * 1e9:.3f} / {at('tfall', 25e-12) * 1e9:.3f} | {fm[0]:.0f} | {fm[1]:.0f} | "
                      f"{_lvl(dc['voh_2mA'], c.vdd)} | {_lvl(dc['vol_2mA'], c.vdd)} |")
-        L += ["", f"More on the driver: `cells/{[p for p in spec['parts'] if p.startswith('umb_drv_')][0]}/"
+        L += ["", fmax_note(g, g["tr"][1]) + "  The loads are external (the pad cell's C_x comes on top).",
+              "", f"More on the driver: `cells/{[p for p in spec['parts'] if p.startswith('umb_drv_')][0]}/"
               f"{[p for p in spec['parts'] if p.startswith('umb_drv_')][0]}_datasheet.md`; clamps: reports/clamp.md."]
     elif k == "signal":
         g = grids.GRIDS["core_out"]
@@ -383,11 +524,8 @@ def io_markdown(cell):
         L += [f"PAD capacitance (plain C extraction of the plate and stack): "
               f"{IO.net_c(IO._rc(cell), 'PAD') * 1e12:.3f} pF."]
     if k in ("signal", "supply"):
-        L += ["", "Ratings:", ""] + [f"- {r}" for r in RATINGS]
-    p = os.path.join(iocells.cell_dir(cell), f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+        L += ratings(cell)
+    return _emit(cell, L, write)
 
 
 # ---------------------------------------------------------------- 3.3 V slices
@@ -435,7 +573,7 @@ HV_CLAMP_TEXT = {
 }
 
 
-def hv_clamp_markdown(cell):
+def hv_clamp_markdown(cell, write=True):
     """A 3.3 V clamp's datasheet: devices, pins, the clamp bench at every 3.3 V corner."""
     from . import lef
     from .char.benches import clamp
@@ -494,10 +632,7 @@ def hv_clamp_markdown(cell):
             L.append(f"| {corner} | " + " | ".join(f"{i * 1e3:.4g}" for _, i in m["iv"]) + " |")
     L += ["", "Checks: Magic DRC (full) and the kit's KLayout deck alone and abutted between 3.3 V spacers, netgen "
           "LVS against the hand CDL, R+C extraction; the bench above on the extracted netlist (reports/clamp.md)."]
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
 def _hv_wave_worker(cells):
@@ -543,7 +678,7 @@ def hv_plot(cell):
     plt.close(fig)
 
 
-def hv_markdown(cell):
+def hv_markdown(cell, write=True):
     from . import lef
     from .char.benches import hv
     sz = slices.load(cell)[2]
@@ -622,13 +757,10 @@ def hv_markdown(cell):
               f"{low * 1e9:.3f} ns over every load and 3.3 V corner)."]
     L += ["", "Views: `" + cell + ".lef`, `" + cell + ".v`, `lib/umbrellapad_hv__<corner>.lib`; "
           "layout `build/cells/" + cell + "/" + cell + ".mag`.  No ESD rating is claimed."]
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
-def hv_frame_markdown(cell):
+def hv_frame_markdown(cell, write=True):
     from . import lef
     import tomllib
     info = json.load(open(os.path.join(ROOT, "build", "cells", cell, "layout.json")))
@@ -648,27 +780,10 @@ def hv_frame_markdown(cell):
     L += ["", "Checks: Magic DRC, KLayout deck, alone, abutted and between 3.3 V spacers; no devices, so no LVS: "
           "the net check (the four supplies distinct, labels on their straps, every strap continuous edge to edge, "
           "the straps of one net joined in that net's supply slice, no device, no other net)."]
-    p = os.path.join(ROOT, "cells", cell, f"{cell}_datasheet.md")
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+    return _emit(cell, L, write)
 
 
-HV_RATINGS = [
-    "Operating supplies VCCD 1.60-1.95 V and VDDIO 3.00-3.60 V, junction temperature -40 to 100 C: the "
-    "range the 3.3 V library is characterized over (its Liberty corners, e.g. ss_100C_1v60_3v00, "
-    "ff_n40C_1v95_3v60).",
-    "Absolute maximum: VDDIO and PAD no higher than 3.60 V, VCCD and the core-side pins no higher than "
-    "1.95 V, none lower than VSSIO - 0.3 V.  The PAD side uses the kit's thick-oxide 5 V devices "
-    "(sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5), the core side the 1.8 V core devices (01v8, thin "
-    "oxide, characterized by the kit to 1.95 V); above these supplies nothing here is characterized.  Every "
-    "3.3 V signal pad carries the dual-diode pad clamp (PAD to VSSIO and to VDDIO) and the VDDIO supply pad the "
-    "RC rail clamp; their current beyond the rails is not characterized.",
-    "No ESD rating is claimed.",
-]
-
-
-def hv_io_markdown(cell):
+def hv_io_markdown(cell, write=True):
     """A 3.3 V pad cell's datasheet, from its slice's characterization at every 3.3 V
     corner, composed as its Liberty is (umbrellapad.char.liberty_hv)."""
     from . import iocells, lef
@@ -702,11 +817,11 @@ def hv_io_markdown(cell):
 
             def at(q, cl):
                 return _interp(g["c"], t[q][i], cl)
-            fm = [1.0 / (2 * max(at("trise", cl), at("tfall", cl)) / 0.8) / 1e6 for cl in (5e-12, 25e-12)]
+            fm = [fmax(at("trise", cl), at("tfall", cl)) / 1e6 for cl in (5e-12, 25e-12)]
             L.append(f"| {c.name} | {t['cx'] * 1e12:.3f} | {at('tplh', 5e-12) * 1e9:.3f} / {at('tphl', 5e-12) * 1e9:.3f} | "
                      f"{at('tplh', 25e-12) * 1e9:.3f} / {at('tphl', 25e-12) * 1e9:.3f} | "
                      f"{at('trise', 25e-12) * 1e9:.3f} / {at('tfall', 25e-12) * 1e9:.3f} | {fm[0]:.0f} | {fm[1]:.0f} |")
-        L += ["", "f max: the toggle rate whose half period is the slower 10-90 % edge / 0.8 (full swing).",
+        L += ["", fmax_note(g, 0.3e-9) + "  The loads are external (the pad cell's C_x comes on top).",
               "VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the "
               "3.3 V corners yet)."]
     elif k == "signal":
@@ -732,38 +847,23 @@ def hv_io_markdown(cell):
     if sl and k == "signal":
         L += ["", f"More on the slice: `cells/{sl}/{sl}_datasheet.md`."]
     if k in ("signal", "supply"):
-        L += ["", "Ratings:", ""] + [f"- {r}" for r in HV_RATINGS]
-    p = os.path.join(iocells.cell_dir(cell), f"{cell}_datasheet.md")
-    os.makedirs(os.path.dirname(p), exist_ok=True)
-    with open(p + ".tmp", "w") as fh:
-        fh.write("\n".join(L) + "\n")
-    os.replace(p + ".tmp", p)
+        L += ratings(cell)
+    return _emit(cell, L, write)
 
 
 def main(argv=None):
-    """python -m umbrellapad.datasheet [--hv]   (--hv: the 3.3 V slices and pad cells only)"""
+    """python -m umbrellapad.datasheet [--hv] [--no-plots]   (--hv: the 3.3 V slices and
+    pad cells only; --no-plots: the datasheets' text only, no waveform sessions)"""
     import sys
     from concurrent.futures import ProcessPoolExecutor
     argv = sys.argv[1:] if argv is None else argv
-    cells = [] if "--hv" in argv else slices.driver_names()
-    from . import iocells
-    if "--hv" not in argv:
-        for c in iocells.names():
-            if not iocells.is_hv(c):
-                io_markdown(c)
-    for c in iocells.hv_names():
-        hv_io_markdown(c)
-    for c in ([] if "--hv" in argv else slices.frame_names() + slices.clamp_names()):
-        frame_markdown(c)
-    for c in cells:
-        markdown(c)
-    for c in slices.hv_frame_names():
-        hv_frame_markdown(c)
-    for c in slices.hv_clamp_names():
-        hv_clamp_markdown(c)
+    hv_only = "--hv" in argv
+    for c, fn in writers(hv_only):
+        fn(c)
+    if "--no-plots" in argv:
+        return 0
+    cells = [] if hv_only else slices.driver_names()
     hv = slices.hv_driver_names()
-    for c in hv:
-        hv_markdown(c)
     if cells:
         waveforms(cells)
     os.makedirs(OUT, exist_ok=True)

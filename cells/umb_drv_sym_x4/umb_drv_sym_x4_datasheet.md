@@ -34,7 +34,7 @@ Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minim
 | sf_025C_1v80 | 245.9 | 270.0 | 64.8 | 49.5 | 0.76 | 6.43 | 8.40 | 1.186 | 0.698 | 7.96 | 1.74 |
 | fs_025C_1v80 | 240.6 | 261.5 | 60.9 | 52.0 | 0.85 | 7.20 | 8.04 | 1.241 | 0.703 | 8.12 | 45.07 |
 
-DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate (half a period holds one full output edge, taken as the 10-90 % transition / 0.8, input 0.3 ns; the larger of rise and fall) into 5 and 25 pF:
+DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate into 5 and 25 pF (f max, defined below the table):
 
 | corner | VOH @ 2 mA (V) | VOH @ 4 mA (V) | VOH @ 8 mA (V) | VOL @ 2 mA (V) | VOL @ 4 mA (V) | VOL @ 8 mA (V) | I @ VOH limit (mA) | I @ VOL limit (mA) | C(PAD) (pF) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -47,11 +47,22 @@ DC output levels (PAD with a current source drawing IOH from / pushing IOL into 
 | sf_025C_1v80 | 1.691 | 1.569 | 1.246 | 0.052 | 0.105 | 0.221 | 6.92 | 14.48 | 0.084 | 460 | 94 |
 | fs_025C_1v80 | 1.704 | 1.600 | 1.356 | 0.055 | 0.112 | 0.238 | 8.08 | 13.32 | 0.088 | 548 | 113 |
 
-Ratings:
+f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).
 
-- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
-- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
-- No ESD rating is claimed.
+Ratings (no ESD rating is claimed):
+
+- Operating range: VDD 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, lib/umbrellapad__<corner>.lib); outside it nothing here is characterized.
+- Absolute maximum ratings: this library claims only what the kit states, read from the kit's own files (paths below $PDK_ROOT/sky130A, by `umbrellapad/kitlimits.py`): for the supplies and pins, the Liberty of the kit's own cells built of the same devices; for the devices, the kit's LVS deck and models.  Where the kit states no limit the row says so and none is claimed here.
+
+| what | the kit states | kit file |
+|---|---|---|
+| VDD (supply) | no absolute maximum stated; the highest supply in the Liberty of sky130_fd_sc_hd, the kit's 1.8 V standard cells (nfet / pfet_01v8): 1.95 V | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib (voltage_map VPWR, the highest of 18 files) |
+| A (input) | -0.05 x VDD to 1.05 x VDD (at 1.95 V: -0.0975 to 2.0475 V): vimin / vimax of sky130_fd_sc_hd, the kit's 1.8 V standard cells | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib (input_voltage GENERAL; stated in 4 of 18 files, the same fraction of the supply in each) |
+| PAD (output) | -0.05 x VDD to 1.05 x VDD (at 1.95 V: -0.0975 to 2.0475 V): vomin / vomax of sky130_fd_sc_hd, the kit's 1.8 V standard cells | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib (output_voltage GENERAL; stated in 4 of 18 files, the same fraction of the supply in each) |
+| sky130_fd_pr__nfet_01v8 | device class "1.8V NMOS transistor standard"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+| sky130_fd_pr__pfet_01v8 | device class "1.8V PMOS transistor standard"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+
+SOA: the kit states terminal-voltage limits (`<device>__vds_max`, `vgs_max`, `vbs_max`, ...) in `libs.tech/ngspice/parameters/invariant.spice` and `libs.tech/combined/parameters/invariant.spice` for nfet_20v0, nfet_20v0_iso, nfet_20v0_nvt, nfet_20v0_nvt_iso, nfet_20v0_zvt, pfet_20v0 only; for the devices above neither there nor in their model files (`libs.ref/sky130_fd_pr/spice/<device>__*.spice`).  A device class is the LVS deck's name for the device (its `Extracting ...` line), not a stated limit.
 
 Simultaneous switching (banks of 8 and 16 of this slice, through a package, every corner): `reports/ssn.md`; rails and quiet pins, sym vs sf vs sr: `build/ssn/ssn_x4.png` (`make ssn`).
 

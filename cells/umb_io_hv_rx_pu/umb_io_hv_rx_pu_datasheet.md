@@ -18,8 +18,22 @@ PAD -> Y at every 3.3 V corner (PAD transition 0.2 ns, Y load 0.05 pF), the rece
 
 More on the slice: `cells/umb_hv_rx_pu/umb_hv_rx_pu_datasheet.md`.
 
-Ratings:
+Ratings (no ESD rating is claimed):
 
-- Operating supplies VCCD 1.60-1.95 V and VDDIO 3.00-3.60 V, junction temperature -40 to 100 C: the range the 3.3 V library is characterized over (its Liberty corners, e.g. ss_100C_1v60_3v00, ff_n40C_1v95_3v60).
-- Absolute maximum: VDDIO and PAD no higher than 3.60 V, VCCD and the core-side pins no higher than 1.95 V, none lower than VSSIO - 0.3 V.  The PAD side uses the kit's thick-oxide 5 V devices (sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5), the core side the 1.8 V core devices (01v8, thin oxide, characterized by the kit to 1.95 V); above these supplies nothing here is characterized.  Every 3.3 V signal pad carries the dual-diode pad clamp (PAD to VSSIO and to VDDIO) and the VDDIO supply pad the RC rail clamp; their current beyond the rails is not characterized.
-- No ESD rating is claimed.
+- Operating range: VCCD 1.60-1.95 V, VDDIO 3.00-3.60 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, lib/umbrellapad_hv__<corner>.lib); outside it nothing here is characterized.
+- Absolute maximum ratings: this library claims only what the kit states, read from the kit's own files (paths below $PDK_ROOT/sky130A, by `umbrellapad/kitlimits.py`): for the supplies and pins, the Liberty of the kit's own cells built of the same devices; for the devices, the kit's LVS deck and models.  Where the kit states no limit the row says so and none is claimed here.
+
+| what | the kit states | kit file |
+|---|---|---|
+| VCCD (supply) | no absolute maximum stated; the highest supply in the Liberty of sky130_fd_sc_hd, the kit's 1.8 V standard cells (nfet / pfet_01v8): 1.95 V | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib (voltage_map VPWR, the highest of 18 files) |
+| Y (output) | -0.05 x VCCD to 1.05 x VCCD (at 1.95 V: -0.0975 to 2.0475 V): vomin / vomax of sky130_fd_sc_hd, the kit's 1.8 V standard cells | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib (output_voltage GENERAL; stated in 4 of 18 files, the same fraction of the supply in each) |
+| VDDIO (supply) | no absolute maximum stated; the highest supply in the Liberty of sky130_fd_io__top_gpiov2, the kit's GPIO (nfet / pfet_g5v0d10v5): 5.5 V | libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ff_ff_100C_1v95_5v50.lib (voltage_map VDDIO, the highest of 21 files) |
+| PAD (input) | -0.05 x VDDIO to 1.05 x VDDIO (at 5.5 V: -0.275 to 5.775 V): vimin / vimax of sky130_fd_io__top_gpiov2, the kit's GPIO | libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ff_ff_100C_1v95_5v50.lib (input_voltage GENERAL_IO_VDDIO_VOLTAGE; stated in 21 of 21 files, the same fraction of the supply in each) |
+| sky130_fd_pr__diode_pd2nw_11v0 | device class "11V P+ diffusion diode"; no SOA limit; reverse breakdown in its model bv = 12.69 V | libs.tech/klayout/lvs/sky130.lvs; libs.ref/sky130_fd_pr/spice/sky130_fd_pr__diode_pd2nw_11v0.model.spice |
+| sky130_fd_pr__diode_pw2nd_11v0 | device class "11V N+ diffusion diode"; no SOA limit; reverse breakdown in its model bv = 12.636 V | libs.tech/klayout/lvs/sky130.lvs; libs.ref/sky130_fd_pr/spice/sky130_fd_pr__diode_pw2nd_11v0.model.spice |
+| sky130_fd_pr__nfet_01v8 | device class "1.8V NMOS transistor standard"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+| sky130_fd_pr__nfet_g5v0d10v5 | device class "5V gate 10.5V drain NMOS transistor"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+| sky130_fd_pr__pfet_01v8 | device class "1.8V PMOS transistor standard"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+| sky130_fd_pr__pfet_g5v0d10v5 | device class "5V gate 10.5V drain PMOS transistor"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+
+SOA: the kit states terminal-voltage limits (`<device>__vds_max`, `vgs_max`, `vbs_max`, ...) in `libs.tech/ngspice/parameters/invariant.spice` and `libs.tech/combined/parameters/invariant.spice` for nfet_20v0, nfet_20v0_iso, nfet_20v0_nvt, nfet_20v0_nvt_iso, nfet_20v0_zvt, pfet_20v0 only; for the devices above neither there nor in their model files (`libs.ref/sky130_fd_pr/spice/<device>__*.spice`).  A device class is the LVS deck's name for the device (its `Extracting ...` line), not a stated limit.

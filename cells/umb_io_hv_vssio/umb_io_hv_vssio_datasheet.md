@@ -7,8 +7,12 @@ Size: 60 x 96.5 um, CLASS PAD POWER, SITE UMB_HV_IO; parts: umb_hv_spacer_10, um
 Supplies: VCCD (1.8 V core), VDDIO (3.3 V I/O), VSSIO (the substrate: every device's ground), VSSD (core ground, carried across) on the met3 straps of templates/slice_hv.toml.
 
 
-Ratings:
+Ratings (no ESD rating is claimed):
 
-- Operating supplies VCCD 1.60-1.95 V and VDDIO 3.00-3.60 V, junction temperature -40 to 100 C: the range the 3.3 V library is characterized over (its Liberty corners, e.g. ss_100C_1v60_3v00, ff_n40C_1v95_3v60).
-- Absolute maximum: VDDIO and PAD no higher than 3.60 V, VCCD and the core-side pins no higher than 1.95 V, none lower than VSSIO - 0.3 V.  The PAD side uses the kit's thick-oxide 5 V devices (sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5), the core side the 1.8 V core devices (01v8, thin oxide, characterized by the kit to 1.95 V); above these supplies nothing here is characterized.  Every 3.3 V signal pad carries the dual-diode pad clamp (PAD to VSSIO and to VDDIO) and the VDDIO supply pad the RC rail clamp; their current beyond the rails is not characterized.
-- No ESD rating is claimed.
+- Operating range: VCCD 1.60-1.95 V, VDDIO 3.00-3.60 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, lib/umbrellapad_hv__<corner>.lib); outside it nothing here is characterized.
+- Absolute maximum ratings: this library claims only what the kit states, read from the kit's own files (paths below $PDK_ROOT/sky130A, by `umbrellapad/kitlimits.py`): for the supplies and pins, the Liberty of the kit's own cells built of the same devices; for the devices, the kit's LVS deck and models.  Where the kit states no limit the row says so and none is claimed here.
+
+| what | the kit states | kit file |
+|---|---|---|
+| VCCD (supply) | no absolute maximum stated; the highest supply in the Liberty of sky130_fd_sc_hd, the kit's 1.8 V standard cells (nfet / pfet_01v8): 1.95 V | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib (voltage_map VPWR, the highest of 18 files) |
+| VDDIO (supply) | no absolute maximum stated; the highest supply in the Liberty of sky130_fd_io__top_gpiov2, the kit's GPIO (nfet / pfet_g5v0d10v5): 5.5 V | libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_ff_ff_100C_1v95_5v50.lib (voltage_map VDDIO, the highest of 21 files) |

@@ -18,8 +18,20 @@ PAD -> Y at every Liberty corner (PAD transition 1 ns, Y load 20 fF), composed f
 | sf_025C_1v80 | 0.122 | 0.272 / 0.441 | 0.168 / 0.122 | 0.778 / 0.778 |
 | fs_025C_1v80 | 0.135 | 0.427 / 0.334 | 0.152 / 0.128 | 0.989 / 0.989 |
 
-Ratings:
+Ratings (no ESD rating is claimed):
 
-- Operating supply VDD: 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, the supplies and temperatures of the kit's own sky130_fd_sc_hd corners).
-- Absolute maximum: VDD and PAD no higher than 1.95 V and no lower than VSS - 0.3 V; the slices use only the kit's 1.8 V core devices (sky130_fd_pr__nfet_01v8 / pfet_01v8, thin oxide), whose models the kit characterizes up to 1.95 V (its ff_*_1v95 corners); above it nothing here is characterized.  PAD beyond the rails is clamped by the pad cells' diodes (reports/clamp.md), not by the driver slice.
-- No ESD rating is claimed.
+- Operating range: VDD 1.60-1.95 V, junction temperature -40 to 100 C: the range the library is characterized over (its Liberty corners, lib/umbrellapad__<corner>.lib); outside it nothing here is characterized.
+- Absolute maximum ratings: this library claims only what the kit states, read from the kit's own files (paths below $PDK_ROOT/sky130A, by `umbrellapad/kitlimits.py`): for the supplies and pins, the Liberty of the kit's own cells built of the same devices; for the devices, the kit's LVS deck and models.  Where the kit states no limit the row says so and none is claimed here.
+
+| what | the kit states | kit file |
+|---|---|---|
+| VDD (supply) | no absolute maximum stated; the highest supply in the Liberty of sky130_fd_sc_hd, the kit's 1.8 V standard cells (nfet / pfet_01v8): 1.95 V | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib (voltage_map VPWR, the highest of 18 files) |
+| Y (output) | -0.05 x VDD to 1.05 x VDD (at 1.95 V: -0.0975 to 2.0475 V): vomin / vomax of sky130_fd_sc_hd, the kit's 1.8 V standard cells | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib (output_voltage GENERAL; stated in 4 of 18 files, the same fraction of the supply in each) |
+| PAD (input) | -0.05 x VDD to 1.05 x VDD (at 1.95 V: -0.0975 to 2.0475 V): vimin / vimax of sky130_fd_sc_hd, the kit's 1.8 V standard cells | libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib (input_voltage GENERAL; stated in 4 of 18 files, the same fraction of the supply in each) |
+| sky130_fd_pr__diode_pd2nw_05v5 | device class "5V P+ diffusion diode"; no SOA limit; reverse breakdown in its model bv = 12.69 V | libs.tech/klayout/lvs/sky130.lvs; libs.ref/sky130_fd_pr/spice/sky130_fd_pr__diode_pd2nw_05v5.model.spice |
+| sky130_fd_pr__diode_pw2nd_05v5 | device class "5V N+ diffusion diode"; no SOA limit; reverse breakdown in its model bv = 11.7 V | libs.tech/klayout/lvs/sky130.lvs; libs.ref/sky130_fd_pr/spice/sky130_fd_pr__diode_pw2nd_05v5.model.spice |
+| sky130_fd_pr__nfet_01v8 | device class "1.8V NMOS transistor standard"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+| sky130_fd_pr__pfet_01v8 | device class "1.8V PMOS transistor standard"; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+| sky130_fd_pr__res_generic_po | no voltage class; no SOA limit | libs.tech/klayout/lvs/sky130.lvs |
+
+SOA: the kit states terminal-voltage limits (`<device>__vds_max`, `vgs_max`, `vbs_max`, ...) in `libs.tech/ngspice/parameters/invariant.spice` and `libs.tech/combined/parameters/invariant.spice` for nfet_20v0, nfet_20v0_iso, nfet_20v0_nvt, nfet_20v0_nvt_iso, nfet_20v0_zvt, pfet_20v0 only; for the devices above neither there nor in their model files (`libs.ref/sky130_fd_pr/spice/<device>__*.spice`).  A device class is the LVS deck's name for the device (its `Extracting ...` line), not a stated limit.
