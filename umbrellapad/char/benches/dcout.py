@@ -54,6 +54,35 @@ def run(sess, cell, corner):
         sess.unload()
 
 
+def check(m, vdd):
+    """What one corner's DC output results must satisfy; [] or the problems, each
+    naming the quantity: VOH falls and VOL rises with the load current (a weak
+    driver may not hold a level inside the rails at all: the datasheet's "not
+    held"), the currents at the LVCMOS levels and C(PAD) positive, and the two
+    measurements agree: VOH at IOH is at or above VDD - VLIMIT exactly when the
+    current at that level is at least IOH (VOL likewise), since the output's I-V
+    is monotonic."""
+    errs = []
+    io = sorted(IOUT)
+    for tag, sign in (("voh", -1), ("vol", 1)):
+        v = [m[f"{tag}_{i * 1e3:g}mA"] for i in io]
+        for a, b, ia, ib in zip(v, v[1:], io, io[1:]):
+            if not sign * (b - a) > 0:
+                errs.append(f"{tag}: {b:.4f} V at {ib * 1e3:g} mA not {'below' if sign < 0 else 'above'} "
+                            f"{a:.4f} V at {ia * 1e3:g} mA")
+        lim = m[f"i_{tag}_limit"]
+        if not lim > 0:
+            errs.append(f"i_{tag}_limit: {lim:.4g} A not positive")
+        for i, x in zip(io, v):
+            held = x >= vdd - VLIMIT if tag == "voh" else x <= VLIMIT
+            if held != (lim >= i):
+                errs.append(f"{tag}: {x:.4f} V at {i * 1e3:g} mA {'meets' if held else 'misses'} the LVCMOS level "
+                            f"but i_{tag}_limit is {lim * 1e3:.3f} mA")
+    if not m["c_pad"] > 0:
+        errs.append(f"c_pad: {m['c_pad']:.4g} F not positive")
+    return errs
+
+
 @register
 class DcOut:
     name = "dcout"
