@@ -265,8 +265,8 @@ def ratings(cell):
             L.append(f"| {net} | not stated | {K.rel(r['pattern'])} (no file) |")
             continue
         L.append(f"| {net} (supply) | no absolute maximum stated; the highest supply in the Liberty of {r['what']} "
-                 f"({K.RAILS[kind]['devices']}): {_num(r['vmax'])} V | {K.rel(r['vmax_file'])} (voltage_map {K.RAILS[kind]['rail']}, "
-                 f"the highest of {r['files']} files) |")
+                 f"({K.RAILS[kind]['devices']}): {_num(r['vmax'])} V | {K.rel(r['vmax_file'])} "
+                 f"(voltage_map {K.RAILS[kind]['rail']}, the highest of {r['files']} files) |")
         side = [p for p in pins if (p == "PAD") == (kind == "io")] if hv else list(pins)
         for p in side:
             lo, hi = ("vimin", "vimax") if pins[p] == "input" else ("vomin", "vomax")

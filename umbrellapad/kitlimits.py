@@ -29,7 +29,8 @@ MODELS = os.path.join(KIT, "libs.ref", "sky130_fd_pr", "spice")
 RAILS = {
     # the kit's cells built of the 1.8 V core devices (nfet / pfet_01v8)
     "core": dict(files=os.path.join(KIT, "libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__*.lib"),
-                 rail="VPWR", group="GENERAL", devices="nfet / pfet_01v8", what="sky130_fd_sc_hd, the kit's 1.8 V standard cells"),
+                 rail="VPWR", group="GENERAL", devices="nfet / pfet_01v8",
+                 what="sky130_fd_sc_hd, the kit's 1.8 V standard cells"),
     # the kit's I/O cell built of the thick-oxide devices (nfet / pfet_g5v0d10v5) on VDDIO
     "io": dict(files=os.path.join(KIT, "libs.ref", "sky130_fd_io", "lib", "sky130_fd_io__top_gpiov2_*.lib"),
                rail="VDDIO", group="GENERAL_IO_VDDIO_VOLTAGE", devices="nfet / pfet_g5v0d10v5",
