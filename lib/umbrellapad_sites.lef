@@ -1,7 +1,7 @@
 # umbrellapad I/O sites (CLASS PAD), written by umbrellapad/lef.py from the templates.
 # Read after the technology LEF and before the cell LEFs; OpenROAD:
 #   make_io_sites -horizontal_site UMB_IO -vertical_site UMB_IO -corner_site UMB_IO_CORNER ...
-# (ring/umbrellapad.tcl: umb_io_sites gives the rotations that turn the cells to the core).
+# (lib/umbrellapad.tcl: umb_io_sites gives the rotations that turn the cells to the core).
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
