@@ -49,6 +49,7 @@ after a check), `make clean`.
 | `umbrellapad/gds.py`, `slices.py` | GDS writer; generator front end (GDS -> Magic `.mag`, atomic output) |
 | `umbrellapad/flow.py`, `tools.py`, `sim.py`, `char.py` | build/check driver, tool runners, ngspice engine, characterization |
 | `umbrellapad/liberty.py`, `verilog.py`, `lef.py`, `datasheet.py` | the views |
+| `umbrellapad/kitlimits.py` | the kit's stated device and pin voltage limits, for the datasheets' ratings |
 | `umbrellapad/fingers.py`, `parasitics.py` | the hand CDL per finger with the layout's junction convention; post-layout vs schematic (reports/parasitics.md) |
 | `umbrellapad/proof.py`, `mismatch.py`, `kitref.py`, `tristate.py` | proof, mismatch, kit comparison, tri-state bench and enable arcs |
 | `umbrellapad/ssn.py` | simultaneous switching: banks of 8 / 16 output slices through a package (`make ssn`, reports/ssn.md) |
@@ -567,7 +568,7 @@ sources.
 - unit tests: the rule table against the kit, sizing and long-L rule,
   extracted W/L against the sizing, finger invariants on Magic's GDS,
   determinism, CP-SAT and z3 agreeing, bad inputs (clear error naming the file
-  and field, nothing left behind), committed LEF / Liberty / Verilog equal the
+  and field, nothing left behind), committed LEF / Liberty / Verilog / datasheets equal the
   regenerated ones, one arc per cell re-simulated within 10 % of its table,
   OpenSTA and Yosys read the Liberty, the Verilog model agrees with the
   extracted netlist, OpenROAD abuts the LEFs, a kit-copy search (every
@@ -760,14 +761,44 @@ widths are whole micrometres).
 sites, then every cell), `umbrellapad.cdl` (every hand CDL), `umbrellapad.v`
 (every model; the pad cells are structural over their parts),
 `umbrellapad_sites.lef` and `umbrellapad.tcl`. Every `build/cells/<cell>/` holds
-one GDS, `<cell>.gds`, written by Magic (a pad cell's holds its whole tree); the
-generator's own streams are in `build/cells/<cell>/work/`.
+one GDS, `<cell>.gds`, written by Magic (a pad cell's holds its whole tree): the
+generator's own streams (`<cell>_gen.gds`, `<cell>_hint.gds`, with the same top
+cell) are deleted once Magic has read them, and the pad cells' R+C extraction
+keeps no copy, so a recursive glob of `build/cells` finds each cell once
+(`tests/test_iocells.py`). A module without a signal port (the supply pads, the
+rail clamps, supply slices, spacers, fillers, corners) is marked `(* keep *)` in
+the Verilog: Yosys keeps every instance of such a module, so a supply pad
+instantiated with no attribute survives synthesis (`tests/test_ring.py`
+`SupplyPadsKept`, and `make ring`: `ring/top.v` and `ring/top_hv.v` carry no
+attribute).
 
 What a Liberty of a pad cell needs that no simulation gives (area, pins and
 directions, pg pins, the one `is_pad` pin, function, three_state, the parts) is
-`ioviews.liberty_data(cell)`. The Liberty, the datasheet additions (VOH / VOL at
-load current, pad capacitance, toggle rate, absolute maximum ratings,
-temperature range) are characterization work and not here.
+`ioviews.liberty_data(cell)`; the timing, power and C(PAD) come from the parts'
+characterization (`char/ioliberty.py`, the Liberty in `lib/`).
+
+Datasheets (`make datasheet`, `cells/<cell>/<cell>_datasheet.md`): an output
+I/O and each 1.8 V driver slice carry, at every Liberty corner, VOH at IOH and
+VOL at IOL (2, 4, 8 mA), the current at the LVCMOS 1.8 V levels, C(PAD) (the
+DC output bench `char/benches/dcout.py`), delays and the maximum toggle rate into
+5 and 25 pF. The toggle rate is f max = 0.8 / (2 x max(tr, tf)), tr / tf the
+10-90 % transitions at 0.3 ns input taken from the Liberty grid (interpolated
+linearly in load; 25 pF is a grid load), not measured by a toggling simulation;
+the datasheet says so. Ratings: the operating range is the Liberty corners'
+(supplies, -40 to 100 C); the absolute maximum ratings are only what the kit
+states, read from its files by `umbrellapad/kitlimits.py` and named per row: the
+device classes of the kit's KLayout LVS deck (`libs.tech/klayout/lvs/sky130.lvs`:
+"1.8V", "5V gate 10.5V drain", "5V" / "11V" diodes), the diodes' model
+breakdown (bv), the highest supply and the pin limits (Liberty vimin / vimax,
+vomin / vomax: -0.05 to 1.05 x the supply) of the kit's own cells of the same
+devices (sky130_fd_sc_hd, sky130_fd_io gpiov2). The kit states no absolute
+maximum supply and no safe-operating-area limit for our devices (its model SOA
+limits cover only its 20 V fets), and the datasheets say so. No ESD rating is
+claimed. `tests/test_datasheet.py` (about 9 s) regenerates every datasheet from
+build/ and build/char and compares it with the committed one (a stale table, or
+a characterization that changed under it, fails), checks the DC output bench at
+every corner (`dcout.check`, with damaged results), re-simulates it at two
+corners, and finds every rating's number in the kit file it names.
 
 Checks (`umbrellapad/iocheck.py`, part of `make check`, about 25 s): one layout
 holds every pad cell alone and a strip of abutted pad cells ordered so that every
@@ -891,11 +922,13 @@ std-cell GDS by KLayout; Magic DRC, the kit's KLayout deck and netgen LVS
 and the library CDL) run on the merged GDS. The ring check passes `ring.def`
 and rejects `misrotated.def`, the same pad ring built with `make_io_sites` at
 its default rotation. OpenSTA (`umbrellapad/ringsta.py`) times every pad at
-every Liberty corner in `lib/`, the I/O cells linked down to their parts'
-Liberty: each output I/O from its flop to the pad port (1 pF, 1 ns external
-delay), each input I/O from the receiver part into the core (the clock
-propagated through the Schmitt receiver). The series stage has no Liberty arc,
-so the first stage of an input path (pad port -> series resistor) is not timed.
+every Liberty corner in `lib/`, the I/O cells leaf cells of our Liberty (composed
+from their parts, `char/ioliberty.py`): each output I/O from its flop to the pad
+port (1 pF, 1 ns external delay), each input I/O from its pad port into the core
+(the clock propagated through the Schmitt receiver). An input I/O's PAD -> Y arc
+is the series stage's PAD -> PADI arc (`umb_sres` has its own Liberty arcs,
+timed alone by `tests/test_views.py`, PAD -> umb_sres -> umb_rx) followed by the
+receiver's, so the whole input path from the pad port is timed.
 
 Slices abutted outside Magic need their implants to reach the side edges:
 Magic regrows nsdm/psdm from the taps (0.055 um short of each edge), so the
