@@ -509,7 +509,10 @@ so new drives and the tri-state driver join without a code change.
   group `hv_mismatch`): the machinery of `umbrellapad/mismatch.py` on the 3.3 V
   bench at 10 pF, tt and ss, with `mc_mm_switch=1` in the kit's ngspice models
   (thick-oxide mismatch on toxe, voff and nfactor, slopes from the kit's
-  `*_g5v0d10v5__mismatch.corner.spice`). `make test` runs 8 samples at tt.
+  `*_g5v0d10v5__mismatch.corner.spice`). Its figure rows are the committed
+  full run's (reports/figures_full/hv_mismatch.json); `make test` re-runs the
+  first samples of every driver's first chunk and checks them against the
+  committed ones (as `make mismatch`, below).
 - `make hv-ssn` (`umbrellapad/hvssn.py`, reports/hv_ssn.md): the bench of
   `umbrellapad/ssn.py` with the 3.3 V slices, the VDDIO / VSSIO supply slices
   and the 3.3 V template's straps; inputs swing VCCD, outputs VDDIO. Not in
@@ -538,7 +541,12 @@ byte that of `klayout -b -r`, `tests/test_klayout.py`), which saves KLayout's
 start-up (about 2.5 s of CPU) on each of the ~100 runs. Tests that compare
 committed views with a fresh generation read the build's generation when its
 source stamp (`build/reports/sources.json`, written by the build) matches the
-sources.
+sources. The sign-off itself fails when the run regenerates any committed
+file under reports/, lib/ or cells/ differently from what it found there
+(`signoff.snapshot` / `changed`; the figures list's own `ci` row, the run's
+wall time, aside): in a clean clone that is exactly "committed equals
+regenerated" for every report the sign-off writes (proof, parasitics,
+receivers, clamps, the 3.3 V proof, the figures list).
 
 - Magic DRC (`drc(full)`, whole cell) and the kit's KLayout deck
   `sky130A_mr.drc` with feol, beol and offgrid: every slice alone, three abutted
@@ -636,7 +644,12 @@ plate and pair and a poly gate against the kit's coefficients (hand), the
 kit's OpenRCX table and a FastCap2 solve (about 5 min).
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
-reports/mismatch.md), `make kitref` (each driver beside sky130_fd_sc_hd clock
+reports/mismatch.md: 200 samples per driver; its figure rows are committed in
+reports/figures_full/mismatch.json and the first 5 samples of every driver's
+first chunk in reports/figures_full/mismatch_samples.json: each chunk's seed
+is fixed, so the sign-off re-runs those samples, with the mismatch off as well,
+and fails unless they equal the committed ones to 1e-6: a changed netlist,
+bench or model that moves the statistics cannot pass with a stale report), `make kitref` (each driver beside sky130_fd_sc_hd clock
 buffers and sky130_fd_io gpiov2, reports/kitref.md; needs `make char` for the
 nine drivers at every corner), `make datasheet`
 (`cells/<slice>/<slice>_datasheet.md`, plots in build/datasheets),
@@ -655,12 +668,28 @@ process holds one ngspice instance (the shared library, driven through ctypes:
 circuit (the corner's models, the cell's R+C-extracted netlist, sources and
 loads), runs every vector, measures in numpy (`char/measure.py`) and unloads
 it, so a cell's numbers depend on that cell, its vectors and its corner only
-(a test characterizes a cell alone and after another cell: identical results).
+(tests/test_char.py characterizes a cell alone and after another cell:
+identical results, and the cell's Liberty text equals the committed library's,
+which was characterized with every other cell).
 Corners run side by side, the slowest first, one per core.  Progress lines
 name the corner, the cell, k of N and the elapsed time; costs are CPU seconds
-per (cell, corner) in `build/char/<corner>/<cell>.cost.json`
-(`python -m umbrellapad.speed` sums them in reports/speed.md and runs the
-engine against the former design on the same cells).
+per (cell, corner) in `build/char/<corner>/<cell>.cost.json`, and per vector
+(CPU, the simulator's time points, the windows tried, and the circuit's parse)
+in `<cell>.vcost.json` (`python -m umbrellapad.speed` writes reports/speed.md:
+cost per (cell, corner) for each family, where a timing bench's time goes per
+vector group and per time point, and the engine against the former design on
+the same cells).  Each cell's circuit carries its model lines, so the session
+parses them once per cell (0.25 s for the core fets, 0.5 s for the 3.3 V set:
+the `parse` column of reports/speed.md); ngspice keeps no model across
+circuits, and one circuit for all cells is what coupled them before.
+The subpackage: `char/results.py` (where the netlists and results lie),
+`char/benches/` (registered through `benches/registry.py`), `char/engine.py`
+(the sessions), the Liberty writers; no module imports another in a circle
+(tests/test_imports.py, with a planted circle that must be caught).
+Matrix solver: KLU (`.options klu` in every bench): the same samples to the
+printed digits and the same time points as ngspice's default Sparse 1.3, and
+35-45 % less CPU per transient on the x4 drivers' R+C netlists (the matrix
+factorization halves, measured on one bench).
 
 - Corners (`umbrellapad/corners.py`), named as the kit names its Liberty
   corners: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60,
