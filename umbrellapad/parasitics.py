@@ -277,6 +277,132 @@ def simulate(cells, corner_names=CORNERS):
     return out, info
 
 
+# ------------------------------------------------------------------ attribution
+# Where the post-layout delay comes from: the same bench on copies of the R+C
+# netlist with a part of the parasitics taken out, on a few slices (typical
+# corner, M = 100).  What remains between "no R" / "no C" and the schematic is
+# the other part; the two supply / signal rows split the resistance.
+ATTRIB_CELLS = ("umb_drv_sym_x1", "umb_drv_sym_x4", "umb_drv_sf_x1", "umb_rx")
+ATTRIB_CORNER, ATTRIB_M = CORNERS[0], M_TARGET
+VARIANTS = (("noR", "every extracted resistor shorted (1 mohm)"),
+            ("noC", "every extracted capacitor removed"),
+            ("noRsup", "the VDD and VSS nets' resistors shorted (contacts, columns, rails, via stacks)"),
+            ("noRsig", "the signal nets' resistors shorted (input pin, stage outputs, output pin: "
+                       "poly gates, contacts, li1 / met1 / met2 runs)"))
+
+
+def variant_netlist(cell, name, out_dir):
+    """A copy of the cell's R+C netlist as subckt <cell>__<name> with one part of
+    the parasitics taken out (VARIANTS) -> path."""
+    sz = slices.load(cell)[2]
+    a_in, a_out, internal = signal_nets(sz)
+    sig = {a_in, a_out, *internal}
+    txt = open(post_netlist(cell)).read()
+    out = []
+    for ln in txt.splitlines():
+        w = ln.split()
+        if w and w[0].lower() == ".subckt" and w[1] == cell:
+            ln = ln.replace(f".subckt {cell} ", f".subckt {cell}__{name} ", 1)
+        elif w and w[0][0] in "Rr" and len(w) >= 4:
+            nets = {w[1].split(".")[0], w[2].split(".")[0]}
+            if (name == "noR" or (name == "noRsup" and nets <= {"VDD", "VSS"})
+                    or (name == "noRsig" and nets <= sig)):
+                ln = f"{w[0]} {w[1]} {w[2]} 1e-3"
+        elif w and w[0][0] in "Cc" and name == "noC":
+            continue
+        out.append(ln)
+    path = os.path.join(out_dir, f"{cell}__{name}.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
+
+
+def run_attribution(cells=ATTRIB_CELLS, corner=ATTRIB_CORNER, M=ATTRIB_M):
+    """{cell: {view: {tplh, tphl}}} for the schematic (s), post-layout (p) and the
+    variants, one ngspice process (each slice its own circuit)."""
+    from .cdl import netlist_ports
+    d = os.path.join(OUT, "attribution")
+    os.makedirs(d, exist_ok=True)
+    ctl = []
+    V = corners.get(corner).vdd
+    for cell in cells:
+        path, internal, V = _cell_circuit(cell, corner, d)
+        sz = slices.load(cell)[2]
+        a_in, a_out, _ = signal_nets(sz)
+        en = sz.pins.get("en") if sz.kind == "tristate" else None
+        pins = netlist_ports(post_netlist(cell), cell)
+        add = []
+        for v, _ in VARIANTS:
+            add.append(f".include {variant_netlist(cell, v, d)}")
+            conn = {"VDD": f"vdd_{v}", "VSS": f"vss_{v}", a_in: f"in_{v}", a_out: f"out_{v}"}
+            if en:
+                conn[en] = f"vdd_{v}"
+            add += [f"VA_{v} a in_{v} 0", f"VDD_{v} vdd_{v} 0 {{vdd}}", f"VSS_{v} vss_{v} 0 0",
+                    f"X{v} " + " ".join(conn[p] for p in pins) + f" {cell}__{v}",
+                    f"VL_{v} out_{v} lg_{v} 0", f"XL_{v} lg_{v} lo_{v} vddl 0 umb_par_inv1",
+                    f"FL_{v} out_{v} 0 VL_{v} {{mload-1}}"]
+        txt = open(path).read().replace("\n.end\n", "\n" + "\n".join(add) + "\n.end\n")
+        with open(path, "w") as f:
+            f.write(txt)
+        t2 = T1 + THALF[M]
+        ts = t2 + THALF[M]
+        ctl += [f"source {os.path.basename(path)}", f"alterparam thalf={THALF[M]}", f"alterparam mload={M}",
+                "reset", f"tran 1p {ts:.6g} 0 {ts / 50:.6g}"]
+        for v in ["s", "p"] + [x for x, _ in VARIANTS]:
+            o = f"v(out_{v})"
+            for q, expr in ((f"{v}_v1", f"find {o} at={t2 - 10e-12:.6g}"), (f"{v}_v2", f"find {o} at={ts - 10e-12:.6g}"),
+                            (f"{v}_tplh", f"trig v(a) val={V / 2} rise=1 targ {o} val={V / 2} rise=1"),
+                            (f"{v}_tphl", f"trig v(a) val={V / 2} fall=1 targ {o} val={V / 2} fall=1")):
+                ctl += [f"meas tran {q} {expr}", f'echo "ATTR {cell} {q} $&{q}"']
+        ctl += ["destroy all", "remcirc"]
+    deck = os.path.join(d, f"attribution_{corner}.spice")
+    with open(deck, "w") as f:
+        f.write("\n".join([f"* parasitics attribution: {len(cells)} slices at {corner}, M = {M}", ".control",
+                           "set noaskquit"] + ctl + ["quit", ".endc", ".end"]) + "\n")
+    tools.spiceinit(d)
+    tools.run(["ngspice", "-b", os.path.basename(deck)], d, deck + ".log", timeout=3000,
+              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    txt = open(deck + ".log").read()
+    res = {}
+    for m in re.finditer(r"^ATTR (\S+) (\w+)_(v1|v2|tplh|tphl) (\S+)\s*$", txt, re.M):
+        cell, v, q, val = m.groups()
+        try:
+            x = float(val)
+        except ValueError:
+            x = None
+        res.setdefault(cell, {}).setdefault(v, {})[q] = x
+    for cell in cells:
+        for v in ["s", "p"] + [x for x, _ in VARIANTS]:
+            m = res.get(cell, {}).get(v, {})
+            where = f"{cell}, corner {corner}, vector M={M}, view {v}"
+            if any(m.get(q) is None for q in ("v1", "v2", "tplh", "tphl")):
+                raise MeasureError(f"{where}: a measure failed (see {deck}.log)")
+            if abs(m["v1"] - V) > SETTLE * V or abs(m["v2"]) > SETTLE * V:
+                raise MeasureError(f"{where}: output not settled within {SETTLE * 100:.0f} % of its rail")
+    return res
+
+
+def attribution_lines(res, corner=ATTRIB_CORNER, M=ATTRIB_M):
+    L = ["", f"## Where the post-layout delay comes from ({corner}, M = {M})", "",
+         "The same bench on copies of the R+C netlist with one part of the parasitics taken out "
+         "(`parasitics.VARIANTS`); each column is the delay and, in brackets, its excess over the "
+         "schematic.  The excess left with no R is the wiring C's share, the excess left with no C "
+         "the resistance's (with the devices' own C); the supply / signal columns split the "
+         "resistance by net.", "",
+         "| slice | edge | schematic | post-layout | no R | no C | supply R shorted | signal R shorted |",
+         "|---|---|---|---|---|---|---|---|"]
+    for cell, r in res.items():
+        for e in ("tplh", "tphl"):
+            s = r["s"][e]
+
+            def cellf(v):
+                x = r[v][e]
+                return f"{_ps(x)} ({(x / s - 1) * 100:+.1f} %)"
+            L.append(f"| {cell} | {e} | {_ps(s)} | " + " | ".join(cellf(v) for v in ("p", "noR", "noC", "noRsup",
+                                                                                     "noRsig")) + " |")
+    return L
+
+
 # ------------------------------------------------------------------ figures
 def derive(m, V):
     f = {}
@@ -373,7 +499,7 @@ def _ps(v):
     return f"{v * 1e12:.1f}"
 
 
-def report(data, rws, path=REPORT, runtime=None):
+def report(data, rws, path=REPORT, runtime=None, attrib=None):
     L = ["# Parasitics: post-layout vs schematic", "",
          "Generated by `make parasitics` (`python -m umbrellapad.parasitics`) from the Magic R+C",
          "extraction (build/cells/<c>/rc/<c>_rc.spice) and the hand CDL written per finger with the",
@@ -433,6 +559,8 @@ def report(data, rws, path=REPORT, runtime=None):
                     a, s = data[c]["per"][corner][M], data[sym]["per"][corner][M]
                     rs, rp = a["s"][e] / s["s"][e], a["p"][e] / s["p"][e]
                     L.append(f"| {c} | {sym} | {e} | {corner} | {M} | {rs:.3f} | {rp:.3f} | {rp - rs:+.3f} |")
+    if attrib:
+        L += attribution_lines(attrib)
     if runtime is not None:
         L += ["", f"Simulation time on the machine that wrote this report: {runtime:.0f} s."]
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -461,10 +589,15 @@ def main(argv=None):
         return 1
     data = analyse(cells, sim, info)
     rws = rows(data)
+    try:
+        attrib = run_attribution([c for c in ATTRIB_CELLS if c in cells]) if not a.post else {}
+    except MeasureError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
     jp = os.path.join(OUT, "parasitics.json") if not a.post else os.path.splitext(a.report)[0] + ".json"
     with open(jp, "w") as f:
         json.dump(dict(data=data, rows=rws), f, indent=1, sort_keys=True, default=str)
-    report(data, rws, a.report)
+    report(data, rws, a.report, attrib=attrib)
     if not a.cells and not a.post:
         figures.write("parasitics", rws)
     for r in rws:
