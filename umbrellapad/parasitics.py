@@ -280,9 +280,9 @@ def simulate(cells, corner_names=CORNERS):
 # ------------------------------------------------------------------ attribution
 # Where the post-layout delay comes from: the same bench on copies of the R+C
 # netlist with a part of the parasitics taken out, on a few slices (typical
-# corner, M = 100).  What remains between "no R" / "no C" and the schematic is
+# corner, M = 100; about 50 s of CPU).  What remains between "no R" / "no C" and the schematic is
 # the other part; the two supply / signal rows split the resistance.
-ATTRIB_CELLS = ("umb_drv_sym_x1", "umb_drv_sym_x4", "umb_drv_sf_x1", "umb_rx")
+ATTRIB_CELLS = ("umb_drv_sym_x1", "umb_drv_sym_x4", "umb_rx")
 ATTRIB_CORNER, ATTRIB_M = CORNERS[0], M_TARGET
 VARIANTS = (("noR", "every extracted resistor shorted (1 mohm)"),
             ("noC", "every extracted capacitor removed"),

@@ -236,6 +236,25 @@ schematic's, input pin capacitance at most 2x the stage-1 gate) are rows of the
 figures list (group `parasitics`). About 55 s on two cores; run by `make test`
 after the check.
 
+Where the post-layout delay comes from (the report's last section): the same
+bench at tt, M = 100 on copies of the R+C netlist with one part of the
+parasitics taken out (`parasitics.VARIANTS`: no R, no C, supply R shorted,
+signal R shorted) for `umb_drv_sym_x1`, `umb_drv_sym_x4` and `umb_rx`. With
+the wiring C alone (no R) the drivers sit at +8..+10 % over the schematic,
+with the resistance alone (no C) at +14..+26 %: the placer's wiring-C work
+(issue 13) brought every internal node's wiring to 10-20 % of the gate it
+drives, and what is left is mostly resistance the schematic does not have.
+Nodal analysis of the extracted networks puts it in the kit's contact
+resistances (Magic's sky130A tech: 585 ohm per licon on p+ diffusion, 185 on
+n+, 152 on poly), which a finger column of a few contacts cannot dilute (the
+1.8 V x1 output stage's pfet sources see about 29 ohm against some 300 ohm
+of channel; stage 1's single pfet about 360 ohm), and in the poly of each
+gate finger up to the device centre (the extractor's model) and the one-end
+feed of the gate bars. Shorting the signal nets' resistance takes
+`umb_drv_sym_x4` from +35 % to +15 %, the supply nets' to +28 %; on x1 each
+takes about a third of the excess. The 10 % target stays a row of the
+figures list.
+
 ## The slices
 
 | slice | what | pins |
