@@ -531,7 +531,10 @@ unit tests after everything), so no core idles behind a one-core stage (the
 gpiov2's library load, a last corner). The unit tests run one process per test
 module, two modules at a time, the longest first (`python -m
 umbrellapad.testrun`: each module's verbose output whole, a time per test, the
-slowest listed at the end). The kit's KLayout deck runs in a long-lived KLayout
+slowest listed at the end). A module fails the run when it skips a test (by
+decorator, `skipTest`, in `setUpClass` or at import), counts an expected
+failure or runs no test; `tests/test_testrun.py` (2 s) runs throwaway modules
+of each kind from a temporary folder through the runner. The kit's KLayout deck runs in a long-lived KLayout
 per worker (`tools.KLayoutDRC`: a fresh DRC engine per run, the report byte for
 byte that of `klayout -b -r`, `tests/test_klayout.py`), which saves KLayout's
 start-up (about 2.5 s of CPU) on each of the ~100 runs. Tests that compare
