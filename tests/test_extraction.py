@@ -1,115 +1,120 @@
 """The R+C extraction is settled: extresist runs on every net, each capacitance is
-counted once, and per net the flow's R+C netlist agrees with an independent
-extractor (KLayout-PEX, .venv-pex) within extraction.BOUND; damaged cases (one
-net's capacitance doubled, extresist's capacitors as written, extresist without
-a box) are caught.  Needs the build and `make check` (the flow's R+C netlists)."""
+counted once, and the flow's R+C netlist agrees with an independent extractor
+(KLayout-PEX, .venv-pex): per net capacitance within extraction.BOUND on every
+slice with devices (the diode clamp aside, for the reason the report states and
+this module checks), the report's driver's path resistances within
+R_BOUND_GATE / R_BOUND_METAL.  Damaged cases are caught: one net's capacitance
+doubled, extresist's capacitors as written, extresist without a box, one resistor
+of a gate net scaled, a metal path's network scaled.  reports/extraction.md is
+regenerated from the same runs (extraction.collect, each layout once per
+extractor) and must equal the committed file.  Needs the build and `make check`
+(the flow's R+C netlists)."""
+import difflib
 import os
 import shutil
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 
-from util import BUILD, built
+from util import BUILD, ROOT, built
 from umbrellapad import extraction as E, flow, tools
 
 OUT = os.path.join(BUILD, "extraction", "test")
-CELLS = E.CI_CELLS
-_KPEX = {}
+CELL = E.CELL
 
 
-def kpex_of(cell):
-    if cell not in _KPEX:
-        with ThreadPoolExecutor(len(CELLS)) as ex:
-            for c, r in zip(CELLS, ex.map(lambda c: E.kpex(built(c, f"{c}.gds"), c, os.path.join(OUT, c, "kpex")),
-                                          CELLS)):
-                _KPEX[c] = r
-    return _KPEX[cell]
-
-
-def rc(cell):
-    """The flow's R+C extraction as Magic wrote it (canonical order); the simulation
-    netlist beside it has the sub-0.5-ohm resistors merged (tests/test_char.py)."""
-    return built(cell, "rc", f"{cell}_rc_full.spice")
+def scaled(src, dst, pick, factor):
+    """A copy of a netlist with the elements pick(words) selects scaled by factor."""
+    with open(src) as f, open(dst, "w") as g:
+        for ln in f:
+            w = ln.split()
+            if w and w[0][0] in "RC" and pick(w):
+                v = E._value(w[3], src, 0) * factor
+                ln = f"{w[0]} {w[1]} {w[2]} {v * 1e15:.6g}f\n" if w[0][0] == "C" else f"{w[0]} {w[1]} {w[2]} {v:.6g}\n"
+            g.write(ln)
+    return dst
 
 
 class Extraction(unittest.TestCase):
-    def test_rc_netlist_agrees_with_kpex(self):
-        for c in CELLS:
-            net, sw, _ = kpex_of(c)
-            rows, bad = E.check(rc(c), net, sw)
-            self.assertTrue(rows, c)
-            self.assertEqual(bad, [], f"{c}: Magic R+C and KPEX disagree beyond {E.BOUND:.0%}")
+    @classmethod
+    def setUpClass(cls):
+        cls.d = E.collect(out=OUT, jobs=max(1, len(os.sched_getaffinity(0))))
+        cls.sv = E.survey(cls.d)
+        cls.damaged = os.path.join(OUT, "damaged")
+        os.makedirs(cls.damaged, exist_ok=True)
+
+    # ------------------------------------------------------------ capacitance
+    def test_every_slice_agrees_with_kpex(self):
+        checked = [c for c in E.slice_cells() if c not in E.SURVEY_SKIP]
+        self.assertGreaterEqual(len(checked), 16)
+        self.assertEqual(sorted(c for c in self.sv if c not in E.SURVEY_SKIP), sorted(checked))
+        for c in checked:
+            with self.subTest(cell=c):
+                self.assertGreaterEqual(len(self.sv[c]["rows"]), 3, c)
+                self.assertEqual(self.sv[c]["bad"], [], f"{c}: Magic R+C and KPEX disagree beyond {E.BOUND:.0%}")
+
+    def test_diode_clamp_exclusion_holds(self):
+        # left out because KPEX's LVS extracts only one of its two diodes; when KPEX
+        # extracts both, the exclusion has no reason left and this fails
+        for c in E.SURVEY_SKIP:
+            k = E.read_spice(self.d["kpex"][c][0])[1]
+            m = E.read_spice(self.d["rc_of"][c])[1]
+            self.assertLess(len(k), len(m), f"{c}: KPEX now extracts every device; check it like the others")
 
     def test_one_net_doubled_is_caught(self):
-        c = CELLS[0]
-        net, sw, _ = kpex_of(c)
-        os.makedirs(os.path.join(OUT, "damaged"), exist_ok=True)
-        bad_net = os.path.join(OUT, "damaged", f"{c}_pad_doubled.spice")
-        with open(rc(c)) as f, open(bad_net, "w") as g:
-            for ln in f:
-                w = ln.split()
-                if w and w[0].startswith("C") and "PAD" in (E.magic_net(w[1]), E.magic_net(w[2])):
-                    v = E._value(w[3], bad_net, 0) * 2e15
-                    ln = f"{w[0]} {w[1]} {w[2]} {v:.6g}f\n"
-                g.write(ln)
-        _, bad = E.check(bad_net, net, sw)
+        bad_net = scaled(self.d["rc"], os.path.join(self.damaged, f"{CELL}_pad_doubled.spice"),
+                         lambda w: w[0][0] == "C" and "PAD" in (E.magic_net(w[1]), E.magic_net(w[2])), 2.0)
+        _, bad = E.check(bad_net, self.d["kr"], self.d["kr_sw"])
         self.assertTrue(any(b.startswith("net PAD:") for b in bad), bad)
         self.assertFalse(any(b.startswith("net A:") for b in bad), bad)
 
     def test_extresist_capacitors_as_written_are_caught(self):
-        c = CELLS[0]
-        net, sw, _ = kpex_of(c)
-        raw, _ = E.magic_rc(built(c, f"{c}.mag"), c, os.path.join(OUT, "damaged", "rc_raw"), caps_once=False)
-        _, bad = E.check(raw, net, sw)
+        _, bad = E.check(self.d["raw"], self.d["kr"], self.d["kr_sw"])
         self.assertGreaterEqual(len(bad), 3, bad)
 
     def test_rc_totals_equal_plain_c(self):
         # the rnode capacitors rescaled to the substrate capacitance: per net the
         # R+C netlist holds what Magic's plain C extraction holds, no more
-        for c in CELLS:
-            mc, _ = E.magic_c(built(c, f"{c}.mag"), c, os.path.join(OUT, c, "c"))
-            a = E.net_totals(E.caps(E.read_spice(rc(c))[0], E.magic_net), skip_supply_pair=False)
+        big = "umb_drv_sym_x4"
+        mc_big, _ = E.magic_c(built(big, f"{big}.mag"), big, os.path.join(OUT, big, "c"))
+        for c, rc, mc in ((CELL, self.d["rc"], self.d["c"]), (big, self.d["rc_of"][big], mc_big)):
+            a = E.net_totals(E.caps(E.read_spice(rc)[0], E.magic_net), skip_supply_pair=False)
             b = E.net_totals(E.caps(E.read_spice(mc)[0], E.magic_net), skip_supply_pair=False)
             self.assertEqual(sorted(a), sorted(b), c)
             for n in a:
                 self.assertAlmostEqual(a[n], b[n], delta=1e-3 + 1e-4 * b[n], msg=f"{c} net {n}")
 
     def test_every_net_has_its_network(self):
-        for c in CELLS:
-            log = built(c, "rc", "magic_rc.log")
-            n = flow.extresist_ran(open(log).read(), built(c, "rc", f"{c}.ext"), c, log)
-            els, _ = E.read_spice(rc(c))
-            with_r = {E.magic_net(x) for k, a, b, _ in els if k == "R" for x in (a, b)}
-            nets = {E.magic_net(x) for _, a, b, _ in els for x in (a, b)}
-            self.assertGreaterEqual(len(with_r), n, c)     # the .ext's nodes, and the substrate net
-            self.assertEqual(with_r, nets, f"{c}: nets without a resistor network")
+        # every net with a device terminal (a strap that reaches no device, such as
+        # VDD of the grounded-gate clamp, has no path to resolve)
+        for c in self.d["cells"]:
+            with self.subTest(cell=c):
+                log = built(c, "rc", "magic_rc.log")
+                with open(log) as f:
+                    n = flow.extresist_ran(f.read(), built(c, "rc", f"{c}.ext"), c, log)
+                els, devs = E.read_spice(self.d["rc_of"][c])
+                with_r = {E.magic_net(x) for k, a, b, _ in els if k == "R" for x in (a, b)}
+                nets = {E.magic_net(t) for _, ts, _ in devs for t in ts}
+                self.assertGreaterEqual(len(with_r), n, c)     # the .ext's nodes, and the substrate net
+                self.assertLessEqual(nets, with_r, f"{c}: nets without a resistor network")
 
     def test_extresist_without_box_is_caught(self):
         # the recipe as it was: no `select top cell`, so extresist finds no cell
-        c = CELLS[0]
-        d = os.path.join(OUT, "damaged", "nobox")
+        d = os.path.join(self.damaged, "nobox")
         shutil.rmtree(d, ignore_errors=True)
         os.makedirs(d)
-        shutil.copy(built(c, f"{c}.mag"), d)
-        txt = tools.magic(flow.RC_EXTRACT.format(cell=c).replace("select top cell\n", ""), d, "magic_rc")
+        shutil.copy(built(CELL, f"{CELL}.mag"), d)
+        txt = tools.magic(flow.RC_EXTRACT.format(cell=CELL).replace("select top cell\n", ""), d, "magic_rc")
         with self.assertRaisesRegex(tools.ToolError, "no cell under the box"):
-            flow.extresist_ran(txt, os.path.join(d, f"{c}.ext"), c, d)
+            flow.extresist_ran(txt, os.path.join(d, f"{CELL}.ext"), CELL, d)
 
     def test_rc_netlist_reproducible(self):
-        c = CELLS[0]
-        again, _ = E.magic_rc(built(c, f"{c}.mag"), c, os.path.join(OUT, "again"))
-        with open(again, "rb") as f, open(rc(c), "rb") as g:
+        again, _ = E.magic_rc(built(CELL, f"{CELL}.mag"), CELL, os.path.join(OUT, "again"))
+        with open(again, "rb") as f, open(self.d["rc"], "rb") as g:
             self.assertEqual(f.read(), g.read(), "same layout, different R+C netlist")
 
     def test_magic_matches_hand_on_simple_structures(self):
         k = E.kit_coefficients()
         for name, nets, spec in E.structures():
-            d = os.path.join(OUT, "structures", name)
-            shutil.rmtree(d, ignore_errors=True)
-            os.makedirs(d)
-            E.draw_structure(name, nets, d)
-            tools.magic(f"gds read {name}.gds\nload {name}\nsave {name}\nquit -noprompt\n", d, "mag")
-            mc, _ = E.magic_c(os.path.join(d, f"{name}.mag"), name, os.path.join(d, "magic"))
-            cc = E.caps(E.read_spice(mc)[0], E.magic_net)
+            cc = E.caps(E.read_spice(self.d["structures"][name][0])[0], E.magic_net)
             if spec[0] == "pair":
                 hand = k["m1_side"] * spec[2] / (spec[1] + k["m1_side_offset"]) / 1000
                 got = cc.get(("A", "B"), 0.0)
@@ -118,6 +123,55 @@ class Extraction(unittest.TestCase):
                 hand = (spec[1] * ca + spec[2] * cp) / 1000
                 got = E.net_totals(cc).get(next(n for n in nets if n), 0.0)
             self.assertAlmostEqual(got, hand, delta=0.01 * hand, msg=name)
+
+    # ------------------------------------------------------------ resistance
+    def test_resistance_agrees_with_kpex(self):
+        rows, bad = E.r_compare(self.d["rc"], self.d["kr"])
+        self.assertEqual(bad, [], "Magic R+C and KPEX RC path resistances disagree")
+        keys = [r[0] for r in rows]
+        self.assertEqual(len(keys), 7, keys)
+        self.assertEqual(sum(k.endswith("to gates") for k in keys), 4, keys)      # A, n1-n3 through poly
+
+    def test_gate_resistor_scaled_is_caught(self):
+        # one resistor of the gate net n2 scaled by 1.5: the one in series with every
+        # gate (the path's largest change; a resistor of one finger's branch moves the
+        # path by 2-5 %, inside the bound)
+        els, devs = E.read_spice(self.d["rc"])
+        src, dst = (E.terminals(devs, "n2", r, E.magic_net) for r in ("d", "g"))
+
+        def path(k):
+            e2 = [(t, a, b, v * 1.5 if i == k else v) for i, (t, a, b, v) in enumerate(els)]
+            return E.resistance(e2, E.magic_net, "n2", src, dst)
+        k = max((i for i, (t, a, b, _) in enumerate(els) if t == "R" and E.magic_net(a) == E.magic_net(b) == "n2"),
+                key=path)
+        _, a, b, _ = els[k]
+        bad_net = scaled(self.d["rc"], os.path.join(self.damaged, f"{CELL}_n2_r.spice"),
+                         lambda w: w[0][0] == "R" and (w[1], w[2]) == (a, b), 1.5)
+        _, bad = E.r_compare(bad_net, self.d["kr"])
+        self.assertEqual([x.split(":")[0] for x in bad], ["n2"], bad)
+
+    def test_metal_network_scaled_is_caught(self):
+        # every resistor of PAD scaled by 1.5 (a contact resistance taken wrong)
+        bad_net = scaled(self.d["rc"], os.path.join(self.damaged, f"{CELL}_pad_r.spice"),
+                         lambda w: w[0][0] == "R" and E.magic_net(w[1]) == "PAD", 1.5)
+        _, bad = E.r_compare(bad_net, self.d["kr"])
+        self.assertEqual([b.split(":")[0] for b in bad], ["PAD"], bad)
+
+    # ------------------------------------------------------------ the report
+    def test_report_equals_committed(self):
+        txt, bad, bad_raw = E.render(self.d, self.sv)
+        self.assertEqual(bad, [])
+        self.assertTrue(bad_raw)
+        with open(E.REPORT) as f:
+            committed = f.read()
+        if txt != committed:
+            p = os.path.join(OUT, "extraction.md")
+            with open(p, "w") as f:
+                f.write(txt)
+            diff = "".join(list(difflib.unified_diff(committed.splitlines(True), txt.splitlines(True),
+                                                     "reports/extraction.md", os.path.relpath(p, ROOT)))[:60])
+            self.fail(f"reports/extraction.md differs from the extraction of the build (`make extraction` "
+                      f"rewrites it; regenerated: {os.path.relpath(p, ROOT)}):\n{diff}")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,21 @@
 """Extraction settled: the flow's Magic R+C netlist against an independent extractor.
 
-  python -m umbrellapad.extraction [--cell CELL]     reports/extraction.md (make extraction)
+  python -m umbrellapad.extraction [--cell CELL] [-j N]    reports/extraction.md (make extraction)
+
+The sign-off regenerates the report (tests/test_extraction.py: collect() and
+render(), the same runs) and fails when it differs from the committed file.
 
 Three views of one layout:
   * the flow's R+C netlist (flow.rc_extract: extresist on every net, each
-    capacitance once), build/cells/<cell>/rc/<cell>_rc.spice;
+    capacitance once) as `make check` wrote it, build/cells/<cell>/rc/<cell>_rc_full.spice;
   * Magic's plain C extraction of the same .mag (no resistance);
   * KLayout-PEX (KPEX, its 2.5D analytical engine on the GDS, installed in
-    .venv-pex), in CC mode for capacitance and RC mode for the resistance networks.
+    .venv-pex): RC mode on the report's driver (resistance networks; its
+    capacitors summed per pair of nets are its CC mode's), CC mode on the other slices.
 The per-net total capacitance of the R+C netlist must agree with KPEX within
-BOUND (check(); tests/test_extraction.py); a hand calculation on two simple
+BOUND on every slice with devices but the diode clamp (check()), and the
+report's driver's path resistances within R_BOUND_GATE / R_BOUND_METAL
+(r_check(); both in tests/test_extraction.py); a hand calculation on simple
 structures (a met1 line and plate over substrate, an nfet's poly gate) ties both
 extractors to the kit's coefficients in sky130A.tech.
 
@@ -31,7 +37,6 @@ KPEX = os.path.join(PEX_VENV, "bin", "kpex")
 OUT = os.path.join(ROOT, "build", "extraction")
 REPORT = os.path.join(ROOT, "reports", "extraction.md")
 CELL = "umb_drv_sf_x1"          # the driver of the report
-CI_CELLS = ("umb_drv_sf_x1", "umb_drv_sym_x4")    # what the test compares (a small and a big driver)
 SUBSTRATE = {"VSUBS", "sky130_gnd"}
 SUPPLY_PAIR = ("VDD", "VSS")
 
@@ -50,14 +55,15 @@ SUPPLY_PAIR = ("VDD", "VSS")
 # Why 0.20: both extractors reproduce the kit's area, fringe and sidewall
 # coefficients exactly on isolated structures; what is left is how each shields
 # fringe fields and splits overlap near other shapes.  Over every net of the
-# drivers and receivers that residue is -12 % .. +10 % (reports/extraction.md,
-# "All slices"; the input net A +5..+10 %, gate nets down to -12 %), over the
+# drivers and receivers that residue is -15 % .. +7 % (reports/extraction.md,
+# "All slices"; the input net A -0 .. +4 %, gate nets down to -15 %), over the
 # clamps and the series resistor down to -18 %; 0.20 leaves room for layout
 # changes of that kind.  The faults the check is for are far outside it: one
 # net's capacitance doubled is +100 %, and extresist's capacitors as it writes
-# them put +58 % and more on the driver's signal nets.  (The diode clamp is
+# them put +29 % and more on the driver's signal nets.  (The diode clamp is
 # outside the comparison: KPEX's LVS takes one of its two diodes as a device
-# and counts the other's diffusion as wiring.)
+# and counts the other's diffusion as wiring, -37 .. -65 % on its nets; the
+# report states the size of each adjustment and exclusion.)
 BOUND = 0.20
 
 
@@ -312,6 +318,58 @@ def r_paths(els, devs, netof, nets, port_of):
     return out
 
 
+# Resistance (reports/extraction.md "Resistance"; tests/test_extraction.py): each
+# path's effective resistance on the report's driver, Magic R+C against KPEX RC.
+#  - paths through poly (the input pin to its gates, an internal net's drains to
+#    its gates: hundreds of ohm, what the resistance networks add to the delay):
+#    |Magic - KPEX| / KPEX <= R_BOUND_GATE.  Both use the kit's sheet and contact
+#    resistances (sky130A.tech; KPEX's sky130A technology has the same values);
+#    measured -4 .. +5 %.  A gate net with one resistor scaled by 1.5 is caught.
+#  - metal paths (PAD pin to drains, VDD / VSS pin to sources: 12-16 ohm, most of it
+#    the diffusion contacts, 585 ohm per cut on p+ and 185 on n+, many in
+#    parallel): |Magic - KPEX| <= R_BOUND_METAL ohm.  Magic lumps a contact area
+#    into one resistor with a cut count from its area (the p+ drain columns of
+#    PAD: 585 / 55.2 and 585 / 65.5 ohm, 10.6 and 8.9 cuts, where KPEX has a
+#    resistor for each of the 11 cuts drawn), so it is 2-3 ohm (+14 .. +27 %)
+#    higher; 5 ohm is 1.3 % of this driver's output resistance (its Liberty's
+#    delay slope at tt over 10-25 pF: 390 ohm rising, 550 ohm falling).  The PAD
+#    network with every resistor scaled by 1.5 is caught.
+R_BOUND_GATE = 0.10
+R_BOUND_METAL = 5.0
+R_TEXT = (f"The check (`tests/test_extraction.py`): a path through poly (to or from gates) within "
+          f"{R_BOUND_GATE:.0%} of KPEX; a metal path (pin to drains or sources: mostly diffusion contacts, "
+          "which Magic lumps per contact area with a cut count from the area where KPEX has one resistor per "
+          f"cut) within {R_BOUND_METAL:g} ohm (`extraction.R_BOUND_METAL` gives the reason).")
+
+
+def r_check(rm, rk):
+    """Rows (path, Magic ohm, KPEX ohm, relative, bound) and the paths outside their bound."""
+    rows, bad = [], []
+    for key in rm:
+        m, k = rm[key], rk.get(key)
+        gate = key.endswith("to gates")
+        b = f"{R_BOUND_GATE:.0%}" if gate else f"{R_BOUND_METAL:g} ohm"
+        if k is None or k <= 0:
+            rows.append((key, m, k, None, b))
+            bad.append(f"{key}: no KPEX path")
+            continue
+        rel = (m - k) / k
+        rows.append((key, m, k, rel, b))
+        if (abs(rel) > R_BOUND_GATE) if gate else (abs(m - k) > R_BOUND_METAL):
+            bad.append(f"{key}: Magic {m:.1f} ohm vs KPEX {k:.1f} ohm ({rel:+.0%}, bound {b})")
+    return rows, bad
+
+
+def r_compare(rc_netlist, kpex_rc_netlist, pins=("A", "PAD", "VDD", "VSS")):
+    """The resistance check of a driver: (rows, failures) from r_check."""
+    els_m, devs_m = read_spice(rc_netlist)
+    els_k, devs_k = read_spice(kpex_rc_netlist)
+    nets = sorted(net_totals(caps(els_m, magic_net)))
+    rm = r_paths(els_m, devs_m, magic_net, nets, lambda n: n if n in pins else None)
+    rk = r_paths(els_k, devs_k, kpex_net, nets, lambda n: n if n in pins else None)
+    return r_check(rm, rk)
+
+
 def counts(path):
     els, devs = read_spice(path)
     nodes = {a for _, a, _, _ in els} | {b for _, _, b, _ in els} | {t for _, ts, _ in devs for t in ts}
@@ -427,30 +485,38 @@ def draw_structure(name, nets, out):
 
 
 def fieldsolve(spacing, out, mesh=0.1):
-    """Start the FastCap2 solve of the met1 pair (umbrellapad/fieldsolve.py, KPEX venv)."""
+    """FastCap2 solve of the met1 pair (umbrellapad/fieldsolve.py, KPEX venv): its json."""
     os.makedirs(out, exist_ok=True)
     res = os.path.join(os.path.abspath(out), f"fastcap_{int(round(spacing * 100)):03d}.json")
-    p = subprocess.Popen([os.path.join(PEX_VENV, "bin", "python"), os.path.join(ROOT, "umbrellapad", "fieldsolve.py"),
-                          res, str(spacing), str(mesh)], cwd=out, stdout=subprocess.DEVNULL,
-                         stderr=open(res + ".log", "w"))
-    return p, res
+    with open(res + ".log", "w") as log:
+        rc = subprocess.run([os.path.join(PEX_VENV, "bin", "python"), os.path.join(ROOT, "umbrellapad", "fieldsolve.py"),
+                             res, str(spacing), str(mesh)], cwd=out, stdout=subprocess.DEVNULL, stderr=log).returncode
+    if rc != 0 or not os.path.exists(res):
+        raise ExtractionError(f"FastCap2 solve at spacing {spacing} failed; see {res}.log")
+    return res
 
 
-def structure_rows(out):
+def structure_run(name, nets, d):
+    """Draw one simple structure, Magic's plain C and KPEX CC of it: (magic netlist,
+    kpex netlist, kpex sidewall json)."""
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    gds = draw_structure(name, nets, d)
+    tools.magic(f"gds read {name}.gds\nload {name}\nsave {name}\nquit -noprompt\n", d, "mag")
+    mnet, _ = magic_c(os.path.join(d, f"{name}.mag"), name, os.path.join(d, "magic"))
+    knet, ksw, _ = kpex(gds, name, os.path.join(d, "kpex"), threads=1)
+    return mnet, knet, ksw
+
+
+def structure_rows(runs, solves):
     """Hand calculation, Magic C and KPEX C of each simple structure (and for the
-    met1 pairs the kit's OpenRCX table and a FastCap2 field solve): [dict]."""
+    met1 pairs the kit's OpenRCX table and the FastCap2 field solve): [dict].
+    runs: {name: structure_run(...)}, solves: {spacing: fieldsolve(...)}."""
     import json
     k = kit_coefficients()
-    solves = {sp: fieldsolve(sp, os.path.join(out, "fastcap")) for sp in PAIR["spacings"]}
     rows = []
     for name, nets, spec in structures():
-        d = os.path.join(out, name)
-        shutil.rmtree(d, ignore_errors=True)
-        os.makedirs(d)
-        gds = draw_structure(name, nets, d)
-        tools.magic(f"gds read {name}.gds\nload {name}\nsave {name}\nquit -noprompt\n", d, "mag")
-        mnet, _ = magic_c(os.path.join(d, f"{name}.mag"), name, os.path.join(d, "magic"))
-        knet, ksw, _ = kpex(gds, name, os.path.join(d, "kpex"))
+        mnet, knet, ksw = runs[name]
         mc = caps(read_spice(mnet)[0], magic_net)
         r = dict(name=name, kind=spec[0])
         if spec[0] == "pair":
@@ -460,10 +526,7 @@ def structure_rows(out):
                      kpex_stated=kpex_caps(knet, ksw).get(("A", "B"), 0.0))
             orcx, r["openrcx_file"] = openrcx_met1(sp)
             r["openrcx"] = orcx * L / 1000.0
-            p, res = solves[sp]
-            if p.wait() != 0 or not os.path.exists(res):
-                raise ExtractionError(f"FastCap2 solve at spacing {sp} failed; see {res}.log")
-            with open(res) as f:
+            with open(solves[sp]) as f:
                 fs = json.load(f)
             r["fastcap"] = [fs["coupling_aF_per_um_k1"] * fs["stack"][kk] * L / 1000.0 for kk in ("k_below", "k_above")]
             r["fastcap_info"] = fs
@@ -498,58 +561,130 @@ def _pct(v):
     return "-" if v is None else f"{v:+.0%}"
 
 
-def report(cell=CELL, out=OUT):
-    """Run every extraction of the report's driver and the simple structures; write
-    reports/extraction.md.  Returns 0 when the check holds on the driver and
-    fails on extresist's capacitors as written."""
-    t_all = time.time()
-    d = os.path.join(out, cell)
-    src = os.path.join(ROOT, "build", "cells", cell)
-    mag, gds = os.path.join(src, f"{cell}.mag"), os.path.join(src, f"{cell}.gds")
-    for p in (mag, gds):
-        if not os.path.exists(p):
-            raise ExtractionError(f"{p} missing: run `make` (the build) first")
-    times = {}
-    steps = [("Magic R+C (flow.rc_extract)", "rc"), ("Magic R+C, capacitors as extresist writes them", "raw"),
-             ("Magic plain C", "c"), ("KPEX 2.5D CC", "kc"), ("KPEX 2.5D RC", "kr")]
-    res = {}
-    for k, (what, tag) in enumerate(steps, 1):
-        print(f"[extraction {k}/{len(steps) + 1}] {cell}: {what} ({time.time() - t_all:.0f} s)", flush=True)
-        if tag == "rc":
-            res[tag], times[what] = magic_rc(mag, cell, os.path.join(d, "rc"))
-        elif tag == "raw":
-            res[tag], times[what] = magic_rc(mag, cell, os.path.join(d, "rc_raw"), caps_once=False)
-        elif tag == "c":
-            res[tag], times[what] = magic_c(mag, cell, os.path.join(d, "c"))
-        else:
-            net, sw, times[what] = kpex(gds, cell, os.path.join(d, f"kpex_{tag}"), "CC" if tag == "kc" else "RC")
-            res[tag], res[tag + "_sw"] = net, sw
-    print(f"[extraction {len(steps) + 1}/{len(steps) + 1}] simple structures: Magic C, KPEX CC, FastCap2, hand "
-          f"({time.time() - t_all:.0f} s)", flush=True)
-    t0 = time.time()
-    srows = structure_rows(os.path.join(out, "structures"))
-    times["simple structures (5 x Magic + KPEX, 2 FastCap2 solves)"] = time.time() - t0
-    t0 = time.time()
-    sv = survey()
-    times[f"all slices: Magic R+C + KPEX CC, {len(sv)} cells, 3 at a time"] = time.time() - t0
+SURVEY_SKIP = ("umb_clamp_dio",)     # see BOUND: measured and reported, not checked
 
-    cc = {t: caps(read_spice(res[t])[0], magic_net) for t in ("rc", "raw", "c")}
-    cc["kc"] = kpex_caps(res["kc"])
-    cc["kc_stated"] = kpex_caps(res["kc"], res["kc_sw"])
-    cc["kc_cmp"] = kpex_caps(res["kc"], res["kc_sw"], poly_sidewall=False)
-    cc["kr"] = kpex_caps(res["kr"])
+
+def slice_cells():
+    """Every slice with devices (drivers, receivers, clamps, series resistor)."""
+    from . import slices
+    return slices.driver_names() + slices.clamp_names()
+
+
+def build_rc(cell, out):
+    """The flow's R+C netlist of a slice as `make check` wrote it (every resistor
+    kept: build/cells/<cell>/rc/<cell>_rc_full.spice); when the build has none,
+    flow.rc_extract into out (the same bytes: tests/test_extraction.py)."""
+    p = os.path.join(ROOT, "build", "cells", cell, "rc", f"{cell}_rc_full.spice")
+    if os.path.exists(p):
+        return p
+    return magic_rc(_built(cell, "mag"), cell, os.path.join(out, "rc"))[0]
+
+
+def _built(cell, ext):
+    p = os.path.join(ROOT, "build", "cells", cell, f"{cell}.{ext}")
+    if not os.path.exists(p):
+        raise ExtractionError(f"{p} missing: run `make` (the build) first")
+    return p
+
+
+def collect(cell=CELL, out=OUT, jobs=2, log=None):
+    """Every extraction reports/extraction.md reads, each layout once per extractor,
+    `jobs` at a time (KPEX single-threaded), the longest first:
+      * the report's driver: Magic R+C (the build's), extresist's capacitors as
+        written, Magic plain C, KPEX RC mode (its capacitors summed per pair of
+        nets are its CC mode's, so one KPEX run gives C and R);
+      * every other slice with devices, the diode clamp included (reported, not
+        checked): the build's Magic R+C and KPEX CC;
+      * the simple structures (Magic plain C, KPEX CC) and two FastCap2 solves.
+    `make extraction` and tests/test_extraction.py both call this; returns a dict
+    for render() and the tests, with the seconds of each run."""
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+    log = log or (lambda s: print(s, flush=True))
+    t_all = time.time()
+    cells = slice_cells()
+    if cell not in cells:
+        cells = [cell] + cells
+    gds = {c: _built(c, "gds") for c in cells}
+    mag = _built(cell, "mag")
+    d = os.path.join(out, cell)
+    tasks = [(f"KPEX 2.5D RC, {cell}", 30.0, ("kpex", cell),
+              lambda: kpex(gds[cell], cell, os.path.join(d, "kpex_rc"), "RC", threads=1))]
+    for sp in PAIR["spacings"]:
+        tasks.append((f"FastCap2 met1 pair at {sp:g} um", 30.0, ("fastcap", sp),
+                      lambda sp=sp: fieldsolve(sp, os.path.join(out, "structures", "fastcap"))))
+    for c in cells:
+        if c != cell:
+            tasks.append((f"KPEX 2.5D CC, {c}", os.path.getsize(gds[c]) / 2e4, ("kpex", c),
+                          lambda c=c: kpex(gds[c], c, os.path.join(out, "survey", c, "kpex"), threads=1)))
+    for name, nets, _ in structures():
+        tasks.append((f"structure {name}: Magic C, KPEX CC", 4.0, ("structure", name),
+                      lambda name=name, nets=nets: structure_run(name, nets, os.path.join(out, "structures", name))))
+    tasks.append((f"Magic R+C, capacitors as extresist writes them, {cell}", 1.5, ("raw",),
+                  lambda: magic_rc(mag, cell, os.path.join(d, "rc_raw"), caps_once=False)[0]))
+    tasks.append((f"Magic plain C, {cell}", 0.7, ("c",), lambda: magic_c(mag, cell, os.path.join(d, "c"))[0]))
+    tasks.sort(key=lambda t: -t[1])
+    res, times = {}, {}
+
+    def run(t):
+        t0 = time.time()
+        return t, t[3](), time.time() - t0
+
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = [ex.submit(run, t) for t in tasks]
+        for k, f in enumerate(as_completed(futs), 1):
+            t, r, dt = f.result()
+            res[t[2]], times[t[0]] = r, round(dt, 1)
+            log(f"[extraction {k}/{len(tasks)}] {t[0]}: {dt:.1f} s (elapsed {time.time() - t_all:.0f} s)")
+    rc_of = {c: build_rc(c, os.path.join(out, "survey", c)) for c in cells}
+    times["all runs (wall)"] = round(time.time() - t_all, 1)
+    kp = {c: res[("kpex", c)][:2] for c in cells}
+    return dict(cell=cell, rc=rc_of[cell], raw=res[("raw",)], c=res[("c",)], kr=kp[cell][0], kr_sw=kp[cell][1],
+                kpex=kp, rc_of=rc_of, cells=cells, gds=gds[cell],
+                structures={n: res[("structure", n)] for n, _, _ in structures()},
+                solves={sp: res[("fastcap", sp)] for sp in PAIR["spacings"]}, times=times)
+
+
+def slice_row(rc_netlist, kpex_netlist, sidewall):
+    """The check on one slice and the size of each adjustment of KPEX, per net:
+    dict(rows, bad, sidewall={net: (stated - written) / written},
+    poly={net: (compared - stated) / stated}, supply=(Magic, KPEX as written) VDD-VSS fF)."""
+    rows, bad = check(rc_netlist, kpex_netlist, sidewall)
+    written = kpex_caps(kpex_netlist)
+    w, s = net_totals(written), net_totals(kpex_caps(kpex_netlist, sidewall))
+    c = net_totals(kpex_caps(kpex_netlist, sidewall, poly_sidewall=False))
+    m = caps(read_spice(rc_netlist)[0], magic_net)
+    sp = tuple(sorted(SUPPLY_PAIR))
+    return dict(rows=rows, bad=bad, sidewall={n: (s[n] - w[n]) / w[n] for n in w if w[n] > 0},
+                poly={n: (c[n] - s[n]) / s[n] for n in s if s[n] > 0}, supply=(m.get(sp), written.get(sp)))
+
+
+def survey(d):
+    """{cell: slice_row} over every slice of collect()'s result."""
+    return {c: slice_row(d["rc_of"][c], *d["kpex"][c]) for c in d["cells"]}
+
+
+def render(d, sv=None):
+    """reports/extraction.md from collect()'s result: (text, failures on the checked
+    slices, failures of the check on extresist's capacitors as written)."""
+    cell = d["cell"]
+    sv = sv or survey(d)
+    cc = {t: caps(read_spice(d[t])[0], magic_net) for t in ("rc", "raw", "c")}
+    cc["kc"] = kpex_caps(d["kr"])
+    cc["kc_stated"] = kpex_caps(d["kr"], d["kr_sw"])
+    cc["kc_cmp"] = kpex_caps(d["kr"], d["kr_sw"], poly_sidewall=False)
     tot = {t: net_totals(v) for t, v in cc.items()}
     rows, bad = compare(tot["rc"], tot["kc_cmp"])
     _, bad_raw = compare(tot["raw"], tot["kc_cmp"])
     nets = [n for n, *_ in rows]
 
-    els_m, devs_m = read_spice(res["rc"])
-    els_k, devs_k = read_spice(res["kr"])
+    els_m, devs_m = read_spice(d["rc"])
+    els_k, devs_k = read_spice(d["kr"])
     pins = ("A", "PAD", "VDD", "VSS")
     rm = r_paths(els_m, devs_m, magic_net, nets, lambda n: n if n in pins else None)
     rk = r_paths(els_k, devs_k, kpex_net, nets, lambda n: n if n in pins else None)
-    na, npm = nwell_area(gds, cell)
+    na, npm = nwell_area(d["gds"], cell)
     kc_ = kit_coefficients()
+    ver = _kpex_version()
 
     def pair(t, a, b):
         return cc[t].get(tuple(sorted((a, b))), 0.0)
@@ -557,12 +692,25 @@ def report(cell=CELL, out=OUT):
     def rel(a, b):
         return None if a is None or not b else (a - b) / b
 
+    def span(dd):
+        lo, hi = min(dd, key=dd.get), max(dd, key=dd.get)
+        return f"{dd[lo]:+.0%} ({lo}) .. {dd[hi]:+.0%} ({hi})"
+
+    checked = [c for c in d["cells"] if c not in SURVEY_SKIP]
+    sw_all = [v for c in checked for v in sv[c]["sidewall"].values()]
+    po_all = [v for c in checked for v in sv[c]["poly"].values()]
+    sup = [sv[c]["supply"] for c in checked if None not in sv[c]["supply"]]
+    sw_cell = sum(r["fF"] for r in _sidewall_records(d["kr_sw"]))
+    po_cell = sum(r["fF"] for r in _sidewall_records(d["kr_sw"]) if r["layer"] == "poly")
     L = [f"# Extraction: {cell}, Magic against KLayout-PEX", "",
-         "Generated by `make extraction` (`python -m umbrellapad.extraction`); every number is from that run.", "",
+         "Generated by `make extraction` (`python -m umbrellapad.extraction`) and regenerated by the sign-off "
+         "(`tests/test_extraction.py`, which fails when it differs from this file); every number is from "
+         "that run (its run times: build/extraction/times.json).", "",
          "Extractors: the flow's Magic R+C netlist (`flow.rc_extract`: `extract all`, `select top cell`, "
-         "`extresist all`, each capacitance once, `ext2spice extresist on`); Magic's plain C extraction of "
-         "the same `.mag`; KLayout-PEX " + _kpex_version() + " (`kpex extract --2.5D`, its analytical "
-         "engine, CC and RC modes) on the GDS. KPEX's substrate node (VSUBS / sky130_gnd) is read as VSS, "
+         "`extresist all`, each capacitance once, `ext2spice extresist on`; the one `make check` writes); Magic's "
+         "plain C extraction of the same `.mag`; KLayout-PEX " + ver + " (`kpex extract --2.5D`, its analytical "
+         "engine) on the GDS: RC mode on this driver (its capacitors, summed per pair of nets, are its CC "
+         "mode's), CC mode on the other slices. KPEX's substrate node (VSUBS / sky130_gnd) is read as VSS, "
          "the net Magic names the substrate after. C in fF, R in ohm.", "",
          "## Findings", "",
          "- extresist did nothing in the flow as it was: it works on the cell under the box and in batch "
@@ -578,34 +726,61 @@ def report(cell=CELL, out=OUT):
          "`flow.ground_caps_once` rescales the node capacitors to the substrate part: the R+C netlist now "
          "holds per net exactly Magic's plain C extraction, the couplings once.",
          "- Which is right: Magic's plain C. KPEX agrees with it per net within the bound once its sidewall "
-         "term is taken at the kit's coefficient (KPEX " + _kpex_version() + " halves it; the met1 pairs "
+         "term is taken at the kit's coefficient (KPEX " + ver + " halves it; the met1 pairs "
          "below put Magic's full value next to the kit's OpenRCX table and a field solve, KPEX's half well "
          "below both) and its gate-to-gate poly sidewall is left out; both extractors give the hand value "
          "on isolated structures.",
          "- The gate nets' resistance is real: the drains-to-gates resistance of n1-n3 (poly gate lines) is "
          "the same from both extractors (table below). It is what the extra resistance networks add to the "
          "driver's delay.", "",
-         "## Per-net total capacitance", "",
-         "Total C of a net to every other net, the VDD-VSS capacitor left out (below). "
-         f"The check (`tests/test_extraction.py`): |Magic R+C - KPEX compared| / KPEX compared <= {BOUND:.0%} "
-         f"on every net. KPEX compared = KPEX CC with each sidewall capacitor at the kit's coefficient "
-         f"(KPEX {_kpex_version()} halves it: see the met1 pairs below) and without KPEX's poly sidewall "
-         "(gate to gate across the diffusion between fingers; Magic's gate is a device type and has none).", "",
-         "| net | Magic R+C (flow) | Magic plain C | KPEX CC as written | KPEX CC, sidewall as stated | "
-         "KPEX compared | R+C vs compared | extresist's capacitors as written |",
-         "|---|---:|---:|---:|---:|---:|---:|---:|"]
+         "## Adjustments and exclusions", "",
+         "What the check changes in KPEX or leaves out, why, and how large it is in this run "
+         f"(\"all slices\": the {len(checked)} checked slices of the table at the end).", "",
+         f"1. KPEX's sidewall capacitors are counted at the kit's coefficient (each added once more): KPEX "
+         f"{ver} halves the coefficient once more than its own per-edge split (to follow a later Magic; the "
+         "Magic here uses it as the kit states it), and on the met1 pairs below the kit's value is the one "
+         "that agrees with the kit's OpenRCX table and the field solve. Size: on this driver "
+         f"+{sw_cell:.2f} fF to {sum(cc['kc'].values()):.2f} fF as written, per net "
+         f"{span(sv[cell]['sidewall'])}; over all slices per net {min(sw_all):+.0%} .. {max(sw_all):+.0%}.",
+         "2. KPEX's poly sidewall capacitors are left out: KPEX couples neighbouring gate fingers across the "
+         "diffusion between them, which Magic does not model (its gate is a device type, not poly). Size: on "
+         f"this driver {po_cell:.2f} fF as KPEX writes them ({2 * po_cell:.2f} fF at the kit's coefficient, "
+         f"taken out), per net {span(sv[cell]['poly'])}; over all slices per net "
+         f"{min(po_all):+.0%} .. {max(po_all):+.0%}.",
+         "3. The VDD-VSS capacitor is left out of both sides: Magic gives the n-well an area capacitance to "
+         "the substrate, KPEX's sky130A technology has none (below). Size: on this driver Magic "
+         f"{pair('c', 'VDD', 'VSS'):.2f} fF, KPEX {pair('kc', 'VDD', 'VSS'):.2f} fF; over all slices Magic "
+         f"{min(s[0] for s in sup):.2f} .. {max(s[0] for s in sup):.2f} fF, KPEX {min(s[1] for s in sup):.2f} .. "
+         f"{max(s[1] for s in sup):.2f} fF.",
+         ]
+    for c in SURVEY_SKIP:
+        if c in sv:
+            devs = read_spice(d["kpex"][c][0])[1]
+            mdevs = read_spice(d["rc_of"][c])[1]
+            L.append(f"4. {c} is not checked: KPEX's LVS extracts {len(devs)} of its {len(mdevs)} diodes "
+                     f"({', '.join(sorted({m for _, _, m in devs}))}) and counts the other's diffusion as "
+                     "wiring, so its nets carry that diffusion's capacitance. Size (Magic R+C against KPEX "
+                     "compared): " + ", ".join(f"{n} {_pct(r)}" for n, _, _, r in sv[c]["rows"]) + ".")
+    L += ["", "## Per-net total capacitance", "",
+          "Total C of a net to every other net, the VDD-VSS capacitor left out (below). "
+          f"The check (`tests/test_extraction.py`): |Magic R+C - KPEX compared| / KPEX compared <= {BOUND:.0%} "
+          f"on every net. KPEX compared = KPEX with each sidewall capacitor at the kit's coefficient "
+          f"(KPEX {ver} halves it: see the met1 pairs below) and without KPEX's poly sidewall "
+          "(gate to gate across the diffusion between fingers; Magic's gate is a device type and has none).", "",
+          "| net | Magic R+C (flow) | Magic plain C | KPEX as written | KPEX, sidewall as stated | "
+          "KPEX compared | R+C vs compared | extresist's capacitors as written |",
+          "|---|---:|---:|---:|---:|---:|---:|---:|"]
     for n, m, k, r in rows:
         L.append(f"| {n} | {_f(m)} | {_f(tot['c'].get(n))} | {_f(tot['kc'].get(n))} | "
                  f"{_f(tot['kc_stated'].get(n))} | {_f(k)} | {_pct(r)} | {_f(tot['raw'].get(n))} "
                  f"({_pct(rel(tot['raw'].get(n), k))}) |")
     L += ["", f"Sum of all capacitors (VDD-VSS included): Magic R+C {sum(cc['rc'].values()):.2f}, "
           f"plain C {sum(cc['c'].values()):.2f}, extresist's capacitors as written {sum(cc['raw'].values()):.2f}, "
-          f"KPEX CC as written {sum(cc['kc'].values()):.2f}, compared {sum(cc['kc_cmp'].values()):.2f}. "
-          f"KPEX RC (resistor networks, capacitors on their nodes) sums per net to KPEX CC.", "",
+          f"KPEX as written {sum(cc['kc'].values()):.2f}, compared {sum(cc['kc_cmp'].values()):.2f}.", "",
           "Check on this driver: " + ("holds." if not bad else "FAILS: " + "; ".join(bad)), "",
           "Check on extresist's capacitors as written (the damaged case, must fail): "
           + (f"fails on {len(bad_raw)} nets." if bad_raw else "HOLDS: the check cannot see the fault."), "",
-          "## Main couplings", "", "| pair | Magic R+C | Magic plain C | KPEX CC as written | KPEX compared |",
+          "## Main couplings", "", "| pair | Magic R+C | Magic plain C | KPEX as written | KPEX compared |",
           "|---|---:|---:|---:|---:|"]
     prs = sorted((p for p in cc["c"] if p[0] != p[1]), key=lambda p: -cc["c"][p])
     for a, b in prs[:12]:
@@ -619,11 +794,14 @@ def report(cell=CELL, out=OUT):
           "## Resistance", "",
           "Effective resistance of a net's network between the node sets named (all nodes of a set tied): the "
           "pin to the device terminals it feeds, and for an internal net the drains that drive it to the gates "
-          "it drives (its poly gate lines).", "",
-          "| path | Magic R+C | KPEX RC |", "|---|---:|---:|"]
-    for key in rm:
-        L.append(f"| {key} | {rm[key]:.1f} | {rk.get(key, float('nan')):.1f} |")
-    cm, ck = counts(res["rc"]), counts(res["kr"])
+          "it drives (its poly gate lines). " + R_TEXT, "",
+          "| path | Magic R+C | KPEX RC | Magic vs KPEX | bound |", "|---|---:|---:|---:|---|"]
+    r_rows, r_bad = r_check(rm, rk)
+    for key, m, k, r, b in r_rows:
+        L.append(f"| {key} | {m:.1f} | {_f(k, 1)} | {_pct(r)} | {b} |")
+    L += ["", "Check on this driver: " + ("holds." if not r_bad else "FAILS: " + "; ".join(r_bad))]
+    bad += r_bad
+    cm, ck = counts(d["rc"]), counts(d["kr"])
     L += ["", f"Network size: Magic R+C {cm['nodes']} nodes, {cm['R']} R, {cm['C']} C, {cm['X']} devices; "
           f"KPEX RC {ck['nodes']} nodes, {ck['R']} R, {ck['C']} C, {ck['X']} devices.", "",
           "## Simple structures", "",
@@ -636,6 +814,7 @@ def report(cell=CELL, out=OUT):
     what = {"umb_x_m1line": f"met1 line {M1_LINE[0]:g} x {M1_LINE[1]:g} um over substrate",
             "umb_x_m1plate": f"met1 plate {M1_PLATE[0]:g} x {M1_PLATE[1]:g} um over substrate",
             "umb_x_gate": f"nfet W {GATE['w']:g} L {GATE['l']:g} um, poly {GATE['ext']:g} um past the diffusion"}
+    srows = structure_rows(d["structures"], d["solves"])
     for r in srows:
         if r["kind"] != "pair":
             L.append(f"| {what[r['name']]} | {r['area']:.3f} | {r['perim']:.2f} | {r['hand']:.3f} | "
@@ -655,74 +834,70 @@ def report(cell=CELL, out=OUT):
           f"and differenced (ends cancel), mesh {fi['mesh']:g} um; the range is k = {fi['stack']['k_below']:g} "
           f"(nild2, below met1) to {fi['stack']['k_above']:g} (nild3, around and above).", "",
           "## All slices", "",
-          f"The check on every slice with devices (the diode clamp aside, see `extraction.BOUND`): "
-          "Magic R+C against KPEX compared, the nets with the lowest and the highest ratio.", "",
-          "| slice | nets | lowest | highest | check |", "|---|---:|---|---|---|"]
-    for c, rws, bd, _ in sv:
-        rr = [(r, n) for n, _, _, r in rws if r is not None]
+          "The check on every slice with devices (the diode clamp aside, adjustment 4): Magic R+C against "
+          "KPEX compared, the nets with the lowest and the highest ratio, and per slice the largest change "
+          "each adjustment of KPEX makes to one net (1: sidewall at the kit's coefficient, 2: poly sidewall "
+          "left out).", "",
+          "| slice | nets | lowest | highest | adjustment 1 | adjustment 2 | check |", "|---|---:|---|---|---|---|---|"]
+    for c in checked:
+        s = sv[c]
+        rr = [(r, n) for n, _, _, r in s["rows"] if r is not None]
         lo, hi = min(rr), max(rr)
-        L.append(f"| {c} | {len(rws)} | {lo[1]} {lo[0]:+.0%} | {hi[1]} {hi[0]:+.0%} | "
-                 f"{'holds' if not bd else 'FAILS: ' + '; '.join(bd)} |")
-    bad += [f"{c}: {b}" for c, _, bd, _ in sv for b in bd if c != cell]
-    L += ["", "## Run times (s, this machine)", "", "| run | s |", "|---|---:|"]
-    for k, v in times.items():
-        L.append(f"| {k} | {v:.1f} |")
-    L.append(f"| all of the above | {time.time() - t_all:.1f} |")
+        n1 = max(s["sidewall"], key=s["sidewall"].get)
+        n2 = min(s["poly"], key=s["poly"].get)
+        a2 = f"{n2} {s['poly'][n2]:+.0%}" if s["poly"][n2] < 0 else "none (no poly sidewall)"
+        L.append(f"| {c} | {len(s['rows'])} | {lo[1]} {lo[0]:+.0%} | {hi[1]} {hi[0]:+.0%} | "
+                 f"{n1} {s['sidewall'][n1]:+.0%} | {a2} | "
+                 f"{'holds' if not s['bad'] else 'FAILS: ' + '; '.join(s['bad'])} |")
+    bad += [f"{c}: {b}" for c in checked if c != cell for b in sv[c]["bad"]]
+    return "\n".join(L) + "\n", bad, bad_raw
+
+
+def _sidewall_records(path):
+    import json
+    with open(path) as f:
+        return json.load(f)
+
+
+def report(cell=CELL, out=OUT, jobs=2):
+    """Run every extraction (collect) and write reports/extraction.md (render);
+    the run times to build/extraction/times.json.  Returns 0 when the check holds
+    on every checked slice and fails on extresist's capacitors as written."""
+    import json
+    t0 = time.time()
+    d = collect(cell, out, jobs)
+    txt, bad, bad_raw = render(d)
     os.makedirs(os.path.dirname(REPORT), exist_ok=True)
-    tmp = REPORT + ".tmp"
-    with open(tmp, "w") as f:
-        f.write("\n".join(L) + "\n")
-    os.replace(tmp, REPORT)
-    print(f"[extraction] wrote {os.path.relpath(REPORT, ROOT)} in {time.time() - t_all:.1f} s", flush=True)
+    with open(REPORT + ".tmp", "w") as f:
+        f.write(txt)
+    os.replace(REPORT + ".tmp", REPORT)
+    d["times"]["all of the above (wall)"] = round(time.time() - t0, 1)
+    with open(os.path.join(out, "times.json"), "w") as f:
+        json.dump(d["times"], f, indent=1)
+    print(f"[extraction] wrote {os.path.relpath(REPORT, ROOT)} in {time.time() - t0:.1f} s "
+          f"(run times: {os.path.relpath(os.path.join(out, 'times.json'), ROOT)})", flush=True)
     for b in bad:
-        print(f"[extraction] FAIL {cell} {b}", flush=True)
+        print(f"[extraction] FAIL {b}", flush=True)
     if not bad_raw:
         print("[extraction] FAIL: the check does not catch extresist's capacitors as written", flush=True)
     return 1 if bad or not bad_raw else 0
 
 
-SURVEY_SKIP = ("umb_clamp_dio",)     # see BOUND
-
-
-def _survey_one(cell):
-    src = os.path.join(ROOT, "build", "cells", cell)
-    d = os.path.join(OUT, "survey", cell)
-    rc, _ = magic_rc(os.path.join(src, f"{cell}.mag"), cell, os.path.join(d, "rc"))
-    net, sw, dt = kpex(os.path.join(src, f"{cell}.gds"), cell, os.path.join(d, "kpex"))
-    rows, bad = check(rc, net, sw)
-    return cell, rows, bad, dt
-
-
-def survey(cells=None, jobs=3):
-    """The check on every slice with devices: [(cell, rows, failures, kpex s)]."""
-    from concurrent.futures import ProcessPoolExecutor
-    from . import slices
-    cells = cells or [c for c in slices.driver_names() + slices.clamp_names() if c not in SURVEY_SKIP]
-    out = []
-    t0 = time.time()
-    with ProcessPoolExecutor(jobs) as ex:
-        for k, r in enumerate(ex.map(_survey_one, cells), 1):
-            out.append(r)
-            print(f"[extraction survey {k}/{len(cells)}] {r[0]}: "
-                  + ("ok" if not r[2] else "; ".join(r[2])) + f" ({time.time() - t0:.0f} s)", flush=True)
-    return out
-
-
 def _kpex_version():
-    try:
-        out = subprocess.run([KPEX, "--version"], capture_output=True, text=True, timeout=60).stdout
-        m = re.search(r"(\d+\.\d+\.\d+)", out)
-        return m.group(1) if m else "?"
-    except OSError:
-        return "?"
+    import glob
+    m = [re.match(r"klayout_pex-(\d+\.\d+\.\d+)\.dist-info", os.path.basename(p))
+         for p in glob.glob(os.path.join(PEX_VENV, "lib", "python*", "site-packages", "klayout_pex-*.dist-info"))]
+    m = [x for x in m if x]
+    return m[0].group(1) if len(m) == 1 else "?"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.extraction")
     ap.add_argument("--cell", default=CELL)
+    ap.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args(argv)
     try:
-        return report(a.cell)
+        return report(a.cell, jobs=a.jobs)
     except (ExtractionError, tools.ToolError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -48,7 +48,7 @@ STAGES = [
     ("unit tests", ["umbrellapad.testrun"], None),          # None: after every other stage
 ]
 # seconds of CPU per stage on this machine (2 cores): which ready stage starts first
-_COST = {"build + check": 900, "characterization": 1800, "unit tests": 700, "kit references (reduced)": 200,
+_COST = {"build + check": 900, "characterization": 1800, "unit tests": 1000, "kit references (reduced)": 200,
          "ssn (reduced)": 160, "mismatch (reduced)": 150, "parasitics": 90, "Liberty arcs": 25,
          "3.3 V mismatch (reduced)": 30}
 

@@ -627,15 +627,47 @@ off, and leaves the couplings once, so per net the R+C netlist holds what
 Magic's plain C extraction holds. `canonical_netlist` sorts the elements;
 with the fixed folder and `setarch -R` the same layout gives the same file.
 
-`tests/test_extraction.py` (about 40 s) compares, per net, the R+C netlist's
-total capacitance of `umb_drv_sf_x1` and `umb_drv_sym_x4` with KLayout-PEX's
-2.5D engine within 20 % (the bound and its reasons: `umbrellapad/extraction.py`
-BOUND, reports/extraction.md), and keeps damaged cases that must fail (one
-net's capacitance doubled; extresist's capacitors as written; extresist
-without a box). `make extraction` writes reports/extraction.md: per-net C and
-R of `umb_drv_sf_x1` from both extractors, the main couplings, and a met1 line,
-plate and pair and a poly gate against the kit's coefficients (hand), the
-kit's OpenRCX table and a FastCap2 solve (about 5 min).
+`make extraction` writes reports/extraction.md: per-net C and R of
+`umb_drv_sf_x1` from both extractors, the main couplings, the adjustments and
+exclusions with their sizes, a met1 line, plate and pair and a poly gate against
+the kit's coefficients (hand), the kit's OpenRCX table and a FastCap2 solve, and
+the capacitance check on every slice with devices (run times:
+build/extraction/times.json). `tests/test_extraction.py` (part of `make test`)
+makes the same runs (`extraction.collect`: each layout once per extractor, KPEX
+single-threaded, two at a time: KPEX's RC mode on `umb_drv_sf_x1`, whose
+capacitors summed per pair of nets are its CC mode's, CC mode on the 17 other
+slices with devices, the five structures, two FastCap2 solves; the flow's R+C
+netlists are the build's), regenerates the report from them and fails when it
+differs from the committed file (about 300 s of CPU on this machine, where the
+former test on two slices took 35 s; the FastCap2 solves are 60 s of it). Its
+checks:
+
+- capacitance, per net, on every slice with devices but the diode clamp: the
+  R+C netlist's total against KPEX's within 20 % (`extraction.BOUND`; in this
+  run -18 % .. +7 %);
+- resistance, the paths of `umb_drv_sf_x1` (Magic R+C against KPEX RC): a path
+  through poly (the input pin to its gates, an internal net's drains to its
+  gates; 150-530 ohm) within 10 % (measured -4 .. +5 %); a metal path (PAD pin
+  to drains, VDD / VSS pin to sources; 12-16 ohm, mostly diffusion contacts)
+  within 5 ohm (measured +1.9 .. +3.2 ohm, +14 .. +27 %: Magic lumps each contact
+  area into one resistor with a cut count from its area, KPEX has a resistor per
+  drawn cut; 5 ohm is 1.3 % of this driver's output resistance, from its
+  Liberty's delay slope at tt) (`extraction.R_BOUND_GATE`, `R_BOUND_METAL`);
+- damaged cases that must fail: one net's capacitance doubled; extresist's
+  capacitors as written; extresist without a box; one poly resistor of the gate
+  net n2 scaled by 1.5 (the series one: +23 % on the path); every resistor of
+  PAD scaled by 1.5.
+
+What the comparison adjusts and leaves out (each stated with its reason and
+its size in the report's "Adjustments and exclusions", regenerated and checked):
+KPEX's sidewall capacitors at the kit's coefficient (KPEX 0.6 halves it; the
+met1 pairs put the kit's value next to OpenRCX and the field solve; +3 .. +64 %
+on a net); KPEX's poly sidewall left out (gate to gate across the diffusion,
+which Magic does not model; 0 .. -41 % on a net); the VDD-VSS capacitor left out
+(Magic's n-well area capacitance, which KPEX's technology lacks: Magic 23-32 fF,
+KPEX 4-10 fF); the diode clamp not checked (KPEX's LVS extracts one of its two
+diodes and counts the other's diffusion as wiring: -37 .. -65 % on its nets;
+the test fails once KPEX extracts both).
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md), `make kitref` (each driver beside sky130_fd_sc_hd clock
