@@ -1,7 +1,8 @@
 """Kit-copy search (umbrellapad.xor): no slice holds a copy of a kit cell (>= 95 %
 coverage of its diff / poly / li1 / met1 at any placement and orientation), and
 the search does find kit cells planted into a real slice -- at an offset, rotated,
-mirrored, shifted by one 5 nm grid step, and as a near-copy with one shape moved --
+mirrored, shifted by one 5 nm grid step, as a near-copy with one shape moved, and
+a single-transistor kit cell (only the device primitives are not searched) --
 while a cell sharing only a contact's few rectangles with a kit cell is not found.
 The planted layouts are written at test time into a temporary folder."""
 import os
@@ -83,6 +84,21 @@ class KitCopySearch(unittest.TestCase):
         r = self.planted("nudged", db.Trans(0, False, 3215, 6105), nudge=(67, 20, 5))
         h = self.assertFound(r, "near-copy (one li1 shape moved 5 nm)")
         self.assertLess(h["layers"]["li1"], 1.0)
+
+    def test_single_transistor_cell_searched(self):
+        # a kit cell with one transistor and a name of its own is searched (only the
+        # device primitives, nfet_CDNS_* and the like, are not) and found when planted
+        one = "sky130_fd_sc_hd__lpflow_bleeder_1"
+        kc = next((k for k in self.kit.cells if k.name == one), None)
+        self.assertIsNotNone(kc, f"{one} not searched")
+        self.assertEqual(kc.devices, 1)
+        self.assertTrue(all(xor.PRIMITIVE.match(n) for n in self.kit.primitives))
+        self.assertGreater(sum(1 for k in self.kit.cells if k.devices == 1), 10)
+        host = built(HOST, f"{HOST}.gds")
+        g = xor.plant(host, HOST, self.hd, one, os.path.join(self.tmp.name, "bleeder.gds"),
+                      db.Trans(1, False, 9005, 2210))
+        r = xor.scan([(HOST, g)], kit=self.kit)["results"][HOST]
+        self.assertIn(one, {h["cell"] for h in r["found"]}, f"planted {one} not found; best {xor.fmt_hit(r['best'])}")
 
     def test_half_copy_not_found(self):
         # the left half of the kit cell only: evaluated, well below the threshold

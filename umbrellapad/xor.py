@@ -12,10 +12,24 @@ r270 and their mirrors) and an offset t, the coverage of layer L is
     area((o(K_L) + t) AND S_L) / area(K_L)
 (the share of the kit cell's drawn area that the slice also draws).  A kit cell
 is FOUND in a slice when the coverage of every layer the kit cell uses is
->= THRESHOLD (95 %).  Only kit cells with at least one transistor (a gate,
-diff AND poly, of >= MIN_GATE um^2, one minimum 0.42 x 0.15 um device) are
-searched: a cell without a gate (taps, fills, diodes, metal-only I/O cells) is
-a few rectangles that any guard band holds, and is counted as "no transistor".
+>= THRESHOLD (95 %).  Every kit cell with at least one transistor (a gate,
+diff AND poly, of >= MIN_GATE um^2, one minimum 0.42 x 0.15 um device) is
+searched, single-transistor cells with a name of their own included (e.g.
+sky130_fd_sc_hd__lpflow_bleeder_1, sky130_fd_io__esd_rcclamp_nfetcap), with two
+exceptions:
+  * a cell without a gate (taps, fills, diodes, metal-only I/O cells) is a few
+    rectangles that any guard band holds ("no transistor");
+  * a device primitive: one diff island with a gate, in a cell the kit names as
+    a device layout (PRIMITIVE: nfet_CDNS_*, pfet_CDNS_*, pTran_CDNS_*,
+    hvnTran_CDNS_* ..., sky130_fd_pr__*; 953 cells).  A transistor of a given
+    W, L and contact count drawn at the kit's minimum rules is the same
+    rectangles whoever draws it, so a primitive matches our fingers of its size
+    by construction: searched once (PRIMITIVE matching nothing: 1652 cells,
+    24240 placements evaluated, 37 s of CPU against 27 s), 17 of them were
+    found in 11 of the 53 slices at 95.5-100 % coverage, no other kit cell in
+    any slice.  Such a match says nothing about a copy, so they are counted
+    ("device primitives"), not searched; the 16 other single-transistor cells
+    are searched.
 
 Candidate placements (anchor voting; no brute-force scan of offsets).  Every
 merged polygon edge on the four layers is an anchor with a key (layer,
@@ -39,6 +53,7 @@ Uses the klayout pip module (klayout.db); the kit's files are only read.
 """
 import glob
 import os
+import re
 import sys
 import time
 
@@ -52,7 +67,9 @@ LAYERS = (("diff", 65, 20), ("poly", 66, 20), ("li1", 67, 20), ("met1", 68, 20))
 DBU = 0.001            # um per database unit of the comparison (1 nm); every file read is brought to it
 THRESHOLD = 0.95       # coverage on every layer for "found"
 MIN_GATE = 0.42 * 0.15  # um^2: a kit cell is searched when it has at least this much gate (diff AND poly)
-MIN_DEVICES = 2        # ... and at least this many diff islands carrying a gate
+# ... and is not a single-device primitive: one diff island with a gate, named as
+# the kit names its device layouts (see the module doc)
+PRIMITIVE = re.compile(r"^\w*(fet|Tran)_CDNS_\d+$|^sky130_fd_pr__")
 VOTE_FRAC = 0.30       # a placement is evaluated when this share of the kit cell's edges vote for it
 VOTE_MIN = 4
 CAP = 64               # edge keys seen more often than this in one slice cast no votes
@@ -166,14 +183,15 @@ class KitCell:
 
 
 class Kit:
-    """Every kit cell with at least one transistor, flattened and merged once.
+    """Every kit cell with at least one transistor but the single-device
+    primitives, flattened and merged once.
     area_floor: per cell and layer a lower bound of its merged area (own shapes
     merged, or the largest child's bound), for the sound size prefilter."""
 
     def __init__(self, files=None, max_area=None):
         t0 = time.time()
         self.files = files or kit_gds()
-        self.cells, self.no_gate, self.one_device, self.too_big, self.total = [], [], [], [], 0
+        self.cells, self.no_gate, self.primitives, self.too_big, self.total = [], [], [], [], 0
         seen = set()
         for path in self.files:
             ly = read_layout(path)
@@ -199,8 +217,8 @@ class Kit:
                 if kc.gate < MIN_GATE - 1e-9:
                     self.no_gate.append(c.name)
                     continue
-                if kc.devices < MIN_DEVICES:
-                    self.one_device.append(c.name)
+                if kc.devices < 2 and PRIMITIVE.match(c.name):
+                    self.primitives.append(c.name)
                     continue
                 self.cells.append(kc)
         self.seconds = time.time() - t0
@@ -325,7 +343,7 @@ def scan(ours, kit_files=None, kit=None):
     for sl in sls:
         results[sl.name] = search(kit, sl)
     stats = dict(kit_files=len(kit.files), kit_cells=kit.total, searched=len(kit.cells),
-                 no_transistor=len(kit.no_gate), one_device=len(kit.one_device), too_big=len(kit.too_big),
+                 no_transistor=len(kit.no_gate), primitives=len(kit.primitives), too_big=len(kit.too_big),
                  evaluated=sum(r["evaluated"] for r in results.values()),
                  seconds_kit=round(t1 - t0, 2), seconds_search=round(time.time() - t1, 2),
                  seconds=round(time.time() - t0, 2))
@@ -420,8 +438,9 @@ def write_report(res, path=REPORT):
                 f"A kit cell is found when the slice covers >= {THRESHOLD * 100:.0f} % of its area on every "
                 f"layer it uses (umbrellapad/xor.py explains the anchor voting).\n\n"
                 f"{s['kit_files']} kit GDS files, {s['kit_cells']} kit cells: {s['searched']} searched, "
-                f"{s['no_transistor']} without a transistor (gate < {MIN_GATE:.3f} um^2), {s['one_device']} single "
-                f"devices (one diff island with a gate: a device primitive), {s['too_big']} larger "
+                f"{s['no_transistor']} without a transistor (gate < {MIN_GATE:.3f} um^2), {s['primitives']} device "
+                f"primitives (one diff island with a gate in a cell named as a device layout: they match our "
+                f"fingers of their size by construction, umbrellapad/xor.py), {s['too_big']} larger "
                 f"by area than every slice.  {s['evaluated']} placements evaluated exactly.  "
                 f"Time: {s['seconds_kit']} s reading the kit and slices, {s['seconds_search']} s search.\n\n")
         f.write("Best coverage: the best of the placements evaluated for the slice (all with enough votes "

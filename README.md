@@ -54,7 +54,7 @@ after a check), `make clean`.
 | `umbrellapad/ssn.py` | simultaneous switching: banks of 8 / 16 output slices through a package (`make ssn`, reports/ssn.md) |
 | `umbrellapad/hvproof.py`, `hvmismatch.py`, `hvssn.py`, `hvkitref.py` | the 3.3 V release's proof, mismatch, SSN and gpiov2 comparison (`make hv-reports`) |
 | `umbrellapad/receiver.py`, `clamp.py` | receiver bench (thresholds, hysteresis, pulls); clamp benches (rail clamp, pad clamps, series resistor) |
-| `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, kit-copy search (every kit cell at any placement and orientation, coverage >= 95 %), the pad ring |
+| `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, kit-copy search (every kit cell with a transistor but the single-device primitives, at any placement and orientation, coverage >= 95 %), the pad ring |
 | `umbrellapad/extraction.py`, `kpex_sidewall.py`, `fieldsolve.py` | the R+C extraction against KLayout-PEX, the simple structures, the FastCap2 reference (the last two run in `.venv-pex`) |
 | `templates/pad.toml`, `cells/<pad cell>/io.toml` | the pad template; what each pad cell is made of |
 | `templates/pad_hv.toml` | the 3.3 V pad template and the composition rule of the 3.3 V pad cells (one per 3.3 V slice) |
@@ -574,9 +574,15 @@ sources.
   regenerated ones, one arc per cell re-simulated within 10 % of its table,
   OpenSTA and Yosys read the Liberty, the Verilog model agrees with the
   extracted netlist, OpenROAD abuts the LEFs, a kit-copy search (every
-  sky130_fd_sc_hd and sky130_fd_io cell with two or more devices, at any
-  placement and in all 8 orientations, found when the slice covers >= 95 % of
-  its diff / poly / li1 / met1 area; build/reports/xor.md),  the pad ring, and damaged copies that
+  sky130_fd_sc_hd and sky130_fd_io cell with a transistor, at any placement and
+  in all 8 orientations, found when the slice covers >= 95 % of its diff / poly
+  / li1 / met1 area; build/reports/xor.md; not searched: cells without a gate
+  and the 953 single-transistor device primitives, `nfet_CDNS_*`,
+  `sky130_fd_pr__*` and the like, which match any of our fingers of their W, L
+  and contact count by construction: searched once, 17 of them were found in 11
+  of the 53 slices at 95.5-100 %, no other kit cell; the 16 single-transistor
+  cells with a name of their own are searched, and a planted
+  `sky130_fd_sc_hd__lpflow_bleeder_1` is found),  the pad ring, and damaged copies that
   must be caught (a spacing cut below its rule, the only contact of a node
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
   shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
