@@ -640,12 +640,13 @@ the kit's coefficients (hand), the kit's OpenRCX table and a FastCap2 solve, and
 the capacitance check on every slice with devices (run times:
 build/extraction/times.json). `tests/test_extraction.py` (part of `make test`)
 makes the same runs (`extraction.collect`: each layout once per extractor, KPEX
-single-threaded, two at a time: KPEX's RC mode on `umb_drv_sf_x1`, whose
+single-threaded, one run per core: KPEX's RC mode on `umb_drv_sf_x1`, whose
 capacitors summed per pair of nets are its CC mode's, CC mode on the 17 other
 slices with devices, the five structures, two FastCap2 solves; the flow's R+C
 netlists are the build's), regenerates the report from them and fails when it
-differs from the committed file (about 300 s of CPU on this machine, where the
-former test on two slices took 35 s; the FastCap2 solves are 60 s of it). Its
+differs from the committed file (on this machine, two cores, under load: 127 s
+wall and 240-320 s of CPU, where the former test on two slices took 35 s of CPU;
+the FastCap2 solves are 60 s of it, the 22 KPEX runs most of the rest). Its
 checks:
 
 - capacitance, per net, on every slice with devices but the diode clamp: the
