@@ -55,7 +55,7 @@ after a check), `make clean`.
 | `umbrellapad/ssn.py` | simultaneous switching: banks of 8 / 16 output slices through a package (`make ssn`, reports/ssn.md) |
 | `umbrellapad/hvproof.py`, `hvmismatch.py`, `hvssn.py`, `hvkitref.py` | the 3.3 V release's proof, mismatch, SSN and gpiov2 comparison (`make hv-reports`) |
 | `umbrellapad/receiver.py`, `clamp.py` | receiver bench (thresholds, hysteresis, pulls); clamp benches (rail clamp, pad clamps, series resistor) |
-| `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, kit-copy search (every kit cell at any placement and orientation, coverage >= 95 %), the pad ring |
+| `umbrellapad/damage.py`, `xor.py`, `ring.py` | damaged copies, kit-copy search (every kit cell with a transistor but the single-device primitives, at any placement and orientation, coverage >= 95 %), the pad ring |
 | `umbrellapad/extraction.py`, `kpex_sidewall.py`, `fieldsolve.py` | the R+C extraction against KLayout-PEX, the simple structures, the FastCap2 reference (the last two run in `.venv-pex`) |
 | `templates/pad.toml`, `cells/<pad cell>/io.toml` | the pad template; what each pad cell is made of |
 | `templates/pad_hv.toml` | the 3.3 V pad template and the composition rule of the 3.3 V pad cells (one per 3.3 V slice) |
@@ -554,7 +554,10 @@ unit tests after everything), so no core idles behind a one-core stage (the
 gpiov2's library load, a last corner). The unit tests run one process per test
 module, two modules at a time, the longest first (`python -m
 umbrellapad.testrun`: each module's verbose output whole, a time per test, the
-slowest listed at the end). The kit's KLayout deck runs in a long-lived KLayout
+slowest listed at the end). A module fails the run when it skips a test (by
+decorator, `skipTest`, in `setUpClass` or at import), counts an expected
+failure or runs no test; `tests/test_testrun.py` (2 s) runs throwaway modules
+of each kind from a temporary folder through the runner. The kit's KLayout deck runs in a long-lived KLayout
 per worker (`tools.KLayoutDRC`: a fresh DRC engine per run, the report byte for
 byte that of `klayout -b -r`, `tests/test_klayout.py`), which saves KLayout's
 start-up (about 2.5 s of CPU) on each of the ~100 runs. Tests that compare
@@ -599,9 +602,15 @@ receivers, clamps, the 3.3 V proof, the figures list).
   regenerated ones, one arc per cell re-simulated within 10 % of its table,
   OpenSTA and Yosys read the Liberty, the Verilog model agrees with the
   extracted netlist, OpenROAD abuts the LEFs, a kit-copy search (every
-  sky130_fd_sc_hd and sky130_fd_io cell with two or more devices, at any
-  placement and in all 8 orientations, found when the slice covers >= 95 % of
-  its diff / poly / li1 / met1 area; build/reports/xor.md),  the pad ring, and damaged copies that
+  sky130_fd_sc_hd and sky130_fd_io cell with a transistor, at any placement and
+  in all 8 orientations, found when the slice covers >= 95 % of its diff / poly
+  / li1 / met1 area; build/reports/xor.md; not searched: cells without a gate
+  and the 953 single-transistor device primitives, `nfet_CDNS_*`,
+  `sky130_fd_pr__*` and the like, which match any of our fingers of their W, L
+  and contact count by construction: searched once, 17 of them were found in 11
+  of the 53 slices at 95.5-100 %, no other kit cell; the 16 single-transistor
+  cells with a name of their own are searched, and a planted
+  `sky130_fd_sc_hd__lpflow_bleeder_1` is found),  the pad ring, and damaged copies that
   must be caught (a spacing cut below its rule, the only contact of a node
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
   shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
@@ -652,15 +661,48 @@ off, and leaves the couplings once, so per net the R+C netlist holds what
 Magic's plain C extraction holds. `canonical_netlist` sorts the elements;
 with the fixed folder and `setarch -R` the same layout gives the same file.
 
-`tests/test_extraction.py` (about 40 s) compares, per net, the R+C netlist's
-total capacitance of `umb_drv_sf_x1` and `umb_drv_sym_x4` with KLayout-PEX's
-2.5D engine within 20 % (the bound and its reasons: `umbrellapad/extraction.py`
-BOUND, reports/extraction.md), and keeps damaged cases that must fail (one
-net's capacitance doubled; extresist's capacitors as written; extresist
-without a box). `make extraction` writes reports/extraction.md: per-net C and
-R of `umb_drv_sf_x1` from both extractors, the main couplings, and a met1 line,
-plate and pair and a poly gate against the kit's coefficients (hand), the
-kit's OpenRCX table and a FastCap2 solve (about 5 min).
+`make extraction` writes reports/extraction.md: per-net C and R of
+`umb_drv_sf_x1` from both extractors, the main couplings, the adjustments and
+exclusions with their sizes, a met1 line, plate and pair and a poly gate against
+the kit's coefficients (hand), the kit's OpenRCX table and a FastCap2 solve, and
+the capacitance check on every slice with devices (run times:
+build/extraction/times.json). `tests/test_extraction.py` (part of `make test`)
+makes the same runs (`extraction.collect`: each layout once per extractor, KPEX
+single-threaded, one run per core: KPEX's RC mode on `umb_drv_sf_x1`, whose
+capacitors summed per pair of nets are its CC mode's, CC mode on the 17 other
+slices with devices, the five structures, two FastCap2 solves; the flow's R+C
+netlists are the build's), regenerates the report from them and fails when it
+differs from the committed file (on this machine, two cores, under load: 127 s
+wall and 240-320 s of CPU, where the former test on two slices took 35 s of CPU;
+the FastCap2 solves are 60 s of it, the 22 KPEX runs most of the rest). Its
+checks:
+
+- capacitance, per net, on every slice with devices but the diode clamp: the
+  R+C netlist's total against KPEX's within 20 % (`extraction.BOUND`; in this
+  run -18 % .. +7 %);
+- resistance, the paths of `umb_drv_sf_x1` (Magic R+C against KPEX RC): a path
+  through poly (the input pin to its gates, an internal net's drains to its
+  gates; 150-530 ohm) within 10 % (measured -4 .. +5 %); a metal path (PAD pin
+  to drains, VDD / VSS pin to sources; 12-16 ohm, mostly diffusion contacts)
+  within 5 ohm (measured +1.9 .. +3.2 ohm, +14 .. +27 %: Magic lumps each contact
+  area into one resistor with a cut count from its area, KPEX has a resistor per
+  drawn cut; 5 ohm is 1.3 % of this driver's output resistance, from its
+  Liberty's delay slope at tt) (`extraction.R_BOUND_GATE`, `R_BOUND_METAL`);
+- damaged cases that must fail: one net's capacitance doubled; extresist's
+  capacitors as written; extresist without a box; one poly resistor of the gate
+  net n2 scaled by 1.5 (the series one: +23 % on the path); every resistor of
+  PAD scaled by 1.5.
+
+What the comparison adjusts and leaves out (each stated with its reason and
+its size in the report's "Adjustments and exclusions", regenerated and checked):
+KPEX's sidewall capacitors at the kit's coefficient (KPEX 0.6 halves it; the
+met1 pairs put the kit's value next to OpenRCX and the field solve; +3 .. +64 %
+on a net); KPEX's poly sidewall left out (gate to gate across the diffusion,
+which Magic does not model; 0 .. -41 % on a net); the VDD-VSS capacitor left out
+(Magic's n-well area capacitance, which KPEX's technology lacks: Magic 23-32 fF,
+KPEX 4-10 fF); the diode clamp not checked (KPEX's LVS extracts one of its two
+diodes and counts the other's diffusion as wiring: -37 .. -65 % on its nets;
+the test fails once KPEX extracts both).
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md: 200 samples per driver; its figure rows are committed in
