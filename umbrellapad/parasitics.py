@@ -221,23 +221,32 @@ def run_corner(args):
                     f"tran 1p {ts:.6g} 0 {ts / 50:.6g}"] + lines + ["destroy all"]
         ctl.append("remcirc")
     deck = os.path.join(d, f"parasitics_{corner}.spice")
-    with open(deck, "w") as f:
-        f.write("\n".join([f"* parasitics: {len(cells)} slices at {corner}, one circuit per slice",
-                           ".control", "set noaskquit"] + ctl + ["quit", ".endc", ".end"]) + "\n")
-    tools.spiceinit(d)
     t0 = time.time()
+    res = {}
+    for (cell, M, q), val in run_deck(deck, f"parasitics: {len(cells)} slices at {corner}, one circuit per slice",
+                                      ctl, r"^MEAS (\S+) (\d+) (\w+) (\S+)\s*$"):
+        res.setdefault(cell, {}).setdefault(M, {})[q] = val
+    return corner, res, info, time.time() - t0, deck + ".log"
+
+
+def run_deck(deck, title, ctl, pattern):
+    """Write a batch deck of the control lines, run ngspice on it (one thread) and
+    read the echoed measures: [(the pattern's groups but the last, value or None)]."""
+    d = os.path.dirname(deck)
+    with open(deck, "w") as f:
+        f.write("\n".join([f"* {title}", ".control", "set noaskquit"] + ctl + ["quit", ".endc", ".end"]) + "\n")
+    tools.spiceinit(d)
     tools.run(["ngspice", "-b", os.path.basename(deck)], d, deck + ".log", timeout=3000,
               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    txt = open(deck + ".log").read()
-    res = {}
-    for m in re.finditer(r"^MEAS (\S+) (\d+) (\w+) (\S+)\s*$", txt, re.M):
-        cell, M, q, v = m.groups()
+    out = []
+    for m in re.finditer(pattern, open(deck + ".log").read(), re.M):
+        *key, v = m.groups()
         try:
             val = float(v)
         except ValueError:
             val = None
-        res.setdefault(cell, {}).setdefault(M, {})[q] = val
-    return corner, res, info, time.time() - t0, deck + ".log"
+        out.append((tuple(key), val))
+    return out
 
 
 def _check(cell, corner, M, m, internal, V, log):
@@ -356,20 +365,9 @@ def run_attribution(cells=ATTRIB_CELLS, corner=ATTRIB_CORNER, M=ATTRIB_M):
                 ctl += [f"meas tran {q} {expr}", f'echo "ATTR {cell} {q} $&{q}"']
         ctl += ["destroy all", "remcirc"]
     deck = os.path.join(d, f"attribution_{corner}.spice")
-    with open(deck, "w") as f:
-        f.write("\n".join([f"* parasitics attribution: {len(cells)} slices at {corner}, M = {M}", ".control",
-                           "set noaskquit"] + ctl + ["quit", ".endc", ".end"]) + "\n")
-    tools.spiceinit(d)
-    tools.run(["ngspice", "-b", os.path.basename(deck)], d, deck + ".log", timeout=3000,
-              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    txt = open(deck + ".log").read()
     res = {}
-    for m in re.finditer(r"^ATTR (\S+) (\w+)_(v1|v2|tplh|tphl) (\S+)\s*$", txt, re.M):
-        cell, v, q, val = m.groups()
-        try:
-            x = float(val)
-        except ValueError:
-            x = None
+    for (cell, v, q), x in run_deck(deck, f"parasitics attribution: {len(cells)} slices at {corner}, M = {M}", ctl,
+                                    r"^ATTR (\S+) (\w+)_(v1|v2|tplh|tphl) (\S+)\s*$"):
         res.setdefault(cell, {}).setdefault(v, {})[q] = x
     for cell in cells:
         for v in ["s", "p"] + [x for x, _ in VARIANTS]:
