@@ -35,7 +35,9 @@ VDDIO_RUNS = (3.3, 1.8)         # native supply first; 1.8 V = our drivers' swin
 # edges and stops unless delays are within 1 %, transitions and peaks within 2 %
 # (measured: 0.01 %, 0.06 %, 0.04 %; trtol 1 takes 1.5x the points).
 TRTOL = 3
-OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL} klu"
+# the default Sparse 1.3 solver: with KLU (which every bench of ours uses) the pad's
+# transient at the typical corner did not finish in 18 min where Sparse takes 20 s
+OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL}"
 # The operating point: ngspice's gmin stepping and source stepping both fail on
 # the pad and it falls back to its transient op, which converges; going straight
 # to it gives the same point in 9 s instead of 32 s (measured, typical corner).
