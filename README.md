@@ -747,10 +747,12 @@ The subpackage: `char/results.py` (where the netlists and results lie),
 `char/benches/` (registered through `benches/registry.py`), `char/engine.py`
 (the sessions), the Liberty writers; no module imports another in a circle
 (tests/test_imports.py, with a planted circle that must be caught).
-Matrix solver: KLU (`.options klu` in every bench): the same samples to the
-printed digits and the same time points as ngspice's default Sparse 1.3, and
-35-45 % less CPU per transient on the x4 drivers' R+C netlists (the matrix
-factorization halves, measured on one bench).
+Matrix solver: KLU (`.options klu` in every bench of our cells and the kit's
+clock buffers): the same samples to the printed digits and the same time
+points as ngspice's default Sparse 1.3, and 35-45 % less CPU per transient on
+the x4 drivers' R+C netlists (the matrix factorization halves, measured on one
+bench). The kit's gpiov2 stays on Sparse: with KLU its transient at the
+typical corner did not finish in 18 minutes (Sparse: 20 s).
 
 - Corners (`umbrellapad/corners.py`), named as the kit names its Liberty
   corners: tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60,
