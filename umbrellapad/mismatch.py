@@ -47,7 +47,7 @@ CHUNK = 25
 SAMPLES = 200
 CI_SAMPLES = 5               # what `make test` runs: the first samples of every cell's chunk 0,
                              # compared with the committed full run's (SAMPLES_JSON)
-SAMPLES_JSON = os.path.join(ROOT, "reports", "figures_full", "mismatch_samples.json")
+SAMPLES_JSON = os.path.join(ROOT, "reports", "mismatch_samples.json")
 CI_RTOL = 1e-6               # the same seed, circuit and simulator give the same sample
 BASE_SEED = 1000
 NREPEAT = 3

@@ -140,6 +140,21 @@ class Session:
     def op(self, context=""):
         self.cmd("op", context)
 
+    # ngspice's defaults (gmin 1e-12 S across every junction, abstol 1e-12 A) put a
+    # floor of about 1e-12 A under any DC current: a reverse-biased diode clamp then
+    # "leaks" gmin x VDD (1.8e-12 A at 1.8 V), not its own current.  Leakage is
+    # measured with both at 1e-18 and the defaults restored for what follows.
+    LEAK_OPTIONS = "option gmin=1e-18 abstol=1e-18"
+    DEFAULT_OPTIONS = "option gmin=1e-12 abstol=1e-12"
+
+    def op_leakage(self, context=""):
+        """An operating point for a leakage current (gmin and abstol at 1e-18)."""
+        self.cmd(self.LEAK_OPTIONS, context)
+        try:
+            self.cmd("op", context)
+        finally:
+            self.cmd(self.DEFAULT_OPTIONS, context)
+
     def clear(self):
         """Drop the analyses' output (plots) but keep the circuit."""
         self.cmd("destroy all")

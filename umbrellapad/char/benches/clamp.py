@@ -85,7 +85,7 @@ def rail_clamp(sess, cell, corner, ton=True):
     m = {"vdd": V}
     try:
         sess.cmd(f"alter @vs[pwl] = [ 0 {V} 1 {V} ]")
-        sess.op("leak")
+        sess.op_leakage("leak")
         m["leak"] = ctx.finite("leak", float(sess.vec("vm#branch")[0]))
         sess.clear()
         for tag, tr, stop in (("slow", SLOW, SLOW * 1.2), ("fast", FAST, HV_FAST_STOP if slices.is_hv(cell) else 60e-9)):
@@ -145,7 +145,10 @@ def pad_bench(sess, cell, corner, res="nom", full=True):
     try:
         for tag, v in (("lk0", 0.0), ("lkv", V), ("dcn", -1.0), ("dcp", V + 1.0)):
             sess.cmd(f"alter @vp[pwl] = [ 0 {v} 1 {v} ]")
-            sess.op(tag)
+            if tag.startswith("lk"):
+                sess.op_leakage(tag)        # reverse-biased junctions: below ngspice's gmin floor
+            else:
+                sess.op(tag)
             m[f"i_{tag}"] = ctx.finite(f"i_{tag}", -float(sess.vec("vp#branch")[0]))   # into PAD
             if sres and tag == "lk0":
                 m["r_series"] = ctx.finite("r_series", 0.1 / float(sess.vec("vrb#branch")[0]))

@@ -128,7 +128,7 @@ def leakage(sess, cell, corner, ctx):
     out = {}
     for tag, lvl in (("lo", 0.0), ("hi", vin)):
         set_input(sess, [(0, lvl), (1, lvl)])
-        sess.op(ctx.vector)
+        sess.op_leakage(ctx.vector)
         for s in ("VCCD", "VDDIO"):
             q = f"leak_{s.lower()}_{tag}"
             out[q] = ctx.finite(q, -float(sess.vec(_isrc(s))[0]))
@@ -272,7 +272,7 @@ def thresholds(sess, cell, corner):
         # into PAD held low (the source takes it in) and sinks it from PAD held high
         for k, lvl, sign in (("i_pad_at_0", 0.0, 1.0), ("i_pad_at_vddio", vin, -1.0)):
             set_input(sess, [(0, lvl), (1, lvl)])
-            sess.op(k)
+            sess.op_leakage(k)      # PAD's DC current: a pull's, or a gate's leakage
             m[k] = ctx.finite(k, sign * float(sess.vec("va#branch")[0]))
             sess.clear()
         if not pull:

@@ -53,7 +53,7 @@ def run(sess, cell, corner):
     try:
         for k, lvl, sign in (("i_pad_at_0", 0.0, 1.0), ("i_pad_at_vdd", V, -1.0)):
             sess.cmd(f"alter @vp[pwl] = [ 0 {lvl} 1 {lvl} ]")
-            sess.op(k)
+            sess.op_leakage(k)      # PAD's DC current: a pull's, or a gate's leakage
             m[k] = ctx.finite(k, sign * float(sess.vec("vp#branch")[0]))
             sess.clear()
         sess.cmd(f"alter @vp[pwl] = [ 0 0 {RAMP:.9g} {V} {2 * RAMP:.9g} 0 ]")

@@ -108,7 +108,7 @@ def leakage(sess, corner, ctx):
     out = {}
     for tag, lvl in (("lo", 0.0), ("hi", corner.vdd)):
         set_input(sess, [(0, lvl), (1, lvl)])
-        sess.op(ctx.vector)
+        sess.op_leakage(ctx.vector)
         out[f"leak_{tag}"] = ctx.finite(f"leak_{tag}", -float(sess.vec("vddc#branch")[0]))
         sess.clear()
     return out

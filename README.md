@@ -707,7 +707,7 @@ the test fails once KPEX extracts both).
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md: 200 samples per driver; its figure rows are committed in
 reports/figures_full/mismatch.json and the first 5 samples of every driver's
-first chunk in reports/figures_full/mismatch_samples.json: each chunk's seed
+first chunk in reports/mismatch_samples.json: each chunk's seed
 is fixed, so the sign-off re-runs those samples, with the mismatch off as well,
 and fails unless they equal the committed ones to 1e-6: a changed netlist,
 bench or model that moves the statistics cannot pass with a stale report), `make kitref` (each driver beside sky130_fd_sc_hd clock
@@ -769,6 +769,13 @@ typical corner did not finish in 18 minutes (Sparse: 20 s).
   lightest and heaviest vectors of a driver and a receiver at the typical
   and the slow corner with the step capped at a tenth of the step the run
   took on its output edge: delays within 1 %, transitions and peaks within 2 %.
+- Leakage (DC currents: the drivers' and receivers' supply leakage, the
+  clamps' PAD and rail leakage, the receivers' PAD current): an operating
+  point with ngspice's gmin and abstol at 1e-18 (`ngspice.Session.op_leakage`;
+  the defaults restored after it). At the defaults (1e-12 S across every
+  junction, 1e-12 A) a reverse-biased diode clamp "leaked" gmin x VDD
+  (1.8e-12 A at 1.8 V, its own current being 1.7e-14 A at tt), and the drivers'
+  and the rail clamp's leakage read 1.5-5 % high.
 - Windows: each vector's window is estimated from the last one of the cell;
   a vector is accepted only when the output is within 1 % of VDD of its rail
   before the edge and at the end of each half, otherwise the window doubles
