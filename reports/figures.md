@@ -5,36 +5,42 @@ each figure (build/figures/<group>.json).  Every target the library states is a 
 measured value.  A row not met is the only thing that may miss its target without failing the
 run; `make release` refuses while any row is not met.
 
-Rows: 78; not met: **28**.
+Rows: 87; not met: **34**.
 
 ## Not met
 
 | group | figure | target | measured | worst case |
 |---|---|---|---|---|
-| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 4 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1; not run: sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1, sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) | sf_025C_1v80_3v30, x1, N=8, 25 pF |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +4.7 ps (129.1 vs 124.4 ps) | fs_025C_1v80_3v30, x1, N=8, 25 pF |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +53.8 ps (984.0 vs 930.2 ps) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
-| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.566 (405 / 716 mV) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +9.4 ps (144.9 vs 135.5 ps) | fs_025C_1v80_3v30, x1, N=16, 5 pF |
-| mismatch | fast-edge delay 3 sigma / mean under local mismatch (25 samples per driver, worst driver and edge) | <= 5% | 6.43% | umb_drv_sym_x1 tplh tt_025C_1v80 |
-| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +24.8 %; tt tphl +23.2 %; ss tplh +22.6 %; ss tphl +21.6 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.1 %; tt tphl +27.4 %; ss tplh +25.5 %; ss tphl +25.4 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +30.0 %; tt tphl +25.3 %; ss tplh +26.6 %; ss tphl +23.4 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.6 %; tt tphl +28.2 %; ss tplh +24.9 %; ss tphl +26.9 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.5 %; tt tphl +26.7 %; ss tplh +24.2 %; ss tphl +25.3 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.3 %; tt tphl +34.2 %; ss tplh +25.3 %; ss tphl +31.3 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.5 %; tt tphl +27.0 %; ss tplh +24.8 %; ss tphl +25.6 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.8 %; tt tphl +26.1 %; ss tplh +24.2 %; ss tphl +24.5 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.8 %; tt tphl +33.6 %; ss tplh +25.4 %; ss tphl +30.3 % | tt_025C_1v80 tphl M=100 |
-| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.8 %; tt tphl +28.7 %; ss tplh +25.9 %; ss tphl +26.4 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.2 %; tt tphl +13.2 %; ss tplh +13.1 %; ss tphl +11.6 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.2 %; tt tphl +13.2 %; ss tplh +13.1 %; ss tphl +11.6 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.2 %; tt tphl +13.2 %; ss tplh +13.2 %; ss tphl +11.6 % | tt_025C_1v80 tplh M=100 |
-| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +15.7 %; tt tphl +16.1 %; ss tplh +14.2 %; ss tphl +13.8 % | tt_025C_1v80 tphl M=100 |
+| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 4 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1; not run: sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 (committed run of `make hv-kitref`) | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1, sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 |
+| hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.41% (committed run of `make hv-mismatch`) | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 |
+| hv_proof | 3.3 V slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.780 | umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF |
+| hv_proof | 3.3 V fast-edge delay ratio asym/sym, worst over corner x drive x load | <= 0.85 | 0.993 | umb_hv_drv_sr_x1 ff_n40C_1v95_3v60 25 pF |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +4.7 ps (129.1 vs 124.4 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +53.8 ps (984.0 vs 930.2 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.566 (405 / 716 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +9.4 ps (144.9 vs 135.5 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 5 pF |
+| hv_ssn | 3.3 V SSN sweep: corners run | all 5 | 4 of 5 (not run: ff_n40C_1v95_3v60) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60 |
+| mismatch | fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, worst driver and edge) | <= 5% | 7.23% (committed run of `make mismatch`) | umb_drv_sf_x1 tplh tt_025C_1v80 |
+| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +25.5 %; tt tphl +22.5 %; ss tplh +22.7 %; ss tphl +20.8 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +32.5 %; tt tphl +23.2 %; ss tplh +27.6 %; ss tphl +21.2 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +36.8 %; tt tphl +24.7 %; ss tplh +30.7 %; ss tphl +22.3 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +23.0 %; tt tphl +26.6 %; ss tplh +20.8 %; ss tphl +24.4 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +24.2 %; tt tphl +28.8 %; ss tplh +21.4 %; ss tphl +26.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.7 %; tt tphl +37.5 %; ss tplh +23.1 %; ss tphl +33.2 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.9 %; tt tphl +25.2 %; ss tplh +24.1 %; ss tphl +22.9 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +30.8 %; tt tphl +27.0 %; ss tplh +26.2 %; ss tphl +24.3 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +34.9 %; tt tphl +36.9 %; ss tplh +29.1 %; ss tphl +32.5 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.4 %; tt tphl +26.2 %; ss tplh +24.6 %; ss tphl +24.1 % | tt_025C_1v80 tplh M=100 |
+| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.0 %; tt tphl +13.4 %; ss tplh +11.2 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.0 %; tt tphl +16.9 %; ss tplh +12.8 %; ss tphl +14.8 % | tt_025C_1v80 tphl M=100 |
+| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.065 | tt_025C_1v80 M=1000: schematic 0.945, post-layout 0.880 |
+| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.045 | tt_025C_1v80 M=1000: schematic 1.009, post-layout 0.965 |
 | parasitics | umb_drv_sf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.37 (2.62 fF / 1.11 fF) |  |
 | parasitics | umb_drv_tsf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.39 (2.65 fF / 1.11 fF) |  |
-| proof | slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.605 | sf_x4 ss_n40C_1v60 N=10 |
+| proof | slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.656 | sr_x4 ss_n40C_1v60 N=10 |
 | ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (reduced set: tt_025C_1v80, ss_100C_1v60; x1; 5 pF) | <= 0.55 | worst 0.604 (426 / 705 mV) | tt_025C_1v80, x1, N=8, 5 pF |
 | ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (reduced set: tt_025C_1v80, ss_100C_1v60; x1; 5 pF) | <= 0 ps | worst +7.9 ps (129.2 vs 121.3 ps) | tt_025C_1v80, x1, N=8, 5 pF |
 | ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 8 (reduced set: tt_025C_1v80, ss_100C_1v60; x1; 5 pF) | <= 0.55 | worst 0.740 (400 / 541 mV) | tt_025C_1v80, x1, N=8, 5 pF |
@@ -51,6 +57,7 @@ Rows: 78; not met: **28**.
 | benches | 3.3 V pad clamp verdict (leakage, off slow, on beyond the rails; at VDDIO) | every cell, every corner | 10/10 hold |  | yes |
 | benches | 3.3 V rail clamp verdict (off under a 100 us VDDIO power-up, on under a 1 ns ramp, leakage) | every cell, every corner | 5/5 hold |  | yes |
 | benches | tri-state verdict (drives both levels, Z, no shoot-through) | every cell, every corner | 8/8 hold |  | yes |
+| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 1557 s on 2 core(s) |  | yes |
 | hv | 3.3 V drivers: PAD follows A with the full I/O swing at 5, 10 and 25 pF (post-extraction) | every corner and load | 150 of 150 corner x load points at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
 | hv | 3.3 V level-shifting receivers: Y follows PAD with the core swing behind 10/100/1000 core inverters; thresholds inside 10-90 % of VDDIO | every corner | thresholds 27.3-58.6 % of VDDIO at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
 | hv | 3.3 V receivers: input thresholds inside the LVCMOS 3.3 V input levels (VIL 0.8 V, VIH 2.0 V) | 0.8 V < Vt < 2.0 V at every corner | 0.903-1.932 V at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
@@ -67,55 +74,63 @@ Rows: 78; not met: **28**.
 | hv | umb_hv_drv_sf_x4: fast-edge (rise) delay / umb_hv_drv_sym_x4's | <= 1 at every corner and load | worst 0.932 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | fs_025C_1v80_3v30 25pF | yes |
 | hv | umb_hv_drv_sr_x4: slow-edge (rise) peak supply current / umb_hv_drv_sym_x4's | < 1 at every corner and load | worst 0.707 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ff_n40C_1v95_3v60 25pF | yes |
 | hv | umb_hv_drv_sr_x4: fast-edge (fall) delay / umb_hv_drv_sym_x4's | <= 1 at every corner and load | worst 0.964 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ff_n40C_1v95_3v60 25pF | yes |
-| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 4 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1; not run: sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1, sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 | **no** |
-| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.410 (219 / 533 mV) | fs_025C_1v80_3v30, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) | sf_025C_1v80_3v30, x1, N=8, 25 pF | **no** |
-| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.466 (5 / 10 mV) | ss_100C_1v60_3v00, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.510 (242 / 475 mV) | sf_025C_1v80_3v30, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +4.7 ps (129.1 vs 124.4 ps) | fs_025C_1v80_3v30, x1, N=8, 25 pF | **no** |
-| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.513 (16 / 31 mV) | fs_025C_1v80_3v30, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.439 (385 / 876 mV) | fs_025C_1v80_3v30, x1, N=16, 25 pF | yes |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +53.8 ps (984.0 vs 930.2 ps) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
-| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.533 (25 / 48 mV) | sf_025C_1v80_3v30, x1, N=16, 25 pF | yes |
-| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.566 (405 / 716 mV) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +9.4 ps (144.9 vs 135.5 ps) | fs_025C_1v80_3v30, x1, N=16, 5 pF | **no** |
-| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.524 (47 / 90 mV) | fs_025C_1v80_3v30, x1, N=16, 25 pF | yes |
-| mismatch | fast-edge delay 3 sigma / mean under local mismatch (25 samples per driver, worst driver and edge) | <= 5% | 6.43% | umb_drv_sym_x1 tplh tt_025C_1v80 | **no** |
-| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +24.8 %; tt tphl +23.2 %; ss tplh +22.6 %; ss tphl +21.6 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.1 %; tt tphl +27.4 %; ss tplh +25.5 %; ss tphl +25.4 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +30.0 %; tt tphl +25.3 %; ss tplh +26.6 %; ss tphl +23.4 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.6 %; tt tphl +28.2 %; ss tplh +24.9 %; ss tphl +26.9 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.5 %; tt tphl +26.7 %; ss tplh +24.2 %; ss tphl +25.3 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.3 %; tt tphl +34.2 %; ss tplh +25.3 %; ss tphl +31.3 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.5 %; tt tphl +27.0 %; ss tplh +24.8 %; ss tphl +25.6 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.8 %; tt tphl +26.1 %; ss tplh +24.2 %; ss tphl +24.5 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.8 %; tt tphl +33.6 %; ss tplh +25.4 %; ss tphl +30.3 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +28.8 %; tt tphl +28.7 %; ss tplh +25.9 %; ss tphl +26.4 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.2 %; tt tphl +13.2 %; ss tplh +13.1 %; ss tphl +11.6 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.2 %; tt tphl +13.2 %; ss tplh +13.1 %; ss tphl +11.6 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.2 %; tt tphl +13.2 %; ss tplh +13.2 %; ss tphl +11.6 % | tt_025C_1v80 tplh M=100 | **no** |
-| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +15.7 %; tt tphl +16.1 %; ss tplh +14.2 %; ss tphl +13.8 % | tt_025C_1v80 tphl M=100 | **no** |
-| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.014 | ss_100C_1v60 M=10: schematic 0.779, post-layout 0.764 | yes |
-| parasitics | umb_drv_sf_x2: fast-edge (tplh) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst +0.009 | ss_100C_1v60 M=10: schematic 0.777, post-layout 0.786 | yes |
-| parasitics | umb_drv_sf_x4: fast-edge (tplh) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst +0.008 | ss_100C_1v60 M=10: schematic 0.782, post-layout 0.790 | yes |
-| parasitics | umb_drv_sr_x1: fast-edge (tphl) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst +0.010 | ss_100C_1v60 M=10: schematic 0.784, post-layout 0.795 | yes |
-| parasitics | umb_drv_sr_x2: fast-edge (tphl) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst +0.005 | ss_100C_1v60 M=10: schematic 0.758, post-layout 0.764 | yes |
-| parasitics | umb_drv_sr_x4: fast-edge (tphl) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst +0.007 | ss_100C_1v60 M=10: schematic 0.761, post-layout 0.767 | yes |
-| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst +0.024 | tt_025C_1v80 M=1000: schematic 0.984, post-layout 1.008 | yes |
+| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 4 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1; not run: sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 (committed run of `make hv-kitref`) | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1, sf_025C_1v80_3v30 SLOW=0, sf_025C_1v80_3v30 SLOW=1, fs_025C_1v80_3v30 SLOW=0, fs_025C_1v80_3v30 SLOW=1 | **no** |
+| hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.41% (committed run of `make hv-mismatch`) | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 | **no** |
+| hv_mismatch | 3.3 V asymmetric drivers: slow-edge peak below the symmetric driver's in every paired mismatch sample (200 samples, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | all samples | 2800/2800 samples, worst ratio 0.731 (committed run of `make hv-mismatch`) | umb_hv_drv_tsf_x1 tt_025C_1v80_3v30 | yes |
+| hv_proof | 3.3 V asymmetric drivers: slow-edge peak I/O supply current below the symmetric driver's (every corner, drive, 5/10/25 pF) | all cases | 105/105 cases | ratio 0.780 at umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF | yes |
+| hv_proof | 3.3 V asymmetric drivers: fast-edge delay no longer than the symmetric driver's (every corner, drive, 5/10/25 pF) | all cases | 105/105 cases | ratio 0.993 at umb_hv_drv_sr_x1 ff_n40C_1v95_3v60 25 pF | yes |
+| hv_proof | 3.3 V slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.780 | umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF | **no** |
+| hv_proof | 3.3 V fast-edge delay ratio asym/sym, worst over corner x drive x load | <= 0.85 | 0.993 | umb_hv_drv_sr_x1 ff_n40C_1v95_3v60 25 pF | **no** |
+| hv_proof | 3.3 V level-shifting receivers: Y follows PAD behind 10, 100 and 1000 minimum 1.8 V inverters (every corner) | every corner and load | 60/60 cases, slowest delay 3.26 ns | umb_hv_rx_pu ss_100C_1v60_3v00 N=1000 | yes |
+| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.410 (219 / 533 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF | yes |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF | **no** |
+| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.466 (5 / 10 mV) (committed run of `make hv-ssn`) | ss_100C_1v60_3v00, x1, N=8, 25 pF | yes |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.510 (242 / 475 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF | yes |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +4.7 ps (129.1 vs 124.4 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF | **no** |
+| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.513 (16 / 31 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF | yes |
+| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.439 (385 / 876 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 25 pF | yes |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +53.8 ps (984.0 vs 930.2 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
+| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.533 (25 / 48 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | yes |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.566 (405 / 716 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +9.4 ps (144.9 vs 135.5 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 5 pF | **no** |
+| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.524 (47 / 90 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 25 pF | yes |
+| hv_ssn | 3.3 V SSN sweep: corners run | all 5 | 4 of 5 (not run: ff_n40C_1v95_3v60) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60 | **no** |
+| mismatch | fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, worst driver and edge) | <= 5% | 7.23% (committed run of `make mismatch`) | umb_drv_sf_x1 tplh tt_025C_1v80 | **no** |
+| parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +25.5 %; tt tphl +22.5 %; ss tplh +22.7 %; ss tphl +20.8 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +32.5 %; tt tphl +23.2 %; ss tplh +27.6 %; ss tphl +21.2 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sf_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +36.8 %; tt tphl +24.7 %; ss tplh +30.7 %; ss tphl +22.3 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sr_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +23.0 %; tt tphl +26.6 %; ss tplh +20.8 %; ss tphl +24.4 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sr_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +24.2 %; tt tphl +28.8 %; ss tplh +21.4 %; ss tphl +26.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sr_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +26.7 %; tt tphl +37.5 %; ss tplh +23.1 %; ss tphl +33.2 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sym_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.9 %; tt tphl +25.2 %; ss tplh +24.1 %; ss tphl +22.9 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sym_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +30.8 %; tt tphl +27.0 %; ss tplh +26.2 %; ss tphl +24.3 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_drv_sym_x4: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +34.9 %; tt tphl +36.9 %; ss tplh +29.1 %; ss tphl +32.5 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_tsf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +27.4 %; tt tphl +26.2 %; ss tplh +24.6 %; ss tphl +24.1 % | tt_025C_1v80 tplh M=100 | **no** |
+| parasitics | umb_rx: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_rx_pd: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.0 %; tt tphl +13.4 %; ss tplh +11.2 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_rx_pu: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +12.1 %; tt tphl +13.4 %; ss tplh +11.3 %; ss tphl +12.0 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_rx_st: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +14.0 %; tt tphl +16.9 %; ss tplh +12.8 %; ss tphl +14.8 % | tt_025C_1v80 tphl M=100 | **no** |
+| parasitics | umb_drv_sf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.065 | tt_025C_1v80 M=1000: schematic 0.945, post-layout 0.880 | **no** |
+| parasitics | umb_drv_sf_x2: fast-edge (tplh) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst -0.019 | tt_025C_1v80 M=1000: schematic 0.896, post-layout 0.877 | yes |
+| parasitics | umb_drv_sf_x4: fast-edge (tplh) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst +0.011 | tt_025C_1v80 M=100: schematic 0.797, post-layout 0.808 | yes |
+| parasitics | umb_drv_sr_x1: fast-edge (tphl) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst +0.012 | ss_100C_1v60 M=10: schematic 0.787, post-layout 0.799 | yes |
+| parasitics | umb_drv_sr_x2: fast-edge (tphl) delay ratio to umb_drv_sym_x2, post-layout vs schematic | within 0.03 | worst +0.013 | tt_025C_1v80 M=10: schematic 0.768, post-layout 0.780 | yes |
+| parasitics | umb_drv_sr_x4: fast-edge (tphl) delay ratio to umb_drv_sym_x4, post-layout vs schematic | within 0.03 | worst +0.005 | ss_100C_1v60 M=10: schematic 0.760, post-layout 0.765 | yes |
+| parasitics | umb_drv_tsf_x1: fast-edge (tplh) delay ratio to umb_drv_sym_x1, post-layout vs schematic | within 0.03 | worst -0.045 | tt_025C_1v80 M=1000: schematic 1.009, post-layout 0.965 | **no** |
 | parasitics | umb_drv_sf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.37 (2.62 fF / 1.11 fF) |  | **no** |
-| parasitics | umb_drv_sf_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.71 (3.82 fF / 2.24 fF) |  | yes |
-| parasitics | umb_drv_sf_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.37 (6.12 fF / 4.46 fF) |  | yes |
-| parasitics | umb_drv_sr_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.79 (3.58 fF / 2.00 fF) |  | yes |
-| parasitics | umb_drv_sr_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.63 (4.15 fF / 2.55 fF) |  | yes |
-| parasitics | umb_drv_sr_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.33 (6.74 fF / 5.06 fF) |  | yes |
-| parasitics | umb_drv_sym_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.97 (3.16 fF / 1.61 fF) |  | yes |
-| parasitics | umb_drv_sym_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.51 (4.80 fF / 3.19 fF) |  | yes |
-| parasitics | umb_drv_sym_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.27 (8.06 fF / 6.33 fF) |  | yes |
+| parasitics | umb_drv_sf_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.69 (3.78 fF / 2.24 fF) |  | yes |
+| parasitics | umb_drv_sf_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.37 (6.11 fF / 4.46 fF) |  | yes |
+| parasitics | umb_drv_sr_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.78 (3.57 fF / 2.00 fF) |  | yes |
+| parasitics | umb_drv_sr_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.61 (4.11 fF / 2.55 fF) |  | yes |
+| parasitics | umb_drv_sr_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.33 (6.72 fF / 5.06 fF) |  | yes |
+| parasitics | umb_drv_sym_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.95 (3.14 fF / 1.61 fF) |  | yes |
+| parasitics | umb_drv_sym_x2: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.49 (4.76 fF / 3.19 fF) |  | yes |
+| parasitics | umb_drv_sym_x4: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 1.27 (8.04 fF / 6.33 fF) |  | yes |
 | parasitics | umb_drv_tsf_x1: input pin A capacitance / stage-1 gate capacitance (tt, M = 100) | <= 2 | 2.39 (2.65 fF / 1.11 fF) |  | **no** |
-| proof | asymmetric driver's slow-edge peak below the symmetric's (every corner, drive, load) | all cases | 144/144 cases | ratio 0.605 at sf_x4 ss_n40C_1v60 N=10 | yes |
-| proof | asymmetric driver's fast-edge delay no worse than the symmetric's (every corner, drive, load) | all cases | 144/144 cases | ratio 0.946 at sf_x1 ff_100C_1v95 N=1000 | yes |
-| proof | slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.605 | sf_x4 ss_n40C_1v60 N=10 | **no** |
-| proof | fast-edge delay ratio asym/sym at M <= 100, worst over corner x drive | <= 0.85 | 0.818 | sr_x1 ff_n40C_1v95 N=100 | yes |
+| proof | asymmetric driver's slow-edge peak below the symmetric's (every corner, drive, load) | all cases | 144/144 cases | ratio 0.656 at sr_x4 ss_n40C_1v60 N=10 | yes |
+| proof | asymmetric driver's fast-edge delay no worse than the symmetric's (every corner, drive, load) | all cases | 144/144 cases | ratio 0.911 at sr_x1 fs_025C_1v80 N=1000 | yes |
+| proof | slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.656 | sr_x4 ss_n40C_1v60 N=10 | **no** |
+| proof | fast-edge delay ratio asym/sym at M <= 100, worst over corner x drive | <= 0.85 | 0.824 | sr_x1 ff_n40C_1v95 N=100 | yes |
 | ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (reduced set: tt_025C_1v80, ss_100C_1v60; x1; 5 pF) | <= 0.55 | worst 0.604 (426 / 705 mV) | tt_025C_1v80, x1, N=8, 5 pF | **no** |
 | ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (reduced set: tt_025C_1v80, ss_100C_1v60; x1; 5 pF) | <= 0 ps | worst +7.9 ps (129.2 vs 121.3 ps) | tt_025C_1v80, x1, N=8, 5 pF | **no** |
 | ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 8 (reduced set: tt_025C_1v80, ss_100C_1v60; x1; 5 pF) | < 1 | worst 0.365 (49 / 136 mV) | tt_025C_1v80, x1, N=8, 5 pF | yes |

@@ -14,9 +14,9 @@ A -> PAD at every Liberty corner (input 0.3 ns), composed from the driver's char
 | ss_100C_1v60 | 0.162 | 1.178 / 1.946 | 4.521 / 7.290 | 9.250 / 13.090 | 148 | 31 | 1.341 | 0.345 |
 | ss_n40C_1v60 | 0.157 | 1.419 / 1.775 | 5.662 / 6.229 | 10.952 / 10.446 | 177 | 37 | 1.317 | 0.229 |
 | ff_n40C_1v95 | 0.135 | 0.742 / 1.102 | 2.945 / 3.983 | 6.260 / 6.917 | 280 | 58 | 1.781 | 0.154 |
-| ff_100C_1v95 | 0.139 | 0.743 / 1.234 | 2.911 / 4.637 | 6.305 / 8.557 | 227 | 47 | 1.773 | 0.212 |
+| ff_100C_1v95 | 0.139 | 0.743 / 1.234 | 2.911 / 4.639 | 6.305 / 8.555 | 227 | 47 | 1.773 | 0.212 |
 | sf_025C_1v80 | 0.140 | 0.982 / 1.362 | 3.945 / 4.877 | 8.186 / 8.584 | 226 | 47 | 1.581 | 0.203 |
-| fs_025C_1v80 | 0.156 | 0.864 / 1.452 | 3.264 / 5.453 | 6.823 / 9.661 | 200 | 41 | 1.611 | 0.223 |
+| fs_025C_1v80 | 0.156 | 0.864 / 1.452 | 3.264 / 5.454 | 6.823 / 9.660 | 200 | 41 | 1.611 | 0.223 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 

@@ -9,14 +9,14 @@ A -> PAD at every Liberty corner (input 0.3 ns), composed from the driver's char
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) | VOH @ 2 mA (V) | VOL @ 2 mA (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.148 | 1.737 / 2.255 | 7.500 / 8.807 | 15.441 / 16.454 | 118 | 24 | 1.335 | 0.477 |
-| tt_100C_1v80 | 0.150 | 1.628 / 2.457 | 6.962 / 9.827 | 14.830 / 18.926 | 102 | 21 | 1.344 | 0.610 |
-| ss_100C_1v60 | 0.162 | 2.265 / 3.431 | 9.664 / 13.776 | 19.528 / 25.663 | 75 | 16 | 0.797 | not held |
+| tt_025C_1v80 | 0.148 | 1.737 / 2.255 | 7.500 / 8.806 | 15.441 / 16.453 | 118 | 24 | 1.335 | 0.477 |
+| tt_100C_1v80 | 0.150 | 1.628 / 2.457 | 6.962 / 9.829 | 14.830 / 18.931 | 102 | 21 | 1.344 | 0.610 |
+| ss_100C_1v60 | 0.162 | 2.265 / 3.431 | 9.664 / 13.777 | 19.528 / 25.664 | 75 | 16 | 0.797 | not held |
 | ss_n40C_1v60 | 0.157 | 2.922 / 2.964 | 12.819 / 11.219 | 24.073 / 19.585 | 80 | 17 | not held | 1.505 |
 | ff_n40C_1v95 | 0.135 | 1.403 / 1.645 | 6.131 / 6.257 | 12.848 / 11.659 | 151 | 31 | 1.585 | 0.307 |
-| ff_100C_1v95 | 0.139 | 1.306 / 1.933 | 5.630 / 7.685 | 12.441 / 15.194 | 128 | 26 | 1.577 | 0.443 |
+| ff_100C_1v95 | 0.139 | 1.306 / 1.933 | 5.630 / 7.685 | 12.441 / 15.193 | 128 | 26 | 1.577 | 0.443 |
 | sf_025C_1v80 | 0.140 | 1.926 / 2.139 | 8.513 / 8.098 | 17.267 / 15.202 | 112 | 23 | 1.262 | 0.436 |
-| fs_025C_1v80 | 0.156 | 1.599 / 2.418 | 6.731 / 9.675 | 14.049 / 17.951 | 108 | 22 | 1.381 | 0.537 |
+| fs_025C_1v80 | 0.156 | 1.599 / 2.418 | 6.731 / 9.677 | 14.049 / 17.951 | 108 | 22 | 1.381 | 0.537 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 

@@ -14,7 +14,7 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 | ss_100C_1v60_3v00 | 0.113 | 11.641 / 4.588 | 40.400 / 16.895 | 78.814 / 30.668 | 25 | 5 |
 | ff_n40C_1v95_3v60 | 0.099 | 5.088 / 2.452 | 19.253 / 9.600 | 40.065 / 16.480 | 49 | 10 |
 | sf_025C_1v80_3v30 | 0.104 | 8.691 / 3.021 | 32.216 / 11.130 | 64.452 / 19.302 | 30 | 6 |
-| fs_025C_1v80_3v30 | 0.108 | 6.713 / 3.478 | 24.049 / 13.539 | 48.788 / 24.261 | 40 | 8 |
+| fs_025C_1v80_3v30 | 0.108 | 6.713 / 3.478 | 24.049 / 13.539 | 48.788 / 24.262 | 40 | 8 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).
