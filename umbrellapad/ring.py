@@ -24,6 +24,9 @@ Steps, all in build/ring/ (the kit's and ORFS's files are used where they lie):
   6. checks on the merged GDS: Magic drc(full), the kit's KLayout deck
      sky130A_mr.drc (feol, beol, offgrid), and netgen LVS of the Magic-extracted
      layout against OpenROAD's routed netlist (kit cell SPICE + the library CDL);
+     every supply one node of the merged layout by its shapes (umbrellapad.ringnets:
+     Magic joins same-named labels, which LVS cannot see through), and the ring
+     with a supply pad's column cut from its strap, which that check must fail;
   7. OpenSTA through every pad at the Liberty corners (umbrellapad.ringsta).
 Writes build/ring/ring.json and prints a summary; exit status 1 if any check fails."""
 import json
@@ -324,7 +327,24 @@ load {TOP}
     warn = [m.group(1) for m in re.finditer(r'feedback add "(.*)"', open(fb).read())] if os.path.exists(fb) else []
     if not os.path.exists(os.path.join(d, f"{TOP}_lvs.spice")):
         raise tools.ToolError(f"magic extraction wrote no netlist; see {d}/magic.log")
-    return dict(magic_drc=drc, magic_why=why, extract_warnings=warn)
+    return dict(magic_drc=drc, magic_why=why, extract_warnings=warn, label_pieces=label_pieces(d))
+
+
+def label_pieces(d):
+    """{cell: {label: number of nodes}} from the .ext files Magic wrote in d: the
+    labels a cell carries on more than one of its own nodes (Magic's "attached to
+    more than one unconnected node"; it declares them one port by name)."""
+    import collections
+    out = {}
+    for f in sorted(os.listdir(d)):
+        if not f.endswith(".ext"):
+            continue
+        n = collections.Counter(m.group(1) for m in re.finditer(r'^node "([^"]+)" ', open(os.path.join(d, f)).read(),
+                                                                re.M))
+        many = {k: v for k, v in n.items() if v > 1}
+        if many:
+            out[f[:-4]] = many
+    return out
 
 
 def lvs(d):
@@ -374,6 +394,54 @@ def without_substrate_cut():
     return dict(removed_shapes=n, lvs=res["lvs"], caught=res["lvs"] != "match" and n > 0)
 
 
+def supply_nets(gds=None):
+    """Every supply one node in the merged layout itself (umbrellapad.ringnets: Magic's
+    extraction joins same-named labels of a cell, so LVS alone cannot see an open
+    between them)."""
+    from . import ringnets
+    return ringnets.check(gds or os.path.join(OUT, TOP + ".gds"), TOP, FAMILY)
+
+
+# the damaged case of the supply-net check: the core ground's supply pad with its
+# supply slice's via2 onto the strap removed (the bond pad and column stand apart
+# from the ring's strap; Magic still names both VSSD / VSS)
+COLUMN_CUT = {"lv": ("umb_vss", "VSS"), "hv": ("umb_hv_vssd", "VSSD")}
+
+
+def column_cut(lvs_too=False):
+    """The merged GDS with the supply slice's via2 cut from its strap(s) of its net:
+    the supply-net check must fail on that net.  lvs_too: also extract it and run
+    LVS, whose verdict is recorded (Magic joins the pad cell's same-named labels)."""
+    import shutil
+    import klayout.db as db
+    from .config import Rules, Template, load_template
+    cell, net = COLUMN_CUT[FAMILY]
+    rules = Rules()
+    tpl = load_template("slice_hv") if FAMILY == "hv" else Template(rules=rules)
+    d = os.path.join(OUT, "column_cut")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    ly = db.Layout()
+    ly.read(os.path.join(OUT, TOP + ".gds"))
+    c = ly.cell(cell)
+    li = ly.find_layer(*rules.layers["via2"])
+    if c is None or li is None:
+        raise tools.ToolError(f"merged GDS: no cell {cell} or no via2 in it")
+    bands = [db.Box(c.bbox().left, y0, c.bbox().right, y0 + w) for n, y0, w in tpl.straps if n == net]
+    cut = [sh for sh in c.shapes(li).each() if any(sh.bbox().inside(b) for b in bands)]
+    for sh in cut:
+        c.shapes(li).erase(sh)
+    gds = os.path.join(d, TOP + ".gds")
+    ly.write(gds)
+    res = supply_nets(gds)
+    out = dict(cell=cell, net=net, removed_via2=len(cut), fails=res["fails"],
+               caught=len(cut) > 0 and any(f.startswith(f"{net} is ") for f in res["fails"]))
+    if lvs_too:
+        magic_drc_extract(d, gds, drc=False)
+        out["lvs"] = lvs(d)["lvs"]
+    return out
+
+
 def fails_of(r):
     f = []
     if len(r["ring_nets"]) != len(SUPPLIES) or any(n["iterms"] != r["ring_insts"] for n in r["ring_nets"]):
@@ -391,6 +459,10 @@ def fails_of(r):
         f.append(f"ring check on ring.def: {r['ringcheck']['fails']}")
     if not r["ringcheck_misrotated"]["fails"]:
         f.append("ring check passed the misrotated ring (it must fail)")
+    for x in r["supply_nets"]["fails"]:
+        f.append(f"supply nets: {x}")
+    if not r["column_cut"]["caught"]:
+        f.append(f"the supply-net check passed the ring with {r['column_cut']['cell']}'s column cut ({r['column_cut']})")
     if "no_subcut" in r and not r["no_subcut"]["caught"]:
         f.append(f"the ring without its substrate cut passed LVS ({r['no_subcut']})")
     for s in r["sta"]["fails"]:
@@ -436,6 +508,8 @@ def run(threads=None, build=True, family="lv"):
         kl = fk.result()
     r.update(klayout_drc=sum(kl.values()), klayout_why=kl)
     r.update(step("lvs", lvs, md))
+    r["supply_nets"] = step("supply nets (flat)", supply_nets)
+    r["column_cut"] = step("damaged: supply column cut", column_cut, FAMILY == "hv")
     if FAMILY == "hv":
         r["no_subcut"] = step("damaged: no substrate cut", without_substrate_cut)
     from . import ringsta
@@ -459,6 +533,10 @@ def run(threads=None, build=True, family="lv"):
         f"{'FAIL as it must' if r['ringcheck_misrotated']['fails'] else 'PASSED (wrong)'}: "
         + "; ".join(r["ringcheck_misrotated"]["fails"][:4]))
     log(f"[ring] STA: {r['sta']['summary']}")
+    sn, cc = r["supply_nets"], r["column_cut"]
+    log(f"[ring] supply nets (flat layout): " + ", ".join(f"{k} {v} node(s)" for k, v in sn["nodes"].items())
+        + f"; {cc['cell']} cut from its {cc['net']} strap: {'caught' if cc['caught'] else 'NOT caught'}"
+        + (f" (LVS {cc['lvs']})" if "lvs" in cc else ""))
     log(f"[ring] Magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, LVS {r['lvs']} "
         f"({r['lvs_devices']} devices, {r['lvs_nets']} nets); total {times['total']} s on {threads} threads")
     if r["fails"]:
