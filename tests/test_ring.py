@@ -135,64 +135,6 @@ class SupplyPadsKept(unittest.TestCase):
             self.assertNotIn("(*", code, top)
 
 
-class HvPadRing(unittest.TestCase):
-    """The mixed ring's pad ring (3.3 V pad cells, their supply pads, fillers and
-    corners; the recipe with umb_io_family hv), built by OpenROAD without the core's
-    placement and routing (about 5 s): one ring per supply pin holding every cell,
-    the ring check passes it and rejects it at make_io_sites' default rotation.
-    The whole mixed ring (core routed, merged GDS through Magic DRC, the KLayout
-    deck, LVS and STA at the 3.3 V corners, the damaged copy without its substrate
-    cut) is `make ring-hv` (82.5 s on 2 threads at load 30)."""
-
-    @classmethod
-    def setUpClass(cls):
-        missing = [t for t in TOOLS if not shutil.which(t)]
-        if missing:
-            raise AssertionError(f"tools not on PATH, needed by the pad ring: {', '.join(missing)}")
-        try:
-            ring.configure("hv")
-            cls.r = ring.pad_ring()
-            cls.cells = list(ring.CELLS)
-        finally:
-            ring.configure("lv")
-
-    def test_one_ring_per_supply(self):
-        nets = self.r["padring"]["nets"]
-        self.assertEqual(sorted(n["net"].split(".")[-1] for n in nets),
-                         ["VCCD_RING", "VDDIO_RING", "VSSD_RING", "VSSIO_RING"], nets)
-        self.assertEqual(len({n["iterms"] for n in nets}), 1, nets)
-        self.assertNotIn("[ERROR", self.r["padring"]["log"])
-        for code in ("PAD-0120", "PAD-0033"):
-            self.assertNotIn(code, self.r["padring"]["log"], code)
-
-    def test_ring_check(self):
-        good = self.r["padring"]["check"]
-        self.assertEqual(good["fails"], [])
-        self.assertEqual(good["loops"]["VSSIO"], dict(pieces=3, closed=3, straps=3))
-        self.assertEqual(good["loops"]["VCCD"], dict(pieces=2, closed=2, straps=2))
-        # 10 output (9 drivers, the tri-state) and 4 input pads, 4 supply pads
-        self.assertEqual(good["pad_pins"], 18)
-        bad = self.r["misrotated"]["check"]
-        self.assertTrue(any(f.startswith("loops") for f in bad["fails"]), bad["fails"])
-        self.assertTrue(any(f.startswith("facing") for f in bad["fails"]), bad["fails"])
-
-    def test_only_hv_pad_cells(self):
-        for c in self.cells:
-            self.assertTrue(iocells.is_hv(c), c)
-
-    def test_every_hv_pad_kind_in_the_ring(self):
-        """ring/top_hv.v places every 3.3 V signal pad of the library and the supply pads,
-        the VDDIO pad with its rail clamp; every signal pad carries a pad clamp"""
-        want = {c for c in iocells.hv_names() if iocells.kind(c) in ("signal", "supply")}
-        self.assertEqual(want - set(self.cells), set(), "3.3 V pads missing from ring/top_hv.v")
-        for c in self.cells:
-            parts = iocells.load_spec(c).get("parts", [])
-            if iocells.kind(c) == "signal":
-                self.assertTrue(any(slices.is_driver(p) and slices.sized_kind(p) == "padclamp" for p in parts),
-                                f"{c}: no pad clamp in {parts}")
-        self.assertIn("umb_hv_clamp_rc", iocells.load_spec("umb_io_hv_vddio")["parts"])
-
-
 class Ring(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -258,6 +200,16 @@ class Ring(unittest.TestCase):
         # the top holds the 16 I/O and supply pads and the synthesized core cells
         # (taps, fill, fillers and corners hold no devices)
         self.assertEqual(d[0], 16 + sum(self.r["core_cells"].values()))
+
+    def test_supply_nets_one_node_each(self):
+        """VDD and VSS each one node of the merged layout, by its shapes (not by name:
+        umbrellapad.ringnets); the VSS pad cut from its strap is caught"""
+        sn = self.r["supply_nets"]
+        self.assertEqual(sn["fails"], [])
+        self.assertEqual(sn["nodes"], {"VDD": 1, "VSS": 1})
+        cut = self.r["column_cut"]
+        self.assertGreater(cut["removed_via2"], 0, cut)
+        self.assertTrue(cut["caught"], cut)
 
     def test_ring_check_catches_damaged_rings(self):
         from umbrellapad import iodamage
