@@ -846,10 +846,29 @@ against it.
 Clamps (`[compose]`): every 3.3 V signal pad carries the dual-diode pad clamp
 `umb_hv_clamp_dio` left of its slice (a receiver's PAD pin lies at its left edge,
 under the bond pad only with a part beside it); the slice (30 um) and one clamp
-(30 um) fill the 60 um cell. One clamp, and the diode: it conducts for either
-polarity beyond a rail (above VDDIO into the VDDIO pad's rail clamp), where the
-grounded-gate nfet `umb_hv_clamp_ggn` conducts only below VSSIO; both would make a
-90 um cell off the bond pad's 60 um pitch. The kit's gpiov2 has no separate pad
+(30 um) fill the 60 um cell. One clamp, and the diode, for what the clamp benches
+measure (`char/benches/clamp.py` on the R+C-extracted clamps, reports/clamp.md, every
+3.3 V corner):
+
+| at the 3.3 V corners | `umb_hv_clamp_dio` | `umb_hv_clamp_ggn` |
+|---|---|---|
+| DC current into PAD at VDDIO + 1 V | 0.18-1.70 mA (into VDDIO) | 0.06-0.97 nA: none |
+| DC current at PAD = -1 V | -1.35 ... -1.91 mA | -1.71 ... -2.42 mA |
+| fast step to VDDIO + 1.5 V through 50 ohm: PAD max / current in | 4.27-4.93 V / 3.4-4.6 mA | the source's own 4.5-5.1 V / 0.12-0.15 mA |
+| fast step to -1.5 V: PAD min / current out | -1.32 ... -1.34 V / 3.3-3.8 mA | -1.27 ... -1.30 V / 4.1-4.8 mA |
+| leakage at PAD = VDDIO | 0.004-0.014 nA | 0.04-0.72 nA |
+| C(PAD) | 53-68 fF | 20-24 fF |
+
+The diode clamp conducts for either polarity beyond a rail (above VDDIO into the
+VDDIO pad's rail clamp); the grounded-gate nfet conducts only below VSSIO in the kit's
+models (its drain-body diode: the models have no snapback, so above VDDIO it only leaks),
+where the diode does nearly as much. Below VSSIO the nfet would add 1.7-2.4 mA at -1 V
+to the diode's 1.3-1.9 mA, at the price of a third slice: 90 um, off the bond pad's
+60 um pitch (the pad template's `[compose] pad_clamps` names one clamp; the sites and
+the ring rows are 60 um cells). So `umb_hv_clamp_ggn` stays a slice of the library,
+checked as every 3.3 V slice (DRC, the KLayout deck, LVS, R+C extraction, its clamp
+bench at every 3.3 V corner, Liberty and datasheet), for a user who composes a wider pad
+of their own; the pad cells carry the diode. The kit's gpiov2 has no separate pad
 clamp either: its netlist protects the pad with the output driver's wide drains
 and, on the input path, a series resistor (`res75only_small`) with two local
 grounded-gate nfets (`esd_nfet_g5v0d10v5` 5.4/0.6 um, `gpio_ovtv2_buf_localesd`).
