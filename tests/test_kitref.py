@@ -194,6 +194,54 @@ class GpioBenchChecks(unittest.TestCase):
         self.assertIn("sky130.lib.spice", s.text)
 
 
+class CutModelSet(unittest.TestCase):
+    """gpiov2 on the kit's ngspice library cut to the devices its hierarchy
+    instantiates (kitnet.gpio_model_lines, what `make hv-kitref` runs) gives the
+    full library's numbers: the sign-off's reduced gpiov2 vector (build/kitref/ci,
+    stage "kit references (reduced)": tt_025C_1v80, VDDIO 3.3 V, N = 100, on the
+    full library) re-run on the cut set in the same window; every measure and
+    every DC supply current equal (measured: bit for bit).  About 75 s of CPU, most
+    of it instantiating the pad (the cut set's session loads in about 40 s, the full
+    library's in about 70 s: the pad's thousands of devices, not the model files, cost the time)."""
+
+    def test_devices_read_from_the_netlist(self):
+        dev = kitnet.leaf_devices(kitnet.GPIO)
+        self.assertEqual(sorted(dev), sorted([
+            "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_hvt", "nfet_05v0_nvt", "nfet_g5v0d10v5",
+            "pfet_g5v0d10v5", "esd_nfet_g5v0d10v5", "res_generic_po", "res_generic_m1", "res_generic_m2",
+            "res_generic_m3", "res_generic_m4"]))
+        lines = "\n".join(kitnet.gpio_model_lines(T))
+        for d in dev:
+            if not d.startswith("res_generic_"):
+                self.assertIn(f"sky130_fd_pr__{d}__{T.process}", lines, d)
+        self.assertIn("r+c/res_typical__cap_typical.spice", lines)
+        self.assertNotIn("sky130.lib.spice", lines)
+        self.assertNotIn("all.spice", lines)
+
+    def test_unknown_device_refused(self):
+        with self.assertRaises(ValueError) as e:
+            C.cut_model_lines(T, ["nfet_01v8", "nfet_99v9"])
+        self.assertIn("nfet_99v9", str(e.exception))
+
+    def test_same_numbers_as_the_full_library(self):
+        p = os.path.join(CI, "kitref.json")
+        if not os.path.exists(p):
+            raise AssertionError(f"{p} missing: the sign-off stage `python -m umbrellapad.kitref --ci` "
+                                 "runs before the unit tests")
+        with open(p) as f:
+            ci = json.load(f)
+        vio, n = kitref.CI_GPIO_VIOS[0], kitref.CI_GPIO_LOADS[0]
+        full, dc = ci["gpio"][kitgpio.tag(vio, n)], ci["gpio"][f"v{vio:g}_dc"]
+        got = kitgpio.session(T, ci["cin"][0], (n,), (vio,), models="cut", w_first=full["W"], max_tries=1)
+        cut, cdc = got[kitgpio.tag(vio, n)], got[f"v{vio:g}_dc"]
+        self.assertEqual(sorted(cut), sorted(full))
+        for k, v in full.items():
+            self.assertAlmostEqual(cut[k], v, delta=1e-9 * abs(v), msg=k)
+        for state in ("lo", "hi"):
+            for s, v in dc[state].items():
+                self.assertAlmostEqual(cdc[state][s], v, delta=1e-9 * abs(v), msg=f"{state} {s}")
+
+
 class WorkerErrors(unittest.TestCase):
     def test_measure_error_crosses_the_pool(self):
         """The sessions run in pool workers: a failed measure must reach the caller

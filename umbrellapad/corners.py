@@ -193,7 +193,14 @@ HV_DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
 
 def hv_model_lines(corner, tech=None):
-    """The kit's ngspice library, cut down to the devices of the 3.3 V slices.
+    """The kit's ngspice library, cut down to the devices of the 3.3 V slices
+    (HV_DEVICES): cut_model_lines."""
+    return cut_model_lines(corner, HV_DEVICES, tech=tech)
+
+
+def cut_model_lines(corner, devices, resistors=False, tech=None):
+    """The kit's ngspice library, cut down to `devices` (fet names without the
+    sky130_fd_pr__ prefix: nfet_01v8, pfet_g5v0d10v5, esd_nfet_g5v0d10v5, ...).
 
     libs.tech/ngspice/sky130.lib.spice section <process> includes
     corners/<process>.spice, which includes per device its corner file
@@ -203,7 +210,10 @@ def hv_model_lines(corner, tech=None):
     device of the kit).  Here: the scale option, the mismatch switches off (as
     the section sets them), parameters/lod.spice, the parameter block that opens
     all.spice, and the lines of corners/<process>.spice that name one of
-    HV_DEVICES -- read from the kit's files, nothing restated."""
+    `devices`; resistors=True adds the section's own resistor and capacitor
+    includes (its r+c/ lines: the generic poly and metal resistors) -- read from
+    the kit's files, nothing restated.  A device without a corner-file line is
+    an error naming it."""
     from . import tools
     c = corner if isinstance(corner, Corner) else get(corner)
     tech = tech or tools.TECH
@@ -224,7 +234,8 @@ def hv_model_lines(corner, tech=None):
     cf = os.path.join(ng, "corners", f"{c.process}.spice")
     with open(cf) as f:
         inc = f.read().splitlines()
-    pat = re.compile(r'^\.include\s+"([^"]*sky130_fd_pr__(' + "|".join(HV_DEVICES) + r')__[^"]*)"')
+    devices = tuple(devices)
+    pat = re.compile(r'^\.include\s+"([^"]*sky130_fd_pr__(' + "|".join(map(re.escape, devices)) + r')__[^"]*)"')
     L = [".option scale=1.0u", ".param mc_mm_switch=0", ".param mc_pr_switch=0",
          f".include {os.path.join(ng, 'parameters', 'lod.spice')}"] + params
     seen = set()
@@ -233,7 +244,34 @@ def hv_model_lines(corner, tech=None):
         if m:
             L.append(f".include {os.path.normpath(os.path.join(os.path.dirname(cf), m.group(1)))}")
             seen.add(m.group(2))
-    missing = [d for d in HV_DEVICES if d not in seen]
+    missing = [d for d in devices if d not in seen]
     if missing:
         raise ValueError(f"{cf}: no corner file for {', '.join(missing)}")
+    if resistors:
+        L += section_includes(c.process, "r+c/", tech)
     return L + [f".temp {c.temp:g}"]
+
+
+def section_includes(process, prefix, tech=None):
+    """The .include lines of sky130.lib.spice's `.lib <process>` section whose file
+    starts with `prefix` (absolute paths)."""
+    from . import tools
+    tech = tech or tools.TECH
+    ng = os.path.join(tech, "ngspice")
+    lib = os.path.join(ng, "sky130.lib.spice")
+    with open(lib) as f:
+        text = f.read().splitlines()
+    out, inside = [], False
+    for ln in text:
+        w = ln.split()
+        if w[:1] == [".lib"] and len(w) > 1:
+            inside = w[1] == process
+        elif w[:1] == [".endl"]:
+            inside = False
+        elif inside and w[:1] == [".include"]:
+            f_ = w[1].strip('"')
+            if f_.startswith(prefix):
+                out.append(f".include {os.path.normpath(os.path.join(ng, f_))}")
+    if not out:
+        raise ValueError(f"{lib}: section {process} includes no {prefix} file")
+    return out

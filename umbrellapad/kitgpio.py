@@ -35,7 +35,10 @@ VDDIO_RUNS = (3.3, 1.8)         # native supply first; 1.8 V = our drivers' swin
 # edges and stops unless delays are within 1 %, transitions and peaks within 2 %
 # (measured: 0.01 %, 0.06 %, 0.04 %; trtol 1 takes 1.5x the points).
 TRTOL = 3
-OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL} klu"
+# The pad on ngspice's default sparse solver, not KLU: with `.options klu` the operating
+# point (the transient op below) took more than 750 s at the typical corner and did
+# not finish, against 14-18 s without it (measured, cut model set, tt_025C_1v80).
+OPTIONS = f".options method=gear reltol=1e-5 trtol={TRTOL}"
 # The operating point: ngspice's gmin stepping and source stepping both fail on
 # the pad and it falls back to its transient op, which converges; going straight
 # to it gives the same point in 9 s instead of 32 s (measured, typical corner).
@@ -97,14 +100,29 @@ def ties(slow=0):
     return t
 
 
-def circuit(corner, vio=VDDIO_RUNS[0], options=OPTIONS, vccd=VCCD, slow=0):
+MODELS = ("full", "cut")
+
+
+def model_lines(corner, models="full"):
+    """full: the kit's whole ngspice library section (85-120 s to load); cut: the
+    same files cut to the devices the gpiov2 hierarchy instantiates
+    (kitnet.gpio_model_lines; tests/test_kitref.py: the same numbers)."""
+    if models not in MODELS:
+        raise ValueError(f"unknown gpiov2 model set {models!r} ({', '.join(MODELS)})")
+    if models == "cut":
+        from .kitnet import gpio_model_lines
+        return gpio_model_lines(corner)
+    return C.full_lib_lines(corner)
+
+
+def circuit(corner, vio=VDDIO_RUNS[0], options=OPTIONS, vccd=VCCD, slow=0, models="full"):
     pins = subckts(IO_SPICE)[GPIO][0]
     missing = [p for p in GPIO_TIES if p not in pins]
     if missing:
         raise ValueError(f"{IO_SPICE}: {GPIO} has no pin(s) {missing}")
     tie = ties(slow)
     conn = [tie.get(p, (p.lower().replace("[", "_").replace("]", ""), ""))[0] for p in pins]
-    L = ([f"* gpiov2 output path {corner.name}"] + C.full_lib_lines(corner)
+    L = ([f"* gpiov2 output path {corner.name}"] + model_lines(corner, models)
          + [options, OP_OPTIONS, f".include {IO_SPICE}"])
     for s, node, lvl in SUPPLIES:
         L.append(f"{s} {node} 0 {level(lvl, vio, vccd)}")
@@ -198,7 +216,7 @@ def figures(m):
 
 
 def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess=None, vccd=VCCD, slow=0,
-        w_first=W_FIRST, max_tries=MAX_TRIES):
+        w_first=W_FIRST, max_tries=MAX_TRIES, models="full"):
     """Worker (its own process): {tag: measures} for every supply in `vios` and
     load N in `loads` (C = N x cin).  accuracy = (vio, n): re-run that vector with
     the step capped at a tenth of the step taken on its edges -> out['accuracy'].
@@ -209,8 +227,8 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
     corner = C.get(corner_name)
     sess = sess or Session.get()
     t0 = time.time()
-    sess.load(circuit(corner, vios[0], vccd=vccd, slow=slow), f"{GPIO} {corner.name} SLOW={slow}")
-    log(f"[kitref gpiov2] {corner.name} SLOW={slow}: pad netlist and full ngspice library loaded in "
+    sess.load(circuit(corner, vios[0], vccd=vccd, slow=slow, models=models), f"{GPIO} {corner.name} SLOW={slow}")
+    log(f"[kitref gpiov2] {corner.name} SLOW={slow}: pad netlist and {models} ngspice library loaded in "
         f"{time.time() - t0:.1f} s")
     out = {}
     k, total = 0, len(vios) * len(loads)
@@ -269,15 +287,16 @@ def run(corner_name, cin, loads, vios=VDDIO_RUNS, accuracy=None, log=print, sess
 
 
 def session(corner, cin, loads, vios=VDDIO_RUNS, accuracy=None, vccd=VCCD, slow=0, w_first=W_FIRST,
-            max_tries=MAX_TRIES):
+            max_tries=MAX_TRIES, models="full"):
     """run() in a process of its own (ngspice keeps global state)."""
     from concurrent.futures import ProcessPoolExecutor
     name = corner if isinstance(corner, str) else corner.name
     with ProcessPoolExecutor(1, max_tasks_per_child=1) as ex:
         return ex.submit(_run_flushed, name, cin, tuple(loads), tuple(vios), accuracy, vccd, slow, w_first,
-                         max_tries).result()
+                         max_tries, models).result()
 
 
-def _run_flushed(name, cin, loads, vios, accuracy, vccd=VCCD, slow=0, w_first=W_FIRST, max_tries=MAX_TRIES):
+def _run_flushed(name, cin, loads, vios, accuracy, vccd=VCCD, slow=0, w_first=W_FIRST, max_tries=MAX_TRIES,
+                 models="full"):
     return run(name, cin, loads, vios, accuracy, log=lambda s: print(s, flush=True), vccd=vccd, slow=slow,
-               w_first=w_first, max_tries=max_tries)
+               w_first=w_first, max_tries=max_tries, models=models)

@@ -132,3 +132,50 @@ def gpio_facts():
 def nearest(drive_w, kit):
     """Nearest clkbuf by output-stage drive (Wn + Wp), on a log scale."""
     return min(kit, key=lambda n: abs(math.log(kit[n]["wn"] + kit[n]["wp"]) - math.log(drive_w)))
+
+
+PR = "sky130_fd_pr__"
+
+
+def leaf_devices(name, path=IO_SPICE):
+    """The kit devices subckt `name` instantiates anywhere in its hierarchy, read
+    from the netlist: {device name without sky130_fd_pr__: element letter} (x for a
+    subcircuit instance, r for a resistor with a model).  A leaf that is not a
+    sky130_fd_pr device is an error naming it."""
+    db = subckts(path)
+    out, seen = {}, set()
+
+    def walk(n):
+        if n in seen:
+            return
+        seen.add(n)
+        for w in db[n][1]:
+            k = w[0][0].lower()
+            pos = [t for t in w[1:] if "=" not in t]
+            if k == "x" and pos[-1] in db:
+                walk(pos[-1])
+                continue
+            if k not in ("x", "r", "m", "d", "c"):
+                continue
+            model = pos[-1] if (k == "x" or len(pos) > 2) else None
+            if k in ("r", "c") and (model is None or not model.startswith(PR)):
+                continue            # a plain R / C with a value needs no model
+            if model is None or not model.startswith(PR):
+                raise ValueError(f"{path}: {n}: element {w[0]} uses {model!r}, not a {PR} device")
+            out[model[len(PR):]] = k
+    if name not in db:
+        raise ValueError(f"{path}: no subckt {name}")
+    walk(name)
+    return out
+
+
+def gpio_model_lines(corner):
+    """Model lines for gpiov2: the kit's ngspice library cut to the devices its
+    hierarchy instantiates (leaf_devices): the fets' corner-file lines of the
+    process section, and the section's r+c includes for the generic poly and
+    metal resistors (corners.cut_model_lines)."""
+    from . import corners as C
+    dev = leaf_devices(GPIO)
+    res = sorted(d for d in dev if d.startswith("res_generic_"))
+    other = sorted(d for d in dev if d not in res)
+    return C.cut_model_lines(corner, other, resistors=bool(res))
