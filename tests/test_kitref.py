@@ -302,3 +302,16 @@ class Reduced(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Corners(unittest.TestCase):
+    def test_hv_corner_refused(self):
+        """`make kitref` compares the 1.8 V drivers: a 3.3 V corner is an error
+        naming the field, and the default is the 1.8 V corners."""
+        import contextlib
+        import io
+        from umbrellapad import kitref
+        err = io.StringIO()
+        with contextlib.redirect_stderr(err):
+            self.assertEqual(kitref.main(["--corners", "tt_025C_1v80_3v30"]), 2)
+        self.assertIn("--corners", err.getvalue())

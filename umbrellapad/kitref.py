@@ -508,8 +508,9 @@ def run(corners, gpio_loads, gpio_vios, out, report, accuracy=True):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.kitref")
-    ap.add_argument("--corners", default="all",
-                    help=f"clkbuf/CDL corners (comma list or all); {C.TYPICAL.name} always, and it carries "
+    ap.add_argument("--corners", default="lv",
+                    help=f"clkbuf/CDL corners (comma list, or lv: every 1.8 V corner; the 3.3 V drivers' "
+                         f"comparison is umbrellapad.hvkitref); {C.TYPICAL.name} always, and it carries "
                          "the report; gpiov2 runs at it only")
     ap.add_argument("--no-gpio", action="store_true", help="clkbufs only: the CSV, no report")
     ap.add_argument("--ci", action="store_true",
@@ -518,6 +519,10 @@ def main(argv=None):
                          f"{','.join(map(str, CI_GPIO_LOADS))}; build/kitref/ci/, no report")
     a = ap.parse_args(argv)
     try:
+        hv = [k.name for k in C.select(a.corners) if k.hv]
+        if hv:
+            raise InputError("--corners", ",".join(hv), "3.3 V corners: the 1.8 V drivers have none "
+                             "(the 3.3 V comparison is `make hv-kitref`)")
         if a.ci:
             run([C.TYPICAL], CI_GPIO_LOADS, CI_GPIO_VIOS, OUT_CI, report=False, accuracy=False)
         else:
