@@ -42,22 +42,32 @@ class Extraction(unittest.TestCase):
         os.makedirs(cls.damaged, exist_ok=True)
 
     # ------------------------------------------------------------ capacitance
-    def test_every_slice_agrees_with_kpex(self):
-        checked = [c for c in E.slice_cells() if c not in E.SURVEY_SKIP]
-        self.assertGreaterEqual(len(checked), 16)
-        self.assertEqual(sorted(c for c in self.sv if c not in E.SURVEY_SKIP), sorted(checked))
-        for c in checked:
+    def test_checked_slices_agree_with_kpex(self):
+        # the report's driver and the largest driver (every slice with devices:
+        # `make extraction`, reports/extraction_survey.md)
+        self.assertEqual(sorted(self.d["cells"]), sorted([CELL, E.BIG]))
+        for c in self.d["cells"]:
             with self.subTest(cell=c):
                 self.assertGreaterEqual(len(self.sv[c]["rows"]), 3, c)
                 self.assertEqual(self.sv[c]["bad"], [], f"{c}: Magic R+C and KPEX disagree beyond {E.BOUND:.0%}")
 
-    def test_diode_clamp_exclusion_holds(self):
-        # left out because KPEX's LVS extracts only one of its two diodes; when KPEX
-        # extracts both, the exclusion has no reason left and this fails
-        for c in E.SURVEY_SKIP:
-            k = E.read_spice(self.d["kpex"][c][0])[1]
-            m = E.read_spice(self.d["rc_of"][c])[1]
-            self.assertLess(len(k), len(m), f"{c}: KPEX now extracts every device; check it like the others")
+    def test_committed_field_solve_is_todays(self):
+        # the sign-off reads the met1 pair's FastCap2 solves from reports/extraction_fastcap.json;
+        # a solve made with other inputs (the field solver changed, another mesh) is refused
+        import json
+        tmp = os.path.join(OUT, "fastcap_stale.json")
+        with open(E.FASTCAP_JSON) as f:
+            d = json.load(f)
+        for sp in E.PAIR["spacings"]:
+            self.assertEqual(d[f"{sp:g}"]["inputs"], E.solve_inputs(sp))
+        k = sorted(d)[0]
+        d[k]["inputs"]["mesh"] = 0.2
+        with open(tmp, "w") as f:
+            json.dump(d, f)
+        with self.assertRaisesRegex(E.ExtractionError, "other inputs"):
+            E.committed_solve(float(k), os.path.join(OUT, "stale"), path=tmp)
+        with self.assertRaisesRegex(E.ExtractionError, "no committed FastCap2 solve"):
+            E.committed_solve(9.9, os.path.join(OUT, "stale"), path=tmp)
 
     def test_one_net_doubled_is_caught(self):
         bad_net = scaled(self.d["rc"], os.path.join(self.damaged, f"{CELL}_pad_doubled.spice"),

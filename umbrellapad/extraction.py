@@ -36,7 +36,10 @@ PEX_VENV = os.path.join(ROOT, ".venv-pex")
 KPEX = os.path.join(PEX_VENV, "bin", "kpex")
 OUT = os.path.join(ROOT, "build", "extraction")
 REPORT = os.path.join(ROOT, "reports", "extraction.md")
+SURVEY_REPORT = os.path.join(ROOT, "reports", "extraction_survey.md")
+FASTCAP_JSON = os.path.join(ROOT, "reports", "extraction_fastcap.json")
 CELL = "umb_drv_sf_x1"          # the driver of the report
+BIG = "umb_drv_sym_x4"          # the largest driver, beside it in the sign-off's check
 SUBSTRATE = {"VSUBS", "sky130_gnd"}
 SUPPLY_PAIR = ("VDD", "VSS")
 
@@ -496,6 +499,53 @@ def fieldsolve(spacing, out, mesh=0.1):
     return res
 
 
+def solve_inputs(spacing, mesh=0.1):
+    """What a FastCap2 solve of the met1 pair depends on (fieldsolve.py's stack, the
+    pair's geometry, the mesh): a stale committed solve is one whose inputs differ."""
+    return dict(spacing=spacing, mesh=mesh, width=PAIR["width"], fieldsolve=_digest(os.path.join(
+        ROOT, "umbrellapad", "fieldsolve.py")))
+
+
+def _digest(path):
+    import hashlib
+    with open(path, "rb") as f:
+        return hashlib.sha256(f.read()).hexdigest()
+
+
+def save_solves(solves, path=FASTCAP_JSON):
+    """Commit the FastCap2 results (make extraction) with their inputs."""
+    import json
+    d = {}
+    for sp, res in sorted(solves.items()):
+        with open(res) as f:
+            d[f"{sp:g}"] = dict(inputs=solve_inputs(sp), result=json.load(f))
+    with open(path + ".tmp", "w") as f:
+        json.dump(d, f, indent=1, sort_keys=True)
+        f.write("\n")
+    os.replace(path + ".tmp", path)
+
+
+def committed_solve(spacing, out, path=FASTCAP_JSON):
+    """The committed FastCap2 result of the met1 pair at `spacing` (written where a
+    solve would be), or an error naming the file when it is missing or its
+    inputs are not today's (run `make extraction`)."""
+    import json
+    where = os.path.relpath(path, ROOT)
+    try:
+        with open(path) as f:
+            d = json.load(f)[f"{spacing:g}"]
+    except (OSError, ValueError, KeyError) as e:
+        raise ExtractionError(f"{where}: no committed FastCap2 solve at {spacing:g} um ({e}); run `make extraction`")
+    if d.get("inputs") != solve_inputs(spacing):
+        raise ExtractionError(f"{where}: the solve at {spacing:g} um was made with other inputs than today's "
+                              "(fieldsolve.py, the pair, the mesh); run `make extraction`")
+    os.makedirs(out, exist_ok=True)
+    res = os.path.join(os.path.abspath(out), f"fastcap_{int(round(spacing * 100)):03d}.json")
+    with open(res, "w") as f:
+        json.dump(d["result"], f, indent=1, sort_keys=True)
+    return res
+
+
 def structure_run(name, nets, d):
     """Draw one simple structure, Magic's plain C and KPEX CC of it: (magic netlist,
     kpex netlist, kpex sidewall json)."""
@@ -587,21 +637,24 @@ def _built(cell, ext):
     return p
 
 
-def collect(cell=CELL, out=OUT, jobs=2, log=None):
-    """Every extraction reports/extraction.md reads, each layout once per extractor,
-    `jobs` at a time (KPEX single-threaded), the longest first:
+def collect(cell=CELL, out=OUT, jobs=2, log=None, cells=None, solve=False):
+    """The extractions a report reads, each layout once per extractor, `jobs` at a
+    time (KPEX single-threaded), the longest first:
       * the report's driver: Magic R+C (the build's), extresist's capacitors as
         written, Magic plain C, KPEX RC mode (its capacitors summed per pair of
         nets are its CC mode's, so one KPEX run gives C and R);
-      * every other slice with devices, the diode clamp included (reported, not
+      * the other slices of `cells` (default: BIG, the sign-off's set; the
+        survey: every slice with devices, the diode clamp included, reported, not
         checked): the build's Magic R+C and KPEX CC;
-      * the simple structures (Magic plain C, KPEX CC) and two FastCap2 solves.
+      * the simple structures (Magic plain C, KPEX CC), and with solve=True the
+        two FastCap2 solves of the met1 pair (else their committed results,
+        FASTCAP_JSON: a fixed structure, not the library's layout).
     `make extraction` and tests/test_extraction.py both call this; returns a dict
     for render() and the tests, with the seconds of each run."""
     from concurrent.futures import ThreadPoolExecutor, as_completed
     log = log or (lambda s: print(s, flush=True))
     t_all = time.time()
-    cells = slice_cells()
+    cells = list(cells or (cell, BIG))
     if cell not in cells:
         cells = [cell] + cells
     gds = {c: _built(c, "gds") for c in cells}
@@ -609,9 +662,10 @@ def collect(cell=CELL, out=OUT, jobs=2, log=None):
     d = os.path.join(out, cell)
     tasks = [(f"KPEX 2.5D RC, {cell}", 30.0, ("kpex", cell),
               lambda: kpex(gds[cell], cell, os.path.join(d, "kpex_rc"), "RC", threads=1))]
+    fc = os.path.join(out, "structures", "fastcap")
     for sp in PAIR["spacings"]:
         tasks.append((f"FastCap2 met1 pair at {sp:g} um", 30.0, ("fastcap", sp),
-                      lambda sp=sp: fieldsolve(sp, os.path.join(out, "structures", "fastcap"))))
+                      (lambda sp=sp: fieldsolve(sp, fc)) if solve else (lambda sp=sp: committed_solve(sp, fc))))
     for c in cells:
         if c != cell:
             tasks.append((f"KPEX 2.5D CC, {c}", os.path.getsize(gds[c]) / 2e4, ("kpex", c),
@@ -663,9 +717,11 @@ def survey(d):
     return {c: slice_row(d["rc_of"][c], *d["kpex"][c]) for c in d["cells"]}
 
 
-def render(d, sv=None):
-    """reports/extraction.md from collect()'s result: (text, failures on the checked
-    slices, failures of the check on extresist's capacitors as written)."""
+def render(d, sv=None, survey_report=False):
+    """reports/extraction.md (the sign-off's set of slices) or, survey_report=True,
+    reports/extraction_survey.md (every slice with devices) from collect()'s
+    result: (text, failures on the checked slices, failures of the check on
+    extresist's capacitors as written)."""
     cell = d["cell"]
     sv = sv or survey(d)
     cc = {t: caps(read_spice(d[t])[0], magic_net) for t in ("rc", "raw", "c")}
@@ -702,10 +758,21 @@ def render(d, sv=None):
     sup = [sv[c]["supply"] for c in checked if None not in sv[c]["supply"]]
     sw_cell = sum(r["fF"] for r in _sidewall_records(d["kr_sw"]))
     po_cell = sum(r["fF"] for r in _sidewall_records(d["kr_sw"]) if r["layer"] == "poly")
-    L = [f"# Extraction: {cell}, Magic against KLayout-PEX", "",
-         "Generated by `make extraction` (`python -m umbrellapad.extraction`) and regenerated by the sign-off "
-         "(`tests/test_extraction.py`, which fails when it differs from this file); every number is from "
-         "that run (its run times: build/extraction/times.json).", "",
+    if survey_report:
+        head = [f"# Extraction survey: every slice with devices, Magic against KLayout-PEX", "",
+                "Generated by `make extraction` (`python -m umbrellapad.extraction`) with the FastCap2 solves; "
+                "every number is from that run (its run times: build/extraction/times.json). The sign-off "
+                f"checks {cell} and {BIG} (reports/extraction.md, the same sections on those two slices); this "
+                "report carries the check on every slice with devices and is not regenerated by it.", ""]
+    else:
+        head = [f"# Extraction: {cell}, Magic against KLayout-PEX", "",
+                "Generated by `make extraction` (`python -m umbrellapad.extraction`) and regenerated by the sign-off "
+                "(`tests/test_extraction.py`, which fails when it differs from this file); every number is from "
+                "that run (its run times: build/extraction/times.json). The FastCap2 solves of the met1 pair "
+                "(a fixed structure) are `make extraction`'s, committed with their inputs in "
+                "reports/extraction_fastcap.json (the sign-off fails when those inputs are not today's); the "
+                f"check on every slice with devices is reports/extraction_survey.md (`make extraction`).", ""]
+    L = head + [
          "Extractors: the flow's Magic R+C netlist (`flow.rc_extract`: `extract all`, `select top cell`, "
          "`extresist all`, each capacitance once, `ext2spice extresist on`; the one `make check` writes); Magic's "
          "plain C extraction of the same `.mag`; KLayout-PEX " + ver + " (`kpex extract --2.5D`, its analytical "
@@ -735,7 +802,8 @@ def render(d, sv=None):
          "driver's delay.", "",
          "## Adjustments and exclusions", "",
          "What the check changes in KPEX or leaves out, why, and how large it is in this run "
-         f"(\"all slices\": the {len(checked)} checked slices of the table at the end).", "",
+         f"(\"all slices\": the {len(checked)} checked slices of the table at the end"
+         + ("" if survey_report else "; every slice with devices: reports/extraction_survey.md") + ").", "",
          f"1. KPEX's sidewall capacitors are counted at the kit's coefficient (each added once more): KPEX "
          f"{ver} halves the coefficient once more than its own per-edge split (to follow a later Magic; the "
          "Magic here uses it as the kit states it), and on the met1 pairs below the kit's value is the one "
@@ -753,10 +821,15 @@ def render(d, sv=None):
          f"{min(s[0] for s in sup):.2f} .. {max(s[0] for s in sup):.2f} fF, KPEX {min(s[1] for s in sup):.2f} .. "
          f"{max(s[1] for s in sup):.2f} fF.",
          ]
+    excl_bad = []
     for c in SURVEY_SKIP:
         if c in sv:
             devs = read_spice(d["kpex"][c][0])[1]
             mdevs = read_spice(d["rc_of"][c])[1]
+            if len(devs) >= len(mdevs):
+                # the exclusion's reason is gone: check it like the others
+                excl_bad.append(f"{c}: KPEX now extracts every device ({len(devs)} of {len(mdevs)}); "
+                                "its exclusion has no reason left")
             L.append(f"4. {c} is not checked: KPEX's LVS extracts {len(devs)} of its {len(mdevs)} diodes "
                      f"({', '.join(sorted({m for _, _, m in devs}))}) and counts the other's diffusion as "
                      "wiring, so its nets carry that diffusion's capacitance. Size (Magic R+C against KPEX "
@@ -833,8 +906,10 @@ def render(d, sv=None):
           f"the substrate, one homogeneous dielectric, solved at {fi['lengths'][0]:g} and {fi['lengths'][1]:g} um "
           f"and differenced (ends cancel), mesh {fi['mesh']:g} um; the range is k = {fi['stack']['k_below']:g} "
           f"(nild2, below met1) to {fi['stack']['k_above']:g} (nild3, around and above).", "",
-          "## All slices", "",
-          "The check on every slice with devices (the diode clamp aside, adjustment 4): Magic R+C against "
+          "## All slices" if survey_report else "## Slices checked", "",
+          ("The check on every slice with devices (the diode clamp aside, adjustment 4): " if survey_report else
+           f"The check on {' and '.join(checked)} (every slice with devices: reports/extraction_survey.md): ")
+          + "Magic R+C against "
           "KPEX compared, the nets with the lowest and the highest ratio, and per slice the largest change "
           "each adjustment of KPEX makes to one net (1: sidewall at the kit's coefficient, 2: poly sidewall "
           "left out).", "",
@@ -849,7 +924,7 @@ def render(d, sv=None):
         L.append(f"| {c} | {len(s['rows'])} | {lo[1]} {lo[0]:+.0%} | {hi[1]} {hi[0]:+.0%} | "
                  f"{n1} {s['sidewall'][n1]:+.0%} | {a2} | "
                  f"{'holds' if not s['bad'] else 'FAILS: ' + '; '.join(s['bad'])} |")
-    bad += [f"{c}: {b}" for c in checked if c != cell for b in sv[c]["bad"]]
+    bad += [f"{c}: {b}" for c in checked if c != cell for b in sv[c]["bad"]] + excl_bad
     return "\n".join(L) + "\n", bad, bad_raw
 
 
@@ -860,23 +935,33 @@ def _sidewall_records(path):
 
 
 def report(cell=CELL, out=OUT, jobs=2):
-    """Run every extraction (collect) and write reports/extraction.md (render);
-    the run times to build/extraction/times.json.  Returns 0 when the check holds
-    on every checked slice and fails on extresist's capacitors as written."""
+    """make extraction: the FastCap2 solves (committed with their inputs,
+    FASTCAP_JSON), reports/extraction.md on the sign-off's slices and
+    reports/extraction_survey.md on every slice with devices; the run times to
+    build/extraction/times.json.  Returns 0 when the check holds on every checked
+    slice and fails on extresist's capacitors as written."""
     import json
     t0 = time.time()
-    d = collect(cell, out, jobs)
-    txt, bad, bad_raw = render(d)
-    os.makedirs(os.path.dirname(REPORT), exist_ok=True)
-    with open(REPORT + ".tmp", "w") as f:
-        f.write(txt)
-    os.replace(REPORT + ".tmp", REPORT)
-    d["times"]["all of the above (wall)"] = round(time.time() - t0, 1)
+    d = collect(cell, out, jobs, solve=True)
+    save_solves(d["solves"])
+    full = collect(cell, os.path.join(out, "survey"), jobs, cells=slice_cells())
+    bad, bad_raw = [], True
+    for path, dd, sr in ((REPORT, d, False), (SURVEY_REPORT, full, True)):
+        txt, b, br = render(dd, survey_report=sr)
+        bad += b
+        bad_raw = bad_raw and bool(br)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        with open(path + ".tmp", "w") as f:
+            f.write(txt)
+        os.replace(path + ".tmp", path)
+    times = dict(d["times"], **{f"survey: {k}": v for k, v in full["times"].items()})
+    times["all of the above (wall)"] = round(time.time() - t0, 1)
     with open(os.path.join(out, "times.json"), "w") as f:
-        json.dump(d["times"], f, indent=1)
-    print(f"[extraction] wrote {os.path.relpath(REPORT, ROOT)} in {time.time() - t0:.1f} s "
+        json.dump(times, f, indent=1)
+    print(f"[extraction] wrote {os.path.relpath(REPORT, ROOT)}, {os.path.relpath(SURVEY_REPORT, ROOT)}, "
+          f"{os.path.relpath(FASTCAP_JSON, ROOT)} in {time.time() - t0:.1f} s "
           f"(run times: {os.path.relpath(os.path.join(out, 'times.json'), ROOT)})", flush=True)
-    for b in bad:
+    for b in sorted(set(bad)):
         print(f"[extraction] FAIL {b}", flush=True)
     if not bad_raw:
         print("[extraction] FAIL: the check does not catch extresist's capacitors as written", flush=True)
