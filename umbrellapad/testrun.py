@@ -32,7 +32,7 @@ TIMES = os.path.join(ROOT, "build", "reports", "testtimes.json")
 # seconds per module measured two at a time on 2 cores (taskset -c 0,1) after a sign-off:
 # the order on a clean clone; a module not listed here runs first
 COST = {
-    "test_extraction": 130, "test_char": 100, "test_ring": 90, "test_ring_hv": 70, "test_xor": 50, "test_damage": 43,
+    "test_char": 100, "test_extraction": 25, "test_ring": 90, "test_ring_hv": 70, "test_xor": 50, "test_damage": 43,
     "test_hv": 40, "test_iocells": 31, "test_klayout": 30, "test_hv_views": 18, "test_layout": 18,
     "test_lef": 10, "test_views": 8, "test_mismatch": 8, "test_parasitics": 4, "test_kitref": 4,
     "test_io": 2, "test_netcheck": 2, "test_inputs": 2, "test_ssn": 1, "test_sizing": 1, "test_rules": 1,

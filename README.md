@@ -662,25 +662,31 @@ off, and leaves the couplings once, so per net the R+C netlist holds what
 Magic's plain C extraction holds. `canonical_netlist` sorts the elements;
 with the fixed folder and `setarch -R` the same layout gives the same file.
 
-`make extraction` writes reports/extraction.md: per-net C and R of
-`umb_drv_sf_x1` from both extractors, the main couplings, the adjustments and
-exclusions with their sizes, a met1 line, plate and pair and a poly gate against
-the kit's coefficients (hand), the kit's OpenRCX table and a FastCap2 solve, and
-the capacitance check on every slice with devices (run times:
+`make extraction` (about 3 min on two cores) writes reports/extraction.md:
+per-net C and R of `umb_drv_sf_x1` from both extractors, the main couplings,
+the adjustments and exclusions with their sizes, a met1 line, plate and pair
+and a poly gate against the kit's coefficients (hand), the kit's OpenRCX table
+and a FastCap2 solve, and the capacitance check on `umb_drv_sf_x1` and
+`umb_drv_sym_x4`; reports/extraction_survey.md, the same on every slice with
+devices (it fails when any slice fails, or when the diode clamp's exclusion
+has lost its reason); and reports/extraction_fastcap.json, the two FastCap2
+solves of the met1 pair with their inputs (run times:
 build/extraction/times.json). `tests/test_extraction.py` (part of `make test`)
-makes the same runs (`extraction.collect`: each layout once per extractor, KPEX
-single-threaded, one run per core: KPEX's RC mode on `umb_drv_sf_x1`, whose
-capacitors summed per pair of nets are its CC mode's, CC mode on the 17 other
-slices with devices, the five structures, two FastCap2 solves; the flow's R+C
-netlists are the build's), regenerates the report from them and fails when it
-differs from the committed file (on this machine, two cores, under load: 127 s
-wall and 240-320 s of CPU, where the former test on two slices took 35 s of CPU;
-the FastCap2 solves are 60 s of it, the 22 KPEX runs most of the rest). Its
-checks:
+makes the runs of reports/extraction.md (`extraction.collect`: each layout
+once per extractor, KPEX single-threaded, one run per core: KPEX's RC mode on
+`umb_drv_sf_x1`, whose capacitors summed per pair of nets are its CC mode's, CC
+mode on `umb_drv_sym_x4`, the five structures; the flow's R+C netlists are the
+build's; the field solves, of a fixed structure, are read from
+reports/extraction_fastcap.json and refused when their inputs, the solver
+script, the pair or the mesh, are not today's), regenerates the report and
+fails when it differs from the committed file (about 23 s wall, 40 s of CPU on
+two cores; the all-slices survey, 22 KPEX runs and the two solves, took 480 s
+of CPU in the sign-off and is `make extraction`'s). Its checks:
 
-- capacitance, per net, on every slice with devices but the diode clamp: the
-  R+C netlist's total against KPEX's within 20 % (`extraction.BOUND`; in this
-  run -18 % .. +7 %);
+- capacitance, per net, on `umb_drv_sf_x1` and `umb_drv_sym_x4` (`make
+  extraction`: every slice with devices but the diode clamp): the R+C
+  netlist's total against KPEX's within 20 % (`extraction.BOUND`; over every
+  slice -18 % .. +7 %);
 - resistance, the paths of `umb_drv_sf_x1` (Magic R+C against KPEX RC): a path
   through poly (the input pin to its gates, an internal net's drains to its
   gates; 150-530 ohm) within 10 % (measured -4 .. +5 %); a metal path (PAD pin
@@ -703,7 +709,7 @@ which Magic does not model; 0 .. -41 % on a net); the VDD-VSS capacitor left out
 (Magic's n-well area capacitance, which KPEX's technology lacks: Magic 23-32 fF,
 KPEX 4-10 fF); the diode clamp not checked (KPEX's LVS extracts one of its two
 diodes and counts the other's diffusion as wiring: -37 .. -65 % on its nets;
-the test fails once KPEX extracts both).
+`make extraction` fails once KPEX extracts both).
 
 Other targets: `make mismatch` (the kit's mismatch statistics,
 reports/mismatch.md: 200 samples per driver; its figure rows are committed in
