@@ -104,3 +104,51 @@ class BadInput(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class WrongKit(unittest.TestCase):
+    """A kit name the library is not built for: one line naming PDK and the value,
+    a non-zero exit, no traceback, nothing written under build/ (the name used is
+    made up: `nokit` is no kit anywhere)."""
+
+    def run_build(self, **env):
+        """`python -m umbrellapad.flow build` in a copy of the package (the sources and
+        the rule tables: other tests write under this checkout's build/ meanwhile)."""
+        import subprocess
+        import sys
+        with tempfile.TemporaryDirectory() as d:
+            for sub in ("umbrellapad", "rules", "templates"):
+                shutil.copytree(os.path.join(ROOT, sub), os.path.join(d, sub),
+                                ignore=shutil.ignore_patterns("__pycache__"))
+            p = subprocess.run([sys.executable, "-m", "umbrellapad.flow", "build"], cwd=d, capture_output=True,
+                               text=True, env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1", **env), timeout=60)
+            self.assertFalse(os.path.exists(os.path.join(d, "build")), "the refused build wrote build/")
+            return p
+
+    def test_nokit_build_refused_in_one_line(self):
+        p = self.run_build(PDK="nokit")
+        self.assertNotEqual(p.returncode, 0)
+        self.assertNotIn("Traceback", p.stderr + p.stdout)
+        lines = [ln for ln in (p.stderr + p.stdout).splitlines() if ln.strip()]
+        self.assertEqual(len(lines), 1, lines)
+        self.assertIn("PDK=nokit", lines[0])
+
+    def test_missing_kit_root_refused(self):
+        p = self.run_build(PDK_ROOT=os.path.join(tempfile.gettempdir(), "nokit-root-absent"))
+        self.assertNotEqual(p.returncode, 0)
+        self.assertNotIn("Traceback", p.stderr)
+        self.assertIn("PDK_ROOT=", p.stderr)
+
+    def test_kit_without_rule_table(self):
+        """A folder called nokit that looks like a kit: the library has no rule table for it."""
+        from umbrellapad import kit_error
+        with tempfile.TemporaryDirectory() as d:
+            self.assertIn("no kit of that name", kit_error(dict(PDK_ROOT=d, PDK="nokit")))
+            os.makedirs(os.path.join(d, "nokit", "libs.tech"))
+            e = kit_error(dict(PDK_ROOT=d, PDK="nokit"))
+            self.assertIn("PDK=nokit", e)
+            self.assertIn("rules/nokit.toml", e)
+
+    def test_the_kit_in_use_passes(self):
+        from umbrellapad import kit_error
+        self.assertIsNone(kit_error())

@@ -384,7 +384,7 @@ def counts(path):
 # The kit's coefficients (sky130A.tech, extract section, style ngspice(): aF/um^2
 # for area, aF/um for perimeter (fringe) and sidewall); read from the file.
 def kit_coefficients(tech=None):
-    tech = tech or os.path.join(tools.TECH, "magic", "sky130A.tech")
+    tech = tech or os.path.join(tools.TECH, "magic", f"{tools.PDK}.tech")
     with open(tech) as f:
         txt = f.read()
     sec = txt[txt.index("\nextract"):]
@@ -413,7 +413,7 @@ def openrcx_met1(spacing, path=None):
     """Coupling (aF/um) of two minimum-width met1 lines over the substrate at a
     spacing, from the kit's OpenRCX rules (`Metal 2 OVER 0`: its Metal 1 is li1),
     linear between the table's spacings."""
-    path = path or os.path.join(tools.TECH, "openlane", "rules.openrcx.sky130A.nom.calibre")
+    path = path or os.path.join(tools.TECH, "openlane", f"rules.openrcx.{tools.PDK}.nom.calibre")
     with open(path) as f:
         lines = f.read().splitlines()
     k = lines.index("Metal 2 OVER 0")

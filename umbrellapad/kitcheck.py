@@ -7,7 +7,7 @@ import re
 
 from . import tools, InputError
 
-MAGIC_TECH = os.path.join(tools.TECH, "magic", "sky130A.tech")
+MAGIC_TECH = os.path.join(tools.TECH, "magic", f"{tools.PDK}.tech")
 
 
 def _label(s):

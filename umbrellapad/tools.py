@@ -5,9 +5,9 @@ import subprocess
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = os.environ.get("PDK", "sky130A")
 TECH = os.path.join(PDK_ROOT, PDK, "libs.tech")
-MAGICRC = os.path.join(TECH, "magic", "sky130A.magicrc")
-NETGEN_SETUP = os.path.join(TECH, "netgen", "sky130A_setup.tcl")
-KLAYOUT_DRC = os.path.join(TECH, "klayout", "drc", "sky130A_mr.drc")
+MAGICRC = os.path.join(TECH, "magic", f"{PDK}.magicrc")
+NETGEN_SETUP = os.path.join(TECH, "netgen", f"{PDK}_setup.tcl")
+KLAYOUT_DRC = os.path.join(TECH, "klayout", "drc", f"{PDK}_mr.drc")
 SPICE_LIB = os.path.join(TECH, "combined", "sky130.lib.spice")
 
 
