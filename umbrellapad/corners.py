@@ -94,8 +94,8 @@ def select(spec, where="--corners"):
 def for_cell(cell, corners):
     """The corners of `corners` that belong to the cell's family (a 3.3 V slice
     runs at the 3.3 V corners only, a 1.8 V slice at the 1.8 V ones)."""
-    from . import slices
-    hv = slices.is_hv(cell)
+    from . import slices, iocells
+    hv = iocells.is_hv(cell) if iocells.is_io(cell) else slices.is_hv(cell)
     return [c for c in corners if c.hv == hv]
 
 

@@ -506,8 +506,8 @@ def io_markdown(cell, write=True):
               f"{[p for p in spec['parts'] if p.startswith('umb_drv_')][0]}_datasheet.md`; clamps: reports/clamp.md."]
     elif k == "signal":
         g = grids.GRIDS["core_out"]
-        L += ["PAD -> Y at every Liberty corner (PAD transition 1 ns, Y load 20 fF), composed from the series stage "
-              "and the receiver, PAD capacitance:", "",
+        L += ["PAD -> Y at every Liberty corner (PAD transition 1 ns, Y load 20 fF), characterized on the pad cell's "
+              "own R+C-extracted netlist (clamps, series stage and receiver), PAD capacitance:", "",
               "| corner | C(PAD) (pF) | tpLH / tpHL (ns) | tr / tf Y (ns) | thresholds rise / fall (V) |",
               "|---|---|---|---|---|"]
         for c in C.ALL:

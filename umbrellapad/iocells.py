@@ -21,6 +21,7 @@ them; the composed cell's own shapes are the met2 stubs, the link and its pins.
 Output per cell in build/cells/<cell>/: <cell>.mag, <cell>.gds (Magic-written,
 the whole tree), layout.json; the generator's stream (work/<cell>_gen.gds) is
 deleted once Magic has read it, so the folder holds one GDS."""
+import functools
 import hashlib
 import json
 import os
@@ -66,6 +67,20 @@ def names():
 def hv_names():
     """The 3.3 V pad cells (one per 3.3 V slice that is not a clamp; see hv_specs)."""
     return sorted(hv_specs())
+
+
+@functools.lru_cache(maxsize=None)
+def _char_names():
+    return tuple(c for c in names() if not is_hv(c) and kind(c) == "signal" and "PAD" in directions(c)
+                 and directions(c)["PAD"] == "INPUT")
+
+
+def char_names():
+    """The pad cells characterized on their own R+C netlists (umbrellapad.char): the
+    1.8 V input pads (clamps, series stage and receiver: their PAD -> Y is not the
+    series stage's arc followed by the receiver's, whose composition was off by up to
+    50 % on fast PAD edges against the pad cell's own netlist)."""
+    return list(_char_names())
 
 
 def is_io(cell):

@@ -1,14 +1,69 @@
-"""Verilog view per driver slice: function plus a specify block whose delays
-come from our characterization at the typical corner (100 ps input, load of
-100 INV1)."""
+"""Verilog view per driver slice: function plus a specify block whose delays are
+read from the cell's Liberty file at the typical corner, at a condition the view
+states in its header (a timing tool and a simulator then see the same numbers):
+
+  1.8 V drivers and receivers   input transition SPEC_TR, a load of SPEC_N minimum
+                                inverters (SPEC_N x C_in(INV1) at the corner, the
+                                characterization's own INV1 input charge / VDD)
+  3.3 V drivers                 input transition SPEC_TR, PAD load HV_SPEC_PF
+  3.3 V receivers               as the 1.8 V receivers (Y behind SPEC_N core inverters)
+  series-resistor stage         the grid point (PAD transition, PADI load) it states
+  tri-state OE -> PAD           three_state_enable at (OE transition, load) ENABLE
+                                [1][1], three_state_disable at OE transition [1]
+Delays are the Liberty's tables read by bilinear interpolation (the NLDM way);
+umbrellapad.vlogcheck holds every specify delay of a view to the Liberty it names."""
 import os
 
 from . import ROOT
 from . import corners as C
 from .char.engine import load
 from .char.liberty import f4
+from .char import grids
 
-REF_VECTOR = "proof100"
+SPEC_TR = grids.PROOF_TR          # the specify condition's input transition (s)
+SPEC_N = 100                      # ... and its load, in minimum inverters
+HV_SPEC_PF = 10.0                 # the 3.3 V drivers' PAD load (pF)
+
+
+def inv1_cap(corner):
+    """C_in of one minimum (INV1) load inverter at the corner (F): the mean input
+    charge / VDD over the drivers' proof vectors (umbrellapad.kitref.cin_inv1)."""
+    from .kitref import cin_inv1
+    return cin_inv1(corner)[0]
+
+
+_LIBS = {}
+
+
+def liberty_of(corner):
+    """(path, parsed Liberty) of a corner's library file (the committed lib/ file,
+    written by umbrellapad.views before the Verilog)."""
+    from .char import liberty, liberty_hv, libread
+    p = (liberty_hv if corner.hv else liberty).lib_path(corner)
+    key = (p, os.path.getmtime(p), os.path.getsize(p))
+    if key not in _LIBS:
+        _LIBS.clear()
+        _LIBS[key] = libread.read(p)
+    return p, _LIBS[key]
+
+
+def lib_delays(lib, cell, frm, to, ttype, tr_ns, c_pf=None):
+    """(cell_rise, cell_fall) in ns of one arc of `cell`, read at (tr_ns, c_pf) (an arc
+    indexed by the transition only: c_pf None)."""
+    from .char import libread
+    from .libcheck.compare import _at
+    (cg,) = lib.find("cell", cell)
+    (pin,) = cg.find("pin", to)
+    arcs = [t for t in pin.find("timing") if t.attrs.get("related_pin") == frm
+            and t.attrs.get("timing_type", "combinational") == ttype]
+    if len(arcs) != 1:
+        raise KeyError(f"{cell}: {len(arcs)} {ttype} arcs {frm} -> {to} in the Liberty")
+    return tuple(_at(libread.table(arcs[0].one(g), lib), tr_ns, c_pf) for g in ("cell_rise", "cell_fall"))
+
+
+def condition_text(lib_path, tr_ns, c_pf, load_what):
+    return (f"Delays: {os.path.relpath(lib_path, ROOT)} (umbrellapad.char) read at input transition "
+            f"{tr_ns:g} ns, load {c_pf:.4g} pF ({load_what}).")
 
 
 # A module with no signal port (a supply pad, a rail clamp, a spacer, a corner) has
@@ -32,33 +87,33 @@ def module(cell, comments, ports, body, timescale=True, supplies=("VDD", "VSS"))
             + f"{keep}module {cell} (\n`ifdef USE_POWER_PINS\n{power}`endif\n{plist});\n{body}endmodule\n`endcelldefine\n")
 
 
-def text(cell, b, corner=C.TYPICAL):
-    """b: the cell's bench results at `corner` (char.engine.load)."""
-    corner = corner.name
-    m = b["timing"][REF_VECTOR]
-    tplh, tphl = m["tplh"] * 1e9, m["tphl"] * 1e9
+def text(cell, b=None, corner=C.TYPICAL):
+    """A 1.8 V driver's or receiver's view; delays from the corner's Liberty (b: unused,
+    kept for callers that pass the results)."""
     from . import slices
     sz = slices.load(cell)[2]
-    if sz.kind == "tristate":
-        from .char.benches.tristate import enable_tables
-        from .char.grids import ENABLE
-        t = enable_tables(b["enable"])
-        ez1, ez0 = t[("en", "r")][1][1] * 1e9, t[("en", "f")][1][1] * 1e9
-        # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
-        e0z, e1z = t[("dis", "r")][1] * 1e9, t[("dis", "f")][1] * 1e9
-        return module(cell, [
-            f"{cell}: umbrellapad tri-state driver slice (PAD = A when OE = 1, else Z).",
-            f"A -> PAD delays: ngspice on the Magic R+C-extracted netlist, corner {corner},",
-            "OE = 1, 100 ps input transition, load of 100 minimum inverters (umbrellapad.char).",
-            "OE -> PAD (01, 10, 0z, z1, 1z, z0): the Liberty enable / disable arcs at",
-            f"OE transition {ENABLE['tr'][1] * 1e9:g} ns, load {ENABLE['c'][1] * 1e12:g} pF "
-            "(umbrellapad.char.benches.tristate)."],
-            ["input  A", "input  OE", "output PAD"],
-            "    bufif1 (PAD, A, OE);\n    specify\n"
-            f"        (A => PAD) = ({f4(tplh)}, {f4(tphl)});\n"
-            f"        (OE => PAD) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
-            "    endspecify\n")
     ip, op = sz.pins["in"], sz.pins["out"]
+    lp, lib = liberty_of(corner)
+    tr_ns, c_pf = SPEC_TR * 1e9, round(SPEC_N * inv1_cap(corner) * 1e12, 4)
+    tplh, tphl = lib_delays(lib, cell, ip, op, "combinational", tr_ns, c_pf)
+    cond = condition_text(lp, tr_ns, c_pf, f"{SPEC_N} minimum inverters, corner {corner.name}")
+    if sz.kind == "tristate":
+        from .char.grids import ENABLE
+        en = sz.pins["en"]
+        etr, ec = ENABLE["tr"][1] * 1e9, ENABLE["c"][1] * 1e12
+        ez1, ez0 = lib_delays(lib, cell, en, op, "three_state_enable", etr, ec)
+        # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
+        e0z, e1z = lib_delays(lib, cell, en, op, "three_state_disable", etr)
+        return module(cell, [
+            f"{cell}: umbrellapad tri-state driver slice ({op} = {ip} when {en} = 1, else Z).",
+            f"{ip} -> {op} (with {en} = 1): " + cond,
+            f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the same file's three_state_enable at {en} transition",
+            f"{etr:g} ns, load {ec:g} pF, and three_state_disable at {en} transition {etr:g} ns."],
+            [f"input  {ip}", f"input  {en}", f"output {op}"],
+            f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
+            f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
+            f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
+            "    endspecify\n")
     what = "receiver" if sz.kind == "receiver" else "driver"
     extra = ""
     if sz.pull:
@@ -66,10 +121,7 @@ def text(cell, b, corner=C.TYPICAL):
         extra = f"    pull{sz.pull} u_pull ({ip});\n"     # named: Yosys reads no anonymous pull gate
     if sz.fb_dev:
         what = "Schmitt receiver (hysteresis: see the datasheet; not modelled here)"
-    return module(cell, [
-        f"{cell}: umbrellapad {what} slice ({op} = {ip}).",
-        f"Delays: ngspice on the Magic R+C-extracted netlist, corner {corner},",
-        "100 ps input transition, load of 100 minimum inverters (umbrellapad.char)."],
+    return module(cell, [f"{cell}: umbrellapad {what} slice ({op} = {ip}).", cond],
         [f"input  {ip}", f"output {op}"],
         f"{extra}    buf ({op}, {ip});\n    specify\n        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
         "    endspecify\n")
@@ -82,17 +134,16 @@ def frame_text(cell):
     from . import slices
     sz = slices.load(cell)[2] if cell in slices.clamp_names() else None
     if sz and sz.kind == "sres":
-        from .char import grids
         g = grids.GRIDS["core_out"]
-        m = load(cell, C.TYPICAL.name)["timing"]["lib1_2"]
+        lp, lib = liberty_of(C.TYPICAL)
+        tr_ns, c_pf = g["tr"][1] * 1e9, g["c"][2] * 1e12
+        r, f = lib_delays(lib, cell, "PAD", "PADI", "combinational", tr_ns, c_pf)
         return module(cell, [
             f"{cell}: umbrellapad series-resistor stage (PADI = PAD through a poly resistor; secondary",
             "nfet clamp on PADI).  Modelled in the direction the library uses it, PAD -> PADI.",
-            f"Delays: ngspice on the Magic R+C-extracted netlist, corner {C.TYPICAL.name}, PAD transition",
-            f"{g['tr'][1] * 1e9:g} ns, PADI load {g['c'][2] * 1e12:g} pF (umbrellapad.char)."],
+            condition_text(lp, tr_ns, c_pf, f"on PADI, corner {C.TYPICAL.name}")],
             ["input  PAD", "output PADI"],
-            f"    buf (PADI, PAD);\n    specify\n        (PAD => PADI) = ({f4(m['tplh'] * 1e9)}, "
-            f"{f4(m['tphl'] * 1e9)});\n    endspecify\n")
+            f"    buf (PADI, PAD);\n    specify\n        (PAD => PADI) = ({f4(r)}, {f4(f)});\n    endspecify\n")
     elif sz and sz.kind == "padclamp":
         what, ports, body = "pad clamp (no logic: off between the rails)", ["PAD"], ""
     elif sz:
@@ -125,15 +176,10 @@ def write(cells, corner=C.TYPICAL):
     return out
 
 
-HV_REF = {"tapered": "proof10pF", "receiver": "proof100"}     # the 3.3 V specify's vector
-
-
 def hv_text(cell, b=None):
-    """A 3.3 V slice: function, and for a driver or receiver a specify block from
-    the characterization at the typical 3.3 V corner: 100 ps input, PAD load
-    10 pF (drivers) / Y behind 100 minimum core inverters (receiver)
-    (umbrellapad.char.benches.hv).  b: the cell's results at that corner
-    (default: read from build/char)."""
+    """A 3.3 V slice: function, and for a driver or receiver a specify block read from
+    the typical 3.3 V corner's Liberty: SPEC_TR input transition, PAD load HV_SPEC_PF
+    (drivers) / Y behind SPEC_N minimum core inverters (receivers) (b: unused)."""
     from . import slices
     from .char.benches import hv
     from .config import load_template
@@ -148,41 +194,39 @@ def hv_text(cell, b=None):
         return module(cell, [f"{cell}: umbrellapad 3.3 V ring slice without logic (supply straps only)."],
                       [], "", timescale=False, supplies=sup)
     c = C.HV_TYPICAL
-    b = b if b is not None else load(cell, c.name)
-    tag = HV_REF[hv.grid_kind(cell)]
-    m = b["hv_timing"][tag]
-    tplh, tphl = m["tplh"] * 1e9, m["tphl"] * 1e9
     sz = slices.load(cell)[2]
     ip, op = sz.pins["in"], sz.pins["out"]
     rx = hv.is_receiver(cell)
+    lp, lib = liberty_of(c)
+    tr_ns = SPEC_TR * 1e9
+    if rx:
+        c_pf = round(SPEC_N * inv1_cap(C.TYPICAL) * 1e12, 4)
+        load_what = f"Y behind {SPEC_N} minimum core inverters (C_in at {C.TYPICAL.name}), corner {c.name}"
+    else:
+        c_pf, load_what = HV_SPEC_PF, f"on PAD, corner {c.name}"
+    tplh, tphl = lib_delays(lib, cell, ip, op, "combinational", tr_ns, c_pf)
+    cond = condition_text(lp, tr_ns, c_pf, load_what)
     what = ("level-shifting receiver (3.3 V PAD to the 1.8 V core)" if rx else
             "3.3 V output driver behind a 1.8 -> 3.3 V level shifter")
-    load_txt = "Y behind 100 minimum core inverters" if rx else "PAD load 10 pF"
     if sz.kind == "tristate":
-        from .char.benches.tristate import enable_tables
         from .char.grids import ENABLE
         en = sz.pins["en"]
-        t = enable_tables(b["enable"])
-        ez1, ez0 = t[("en", "r")][1][1] * 1e9, t[("en", "f")][1][1] * 1e9
+        etr, ec = ENABLE["tr"][1] * 1e9, ENABLE["c"][1] * 1e12
+        ez1, ez0 = lib_delays(lib, cell, en, op, "three_state_enable", etr, ec)
         # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
-        e0z, e1z = t[("dis", "r")][1] * 1e9, t[("dis", "f")][1] * 1e9
+        e0z, e1z = lib_delays(lib, cell, en, op, "three_state_disable", etr)
         return module(cell, [
             f"{cell}: umbrellapad 3.3 V tri-state driver behind 1.8 -> 3.3 V level shifters "
             f"({op} = {ip} when {en} = 1, else Z).",
-            f"{ip} -> {op} delays: ngspice on the Magic R+C-extracted netlist, corner {c.name}, {en} = 1,",
-            f"100 ps input, {load_txt} (umbrellapad.char.benches.hv).",
-            f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the Liberty enable / disable arcs at",
-            f"{en} transition {ENABLE['tr'][1] * 1e9:g} ns, load {ENABLE['c'][1] * 1e12:g} pF "
-            "(umbrellapad.char.benches.tristate)."],
+            f"{ip} -> {op} (with {en} = 1): " + cond,
+            f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the same file's three_state_enable at {en} transition",
+            f"{etr:g} ns, load {ec:g} pF, and three_state_disable at {en} transition {etr:g} ns."],
             [f"input  {ip}", f"input  {en}", f"output {op}"],
             f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
             f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
             f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
             "    endspecify\n", supplies=sup)
-    return module(cell, [
-        f"{cell}: umbrellapad {what} ({op} = {ip}).",
-        f"Delays: ngspice on the Magic R+C-extracted netlist, corner {c.name}, 100 ps input,",
-        f"{load_txt} (umbrellapad.char.benches.hv)."],
+    return module(cell, [f"{cell}: umbrellapad {what} ({op} = {ip}).", cond],
         [f"input  {ip}", f"output {op}"],
         f"    buf ({op}, {ip});\n    specify\n        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
         "    endspecify\n", supplies=sup)

@@ -10,6 +10,7 @@ depend on that cell, its vectors and its corner only.  Corners run side by
 side, the slowest first, one worker per core.
 
   python -m umbrellapad.char [--corners tt_025C_1v80,...|all|lv|hv] [CELL ...]
+(CELL: a slice, or a pad cell characterized on its own netlist: iocells.char_names)
 (all: the 1.8 V corners for the 1.8 V slices and the 3.3 V corners, e.g.
 tt_025C_1v80_3v30, for the 3.3 V slices; each cell runs at its family's corners)
 Progress lines: corner, cell, k of N, seconds, elapsed.  A failed measure, an
@@ -136,8 +137,10 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         corners = C.select(a.corners)
-        cells = a.cells or slices.cell_names()
-        unknown = [c for c in cells if c not in slices.cell_names()]
+        from .. import iocells
+        known = slices.cell_names() + iocells.char_names()
+        cells = a.cells or known
+        unknown = [c for c in cells if c not in known]
         if unknown:
             raise InputError("command line", "cells", f"unknown cell(s) {', '.join(unknown)}")
         characterize(cells, corners, a.benches.split(",") if a.benches else None)

@@ -22,6 +22,7 @@ ENABLE = dict(tr=GRIDS["pad_out"]["tr"], c=(0.005e-12, 0.3e-12, 3e-12, 25e-12))
 
 
 def grid_of(kind):
+    """The grid of a slice kind (an input pad cell, io_receiver, takes the receivers')."""
     return GRIDS["pad_out"] if kind in ("tapered", "tristate") else GRIDS["core_out"]
 
 

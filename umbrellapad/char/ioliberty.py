@@ -6,17 +6,23 @@ timing with the pad cell's own additions on the nets they share:
 
   output pad (clamp + driver + clamp): A -> PAD is the driver's arc with the
       load it sees: the external load C plus C_x, everything else on PAD:
-          C_x = C(PAD) of each clamp (small-signal at VDD/2, its bench)
+          C_x = each clamp's large-signal C(PAD) (the charge into PAD over a
+                0 -> VDD step, / VDD: its bench, benches.clamp.pad_charges)
               + wiring of the pad cell's PAD net beyond its parts' own
                 (extracted: the pad cell's PAD net less the parts' PAD nets).
       Each table value is the driver's at (transition, C + C_x), piecewise
       linear in C between the driver's grid points (past the last point, on
-      its last segment); internal power adds C_x * VDD^2 on the rising edge
-      (energy the cell spends inside itself); a tri-state pad's enable arcs
-      shift the same way, its disable arc is the driver's.
-  input pad (clamp + series stage + receiver): PAD -> Y is the series stage's
-      arc into C_1 = the receiver's input capacitance + the link between them,
-      then the receiver's arc driven by the series stage's output transition.
+      its last segment); a tri-state pad's enable arcs shift the same way, its
+      disable arc is the driver's.  Internal power: the driver's internal
+      energy at C + C_x, plus the energy the additions draw from VDD on each
+      edge (pad_energy): a clamp's capacitance to VSS is charged from VDD
+      through the driver on the rising edge, one to VDD draws its charge from
+      VDD on the falling edge (the clamp bench's charges from each rail); the
+      wiring is charged on the rising edge.
+  input pad (clamp + series stage + receiver): characterized on its own R+C
+      netlist (iocells.char_names; input_tables reads it): composing the series
+      stage's arc with the receiver's was up to 50 % off the pad cell's own
+      netlist on fast PAD edges.
   supply pad: the RC rail clamp's leakage; fillers, corner: no devices.
   bond pad: PAD with the plate's extracted capacitance.
 tests/test_iocells.py re-simulates one arc of an output and an input pad cell
@@ -55,15 +61,36 @@ def spec(cell):
     return iocells.load_spec(cell)
 
 
+def clamp_c(m, V):
+    """A pad clamp's large-signal C(PAD) (F) from its bench (benches.clamp.pad_charges)."""
+    return (m["q_pad_r"] - m["q_pad_f"]) / (2 * V)
+
+
+def pad_energy(clamp_res, wire, V, driven):
+    """(J on PAD's rising edge, J on its falling edge) that clamps (their padclamp bench
+    results) and wiring (F, to ground) on a pad cell's PAD draw from the cell's supply
+    (at V).  driven: PAD is driven by the cell (an output pad: the driver charges PAD
+    from the supply); else PAD is driven from outside (an input pad: only the clamps'
+    own exchange with the supply)."""
+    e_r = sum(m["q_vdd_r"] for m in clamp_res) * V
+    e_f = sum(m["q_vdd_f"] for m in clamp_res) * V
+    if driven:
+        e_r += sum(m["q_pad_r"] for m in clamp_res) * V + wire * V * V
+    return e_r, e_f
+
+
 def pad_extra(cell, corner):
-    """C_x (F) on an output pad cell's PAD beyond its driver, and the parts."""
+    """C_x (F) on an output pad cell's PAD beyond its driver, the driver, the clamps,
+    and (rise, fall) energies the additions draw from VDD (pad_energy)."""
     s = spec(cell)
     parts = s["parts"]
     drv = [p for p in parts if p.startswith("umb_drv_")][0]
     clamps = [p for p in parts if p != drv]
-    cx = sum(load(p, corner.name)["padclamp"]["c_pad"] for p in clamps)
-    wire = net_c(_rc(cell), "PAD") - sum(net_c(_rc(p), "PAD") for p in parts)
-    return cx + max(wire, 0.0), drv, clamps
+    V = corner.vdd
+    cres = [load(p, corner.name)["padclamp"] for p in clamps]
+    cx = sum(clamp_c(m, V) for m in cres)
+    wire = max(net_c(_rc(cell), "PAD") - sum(net_c(_rc(p), "PAD") for p in parts), 0.0)
+    return cx + wire, drv, clamps, pad_energy(cres, wire, V, True)
 
 
 def _interp_c(cs, vals, c):
@@ -97,7 +124,7 @@ def shifted(res, g, q, cx):
 
 def output_tables(cell, corner):
     """{'tplh'|'tphl'|'trise'|'tfall'|'e_r'|'e_f': rows, 'cx': F, ...} of an output pad cell."""
-    cx, drv, clamps = pad_extra(cell, corner)
+    cx, drv, clamps, (ex_r, ex_f) = pad_extra(cell, corner)
     b = load(drv, corner.name)
     g = grids.GRIDS["pad_out"]
     V = corner.vdd
@@ -105,51 +132,35 @@ def output_tables(cell, corner):
     out = {q: shifted(res, g, q, cx) for q in ("tplh", "tphl", "trise", "tfall")}
     from .benches.timing import internal_energy
     e = {}
-    for edge in ("r", "f"):
+    for edge, ex in (("r", ex_r), ("f", ex_f)):
         t = [[internal_energy(res[f"lib{i}_{j}"], g["c"][j], V, edge)
               for j in range(len(g["c"]))] for i in range(len(g["tr"]))]
-        e[edge] = [[_interp_c(g["c"], row, c + cx) + (cx * V * V if edge == "r" else 0.0) for c in g["c"]]
-                   for row in t]
+        e[edge] = [[_interp_c(g["c"], row, c + cx) + ex for c in g["c"]] for row in t]
     out["e_r"], out["e_f"] = e["r"], e["f"]
     out.update(cx=cx, driver=drv, clamps=clamps, res=res, bench=b)
     return out
 
 
 def input_tables(cell, corner):
-    """PAD -> Y tables of an input pad cell: series stage into the receiver."""
+    """PAD -> Y tables of an input pad cell, from its own characterization (the pad
+    cell's R+C netlist in the timing bench: iocells.char_names): rows of tplh, tphl,
+    trise, tfall, e_r, e_f (internal energy) over the receivers' grid, cpad (F: the
+    input charge at the grid's middle transition, lightest load, / VDD), leak (the DC
+    results), rx_bench (the receiver slice's results: its thresholds)."""
+    from .benches.timing import internal_energy
     s = spec(cell)
-    parts = s["parts"]
-    sres = [p for p in parts if p == "umb_sres"][0]
-    rx = [p for p in parts if p.startswith("umb_rx")][0]
-    clamps = [p for p in parts if p not in (sres, rx)]
+    rx = [p for p in s["parts"] if p.startswith("umb_rx")][0]
     g = grids.GRIDS["core_out"]
     V = corner.vdd
-    rs, rr = load(sres, corner.name)["timing"], load(rx, corner.name)["timing"]
-    m = rr[f"lib{len(g['tr']) // 2}_0"]
-    c_rx = max(abs(m["qin_r"]), abs(m["qin_f"])) / V
-    link = max(net_c(_rc(cell), "PADI") - net_c(_rc(sres), "PADI") - net_c(_rc(rx), "PAD"), 0.0)
-    c1 = c_rx + link
-    out = {q: [] for q in ("tplh", "tphl", "trise", "tfall", "e_r", "e_f")}
-    for i, tr in enumerate(g["tr"]):
-        d1 = {q: _interp_c(g["c"], [rs[f"lib{i}_{j}"][q] for j in range(len(g["c"]))], c1)
-              for q in ("tplh", "tphl", "trise", "tfall")}
-        rows = {q: [] for q in out}
-        for j, c in enumerate(g["c"]):
-            col = {q: [rr[f"lib{k}_{j}"][q] for k in range(len(g["tr"]))] for q in ("tplh", "tphl", "trise", "tfall")}
-            rows["tplh"].append(d1["tplh"] + _interp_tr(g["tr"], col["tplh"], d1["trise"]))
-            rows["tphl"].append(d1["tphl"] + _interp_tr(g["tr"], col["tphl"], d1["tfall"]))
-            rows["trise"].append(_interp_tr(g["tr"], col["trise"], d1["trise"]))
-            rows["tfall"].append(_interp_tr(g["tr"], col["tfall"], d1["tfall"]))
-            from .benches.timing import internal_energy
-            for edge, sl in (("r", d1["trise"]), ("f", d1["tfall"])):
-                ecol = [internal_energy(rr[f"lib{k}_{j}"], c, V, edge) for k in range(len(g["tr"]))]
-                rows[f"e_{edge}"].append(_interp_tr(g["tr"], ecol, sl))
-        for q in out:
-            out[q].append(rows[q])
-    cpad = (sum(load(p, corner.name)["padclamp"]["c_pad"] for p in clamps + [sres])
-            + max(net_c(_rc(cell), "PAD") - sum(net_c(_rc(p), "PAD") for p in clamps + [sres]), 0.0))
-    leak = rs["dc"], rr["dc"]
-    out.update(c1=c1, cpad=cpad, sres=sres, rx=rx, clamps=clamps, leak=leak, rx_bench=load(rx, corner.name))
+    res = load(cell, corner.name)["timing"]
+    out = {q: [[res[f"lib{i}_{j}"][q] for j in range(len(g["c"]))] for i in range(len(g["tr"]))]
+           for q in ("tplh", "tphl", "trise", "tfall")}
+    for e in ("r", "f"):
+        out[f"e_{e}"] = [[internal_energy(res[f"lib{i}_{j}"], c, V, e) for j, c in enumerate(g["c"])]
+                         for i in range(len(g["tr"]))]
+    m = res[f"lib{len(g['tr']) // 2}_0"]
+    out.update(cpad=max(abs(m["qin_r"]), abs(m["qin_f"])) / V, leak=res["dc"], rx=rx,
+               rx_bench=load(rx, corner.name), res=res)
     return out
 
 

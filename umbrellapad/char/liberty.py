@@ -134,6 +134,22 @@ def tristate_arcs(w, en, et, where, prefix="umb"):
     w.a("      }")
 
 
+def input_cap(res, g, V):
+    """An input pin's capacitance (F): the input's charge on the edge at the grid's middle
+    transition and lightest load (qin: less the input's DC current along the edge,
+    benches.timing), the larger edge, / the input's swing V."""
+    m = res[f"lib{len(g['tr']) // 2}_0"]
+    return max(abs(m["qin_r"]), abs(m["qin_f"])) / V
+
+
+def energy_rows(res, g, V, edge, passive=False):
+    """The internal energy (J) over a grid of a 1.8 V cell's results (benches.timing
+    internal_energy at every point)."""
+    from .benches.timing import internal_energy
+    return [[internal_energy(res[f"lib{i}_{j}"], c, V, edge, passive=passive) for j, c in enumerate(g["c"])]
+            for i in range(len(g["tr"]))]
+
+
 def _grid_rows(res, g, q, cell, corner):
     rows = []
     for i in range(len(g["tr"])):
@@ -156,9 +172,7 @@ def timing_cell(w, cell, b, sz, kind):
     t = TEMPLATES[_tmpl(kind)]
     ip, op = sz.pins["in"], sz.pins["out"]
     where = f"{cell} at {w.c.name}"
-    # input capacitance: input charge of the edge at the grid's middle transition, lightest load
-    m = res[f"lib{len(g['tr']) // 2}_0"]
-    cin = max(abs(m["qin_r"]), abs(m["qin_f"])) / V * 1e12
+    cin = input_cap(res, g, V) * 1e12
     leak_lo = res["dc"]["leak_lo"] * V * 1e9
     leak_hi = res["dc"]["leak_hi"] * V * 1e9
     w.a(f"    cell_leakage_power : {f4((leak_lo + leak_hi) / 2, where)};")
@@ -191,11 +205,8 @@ def timing_cell(w, cell, b, sz, kind):
     w.a("      internal_power () {")
     w.a(f'        related_pin : "{ip}";')
     w.a("        related_pg_pin : VDD;")
-    from .benches.timing import internal_energy
     for grp, e in (("rise_power", "r"), ("fall_power", "f")):
-        rows = [[internal_energy(res[f"lib{i}_{j}"], c, V, e, passive=kind == "sres")
-                 for j, c in enumerate(g["c"])] for i in range(len(g["tr"]))]
-        w.table(grp, f"{t}_power", rows, 1e12, f"{where} {grp}")
+        w.table(grp, f"{t}_power", energy_rows(res, g, V, e, passive=kind == "sres"), 1e12, f"{where} {grp}")
     w.a("      }")
     w.a("    }")
 
@@ -255,8 +266,7 @@ def io_cell_text(w, cell):
         g = grids.GRIDS["pad_out"]
         res, b = t["res"], t["bench"]
         drv_sz = slices.load(t["driver"])[2]
-        m = res[f"lib{len(g['tr']) // 2}_0"]
-        cin = max(abs(m["qin_r"]), abs(m["qin_f"])) / V * 1e12
+        cin = input_cap(res, g, V) * 1e12
         lk = [sum(abs(load(c, w.c.name)["padclamp"][k]) for c in t["clamps"]) for k in ("i_lk0", "i_lkv")]
         leak_lo = (res["dc"]["leak_lo"] + lk[0]) * V * 1e9
         leak_hi = (res["dc"]["leak_hi"] + lk[1]) * V * 1e9
@@ -286,22 +296,9 @@ def io_cell_text(w, cell):
         w.a("      }")
         w.a("    }")
     else:
-        t = IO.input_tables(cell, w.c)
-        g = grids.GRIDS["core_out"]
-        (ds, dr) = t["leak"]
-        leak = ((ds["leak_lo"] + dr["leak_lo"]) + (ds["leak_hi"] + dr["leak_hi"])) / 2 * V * 1e9
-        w.a(f"    cell_leakage_power : {f4(leak, where)};")
-        input_pin(w, "PAD", f4(t['cpad'] * 1e12, where), f4(max(g['tr']) * 1e9))
-        slews = [v for q in ("trise", "tfall") for r in t[q] for v in r]
-        output_pin(w, "Y", "PAD", None, max(g['c']), max(slews))
-        combinational_arc(w, "PAD", t, "umb_core_delay", where)
-        w.a("      internal_power () {")
-        w.a('        related_pin : "PAD";')
-        w.a("        related_pg_pin : VDD;")
-        w.table("rise_power", "umb_core_power", t["e_r"], 1e12, f"{where} rise_power")
-        w.table("fall_power", "umb_core_power", t["e_f"], 1e12, f"{where} fall_power")
-        w.a("      }")
-        w.a("    }")
+        # an input pad: its own characterization, written as a slice's (timing_cell)
+        from .benches.timing import sizing_of
+        timing_cell(w, cell, load(cell, w.c.name), sizing_of(cell), "io_receiver")
     w.a("  }")
 
 

@@ -87,13 +87,14 @@ def _at(cs, vals, c):
     return _interp_c(cs, vals, c)
 
 
-def timing_cell(w, cell, b, cx=0.0, pad_c=0.0, pad_leak=(0.0, 0.0)):
+def timing_cell(w, cell, b, cx=0.0, pad_c=0.0, pad_leak=(0.0, 0.0), pad_e=(0.0, 0.0)):
     """The timing of 3.3 V slice `cell` (b: its results).  For a pad cell built on it:
     cx (F) is what the pad cell adds on a driver's PAD (its tables are the driver's
-    at each load C + cx, internal energy likewise, less C V^2 of the external load);
-    pad_c (F) what it adds to a receiver's PAD pin capacitance; pad_leak (A, A) the
-    current its pad clamps draw from PAD at the input low and high (PAD follows the
-    input through a driver and is the receiver's input), on VDDIO."""
+    at each load C + cx, internal energy likewise); pad_c (F) what it adds to a
+    receiver's PAD pin capacitance; pad_leak (A, A) the current its pad clamps draw
+    from PAD at the input low and high (PAD follows the input through a driver and is
+    the receiver's input), on VDDIO; pad_e (J, J) the energy the additions draw from
+    VDDIO on the input's rising and falling edge (ioliberty.pad_energy)."""
     from .benches import hv
     c = w.c
     sz = slices.load(cell)[2]
@@ -105,8 +106,8 @@ def timing_cell(w, cell, b, cx=0.0, pad_c=0.0, pad_leak=(0.0, 0.0)):
     in_sup, out_sup = ("VDDIO", "VCCD") if rx else ("VCCD", "VDDIO")
     vin, vout = volts(c, in_sup), volts(c, out_sup)
     where = f"{cell} at {c.name}"
-    m = res[f"lib{len(g['tr']) // 2}_0"]
-    cin = max(abs(m["qin_r"]), abs(m["qin_f"])) / vin * 1e12
+    from .liberty import input_cap
+    cin = input_cap(res, g, vin) * 1e12
     dc = res["dc"]
     leak = {tag: {s: dc[f"leak_{s.lower()}_{tag}"] * volts(c, s) * 1e9 for s in ("VCCD", "VDDIO")}
             for tag in ("lo", "hi")}
@@ -150,16 +151,26 @@ def timing_cell(w, cell, b, cx=0.0, pad_c=0.0, pad_leak=(0.0, 0.0)):
     w.a("      internal_power () {")
     w.a(f'        related_pin : "{ip}";')
     w.a(f"        related_pg_pin : {out_sup};")
-    for grp, e in (("rise_power", "r"), ("fall_power", "f")):
-        rows = []
-        for i in range(len(g["tr"])):
-            ens = [sum(res[f"lib{i}_{j}"][f"q{s.lower()}_{e}"] * volts(c, s) for s in powered)
-                   for j in range(len(g["c"]))]
-            rows.append([(_at(g["c"], ens, cl + cx) if cx else ens[j]) - (cl * vout * vout if e == "r" else 0.0)
-                         for j, cl in enumerate(g["c"])])
-        w.table(grp, f"{t}_power", rows, 1e12, f"{where} {grp}")
+    for grp, e, ex in (("rise_power", "r", pad_e[0]), ("fall_power", "f", pad_e[1])):
+        w.table(grp, f"{t}_power", energy_rows(res, g, c, powered, vout, e, cx, ex), 1e12, f"{where} {grp}")
     w.a("      }")
     w.a("    }")
+
+
+def energy_rows(res, g, c, powered, vout, edge, cx=0.0, ex=0.0):
+    """The internal energy (J) over the grid: at each grid load the energy from the
+    powered supplies less, on the rising output, what the load took (C * V_out * the
+    output's swing in the window); for a pad cell read at C + cx, plus ex (the
+    additions' own energy, pad_extra_energy)."""
+    rows = []
+    for i in range(len(g["tr"])):
+        ens = []
+        for j, cl in enumerate(g["c"]):
+            m = res[f"lib{i}_{j}"]
+            e_j = sum(m[f"q{s.lower()}_{edge}"] * volts(c, s) for s in powered)
+            ens.append(e_j - (cl * vout * (m["v1"] - m["v0"]) if edge == "r" else 0.0))
+        rows.append([(_at(g["c"], ens, cl + cx) if cx else ens[j]) + ex for j, cl in enumerate(g["c"])])
+    return rows
 
 
 def pad_parts(cell):
@@ -186,16 +197,27 @@ def pad_parts(cell):
 
 def pad_extra(cell, corner):
     """(slice, C (F), pad clamps): what a 3.3 V pad cell adds on its slice's PAD, as
-    umbrellapad.char.ioliberty composes the 1.8 V pad cells: each pad clamp's C(PAD)
-    (small-signal at VDDIO / 2, its bench at this corner) plus the wiring the pad cell
-    adds (its extracted PAD net less the PAD nets of the slice and the clamps)."""
+    umbrellapad.char.ioliberty composes the 1.8 V pad cells: each pad clamp's
+    large-signal C(PAD) (its bench at this corner, ioliberty.clamp_c) plus the wiring the
+    pad cell adds (its extracted PAD net less the PAD nets of the slice and the clamps)."""
+    sl, cx, clamps, _ = pad_extra_energy(cell, corner)
+    return sl, cx, clamps
+
+
+def pad_extra_energy(cell, corner):
+    """pad_extra and the (rise, fall) energy (J) the additions draw from VDDIO on the
+    input's edges (ioliberty.pad_energy; PAD driven by the slice for a driver, from
+    outside for a receiver)."""
     from . import ioliberty as IO
+    from .benches import hv
     c = corner if isinstance(corner, C.Corner) else C.get(corner)
     sl, clamps, _ = pad_parts(cell)
     wire = IO.net_c(IO._rc(cell), "PAD") - sum(IO.net_c(IO._rc(p), "PAD") for p in [sl] + clamps)
     if wire < 0:
         raise LibertyError(f"{cell}: the pad cell's PAD net holds less capacitance than its parts'")
-    return sl, wire + sum(load(p, c.name)["padclamp"]["c_pad"] for p in clamps), clamps
+    cres = [load(p, c.name)["padclamp"] for p in clamps]
+    cx = wire + sum(IO.clamp_c(m, c.vddio) for m in cres)
+    return sl, cx, clamps, IO.pad_energy(cres, wire, c.vddio, not hv.is_receiver(sl))
 
 
 def pad_leak(cell, corner):
@@ -233,11 +255,11 @@ def io_cell_text(w, cell):
     w.a("    pad_cell : true;")
     w.a(f"    area : {f4(area_um2(cell))};")
     if s["kind"] == "signal":
-        sl, extra, _ = pad_extra(cell, w.c)
+        sl, extra, _, pe = pad_extra_energy(cell, w.c)
         from .benches import hv
         rx = hv.is_receiver(sl)
         timing_cell(w, sl, load(sl, w.c.name), cx=0.0 if rx else extra, pad_c=extra if rx else 0.0,
-                    pad_leak=pad_leak(cell, w.c))
+                    pad_leak=pad_leak(cell, w.c), pad_e=pe)
     else:
         # a supply pad: its rail clamps' DC current from VDDIO at the corner's VDDIO
         w.a("    dont_touch : true;")

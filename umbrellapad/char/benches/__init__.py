@@ -11,6 +11,7 @@
   3.3 V tri-state (hv)        : hv_timing (OE = 1) + tristate and enable at the 3.3 V levels
   3.3 V receiver (hv)         : hv_timing (10 / 100 / 1000 core inverters, core grid) + hv_receiver
   3.3 V clamps (hv)           : clamp / padclamp as above, at the corner's VDDIO
+  1.8 V input pad cells        : timing (on the pad cell's own netlist: iocells.char_names)
 Slices without devices (VDD, VSS, spacers, corners, 3.3 V supply slices) have no bench.
 A 3.3 V slice runs at the 3.3 V corners only, a 1.8 V slice at the 1.8 V ones
 (corners.for_cell)."""
@@ -19,6 +20,9 @@ from .registry import BENCHES, register  # noqa: F401 (the benches register them
 
 
 def kind(cell):
+    from ... import iocells
+    if cell in iocells.char_names():
+        return "io_receiver"
     if cell not in slices.cell_names():
         raise InputError("cells", cell, "no such slice (cells/<cell>/sizing.toml or slice.toml)")
     if slices.is_hv(cell):
@@ -33,7 +37,8 @@ def kind(cell):
 PLAN = {"tapered": ("timing", "dcout"), "tristate": ("timing", "tristate", "enable", "dcout"),
         "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
         "sres": ("padclamp", "timing"), "frame": (),
-        "hv_tapered": ("hv_timing",), "hv_tristate": ("hv_timing", "tristate", "enable"), "hv_receiver": ("hv_timing", "hv_receiver"), "hv_frame": ()}
+        "hv_tapered": ("hv_timing",), "hv_tristate": ("hv_timing", "tristate", "enable"), "hv_receiver": ("hv_timing", "hv_receiver"), "hv_frame": (),
+        "io_receiver": ("timing",)}
 
 
 def names_for(cell):

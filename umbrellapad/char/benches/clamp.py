@@ -125,6 +125,54 @@ def _rail_verdict_(m):
     return not bad, bad
 
 
+RS_LEAK = 1e3                  # PAD's series resistor while a leakage current is read
+CHARGE_OPTIONS = "option reltol=1e-5"          # the charge measures (restored to PAD_OPTIONS' after)
+CHARGE_W = 5e-9                # window per edge of the large-signal step
+CHARGE_TR = 50e-12             # its edge
+
+
+def pad_charges(sess, ctx, V):
+    """PAD's charges (C) with tight step control (reltol 1e-5, the step capped at 1 ps on
+    the edges; at the pad benches' default tolerance the 10 mV step read 27 % low):
+      c_pad             small-signal capacitance at V/2: charge into PAD for a 10 mV step
+                        over 2 ns, less the DC current at the new level over it, / 10 mV;
+      q_pad_r, q_pad_f  large-signal: the charge into PAD as PAD steps 0 -> V (r) and V -> 0
+                        (f) in CHARGE_TR, each over CHARGE_W, less the static current at
+                        the new level over the window;
+      q_vdd_r, q_vdd_f  the charge drawn from the clamp's supply (vddc) over the same windows
+                        (a capacitance from PAD to the supply gives charge back on the rise
+                        and draws it on the fall) -- what a pad cell's composition needs to put
+                        a clamp's energy on the right edge (umbrellapad.char.ioliberty)."""
+    sess.cmd(CHARGE_OPTIONS, "charges")
+    out = {}
+    try:
+        h, dv, ts = V / 2, 0.01, 1e-9
+        sess.cmd(f"alter @vp[pwl] = [ 0 {h} {ts} {h} {ts + 1e-12:.9g} {h + dv} {ts + 2e-9:.9g} {h + dv} ]")
+        sess.tran(1e-12, ts + 2e-9, 1e-12, "cpad")
+        t, ip = sess.vec("time"), sess.vec("vp#branch")
+        sess.clear()
+        q0 = -integ(ctx, "c_pad", t, ip, ts, ts + 2e-9)
+        # subtract the DC current that flows anyway (leakage at the new level over the window)
+        idc = -value_at(ctx, "c_pad", t, ip, ts + 2e-9)
+        out["c_pad"] = ctx.finite("c_pad", (q0 - idc * 2e-9) / dv)
+        t1 = ts
+        t2, t3 = t1 + CHARGE_W, t1 + 2 * CHARGE_W
+        r = CHARGE_TR / 0.8
+        sess.cmd(f"alter @vp[pwl] = [ 0 0 {t1:.9g} 0 {t1 + r:.9g} {V:.9g} {t2:.9g} {V:.9g} {t2 + r:.9g} 0 {t3:.9g} 0 ]")
+        sess.tran(1e-12, t3, 5e-12, "charges")
+        t, ip, iv = sess.vec("time"), sess.vec("vp#branch"), sess.vec("vm#branch")
+        sess.clear()
+        for e, (a, b) in (("r", (t1, t2)), ("f", (t2, t3))):
+            # -i(vp) flows into PAD; i(vm) from the supply into the clamp
+            for q, y, sign in (("q_pad", ip, -1.0), ("q_vdd", iv, 1.0)):
+                tot = sign * integ(ctx, f"{q}_{e}", t, y, a, b)
+                end = sign * value_at(ctx, f"{q}_{e}", t, y, b - (b - a) * 1e-3)
+                out[f"{q}_{e}"] = ctx.finite(f"{q}_{e}", tot - end * (b - a))
+    finally:
+        sess.cmd("option reltol=1e-3", "charges")
+    return out
+
+
 def pad_bench(sess, cell, corner, res="nom", full=True):
     from ... import corners as C
     V, pm, extra = rails(cell, corner)
@@ -145,6 +193,10 @@ def pad_bench(sess, cell, corner, res="nom", full=True):
     try:
         for tag, v in (("lk0", 0.0), ("lkv", V), ("dcn", -1.0), ("dcp", V + 1.0)):
             sess.cmd(f"alter @vp[pwl] = [ 0 {v} 1 {v} ]")
+            # a leakage current (1e-14 A) across 1 mohm drops 1e-17 V, below what a node
+            # voltage near VDD resolves in double precision (4e-16 V): the leakage is
+            # read through RS_LEAK instead (1e-10 V, a negligible change of PAD's level)
+            sess.cmd(f"alter rs r={RS_LEAK if tag.startswith('lk') else 1e-3:g}")
             if tag.startswith("lk"):
                 sess.op_leakage(tag)        # reverse-biased junctions: below ngspice's gmin floor
             else:
@@ -164,16 +216,8 @@ def pad_bench(sess, cell, corner, res="nom", full=True):
                 iv.append([round(v, 6), ctx.finite(f"iv at {v:.3g} V", -float(sess.vec("vp#branch")[0]))])
                 sess.clear()
             m["iv"] = iv
-        # PAD capacitance at VDD/2: charge into PAD for a 10 mV step (ideal source)
-        h, dv, ts = V / 2, 0.01, 1e-9
-        sess.cmd(f"alter @vp[pwl] = [ 0 {h} {ts} {h} {ts + 1e-12:.9g} {h + dv} {ts + 2e-9:.9g} {h + dv} ]")
-        sess.tran(1e-12, ts + 2e-9, 20e-12, "cpad")
-        t, ip = sess.vec("time"), sess.vec("vp#branch")
-        sess.clear()
-        q0 = -integ(ctx, "c_pad", t, ip, ts, ts + 2e-9)
-        # subtract the DC current that flows anyway (leakage at the new level over the window)
-        idc = -value_at(ctx, "c_pad", t, ip, ts + 2e-9)
-        m["c_pad"] = ctx.finite("c_pad", (q0 - idc * 2e-9) / dv)
+        m.update(pad_charges(sess, ctx, V))
+        sess.cmd("alter rs r=1e-3")
         ramps = (("slow", [(0, 0), (1e-9, 0), (1e-9 + SLOW, V), (1.2 * SLOW, V)], 1.0, 1.2 * SLOW),
                  ("fast", [(0, 0), (1e-9, 0), (2e-9, V + OVER), (12e-9, V + OVER), (13e-9, UNDER), (25e-9, UNDER)],
                   RSRC, 25e-9))

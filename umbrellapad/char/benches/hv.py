@@ -39,7 +39,7 @@ from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
 from ..results import cost_note
 from .registry import register
-from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, w_estimate
+from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, w_estimate, input_sweep, dc_charge, QD_C, QI_C
 
 PROOF_PF = (5e-12, 10e-12, 25e-12)     # the drivers' proof loads (the 3.3 V release)
 PROOF_N = (10, 100, 1000)              # minimum core inverters behind the receiver
@@ -101,7 +101,7 @@ def circuit(cell, corner, extra=()):
     sz = slices.load(slice_of(cell))[2]
     m = {sz.pins["in"]: "a", sz.pins["out"]: "out"}
     if sz.kind == "tristate":
-        m[sz.pins["en"]] = "vccd"          # enabled: OE tied to the core supply
+        m[sz.pins["en"]] = "oe_on"         # enabled: OE held at VCCD by a source of its own
     m.update({s: s.lower() for s in SUPPLIES})
     missing = [p for p in pins if p not in m]
     if missing:
@@ -112,10 +112,20 @@ def circuit(cell, corner, extra=()):
         grids.options_of(grid_kind(cell)), INV1, f".include {net}",
         "VA a 0 PWL(0 0 1 0)",
         f"VVCCD vccd 0 {corner.vdd}", f"VVDDIO vddio 0 {corner.vddio}", "VVSSIO vssio 0 0", "VVSSD vssd 0 0",
+        f"VEN oe_on 0 {corner.vdd}",
         f"VDDL vddl 0 {corner.vdd}",
         "X1 " + " ".join(m[p] for p in pins) + f" {cell}",
         "CL out 0 1e-15", "RL out li 1e12", "VS li lg 0", "XL lg lo vddl 0 umb_load_inv1",
-        "FL li 0 VS 0"] + list(extra) + [".end"])
+        "FL li 0 VS 0",
+        # charge meters (as benches.timing): each supply's and the input's charge integrated
+        # by the simulator itself (a trapezoid over the samples was off by 0.2 % of the
+        # supply's charge at 10 pF: 30 % of the internal energy); each meter's capacitor is
+        # shorted at the operating point and released at 1 ps
+        "FQC 0 qc VVCCD 1", f"CQC qc 0 {QD_C}", "SQC qc 0 qrst 0 umb_qsw",
+        "FQD 0 qd VVDDIO 1", f"CQD qd 0 {QD_C}", "SQD qd 0 qrst 0 umb_qsw",
+        "FQI 0 qi VA 1", f"CQI qi 0 {QI_C}", "SQI qi 0 qrst 0 umb_qsw",
+        "VQR qrst 0 PWL(0 1 1e-12 1 2e-12 0)", ".model umb_qsw sw vt=0.5 vh=0.1 ron=1e-3 roff=1e18"]
+        + list(extra) + [".end"])
 
 
 def _isrc(s):
@@ -123,7 +133,8 @@ def _isrc(s):
 
 
 def leakage(sess, cell, corner, ctx):
-    """DC current drawn from VCCD and VDDIO with the input low and high (A)."""
+    """DC current drawn from VCCD and VDDIO with the input low and high (A), and the
+    input's DC current along a sweep (timing.input_sweep)."""
     vin, _ = swings(cell, corner)
     out = {}
     for tag, lvl in (("lo", 0.0), ("hi", vin)):
@@ -133,11 +144,14 @@ def leakage(sess, cell, corner, ctx):
             q = f"leak_{s.lower()}_{tag}"
             out[q] = ctx.finite(q, -float(sess.vec(_isrc(s))[0]))
         sess.clear()
+    out.update(input_sweep(sess, ctx, vin))
     return out
 
 
-def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
-    """One vector (rise then fall) in a window of W per edge; returns (measures, settled)."""
+def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None, dc=None):
+    """One vector (rise then fall) in a window of W per edge; returns (measures, settled).
+    dc: the cell's leakage() results, for the window-independent charges (as
+    benches.timing: less the static currents); without it only the window's totals."""
     vin, vout = swings(cell, corner)
     t1 = max(0.1e-9, tr)
     t2 = t1 + W
@@ -151,7 +165,8 @@ def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
     t = sess.vec("time")
     va, vp = sess.vec("v(a)"), sess.vec("v(out)")
     cur = {s: sess.vec(_isrc(s)) for s in SUPPLIES}
-    ia = sess.vec("va#branch")
+    qm = {"VCCD": sess.vec("v(qc)") * QD_C, "VDDIO": sess.vec("v(qd)") * QD_C}
+    qi = sess.vec("v(qi)") * QI_C
     il = sess.vec("vs#branch") if n else None
     sess.clear()
     tol = SETTLE * vout
@@ -177,11 +192,16 @@ def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
         for s in ("VCCD", "VDDIO"):
             k = s.lower()
             m[f"ipk_{k}_{e}"] = peak(ctx, f"ipk_{k}_{e}", t, cur[s], a, b, -1.0)
-            m[f"q{k}_{e}"] = -integ(ctx, f"q{k}_{e}", t, cur[s], a, b)
+            m[f"q{k}_raw_{e}"] = -(value_at(ctx, f"q{k}_{e}", t, qm[s], b) - value_at(ctx, f"q{k}_{e}", t, qm[s], a))
+            if dc is not None:
+                m[f"q{k}_{e}"] = m[f"q{k}_raw_{e}"] - dc[f"leak_{k}_{'hi' if e == 'r' else 'lo'}"] * (b - a)
         for s in ("VSSIO", "VSSD"):
             k = s.lower()
             m[f"ipk_{k}_{e}"] = peak(ctx, f"ipk_{k}_{e}", t, cur[s], a, b, 1.0)
-        m[f"qin_{e}"] = -integ(ctx, f"qin_{e}", t, ia, a, b)
+        m[f"qin_raw_{e}"] = -(value_at(ctx, f"qin_{e}", t, qi, b) - value_at(ctx, f"qin_{e}", t, qi, a))
+        if dc is not None:
+            m[f"qin_{e}"] = m[f"qin_raw_{e}"] - dc_charge(ctx, f"qin_{e}", t, va, dc["iin_up" if e == "r" else "iin_dn"],
+                                                          a, b)
     if n:
         m["qload_r"] = integ(ctx, "qload_r", t, il, t1, t2)
     for e, (a, b, rail) in (("r", (a_r, t2, vout)), ("f", (a_f, tstop, 0.0))):
@@ -189,6 +209,7 @@ def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
         off = [k for k in range(i0, i1) if abs(vp[k] - rail) > tol]
         m[f"settle_{e}"] = (t[off[-1] + 1] if off else t[i0]) - a
     m["W"] = W
+    m["v0"], m["v1"], m["v2"] = v_t1, v_t2, v_end       # output before, after the rise, at the end
     m["npts"] = int(len(t))
     m["step_r"] = median_step(t, r10, r90)
     m["step_f"] = median_step(t, f90, f10)
@@ -197,7 +218,9 @@ def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
     return m, True
 
 
-def run_all(sess, cell, corner, opts, vecs=None):
+def run_all(sess, cell, corner, opts, vecs=None, windows=None):
+    """Every vector of the cell (or `vecs`); windows {tag: W}: the starting windows
+    (the window-doubling check, umbrellapad.char.windows)."""
     t_load = time.process_time()
     sess.load(circuit(cell, corner), f"{cell} hv_timing {corner.name}")
     try:
@@ -206,11 +229,11 @@ def run_all(sess, cell, corner, opts, vecs=None):
         prev = None
         for tag, tr, n, c in (vecs or vectors(cell)):
             ctx = Ctx(cell, corner.name, tag)
-            W = w_estimate(prev, tr, n, c)
+            W = windows[tag] if windows else w_estimate(prev, tr, n, c)
             t_vec, tries = time.process_time(), 0
             for _ in range(MAX_TRIES):
                 tries += 1
-                m, ok = run_vector(sess, cell, corner, ctx, tr, n, c, W)
+                m, ok = run_vector(sess, cell, corner, ctx, tr, n, c, W, dc=out["dc"])
                 if ok:
                     break
                 W *= 2
@@ -294,7 +317,7 @@ class HvTiming:
 
     @staticmethod
     def run(sess, cell, corner, opts):
-        return run_all(sess, cell, corner, opts)
+        return run_all(sess, cell, corner, opts, windows=opts.get("windows", {}).get(cell))
 
 
 @register

@@ -16,7 +16,16 @@ vectors with a step cap ten times finer than the step the run took on its
 output edge (tests/test_char.py).
 Windows: W is estimated from the previous vector of the cell, and a vector is
 accepted only when the output is within SETTLE of its rail at t1, t2 and the
-end; otherwise W is doubled (up to MAX_TRIES), then it is an error."""
+end; otherwise W is doubled (up to MAX_TRIES), then it is an error.
+Charges that do not depend on the window (the Liberty's input capacitance and
+internal energy; a cell may draw DC current, a receiver's pull for one):
+  qin_e  the charge into the input over the edge's window less the input's DC
+         current at each instant's input voltage (a DC sweep of the input, up
+         for the rising edge and down for the falling one, at the same session)
+         integrated along the input's waveform;
+  qdd_e  the supply's charge over the window less the static supply current of
+         the state the edge ends in (the leakage operating point) times the window.
+The window's own totals stay as qin_raw_e / qdd_raw_e."""
 import math
 import time
 
@@ -40,19 +49,42 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends"""
 
 
+class _IoPad:
+    """What the timing bench reads of a sizing, for a pad cell characterized on its own
+    netlist (iocells.char_names): an input pad, PAD -> Y, the receivers' grid."""
+    kind = "io_receiver"
+
+    def __init__(self, cell):
+        from ... import iocells
+        d = iocells.directions(cell)
+        ins = [p for p, v in d.items() if v == "INPUT"]
+        outs = [p for p, v in d.items() if v == "OUTPUT"]
+        if len(ins) != 1 or len(outs) != 1:
+            raise ValueError(f"{cell}: a pad cell with one input and one output is characterized, not {d}")
+        self.pins = {"in": ins[0], "out": outs[0]}
+
+
+def sizing_of(cell):
+    """The sizing of a slice, or what the bench needs of a characterized pad cell."""
+    from ... import iocells
+    return _IoPad(cell) if cell in iocells.char_names() else slices.load(cell)[2]
+
+
 def roles(cell):
     """{pin: bench node}: input -> a, output -> pad, enable tied on, rails."""
-    sz = slices.load(cell)[2]
+    sz = sizing_of(cell)
     m = {sz.pins["in"]: "a", sz.pins["out"]: "pad", "VDD": "vdd", "VSS": "vss"}
     if sz.kind == "tristate":
-        m[sz.pins["en"]] = "vdd"
+        # enabled by a source of its own: the charge the enable pin takes or gives back
+        # while A switches belongs to OE's driver, not to the cell's VDD
+        m[sz.pins["en"]] = "oe_on"
     return m, sz
 
 
 def vectors(cell):
     """[(tag, tr, nload, cload)] in run order: proof loads, then the grid by
     input transition and rising load (so each window is estimated from the last)."""
-    kind = slices.load(cell)[2].kind
+    kind = sizing_of(cell).kind
     v = [(f"proof{n}", grids.PROOF_TR, n, 0.0) for n in grids.proof_loads(kind)]
     g = grids.grid_of(kind)
     v += [(f"lib{i}_{j}", tr, 0, c) for i, tr in enumerate(g["tr"]) for j, c in enumerate(g["c"])]
@@ -82,7 +114,7 @@ def circuit(cell, corner, models, extra=(), ref=None):
     return "\n".join([f"* timing bench {name} {corner.name}"] + C.model_lines(corner, models) + [
         opts, INV1, f".include {net}",
         "VA a 0 PWL(0 0 1 0)",
-        f"VDDC vdd 0 {v}", "VSSC vss 0 0", f"VDDL vddl 0 {v}",
+        f"VDDC vdd 0 {v}", "VSSC vss 0 0", f"VDDL vddl 0 {v}", f"VEN oe_on 0 {v}",
         "X1 " + " ".join(m[p] for p in pins) + f" {name}",
         "CL pad 0 1e-15", "RL pad li 1e12", "VS li lg 0", "XL lg lo vddl 0 umb_load_inv1",
         "FL li 0 VS 0",
@@ -103,19 +135,56 @@ def set_input(sess, pts):
     sess.cmd("alter @va[pwl] = [ " + " ".join(f"{t:.12g} {v:.12g}" for t, v in pts) + " ]")
 
 
+DC_STEPS = 36          # the input's DC sweep: VDD / DC_STEPS a step
+
+
+def input_sweep(sess, ctx, vin, src="va"):
+    """The DC current the input source delivers into the cell along a sweep of its
+    voltage, up (0 -> vin) and down (vin -> 0): {"iin_up": [[v, A], ...], "iin_dn": ...}
+    (the down sweep follows a hysteresis' other branch where the cell has one)."""
+    out = {}
+    step = vin / DC_STEPS
+    # ngspice accumulates the step and may stop a step short of the end: the sweep starts
+    # half a step before the first rail and ends a step past the second, so that both
+    # rails are inside it whatever the rounding
+    for tag, (a, b) in (("iin_up", (0.0, vin)), ("iin_dn", (vin, 0.0))):
+        d = step if b > a else -step
+        sess.cmd(f"dc {src} {a - d / 2:.9g} {b + d:.9g} {d:.9g}", ctx.vector)
+        v, i = sess.vec(f"v({'a' if src == 'va' else src})"), -sess.vec(f"{src}#branch")
+        sess.clear()
+        if not (len(v) > DC_STEPS and min(v) <= 0.0 and max(v) >= vin):
+            ctx.fail(tag, f"DC sweep of the input covers {min(v):.4g} ... {max(v):.4g} V in {len(v)} points, "
+                     f"not 0 ... {vin:.4g} V")
+        out[tag] = [[ctx.finite(tag, float(x)), ctx.finite(tag, float(y))] for x, y in zip(v, i)]
+    return out
+
+
 def leakage(sess, corner, ctx):
-    """DC current from VDD with the input low and high (A)."""
+    """DC current from VDD with the input low and high (A), and the input's DC
+    current along a sweep (input_sweep)."""
     out = {}
     for tag, lvl in (("lo", 0.0), ("hi", corner.vdd)):
         set_input(sess, [(0, lvl), (1, lvl)])
         sess.op_leakage(ctx.vector)
         out[f"leak_{tag}"] = ctx.finite(f"leak_{tag}", -float(sess.vec("vddc#branch")[0]))
         sess.clear()
+    out.update(input_sweep(sess, ctx, corner.vdd))
     return out
 
 
-def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
-    """One vector (rise then fall) in a window of W per edge; returns (measures, settled)."""
+def dc_charge(ctx, name, t, va, sweep, a, b):
+    """The charge (C) the input's DC current (sweep: [[v, A], ...]) carries over [a, b]
+    along the input waveform va(t)."""
+    import numpy as np
+    pts = sorted(sweep)
+    vs, cur = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+    return integ(ctx, name, t, np.interp(va, vs, cur), a, b)
+
+
+def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None, dc=None):
+    """One vector (rise then fall) in a window of W per edge; returns (measures, settled).
+    dc: the cell's leakage() results; without it the window-independent charges
+    (qin_e, qdd_e) are not measured, only the window's totals."""
     V = corner.vdd
     t1 = max(0.1e-9, tr)
     t2 = t1 + W
@@ -160,8 +229,13 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
         # VDD and returns +i(VSSC) to VSS
         m[f"ipk_vdd_{e}"] = peak(ctx, f"ipk_vdd_{e}", t, idd, a, b, -1.0)
         m[f"ipk_vss_{e}"] = peak(ctx, f"ipk_vss_{e}", t, iss, a, b, 1.0)
-        m[f"qdd_{e}"] = -(value_at(ctx, f"qdd_{e}", t, qd, b) - value_at(ctx, f"qdd_{e}", t, qd, a))
-        m[f"qin_{e}"] = -(value_at(ctx, f"qin_{e}", t, qi, b) - value_at(ctx, f"qin_{e}", t, qi, a))
+        m[f"qdd_raw_{e}"] = -(value_at(ctx, f"qdd_{e}", t, qd, b) - value_at(ctx, f"qdd_{e}", t, qd, a))
+        m[f"qin_raw_{e}"] = -(value_at(ctx, f"qin_{e}", t, qi, b) - value_at(ctx, f"qin_{e}", t, qi, a))
+        if dc is not None:
+            # the edge ends with the input high (rise) or low (fall): that state's static current
+            m[f"qdd_{e}"] = m[f"qdd_raw_{e}"] - dc["leak_hi" if e == "r" else "leak_lo"] * (b - a)
+            m[f"qin_{e}"] = m[f"qin_raw_{e}"] - dc_charge(ctx, f"qin_{e}", t, va, dc["iin_up" if e == "r" else "iin_dn"],
+                                                          a, b)
     if n:
         # one load inverter's input charge on the rising edge (its input capacitance x VDD)
         m["qload_r"] = integ(ctx, "qload_r", t, il, t1, t2)
@@ -212,7 +286,9 @@ def w_estimate(prev, tr, n, c):
     return max(W_MIN, 2.5 * s) + 2 * tr
 
 
-def run_all(sess, cell, corner, opts, models="fet", vecs=None, ref=None):
+def run_all(sess, cell, corner, opts, models="fet", vecs=None, ref=None, windows=None):
+    """Every vector of the cell (or `vecs`); windows {tag: W}: start each vector from this
+    window instead of the estimate (the window-doubling check, umbrellapad.char.windows)."""
     t_load = time.process_time()
     sess.load(circuit(cell, corner, models, ref=ref), f"{cell} timing {corner.name}")
     try:
@@ -221,11 +297,11 @@ def run_all(sess, cell, corner, opts, models="fet", vecs=None, ref=None):
         prev = None
         for tag, tr, n, c in (vecs or vectors(cell)):
             ctx = Ctx(cell, corner.name, tag)
-            W = w_estimate(prev, tr, n, c)
+            W = windows[tag] if windows else w_estimate(prev, tr, n, c)
             t_vec, tries = time.process_time(), 0
             for _ in range(MAX_TRIES):
                 tries += 1
-                m, ok = run_vector(sess, corner, ctx, tr, n, c, W)
+                m, ok = run_vector(sess, corner, ctx, tr, n, c, W, dc=out["dc"])
                 if ok:
                     break
                 W *= 2
@@ -247,8 +323,9 @@ class Timing:
 
     @staticmethod
     def run(sess, cell, corner, opts):
-        kind = slices.load(cell)[2].kind
-        return run_all(sess, cell, corner, opts, models="pad" if kind == "sres" else "fet")
+        kind = sizing_of(cell).kind
+        return run_all(sess, cell, corner, opts, models="pad" if kind in ("sres", "io_receiver") else "fet",
+                       windows=opts.get("windows", {}).get(cell))
 
 
 def internal_energy(m, c, vdd, edge, passive=False):

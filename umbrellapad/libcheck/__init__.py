@@ -1,0 +1,94 @@
+"""Every Liberty entry type against a simulation that is not the characterization's.
+
+The characterization (umbrellapad.char) writes the Liberty from its own benches and
+measures; the sign-off's other Liberty checks read the same results again (committed =
+regenerated, sanity) or re-run the same timing bench (char.arccheck).  This check
+simulates each cell anew -- its own decks, its own ngspice processes, ngspice's own
+`meas` -- on the cell's R+C-extracted netlist with the kit's models, and compares every
+entry type of every cell at sampled points of its tables (compare.py lists them), at the
+typical and the slow corner of each family, tightly enough (compare.TOL) to catch a factor
+of 2, an exchanged edge or sense, and one state's value given for another.
+
+  python -m umbrellapad.libcheck                 the committed Liberty files at the
+                                                 typical and slow corners (the sign-off)
+  python -m umbrellapad.libcheck FILE.lib ...    any Liberty file(s) of the library
+                                                 (the corner from its operating_conditions)
+Simulations are kept per cell in build/libcheck/sims/<corner>/<cell>.json with the
+digest of what they depend on (netlist, models, this package, the table indices): a file
+that differs from another only in its values reuses them."""
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+from .. import ROOT
+from .. import corners as C
+from . import bench, claims, compare
+
+SIMS = os.path.join(ROOT, "build", "libcheck", "sims")
+
+
+def _cache(corner, cell):
+    return os.path.join(SIMS, corner, f"{cell}.json")
+
+
+def simulations(cl_claims, corner, jobs=None, log=print):
+    """{cell: simulation} of every cell of a file's claims, from the cache where its
+    digest matches, else simulated (cells side by side on every core)."""
+    out, todo = {}, []
+    for cell, claim in sorted(cl_claims["cells"].items()):
+        cl = bench.Cell(cell, claim, corner)
+        dg = bench.digest(cl, bench.shape(claim))
+        p = _cache(corner.name, cell)
+        if os.path.exists(p):
+            with open(p) as f:
+                d = json.load(f)
+            if d.get("digest") == dg:
+                out[cell] = d["sim"]
+                continue
+        todo.append((cell, claim, dg))
+    if not todo:
+        return out
+    jobs = jobs or max(1, len(os.sched_getaffinity(0)))
+    t0 = time.time()
+    errs = []
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = {ex.submit(bench.simulate, cell, claim, corner): (cell, dg) for cell, claim, dg in todo}
+        for k, f in enumerate(as_completed(futs), 1):
+            cell, dg = futs[f]
+            try:
+                sim = f.result()
+            except bench.SimError as e:
+                errs.append(str(e))
+                log(f"[libcheck {corner.name} {k}/{len(todo)}] {cell}: ERROR {e}")
+                continue
+            os.makedirs(os.path.dirname(_cache(corner.name, cell)), exist_ok=True)
+            tmp = _cache(corner.name, cell) + ".tmp"
+            with open(tmp, "w") as fh:
+                json.dump(dict(digest=dg, sim=sim), fh, indent=1, sort_keys=True)
+            os.replace(tmp, _cache(corner.name, cell))
+            out[cell] = sim
+            log(f"[libcheck {corner.name} {k}/{len(todo)}] {cell} simulated in {sim['cpu_wall_s']:.1f} s "
+                f"(elapsed {time.time() - t0:.0f} s)")
+    if errs:
+        raise bench.SimError("; ".join(errs))
+    return out
+
+
+def check(path, jobs=None, log=print):
+    """compare.Result of one Liberty file against the simulation."""
+    cl = claims.read(path)
+    corner = C.get(cl["corner"], os.path.basename(path), "operating_conditions")
+    sims = simulations(cl, corner, jobs, log)
+    res = compare.Result()
+    for cell, claim in sorted(cl["cells"].items()):
+        compare.compare_cell(res, cell, claim, sims[cell])
+    return res
+
+
+def signoff_files():
+    """The committed Liberty files the sign-off checks: the typical and the slow corner of
+    the 1.8 V and of the 3.3 V library."""
+    from ..char import liberty, liberty_hv
+    return [liberty.lib_path(C.TYPICAL), liberty.lib_path(C.SLOW), liberty_hv.lib_path(C.HV_TYPICAL),
+            liberty_hv.lib_path(C.HV_SLOW)]

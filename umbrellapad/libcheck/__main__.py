@@ -1,0 +1,50 @@
+"""python -m umbrellapad.libcheck [FILE.lib ...] [--jobs N]: see umbrellapad.libcheck."""
+import argparse
+import collections
+import json
+import os
+import sys
+import time
+
+from .. import ROOT, InputError
+from . import check, signoff_files, compare
+from .bench import SimError
+from .claims import ClaimError
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="umbrellapad.libcheck")
+    ap.add_argument("files", nargs="*")
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    files = a.files or signoff_files()
+    t0 = time.time()
+    report, bad_files = {}, []
+    for k, p in enumerate(files, 1):
+        rel = os.path.relpath(os.path.abspath(p), ROOT)
+        print(f"[libcheck] file {k}/{len(files)}: {rel}", flush=True)
+        try:
+            res = check(p, a.jobs, log=lambda s: print(s, flush=True))
+        except (SimError, ClaimError, InputError) as e:
+            print(f"[libcheck] {rel}: ERROR {e}", flush=True)
+            bad_files.append(rel)
+            report[rel] = dict(error=str(e))
+            continue
+        kinds = collections.Counter(r["entry"].split(" (")[0].replace("pin ", "").split(" ")[-1] for r in res.rows)
+        print(f"[libcheck] {rel}: {len(res.rows)} entries compared ({', '.join(f'{n} {k}' for k, n in sorted(kinds.items()))}), "
+              f"{len(res.bad)} off by more than {compare.TOL:.0%}", flush=True)
+        for r in res.bad:
+            print("  " + compare.fmt(r), flush=True)
+        if res.bad:
+            bad_files.append(rel)
+        report[rel] = dict(compared=len(res.rows), off=[compare.fmt(r) for r in res.bad])
+    if not a.files:
+        os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
+        with open(os.path.join(ROOT, "build", "reports", "libcheck.json"), "w") as f:
+            json.dump(report, f, indent=1, sort_keys=True)
+    print(f"[libcheck] {len(files)} file(s), {len(bad_files)} failing, {time.time() - t0:.0f} s", flush=True)
+    return 1 if bad_files else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,603 @@
+"""The check's own benches: ngspice decks written here, run as their own `ngspice -b`
+processes, measured by ngspice's `.meas` (control-mode `meas`) and `op` results --
+nothing of the characterization's bench, session or measure code.
+
+What is simulated for a cell follows what its Liberty entry claims (claims.read) and its
+R+C-extracted netlist (the layout as extracted):
+
+  leakage   every input at each level the `when` conditions name (an enabling pin at its
+            enabling level otherwise), gmin = abstol = 1e-18: the DC current drawn from each
+            power pg_pin, and from each input source;
+  arcs      each combinational arc at SAMPLES of its table (input transition x load, the
+            table's own index values): the input rises at T0 and falls W later (a linear
+            ramp over transition / 0.8: 10-90 % = the index), the output loaded by the index
+            capacitance; meas: 50 % -> 50 % delays, 10-90 % transitions, the charge from
+            each powered supply over each edge's window W, the output before and after;
+            a window in which the output is not within SETTLE of its rail is doubled;
+  input C   each input pin with a capacitance: a 50 ps step up and down (the others at
+            their enabling level, outputs on their lightest load): the charge into the pin
+            over each window, less the pin's static current (op) over it, / its swing;
+            a pin without an arc (a pad clamp's, a bond pad's PAD): small-signal (ac) at half
+            its swing;
+  enable    three_state_enable at SAMPLES of its table: the output pulled by 10 kohm to the
+            opposite rail, the enable ramps on; OE 50 % -> out 50 %, 10-90 %;
+  disable   three_state_disable at each index: the output held at half its swing by a
+            source; the enable ramps off; OE 50 % -> the output current down to 10 % of its
+            enabled value, and its fall 90 -> 10 %.
+
+Results are plain data (sims[cell] = {...}, in the Liberty's units), keyed by the index
+values they were simulated at, with the digest of what made them (deck text, netlist) so
+that runs on other copies of the same library share them."""
+import hashlib
+import os
+import re
+import subprocess
+import time
+
+from .. import ROOT
+from .. import corners as C
+from ..char.results import rc_netlist, pins_of
+from .. import tools
+
+OPTIONS = ".options method=gear reltol=1e-5 trtol=1"
+T0 = 0.5e-9                # first input edge
+SETTLE = 0.005             # output within 0.5 % of its swing of the rail before each edge and at the end
+MAX_DOUBLINGS = 4
+STEP_IN = 50e-12           # the input-capacitance step (10-90 %)
+RPULL = 10e3               # enable arcs: the pull to the opposite rail
+F_AC = 100e6               # small-signal capacitance frequency
+QMETER = 1e-10             # charge meter capacitor (F): its volts x QMETER = coulombs
+WORK = os.path.join(ROOT, "build", "libcheck", "runs")
+
+
+class SimError(Exception):
+    """A measurement that failed: names cell, corner, vector and quantity."""
+
+
+def samples(n1, n2):
+    """Index pairs of a table n1 x n2 sampled: the fast corner's second load, the middle,
+    the slow corner's next-to-last load (distinct pairs, in range)."""
+    if n2 is None:
+        return sorted({(0, None), (n1 // 2, None)})
+    pts = [(0, min(1, n2 - 1)), (n1 // 2, n2 // 2), (n1 - 1, max(0, n2 - 2))]
+    return sorted(set(pts))
+
+
+def enable_samples(n1, n2):
+    """The enable arcs at the two faster input transitions (at a slow enable edge the
+    delay is near zero or negative, where a relative comparison says nothing)."""
+    return sorted({(0, min(1, n2 - 1)), (min(1, n1 - 1), min(2, n2 - 1))})
+
+
+# --------------------------------------------------------------------- the cell's set-up
+def model_set(netlist, hv):
+    txt = open(netlist).read()
+    devs = set(re.findall(r"sky130_fd_pr__(\w+)", txt))
+    known = {"nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5", "diode_pd2nw_05v5", "diode_pw2nd_05v5",
+             "diode_pd2nw_11v0", "diode_pw2nd_11v0", "res_generic_po"}
+    if not devs:
+        return None                 # no devices (a bond pad, a frame slice): no models
+    if devs - known:
+        raise SimError(f"{netlist}: devices the check has no models for: {', '.join(sorted(devs - known))}")
+    if hv:
+        if "res_generic_po" in devs or devs & {"diode_pd2nw_05v5", "diode_pw2nd_05v5"}:
+            raise SimError(f"{netlist}: 1.8 V diodes or poly resistors in a 3.3 V cell (no model set)")
+        return "hvpad" if devs & {"diode_pd2nw_11v0", "diode_pw2nd_11v0"} else "hv"
+    if devs & {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "diode_pd2nw_11v0", "diode_pw2nd_11v0"}:
+        raise SimError(f"{netlist}: 3.3 V devices in a 1.8 V cell")
+    return "pad" if devs & {"diode_pd2nw_05v5", "diode_pw2nd_05v5", "res_generic_po"} else "fet"
+
+
+def powered(netlist, cell, pg):
+    """The pg pins with volts > 0 that a device terminal of the netlist touches (the
+    supplies whose energy is the cell's; one that only passes through is not)."""
+    touched = set()
+    with open(netlist) as f:
+        joined = []
+        for ln in f.read().splitlines():
+            if ln.startswith("+") and joined:
+                joined[-1] += " " + ln[1:]
+            else:
+                joined.append(ln)
+    for ln in joined:
+        w = ln.split()
+        if w and w[0][0] in "Xx" and any("sky130_fd_pr__" in x for x in w):
+            for node in w[1:5]:
+                touched.add(node.split(".")[0])
+    return sorted(p for p, (_, v) in pg.items() if v > 0 and p in touched)
+
+
+def enabling(claim):
+    """{input pin: level (1 / 0)} that enables every three-state output ("!OE" -> OE = 1)."""
+    out = {}
+    for o in claim["outputs"].values():
+        ts = o.get("three_state")
+        if ts:
+            m = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", ts)
+            if not m:
+                raise SimError(f"three_state {ts!r}: the check reads a single pin or its negation")
+            out[m.group(2)] = 1 if m.group(1) else 0
+    return out
+
+
+def when_levels(when):
+    """{pin: 0/1} of a `when` that is a conjunction of pins and negated pins."""
+    out = {}
+    for term in re.split(r"[&*]|\s+and\s+", when or ""):
+        term = term.strip()
+        if not term:
+            continue
+        m = re.fullmatch(r"(!?)\s*(\w+)", term)
+        if not m:
+            raise SimError(f"when {when!r}: the check reads conjunctions of pins")
+        out[m.group(2)] = 0 if m.group(1) else 1
+    return out
+
+
+def netlist_of(cell, claim):
+    """The R+C-extracted netlist; a cell without timing arcs whose layout has no R+C
+    extraction (a supply pad, a filler, a corner) is read from its LVS extraction (devices
+    only: enough for its DC entries)."""
+    rc = os.path.join(ROOT, "build", "cells", cell, "rc", f"{cell}_rc.spice")
+    if os.path.exists(rc) or claim["arcs"]:
+        return rc_netlist(cell)
+    for p in (os.path.join(ROOT, "build", "cells", cell, f"{cell}_lvs.spice"),
+              os.path.join(ROOT, "build", "iocheck", f"{cell}_lvs.spice")):
+        if os.path.exists(p):
+            return p
+    raise SimError(f"{cell}: no extracted netlist (build/cells/{cell}/rc/{cell}_rc.spice or its LVS "
+                   "extraction): run the check first")
+
+
+class Cell:
+    """A cell's bench set-up at a corner: its netlist, supplies, pins and levels."""
+
+    def __init__(self, cell, claim, corner, netlist=None):
+        self.cell, self.claim, self.corner = cell, claim, corner
+        self.netlist = netlist or netlist_of(cell, claim)
+        self.pins = pins_of(self.netlist, cell)
+        self.pg = claim["pg"]
+        sig = set(claim["inputs"]) | set(claim["outputs"])
+        odd = [p for p in self.pins if p not in sig and p not in self.pg]
+        if odd:
+            raise SimError(f"{cell}: netlist pins {odd} are neither pins nor pg_pins of its Liberty entry")
+        miss = [p for p in list(sig) + list(self.pg) if p not in self.pins]
+        if miss:
+            raise SimError(f"{cell}: Liberty pins {miss} are not pins of {os.path.relpath(self.netlist, ROOT)}")
+        self.models = model_set(self.netlist, corner.hv)
+        self.powered = powered(self.netlist, cell, self.pg)
+        self.en = enabling(claim)
+
+    def swing(self, pin):
+        """The volts of a signal pin's related power pin."""
+        d = self.claim["inputs"].get(pin) or self.claim["outputs"].get(pin)
+        pw = d.get("power")
+        if pw is None and not self.pg and self.models is None:
+            return 0.0          # a pin of a cell with no supply and no device (a bond pad)
+        if pw not in self.pg:
+            raise SimError(f"{self.cell}: pin {pin}: related_power_pin {pw!r} is not a pg_pin")
+        return self.pg[pw][1]
+
+    def head(self, what, extra=()):
+        """Deck lines up to the cell instance: models, supplies, input sources (PWL,
+        held at 0), output nodes; `extra`: the bench's own elements."""
+        L = [f"* umbrellapad libcheck {self.cell} {self.corner.name} {what}"]
+        L += C.model_lines(self.corner, self.models) if self.models else []
+        if re.search(r"\bVSUBS\b", open(self.netlist).read()):
+            # Magic's substrate node inside the subcircuit (a bond pad's plate): the ground
+            L += [".global VSUBS", "VSUBS_GND VSUBS 0 0"]
+        L += [OPTIONS, f".include {self.netlist}"]
+        for p, (_, v) in sorted(self.pg.items()):
+            L.append(f"VPG_{p} pg_{p.lower()} 0 {v:.6g}")
+        for p in sorted(self.claim["inputs"]):
+            L.append(f"VIN_{p} in_{p.lower()} 0 PWL(0 0 1 0)")
+        for p in sorted(self.claim["outputs"]):
+            L.append(f"CL_{p} out_{p.lower()} 0 1e-15")
+        L.append("X1 " + " ".join(self.node(p) for p in self.pins) + f" {self.cell}")
+        # charge meters: the simulator integrates each powered supply's and each input's
+        # current into a capacitor (shorted at the operating point, released at 1 ps);
+        # ngspice's `meas integ` is a trapezoid over the saved points, 0.2 % off a
+        # supply's charge at 10 pF, as much as the internal energy there
+        meters = [(f"pg_{p.lower()}", f"VPG_{p}") for p in self.powered]
+        meters += [(f"in_{p.lower()}", f"VIN_{p}") for p in sorted(self.claim["inputs"])]
+        for name, src in meters:
+            L += [f"FQ_{name} 0 q_{name} {src} 1", f"CQ_{name} q_{name} 0 {QMETER:g}",
+                  f"SQ_{name} q_{name} 0 qrst 0 lc_qsw"]
+        if meters:
+            L += ["VQRST qrst 0 PWL(0 1 1e-12 1 2e-12 0)", ".model lc_qsw sw vt=0.5 vh=0.1 ron=1e-3 roff=1e18"]
+        return L + list(extra)
+
+    def node(self, p):
+        if p in self.pg:
+            return f"pg_{p.lower()}"
+        return f"in_{p.lower()}" if p in self.claim["inputs"] else f"out_{p.lower()}"
+
+    def hold(self, levels):
+        """alter lines holding every input at a DC level: `levels` {pin: 0/1}, an enabling
+        pin at its enabling level, any other at 0."""
+        out = []
+        for p in sorted(self.claim["inputs"]):
+            lv = levels.get(p, self.en.get(p, 0)) * self.swing(p)
+            out.append(f"alter @vin_{p.lower()}[pwl] = [ 0 {lv:.6g} 1 {lv:.6g} ]")
+        return out
+
+
+# --------------------------------------------------------------------- running decks
+def run_deck(text, tag):
+    """Run one deck in its own ngspice; {name: value} of every `name = value` line it
+    printed (meas results and printed vectors), and the log."""
+    os.makedirs(WORK, exist_ok=True)
+    tools.spiceinit(WORK)
+    h = hashlib.sha256(text.encode()).hexdigest()[:16]
+    p = os.path.join(WORK, f"{tag}_{h}.cir")
+    with open(p, "w") as f:
+        f.write(text)
+    r = subprocess.run(["ngspice", "-b", os.path.basename(p)], cwd=WORK, capture_output=True, text=True,
+                       timeout=1800)
+    log = r.stdout + r.stderr
+    with open(p[:-4] + ".log", "w") as f:
+        f.write(log)
+    vals = {}
+    for ln in log.splitlines():
+        m = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", ln.strip(), re.I)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals, log, p
+
+
+def _need(vals, names, where, log, path):
+    miss = [n for n in names if n not in vals]
+    if miss:
+        errs = [ln.strip() for ln in log.splitlines() if re.search(r"(?i)error|fail|out of interval", ln)][:4]
+        raise SimError(f"{where}: no result for {', '.join(miss)} (ngspice: {' | '.join(errs) or 'nothing said'}; "
+                       f"deck {os.path.relpath(path, ROOT)})")
+
+
+def _pwl(pts):
+    return "[ " + " ".join(f"{t:.12g} {v:.12g}" for t, v in pts) + " ]"
+
+
+def _tran(stop, npts=500):
+    return f"tran {stop / npts:.6g} {stop:.6g} 0 {stop / npts:.6g}"
+
+
+def _edge_pts(v, tr, t1, W, up_first=True):
+    ramp = tr / 0.8
+    a, b = (0.0, v) if up_first else (v, 0.0)
+    return [(0, a), (t1, a), (t1 + ramp, b), (t1 + W, b), (t1 + W + ramp, a), (t1 + 2 * W, a)]
+
+
+def window(tr, c_pf):
+    """The first window per edge: generous for the load (1.5 kohm x C) and the input ramp."""
+    return 2e-9 + 3 * tr + 1.5e3 * c_pf * 1e-12
+
+
+# --------------------------------------------------------------------- the benches
+def leakage(cl, states):
+    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} for every state
+    ({pin: level}); gmin = abstol = 1e-18."""
+    L = cl.head("leakage") + [".control", "set noaskquit", "option gmin=1e-18 abstol=1e-18"]
+    names = []
+    for k, (sname, lv) in enumerate(states):
+        L += cl.hold(lv) + ["op"]
+        for p in sorted(cl.pg):
+            L.append(f"let s{k}_pg_{p.lower()} = -i(vpg_{p.lower()})")
+            names.append(f"s{k}_pg_{p.lower()}")
+        for p in sorted(cl.claim["inputs"]):
+            L.append(f"let s{k}_in_{p.lower()} = -i(vin_{p.lower()})")
+            names.append(f"s{k}_in_{p.lower()}")
+        L += [f"print {n}" for n in names if n.startswith(f"s{k}_")] + ["destroy all"]
+    L += [".endc", ".end"]
+    vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_leak")
+    _need(vals, names, f"{cl.cell} at {cl.corner.name}, leakage", log, path)
+    out = {}
+    for k, (sname, lv) in enumerate(states):
+        out[sname] = dict(pg={p: vals[f"s{k}_pg_{p.lower()}"] for p in cl.pg},
+                          **{"in": {p: vals[f"s{k}_in_{p.lower()}"] for p in cl.claim["inputs"]}})
+    return out
+
+
+def arc_points(cl, arc, pts, static):
+    """Measures of a combinational arc at pts [(tr s, c F)]: {(tr, c): {...}} (delays and
+    transitions in s, energies in J: the supplies' energy less static power over each
+    window, the load's energy not yet taken off)."""
+    a, o = arc["from"], arc["to"]
+    vin, vout = cl.swing(a), cl.swing(o)
+    inv = arc.get("sense") == "negative_unate"
+    out = {}
+    todo = {pt: window(pt[0], pt[1] * 1e12) for pt in pts}
+    for _ in range(MAX_DOUBLINGS + 1):
+        if not todo:
+            break
+        L = cl.head(f"arc {a}->{o}") + [".control", "set noaskquit"]
+        names = {}
+        for k, ((tr, c), W) in enumerate(sorted(todo.items())):
+            t1 = T0
+            t2, t3 = t1 + W, t1 + 2 * W
+            L += cl.hold({})
+            L += [f"alter @vin_{a.lower()}[pwl] = {_pwl(_edge_pts(vin, tr, t1, W))}",
+                  f"alter cl_{o.lower()} c={max(c, 1e-21):.9g}", _tran(t3)]
+            ri, fi = ("fall", "rise") if inv else ("rise", "fall")
+            ms = [(f"p{k}_dr", f"trig v(in_{a.lower()}) val={vin / 2:.6g} {ri}=1 targ v(out_{o.lower()}) "
+                               f"val={vout / 2:.6g} rise=1"),
+                  (f"p{k}_df", f"trig v(in_{a.lower()}) val={vin / 2:.6g} {fi}=1 targ v(out_{o.lower()}) "
+                               f"val={vout / 2:.6g} fall=1"),
+                  (f"p{k}_tr", f"trig v(out_{o.lower()}) val={0.1 * vout:.6g} rise=1 targ v(out_{o.lower()}) "
+                               f"val={0.9 * vout:.6g} rise=1"),
+                  (f"p{k}_tf", f"trig v(out_{o.lower()}) val={0.9 * vout:.6g} fall=1 targ v(out_{o.lower()}) "
+                               f"val={0.1 * vout:.6g} fall=1")]
+            lo_first = inv
+            for tag, at in (("v0", t1), ("v1", t2), ("v2", t3 - W * 1e-3)):
+                ms.append((f"p{k}_{tag}", f"find v(out_{o.lower()}) at={at:.9g}"))
+            for p in cl.powered:
+                for tag, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3)):
+                    ms.append((f"p{k}_q{p.lower()}_{tag}", f"find v(q_pg_{p.lower()}) at={at:.9g}"))
+            L += [f"meas tran {n} {m}" for n, m in ms] + ["destroy all"]
+            names[(tr, c)] = (k, W, [n for n, _ in ms], lo_first)
+        L += [".endc", ".end"]
+        vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_arc_{a}_{o}")
+        nxt = {}
+        for (tr, c), (k, W, ns, lo_first) in names.items():
+            where = f"{cl.cell} at {cl.corner.name}, arc {a} -> {o} at {tr * 1e9:g} ns / {c * 1e12:g} pF"
+            for n in (f"p{k}_v0", f"p{k}_v1", f"p{k}_v2"):
+                _need(vals, [n], where, log, path)
+            v0, v1, v2 = vals[f"p{k}_v0"], vals[f"p{k}_v1"], vals[f"p{k}_v2"]
+            hi = vout
+            if abs(v0) > SETTLE * vout:
+                raise SimError(f"{where}: output at {v0:.4g} V before the first edge (not at its rail)")
+            if abs(v1 - hi) > SETTLE * vout or abs(v2) > SETTLE * vout:
+                nxt[(tr, c)] = 2 * W
+                continue
+            _need(vals, ns, where, log, path)
+            t1, t2, t3 = T0, T0 + W, T0 + 2 * W
+            m = dict(cell_rise=vals[f"p{k}_dr"], cell_fall=vals[f"p{k}_df"], rise_transition=vals[f"p{k}_tr"],
+                     fall_transition=vals[f"p{k}_tf"], v0=v0, v1=v1, v2=v2, W=W)
+            # energy from each powered supply, less its static (op) power over the window:
+            # rising input -> the input-high state, falling -> input-low
+            hi_s, lo_s = ("hi", "lo") if not inv else ("hi", "lo")
+            er = ef = 0.0
+            for p in cl.powered:
+                v = cl.pg[p][1]
+                qa, qb, qc = (vals[f"p{k}_q{p.lower()}_{x}"] * QMETER for x in "abc")
+                # the meter integrates the source's branch current (into its + node): the
+                # charge it delivers is minus that
+                er += v * (-(qb - qa) - static[a][hi_s]["pg"][p] * (t2 - t1))
+                ef += v * (-(qc - qb) - static[a][lo_s]["pg"][p] * (t3 - W * 1e-3 - t2))
+            m["e_r"], m["e_f"] = er, ef
+            out[(tr, c)] = m
+        todo = nxt
+    if todo:
+        (tr, c), W = next(iter(todo.items()))
+        raise SimError(f"{cl.cell} at {cl.corner.name}, arc {a} -> {o} at {tr * 1e9:g} ns / {c * 1e12:g} pF: "
+                       f"output not within {SETTLE:.1%} of its rail after a {W * 1e9:.3g} ns window")
+    return out
+
+
+def input_cap(cl, pin, static, c_out):
+    """Large-signal capacitance of an input pin (F): the charge into it over each edge's
+    window less its static current, / its swing, the larger of the two edges."""
+    v = cl.swing(pin)
+    W = window(STEP_IN, c_out * 1e12)
+    for _ in range(MAX_DOUBLINGS + 1):
+        extra = []
+        L = cl.head(f"input C {pin}") + [".control", "set noaskquit"] + cl.hold({})
+        t1, t2, t3 = T0, T0 + W, T0 + 2 * W
+        L += [f"alter @vin_{pin.lower()}[pwl] = {_pwl(_edge_pts(v, STEP_IN, t1, W))}"]
+        L += [f"alter cl_{o.lower()} c={c_out:.9g}" for o in sorted(cl.claim["outputs"])]
+        L += [_tran(t3)] + [f"meas tran q{x} find v(q_in_{pin.lower()}) at={at:.9g}"
+                            for x, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3))]
+        for o in sorted(cl.claim["outputs"]):
+            L += [f"meas tran {o.lower()}_a find v(out_{o.lower()}) at={t2 - W / 10:.9g}",
+                  f"meas tran {o.lower()}_b find v(out_{o.lower()}) at={t2:.9g}",
+                  f"meas tran {o.lower()}_c find v(out_{o.lower()}) at={t3 - W / 10:.9g}",
+                  f"meas tran {o.lower()}_d find v(out_{o.lower()}) at={t3 - W * 1e-3:.9g}"]
+            extra += [f"{o.lower()}_{x}" for x in "abcd"]
+        L += [".endc", ".end"]
+        vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_cin_{pin}")
+        where = f"{cl.cell} at {cl.corner.name}, input capacitance of {pin}"
+        _need(vals, ["qa", "qb", "qc"] + extra, where, log, path)
+        # every output still in the window's last tenth (settled), else a longer window
+        still = all(abs(vals[f"{o.lower()}_a"] - vals[f"{o.lower()}_b"]) <= SETTLE * cl.swing(o) and
+                    abs(vals[f"{o.lower()}_c"] - vals[f"{o.lower()}_d"]) <= SETTLE * cl.swing(o)
+                    for o in cl.claim["outputs"])
+        if still:
+            qa, qb, qc = (vals[f"q{x}"] * QMETER for x in "abc")
+            qr = -(qb - qa) - static[pin]["hi"]["in"][pin] * (t2 - t1)
+            qf = -(qc - qb) - static[pin]["lo"]["in"][pin] * (t3 - W * 1e-3 - t2)
+            return max(abs(qr), abs(qf)) / v
+        W *= 2
+    raise SimError(f"{cl.cell} at {cl.corner.name}, input capacitance of {pin}: outputs not settled "
+                   f"after a {W / 2 * 1e9:.3g} ns window")
+
+
+def ac_cap(cl, pin):
+    """Small-signal capacitance (F) of a pin at half its swing (ac at F_AC)."""
+    v = cl.swing(pin)
+    L = cl.head(f"ac C {pin}") + [".control", "set noaskquit"] + cl.hold({})
+    L = [ln.replace(f"VIN_{pin} in_{pin.lower()} 0 PWL(0 0 1 0)", f"VIN_{pin} in_{pin.lower()} 0 DC {v / 2:.6g} AC 1")
+         for ln in L if not ln.startswith(f"alter @vin_{pin.lower()}[")]
+    L += [f"ac lin 1 {F_AC:g} {F_AC:g}", f"let cac = -imag(i(vin_{pin.lower()})) / (2 * pi * {F_AC:g})",
+          "print cac", ".endc", ".end"]
+    vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_ac_{pin}")
+    _need(vals, ["cac"], f"{cl.cell} at {cl.corner.name}, small-signal capacitance of {pin}", log, path)
+    return vals["cac"]
+
+
+def enable_points(cl, arc, pts):
+    """three_state_enable at pts [(tr, c)]: {(tr, c): {cell_rise, cell_fall, rise_transition,
+    fall_transition}} (s)."""
+    en, o = arc["from"], arc["to"]
+    data = [d for d in cl.claim["inputs"] if d != en]
+    ven, vout = cl.swing(en), cl.swing(o)
+    lvl = cl.en.get(en)
+    if lvl is None:
+        raise SimError(f"{cl.cell}: {en} is not the enable of a three_state output")
+    out = {pt: {} for pt in pts}
+    for sense in ("r", "f"):
+        todo = {pt: window(pt[0], pt[1] * 1e12) for pt in pts}
+        for _ in range(MAX_DOUBLINGS + 1):
+            if not todo:
+                break
+            pl = 0.0 if sense == "r" else vout
+            L = cl.head(f"enable {en}->{o} {sense}", [f"VPL pl 0 {pl:.6g}", f"RPL out_{o.lower()} pl {RPULL:g}"])
+            L += [".control", "set noaskquit"]
+            names = {}
+            for k, ((tr, c), W) in enumerate(sorted(todo.items())):
+                L += cl.hold({d: 1 if sense == "r" else 0 for d in data})
+                on, off = (ven, 0.0) if lvl == 1 else (0.0, ven)
+                ramp = tr / 0.8
+                pts_ = [(0, off), (T0, off), (T0 + ramp, on), (T0 + W, on)]
+                L += [f"alter @vin_{en.lower()}[pwl] = {_pwl(pts_)}", f"alter cl_{o.lower()} c={max(c, 1e-21):.9g}",
+                      _tran(T0 + W)]
+                e_in = "rise" if lvl == 1 else "fall"
+                e_out = "rise" if sense == "r" else "fall"
+                lo, hi = (0.1, 0.9) if sense == "r" else (0.9, 0.1)
+                ms = [(f"p{k}_d", f"trig v(in_{en.lower()}) val={ven / 2:.6g} {e_in}=1 targ v(out_{o.lower()}) "
+                                  f"val={vout / 2:.6g} {e_out}=1"),
+                      (f"p{k}_t", f"trig v(out_{o.lower()}) val={lo * vout:.6g} {e_out}=1 targ v(out_{o.lower()}) "
+                                  f"val={hi * vout:.6g} {e_out}=1"),
+                      (f"p{k}_a", f"find v(out_{o.lower()}) at={T0 + 0.9 * W:.9g}"),
+                      (f"p{k}_b", f"find v(out_{o.lower()}) at={T0 + W * 0.999:.9g}")]
+                L += [f"meas tran {n} {m}" for n, m in ms] + ["destroy all"]
+                names[(tr, c)] = (k, W)
+            L += [".endc", ".end"]
+            vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_en_{sense}")
+            nxt = {}
+            for (tr, c), (k, W) in names.items():
+                where = (f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_enable ({sense}) at "
+                         f"{tr * 1e9:g} ns / {c * 1e12:g} pF")
+                _need(vals, [f"p{k}_a", f"p{k}_b"], where, log, path)
+                if abs(vals[f"p{k}_a"] - vals[f"p{k}_b"]) > SETTLE * vout or f"p{k}_t" not in vals:
+                    nxt[(tr, c)] = 2 * W
+                    continue
+                _need(vals, [f"p{k}_d", f"p{k}_t"], where, log, path)
+                g = "rise" if sense == "r" else "fall"
+                out[(tr, c)][f"cell_{g}"] = vals[f"p{k}_d"]
+                out[(tr, c)][f"{g}_transition"] = vals[f"p{k}_t"]
+            todo = nxt
+        if todo:
+            raise SimError(f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_enable ({sense}): "
+                           "output not settled after the longest window")
+    return out
+
+
+def disable_points(cl, arc, trs):
+    """three_state_disable at OE transitions trs: {tr: {cell_rise (0 -> Z), cell_fall (1 -> Z),
+    rise_transition, fall_transition}} (s)."""
+    en, o = arc["from"], arc["to"]
+    data = [d for d in cl.claim["inputs"] if d != en]
+    ven, vout = cl.swing(en), cl.swing(o)
+    lvl = cl.en[en]
+    out = {tr: {} for tr in trs}
+    for sense, dlv in (("fall", 1), ("rise", 0)):
+        for tr in trs:
+            W = 4e-9 + 3 * tr
+            for _ in range(MAX_DOUBLINGS + 1):
+                L = cl.head(f"disable {en}->{o} {sense}", [f"VPR out_{o.lower()} 0 {vout / 2:.6g}"])
+                L = [ln for ln in L if not ln.startswith(f"CL_{o} ")]
+                L += [".control", "set noaskquit"] + cl.hold({d: dlv for d in data})
+                on, off = (ven, 0.0) if lvl == 1 else (0.0, ven)
+                ramp = tr / 0.8
+                L += [f"alter @vin_{en.lower()}[pwl] = {_pwl([(0, on), (T0, on), (T0 + ramp, off), (T0 + W, off)])}",
+                      _tran(T0 + W), f"meas tran ion find i(vpr) at={T0:.9g}",
+                      f"meas tran ioff find i(vpr) at={T0 + W * 0.999:.9g}",
+                      f"meas tran toe when v(in_{en.lower()})={ven / 2:.6g} {'fall' if lvl == 1 else 'rise'}=1",
+                      "let i90 = 0.9 * ion", "let i10 = 0.1 * ion",
+                      f"meas tran t90 when i(vpr)=$&i90 cross=1 td={T0:.9g}",
+                      f"meas tran t10 when i(vpr)=$&i10 cross=1 td={T0:.9g}",
+                      "print ion ioff", ".endc", ".end"]
+                vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_dis_{sense}")
+                where = f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_disable ({sense}) at {tr * 1e9:g} ns"
+                _need(vals, ["ion", "ioff"], where, log, path)
+                if abs(vals["ion"]) < 1e-5:
+                    raise SimError(f"{where}: the enabled output carries only {abs(vals['ion']) * 1e3:.4g} mA")
+                if abs(vals["ioff"]) < 0.01 * abs(vals["ion"]):
+                    break
+                W *= 2
+            else:
+                raise SimError(f"{where}: output current not below 1 % of its enabled value")
+            _need(vals, ["toe", "t90", "t10"], where, log, path)
+            out[tr][f"cell_{sense}"] = vals["t10"] - vals["toe"]
+            out[tr][f"{sense}_transition"] = vals["t10"] - vals["t90"]
+    return out
+
+
+# --------------------------------------------------------------------- one cell
+def digest(cl, claim_shape):
+    """What a cell's simulation depends on: the netlist's content, the models, the corner,
+    this module's text and the points the claims ask for."""
+    h = hashlib.sha256()
+    for p in (cl.netlist, os.path.abspath(__file__)):
+        with open(p, "rb") as f:
+            h.update(f.read())
+    ml = C.model_lines(cl.corner, cl.models) if cl.models else []
+    h.update(repr((cl.corner, cl.models, ml, claim_shape)).encode())
+    return h.hexdigest()
+
+
+def shape(claim):
+    """The part of a cell's claims the simulation reads (pins, supplies, table indices),
+    not the claimed values."""
+    arcs = [(a["from"], a["to"], a["type"], a.get("sense"),
+             sorted((g, t[0] and tuple(t[0]), t[1] and tuple(t[1])) for g, t in a["tables"].items()))
+            for a in claim["arcs"]]
+    return (sorted(claim["pg"].items()), sorted((p, d["power"], d["cap"] is not None) for p, d in claim["inputs"].items()),
+            sorted((p, d["power"], d.get("three_state")) for p, d in claim["outputs"].items()), arcs,
+            sorted(set(w for w, _, _ in claim["leakage"]) - {None}),
+            [(p["from"], p["to"], p["pg"]) for p in claim["power"]])
+
+
+def simulate(cell, claim, corner):
+    """Everything the check compares for one cell: plain data (JSON-able)."""
+    t0 = time.time()
+    cl = Cell(cell, claim, corner)
+    ins = sorted(claim["inputs"])
+    res = dict(cell=cell, corner=corner.name, models=cl.models, powered=cl.powered)
+    # leakage states: every input low, then each input high alone, and every `when`
+    states = {"all0": {}}
+    for p in ins:
+        states[f"{p}=1"] = {p: 1}
+        states[f"{p}=0"] = {p: 0}
+    for w, _, _ in claim["leakage"]:
+        if w:
+            states[f"when {w}"] = when_levels(w)
+    if cl.models is None:
+        # no device in the extracted layout: nothing conducts (the entries must say 0)
+        lk = {k: dict(pg={p: 0.0 for p in cl.pg}, **{"in": {p: 0.0 for p in ins}}) for k in states}
+    else:
+        lk = leakage(cl, sorted(states.items()))
+    res["leakage"] = {k: v for k, v in lk.items()}
+    static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
+    res["arcs"] = {}
+    for arc in claim["arcs"]:
+        key = f"{arc['from']}>{arc['to']}>{arc['type']}"
+        tab = arc["tables"].get("cell_rise") or next(iter(arc["tables"].values()))
+        i1, i2, _ = tab
+        if arc["type"] == "combinational":
+            lib_pts = [(i1[i], i2[j]) for i, j in samples(len(i1), len(i2))]
+            pts = [(x * 1e-9, y * 1e-12) for x, y in lib_pts]
+            r = arc_points(cl, arc, pts, static)
+            res["arcs"][key] = [dict(tr=tr, c=c, tr_ns=x, c_pf=y, **r[(tr, c)]) for (x, y), (tr, c) in zip(lib_pts, pts)]
+        elif arc["type"] == "three_state_enable":
+            lib_pts = [(i1[i], i2[j]) for i, j in enable_samples(len(i1), len(i2))]
+            pts = [(x * 1e-9, y * 1e-12) for x, y in lib_pts]
+            r = enable_points(cl, arc, pts)
+            res["arcs"][key] = [dict(tr=tr, c=c, tr_ns=x, c_pf=y, **r[(tr, c)]) for (x, y), (tr, c) in zip(lib_pts, pts)]
+        elif arc["type"] == "three_state_disable":
+            lib_trs = [i1[i] for i, _ in samples(len(i1), None)]
+            trs = [x * 1e-9 for x in lib_trs]
+            r = disable_points(cl, arc, trs)
+            res["arcs"][key] = [dict(tr=tr, tr_ns=x, **r[tr]) for x, tr in zip(lib_trs, trs)]
+        else:
+            raise SimError(f"{cell}: timing_type {arc['type']!r}: the check has no bench for it")
+    res["cap"] = {}
+    has_arc = {a["from"] for a in claim["arcs"]}
+    for p in ins:
+        if claim["inputs"][p]["cap"] is None:
+            continue
+        if p in has_arc:
+            res["cap"][p] = dict(kind="large-signal", c=input_cap(cl, p, static, 1e-15))
+        else:
+            res["cap"][p] = dict(kind="small-signal", c=ac_cap(cl, p))
+    res["cpu_wall_s"] = round(time.time() - t0, 2)
+    return res
