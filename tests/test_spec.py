@@ -258,7 +258,12 @@ class LibraryDamaged(unittest.TestCase):
                 f.write(damaged)
             with mock.patch.object(S, "PROOF_REPORT", p):
                 got, _ = self.differs("proof.loads_min_inverters", p)
-        self.assertIn("300", got[0].line())
+            self.assertIn("300", got[0].line())
+            with open(p, "w") as f:
+                f.write(txt.replace("| sf_025C_1v80 |", "| xx_025C_1v80 |"))
+            with mock.patch.object(S, "PROOF_REPORT", p):
+                got, _ = self.differs("proof.corners_process", p)
+            self.assertIn("xx_025C_1v80", got[0].line())
 
 
 def damage_first_slot(text, stated):

@@ -636,7 +636,11 @@ def check_spec(spec, lib=None):
         if isinstance(names, Conflict):
             rows.append(Row("proof.corners_process", src, want, names))
             continue
-        procs = tuple(dict.fromkeys(C.get(n).process for n in names))
+        try:
+            procs = tuple(dict.fromkeys(C.get(n, src, "corner").process for n in names))
+        except InputError as e:
+            rows.append(Row("proof.corners_process", src, want, Conflict(e.msg)))
+            continue
         missing = [p for p in want if p not in procs]
         rows.append(Row("proof.corners_process", src, want, procs, ok=not missing,
                         note=(f"missing: {', '.join(missing)}" if missing else f"{len(names)} corners")))
