@@ -14,7 +14,12 @@ from util import ROOT
 from umbrellapad import InputError
 from umbrellapad import corners as C
 from umbrellapad.char import engine, liberty
-from umbrellapad.char.measure import MeasureError
+from umbrellapad import flow
+from umbrellapad.char.measure import MeasureError, off_by
+
+# the quantities the step control and the reduced netlist are held to (measure.off_by)
+STEP_QUANTITIES = ("tplh", "tphl", "trise", "tfall", "ipk_vdd_r", "ipk_vss_f", "ipk_vdd_f", "ipk_vss_r")
+MERGE_QUANTITIES = ("tplh", "tphl", "trise", "tfall", "ipk_vdd_r", "ipk_vss_f")
 
 
 def _raise_measure():
@@ -135,16 +140,15 @@ def cell_group(out, cell="umb_rx", corner=C.TYPICAL):
 class StepAccuracy(unittest.TestCase):
     """Lightest and heaviest loads of a pad driver and a receiver, typical and
     slow corner: delay within 1 %, transition and peak within 2 % of a run whose
-    step is capped at a tenth of the step the production run took."""
+    step is capped at a tenth of the step the production run took (measure.STEP_TOL)."""
 
     def check(self, cell, corner, tags):
         for tag, m, f, ok in _in_session(_accuracy, cell, corner.name, tags):
             self.assertTrue(ok, f"{cell} {corner.name} {tag}: did not settle")
-            for q, tol in (("tplh", 0.01), ("tphl", 0.01), ("trise", 0.02), ("tfall", 0.02),
-                           ("ipk_vdd_r", 0.02), ("ipk_vss_f", 0.02), ("ipk_vdd_f", 0.02), ("ipk_vss_r", 0.02)):
-                rel = abs(m[q] - f[q]) / abs(f[q])
-                self.assertLess(rel, tol, f"{cell} {corner.name} {tag} {q}: {m[q]:.5g} vs finer {f[q]:.5g} "
-                                f"({rel:.2%}; {m['npts']} vs {f['npts']} points)")
+            bad = off_by(m, f, STEP_QUANTITIES)         # measure.STEP_TOL: delay 1 %, transition and peak 2 %
+            self.assertEqual(bad, [], "; ".join(
+                f"{cell} {corner.name} {tag} {q}: {a:.5g} vs finer {b:.5g} ({rel:.2%}, tolerance {t:.1%}; "
+                f"{m['npts']} vs {f['npts']} points)" for q, a, b, rel, t in bad))
 
     def test_pad_driver(self):
         for corner in (C.TYPICAL, C.SLOW):
@@ -157,17 +161,16 @@ class StepAccuracy(unittest.TestCase):
 
 class ReducedNetlist(unittest.TestCase):
     """Merging the extraction's sub-0.5-ohm resistors (flow.merge_small_r) moves
-    delays by less than 0.5 % and transitions and peaks by less than 1 %."""
+    delays by less than 0.5 % and transitions and peaks by less than 1 % (flow.R_MERGE_TOL)."""
 
     def test_merged_netlist_matches_full(self):
         for cell in ("umb_drv_sr_x4", "umb_rx_st"):
             tags = ["proof10", "lib0_0"]
             a, b = _in_session(_reduced_vs_full, cell, C.TYPICAL.name, tags)
             for tag in tags:
-                for q, tol in (("tplh", 0.005), ("tphl", 0.005), ("trise", 0.01), ("tfall", 0.01),
-                               ("ipk_vdd_r", 0.01), ("ipk_vss_f", 0.01)):
-                    rel = abs(a[tag][q] - b[tag][q]) / abs(b[tag][q])
-                    self.assertLess(rel, tol, f"{cell} {tag} {q}: merged {a[tag][q]:.5g} vs full {b[tag][q]:.5g}")
+                bad = off_by(a[tag], b[tag], MERGE_QUANTITIES, flow.R_MERGE_TOL)
+                self.assertEqual(bad, [], "; ".join(f"{cell} {tag} {q}: merged {x:.5g} vs full {y:.5g} "
+                                                    f"({rel:.2%}, tolerance {t:.1%})" for q, x, y, rel, t in bad))
 
 
 class Errors(unittest.TestCase):

@@ -90,7 +90,7 @@ class Extraction(unittest.TestCase):
             b = E.net_totals(E.caps(E.read_spice(mc)[0], E.magic_net), skip_supply_pair=False)
             self.assertEqual(sorted(a), sorted(b), c)
             for n in a:
-                self.assertAlmostEqual(a[n], b[n], delta=1e-3 + 1e-4 * b[n], msg=f"{c} net {n}")
+                self.assertTrue(E.same_c(a[n], b[n]), f"{c} net {n}: R+C {a[n]:.5f} fF, plain C {b[n]:.5f} fF")
 
     def test_every_net_has_its_network(self):
         # every net with a device terminal (a strap that reaches no device, such as
@@ -132,7 +132,8 @@ class Extraction(unittest.TestCase):
                 ca, cp = (k["m1_area"], k["m1_perim"]) if spec[0] == "m1" else (k["po_area"], k["po_perim"])
                 hand = (spec[1] * ca + spec[2] * cp) / 1000
                 got = E.net_totals(cc).get(next(n for n in nets if n), 0.0)
-            self.assertAlmostEqual(got, hand, delta=0.01 * hand, msg=name)
+            self.assertTrue(E.near_hand(got, hand), f"{name}: Magic {got:.4f} fF, hand {hand:.4f} fF "
+                            f"(within {E.HAND_TOL:.0%})")
 
     # ------------------------------------------------------------ resistance
     def test_resistance_agrees_with_kpex(self):

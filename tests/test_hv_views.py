@@ -21,6 +21,7 @@ from umbrellapad import corners as C
 from umbrellapad.char import liberty_hv, sanity
 from umbrellapad.char.benches import hv
 from umbrellapad.char.engine import load
+from umbrellapad.char.measure import off_by
 from test_views import run_sta
 
 LIBS = [liberty_hv.lib_path(c) for c in C.HV]
@@ -221,10 +222,9 @@ class StepAccuracy(unittest.TestCase):
                 res = ex.submit(_hv_accuracy, cell, k.name, tags).result()
             for tag, m, f, ok in res:
                 self.assertTrue(ok, f"{cell} {tag}: did not settle")
-                for q, tol in (("tplh", 0.01), ("tphl", 0.01), ("trise", 0.02), ("tfall", 0.02),
-                               (f"ipk_{out}_r", 0.02), ("ipk_vssio_f", 0.02)):
-                    rel = abs(m[q] - f[q]) / abs(f[q])
-                    self.assertLess(rel, tol, f"{cell} {k.name} {tag} {q}: {m[q]:.5g} vs finer {f[q]:.5g} ({rel:.2%})")
+                bad = off_by(m, f, ("tplh", "tphl", "trise", "tfall", f"ipk_{out}_r", "ipk_vssio_f"))
+                self.assertEqual(bad, [], "; ".join(f"{cell} {k.name} {tag} {q}: {a:.5g} vs finer {b:.5g} "
+                                                    f"({rel:.2%}, tolerance {t:.1%})" for q, a, b, rel, t in bad))
 
 
 if __name__ == "__main__":

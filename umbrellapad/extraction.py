@@ -258,6 +258,25 @@ def check(rc_netlist, kpex_netlist, sidewall, bound=BOUND):
     return compare(m, k, bound)
 
 
+# The R+C netlist against Magic's plain C extraction of the same layout (the rnode
+# capacitors rescaled to the substrate capacitance): per net the same total within
+# SAME_C_ABS fF + SAME_C_REL of the plain C (rounding of the written values).
+SAME_C_ABS, SAME_C_REL = 1e-3, 1e-4
+# The simple structures (a met1 line and plate, an nfet's poly gate, a met1 pair):
+# Magic's C within HAND_TOL of the hand calculation from the kit's coefficients.
+HAND_TOL = 0.01
+
+
+def same_c(rc, plain):
+    """A net's total C (fF) in the R+C netlist equals the plain C extraction's."""
+    return abs(rc - plain) <= SAME_C_ABS + SAME_C_REL * plain
+
+
+def near_hand(got, hand):
+    """Magic's C of a simple structure within HAND_TOL of the hand calculation."""
+    return abs(got - hand) <= HAND_TOL * hand
+
+
 # ---------------------------------------------------------------- resistance
 ROLES = {"d": 0, "g": 1, "s": 2}
 

@@ -385,6 +385,8 @@ def canonical_netlist(path):
 # and peak within 0.5 %, 1.8x less CPU per transient; tests/test_char.py holds
 # the reduced netlist to the full one.
 R_MERGE = 0.5
+# the reduced netlist against the full one, same vectors and windows (measure.off_by)
+R_MERGE_TOL = dict(delay=0.005, transition=0.01, peak=0.01)
 
 
 def merge_small_r(src, dst, rmin=R_MERGE):

@@ -130,6 +130,8 @@ def report(res, path=REPORT):
 
 
 # the technique's pairs: (asymmetric cell, its slow edge, the symmetric driver of its drive)
+# LVCMOS 3.3 V input levels: a receiver's thresholds strictly between VIL and VIH (V)
+VIL, VIH = 0.8, 2.0
 PROOF = tuple((f"umb_hv_drv_{k}_x{x}", e, f"umb_hv_drv_sym_x{x}")
               for x in (1, 2, 4) for k, e in (("sf", "f"), ("sr", "r")))
 GROUP = "hv"
@@ -164,9 +166,10 @@ def figure_rows(res):
         vh = [(max(r["vt_rise"], r["vt_fall"]), f"{c} {cn}") for c in rx for cn, r in res[c].items()]
         lo, hi = min(vt), max(vh)
         rows.append(dict(id="hv_receiver_lvcmos33", figure="3.3 V receivers: input thresholds inside the LVCMOS "
-                         "3.3 V input levels (VIL 0.8 V, VIH 2.0 V)", target="0.8 V < Vt < 2.0 V at every corner",
-                         value=f"{lo[0]:.3f}-{hi[0]:.3f} V {at}", met=every and lo[0] > 0.8 and hi[0] < 2.0,
-                         worst=lo[1] if lo[0] <= 0.8 else (hi[1] if hi[0] >= 2.0 else "")))
+                         f"3.3 V input levels (VIL {VIL:g} V, VIH {VIH:.1f} V)",
+                         target=f"{VIL:g} V < Vt < {VIH:.1f} V at every corner",
+                         value=f"{lo[0]:.3f}-{hi[0]:.3f} V {at}", met=every and lo[0] > VIL and hi[0] < VIH,
+                         worst=lo[1] if lo[0] <= VIL else (hi[1] if hi[0] >= VIH else "")))
         g = hv.GRIDS["receiver"]
         tmax = max(g["tr"])
         # the lowest 50 % delay (either edge, any load) at each PAD transition of the grid

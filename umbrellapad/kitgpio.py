@@ -163,9 +163,9 @@ def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=T
     v1 = value_at(ctx, "v_before", t, vp, t1)
     v2 = value_at(ctx, "v_high", t, vp, t2)
     v3 = value_at(ctx, "v_end", t, vp, tstop)
-    if abs(v1) > tol:
+    if not settled(v1, 0.0, vio):
         ctx.fail("v_before", f"PAD at {v1:.4g} V before the rising input (not within {SETTLE:.0%} of 0)")
-    if abs(v2 - vio) > tol or abs(v3) > tol:
+    if not (settled(v2, vio, vio) and settled(v3, 0.0, vio)):
         return dict(v_high=v2, v_end=v3, why="PAD"), False
     h = vio / 2
     a_r = cross(ctx, "out_rise", t, vo, vccd / 2, "rise", t1)
@@ -195,8 +195,8 @@ def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=T
                 m[f"energy_io_{e}"] = (q - dc[state][s] * W) * lvl
         m[f"energy_{e}"], m[f"energy_half_{e}"] = full, half
     if energy_settle:
-        late = max(abs(m[f"energy_{e}"] - m[f"energy_half_{e}"]) / abs(m[f"energy_{e}"]) for e in "rf")
-        if late > ENERGY_SETTLE:
+        late = energy_late(m)
+        if not energy_settled(late):
             return dict(late=late, why="energy"), False
     for e, (a, b, rail) in (("r", (a_r, t2, vio)), ("f", (a_f, tstop, 0.0))):
         i0, i1 = t.searchsorted(a), t.searchsorted(b)
@@ -206,6 +206,21 @@ def run_vector(sess, corner, ctx, vio, c, W, dc, fine_tmax=None, energy_settle=T
     for k, x in m.items():
         ctx.finite(k, x)
     return m, True
+
+
+def settled(v, rail, vio):
+    """The settle test: PAD within SETTLE of VDDIO of its rail."""
+    return abs(v - rail) <= SETTLE * vio
+
+
+def energy_late(m):
+    """What the window's second half adds to an edge's energy, relative (the larger
+    edge); the window has settled when it is at most ENERGY_SETTLE."""
+    return max(abs(m[f"energy_{e}"] - m[f"energy_half_{e}"]) / abs(m[f"energy_{e}"]) for e in "rf")
+
+
+def energy_settled(late):
+    return late <= ENERGY_SETTLE
 
 
 def figures(m):

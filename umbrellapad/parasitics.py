@@ -249,6 +249,11 @@ def run_deck(deck, title, ctl, pattern):
     return out
 
 
+def settled(v, rail, V):
+    """The settle test: an output within SETTLE of V of its rail."""
+    return abs(v - rail) <= SETTLE * V
+
+
 def _check(cell, corner, M, m, internal, V, log):
     """Settled outputs and every measure present, or MeasureError naming the vector."""
     where = f"{cell}, corner {corner}, vector M={M}"
@@ -258,7 +263,7 @@ def _check(cell, corner, M, m, internal, V, log):
     for v, view in (("p", "post-layout"), ("s", "schematic")):
         for q, rail, when in ((f"{v}_v0", 0.0, "before the rising input"), (f"{v}_v1", V, "before the falling input"),
                               (f"{v}_v2", 0.0, "at the end")):
-            if m.get(q) is not None and abs(m[q] - rail) > SETTLE * V:
+            if m.get(q) is not None and not settled(m[q], rail, V):
                 raise MeasureError(f"{where}: {view} output {m[q]:.4f} V {when}, not within "
                                    f"{SETTLE * 100:.0f} % of {rail} V (not settled)")
     miss = [q for q in need if m.get(q) is None]
@@ -375,7 +380,7 @@ def run_attribution(cells=ATTRIB_CELLS, corner=ATTRIB_CORNER, M=ATTRIB_M):
             where = f"{cell}, corner {corner}, vector M={M}, view {v}"
             if any(m.get(q) is None for q in ("v1", "v2", "tplh", "tphl")):
                 raise MeasureError(f"{where}: a measure failed (see {deck}.log)")
-            if abs(m["v1"] - V) > SETTLE * V or abs(m["v2"]) > SETTLE * V:
+            if not (settled(m["v1"], V, V) and settled(m["v2"], 0.0, V)):
                 raise MeasureError(f"{where}: output not settled within {SETTLE * 100:.0f} % of its rail")
     return res
 
@@ -452,6 +457,21 @@ def analyse(cells, sim, info):
     return data
 
 
+def delay_met(dv):
+    """Post-layout delay / schematic - 1 within TARGET_DELAY either way."""
+    return abs(dv) <= TARGET_DELAY
+
+
+def ratio_met(d):
+    """Fast-edge delay ratio, post-layout minus schematic, within TARGET_RATIO either way."""
+    return abs(d) <= TARGET_RATIO
+
+
+def cin_met(q):
+    """Input pin capacitance / stage-1 gate capacitance at most TARGET_CIN."""
+    return q <= TARGET_CIN
+
+
 def rows(data):
     out = []
     drivers = [c for c in data if data[c]["kind"] != "receiver"]
@@ -468,7 +488,7 @@ def rows(data):
                     worst, wv = f"{corner} {e} M={M_TARGET}", dv
         out.append(dict(id=f"delay_{c}", figure=f"{c}: post-layout tpLH / tpHL vs schematic, M = {M_TARGET}",
                         target=f"within {TARGET_DELAY * 100:.0f} %", value="; ".join(vals),
-                        met=abs(wv) <= TARGET_DELAY, worst=worst))
+                        met=delay_met(wv), worst=worst))
     for c, (sym, e) in partners(drivers).items():
         if sym not in data:
             continue
@@ -480,7 +500,7 @@ def rows(data):
                 if worst is None or abs(rp - rs) > abs(wv):
                     worst, wv = f"{corner} M={M}: schematic {rs:.3f}, post-layout {rp:.3f}", rp - rs
         out.append(dict(id=f"ratio_{c}", figure=f"{c}: fast-edge ({e}) delay ratio to {sym}, post-layout vs schematic",
-                        target=f"within {TARGET_RATIO}", value=f"worst {wv:+.3f}", met=abs(wv) <= TARGET_RATIO,
+                        target=f"within {TARGET_RATIO}", value=f"worst {wv:+.3f}", met=ratio_met(wv),
                         worst=worst))
     for c in drivers:
         n0 = data[c]["nodes"][0]
@@ -488,7 +508,7 @@ def rows(data):
         out.append(dict(id=f"cin_{c}", figure=f"{c}: input pin {n0['node']} capacitance / stage-1 gate capacitance "
                         f"(tt, M = {M_TARGET})", target=f"<= {TARGET_CIN:g}",
                         value=f"{q:.2f} ({n0['cin_post'] * 1e15:.2f} fF / {n0['gate'] * 1e15:.2f} fF)",
-                        met=q <= TARGET_CIN))
+                        met=cin_met(q)))
     return out
 
 

@@ -74,6 +74,12 @@ TSTEP, TMAX = 10e-12, 200e-12                # print step; step ceiling (LTE con
 TMAX_GPIO = TMAX
 OPTRAN = (1e-9, 200e-9)                      # gpiov2 bank: transient operating point, step and span
 SETTLE = 0.01                                # outputs within 1 % of the rail
+# the figures (asymmetric kind against the symmetric one, worst case): the slow
+# edge's rail bounce ratio at most BOUNCE_TARGET, the fast edge's push-out at most
+# PUSHOUT_TARGET (s) beyond the symmetric's, the quiet pins' glitch ratio below GLITCH_TARGET
+BOUNCE_TARGET = 0.55
+PUSHOUT_TARGET = 0.0
+GLITCH_TARGET = 1.0
 GPIO_SLOW = (0, 1)
 GPIO = "sky130_fd_io__top_gpiov2"
 GPIO_CORNERS = ()          # the kit's bank: opt in with --gpio-corners (see the module text: no operating point)
@@ -690,18 +696,21 @@ def figure_rows(data, corners, drives, ns, loads, scope, cell_of=cell_of):
         w = max(d["bounce"])
         rows.append(dict(id=f"bounce_{kind}_n{n}",
                          figure=f"SSN {kind}, slow edge ({EDGE[se]}): on-die {what} {kind}/sym, N = {n} ({scope})",
-                         target="<= 0.55", value=f"worst {w[0]:.3f} ({w[2] * 1e3:.0f} / {w[3] * 1e3:.0f} mV)",
-                         met=w[0] <= 0.55, worst=w[1]))
+                         target=f"<= {BOUNCE_TARGET:g}",
+                         value=f"worst {w[0]:.3f} ({w[2] * 1e3:.0f} / {w[3] * 1e3:.0f} mV)",
+                         met=w[0] <= BOUNCE_TARGET, worst=w[1]))
         w = max(d["push"])
         rows.append(dict(id=f"pushout_{kind}_n{n}",
                          figure=f"SSN {kind}, fast edge ({EDGE[fe]}): delay push-out minus sym's, N = {n} ({scope})",
-                         target="<= 0 ps", value=f"worst {w[0] * 1e12:+.1f} ps ({w[2] * 1e12:.1f} vs {w[3] * 1e12:.1f} ps)",
-                         met=w[0] <= 0, worst=w[1]))
+                         target=f"<= {PUSHOUT_TARGET * 1e12:g} ps",
+                         value=f"worst {w[0] * 1e12:+.1f} ps ({w[2] * 1e12:.1f} vs {w[3] * 1e12:.1f} ps)",
+                         met=w[0] <= PUSHOUT_TARGET, worst=w[1]))
         w = max(d["glitch"])
         rows.append(dict(id=f"glitch_{kind}_n{n}",
                          figure=f"SSN {kind}, slow edge ({EDGE[se]}): quiet-pin glitch {kind}/sym, N = {n} ({scope})",
-                         target="< 1", value=f"worst {w[0]:.3f} ({w[2] * 1e3:.0f} / {w[3] * 1e3:.0f} mV)",
-                         met=w[0] < 1, worst=w[1]))
+                         target=f"< {GLITCH_TARGET:g}",
+                         value=f"worst {w[0]:.3f} ({w[2] * 1e3:.0f} / {w[3] * 1e3:.0f} mV)",
+                         met=w[0] < GLITCH_TARGET, worst=w[1]))
     return rows
 
 

@@ -210,7 +210,7 @@ class Kit:
                 seen.add(c.name)
                 self.total += 1
                 src = os.path.basename(path)
-                if max_area and any(f > m / THRESHOLD for f, m in zip(floor[c.cell_index()], max_area)):
+                if max_area and not fits(floor[c.cell_index()], max_area):
                     self.too_big.append(c.name)
                     continue
                 kc = KitCell(c.name, src, layer_regions(ly, c))
@@ -255,6 +255,18 @@ class Slice:
         self.keys, self.pts = keys[order], pts[order]
 
 
+def found(cov):
+    """A placement is a find: its coverage (per layer, None for a layer the kit cell
+    does not use) at least THRESHOLD on every layer the kit cell uses."""
+    return min(c for c in cov if c is not None) >= THRESHOLD
+
+
+def fits(kit_areas, slice_areas):
+    """The sound size prefilter: a kit cell can be found in a slice only where the
+    slice holds at least THRESHOLD of the kit cell's area on every layer."""
+    return all(a * THRESHOLD <= s + 1e-9 for a, s in zip(kit_areas, slice_areas))
+
+
 def coverage(kc, o, t, sl):
     """Per-layer coverage of kit cell kc in orientation o moved by t (nm) in slice sl;
     None for a layer the kit cell does not use."""
@@ -268,8 +280,8 @@ def coverage(kc, o, t, sl):
     return out
 
 
-def votes(kit, sl, fits):
-    """Placements (variant, dx, dy, votes) of the kit cells that fit (fits[i]),
+def votes(kit, sl, fitting):
+    """Placements (variant, dx, dy, votes) of the kit cells that fit (fitting[i]),
     one vote per pair of same-key edges; one row per distinct placement."""
     uk, first, cnt = np.unique(sl.keys, return_index=True, return_counts=True)
     keep = cnt <= CAP
@@ -288,7 +300,7 @@ def votes(kit, sl, fits):
     si = first[g] + j // nk[g]
     ki = lo[g] + j % nk[g]
     var = kit.var[ki]
-    ok = fits[var // 8]
+    ok = fitting[var // 8]
     si, ki, var = si[ok], ki[ok], var[ok]
     d = sl.pts[si] - kit.pts[ki]
     code = (var << 42) | ((d[:, 0] + (1 << 20)) << 21) | (d[:, 1] + (1 << 20))
@@ -300,10 +312,9 @@ def votes(kit, sl, fits):
 def search(kit, sl):
     """-> dict(best=..., found=[...], evaluated=n, voted=n)"""
     # the kit cell must fit by area (sound: coverage >= THRESHOLD needs it)
-    fits = np.array([all(a * THRESHOLD <= s + 1e-9 for a, s in zip(kc.areas, sl.areas)) for kc in kit.cells],
-                    dtype=bool)
-    v = votes(kit, sl, fits)
-    res = dict(found=[], best=None, evaluated=0, placements=len(v), fitting=int(fits.sum()))
+    fitting = np.array([fits(kc.areas, sl.areas) for kc in kit.cells], dtype=bool)
+    v = votes(kit, sl, fitting)
+    res = dict(found=[], best=None, evaluated=0, placements=len(v), fitting=int(fitting.sum()))
     if not len(v):
         return res
     cells = v[:, 0] // 8
@@ -323,7 +334,7 @@ def search(kit, sl):
                    edges=int(kit.n_edges[var // 8]))
         if res["best"] is None or worst > res["best"]["coverage"]:
             res["best"] = hit
-        if worst >= THRESHOLD:
+        if found(cov):
             res["found"].append(hit)
     return res
 

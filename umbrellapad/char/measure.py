@@ -100,3 +100,32 @@ def median_step(t, a, b):
     i0, i1 = _window(t, a, b)
     d = np.diff(t[max(i0 - 1, 0):i1 + 1])
     return float(np.median(d)) if len(d) else float("nan")
+
+
+# A run against another of the same vector (a re-run with the step capped ten times
+# finer: tests/test_char.py and tests/test_hv_views.py; the netlist with its small
+# resistors merged against the full one: flow.R_MERGE_TOL), quantity by kind: a
+# relative deviation |run - ref| / |ref| strictly below its kind's tolerance.
+STEP_TOL = dict(delay=0.01, transition=0.02, peak=0.02)
+KINDS = dict(tplh="delay", tphl="delay", trise="transition", tfall="transition")
+
+
+def kind_of(q):
+    """'delay' (tplh, tphl), 'transition' (trise, tfall) or 'peak' (ipk_*)."""
+    if q in KINDS:
+        return KINDS[q]
+    if q.startswith("ipk_"):
+        return "peak"
+    raise KeyError(f"{q}: no deviation kind")
+
+
+def off_by(run, ref, quantities, tol=STEP_TOL):
+    """[(quantity, run, ref, relative deviation, tolerance)] of the quantities whose
+    relative deviation from ref is not below its kind's tolerance ([] when all are)."""
+    out = []
+    for q in quantities:
+        rel = abs(run[q] - ref[q]) / abs(ref[q])
+        t = tol[kind_of(q)]
+        if not rel < t:
+            out.append((q, run[q], ref[q], rel, t))
+    return out

@@ -43,6 +43,15 @@ IV_BELOW = (-1.0, -0.8, -0.6, -0.4)             # PAD levels of the 3.3 V I-V (V
 IV_ABOVE = (0.4, 0.6, 0.8, 1.0)                 # and above VDDIO by (V)
 HV_FAST_STOP = 1e-6            # 3.3 V rail clamp: the fast window holds the whole on-time
 OFF = 1e-6                     # leakage and the slow-ramp current stay below this
+# the rail clamp: off under the slow ramp (its gate below RAIL_OFF_GATE of VDD and its
+# current below RAIL_OFF_I), on under the fast ramp (gate above RAIL_ON_GATE of VDD,
+# current above RAIL_ON_I), leakage below OFF
+RAIL_OFF_GATE, RAIL_OFF_I = 0.3, 100e-6
+RAIL_ON_GATE, RAIL_ON_I = 0.7, 1e-3
+# the series stage: its resistance strictly between R_SPAN x the drawn one, and PADI's
+# undershoot on the fast step held more than PADI_MARGIN (V) above PAD's
+R_SPAN = (0.5, 2.0)
+PADI_MARGIN = 0.2
 
 
 def kind(cell):
@@ -116,11 +125,11 @@ def rail_verdict(m):
 def _rail_verdict_(m):
     vdd = m["vdd"]
     bad = []
-    if not (m["slow_gmax"] < 0.3 * vdd and m["slow_ipk"] < 100e-6):
+    if not (m["slow_gmax"] < RAIL_OFF_GATE * vdd and m["slow_ipk"] < RAIL_OFF_I):
         bad.append(f"not off under the slow ramp (gate {m['slow_gmax']:.3f} V, {m['slow_ipk'] * 1e6:.1f} uA)")
-    if not (m["fast_gmax"] > 0.7 * vdd and m["fast_ipk"] > 1e-3):
+    if not (m["fast_gmax"] > RAIL_ON_GATE * vdd and m["fast_ipk"] > RAIL_ON_I):
         bad.append(f"not on under the fast ramp (gate {m['fast_gmax']:.3f} V, {m['fast_ipk'] * 1e3:.2f} mA)")
-    if not m["leak"] < 1e-6:
+    if not m["leak"] < OFF:
         bad.append(f"leakage {m['leak'] * 1e9:.1f} nA at {vdd:.2f} V")
     return not bad, bad
 
@@ -240,9 +249,9 @@ def _pad_verdict_(cell, m):
         bad.append(f"above VDD: {m['i_dcp'] * 1e3:.3f} mA at VDD + 1 V, {m['fast_iin'] * 1e3:.2f} mA on the fast step")
     if kind(cell) == "sres":
         rn = r_nominal(cell)
-        if not 0.5 * rn < m["r_series"] < 2 * rn:
+        if not R_SPAN[0] * rn < m["r_series"] < R_SPAN[1] * rn:
             bad.append(f"series resistance {m['r_series']:.0f} ohm, drawn {rn:.0f} ohm")
-        if not m["fast_vimin"] > m["fast_vmin"] + 0.2:
+        if not m["fast_vimin"] > m["fast_vmin"] + PADI_MARGIN:
             bad.append(f"PADI undershoot {m['fast_vimin']:.3f} V not held above PAD's {m['fast_vmin']:.3f} V")
     return not bad, bad
 

@@ -39,13 +39,14 @@ from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
 from ..results import cost_note
 from .registry import register
-from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, w_estimate
+from .timing import INV1, SETTLE, TMAX_DIV, MAX_TRIES, set_input, settled, w_estimate
 
 PROOF_PF = (5e-12, 10e-12, 25e-12)     # the drivers' proof loads (the 3.3 V release)
 PROOF_N = (10, 100, 1000)              # minimum core inverters behind the receiver
 SUPPLIES = ("VCCD", "VDDIO", "VSSIO", "VSSD")
 DV = 0.005                             # threshold sweep step (V)
 HYST_MAX_PLAIN = 0.02                  # a receiver without feedback: no hysteresis (V)
+Y_LOW_FRAC, Y_HIGH_FRAC = 0.1, 0.9     # the receiver's Y: below 10 % / above 90 % of VCCD at PAD 0 / VDDIO
 
 
 def slice_of(cell):
@@ -158,9 +159,9 @@ def run_vector(sess, cell, corner, ctx, tr, n, c, W, fine_tmax=None):
     v_t1 = value_at(ctx, "v_before", t, vp, t1)
     v_t2 = value_at(ctx, "v_high", t, vp, t2)
     v_end = value_at(ctx, "v_end", t, vp, tstop)
-    if abs(v_t1) > tol:
+    if not settled(v_t1, 0.0, vout):
         ctx.fail("v_before", f"output at {v_t1:.4g} V before the rising input (not low)")
-    if not (abs(v_t2 - vout) <= tol and abs(v_end) <= tol):
+    if not (settled(v_t2, vout, vout) and settled(v_end, 0.0, vout)):
         return dict(v_high=v_t2, v_end=v_end), False
     a_r = cross(ctx, "a_rise", t, va, vin / 2, "rise", t1)
     a_f = cross(ctx, "a_fall", t, va, vin / 2, "fall", t2)
@@ -333,26 +334,26 @@ def verdict(cell, corner, b):
         if ok:
             said.append("enable / Z / no shoot-through")
     if is_receiver(cell):
-        from .receiver import HYST_MIN_FRAC, PULL_MIN, PULL_MAX, FLOAT_T
+        from .receiver import HYST_MIN_FRAC, PULL_MIN, PULL_MAX, FLOAT_T, threshold_ok, pull_ok, at_rail
         m = b["hv_receiver"]
         o = options(cell)
         for q in ("vt_rise", "vt_fall"):
-            if not 0.1 * vin < m[q] < 0.9 * vin:
+            if not threshold_ok(m[q], vin):
                 bad.append(f"{q} {m[q]:.3f} V outside 10-90 % of VDDIO")
         h = m["hysteresis"]
         if o["schmitt"] and h < HYST_MIN_FRAC * vin:
             bad.append(f"hysteresis {h * 1e3:.0f} mV below {HYST_MIN_FRAC * vin * 1e3:.0f} mV")
         if not o["schmitt"] and abs(h) > HYST_MAX_PLAIN:
             bad.append(f"hysteresis {h * 1e3:.0f} mV in a receiver without feedback")
-        if not (m["y_low"] < 0.1 * vout and m["y_high"] > 0.9 * vout):
+        if not (m["y_low"] < Y_LOW_FRAC * vout and m["y_high"] > Y_HIGH_FRAC * vout):
             bad.append(f"Y {m['y_low']:.3f} / {m['y_high']:.3f} V: not the core swing")
         if o["pull"]:
             i = m["i_pad_at_0"] if o["pull"] == "up" else m["i_pad_at_vddio"]
             rail, yrail = (vin, vout) if o["pull"] == "up" else (0.0, 0.0)
-            if not PULL_MIN <= i <= PULL_MAX:
+            if not pull_ok(i):
                 bad.append(f"pull-{o['pull']} current {i * 1e6:.2f} uA outside {PULL_MIN * 1e6:g}-"
                            f"{PULL_MAX * 1e6:g} uA")
-            if abs(m["vfloat"] - rail) > 0.1 * vin or abs(m["yfloat"] - yrail) > 0.1 * vout:
+            if not (at_rail(m["vfloat"], rail, vin) and at_rail(m["yfloat"], yrail, vout)):
                 bad.append(f"floating pad at {m['vfloat']:.3f} V, Y {m['yfloat']:.3f} V after "
                            f"{FLOAT_T * 1e6:g} us (pull-{o['pull']})")
             said.append(f"pull-{o['pull']} {i * 1e6:.1f} uA")

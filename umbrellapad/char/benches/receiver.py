@@ -20,10 +20,34 @@ from .registry import register
 from .timing import OPTIONS
 
 RAMP = 10e-6
+VT_MIN_FRAC, VT_MAX_FRAC = 0.1, 0.9   # both thresholds strictly inside 10-90 % of the input swing
 HYST_MIN_FRAC = 0.1                # a Schmitt receiver: at least 10 % of VDD
 HYST_MAX_PLAIN = 0.02              # a plain receiver: no hysteresis (V)
 PULL_MIN, PULL_MAX = 1e-6, 100e-6  # a weak pull: 1 .. 100 uA at the opposite rail
 FLOAT_T = 2e-6
+FLOAT_TOL_FRAC = 0.1               # the floating pad (and Y) within 10 % of the swing of its rail after FLOAT_T
+
+
+# the verdict's tests, each on one quantity (benches.hv's verdict uses them too)
+def threshold_ok(vt, swing):
+    """An input threshold strictly inside VT_MIN_FRAC .. VT_MAX_FRAC of the input swing."""
+    return VT_MIN_FRAC * swing < vt < VT_MAX_FRAC * swing
+
+
+def hysteresis_ok(h, swing, schmitt):
+    """A Schmitt receiver: at least HYST_MIN_FRAC of the input swing; any other:
+    at most HYST_MAX_PLAIN either way."""
+    return h >= HYST_MIN_FRAC * swing if schmitt else abs(h) <= HYST_MAX_PLAIN
+
+
+def pull_ok(i):
+    """A pull's current at the opposite rail, PULL_MIN .. PULL_MAX (both included)."""
+    return PULL_MIN <= i <= PULL_MAX
+
+
+def at_rail(v, rail, swing):
+    """A level within FLOAT_TOL_FRAC of the swing of its rail (the floating pad's test)."""
+    return abs(v - rail) <= FLOAT_TOL_FRAC * swing
 
 
 def options(cell):
@@ -86,19 +110,19 @@ def _verdict_(cell, m):
     o = options(cell)
     bad = []
     for k in ("vt_rise", "vt_fall"):
-        if not 0.1 * vdd < m[k] < 0.9 * vdd:
+        if not threshold_ok(m[k], vdd):
             bad.append(f"{k} {m[k]:.3f} V outside 10-90 % of VDD")
     h = m["hysteresis"]
-    if o["schmitt"] and h < HYST_MIN_FRAC * vdd:
+    if o["schmitt"] and not hysteresis_ok(h, vdd, True):
         bad.append(f"hysteresis {h * 1e3:.0f} mV below {HYST_MIN_FRAC * vdd * 1e3:.0f} mV")
-    if not o["schmitt"] and abs(h) > HYST_MAX_PLAIN:
+    if not o["schmitt"] and not hysteresis_ok(h, vdd, False):
         bad.append(f"hysteresis {h * 1e3:.0f} mV in a receiver without feedback")
     if o["pull"]:
         i = m["i_pad_at_0"] if o["pull"] == "up" else m["i_pad_at_vdd"]
         rail = vdd if o["pull"] == "up" else 0.0
-        if not PULL_MIN <= i <= PULL_MAX:
+        if not pull_ok(i):
             bad.append(f"pull-{o['pull']} current {i * 1e6:.2f} uA outside {PULL_MIN * 1e6:g}-{PULL_MAX * 1e6:g} uA")
-        if abs(m["vfloat"] - rail) > 0.1 * vdd or abs(m["yfloat"] - rail) > 0.1 * vdd:
+        if not (at_rail(m["vfloat"], rail, vdd) and at_rail(m["yfloat"], rail, vdd)):
             bad.append(f"floating pad at {m['vfloat']:.3f} V, Y {m['yfloat']:.3f} V after {FLOAT_T * 1e6:g} us "
                        f"(pull-{o['pull']})")
     return not bad, bad

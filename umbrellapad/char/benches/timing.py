@@ -98,6 +98,11 @@ def circuit(cell, corner, models, extra=(), ref=None):
         + list(extra) + [".end"])
 
 
+def settled(v, rail, vdd):
+    """The settle test: v within SETTLE of vdd of its rail."""
+    return abs(v - rail) <= SETTLE * vdd
+
+
 def set_input(sess, pts):
     """The input source's PWL points [(t, v)] (alter: no circuit reset needed)."""
     sess.cmd("alter @va[pwl] = [ " + " ".join(f"{t:.12g} {v:.12g}" for t, v in pts) + " ]")
@@ -139,10 +144,9 @@ def run_vector(sess, corner, ctx, tr, n, c, W, fine_tmax=None):
     v_t1 = value_at(ctx, "v_before", t, vp, t1)
     v_t2 = value_at(ctx, "v_high", t, vp, t2)
     v_end = value_at(ctx, "v_end", t, vp, tstop)
-    if abs(v_t1) > tol:
+    if not settled(v_t1, 0.0, V):
         ctx.fail("v_before", f"output at {v_t1:.4g} V before the rising input (not low)")
-    settled = abs(v_t2 - V) <= tol and abs(v_end) <= tol
-    if not settled:
+    if not (settled(v_t2, V, V) and settled(v_end, 0.0, V)):
         return dict(v_high=v_t2, v_end=v_end), False
     h = V / 2
     a_r = cross(ctx, "a_rise", t, va, h, "rise", t1)

@@ -31,11 +31,32 @@ from ... import slices
 from ..results import rc_netlist, pins_of
 from ..measure import Ctx, cross, integ, peak, value_at
 from .registry import register
+from .timing import settled
 from .. import grids
 
 T_EN, T_DIS = 2e-9, 12e-9
 RPULL = 10e3
 MAX_TRIES = 6
+# the function bench's verdict (V): an enabled output within V_DRIVEN of its rail,
+# a disabled one within V_Z of VDD/2 (where the pull holds it), the output stage's
+# shared gate n3 within V_GATE of its rail while only OE switches
+V_DRIVEN = 0.1
+V_Z = 0.05
+V_GATE = 0.1
+# the disable arc: the enabled driver carries more than I_ON_MIN into PAD at VDD/2,
+# and the window ends once its current is below I_OFF_FRAC of that
+I_ON_MIN = 1e-4
+I_OFF_FRAC = 0.01
+
+
+def carries(on):
+    """The enabled driver carries more than I_ON_MIN into PAD held at VDD/2."""
+    return on > I_ON_MIN
+
+
+def decayed(off, on):
+    """The disabled driver's current below I_OFF_FRAC of its enabled current."""
+    return off < I_OFF_FRAC * on
 
 
 def _conn(cell):
@@ -119,17 +140,17 @@ def _verdict_(m):
     """(ok, reasons) of the function bench."""
     vdd = m["vdd"]
     bad = []
-    if not (m["v_en_lo"] < 0.1 and m["v_en_lo2"] < 0.1):
+    if not (m["v_en_lo"] < V_DRIVEN and m["v_en_lo2"] < V_DRIVEN):
         bad.append("enabled output not low for A=0")
-    if not (m["v_en_hi"] > vdd - 0.1 and m["v_en_hi2"] > vdd - 0.1):
+    if not (m["v_en_hi"] > vdd - V_DRIVEN and m["v_en_hi2"] > vdd - V_DRIVEN):
         bad.append("enabled output not high for A=1")
     for k in ("v_z1", "v_z2"):
-        if abs(m[k] - vdd / 2) > 0.05:
+        if abs(m[k] - vdd / 2) > V_Z:
             bad.append(f"disabled output not high impedance ({k} = {m[k]:.3f} V)")
     for k in ("g_hi_max", "g_hi_max2"):
-        if m[k] > 0.1:
+        if m[k] > V_GATE:
             bad.append(f"shoot-through risk: output gate n3 rose to {m[k]:.3f} V while OE switched")
-    if m["g_lo_min"] < vdd - 0.1:
+    if m["g_lo_min"] < vdd - V_GATE:
         bad.append(f"shoot-through risk: output gate n3 fell to {m['g_lo_min']:.3f} V while OE switched")
     return not bad, bad
 
@@ -168,11 +189,11 @@ def enable(sess, cell, corner):
                         t, vp, vo = sess.vec("time"), sess.vec("v(pad)"), sess.vec("v(oe)")
                         sess.clear()
                         start = value_at(ctx, "v_start", t, vp, t1)
-                        if abs(start - vpl) > 0.01 * V:
+                        if not settled(start, vpl, V):
                             ctx.fail("v_start", f"PAD at {start:.4g} V before OE rises (pull holds {vpl:g} V)")
                         end = value_at(ctx, "v_end", t, vp, t1 + W)
                         # settled: within 1 % of VDD of the level the driver holds against the pull
-                        if abs(end - final[sense]) <= 0.01 * V:
+                        if settled(end, final[sense], V):
                             break
                         W *= 2
                     else:
@@ -204,9 +225,9 @@ def enable(sess, cell, corner):
                     sess.clear()
                     on = abs(value_at(ctx, "i_on", t, ip, t2))
                     off = abs(value_at(ctx, "i_off", t, ip, t2 + W))
-                    if not on > 1e-4:
+                    if not carries(on):
                         ctx.fail("i_on", f"enabled driver carries only {on * 1e3:.4g} mA into PAD at VDD/2")
-                    if off < 0.01 * on:
+                    if decayed(off, on):
                         break
                     W *= 2
                 else:
