@@ -194,6 +194,16 @@ class Receiver(GateCase):
                 for k in ("vfloat", "yfloat"):
                     self.judge(self.ok(cell), base, k, band(rail, receiver.FLOAT_TOL_FRAC * vdd), cell)
 
+    def test_schmitt_thresholds_straddle_half_vdd(self):
+        """tests/test_io.py: a Schmitt receiver's rising threshold above VDD/2, its
+        falling one below (receiver.straddles_mid)."""
+        for vdd in (1.8, 1.6):
+            mid = receiver.MID_FRAC * vdd
+            for vr, want in beyond(mid, 0.2 * vdd) + [(mid, False)]:
+                self.assertEqual(receiver.straddles_mid(vr, 0.4 * vdd, vdd), want, vr)
+            for vf, want in within(mid, 0.2 * vdd) + [(mid, False)]:
+                self.assertEqual(receiver.straddles_mid(0.6 * vdd, vf, vdd), want, vf)
+
     def test_quantity_functions(self):
         self.assertEqual((receiver.VT_MIN_FRAC, receiver.VT_MAX_FRAC, receiver.HYST_MIN_FRAC, receiver.HYST_MAX_PLAIN,
                           receiver.PULL_MIN, receiver.PULL_MAX, receiver.FLOAT_TOL_FRAC),
@@ -288,6 +298,12 @@ class Tristate(GateCase):
                 self.judge(self.ok, b, k, within(tristate.V_GATE), "gate held low")
             self.judge(self.ok, b, "g_lo_min", within(vdd - tristate.V_GATE, vdd), "gate held high")
 
+    def test_floats(self):
+        """tristate.floats (the verdict's Z test, and tests/test_views.py's)."""
+        for vdd in (1.8, 3.3):
+            for v, want in band(vdd / 2, tristate.V_Z):
+                self.assertEqual(tristate.floats(v, vdd), want, v)
+
     def test_disable_decay(self):
         on = 2e-3
         for off, want in within(tristate.I_OFF_FRAC * on):
@@ -318,6 +334,22 @@ class Clamps(GateCase):
             self.judge(ok, b, "leak", within(clamp.OFF) + [(clamp.OFF, False)], "leakage")
         self.assertEqual((clamp.RAIL_OFF_GATE, clamp.RAIL_OFF_I, clamp.RAIL_ON_GATE, clamp.RAIL_ON_I, clamp.OFF),
                          (0.3, 100e-6, 0.7, 1e-3, 1e-6))
+
+    def test_diode_clamp_holds_the_step(self):
+        """clamp.holds_step (tests/test_io.py, tests/test_hv_clamps.py): PAD more than
+        0.2 V below the step's top (or 0.1 V below the grounded-gate clamp's), more
+        than 0.1 V above its bottom; clamp.on_time_ok: 0 < on-time < the window."""
+        self.assertEqual((clamp.HOLD_TOP, clamp.HOLD_BOTTOM, clamp.HOLD_TOP_GGN), (0.2, 0.1, 0.1))
+        for vdd in (1.8, 3.3):
+            top = vdd + clamp.OVER
+            b = dict(vdd=vdd, fast_vmax=vdd + 0.5, fast_vmin=-0.7)
+            self.judge(clamp.holds_step, b, "fast_vmax", within(top - clamp.HOLD_TOP, vdd + 0.5))
+            self.judge(clamp.holds_step, b, "fast_vmin", beyond(clamp.UNDER + clamp.HOLD_BOTTOM, clamp.UNDER))
+            ggn = vdd + 1.0
+            self.judge(lambda m: clamp.holds_step(m, top=ggn - clamp.HOLD_TOP_GGN), b, "fast_vmax",
+                       within(ggn - clamp.HOLD_TOP_GGN, vdd + 0.5))
+        for t, want in within(clamp.HV_FAST_STOP, 0.5 * clamp.HV_FAST_STOP) + [(0.0, False), (1e-12, True)]:
+            self.assertEqual(clamp.on_time_ok(t), want, t)
 
     def pad_base(self, cell, vdd):
         m = dict(vdd=vdd, i_lk0=1e-10, i_lkv=-1e-10, slow_iin=1e-10, slow_iout=-1e-10, i_dcn=-10e-3, i_dcp=10e-3,

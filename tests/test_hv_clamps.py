@@ -98,7 +98,7 @@ class Benches(unittest.TestCase):
     def test_rail_clamp_on_time_reported(self):
         for k in C.HV:
             m = load("umb_hv_clamp_rc", k.name)["clamp"]
-            self.assertTrue(0 < m["fast_ton"] < clamp.HV_FAST_STOP, (k.name, m["fast_ton"]))
+            self.assertTrue(clamp.on_time_ok(m["fast_ton"]), (k.name, m["fast_ton"]))
 
     def test_diode_clamp_both_sides(self):
         for k in C.HV:
@@ -106,8 +106,9 @@ class Benches(unittest.TestCase):
             # above VDDIO the grounded-gate clamp does not conduct (no snapback in the
             # kit's models): the diodes hold PAD below its level on the same step
             g = load("umb_hv_clamp_ggn", k.name)["padclamp"]
-            self.assertLess(m["fast_vmax"], g["fast_vmax"] - 0.1, k.name)
-            self.assertGreater(m["fast_vmin"], clamp.UNDER + 0.1, k.name)
+            self.assertTrue(clamp.holds_step(m, top=g["fast_vmax"] - clamp.HOLD_TOP_GGN),
+                            f"{k.name}: PAD {m['fast_vmin']:.3f} .. {m['fast_vmax']:.3f} V, grounded-gate clamp "
+                            f"{g['fast_vmax']:.3f} V")
             self.assertGreater(m["i_dcp"], clamp.ON_DC, k.name)
 
     def test_timer_resistor_removed_is_caught(self):

@@ -50,12 +50,12 @@ class Receivers(unittest.TestCase):
     def test_schmitt_hysteresis_and_plain_none(self):
         for c in receiver.names():
             for corner, m in bench("receiver", c).items():
-                if receiver.options(c)["schmitt"]:
-                    self.assertGreater(m["hysteresis"], receiver.HYST_MIN_FRAC * m["vdd"], f"{c} {corner}")
-                    self.assertGreater(m["vt_rise"], 0.5 * m["vdd"], f"{c} {corner}")
-                    self.assertLess(m["vt_fall"], 0.5 * m["vdd"], f"{c} {corner}")
-                else:
-                    self.assertLess(abs(m["hysteresis"]), receiver.HYST_MAX_PLAIN, f"{c} {corner}")
+                schmitt = receiver.options(c)["schmitt"]
+                self.assertTrue(receiver.hysteresis_ok(m["hysteresis"], m["vdd"], schmitt),
+                                f"{c} {corner}: hysteresis {m['hysteresis'] * 1e3:.1f} mV")
+                if schmitt:
+                    self.assertTrue(receiver.straddles_mid(m["vt_rise"], m["vt_fall"], m["vdd"]),
+                                    f"{c} {corner}: thresholds {m['vt_rise']:.3f} / {m['vt_fall']:.3f} V")
 
     def test_verdict_can_fail(self):
         """The verdict rejects a Schmitt receiver without hysteresis and a pull
@@ -121,8 +121,7 @@ class PadClamps(unittest.TestCase):
 
     def test_diode_clamp_both_sides(self):
         for corner, m in bench("padclamp", "umb_clamp_dio").items():
-            self.assertLess(m["fast_vmax"], m["vdd"] + clamp.OVER - 0.2, corner)
-            self.assertGreater(m["fast_vmin"], clamp.UNDER + 0.1, corner)
+            self.assertTrue(clamp.holds_step(m), f"{corner}: PAD {m['fast_vmin']:.3f} .. {m['fast_vmax']:.3f} V")
 
     def test_pad_capacitance_measured(self):
         for c in self.pads():

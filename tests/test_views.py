@@ -175,6 +175,7 @@ class VerilogFunction(unittest.TestCase):
     post-extraction simulations at the check corners show the same function."""
 
     def test_verilog_vs_extracted(self):
+        from umbrellapad.char.benches import tristate
         tmp = tempfile.mkdtemp()
         try:
             for c in CELLS:
@@ -210,7 +211,7 @@ endmodule
                     self.assertGreater(m["tplh"], 0, f"{c} {corner.name}")
                     self.assertGreater(m["tphl"], 0, f"{c} {corner.name}")
                     if tri:
-                        self.assertLess(abs(b["tristate"]["v_z1"] - corner.vdd / 2), 0.05, f"{c} {corner.name}: not Z")
+                        self.assertTrue(tristate.floats(b["tristate"]["v_z1"], corner.vdd), f"{c} {corner.name}: not Z")
         finally:
             shutil.rmtree(tmp)
 

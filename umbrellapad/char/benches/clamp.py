@@ -52,6 +52,23 @@ RAIL_ON_GATE, RAIL_ON_I = 0.7, 1e-3
 # undershoot on the fast step held more than PADI_MARGIN (V) above PAD's
 R_SPAN = (0.5, 2.0)
 PADI_MARGIN = 0.2
+# the diode clamp on the fast step (tests/test_io.py, tests/test_hv_clamps.py): PAD held
+# more than HOLD_TOP (V) below the step's top (VDD + OVER) and more than HOLD_BOTTOM
+# above its bottom (UNDER); the 3.3 V diode clamp more than HOLD_TOP_GGN below the
+# grounded-gate clamp's PAD on the same step (which does not conduct above VDDIO)
+HOLD_TOP, HOLD_BOTTOM, HOLD_TOP_GGN = 0.2, 0.1, 0.1
+
+
+def holds_step(m, top=None):
+    """PAD on the fast step: its maximum below `top` (default VDD + OVER - HOLD_TOP),
+    its minimum above UNDER + HOLD_BOTTOM."""
+    top = m["vdd"] + OVER - HOLD_TOP if top is None else top
+    return m["fast_vmax"] < top and m["fast_vmin"] > UNDER + HOLD_BOTTOM
+
+
+def on_time_ok(ton):
+    """The 3.3 V rail clamp's on-time after the fast ramp: positive and inside its window."""
+    return 0 < ton < HV_FAST_STOP
 
 
 def kind(cell):

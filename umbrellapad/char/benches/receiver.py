@@ -21,6 +21,7 @@ from .timing import OPTIONS
 
 RAMP = 10e-6
 VT_MIN_FRAC, VT_MAX_FRAC = 0.1, 0.9   # both thresholds strictly inside 10-90 % of the input swing
+MID_FRAC = 0.5                     # a Schmitt receiver's thresholds straddle half the swing (tests/test_io.py)
 HYST_MIN_FRAC = 0.1                # a Schmitt receiver: at least 10 % of VDD
 HYST_MAX_PLAIN = 0.02              # a plain receiver: no hysteresis (V)
 PULL_MIN, PULL_MAX = 1e-6, 100e-6  # a weak pull: 1 .. 100 uA at the opposite rail
@@ -38,6 +39,11 @@ def hysteresis_ok(h, swing, schmitt):
     """A Schmitt receiver: at least HYST_MIN_FRAC of the input swing; any other:
     at most HYST_MAX_PLAIN either way."""
     return h >= HYST_MIN_FRAC * swing if schmitt else abs(h) <= HYST_MAX_PLAIN
+
+
+def straddles_mid(vt_rise, vt_fall, swing):
+    """A Schmitt receiver's thresholds on either side of half the swing."""
+    return vt_fall < MID_FRAC * swing < vt_rise
 
 
 def pull_ok(i):

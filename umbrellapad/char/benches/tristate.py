@@ -49,6 +49,11 @@ I_ON_MIN = 1e-4
 I_OFF_FRAC = 0.01
 
 
+def floats(v, vdd):
+    """A disabled output within V_Z of VDD/2 (where the bench's pull holds it)."""
+    return abs(v - vdd / 2) <= V_Z
+
+
 def carries(on):
     """The enabled driver carries more than I_ON_MIN into PAD held at VDD/2."""
     return on > I_ON_MIN
@@ -145,7 +150,7 @@ def _verdict_(m):
     if not (m["v_en_hi"] > vdd - V_DRIVEN and m["v_en_hi2"] > vdd - V_DRIVEN):
         bad.append("enabled output not high for A=1")
     for k in ("v_z1", "v_z2"):
-        if abs(m[k] - vdd / 2) > V_Z:
+        if not floats(m[k], vdd):
             bad.append(f"disabled output not high impedance ({k} = {m[k]:.3f} V)")
     for k in ("g_hi_max", "g_hi_max2"):
         if m[k] > V_GATE:
