@@ -43,6 +43,32 @@ IV_BELOW = (-1.0, -0.8, -0.6, -0.4)             # PAD levels of the 3.3 V I-V (V
 IV_ABOVE = (0.4, 0.6, 0.8, 1.0)                 # and above VDDIO by (V)
 HV_FAST_STOP = 1e-6            # 3.3 V rail clamp: the fast window holds the whole on-time
 OFF = 1e-6                     # leakage and the slow-ramp current stay below this
+# the rail clamp: off under the slow ramp (its gate below RAIL_OFF_GATE of VDD and its
+# current below RAIL_OFF_I), on under the fast ramp (gate above RAIL_ON_GATE of VDD,
+# current above RAIL_ON_I), leakage below OFF
+RAIL_OFF_GATE, RAIL_OFF_I = 0.3, 100e-6
+RAIL_ON_GATE, RAIL_ON_I = 0.7, 1e-3
+# the series stage: its resistance strictly between R_SPAN x the drawn one, and PADI's
+# undershoot on the fast step held more than PADI_MARGIN (V) above PAD's
+R_SPAN = (0.5, 2.0)
+PADI_MARGIN = 0.2
+# the diode clamp on the fast step (tests/test_io.py, tests/test_hv_clamps.py): PAD held
+# more than HOLD_TOP (V) below the step's top (VDD + OVER) and more than HOLD_BOTTOM
+# above its bottom (UNDER); the 3.3 V diode clamp more than HOLD_TOP_GGN below the
+# grounded-gate clamp's PAD on the same step (which does not conduct above VDDIO)
+HOLD_TOP, HOLD_BOTTOM, HOLD_TOP_GGN = 0.2, 0.1, 0.1
+
+
+def holds_step(m, top=None):
+    """PAD on the fast step: its maximum below `top` (default VDD + OVER - HOLD_TOP),
+    its minimum above UNDER + HOLD_BOTTOM."""
+    top = m["vdd"] + OVER - HOLD_TOP if top is None else top
+    return m["fast_vmax"] < top and m["fast_vmin"] > UNDER + HOLD_BOTTOM
+
+
+def on_time_ok(ton):
+    """The 3.3 V rail clamp's on-time after the fast ramp: positive and inside its window."""
+    return 0 < ton < HV_FAST_STOP
 
 
 def kind(cell):
@@ -116,11 +142,11 @@ def rail_verdict(m):
 def _rail_verdict_(m):
     vdd = m["vdd"]
     bad = []
-    if not (m["slow_gmax"] < 0.3 * vdd and m["slow_ipk"] < 100e-6):
+    if not (m["slow_gmax"] < RAIL_OFF_GATE * vdd and m["slow_ipk"] < RAIL_OFF_I):
         bad.append(f"not off under the slow ramp (gate {m['slow_gmax']:.3f} V, {m['slow_ipk'] * 1e6:.1f} uA)")
-    if not (m["fast_gmax"] > 0.7 * vdd and m["fast_ipk"] > 1e-3):
+    if not (m["fast_gmax"] > RAIL_ON_GATE * vdd and m["fast_ipk"] > RAIL_ON_I):
         bad.append(f"not on under the fast ramp (gate {m['fast_gmax']:.3f} V, {m['fast_ipk'] * 1e3:.2f} mA)")
-    if not m["leak"] < 1e-6:
+    if not m["leak"] < OFF:
         bad.append(f"leakage {m['leak'] * 1e9:.1f} nA at {vdd:.2f} V")
     return not bad, bad
 
@@ -284,9 +310,9 @@ def _pad_verdict_(cell, m):
         bad.append(f"above VDD: {m['i_dcp'] * 1e3:.3f} mA at VDD + 1 V, {m['fast_iin'] * 1e3:.2f} mA on the fast step")
     if kind(cell) == "sres":
         rn = r_nominal(cell)
-        if not 0.5 * rn < m["r_series"] < 2 * rn:
+        if not R_SPAN[0] * rn < m["r_series"] < R_SPAN[1] * rn:
             bad.append(f"series resistance {m['r_series']:.0f} ohm, drawn {rn:.0f} ohm")
-        if not m["fast_vimin"] > m["fast_vmin"] + 0.2:
+        if not m["fast_vimin"] > m["fast_vmin"] + PADI_MARGIN:
             bad.append(f"PADI undershoot {m['fast_vimin']:.3f} V not held above PAD's {m['fast_vmin']:.3f} V")
     return not bad, bad
 
