@@ -15,7 +15,9 @@
 #   make extraction Magic R+C against KLayout-PEX, simple structures (reports/extraction.md)
 #   make parasitics post-layout vs schematic: wiring C per node, delay (reports/parasitics.md)
 #   make ssn        simultaneous switching through a package, every corner (reports/ssn.md, build/ssn/)
-#   make test       build + check + char + proof + unit tests (what CI runs)
+#   make test       build + check + char + proof + unit tests + the shared cases (what CI runs)
+#   make libcheck   every Liberty entry type against an independent simulation (typical, slow)
+#   make cases      the shared cases (../shared/cases, else tests/fixtures/cases), each against its README
 #   make cell CELL=umb_drv_sym_x1   build and check one slice
 #   make hv         the 3.3 V slices characterized at every 3.3 V corner
 #                   (reports/hv_bench.md, figures group hv; after make check)
@@ -121,6 +123,15 @@ ringcheck: $(PY)
 
 cell: $(PY)
 	$(PY) -m umbrellapad.flow all $(CELL)
+
+# after a check and a characterization (the sign-off runs both)
+.PHONY: libcheck cases
+libcheck: $(PY)
+	$(PY) -m umbrellapad.libcheck
+	$(PY) -m umbrellapad.vlogcheck
+
+cases: $(PY)
+	$(PY) -m umbrellapad.cases
 
 test: $(PY) $(PEX)
 	$(PY) -m umbrellapad.signoff

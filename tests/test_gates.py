@@ -725,7 +725,7 @@ class KitCopy(GateCase):
 # ---------------------------------------------------------------- Liberty sanity
 class LibertySanity(GateCase):
     """char.sanity.check on one cell (tests/cases/sanity_cell.lib): delays and
-    transitions > 0, internal power >= 0, delays and transitions not decreasing
+    transitions > 0, internal power over a cycle (rise + fall) >= 0, delays and transitions not decreasing
     with load, max_transition at least the table's, max_capacitance the tables'
     largest load."""
 
@@ -748,7 +748,7 @@ class LibertySanity(GateCase):
     def test_limits(self):
         self.assertEqual(self.errors(), [])
         for kw, want in ((dict(d00="0.0"), False), (dict(d00="1e-6"), True), (dict(d00="-1e-6"), False),
-                         (dict(p00="-1e-6"), False), (dict(p00="0.0"), True),
+                         (dict(p00="-0.0101"), False), (dict(p00="-0.0099"), True), (dict(p00="-0.01"), True),
                          (dict(d01="0.0999"), False), (dict(d01="0.1"), True),
                          (dict(mt="0.399"), False), (dict(mt="0.4"), True),
                          (dict(mc="0.999"), False), (dict(mc="1.001"), False)):

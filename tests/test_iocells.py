@@ -270,9 +270,10 @@ def _io_resim(cell, roles, tr, c):
 
 
 class PadCellLiberty(unittest.TestCase):
-    """The pad cells' Liberty is composed from their parts (char.ioliberty): one
-    arc of an output and of an input pad cell re-simulated on the pad cell's own
-    R+C-extracted netlist, within 10 % of the table."""
+    """The pad cells' Liberty (composed from their parts, char.ioliberty, or, for the
+    input pads, characterized on their own netlists): one arc of an output and of an
+    input pad cell re-simulated on the pad cell's own R+C-extracted netlist, within
+    10 % of the table (every entry of every pad cell: umbrellapad.libcheck)."""
 
     def check(self, cell, roles, out_pin, tr, c):
         from concurrent.futures import ProcessPoolExecutor
@@ -325,8 +326,10 @@ class HvPadCellLibertyComposition(unittest.TestCase):
     """The 3.3 V pad cells' Liberty adds their clamps as the 1.8 V pad cells' does
     (char.liberty_hv): on every 3.3 V corner, a signal pad's PAD capacitance (a
     receiver's) holds its slice's and its pad clamps' C(PAD); its VDDIO leakage in
-    each input state is its slice's plus its pad clamps' PAD current at that rail;
-    the VDDIO supply pad's leakage is its rail clamp's (0.4 s)"""
+    each input state is its slice's plus its pad clamps' PAD current at that rail
+    (a receiver's at PAD low only: at PAD high its clamps leak from PAD's driver);
+    the VDDIO supply pad's leakage is its rail clamp's; a pad characterized on its
+    own netlist (the tri-state pad) is not composed (0.4 s)"""
 
     def test_clamps_in_the_pad_cells(self):
         from umbrellapad import corners as C
@@ -357,9 +360,14 @@ class HvPadCellLibertyComposition(unittest.TestCase):
                 sl = spec["slice"]
                 b = {p: load(p, corner.name)["padclamp"] for p in clamps}
                 mine, its = vddio_leak(cell(c)), vddio_leak(cell(sl))
+                if c in iocells.char_names():
+                    continue            # characterized on its own netlist, clamps and all
+                rx = "PAD" in [p.name for p in cell(sl).find("pin") if p.attrs.get("direction") == "input"]
                 for when in mine:
                     key = "i_lk0" if when.startswith("!") else "i_lkv"
-                    add = sum(abs(v[key]) for v in b.values()) * corner.vddio * 1e9
+                    # a receiver's PAD is held from outside: at PAD high its clamps leak from PAD's
+                    # driver into VSSIO, not from VDDIO (liberty_hv.pad_leak)
+                    add = 0.0 if rx and key == "i_lkv" else sum(abs(v[key]) for v in b.values()) * corner.vddio * 1e9
                     self.assertAlmostEqual(mine[when] - its[when], add, delta=2e-3 * its[when] + 1e-3 * add + 1e-4,
                                            msg=f"{c} {corner.name} when {when}")
                 if "PAD" in [p.name for p in cell(sl).find("pin") if p.attrs.get("direction") == "input"]:

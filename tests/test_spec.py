@@ -25,7 +25,7 @@ from umbrellapad import corners as C
 from umbrellapad.char import grids
 from umbrellapad.char.benches import timing
 
-FIXTURE = os.path.join(ROOT, "tests", "fixtures", "c-spec-values", "spec.toml")
+FIXTURE = os.path.join(ROOT, "tests", "fixtures", "cases", "c-spec-values", "spec.toml")
 
 
 def run_main(*args):
@@ -327,9 +327,20 @@ class Stated(unittest.TestCase):
         with mock.patch.object(grids, "PROOF_TR", 150e-12):
             names = {r.name for r in bad(S.check_stated())}
         for n in ("proof report: corners, input, load inverter", "1.8 V datasheets: input, load of the table",
-                  "1.8 V Verilog: input, load of the specify delays", "kit comparison: input, load inverter",
-                  "3.3 V proof report: input, loads", "3.3 V driver Verilog: input, load of the specify delays"):
+                  "kit comparison: input, load inverter", "3.3 V proof report: input, loads"):
             self.assertIn(n, names)
+        # the Verilog views' condition is the view writer's own (read from the Liberty there)
+        from umbrellapad import verilog
+        for attr, val, want in (("SPEC_TR", 150e-12, ("1.8 V Verilog: input, load of the specify delays",
+                                                       "3.3 V driver Verilog: input, load of the specify delays",
+                                                       "3.3 V receiver Verilog: input, load of the specify delays")),
+                                ("SPEC_N", 50, ("1.8 V Verilog: input, load of the specify delays",
+                                                "3.3 V receiver Verilog: input, load of the specify delays")),
+                                ("HV_SPEC_PF", 5.0, ("3.3 V driver Verilog: input, load of the specify delays",))):
+            with mock.patch.object(verilog, attr, val):
+                names = {r.name for r in bad(S.check_stated())}
+            for n in want:
+                self.assertIn(n, names, attr)
         with mock.patch.object(timing, "INV1", timing.INV1.replace("W=0.84", "W=1.0")):
             names = {r.name for r in bad(S.check_stated())}
             self.assertIn("Wp 1, ", proof.load_inverter_text())

@@ -71,15 +71,21 @@ def hv_names():
 
 @functools.lru_cache(maxsize=None)
 def _char_names():
-    return tuple(c for c in names() if not is_hv(c) and kind(c) == "signal" and "PAD" in directions(c)
-                 and directions(c)["PAD"] == "INPUT")
+    lv_in = [c for c in names() if not is_hv(c) and kind(c) == "signal" and directions(c).get("PAD") == "INPUT"]
+    hv_tri = [c for c in names() if is_hv(c) and kind(c) == "signal" and "OE" in directions(c)]
+    return tuple(lv_in + hv_tri)
 
 
 def char_names():
-    """The pad cells characterized on their own R+C netlists (umbrellapad.char): the
-    1.8 V input pads (clamps, series stage and receiver: their PAD -> Y is not the
-    series stage's arc followed by the receiver's, whose composition was off by up to
-    50 % on fast PAD edges against the pad cell's own netlist)."""
+    """The pad cells characterized on their own R+C netlists (umbrellapad.char), where
+    composing their parts' characterization was measurably off the pad cell's own
+    netlist (umbrellapad.libcheck):
+      the 1.8 V input pads (clamps, series stage and receiver): their PAD -> Y is not the
+        series stage's arc followed by the receiver's (off by up to 50 % on fast PAD edges);
+      the 3.3 V tri-state pad: its own extraction's output stage is stronger than its
+        slice's (fall transition 18-21 % faster at 1-10 pF, enable transitions 14-19 %),
+        where the other 3.3 V pads stay within 6 %.
+    Every other pad cell's Liberty is composed from its parts (umbrellapad.char.ioliberty)."""
     return list(_char_names())
 
 

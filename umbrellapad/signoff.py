@@ -37,6 +37,12 @@ STAGES = [
     ("parasitics", ["umbrellapad.parasitics"], ["build + check"]),
     ("Liberty sanity", ["umbrellapad.char.sanity"], []),
     ("Liberty arcs", ["umbrellapad.char.arccheck"], ["build + check"]),
+    # every Liberty entry type against the check's own simulation (typical and slow corner)
+    ("Liberty entries", ["umbrellapad.libcheck"], ["build + check"]),
+    # every Verilog specify delay against the Liberty it names
+    ("Verilog delays", ["umbrellapad.vlogcheck"], []),
+    # no Liberty entry depends on the window: the cells with a DC current in some state
+    ("window check", ["umbrellapad.char.windows", "--signoff"], ["characterization"]),
     ("proof", ["umbrellapad.proof"], ["characterization"]),
     ("kit references (reduced)", ["umbrellapad.kitref", "--ci"], ["characterization"]),
     ("mismatch (vs committed)", ["umbrellapad.mismatch", "--ci"], ["characterization"]),
@@ -47,9 +53,9 @@ STAGES = [
     ("unit tests", ["umbrellapad.testrun"], None),          # None: after every other stage
 ]
 # seconds of CPU per stage on this machine (2 cores): which ready stage starts first
-_COST = {"build + check": 900, "characterization": 1800, "unit tests": 1000, "kit references (reduced)": 200,
+_COST = {"build + check": 900, "characterization": 2100, "unit tests": 1000, "kit references (reduced)": 200,
          "ssn (reduced)": 160, "mismatch (vs committed)": 40, "parasitics": 90, "Liberty arcs": 25,
-         "3.3 V mismatch (vs committed)": 60}
+         "3.3 V mismatch (vs committed)": 60, "Liberty entries": 400, "window check": 90, "Verilog delays": 5}
 
 
 # committed outputs the sign-off regenerates (reports, Liberty, views): what a run
@@ -116,8 +122,8 @@ class _Stage:
 
 
 def stage(name, args):
-    """One stage on its own (the figures list at the end)."""
-    s = _Stage(name, args, "fig")
+    """One stage on its own (the shared cases, the figures list at the end)."""
+    s = _Stage(name, args, "".join(w[0] for w in re.findall(r"[A-Za-z]+", name))[:4])
     while True:
         r = s.poll()
         if r:
@@ -152,11 +158,22 @@ def run_stages(spec, slots):
     return [done[n] for n in names]
 
 
+CI_CORES, CI_SECONDS = 2, 1800          # the figure: make test within 30 min on 2 cores
+
+
+def ci_time_met(ncpu, wall):
+    """The ci_time figure: a run on at most CI_CORES cores that took at most CI_SECONDS."""
+    return ncpu <= CI_CORES and wall <= CI_SECONDS
+
+
 def main():
     t_all = time.time()
     before = snapshot()
     stages = run_stages(STAGES, max(1, len(os.sched_getaffinity(0))))
     tests_out = stages[-1]["out"]
+    # the shared cases last: each runs the library's own checks on outside inputs (one
+    # builds with a wrong kit name and must leave build/ untouched: nothing else runs then)
+    stages.append(stage("shared cases", ["umbrellapad.cases"]))
     print("\n===== [signoff] summary\n")
     try:
         with open(os.path.join(ROOT, "build", "reports", "check.json")) as f:
@@ -230,7 +247,7 @@ def main():
                               target="<= 1800 s on 2 cores",
                               value=f"{wall:.0f} s on {ncpu} core(s)" + ("" if ncpu <= 2 else
                                                                           " (not a 2-core run: not the figure)"),
-                              met=ncpu <= 2 and wall <= 1800)])
+                              met=ci_time_met(ncpu, wall))])
     # the figures list: every stated target with its measured value; the rows not met
     fig = stage("figures list", ["umbrellapad.figures"])
     stages.append(fig)

@@ -4,7 +4,7 @@ and every value the project states in prose, held to the constant it describes.
   python -m umbrellapad.specvalues [--stated] [SPEC.toml ...]
 
 A spec file (tests/cases/request_values.toml, the request's own values, is the
-default; tests/fixtures/c-spec-values/spec.toml is the shared case):
+default; tests/fixtures/cases/c-spec-values/spec.toml is the shared case):
 
   [proof]        loads_min_inverters = [10, 100, 1000]
                  input_transition_ps = 100                 (10-90 %)
@@ -843,11 +843,17 @@ def _datasheet_ref(lib, rel):
     return (v, v) if isinstance(v, Conflict) else (v[0] * 1e12, v[1])
 
 
-def _vlog_ref(lib, rel):
-    from . import verilog
-    cell = _cell_of(rel)
-    v = _vec(lib, cell, verilog.REF_VECTOR)
-    return (v, v) if isinstance(v, Conflict) else (v[0] * 1e12, v[1])
+def _vlog_ref(kind):
+    """(input transition ns, load pF[, inverters]) of the condition umbrellapad.verilog
+    reads a view's delays at: 1.8 V and 3.3 V receivers SPEC_N minimum inverters of
+    C_in(INV1) at the typical corner, 3.3 V drivers HV_SPEC_PF."""
+    def ref(lib, rel):
+        from . import verilog, corners as C
+        tr = verilog.SPEC_TR * 1e9
+        if kind == "hv_driver":
+            return tr, verilog.HV_SPEC_PF
+        return tr, round(verilog.SPEC_N * verilog.inv1_cap(C.TYPICAL) * 1e12, 4), verilog.SPEC_N
+    return ref
 
 
 def _hv_ref(lib, rel, tag_of):
@@ -863,11 +869,6 @@ def _hv_ref(lib, rel, tag_of):
 def _hv_ds_tag(lib, cell):
     """The vector of a 3.3 V datasheet's table (umbrellapad.datasheet: the second proof vector)."""
     return [v[0] for v in lib.hv_vectors(cell) if v[0].startswith("proof")][1]
-
-
-def _hv_v_tag(lib, cell):
-    from . import verilog
-    return verilog.HV_REF["receiver" if cell in lib.hv_receivers else "tapered"]
 
 
 def _proof():
@@ -919,10 +920,7 @@ def stated_values():
                "Post-extraction figures at every Liberty corner, <num> ps input, load of <num> minimum inverters",
                _datasheet_ref),
         Stated("1.8 V Verilog: input, load of the specify delays", _verilogs("lv"),
-               "<num> ps input transition, load of <num> minimum inverters (umbrellapad.char)", _vlog_ref),
-        Stated("Verilog delays' vector (docstring)", "umbrellapad/verilog.py",
-               "at the typical corner (<num> ps input, load of <num> INV1)",
-               lambda L, r: _vlog_ref(L, f"cells/{L.output_drivers[0]}/x.v")),
+               "read at input transition <num> ns, load <num> pF (<num> minimum inverters", _vlog_ref("lv")),
         Stated("kit comparison: input, load inverter", "reports/kitref.md",
                "<num> ps input (10-90 %), load of N minimum inverters INV1 (Wn <num>, Wp <num>, L <num> um",
                lambda L, r: (_ps(L.proof_transition),) + _inv(L)),
@@ -988,12 +986,11 @@ def stated_values():
                lambda L, r: _hv_ref(L, r, _hv_ds_tag)),
         Stated("3.3 V driver Verilog: input, load of the specify delays",
                lambda L: _verilogs("hv")(L)[:len(L.hv_output_drivers)],
-               "<num> ps input, PAD load <num> pF (umbrellapad.char.benches.hv)",
-               lambda L, r: _hv_ref(L, r, _hv_v_tag)),
+               "read at input transition <num> ns, load <num> pF (on PAD", _vlog_ref("hv_driver")),
         Stated("3.3 V receiver Verilog: input, load of the specify delays",
                lambda L: _verilogs("hv")(L)[len(L.hv_output_drivers):],
-               "<num> ps input, Y behind <num> minimum core inverters (umbrellapad.char.benches.hv)",
-               lambda L, r: _hv_ref(L, r, _hv_v_tag)),
+               "read at input transition <num> ns, load <num> pF (Y behind <num> minimum core inverters",
+               _vlog_ref("hv_receiver")),
         # --- the Liberty grids
         Stated("pad drivers' grid: highest input slew, highest load", "umbrellapad/char/grids.py",
                "input slews up to the core's <num> ns) and drive a board: their output tables reach <num> pF",

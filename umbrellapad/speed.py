@@ -43,9 +43,10 @@ def _legacy(cells):
 
 
 def costs(corners):
+    from . import iocells
     rows = []
     for k in corners:
-        for c in slices.cell_names():
+        for c in slices.cell_names() + iocells.char_names():
             if not names_for(c) or not C.for_cell(c, [k]):
                 continue
             p = os.path.join(engine.CHAR, k.name, f"{c}.cost.json")

@@ -38,10 +38,12 @@ def main(argv=None):
     hv_only = "--hv" in argv
     cells = [] if hv_only else liberty_cells()
     from . import iocells
+    charred = set(iocells.char_names())         # pad cells characterized on their own netlists
     missing = [(c, k.name) for k in C.ALL for c in cells
-               if not iocells.is_io(c) and names_for(c) and not os.path.exists(result_path(c, k.name))]
+               if (not iocells.is_io(c) or c in charred) and names_for(c) and not os.path.exists(result_path(c, k.name))]
     missing += [(c, k.name) for k in C.HV for c in liberty_hv.cells()
-                if not iocells.is_io(c) and names_for(c) and not os.path.exists(result_path(c, k.name))]
+                if (not iocells.is_io(c) or c in charred) and names_for(c)
+                and not os.path.exists(result_path(c, k.name))]
     if missing:
         print(f"error: no characterization for {len(missing)} (cell, corner) pairs, e.g. {missing[0]}: "
               "run `make char`", file=sys.stderr)

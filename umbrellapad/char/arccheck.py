@@ -61,6 +61,12 @@ def resim_hv(cells, tr, c, corner=C.HV_TYPICAL):
         return ex.submit(_resim_hv_worker, list(cells), tr, c, corner.name).result()
 
 
+def within(table_ns, sim_ns, tol=TOL):
+    """The verdict on one arc: the table's value off the simulation by less than tol
+    (relative to the simulation)."""
+    return abs(sim_ns - table_ns) / sim_ns < tol
+
+
 def arc_errors(lib_path, cells, tr=TR, c=CL, corner=C.TYPICAL, res=None, tol=TOL):
     """Arcs of lib_path whose table value at (tr, c) is off the fresh simulation by
     more than tol (relative to the simulation): [(cell, table, sim_ns, table_ns, rel)].
@@ -89,7 +95,7 @@ def arc_errors(lib_path, cells, tr=TR, c=CL, corner=C.TYPICAL, res=None, tol=TOL
                 continue
             got *= 1e9
             rel = abs(got - want) / got
-            if not rel < tol:
+            if not within(want, got, tol):
                 bad.append((cl, tab, got, want, rel))
     return bad
 
@@ -130,52 +136,97 @@ def main_hv():
     return 1 if errs else 0
 
 
-def main(argv=None):
-    """Every timing slice's combinational arc re-simulated at a point between the
-    grid points of its own grid, typical corner; writes build/reports/arccheck.json
-    and the figures row; non-zero when an arc is off by more than TOL."""
-    import json
-    import os
-    import sys
-    from .. import ROOT, figures, views
-    from . import grids, liberty
+def simulate():
+    """The sign-off's re-simulation: every timing slice's combinational arc at a point
+    between the grid points of its own grid, typical corner (1.8 V drivers and tri-state
+    at TR / CL; receivers and the series stage between the core grid's points; the 3.3 V
+    receivers between their slow PAD edges and two core loads, at the typical 3.3 V
+    corner) -> {cell: {tr, c, corner, tplh, tphl}} (s, F)."""
+    from .. import views
+    from . import grids
+    from .benches import hv
     cells = views.timing_cells() + ["umb_sres"]
     pad = [c for c in cells if slices.load(c)[2].kind in ("tapered", "tristate")]
     core = [c for c in cells if c not in pad]
     g = grids.GRIDS["core_out"]
-    pts = {"pad": (TR, CL, pad),
-           "core": ((g["tr"][1] + g["tr"][2]) / 2, (g["c"][2] + g["c"][3]) / 2, core)}
-    lib = liberty.lib_path(C.TYPICAL)
-    errs, rows = [], {}
-    for k, (tr, c, cs) in pts.items():
-        res = resim(cs, tr, c)
-        e = arc_errors(lib, cs, tr, c, res=res)
-        errs += e
-        for cl in cs:
-            rows[cl] = dict(tr=tr, c=c, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
-    # the 3.3 V receivers at the typical 3.3 V corner, between the slow PAD edges
-    # of their grid (1 and 4 ns) and two core loads
-    from . import liberty_hv
-    from .benches import hv
     hvc = [c for c in slices.hv_driver_names() if hv.is_receiver(c)]
-    g = hv.GRIDS["receiver"]
-    tr, c = (g["tr"][2] + g["tr"][3]) / 2, (g["c"][2] + g["c"][3]) / 2
-    res = resim_hv(hvc, tr, c)
-    errs += arc_errors(liberty_hv.lib_path(C.HV_TYPICAL), hvc, tr, c, res=res)
-    for cl in hvc:
-        rows[cl] = dict(tr=tr, c=c, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
-    cells = cells + hvc
-    os.makedirs(os.path.join(ROOT, "build", "reports"), exist_ok=True)
-    with open(os.path.join(ROOT, "build", "reports", "arccheck.json"), "w") as f:
+    gh = hv.GRIDS["receiver"]
+    groups = [(TR, CL, pad, C.TYPICAL), ((g["tr"][1] + g["tr"][2]) / 2, (g["c"][2] + g["c"][3]) / 2, core, C.TYPICAL),
+              ((gh["tr"][2] + gh["tr"][3]) / 2, (gh["c"][2] + gh["c"][3]) / 2, hvc, C.HV_TYPICAL)]
+    rows = {}
+    for tr, c, cs, k in groups:
+        res = resim_hv(cs, tr, c, k) if k.hv else resim(cs, tr, c, k)
+        for cl in cs:
+            rows[cl] = dict(tr=tr, c=c, corner=k.name, tplh=res[cl]["tplh"], tphl=res[cl]["tphl"])
+    return rows
+
+
+def judge(lib_path, rows, tol=TOL):
+    """arc_errors of one Liberty file against the re-simulation `rows` (simulate()):
+    every cell of the rows simulated at the file's corner and present in the file."""
+    lib = libread.read(lib_path)
+    corner = lib.find("operating_conditions")[0].name
+    have = {g.name for g in lib.find("cell")}
+    errs = []
+    for cl, r in sorted(rows.items()):
+        if r["corner"] == corner and cl in have:
+            errs += arc_errors(lib_path, [cl], r["tr"], r["c"], C.get(corner), res={cl: r}, tol=tol)
+    return errs
+
+
+REPORT = "arccheck.json"
+
+
+def main(argv=None):
+    """python -m umbrellapad.char.arccheck [--lib FILE ...]
+
+    Without --lib (the sign-off): simulate() and judge the committed typical Liberty
+    files (1.8 V and 3.3 V); writes build/reports/arccheck.json and the figures row.
+    With --lib: judge each FILE against the sign-off's re-simulation as its run kept it
+    (build/reports/arccheck.json; simulated anew when there is none).  Non-zero when an
+    arc is off by more than TOL."""
+    import argparse
+    import json
+    import os
+    from .. import ROOT, figures
+    from . import liberty, liberty_hv
+    ap = argparse.ArgumentParser(prog="umbrellapad.char.arccheck")
+    ap.add_argument("--lib", nargs="+", default=None)
+    a = ap.parse_args(argv)
+    rep = os.path.join(ROOT, "build", "reports", REPORT)
+    if a.lib:
+        rows = None
+        if os.path.exists(rep):
+            with open(rep) as f:
+                rows = json.load(f)["cells"]
+            if all("corner" in r for r in rows.values()):
+                print(f"[arccheck] the sign-off's re-simulation ({os.path.relpath(rep, ROOT)}): {len(rows)} arcs")
+            else:
+                rows = None
+        if rows is None:
+            rows = simulate()
+        bad = 0
+        for p in a.lib:
+            errs = judge(p, rows)
+            n = sum(1 for cl, r in rows.items() if r["corner"] == libread.read(p).find("operating_conditions")[0].name)
+            print(f"[arccheck] {os.path.relpath(os.path.abspath(p), ROOT)}: {len(errs)} arcs off by more than "
+                  f"{TOL:.0%}" + (": " + fmt(errs) if errs else f" ({2 * n} arcs judged)"))
+            bad += bool(errs)
+        return 1 if bad else 0
+    rows = simulate()
+    errs = judge(liberty.lib_path(C.TYPICAL), rows) + judge(liberty_hv.lib_path(C.HV_TYPICAL), rows)
+    os.makedirs(os.path.dirname(rep), exist_ok=True)
+    with open(rep, "w") as f:
         json.dump(dict(errors=[list(map(str, e)) for e in errs], cells=rows), f, indent=1, sort_keys=True)
     figures.write("arccheck", [dict(id="liberty_resim", figure="one arc per timing slice re-simulated between "
-                                    f"grid points, {C.TYPICAL.name} (3.3 V receivers: {C.HV_TYPICAL.name})", target=f"within {TOL:.0%} of the table",
-                                    value=f"{len(cells) * 2 - len(errs)}/{len(cells) * 2} arcs within",
+                                    f"grid points, {C.TYPICAL.name} (3.3 V receivers: {C.HV_TYPICAL.name})",
+                                    target=f"within {TOL:.0%} of the table",
+                                    value=f"{len(rows) * 2 - len(errs)}/{len(rows) * 2} arcs within",
                                     met=not errs, worst=fmt(errs)[:200])])
-    print(f"[arccheck] {len(cells)} cells, {len(errs)} arcs off" + (": " + fmt(errs) if errs else ""))
+    print(f"[arccheck] {len(rows)} cells, {len(errs)} arcs off" + (": " + fmt(errs) if errs else ""))
     return 1 if errs else 0
 
 
 if __name__ == "__main__":
     import sys
-    sys.exit(main_hv() if "--hv" in sys.argv[1:] else main())
+    sys.exit(main_hv() if "--hv" in sys.argv[1:] else main(sys.argv[1:]))

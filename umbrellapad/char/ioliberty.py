@@ -53,6 +53,30 @@ def net_c(netlist, net):
     return tot
 
 
+def net_split(netlist, net):
+    """{other net: F} of the capacitors with one end on `net` (its nodes net, net.tK,
+    net.nK), by the net at the other end (its base name)."""
+    out = {}
+    with open(netlist) as f:
+        for ln in f:
+            w = ln.split()
+            if len(w) == 4 and w[0][0] == "C":
+                on = [x == net or x.startswith(net + ".") for x in (w[1], w[2])]
+                if any(on) and not all(on):
+                    other = (w[2] if on[0] else w[1]).split(".")[0]
+                    v = w[3]
+                    out[other] = out.get(other, 0.0) + (float(v[:-1]) * 1e-15 if v.endswith("f") else float(v))
+    return out
+
+
+def wire_to(cell, parts, supplies):
+    """{supply: F} of the pad cell's PAD wiring beyond its parts' coupled to each supply
+    net (the rest of the wiring couples to ground or quiet nets)."""
+    mine = net_split(_rc(cell), "PAD")
+    theirs = [net_split(_rc(p), "PAD") for p in parts]
+    return {s: max(mine.get(s, 0.0) - sum(t.get(s, 0.0) for t in theirs), 0.0) for s in supplies}
+
+
 def _rc(cell):
     return os.path.join(CELLS, cell, "rc", f"{cell}_rc.spice")
 
@@ -66,14 +90,20 @@ def clamp_c(m, V):
     return (m["q_pad_r"] - m["q_pad_f"]) / (2 * V)
 
 
-def pad_energy(clamp_res, wire, V, driven):
+def pad_energy(clamp_res, wire, V, driven, coupled=()):
     """(J on PAD's rising edge, J on its falling edge) that clamps (their padclamp bench
-    results) and wiring (F, to ground) on a pad cell's PAD draw from the cell's supply
-    (at V).  driven: PAD is driven by the cell (an output pad: the driver charges PAD
-    from the supply); else PAD is driven from outside (an input pad: only the clamps'
-    own exchange with the supply)."""
+    results: each clamp's own rail at V) and wiring (wire F in all, of which `coupled`
+    [(volts, F)] couples to a supply) on a pad cell's PAD draw from the cell's supplies.
+    driven: PAD is driven by the cell (an output pad: the driver charges PAD from its
+    supply at V); else PAD is driven from outside (an input pad: only the exchange of
+    the additions' capacitance to a supply with that supply).  A capacitance C from PAD
+    to a supply at Vs takes C * V * Vs back into that supply as PAD rises and draws it
+    as PAD falls; one to ground takes C * V^2 from the driver's supply as PAD rises."""
     e_r = sum(m["q_vdd_r"] for m in clamp_res) * V
     e_f = sum(m["q_vdd_f"] for m in clamp_res) * V
+    for vs, c in coupled:
+        e_r -= c * V * vs
+        e_f += c * V * vs
     if driven:
         e_r += sum(m["q_pad_r"] for m in clamp_res) * V + wire * V * V
     return e_r, e_f
@@ -90,7 +120,8 @@ def pad_extra(cell, corner):
     cres = [load(p, corner.name)["padclamp"] for p in clamps]
     cx = sum(clamp_c(m, V) for m in cres)
     wire = max(net_c(_rc(cell), "PAD") - sum(net_c(_rc(p), "PAD") for p in parts), 0.0)
-    return cx + wire, drv, clamps, pad_energy(cres, wire, V, True)
+    coupled = [(V, wire_to(cell, parts, ("VDD",))["VDD"])]
+    return cx + wire, drv, clamps, pad_energy(cres, wire, V, True, coupled)
 
 
 def _interp_c(cs, vals, c):

@@ -217,15 +217,23 @@ def pad_extra_energy(cell, corner):
         raise LibertyError(f"{cell}: the pad cell's PAD net holds less capacitance than its parts'")
     cres = [load(p, c.name)["padclamp"] for p in clamps]
     cx = wire + sum(IO.clamp_c(m, c.vddio) for m in cres)
-    return sl, cx, clamps, IO.pad_energy(cres, wire, c.vddio, not hv.is_receiver(sl))
+    sup = IO.wire_to(cell, [sl] + clamps, ("VDDIO", "VCCD"))
+    coupled = [(c.vddio, sup["VDDIO"]), (c.vdd, sup["VCCD"])]
+    return sl, cx, clamps, IO.pad_energy(cres, wire, c.vddio, not hv.is_receiver(sl), coupled)
 
 
 def pad_leak(cell, corner):
-    """(A at PAD low, A at PAD high): the current the pad clamps of a 3.3 V pad cell
-    draw from PAD held at each rail (their bench at this corner)."""
+    """(A at the input low, A at the input high) that the pad clamps of a 3.3 V pad cell
+    draw from VDDIO (their bench at this corner: the current PAD draws held at each
+    rail).  A driver's PAD follows its input and the driver supplies from VDDIO what the
+    clamps leak at either rail; a receiver's PAD is held from outside: at PAD low the
+    clamps' leakage comes from VDDIO (through the diode to VDDIO into PAD), at PAD high
+    from PAD's driver (into VSSIO), not from VDDIO."""
+    from .benches import hv
     c = corner if isinstance(corner, C.Corner) else C.get(corner)
-    _, clamps, _ = pad_parts(cell)
-    return tuple(sum(abs(load(p, c.name)["padclamp"][k]) for p in clamps) for k in ("i_lk0", "i_lkv"))
+    sl, clamps, _ = pad_parts(cell)
+    lo, hi = (sum(abs(load(p, c.name)["padclamp"][k]) for p in clamps) for k in ("i_lk0", "i_lkv"))
+    return (lo, 0.0) if hv.is_receiver(sl) else (lo, hi)
 
 
 def io_tables(cell, corner):
@@ -254,7 +262,11 @@ def io_cell_text(w, cell):
     w.a(f"  cell ({cell}) {{")
     w.a("    pad_cell : true;")
     w.a(f"    area : {f4(area_um2(cell))};")
-    if s["kind"] == "signal":
+    if cell in iocells.char_names():
+        # characterized on its own netlist: the slice's pins, the pad cell's results (its
+        # OE pin's charge: the slice's function bench)
+        timing_cell(w, sl, dict(load(cell, w.c.name), tristate=load(sl, w.c.name)["tristate"]))
+    elif s["kind"] == "signal":
         sl, extra, _, pe = pad_extra_energy(cell, w.c)
         from .benches import hv
         rx = hv.is_receiver(sl)

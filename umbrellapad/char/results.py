@@ -27,6 +27,13 @@ def pins_of(netlist, cell):
     return pins
 
 
+def slice_of(cell):
+    """The 3.3 V slice whose bench a cell runs: itself, or a 3.3 V pad cell's slice
+    (the pad cell's own R+C netlist in the slice's bench)."""
+    from .. import iocells
+    return iocells.load_spec(cell)["slice"] if iocells.is_hv(cell) else cell
+
+
 def result_path(cell, corner, out=CHAR):
     return os.path.join(out, corner, f"{cell}.json")
 

@@ -3,7 +3,11 @@
   * every value finite; delays and transitions > 0 (an OE arc's delay,
     three_state_enable / three_state_disable, may be negative: at a slow OE
     edge the enable devices switch the driver before OE crosses 50 %; its
-    transition is > 0); internal power >= 0;
+    transition is > 0); internal power over a cycle >= 0: rise_power + fall_power
+    at every point of the tables (one edge alone may be negative: a pin's
+    capacitance to a supply -- an input pad's clamp diode to VDD -- gives its
+    charge back to the supply on one edge and draws it on the other; over a cycle
+    a cell cannot give energy back);
   * delay and transition non-decreasing in load (along index_2); except an
     OE arc's transition: enabling from Z, the output at a light load follows
     the enable devices' turn-on and OE's coupling through the enable nfet
@@ -27,7 +31,6 @@ from . import libread
 
 DELAY = ("cell_rise", "cell_fall")
 SLEW = ("rise_transition", "fall_transition")
-POWER = ("rise_power", "fall_power")
 SLEW_FOLLOWS_INPUT = ("umb_sres",)
 
 
@@ -55,8 +58,21 @@ def check(path):
                     neg_ok = kind in ("three_state_enable", "three_state_disable") and tg.kind in DELAY
                     if tg.kind in DELAY + SLEW and not neg_ok and not all(v > 0 for v in flat):
                         errs.append(f"{where}: value <= 0 ({min(flat)})")
-                    if tg.kind in POWER and not all(v >= 0 for v in flat):
-                        errs.append(f"{where}: negative internal power ({min(flat)})")
+                    if tg.kind == "rise_power":
+                        fall = [g for g in arc.groups if g.kind == "fall_power"]
+                        if not fall:
+                            errs.append(f"{where}: no fall_power beside it")
+                        else:
+                            try:
+                                frows = libread.table(fall[0], lib)[2]
+                            except (KeyError, ValueError) as e:
+                                frows = None
+                                errs.append(f"{where}: fall_power: {e}")
+                            if frows is not None:
+                                tot = [a + b for ra, rb in zip(rows, frows) for a, b in zip(ra, rb)]
+                                if len(tot) != len(flat) or not all(v >= 0 for v in tot):
+                                    errs.append(f"{where}: internal energy over a cycle (rise_power + fall_power) "
+                                                f"negative ({min(tot) if tot else 'tables of other shapes'})")
                     oe_slew = kind in ("three_state_enable", "three_state_disable") and tg.kind in SLEW
                     if i2 is not None and tg.kind in DELAY + SLEW and not oe_slew:
                         for k, r in enumerate(rows):

@@ -9,8 +9,9 @@ capacitance (liberty.input_cap), the internal energy at every grid point
 (liberty.energy_rows, liberty_hv.energy_rows), the delays and transitions -- with the
 characterization's own, within TOL.
 
-  python -m umbrellapad.char.windows [--corner NAME] CELL ...   (default: the typical corner
-                                                                of each cell's family)
+  python -m umbrellapad.char.windows [--corner NAME] CELL ...|--signoff   (default corner:
+                                   the typical corner of each cell's family; --signoff:
+                                   signoff_cells)
 exit 0 when every entry holds, 1 when one moves (each named: cell, entry, point, both values)."""
 import argparse
 import os
@@ -52,7 +53,7 @@ def entries(cell, corner, res):
         g = hv.grid_of(cell)
         rx = hv.is_receiver(cell)
         vin, vout = (corner.vddio, corner.vdd) if rx else (corner.vdd, corner.vddio)
-        powered = [s for s in ("VCCD", "VDDIO") if s in liberty_hv.device_supplies(cell)]
+        powered = [s for s in ("VCCD", "VDDIO") if s in liberty_hv.device_supplies(hv.slice_of(cell))]
         rows = {e: liberty_hv.energy_rows(res, g, corner, powered, vout, e) for e in ("r", "f")}
     else:
         from .benches.timing import sizing_of
@@ -113,11 +114,28 @@ def run(cells, corner_name=None, log=print):
     return rows
 
 
+SIGNOFF_KINDS = ("receiver", "hv_receiver", "io_receiver", "sres", "tristate", "hv_tristate", "io_hv_tristate")
+
+
+def signoff_cells():
+    """The cells the sign-off holds to the window: those with a DC current in some state
+    or a pin held by a source of its own (every receiver and input pad, with or without a
+    pull; the series stage; the tri-state drivers and pad)."""
+    from .. import iocells
+    from .benches import kind
+    return [c for c in slices.cell_names() + iocells.char_names() if kind(c) in SIGNOFF_KINDS]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="umbrellapad.char.windows")
     ap.add_argument("--corner", default=None)
-    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--signoff", action="store_true", help="the sign-off's cells (signoff_cells)")
+    ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
+    if a.signoff:
+        a.cells = signoff_cells()
+    if not a.cells:
+        ap.error("no cells (give CELL ... or --signoff)")
     try:
         rows = run(a.cells, a.corner)
     except (InputError, tools.ToolError) as e:

@@ -12,8 +12,9 @@ R+C-extracted netlist (the layout as extracted):
             table's own index values): the input rises at T0 and falls W later (a linear
             ramp over transition / 0.8: 10-90 % = the index), the output loaded by the index
             capacitance; meas: 50 % -> 50 % delays, 10-90 % transitions, the charge from
-            each powered supply over each edge's window W, the output before and after;
-            a window in which the output is not within SETTLE of its rail is doubled;
+            each powered supply over each edge's window W (charge meters), the output
+            before and after; a window in which the output is not within SETTLE_ARC of its
+            rail is doubled;
   input C   each input pin with a capacitance: a 50 ps step up and down (the others at
             their enabling level, outputs on their lightest load): the charge into the pin
             over each window, less the pin's static current (op) over it, / its swing;
@@ -41,7 +42,12 @@ from .. import tools
 
 OPTIONS = ".options method=gear reltol=1e-5 trtol=1"
 T0 = 0.5e-9                # first input edge
-SETTLE = 0.005             # output within 0.5 % of its swing of the rail before each edge and at the end
+SETTLE = 0.005             # an output within 0.5 % of its swing of where it settles (input C, enable arcs)
+# the arcs' windows: the output within 1e-4 of its swing of the rail at the end of each edge's
+# window; what it lacks at the end of the rising window the driver still charges in the
+# falling one (C x V x the shortfall: at 0.5 % and 10 pF at 3 V, 0.45 pJ, a quarter of
+# the falling edge's internal energy; at 1e-4, 0.5 %)
+SETTLE_ARC = 1e-4
 MAX_DOUBLINGS = 4
 STEP_IN = 50e-12           # the input-capacitance step (10-90 %)
 RPULL = 10e3               # enable arcs: the pull to the opposite rail
@@ -345,7 +351,7 @@ def arc_points(cl, arc, pts, static):
             hi = vout
             if abs(v0) > SETTLE * vout:
                 raise SimError(f"{where}: output at {v0:.4g} V before the first edge (not at its rail)")
-            if abs(v1 - hi) > SETTLE * vout or abs(v2) > SETTLE * vout:
+            if abs(v1 - hi) > SETTLE_ARC * vout or abs(v2) > SETTLE_ARC * vout:
                 nxt[(tr, c)] = 2 * W
                 continue
             _need(vals, ns, where, log, path)
@@ -369,7 +375,7 @@ def arc_points(cl, arc, pts, static):
     if todo:
         (tr, c), W = next(iter(todo.items()))
         raise SimError(f"{cl.cell} at {cl.corner.name}, arc {a} -> {o} at {tr * 1e9:g} ns / {c * 1e12:g} pF: "
-                       f"output not within {SETTLE:.1%} of its rail after a {W * 1e9:.3g} ns window")
+                       f"output not within {SETTLE_ARC:.2%} of its rail after a {W * 1e9:.3g} ns window")
     return out
 
 

@@ -21,9 +21,13 @@ values: exact)."""
 from ..char import libread
 
 TOL = 0.10
-# absolute floors, far below any value the library holds (a leakage of 1e-5 nW is still
-# judged relatively): time 0.1 ps, energy 1e-6 pJ, capacitance 1e-5 pF, leakage 1e-6 nW
-FLOOR = {"time": 1e-4, "energy": 1e-6, "cap": 1e-5, "leakage": 1e-6}
+# absolute floors: time 0.1 ps, energy 1e-6 pJ, capacitance 1e-5 pF (far below any value
+# the library holds), leakage 1e-4 nW (0.1 pW: 30 fA at 3.3 V).  Below 1e-4 nW two
+# operating points of the same netlist, solved from different starting points with
+# gmin = abstol = 1e-18 on every junction, differ by up to 3e-5 nW (measured: the 3.3 V
+# receivers' VDDIO leakage, 2-6e-5 nW; the 3.3 V diode clamp's, 1.1-1.5e-5 nW), so a
+# relative comparison says nothing there; every leakage of nW size is judged relatively.
+FLOOR = {"time": 1e-4, "energy": 1e-6, "cap": 1e-5, "leakage": 1e-4}
 KIND = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time", "fall_transition": "time",
         "rise_power": "energy", "fall_power": "energy", "capacitance": "cap", "leakage_power": "leakage",
         "cell_leakage_power": "leakage"}

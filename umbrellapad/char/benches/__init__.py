@@ -12,6 +12,7 @@
   3.3 V receiver (hv)         : hv_timing (10 / 100 / 1000 core inverters, core grid) + hv_receiver
   3.3 V clamps (hv)           : clamp / padclamp as above, at the corner's VDDIO
   1.8 V input pad cells        : timing (on the pad cell's own netlist: iocells.char_names)
+  3.3 V tri-state pad cell     : hv_timing and enable, on the pad cell's own netlist
 Slices without devices (VDD, VSS, spacers, corners, 3.3 V supply slices) have no bench.
 A 3.3 V slice runs at the 3.3 V corners only, a 1.8 V slice at the 1.8 V ones
 (corners.for_cell)."""
@@ -22,7 +23,7 @@ from .registry import BENCHES, register  # noqa: F401 (the benches register them
 def kind(cell):
     from ... import iocells
     if cell in iocells.char_names():
-        return "io_receiver"
+        return "io_hv_tristate" if iocells.is_hv(cell) else "io_receiver"
     if cell not in slices.cell_names():
         raise InputError("cells", cell, "no such slice (cells/<cell>/sizing.toml or slice.toml)")
     if slices.is_hv(cell):
@@ -38,7 +39,7 @@ PLAN = {"tapered": ("timing", "dcout"), "tristate": ("timing", "tristate", "enab
         "receiver": ("timing", "receiver"), "rcclamp": ("clamp",), "padclamp": ("padclamp",),
         "sres": ("padclamp", "timing"), "frame": (),
         "hv_tapered": ("hv_timing",), "hv_tristate": ("hv_timing", "tristate", "enable"), "hv_receiver": ("hv_timing", "hv_receiver"), "hv_frame": (),
-        "io_receiver": ("timing",)}
+        "io_receiver": ("timing",), "io_hv_tristate": ("hv_timing", "enable")}
 
 
 def names_for(cell):

@@ -35,7 +35,7 @@ import time
 
 from ... import slices
 from .. import grids
-from ..results import rc_netlist, pins_of
+from ..results import rc_netlist, pins_of, slice_of  # noqa: F401 (slice_of: read through hv too)
 from ..measure import Ctx, cross, integ, peak, value_at, median_step
 from ..results import cost_note
 from .registry import register
@@ -48,13 +48,6 @@ SUPPLIES = ("VCCD", "VDDIO", "VSSIO", "VSSD")
 DV = 0.005                             # threshold sweep step (V)
 HYST_MAX_PLAIN = 0.02                  # a receiver without feedback: no hysteresis (V)
 Y_LOW_FRAC, Y_HIGH_FRAC = 0.1, 0.9     # the receiver's Y: below 10 % / above 90 % of VCCD at PAD 0 / VDDIO
-
-
-def slice_of(cell):
-    """The 3.3 V slice whose bench a cell runs: itself, or a 3.3 V pad cell's slice
-    (the pad cell's own R+C netlist in the slice's bench: the Liberty check)."""
-    from ... import iocells
-    return iocells.load_spec(cell)["slice"] if iocells.is_hv(cell) else cell
 
 
 def is_receiver(cell):

@@ -64,10 +64,21 @@ def decayed(off, on):
     return off < I_OFF_FRAC * on
 
 
+def _slice(cell):
+    """The tri-state slice whose pins a cell has: itself, or a 3.3 V pad cell's slice
+    (the pad cell characterized on its own netlist, iocells.char_names)."""
+    from ..results import slice_of
+    return slice_of(cell)
+
+
+def _hv(cell):
+    return slices.is_hv(_slice(cell))
+
+
 def _conn(cell):
-    sz = slices.load(cell)[2]
+    sz = slices.load(_slice(cell))[2]
     m = {sz.pins["in"]: "a", sz.pins["en"]: "oe", sz.pins["out"]: "pad"}
-    if slices.is_hv(cell):
+    if _hv(cell):
         m.update(VDDIO="vdd", VSSIO="vss", VCCD="vccd", VSSD="vssd")
     else:
         m.update(VDD="vdd", VSS="vss")
@@ -76,7 +87,7 @@ def _conn(cell):
 
 def levels(cell, corner):
     """(input swing of A and OE, PAD swing)."""
-    return (corner.vdd, corner.vddio) if slices.is_hv(cell) else (corner.vdd, corner.vdd)
+    return (corner.vdd, corner.vddio) if _hv(cell) else (corner.vdd, corner.vdd)
 
 
 def _pwl(pts):
@@ -88,9 +99,11 @@ def _base(cell, corner, extra):
     net = rc_netlist(cell)
     pins = pins_of(net, cell)
     m = _conn(cell)
-    if slices.is_hv(cell):
+    if _hv(cell):
         # VDDC / VSSC: the output's supply (VDDIO / VSSIO); the core supply apart
-        sup = C.model_lines(corner, "hv") + [grids.OPTIONS["pad_out"], f".include {net}",
+        # a 3.3 V pad cell holds its pad clamp's 11 V diodes beside the slice
+        sup = C.model_lines(corner, "hv" if _slice(cell) == cell else "hvpad") + [
+            grids.OPTIONS["pad_out"], f".include {net}",
                                              f"VDDC vdd 0 {corner.vddio}", "VSSC vss 0 0",
                                              f"VCCD vccd 0 {corner.vdd}", "VSSD vssd 0 0"]
     else:

@@ -1,0 +1,255 @@
+"""The shared cases: inputs from outside the project, each with its expected verdict
+(its README), run through the library's own checks as the sign-off runs them.
+
+  python -m umbrellapad.cases [DIR]     (default: ../shared/cases when it exists, else
+                                         tests/fixtures/cases, their copies)
+Every case folder must have a runner here; a folder without one is an error (a case is
+never skipped).  Each runner prints what it ran and its verdict against the README's;
+exit 0 when every case gives its expected verdict.
+
+  c-nokit           `make` with PDK=nokit: non-zero, one line naming PDK and nokit, no
+                    traceback, nothing written under build/
+  c-spec-values     umbrellapad.specvalues on the case's spec.toml: passes; the library's
+                    proof loads set to (10, 100, 300) in a copy of the process: fails
+  c-verilog-delays  umbrellapad.vlogcheck on each view: the README's verdict, naming the cell
+  c-lib-entries     umbrellapad.libcheck on each Liberty copy: each damaged copy fails on
+                    its damaged entry (cell and entry named); the unchanged copy fails on
+                    nothing its damaged siblings do not also fail on; the pull receivers'
+                    PAD capacitance is reported in every copy
+  c-gate-limits     umbrellapad.char.arccheck --lib on each copy: the README's verdict
+  c-pull-cap        the committed typical Liberty's PAD capacitance of each listed cell in
+                    its range; every listed cell characterized with every window doubled
+                    (umbrellapad.char.windows): no entry moves by more than 5 %"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+from . import ROOT
+
+PY = sys.executable
+
+
+def default_dir():
+    shared = os.path.normpath(os.path.join(ROOT, "..", "shared", "cases"))
+    return shared if os.path.isdir(shared) else os.path.join(ROOT, "tests", "fixtures", "cases")
+
+
+def readme_table(d):
+    """[(file, middle columns, expected verdict text)] of the README's table rows whose
+    first cell names a file of the case."""
+    rows = []
+    for ln in open(os.path.join(d, "README.md")):
+        if not ln.startswith("|"):
+            continue
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        f = cols[0].strip("`")
+        if os.path.isfile(os.path.join(d, f)):
+            rows.append((f, cols[1:-1], cols[-1]))
+    if not rows:
+        raise CaseError(f"{d}/README.md: no table row names a file of the case")
+    return rows
+
+
+class CaseError(Exception):
+    pass
+
+
+def _run(args, env=None, timeout=3600):
+    p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env, timeout=timeout)
+    return p.returncode, p.stdout + p.stderr
+
+
+def _listing(d):
+    out = {}
+    for dp, dns, fs in os.walk(d):
+        for f in fs + dns:
+            p = os.path.join(dp, f)
+            st = os.lstat(p)
+            out[os.path.relpath(p, d)] = (st.st_mtime_ns, st.st_size)
+    return out
+
+
+# ------------------------------------------------------------------ the runners
+def c_nokit(d, log):
+    build = os.path.join(ROOT, "build")
+    before = _listing(build)
+    env = dict(os.environ, PDK="nokit")
+    rc, out = _run(["make", f"PY={PY}"], env=env, timeout=120)
+    lines = [ln for ln in out.splitlines() if ln.strip()]
+    mine = [ln for ln in lines if not ln.startswith(("make", PY, os.path.relpath(PY, ROOT)))
+            and "umbrellapad.flow" not in ln]
+    log(f"  make (PDK=nokit): exit {rc}; said: {' | '.join(lines)}")
+    fails = []
+    if rc == 0:
+        fails.append("make succeeded")
+    if "Traceback" in out:
+        fails.append("a Python traceback")
+    if len(mine) != 1 or not ("PDK" in mine[0] and "nokit" in mine[0]):
+        fails.append(f"not one line naming PDK and nokit: {mine}")
+    if _listing(build) != before:
+        fails.append("something was written under build/")
+    return fails
+
+
+def c_spec_values(d, log):
+    fails = []
+    spec = os.path.join(d, "spec.toml")
+    rc, out = _run([PY, "-m", "umbrellapad.specvalues", spec])
+    log(f"  specvalues {os.path.basename(spec)}: exit {rc} (expected 0)")
+    if rc != 0:
+        fails.append(f"the library's values differ from {spec}:\n" + out[-2000:])
+    code = ("import sys, umbrellapad.char.grids as g; g.PROOF_LOADS = (10, 100, 300); "
+            f"from umbrellapad import specvalues as s; sys.exit(s.main([{spec!r}]))")
+    rc2, out2 = _run([PY, "-c", code])
+    named = "1000" in out2 and "300" in out2
+    log(f"  specvalues with the proof loads (10, 100, 300): exit {rc2} (expected 1), names 300 and 1000: {named}")
+    if rc2 != 1 or not named:
+        fails.append("the proof loads (10, 100, 300) were not caught:\n" + out2[-2000:])
+    return fails
+
+
+def c_verilog_delays(d, log):
+    from . import vlogcheck
+    fails = []
+    for f, _, verdict in readme_table(d):
+        rows = vlogcheck.check_view(os.path.join(d, f))
+        off = [r for r in rows if not r[4]]
+        want_fail = verdict.lower().startswith("fail")
+        cells = set(re.findall(r"umb_\w+", verdict))
+        named = all(any(r[0] == c for r in off) for c in cells)
+        got = "fail" if off else "pass"
+        log(f"  {f}: {got} ({len(off)} of {len(rows)} delays off){'' if not off else ': ' + '; '.join(f'{r[0]} {r[1]} view {r[2]:.4g} Liberty {r[3]:.4g}' for r in off)}"
+            f" -- expected {verdict}")
+        if bool(off) != want_fail or (want_fail and not named):
+            fails.append(f"{f}: {got}, expected {verdict}")
+    return fails
+
+
+_ENTRY_WORDS = {"transition": ("transition",), "rise_power": ("rise_power",), "capacitance": ("capacitance",),
+                "leakage": ("leakage",), "three_state_enable": ("three_state_enable",)}
+
+
+def c_lib_entries(d, log):
+    from . import libcheck
+    from .libcheck import compare
+    rows = readme_table(d)
+    t0 = time.time()
+    results = {}
+    for f, _, _ in rows:
+        res = libcheck.check(os.path.join(d, f), log=lambda s: None)
+        results[f] = {(r["cell"], r["entry"], r["where"]): r for r in res.bad}
+    log(f"  {len(rows)} Liberty copies checked in {time.time() - t0:.0f} s")
+    base = [f for f, _, v in rows if v.lower().startswith("pass")]
+    if len(base) != 1:
+        raise CaseError(f"{d}/README.md: {len(base)} rows expected to pass, the check reads one")
+    base = base[0]
+    fails = []
+    known = results[base]
+    for cell in ("umb_rx_pu", "umb_rx_pd"):
+        if not any(k[0] == cell and "PAD capacitance" in k[1] for k in known):
+            fails.append(f"{base}: {cell}'s PAD capacitance not reported")
+    log(f"  {base}: off in {len(known)} entries, none of them damaged by the case (entries wrong at the "
+        f"copy's commit, each fixed in the committed Liberty):")
+    for cell in sorted({k[0] for k in known}):
+        ks = sorted({k[1] for k in known if k[0] == cell})
+        log(f"    {cell}: {', '.join(ks)}")
+    for f, mid, verdict in rows:
+        if f == base:
+            continue
+        new = {k: r for k, r in results[f].items() if k not in known}
+        gone = [k for k in known if k not in results[f]]
+        cells = set(re.findall(r"umb_\w+", verdict + " " + " ".join(mid)))
+        words = [w for key, ws in _ENTRY_WORDS.items() if key in verdict for w in ws]
+        hit = [r for r in new.values() if r["cell"] in cells and all(w in r["entry"] for w in words)]
+        stray = [r for r in new.values() if r["cell"] not in cells]
+        log(f"  {f}: {len(new)} entries off beyond the unchanged copy's"
+            + (": " + "; ".join(compare.fmt(r) for r in list(new.values())[:4]) if new else "") + f" -- expected {verdict}")
+        if not hit:
+            fails.append(f"{f}: the damaged entry ({', '.join(sorted(cells))} {' '.join(words)}) not caught")
+        if stray or gone:
+            fails.append(f"{f}: entries beyond the damage changed verdict: {[compare.fmt(r) for r in stray]} {gone}")
+    return fails
+
+
+def c_gate_limits(d, log):
+    fails = []
+    for f, _, verdict in readme_table(d):
+        rc, out = _run([PY, "-m", "umbrellapad.char.arccheck", "--lib", os.path.join(d, f)])
+        line = [ln for ln in out.splitlines() if ln.startswith("[arccheck]") and f in ln]
+        got = "fail" if rc == 1 else ("pass" if rc == 0 else f"error (exit {rc})")
+        log(f"  {f}: {got}: {line[-1] if line else out[-300:]} -- expected {verdict}")
+        cells = set(re.findall(r"umb_\w+", open(os.path.join(d, "README.md")).read()))
+        if got != verdict.split()[0].lower() or (got == "fail" and not any(c in (line[-1] if line else "") for c in cells)):
+            fails.append(f"{f}: {got}, expected {verdict}")
+    return fails
+
+
+def c_pull_cap(d, log):
+    from .char import libread, liberty
+    from .char import windows
+    from . import corners as C
+    fails = []
+    txt = open(os.path.join(d, "README.md")).read()
+    lib = libread.read(liberty.lib_path(C.TYPICAL))
+    ranges = re.findall(r"^\|\s*(umb_\w+)\s*\|\s*([\d.]+)-([\d.]+) fF", txt, re.M)
+    if not ranges:
+        raise CaseError(f"{d}/README.md: no expected ranges")
+    for cell, lo, hi in ranges:
+        (cg,) = lib.find("cell", cell)
+        (pin,) = cg.find("pin", "PAD")
+        c = float(pin.attrs["capacitance"]) * 1e3
+        ok = float(lo) <= c <= float(hi)
+        log(f"  {cell}: PAD capacitance {c:.2f} fF (expected {lo}-{hi} fF): {'ok' if ok else 'OUT OF RANGE'}")
+        if not ok:
+            fails.append(f"{cell}: PAD capacitance {c:.2f} fF outside {lo}-{hi} fF")
+    listed = re.search(r"Inputs:.*?\n\n", txt, re.S).group(0)
+    cells = sorted(set(re.findall(r"`(umb_\w+)`", listed)))
+    rows = windows.run(cells, log=log)
+    for cell in cells:
+        mine = [r for r in rows if r[0] == cell]
+        worst = max(mine, key=lambda r: abs(r[2] - r[3]) / max(abs(r[3]), 1e-30))
+        log(f"  {cell}: every window doubled: {len(mine)} entries, largest change {worst[1]} "
+            f"{(worst[2] - worst[3]) / abs(worst[3]):+.2%} (limit {windows.TOL:.0%})")
+    for cell, k, v2, v1, ok in rows:
+        if not ok:
+            fails.append(f"{cell} {k}: {v1:.4g} -> {v2:.4g} with every window doubled")
+    return fails
+
+
+RUNNERS = {"c-nokit": c_nokit, "c-spec-values": c_spec_values, "c-verilog-delays": c_verilog_delays,
+           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    d = os.path.abspath(argv[0]) if argv else default_dir()
+    cases = sorted(c for c in os.listdir(d) if os.path.isdir(os.path.join(d, c)))
+    print(f"[cases] {len(cases)} cases in {d}", flush=True)
+    bad, t0 = [], time.time()
+    for k, c in enumerate(cases, 1):
+        t = time.time()
+        print(f"[cases {k}/{len(cases)}] {c}", flush=True)
+        run = RUNNERS.get(c)
+        if run is None:
+            print(f"  error: no runner for case {c} (umbrellapad.cases.RUNNERS)", flush=True)
+            bad.append(c)
+            continue
+        try:
+            fails = run(os.path.join(d, c), lambda s: print(s, flush=True))
+        except CaseError as e:
+            fails = [str(e)]
+        for f in fails:
+            print(f"  FAIL {f}", flush=True)
+        print(f"[cases {k}/{len(cases)}] {c}: {'as expected' if not fails else 'NOT as expected'} "
+              f"({time.time() - t:.0f} s, elapsed {time.time() - t0:.0f} s)", flush=True)
+        if fails:
+            bad.append(c)
+    print(f"[cases] {len(cases) - len(bad)}/{len(cases)} cases gave their expected verdicts"
+          + (f"; not: {', '.join(bad)}" if bad else ""), flush=True)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

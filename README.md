@@ -24,6 +24,14 @@ Makefile finds `~/.pyenv/versions/3.12*/bin/python3.12` or `python3.12`, or
 takes `PY312=...`).
 The EDA tools (Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45) and the kit
 (`$PDK_ROOT/sky130A`, default `/opt/pdk`) are used where they lie.
+`PDK` (default `sky130A`) names the kit: it must be a folder under `PDK_ROOT`
+for which the library has a rule table (`rules/<PDK>.toml`; there is one,
+`rules/sky130A.toml`). Any other name is refused before anything runs, in one
+line naming the variable and its value (`error: PDK=nokit: no kit of that name
+under PDK_ROOT=/opt/pdk (umbrellapad is built for sky130A)`), with no traceback
+and nothing written (`umbrellapad.kit_error`, checked when any module of the
+package is run; tests/test_inputs.py `WrongKit`, and the shared case
+`c-nokit`).
 `.ci/run` does the same from a clean clone. Every package named in the request
 (ortools, z3-solver, gdstk, klayout, numpy, matplotlib) is served by PyPI;
 nothing was substituted.
@@ -646,6 +654,120 @@ receivers, clamps, the 3.3 V proof, the figures list).
 - the figures list (`python -m umbrellapad.figures`, reports/figures.md): every
   stated target with its measured value.
 
+### Views held to simulation, and every gate at its limit
+
+- Every Liberty entry type against a simulation that is not the
+  characterization's (`python -m umbrellapad.libcheck`, stage "Liberty
+  entries"; `umbrellapad/libcheck/`, about 30 s on 8 cores per file, 90-150 s
+  of CPU): the committed typical and slow files of both families
+  (tt_025C_1v80, ss_100C_1v60, tt_025C_1v80_3v30, ss_100C_1v60_3v00), every
+  cell. Its own decks, its own `ngspice -b` processes, ngspice's `meas` on the
+  cell's R+C-extracted netlist (a cell without timing arcs and without an R+C
+  extraction: its LVS extraction, for its DC entries), what it simulates read
+  from the Liberty entry itself (pins, supplies, three-state, the tables'
+  index values). Compared: cell_rise, cell_fall, rise_transition,
+  fall_transition at three points of each table (the fast corner's second
+  load, the middle, the slow corner's next-to-last load), rise_power and
+  fall_power at the same points (the powered supplies' energy over each edge's
+  window less their static power, less C x V_out x the output's swing on the
+  rising output), three_state_enable at two points and three_state_disable at
+  two OE transitions (delays and transitions), every input pin's capacitance
+  (large-signal: the charge into the pin over a 50 ps edge's settled window
+  less its static current, / its swing; a pin without an arc, a clamp's or the
+  bond pad's PAD: small-signal at half its swing), leakage_power per `when` and
+  pg pin, cell_leakage_power. Verdict (`libcheck.compare.within`): within 10 %
+  of the simulation, or within a floor near zero (0.1 ps, 1e-6 pJ, 1e-5 pF,
+  1e-4 nW: below 0.1 pW two operating points of one netlist differ by up to
+  3e-5 nW). Simulations are kept per cell with the digest of what they depend
+  on (build/libcheck/sims/), so copies of a file that differ in values only
+  share them. Measured on the committed files: every entry within 6.2 %
+  (1.8 V) and 9.2 % (3.3 V) at the typical corner; the worst are composed pad
+  cells. When this check first ran, on the library as it then stood, it found
+  more than the case it was written for: the pull receivers' PAD capacitance
+  and fall power (the pull's DC current over the window), the clamps' PAD
+  capacitance 27-32 % low (the clamp bench's 10 mV step at ngspice's default
+  tolerance), the diode clamps' leakage at PAD = VDD read as 0 (through a
+  1 mohm series resistor, below double precision), the 3.3 V drivers' rise
+  power at 10 pF 12-25 % low (a trapezoid over the samples where the 1.8 V
+  bench already used charge meters), the tri-state slice's power 10-15 % off
+  (its enable pin tied to the cell's VDD), the pad cells' power 15-60 % off
+  (their clamps' capacitance counted as a capacitance to ground on the rising
+  edge), the 1.8 V input pads' delays 10-57 % off (the series stage's arc and
+  the receiver's composed), the 3.3 V tri-state pad's transitions 13-21 % off;
+  each is mended (below, "Characterization"), and the library is regenerated.
+- Every Verilog specify delay against the Liberty it names
+  (`python -m umbrellapad.vlogcheck`, stage "Verilog delays"): a view states the
+  Liberty file, input transition and load its delays were read at; each path is
+  read back there (bilinear) and must agree within 2 % (`vlogcheck.within`:
+  4-digit rounding is 0.05 %; a factor of 2 and exchanged edges are far
+  outside). The views' delays are read from the typical Liberty by
+  `umbrellapad.verilog` (1.8 V: 100 ps, 100 x C_in(INV1) at the corner;
+  3.3 V drivers 100 ps into 10 pF, receivers as the 1.8 V ones; OE arcs at the
+  enable grid's [1][1]), so a timing tool and a simulator see the same numbers
+  (the receivers' views were off their Liberty by up to 8 % when they came
+  from a separate run).
+- No Liberty entry depends on the simulation window (`python -m
+  umbrellapad.char.windows`, stage "window check"): every receiver and input
+  pad (with and without a pull), the series stage and the tri-state drivers
+  and pad are characterized again at the typical corner with every window
+  doubled (build/char_windows/); the input capacitance and every internal
+  power, delay and transition of the grid must stay within 5 %
+  (`windows.within`). Measured: the largest change 0.4 %. On the window's raw
+  charges (what the Liberty took before) umb_rx_pu's PAD capacitance and
+  fall_power move (tests/test_libcheck.py).
+- The arc check (`python -m umbrellapad.char.arccheck`) judges any Liberty
+  file against the sign-off's re-simulation: `--lib FILE` reads the run's
+  build/reports/arccheck.json (`arccheck.within`: strictly below 10 %).
+- Every gate at its limit: each tolerance, bound and verdict limit of the
+  sign-off is a named constant judged by one small function the sign-off
+  itself calls (the settle tests of the benches, the receiver, tri-state,
+  clamp and DC-output verdicts, the proof and figure targets, the step-control
+  and merged-netlist tolerances, the extraction bounds, the committed-sample
+  tolerance, the kit-copy threshold, the Liberty sanity rules, the ring checks,
+  and the four checks above). tests/test_gates.py and tests/test_libcheck.py
+  feed each function values just past its limit, on each side and for each
+  kind of quantity it judges, which must fail, and values just inside, which
+  must pass (10 % of the limit's distance beyond or short of it; a strict
+  comparison also gets a value exactly at the limit; the ring checks the 1 nm
+  step of the layout grid); the Liberty and Verilog checks also run whole on
+  copies of the committed files scaled just past and just inside, both sides,
+  every kind. A gate loosened in any way (its limit scaled, `<` made `<=`, one
+  side dropped) fails a test.
+- The request's stated values (`python -m umbrellapad.specvalues [SPEC.toml]`,
+  tests/test_spec.py, about 8 s): tests/cases/request_values.toml transcribes
+  the request's proof conditions (loads of 10, 100 and 1000 minimum
+  inverters, a 100 ps input, the processes tt, ss, ff, sf, fs), the minimum
+  inverter (INV1: nfet 0.42 / pfet 0.84 / L 0.15 um) and the driver (4
+  stages, taper 3, x from 1, 2, 3, 4, 8). The checker reads the library where
+  it uses these values: the vectors `umbrellapad.proof` reads, each driver's
+  bench vectors as applied to the circuit (the load's inverter count, the
+  input ramp's 10-90 % time), the subcircuit the load instance calls, the
+  sizing files, and the committed proof report's table. Any difference fails,
+  naming the value and both numbers; a malformed spec is an error naming the
+  file and the field. It also holds every value the project states in prose
+  (this README, docstrings, report and view headers, the Liberty templates,
+  the ring's constraints as `ringsta` writes them) to the value the code uses;
+  a statement that is reworded or gone fails too.
+
+### The shared cases (`python -m umbrellapad.cases`)
+
+Inputs from outside the project, each with its expected verdict in its README:
+`../shared/cases/` when it is there, else their copies in
+tests/fixtures/cases/ (taken by `cp`). The sign-off runs them last, after the
+unit tests (stage "shared cases"); a case folder without a runner in
+`umbrellapad/cases.py` is an error. c-nokit (`make` with PDK=nokit), c-spec-values
+(the spec and the proof loads (10, 100, 300)), c-verilog-delays (each view through
+vlogcheck), c-lib-entries (each Liberty copy through libcheck), c-gate-limits
+(each copy through the arc check as the sign-off ran it), c-pull-cap (the
+committed PAD capacitances, the window doubling of its six cells).
+c-lib-entries' copies are of the library at 3b5b369: besides the pull
+receivers (which its README expects), the check reports in every copy the
+other entries that were wrong there and are mended now (the clamps' PAD
+capacitance and the diode clamp's leakage, the pad cells' power and the input
+pads' delays, the tri-state slice's power); the runner holds each damaged copy
+to failing on its damaged entry and on nothing its unchanged sibling does not
+also fail on.
+
 ### The R+C extraction (`flow.rc_extract`, `make extraction`)
 
 `extract all`, then `select top cell` and `extresist all`: Magic 8.3's
@@ -805,9 +927,54 @@ typical corner did not finish in 18 minutes (Sparse: 20 s).
   (PAD held at VDD/2 by a source; OE 50 % to the driver's PAD current at 10 %
   of its enabled value; its transition the current's 90-10 % fall), indexed
   by the OE transition; pad cells are composed from their parts
-  (`char/ioliberty.py`).  Every table is checked (`char/sanity.py`): finite,
+  (`char/ioliberty.py`), but for those characterized on their own R+C
+  netlists (below).  Every table is checked (`char/sanity.py`): finite,
   delays and transitions positive and non-decreasing in load, internal power
-  >= 0, max_capacitance / max_transition consistent with the tables.
+  over a cycle (rise + fall at each point) >= 0 (one edge alone may be
+  negative: an input pad's clamp diode to VDD gives its charge back to VDD as
+  PAD rises and draws it as PAD falls), max_capacitance / max_transition
+  consistent with the tables.
+- Charges that do not depend on the window (`benches/timing.py`,
+  `benches/hv.py`): an input pin's charge over an edge's window less the
+  input's DC current at each instant's input voltage (a DC sweep of the input
+  in the same session, up for the rising edge and down for the falling one,
+  integrated along the input's waveform), and a supply's charge less the
+  static current of the state the edge ends in (the leakage operating point)
+  times the window. The Liberty's input capacitance (the larger edge's charge
+  at the grid's middle transition and lightest load, / the swing) and internal
+  power come from these, so a receiver's always-on pull (11-14 uA) no longer
+  counts: umb_rx_pu's PAD capacitance 65.9 -> 7.0 fF, umb_rx_pd's 80.1 ->
+  8.2 fF, umb_rx_pu's fall_power at 0.05 ns / 1 fF 0.111 -> 0.033 pJ (its
+  leakage_power keeps the pull's power, once). The window's own totals stay
+  as `qin_raw_*` / `qdd_raw_*`. Both benches integrate each supply's and the
+  input's current with charge meters (a current-controlled source into a
+  capacitor that the simulator integrates; a trapezoid over the samples was
+  0.2 % of the supply's charge off at 10 pF, up to 30 % of the internal
+  energy there). A tri-state slice's enable pin is held by a source of its
+  own (the charge it takes or gives back while A switches belongs to its
+  driver, not to the cell's VDD).
+- Pad clamps (`benches/clamp.py pad_charges`): PAD's small-signal capacitance
+  (a 10 mV step at VDD/2) and large-signal charges (PAD stepped 0 -> VDD -> 0
+  in 50 ps, 5 ns per edge: the charge into PAD and the charge drawn from the
+  clamp's supply on each edge), with reltol 1e-5 and the step capped at 1 ps
+  on the edges (at the pad benches' default tolerance the step read 27 % low);
+  the leakage is read through 1 kohm (a 1e-14 A leakage across the former
+  1 mohm dropped below what a node near VDD resolves in double precision, and
+  the diode clamp's leakage at PAD = VDD read 0).
+- Pad cells: an output pad's tables are its driver's at the load C + C_x
+  (C_x: its clamps' large-signal C(PAD) and the wiring the pad cell adds); its
+  internal power the driver's at C + C_x plus what the additions draw from
+  the supplies on each edge (`ioliberty.pad_energy`: a clamp's capacitance to
+  VSS is charged from VDD through the driver as PAD rises, one to VDD draws
+  its charge as PAD falls; the wiring's capacitance to a supply likewise; the
+  rest of the wiring is charged as PAD rises). An input pad's PAD capacitance
+  adds its clamps' and wiring's, its power their exchange with the supplies.
+  Characterized on their own R+C netlists instead (`iocells.char_names`,
+  where the composition was measurably off the pad cell's own netlist): the
+  four 1.8 V input pads (clamps, series stage and receiver: composing the
+  series stage's arc with the receiver's was up to 57 % off on fast PAD
+  edges) and the 3.3 V tri-state pad (its own extraction's output stage is
+  stronger than its slice's: fall transition 13-21 % faster).
 
 ## The corner slice
 

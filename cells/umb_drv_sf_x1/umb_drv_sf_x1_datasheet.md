@@ -26,13 +26,13 @@ Post-extraction figures at every Liberty corner, 100 ps input, load of 100 minim
 | corner | tpLH (ps) | tpHL (ps) | tr (ps) | tf (ps) | tf/tr | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(A) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 228.2 | 437.3 | 118.3 | 162.7 | 1.37 | 2.89 | 1.91 | 0.676 | 0.141 | 2.62 | 3.23 |
-| tt_100C_1v80 | 229.8 | 445.9 | 121.9 | 184.1 | 1.51 | 2.98 | 1.78 | 0.699 | 0.148 | 2.65 | 174.94 |
+| tt_100C_1v80 | 229.8 | 445.9 | 121.9 | 184.1 | 1.51 | 2.98 | 1.78 | 0.699 | 0.147 | 2.65 | 174.94 |
 | ss_100C_1v60 | 310.1 | 612.4 | 149.9 | 231.5 | 1.54 | 1.98 | 1.18 | 0.527 | 0.113 | 2.59 | 15.12 |
 | ss_n40C_1v60 | 319.5 | 634.2 | 158.6 | 184.6 | 1.16 | 1.66 | 1.30 | 0.490 | 0.108 | 2.53 | 0.00 |
 | ff_n40C_1v95 | 182.7 | 338.6 | 100.0 | 125.8 | 1.26 | 3.82 | 2.71 | 0.803 | 0.163 | 2.65 | 1.01 |
-| ff_100C_1v95 | 189.2 | 358.5 | 107.9 | 156.3 | 1.45 | 3.86 | 2.36 | 0.850 | 0.188 | 2.70 | 1865.19 |
+| ff_100C_1v95 | 189.2 | 358.5 | 107.9 | 156.3 | 1.45 | 3.86 | 2.36 | 0.849 | 0.182 | 2.70 | 1865.19 |
 | sf_025C_1v80 | 230.5 | 457.7 | 126.8 | 156.1 | 1.23 | 2.62 | 1.99 | 0.666 | 0.141 | 2.61 | 0.51 |
-| fs_025C_1v80 | 231.4 | 433.9 | 113.1 | 172.1 | 1.52 | 3.14 | 1.81 | 0.687 | 0.141 | 2.64 | 14.99 |
+| fs_025C_1v80 | 231.4 | 433.9 | 113.1 | 172.1 | 1.52 | 3.14 | 1.81 | 0.687 | 0.140 | 2.64 | 14.99 |
 
 DC output levels (PAD with a current source drawing IOH from / pushing IOL into it; 'not held' where the driver cannot hold the level inside the rails at that current), the current at the LVCMOS 1.8 V levels (PAD forced to VDD - 0.45 V high, 0.45 V low), the output's small-signal C(PAD) (output low, 100 MHz) and the maximum toggle rate into 5 and 25 pF (f max, defined below the table):
 

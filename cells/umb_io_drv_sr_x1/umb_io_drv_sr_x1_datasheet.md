@@ -9,14 +9,14 @@ A -> PAD at every Liberty corner (input 0.3 ns), composed from the driver's char
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) | VOH @ 2 mA (V) | VOL @ 2 mA (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.148 | 3.243 / 1.244 | 14.432 / 5.081 | 31.329 / 9.436 | 62 | 13 | not held | 0.229 |
-| tt_100C_1v80 | 0.150 | 3.112 / 1.325 | 13.745 / 5.536 | 30.522 / 10.560 | 64 | 13 | not held | 0.270 |
-| ss_100C_1v60 | 0.162 | 4.117 / 1.706 | 18.111 / 7.044 | 38.794 / 13.185 | 50 | 10 | not held | 0.354 |
-| ss_n40C_1v60 | 0.157 | 5.098 / 1.531 | 22.886 / 6.007 | 46.206 / 10.628 | 42 | 9 | not held | 0.244 |
-| ff_n40C_1v95 | 0.135 | 2.797 / 0.985 | 12.610 / 4.002 | 27.335 / 7.351 | 71 | 15 | 0.501 | 0.173 |
-| ff_100C_1v95 | 0.139 | 2.731 / 1.104 | 12.175 / 4.658 | 27.086 / 9.016 | 72 | 15 | 0.662 | 0.230 |
-| sf_025C_1v80 | 0.140 | 3.590 / 1.210 | 16.183 / 4.850 | 34.778 / 9.002 | 56 | 12 | not held | 0.221 |
-| fs_025C_1v80 | 0.156 | 2.976 / 1.287 | 13.065 / 5.345 | 28.707 / 9.921 | 68 | 14 | not held | 0.238 |
+| tt_025C_1v80 | 0.184 | 3.263 / 1.250 | 14.452 / 5.088 | 31.373 / 9.449 | 62 | 13 | not held | 0.229 |
+| tt_100C_1v80 | 0.188 | 3.132 / 1.333 | 13.765 / 5.543 | 30.567 / 10.576 | 63 | 13 | not held | 0.270 |
+| ss_100C_1v60 | 0.203 | 4.145 / 1.717 | 18.140 / 7.055 | 38.857 / 13.206 | 50 | 10 | not held | 0.354 |
+| ss_n40C_1v60 | 0.194 | 5.130 / 1.539 | 22.918 / 6.015 | 46.273 / 10.643 | 42 | 9 | not held | 0.244 |
+| ff_n40C_1v95 | 0.167 | 2.813 / 0.990 | 12.626 / 4.007 | 27.369 / 7.360 | 71 | 15 | 0.501 | 0.173 |
+| ff_100C_1v95 | 0.174 | 2.747 / 1.110 | 12.191 / 4.665 | 27.123 / 9.029 | 72 | 15 | 0.662 | 0.230 |
+| sf_025C_1v80 | 0.177 | 3.613 / 1.217 | 16.206 / 4.856 | 34.828 / 9.015 | 56 | 11 | not held | 0.221 |
+| fs_025C_1v80 | 0.191 | 2.994 / 1.294 | 13.083 / 5.352 | 28.746 / 9.935 | 67 | 14 | not held | 0.238 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 

@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.106 | 2.552 / 2.408 | 5.087 / 6.827 | 6.914 / 10.616 | 181 | 38 |
-| ss_100C_1v60_3v00 | 0.113 | 4.312 / 3.628 | 7.850 / 9.839 | 9.800 / 15.597 | 123 | 26 |
-| ff_n40C_1v95_3v60 | 0.099 | 1.688 / 1.771 | 3.577 / 5.240 | 5.045 / 8.000 | 241 | 50 |
-| sf_025C_1v80_3v30 | 0.104 | 2.927 / 2.377 | 5.880 / 6.313 | 7.967 / 9.389 | 203 | 43 |
-| fs_025C_1v80_3v30 | 0.108 | 2.367 / 2.556 | 4.581 / 7.601 | 6.107 / 12.239 | 158 | 33 |
+| tt_025C_1v80_3v30 | 0.137 | 2.556 / 2.415 | 5.090 / 6.834 | 6.923 / 10.628 | 180 | 38 |
+| ss_100C_1v60_3v00 | 0.147 | 4.319 / 3.639 | 7.856 / 9.850 | 9.807 / 15.619 | 122 | 26 |
+| ff_n40C_1v95_3v60 | 0.127 | 1.691 / 1.776 | 3.579 / 5.245 | 5.049 / 8.008 | 240 | 50 |
+| sf_025C_1v80_3v30 | 0.135 | 2.931 / 2.383 | 5.884 / 6.319 | 7.970 / 9.400 | 202 | 43 |
+| fs_025C_1v80_3v30 | 0.139 | 2.371 / 2.564 | 4.585 / 7.610 | 6.115 / 12.253 | 157 | 33 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

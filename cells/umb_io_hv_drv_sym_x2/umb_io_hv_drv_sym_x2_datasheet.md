@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.106 | 3.355 / 2.121 | 8.530 / 6.592 | 14.041 / 10.726 | 138 | 28 |
-| ss_100C_1v60_3v00 | 0.113 | 5.529 / 3.126 | 12.714 / 9.257 | 19.788 / 15.321 | 98 | 20 |
-| ff_n40C_1v95_3v60 | 0.099 | 2.268 / 1.593 | 6.137 / 5.150 | 10.301 / 8.220 | 189 | 39 |
-| sf_025C_1v80_3v30 | 0.104 | 3.812 / 2.072 | 9.836 / 6.110 | 16.170 / 9.638 | 120 | 25 |
-| fs_025C_1v80_3v30 | 0.108 | 3.129 / 2.257 | 7.648 / 7.267 | 12.409 / 12.109 | 156 | 32 |
+| tt_025C_1v80_3v30 | 0.137 | 3.363 / 2.128 | 8.540 / 6.598 | 14.064 / 10.739 | 138 | 28 |
+| ss_100C_1v60_3v00 | 0.147 | 5.542 / 3.137 | 12.726 / 9.268 | 19.800 / 15.347 | 97 | 20 |
+| ff_n40C_1v95_3v60 | 0.127 | 2.273 / 1.598 | 6.143 / 5.155 | 10.313 / 8.229 | 188 | 39 |
+| sf_025C_1v80_3v30 | 0.135 | 3.821 / 2.078 | 9.845 / 6.117 | 16.190 / 9.649 | 120 | 25 |
+| fs_025C_1v80_3v30 | 0.139 | 3.136 / 2.265 | 7.655 / 7.275 | 12.428 / 12.123 | 156 | 32 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

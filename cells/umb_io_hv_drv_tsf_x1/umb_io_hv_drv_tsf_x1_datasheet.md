@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.106 | 4.291 / 4.908 | 14.952 / 17.227 | 29.057 / 32.267 | 59 | 12 |
-| ss_100C_1v60_3v00 | 0.113 | 6.551 / 7.681 | 21.519 / 26.124 | 40.563 / 48.457 | 39 | 8 |
-| ff_n40C_1v95_3v60 | 0.099 | 3.024 / 3.502 | 10.851 / 12.623 | 21.529 / 23.693 | 81 | 17 |
-| sf_025C_1v80_3v30 | 0.104 | 4.822 / 4.681 | 17.337 / 15.343 | 33.361 / 28.276 | 57 | 12 |
-| fs_025C_1v80_3v30 | 0.108 | 3.999 / 5.441 | 13.251 / 19.988 | 25.814 / 37.637 | 51 | 11 |
+| tt_025C_1v80_3v30 | 0.137 | 4.308 / 4.927 | 14.969 / 17.246 | 29.088 / 32.306 | 59 | 12 |
+| ss_100C_1v60_3v00 | 0.147 | 6.577 / 7.712 | 21.544 / 26.156 | 40.618 / 48.523 | 39 | 8 |
+| ff_n40C_1v95_3v60 | 0.127 | 3.035 / 3.515 | 10.862 / 12.636 | 21.554 / 23.721 | 81 | 17 |
+| sf_025C_1v80_3v30 | 0.135 | 4.842 / 4.698 | 17.358 / 15.360 | 33.417 / 28.312 | 57 | 12 |
+| fs_025C_1v80_3v30 | 0.139 | 4.013 / 5.465 | 13.263 / 20.011 | 25.846 / 37.684 | 51 | 11 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).
