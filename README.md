@@ -514,9 +514,10 @@ sign-off).
 Views (`make views`): `lib/umbrellapad_hv__<corner>.lib` per 3.3 V corner with
 every 3.3 V slice (pg_pins VCCD, VDDIO, VSSIO, VSSD with their voltage_map; A
 and Y related to VCCD, PAD to VDDIO; internal power: the energy from the
-supplies of the cell's devices less C V^2 of the output's supply on its rising
-edge), sane by `umbrellapad.char.sanity`; the Verilog with a specify block from
-tt_025C_1v80_3v30 (drivers 10 pF, receiver 100 inverters); LEF; datasheets
+supplies of the cell's devices less their static power over the window, less
+C x V x the output's swing on its rising edge), sane by `umbrellapad.char.sanity`;
+the Verilog with a specify block read from the tt_025C_1v80_3v30 Liberty
+(drivers 100 ps into 10 pF, receivers 100 ps into 100 core inverters); LEF; datasheets
 (`make datasheet`). `tests/test_hv_views.py` regenerates and compares them.
 
 ### The 3.3 V proof, mismatch, SSN and kit comparison (`make hv-reports`)
