@@ -32,58 +32,83 @@ def _cache(corner, cell):
     return os.path.join(SIMS, corner, f"{cell}.json")
 
 
-def simulations(cl_claims, corner, jobs=None, log=print):
-    """{cell: simulation} of every cell of a file's claims, from the cache where its
-    digest matches, else simulated (cells side by side on every core)."""
+def _cost(cl, claim):
+    """A cell's expected simulation cost (the longest start first, so no core idles at the
+    end): its netlist's size, three times over with tri-state arcs (two more decks)."""
+    tri = any(a["type"] != "combinational" for a in claim["arcs"])
+    return os.path.getsize(cl.netlist) * (3 if tri else 1)
+
+
+def simulations(items, jobs=None, log=print):
+    """{(corner name, cell): simulation} of every cell of every (claims, corner) in items,
+    from the cache where its digest matches, else simulated (every cell of every file side
+    by side on every core, the longest first)."""
     out, todo = {}, []
-    for cell, claim in sorted(cl_claims["cells"].items()):
-        cl = bench.Cell(cell, claim, corner)
-        dg = bench.digest(cl, bench.shape(claim))
-        p = _cache(corner.name, cell)
-        if os.path.exists(p):
-            with open(p) as f:
-                d = json.load(f)
-            if d.get("digest") == dg:
-                out[cell] = d["sim"]
+    for cl_claims, corner in items:
+        for cell, claim in sorted(cl_claims["cells"].items()):
+            if (corner.name, cell) in out or any(t[0] == corner and t[1] == cell for t in todo):
                 continue
-        todo.append((cell, claim, dg))
+            cl = bench.Cell(cell, claim, corner)
+            dg = bench.digest(cl, bench.shape(claim))
+            p = _cache(corner.name, cell)
+            if os.path.exists(p):
+                with open(p) as f:
+                    d = json.load(f)
+                if d.get("digest") == dg:
+                    out[(corner.name, cell)] = d["sim"]
+                    continue
+            todo.append((corner, cell, claim, dg, _cost(cl, claim)))
     if not todo:
         return out
+    todo.sort(key=lambda t: -t[4])
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     t0 = time.time()
     errs = []
     with ThreadPoolExecutor(jobs) as ex:
-        futs = {ex.submit(bench.simulate, cell, claim, corner): (cell, dg) for cell, claim, dg in todo}
+        futs = {ex.submit(bench.simulate, cell, claim, corner): (corner, cell, dg) for corner, cell, claim, dg, _ in todo}
         for k, f in enumerate(as_completed(futs), 1):
-            cell, dg = futs[f]
+            corner, cell, dg = futs[f]
             try:
                 sim = f.result()
             except bench.SimError as e:
                 errs.append(str(e))
-                log(f"[libcheck {corner.name} {k}/{len(todo)}] {cell}: ERROR {e}")
+                log(f"[libcheck {k}/{len(todo)}] {cell} at {corner.name}: ERROR {e}")
                 continue
             os.makedirs(os.path.dirname(_cache(corner.name, cell)), exist_ok=True)
             tmp = _cache(corner.name, cell) + ".tmp"
             with open(tmp, "w") as fh:
                 json.dump(dict(digest=dg, sim=sim), fh, indent=1, sort_keys=True)
             os.replace(tmp, _cache(corner.name, cell))
-            out[cell] = sim
-            log(f"[libcheck {corner.name} {k}/{len(todo)}] {cell} simulated in {sim['cpu_wall_s']:.1f} s "
+            out[(corner.name, cell)] = sim
+            log(f"[libcheck {k}/{len(todo)}] {cell} at {corner.name} simulated in {sim['cpu_wall_s']:.1f} s "
                 f"(elapsed {time.time() - t0:.0f} s)")
     if errs:
         raise bench.SimError("; ".join(errs))
     return out
 
 
+def _claims(path):
+    cl = claims.read(path)
+    return cl, C.get(cl["corner"], os.path.basename(path), "operating_conditions")
+
+
+def check_many(paths, jobs=None, log=print):
+    """{path: compare.Result} of Liberty files against the simulation (their cells
+    simulated side by side)."""
+    read = {p: _claims(p) for p in paths}
+    sims = simulations(list(read.values()), jobs, log)
+    out = {}
+    for p, (cl, corner) in read.items():
+        res = compare.Result()
+        for cell, claim in sorted(cl["cells"].items()):
+            compare.compare_cell(res, cell, claim, sims[(corner.name, cell)])
+        out[p] = res
+    return out
+
+
 def check(path, jobs=None, log=print):
     """compare.Result of one Liberty file against the simulation."""
-    cl = claims.read(path)
-    corner = C.get(cl["corner"], os.path.basename(path), "operating_conditions")
-    sims = simulations(cl, corner, jobs, log)
-    res = compare.Result()
-    for cell, claim in sorted(cl["cells"].items()):
-        compare.compare_cell(res, cell, claim, sims[cell])
-    return res
+    return check_many([path], jobs, log)[path]
 
 
 def signoff_files():

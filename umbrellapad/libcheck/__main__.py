@@ -7,7 +7,7 @@ import sys
 import time
 
 from .. import ROOT, InputError
-from . import check, signoff_files, compare
+from . import check_many, signoff_files, compare
 from .bench import SimError
 from .claims import ClaimError
 
@@ -20,16 +20,16 @@ def main(argv=None):
     files = a.files or signoff_files()
     t0 = time.time()
     report, bad_files = {}, []
-    for k, p in enumerate(files, 1):
+    print(f"[libcheck] {len(files)} file(s): " + ", ".join(os.path.relpath(os.path.abspath(p), ROOT) for p in files),
+          flush=True)
+    try:
+        results = check_many(files, a.jobs, log=lambda s: print(s, flush=True))
+    except (SimError, ClaimError, InputError) as e:
+        print(f"[libcheck] ERROR {e}", flush=True)
+        return 1
+    for p in files:
         rel = os.path.relpath(os.path.abspath(p), ROOT)
-        print(f"[libcheck] file {k}/{len(files)}: {rel}", flush=True)
-        try:
-            res = check(p, a.jobs, log=lambda s: print(s, flush=True))
-        except (SimError, ClaimError, InputError) as e:
-            print(f"[libcheck] {rel}: ERROR {e}", flush=True)
-            bad_files.append(rel)
-            report[rel] = dict(error=str(e))
-            continue
+        res = results[p]
         kinds = collections.Counter(r["entry"].split(" (")[0].replace("pin ", "").split(" ")[-1] for r in res.rows)
         print(f"[libcheck] {rel}: {len(res.rows)} entries compared ({', '.join(f'{n} {k}' for k, n in sorted(kinds.items()))}), "
               f"{len(res.bad)} off by more than {compare.TOL:.0%}", flush=True)

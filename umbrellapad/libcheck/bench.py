@@ -274,164 +274,163 @@ def _edge_pts(v, tr, t1, W, up_first=True):
 
 
 def window(tr, c_pf):
-    """The first window per edge: generous for the load (1.5 kohm x C) and the input ramp."""
-    return 2e-9 + 3 * tr + 1.5e3 * c_pf * 1e-12
+    """The first window per edge: generous for the load (3 kohm x C), the input ramp and a
+    level shifter's latch (4 ns), so that few runs need a second, doubled window."""
+    return 4e-9 + 3 * tr + 3e3 * c_pf * 1e-12
 
 
 # --------------------------------------------------------------------- the benches
-def leakage(cl, states):
-    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} for every state
-    ({pin: level}); gmin = abstol = 1e-18."""
-    L = cl.head("leakage") + [".control", "set noaskquit", "option gmin=1e-18 abstol=1e-18"]
+# Each bench below is a part of a deck: its control lines (result names under its own
+# prefix) and what reads its results back.  The leakage operating points, every
+# combinational arc's points and every input pin's capacitance share one deck per cell
+# (one ngspice process, the models parsed once); a run whose output has not settled goes
+# again, with its window doubled, in a follow-up deck of what is left.
+def _leak_lines(cl, states):
+    L = ["option gmin=1e-18 abstol=1e-18"]
     names = []
     for k, (sname, lv) in enumerate(states):
         L += cl.hold(lv) + ["op"]
+        mine = []
         for p in sorted(cl.pg):
             L.append(f"let s{k}_pg_{p.lower()} = -i(vpg_{p.lower()})")
-            names.append(f"s{k}_pg_{p.lower()}")
+            mine.append(f"s{k}_pg_{p.lower()}")
         for p in sorted(cl.claim["inputs"]):
             L.append(f"let s{k}_in_{p.lower()} = -i(vin_{p.lower()})")
-            names.append(f"s{k}_in_{p.lower()}")
-        L += [f"print {n}" for n in names if n.startswith(f"s{k}_")] + ["destroy all"]
-    L += [".endc", ".end"]
-    vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_leak")
-    _need(vals, names, f"{cl.cell} at {cl.corner.name}, leakage", log, path)
-    out = {}
-    for k, (sname, lv) in enumerate(states):
-        out[sname] = dict(pg={p: vals[f"s{k}_pg_{p.lower()}"] for p in cl.pg},
-                          **{"in": {p: vals[f"s{k}_in_{p.lower()}"] for p in cl.claim["inputs"]}})
-    return out
+            mine.append(f"s{k}_in_{p.lower()}")
+        L += [f"print {n}" for n in mine] + ["destroy all"]
+        names += mine
+    return L + ["option gmin=1e-12 abstol=1e-12"], names
 
 
-def arc_points(cl, arc, pts, static):
-    """Measures of a combinational arc at pts [(tr s, c F)]: {(tr, c): {...}} (delays and
-    transitions in s, energies in J: the supplies' energy less static power over each
-    window, the load's energy not yet taken off)."""
+def _leak_read(cl, states, vals, log, path):
+    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} (gmin = abstol = 1e-18)."""
+    _need(vals, [f"s{k}_{x}" for k in range(len(states)) for x in
+                 [f"pg_{p.lower()}" for p in cl.pg] + [f"in_{p.lower()}" for p in cl.claim["inputs"]]],
+          f"{cl.cell} at {cl.corner.name}, leakage", log, path)
+    return {sname: dict(pg={p: vals[f"s{k}_pg_{p.lower()}"] for p in cl.pg},
+                        **{"in": {p: vals[f"s{k}_in_{p.lower()}"] for p in cl.claim["inputs"]}})
+            for k, (sname, lv) in enumerate(states)}
+
+
+def _arc_lines(cl, arc, pre, todo):
+    """Control lines of a combinational arc at {(tr, c): W}; names under `pre`."""
     a, o = arc["from"], arc["to"]
     vin, vout = cl.swing(a), cl.swing(o)
     inv = arc.get("sense") == "negative_unate"
-    out = {}
-    todo = {pt: window(pt[0], pt[1] * 1e12) for pt in pts}
-    for _ in range(MAX_DOUBLINGS + 1):
-        if not todo:
-            break
-        L = cl.head(f"arc {a}->{o}") + [".control", "set noaskquit"]
-        names = {}
-        for k, ((tr, c), W) in enumerate(sorted(todo.items())):
-            t1 = T0
-            t2, t3 = t1 + W, t1 + 2 * W
-            L += cl.hold({})
-            L += [f"alter @vin_{a.lower()}[pwl] = {_pwl(_edge_pts(vin, tr, t1, W))}",
-                  f"alter cl_{o.lower()} c={max(c, 1e-21):.9g}", _tran(t3)]
-            ri, fi = ("fall", "rise") if inv else ("rise", "fall")
-            ms = [(f"p{k}_dr", f"trig v(in_{a.lower()}) val={vin / 2:.6g} {ri}=1 targ v(out_{o.lower()}) "
-                               f"val={vout / 2:.6g} rise=1"),
-                  (f"p{k}_df", f"trig v(in_{a.lower()}) val={vin / 2:.6g} {fi}=1 targ v(out_{o.lower()}) "
-                               f"val={vout / 2:.6g} fall=1"),
-                  (f"p{k}_tr", f"trig v(out_{o.lower()}) val={0.1 * vout:.6g} rise=1 targ v(out_{o.lower()}) "
-                               f"val={0.9 * vout:.6g} rise=1"),
-                  (f"p{k}_tf", f"trig v(out_{o.lower()}) val={0.9 * vout:.6g} fall=1 targ v(out_{o.lower()}) "
-                               f"val={0.1 * vout:.6g} fall=1")]
-            lo_first = inv
-            for tag, at in (("v0", t1), ("v1", t2), ("v2", t3 - W * 1e-3)):
-                ms.append((f"p{k}_{tag}", f"find v(out_{o.lower()}) at={at:.9g}"))
-            for p in cl.powered:
-                for tag, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3)):
-                    ms.append((f"p{k}_q{p.lower()}_{tag}", f"find v(q_pg_{p.lower()}) at={at:.9g}"))
-            L += [f"meas tran {n} {m}" for n, m in ms] + ["destroy all"]
-            names[(tr, c)] = (k, W, [n for n, _ in ms], lo_first)
-        L += [".endc", ".end"]
-        vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_arc_{a}_{o}")
-        nxt = {}
-        for (tr, c), (k, W, ns, lo_first) in names.items():
-            where = f"{cl.cell} at {cl.corner.name}, arc {a} -> {o} at {tr * 1e9:g} ns / {c * 1e12:g} pF"
-            for n in (f"p{k}_v0", f"p{k}_v1", f"p{k}_v2"):
-                _need(vals, [n], where, log, path)
-            v0, v1, v2 = vals[f"p{k}_v0"], vals[f"p{k}_v1"], vals[f"p{k}_v2"]
-            hi = vout
-            if abs(v0) > SETTLE * vout:
-                raise SimError(f"{where}: output at {v0:.4g} V before the first edge (not at its rail)")
-            if abs(v1 - hi) > SETTLE_ARC * vout or abs(v2) > SETTLE_ARC * vout:
-                nxt[(tr, c)] = 2 * W
-                continue
-            _need(vals, ns, where, log, path)
-            t1, t2, t3 = T0, T0 + W, T0 + 2 * W
-            m = dict(cell_rise=vals[f"p{k}_dr"], cell_fall=vals[f"p{k}_df"], rise_transition=vals[f"p{k}_tr"],
-                     fall_transition=vals[f"p{k}_tf"], v0=v0, v1=v1, v2=v2, W=W)
-            # energy from each powered supply, less its static (op) power over the window:
-            # rising input -> the input-high state, falling -> input-low
-            hi_s, lo_s = ("hi", "lo") if not inv else ("hi", "lo")
-            er = ef = 0.0
-            for p in cl.powered:
-                v = cl.pg[p][1]
-                qa, qb, qc = (vals[f"p{k}_q{p.lower()}_{x}"] * QMETER for x in "abc")
-                # the meter integrates the source's branch current (into its + node): the
-                # charge it delivers is minus that
-                er += v * (-(qb - qa) - static[a][hi_s]["pg"][p] * (t2 - t1))
-                ef += v * (-(qc - qb) - static[a][lo_s]["pg"][p] * (t3 - W * 1e-3 - t2))
-            m["e_r"], m["e_f"] = er, ef
-            out[(tr, c)] = m
-        todo = nxt
-    if todo:
-        (tr, c), W = next(iter(todo.items()))
-        raise SimError(f"{cl.cell} at {cl.corner.name}, arc {a} -> {o} at {tr * 1e9:g} ns / {c * 1e12:g} pF: "
-                       f"output not within {SETTLE_ARC:.2%} of its rail after a {W * 1e9:.3g} ns window")
-    return out
+    L = []
+    for k, ((tr, c), W) in enumerate(sorted(todo.items())):
+        t1 = T0
+        t2, t3 = t1 + W, t1 + 2 * W
+        n = f"{pre}p{k}"
+        L += cl.hold({}) + [f"alter @vin_{a.lower()}[pwl] = {_pwl(_edge_pts(vin, tr, t1, W))}",
+                            f"alter cl_{o.lower()} c={max(c, 1e-21):.9g}", _tran(t3)]
+        ri, fi = ("fall", "rise") if inv else ("rise", "fall")
+        ms = [(f"{n}_dr", f"trig v(in_{a.lower()}) val={vin / 2:.6g} {ri}=1 targ v(out_{o.lower()}) "
+                          f"val={vout / 2:.6g} rise=1"),
+              (f"{n}_df", f"trig v(in_{a.lower()}) val={vin / 2:.6g} {fi}=1 targ v(out_{o.lower()}) "
+                          f"val={vout / 2:.6g} fall=1"),
+              (f"{n}_tr", f"trig v(out_{o.lower()}) val={0.1 * vout:.6g} rise=1 targ v(out_{o.lower()}) "
+                          f"val={0.9 * vout:.6g} rise=1"),
+              (f"{n}_tf", f"trig v(out_{o.lower()}) val={0.9 * vout:.6g} fall=1 targ v(out_{o.lower()}) "
+                          f"val={0.1 * vout:.6g} fall=1")]
+        for tag, at in (("v0", t1), ("v1", t2), ("v2", t3 - W * 1e-3)):
+            ms.append((f"{n}_{tag}", f"find v(out_{o.lower()}) at={at:.9g}"))
+        for p in cl.powered:
+            for tag, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3)):
+                ms.append((f"{n}_q{p.lower()}_{tag}", f"find v(q_pg_{p.lower()}) at={at:.9g}"))
+        L += [f"meas tran {nm} {m}" for nm, m in ms] + ["destroy all"]
+    return L
 
 
-def input_cap(cl, pin, static, c_out):
-    """Large-signal capacitance of an input pin (F): the charge into it over each edge's
-    window less its static current, / its swing, the larger of the two edges."""
-    v = cl.swing(pin)
-    W = window(STEP_IN, c_out * 1e12)
-    for _ in range(MAX_DOUBLINGS + 1):
-        extra = []
-        L = cl.head(f"input C {pin}") + [".control", "set noaskquit"] + cl.hold({})
+def _arc_read(cl, arc, pre, todo, static, vals, log, path):
+    """({(tr, c): measures} settled, {(tr, c): doubled W} to run again).  Measures: delays and
+    transitions (s), e_r / e_f (J: the powered supplies' energy less their static power over
+    each window; the load's energy not yet taken off), the output before / after (V)."""
+    a, o = arc["from"], arc["to"]
+    vout = cl.swing(o)
+    done, again = {}, {}
+    for k, ((tr, c), W) in enumerate(sorted(todo.items())):
+        n = f"{pre}p{k}"
+        where = f"{cl.cell} at {cl.corner.name}, arc {a} -> {o} at {tr * 1e9:g} ns / {c * 1e12:g} pF"
+        _need(vals, [f"{n}_v0", f"{n}_v1", f"{n}_v2"], where, log, path)
+        v0, v1, v2 = vals[f"{n}_v0"], vals[f"{n}_v1"], vals[f"{n}_v2"]
+        if abs(v0) > SETTLE * vout:
+            raise SimError(f"{where}: output at {v0:.4g} V before the first edge (not at its rail)")
+        if abs(v1 - vout) > SETTLE_ARC * vout or abs(v2) > SETTLE_ARC * vout:
+            again[(tr, c)] = 2 * W
+            continue
+        _need(vals, [f"{n}_{x}" for x in ("dr", "df", "tr", "tf")]
+              + [f"{n}_q{p.lower()}_{x}" for p in cl.powered for x in "abc"], where, log, path)
         t1, t2, t3 = T0, T0 + W, T0 + 2 * W
-        L += [f"alter @vin_{pin.lower()}[pwl] = {_pwl(_edge_pts(v, STEP_IN, t1, W))}"]
-        L += [f"alter cl_{o.lower()} c={c_out:.9g}" for o in sorted(cl.claim["outputs"])]
-        L += [_tran(t3)] + [f"meas tran q{x} find v(q_in_{pin.lower()}) at={at:.9g}"
-                            for x, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3))]
-        for o in sorted(cl.claim["outputs"]):
-            L += [f"meas tran {o.lower()}_a find v(out_{o.lower()}) at={t2 - W / 10:.9g}",
-                  f"meas tran {o.lower()}_b find v(out_{o.lower()}) at={t2:.9g}",
-                  f"meas tran {o.lower()}_c find v(out_{o.lower()}) at={t3 - W / 10:.9g}",
-                  f"meas tran {o.lower()}_d find v(out_{o.lower()}) at={t3 - W * 1e-3:.9g}"]
-            extra += [f"{o.lower()}_{x}" for x in "abcd"]
-        L += [".endc", ".end"]
-        vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_cin_{pin}")
-        where = f"{cl.cell} at {cl.corner.name}, input capacitance of {pin}"
-        _need(vals, ["qa", "qb", "qc"] + extra, where, log, path)
-        # every output still in the window's last tenth (settled), else a longer window
-        still = all(abs(vals[f"{o.lower()}_a"] - vals[f"{o.lower()}_b"]) <= SETTLE * cl.swing(o) and
-                    abs(vals[f"{o.lower()}_c"] - vals[f"{o.lower()}_d"]) <= SETTLE * cl.swing(o)
-                    for o in cl.claim["outputs"])
-        if still:
-            qa, qb, qc = (vals[f"q{x}"] * QMETER for x in "abc")
-            qr = -(qb - qa) - static[pin]["hi"]["in"][pin] * (t2 - t1)
-            qf = -(qc - qb) - static[pin]["lo"]["in"][pin] * (t3 - W * 1e-3 - t2)
-            return max(abs(qr), abs(qf)) / v
-        W *= 2
-    raise SimError(f"{cl.cell} at {cl.corner.name}, input capacitance of {pin}: outputs not settled "
-                   f"after a {W / 2 * 1e9:.3g} ns window")
+        m = dict(cell_rise=vals[f"{n}_dr"], cell_fall=vals[f"{n}_df"], rise_transition=vals[f"{n}_tr"],
+                 fall_transition=vals[f"{n}_tf"], v0=v0, v1=v1, v2=v2, W=W)
+        # energy from each powered supply, less its static (op) power over the window:
+        # the rising input's window ends in the input-high state, the falling one's in input-low
+        er = ef = 0.0
+        for p in cl.powered:
+            v = cl.pg[p][1]
+            qa, qb, qc = (vals[f"{n}_q{p.lower()}_{x}"] * QMETER for x in "abc")
+            # the meter integrates the source's branch current (into its + node): the charge
+            # it delivers is minus that
+            er += v * (-(qb - qa) - static[a]["hi"]["pg"][p] * (t2 - t1))
+            ef += v * (-(qc - qb) - static[a]["lo"]["pg"][p] * (t3 - W * 1e-3 - t2))
+        m["e_r"], m["e_f"] = er, ef
+        done[(tr, c)] = m
+    return done, again
 
 
-def ac_cap(cl, pin):
-    """Small-signal capacitance (F) of a pin at half its swing (ac at F_AC)."""
+def _cap_lines(cl, pin, pre, W, c_out):
+    """Control lines of an input pin's large-signal capacitance in a window W per edge."""
     v = cl.swing(pin)
-    L = cl.head(f"ac C {pin}") + [".control", "set noaskquit"] + cl.hold({})
-    L = [ln.replace(f"VIN_{pin} in_{pin.lower()} 0 PWL(0 0 1 0)", f"VIN_{pin} in_{pin.lower()} 0 DC {v / 2:.6g} AC 1")
-         for ln in L if not ln.startswith(f"alter @vin_{pin.lower()}[")]
-    L += [f"ac lin 1 {F_AC:g} {F_AC:g}", f"let cac = -imag(i(vin_{pin.lower()})) / (2 * pi * {F_AC:g})",
-          "print cac", ".endc", ".end"]
-    vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_ac_{pin}")
-    _need(vals, ["cac"], f"{cl.cell} at {cl.corner.name}, small-signal capacitance of {pin}", log, path)
-    return vals["cac"]
+    t1, t2, t3 = T0, T0 + W, T0 + 2 * W
+    L = cl.hold({}) + [f"alter @vin_{pin.lower()}[pwl] = {_pwl(_edge_pts(v, STEP_IN, t1, W))}"]
+    L += [f"alter cl_{o.lower()} c={c_out:.9g}" for o in sorted(cl.claim["outputs"])]
+    L += [_tran(t3)] + [f"meas tran {pre}q{x} find v(q_in_{pin.lower()}) at={at:.9g}"
+                        for x, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3))]
+    for o in sorted(cl.claim["outputs"]):
+        L += [f"meas tran {pre}{o.lower()}_a find v(out_{o.lower()}) at={t2 - W / 10:.9g}",
+              f"meas tran {pre}{o.lower()}_b find v(out_{o.lower()}) at={t2:.9g}",
+              f"meas tran {pre}{o.lower()}_c find v(out_{o.lower()}) at={t3 - W / 10:.9g}",
+              f"meas tran {pre}{o.lower()}_d find v(out_{o.lower()}) at={t3 - W * 1e-3:.9g}"]
+    return L + ["destroy all"]
+
+
+def _cap_read(cl, pin, pre, W, static, vals, log, path):
+    """The pin's capacitance (F): the charge into it over each edge's window less its static
+    current, / its swing, the larger edge; None when an output had not settled."""
+    v = cl.swing(pin)
+    t1, t2, t3 = T0, T0 + W, T0 + 2 * W
+    outs = sorted(cl.claim["outputs"])
+    _need(vals, [f"{pre}q{x}" for x in "abc"] + [f"{pre}{o.lower()}_{x}" for o in outs for x in "abcd"],
+          f"{cl.cell} at {cl.corner.name}, input capacitance of {pin}", log, path)
+    if not all(abs(vals[f"{pre}{o.lower()}_a"] - vals[f"{pre}{o.lower()}_b"]) <= SETTLE * cl.swing(o) and
+               abs(vals[f"{pre}{o.lower()}_c"] - vals[f"{pre}{o.lower()}_d"]) <= SETTLE * cl.swing(o)
+               for o in outs):
+        return None
+    qa, qb, qc = (vals[f"{pre}q{x}"] * QMETER for x in "abc")
+    qr = -(qb - qa) - static[pin]["hi"]["in"][pin] * (t2 - t1)
+    qf = -(qc - qb) - static[pin]["lo"]["in"][pin] * (t3 - W * 1e-3 - t2)
+    return max(abs(qr), abs(qf)) / v
+
+
+def _ac_lines(cl, pin, pre):
+    """Small-signal capacitance of a pin at half its swing: ac at F_AC."""
+    v = cl.swing(pin)
+    return cl.hold({}) + [f"alter @vin_{pin.lower()}[pwl] = [ 0 {v / 2:.6g} 1 {v / 2:.6g} ]",
+                          f"alter @vin_{pin.lower()}[acmag] = 1", f"ac lin 1 {F_AC:g} {F_AC:g}",
+                          f"let {pre}cac = -imag(i(vin_{pin.lower()})) / (2 * pi * {F_AC:g})", f"print {pre}cac",
+                          f"alter @vin_{pin.lower()}[acmag] = 0", "destroy all"]
+
+
+def _deck(cl, what, lines):
+    L = cl.head(what) + [".control", "set noaskquit"] + lines + [".endc", ".end"]
+    return run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_{what.split()[0]}")
 
 
 def enable_points(cl, arc, pts):
     """three_state_enable at pts [(tr, c)]: {(tr, c): {cell_rise, cell_fall, rise_transition,
-    fall_transition}} (s)."""
+    fall_transition}} (s).  One deck: both senses at every point (the pull's level altered
+    between runs); a point whose output has not settled runs again with its window doubled."""
     en, o = arc["from"], arc["to"]
     data = [d for d in cl.claim["inputs"] if d != en]
     ven, vout = cl.swing(en), cl.swing(o)
@@ -439,92 +438,104 @@ def enable_points(cl, arc, pts):
     if lvl is None:
         raise SimError(f"{cl.cell}: {en} is not the enable of a three_state output")
     out = {pt: {} for pt in pts}
-    for sense in ("r", "f"):
-        todo = {pt: window(pt[0], pt[1] * 1e12) for pt in pts}
-        for _ in range(MAX_DOUBLINGS + 1):
-            if not todo:
-                break
-            pl = 0.0 if sense == "r" else vout
-            L = cl.head(f"enable {en}->{o} {sense}", [f"VPL pl 0 {pl:.6g}", f"RPL out_{o.lower()} pl {RPULL:g}"])
-            L += [".control", "set noaskquit"]
-            names = {}
-            for k, ((tr, c), W) in enumerate(sorted(todo.items())):
-                L += cl.hold({d: 1 if sense == "r" else 0 for d in data})
-                on, off = (ven, 0.0) if lvl == 1 else (0.0, ven)
-                ramp = tr / 0.8
-                pts_ = [(0, off), (T0, off), (T0 + ramp, on), (T0 + W, on)]
-                L += [f"alter @vin_{en.lower()}[pwl] = {_pwl(pts_)}", f"alter cl_{o.lower()} c={max(c, 1e-21):.9g}",
-                      _tran(T0 + W)]
-                e_in = "rise" if lvl == 1 else "fall"
-                e_out = "rise" if sense == "r" else "fall"
-                lo, hi = (0.1, 0.9) if sense == "r" else (0.9, 0.1)
-                ms = [(f"p{k}_d", f"trig v(in_{en.lower()}) val={ven / 2:.6g} {e_in}=1 targ v(out_{o.lower()}) "
-                                  f"val={vout / 2:.6g} {e_out}=1"),
-                      (f"p{k}_t", f"trig v(out_{o.lower()}) val={lo * vout:.6g} {e_out}=1 targ v(out_{o.lower()}) "
-                                  f"val={hi * vout:.6g} {e_out}=1"),
-                      (f"p{k}_a", f"find v(out_{o.lower()}) at={T0 + 0.9 * W:.9g}"),
-                      (f"p{k}_b", f"find v(out_{o.lower()}) at={T0 + W * 0.999:.9g}")]
-                L += [f"meas tran {n} {m}" for n, m in ms] + ["destroy all"]
-                names[(tr, c)] = (k, W)
-            L += [".endc", ".end"]
-            vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_en_{sense}")
-            nxt = {}
-            for (tr, c), (k, W) in names.items():
-                where = (f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_enable ({sense}) at "
-                         f"{tr * 1e9:g} ns / {c * 1e12:g} pF")
-                _need(vals, [f"p{k}_a", f"p{k}_b"], where, log, path)
-                if abs(vals[f"p{k}_a"] - vals[f"p{k}_b"]) > SETTLE * vout or f"p{k}_t" not in vals:
-                    nxt[(tr, c)] = 2 * W
-                    continue
-                _need(vals, [f"p{k}_d", f"p{k}_t"], where, log, path)
-                g = "rise" if sense == "r" else "fall"
-                out[(tr, c)][f"cell_{g}"] = vals[f"p{k}_d"]
-                out[(tr, c)][f"{g}_transition"] = vals[f"p{k}_t"]
-            todo = nxt
-        if todo:
-            raise SimError(f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_enable ({sense}): "
-                           "output not settled after the longest window")
+    todo = {(sense, pt): 2 * window(pt[0], pt[1] * 1e12) for sense in ("r", "f") for pt in pts}
+    for _ in range(MAX_DOUBLINGS + 1):
+        if not todo:
+            break
+        L = cl.head(f"enable {en}->{o}", ["VPL pl 0 0", f"RPL out_{o.lower()} pl {RPULL:g}"])
+        L += [".control", "set noaskquit"]
+        names = {}
+        for k, ((sense, (tr, c)), W) in enumerate(sorted(todo.items())):
+            L += cl.hold({d: 1 if sense == "r" else 0 for d in data})
+            on, off = (ven, 0.0) if lvl == 1 else (0.0, ven)
+            ramp = tr / 0.8
+            pts_ = [(0, off), (T0, off), (T0 + ramp, on), (T0 + W, on)]
+            L += [f"alter vpl dc={0.0 if sense == 'r' else vout:.6g}",
+                  f"alter @vin_{en.lower()}[pwl] = {_pwl(pts_)}", f"alter cl_{o.lower()} c={max(c, 1e-21):.9g}",
+                  _tran(T0 + W)]
+            e_in = "rise" if lvl == 1 else "fall"
+            e_out = "rise" if sense == "r" else "fall"
+            lo, hi = (0.1, 0.9) if sense == "r" else (0.9, 0.1)
+            ms = [(f"p{k}_d", f"trig v(in_{en.lower()}) val={ven / 2:.6g} {e_in}=1 targ v(out_{o.lower()}) "
+                              f"val={vout / 2:.6g} {e_out}=1"),
+                  (f"p{k}_t", f"trig v(out_{o.lower()}) val={lo * vout:.6g} {e_out}=1 targ v(out_{o.lower()}) "
+                              f"val={hi * vout:.6g} {e_out}=1"),
+                  (f"p{k}_a", f"find v(out_{o.lower()}) at={T0 + 0.9 * W:.9g}"),
+                  (f"p{k}_b", f"find v(out_{o.lower()}) at={T0 + W * 0.999:.9g}")]
+            L += [f"meas tran {n} {m}" for n, m in ms] + ["destroy all"]
+            names[(sense, (tr, c))] = (k, W)
+        L += [".endc", ".end"]
+        vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_enable")
+        nxt = {}
+        for (sense, (tr, c)), (k, W) in names.items():
+            where = (f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_enable ({sense}) at "
+                     f"{tr * 1e9:g} ns / {c * 1e12:g} pF")
+            _need(vals, [f"p{k}_a", f"p{k}_b"], where, log, path)
+            if abs(vals[f"p{k}_a"] - vals[f"p{k}_b"]) > SETTLE * vout or f"p{k}_t" not in vals:
+                nxt[(sense, (tr, c))] = 2 * W
+                continue
+            _need(vals, [f"p{k}_d", f"p{k}_t"], where, log, path)
+            g = "rise" if sense == "r" else "fall"
+            out[(tr, c)][f"cell_{g}"] = vals[f"p{k}_d"]
+            out[(tr, c)][f"{g}_transition"] = vals[f"p{k}_t"]
+        todo = nxt
+    if todo:
+        (sense, (tr, c)) = next(iter(todo))
+        raise SimError(f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_enable ({sense}) at {tr * 1e9:g} ns "
+                       f"/ {c * 1e12:g} pF: output not settled after the longest window")
     return out
 
 
 def disable_points(cl, arc, trs):
     """three_state_disable at OE transitions trs: {tr: {cell_rise (0 -> Z), cell_fall (1 -> Z),
-    rise_transition, fall_transition}} (s)."""
+    rise_transition, fall_transition}} (s).  One deck: both senses at every transition; a run
+    whose output current has not fallen below 1 % of its enabled value runs again with its
+    window doubled."""
     en, o = arc["from"], arc["to"]
     data = [d for d in cl.claim["inputs"] if d != en]
     ven, vout = cl.swing(en), cl.swing(o)
     lvl = cl.en[en]
     out = {tr: {} for tr in trs}
-    for sense, dlv in (("fall", 1), ("rise", 0)):
-        for tr in trs:
-            W = 4e-9 + 3 * tr
-            for _ in range(MAX_DOUBLINGS + 1):
-                L = cl.head(f"disable {en}->{o} {sense}", [f"VPR out_{o.lower()} 0 {vout / 2:.6g}"])
-                L = [ln for ln in L if not ln.startswith(f"CL_{o} ")]
-                L += [".control", "set noaskquit"] + cl.hold({d: dlv for d in data})
-                on, off = (ven, 0.0) if lvl == 1 else (0.0, ven)
-                ramp = tr / 0.8
-                L += [f"alter @vin_{en.lower()}[pwl] = {_pwl([(0, on), (T0, on), (T0 + ramp, off), (T0 + W, off)])}",
-                      _tran(T0 + W), f"meas tran ion find i(vpr) at={T0:.9g}",
-                      f"meas tran ioff find i(vpr) at={T0 + W * 0.999:.9g}",
-                      f"meas tran toe when v(in_{en.lower()})={ven / 2:.6g} {'fall' if lvl == 1 else 'rise'}=1",
-                      "let i90 = 0.9 * ion", "let i10 = 0.1 * ion",
-                      f"meas tran t90 when i(vpr)=$&i90 cross=1 td={T0:.9g}",
-                      f"meas tran t10 when i(vpr)=$&i10 cross=1 td={T0:.9g}",
-                      "print ion ioff", ".endc", ".end"]
-                vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_dis_{sense}")
-                where = f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_disable ({sense}) at {tr * 1e9:g} ns"
-                _need(vals, ["ion", "ioff"], where, log, path)
-                if abs(vals["ion"]) < 1e-5:
-                    raise SimError(f"{where}: the enabled output carries only {abs(vals['ion']) * 1e3:.4g} mA")
-                if abs(vals["ioff"]) < 0.01 * abs(vals["ion"]):
-                    break
-                W *= 2
-            else:
-                raise SimError(f"{where}: output current not below 1 % of its enabled value")
-            _need(vals, ["toe", "t90", "t10"], where, log, path)
-            out[tr][f"cell_{sense}"] = vals["t10"] - vals["toe"]
-            out[tr][f"{sense}_transition"] = vals["t10"] - vals["t90"]
+    todo = {(sense, tr): 20e-9 + 3 * tr for sense in ("fall", "rise") for tr in trs}
+    for _ in range(MAX_DOUBLINGS + 1):
+        if not todo:
+            break
+        L = cl.head(f"disable {en}->{o}", [f"VPR out_{o.lower()} 0 {vout / 2:.6g}"])
+        L = [ln for ln in L if not ln.startswith(f"CL_{o} ")]
+        L += [".control", "set noaskquit"]
+        names = {}
+        for k, ((sense, tr), W) in enumerate(sorted(todo.items())):
+            L += cl.hold({d: 1 if sense == "fall" else 0 for d in data})
+            on, off = (ven, 0.0) if lvl == 1 else (0.0, ven)
+            ramp = tr / 0.8
+            L += [f"alter @vin_{en.lower()}[pwl] = {_pwl([(0, on), (T0, on), (T0 + ramp, off), (T0 + W, off)])}",
+                  _tran(T0 + W), f"meas tran p{k}_ion find i(vpr) at={T0:.9g}",
+                  f"meas tran p{k}_ioff find i(vpr) at={T0 + W * 0.999:.9g}",
+                  f"meas tran p{k}_toe when v(in_{en.lower()})={ven / 2:.6g} {'fall' if lvl == 1 else 'rise'}=1",
+                  f"let p{k}_i90 = 0.9 * p{k}_ion", f"let p{k}_i10 = 0.1 * p{k}_ion",
+                  f"meas tran p{k}_t90 when i(vpr)=$&p{k}_i90 cross=1 td={T0:.9g}",
+                  f"meas tran p{k}_t10 when i(vpr)=$&p{k}_i10 cross=1 td={T0:.9g}", "destroy all"]
+            names[(sense, tr)] = (k, W)
+        L += [".endc", ".end"]
+        vals, log, path = run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_disable")
+        nxt = {}
+        for (sense, tr), (k, W) in names.items():
+            where = f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_disable ({sense}) at {tr * 1e9:g} ns"
+            _need(vals, [f"p{k}_ion", f"p{k}_ioff"], where, log, path)
+            ion, ioff = vals[f"p{k}_ion"], vals[f"p{k}_ioff"]
+            if abs(ion) < 1e-5:
+                raise SimError(f"{where}: the enabled output carries only {abs(ion) * 1e3:.4g} mA")
+            if abs(ioff) >= 0.01 * abs(ion):
+                nxt[(sense, tr)] = 2 * W
+                continue
+            _need(vals, [f"p{k}_toe", f"p{k}_t90", f"p{k}_t10"], where, log, path)
+            out[tr][f"cell_{sense}"] = vals[f"p{k}_t10"] - vals[f"p{k}_toe"]
+            out[tr][f"{sense}_transition"] = vals[f"p{k}_t10"] - vals[f"p{k}_t90"]
+        todo = nxt
+    if todo:
+        (sense, tr) = next(iter(todo))
+        raise SimError(f"{cl.cell} at {cl.corner.name}, {en} -> {o} three_state_disable ({sense}) at {tr * 1e9:g} ns: "
+                       "output current not below 1 % of its enabled value after the longest window")
     return out
 
 
@@ -558,7 +569,7 @@ def simulate(cell, claim, corner):
     t0 = time.time()
     cl = Cell(cell, claim, corner)
     ins = sorted(claim["inputs"])
-    res = dict(cell=cell, corner=corner.name, models=cl.models, powered=cl.powered)
+    res = dict(cell=cell, corner=corner.name, models=cl.models, powered=cl.powered, arcs={}, cap={})
     # leakage states: every input low, then each input high alone, and every `when`
     states = {"all0": {}}
     for p in ins:
@@ -567,43 +578,91 @@ def simulate(cell, claim, corner):
     for w, _, _ in claim["leakage"]:
         if w:
             states[f"when {w}"] = when_levels(w)
+    states = sorted(states.items())
+    comb, other = [], []
+    for arc in claim["arcs"]:
+        tab = arc["tables"].get("cell_rise") or next(iter(arc["tables"].values()))
+        (comb if arc["type"] == "combinational" else other).append((arc, tab))
+        if arc["type"] not in ("combinational", "three_state_enable", "three_state_disable"):
+            raise SimError(f"{cell}: timing_type {arc['type']!r}: the check has no bench for it")
+    has_arc = {a["from"] for a in claim["arcs"]}
+    caps = [p for p in ins if claim["inputs"][p]["cap"] is not None]
     if cl.models is None:
         # no device in the extracted layout: nothing conducts (the entries must say 0)
-        lk = {k: dict(pg={p: 0.0 for p in cl.pg}, **{"in": {p: 0.0 for p in ins}}) for k in states}
+        lk = {k: dict(pg={p: 0.0 for p in cl.pg}, **{"in": {p: 0.0 for p in ins}}) for k, _ in states}
+        lines, lk_names = [], None
     else:
-        lk = leakage(cl, sorted(states.items()))
-    res["leakage"] = {k: v for k, v in lk.items()}
-    static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
-    res["arcs"] = {}
-    for arc in claim["arcs"]:
+        lines, lk_names = _leak_lines(cl, states)
+    # the combinational arcs' points (the table's own index values) and their first windows
+    arc_todo, lib_pts = [], []
+    for ai, (arc, (i1, i2, _)) in enumerate(comb):
+        lp = [(i1[i], i2[j]) for i, j in samples(len(i1), len(i2))]
+        lib_pts.append({(x * 1e-9, y * 1e-12): (x, y) for x, y in lp})
+        arc_todo.append({(x * 1e-9, y * 1e-12): window(x * 1e-9, y * 1e-12 * 1e12) for x, y in lp})
+    # the input pins' capacitance: large-signal with an arc (outputs on 1 fF), else small-signal
+    cap_w = {p: window(STEP_IN, 1e-3) for p in caps if p in has_arc}
+    ac = [p for p in caps if p not in has_arc]
+    done_arcs = [{} for _ in comb]
+    static, first = None, True
+    for _ in range(MAX_DOUBLINGS + 1):
+        body = list(lines) if first else []
+        for ai, (arc, _) in enumerate(comb):
+            if arc_todo[ai]:
+                body += _arc_lines(cl, arc, f"a{ai}", arc_todo[ai])
+        for p, W in sorted(cap_w.items()):
+            body += _cap_lines(cl, p, f"c{p.lower()}", W, 1e-15)
+        if first:
+            for p in ac:
+                body += _ac_lines(cl, p, f"s{p.lower()}")
+        if not body:
+            break
+        vals, log, path = _deck(cl, "main" if first else "again", body)
+        if first:
+            if lk_names is not None:
+                lk = _leak_read(cl, states, vals, log, path)
+            static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
+            for p in ac:
+                _need(vals, [f"s{p.lower()}cac"], f"{cell} at {corner.name}, small-signal capacitance of {p}",
+                      log, path)
+                res["cap"][p] = dict(kind="small-signal", c=vals[f"s{p.lower()}cac"])
+        for ai, (arc, _) in enumerate(comb):
+            if arc_todo[ai]:
+                d, again = _arc_read(cl, arc, f"a{ai}", arc_todo[ai], static, vals, log, path)
+                done_arcs[ai].update(d)
+                arc_todo[ai] = again
+        nxt = {}
+        for p, W in cap_w.items():
+            c = _cap_read(cl, p, f"c{p.lower()}", W, static, vals, log, path)
+            if c is None:
+                nxt[p] = 2 * W
+            else:
+                res["cap"][p] = dict(kind="large-signal", c=c)
+        cap_w = nxt
+        first = False
+    for ai, (arc, _) in enumerate(comb):
+        if arc_todo[ai]:
+            (tr, c), W = next(iter(arc_todo[ai].items()))
+            raise SimError(f"{cell} at {corner.name}, arc {arc['from']} -> {arc['to']} at {tr * 1e9:g} ns / "
+                           f"{c * 1e12:g} pF: output not within {SETTLE_ARC:.2%} of its rail after a "
+                           f"{W / 2 * 1e9:.3g} ns window")
+        key = f"{arc['from']}>{arc['to']}>combinational"
+        res["arcs"][key] = [dict(tr=tr, c=c, tr_ns=lib_pts[ai][(tr, c)][0], c_pf=lib_pts[ai][(tr, c)][1], **m)
+                            for (tr, c), m in sorted(done_arcs[ai].items())]
+    if cap_w:
+        raise SimError(f"{cell} at {corner.name}, input capacitance of {sorted(cap_w)[0]}: outputs not settled "
+                       "after the longest window")
+    res["leakage"] = lk
+    for arc, (i1, i2, _) in other:
         key = f"{arc['from']}>{arc['to']}>{arc['type']}"
-        tab = arc["tables"].get("cell_rise") or next(iter(arc["tables"].values()))
-        i1, i2, _ = tab
-        if arc["type"] == "combinational":
-            lib_pts = [(i1[i], i2[j]) for i, j in samples(len(i1), len(i2))]
-            pts = [(x * 1e-9, y * 1e-12) for x, y in lib_pts]
-            r = arc_points(cl, arc, pts, static)
-            res["arcs"][key] = [dict(tr=tr, c=c, tr_ns=x, c_pf=y, **r[(tr, c)]) for (x, y), (tr, c) in zip(lib_pts, pts)]
-        elif arc["type"] == "three_state_enable":
-            lib_pts = [(i1[i], i2[j]) for i, j in enable_samples(len(i1), len(i2))]
-            pts = [(x * 1e-9, y * 1e-12) for x, y in lib_pts]
+        if arc["type"] == "three_state_enable":
+            lp = [(i1[i], i2[j]) for i, j in enable_samples(len(i1), len(i2))]
+            pts = [(x * 1e-9, y * 1e-12) for x, y in lp]
             r = enable_points(cl, arc, pts)
-            res["arcs"][key] = [dict(tr=tr, c=c, tr_ns=x, c_pf=y, **r[(tr, c)]) for (x, y), (tr, c) in zip(lib_pts, pts)]
-        elif arc["type"] == "three_state_disable":
-            lib_trs = [i1[i] for i, _ in samples(len(i1), None)]
-            trs = [x * 1e-9 for x in lib_trs]
+            res["arcs"][key] = [dict(tr=tr, c=c, tr_ns=x, c_pf=y, **r[(tr, c)]) for (x, y), (tr, c) in zip(lp, pts)]
+        else:
+            lt = [i1[i] for i, _ in samples(len(i1), None)]
+            trs = [x * 1e-9 for x in lt]
             r = disable_points(cl, arc, trs)
-            res["arcs"][key] = [dict(tr=tr, tr_ns=x, **r[tr]) for x, tr in zip(lib_trs, trs)]
-        else:
-            raise SimError(f"{cell}: timing_type {arc['type']!r}: the check has no bench for it")
-    res["cap"] = {}
-    has_arc = {a["from"] for a in claim["arcs"]}
-    for p in ins:
-        if claim["inputs"][p]["cap"] is None:
-            continue
-        if p in has_arc:
-            res["cap"][p] = dict(kind="large-signal", c=input_cap(cl, p, static, 1e-15))
-        else:
-            res["cap"][p] = dict(kind="small-signal", c=ac_cap(cl, p))
+            res["arcs"][key] = [dict(tr=tr, tr_ns=x, **r[tr]) for x, tr in zip(lt, trs)]
     res["cpu_wall_s"] = round(time.time() - t0, 2)
     return res

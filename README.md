@@ -659,10 +659,13 @@ receivers, clamps, the 3.3 V proof, the figures list).
 
 - Every Liberty entry type against a simulation that is not the
   characterization's (`python -m umbrellapad.libcheck`, stage "Liberty
-  entries"; `umbrellapad/libcheck/`, about 30 s on 8 cores per file, 90-150 s
-  of CPU): the committed typical and slow files of both families
+  entries"; `umbrellapad/libcheck/`; the four files' cells side by side on every
+  core, the longest first: about 390 s of CPU, 190 s on 2 cores): the committed
+  typical and slow files of both families
   (tt_025C_1v80, ss_100C_1v60, tt_025C_1v80_3v30, ss_100C_1v60_3v00), every
-  cell. Its own decks, its own `ngspice -b` processes, ngspice's `meas` on the
+  cell. Its own decks (one per cell: the leakage operating points, every arc's
+  points and every pin's capacitance; two more for a tri-state's enable and
+  disable arcs), its own `ngspice -b` processes, ngspice's `meas` on the
   cell's R+C-extracted netlist (a cell without timing arcs and without an R+C
   extraction: its LVS extraction, for its DC entries), what it simulates read
   from the Liberty entry itself (pins, supplies, three-state, the tables'
