@@ -2,16 +2,22 @@
 from . import InputError
 
 
+def joined_lines(lines):
+    """A SPICE netlist's lines with every continuation line ('+ ...') joined to its card."""
+    joined = []
+    for ln in lines:
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+    return joined
+
+
 def netlist_ports(path, cell):
     """Ports of `.subckt cell` in any SPICE netlist (an extracted one included),
     continuation lines joined; None when the file holds no such subcircuit."""
-    joined = []
     with open(path) as f:
-        for ln in f.read().splitlines():
-            if ln.startswith("+") and joined:
-                joined[-1] += " " + ln[1:]
-            else:
-                joined.append(ln)
+        joined = joined_lines(f.read().splitlines())
     for ln in joined:
         w = ln.split()
         if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
@@ -24,14 +30,7 @@ def subckt_pins(path, cell):
         lines = open(path).read().splitlines()
     except FileNotFoundError:
         raise InputError(path, "-", "hand-written CDL missing")
-    # join continuation lines
-    joined = []
-    for ln in lines:
-        if ln.startswith("+") and joined:
-            joined[-1] += " " + ln[1:]
-        else:
-            joined.append(ln)
-    for ln in joined:
+    for ln in joined_lines(lines):
         w = ln.split()
         if len(w) >= 2 and w[0].upper() == ".SUBCKT" and w[1] == cell:
             return [p for p in w[2:] if "=" not in p]

@@ -61,6 +61,26 @@ def lib_delays(lib, cell, frm, to, ttype, tr_ns, c_pf=None):
     return tuple(_at(libread.table(arcs[0].one(g), lib), tr_ns, c_pf) for g in ("cell_rise", "cell_fall"))
 
 
+def tristate_module(cell, lib, title, ip, en, op, cond, tplh, tphl, supplies=("VDD", "VSS")):
+    """A tri-state driver's module: IN -> OUT at `cond`, and OE -> OUT (01, 10, 0z, z1, 1z,
+    z0) read from the same Liberty: three_state_enable at the enable grid's [1][1],
+    three_state_disable at its OE transition [1] (cell_rise 0 -> Z, cell_fall 1 -> Z:
+    char.benches.tristate)."""
+    from .char.grids import ENABLE
+    etr, ec = ENABLE["tr"][1] * 1e9, ENABLE["c"][1] * 1e12
+    ez1, ez0 = lib_delays(lib, cell, en, op, "three_state_enable", etr, ec)
+    e0z, e1z = lib_delays(lib, cell, en, op, "three_state_disable", etr)
+    return module(cell, [title,
+        f"{ip} -> {op} (with {en} = 1): " + cond,
+        f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the same file's three_state_enable at {en} transition",
+        f"{etr:g} ns, load {ec:g} pF, and three_state_disable at {en} transition {etr:g} ns."],
+        [f"input  {ip}", f"input  {en}", f"output {op}"],
+        f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
+        f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
+        f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
+        "    endspecify\n", supplies=supplies)
+
+
 def condition_text(lib_path, tr_ns, c_pf, load_what):
     return (f"Delays: {os.path.relpath(lib_path, ROOT)} (umbrellapad.char) read at input transition "
             f"{tr_ns:g} ns, load {c_pf:.4g} pF ({load_what}).")
@@ -98,22 +118,9 @@ def text(cell, b=None, corner=C.TYPICAL):
     tplh, tphl = lib_delays(lib, cell, ip, op, "combinational", tr_ns, c_pf)
     cond = condition_text(lp, tr_ns, c_pf, f"{SPEC_N} minimum inverters, corner {corner.name}")
     if sz.kind == "tristate":
-        from .char.grids import ENABLE
-        en = sz.pins["en"]
-        etr, ec = ENABLE["tr"][1] * 1e9, ENABLE["c"][1] * 1e12
-        ez1, ez0 = lib_delays(lib, cell, en, op, "three_state_enable", etr, ec)
-        # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
-        e0z, e1z = lib_delays(lib, cell, en, op, "three_state_disable", etr)
-        return module(cell, [
-            f"{cell}: umbrellapad tri-state driver slice ({op} = {ip} when {en} = 1, else Z).",
-            f"{ip} -> {op} (with {en} = 1): " + cond,
-            f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the same file's three_state_enable at {en} transition",
-            f"{etr:g} ns, load {ec:g} pF, and three_state_disable at {en} transition {etr:g} ns."],
-            [f"input  {ip}", f"input  {en}", f"output {op}"],
-            f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
-            f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
-            f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
-            "    endspecify\n")
+        return tristate_module(cell, lib, f"{cell}: umbrellapad tri-state driver slice "
+                               f"({op} = {ip} when {sz.pins['en']} = 1, else Z).", ip, sz.pins["en"], op, cond,
+                               tplh, tphl)
     what = "receiver" if sz.kind == "receiver" else "driver"
     extra = ""
     if sz.pull:
@@ -209,23 +216,9 @@ def hv_text(cell, b=None):
     what = ("level-shifting receiver (3.3 V PAD to the 1.8 V core)" if rx else
             "3.3 V output driver behind a 1.8 -> 3.3 V level shifter")
     if sz.kind == "tristate":
-        from .char.grids import ENABLE
-        en = sz.pins["en"]
-        etr, ec = ENABLE["tr"][1] * 1e9, ENABLE["c"][1] * 1e12
-        ez1, ez0 = lib_delays(lib, cell, en, op, "three_state_enable", etr, ec)
-        # disable: cell_rise is 0 -> Z, cell_fall 1 -> Z (char.benches.tristate)
-        e0z, e1z = lib_delays(lib, cell, en, op, "three_state_disable", etr)
-        return module(cell, [
-            f"{cell}: umbrellapad 3.3 V tri-state driver behind 1.8 -> 3.3 V level shifters "
-            f"({op} = {ip} when {en} = 1, else Z).",
-            f"{ip} -> {op} (with {en} = 1): " + cond,
-            f"{en} -> {op} (01, 10, 0z, z1, 1z, z0): the same file's three_state_enable at {en} transition",
-            f"{etr:g} ns, load {ec:g} pF, and three_state_disable at {en} transition {etr:g} ns."],
-            [f"input  {ip}", f"input  {en}", f"output {op}"],
-            f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
-            f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
-            f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
-            "    endspecify\n", supplies=sup)
+        return tristate_module(cell, lib, f"{cell}: umbrellapad 3.3 V tri-state driver behind 1.8 -> 3.3 V level "
+                               f"shifters ({op} = {ip} when {sz.pins['en']} = 1, else Z).", ip, sz.pins["en"], op,
+                               cond, tplh, tphl, supplies=sup)
     return module(cell, [f"{cell}: umbrellapad {what} ({op} = {ip}).", cond],
         [f"input  {ip}", f"output {op}"],
         f"    buf ({op}, {ip});\n    specify\n        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"

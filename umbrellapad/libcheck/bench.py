@@ -97,14 +97,10 @@ def model_set(netlist, hv):
 def powered(netlist, cell, pg):
     """The pg pins with volts > 0 that a device terminal of the netlist touches (the
     supplies whose energy is the cell's; one that only passes through is not)."""
+    from ..cdl import joined_lines
     touched = set()
     with open(netlist) as f:
-        joined = []
-        for ln in f.read().splitlines():
-            if ln.startswith("+") and joined:
-                joined[-1] += " " + ln[1:]
-            else:
-                joined.append(ln)
+        joined = joined_lines(f.read().splitlines())
     for ln in joined:
         w = ln.split()
         if w and w[0][0] in "Xx" and any("sky130_fd_pr__" in x for x in w):
