@@ -684,9 +684,10 @@ receivers, clamps, the 3.3 V proof, the figures list).
   1e-4 nW: below 0.1 pW two operating points of one netlist differ by up to
   3e-5 nW). Simulations are kept per cell with the digest of what they depend
   on (build/libcheck/sims/), so copies of a file that differ in values only
-  share them. Measured on the committed files: every entry within 6.2 %
-  (1.8 V) and 9.2 % (3.3 V) at the typical corner; the worst are composed pad
-  cells. When this check first ran, on the library as it then stood, it found
+  share them. Measured on the committed files: every entry within 6.4 %
+  (1.8 V: the tri-state slice's OE capacitance at ss_100C_1v60) and 9.2 %
+  (3.3 V: the 3.3 V input pad's Y fall transition at a 4 ns PAD edge at
+  tt_025C_1v80_3v30, composed from its slice; 7.2 % at ss_100C_1v60_3v00). When this check first ran, on the library as it then stood, it found
   more than the case it was written for: the pull receivers' PAD capacitance
   and fall power (the pull's DC current over the window), the clamps' PAD
   capacitance 27-32 % low (the clamp bench's 10 mV step at ngspice's default
