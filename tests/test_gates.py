@@ -757,8 +757,34 @@ class LibertySanity(GateCase):
 
 
 # ---------------------------------------------------------------- pad ring checks
+# the small ring the ring checks read: a hand-written placement (four side cells, one signal
+# pad with its bond pad and die pin), written to a temporary folder by the test, never committed
+# as a DEF file (the project commits no placed or routed design)
+GATES_RING_DEF = """\
+VERSION 5.8 ;
+DESIGN gates_ring ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 100000 100000 ) ;
+COMPONENTS 6 ;
+- u_s SIDE + FIXED ( 0 0 ) N ;
+- u_n SIDE + FIXED ( 0 90000 ) S ;
+- u_w SIDE + FIXED ( 0 0 ) E ;
+- u_e SIDE + FIXED ( 90000 0 ) W ;
+- u_sig SIG + FIXED ( 47000 22000 ) N ;
+- u_bp BP + COVER ( 47000 22000 ) N ;
+END COMPONENTS
+PINS 1 ;
+- p_sig + NET sig + DIRECTION INOUT + USE SIGNAL + LAYER met5 ( -500 -500 ) ( 500 500 ) + PLACED ( 50000 25000 ) N ;
+END PINS
+NETS 1 ;
+- sig ( u_sig PAD ) ( PIN p_sig ) ;
+END NETS
+END DESIGN
+"""
+
+
 class RingCheck(GateCase):
-    """ringcheck.check on a small ring (tests/cases/gates_ring.lef / .def): two
+    """ringcheck.check on a small ring (tests/cases/gates_ring.lef, GATES_RING_DEF): two
     supply straps of different supplies 1 nm apart pass and touching is a short;
     a strap 1 nm short of its neighbour opens its loop, 1 nm of overlap closes it;
     a die pin overlapping its bond pad by 1 nm passes, one touching it does not;
@@ -769,8 +795,11 @@ class RingCheck(GateCase):
         try:
             out = []
             for name, subs in (("gates_ring.lef", lef_sub), ("gates_ring.def", def_sub)):
-                with open(case(name)) as f:
-                    txt = f.read()
+                if name.endswith(".def"):
+                    txt = GATES_RING_DEF
+                else:
+                    with open(case(name)) as f:
+                        txt = f.read()
                 for a, b in subs:
                     self.assertIn(a, txt)
                     txt = txt.replace(a, b)

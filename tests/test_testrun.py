@@ -9,25 +9,25 @@ import os
 import tempfile
 import unittest
 
-import util  # noqa: F401  (puts the project on sys.path)
+from util import case
 from umbrellapad import testrun
 
-HEAD = "import unittest\n\n\n"
-MODULES = {
-    "test_tmp_pass": "class T(unittest.TestCase):\n    def test_a(self):\n        pass\n",
-    "test_tmp_skip_decorator": "class T(unittest.TestCase):\n    def test_a(self):\n        pass\n\n"
-                               "    @unittest.skip('a tool is missing')\n    def test_b(self):\n        pass\n",
-    "test_tmp_skip_call": "class T(unittest.TestCase):\n    def test_a(self):\n"
-                          "        self.skipTest('needs make kitref')\n",
-    "test_tmp_skip_class": "class T(unittest.TestCase):\n    @classmethod\n    def setUpClass(cls):\n"
-                           "        raise unittest.SkipTest('no build')\n\n    def test_a(self):\n        pass\n",
-    "test_tmp_skip_import": "raise unittest.SkipTest('module skipped')\n",
-    "test_tmp_expected_failure": "class T(unittest.TestCase):\n    @unittest.expectedFailure\n"
-                                 "    def test_a(self):\n        self.fail('waived')\n",
-    "test_tmp_no_test": "class T(unittest.TestCase):\n    pass\n",
-    "test_tmp_empty": "",
-    "test_tmp_fail": "class T(unittest.TestCase):\n    def test_a(self):\n        self.fail('a real failure')\n",
-}
+def _modules():
+    """{module: source} of the throwaway modules (tests/cases/testrun_modules.txt)."""
+    with open(case("testrun_modules.txt")) as f:
+        lines = f.read().splitlines()
+    parts, name = {}, None
+    for ln in lines:
+        if ln.startswith("### "):
+            name = ln[4:].strip()
+            parts[name] = []
+        elif name is not None:
+            parts[name].append(ln)
+    head = "\n".join(parts.pop("HEAD")) + "\n\n\n"
+    return {m: head + "\n".join(b) + ("\n" if b else "") for m, b in parts.items()}
+
+
+MODULES = _modules()
 
 
 class Runner(unittest.TestCase):
@@ -36,7 +36,7 @@ class Runner(unittest.TestCase):
         cls.tmp = tempfile.TemporaryDirectory()
         for m, body in MODULES.items():
             with open(os.path.join(cls.tmp.name, m + ".py"), "w") as f:
-                f.write(HEAD + body)
+                f.write(body)
 
     @classmethod
     def tearDownClass(cls):
