@@ -51,14 +51,13 @@ def lib_delays(lib, cell, frm, to, ttype, tr_ns, c_pf=None):
     """(cell_rise, cell_fall) in ns of one arc of `cell`, read at (tr_ns, c_pf) (an arc
     indexed by the transition only: c_pf None)."""
     from .char import libread
-    from .libcheck.compare import _at
     (cg,) = lib.find("cell", cell)
     (pin,) = cg.find("pin", to)
     arcs = [t for t in pin.find("timing") if t.attrs.get("related_pin") == frm
             and t.attrs.get("timing_type", "combinational") == ttype]
     if len(arcs) != 1:
         raise KeyError(f"{cell}: {len(arcs)} {ttype} arcs {frm} -> {to} in the Liberty")
-    return tuple(_at(libread.table(arcs[0].one(g), lib), tr_ns, c_pf) for g in ("cell_rise", "cell_fall"))
+    return tuple(libread.read_at(libread.table(arcs[0].one(g), lib), tr_ns, c_pf) for g in ("cell_rise", "cell_fall"))
 
 
 def tristate_module(cell, lib, title, ip, en, op, cond, tplh, tphl, supplies=("VDD", "VSS")):

@@ -41,16 +41,7 @@ def net_c(netlist, net):
     """Total capacitance (F) on the nodes of `net` (net, net.tK, net.nK) in an R+C
     netlist: every capacitor with one end there (a coupling to a quiet net acts
     as one to ground)."""
-    tot = 0.0
-    with open(netlist) as f:
-        for ln in f:
-            w = ln.split()
-            if len(w) == 4 and w[0][0] == "C":
-                on = [x == net or x.startswith(net + ".") for x in (w[1], w[2])]
-                if any(on) and not all(on):
-                    v = w[3]
-                    tot += float(v[:-1]) * 1e-15 if v.endswith("f") else float(v)
-    return tot
+    return sum(net_split(netlist, net).values())
 
 
 def net_split(netlist, net):
@@ -134,15 +125,6 @@ def _interp_c(cs, vals, c):
     return vals[k] + u * (vals[k + 1] - vals[k])
 
 
-def _interp_tr(trs, vals, t):
-    if t <= trs[0]:
-        k = 0
-    else:
-        k = min(max(j for j in range(len(trs) - 1) if trs[j] <= t), len(trs) - 2)
-    u = (t - trs[k]) / (trs[k + 1] - trs[k])
-    return vals[k] + u * (vals[k + 1] - vals[k])
-
-
 def _grid(res, g, q):
     return [[res[f"lib{i}_{j}"][q] for j in range(len(g["c"]))] for i in range(len(g["tr"]))]
 
@@ -161,12 +143,10 @@ def output_tables(cell, corner):
     V = corner.vdd
     res = b["timing"]
     out = {q: shifted(res, g, q, cx) for q in ("tplh", "tphl", "trise", "tfall")}
-    from .benches.timing import internal_energy
+    from .entries import energy_rows
     e = {}
     for edge, ex in (("r", ex_r), ("f", ex_f)):
-        t = [[internal_energy(res[f"lib{i}_{j}"], g["c"][j], V, edge)
-              for j in range(len(g["c"]))] for i in range(len(g["tr"]))]
-        e[edge] = [[_interp_c(g["c"], row, c + cx) + ex for c in g["c"]] for row in t]
+        e[edge] = [[_interp_c(g["c"], row, c + cx) + ex for c in g["c"]] for row in energy_rows(res, g, V, edge)]
     out["e_r"], out["e_f"] = e["r"], e["f"]
     out.update(cx=cx, driver=drv, clamps=clamps, res=res, bench=b)
     return out
@@ -178,7 +158,7 @@ def input_tables(cell, corner):
     trise, tfall, e_r, e_f (internal energy) over the receivers' grid, cpad (F: the
     input charge at the grid's middle transition, lightest load, / VDD), leak (the DC
     results), rx_bench (the receiver slice's results: its thresholds)."""
-    from .benches.timing import internal_energy
+    from .entries import energy_rows, input_cap
     s = spec(cell)
     rx = [p for p in s["parts"] if p.startswith("umb_rx")][0]
     g = grids.GRIDS["core_out"]
@@ -187,11 +167,8 @@ def input_tables(cell, corner):
     out = {q: [[res[f"lib{i}_{j}"][q] for j in range(len(g["c"]))] for i in range(len(g["tr"]))]
            for q in ("tplh", "tphl", "trise", "tfall")}
     for e in ("r", "f"):
-        out[f"e_{e}"] = [[internal_energy(res[f"lib{i}_{j}"], c, V, e) for j, c in enumerate(g["c"])]
-                         for i in range(len(g["tr"]))]
-    m = res[f"lib{len(g['tr']) // 2}_0"]
-    out.update(cpad=max(abs(m["qin_r"]), abs(m["qin_f"])) / V, leak=res["dc"], rx=rx,
-               rx_bench=load(rx, corner.name), res=res)
+        out[f"e_{e}"] = energy_rows(res, g, V, e)
+    out.update(cpad=input_cap(res, g, V), leak=res["dc"], rx=rx, rx_bench=load(rx, corner.name), res=res)
     return out
 
 

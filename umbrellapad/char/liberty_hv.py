@@ -107,7 +107,7 @@ def timing_cell(w, cell, b, cx=0.0, pad_c=0.0, pad_leak=(0.0, 0.0), pad_e=(0.0, 
     in_sup, out_sup = ("VDDIO", "VCCD") if rx else ("VCCD", "VDDIO")
     vin, vout = volts(c, in_sup), volts(c, out_sup)
     where = f"{cell} at {c.name}"
-    from .liberty import input_cap
+    from .entries import input_cap
     cin = input_cap(res, g, vin) * 1e12
     dc = res["dc"]
     leak = {tag: {s: dc[f"leak_{s.lower()}_{tag}"] * volts(c, s) * 1e9 for s in ("VCCD", "VDDIO")}

@@ -131,3 +131,19 @@ def interp(idx1, idx2, rows, x, y):
     w = (y - idx2[j]) / (idx2[j + 1] - idx2[j])
     return ((1 - u) * (1 - w) * rows[i][j] + u * (1 - w) * rows[i + 1][j]
             + (1 - u) * w * rows[i][j + 1] + u * w * rows[i + 1][j + 1])
+
+
+def read_at(tab, x, y=None):
+    """A table (index_1, index_2 or None, rows) read at (x, y) as a timing tool reads it:
+    bilinear over a 2-D table, linear along a table indexed by index_1 only."""
+    i1, i2, rows = tab
+    if i2 is None:
+        row = rows[0] if len(rows) == 1 else [r[0] for r in rows]
+        for k in range(len(i1) - 1):
+            if i1[k] <= x <= i1[k + 1]:
+                u = (x - i1[k]) / (i1[k + 1] - i1[k])
+                return row[k] + u * (row[k + 1] - row[k])
+        if len(i1) == 1 and x == i1[0]:
+            return row[0]
+        raise ValueError(f"{x} outside {i1}")
+    return interp(i1, i2, rows, x, y)

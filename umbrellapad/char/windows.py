@@ -5,8 +5,8 @@ Each vector of the timing bench runs in a window long enough for the output to s
 longer.  This re-characterizes cells with every window doubled (each Liberty-grid vector
 starts from twice the window its characterization accepted) into build/char_windows/ and
 compares every entry the Liberty writes from the timing bench -- the input pin's
-capacitance (liberty.input_cap), the internal energy at every grid point
-(liberty.energy_rows, liberty_hv.energy_rows), the delays and transitions -- with the
+capacitance (char.entries.input_cap), the internal energy at every grid point
+(char.entries.energy_rows, liberty_hv.energy_rows), the delays and transitions -- with the
 characterization's own, within TOL.
 
   python -m umbrellapad.char.windows [--corner NAME] CELL ...|--signoff   (default corner:
@@ -45,7 +45,7 @@ def _bench(cell):
 
 def entries(cell, corner, res):
     """{entry name: value} of what the Liberty takes from a cell's timing results."""
-    from . import liberty
+    from . import entries as E
     out = {}
     if _hv(cell):
         from . import liberty_hv
@@ -60,8 +60,8 @@ def entries(cell, corner, res):
         kind = sizing_of(cell).kind
         g = grids.grid_of(kind)
         vin = corner.vdd
-        rows = {e: liberty.energy_rows(res, g, corner.vdd, e, passive=kind == "sres") for e in ("r", "f")}
-    out["input capacitance"] = liberty.input_cap(res, g, vin)
+        rows = {e: E.energy_rows(res, g, corner.vdd, e, passive=kind == "sres") for e in ("r", "f")}
+    out["input capacitance"] = E.input_cap(res, g, vin)
     for e, grp in (("r", "rise_power"), ("f", "fall_power")):
         for i, tr in enumerate(g["tr"]):
             for j, c in enumerate(g["c"]):

@@ -263,9 +263,9 @@ def _tran(stop, npts=500):
     return f"tran {stop / npts:.6g} {stop:.6g} 0 {stop / npts:.6g}"
 
 
-def _edge_pts(v, tr, t1, W, up_first=True):
+def _edge_pts(v, tr, t1, W):
     ramp = tr / 0.8
-    a, b = (0.0, v) if up_first else (v, 0.0)
+    a, b = 0.0, v
     return [(0, a), (t1, a), (t1 + ramp, b), (t1 + W, b), (t1 + W + ramp, a), (t1 + 2 * W, a)]
 
 

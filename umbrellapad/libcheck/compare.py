@@ -39,20 +39,6 @@ def within(table, sim, kind, tol=TOL):
     return abs(table - sim) <= max(tol * abs(sim), FLOOR[kind])
 
 
-def _at(tab, x, y=None):
-    i1, i2, rows = tab
-    if i2 is None:
-        row = rows[0] if len(rows) == 1 else [r[0] for r in rows]
-        for k in range(len(i1) - 1):
-            if i1[k] <= x <= i1[k + 1]:
-                u = (x - i1[k]) / (i1[k + 1] - i1[k])
-                return row[k] + u * (row[k + 1] - row[k])
-        if len(i1) == 1 and x == i1[0]:
-            return row[0]
-        raise ValueError(f"{x} outside {i1}")
-    return libread.interp(i1, i2, rows, x, y)
-
-
 class Result:
     def __init__(self):
         self.rows = []          # (cell, entry, where, table, sim, ok)
@@ -93,7 +79,7 @@ def compare_cell(res, cell, claim, sim):
                     continue
                 where = (f"{arc['from']} -> {arc['to']} at {m['tr_ns']:g} ns"
                          + (f" / {m['c_pf']:g} pF" if "c_pf" in m else ""))
-                t = _at(tab, m["tr_ns"], m["c_pf"] if "c_pf" in m and tab[1] is not None else None)
+                t = libread.read_at(tab, m["tr_ns"], m["c_pf"] if "c_pf" in m and tab[1] is not None else None)
                 res.add(cell, f"{label}{g}", where, t, m[g] * 1e9, "time")
     for pw in claim["power"]:
         key = f"{pw['from']}>{pw['to']}>combinational"
@@ -103,7 +89,7 @@ def compare_cell(res, cell, claim, sim):
             e = "e_r" if g == "rise_power" else "e_f"
             for m in pts:
                 sim_e = m[e] - (m["c"] * vout * (m["v1"] - m["v0"]) if g == "rise_power" else 0.0)
-                t = _at(tab, m["tr_ns"], m["c_pf"])
+                t = libread.read_at(tab, m["tr_ns"], m["c_pf"])
                 res.add(cell, g, f"{pw['from']} -> {pw['to']} at {m['tr_ns']:g} ns / {m['c_pf']:g} pF",
                         t, sim_e * 1e12, "energy")
     for p, d in sorted(claim["inputs"].items()):
