@@ -127,8 +127,8 @@ def c_verilog_delays(d, log):
     return fails
 
 
-_ENTRY_WORDS = {"transition": ("transition",), "rise_power": ("rise_power",), "capacitance": ("capacitance",),
-                "leakage": ("leakage",), "three_state_enable": ("three_state_enable",)}
+# the entry words a README's verdict may name, as libcheck names the entries
+_ENTRY_WORDS = ("transition", "rise_power", "capacitance", "leakage", "three_state_enable")
 
 
 def c_lib_entries(d, log):
@@ -161,7 +161,7 @@ def c_lib_entries(d, log):
         new = {k: r for k, r in results[f].items() if k not in known}
         gone = [k for k in known if k not in results[f]]
         cells = set(re.findall(r"umb_\w+", verdict + " " + " ".join(mid)))
-        words = [w for key, ws in _ENTRY_WORDS.items() if key in verdict for w in ws]
+        words = [w for w in _ENTRY_WORDS if w in verdict]
         hit = [r for r in new.values() if r["cell"] in cells and all(w in r["entry"] for w in words)]
         stray = [r for r in new.values() if r["cell"] not in cells]
         log(f"  {f}: {len(new)} entries off beyond the unchanged copy's"
@@ -175,12 +175,12 @@ def c_lib_entries(d, log):
 
 def c_gate_limits(d, log):
     fails = []
+    cells = set(re.findall(r"umb_\w+", open(os.path.join(d, "README.md")).read()))
     for f, _, verdict in readme_table(d):
         rc, out = _run([PY, "-m", "umbrellapad.char.arccheck", "--lib", os.path.join(d, f)])
         line = [ln for ln in out.splitlines() if ln.startswith("[arccheck]") and f in ln]
         got = "fail" if rc == 1 else ("pass" if rc == 0 else f"error (exit {rc})")
         log(f"  {f}: {got}: {line[-1] if line else out[-300:]} -- expected {verdict}")
-        cells = set(re.findall(r"umb_\w+", open(os.path.join(d, "README.md")).read()))
         if got != verdict.split()[0].lower() or (got == "fail" and not any(c in (line[-1] if line else "") for c in cells)):
             fails.append(f"{f}: {got}, expected {verdict}")
     return fails
