@@ -57,7 +57,7 @@ Rows: 87; not met: **34**.
 | benches | 3.3 V pad clamp verdict (leakage, off slow, on beyond the rails; at VDDIO) | every cell, every corner | 10/10 hold |  | yes |
 | benches | 3.3 V rail clamp verdict (off under a 100 us VDDIO power-up, on under a 1 ns ramp, leakage) | every cell, every corner | 5/5 hold |  | yes |
 | benches | tri-state verdict (drives both levels, Z, no shoot-through) | every cell, every corner | 8/8 hold |  | yes |
-| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 1604 s on 2 core(s) |  | yes |
+| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 1781 s on 2 core(s) |  | yes |
 | hv | 3.3 V drivers: PAD follows A with the full I/O swing at 5, 10 and 25 pF (post-extraction) | every corner and load | 150 of 150 corner x load points at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
 | hv | 3.3 V level-shifting receivers: Y follows PAD with the core swing behind 10/100/1000 core inverters; thresholds inside 10-90 % of VDDIO | every corner | thresholds 27.3-58.6 % of VDDIO at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
 | hv | 3.3 V receivers: input thresholds inside the LVCMOS 3.3 V input levels (VIL 0.8 V, VIH 2.0 V) | 0.8 V < Vt < 2.0 V at every corner | 0.903-1.932 V at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
