@@ -1019,8 +1019,8 @@ carries the RC rail clamp: placing the pad places the clamp.
 
 The bond pad is built into the I/O cell rather than placed beside it as a
 `CLASS COVER BUMP` cell (`umb_bondpad`'s own LEF is that, for anyone who wants
-it). The kit's `sky130_ef_io` cells and IHP's `sg13g2_io` keep the bond pad
-separate and place it with `place_bondpad`: their I/O cells are 80 um wide and
+it). The kit's `sky130_ef_io` cells keep the bond pad separate and place it
+with `place_bondpad`: their I/O cells are 80 um wide and
 about 200 um deep with their own met5 supply bands, one I/O cell serves wire
 bond, probe or bump pads of several sizes and pitches, and the pad is a
 packaging choice. Here a slice is 20 x 15 um, so the bond pad is most of the
