@@ -2,10 +2,11 @@
 
   python -m umbrellapad.kitnames [FILE ...]     (default: every file git tracks)
 Two rules, each on whole words of every text file:
-  1. a kit library name (sky130_xx_yyy, with or without a __cell suffix) must be a library
-     of the installed kit: a folder of libs.ref, or the stem of one of its files (the
-     kit's sky130_ef_io cells live in its sky130_fd_io folder), or of libs.tech; a process
-     variant word (sky130X) must be the installed one;
+  1. a kit library name (<kit>_<two letters>_<name>, with or without a __cell suffix)
+     must be a library of the installed kit: a folder of libs.ref, or the stem of one
+     of its files (the kit's sky130_ef_io cells live in its sky130_fd_io folder), or of
+     libs.tech; a process variant word (the kit's name and one capital) must be the
+     installed one (sky130A);
   2. no word may name another foundry's process or kit: the names below are kept as
      SHA-256 digests (so this file names none of them), and every other process folder
      found beside the installed one under $PDK_ROOT is added at run time.
