@@ -1,5 +1,7 @@
 """Reading the hand-written CDL reference netlists (validation only)."""
-from . import InputError
+import os
+
+from . import InputError, ROOT
 
 
 def joined_lines(lines):
@@ -27,7 +29,8 @@ def netlist_ports(path, cell):
 
 def subckt_pins(path, cell):
     try:
-        lines = open(path).read().splitlines()
+        with open(path) as f:
+            lines = f.read().splitlines()
     except FileNotFoundError:
         raise InputError(path, "-", "hand-written CDL missing")
     for ln in joined_lines(lines):
@@ -46,3 +49,24 @@ def check_pins(path, cell, expected):
     if extra:
         raise InputError(path, f".SUBCKT {cell}", f"unexpected pin(s) {', '.join(extra)}")
     return pins
+
+
+def port_order_error(path, cell, declared):
+    """'' when the `.SUBCKT cell` line of the CDL at path lists exactly the declared
+    ports in the declared order, else one line saying what differs.  Netgen pairs
+    a cell's top-level pins by name, so it cannot see two ports exchanged in the
+    subcircuit line; everything that instantiates the cell by position (a pad
+    cell's hand CDL, the library CDL) can."""
+    got = subckt_pins(path, cell)
+    declared = list(declared)
+    if got == declared:
+        return ""
+    where = os.path.relpath(path, ROOT) if os.path.isabs(path) else path
+    head = f"{where}: .SUBCKT {cell} {' '.join(got)}; the cell declares {' '.join(declared)}"
+    if sorted(got) != sorted(declared):
+        missing = [p for p in declared if p not in got]
+        extra = [p for p in got if p not in declared]
+        return head + (f" (missing {', '.join(missing)})" if missing else "") + \
+            (f" (not declared {', '.join(extra)})" if extra else "")
+    moved = [f"{g} at {k + 1} (declared {d})" for k, (g, d) in enumerate(zip(got, declared)) if g != d]
+    return head + f" (out of order: {', '.join(moved)})"

@@ -446,24 +446,49 @@ def kl_check(cell):
     return dict(klayout_drc=sum(counts.values()), klayout_why=counts, t_klayout=time.time() - t0)
 
 
+def port_order(cell, cdl=None):
+    """'' when the CDL's .SUBCKT line lists the slice's pins in the order the slice
+    declares them (slices.declared_pins), else what differs."""
+    from .cdl import port_order_error
+    cdl = cdl or os.path.join(slices.cell_dir(cell), f"{cell}.cdl")
+    return port_order_error(cdl, cell, slices.declared_pins(cell))
+
+
+def slice_lvs(cell, cdl, d, spice=None, name="lvs"):
+    """The sign-off's LVS of a slice, in folder d: netgen with the kit's setup
+    (tools.netgen_lvs: a property error is a mismatch) of Magic's extraction
+    (default the sign-off's, build/cells/<cell>/<cell>_lvs.spice) against the CDL,
+    and the CDL's port order against the slice's declaration (port_order: netgen
+    pairs top-level pins by name and cannot see two ports exchanged).
+    -> dict(lvs "match" / "MISMATCH", lvs_report, port_order '' or what differs)."""
+    spice = spice or os.path.join(CELLS_OUT, cell, f"{cell}_lvs.spice")
+    ok, out = tools.netgen_lvs(spice, cdl, cell, d, name)
+    po = port_order(cell, cdl)
+    return dict(lvs="match" if ok and not po else "MISMATCH", lvs_report=os.path.relpath(out, ROOT),
+                port_order=po)
+
+
 def lvs_check(cell):
-    d = os.path.join(CELLS_OUT, cell)
-    ok, out = tools.netgen_lvs(f"{cell}_lvs.spice", os.path.join(slices.cell_dir(cell), f"{cell}.cdl"),
-                               cell, d)
-    return dict(lvs="match" if ok else "MISMATCH", lvs_report=os.path.relpath(out, ROOT))
+    return slice_lvs(cell, os.path.join(slices.cell_dir(cell), f"{cell}.cdl"), os.path.join(CELLS_OUT, cell),
+                     spice=f"{cell}_lvs.spice")
 
 
 def net_check(cell):
     """A slice without devices: netgen has nothing to compare ("no elements ... Not
     checked"), so it gets the net check instead of LVS (umbrellapad.netcheck: the
     supplies distinct, labels on their straps, straps continuous edge to edge, no
-    device, no other net), on the sign-off GDS and Magic's extraction of the layout."""
+    device, no other net), on the sign-off GDS and Magic's extraction of the layout,
+    and, as in a slice's LVS, the CDL's port order against the slice's declaration."""
     from . import netcheck
     d = os.path.join(CELLS_OUT, cell)
     with open(os.path.join(d, "layout.json")) as f:
         width = json.load(f)["width"]
     r = netcheck.check(os.path.join(d, f"{cell}.gds"), cell, spice=os.path.join(d, f"{cell}_lvs.spice"),
                        width=width)
+    po = port_order(cell)          # as in a slice's LVS: the CDL's port order as declared
+    if po:
+        r["net_errors"].append(po)
+        r["net_check"] = "FAIL"
     return dict(lvs=None, net_check=r["net_check"], net_errors=r["net_errors"], t_net=r["t_net"])
 
 
@@ -688,7 +713,8 @@ def check(cells, sim=True):
             if r["net_check"] != "nets ok":
                 fails.append(f"{c}: net check failed: {'; '.join(r['net_errors'])}")
         elif r["lvs"] != "match":
-            fails.append(f"{c}: LVS mismatch ({r['lvs_report']})")
+            fails.append(f"{c}: LVS mismatch ({r['lvs_report']}"
+                         + (f"; port order: {r['port_order']}" if r.get("port_order") else "") + ")")
         rows.append(r)
     for a in arr:
         if a["lvs"] == "MISMATCH":

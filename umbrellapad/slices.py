@@ -131,6 +131,21 @@ def load(cell, rules=None, tpl=None, sizing_path=None):
     return rules, tpl, sz
 
 
+def declared_pins(cell, rules=None):
+    """The slice's pins in the order the generator declares them, independent of its
+    CDL: a sized slice's sizing.toml (Sizing.pin_list: input, enable, output, then
+    the supplies; a clamp's PAD and supplies), a ring slice's slice.toml (its
+    template's straps, sorted).  Its hand CDL's .SUBCKT line must list them in this
+    order: the pad cells' CDLs and the library CDL instantiate a slice by position."""
+    rules = rules or Rules()
+    if is_driver(cell):
+        return load(cell, rules)[2].pin_list()
+    from . import frames
+    tn = template_name(cell)
+    tpl = Template(rules=rules) if tn == "slice" else load_template(tn, rules)
+    return frames.load_spec(os.path.join(cell_dir(cell), "slice.toml"), tpl, rules)["pins"]
+
+
 def driver_nets(sz):
     n = len(sz.stages)
     return [sz.pins["in"]] + [f"n{i}" for i in range(1, n)] + [sz.pins["out"]]
