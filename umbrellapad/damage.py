@@ -17,6 +17,22 @@ Cases (each also run undamaged so a "caught" means something):
   n2_bus_cut        a 0.14 um slot cut (gdstk 'not') through the met1 channel bus
                     labelled n2                      -> LVS must not match
   cdl_swap          copy of the CDL with gate and drain of XMN2 swapped -> LVS must not match
+  cdl_lvs_only_<cell>  copies of the hand CDL (layout untouched) damaged in the ways only
+                    LVS can see, on the cell given and on umb_hv_drv_sym_x1, each through
+                    the slice's LVS (netgen with the kit's setup, and the CDL's port order
+                    against slices.declared_pins) and that of every pad cell instantiating
+                    the slice (its reference composed with the copy); the device is the
+                    widest one, named in the row, the tolerance the one the kit's netgen
+                    setup (tools.NETGEN_SETUP) gives its model:
+                      W x (1 + PAST x W tolerance)  -> property error, LVS must not match
+                      W x (1 + INSIDE x W tolerance) -> inside: LVS must match
+                      L x (1 + PAST x L tolerance)  -> property error, LVS must not match
+                      the first two ports exchanged in the .SUBCKT line -> the slice's port
+                        order must fail (netgen alone pairs the pins by name and matches);
+                        the 1.8 V pad cell's LVS must fail (its hand CDL instantiates the
+                        slice by position); the 3.3 V pad cell's CDL is composed from the
+                        copy by port name, so its LVS must match
+                    and the unchanged copy (every LVS must match)
   lef_pin_moved     copy of the committed LEF with PIN A's RECT moved 2 um in x
                                                      -> lef.pins_off_metal must flag A
   liberty_delay_halved  copy of lib/<tt>.lib with the umb_drv_sym_x1 cell_rise entry
@@ -60,7 +76,7 @@ import sys
 
 import gdstk
 
-from . import ROOT
+from . import ROOT, InputError
 from . import tools
 from .config import Rules, Template
 
@@ -183,16 +199,35 @@ def lvs(spice, cdl, cell, d, name="lvs"):
 
 def lvs_final(out):
     """netgen's 'Final result:' line (the verdict), '' if none; ' Property errors
-    were found.' is added when netgen found device properties (W/L) differing."""
+    were found.' is added when netgen found device properties (W/L) differing (it
+    says so after the final line: "Property errors were found." for the top cell,
+    "The following cells had property errors:" for a subcell of it)."""
     with open(out) as f:
         txt = f.read()
     fin = ""
     for ln in txt.splitlines():
         if ln.startswith("Final result:"):
             fin = ln[len("Final result:"):].strip()
-    if "Property errors were found." in txt:
+    if "Property errors were found." in txt or "had property errors" in txt:
         fin += " Property errors were found."
     return fin
+
+
+_PROP = re.compile(r"^\s*(\w+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=([\d.]+)%, cutoff=([\d.]+)%\)")
+
+
+def property_errors(out):
+    """The property errors of a netgen report: [(device pair, property, value in
+    circuit 1, in circuit 2, netgen's delta %, its cutoff %)]."""
+    rows, pair = [], ""
+    with open(out) as f:
+        for ln in f:
+            m = _PROP.match(ln)
+            if m:
+                rows.append((pair, m.group(1), m.group(2), m.group(3), float(m.group(4)), float(m.group(5))))
+            elif " vs. " in ln:
+                pair = ln.strip().rstrip(":")
+    return rows
 
 
 def lvs_gds(gds, cell, d, cdl=None):
@@ -350,6 +385,179 @@ def swap_cdl_gate_drain(src, dst, inst="XMN2"):
     with open(dst, "w") as f:
         f.writelines(out)
     return dst
+
+
+# ---------------------------------------------------------------- CDL copies only LVS can tell apart
+def kit_tolerances(model, setup=None):
+    """{property: relative tolerance} the kit's netgen setup gives the device model
+    (its `property "-circuit2 $dev" tolerance {w 0.01} {l 0.01}` line in the block
+    whose `lappend devices` lines name the model).  A model the setup gives no
+    tolerance is an error naming the file and the model."""
+    setup = setup or tools.NETGEN_SETUP
+    try:
+        with open(setup) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise InputError(setup, "-", f"the kit's netgen setup cannot be read: {e}")
+    devs, tol = set(), {}
+    for ln in lines:
+        w = ln.split()
+        if w[:3] == ["set", "devices", "{}"]:
+            devs = set()
+        elif w[:2] == ["lappend", "devices"]:
+            devs.update(w[2:])
+        elif model in devs and len(w) > 2 and w[0] == "property" and "tolerance" in w:
+            for k, v in re.findall(r"\{(\w+)\s+([-+\d.eE]+)\}", ln):
+                tol.setdefault(k.lower(), float(v))
+    if not tol:
+        raise InputError(setup, f"property {model} tolerance", "the kit's netgen setup gives this device no tolerance")
+    return tol
+
+
+def _cards(lines):
+    """[(first, last) line index] of every card of a SPICE netlist (a line and its '+' lines)."""
+    out = []
+    for k, ln in enumerate(lines):
+        if ln.startswith("+") and out:
+            out[-1] = (out[-1][0], k)
+        else:
+            out.append((k, k))
+    return out
+
+
+def _subckt_cards(lines, cell, path):
+    """The cards of `.SUBCKT cell` (its header first, up to its .ENDS)."""
+    cards = _cards(lines)
+    words = [" ".join(ln.lstrip("+") for ln in lines[a:b + 1]).split() for a, b in cards]
+    start = [k for k, w in enumerate(words) if len(w) >= 2 and w[0].upper() == ".SUBCKT" and w[1] == cell]
+    if not start:
+        raise InputError(path, f".SUBCKT {cell}", "subcircuit not found")
+    k0 = start[0]
+    k1 = next((k for k in range(k0 + 1, len(words)) if words[k][:1] and words[k][0].upper() == ".ENDS"), len(words))
+    return [(cards[k], words[k]) for k in range(k0, k1)]
+
+
+def _instance(w):
+    """(name, model, {parameter upper: (index, key, value)}) of an X card's words."""
+    params = {}
+    for i, t in enumerate(w):
+        k, eq, v = t.partition("=")
+        if eq:
+            params[k.upper()] = (i, k, v)
+    model = [t for t in w if "=" not in t][-1]
+    return w[0], model, params
+
+
+def widest_device(path, cell, setup=None):
+    """(instance, model, W um) of the widest device of `.SUBCKT cell` whose model
+    the kit's netgen setup gives a W tolerance (the output stage of a driver)."""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    best = None
+    for _, w in _subckt_cards(lines, cell, path)[1:]:
+        if not w or not w[0].upper().startswith(("X", "M")):
+            continue
+        name, model, params = _instance(w)
+        if "W" not in params:
+            continue
+        try:
+            tol = kit_tolerances(model, setup)
+        except InputError:
+            continue
+        if "w" in tol and (best is None or float(params["W"][2]) > best[2]):
+            best = (name, model, float(params["W"][2]))
+    if best is None:
+        raise InputError(path, f".SUBCKT {cell}", "no device with a W the kit's netgen setup gives a tolerance")
+    return best
+
+
+def scale_cdl_param(src, dst, cell, inst, prop, factor):
+    """Copy a CDL with parameter prop (W or L) of instance inst of `.SUBCKT cell`
+    multiplied by factor (nothing else changed).  Returns (model, old, new) as written."""
+    with open(src) as f:
+        lines = f.read().splitlines(keepends=True)
+    bare = [ln.rstrip("\n") for ln in lines]
+    hit = [(c, w) for c, w in _subckt_cards(bare, cell, src)[1:] if w and w[0].upper() == inst.upper()]
+    if len(hit) != 1:
+        raise InputError(src, f".SUBCKT {cell}", f"{len(hit)} instances named {inst}")
+    (a, b), w = hit[0]
+    _, model, params = _instance(w)
+    if prop.upper() not in params:
+        raise InputError(src, f"{inst}", f"no parameter {prop}")
+    i, key, old = params[prop.upper()]
+    new = f"{float(old) * factor:.10g}"
+    w = list(w)
+    w[i] = f"{key}={new}"
+    lines[a:b + 1] = [" ".join(w) + "\n"]
+    with open(dst, "w", newline="\n") as f:
+        f.writelines(lines)
+    return model, old, new
+
+
+def swap_cdl_ports(src, dst, cell, a=0, b=1):
+    """Copy a CDL with ports a and b (positions in the subcircuit line) of `.SUBCKT
+    cell` exchanged; the body is unchanged.  Returns (old ports, new ports)."""
+    with open(src) as f:
+        lines = f.read().splitlines(keepends=True)
+    bare = [ln.rstrip("\n") for ln in lines]
+    (c0, c1), w = _subckt_cards(bare, cell, src)[0]
+    ports = [k for k in range(2, len(w)) if "=" not in w[k]]
+    if max(a, b) >= len(ports) or a == b:
+        raise InputError(src, f".SUBCKT {cell}", f"no ports {a} and {b} to exchange (it has {len(ports)})")
+    old = [w[k] for k in ports]
+    w = list(w)
+    w[ports[a]], w[ports[b]] = w[ports[b]], w[ports[a]]
+    lines[c0:c1 + 1] = [" ".join(w) + "\n"]
+    with open(dst, "w", newline="\n") as f:
+        f.writelines(lines)
+    return old, [w[k] for k in ports]
+
+
+# how far a damaged W / L lies from the CDL's, in units of the kit setup's tolerance
+PAST, INSIDE = 1.2, 0.8
+
+
+def tolerance_factors(tol):
+    """(just past, just inside): 1 + PAST x tol and 1 + INSIDE x tol.  Past must
+    exceed the tolerance however netgen takes the relative difference (to the
+    larger value: (f - 1) / f), inside must stay within it (to the smaller: f - 1)."""
+    past, inside = 1 + PAST * tol, 1 + INSIDE * tol
+    if not ((past - 1) / past > tol and inside - 1 < tol):
+        raise tools.ToolError(f"tolerance {tol}: factors {past:g} / {inside:g} do not straddle it")
+    return past, inside
+
+
+SLICE_LVS = "slice LVS (netgen + port order)"
+PAD_LVS = "pad cell LVS (reference from the CDL copy)"
+
+
+def cdl_copy_lvs(cell, cdl, d, pad_spice=None):
+    """The sign-off's LVS with the CDL copy `cdl` in place of the slice's hand CDL
+    (the layout untouched), in folder d: the slice's (flow.slice_lvs: netgen with the
+    kit's setup on the sign-off's extraction, and the port order) and that of every
+    pad cell that instantiates the slice (iocheck.pad_lvs, its reference composed with
+    the copy; pad_spice: {pad: its extracted netlist} to reuse).
+    -> [dict(cell, check, ok, value, detail, report)], the slice first."""
+    from . import flow, iocheck
+    os.makedirs(d, exist_ok=True)
+    r = flow.slice_lvs(cell, cdl, d)
+    out = os.path.normpath(os.path.join(ROOT, r["lvs_report"]))
+    def props(pe):
+        return [f"{pair}: {k} {v1} vs {v2} (delta {dl:g} %, cutoff {co:g} %)" for pair, k, v1, v2, dl, co in pe]
+    pe = property_errors(out)
+    po = r["port_order"]
+    rows = [dict(cell=cell, check=SLICE_LVS, ok=r["lvs"] == "match",
+                 value=f"netgen: {lvs_final(out) or 'no verdict'}; ports {'NOT ' if po else ''}as declared",
+                 detail="; ".join(([po] if po else []) + props(pe) + [r["lvs_report"]]),
+                 report=out, props=pe, port_order=po)]
+    for pad in iocheck.instantiating(cell):
+        v, pout = iocheck.pad_lvs(pad, os.path.join(d, pad), {cell: cdl}, spice=(pad_spice or {}).get(pad))
+        pe = property_errors(pout) if os.path.exists(pout) else []
+        fin = lvs_final(pout) if os.path.exists(pout) else "no report"
+        rows.append(dict(cell=pad, check=PAD_LVS, ok=v.startswith("match"), value=f"netgen: {fin} ({v})",
+                         detail="; ".join(props(pe) + [os.path.relpath(pout, ROOT)]),
+                         report=pout, props=pe, port_order=""))
+    return rows
 
 
 def move_lef_pin(src, dst, pin="A", dx=2000):
@@ -513,6 +721,71 @@ def case_cdl_swap(cell):
     return [dict(case="3b CDL XMN2 gate/drain swapped", damage="copy of CDL, XMN2 n2<->n1",
                  check="netgen LVS", value=lvs_final(out), caught=not ok, expect=True,
                  detail=os.path.relpath(out, ROOT))]
+
+
+def cdl_lvs_copies(cell, src, d, setup=None):
+    """The LVS-only damages of a slice's CDL, each a copy in d: [(title, damage, path,
+    kind)], kind one of clean, w_past, w_inside, l_past, ports.  The device changed is
+    the widest one the kit's netgen setup gives a W tolerance; the factors are that
+    tolerance (or the L one) times PAST / INSIDE (tolerance_factors)."""
+    setup = setup or tools.NETGEN_SETUP
+    kit = os.path.relpath(setup, tools.PDK_ROOT)
+    inst, model, _ = widest_device(src, cell, setup)
+    tol = kit_tolerances(model, setup)
+    if "l" not in tol:
+        raise InputError(setup, f"property {model} tolerance", "no L tolerance")
+    out = []
+    clean = os.path.join(d, f"{cell}_unchanged.cdl")
+    shutil.copyfile(src, clean)
+    out.append(("L0 CDL copy (undamaged copy)", "none (hand CDL copied unchanged)", clean, "clean"))
+    for kind, title, prop, k in (("w_past", "L1 CDL W just past the tolerance", "W", 0),
+                                 ("w_inside", "L2 CDL W just inside the tolerance", "W", 1),
+                                 ("l_past", "L3 CDL L just past the tolerance", "L", 0)):
+        t = tol[prop.lower()]
+        f = tolerance_factors(t)[k]
+        dst = os.path.join(d, f"{cell}_{kind}.cdl")
+        m, old, new = scale_cdl_param(src, dst, cell, inst, prop, f)
+        out.append((title, f"copy of CDL, {inst} ({m}) {prop} {old} -> {new} um: x{f:g} = 1 + "
+                    f"{PAST if k == 0 else INSIDE:g} x the {prop} tolerance {t:g} of {kit}", dst, kind))
+    dst = os.path.join(d, f"{cell}_ports_swapped.cdl")
+    old, new = swap_cdl_ports(src, dst, cell, 0, 1)
+    out.append(("L4 CDL two ports swapped", f"copy of CDL, .SUBCKT {cell} {' '.join(old)} -> {' '.join(new)}",
+                dst, "ports"))
+    return out
+
+
+def expect_caught(kind, cell):
+    """Whether the sign-off's LVS of `cell` (the slice, or a pad cell instantiating it)
+    must fail on a copy of the slice's CDL damaged so.  A 3.3 V pad cell's CDL is
+    composed from its parts' CDLs by port name (iocells.composed_cdl): two ports
+    exchanged in the slice's copy are exchanged in the composition too, so its LVS
+    stays clean and only the slice's port order sees them."""
+    if kind in ("clean", "w_inside"):
+        return False
+    from . import iocells
+    if kind == "ports" and iocells.is_io(cell) and iocells.is_hv(cell):
+        return False
+    return True
+
+
+def case_cdl_lvs_only(cell):
+    """Layout untouched (the sign-off's extraction), copies of the hand CDL damaged in
+    the ways only LVS can see (cdl_lvs_copies): a device's W just past the kit setup's
+    tolerance and just inside it, its L just past, two ports exchanged in the
+    subcircuit line.  Each copy runs through the slice's LVS and that of every pad
+    cell instantiating the slice (cdl_copy_lvs); the undamaged copy too."""
+    from . import iocheck
+    d = case_dir(f"cdl_lvs_only_{cell}")
+    spice = {}
+    for pad in iocheck.instantiating(cell):          # each pad cell extracted once
+        spice[pad] = iocheck.extract_one(pad, os.path.join(d, f"extract_{pad}"))
+    rows = []
+    for title, dmg, path, kind in cdl_lvs_copies(cell, cdl_path(cell), d):
+        for r in cdl_copy_lvs(cell, path, os.path.join(d, kind), pad_spice=spice):
+            rows.append(dict(case=title, damage=dmg, cell=r["cell"], check=r["check"],
+                             value=r["value"], caught=not r["ok"], expect=expect_caught(kind, r["cell"]),
+                             detail=r["detail"], kind=kind, props=r["props"], port_order=r["port_order"]))
+    return rows
 
 
 def case_lef_pin_moved(cell):
@@ -708,7 +981,7 @@ def case_ntap_removed(cell="umb_drv_sym_x1"):
 
 # cases run on the cell given to run_all ...
 CASES = [case_clean, case_met1_spacing, case_pin_via, case_gate_licon, case_n2_cut, case_cdl_swap,
-         case_lef_pin_moved, case_liberty_halved]
+         case_cdl_lvs_only, case_lef_pin_moved, case_liberty_halved]
 # ... and cases with a fixed cell (the asymmetric drivers)
 def case_a_oe_swap(cell="umb_drv_tsf_x1"):
     """The request's planted fault: A and OE swapped on the tri-state slice (the
@@ -907,7 +1180,7 @@ FIXED = [(case_supply_short, "umb_vdd"), (case_strap_cut, "umb_spacer_5"), (case
          (case_n1_cut_sf_x2, "umb_drv_sf_x2"),
          (case_clean_lvs, HV), (case_ls_input_swap, HV), (case_marker_removed, HV), (case_vddio_vccd_short, HV),
          (case_vddio_vssio_bridge, HV_SUPPLY), (case_trigger_cut, HV_RC), (case_diode_marker, HV_DIO),
-         (case_hv_feedback_cut, "umb_hv_rx_st"), (case_enable_link_cut, HV_TRI)]
+         (case_hv_feedback_cut, "umb_hv_rx_st"), (case_enable_link_cut, HV_TRI), (case_cdl_lvs_only, HV)]
 
 
 def run_all(cell="umb_drv_sym_x1", jobs=None):

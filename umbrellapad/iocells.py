@@ -222,9 +222,10 @@ def hv_specs(path=None):
     return out
 
 
-def composed_cdl(spec, pins, supplies):
+def composed_cdl(spec, pins, supplies, cdl=None):
     """The CDL of a 3.3 V pad cell from its composition: one instance per part (the
-    parts' hand CDLs), the nets of the spec, the supplies shared."""
+    parts' hand CDLs; cdl: {part: CDL path} in place of a part's own), the nets of
+    the spec, the supplies shared."""
     from .cdl import subckt_pins
     from . import slices
     cell = spec["name"]
@@ -237,7 +238,7 @@ def composed_cdl(spec, pins, supplies):
          f"* of {', '.join(spec['parts']) or 'no parts'}; LVS reference over the parts' hand-written CDLs.",
          f".SUBCKT {cell} {' '.join(pins)}"]
     for k, part in enumerate(spec["parts"]):
-        pp = subckt_pins(os.path.join(slices.cell_dir(part), f"{part}.cdl"), part)
+        pp = subckt_pins((cdl or {}).get(part) or os.path.join(slices.cell_dir(part), f"{part}.cdl"), part)
         conn = [p if p in supplies else net_of.get((k, p), f"{p}_{k}") for p in pp]
         L.append(f"X{k} {' '.join(conn)} {part}")
     L.append(".ENDS")

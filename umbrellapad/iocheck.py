@@ -14,7 +14,9 @@ pad cells; one Magic run and one KLayout run check it all:
            so that every kind (output / input I/O, supply pad, filler) abuts
            every kind, itself included, on both sides (STRIP_KINDS); both DRCs
            and LVS against a netlist composed of the hand CDLs.
-A violation is attributed to the cell (or the strip) whose box holds it."""
+A violation is attributed to the cell (or the strip) whose box holds it.
+pad_lvs runs one cell's LVS the same way on its own (a damaged copy of a part's
+CDL in place of the hand one: umbrellapad.damage, the shared case c-lvs-only)."""
 import datetime
 import json
 import os
@@ -77,28 +79,33 @@ def strip_members(cells):
     return out + rest
 
 
-def cdls_of(cells):
-    """The CDLs a netlist of these cells needs: their parts' (hand-written) and their own."""
+def cdls_of(cells, cdl=None):
+    """The CDLs a netlist of these cells needs: their parts' (hand-written) and their own;
+    cdl: {cell: CDL path} taken in place of those (a damaged copy)."""
+    cdl = cdl or {}
     out = []
     for c in cells:
         for d in iocells.load_spec(c)["parts"] + [c]:
-            p = iocells.cdl_path(d) if iocells.is_io(d) else os.path.join(iocells.cell_dir(d), f"{d}.cdl")
+            p = cdl.get(d) or (iocells.cdl_path(d) if iocells.is_io(d)
+                               else os.path.join(iocells.cell_dir(d), f"{d}.cdl"))
             if p not in out:
                 out.append(p)
     return out
 
 
-def reference(path, cells, strips=None):
+def reference(path, cells, strips=None, cdl=None):
     """The reference netlist: .include of the CDLs; each strip (name -> members) as
-    the members joined on their supplies, every other pin of member k on its own net."""
+    the members joined on their supplies, every other pin of member k on its own net.
+    cdl: {cell: CDL path} in place of the cells' own (cdls_of)."""
+    cdl = cdl or {}
     strips = {k: v for k, v in (strips or {}).items() if v}
     L = [f"* pad cells: LVS reference composed of the hand-written CDLs"]
-    L += [f".include {p}" for p in cdls_of(sorted(set(cells + [m for v in strips.values() for m in v])))]
+    L += [f".include {p}" for p in cdls_of(sorted(set(cells + [m for v in strips.values() for m in v])), cdl)]
     for name, strip in strips.items():
         sup = iocells.supplies_of(strip[0])
         L.append(f".SUBCKT {name} {' '.join(sup)}")
         for k, m in enumerate(strip):
-            pins = subckt_pins(iocells.cdl_path(m), m)
+            pins = subckt_pins(cdl.get(m) or iocells.cdl_path(m), m)
             L.append(f"X{k} " + " ".join(p if p in sup else f"{p}_{k}" for p in pins) + f" {m}")
         L.append(".ENDS")
     with open(path, "w") as f:
@@ -217,6 +224,62 @@ def lvs(name, d, ports):
         if sorted(got) == sorted(ports):
             return "match (no devices: pins only)"
     return "match" if ok else "MISMATCH"
+
+
+EXTRACT_ONE = """gds read {gds}
+load {cell}
+extract no all
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o {cell}_lvs.spice
+quit -noprompt
+"""
+
+
+def extract_one(cell, d, gds=None):
+    """Magic's LVS netlist of one pad cell (the whole tree of its sign-off GDS, the
+    extraction options of magic_run) in folder d: d/<cell>_lvs.spice."""
+    gds = os.path.abspath(gds or gds_of(cell))
+    if not os.path.exists(gds):
+        raise tools.ToolError(f"{os.path.relpath(gds, ROOT)} missing: build the pad cells first (make)")
+    os.makedirs(d, exist_ok=True)
+    tools.magic(EXTRACT_ONE.format(gds=gds, cell=cell), d, f"extract_{cell}")
+    sp = os.path.join(d, f"{cell}_lvs.spice")
+    if not os.path.exists(sp):
+        raise tools.ToolError(f"{cell}: Magic wrote no LVS netlist; see {d}/extract_{cell}.log")
+    return sp
+
+
+def instantiating(part):
+    """The pad cells that instantiate the slice `part` (io.toml parts, and the 3.3 V
+    pad cells composed by rule)."""
+    return [c for c in iocells.names() if part in iocells.load_spec(c)["parts"]]
+
+
+def pad_lvs(cell, d, cdl=None, spice=None):
+    """One pad cell's LVS as run() checks it, in folder d: Magic's extraction of its
+    sign-off GDS (or the netlist `spice`, copied) against the reference composed of
+    the hand CDLs (reference), each cell in cdl ({cell: CDL path}, a damaged copy)
+    taken in place of its own.  A 3.3 V pad cell's CDL is composed from its parts'
+    CDLs by the build (iocells.composed_cdl): with a part's CDL replaced it is
+    composed again here from the copy, as the build would.
+    -> (verdict as lvs() gives it, netgen's report)."""
+    cdl = dict(cdl or {})
+    os.makedirs(d, exist_ok=True)
+    if spice:
+        shutil.copy(spice, os.path.join(d, f"{cell}_lvs.spice"))
+    else:
+        extract_one(cell, d)
+    spec = iocells.load_spec(cell)
+    ports = subckt_pins(iocells.cdl_path(cell), cell)
+    if iocells.is_hv(cell) and cell not in cdl and any(p in cdl for p in spec["parts"]):
+        own = os.path.join(d, f"{cell}.cdl")
+        with open(own, "w", newline="\n") as f:
+            f.write(iocells.composed_cdl(spec, ports, iocells.supplies_of(cell), cdl))
+        cdl[cell] = own
+    reference(os.path.join(d, "reference.spice"), [cell], cdl=cdl)
+    return lvs(cell, d, ports), os.path.join(d, f"lvs_{cell}.out")
 
 
 def rc_extract(cell):

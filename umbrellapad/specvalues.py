@@ -896,6 +896,16 @@ def _hvmismatch_load():
     return hvmismatch.LOAD
 
 
+def _lvs_only_factors(L, r):
+    """(PAST, the W tolerance, its factor, INSIDE, its factor) of the damage cases on
+    copies of a driver's CDL (umbrellapad.damage.cdl_lvs_copies, umb_drv_sym_x1)."""
+    from . import damage
+    _, model, _ = damage.widest_device(damage.cdl_path("umb_drv_sym_x1"), "umb_drv_sym_x1")
+    t = damage.kit_tolerances(model)["w"]
+    past, inside = damage.tolerance_factors(t)
+    return damage.PAST, t, past, damage.INSIDE, inside
+
+
 def stated_values():
     """Every value the project states in prose, with what the code uses."""
     from .char import grids
@@ -1065,6 +1075,9 @@ def stated_values():
                lambda L, r: (L.sdc("lv")["load"], L.sdc("lv")["output_delay"])),
         Stated("mixed ring SDC: clock period", "README.md", "at a <num> ns clock",
                lambda L, r: (L.sdc("hv")["period"],)),
+        Stated("LVS-only CDL copies: W factors against the kit's tolerance", "README.md",
+               "W times 1 + <num> x the W tolerance of the kit's netgen setup (read from `sky130A_setup.tcl`, "
+               "<num>: x<num>, caught as a property error) and times 1 + <num> x it (x<num>,", _lvs_only_factors),
     ]
 
 
