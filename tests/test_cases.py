@@ -8,10 +8,11 @@ import shutil
 import tempfile
 import unittest
 
-from util import ROOT
-from umbrellapad import cases
+from util import ROOT, built
+from umbrellapad import cases, damage
 
 CASE = os.path.join(ROOT, "tests", "fixtures", "cases", "c-verilog-delays")
+LVS = os.path.join(ROOT, "tests", "fixtures", "cases", "c-lvs-only")
 
 
 class Runner(unittest.TestCase):
@@ -49,6 +50,74 @@ class Runner(unittest.TestCase):
             rc, out = self.run_dir(d)
         self.assertEqual(rc, 1, out)
         self.assertIn("umb_drv_sf_x1_swapped.v: fail, expected pass", out)
+
+
+class LvsOnly(unittest.TestCase):
+    """The LVS-only case: each CDL copy in place of the slice's hand CDL through the
+    slice's LVS (netgen and port order) and that of every pad cell instantiating it
+    (needs the sign-off's extraction of the slices and the pad cells' GDS)."""
+
+    def run_case(self, d):
+        for c in ("umb_drv_sf_x1", "umb_drv_sym_x1"):
+            built(c, f"{c}_lvs.spice")
+            built(f"umb_io_{c[4:]}", f"umb_io_{c[4:]}.gds")
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            rc = cases.main([d])
+        return rc, buf.getvalue()
+
+    def copy(self, d, readme=None):
+        dst = os.path.join(d, "c-lvs-only")
+        shutil.copytree(LVS, dst)
+        if readme:
+            p = os.path.join(dst, "README.md")
+            os.chmod(p, 0o644)
+            txt = open(p).read()
+            for a, b in readme:
+                self.assertIn(a, txt)
+                txt = txt.replace(a, b)
+            with open(p, "w") as f:
+                f.write(txt)
+        return dst
+
+    def test_the_fixture_case_as_expected(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.copy(d)
+            rc, out = self.run_case(d)
+        self.assertEqual(rc, 0, out)
+        # every copy through the slice's LVS and the pad cell's
+        for f in ("unchanged", "w_past", "w_inside", "ports_swapped"):
+            self.assertIn(f"umb_drv_sf_x1_{f}.cdl (umb_drv_sf_x1,", out)
+        self.assertEqual(out.count("umb_io_drv_sf_x1: pad cell LVS"), 4, out)
+        self.assertIn("ports NOT as declared", out)
+
+    def test_wrong_expectations_are_caught(self):
+        """The README says the swapped ports pass, and the W copy fails on L: both not as expected."""
+        with tempfile.TemporaryDirectory() as d:
+            self.copy(d, [("(two ports swapped in the subcircuit line) | fail |",
+                           "(two ports swapped in the subcircuit line) | pass |"),
+                          ("fail (property error on W)", "fail (property error on L)")])
+            rc, out = self.run_case(d)
+        self.assertEqual(rc, 1, out)
+        self.assertIn("umb_drv_sf_x1_ports_swapped.cdl: fail, expected pass", out)
+        self.assertIn("umb_drv_sf_x1_w_past.cdl: the slice's LVS found no property error on L (found: w)", out)
+
+    def test_the_slice_is_named_by_the_copies(self):
+        """Copies of another slice's CDL: the runner checks that slice and its pad cell."""
+        src = os.path.join(ROOT, "cells", "umb_drv_sym_x1", "umb_drv_sym_x1.cdl")
+        with tempfile.TemporaryDirectory() as d:
+            dst = os.path.join(d, "c-lvs-only")
+            os.makedirs(dst)
+            shutil.copyfile(src, os.path.join(dst, "sym_unchanged.cdl"))
+            damage.swap_cdl_ports(src, os.path.join(dst, "sym_swapped.cdl"), "umb_drv_sym_x1", 1, 2)
+            with open(os.path.join(dst, "README.md"), "w") as f:
+                f.write("| file | damage | verdict |\n|---|---|---|\n| sym_unchanged.cdl | none | pass |\n"
+                        "| sym_swapped.cdl | PAD and VDD swapped | fail |\n")
+            rc, out = self.run_case(d)
+        self.assertEqual(rc, 0, out)
+        self.assertIn("sym_swapped.cdl (umb_drv_sym_x1,", out)
+        self.assertIn("umb_io_drv_sym_x1: pad cell LVS (reference from the CDL copy): MISMATCH", out)
+        self.assertNotIn("umb_drv_sf_x1", out)
 
 
 if __name__ == "__main__":

@@ -19,9 +19,15 @@ exit 0 when every case gives its expected verdict.
   c-gate-limits     umbrellapad.char.arccheck --lib on each copy: the README's verdict
   c-pull-cap        the committed typical Liberty's PAD capacitance of each listed cell in
                     its range; every listed cell characterized with every window doubled
-                    (umbrellapad.char.windows): no entry moves by more than 5 %"""
+                    (umbrellapad.char.windows): no entry moves by more than 5 %
+  c-lvs-only        each CDL copy in place of its slice's hand CDL (the slice named by its
+                    .SUBCKT line) through the sign-off's LVS: the slice's (netgen with the
+                    kit's setup, and the port order) and that of every pad cell that
+                    instantiates the slice: the README's verdict (a property error on the
+                    parameter it names); work in build/cases/c-lvs-only/"""
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -218,8 +224,71 @@ def c_pull_cap(d, log):
     return fails
 
 
+def _subckt_name(path):
+    """The name of the first .SUBCKT of a CDL."""
+    with open(path) as f:
+        for ln in f:
+            w = ln.split()
+            if len(w) >= 2 and w[0].upper() == ".SUBCKT":
+                return w[1]
+    raise CaseError(f"{path}: [.SUBCKT] no subcircuit line")
+
+
+def c_lvs_only(d, log):
+    """Each CDL of the case (a copy of a slice's hand CDL; the slice named by its
+    .SUBCKT line) in place of the slice's hand CDL, through the sign-off's LVS
+    (damage.cdl_copy_lvs: the slice's, netgen and port order, and that of every pad
+    cell instantiating the slice, its reference composed with the copy): 'pass' when
+    every one matches; a verdict naming a property error on W or L needs netgen's
+    property error on that parameter in the slice's report."""
+    from . import damage, slices, iocheck, tools
+    rows = readme_table(d)
+    out = os.path.join(ROOT, "build", "cases", os.path.basename(os.path.normpath(d)))
+    fails, spice = [], {}
+    shutil.rmtree(out, ignore_errors=True)
+    for f, _, verdict in rows:
+        src = os.path.join(d, f)
+        cell = _subckt_name(src)
+        if cell not in slices.cell_names():
+            raise CaseError(f"{src}: [.SUBCKT {cell}] not a slice of the library")
+        sp = os.path.join(ROOT, "build", "cells", cell, f"{cell}_lvs.spice")
+        if not os.path.exists(sp):
+            raise CaseError(f"{sp} missing: the sign-off's check (make check) extracts the slice first")
+        w = os.path.join(out, os.path.splitext(f)[0])
+        os.makedirs(w)
+        cdl = os.path.join(w, f"{cell}.cdl")            # in place of cells/<cell>/<cell>.cdl, a copy
+        shutil.copyfile(src, cdl)
+        t0 = time.time()
+        try:
+            for pad in iocheck.instantiating(cell):
+                if pad not in spice:
+                    spice[pad] = iocheck.extract_one(pad, os.path.join(out, f"extract_{pad}"))
+            res = damage.cdl_copy_lvs(cell, cdl, w, pad_spice=spice)
+        except tools.ToolError as e:
+            raise CaseError(f"{f}: {e}")
+        got = "pass" if all(r["ok"] for r in res) else "fail"
+        log(f"  {f} ({cell}, {time.time() - t0:.1f} s): {got} -- expected {verdict}")
+        for r in res:
+            log(f"    {r['cell']}: {r['check']}: {'match' if r['ok'] else 'MISMATCH'}: {r['value']}"
+                + (f" [{r['detail']}]" if not r["ok"] else ""))
+        want = verdict.split()[0].lower()
+        if want not in ("pass", "fail"):
+            raise CaseError(f"{d}/README.md: [{f}] verdict {verdict!r} is neither pass nor fail")
+        if got != want:
+            fails.append(f"{f}: {got}, expected {verdict}")
+            continue
+        m = re.search(r"property error on (\w+)", verdict, re.I)
+        if m and want == "fail":
+            props = {k.lower() for _, k, _, _, _, _ in res[0]["props"]}
+            if m.group(1).lower() not in props:
+                fails.append(f"{f}: the slice's LVS found no property error on {m.group(1)} "
+                             f"(found: {', '.join(sorted(props)) or 'none'}), expected {verdict}")
+    return fails
+
+
 RUNNERS = {"c-nokit": c_nokit, "c-spec-values": c_spec_values, "c-verilog-delays": c_verilog_delays,
-           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap}
+           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap,
+           "c-lvs-only": c_lvs_only}
 
 
 def main(argv=None):

@@ -584,8 +584,16 @@ receivers, clamps, the 3.3 V proof, the figures list).
   copies, each slice between two `umb_spacer_5` spacers, and a strip of eight
   different slices (which is also LVS-checked against a netlist composed of the
   slices' hand CDLs).
-- netgen LVS against the hand CDL (property errors count as a mismatch).
-  The slices without devices (spacers, VDD / VSS slices, corner; the 3.3 V
+- netgen LVS against the hand CDL (property errors count as a mismatch), and
+  the CDL's port order (`flow.slice_lvs`): netgen pairs a cell's top-level pins
+  by name, so two ports exchanged in the `.SUBCKT` line still "match uniquely",
+  while every netlist that instantiates the slice by position (a pad cell's hand
+  CDL, the library CDL build/lib/umbrellapad.cdl) is then wired wrong; the
+  `.SUBCKT` line must list the pins in the order the slice declares them
+  independently of the CDL (`slices.declared_pins`: the sizing's pins, input,
+  enable, output, then the supplies; a ring slice's straps, sorted), else the
+  slice's LVS fails naming the ports out of place (the net check below makes the
+  same comparison). The slices without devices (spacers, VDD / VSS slices, corner; the 3.3 V
   spacer, supply slices and corner), which netgen cannot compare ("no elements
   ... Not checked"), get a net check instead (`umbrellapad/netcheck.py`, column
   "net check"): on KLayout's connectivity of the sign-off GDS and Magic's
@@ -623,7 +631,16 @@ receivers, clamps, the 3.3 V proof, the figures list).
   (`tests/test_ring.py`, `tests/test_ring_hv.py`: each built once, every check on it), and damaged copies that
   must be caught (a spacing cut below its rule, the only contact of a node
   removed, an inner node cut, a CDL gate/drain swap, a LEF pin moved off its
-  shape, a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
+  shape, the faults only LVS can see on copies of the hand CDL (layout
+  untouched; on `umb_drv_sym_x1` and `umb_hv_drv_sym_x1`, each through the
+  slice's LVS and that of the pad cell instantiating it, its reference composed
+  with the copy): the widest device's W times 1 + 1.2 x the W tolerance of the
+  kit's netgen setup (read from `sky130A_setup.tcl`, 0.01: x1.012, caught as a
+  property error) and times 1 + 0.8 x it (x1.008, clean: the tolerance is the
+  setup's), its L times 1 + 1.2 x the L tolerance (caught), two ports
+  exchanged in the `.SUBCKT` line (caught by the slice's port order; netgen
+  alone matches it; the 1.8 V pad cell's LVS fails too, the 3.3 V one's CDL is
+  composed by port name and follows the exchange), a Liberty delay halved, INVD and INVU exchanged, A and OE swapped on
   the tri-state slice, the RC clamp's trigger node cut, the diode marker
   removed from the diode clamp, the Schmitt receiver's feedback link cut, a
   VDD-VSS met3 bridge, a cut supply strap, a cut corner arm (net check), a
@@ -764,7 +781,12 @@ unit tests (stage "shared cases"); a case folder without a runner in
 (the spec and the proof loads (10, 100, 300)), c-verilog-delays (each view through
 vlogcheck), c-lib-entries (each Liberty copy through libcheck), c-gate-limits
 (each copy through the arc check as the sign-off ran it), c-pull-cap (the
-committed PAD capacitances, the window doubling of its six cells).
+committed PAD capacitances, the window doubling of its six cells), c-lvs-only
+(each CDL copy, in place of the hand CDL of the slice its `.SUBCKT` line names,
+through the slice's LVS, netgen and port order, and the LVS of every pad cell
+instantiating the slice, its reference composed with the copy; a verdict naming
+a property error on W or L needs netgen's property error on it; work in
+build/cases/c-lvs-only/).
 c-lib-entries' copies are of the library at 3b5b369: besides the pull
 receivers (which its README expects), the check reports in every copy the
 other entries that were wrong there and are mended now (the clamps' PAD
@@ -1082,7 +1104,9 @@ Checks (`umbrellapad/iocheck.py`, part of `make check`, about 25 s): one layout
 holds every pad cell alone and a strip of abutted pad cells ordered so that every
 kind (output, input, supply, filler) abuts every kind on both sides; Magic
 drc(full), the kit's KLayout deck (feol, beol, offgrid), and netgen LVS of every
-cell and of the strip against the hand CDLs. Damaged copies
+cell and of the strip against the hand CDLs (a pad cell's hand CDL instantiates
+its slices by position: a slice's port order is checked by the slice's LVS).
+Damaged copies
 (`umbrellapad/iodamage.py`) must be caught: a clamp's stub cut (LVS), openings
 0.5 um apart (KLayout `pad.2`), the LEF PAD moved off met5, and five damaged
 rings (ring check).
