@@ -241,28 +241,40 @@ def c_lvs_only(d, log):
     cell instantiating the slice, its reference composed with the copy): 'pass' when
     every one matches; a verdict naming a property error on W or L needs netgen's
     property error on that parameter in the slice's report."""
+    from concurrent.futures import ThreadPoolExecutor
     from . import damage, slices, iocheck, tools
     rows = readme_table(d)
     out = os.path.join(ROOT, "build", "cases", os.path.basename(os.path.normpath(d)))
-    fails, spice = [], {}
+    fails = []
     shutil.rmtree(out, ignore_errors=True)
-    for f, _, verdict in rows:
+    cells = {}
+    for f, _, _ in rows:
         src = os.path.join(d, f)
-        cell = _subckt_name(src)
+        cell = cells[f] = _subckt_name(src)
         if cell not in slices.cell_names():
             raise CaseError(f"{src}: [.SUBCKT {cell}] not a slice of the library")
         sp = os.path.join(ROOT, "build", "cells", cell, f"{cell}_lvs.spice")
         if not os.path.exists(sp):
             raise CaseError(f"{sp} missing: the sign-off's check (make check) extracts the slice first")
+    # every pad cell instantiating one of the slices, extracted once (side by side)
+    pads = sorted({p for c in set(cells.values()) for p in iocheck.instantiating(c)})
+    t0 = time.time()
+    try:
+        with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
+            spice = dict(zip(pads, ex.map(lambda p: iocheck.extract_one(p, os.path.join(out, f"extract_{p}")),
+                                          pads)))
+    except tools.ToolError as e:
+        raise CaseError(str(e))
+    log(f"  {len(pads)} pad cell(s) instantiating {', '.join(sorted(set(cells.values())))} extracted in "
+        f"{time.time() - t0:.1f} s: {', '.join(pads) or 'none'}")
+    for f, _, verdict in rows:
+        cell = cells[f]
         w = os.path.join(out, os.path.splitext(f)[0])
         os.makedirs(w)
         cdl = os.path.join(w, f"{cell}.cdl")            # in place of cells/<cell>/<cell>.cdl, a copy
-        shutil.copyfile(src, cdl)
+        shutil.copyfile(os.path.join(d, f), cdl)
         t0 = time.time()
         try:
-            for pad in iocheck.instantiating(cell):
-                if pad not in spice:
-                    spice[pad] = iocheck.extract_one(pad, os.path.join(out, f"extract_{pad}"))
             res = damage.cdl_copy_lvs(cell, cdl, w, pad_spice=spice)
         except tools.ToolError as e:
             raise CaseError(f"{f}: {e}")
