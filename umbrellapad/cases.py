@@ -19,7 +19,10 @@ exit 0 when every case gives its expected verdict.
   c-gate-limits     umbrellapad.char.arccheck --lib on each copy: the README's verdict
   c-pull-cap        the committed typical Liberty's PAD capacitance of each listed cell in
                     its range; every listed cell characterized with every window doubled
-                    (umbrellapad.char.windows): no entry moves by more than 5 %"""
+                    (umbrellapad.char.windows): no entry moves by more than 5 %
+  c-hv-tsf          every output pad cell at least as slow as its slice at every point of
+                    every committed Liberty file (umbrellapad.libcheck.padslice), and no
+                    device terminal on a port node of their R+C netlists"""
 import os
 import re
 import subprocess
@@ -218,8 +221,44 @@ def c_pull_cap(d, log):
     return fails
 
 
+def c_hv_tsf(d, log):
+    """Every output pad cell at least as slow as its slice in every committed Liberty
+    file (umbrellapad.libcheck.padslice), and every R+C netlist of an output pad and
+    of its slice with its supplies entering at their straps: no device terminal on a
+    port node (flow.port_terminals)."""
+    from .libcheck import padslice
+    from .char import libread
+    from . import flow, iocells
+    fails = []
+    pads = set()
+    for p in padslice.lib_files():
+        rel = os.path.relpath(p, ROOT)
+        lib = libread.read(p)
+        bad, n = padslice.compare(lib, rel)
+        pr = padslice.pairs(lib)
+        pads.update(pr)
+        log(f"  {rel}: {len(pr)} output pad cells, {n} points, {len(bad)} where the pad is faster than its slice")
+        for pad, sl, arc, g, pt, vp, vs in bad:
+            fails.append(f"{rel}: {pad} {arc} {g} at {pt}: {vp:.4g} ns < {sl} {vs:.4g} ns ({(vp - vs) / vs:+.1%})")
+    if not any(iocells.is_hv(p) for p, _ in pads) or not any(not iocells.is_hv(p) for p, _ in pads):
+        fails.append("the Liberty files hold no output pad cell of one of the families")
+    cells = sorted({c for pr in pads for c in pr})
+    for c in cells:
+        net = os.path.join(ROOT, "build", "cells", c, "rc", f"{c}_rc_full.spice")
+        if not os.path.exists(net):
+            raise CaseError(f"{net}: missing (run the build and check first)")
+        at = flow.port_terminals(net)
+        if at:
+            fails.append(f"{c}: {len(at)} device terminals on a port node of its R+C netlist "
+                         f"(e.g. {' '.join(at[0])})")
+    log(f"  {len(cells)} R+C netlists (the output pads and their slices): "
+        f"{sum(1 for f in fails if 'port node' in f)} with a device terminal on a port node")
+    return fails
+
+
 RUNNERS = {"c-nokit": c_nokit, "c-spec-values": c_spec_values, "c-verilog-delays": c_verilog_delays,
-           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap}
+           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap,
+           "c-hv-tsf": c_hv_tsf}
 
 
 def main(argv=None):

@@ -138,7 +138,7 @@ RC_DIR = "/tmp/umbrellapad-rc"      # fixed path: see rc_extract
 # (`extract do resistance` runs a pass of its own inside `extract all`, on the
 # nets its delay test picks, which is why R appeared at all before.)
 RC_EXTRACT = """load {cell}
-extract all
+{erase}extract all
 select top cell
 extresist tolerance 10
 extresist all
@@ -161,6 +161,160 @@ load {cell}
 save {cell}
 quit -noprompt
 """
+
+
+# A supply whose straps meet only through the substrate (a 3.3 V slice's three VSSIO
+# straps: their metal joins nowhere in the cell; the taps and the p-substrate do, and
+# the ring joins them at the supply pads).  Magic names the whole net after one label
+# and extresist drives it from one point: the devices on the other straps' metal are
+# not on that network ("Missing terminal connection"), and it ties their terminals to
+# the drive point with no resistance -- the supply entering at a device terminal.
+# Instead each separate piece of a port's metal gets its own name (NAME, NAME__1, ...;
+# its own drive point, on its own strap), the substrate is kept out of the extraction
+# (the p-tap diffusion and its contacts erased in the extraction's copy only, so it
+# joins no metal), and the netlist joins the pieces again at the port: the supply
+# enters at every strap, as it does in the ring.  The substrate node (the devices'
+# bodies) keeps the name the plain extraction gives it.
+TAP_LAYERS = ("psubdiffcont", "mvpsubdiffcont", "psubdiff", "mvpsubdiff")
+SPLIT_PREP = """load {cell}
+extract all
+file copy -force {cell}.ext {cell}_plain.ext
+select top cell
+""" + "".join(f"erase {t}\n" for t in TAP_LAYERS) + """select clear
+extract all
+quit -noprompt
+"""
+PIECE = "__"          # NAME__k: the k-th further piece of port NAME's metal
+
+
+def _mag_ports(lines):
+    """[(line index, name, (x0, y0, x1, y1))] of the port labels of a .mag (a label
+    line followed by its `port` line)."""
+    out = []
+    for i, ln in enumerate(lines[:-1]):
+        if ln.startswith(("flabel ", "rlabel ")) and lines[i + 1].startswith("port "):
+            f = ln.split()
+            k = 3 if f[0] == "flabel" and f[2] == "s" else 2
+            out.append((i, f[-1], tuple(int(v) for v in f[k:k + 4])))
+    return out
+
+
+def _ext_nodes(path):
+    """({net: [(x, y)] of its node records}, substrate net name) of a .ext."""
+    nodes, sub = {}, None
+    with open(path) as f:
+        for ln in f:
+            f_ = _ext_fields(ln)
+            if f_ and f_[0] == "node":
+                nodes.setdefault(f_[1].strip('"'), []).append((int(f_[4]), int(f_[5])))
+            elif f_ and f_[0] == "substrate":
+                sub = f_[1].strip('"')
+    return nodes, sub
+
+
+def split_pieces(cell, w, where):
+    """Give each separate piece of a port's metal its own port name in w/<cell>.mag
+    (see TAP_LAYERS).  Returns None when every port's metal is one piece (nothing
+    changes), else dict(alias={NAME__k: NAME}, substrate=(name in the extraction
+    without taps, name in the plain one))."""
+    mag = os.path.join(w, f"{cell}.mag")
+    with open(mag) as f:
+        lines = f.read().split("\n")
+    ports = _mag_ports(lines)
+    names = [n for _, n, _ in ports]
+    if len(set(names)) == len(names):
+        return None
+    tools.magic(SPLIT_PREP.format(cell=cell), w, "magic_pieces", norandom=True)
+    plain_nodes, plain_sub = _ext_nodes(os.path.join(w, f"{cell}_plain.ext"))
+    nodes, sub = _ext_nodes(os.path.join(w, f"{cell}.ext"))
+    for f in (f"{cell}.ext", f"{cell}_plain.ext"):
+        os.remove(os.path.join(w, f))
+    if sub in plain_nodes or sub in names:
+        raise tools.ToolError(f"{cell}: with the p-taps ({', '.join(TAP_LAYERS)}) erased the substrate "
+                              f"is still the net {sub!r}: something else joins it to metal; see {where}")
+    alias, maxport = {}, max(int(lines[i + 1].split()[1]) for i, _, _ in ports)
+    for name in sorted(set(n for n in names if names.count(n) > 1)):
+        locs = sorted(nodes.get(name, []))
+        if len(locs) < 2:
+            continue                     # one piece of metal: one drive point is right
+        for i, n, (x0, y0, x1, y1) in ports:
+            if n != name:
+                continue
+            at = [k for k, (x, y) in enumerate(locs) if (x, y) == (x0, y0)] or \
+                 [k for k, (x, y) in enumerate(locs) if x0 <= x <= x1 and y0 <= y <= y1]
+            if len(at) != 1:
+                raise tools.ToolError(f"{cell}: port label {name} at ({x0} {y0}) lies on {len(at)} of the "
+                                      f"{len(locs)} pieces of its metal; see {where}")
+            if at[0] == 0:
+                continue
+            new = f"{name}{PIECE}{at[0]}"
+            if new not in alias:
+                maxport += 1
+                alias[new] = (name, maxport)
+            lines[i] = lines[i][:lines[i].rindex(name)] + new
+            lines[i + 1] = f"port {alias[new][1]} " + " ".join(lines[i + 1].split()[2:])
+    if not alias:
+        return None
+    with open(mag, "w") as f:
+        f.write("\n".join(lines))
+    return dict(alias={a: n for a, (n, _) in alias.items()}, substrate=(sub, plain_sub))
+
+
+def join_pieces(spice, pieces):
+    """The R+C netlist with each piece's port joined to its port again (NAME__k ->
+    NAME) and the substrate given its plain extraction's name; the subcircuit's
+    ports once each, in order."""
+    ren = dict(pieces["alias"])
+    sub, plain = pieces["substrate"]
+    if sub != plain:
+        ren[sub] = plain
+    with open(spice) as f:
+        text = f.read().splitlines()
+    out, sub_line = [], None
+    for ln in text:
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    res = []
+    for ln in out:
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            seen, ports = set(), []
+            for p in w[2:]:
+                p = ren.get(p, p)
+                if p not in seen and "=" not in p:
+                    seen.add(p)
+                    ports.append(p)
+            ln = " ".join(w[:2] + ports)
+        elif w and not ln.startswith("*"):
+            ln = " ".join(ren.get(t, t) for t in w)
+        res.append(ln)
+    _write(spice, res)
+
+
+def port_terminals(spice):
+    """[(device, drain or source, port)] of every MOSFET whose drain or source is a port
+    node of the subcircuit itself.  In an R+C netlist the port node is where the net
+    enters the cell (its label on a strap or pin); a device terminal there has no
+    path from it: extresist put it there because it could not reach the terminal."""
+    with open(spice) as f:
+        lines = []
+        for ln in f.read().splitlines():
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:].strip()
+            else:
+                lines.append(ln)
+    ports, out = set(), []
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            ports = set(w[2:])
+        elif w and w[0][0] in "Xx" and len(w) > 5 and "fet" in w[5]:
+            for k, what in ((1, "drain"), (3, "source")):
+                if w[k] in ports:
+                    out.append((w[0], what, w[k]))
+    return out
 
 
 def rc_extract(cell, d, rc, caps_once=True, gds=None):
@@ -188,11 +342,20 @@ def rc_extract(cell, d, rc, caps_once=True, gds=None):
         else:
             shutil.copy(os.path.join(d, f"{cell}.mag"), w)
         try:
-            txt = tools.magic(RC_EXTRACT.format(cell=cell), w, "magic_rc", norandom=True)
+            pieces = split_pieces(cell, w, os.path.join(rc, "magic_pieces.log"))
+            erase = "" if not pieces else ("select top cell\n" + "".join(f"erase {t}\n" for t in TAP_LAYERS))
+            txt = tools.magic(RC_EXTRACT.format(cell=cell, erase=erase), w, "magic_rc", norandom=True)
             extresist_ran(txt, os.path.join(w, f"{cell}.ext"), cell, os.path.join(rc, "magic_rc.log"))
             if caps_once:
                 ground_caps_once(os.path.join(w, f"{cell}.ext"), os.path.join(w, f"{cell}.res.ext"))
             tools.magic(RC_NETLIST.format(cell=cell), w, "magic_rc_netlist", norandom=True)
+            if pieces:
+                join_pieces(os.path.join(w, f"{cell}_rc.spice"), pieces)
+            at_port = port_terminals(os.path.join(w, f"{cell}_rc.spice"))
+            if at_port:
+                raise tools.ToolError(f"{cell}: the R+C netlist has {len(at_port)} device terminals on a port "
+                                      f"node (e.g. {' '.join(at_port[0])}): no path from where the net enters; "
+                                      f"see {os.path.join(rc, 'magic_rc.log')}")
         finally:
             # everything but the input GDS (a copy of <cell>.gds: the cell folder keeps one GDS)
             for f in os.listdir(w):
@@ -209,6 +372,13 @@ def extresist_ran(txt, ext, cell, where):
         raise tools.ToolError(f"{cell}: extresist found no cell under the box and extracted nothing; see {where}")
     if len(re.findall(r"^Total Nets: \d+", txt, re.M)) != 1:
         raise tools.ToolError(f"{cell}: extresist printed no net count (one run expected); see {where}")
+    # a device terminal extresist could not reach from the net's drive point: it is
+    # tied to that point with no resistance (see TAP_LAYERS)
+    lost = sorted(set(re.findall(r"^Missing (\w+) connection of device at \((-?\d+ -?\d+)\) on net (\S+)", txt, re.M)))
+    if lost:
+        raise tools.ToolError(f"{cell}: extresist reached no {lost[0][0]} of the device at ({lost[0][1]}) on "
+                              f"{lost[0][2]} ({len(lost)} terminals in all): its network would start at "
+                              f"that terminal; see {where}")
     added = set(re.findall(r"^Adding  (\S+?)(?:;|$)", txt, re.M))
     with open(ext) as f:
         lines = [_ext_fields(ln) for ln in f]
