@@ -39,6 +39,8 @@ STAGES = [
     ("Liberty arcs", ["umbrellapad.char.arccheck"], ["build + check"]),
     # every Liberty entry type against the check's own simulation (typical and slow corner)
     ("Liberty entries", ["umbrellapad.libcheck"], ["build + check"]),
+    # every output pad cell at least as slow as its slice, every corner file of both families
+    ("pad cells vs slices", ["umbrellapad.libcheck.padslice"], []),
     # every Verilog specify delay against the Liberty it names
     ("Verilog delays", ["umbrellapad.vlogcheck"], []),
     # no Liberty entry depends on the window: the cells with a DC current in some state
@@ -55,7 +57,8 @@ STAGES = [
 # seconds of CPU per stage on this machine (2 cores): which ready stage starts first
 _COST = {"build + check": 900, "characterization": 2100, "unit tests": 1000, "kit references (reduced)": 200,
          "ssn (reduced)": 160, "mismatch (vs committed)": 40, "parasitics": 90, "Liberty arcs": 25,
-         "3.3 V mismatch (vs committed)": 60, "Liberty entries": 400, "window check": 90, "Verilog delays": 5}
+         "3.3 V mismatch (vs committed)": 60, "Liberty entries": 400, "window check": 90, "Verilog delays": 5,
+         "pad cells vs slices": 10}
 
 
 # committed outputs the sign-off regenerates (reports, Liberty, views): what a run

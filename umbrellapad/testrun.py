@@ -36,7 +36,7 @@ COST = {
     "test_hv": 40, "test_iocells": 31, "test_klayout": 30, "test_hv_views": 18, "test_layout": 18,
     "test_lef": 10, "test_views": 8, "test_mismatch": 8, "test_parasitics": 4, "test_kitref": 4,
     "test_io": 2, "test_netcheck": 2, "test_inputs": 2, "test_ssn": 1, "test_sizing": 1, "test_rules": 1,
-    "test_figures": 1, "test_imports": 1, "test_testrun": 2, "test_spec": 7, "test_gates": 8, "test_cases": 9, "test_tree": 3,
+    "test_figures": 1, "test_imports": 1, "test_testrun": 2, "test_spec": 7, "test_gates": 8, "test_cases": 9, "test_tree": 3, "test_padslice": 5,
 }
 
 
