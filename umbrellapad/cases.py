@@ -27,7 +27,10 @@ exit 0 when every case gives its expected verdict.
                     parameter it names); work in build/cases/c-lvs-only/
   c-hv-tsf          every output pad cell at least as slow as its slice at every point of
                     every committed Liberty file (umbrellapad.libcheck.padslice), and no
-                    device terminal on a port node of their R+C netlists"""
+                    device terminal on a port node of their R+C netlists
+  c-pad-verilog     every signal pad cell's committed model simulated (iverilog -gspecify,
+                    with its parts' models): each path's delay within 2 % of the pad
+                    cell's own Liberty entry at its logic part's stated condition"""
 import os
 import re
 import shutil
@@ -336,9 +339,52 @@ def c_hv_tsf(d, log):
     return fails
 
 
+def c_pad_verilog(d, log):
+    """Every signal pad cell's committed model, compiled with `iverilog -gspecify` with
+    its parts' models, its input toggled: each path's delay as the simulator shows it
+    against the pad cell's own Liberty entry (the family's typical file) at the
+    condition its logic part's view states, within vlogcheck.within (2 %).  The
+    README's table lists the views as they were at its commit; the expected verdict
+    (its "Expected") is that every pad cell agrees."""
+    from . import vlogcheck, iocells, ioviews
+    from .verilog import lib_delays
+    from .char import libread
+    fails, n = [], 0
+    libs = {}
+    named = set(re.findall(r"^\|\s*(umb_io_\w+)\s*\|", open(os.path.join(d, "README.md")).read(), re.M))
+    cells = [c for c in iocells.names() if iocells.kind(c) == "signal"]
+    if not named or not named <= set(cells):
+        raise CaseError(f"{d}/README.md: its rows name {sorted(named - set(cells))}, not signal pad cells")
+    for c in cells:
+        spec = iocells.load_spec(c)
+        view = os.path.join(iocells.cell_dir(c), f"{c}.v")
+        parts = [os.path.join(iocells.cell_dir(p), f"{p}.v") for p in spec["parts"]]
+        part = ioviews.logic_part(c, spec)
+        pv = os.path.join(iocells.cell_dir(part), f"{part}.v")
+        _, h, _ = vlogcheck.parse(pv)
+        lp, _, tr, c_pf, _ = vlogcheck.condition(pv, part, h)
+        if lp not in libs:
+            libs[lp] = libread.read(lp)
+        sim = vlogcheck.simulate(view, parts)
+        for (a, y), got in sim.items():
+            want = lib_delays(libs[lp], c, a, y, "combinational", tr, c_pf)
+            for edge, g, w in zip(("rise", "fall"), got, want):
+                n += 1
+                ok = vlogcheck.within(g, w)
+                if not ok or c in named:
+                    log(f"  {c} {a} -> {y} {edge}: simulator {g:.4f} ns, its Liberty {w:.4f} ns at {tr:g} ns / "
+                        f"{c_pf:g} pF ({(g - w) / w:+.1%}): {'pass' if ok else 'FAIL'}")
+                if not ok:
+                    fails.append(f"{c} {a} -> {y} {edge}: simulator {g:.4f} ns, its own Liberty {w:.4f} ns")
+    log(f"  {len(cells)} signal pad cells, {n} delays simulated, {len(fails)} off by more than "
+        f"{vlogcheck.TOL:.0%}")
+    return fails
+
+
 RUNNERS = {"c-nokit": c_nokit, "c-spec-values": c_spec_values, "c-verilog-delays": c_verilog_delays,
            "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap,
-           "c-lvs-only": c_lvs_only, "c-hv-tsf": c_hv_tsf}
+           "c-lvs-only": c_lvs_only, "c-hv-tsf": c_hv_tsf,
+           "c-pad-verilog": c_pad_verilog}
 
 
 def main(argv=None):

@@ -82,9 +82,11 @@ def char_names():
     netlist (umbrellapad.libcheck):
       the 1.8 V input pads (clamps, series stage and receiver): their PAD -> Y is not the
         series stage's arc followed by the receiver's (off by up to 50 % on fast PAD edges);
-      the 3.3 V tri-state pad: its own extraction's output stage is stronger than its
-        slice's (fall transition 18-21 % faster at 1-10 pF, enable transitions 14-19 %),
-        where the other 3.3 V pads stay within 6 %.
+      the 3.3 V tri-state pad: first because its own netlist's output stage looked
+        stronger than its slice's (fall transition 18-21 % faster at 1-10 pF); the cause
+        was the extraction (its VSSIO entered at the output devices' sources, see
+        flow.split_pieces), and on its own netlist it is now slower than its slice, as
+        every output pad is (umbrellapad.libcheck.padslice).
     Every other pad cell's Liberty is composed from its parts (umbrellapad.char.ioliberty)."""
     return list(_char_names())
 

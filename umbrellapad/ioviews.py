@@ -3,8 +3,10 @@
   python -m umbrellapad.ioviews [--commit]   (`make` writes build/lib/; `make views` also commits)
 
 Per pad cell:
-  cells/<cell>/<cell>.v      structural Verilog: the parts' instances (their models
-                             carry the timing), power pins under USE_POWER_PINS;
+  cells/<cell>/<cell>.v      a signal pad: its logic part's function with the specify
+                             delays of the pad cell's own Liberty entry (signal_text);
+                             a supply pad, corner or filler: structural over its parts;
+                             power pins under USE_POWER_PINS;
   cells/<cell>/<cell>.lef    (lef.py);
   liberty_data(cell)         what a Liberty of the cell needs that is not simulated:
                              area, pins and directions, pg pins, the one pad pin, function.
@@ -27,10 +29,40 @@ def _info(cell):
         return json.load(f)
 
 
+def logic_part(cell, spec=None):
+    """The part of a signal pad cell that carries its logic: the one driver, tri-state
+    or receiver slice among its parts (the clamps and the series stage have none)."""
+    spec = spec or iocells.load_spec(cell)
+    if spec["kind"] != "signal":
+        return None
+    logic = [p for p in spec["parts"] if p in slices.driver_names() or p in slices.hv_driver_names()]
+    if len(logic) != 1:
+        raise ValueError(f"{cell}: {len(logic)} parts with logic among {spec['parts']}")
+    return logic[0]
+
+
+def signal_text(cell, spec):
+    """A signal pad cell's model: its logic part's function (the slice's model), with
+    the specify delays of the pad cell's own Liberty entry at the condition the slices'
+    views state (umbrellapad.verilog; held by umbrellapad.vlogcheck like every view):
+    a simulator then sees the pad cell's delays -- its slice drives the pad's clamps and
+    bond pad too -- as a timing tool does."""
+    from . import verilog
+    part = logic_part(cell, spec)
+    hv = iocells.is_hv(cell)
+    title = (f"{cell}: umbrellapad {'3.3 V ' if hv else ''}I/O cell: {', '.join(spec['parts'])} "
+             f"on one bond pad; the function is {part}'s, the delays the I/O cell's own.")
+    if hv:
+        return verilog.hv_text(part, name=cell, what_of=title)
+    return verilog.text(part, name=cell, what_of=title)
+
+
 def verilog_text(cell):
     from .verilog import module
     spec = iocells.load_spec(cell)
     k = spec["kind"]
+    if k == "signal":
+        return signal_text(cell, spec)
     dirs = iocells.directions(cell)
     sup = iocells.supplies_of(cell)
     pins = [p for p in subckt_pins(iocells.cdl_path(cell), cell) if p not in sup]

@@ -60,7 +60,7 @@ def lib_delays(lib, cell, frm, to, ttype, tr_ns, c_pf=None):
     return tuple(libread.read_at(libread.table(arcs[0].one(g), lib), tr_ns, c_pf) for g in ("cell_rise", "cell_fall"))
 
 
-def tristate_module(cell, lib, title, ip, en, op, cond, tplh, tphl, supplies=("VDD", "VSS")):
+def tristate_module(cell, lib, title, ip, en, op, cond, tplh, tphl, supplies=("VDD", "VSS"), timescale=True):
     """A tri-state driver's module: IN -> OUT at `cond`, and OE -> OUT (01, 10, 0z, z1, 1z,
     z0) read from the same Liberty: three_state_enable at the enable grid's [1][1],
     three_state_disable at its OE transition [1] (cell_rise 0 -> Z, cell_fall 1 -> Z:
@@ -77,7 +77,7 @@ def tristate_module(cell, lib, title, ip, en, op, cond, tplh, tphl, supplies=("V
         f"    bufif1 ({op}, {ip}, {en});\n    specify\n"
         f"        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
         f"        ({en} => {op}) = ({f4(ez1)}, {f4(ez0)}, {f4(e0z)}, {f4(ez1)}, {f4(e1z)}, {f4(ez0)});\n"
-        "    endspecify\n", supplies=supplies)
+        "    endspecify\n", supplies=supplies, timescale=timescale)
 
 
 def condition_text(lib_path, tr_ns, c_pf, load_what):
@@ -106,20 +106,23 @@ def module(cell, comments, ports, body, timescale=True, supplies=("VDD", "VSS"))
             + f"{keep}module {cell} (\n`ifdef USE_POWER_PINS\n{power}`endif\n{plist});\n{body}endmodule\n`endcelldefine\n")
 
 
-def text(cell, b=None, corner=C.TYPICAL):
+def text(cell, b=None, corner=C.TYPICAL, name=None, what_of=None, timescale=True):
     """A 1.8 V driver's or receiver's view; delays from the corner's Liberty (b: unused,
-    kept for callers that pass the results)."""
+    kept for callers that pass the results).  name: a pad cell holding this slice
+    (umbrellapad.ioviews): the function is the slice's, the module and its delays the
+    pad cell's own Liberty entry's, at the same condition; what_of: its title."""
     from . import slices
     sz = slices.load(cell)[2]
     ip, op = sz.pins["in"], sz.pins["out"]
     lp, lib = liberty_of(corner)
+    mod = name or cell
     tr_ns, c_pf = SPEC_TR * 1e9, round(SPEC_N * inv1_cap(corner) * 1e12, 4)
-    tplh, tphl = lib_delays(lib, cell, ip, op, "combinational", tr_ns, c_pf)
+    tplh, tphl = lib_delays(lib, mod, ip, op, "combinational", tr_ns, c_pf)
     cond = condition_text(lp, tr_ns, c_pf, f"{SPEC_N} minimum inverters, corner {corner.name}")
     if sz.kind == "tristate":
-        return tristate_module(cell, lib, f"{cell}: umbrellapad tri-state driver slice "
+        return tristate_module(mod, lib, what_of or f"{cell}: umbrellapad tri-state driver slice "
                                f"({op} = {ip} when {sz.pins['en']} = 1, else Z).", ip, sz.pins["en"], op, cond,
-                               tplh, tphl)
+                               tplh, tphl, timescale=timescale)
     what = "receiver" if sz.kind == "receiver" else "driver"
     extra = ""
     if sz.pull:
@@ -127,10 +130,10 @@ def text(cell, b=None, corner=C.TYPICAL):
         extra = f"    pull{sz.pull} u_pull ({ip});\n"     # named: Yosys reads no anonymous pull gate
     if sz.fb_dev:
         what = "Schmitt receiver (hysteresis: see the datasheet; not modelled here)"
-    return module(cell, [f"{cell}: umbrellapad {what} slice ({op} = {ip}).", cond],
+    return module(mod, [what_of or f"{cell}: umbrellapad {what} slice ({op} = {ip}).", cond],
         [f"input  {ip}", f"output {op}"],
         f"{extra}    buf ({op}, {ip});\n    specify\n        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
-        "    endspecify\n")
+        "    endspecify\n", timescale=timescale)
 
 
 def frame_text(cell):
@@ -182,10 +185,11 @@ def write(cells, corner=C.TYPICAL):
     return out
 
 
-def hv_text(cell, b=None):
+def hv_text(cell, b=None, name=None, what_of=None, timescale=True):
     """A 3.3 V slice: function, and for a driver or receiver a specify block read from
     the typical 3.3 V corner's Liberty: SPEC_TR input transition, PAD load HV_SPEC_PF
-    (drivers) / Y behind SPEC_N minimum core inverters (receivers) (b: unused)."""
+    (drivers) / Y behind SPEC_N minimum core inverters (receivers) (b: unused).
+    name, what_of: a pad cell holding the slice, as in text()."""
     from . import slices
     from .char.benches import hv
     from .config import load_template
@@ -204,24 +208,25 @@ def hv_text(cell, b=None):
     ip, op = sz.pins["in"], sz.pins["out"]
     rx = hv.is_receiver(cell)
     lp, lib = liberty_of(c)
+    mod = name or cell
     tr_ns = SPEC_TR * 1e9
     if rx:
         c_pf = round(SPEC_N * inv1_cap(C.TYPICAL) * 1e12, 4)
         load_what = f"Y behind {SPEC_N} minimum core inverters (C_in at {C.TYPICAL.name}), corner {c.name}"
     else:
         c_pf, load_what = HV_SPEC_PF, f"on PAD, corner {c.name}"
-    tplh, tphl = lib_delays(lib, cell, ip, op, "combinational", tr_ns, c_pf)
+    tplh, tphl = lib_delays(lib, mod, ip, op, "combinational", tr_ns, c_pf)
     cond = condition_text(lp, tr_ns, c_pf, load_what)
     what = ("level-shifting receiver (3.3 V PAD to the 1.8 V core)" if rx else
             "3.3 V output driver behind a 1.8 -> 3.3 V level shifter")
     if sz.kind == "tristate":
-        return tristate_module(cell, lib, f"{cell}: umbrellapad 3.3 V tri-state driver behind 1.8 -> 3.3 V level "
-                               f"shifters ({op} = {ip} when {sz.pins['en']} = 1, else Z).", ip, sz.pins["en"], op,
-                               cond, tplh, tphl, supplies=sup)
-    return module(cell, [f"{cell}: umbrellapad {what} ({op} = {ip}).", cond],
+        return tristate_module(mod, lib, what_of or f"{cell}: umbrellapad 3.3 V tri-state driver behind 1.8 -> 3.3 V "
+                               f"level shifters ({op} = {ip} when {sz.pins['en']} = 1, else Z).", ip, sz.pins["en"],
+                               op, cond, tplh, tphl, supplies=sup, timescale=timescale)
+    return module(mod, [what_of or f"{cell}: umbrellapad {what} ({op} = {ip}).", cond],
         [f"input  {ip}", f"output {op}"],
         f"    buf ({op}, {ip});\n    specify\n        ({ip} => {op}) = ({f4(tplh)}, {f4(tphl)});\n"
-        "    endspecify\n", supplies=sup)
+        "    endspecify\n", supplies=sup, timescale=timescale)
 
 
 def write_hv(cells):

@@ -10,8 +10,9 @@ must agree within TOL:
                                                      and cell_fall (10, z0) at the stated OE
                                                      transition and load; three_state_disable
                                                      cell_rise (0z) and cell_fall (1z)
-A view without a specify block (a structural pad cell, a cell without logic) has no delay
-to hold.  The condition is read from the view's header in the words umbrellapad.verilog
+A cell with timing arcs in its family's typical Liberty must have a specify path for
+each (a view without one -- a structural model whose delays are its parts' -- fails,
+naming the arc); a cell without arcs (a clamp, a supply pad, a spacer) has none to hold.  The condition is read from the view's header in the words umbrellapad.verilog
 writes ("read at input transition T ns, load C pF"), or in the words of earlier views
 ("corner K, 100 ps input transition, load of N minimum inverters": N x C_in(INV1) at K,
 the characterization's own; "PAD load C pF"; "PAD transition T ns, PADI load C pF").
@@ -94,13 +95,39 @@ def condition(path, cell, h):
     return lp, corner, tr, c_pf, oe
 
 
+_ARCS = {}
+
+
+def liberty_arcs(cell):
+    """{(from, to)} of the cell's timing arcs (combinational, three_state_enable) in the
+    typical Liberty of its family; empty for a cell without arcs or not in either file."""
+    from .char import libread, liberty, liberty_hv
+    if not _ARCS:
+        for lp in (liberty.lib_path(C.TYPICAL), liberty_hv.lib_path(C.HV_TYPICAL)):
+            if not os.path.exists(lp):
+                raise InputError(lp, "file", "the typical Liberty file is missing")
+            for cg in libread.read(lp).find("cell"):
+                arcs = _ARCS.setdefault(cg.name, set())
+                for pin in cg.find("pin"):
+                    for t in pin.find("timing"):
+                        if t.attrs.get("timing_type", "combinational") in ("combinational", "three_state_enable"):
+                            arcs.add((t.attrs.get("related_pin"), pin.name))
+    return _ARCS.get(cell, set())
+
+
 def check_view(path):
-    """[(cell, what, view ns, Liberty ns, ok)] of every specify delay of a view."""
+    """[(cell, what, view ns, Liberty ns, ok)] of every specify delay of a view; an arc
+    the cell's Liberty holds and the view has no specify path for is a row that fails
+    (view nan): a view without delays of its own (a structural model over parts, whose
+    delays are the parts' and not the cell's) does not stand for the cell's timing."""
     from .verilog import lib_delays
     from .char import libread
     cell, h, paths = parse(path)
+    have = {(a, b) for a, b, _ in paths}
+    missing = [(cell, f"({a} => {b}) no specify path", float("nan"), float("nan"), False)
+               for a, b in sorted(liberty_arcs(cell) - have)]
     if not paths:
-        return []
+        return missing
     lp, corner, tr, c_pf, oe = condition(path, cell, h)
     if not os.path.exists(lp):
         raise InputError(path, "header", f"the Liberty file {os.path.relpath(lp, ROOT)} does not exist")
@@ -124,7 +151,53 @@ def check_view(path):
             raise InputError(path, f"specify ({frm} => {to})", f"no such arc in {os.path.basename(lp)}: {e}")
         for nm, v, w in zip(names, vals, want):
             rows.append((cell, f"({frm} => {to}) {nm}", v, w, within(v, w)))
-    return rows
+    return rows + missing
+
+
+def simulate(view, extra=(), tmp=None):
+    """What a simulator shows: the view compiled with `iverilog -gspecify` (with the
+    views in extra, e.g. its parts'), its input toggled with the enable on, each path's
+    delay from the input's edge to the output's (ns).  {(from, to): (rise, fall)} for
+    the combinational path of a driver (A -> PAD) or receiver (PAD -> Y)."""
+    import subprocess
+    import tempfile
+    cell, _, paths = parse(view)
+    text = open(view).read()
+    ins = re.findall(r"^\s*input\s+(\w+)", text, re.M)
+    outs = re.findall(r"^\s*output\s+(\w+)", text, re.M)
+    if len(outs) != 1 or not ins:
+        raise InputError(view, "ports", f"{len(outs)} outputs, {len(ins)} inputs (one output, an input read)")
+    en = [p for p in ins if p == "OE"]
+    data = [p for p in ins if p not in en]
+    if len(data) != 1:
+        raise InputError(view, "ports", f"inputs {ins}: one data input (and OE) read")
+    a, y = data[0], outs[0]
+    conn = ", ".join([f".{a}(a)", f".{y}(y)"] + [f".{p}(oe)" for p in en])
+    tb = f"""`timescale 1ns/1ps
+module tb; reg a = 0; reg oe = 1; wire y;
+  {cell} u ({conn});
+  initial begin #100 a = 1; #100 a = 0; #100 $finish; end
+  always @(y) $display("UMB %0.4f %b", $realtime, y);
+endmodule
+"""
+    d = tempfile.mkdtemp(dir=tmp)
+    try:
+        tbp, exe = os.path.join(d, "tb.v"), os.path.join(d, "sim")
+        with open(tbp, "w") as f:
+            f.write(tb)
+        p = subprocess.run(["iverilog", "-gspecify", "-o", exe, tbp, view, *extra], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise InputError(view, "iverilog", (p.stdout + p.stderr).strip()[-500:])
+        out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
+    finally:
+        import shutil
+        shutil.rmtree(d, ignore_errors=True)
+    ev = [(float(t), v) for t, v in re.findall(r"^UMB ([\d.]+) (\w)", out, re.M)]
+    rise = [t - 100 for t, v in ev if 100 <= t < 200 and v == "1"]
+    fall = [t - 200 for t, v in ev if 200 <= t < 300 and v == "0"]
+    if not rise or not fall:
+        raise InputError(view, "simulation", f"{y} did not follow {a} (events {ev})")
+    return {(a, y): (rise[0], fall[0])}
 
 
 def views():
@@ -150,6 +223,9 @@ def main(argv=None):
         off = [r for r in rows if not r[4]]
         bad += off
         for cell, what, v, w, _ in off:
+            if v != v:
+                print(f"[vlogcheck] {rel}: {cell} {what}: the Liberty has the arc, the view no delay for it")
+                continue
             print(f"[vlogcheck] {rel}: {cell} {what}: view {v:.4g} ns, Liberty {w:.4g} ns "
                   f"({(v - w) / abs(w):+.1%}, limit {TOL:.0%})")
         if rows and not off:

@@ -727,7 +727,15 @@ receivers, clamps, the 3.3 V proof, the figures list).
   3.3 V drivers 100 ps into 10 pF, receivers as the 1.8 V ones; OE arcs at the
   enable grid's [1][1]), so a timing tool and a simulator see the same numbers
   (the receivers' views were off their Liberty by up to 8 % when they came
-  from a separate run).
+  from a separate run). A cell with arcs in its family's typical Liberty needs
+  a specify path for each: a view without one fails, naming the arc. The
+  signal pad cells' views were structural over their parts, so a simulator
+  summed the slices' delays while a timing tool read the pad cells' own
+  entries (up to 21 % slower: the slice also drives the pad's clamps and bond
+  pad); each is now its logic part's function with the specify delays of its
+  own entry at the same condition (`ioviews.signal_text`), and
+  `vlogcheck.simulate` (iverilog -gspecify) shows the same numbers
+  (tests/test_padviews.py: the structural model fails both).
 - No Liberty entry depends on the simulation window (`python -m
   umbrellapad.char.windows`, stage "window check"): every receiver and input
   pad (with and without a pull), the series stage and the tri-state drivers
@@ -786,7 +794,13 @@ committed PAD capacitances, the window doubling of its six cells), c-lvs-only
 through the slice's LVS, netgen and port order, and the LVS of every pad cell
 instantiating the slice, its reference composed with the copy; a verdict naming
 a property error on W or L needs netgen's property error on it; work in
-build/cases/c-lvs-only/).
+build/cases/c-lvs-only/), c-hv-tsf (every output pad cell at least as slow as
+its slice in every committed Liberty file, and no device terminal on a port
+node of their R+C netlists), c-pad-verilog (every signal pad cell's committed
+model compiled with its parts' by `iverilog -gspecify`: the delay the
+simulator shows within 2 % of the pad cell's own Liberty entry at its logic
+part's stated condition; its README's table lists the views at its commit,
+structural then, whose delays were the slices').
 c-lib-entries' copies are of the library at 3b5b369: besides the pull
 receivers (which its README expects), the check reports in every copy the
 other entries that were wrong there and are mended now (the clamps' PAD
@@ -810,6 +824,39 @@ substrate capacitance (spread by area along the net), takes that lumped value
 off, and leaves the couplings once, so per net the R+C netlist holds what
 Magic's plain C extraction holds. `canonical_netlist` sorts the elements;
 with the fixed folder and `setarch -R` the same layout gives the same file.
+
+A supply enters a cell at its straps. extresist drives each net from one
+point, a port label of the net; a device terminal it cannot reach from there
+it ties to that point with no resistance ("Missing terminal connection").
+The 3.3 V slices have three VSSIO straps (and two VCCD) whose metal joins
+nowhere in the cell: the p-taps and the substrate join them (and the ring, at
+the supply pads). Magic names the whole net after one label, extresist
+started at one strap, and the devices on another strap's metal were tied to
+the port: in `umb_io_hv_drv_tsf_x1` the output stage's pull-down sources sat
+on the VSSIO port, 0 ohm, where its slice had 62.5 ohm of strap-to-device
+wiring, and the pad cell fell 11 % sooner than its slice (fall transition
+12-21 % shorter at every 3.3 V corner). Now (`flow.split_pieces`,
+`join_pieces`) a port whose labels lie on separate pieces of metal gets one
+name per piece (NAME, NAME__1, ...: one drive point on each strap), the
+extraction's copy has the p-tap diffusion and its contacts erased (so the
+substrate joins no metal: `flow.TAP_LAYERS`; the devices' bodies keep the
+substrate's name from the plain extraction), and the netlist joins the
+pieces at the port again: the supply enters at every strap, as in the ring.
+A cell whose ports each lie on one piece (every 1.8 V cell) is extracted as
+before. The flow fails on any "Missing ... connection" line of extresist's
+log and on any MOSFET drain or source on a port node of the R+C netlist
+(`flow.port_terminals`); stage "pad cells vs slices"
+(`python -m umbrellapad.libcheck.padslice`) holds every output pad cell at
+least as slow as its slice, within 0.5 %, at every point of every corner
+file of both families: A -> PAD delays and transitions, OE -> PAD enable
+delays (not the enable transitions: the pull-up turns on only as fast as its
+gate, so PAD follows the gate at a small load and lags, then moves faster, at
+a larger one -- `umb_drv_tsf_x1` 0.466 ns at 5 fF, 0.361 ns at 0.3 pF; not
+the input pads: the pull's current through the series stage offsets PADI by
+some mV and moves one edge's crossing earlier at a 4 ns PAD transition).
+tests/test_padslice.py feeds it a pad cell's table set to its slice's x 0.90
+(caught) and x 0.999 (not), per table and timing type, and the flow's new
+errors their damaged inputs.
 
 `make extraction` (about 3 min on two cores) writes reports/extraction.md:
 per-net C and R of `umb_drv_sf_x1` from both extractors, the main couplings,
@@ -996,12 +1043,15 @@ typical corner did not finish in 18 minutes (Sparse: 20 s).
   its charge as PAD falls; the wiring's capacitance to a supply likewise; the
   rest of the wiring is charged as PAD rises). An input pad's PAD capacitance
   adds its clamps' and wiring's, its power their exchange with the supplies.
-  Characterized on their own R+C netlists instead (`iocells.char_names`,
-  where the composition was measurably off the pad cell's own netlist): the
-  four 1.8 V input pads (clamps, series stage and receiver: composing the
+  Characterized on their own R+C netlists instead (`iocells.char_names`):
+  the four 1.8 V input pads (clamps, series stage and receiver: composing the
   series stage's arc with the receiver's was up to 57 % off on fast PAD
-  edges) and the 3.3 V tri-state pad (its own extraction's output stage is
-  stronger than its slice's: fall transition 13-21 % faster).
+  edges) and the 3.3 V tri-state pad. That pad was put there because its own
+  netlist's output stage looked stronger than its slice's (fall transition
+  13-21 % faster); the cause was the extraction, not the composition: its
+  VSSIO entered the netlist at the output devices' sources (see "The R+C
+  extraction": a supply enters at its straps now), and it is now slower than
+  its slice, as every output pad is (stage "pad cells vs slices").
 
 ## The corner slice
 
@@ -1059,7 +1109,9 @@ widths are whole micrometres).
 
 `make` also writes the library views to `build/lib/`: `umbrellapad.lef` (the
 sites, then every cell), `umbrellapad.cdl` (every hand CDL), `umbrellapad.v`
-(every model; the pad cells are structural over their parts),
+(every model; a signal pad cell's model is its logic part's function with
+the specify delays of the pad cell's own Liberty entry, a supply pad's
+structural over its parts),
 `umbrellapad_sites.lef` and `umbrellapad.tcl`. Every `build/cells/<cell>/` holds
 one GDS, `<cell>.gds`, written by Magic (a pad cell's holds its whole tree): the
 generator's own streams (`<cell>_gen.gds`, `<cell>_hint.gds`, with the same top
@@ -1189,7 +1241,7 @@ from VDDIO); the other supply pads, fillers and corner have no devices. `tests/t
 of `umb_io_hv_drv_sym_x1` on the pad cell's own R+C netlist, its clamp diodes
 included (the slice's bench: `benches.hv.slice_of`, with the kit's 11 V diode
 models) at two grid points within 10 % of the table (measured -1.3 ... +1.5 %). Verilog
-(structural over the parts, four supply pins), LEF and datasheet
+(the slice's function with the pad cell's own delays, four supply pins), LEF and datasheet
 (`cells/umb_io_hv_*/`, `make datasheet`: delays, edges and toggle rate at 5 and
 25 pF per 3.3 V corner, the receiver's PAD capacitance and thresholds, ratings;
 VOH / VOL at load current are not characterized for the 3.3 V drivers).
