@@ -176,88 +176,123 @@ quit -noprompt
 # enters at every strap, as it does in the ring.  The substrate node (the devices'
 # bodies) keeps the name the plain extraction gives it.
 TAP_LAYERS = ("psubdiffcont", "mvpsubdiffcont", "psubdiff", "mvpsubdiff")
-SPLIT_PREP = """load {cell}
+ERASE_TAPS = "select top cell\n" + "".join(f"erase {t}\n" for t in TAP_LAYERS)
+PLAIN_PREP = """load {cell}
 extract all
-file copy -force {cell}.ext {cell}_plain.ext
-select top cell
-""" + "".join(f"erase {t}\n" for t in TAP_LAYERS) + """select clear
-extract all
+quit -noprompt
+"""
+PIECES_PREP = """load {cell}
+""" + ERASE_TAPS + """extract all
 quit -noprompt
 """
 PIECE = "__"          # NAME__k: the k-th further piece of port NAME's metal
 
 
 def _mag_ports(lines):
-    """[(line index, name, (x0, y0, x1, y1))] of the port labels of a .mag (a label
-    line followed by its `port` line)."""
-    out = []
-    for i, ln in enumerate(lines[:-1]):
-        if ln.startswith(("flabel ", "rlabel ")) and lines[i + 1].startswith("port "):
-            f = ln.split()
-            k = 3 if f[0] == "flabel" and f[2] == "s" else 2
-            out.append((i, f[-1], tuple(int(v) for v in f[k:k + 4])))
-    return out
+    """[(line index, name)] of the port labels of a .mag (a label line followed by its
+    `port` line)."""
+    return [(i, ln.split()[-1]) for i, ln in enumerate(lines[:-1])
+            if ln.startswith(("flabel ", "rlabel ")) and lines[i + 1].startswith("port ")]
 
 
-def _ext_nodes(path):
-    """({net: [(x, y)] of its node records}, substrate net name) of a .ext."""
-    nodes, sub = {}, None
+def _relabel(lines, i, name, port):
+    lines[i] = lines[i][:lines[i].rindex(" ") + 1] + name
+    lines[i + 1] = f"port {port} " + " ".join(lines[i + 1].split()[2:])
+
+
+def _ext_groups(path):
+    """([names of each node record, its equivs with it]), substrate name) of a .ext."""
+    groups, of, sub = [], {}, None
     with open(path) as f:
         for ln in f:
             f_ = _ext_fields(ln)
             if f_ and f_[0] == "node":
-                nodes.setdefault(f_[1].strip('"'), []).append((int(f_[4]), int(f_[5])))
+                n = f_[1].strip('"')
+                of[n] = len(groups)
+                groups.append([n])
+            elif f_ and f_[0] == "equiv" and len(f_) >= 3:
+                a, b = f_[1].strip('"'), f_[2].strip('"')
+                if a in of:
+                    groups[of[a]].append(b)
+                    of[b] = of[a]
             elif f_ and f_[0] == "substrate":
                 sub = f_[1].strip('"')
-    return nodes, sub
+    return groups, sub
 
 
 def split_pieces(cell, w, where):
     """Give each separate piece of a port's metal its own port name in w/<cell>.mag
-    (see TAP_LAYERS).  Returns None when every port's metal is one piece (nothing
-    changes), else dict(alias={NAME__k: NAME}, substrate=(name in the extraction
-    without taps, name in the plain one))."""
+    (see TAP_LAYERS).  Every label of a port named more than once is first given a name
+    of its own and the cell extracted with its p-taps erased: labels on one piece of
+    metal come out as one node (their names `equiv`), each piece as a node.  The
+    labels of a piece then share one name: the port's own for the piece holding its
+    first label, NAME__k for the others.  Returns None when every port's metal is one
+    piece (the .mag as it was), else dict(alias={NAME__k: NAME}, substrate=(name
+    without the taps, name in the plain extraction))."""
     mag = os.path.join(w, f"{cell}.mag")
     with open(mag) as f:
-        lines = f.read().split("\n")
+        orig = f.read()
+    lines = orig.split("\n")
     ports = _mag_ports(lines)
-    names = [n for _, n, _ in ports]
-    if len(set(names)) == len(names):
+    names = [n for _, n in ports]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if not dup:
         return None
-    tools.magic(SPLIT_PREP.format(cell=cell), w, "magic_pieces", norandom=True)
-    plain_nodes, plain_sub = _ext_nodes(os.path.join(w, f"{cell}_plain.ext"))
-    nodes, sub = _ext_nodes(os.path.join(w, f"{cell}.ext"))
-    for f in (f"{cell}.ext", f"{cell}_plain.ext"):
-        os.remove(os.path.join(w, f))
-    if sub in plain_nodes or sub in names:
-        raise tools.ToolError(f"{cell}: with the p-taps ({', '.join(TAP_LAYERS)}) erased the substrate "
-                              f"is still the net {sub!r}: something else joins it to metal; see {where}")
-    alias, maxport = {}, max(int(lines[i + 1].split()[1]) for i, _, _ in ports)
-    for name in sorted(set(n for n in names if names.count(n) > 1)):
-        locs = sorted(nodes.get(name, []))
-        if len(locs) < 2:
-            continue                     # one piece of metal: one drive point is right
-        for i, n, (x0, y0, x1, y1) in ports:
-            if n != name:
-                continue
-            at = [k for k, (x, y) in enumerate(locs) if (x, y) == (x0, y0)] or \
-                 [k for k, (x, y) in enumerate(locs) if x0 <= x <= x1 and y0 <= y <= y1]
-            if len(at) != 1:
-                raise tools.ToolError(f"{cell}: port label {name} at ({x0} {y0}) lies on {len(at)} of the "
-                                      f"{len(locs)} pieces of its metal; see {where}")
-            if at[0] == 0:
-                continue
-            new = f"{name}{PIECE}{at[0]}"
-            if new not in alias:
+    tools.magic(PLAIN_PREP.format(cell=cell), w, "magic_plain", norandom=True)
+    _, plain_sub = _ext_groups(os.path.join(w, f"{cell}.ext"))
+    maxport = max(int(lines[i + 1].split()[1]) for i, _ in ports)
+    label_of, k = {}, {}
+    for i, n in ports:
+        if n in dup:
+            j = k.get(n, 0)
+            k[n] = j + 1
+            if j:
                 maxport += 1
-                alias[new] = (name, maxport)
-            lines[i] = lines[i][:lines[i].rindex(name)] + new
-            lines[i + 1] = f"port {alias[new][1]} " + " ".join(lines[i + 1].split()[2:])
-    if not alias:
-        return None
+                _relabel(lines, i, f"{n}{PIECE}l{j}", maxport)
+            label_of[i] = (n, f"{n}{PIECE}l{j}" if j else n)
     with open(mag, "w") as f:
         f.write("\n".join(lines))
-    return dict(alias={a: n for a, (n, _) in alias.items()}, substrate=(sub, plain_sub))
+    tools.magic(PIECES_PREP.format(cell=cell), w, "magic_pieces", norandom=True)
+    groups, sub = _ext_groups(os.path.join(w, f"{cell}.ext"))
+    os.remove(os.path.join(w, f"{cell}.ext"))
+    if sub in {n for g in groups for n in g} or sub in names:
+        raise tools.ToolError(f"{cell}: with the p-taps ({', '.join(TAP_LAYERS)}) erased the substrate "
+                              f"is still the net {sub!r}: something else joins it to metal; see {where}")
+    group_of = {n: gi for gi, g in enumerate(groups) for n in g}
+    alias, piece_name, split = {}, {}, False
+    for n in dup:
+        mine = [i for i, (o, _) in label_of.items() if o == n]
+        gs = []
+        for i in sorted(mine):
+            g = group_of.get(label_of[i][1])
+            if g is None:
+                raise tools.ToolError(f"{cell}: port label {n} (line {i + 1} of the .mag) is on no node of the "
+                                      f"extraction; see {where}")
+            if g not in gs:
+                gs.append(g)
+        split |= len(gs) > 1
+        for i in mine:
+            piece = gs.index(group_of[label_of[i][1]])
+            piece_name[i] = (n, piece)
+    if not split:
+        with open(mag, "w") as f:
+            f.write(orig)
+        return None
+    lines = orig.split("\n")
+    maxport = max(int(lines[i + 1].split()[1]) for i, _ in ports)
+    port_no = {}
+    for i, (n, piece) in sorted(piece_name.items()):
+        if piece == 0:
+            continue
+        new = f"{n}{PIECE}{piece}"
+        if new not in port_no:
+            maxport += 1
+            port_no[new] = maxport
+            alias[new] = n
+        _relabel(lines, i, new, port_no[new])
+    with open(mag, "w") as f:
+        f.write("\n".join(lines))
+    return dict(alias=alias, substrate=(sub, plain_sub))
 
 
 def join_pieces(spice, pieces):
@@ -343,7 +378,7 @@ def rc_extract(cell, d, rc, caps_once=True, gds=None):
             shutil.copy(os.path.join(d, f"{cell}.mag"), w)
         try:
             pieces = split_pieces(cell, w, os.path.join(rc, "magic_pieces.log"))
-            erase = "" if not pieces else ("select top cell\n" + "".join(f"erase {t}\n" for t in TAP_LAYERS))
+            erase = ERASE_TAPS if pieces else ""
             txt = tools.magic(RC_EXTRACT.format(cell=cell, erase=erase), w, "magic_rc", norandom=True)
             extresist_ran(txt, os.path.join(w, f"{cell}.ext"), cell, os.path.join(rc, "magic_rc.log"))
             if caps_once:
