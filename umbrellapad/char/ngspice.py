@@ -65,6 +65,7 @@ class Session:
         self.lib = _load_lib()
         self.out = []
         self.exited = None
+        self.options, self.alters, self.loaded = [], [], None
         self._cb = (_SendChar(self._char), _SendStat(self._stat), _Exit(self._exit))
         L = self.lib
         L.ngSpice_Init.argtypes = [ctypes.c_void_p] * 7
@@ -97,6 +98,10 @@ class Session:
             import sys
             import time
             print(f"[ngspice {time.strftime('%H:%M:%S')}] {c[:160]}", file=sys.stderr, flush=True)
+        if c.startswith("option "):
+            self.options.append(c)
+        elif c.startswith("alter ") and self.loaded is not None:
+            self.alters.append(c)
         rc = self.lib.ngSpice_Command(c.encode())
         new = self.out[n0:]
         bad = [ln for ln in new if ln.startswith("stderr") and _ERR.search(ln[6:])]
@@ -112,6 +117,7 @@ class Session:
         p = os.path.join(self.tmp, "circuit.cir")
         with open(p, "w") as f:
             f.write(text if text.endswith("\n") else text + "\n")
+        self.alters = []
         self.cmd(f"source {p}", context)
         self.loaded = context or p
 
@@ -119,6 +125,7 @@ class Session:
         self.cmd("destroy all")
         self.cmd("remcirc")
         self.loaded = None
+        self.alters = []
 
     def vec(self, name):
         """A vector of the current plot: real (numpy float) or complex (an AC run)."""
@@ -138,22 +145,55 @@ class Session:
         self.cmd(f"tran {tstep:.12g} {tstop:.12g}" + ("" if tmax is None else f" 0 {tmax:.12g}"), context)
 
     def op(self, context=""):
-        self.cmd("op", context)
+        self.solve("op", context)
 
     # ngspice's defaults (gmin 1e-12 S across every junction, abstol 1e-12 A) put a
     # floor of about 1e-12 A under any DC current: a reverse-biased diode clamp then
     # "leaks" gmin x VDD (1.8e-12 A at 1.8 V), not its own current.  Leakage is
     # measured with both at 1e-18 and the defaults restored for what follows.
-    LEAK_OPTIONS = "option gmin=1e-18 abstol=1e-18"
-    DEFAULT_OPTIONS = "option gmin=1e-12 abstol=1e-12"
+    # At gmin 1e-18 Newton may need more than ngspice's default 100 steps (itl1): the
+    # 3.3 V tri-state pad at sf_025C_1v80_3v30, A low, ran out of them, then out of
+    # gmin and source stepping (80 s of CPU, "Timestep too small" on an nfet's body
+    # node); with 1000 it converges directly (VDDIO leakage 0.514 nA, KLU or not).
+    LEAK_OPTIONS = "option gmin=1e-18 abstol=1e-18 itl1=1000"
+    DEFAULT_OPTIONS = "option gmin=1e-12 abstol=1e-12 itl1=100"
 
     def op_leakage(self, context=""):
         """An operating point for a leakage current (gmin and abstol at 1e-18)."""
         self.cmd(self.LEAK_OPTIONS, context)
         try:
-            self.cmd("op", context)
+            self.solve("op", context)
         finally:
             self.cmd(self.DEFAULT_OPTIONS, context)
+
+    # A DC solution (an operating point, a DC sweep's first point) that fails to
+    # converge is tried once more with 1000 Newton steps (itl1).  The retry runs only
+    # after a failed solution, so one that converged is solved as it always was; one
+    # that fails twice is the error it was.
+    RETRY_ITL1, DEFAULT_ITL1 = "option itl1=1000", "option itl1=100"
+
+    def solve(self, c, context=""):
+        """`op` or `dc ...`: once more with the DC iteration limit at 1000 if it fails.
+        A failed solution leaves NaN in the devices' state, and every later analysis of
+        the circuit fails from it: the retry first resets the circuit (ngspice `reset`
+        parses it again, dropping every `option` and `alter` since) and replays the
+        session's options and the alters since it loaded the circuit, in order."""
+        try:
+            return self.cmd(c, context)
+        except SpiceError as e:
+            if self.exited is not None:
+                raise
+            first = str(e)
+        self.cmd("reset", context)
+        for s in list(self.options) + list(self.alters):
+            self.cmd(s, context)
+        self.cmd(self.RETRY_ITL1, context)
+        try:
+            return self.cmd(c, context)
+        except SpiceError as e:
+            raise SpiceError(f"{e} (and before, at itl1 100: {first[:300]})")
+        finally:
+            self.cmd(self.DEFAULT_ITL1, context)
 
     def clear(self):
         """Drop the analyses' output (plots) but keep the circuit."""

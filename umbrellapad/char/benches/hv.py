@@ -274,7 +274,7 @@ def thresholds(sess, cell, corner):
     m = {"vddio": vin, "vccd": vout}
     try:
         for q, a, b, edge in (("vt_rise", 0.0, vin, "rise"), ("vt_fall", vin, 0.0, "fall")):
-            sess.cmd(f"dc va {a:.6g} {b:.6g} {DV if b > a else -DV:.6g}", q)
+            sess.solve(f"dc va {a:.6g} {b:.6g} {DV if b > a else -DV:.6g}", q)
             x, y = sess.vec("v(a)"), sess.vec("v(out)")
             sess.clear()
             if edge == "fall":          # crossings want a rising abscissa

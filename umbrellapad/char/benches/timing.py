@@ -154,7 +154,7 @@ def input_sweep(sess, ctx, vin, src="va"):
     # rails are inside it whatever the rounding
     for tag, (a, b) in (("iin_up", (0.0, vin)), ("iin_dn", (vin, 0.0))):
         d = step if b > a else -step
-        sess.cmd(f"dc {src} {a - d / 2:.9g} {b + d:.9g} {d:.9g}", ctx.vector)
+        sess.solve(f"dc {src} {a - d / 2:.9g} {b + d:.9g} {d:.9g}", ctx.vector)
         v, i = sess.vec(f"v({'a' if src == 'va' else src})"), -sess.vec(f"{src}#branch")
         sess.clear()
         if not (len(v) > DC_STEPS and min(v) <= 0.0 and max(v) >= vin):
