@@ -282,7 +282,10 @@ def window(tr, c_pf):
 # (one ngspice process, the models parsed once); a run whose output has not settled goes
 # again, with its window doubled, in a follow-up deck of what is left.
 def _leak_lines(cl, states):
-    L = ["option gmin=1e-18 abstol=1e-18"]
+    # 1000 Newton steps at gmin 1e-18: with ngspice's default 100, the 3.3 V tri-state
+    # slice's operating point (its supplies entering at their straps) fell through gmin
+    # and source stepping into a transient operating point that ran for more than 10 min
+    L = ["option gmin=1e-18 abstol=1e-18 itl1=1000"]
     names = []
     for k, (sname, lv) in enumerate(states):
         L += cl.hold(lv) + ["op"]
@@ -295,7 +298,7 @@ def _leak_lines(cl, states):
             mine.append(f"s{k}_in_{p.lower()}")
         L += [f"print {n}" for n in mine] + ["destroy all"]
         names += mine
-    return L + ["option gmin=1e-12 abstol=1e-12"], names
+    return L + ["option gmin=1e-12 abstol=1e-12 itl1=100"], names
 
 
 def _leak_read(cl, states, vals, log, path):
