@@ -15,7 +15,7 @@ module umb_hv_drv_sf_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (6.536, 10.02);
+        (A => PAD) = (6.53, 10.02);
     endspecify
 endmodule
 `endcelldefine

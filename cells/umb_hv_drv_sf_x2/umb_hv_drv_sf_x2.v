@@ -15,7 +15,7 @@ module umb_hv_drv_sf_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (4.213, 5.645);
+        (A => PAD) = (4.207, 5.643);
     endspecify
 endmodule
 `endcelldefine

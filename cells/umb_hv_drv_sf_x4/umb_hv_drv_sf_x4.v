@@ -15,7 +15,7 @@ module umb_hv_drv_sf_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (3.112, 3.434);
+        (A => PAD) = (3.106, 3.432);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_hv_drv_sr_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (12.3, 5.334);
+        (A => PAD) = (12.29, 5.332);
     endspecify
 endmodule
 `endcelldefine

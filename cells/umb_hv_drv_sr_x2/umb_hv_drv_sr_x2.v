@@ -15,7 +15,7 @@ module umb_hv_drv_sr_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (7.173, 3.014);
+        (A => PAD) = (7.165, 3.012);
     endspecify
 endmodule
 `endcelldefine

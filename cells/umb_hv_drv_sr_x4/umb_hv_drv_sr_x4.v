@@ -15,7 +15,7 @@ module umb_hv_drv_sr_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (4.913, 1.902);
+        (A => PAD) = (4.906, 1.902);
     endspecify
 endmodule
 `endcelldefine

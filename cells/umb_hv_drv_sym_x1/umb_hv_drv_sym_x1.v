@@ -15,7 +15,7 @@ module umb_hv_drv_sym_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (7.094, 5.44);
+        (A => PAD) = (7.087, 5.438);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_hv_drv_sym_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (4.559, 3.159);
+        (A => PAD) = (4.553, 3.157);
     endspecify
 endmodule
 `endcelldefine

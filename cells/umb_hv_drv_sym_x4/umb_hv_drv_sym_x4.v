@@ -15,7 +15,7 @@ module umb_hv_drv_sym_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (3.483, 2.052);
+        (A => PAD) = (3.476, 2.052);
     endspecify
 endmodule
 `endcelldefine

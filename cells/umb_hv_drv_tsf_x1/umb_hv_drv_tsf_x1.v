@@ -18,8 +18,8 @@ module umb_hv_drv_tsf_x1 (
 );
     bufif1 (PAD, A, OE);
     specify
-        (A => PAD) = (6.836, 7.874);
-        (OE => PAD) = (2.344, 1.284, 0.7992, 2.344, 1.415, 1.284);
+        (A => PAD) = (6.832, 7.971);
+        (OE => PAD) = (2.344, 1.29, 0.8009, 2.344, 1.414, 1.29);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_hv_rx_st (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.5042, 0.7546);
+        (PAD => Y) = (0.5059, 0.7681);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_drv_sf_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (6.604, 10.14);
+        (A => PAD) = (6.598, 10.14);
     endspecify
 endmodule
 `endcelldefine

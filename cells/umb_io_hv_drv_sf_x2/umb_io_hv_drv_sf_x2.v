@@ -15,7 +15,7 @@ module umb_io_hv_drv_sf_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (4.247, 5.704);
+        (A => PAD) = (4.241, 5.703);
     endspecify
 endmodule
 `endcelldefine

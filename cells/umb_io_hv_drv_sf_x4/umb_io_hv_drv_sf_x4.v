@@ -15,7 +15,7 @@ module umb_io_hv_drv_sf_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (3.13, 3.464);
+        (A => PAD) = (3.124, 3.462);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_drv_sr_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (12.44, 5.395);
+        (A => PAD) = (12.43, 5.393);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_drv_sr_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (7.241, 3.044);
+        (A => PAD) = (7.233, 3.043);
     endspecify
 endmodule
 `endcelldefine

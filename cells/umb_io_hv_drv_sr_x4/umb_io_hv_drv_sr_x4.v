@@ -15,7 +15,7 @@ module umb_io_hv_drv_sr_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (4.947, 1.918);
+        (A => PAD) = (4.94, 1.917);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_drv_sym_x1 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (7.167, 5.501);
+        (A => PAD) = (7.159, 5.5);
     endspecify
 endmodule
 `endcelldefine

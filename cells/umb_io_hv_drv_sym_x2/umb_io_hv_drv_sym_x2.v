@@ -15,7 +15,7 @@ module umb_io_hv_drv_sym_x2 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (4.595, 3.189);
+        (A => PAD) = (4.589, 3.188);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_drv_sym_x4 (
 );
     buf (PAD, A);
     specify
-        (A => PAD) = (3.501, 2.067);
+        (A => PAD) = (3.494, 2.067);
     endspecify
 endmodule
 `endcelldefine

@@ -18,8 +18,8 @@ module umb_io_hv_drv_tsf_x1 (
 );
     bufif1 (PAD, A, OE);
     specify
-        (A => PAD) = (6.884, 6.996);
-        (OE => PAD) = (2.434, 1.353, 0.7981, 2.434, 1.401, 1.353);
+        (A => PAD) = (6.904, 8.06);
+        (OE => PAD) = (2.459, 1.411, 0.8014, 2.459, 1.416, 1.411);
     endspecify
 endmodule
 `endcelldefine

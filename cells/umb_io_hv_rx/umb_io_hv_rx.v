@@ -15,7 +15,7 @@ module umb_io_hv_rx (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.7007, 0.4155);
+        (PAD => Y) = (0.7104, 0.4272);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_rx_pd (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.7334, 0.4404);
+        (PAD => Y) = (0.7432, 0.452);
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module umb_io_hv_rx_pu (
 );
     buf (Y, PAD);
     specify
-        (PAD => Y) = (0.7343, 0.4413);
+        (PAD => Y) = (0.7439, 0.4528);
     endspecify
 endmodule
 `endcelldefine

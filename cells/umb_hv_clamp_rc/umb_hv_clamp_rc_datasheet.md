@@ -17,11 +17,11 @@ Post-extraction at every 3.3 V corner: VDDIO 0 -> VDDIO in 100 us (a normal powe
 
 | corner | slow: peak I (uA) | slow: gate max (V) | fast: peak I (mA) | fast: gate max (V) | fast: on-time (ns) | leakage at VDDIO (nA) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 16.404 | 0.786 | 12.91 | 3.292 | 5.56 | 0.058 |
-| ss_100C_1v60_3v00 | 6.613 | 0.716 | 8.69 | 2.996 | 9.45 | 0.696 |
-| ff_n40C_1v95_3v60 | 21.028 | 0.796 | 17.53 | 3.587 | 3.56 | 0.002 |
+| tt_025C_1v80_3v30 | 16.403 | 0.786 | 12.91 | 3.292 | 5.56 | 0.058 |
+| ss_100C_1v60_3v00 | 6.612 | 0.716 | 8.69 | 2.996 | 9.45 | 0.696 |
+| ff_n40C_1v95_3v60 | 21.026 | 0.796 | 17.52 | 3.587 | 3.56 | 0.002 |
 | sf_025C_1v80_3v30 | 0.035 | 0.273 | 14.23 | 3.290 | 5.06 | 0.774 |
-| fs_025C_1v80_3v30 | 7.888 | 0.865 | 11.58 | 3.293 | 6.27 | 0.005 |
+| fs_025C_1v80_3v30 | 7.888 | 0.865 | 11.58 | 3.293 | 6.26 | 0.005 |
 
 The timer holds the clamp on for a few ns only: the resistor that keeps the trigger node low through a slow power-up (it conducts from VDDIO above its threshold) and the capacitor the 30 um slice has room for set it.  An event that lasts longer (an ESD pulse of some 100 ns) needs a larger timer than this slice holds.
 

@@ -30,11 +30,11 @@ Post-extraction figures at every 3.3 V corner, 100 ps input, Y behind 100 minimu
 
 | corner | VCCD / VDDIO (V) | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(PAD) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.701 | 0.406 | 0.322 | 0.201 | 1.08 | 1.43 | 0.609 | 0.048 | 5.45 | 1.162 |
-| ss_100C_1v60_3v00 | 1.60 / 3.00 | 1.261 | 0.678 | 0.500 | 0.338 | 0.60 | 0.79 | 0.490 | 0.040 | 5.44 | 0.822 |
-| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.447 | 0.276 | 0.236 | 0.143 | 1.67 | 2.10 | 0.701 | 0.053 | 5.44 | 0.983 |
-| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.891 | 0.421 | 0.463 | 0.191 | 0.75 | 1.58 | 0.642 | 0.050 | 5.54 | 0.285 |
-| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.647 | 0.417 | 0.245 | 0.220 | 1.36 | 1.23 | 0.566 | 0.046 | 5.33 | 107.068 |
+| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.711 | 0.417 | 0.322 | 0.222 | 1.07 | 1.32 | 0.610 | 0.048 | 5.45 | 1.162 |
+| ss_100C_1v60_3v00 | 1.60 / 3.00 | 1.272 | 0.691 | 0.500 | 0.363 | 0.59 | 0.74 | 0.490 | 0.040 | 5.44 | 0.822 |
+| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.455 | 0.285 | 0.236 | 0.160 | 1.65 | 1.93 | 0.702 | 0.053 | 5.44 | 0.983 |
+| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.903 | 0.431 | 0.463 | 0.210 | 0.75 | 1.46 | 0.642 | 0.050 | 5.54 | 0.285 |
+| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.656 | 0.430 | 0.245 | 0.241 | 1.35 | 1.13 | 0.566 | 0.047 | 5.33 | 107.068 |
 
 Input thresholds (PAD swept DC up and then down, 5 mV steps; PAD where Y crosses VCCD/2), pull current (DC, PAD held at 0 V / at VDDIO) and, with a pull, an open PAD (1 pF, from VDDIO/2, read after 2 us), post-extraction:
 
@@ -43,9 +43,9 @@ Input thresholds (PAD swept DC up and then down, 5 mV steps; PAD where Y crosses
 | tt_025C_1v80_3v30 | 1.562 | 1.562 | -0.0 | 0.000 | -0.000 | - |
 | ss_100C_1v60_3v00 | 1.507 | 1.507 | -0.0 | 0.000 | -0.000 | - |
 | ff_n40C_1v95_3v60 | 1.647 | 1.647 | -0.0 | 0.000 | -0.000 | - |
-| sf_025C_1v80_3v30 | 1.313 | 1.313 | -0.0 | 0.000 | -0.000 | - |
+| sf_025C_1v80_3v30 | 1.313 | 1.313 | 0.0 | 0.000 | -0.000 | - |
 | fs_025C_1v80_3v30 | 1.827 | 1.827 | -0.0 | 0.000 | -0.000 | - |
 
-Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.460 ns over every load and 3.3 V corner).
+Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.463 ns over every load and 3.3 V corner).
 
 Views: `umb_hv_rx.lef`, `umb_hv_rx.v`, `lib/umbrellapad_hv__<corner>.lib`; layout `build/cells/umb_hv_rx/umb_hv_rx.mag`.  No ESD rating is claimed.

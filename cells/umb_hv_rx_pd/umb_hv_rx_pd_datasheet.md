@@ -31,22 +31,22 @@ Post-extraction figures at every 3.3 V corner, 100 ps input, Y behind 100 minimu
 
 | corner | VCCD / VDDIO (V) | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(PAD) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.734 | 0.431 | 0.322 | 0.202 | 1.08 | 1.43 | 0.609 | 0.048 | 9.16 | 1.162 |
-| ss_100C_1v60_3v00 | 1.60 / 3.00 | 1.318 | 0.718 | 0.499 | 0.338 | 0.60 | 0.79 | 0.490 | 0.040 | 9.04 | 0.822 |
-| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.469 | 0.292 | 0.236 | 0.143 | 1.67 | 2.11 | 0.701 | 0.053 | 9.27 | 0.983 |
-| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.917 | 0.447 | 0.462 | 0.191 | 0.75 | 1.58 | 0.642 | 0.050 | 9.45 | 0.285 |
-| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.690 | 0.441 | 0.245 | 0.220 | 1.36 | 1.23 | 0.566 | 0.046 | 8.86 | 107.068 |
+| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.744 | 0.441 | 0.322 | 0.222 | 1.07 | 1.32 | 0.610 | 0.048 | 9.15 | 1.162 |
+| ss_100C_1v60_3v00 | 1.60 / 3.00 | 1.330 | 0.732 | 0.500 | 0.363 | 0.59 | 0.74 | 0.490 | 0.040 | 9.04 | 0.822 |
+| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.477 | 0.301 | 0.236 | 0.160 | 1.65 | 1.93 | 0.702 | 0.053 | 9.26 | 0.983 |
+| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.929 | 0.457 | 0.463 | 0.210 | 0.75 | 1.47 | 0.642 | 0.050 | 9.44 | 0.285 |
+| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.699 | 0.454 | 0.245 | 0.241 | 1.35 | 1.13 | 0.566 | 0.046 | 8.86 | 107.068 |
 
 Input thresholds (PAD swept DC up and then down, 5 mV steps; PAD where Y crosses VCCD/2), pull current (DC, PAD held at 0 V / at VDDIO) and, with a pull, an open PAD (1 pF, from VDDIO/2, read after 2 us), post-extraction:
 
 | corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = VDDIO (uA) | open PAD (V) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 1.562 | 1.562 | -0.0 | 0.000 | 24.636 | 0.000 |
+| tt_025C_1v80_3v30 | 1.562 | 1.562 | -0.0 | 0.000 | 24.635 | 0.000 |
 | ss_100C_1v60_3v00 | 1.507 | 1.507 | -0.0 | 0.000 | 11.711 | 0.000 |
-| ff_n40C_1v95_3v60 | 1.647 | 1.647 | -0.0 | 0.000 | 49.147 | 0.000 |
-| sf_025C_1v80_3v30 | 1.317 | 1.317 | -0.0 | 0.000 | 31.235 | 0.000 |
+| ff_n40C_1v95_3v60 | 1.647 | 1.647 | 0.0 | 0.000 | 49.145 | 0.000 |
+| sf_025C_1v80_3v30 | 1.317 | 1.317 | -0.0 | 0.000 | 31.234 | 0.000 |
 | fs_025C_1v80_3v30 | 1.827 | 1.827 | -0.0 | 0.000 | 18.411 | 0.000 |
 
-Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.504 ns over every load and 3.3 V corner).
+Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.506 ns over every load and 3.3 V corner).
 
 Views: `umb_hv_rx_pd.lef`, `umb_hv_rx_pd.v`, `lib/umbrellapad_hv__<corner>.lib`; layout `build/cells/umb_hv_rx_pd/umb_hv_rx_pd.mag`.  No ESD rating is claimed.

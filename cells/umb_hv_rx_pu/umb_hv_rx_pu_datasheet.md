@@ -31,22 +31,22 @@ Post-extraction figures at every 3.3 V corner, 100 ps input, Y behind 100 minimu
 
 | corner | VCCD / VDDIO (V) | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(PAD) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.735 | 0.432 | 0.322 | 0.202 | 1.08 | 1.43 | 0.609 | 0.048 | 9.24 | 28465.078 |
-| ss_100C_1v60_3v00 | 1.60 / 3.00 | 1.319 | 0.720 | 0.499 | 0.338 | 0.60 | 0.79 | 0.490 | 0.040 | 9.20 | 13524.030 |
-| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.469 | 0.293 | 0.236 | 0.143 | 1.67 | 2.11 | 0.701 | 0.053 | 9.26 | 56508.577 |
-| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.918 | 0.448 | 0.462 | 0.191 | 0.75 | 1.58 | 0.642 | 0.050 | 9.27 | 20923.290 |
-| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.691 | 0.442 | 0.245 | 0.219 | 1.36 | 1.23 | 0.566 | 0.046 | 9.18 | 36515.830 |
+| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.745 | 0.442 | 0.322 | 0.222 | 1.07 | 1.32 | 0.610 | 0.048 | 9.24 | 28465.078 |
+| ss_100C_1v60_3v00 | 1.60 / 3.00 | 1.331 | 0.733 | 0.500 | 0.362 | 0.59 | 0.74 | 0.490 | 0.040 | 9.20 | 13524.030 |
+| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.477 | 0.302 | 0.236 | 0.160 | 1.65 | 1.93 | 0.702 | 0.053 | 9.26 | 56508.577 |
+| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.930 | 0.457 | 0.463 | 0.210 | 0.75 | 1.46 | 0.642 | 0.050 | 9.27 | 20923.290 |
+| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.700 | 0.455 | 0.245 | 0.241 | 1.35 | 1.13 | 0.566 | 0.046 | 9.18 | 36515.830 |
 
 Input thresholds (PAD swept DC up and then down, 5 mV steps; PAD where Y crosses VCCD/2), pull current (DC, PAD held at 0 V / at VDDIO) and, with a pull, an open PAD (1 pF, from VDDIO/2, read after 2 us), post-extraction:
 
 | corner | rising threshold (V) | falling threshold (V) | hysteresis (mV) | I at PAD = 0 V (uA) | I at PAD = VDDIO (uA) | open PAD (V) |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80_3v30 | 1.562 | 1.562 | -0.0 | 17.251 | -0.000 | 3.300 |
-| ss_100C_1v60_3v00 | 1.507 | 1.507 | -0.0 | 9.015 | 0.000 | 3.000 |
+| ss_100C_1v60_3v00 | 1.507 | 1.507 | -0.0 | 9.015 | -0.000 | 3.000 |
 | ff_n40C_1v95_3v60 | 1.647 | 1.647 | -0.0 | 31.393 | -0.000 | 3.600 |
 | sf_025C_1v80_3v30 | 1.317 | 1.317 | -0.0 | 12.681 | -0.000 | 3.300 |
 | fs_025C_1v80_3v30 | 1.827 | 1.827 | -0.0 | 22.066 | -0.000 | 3.300 |
 
-Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.504 ns over every load and 3.3 V corner).
+Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.507 ns over every load and 3.3 V corner).
 
 Views: `umb_hv_rx_pu.lef`, `umb_hv_rx_pu.v`, `lib/umbrellapad_hv__<corner>.lib`; layout `build/cells/umb_hv_rx_pu/umb_hv_rx_pu.mag`.  No ESD rating is claimed.

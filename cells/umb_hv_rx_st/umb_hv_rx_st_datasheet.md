@@ -31,11 +31,11 @@ Post-extraction figures at every 3.3 V corner, 100 ps input, Y behind 100 minimu
 
 | corner | VCCD / VDDIO (V) | tpLH (ns) | tpHL (ns) | tr (ns) | tf (ns) | peak I rise (mA) | peak I fall (mA) | E rise (pJ) | E fall (pJ) | C(PAD) (fF) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.506 | 0.745 | 0.387 | 0.268 | 0.84 | 1.08 | 0.537 | 0.084 | 8.36 | 0.724 |
-| ss_100C_1v60_3v00 | 1.60 / 3.00 | 0.774 | 1.242 | 0.551 | 0.448 | 0.52 | 0.60 | 0.431 | 0.069 | 8.34 | 1.200 |
-| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.349 | 0.503 | 0.269 | 0.187 | 1.30 | 1.59 | 0.616 | 0.096 | 8.33 | 0.316 |
-| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.614 | 0.853 | 0.547 | 0.284 | 0.60 | 1.10 | 0.567 | 0.086 | 8.55 | 0.684 |
-| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.481 | 0.707 | 0.289 | 0.269 | 1.06 | 0.98 | 0.496 | 0.082 | 8.11 | 41.043 |
+| tt_025C_1v80_3v30 | 1.80 / 3.30 | 0.508 | 0.758 | 0.387 | 0.288 | 0.83 | 1.01 | 0.537 | 0.084 | 8.36 | 0.724 |
+| ss_100C_1v60_3v00 | 1.60 / 3.00 | 0.776 | 1.258 | 0.552 | 0.471 | 0.52 | 0.57 | 0.432 | 0.069 | 8.34 | 1.200 |
+| ff_n40C_1v95_3v60 | 1.95 / 3.60 | 0.350 | 0.513 | 0.270 | 0.203 | 1.30 | 1.48 | 0.617 | 0.095 | 8.33 | 0.316 |
+| sf_025C_1v80_3v30 | 1.80 / 3.30 | 0.616 | 0.866 | 0.547 | 0.302 | 0.60 | 1.04 | 0.567 | 0.086 | 8.55 | 0.684 |
+| fs_025C_1v80_3v30 | 1.80 / 3.30 | 0.482 | 0.722 | 0.289 | 0.290 | 1.06 | 0.91 | 0.497 | 0.082 | 8.11 | 41.042 |
 
 Input thresholds (PAD swept DC up and then down, 5 mV steps; PAD where Y crosses VCCD/2), pull current (DC, PAD held at 0 V / at VDDIO) and, with a pull, an open PAD (1 pF, from VDDIO/2, read after 2 us), post-extraction:
 
@@ -47,6 +47,6 @@ Input thresholds (PAD swept DC up and then down, 5 mV steps; PAD where Y crosses
 | sf_025C_1v80_3v30 | 1.328 | 0.903 | 425.0 | 0.000 | -0.000 | - |
 | fs_025C_1v80_3v30 | 1.932 | 1.512 | 420.0 | 0.000 | -0.000 | - |
 
-Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.189 ns over every load and 3.3 V corner).
+Liberty tables hold PAD transitions up to 4 ns (lowest 50 % delay there 0.190 ns over every load and 3.3 V corner).
 
 Views: `umb_hv_rx_st.lef`, `umb_hv_rx_st.v`, `lib/umbrellapad_hv__<corner>.lib`; layout `build/cells/umb_hv_rx_st/umb_hv_rx_st.mag`.  No ESD rating is claimed.

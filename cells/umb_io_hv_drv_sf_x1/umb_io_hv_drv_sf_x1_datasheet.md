@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 4.209 / 5.851 | 14.055 / 23.238 | 26.931 / 41.643 | 47 | 10 |
-| ss_100C_1v60_3v00 | 0.147 | 6.581 / 8.839 | 20.395 / 34.157 | 38.086 / 63.797 | 30 | 6 |
-| ff_n40C_1v95_3v60 | 0.127 | 2.934 / 4.356 | 10.223 / 17.724 | 19.596 / 30.526 | 64 | 13 |
-| sf_025C_1v80_3v30 | 0.135 | 4.747 / 5.402 | 16.164 / 20.397 | 30.953 / 35.585 | 55 | 11 |
-| fs_025C_1v80_3v30 | 0.139 | 3.893 / 6.649 | 12.524 / 27.305 | 23.767 / 50.162 | 39 | 8 |
+| tt_025C_1v80_3v30 | 0.137 | 4.203 / 5.849 | 14.049 / 23.237 | 26.911 / 41.638 | 47 | 10 |
+| ss_100C_1v60_3v00 | 0.147 | 6.570 / 8.835 | 20.387 / 34.146 | 38.119 / 63.792 | 30 | 6 |
+| ff_n40C_1v95_3v60 | 0.127 | 2.930 / 4.355 | 10.217 / 17.722 | 19.582 / 30.524 | 64 | 13 |
+| sf_025C_1v80_3v30 | 0.135 | 4.739 / 5.401 | 16.153 / 20.396 | 30.954 / 35.580 | 55 | 11 |
+| fs_025C_1v80_3v30 | 0.139 | 3.888 / 6.646 | 12.518 / 27.296 | 23.794 / 50.164 | 39 | 8 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 3.073 / 3.583 | 8.016 / 12.296 | 13.555 / 20.924 | 92 | 19 |
-| ss_100C_1v60_3v00 | 0.147 | 5.044 / 5.510 | 11.975 / 18.190 | 19.176 / 32.028 | 60 | 12 |
-| ff_n40C_1v95_3v60 | 0.127 | 2.078 / 2.626 | 5.742 / 9.326 | 9.886 / 15.345 | 126 | 26 |
-| sf_025C_1v80_3v30 | 0.135 | 3.445 / 3.423 | 9.175 / 10.937 | 15.591 / 17.889 | 108 | 22 |
-| fs_025C_1v80_3v30 | 0.139 | 2.888 / 3.975 | 7.224 / 14.326 | 11.985 / 25.190 | 77 | 16 |
+| tt_025C_1v80_3v30 | 0.137 | 3.068 / 3.581 | 8.013 / 12.293 | 13.561 / 20.923 | 93 | 19 |
+| ss_100C_1v60_3v00 | 0.147 | 5.036 / 5.506 | 11.966 / 18.187 | 19.175 / 32.023 | 60 | 12 |
+| ff_n40C_1v95_3v60 | 0.127 | 2.074 / 2.625 | 5.738 / 9.326 | 9.883 / 15.345 | 127 | 26 |
+| sf_025C_1v80_3v30 | 0.135 | 3.437 / 3.422 | 9.167 / 10.937 | 15.591 / 17.890 | 108 | 22 |
+| fs_025C_1v80_3v30 | 0.139 | 2.884 / 3.972 | 7.219 / 14.321 | 11.986 / 25.183 | 77 | 16 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 7.503 / 3.208 | 27.476 / 12.184 | 55.538 / 21.518 | 35 | 7 |
-| ss_100C_1v60_3v00 | 0.147 | 11.691 / 4.609 | 40.446 / 16.916 | 78.902 / 30.710 | 25 | 5 |
-| ff_n40C_1v95_3v60 | 0.127 | 5.108 / 2.462 | 19.273 / 9.610 | 40.121 / 16.498 | 49 | 10 |
-| sf_025C_1v80_3v30 | 0.135 | 8.727 / 3.033 | 32.253 / 11.142 | 64.531 / 19.329 | 30 | 6 |
-| fs_025C_1v80_3v30 | 0.139 | 6.740 / 3.494 | 24.076 / 13.557 | 48.847 / 24.287 | 40 | 8 |
+| tt_025C_1v80_3v30 | 0.137 | 7.497 / 3.206 | 27.472 / 12.183 | 55.517 / 21.518 | 35 | 7 |
+| ss_100C_1v60_3v00 | 0.147 | 11.682 / 4.605 | 40.438 / 16.912 | 78.941 / 30.716 | 25 | 5 |
+| ff_n40C_1v95_3v60 | 0.127 | 5.104 / 2.461 | 19.268 / 9.609 | 40.101 / 16.499 | 49 | 10 |
+| sf_025C_1v80_3v30 | 0.135 | 8.718 / 3.032 | 32.246 / 11.142 | 64.525 / 19.328 | 30 | 6 |
+| fs_025C_1v80_3v30 | 0.139 | 6.735 / 3.491 | 24.066 / 13.551 | 48.920 / 24.292 | 40 | 8 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

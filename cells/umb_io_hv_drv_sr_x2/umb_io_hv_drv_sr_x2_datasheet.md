@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 4.814 / 1.984 | 14.771 / 6.453 | 27.754 / 10.733 | 70 | 14 |
-| ss_100C_1v60_3v00 | 0.147 | 7.766 / 2.891 | 22.114 / 9.022 | 39.451 / 15.333 | 49 | 10 |
-| ff_n40C_1v95_3v60 | 0.127 | 3.237 / 1.502 | 10.292 / 5.059 | 20.045 / 8.222 | 97 | 20 |
-| sf_025C_1v80_3v30 | 0.135 | 5.518 / 1.913 | 17.251 / 5.951 | 32.177 / 9.638 | 60 | 12 |
-| fs_025C_1v80_3v30 | 0.139 | 4.440 / 2.128 | 13.082 / 7.137 | 24.425 / 12.112 | 79 | 16 |
+| tt_025C_1v80_3v30 | 0.137 | 4.808 / 1.982 | 14.765 / 6.452 | 27.750 / 10.732 | 70 | 14 |
+| ss_100C_1v60_3v00 | 0.147 | 7.757 / 2.888 | 22.105 / 9.018 | 39.449 / 15.329 | 49 | 10 |
+| ff_n40C_1v95_3v60 | 0.127 | 3.232 / 1.500 | 10.288 / 5.058 | 20.045 / 8.222 | 97 | 20 |
+| sf_025C_1v80_3v30 | 0.135 | 5.510 / 1.912 | 17.244 / 5.950 | 32.188 / 9.638 | 60 | 12 |
+| fs_025C_1v80_3v30 | 0.139 | 4.436 / 2.125 | 13.073 / 7.134 | 24.429 / 12.114 | 79 | 16 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

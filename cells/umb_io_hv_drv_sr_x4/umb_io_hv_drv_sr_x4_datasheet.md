@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 3.769 / 1.416 | 8.726 / 3.648 | 13.905 / 5.391 | 138 | 29 |
-| ss_100C_1v60_3v00 | 0.147 | 6.396 / 2.114 | 13.556 / 5.176 | 19.749 / 7.699 | 97 | 20 |
-| ff_n40C_1v95_3v60 | 0.127 | 2.457 / 1.052 | 5.944 / 2.828 | 10.033 / 4.130 | 192 | 40 |
-| sf_025C_1v80_3v30 | 0.135 | 4.361 / 1.400 | 10.202 / 3.417 | 16.129 / 4.844 | 120 | 25 |
-| fs_025C_1v80_3v30 | 0.139 | 3.492 / 1.491 | 7.789 / 3.992 | 12.243 / 6.083 | 157 | 33 |
+| tt_025C_1v80_3v30 | 0.137 | 3.764 / 1.416 | 8.719 / 3.647 | 13.906 / 5.388 | 138 | 29 |
+| ss_100C_1v60_3v00 | 0.147 | 6.388 / 2.112 | 13.549 / 5.174 | 19.756 / 7.694 | 97 | 20 |
+| ff_n40C_1v95_3v60 | 0.127 | 2.453 / 1.052 | 5.940 / 2.828 | 10.032 / 4.128 | 192 | 40 |
+| sf_025C_1v80_3v30 | 0.135 | 4.353 / 1.400 | 10.194 / 3.417 | 16.135 / 4.842 | 120 | 25 |
+| fs_025C_1v80_3v30 | 0.139 | 3.487 / 1.490 | 7.785 / 3.991 | 12.245 / 6.080 | 157 | 33 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 4.599 / 3.314 | 15.132 / 12.291 | 28.548 / 21.526 | 68 | 14 |
-| ss_100C_1v60_3v00 | 0.147 | 7.156 / 4.783 | 21.734 / 17.090 | 40.073 / 30.724 | 48 | 10 |
-| ff_n40C_1v95_3v60 | 0.127 | 3.231 / 2.532 | 11.130 / 9.679 | 21.025 / 16.501 | 93 | 19 |
-| sf_025C_1v80_3v30 | 0.135 | 5.224 / 3.150 | 17.480 / 11.260 | 32.841 / 19.338 | 59 | 12 |
-| fs_025C_1v80_3v30 | 0.139 | 4.237 / 3.595 | 13.440 / 13.656 | 25.238 / 24.294 | 77 | 16 |
+| tt_025C_1v80_3v30 | 0.137 | 4.593 / 3.312 | 15.124 / 12.289 | 28.537 / 21.526 | 68 | 14 |
+| ss_100C_1v60_3v00 | 0.147 | 7.147 / 4.779 | 21.721 / 17.085 | 40.092 / 30.725 | 48 | 10 |
+| ff_n40C_1v95_3v60 | 0.127 | 3.227 / 2.530 | 11.125 / 9.677 | 21.024 / 16.500 | 93 | 19 |
+| sf_025C_1v80_3v30 | 0.135 | 5.215 / 3.149 | 17.469 / 11.260 | 32.802 / 19.334 | 59 | 12 |
+| fs_025C_1v80_3v30 | 0.139 | 4.232 / 3.592 | 13.435 / 13.652 | 25.237 / 24.291 | 77 | 16 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 3.363 / 2.128 | 8.540 / 6.598 | 14.064 / 10.739 | 138 | 28 |
-| ss_100C_1v60_3v00 | 0.147 | 5.542 / 3.137 | 12.726 / 9.268 | 19.800 / 15.347 | 97 | 20 |
-| ff_n40C_1v95_3v60 | 0.127 | 2.273 / 1.598 | 6.143 / 5.155 | 10.313 / 8.229 | 188 | 39 |
-| sf_025C_1v80_3v30 | 0.135 | 3.821 / 2.078 | 9.845 / 6.117 | 16.190 / 9.649 | 120 | 25 |
-| fs_025C_1v80_3v30 | 0.139 | 3.136 / 2.265 | 7.655 / 7.275 | 12.428 / 12.123 | 156 | 32 |
+| tt_025C_1v80_3v30 | 0.137 | 3.358 / 2.126 | 8.532 / 6.596 | 14.050 / 10.739 | 138 | 28 |
+| ss_100C_1v60_3v00 | 0.147 | 5.533 / 3.133 | 12.717 / 9.264 | 19.804 / 15.346 | 97 | 20 |
+| ff_n40C_1v95_3v60 | 0.127 | 2.269 / 1.596 | 6.139 / 5.154 | 10.319 / 8.226 | 188 | 39 |
+| sf_025C_1v80_3v30 | 0.135 | 3.813 / 2.077 | 9.837 / 6.115 | 16.190 / 9.650 | 120 | 25 |
+| fs_025C_1v80_3v30 | 0.139 | 3.131 / 2.262 | 7.650 / 7.271 | 12.430 / 12.122 | 156 | 32 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

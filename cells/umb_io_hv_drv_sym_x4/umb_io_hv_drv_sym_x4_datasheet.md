@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 2.917 / 1.565 | 5.486 / 3.798 | 7.021 / 5.399 | 271 | 57 |
-| ss_100C_1v60_3v00 | 0.147 | 4.969 / 2.350 | 8.541 / 5.414 | 9.899 / 7.713 | 191 | 40 |
-| ff_n40C_1v95_3v60 | 0.127 | 1.921 / 1.155 | 3.839 / 2.931 | 5.146 / 4.136 | 370 | 78 |
-| sf_025C_1v80_3v30 | 0.135 | 3.405 / 1.558 | 6.398 / 3.576 | 8.083 / 4.854 | 235 | 49 |
-| fs_025C_1v80_3v30 | 0.139 | 2.672 / 1.643 | 4.915 / 4.145 | 6.205 / 6.090 | 305 | 64 |
+| tt_025C_1v80_3v30 | 0.137 | 2.912 / 1.564 | 5.480 / 3.797 | 7.023 / 5.397 | 271 | 57 |
+| ss_100C_1v60_3v00 | 0.147 | 4.963 / 2.348 | 8.536 / 5.411 | 9.902 / 7.711 | 191 | 40 |
+| ff_n40C_1v95_3v60 | 0.127 | 1.917 / 1.155 | 3.835 / 2.931 | 5.146 / 4.133 | 370 | 78 |
+| sf_025C_1v80_3v30 | 0.135 | 3.399 / 1.557 | 6.390 / 3.575 | 8.079 / 4.852 | 236 | 50 |
+| fs_025C_1v80_3v30 | 0.139 | 2.668 / 1.642 | 4.911 / 4.144 | 6.205 / 6.086 | 306 | 64 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).

@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 4.308 / 4.927 | 14.969 / 17.246 | 29.088 / 32.306 | 59 | 12 |
-| ss_100C_1v60_3v00 | 0.147 | 6.577 / 7.712 | 21.544 / 26.156 | 40.618 / 48.523 | 39 | 8 |
-| ff_n40C_1v95_3v60 | 0.127 | 3.035 / 3.515 | 10.862 / 12.636 | 21.554 / 23.721 | 81 | 17 |
-| sf_025C_1v80_3v30 | 0.135 | 4.842 / 4.698 | 17.358 / 15.360 | 33.417 / 28.312 | 57 | 12 |
-| fs_025C_1v80_3v30 | 0.139 | 4.013 / 5.465 | 13.263 / 20.011 | 25.846 / 37.684 | 51 | 11 |
+| tt_025C_1v80_3v30 | 0.137 | 4.304 / 4.978 | 14.965 / 17.490 | 29.105 / 32.743 | 58 | 12 |
+| ss_100C_1v60_3v00 | 0.147 | 6.571 / 7.779 | 21.539 / 26.482 | 40.628 / 49.082 | 38 | 8 |
+| ff_n40C_1v95_3v60 | 0.127 | 3.032 / 3.553 | 10.859 / 12.820 | 21.528 / 24.055 | 79 | 17 |
+| sf_025C_1v80_3v30 | 0.135 | 4.837 / 4.740 | 17.351 / 15.557 | 33.420 / 28.668 | 57 | 12 |
+| fs_025C_1v80_3v30 | 0.139 | 4.009 / 5.526 | 13.260 / 20.315 | 25.823 / 38.201 | 50 | 10 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).
