@@ -112,7 +112,7 @@ class Extraction(unittest.TestCase):
         shutil.rmtree(d, ignore_errors=True)
         os.makedirs(d)
         shutil.copy(built(CELL, f"{CELL}.mag"), d)
-        txt = tools.magic(flow.RC_EXTRACT.format(cell=CELL).replace("select top cell\n", ""), d, "magic_rc")
+        txt = tools.magic(flow.RC_EXTRACT.format(cell=CELL, erase="").replace("select top cell\n", ""), d, "magic_rc")
         with self.assertRaisesRegex(tools.ToolError, "no cell under the box"):
             flow.extresist_ran(txt, os.path.join(d, f"{CELL}.ext"), CELL, d)
 

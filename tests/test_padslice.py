@@ -69,7 +69,7 @@ class PadSlice(unittest.TestCase):
             m = re.search(r"\n  cell \(%s\) \{.*?\n  \}" % re.escape(cell), txt, re.S)
             pos = m.start()
             while True:
-                t = re.compile(r"timing \(\) \{(.*?)\n        \}", re.S).search(txt, pos, m.end())
+                t = re.compile(r"timing \(\) \{(.*?)\n      \}", re.S).search(txt, pos, m.end())
                 body = t.group(1)
                 if f'related_pin : "{rel}"' in body and \
                         ((ttype is None and "three_state" not in body) or (ttype and f"timing_type : {ttype}" in body)):
