@@ -19,7 +19,15 @@ exit 0 when every case gives its expected verdict.
   c-gate-limits     umbrellapad.char.arccheck --lib on each copy: the README's verdict
   c-pull-cap        the committed typical Liberty's PAD capacitance of each listed cell in
                     its range; every listed cell characterized with every window doubled
-                    (umbrellapad.char.windows): no entry moves by more than 5 %"""
+                    (umbrellapad.char.windows): no entry moves by more than 5 %
+  c-gate-tols       each row's mutation (`module.CONST = value`) applied in a process of its
+                    own before the tests import anything, the tests that hold that gate
+                    (GATE_TESTS) run there: their unittest verdict must be the row's (the same
+                    tests unmutated must pass; an unknown module or constant is an error)
+  c-lib-swaps       umbrellapad.libcheck on each Liberty copy (c-lib-entries' rule: each
+  c-lib-function    damaged copy fails on its damaged cell, and on nothing the unchanged copy
+                    does not also fail on; the unchanged copy as its README says)"""
+import ast
 import os
 import re
 import subprocess
@@ -173,6 +181,62 @@ def c_lib_entries(d, log):
     return fails
 
 
+def _lib_copies(d, log, words=()):
+    """Each Liberty copy of a case through umbrellapad.libcheck (the copies' cells
+    simulated once, side by side).  The README's one passing row (the unchanged copy) must
+    pass; each failing row's copy must fail on the cell(s) its verdict names (an entry
+    holding every one of `words` found in the verdict), and on nothing the unchanged copy
+    does not also fail on (so a damaged copy's verdict is its damage's, also where the
+    unchanged copy is off)."""
+    from . import libcheck
+    from .libcheck import compare
+    rows = readme_table(d)
+    base = [f for f, _, v in rows if v.lower().startswith("pass")]
+    if len(base) != 1:
+        raise CaseError(f"{d}/README.md: {len(base)} rows expected to pass, the check reads one")
+    base = base[0]
+    t0 = time.time()
+    res = libcheck.check_many([os.path.join(d, f) for f, _, _ in rows], log=lambda s: None)
+    bad = {f: {(r["cell"], r["entry"], r["where"]): r for r in res[os.path.join(d, f)].bad} for f, _, _ in rows}
+    n = len(res[os.path.join(d, base)].rows)
+    log(f"  {len(rows)} Liberty copies checked in {time.time() - t0:.0f} s ({n} entries each)")
+    fails = []
+    known = bad[base]
+    log(f"  {base}: {'fail' if known else 'pass'} ({len(known)} entries off)"
+        + ("".join("\n    " + compare.fmt(r) for r in known.values()) if known else "") + " -- expected pass")
+    if known:
+        fails.append(f"{base}: {len(known)} entries off: " + "; ".join(compare.fmt(r) for r in list(known.values())[:6]))
+    for f, mid, verdict in rows:
+        if f == base:
+            continue
+        if not verdict.lower().startswith("fail"):
+            raise CaseError(f"{d}/README.md: {f}: verdict {verdict!r} (the unchanged copy passes, the others fail)")
+        cells = set(re.findall(r"umb_\w+", verdict))
+        if not cells:
+            raise CaseError(f"{d}/README.md: {f}: the verdict names no cell")
+        want = [w for w in words if w in verdict]
+        new = [r for k, r in bad[f].items() if k not in known]
+        gone = [k for k in known if k not in bad[f]]
+        hit = [r for r in new if r["cell"] in cells and all(w in r["entry"] + " " + r["where"] for w in want)]
+        stray = [r for r in new if r["cell"] not in cells]
+        log(f"  {f}: {'fail' if bad[f] else 'pass'}, {len(new)} entries off beyond the unchanged copy's"
+            + "".join("\n    " + compare.fmt(r) for r in new[:6]) + f"\n    -- expected {verdict}")
+        if not hit:
+            fails.append(f"{f}: passes on {', '.join(sorted(cells))}{' ' + ' '.join(want) if want else ''} "
+                         f"(expected {verdict})")
+        if stray or gone:
+            fails.append(f"{f}: entries beyond the damage changed verdict: {[compare.fmt(r) for r in stray]} {gone}")
+    return fails
+
+
+def c_lib_swaps(d, log):
+    return _lib_copies(d, log)
+
+
+def c_lib_function(d, log):
+    return _lib_copies(d, log, words=("function", "three_state", "timing_sense"))
+
+
 def c_gate_limits(d, log):
     fails = []
     cells = set(re.findall(r"umb_\w+", open(os.path.join(d, "README.md")).read()))
@@ -218,8 +282,102 @@ def c_pull_cap(d, log):
     return fails
 
 
+# the tests that hold each gate's constants (tests/test_libcheck.py): what c-gate-tols runs
+# for a mutation of that module
+GATE_TESTS = {
+    "umbrellapad.libcheck.compare": ["test_libcheck.Verdicts.test_libcheck_within",
+                                     "test_libcheck.Verdicts.test_libcheck_identity",
+                                     "test_libcheck.Verdicts.test_libcheck_level"],
+    "umbrellapad.vlogcheck": ["test_libcheck.Verdicts.test_vlogcheck_within",
+                              "test_libcheck.VerilogDelays.test_damaged_views_caught"],
+    "umbrellapad.char.windows": ["test_libcheck.Verdicts.test_windows_within"],
+    "umbrellapad.char.arccheck": ["test_libcheck.Verdicts.test_arccheck_within"],
+}
+
+# run in a process of its own: the mutation applied before the tests import anything,
+# then the tests; exit 0 all passed, 1 a test failed (and none erred), 2 anything else
+# (an error, a skip, a test not found, a constant the module does not have)
+_GATE_RUN = r"""
+import importlib, sys, unittest
+sys.path.insert(0, {tests!r})
+mut = {mutation!r}
+if mut is not None:
+    mod, const, value = mut
+    m = importlib.import_module(mod)
+    if not hasattr(m, const):
+        print(f"error: {{mod}} has no {{const}}")
+        sys.exit(2)
+    setattr(m, const, value)
+    print(f"[mutation] {{mod}}.{{const}} = {{value!r}}")
+suite = unittest.defaultTestLoader.loadTestsFromNames({ids!r})
+r = unittest.TextTestRunner(stream=sys.stdout, verbosity=2).run(suite)
+print(f"[runner] ran {{r.testsRun}}, failures {{len(r.failures)}}, errors {{len(r.errors)}}, skipped {{len(r.skipped)}}")
+if r.errors or r.skipped or r.expectedFailures or r.testsRun != {n}:
+    sys.exit(2)
+sys.exit(0 if r.wasSuccessful() else 1)
+"""
+
+_MUTATION = re.compile(r"^`?\s*((?:\w+\.)+)(\w+)\s*=\s*([^`]+?)\s*`?$")
+
+
+def gate_mutations(d):
+    """[(module, constant, value, stated limit, expected verdict)] of the README's rows
+    whose first cell is a mutation `module.CONST = value`."""
+    rows = []
+    for ln in open(os.path.join(d, "README.md")):
+        if not ln.startswith("|"):
+            continue
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        m = _MUTATION.match(cols[0])
+        if not m:
+            continue
+        mod, const = m.group(1)[:-1], m.group(2)
+        try:
+            value = ast.literal_eval(m.group(3))
+        except (ValueError, SyntaxError):
+            raise CaseError(f"{d}/README.md: row {cols[0]}: the value {m.group(3)!r} is not a literal")
+        verdict = cols[-1].split()[0].lower() if cols[-1] else ""
+        if verdict not in ("pass", "fail"):
+            raise CaseError(f"{d}/README.md: row {cols[0]}: expected verdict {cols[-1]!r} (pass or fail)")
+        rows.append((mod, const, value, cols[1] if len(cols) > 2 else "", verdict))
+    if not rows:
+        raise CaseError(f"{d}/README.md: no row states a mutation `module.CONST = value`")
+    return rows
+
+
+def run_gate_tests(ids, mutation=None):
+    """(exit status, output) of the tests `ids` in a process of their own, with
+    mutation (module, constant, value) applied before they import anything."""
+    code = _GATE_RUN.format(tests=os.path.join(ROOT, "tests"), mutation=mutation, ids=list(ids), n=len(ids))
+    return _run([PY, "-c", code], timeout=1800)
+
+
+def c_gate_tols(d, log):
+    rows = gate_mutations(d)
+    fails = []
+    unknown = sorted({r[0] for r in rows} - set(GATE_TESTS))
+    if unknown:
+        raise CaseError(f"{d}/README.md: no tests known to hold {', '.join(unknown)} (umbrellapad.cases.GATE_TESTS)")
+    for mod in sorted({r[0] for r in rows}):
+        rc, out = run_gate_tests(GATE_TESTS[mod])
+        log(f"  {mod} unmutated: {len(GATE_TESTS[mod])} tests, exit {rc} (expected 0)")
+        if rc != 0:
+            fails.append(f"{mod}: its tests do not pass unmutated (exit {rc}):\n" + out[-1500:])
+    for mod, const, value, limit, verdict in rows:
+        rc, out = run_gate_tests(GATE_TESTS[mod], (mod, const, value))
+        got = {0: "pass", 1: "fail"}.get(rc, f"error (exit {rc})")
+        failed = sorted(set(re.findall(r"^(?:FAIL|ERROR): (\S+)", out, re.M)))
+        log(f"  {mod}.{const} = {value!r} (stated limit {limit}): {got}"
+            + (f" ({', '.join(failed)})" if failed else "") + f" -- expected {verdict}")
+        if got != verdict:
+            fails.append(f"{mod}.{const} = {value!r}: {got}, expected {verdict}" +
+                         ("" if rc in (0, 1) else ":\n" + out[-1500:]))
+    return fails
+
+
 RUNNERS = {"c-nokit": c_nokit, "c-spec-values": c_spec_values, "c-verilog-delays": c_verilog_delays,
-           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap}
+           "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap,
+           "c-gate-tols": c_gate_tols, "c-lib-swaps": c_lib_swaps, "c-lib-function": c_lib_function}
 
 
 def main(argv=None):

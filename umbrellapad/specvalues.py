@@ -896,6 +896,26 @@ def _hvmismatch_load():
     return hvmismatch.LOAD
 
 
+def _lc():
+    from .libcheck import compare
+    return compare
+
+
+def _lcb():
+    from .libcheck import bench
+    return bench
+
+
+def _vc():
+    from . import vlogcheck
+    return vlogcheck
+
+
+def _wc():
+    from .char import windows
+    return windows
+
+
 def stated_values():
     """Every value the project states in prose, with what the code uses."""
     from .char import grids
@@ -1047,6 +1067,37 @@ def stated_values():
                'lu_table_template (umb_hv_core_delay) { variable_1 : input_net_transition; variable_2 : '
                'total_output_net_capacitance; index_1 ("<list>"); index_2 ("<list>");',
                lambda L, r: (_ns(_grid(L.hv_core_grid, 0)), _pf(_grid(L.hv_core_grid, 1)))),
+        # --- the views held to simulation: each check's limits as the README states them
+        Stated("Liberty entry check: leakage operating points", "README.md",
+               "the leakage operating points, gmin <num> and abstol <num>, in one deck of their own",
+               lambda L, r: (_lcb().LEAK_GMIN, _lcb().LEAK_ABSTOL)),
+        Stated("Liberty entry check: floors", "README.md",
+               "within a floor near zero (<num> ps, <num> pJ, <num> pF, <num> nW",
+               lambda L, r: (_lc().FLOOR["time"] * 1e3, _lc().FLOOR["energy"], _lc().FLOOR["cap"],
+                             _lc().FLOOR["leakage"])),
+        Stated("Liberty entry check: delays and transitions", "README.md",
+               "delays and transitions <num> % (`compare.TOL`", lambda L, r: (_lc().tol("time") * 100,)),
+        Stated("Liberty entry check: pin capacitance", "README.md",
+               "pin capacitance <num> % (`compare.TOL`", lambda L, r: (_lc().tol("cap") * 100,)),
+        Stated("Liberty entry check: internal energy", "README.md",
+               "internal energy <num> % (`compare.TOL_ENERGY`", lambda L, r: (_lc().tol("energy") * 100,)),
+        Stated("Liberty entry check: leakage", "README.md",
+               "leakage <num> % (`compare.TOL_LEAKAGE`", lambda L, r: (_lc().tol("leakage") * 100,)),
+        Stated("Liberty entry check: sibling resolution", "README.md",
+               "than <num> % of the larger (`compare.RESOLUTION`)", lambda L, r: (_lc().RESOLUTION * 100,)),
+        Stated("Liberty entry check: logic levels and bias", "README.md",
+               "biased by <num> kohm to half its swing (`bench.RFB`); `level` reads the output as 1 or 0 "
+               "within <num> % of its swing of its rail, Z within <num> % of the bias",
+               lambda L, r: (_lcb().RFB / 1e3, _lc().LEVEL * 100, _lc().LEVEL * 100)),
+        Stated("Verilog delay check: tolerance and floor", "README.md",
+               "must agree within <num> % (`vlogcheck.within`: 4-digit rounding is 0.05 %; a factor of 2 and "
+               "exchanged edges are far outside; or within <num> ps, `vlogcheck.FLOOR_NS`)",
+               lambda L, r: (_vc().TOL * 100, _vc().FLOOR_NS * 1e3)),
+        Stated("window check: tolerance and floors", "README.md",
+               "must stay within <num> % (`windows.within`; or within a floor near zero, `windows.FLOORS`: "
+               "<num> fF, <num> pJ, <num> ps)",
+               lambda L, r: (_wc().TOL * 100, _wc().FLOORS["capacitance"] * 1e15, _wc().FLOORS["energy"] * 1e12,
+                             _wc().FLOORS["time"] * 1e12)),
         # --- step control
         Stated("characterization step control", "README.md",
                "(gear, reltol <num>; trtol <num> for the pad drivers, <num> for the receivers",

@@ -31,10 +31,10 @@ TOL = 0.02               # a specify delay within 2 % of the Liberty (4-digit ro
 FLOOR_NS = 0.001         # or within 1 ps of it (a delay near zero)
 
 
-def within(view_ns, lib_ns, tol=TOL):
-    """The verdict on one delay: the view's value within tol of the Liberty's (relative
-    to the Liberty), or within FLOOR_NS of it."""
-    return abs(view_ns - lib_ns) <= max(tol * abs(lib_ns), FLOOR_NS)
+def within(view_ns, lib_ns):
+    """The verdict on one delay: the view's value within TOL of the Liberty's (relative
+    to the Liberty), or within FLOOR_NS of it (both read when called)."""
+    return abs(view_ns - lib_ns) <= max(TOL * abs(lib_ns), FLOOR_NS)
 
 
 def _header(text):

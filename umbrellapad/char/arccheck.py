@@ -61,15 +61,15 @@ def resim_hv(cells, tr, c, corner=C.HV_TYPICAL):
         return ex.submit(_resim_hv_worker, list(cells), tr, c, corner.name).result()
 
 
-def within(table_ns, sim_ns, tol=TOL):
+def within(table_ns, sim_ns, tol=None):
     """The verdict on one arc: the table's value off the simulation by less than tol
-    (relative to the simulation)."""
-    return abs(sim_ns - table_ns) / sim_ns < tol
+    (relative to the simulation; default TOL, read when called)."""
+    return abs(sim_ns - table_ns) / sim_ns < (TOL if tol is None else tol)
 
 
-def arc_errors(lib_path, cells, tr=TR, c=CL, corner=C.TYPICAL, res=None, tol=TOL):
+def arc_errors(lib_path, cells, tr=TR, c=CL, corner=C.TYPICAL, res=None, tol=None):
     """Arcs of lib_path whose table value at (tr, c) is off the fresh simulation by
-    more than tol (relative to the simulation): [(cell, table, sim_ns, table_ns, rel)].
+    more than tol (relative to the simulation; default TOL): [(cell, table, sim_ns, table_ns, rel)].
     res: a resim() result to reuse (the simulation does not depend on the Liberty)."""
     lib = libread.read(lib_path)
     res = res if res is not None else resim(cells, tr, c, corner)
@@ -161,7 +161,7 @@ def simulate():
     return rows
 
 
-def judge(lib_path, rows, tol=TOL):
+def judge(lib_path, rows, tol=None):
     """arc_errors of one Liberty file against the re-simulation `rows` (simulate()):
     every cell of the rows simulated at the file's corner and present in the file."""
     lib = libread.read(lib_path)

@@ -28,10 +28,10 @@ TOL = 0.05
 OUT = os.path.join(ROOT, "build", "char_windows")
 
 
-def within(a, b, tol=TOL, floor=0.0):
-    """The verdict: the doubled window's value a within tol of the characterization's b
-    (relative to b), or within floor of it."""
-    return abs(a - b) <= max(tol * abs(b), floor)
+def within(a, b, kind):
+    """The verdict: the doubled window's value a within TOL of the characterization's b
+    (relative to b), or within the kind's floor (FLOORS) of it (both read when called)."""
+    return abs(a - b) <= max(TOL * abs(b), FLOORS[kind])
 
 
 def _hv(cell):
@@ -74,18 +74,20 @@ def entries(cell, corner, res):
     return out
 
 
-FLOORS = {"input capacitance": 1e-17, "power": 1e-16, "": 1e-13}     # F, J, s
+# absolute floors near zero, per kind of entry: capacitance 1e-17 F (0.01 fF), energy
+# 1e-16 J (1e-4 pJ), time 1e-13 s (0.1 ps)
+FLOORS = {"capacitance": 1e-17, "energy": 1e-16, "time": 1e-13}
 
 
-def _floor(name):
-    return FLOORS["input capacitance"] if name.startswith("input") else (
-        FLOORS["power"] if "power" in name else FLOORS[""])
+def kind_of(name):
+    """The kind of an entry (its floor's key) from its name."""
+    return "capacitance" if name.startswith("input") else ("energy" if "power" in name else "time")
 
 
 def compare(cell, corner, base, doubled):
     """[(cell, entry, doubled, characterization, ok)] of every entry."""
     a, b = entries(cell, corner, doubled), entries(cell, corner, base)
-    return [(cell, k, a[k], b[k], within(a[k], b[k], floor=_floor(k))) for k in sorted(b)]
+    return [(cell, k, a[k], b[k], within(a[k], b[k], kind_of(k))) for k in sorted(b)]
 
 
 def run(cells, corner_name=None, log=print):

@@ -6,8 +6,12 @@ regenerated, sanity) or re-run the same timing bench (char.arccheck).  This chec
 simulates each cell anew -- its own decks, its own ngspice processes, ngspice's own
 `meas` -- on the cell's R+C-extracted netlist with the kit's models, and compares every
 entry type of every cell at sampled points of its tables (compare.py lists them), at the
-typical and the slow corner of each family, tightly enough (compare.TOL) to catch a factor
-of 2, an exchanged edge or sense, and one state's value given for another.
+typical and the slow corner of each family: each entry within its kind's tolerance
+(compare.within), each pair of sibling entries (the two edges of a table, two leakage
+states) in the order the simulation gives them (compare.ordered), each output's function
+and three_state against its simulated level at every input vector, and each arc's
+timing_sense against the function -- enough to catch a factor of 2, an exchanged edge or
+sense, min for max, one state's value given for another, and a wrong function.
 
   python -m umbrellapad.libcheck                 the committed Liberty files at the
                                                  typical and slow corners (the sign-off)

@@ -1,6 +1,5 @@
 """python -m umbrellapad.libcheck [FILE.lib ...] [--jobs N]: see umbrellapad.libcheck."""
 import argparse
-import collections
 import json
 import os
 import sys
@@ -30,9 +29,12 @@ def main(argv=None):
     for p in files:
         rel = os.path.relpath(os.path.abspath(p), ROOT)
         res = results[p]
-        kinds = collections.Counter(r["entry"].split(" (")[0].replace("pin ", "").split(" ")[-1] for r in res.rows)
-        print(f"[libcheck] {rel}: {len(res.rows)} entries compared ({', '.join(f'{n} {k}' for k, n in sorted(kinds.items()))}), "
-              f"{len(res.bad)} off by more than {compare.TOL:.0%}", flush=True)
+        sm = res.summary()
+        print(f"[libcheck] {rel}: {len(res.rows)} verdicts: "
+              + ", ".join(f"{n} {k} entries within {compare.tol(k):.0%}" for k, n in sorted(sm["value"].items()))
+              + f", {sm['order']} sibling pairs in their simulated order (apart by more than "
+              f"{compare.RESOLUTION:.0%}), {sm['logic']} logic levels and timing senses; {len(res.bad)} failing",
+              flush=True)
         for r in res.bad:
             print("  " + compare.fmt(r), flush=True)
         if res.bad:

@@ -6,7 +6,7 @@ What is simulated for a cell follows what its Liberty entry claims (claims.read)
 R+C-extracted netlist (the layout as extracted):
 
   leakage   every input at each level the `when` conditions name (an enabling pin at its
-            enabling level otherwise), gmin = abstol = 1e-18: the DC current drawn from each
+            enabling level otherwise), gmin 1e-18, abstol 1e-16: the DC current drawn from each
             power pg_pin, and from each input source;
   arcs      each combinational arc at SAMPLES of its table (input transition x load, the
             table's own index values): the input rises at T0 and falls W later (a linear
@@ -16,15 +16,21 @@ R+C-extracted netlist (the layout as extracted):
             before and after; a window in which the output is not within SETTLE_ARC of its
             rail is doubled;
   input C   each input pin with a capacitance: a 50 ps step up and down (the others at
-            their enabling level, outputs on their lightest load): the charge into the pin
-            over each window, less the pin's static current (op) over it, / its swing;
+            their enabling level, outputs on their lightest load, each output starting
+            from its operating point with the logic vectors' weak bias to half its swing,
+            released before the first edge): the charge into the pin over each window,
+            less the pin's static current (op) over it, / its swing;
             a pin without an arc (a pad clamp's, a bond pad's PAD): small-signal (ac) at half
             its swing;
   enable    three_state_enable at SAMPLES of its table: the output pulled by 10 kohm to the
             opposite rail, the enable ramps on; OE 50 % -> out 50 %, 10-90 %;
   disable   three_state_disable at each index: the output held at half its swing by a
             source; the enable ramps off; OE 50 % -> the output current down to 10 % of its
-            enabled value, and its fall 90 -> 10 %.
+            enabled value, and its fall 90 -> 10 %;
+  logic     every vector of the inputs at their rails (0/1 on each input, all combinations),
+            each output biased by RFB (100 kohm) to half its swing: the operating point's
+            output voltage (a driven output stays near its rail, a high-impedance one sits
+            at the bias), for the `function` / `three_state` comparison (compare.py).
 
 Results are plain data (sims[cell] = {...}, in the Liberty's units), keyed by the index
 values they were simulated at, with the digest of what made them (deck text, netlist) so
@@ -53,6 +59,22 @@ STEP_IN = 50e-12           # the input-capacitance step (10-90 %)
 RPULL = 10e3               # enable arcs: the pull to the opposite rail
 F_AC = 100e6               # small-signal capacitance frequency
 QMETER = 1e-10             # charge meter capacitor (F): its volts x QMETER = coulombs
+# the weak bias of each output to half its swing (a conductance 1/RFB times the control
+# v(fbc), 0 or 1: exactly nothing while off): 100 kohm against a driver's or a receiver's
+# output resistance of at most a few kohm (a driven output within a few % of its rail) and
+# an off output's leakage of nA (a high-impedance output within 1 mV of the bias).  On for
+# the logic vectors; on at the input-capacitance runs' operating point and off before their
+# first edge (a high-impedance output starts at half its swing, not wherever the leakage
+# of a floating node puts it: a tri-state's OE charge depends on where PAD starts, 5 %
+# between PAD at half VDD and PAD floating); off for everything else.
+RFB = 1e5
+MAX_LOGIC_INPUTS = 6       # 64 vectors
+# the leakage operating points: gmin 1e-18 (a junction's shunt far below any leakage) and
+# abstol 1e-16 A (0.1 fA: 300 times below the 30 fA of compare's leakage floor, 1e-4 nW at
+# 3.3 V).  At abstol 1e-18 the 3.3 V tri-state slice disabled (OE low) does not converge:
+# Newton, gmin and source stepping fail and ngspice's transient op does not end; at 1e-16
+# it ends in 2 s, and every other state's currents are the same to 1e-5.
+LEAK_GMIN, LEAK_ABSTOL = 1e-18, 1e-16
 WORK = os.path.join(ROOT, "build", "libcheck", "runs")
 
 
@@ -109,16 +131,35 @@ def powered(netlist, cell, pg):
     return sorted(p for p, (_, v) in pg.items() if v > 0 and p in touched)
 
 
-def enabling(claim):
-    """{input pin: level (1 / 0)} that enables every three-state output ("!OE" -> OE = 1)."""
+def enable_pins(claim):
+    """{output: its enable pin} of every three-state output (its three_state a single pin or
+    its negation: "!OE" -> OE)."""
     out = {}
-    for o in claim["outputs"].values():
-        ts = o.get("three_state")
+    for o, d in claim["outputs"].items():
+        ts = d.get("three_state")
         if ts:
             m = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", ts)
             if not m:
-                raise SimError(f"three_state {ts!r}: the check reads a single pin or its negation")
-            out[m.group(2)] = 1 if m.group(1) else 0
+                raise SimError(f"pin {o}: three_state {ts!r}: the check reads a single pin or its negation")
+            out[o] = m.group(2)
+    return out
+
+
+def enabling_levels(cl, logic):
+    """{enable pin: level} that enables every three-state output, as the simulation shows
+    it (the logic vectors): the level at which the output is driven (0 or 1) at every
+    vector, the other leaving it at the bias (Z) -- not read from the three_state
+    expression, which the comparison holds to the same vectors."""
+    from .compare import level
+    out = {}
+    for o, e in sorted(enable_pins(cl.claim).items()):
+        sw = cl.swing(o)
+        got = {x: {level(m["out"][o], sw) for m in logic if m["in"][e] == x} for x in (0, 1)}
+        on = [x for x in (0, 1) if got[x] <= {"0", "1"} and got[1 - x] == {"Z"}]
+        if len(on) != 1:
+            raise SimError(f"{cl.cell} at {cl.corner.name}: pin {o}: no level of {e} drives it while the other "
+                           f"leaves it high-impedance (simulated levels: {e}=0 {sorted(got[0])}, {e}=1 {sorted(got[1])})")
+        out[e] = on[0]
     return out
 
 
@@ -168,7 +209,7 @@ class Cell:
             raise SimError(f"{cell}: Liberty pins {miss} are not pins of {os.path.relpath(self.netlist, ROOT)}")
         self.models = model_set(self.netlist, corner.hv)
         self.powered = powered(self.netlist, cell, self.pg)
-        self.en = enabling(claim)
+        self.en = {}            # {enable pin: enabling level}: enabling_levels, once simulated
 
     def swing(self, pin):
         """The volts of a signal pin's related power pin."""
@@ -195,6 +236,10 @@ class Cell:
             L.append(f"VIN_{p} in_{p.lower()} 0 PWL(0 0 1 0)")
         for p in sorted(self.claim["outputs"]):
             L.append(f"CL_{p} out_{p.lower()} 0 1e-15")
+            L += [f"VFB_{p} fb_{p.lower()} 0 {self.swing(p) / 2:.6g}",
+                  f"BFB_{p} out_{p.lower()} fb_{p.lower()} I = v(fbc) * (v(out_{p.lower()}) - v(fb_{p.lower()})) / {RFB:g}"]
+        if self.claim["outputs"]:
+            L.append("VFBC fbc 0 PWL(0 0 1 0)")
         L.append("X1 " + " ".join(self.node(p) for p in self.pins) + f" {self.cell}")
         # charge meters: the simulator integrates each powered supply's and each input's
         # current into a capacitor (shorted at the operating point, released at 1 ps);
@@ -277,12 +322,14 @@ def window(tr, c_pf):
 
 # --------------------------------------------------------------------- the benches
 # Each bench below is a part of a deck: its control lines (result names under its own
-# prefix) and what reads its results back.  The leakage operating points, every
-# combinational arc's points and every input pin's capacitance share one deck per cell
-# (one ngspice process, the models parsed once); a run whose output has not settled goes
-# again, with its window doubled, in a follow-up deck of what is left.
+# prefix) and what reads its results back.  Per cell: the leakage operating points in one
+# deck ("static"); the logic vectors, every combinational arc's points and every input
+# pin's capacitance in another ("main", one ngspice process, the models parsed once; a
+# three-state cell's logic vectors in a deck of their own before both, for the level that
+# enables it); a run whose output has not settled goes again, with its window doubled, in
+# a follow-up deck of what is left.
 def _leak_lines(cl, states):
-    L = ["option gmin=1e-18 abstol=1e-18"]
+    L = [f"option gmin={LEAK_GMIN:g} abstol={LEAK_ABSTOL:g}"]
     names = []
     for k, (sname, lv) in enumerate(states):
         L += cl.hold(lv) + ["op"]
@@ -295,17 +342,60 @@ def _leak_lines(cl, states):
             mine.append(f"s{k}_in_{p.lower()}")
         L += [f"print {n}" for n in mine] + ["destroy all"]
         names += mine
-    return L + ["option gmin=1e-12 abstol=1e-12"], names
+    return L, names
 
 
 def _leak_read(cl, states, vals, log, path):
-    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} (gmin = abstol = 1e-18)."""
+    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} (LEAK_GMIN, LEAK_ABSTOL)."""
     _need(vals, [f"s{k}_{x}" for k in range(len(states)) for x in
                  [f"pg_{p.lower()}" for p in cl.pg] + [f"in_{p.lower()}" for p in cl.claim["inputs"]]],
           f"{cl.cell} at {cl.corner.name}, leakage", log, path)
     return {sname: dict(pg={p: vals[f"s{k}_pg_{p.lower()}"] for p in cl.pg},
                         **{"in": {p: vals[f"s{k}_in_{p.lower()}"] for p in cl.claim["inputs"]}})
             for k, (sname, lv) in enumerate(states)}
+
+
+def logic_vectors(cl):
+    """Every vector of the cell's inputs (0/1 each) when it has an output, else none."""
+    from .logic import vectors
+    ins = sorted(cl.claim["inputs"])
+    if not cl.claim["outputs"]:
+        return []
+    if len(ins) > MAX_LOGIC_INPUTS:
+        raise SimError(f"{cl.cell}: {len(ins)} inputs: the logic check simulates at most {MAX_LOGIC_INPUTS}")
+    return vectors(ins)
+
+
+def _logic_lines(cl, vecs):
+    """Control lines of the logic vectors: each output biased by RFB to half its swing,
+    an operating point per vector, the outputs' volts printed (l<k>_<pin>)."""
+    outs = sorted(cl.claim["outputs"])
+    L = [bias(True)]
+    for k, v in enumerate(vecs):
+        L += cl.hold(v) + ["op"]
+        for o in outs:
+            L += [f"let l{k}_{o.lower()} = v(out_{o.lower()})", f"print l{k}_{o.lower()}"]
+        L.append("destroy all")
+    return L + [bias(False)]
+
+
+def bias(on, until=None):
+    """The alter line of the outputs' bias control: on, off, or on until `until` (s) and
+    off 1 ps later."""
+    if until is not None:
+        return f"alter @vfbc[pwl] = [ 0 1 {until:.9g} 1 {until + 1e-12:.9g} 0 ]"
+    return f"alter @vfbc[pwl] = [ 0 {int(on)} 1 {int(on)} ]"
+
+
+def _logic_read(cl, vecs, vals, log, path):
+    """[{"in": {pin: 0/1}, "out": {output: volts}}] of every vector."""
+    outs = sorted(cl.claim["outputs"])
+    out = []
+    for k, v in enumerate(vecs):
+        where = f"{cl.cell} at {cl.corner.name}, logic vector " + " ".join(f"{p}={x}" for p, x in sorted(v.items()))
+        _need(vals, [f"l{k}_{o.lower()}" for o in outs], where, log, path)
+        out.append({"in": dict(v), "out": {o: vals[f"l{k}_{o.lower()}"] for o in outs}})
+    return out
 
 
 def _arc_lines(cl, arc, pre, todo):
@@ -381,6 +471,8 @@ def _cap_lines(cl, pin, pre, W, c_out):
     t1, t2, t3 = T0, T0 + W, T0 + 2 * W
     L = cl.hold({}) + [f"alter @vin_{pin.lower()}[pwl] = {_pwl(_edge_pts(v, STEP_IN, t1, W))}"]
     L += [f"alter cl_{o.lower()} c={c_out:.9g}" for o in sorted(cl.claim["outputs"])]
+    if cl.claim["outputs"]:
+        L.append(bias(True, until=t1 / 2))          # every output starts defined (RFB)
     L += [_tran(t3)] + [f"meas tran {pre}q{x} find v(q_in_{pin.lower()}) at={at:.9g}"
                         for x, at in (("a", t1), ("b", t2), ("c", t3 - W * 1e-3))]
     for o in sorted(cl.claim["outputs"]):
@@ -388,7 +480,7 @@ def _cap_lines(cl, pin, pre, W, c_out):
               f"meas tran {pre}{o.lower()}_b find v(out_{o.lower()}) at={t2:.9g}",
               f"meas tran {pre}{o.lower()}_c find v(out_{o.lower()}) at={t3 - W / 10:.9g}",
               f"meas tran {pre}{o.lower()}_d find v(out_{o.lower()}) at={t3 - W * 1e-3:.9g}"]
-    return L + ["destroy all"]
+    return L + ([bias(False)] if cl.claim["outputs"] else []) + ["destroy all"]
 
 
 def _cap_read(cl, pin, pre, W, static, vals, log, path):
@@ -432,7 +524,7 @@ def enable_points(cl, arc, pts):
     ven, vout = cl.swing(en), cl.swing(o)
     lvl = cl.en.get(en)
     if lvl is None:
-        raise SimError(f"{cl.cell}: {en} is not the enable of a three_state output")
+        raise SimError(f"{cl.cell}: {en} is not the enable pin of a three-state output")
     out = {pt: {} for pt in pts}
     todo = {(sense, pt): 2 * window(pt[0], pt[1] * 1e12) for sense in ("r", "f") for pt in pts}
     for _ in range(MAX_DOUBLINGS + 1):
@@ -549,13 +641,14 @@ def digest(cl, claim_shape):
 
 
 def shape(claim):
-    """The part of a cell's claims the simulation reads (pins, supplies, table indices),
-    not the claimed values."""
+    """The part of a cell's claims the simulation reads (pins, supplies, table indices, the
+    enable pin of a three-state output), not the claimed values (nor the function and
+    three_state expressions: the simulation finds the levels itself)."""
     arcs = [(a["from"], a["to"], a["type"], a.get("sense"),
              sorted((g, t[0] and tuple(t[0]), t[1] and tuple(t[1])) for g, t in a["tables"].items()))
             for a in claim["arcs"]]
     return (sorted(claim["pg"].items()), sorted((p, d["power"], d["cap"] is not None) for p, d in claim["inputs"].items()),
-            sorted((p, d["power"], d.get("three_state")) for p, d in claim["outputs"].items()), arcs,
+            sorted((p, d["power"]) for p, d in claim["outputs"].items()), sorted(enable_pins(claim).items()), arcs,
             sorted(set(w for w, _, _ in claim["leakage"]) - {None}),
             [(p["from"], p["to"], p["pg"]) for p in claim["power"]])
 
@@ -583,12 +676,25 @@ def simulate(cell, claim, corner):
             raise SimError(f"{cell}: timing_type {arc['type']!r}: the check has no bench for it")
     has_arc = {a["from"] for a in claim["arcs"]}
     caps = [p for p in ins if claim["inputs"][p]["cap"] is not None]
+    vecs = [] if cl.models is None else logic_vectors(cl)
+    if vecs and enable_pins(claim):
+        # a three-state cell: its logic vectors first (their own deck), for the level that
+        # enables its outputs, which every bench below holds
+        vals, log, path = _deck(cl, "logic", _logic_lines(cl, vecs))
+        res["logic"] = _logic_read(cl, vecs, vals, log, path)
+        cl.en = enabling_levels(cl, res["logic"])
     if cl.models is None:
         # no device in the extracted layout: nothing conducts (the entries must say 0)
         lk = {k: dict(pg={p: 0.0 for p in cl.pg}, **{"in": {p: 0.0 for p in ins}}) for k, _ in states}
-        lines, lk_names = [], None
     else:
-        lines, lk_names = _leak_lines(cl, states)
+        # the leakage operating points in a deck of their own: an operating point solved
+        # after them starts from their last solution, from which Newton, gmin and source
+        # stepping can all fail at the usual gmin (the 3.3 V tri-state slice's first arc at
+        # tt_025C_1v80_3v30 fell to ngspice's transient op, which did not end in 30 min)
+        vals, log, path = _deck(cl, "static", _leak_lines(cl, states)[0])
+        lk = _leak_read(cl, states, vals, log, path)
+    static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
+    lines = _logic_lines(cl, vecs) if vecs and "logic" not in res else []
     # the combinational arcs' points (the table's own index values) and their first windows
     arc_todo, lib_pts = [], []
     for ai, (arc, (i1, i2, _)) in enumerate(comb):
@@ -599,7 +705,7 @@ def simulate(cell, claim, corner):
     cap_w = {p: window(STEP_IN, 1e-3) for p in caps if p in has_arc}
     ac = [p for p in caps if p not in has_arc]
     done_arcs = [{} for _ in comb]
-    static, first = None, True
+    first = True
     for _ in range(MAX_DOUBLINGS + 1):
         body = list(lines) if first else []
         for ai, (arc, _) in enumerate(comb):
@@ -614,9 +720,8 @@ def simulate(cell, claim, corner):
             break
         vals, log, path = _deck(cl, "main" if first else "again", body)
         if first:
-            if lk_names is not None:
-                lk = _leak_read(cl, states, vals, log, path)
-            static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
+            if vecs and "logic" not in res:
+                res["logic"] = _logic_read(cl, vecs, vals, log, path)
             for p in ac:
                 _need(vals, [f"s{p.lower()}cac"], f"{cell} at {corner.name}, small-signal capacitance of {p}",
                       log, path)

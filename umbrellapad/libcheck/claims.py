@@ -6,7 +6,9 @@ A cell's claims:
   pg       {pg_pin: (voltage name, volts)}
   inputs   {pin: {"cap": pF or None, "power": pg pin of its swing}} (an inout pin without
            arcs, a bond pad's, is read as an input)
-  outputs  {pin: {"power": pg pin, "three_state": expression or None}}
+  outputs  {pin: {"power": pg pin, "function": expression or None, "three_state": expression
+           or None}} (the expressions' text, each parsed here (logic.parse): one that does not
+           parse, or names a pin that is not an input of the cell, is refused)
   arcs     [{"from", "to", "type", "sense", "tables": {group: (index_1, index_2, rows)}}]
            (combinational, three_state_enable, three_state_disable)
   power    [{"from", "to", "pg", "tables": {"rise_power"|"fall_power": table}}]
@@ -17,6 +19,7 @@ refused (the comparison does not convert)."""
 import os
 
 from ..char import libread
+from . import logic
 
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1nW"}
 
@@ -83,7 +86,8 @@ def _cell(cg, lib, volts, where):
             c["inputs"][pin.name] = dict(cap=None if cap is None else _num(cap, f"{where} {pin.name} capacitance"),
                                          power=pw)
         elif d == "output":
-            c["outputs"][pin.name] = dict(power=pw, three_state=pin.attrs.get("three_state"))
+            c["outputs"][pin.name] = dict(power=pw, function=pin.attrs.get("function"),
+                                          three_state=pin.attrs.get("three_state"))
             for t in pin.find("timing"):
                 c["arcs"].append({"from": t.attrs.get("related_pin"), "to": pin.name,
                                   "type": t.attrs.get("timing_type", "combinational"),
@@ -96,4 +100,22 @@ def _cell(cg, lib, volts, where):
                                               for g in p.groups}})
         else:
             raise ClaimError(f"{where}: pin {pin.name}: direction {d!r} (the check reads input and output pins)")
+    for o, d in c["outputs"].items():
+        for attr in ("function", "three_state"):
+            if d[attr] is not None:
+                expr(d[attr], c["inputs"], f"{where}: pin {o}: {attr}")
     return c
+
+
+def expr(text, inputs, where):
+    """The parsed expression (logic.Expr) of an output's `function` or `three_state`;
+    ClaimError naming file, cell, pin and attribute when it does not parse or names a
+    pin that is not an input of the cell."""
+    try:
+        e = logic.parse(text)
+    except logic.ExprError as x:
+        raise ClaimError(f"{where} {text!r}: {x}")
+    odd = sorted(e.pins() - set(inputs))
+    if odd:
+        raise ClaimError(f"{where} {text!r}: {', '.join(odd)} not an input pin of the cell")
+    return e

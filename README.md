@@ -663,9 +663,11 @@ receivers, clamps, the 3.3 V proof, the figures list).
   core, the longest first: about 390 s of CPU, 190 s on 2 cores): the committed
   typical and slow files of both families
   (tt_025C_1v80, ss_100C_1v60, tt_025C_1v80_3v30, ss_100C_1v60_3v00), every
-  cell. Its own decks (one per cell: the leakage operating points, every arc's
-  points and every pin's capacitance; two more for a tri-state's enable and
-  disable arcs), its own `ngspice -b` processes, ngspice's `meas` on the
+  cell. Its own decks (per cell: the leakage operating points, gmin 1e-18 and
+  abstol 1e-16, in one deck of their own; the logic vectors, every arc's points
+  and every pin's capacitance in another; a three-state cell's logic vectors
+  first, and two more for its enable and disable arcs), its own `ngspice -b`
+  processes, ngspice's `meas` on the
   cell's R+C-extracted netlist (a cell without timing arcs and without an R+C
   extraction: its LVS extraction, for its DC entries), what it simulates read
   from the Liberty entry itself (pins, supplies, three-state, the tables'
@@ -677,17 +679,70 @@ receivers, clamps, the 3.3 V proof, the figures list).
   rising output), three_state_enable at two points and three_state_disable at
   two OE transitions (delays and transitions), every input pin's capacitance
   (large-signal: the charge into the pin over a 50 ps edge's settled window
-  less its static current, / its swing; a pin without an arc, a clamp's or the
-  bond pad's PAD: small-signal at half its swing), leakage_power per `when` and
-  pg pin, cell_leakage_power. Verdict (`libcheck.compare.within`): within 10 %
-  of the simulation, or within a floor near zero (0.1 ps, 1e-6 pJ, 1e-5 pF,
-  1e-4 nW: below 0.1 pW two operating points of one netlist differ by up to
-  3e-5 nW). Simulations are kept per cell with the digest of what they depend
-  on (build/libcheck/sims/), so copies of a file that differ in values only
-  share them. Measured on the committed files: every entry within 6.4 %
-  (1.8 V: the tri-state slice's OE capacitance at ss_100C_1v60) and 9.2 %
-  (3.3 V: the 3.3 V input pad's Y fall transition at a 4 ns PAD edge at
-  tt_025C_1v80_3v30, composed from its slice; 7.2 % at ss_100C_1v60_3v00). When this check first ran, on the library as it then stood, it found
+  less its static current, / its swing, every output starting from the weak
+  bias below, released before the first edge; a pin without an arc, a clamp's
+  or the bond pad's PAD: small-signal at half its swing), leakage_power per
+  `when` and pg pin, cell_leakage_power, each output's `function` and
+  `three_state`, and each arc's `timing_sense`. Three verdicts
+  (`libcheck/compare.py`), each one small function held at its limits:
+  - `within`: the table within its kind's tolerance of the simulation, or
+    within a floor near zero (0.1 ps, 1e-6 pJ, 1e-5 pF, 1e-4 nW: below 0.1 pW
+    two operating points of one netlist differ by up to 3e-5 nW). The
+    tolerances, from the check's agreement measured on the committed typical
+    and slow files of both families (the worst entry of each kind):
+    delays and transitions 10 % (`compare.TOL`: the 3.3 V input pads' Y fall
+    transition 9.2 % at tt_025C_1v80_3v30, 7.2 % at ss_100C_1v60_3v00, composed
+    from their slice; the 1.8 V tri-state's 0 -> Z disable delay at a 0.3 ns OE
+    edge 5.5-6.3 % (1.3 ps of 23 ps: the characterization's step control);
+    every other delay and transition within 3.4 %, the 1.8 V ones within
+    1.3 %), pin capacitance 10 % (`compare.TOL`: the ESD clamps' small-signal
+    PAD capacitance 3.1-5.1 % above the Liberty, whose 10 mV step reads low
+    where ngspice's ac analysis is flat from 1 MHz to 1 GHz and the
+    large-signal charge agrees; every other pin within 1.9 %), internal energy
+    5 % (`compare.TOL_ENERGY`: worst 2.1 %, the 3.3 V output pads at their
+    fastest point; the 1.8 V cells within 0.35 %), leakage 1 %
+    (`compare.TOL_LEAKAGE`: worst 0.11 % above the floor).
+  - `ordered`, the identity of sibling entries: cell_rise and cell_fall,
+    rise_transition and fall_transition (of every combinational, enable and
+    disable arc), rise_power and fall_power, and the leakage_power of every two
+    `when` states of one pg pin. Where their two simulations differ by more
+    than 1 % of the larger (`compare.RESOLUTION`) and by more than the floor,
+    the two table values must differ in the same direction (as given, the pair
+    is nearer its two simulations than exchanged); an exchanged pair, or one
+    value given for both, fails whatever the tolerance ("cell_rise exchanged
+    with cell_fall"). Many pairs of the typical files have their two edges
+    within 10 % of each other at every point checked, where the check's one
+    10 % tolerance let an exchange through (1.8 V: the receivers' and input
+    pads' delays, the output pads' delays, the series stage's delays and
+    transitions 2.2-2.5 %, the drivers' power 2.0-5.2 %; 3.3 V: the drivers'
+    and pads' power, the tri-state's enable and disable transitions, two
+    receivers' leakage states); tests/test_libcheck.py exchanges all of them
+    (13 pairs at 1.8 V, 18 at 3.3 V, in one copy per family) and each is caught
+    as exchanged. 1 % is above the committed tables' differential error on
+    every pair judged (the largest pair passed over: 3.3 V rise/fall power
+    0.65 % apart at ss, where the table's own differential error is 0.86 %: an
+    exchange there changes nothing a check could resolve).
+  - the logic: every vector of the inputs (each at ground or its related
+    supply) is an operating point of the R+C netlist with each output biased
+    by 100 kohm to half its swing (`bench.RFB`); `level` reads the output as 1
+    or 0 within 10 % of its swing of its rail, Z within 10 % of the bias,
+    otherwise X (`compare.LEVEL`); it must be what the output's `function`
+    gives, or Z where its `three_state` is true (a failure names the cell, the
+    pin, the expressions and the vector). A three-state cell runs its vectors
+    first, and every bench holds its enable pin at the level the simulation
+    shows to enable it (the `three_state` expression is held to the vectors,
+    never read for a bench). Each arc's `timing_sense` must be the unateness of
+    `function` in its pin (combinational arcs), and for the enable / disable
+    arcs positive_unate / negative_unate when the pin enables as it rises
+    (from `three_state`), the opposite otherwise. An expression that does not
+    parse (`libcheck/logic.py`: ! ' prefix and postfix inversion, ^, & * and
+    space, | +, parentheses, 0, 1, by Liberty precedence) or names a pin that
+    is not an input is an error naming the file, the cell, the pin and the
+    attribute. About one second per cell.
+  Simulations are kept per cell with the digest of what they depend on
+  (build/libcheck/sims/), so copies of a file that differ in values only (or in
+  their expressions) share them. When this check first ran, on the library as
+  it then stood, it found
   more than the case it was written for: the pull receivers' PAD capacitance
   and fall power (the pull's DC current over the window), the clamps' PAD
   capacitance 27-32 % low (the clamp bench's 10 mV step at ngspice's default
@@ -700,12 +755,17 @@ receivers, clamps, the 3.3 V proof, the figures list).
   edge), the 1.8 V input pads' delays 10-57 % off (the series stage's arc and
   the receiver's composed), the 3.3 V tri-state pad's transitions 13-21 % off;
   each is mended (below, "Characterization"), and the library is regenerated.
+  The check's own method was mended once since: its input-capacitance runs
+  started from an operating point in which a high-impedance output floats
+  where leakage puts it, and a tri-state's OE charge depends on where PAD
+  starts (4.8 % above the Liberty at tt_025C_1v80, 6.4 % at ss_100C_1v60,
+  floating; 0.5 % and 0.7 % from half VDD, as the characterization holds it).
 - Every Verilog specify delay against the Liberty it names
   (`python -m umbrellapad.vlogcheck`, stage "Verilog delays"): a view states the
   Liberty file, input transition and load its delays were read at; each path is
   read back there (bilinear) and must agree within 2 % (`vlogcheck.within`:
   4-digit rounding is 0.05 %; a factor of 2 and exchanged edges are far
-  outside). The views' delays are read from the typical Liberty by
+  outside; or within 1 ps, `vlogcheck.FLOOR_NS`). The views' delays are read from the typical Liberty by
   `umbrellapad.verilog` (1.8 V: 100 ps, 100 x C_in(INV1) at the corner;
   3.3 V drivers 100 ps into 10 pF, receivers as the 1.8 V ones; OE arcs at the
   enable grid's [1][1]), so a timing tool and a simulator see the same numbers
@@ -717,7 +777,8 @@ receivers, clamps, the 3.3 V proof, the figures list).
   and pad are characterized again at the typical corner with every window
   doubled (build/char_windows/); the input capacitance and every internal
   power, delay and transition of the grid must stay within 5 %
-  (`windows.within`). Measured: the largest change 0.4 %. On the window's raw
+  (`windows.within`; or within a floor near zero, `windows.FLOORS`: 0.01 fF,
+  1e-4 pJ, 0.1 ps). Measured: the largest change 0.4 %. On the window's raw
   charges (what the Liberty took before) umb_rx_pu's PAD capacitance and
   fall_power move (tests/test_libcheck.py).
 - The arc check (`python -m umbrellapad.char.arccheck`) judges any Liberty
@@ -731,13 +792,18 @@ receivers, clamps, the 3.3 V proof, the figures list).
   tolerance, the kit-copy threshold, the Liberty sanity rules, the ring checks,
   and the four checks above). tests/test_gates.py and tests/test_libcheck.py
   feed each function values just past its limit, on each side and for each
-  kind of quantity it judges, which must fail, and values just inside, which
-  must pass (10 % of the limit's distance beyond or short of it; a strict
-  comparison also gets a value exactly at the limit; the ring checks the 1 nm
-  step of the layout grid); the Liberty and Verilog checks also run whole on
-  copies of the committed files scaled just past and just inside, both sides,
-  every kind. A gate loosened in any way (its limit scaled, `<` made `<=`, one
-  side dropped) fails a test.
+  kind of quantity it judges (and each floor), which must fail, and values
+  just inside, which must pass (10 % of the limit's distance beyond or short of
+  it; a strict comparison also gets a value exactly at the limit; the ring
+  checks the 1 nm step of the layout grid); the Liberty and Verilog checks also
+  run whole on copies of the committed files scaled just past and just inside,
+  both sides, every kind. The four checks above read their constants when
+  called (never a default argument bound at import), and tests/test_libcheck.py
+  states each limit as this README does (the numbers written in the test, not
+  read from the module it tests). A gate loosened in any way (its limit scaled,
+  `<` made `<=`, one side dropped) fails a test; the shared case c-gate-tols
+  loosens each check's constant in a process of its own and runs the tests
+  that hold it (`umbrellapad.cases.GATE_TESTS`), which must fail.
 - The request's stated values (`python -m umbrellapad.specvalues [SPEC.toml]`,
   tests/test_spec.py, about 8 s): tests/cases/request_values.toml transcribes
   the request's proof conditions (loads of 10, 100 and 1000 minimum
@@ -764,7 +830,14 @@ unit tests (stage "shared cases"); a case folder without a runner in
 (the spec and the proof loads (10, 100, 300)), c-verilog-delays (each view through
 vlogcheck), c-lib-entries (each Liberty copy through libcheck), c-gate-limits
 (each copy through the arc check as the sign-off ran it), c-pull-cap (the
-committed PAD capacitances, the window doubling of its six cells).
+committed PAD capacitances, the window doubling of its six cells), c-gate-tols
+(each README row's `module.CONST = value` applied in a process of its own
+before anything is imported, the tests that hold that module's gate run
+there, unmutated first: each must give the row's verdict; an unknown module is
+an error), c-lib-swaps and c-lib-function (each Liberty copy through libcheck:
+the unchanged copy must pass, each damaged copy must fail on the cell its
+README names, with the entry it names (the function), and on nothing the
+unchanged copy does not also fail on).
 c-lib-entries' copies are of the library at 3b5b369: besides the pull
 receivers (which its README expects), the check reports in every copy the
 other entries that were wrong there and are mended now (the clamps' PAD
