@@ -221,6 +221,20 @@ class LibertyEntries(unittest.TestCase):
                 res = self.damaged(src, f"{cell}_{attr}", _set_attr(txt, cell, pin, attr, value))
                 self.assert_caught(res, cell, words, src)
 
+    def test_three_state_on_a_pin_that_enables_nothing_is_an_error(self):
+        """A three_state naming a pin whose level does not switch the output between driven
+        and high-impedance: the check cannot hold the enable arcs; an error naming cell,
+        pin and expression."""
+        from umbrellapad.libcheck.bench import SimError
+        txt = _set_attr(open(self.lv).read(), "umb_drv_tsf_x1", "PAD", "three_state", '"!A"')
+        p = os.path.join(self.tmp, "ts_on_a.lib")
+        with open(p, "w") as f:
+            f.write(txt)
+        with self.assertRaises(SimError) as cm:
+            self.lc.check(p, log=lambda s: None)
+        for w in ("umb_drv_tsf_x1", "pin PAD", "three_state '!A'", "no level of A"):
+            self.assertIn(w, str(cm.exception))
+
     def test_bad_expression_is_an_error(self):
         from umbrellapad.libcheck.claims import ClaimError
         txt = open(self.lv).read()

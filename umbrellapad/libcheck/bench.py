@@ -157,8 +157,9 @@ def enabling_levels(cl, logic):
         got = {x: {level(m["out"][o], sw) for m in logic if m["in"][e] == x} for x in (0, 1)}
         on = [x for x in (0, 1) if got[x] <= {"0", "1"} and got[1 - x] == {"Z"}]
         if len(on) != 1:
-            raise SimError(f"{cl.cell} at {cl.corner.name}: pin {o}: no level of {e} drives it while the other "
-                           f"leaves it high-impedance (simulated levels: {e}=0 {sorted(got[0])}, {e}=1 {sorted(got[1])})")
+            raise SimError(f"{cl.cell} at {cl.corner.name}: pin {o}: three_state {cl.claim['outputs'][o]['three_state']!r}: "
+                           f"no level of {e} drives {o} while the other leaves it high-impedance (simulated levels: "
+                           f"{e}=0 {sorted(got[0])}, {e}=1 {sorted(got[1])})")
         out[e] = on[0]
     return out
 

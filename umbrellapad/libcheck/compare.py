@@ -30,7 +30,7 @@ Three verdicts, each one small function (tests/test_libcheck.py holds each at it
                                            Y fall transition; 6.3 %: the 1.8 V tri-state's
                                            0 -> Z disable delay of 12 ps; else within 3.4 %)
                capacitance                 TOL = 10 %   (worst 5.1 %: the ESD clamps'
-                                           small-signal PAD capacitance; else within 1.9 %)
+                                           small-signal PAD capacitance; else within 1.2 %)
                energy                      TOL_ENERGY = 5 %   (worst 2.1 %: the 3.3 V
                                            output pads at their fastest point)
                leakage                     TOL_LEAKAGE = 1 %  (worst 0.11 % above the floor)

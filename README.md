@@ -692,16 +692,20 @@ receivers, clamps, the 3.3 V proof, the figures list).
     and slow files of both families (the worst entry of each kind):
     delays and transitions 10 % (`compare.TOL`: the 3.3 V input pads' Y fall
     transition 9.2 % at tt_025C_1v80_3v30, 7.2 % at ss_100C_1v60_3v00, composed
-    from their slice; the 1.8 V tri-state's 0 -> Z disable delay at a 0.3 ns OE
-    edge 5.5-6.3 % (1.3 ps of 23 ps: the characterization's step control);
-    every other delay and transition within 3.4 %, the 1.8 V ones within
-    1.3 %), pin capacitance 10 % (`compare.TOL`: the ESD clamps' small-signal
-    PAD capacitance 3.1-5.1 % above the Liberty, whose 10 mV step reads low
-    where ngspice's ac analysis is flat from 1 MHz to 1 GHz and the
-    large-signal charge agrees; every other pin within 1.9 %), internal energy
-    5 % (`compare.TOL_ENERGY`: worst 2.1 %, the 3.3 V output pads at their
-    fastest point; the 1.8 V cells within 0.35 %), leakage 1 %
-    (`compare.TOL_LEAKAGE`: worst 0.11 % above the floor).
+    from their slice; the 1.8 V tri-state's 0 -> Z disable delay 3.6-6.3 % at
+    ss_100C_1v60, 1.0-5.7 % at tt_025C_1v80 (0.7-1.4 ps of 12-24 ps; the
+    check's value stays within 0.5 % with steps 100 times finer); every other
+    delay and transition within 3.4 % (the 3.3 V output pads' fall, composed),
+    the 1.8 V ones within 2.3 % (the output pad's enable delay, composed)), pin
+    capacitance 10 % (`compare.TOL`: the ESD clamps' small-signal PAD
+    capacitance 1.7-5.1 % above the Liberty, whose 10 mV step reads low where
+    ngspice's ac analysis is flat from 1 MHz to 1 GHz and the large-signal
+    charge agrees; every other pin within 1.2 %), internal energy 5 %
+    (`compare.TOL_ENERGY`: worst 2.1 %, the 3.3 V output pads at their fastest
+    point; the 1.8 V cells within 0.35 %), leakage 1 % (`compare.TOL_LEAKAGE`:
+    worst 0.11 % above the floor). Measured on the sign-off's build of the
+    committed layout (93b1b03), the larger residuals in cells the Liberty
+    composes from their parts.
   - `ordered`, the identity of sibling entries: cell_rise and cell_fall,
     rise_transition and fall_transition (of every combinational, enable and
     disable arc), rise_power and fall_power, and the leakage_power of every two
@@ -759,7 +763,7 @@ receivers, clamps, the 3.3 V proof, the figures list).
   started from an operating point in which a high-impedance output floats
   where leakage puts it, and a tri-state's OE charge depends on where PAD
   starts (4.8 % above the Liberty at tt_025C_1v80, 6.4 % at ss_100C_1v60,
-  floating; 0.5 % and 0.7 % from half VDD, as the characterization holds it).
+  floating; 0.6 % and 0.8 % from half VDD, as the characterization holds it).
 - Every Verilog specify delay against the Liberty it names
   (`python -m umbrellapad.vlogcheck`, stage "Verilog delays"): a view states the
   Liberty file, input transition and load its delays were read at; each path is
