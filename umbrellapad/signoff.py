@@ -55,7 +55,7 @@ STAGES = [
 # seconds of CPU per stage on this machine (2 cores): which ready stage starts first
 _COST = {"build + check": 900, "characterization": 2100, "unit tests": 1000, "kit references (reduced)": 200,
          "ssn (reduced)": 160, "mismatch (vs committed)": 40, "parasitics": 90, "Liberty arcs": 25,
-         "3.3 V mismatch (vs committed)": 60, "Liberty entries": 400, "window check": 90, "Verilog delays": 5}
+         "3.3 V mismatch (vs committed)": 60, "Liberty entries": 460, "window check": 90, "Verilog delays": 5}
 
 
 # committed outputs the sign-off regenerates (reports, Liberty, views): what a run

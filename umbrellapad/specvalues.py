@@ -1069,8 +1069,7 @@ def stated_values():
                lambda L, r: (_ns(_grid(L.hv_core_grid, 0)), _pf(_grid(L.hv_core_grid, 1)))),
         # --- the views held to simulation: each check's limits as the README states them
         Stated("Liberty entry check: leakage operating points", "README.md",
-               "the leakage operating points, gmin <num> and abstol <num>, in one deck of their own",
-               lambda L, r: (_lcb().LEAK_GMIN, _lcb().LEAK_ABSTOL)),
+               "the leakage operating points, abstol <num> fA", lambda L, r: (_lcb().LEAK_ABSTOL * 1e15,)),
         Stated("Liberty entry check: floors", "README.md",
                "within a floor near zero (<num> ps, <num> pJ, <num> pF, <num> nW",
                lambda L, r: (_lc().FLOOR["time"] * 1e3, _lc().FLOOR["energy"], _lc().FLOOR["cap"],

@@ -660,11 +660,13 @@ receivers, clamps, the 3.3 V proof, the figures list).
 - Every Liberty entry type against a simulation that is not the
   characterization's (`python -m umbrellapad.libcheck`, stage "Liberty
   entries"; `umbrellapad/libcheck/`; the four files' cells side by side on every
-  core, the longest first: about 390 s of CPU, 190 s on 2 cores): the committed
+  core, the longest first: about 450 s of CPU, 230 s on 2 cores; the logic
+  vectors and the leakage points' own deck added 16 %, measured side by side
+  with the check before them): the committed
   typical and slow files of both families
   (tt_025C_1v80, ss_100C_1v60, tt_025C_1v80_3v30, ss_100C_1v60_3v00), every
-  cell. Its own decks (per cell: the leakage operating points, gmin 1e-18 and
-  abstol 1e-16, in one deck of their own; the logic vectors, every arc's points
+  cell. Its own decks (per cell: the leakage operating points, abstol 0.1 fA
+  and gmin 1e-18, in one deck of their own; the logic vectors, every arc's points
   and every pin's capacitance in another; a three-state cell's logic vectors
   first, and two more for its enable and disable arcs), its own `ngspice -b`
   processes, ngspice's `meas` on the
