@@ -34,7 +34,7 @@ import subprocess
 import sys
 import time
 
-from . import ROOT
+from . import ROOT, InputError
 
 PY = sys.executable
 
@@ -146,7 +146,10 @@ def c_lib_entries(d, log):
     t0 = time.time()
     results = {}
     for f, _, _ in rows:
-        res = libcheck.check(os.path.join(d, f), log=lambda s: None)
+        try:
+            res = libcheck.check(os.path.join(d, f), log=lambda s: None)
+        except _libcheck_errors() as e:
+            return [f"{f}: the check could not run: {e}"]
         results[f] = {(r["cell"], r["entry"], r["where"]): r for r in res.bad}
     log(f"  {len(rows)} Liberty copies checked in {time.time() - t0:.0f} s")
     base = [f for f, _, v in rows if v.lower().startswith("pass")]
@@ -181,6 +184,14 @@ def c_lib_entries(d, log):
     return fails
 
 
+def _libcheck_errors():
+    """The errors libcheck raises on an input it cannot judge (a case's verdict then: not
+    as expected, naming the error)."""
+    from .libcheck.bench import SimError
+    from .libcheck.claims import ClaimError
+    return SimError, ClaimError, InputError
+
+
 def _lib_copies(d, log, words=()):
     """Each Liberty copy of a case through umbrellapad.libcheck (the copies' cells
     simulated once, side by side).  The README's one passing row (the unchanged copy) must
@@ -196,7 +207,10 @@ def _lib_copies(d, log, words=()):
         raise CaseError(f"{d}/README.md: {len(base)} rows expected to pass, the check reads one")
     base = base[0]
     t0 = time.time()
-    res = libcheck.check_many([os.path.join(d, f) for f, _, _ in rows], log=lambda s: None)
+    try:
+        res = libcheck.check_many([os.path.join(d, f) for f, _, _ in rows], log=lambda s: None)
+    except _libcheck_errors() as e:
+        return [f"the check could not run: {e}"]
     bad = {f: {(r["cell"], r["entry"], r["where"]): r for r in res[os.path.join(d, f)].bad} for f, _, _ in rows}
     n = len(res[os.path.join(d, base)].rows)
     log(f"  {len(rows)} Liberty copies checked in {time.time() - t0:.0f} s ({n} entries each)")
