@@ -1,14 +1,19 @@
 """The checks that hold the views to simulation, each at its limit and on damaged copies:
 
   * umbrellapad.libcheck: every Liberty entry type against an independent simulation
-    (the committed typical 1.8 V and 3.3 V files, copies with one entry damaged, and
-    copies with one table scaled just past and just inside the tolerance, each kind);
+    (the committed typical 1.8 V and 3.3 V files, copies with one entry damaged, copies
+    with one table scaled just past and just inside its kind's tolerance, copies with
+    every sibling pair closer than 10 % exchanged, copies with a function, three_state
+    or timing_sense changed), and the Liberty expressions' parser;
   * umbrellapad.vlogcheck: every Verilog specify delay against the Liberty it names
     (the committed views; copies with delays exchanged, doubled, just past / inside 2 %);
   * umbrellapad.char.arccheck: the sign-off's arc re-simulation on copies scaled just
     past / inside 10 %, both tables, both sides;
   * umbrellapad.char.windows: no entry moves with the window (and the window-dependent
     measure it replaced does).
+Each verdict function is fed values just past and just inside the limits the project
+states (LIB_TOL ... ARC_TOL below, the README's numbers), so a limit loosened in its module
+fails here (the shared case c-gate-tols runs these tests with each loosened).
 The simulations are the sign-off's own (build/libcheck/sims, build/reports/arccheck.json,
 build/char_windows), made again where they are missing."""
 import os
