@@ -20,6 +20,17 @@ exit 0 when every case gives its expected verdict.
   c-pull-cap        the committed typical Liberty's PAD capacitance of each listed cell in
                     its range; every listed cell characterized with every window doubled
                     (umbrellapad.char.windows): no entry moves by more than 5 %
+  c-lvs-only        each CDL copy in place of its slice's hand CDL (the slice named by its
+                    .SUBCKT line) through the sign-off's LVS: the slice's (netgen with the
+                    kit's setup, and the port order) and that of every pad cell that
+                    instantiates the slice: the README's verdict (a property error on the
+                    parameter it names); work in build/cases/c-lvs-only/
+  c-hv-tsf          every output pad cell at least as slow as its slice at every point of
+                    every committed Liberty file (umbrellapad.libcheck.padslice), and no
+                    device terminal on a port node of their R+C netlists
+  c-pad-verilog     every signal pad cell's committed model simulated (iverilog -gspecify,
+                    with its parts' models): each path's delay within 2 % of the pad
+                    cell's own Liberty entry at its logic part's stated condition
   c-gate-tols       each row's mutation (`module.CONST = value`) applied in a process of its
                     own before the tests import anything, the tests that hold that gate
                     (GATE_TESTS) run there: their unittest verdict must be the row's (the same
@@ -30,6 +41,7 @@ exit 0 when every case gives its expected verdict.
 import ast
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -389,8 +401,161 @@ def c_gate_tols(d, log):
     return fails
 
 
+def _subckt_name(path):
+    """The name of the first .SUBCKT of a CDL."""
+    with open(path) as f:
+        for ln in f:
+            w = ln.split()
+            if len(w) >= 2 and w[0].upper() == ".SUBCKT":
+                return w[1]
+    raise CaseError(f"{path}: [.SUBCKT] no subcircuit line")
+
+
+def c_lvs_only(d, log):
+    """Each CDL of the case (a copy of a slice's hand CDL; the slice named by its
+    .SUBCKT line) in place of the slice's hand CDL, through the sign-off's LVS
+    (damage.cdl_copy_lvs: the slice's, netgen and port order, and that of every pad
+    cell instantiating the slice, its reference composed with the copy): 'pass' when
+    every one matches; a verdict naming a property error on W or L needs netgen's
+    property error on that parameter in the slice's report."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import damage, slices, iocheck, tools
+    rows = readme_table(d)
+    out = os.path.join(ROOT, "build", "cases", os.path.basename(os.path.normpath(d)))
+    fails = []
+    shutil.rmtree(out, ignore_errors=True)
+    cells = {}
+    for f, _, _ in rows:
+        src = os.path.join(d, f)
+        cell = cells[f] = _subckt_name(src)
+        if cell not in slices.cell_names():
+            raise CaseError(f"{src}: [.SUBCKT {cell}] not a slice of the library")
+        sp = os.path.join(ROOT, "build", "cells", cell, f"{cell}_lvs.spice")
+        if not os.path.exists(sp):
+            raise CaseError(f"{sp} missing: the sign-off's check (make check) extracts the slice first")
+    # every pad cell instantiating one of the slices, extracted once (side by side)
+    pads = sorted({p for c in set(cells.values()) for p in iocheck.instantiating(c)})
+    t0 = time.time()
+    try:
+        with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
+            spice = dict(zip(pads, ex.map(lambda p: iocheck.extract_one(p, os.path.join(out, f"extract_{p}")),
+                                          pads)))
+    except tools.ToolError as e:
+        raise CaseError(str(e))
+    log(f"  {len(pads)} pad cell(s) instantiating {', '.join(sorted(set(cells.values())))} extracted in "
+        f"{time.time() - t0:.1f} s: {', '.join(pads) or 'none'}")
+    for f, _, verdict in rows:
+        cell = cells[f]
+        w = os.path.join(out, os.path.splitext(f)[0])
+        os.makedirs(w)
+        cdl = os.path.join(w, f"{cell}.cdl")            # in place of cells/<cell>/<cell>.cdl, a copy
+        shutil.copyfile(os.path.join(d, f), cdl)
+        t0 = time.time()
+        try:
+            res = damage.cdl_copy_lvs(cell, cdl, w, pad_spice=spice)
+        except tools.ToolError as e:
+            raise CaseError(f"{f}: {e}")
+        got = "pass" if all(r["ok"] for r in res) else "fail"
+        log(f"  {f} ({cell}, {time.time() - t0:.1f} s): {got} -- expected {verdict}")
+        for r in res:
+            log(f"    {r['cell']}: {r['check']}: {'match' if r['ok'] else 'MISMATCH'}: {r['value']}"
+                + (f" [{r['detail']}]" if not r["ok"] else ""))
+        want = verdict.split()[0].lower()
+        if want not in ("pass", "fail"):
+            raise CaseError(f"{d}/README.md: [{f}] verdict {verdict!r} is neither pass nor fail")
+        if got != want:
+            fails.append(f"{f}: {got}, expected {verdict}")
+            continue
+        m = re.search(r"property error on (\w+)", verdict, re.I)
+        if m and want == "fail":
+            props = {k.lower() for _, k, _, _, _, _ in res[0]["props"]}
+            if m.group(1).lower() not in props:
+                fails.append(f"{f}: the slice's LVS found no property error on {m.group(1)} "
+                             f"(found: {', '.join(sorted(props)) or 'none'}), expected {verdict}")
+    return fails
+
+
+def c_hv_tsf(d, log):
+    """Every output pad cell at least as slow as its slice in every committed Liberty
+    file (umbrellapad.libcheck.padslice), and every R+C netlist of an output pad and
+    of its slice with its supplies entering at their straps: no device terminal on a
+    port node (flow.port_terminals)."""
+    from .libcheck import padslice
+    from .char import libread
+    from . import flow, iocells
+    fails = []
+    pads = set()
+    for p in padslice.lib_files():
+        rel = os.path.relpath(p, ROOT)
+        lib = libread.read(p)
+        bad, n = padslice.compare(lib, rel)
+        pr = padslice.pairs(lib)
+        pads.update(pr)
+        log(f"  {rel}: {len(pr)} output pad cells, {n} points, {len(bad)} where the pad is faster than its slice")
+        for pad, sl, arc, g, pt, vp, vs in bad:
+            fails.append(f"{rel}: {pad} {arc} {g} at {pt}: {vp:.4g} ns < {sl} {vs:.4g} ns ({(vp - vs) / vs:+.1%})")
+    if not any(iocells.is_hv(p) for p, _ in pads) or not any(not iocells.is_hv(p) for p, _ in pads):
+        fails.append("the Liberty files hold no output pad cell of one of the families")
+    cells = sorted({c for pr in pads for c in pr})
+    for c in cells:
+        net = os.path.join(ROOT, "build", "cells", c, "rc", f"{c}_rc_full.spice")
+        if not os.path.exists(net):
+            raise CaseError(f"{net}: missing (run the build and check first)")
+        at = flow.port_terminals(net)
+        if at:
+            fails.append(f"{c}: {len(at)} device terminals on a port node of its R+C netlist "
+                         f"(e.g. {' '.join(at[0])})")
+    log(f"  {len(cells)} R+C netlists (the output pads and their slices): "
+        f"{sum(1 for f in fails if 'port node' in f)} with a device terminal on a port node")
+    return fails
+
+
+def c_pad_verilog(d, log):
+    """Every signal pad cell's committed model, compiled with `iverilog -gspecify` with
+    its parts' models, its input toggled: each path's delay as the simulator shows it
+    against the pad cell's own Liberty entry (the family's typical file) at the
+    condition its logic part's view states, within vlogcheck.within (2 %).  The
+    README's table lists the views as they were at its commit; the expected verdict
+    (its "Expected") is that every pad cell agrees."""
+    from . import vlogcheck, iocells, ioviews
+    from .verilog import lib_delays
+    from .char import libread
+    fails, n = [], 0
+    libs = {}
+    named = set(re.findall(r"^\|\s*(umb_io_\w+)\s*\|", open(os.path.join(d, "README.md")).read(), re.M))
+    cells = [c for c in iocells.names() if iocells.kind(c) == "signal"]
+    if not named or not named <= set(cells):
+        raise CaseError(f"{d}/README.md: its rows name {sorted(named - set(cells))}, not signal pad cells")
+    for c in cells:
+        spec = iocells.load_spec(c)
+        view = os.path.join(iocells.cell_dir(c), f"{c}.v")
+        parts = [os.path.join(iocells.cell_dir(p), f"{p}.v") for p in spec["parts"]]
+        part = ioviews.logic_part(c, spec)
+        pv = os.path.join(iocells.cell_dir(part), f"{part}.v")
+        _, h, _ = vlogcheck.parse(pv)
+        lp, _, tr, c_pf, _ = vlogcheck.condition(pv, part, h)
+        if lp not in libs:
+            libs[lp] = libread.read(lp)
+        sim = vlogcheck.simulate(view, parts)
+        for (a, y), got in sim.items():
+            want = lib_delays(libs[lp], c, a, y, "combinational", tr, c_pf)
+            for edge, g, w in zip(("rise", "fall"), got, want):
+                n += 1
+                ok = vlogcheck.within(g, w)
+                if not ok or c in named:
+                    log(f"  {c} {a} -> {y} {edge}: simulator {g:.4f} ns, its Liberty {w:.4f} ns at {tr:g} ns / "
+                        f"{c_pf:g} pF ({(g - w) / w:+.1%}): {'pass' if ok else 'FAIL'}")
+                if not ok:
+                    fails.append(f"{c} {a} -> {y} {edge}: simulator {g:.4f} ns, its own Liberty {w:.4f} ns")
+    log(f"  {len(cells)} signal pad cells, {n} delays simulated, {len(fails)} off by more than "
+        f"{vlogcheck.TOL:.0%}")
+    return fails
+
+
 RUNNERS = {"c-nokit": c_nokit, "c-spec-values": c_spec_values, "c-verilog-delays": c_verilog_delays,
            "c-lib-entries": c_lib_entries, "c-gate-limits": c_gate_limits, "c-pull-cap": c_pull_cap,
+           "c-lvs-only": c_lvs_only, "c-hv-tsf": c_hv_tsf,
+           "c-pad-verilog": c_pad_verilog,
            "c-gate-tols": c_gate_tols, "c-lib-swaps": c_lib_swaps, "c-lib-function": c_lib_function}
 
 

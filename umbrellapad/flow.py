@@ -138,7 +138,7 @@ RC_DIR = "/tmp/umbrellapad-rc"      # fixed path: see rc_extract
 # (`extract do resistance` runs a pass of its own inside `extract all`, on the
 # nets its delay test picks, which is why R appeared at all before.)
 RC_EXTRACT = """load {cell}
-extract all
+{erase}extract all
 select top cell
 extresist tolerance 10
 extresist all
@@ -161,6 +161,195 @@ load {cell}
 save {cell}
 quit -noprompt
 """
+
+
+# A supply whose straps meet only through the substrate (a 3.3 V slice's three VSSIO
+# straps: their metal joins nowhere in the cell; the taps and the p-substrate do, and
+# the ring joins them at the supply pads).  Magic names the whole net after one label
+# and extresist drives it from one point: the devices on the other straps' metal are
+# not on that network ("Missing terminal connection"), and it ties their terminals to
+# the drive point with no resistance -- the supply entering at a device terminal.
+# Instead each separate piece of a port's metal gets its own name (NAME, NAME__1, ...;
+# its own drive point, on its own strap), the substrate is kept out of the extraction
+# (the p-tap diffusion and its contacts erased in the extraction's copy only, so it
+# joins no metal), and the netlist joins the pieces again at the port: the supply
+# enters at every strap, as it does in the ring.  The substrate node (the devices'
+# bodies) keeps the name the plain extraction gives it.
+TAP_LAYERS = ("psubdiffcont", "mvpsubdiffcont", "psubdiff", "mvpsubdiff")
+ERASE_TAPS = "select top cell\n" + "".join(f"erase {t}\n" for t in TAP_LAYERS)
+PLAIN_PREP = """load {cell}
+extract all
+quit -noprompt
+"""
+PIECES_PREP = """load {cell}
+""" + ERASE_TAPS + """extract all
+quit -noprompt
+"""
+PIECE = "__"          # NAME__k: the k-th further piece of port NAME's metal
+
+
+def _mag_ports(lines):
+    """[(line index, name)] of the port labels of a .mag (a label line followed by its
+    `port` line)."""
+    return [(i, ln.split()[-1]) for i, ln in enumerate(lines[:-1])
+            if ln.startswith(("flabel ", "rlabel ")) and lines[i + 1].startswith("port ")]
+
+
+def _relabel(lines, i, name, port):
+    lines[i] = lines[i][:lines[i].rindex(" ") + 1] + name
+    lines[i + 1] = f"port {port} " + " ".join(lines[i + 1].split()[2:])
+
+
+def _ext_groups(path):
+    """([names of each node record, its equivs with it]), substrate name) of a .ext."""
+    groups, of, sub = [], {}, None
+    with open(path) as f:
+        for ln in f:
+            f_ = _ext_fields(ln)
+            if f_ and f_[0] == "node":
+                n = f_[1].strip('"')
+                of[n] = len(groups)
+                groups.append([n])
+            elif f_ and f_[0] == "equiv" and len(f_) >= 3:
+                a, b = f_[1].strip('"'), f_[2].strip('"')
+                if a in of:
+                    groups[of[a]].append(b)
+                    of[b] = of[a]
+            elif f_ and f_[0] == "substrate":
+                sub = f_[1].strip('"')
+    return groups, sub
+
+
+def split_pieces(cell, w, where):
+    """Give each separate piece of a port's metal its own port name in w/<cell>.mag
+    (see TAP_LAYERS).  Every label of a port named more than once is first given a name
+    of its own and the cell extracted with its p-taps erased: labels on one piece of
+    metal come out as one node (their names `equiv`), each piece as a node.  The
+    labels of a piece then share one name: the port's own for the piece holding its
+    first label, NAME__k for the others.  Returns None when every port's metal is one
+    piece (the .mag as it was), else dict(alias={NAME__k: NAME}, substrate=(name
+    without the taps, name in the plain extraction))."""
+    mag = os.path.join(w, f"{cell}.mag")
+    with open(mag) as f:
+        orig = f.read()
+    lines = orig.split("\n")
+    ports = _mag_ports(lines)
+    names = [n for _, n in ports]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if not dup:
+        return None
+    tools.magic(PLAIN_PREP.format(cell=cell), w, "magic_plain", norandom=True)
+    _, plain_sub = _ext_groups(os.path.join(w, f"{cell}.ext"))
+    maxport = max(int(lines[i + 1].split()[1]) for i, _ in ports)
+    label_of, k = {}, {}
+    for i, n in ports:
+        if n in dup:
+            j = k.get(n, 0)
+            k[n] = j + 1
+            if j:
+                maxport += 1
+                _relabel(lines, i, f"{n}{PIECE}l{j}", maxport)
+            label_of[i] = (n, f"{n}{PIECE}l{j}" if j else n)
+    with open(mag, "w") as f:
+        f.write("\n".join(lines))
+    tools.magic(PIECES_PREP.format(cell=cell), w, "magic_pieces", norandom=True)
+    groups, sub = _ext_groups(os.path.join(w, f"{cell}.ext"))
+    os.remove(os.path.join(w, f"{cell}.ext"))
+    if sub in {n for g in groups for n in g} or sub in names:
+        raise tools.ToolError(f"{cell}: with the p-taps ({', '.join(TAP_LAYERS)}) erased the substrate "
+                              f"is still the net {sub!r}: something else joins it to metal; see {where}")
+    group_of = {n: gi for gi, g in enumerate(groups) for n in g}
+    alias, piece_name, split = {}, {}, False
+    for n in dup:
+        mine = [i for i, (o, _) in label_of.items() if o == n]
+        gs = []
+        for i in sorted(mine):
+            g = group_of.get(label_of[i][1])
+            if g is None:
+                raise tools.ToolError(f"{cell}: port label {n} (line {i + 1} of the .mag) is on no node of the "
+                                      f"extraction; see {where}")
+            if g not in gs:
+                gs.append(g)
+        split |= len(gs) > 1
+        for i in mine:
+            piece = gs.index(group_of[label_of[i][1]])
+            piece_name[i] = (n, piece)
+    if not split:
+        with open(mag, "w") as f:
+            f.write(orig)
+        return None
+    lines = orig.split("\n")
+    maxport = max(int(lines[i + 1].split()[1]) for i, _ in ports)
+    port_no = {}
+    for i, (n, piece) in sorted(piece_name.items()):
+        if piece == 0:
+            continue
+        new = f"{n}{PIECE}{piece}"
+        if new not in port_no:
+            maxport += 1
+            port_no[new] = maxport
+            alias[new] = n
+        _relabel(lines, i, new, port_no[new])
+    with open(mag, "w") as f:
+        f.write("\n".join(lines))
+    return dict(alias=alias, substrate=(sub, plain_sub))
+
+
+def join_pieces(spice, pieces):
+    """The R+C netlist with each piece's port joined to its port again (NAME__k ->
+    NAME) and the substrate given its plain extraction's name; the subcircuit's
+    ports once each, in order."""
+    ren = dict(pieces["alias"])
+    sub, plain = pieces["substrate"]
+    if sub != plain:
+        ren[sub] = plain
+    with open(spice) as f:
+        text = f.read().splitlines()
+    out, sub_line = [], None
+    for ln in text:
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    res = []
+    for ln in out:
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            seen, ports = set(), []
+            for p in w[2:]:
+                p = ren.get(p, p)
+                if p not in seen and "=" not in p:
+                    seen.add(p)
+                    ports.append(p)
+            ln = " ".join(w[:2] + ports)
+        elif w and not ln.startswith("*"):
+            ln = " ".join(ren.get(t, t) for t in w)
+        res.append(ln)
+    _write(spice, res)
+
+
+def port_terminals(spice):
+    """[(device, drain or source, port)] of every MOSFET whose drain or source is a port
+    node of the subcircuit itself.  In an R+C netlist the port node is where the net
+    enters the cell (its label on a strap or pin); a device terminal there has no
+    path from it: extresist put it there because it could not reach the terminal."""
+    with open(spice) as f:
+        lines = []
+        for ln in f.read().splitlines():
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:].strip()
+            else:
+                lines.append(ln)
+    ports, out = set(), []
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            ports = set(w[2:])
+        elif w and w[0][0] in "Xx" and len(w) > 5 and "fet" in w[5]:
+            for k, what in ((1, "drain"), (3, "source")):
+                if w[k] in ports:
+                    out.append((w[0], what, w[k]))
+    return out
 
 
 def rc_extract(cell, d, rc, caps_once=True, gds=None):
@@ -188,11 +377,20 @@ def rc_extract(cell, d, rc, caps_once=True, gds=None):
         else:
             shutil.copy(os.path.join(d, f"{cell}.mag"), w)
         try:
-            txt = tools.magic(RC_EXTRACT.format(cell=cell), w, "magic_rc", norandom=True)
+            pieces = split_pieces(cell, w, os.path.join(rc, "magic_pieces.log"))
+            erase = ERASE_TAPS if pieces else ""
+            txt = tools.magic(RC_EXTRACT.format(cell=cell, erase=erase), w, "magic_rc", norandom=True)
             extresist_ran(txt, os.path.join(w, f"{cell}.ext"), cell, os.path.join(rc, "magic_rc.log"))
             if caps_once:
                 ground_caps_once(os.path.join(w, f"{cell}.ext"), os.path.join(w, f"{cell}.res.ext"))
             tools.magic(RC_NETLIST.format(cell=cell), w, "magic_rc_netlist", norandom=True)
+            if pieces:
+                join_pieces(os.path.join(w, f"{cell}_rc.spice"), pieces)
+            at_port = port_terminals(os.path.join(w, f"{cell}_rc.spice"))
+            if at_port:
+                raise tools.ToolError(f"{cell}: the R+C netlist has {len(at_port)} device terminals on a port "
+                                      f"node (e.g. {' '.join(at_port[0])}): no path from where the net enters; "
+                                      f"see {os.path.join(rc, 'magic_rc.log')}")
         finally:
             # everything but the input GDS (a copy of <cell>.gds: the cell folder keeps one GDS)
             for f in os.listdir(w):
@@ -209,6 +407,13 @@ def extresist_ran(txt, ext, cell, where):
         raise tools.ToolError(f"{cell}: extresist found no cell under the box and extracted nothing; see {where}")
     if len(re.findall(r"^Total Nets: \d+", txt, re.M)) != 1:
         raise tools.ToolError(f"{cell}: extresist printed no net count (one run expected); see {where}")
+    # a device terminal extresist could not reach from the net's drive point: it is
+    # tied to that point with no resistance (see TAP_LAYERS)
+    lost = sorted(set(re.findall(r"^Missing (\w+) connection of device at \((-?\d+ -?\d+)\) on net (\S+)", txt, re.M)))
+    if lost:
+        raise tools.ToolError(f"{cell}: extresist reached no {lost[0][0]} of the device at ({lost[0][1]}) on "
+                              f"{lost[0][2]} ({len(lost)} terminals in all): its network would start at "
+                              f"that terminal; see {where}")
     added = set(re.findall(r"^Adding  (\S+?)(?:;|$)", txt, re.M))
     with open(ext) as f:
         lines = [_ext_fields(ln) for ln in f]
@@ -446,24 +651,49 @@ def kl_check(cell):
     return dict(klayout_drc=sum(counts.values()), klayout_why=counts, t_klayout=time.time() - t0)
 
 
+def port_order(cell, cdl=None):
+    """'' when the CDL's .SUBCKT line lists the slice's pins in the order the slice
+    declares them (slices.declared_pins), else what differs."""
+    from .cdl import port_order_error
+    cdl = cdl or os.path.join(slices.cell_dir(cell), f"{cell}.cdl")
+    return port_order_error(cdl, cell, slices.declared_pins(cell))
+
+
+def slice_lvs(cell, cdl, d, spice=None, name="lvs"):
+    """The sign-off's LVS of a slice, in folder d: netgen with the kit's setup
+    (tools.netgen_lvs: a property error is a mismatch) of Magic's extraction
+    (default the sign-off's, build/cells/<cell>/<cell>_lvs.spice) against the CDL,
+    and the CDL's port order against the slice's declaration (port_order: netgen
+    pairs top-level pins by name and cannot see two ports exchanged).
+    -> dict(lvs "match" / "MISMATCH", lvs_report, port_order '' or what differs)."""
+    spice = spice or os.path.join(CELLS_OUT, cell, f"{cell}_lvs.spice")
+    ok, out = tools.netgen_lvs(spice, cdl, cell, d, name)
+    po = port_order(cell, cdl)
+    return dict(lvs="match" if ok and not po else "MISMATCH", lvs_report=os.path.relpath(out, ROOT),
+                port_order=po)
+
+
 def lvs_check(cell):
-    d = os.path.join(CELLS_OUT, cell)
-    ok, out = tools.netgen_lvs(f"{cell}_lvs.spice", os.path.join(slices.cell_dir(cell), f"{cell}.cdl"),
-                               cell, d)
-    return dict(lvs="match" if ok else "MISMATCH", lvs_report=os.path.relpath(out, ROOT))
+    return slice_lvs(cell, os.path.join(slices.cell_dir(cell), f"{cell}.cdl"), os.path.join(CELLS_OUT, cell),
+                     spice=f"{cell}_lvs.spice")
 
 
 def net_check(cell):
     """A slice without devices: netgen has nothing to compare ("no elements ... Not
     checked"), so it gets the net check instead of LVS (umbrellapad.netcheck: the
     supplies distinct, labels on their straps, straps continuous edge to edge, no
-    device, no other net), on the sign-off GDS and Magic's extraction of the layout."""
+    device, no other net), on the sign-off GDS and Magic's extraction of the layout,
+    and, as in a slice's LVS, the CDL's port order against the slice's declaration."""
     from . import netcheck
     d = os.path.join(CELLS_OUT, cell)
     with open(os.path.join(d, "layout.json")) as f:
         width = json.load(f)["width"]
     r = netcheck.check(os.path.join(d, f"{cell}.gds"), cell, spice=os.path.join(d, f"{cell}_lvs.spice"),
                        width=width)
+    po = port_order(cell)          # as in a slice's LVS: the CDL's port order as declared
+    if po:
+        r["net_errors"].append(po)
+        r["net_check"] = "FAIL"
     return dict(lvs=None, net_check=r["net_check"], net_errors=r["net_errors"], t_net=r["t_net"])
 
 
@@ -688,7 +918,8 @@ def check(cells, sim=True):
             if r["net_check"] != "nets ok":
                 fails.append(f"{c}: net check failed: {'; '.join(r['net_errors'])}")
         elif r["lvs"] != "match":
-            fails.append(f"{c}: LVS mismatch ({r['lvs_report']})")
+            fails.append(f"{c}: LVS mismatch ({r['lvs_report']}"
+                         + (f"; port order: {r['port_order']}" if r.get("port_order") else "") + ")")
         rows.append(r)
     for a in arr:
         if a["lvs"] == "MISMATCH":

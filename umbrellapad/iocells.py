@@ -82,9 +82,11 @@ def char_names():
     netlist (umbrellapad.libcheck):
       the 1.8 V input pads (clamps, series stage and receiver): their PAD -> Y is not the
         series stage's arc followed by the receiver's (off by up to 50 % on fast PAD edges);
-      the 3.3 V tri-state pad: its own extraction's output stage is stronger than its
-        slice's (fall transition 18-21 % faster at 1-10 pF, enable transitions 14-19 %),
-        where the other 3.3 V pads stay within 6 %.
+      the 3.3 V tri-state pad: first because its own netlist's output stage looked
+        stronger than its slice's (fall transition 18-21 % faster at 1-10 pF); the cause
+        was the extraction (its VSSIO entered at the output devices' sources, see
+        flow.split_pieces), and on its own netlist it is now slower than its slice, as
+        every output pad is (umbrellapad.libcheck.padslice).
     Every other pad cell's Liberty is composed from its parts (umbrellapad.char.ioliberty)."""
     return list(_char_names())
 
@@ -222,9 +224,10 @@ def hv_specs(path=None):
     return out
 
 
-def composed_cdl(spec, pins, supplies):
+def composed_cdl(spec, pins, supplies, cdl=None):
     """The CDL of a 3.3 V pad cell from its composition: one instance per part (the
-    parts' hand CDLs), the nets of the spec, the supplies shared."""
+    parts' hand CDLs; cdl: {part: CDL path} in place of a part's own), the nets of
+    the spec, the supplies shared."""
     from .cdl import subckt_pins
     from . import slices
     cell = spec["name"]
@@ -237,7 +240,7 @@ def composed_cdl(spec, pins, supplies):
          f"* of {', '.join(spec['parts']) or 'no parts'}; LVS reference over the parts' hand-written CDLs.",
          f".SUBCKT {cell} {' '.join(pins)}"]
     for k, part in enumerate(spec["parts"]):
-        pp = subckt_pins(os.path.join(slices.cell_dir(part), f"{part}.cdl"), part)
+        pp = subckt_pins((cdl or {}).get(part) or os.path.join(slices.cell_dir(part), f"{part}.cdl"), part)
         conn = [p if p in supplies else net_of.get((k, p), f"{p}_{k}") for p in pp]
         L.append(f"X{k} {' '.join(conn)} {part}")
     L.append(".ENDS")

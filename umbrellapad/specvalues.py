@@ -916,6 +916,16 @@ def _wc():
     return windows
 
 
+def _lvs_only_factors(L, r):
+    """(PAST, the W tolerance, its factor, INSIDE, its factor) of the damage cases on
+    copies of a driver's CDL (umbrellapad.damage.cdl_lvs_copies, umb_drv_sym_x1)."""
+    from . import damage
+    _, model, _ = damage.widest_device(damage.cdl_path("umb_drv_sym_x1"), "umb_drv_sym_x1")
+    t = damage.kit_tolerances(model)["w"]
+    past, inside = damage.tolerance_factors(t)
+    return damage.PAST, t, past, damage.INSIDE, inside
+
+
 def stated_values():
     """Every value the project states in prose, with what the code uses."""
     from .char import grids
@@ -1069,7 +1079,8 @@ def stated_values():
                lambda L, r: (_ns(_grid(L.hv_core_grid, 0)), _pf(_grid(L.hv_core_grid, 1)))),
         # --- the views held to simulation: each check's limits as the README states them
         Stated("Liberty entry check: leakage operating points", "README.md",
-               "the leakage operating points, abstol <num> fA", lambda L, r: (_lcb().LEAK_ABSTOL * 1e15,)),
+               "the leakage operating points, gmin and abstol 1e-18 and <num> Newton steps",
+               lambda L, r: (_lcb().LEAK_ITL1,)),
         Stated("Liberty entry check: floors", "README.md",
                "within a floor near zero (<num> ps, <num> pJ, <num> pF, <num> nW",
                lambda L, r: (_lc().FLOOR["time"] * 1e3, _lc().FLOOR["energy"], _lc().FLOOR["cap"],
@@ -1115,6 +1126,9 @@ def stated_values():
                lambda L, r: (L.sdc("lv")["load"], L.sdc("lv")["output_delay"])),
         Stated("mixed ring SDC: clock period", "README.md", "at a <num> ns clock",
                lambda L, r: (L.sdc("hv")["period"],)),
+        Stated("LVS-only CDL copies: W factors against the kit's tolerance", "README.md",
+               "W times 1 + <num> x the W tolerance of the kit's netgen setup (read from `sky130A_setup.tcl`, "
+               "<num>: x<num>, caught as a property error) and times 1 + <num> x it (x<num>,", _lvs_only_factors),
     ]
 
 

@@ -6,7 +6,7 @@ What is simulated for a cell follows what its Liberty entry claims (claims.read)
 R+C-extracted netlist (the layout as extracted):
 
   leakage   every input at each level the `when` conditions name (an enabling pin at its
-            enabling level otherwise), gmin 1e-18, abstol 1e-16: the DC current drawn from each
+            enabling level otherwise), gmin = abstol = 1e-18: the DC current drawn from each
             power pg_pin, and from each input source;
   arcs      each combinational arc at SAMPLES of its table (input transition x load, the
             table's own index values): the input rises at T0 and falls W later (a linear
@@ -69,12 +69,14 @@ QMETER = 1e-10             # charge meter capacitor (F): its volts x QMETER = co
 # between PAD at half VDD and PAD floating); off for everything else.
 RFB = 1e5
 MAX_LOGIC_INPUTS = 6       # 64 vectors
-# the leakage operating points: gmin 1e-18 (a junction's shunt far below any leakage) and
-# abstol 1e-16 A (0.1 fA: 300 times below the 30 fA of compare's leakage floor, 1e-4 nW at
-# 3.3 V).  At abstol 1e-18 the 3.3 V tri-state slice disabled (OE low) does not converge:
-# Newton, gmin and source stepping fail and ngspice's transient op does not end; at 1e-16
-# it ends in 2 s, and every other state's currents are the same to 1e-5.
-LEAK_GMIN, LEAK_ABSTOL = 1e-18, 1e-16
+# the leakage operating points: gmin and abstol 1e-18 (a junction's shunt and the current
+# tolerance far below any leakage judged), 1000 Newton steps, in a deck of their own and
+# without the outputs' bias element (an operating point after them starts from their last
+# solution, from which Newton, gmin and source stepping can all fail: the 3.3 V tri-state
+# slice's first arc at tt_025C_1v80_3v30 fell to ngspice's transient operating point and
+# did not end in 30 min; with the bias element present, if off, its disabled state did not
+# converge at 1000 Newton steps either)
+LEAK_GMIN, LEAK_ABSTOL, LEAK_ITL1 = 1e-18, 1e-18, 1000
 WORK = os.path.join(ROOT, "build", "libcheck", "runs")
 
 
@@ -222,9 +224,10 @@ class Cell:
             raise SimError(f"{self.cell}: pin {pin}: related_power_pin {pw!r} is not a pg_pin")
         return self.pg[pw][1]
 
-    def head(self, what, extra=()):
+    def head(self, what, extra=(), bias=True):
         """Deck lines up to the cell instance: models, supplies, input sources (PWL,
-        held at 0), output nodes; `extra`: the bench's own elements."""
+        held at 0), output nodes (with the bias element, RFB, unless bias is False);
+        `extra`: the bench's own elements."""
         L = [f"* umbrellapad libcheck {self.cell} {self.corner.name} {what}"]
         L += C.model_lines(self.corner, self.models) if self.models else []
         if re.search(r"\bVSUBS\b", open(self.netlist).read()):
@@ -237,9 +240,11 @@ class Cell:
             L.append(f"VIN_{p} in_{p.lower()} 0 PWL(0 0 1 0)")
         for p in sorted(self.claim["outputs"]):
             L.append(f"CL_{p} out_{p.lower()} 0 1e-15")
-            L += [f"VFB_{p} fb_{p.lower()} 0 {self.swing(p) / 2:.6g}",
-                  f"BFB_{p} out_{p.lower()} fb_{p.lower()} I = v(fbc) * (v(out_{p.lower()}) - v(fb_{p.lower()})) / {RFB:g}"]
-        if self.claim["outputs"]:
+            if bias:
+                L += [f"VFB_{p} fb_{p.lower()} 0 {self.swing(p) / 2:.6g}",
+                      f"BFB_{p} out_{p.lower()} fb_{p.lower()} I = v(fbc) * (v(out_{p.lower()}) - v(fb_{p.lower()})) "
+                      f"/ {RFB:g}"]
+        if bias and self.claim["outputs"]:
             L.append("VFBC fbc 0 PWL(0 0 1 0)")
         L.append("X1 " + " ".join(self.node(p) for p in self.pins) + f" {self.cell}")
         # charge meters: the simulator integrates each powered supply's and each input's
@@ -330,7 +335,10 @@ def window(tr, c_pf):
 # enables it); a run whose output has not settled goes again, with its window doubled, in
 # a follow-up deck of what is left.
 def _leak_lines(cl, states):
-    L = [f"option gmin={LEAK_GMIN:g} abstol={LEAK_ABSTOL:g}"]
+    # 1000 Newton steps at gmin 1e-18: with ngspice's default 100, the 3.3 V tri-state
+    # slice's operating point (its supplies entering at their straps) fell through gmin
+    # and source stepping into a transient operating point that ran for more than 10 min
+    L = [f"option gmin={LEAK_GMIN:g} abstol={LEAK_ABSTOL:g} itl1={LEAK_ITL1}"]
     names = []
     for k, (sname, lv) in enumerate(states):
         L += cl.hold(lv) + ["op"]
@@ -347,7 +355,7 @@ def _leak_lines(cl, states):
 
 
 def _leak_read(cl, states, vals, log, path):
-    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} (LEAK_GMIN, LEAK_ABSTOL)."""
+    """{state: {"pg": {pg pin: A drawn}, "in": {input pin: A drawn}}} (gmin = abstol = 1e-18)."""
     _need(vals, [f"s{k}_{x}" for k in range(len(states)) for x in
                  [f"pg_{p.lower()}" for p in cl.pg] + [f"in_{p.lower()}" for p in cl.claim["inputs"]]],
           f"{cl.cell} at {cl.corner.name}, leakage", log, path)
@@ -511,8 +519,8 @@ def _ac_lines(cl, pin, pre):
                           f"alter @vin_{pin.lower()}[acmag] = 0", "destroy all"]
 
 
-def _deck(cl, what, lines):
-    L = cl.head(what) + [".control", "set noaskquit"] + lines + [".endc", ".end"]
+def _deck(cl, what, lines, bias=True):
+    L = cl.head(what, bias=bias) + [".control", "set noaskquit"] + lines + [".endc", ".end"]
     return run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_{what.split()[0]}")
 
 
@@ -688,11 +696,9 @@ def simulate(cell, claim, corner):
         # no device in the extracted layout: nothing conducts (the entries must say 0)
         lk = {k: dict(pg={p: 0.0 for p in cl.pg}, **{"in": {p: 0.0 for p in ins}}) for k, _ in states}
     else:
-        # the leakage operating points in a deck of their own: an operating point solved
-        # after them starts from their last solution, from which Newton, gmin and source
-        # stepping can all fail at the usual gmin (the 3.3 V tri-state slice's first arc at
-        # tt_025C_1v80_3v30 fell to ngspice's transient op, which did not end in 30 min)
-        vals, log, path = _deck(cl, "static", _leak_lines(cl, states)[0])
+        # the leakage operating points in a deck of their own, without the bias element
+        # (LEAK_GMIN above)
+        vals, log, path = _deck(cl, "static", _leak_lines(cl, states)[0], bias=False)
         lk = _leak_read(cl, states, vals, log, path)
     static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
     lines = _logic_lines(cl, vecs) if vecs and "logic" not in res else []

@@ -57,7 +57,7 @@ TOL_LEAKAGE = 0.01      # leakage_power, cell_leakage_power
 # absolute floors: time 0.1 ps, energy 1e-6 pJ, capacitance 1e-5 pF (far below any value
 # the library holds), leakage 1e-4 nW (0.1 pW: 30 fA at 3.3 V).  Below 1e-4 nW two
 # operating points of the same netlist, solved from different starting points with
-# gmin 1e-18 on every junction (bench.LEAK_GMIN), differ by up to 3e-5 nW (measured: the 3.3 V
+# gmin = abstol = 1e-18 on every junction, differ by up to 3e-5 nW (measured: the 3.3 V
 # receivers' VDDIO leakage, 2-6e-5 nW; the 3.3 V diode clamp's, 1.1-1.5e-5 nW), so a
 # relative comparison says nothing there; every leakage of nW size is judged relatively.
 FLOOR = {"time": 1e-4, "energy": 1e-6, "cap": 1e-5, "leakage": 1e-4}
