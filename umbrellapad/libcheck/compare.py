@@ -26,14 +26,14 @@ Three verdicts, each one small function (tests/test_libcheck.py holds each at it
              The tolerance per kind (tol(kind): TOL, TOL_ENERGY, TOL_LEAKAGE, read when
              called), from the agreement measured on the committed typical and slow files of
              both families (README, "Views held to simulation"):
-               time (delays, transitions)  TOL = 10 %   (worst 9.2 %: the 3.3 V input pads'
-                                           Y fall transition; 6.3 %: the 1.8 V tri-state's
-                                           0 -> Z disable delay of 12 ps; else within 3.4 %)
+               time (delays, transitions)  TOL = 10 %   (worst 6.3 %: the 1.8 V tri-state's
+                                           0 -> Z disable delay of 12-24 ps; else within
+                                           2.8 %)
                capacitance                 TOL = 10 %   (worst 5.1 %: the ESD clamps'
-                                           small-signal PAD capacitance; else within 1.2 %)
-               energy                      TOL_ENERGY = 5 %   (worst 2.1 %: the 3.3 V
-                                           output pads at their fastest point)
-               leakage                     TOL_LEAKAGE = 1 %  (worst 0.11 % above the floor)
+                                           small-signal PAD capacitance; else within 1.3 %)
+               energy                      TOL_ENERGY = 5 %   (worst 2.7 %: the 3.3 V
+                                           output pads' fall_power; else within 0.7 %)
+               leakage                     TOL_LEAKAGE = 1 %  (worst 0.12 % above the floor)
   ordered    the identity of the two entries of a sibling pair (cell_rise / cell_fall,
              rise_transition / fall_transition, rise_power / fall_power, of every arc and of
              the enable and disable arcs; leakage_power of two `when` states of one pg pin):
@@ -41,8 +41,8 @@ Three verdicts, each one small function (tests/test_libcheck.py holds each at it
              (and by more than the kind's floor), the tables must differ in the same
              direction -- as given, the pair is nearer the two simulations than exchanged.
              An exchanged pair, or one value given for both, fails whatever the tolerance.
-             1 % is above the check's differential disagreement with the committed tables
-             on every pair it judges (the largest pair it passes over: 0.65 % apart).
+             1 % is what the check resolves (its two edges' residuals against the slices'
+             tables differ by at most 0.6 % at the typical corners).
   level      an output's voltage at a logic vector: '1' within LEVEL (10 %) of its swing of
              its rail, '0' within LEVEL of ground, 'Z' within LEVEL of half its swing (the
              bias), 'X' otherwise.

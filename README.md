@@ -709,22 +709,24 @@ receivers, clamps, the 3.3 V proof, the figures list).
     two operating points of one netlist differ by up to 3e-5 nW). The
     tolerances, from the check's agreement measured on the committed typical
     and slow files of both families (the worst entry of each kind):
-    delays and transitions 10 % (`compare.TOL`: the 3.3 V input pads' Y fall
-    transition 9.2 % at tt_025C_1v80_3v30, 7.2 % at ss_100C_1v60_3v00, composed
-    from their slice; the 1.8 V tri-state's 0 -> Z disable delay 3.6-6.3 % at
-    ss_100C_1v60, 1.0-5.7 % at tt_025C_1v80 (0.7-1.4 ps of 12-24 ps; the
-    check's value stays within 0.5 % with steps 100 times finer); every other
-    delay and transition within 3.4 % (the 3.3 V output pads' fall, composed),
-    the 1.8 V ones within 2.3 % (the output pad's enable delay, composed)), pin
-    capacitance 10 % (`compare.TOL`: the ESD clamps' small-signal PAD
-    capacitance 1.7-5.1 % above the Liberty, whose 10 mV step reads low where
-    ngspice's ac analysis is flat from 1 MHz to 1 GHz and the large-signal
-    charge agrees; every other pin within 1.2 %), internal energy 5 %
-    (`compare.TOL_ENERGY`: worst 2.1 %, the 3.3 V output pads at their fastest
-    point; the 1.8 V cells within 0.35 %), leakage 1 % (`compare.TOL_LEAKAGE`:
-    worst 0.11 % above the floor). Measured on the sign-off's build of the
-    committed layout (93b1b03), the larger residuals in cells the Liberty
-    composes from their parts.
+    delays and transitions 10 % (`compare.TOL`: the 1.8 V tri-state's 0 -> Z
+    disable delay 3.6-6.3 % at ss_100C_1v60, 1.0-5.7 % at tt_025C_1v80 (0.7-1.4
+    ps of 12-24 ps; the check's value stays within 0.5 % with steps 100 times
+    finer); every other delay and transition within 2.8 % (the 3.3 V slices'
+    fall at the fastest point, ss_100C_1v60_3v00), the 1.8 V ones within 2.3 %
+    (the output pad's enable delay, composed)), pin capacitance 10 %
+    (`compare.TOL`: the ESD clamps' small-signal PAD capacitance 2.1-5.1 %
+    above the Liberty, whose 10 mV step reads low where ngspice's ac analysis
+    is flat from 1 MHz to 1 GHz and the large-signal charge agrees; every other
+    pin within 1.3 %), internal energy 5 % (`compare.TOL_ENERGY`: the 3.3 V
+    output pads' fall_power 0.7-2.7 % above their own netlist's at every point,
+    both corners -- about 0.037 pJ at tt_025C_1v80_3v30 and 0.03 pJ at
+    ss_100C_1v60_3v00, 3-4 fF x VDDIO^2, where their rise_power is within 0.7 %
+    and the slices' both edges within 0.7 %; the 1.8 V cells within 0.35 %),
+    leakage 1 % (`compare.TOL_LEAKAGE`: worst 0.12 % above the floor). Measured
+    on the committed files of 40d1ac5 (the 3.3 V cells extracted with their
+    supplies at every strap; before that the 3.3 V input pads' Y fall transition
+    was 9.2 % off, composed from their slice).
   - `ordered`, the identity of sibling entries: cell_rise and cell_fall,
     rise_transition and fall_transition (of every combinational, enable and
     disable arc), rise_power and fall_power, and the leakage_power of every two
@@ -741,10 +743,15 @@ receivers, clamps, the 3.3 V proof, the figures list).
     and pads' power, the tri-state's enable and disable transitions, two
     receivers' leakage states); tests/test_libcheck.py exchanges all of them
     (13 pairs at 1.8 V, 18 at 3.3 V, in one copy per family) and each is caught
-    as exchanged. 1 % is above the committed tables' differential error on
-    every pair judged (the largest pair passed over: 3.3 V rise/fall power
-    0.65 % apart at ss, where the table's own differential error is 0.86 %: an
-    exchange there changes nothing a check could resolve).
+    as exchanged. 1 % is what the check resolves: the two edges' residuals
+    against the slices' tables differ by at most 0.6 % at the typical corners
+    (1.6 % at ss_100C_1v60_3v00, the 3.3 V slices' fastest point, where their
+    edges are far more apart). Where a table's own differential error exceeds
+    its edges' separation, it orders them wrongly and the check says so: the
+    committed 3.3 V output pads' fall_power, 2 % high, reverses the order of
+    their two edges where these differ by 1.8-2.2 % (umb_io_hv_drv_sr_x1 at
+    0.3 ns / 1 pF, both corners; umb_io_hv_drv_sr_x2 at 1.5 ns / 10 pF,
+    tt_025C_1v80_3v30).
   - the logic: every vector of the inputs (each at ground or its related
     supply) is an operating point of the R+C netlist with each output biased
     by 100 kohm to half its swing (`bench.RFB`); `level` reads the output as 1
