@@ -738,7 +738,7 @@ receivers, clamps, the 3.3 V proof, the figures list).
     with cell_fall"). Many pairs of the typical files have their two edges
     within 10 % of each other at every point checked, where the check's one
     10 % tolerance let an exchange through (1.8 V: the receivers' and input
-    pads' delays, the output pads' delays, the series stage's delays and
+    pads' delays, output pads' delays, transitions and power, the series stage's delays and
     transitions 2.2-2.5 %, the drivers' power 2.0-5.2 %; 3.3 V: the drivers'
     and pads' power, the tri-state's enable and disable transitions, two
     receivers' leakage states); tests/test_libcheck.py exchanges all of them
