@@ -108,8 +108,9 @@ class SupplyEntry(unittest.TestCase):
             flow.join_pieces(p, dict(alias={"VSSIO__1": "VSSIO"}, substrate=("VSUBS", "VSSIO")))
             txt = open(p).read()
             self.assertIn(".subckt cellx A PAD VSSIO VDDIO\n", txt)
-            self.assertIn("R0 VSSIO VSSIO__1.n0 1.5", txt)        # the piece joined at its port
-            self.assertIn("VSSIO__1.n0 VSSIO sky130", txt)        # the substrate named as the plain extraction
+            self.assertIn("R0 VSSIO VSSIO.n100000 1.5", txt)      # the piece joined at its port, its node the net's
+            self.assertIn("VSSIO.n100000 VSSIO sky130", txt)      # the substrate named as the plain extraction
+            self.assertNotRegex(txt, r"\b[A-Za-z]\w*__\d+\b")
             self.assertNotRegex(txt, r"\bVSUBS\b")
 
     def test_join_pieces_ports_once(self):
@@ -149,8 +150,9 @@ class SupplyEntry(unittest.TestCase):
             ext = open(os.path.join(BUILD, "cells", c, "rc", f"{c}.ext")).read()
             self.assertRegex(ext, r'node "VSSIO__1"', c)
             self.assertRegex(ext, r'substrate "VSUBS"', c)
-            head = [ln for ln in open(os.path.join(BUILD, "cells", c, "rc", f"{c}_rc.spice")) if ln.startswith(".subckt")][0]
-            self.assertNotIn("__", head, c)
+            net = open(os.path.join(BUILD, "cells", c, "rc", f"{c}_rc.spice")).read()
+            self.assertNotRegex(net, r"\b[A-Za-z]\w*__\d+\b", c)   # every node named after its net
+            self.assertRegex(net, r"\bVSSIO\.[tn]1\d{5}\b", c)   # a further piece's nodes
         # a 1.8 V slice has one strap per supply: nothing split
         self.assertFalse(os.path.exists(os.path.join(BUILD, "cells", "umb_drv_sf_x1", "rc", "magic_pieces.log")))
 

@@ -295,14 +295,31 @@ def split_pieces(cell, w, where):
     return dict(alias=alias, substrate=(sub, plain_sub))
 
 
+PIECE_NODES = 100000    # NAME__k.tN -> NAME.t(k x PIECE_NODES + N)
+
+
 def join_pieces(spice, pieces):
     """The R+C netlist with each piece's port joined to its port again (NAME__k ->
-    NAME) and the substrate given its plain extraction's name; the subcircuit's
-    ports once each, in order."""
+    NAME), the piece's own nodes renamed into the net's (NAME__k.tN -> NAME.tM, M =
+    k x PIECE_NODES + N: every reader that takes a node's net from its name, NET,
+    NET.tK or NET.nK, finds NAME), and the substrate given its plain extraction's
+    name; the subcircuit's ports once each, in order."""
     ren = dict(pieces["alias"])
     sub, plain = pieces["substrate"]
     if sub != plain:
         ren[sub] = plain
+    node = re.compile(r"^(%s)%s(\d+)\.([tn])(\d+)$" % ("|".join(re.escape(n) for n in set(pieces["alias"].values()))
+                                                     or "(?!)", PIECE))
+
+    def rename(t):
+        if t in ren:
+            return ren[t]
+        m = node.match(t)
+        if m:
+            if int(m.group(4)) >= PIECE_NODES:
+                raise tools.ToolError(f"{spice}: node {t}: more than {PIECE_NODES} nodes on one piece")
+            return f"{m.group(1)}.{m.group(3)}{int(m.group(2)) * PIECE_NODES + int(m.group(4))}"
+        return t
     with open(spice) as f:
         text = f.read().splitlines()
     out, sub_line = [], None
@@ -323,7 +340,7 @@ def join_pieces(spice, pieces):
                     ports.append(p)
             ln = " ".join(w[:2] + ports)
         elif w and not ln.startswith("*"):
-            ln = " ".join(ren.get(t, t) for t in w)
+            ln = " ".join(rename(t) for t in w)
         res.append(ln)
     _write(spice, res)
 
