@@ -334,6 +334,19 @@ def window(tr, c_pf):
 # three-state cell's logic vectors in a deck of their own before both, for the level that
 # enables it); a run whose output has not settled goes again, with its window doubled, in
 # a follow-up deck of what is left.
+ZBIAS_OFF = 1e18           # the static deck's output hold when off (ohm)
+
+
+def static_bias(cl):
+    """The static deck's output holds (off: ZBIAS_OFF) for a three-state cell, else none."""
+    if not cl.en:
+        return []
+    L = []
+    for o in sorted(cl.claim["outputs"]):
+        L += [f"VZB_{o} zb_{o.lower()} 0 {cl.swing(o) / 2:.6g}", f"RZB_{o} out_{o.lower()} zb_{o.lower()} {ZBIAS_OFF:g}"]
+    return L
+
+
 def _leak_lines(cl, states):
     # 1000 Newton steps at gmin 1e-18: with ngspice's default 100, the 3.3 V tri-state
     # slice's operating point (its supplies entering at their straps) fell through gmin
@@ -341,7 +354,20 @@ def _leak_lines(cl, states):
     L = [f"option gmin={LEAK_GMIN:g} abstol={LEAK_ABSTOL:g} itl1={LEAK_ITL1}"]
     names = []
     for k, (sname, lv) in enumerate(states):
-        L += cl.hold(lv) + ["op"]
+        # a state that disables a three-state output leaves it floating: its operating
+        # point is fixed only by the off devices' leakage at gmin 1e-18, and ngspice may
+        # not find it (umb_io_hv_drv_tsf_x1, OE low, tt_025C_1v80_3v30: every stepping
+        # failed); there each output is held at half its swing through RFB for that state
+        # alone (static_bias: a resistor of ZBIAS_OFF in every other state, 1.6e-18 A at
+        # most).  What such a state gives is only the enable pin's own static current
+        # (for its capacitance), which the hold does not touch.  (The output bias of the
+        # other decks, a behavioural source switched off, made the enabled states'
+        # operating points fail there instead.)
+        off = [p for p in cl.en if lv.get(p, cl.en[p]) != cl.en[p]]
+        outs = sorted(cl.claim["outputs"])
+        on = [f"alter rzb_{o.lower()} = {RFB:g}" for o in outs] if off else []
+        back = [f"alter rzb_{o.lower()} = {ZBIAS_OFF:g}" for o in outs] if off else []
+        L += cl.hold(lv) + on + ["op"] + back
         mine = []
         for p in sorted(cl.pg):
             L.append(f"let s{k}_pg_{p.lower()} = -i(vpg_{p.lower()})")
@@ -519,8 +545,8 @@ def _ac_lines(cl, pin, pre):
                           f"alter @vin_{pin.lower()}[acmag] = 0", "destroy all"]
 
 
-def _deck(cl, what, lines, bias=True):
-    L = cl.head(what, bias=bias) + [".control", "set noaskquit"] + lines + [".endc", ".end"]
+def _deck(cl, what, lines, bias=True, extra=()):
+    L = cl.head(what, extra=extra, bias=bias) + [".control", "set noaskquit"] + lines + [".endc", ".end"]
     return run_deck("\n".join(L) + "\n", f"{cl.cell}_{cl.corner.name}_{what.split()[0]}")
 
 
@@ -696,9 +722,10 @@ def simulate(cell, claim, corner):
         # no device in the extracted layout: nothing conducts (the entries must say 0)
         lk = {k: dict(pg={p: 0.0 for p in cl.pg}, **{"in": {p: 0.0 for p in ins}}) for k, _ in states}
     else:
-        # the leakage operating points in a deck of their own, without the bias element
-        # (LEAK_GMIN above)
-        vals, log, path = _deck(cl, "static", _leak_lines(cl, states)[0], bias=False)
+        # the leakage operating points in a deck of their own (LEAK_GMIN above), without
+        # the bias element; a three-state cell's outputs held only in the states that
+        # disable them (_leak_lines, static_bias)
+        vals, log, path = _deck(cl, "static", _leak_lines(cl, states)[0], bias=False, extra=static_bias(cl))
         lk = _leak_read(cl, states, vals, log, path)
     static = {p: {"lo": lk[f"{p}=0"], "hi": lk[f"{p}=1"]} for p in ins}
     lines = _logic_lines(cl, vecs) if vecs and "logic" not in res else []
