@@ -718,11 +718,14 @@ receivers, clamps, the 3.3 V proof, the figures list).
     (`compare.TOL`: the ESD clamps' small-signal PAD capacitance 2.1-5.1 %
     above the Liberty, whose 10 mV step reads low where ngspice's ac analysis
     is flat from 1 MHz to 1 GHz and the large-signal charge agrees; every other
-    pin within 1.3 %), internal energy 5 % (`compare.TOL_ENERGY`: the 3.3 V
-    output pads' fall_power 0.7-2.7 % above their own netlist's at every point,
-    both corners -- about 0.037 pJ at tt_025C_1v80_3v30 and 0.03 pJ at
-    ss_100C_1v60_3v00, 3-4 fF x VDDIO^2, where their rise_power is within 0.7 %
-    and the slices' both edges within 0.7 %; the 1.8 V cells within 0.35 %),
+    pin within 1.3 %), internal energy 5 % (`compare.TOL_ENERGY`: the
+    3.3 V output pads within 1.2 %, the slices' both edges within 0.7 %, the
+    1.8 V cells within 0.35 %; the pads' fall_power once read 0.7-2.7 % above
+    their own netlist's, about 0.037 pJ at tt_025C_1v80_3v30: the check's
+    simulation left out their VCCD energy, because their VCCD devices sat on
+    the second VCCD strap's piece, whose nodes were named VCCD__1.tN and so
+    belonged to no supply; the netlist now names a piece's nodes after its net,
+    VCCD.tM, see "The R+C extraction"),
     leakage 1 % (`compare.TOL_LEAKAGE`: worst 0.12 % above the floor). Measured
     on the committed files of 40d1ac5 (the 3.3 V cells extracted with their
     supplies at every strap; before that the 3.3 V input pads' Y fall transition
@@ -747,11 +750,9 @@ receivers, clamps, the 3.3 V proof, the figures list).
     against the slices' tables differ by at most 0.6 % at the typical corners
     (1.6 % at ss_100C_1v60_3v00, the 3.3 V slices' fastest point, where their
     edges are far more apart). Where a table's own differential error exceeds
-    its edges' separation, it orders them wrongly and the check says so: the
-    committed 3.3 V output pads' fall_power, 2 % high, reverses the order of
-    their two edges where these differ by 1.8-2.2 % (umb_io_hv_drv_sr_x1 at
-    0.3 ns / 1 pF, both corners; umb_io_hv_drv_sr_x2 at 1.5 ns / 10 pF,
-    tt_025C_1v80_3v30).
+    its edges' separation, it orders them wrongly and the check says so (it
+    said so of the 3.3 V output pads' fall_power while the check's own
+    simulation of them missed their VCCD energy, above).
   - the logic: every vector of the inputs (each at ground or its related
     supply) is an operating point of the R+C netlist with each output biased
     by 100 kohm to half its swing (`bench.RFB`); `level` reads the output as 1
@@ -928,6 +929,16 @@ extraction's copy has the p-tap diffusion and its contacts erased (so the
 substrate joins no metal: `flow.TAP_LAYERS`; the devices' bodies keep the
 substrate's name from the plain extraction), and the netlist joins the
 pieces at the port again: the supply enters at every strap, as in the ring.
+A further piece's own nodes are named after the net (NAME__k.tN becomes
+NAME.tM, M = k x 100000 + N), so every reader that takes a node's net from
+its name finds it. The netlists so extracted needed more Newton steps at
+gmin 1e-18: the leakage operating points of the characterization and of the
+Liberty check run with ngspice's DC iteration limit at 1000 (the 3.3 V
+tri-state pad at sf_025C_1v80_3v30 ran out of the default 100, then of gmin
+and source stepping, 80 s of CPU; a DC solution that still fails is retried
+once after a `reset` that replays the session's options and alters,
+`ngspice.Session.solve`), and the check holds a three-state output that a
+leakage state disables at half its swing (`libcheck.bench.static_bias`).
 A cell whose ports each lie on one piece (every 1.8 V cell) is extracted as
 before. The flow fails on any "Missing ... connection" line of extresist's
 log and on any MOSFET drain or source on a port node of the R+C netlist

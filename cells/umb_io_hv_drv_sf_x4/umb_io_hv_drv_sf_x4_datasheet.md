@@ -10,11 +10,11 @@ A -> PAD at every 3.3 V corner (input 0.3 ns), the slice's characterization at e
 
 | corner | C_x (pF) | tpLH / tpHL 5 pF (ns) | tpLH / tpHL 25 pF (ns) | tr / tf 25 pF (ns) | f max 5 pF (MHz) | f max 25 pF (MHz) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80_3v30 | 0.137 | 2.551 / 2.413 | 5.086 / 6.832 | 6.923 / 10.628 | 180 | 38 |
+| tt_025C_1v80_3v30 | 0.137 | 2.551 / 2.413 | 5.086 / 6.832 | 6.923 / 10.629 | 180 | 38 |
 | ss_100C_1v60_3v00 | 0.147 | 4.312 / 3.636 | 7.850 / 9.846 | 9.807 / 15.617 | 122 | 26 |
 | ff_n40C_1v95_3v60 | 0.127 | 1.688 / 1.775 | 3.575 / 5.244 | 5.050 / 8.006 | 240 | 50 |
 | sf_025C_1v80_3v30 | 0.135 | 2.924 / 2.382 | 5.877 / 6.318 | 7.969 / 9.400 | 202 | 43 |
-| fs_025C_1v80_3v30 | 0.139 | 2.367 / 2.561 | 4.581 / 7.607 | 6.114 / 12.254 | 157 | 33 |
+| fs_025C_1v80_3v30 | 0.139 | 2.367 / 2.561 | 4.581 / 7.607 | 6.114 / 12.253 | 157 | 33 |
 
 f max: the toggle rate whose half period holds one full output edge, f max = 0.8 / (2 x max(tr, tf)), tr / tf the 10-90 % transitions at 0.3 ns input.  It is not measured by a toggling simulation: tr and tf are the characterization's Liberty-grid transitions (single edges from a settled output; loads 0.005, 0.05, 0.3, 1, 3, 10, 25 pF), interpolated linearly in load between grid loads (5 pF lies between 3 and 10 pF; 25 pF is a grid load).  The loads are external (the pad cell's C_x comes on top).
 VOH / VOL at load current: not characterized for the 3.3 V drivers (no DC output bench at the 3.3 V corners yet).
