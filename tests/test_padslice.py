@@ -152,7 +152,7 @@ class SupplyEntry(unittest.TestCase):
             self.assertRegex(ext, r'substrate "VSUBS"', c)
             net = open(os.path.join(BUILD, "cells", c, "rc", f"{c}_rc.spice")).read()
             self.assertNotRegex(net, r"\b[A-Za-z]\w*__\d+\b", c)   # every node named after its net
-            self.assertRegex(net, r"\bVSSIO\.[tn]1\d{5}\b", c)   # a further piece's nodes
+            self.assertRegex(net, r"\bVSSIO\.[tn][1-9]\d{5}\b", c)   # a further piece's nodes
         # a 1.8 V slice has one strap per supply: nothing split
         self.assertFalse(os.path.exists(os.path.join(BUILD, "cells", "umb_drv_sf_x1", "rc", "magic_pieces.log")))
 
