@@ -47,14 +47,19 @@ def signal_text(cell, spec):
     views state (umbrellapad.verilog; held by umbrellapad.vlogcheck like every view):
     a simulator then sees the pad cell's delays -- its slice drives the pad's clamps and
     bond pad too -- as a timing tool does."""
-    from . import verilog
+    from . import verilog, vlogcheck
     part = logic_part(cell, spec)
     hv = iocells.is_hv(cell)
+    # the load its logic part's committed view states (a characterization result: read
+    # from the view, so the build writes this before characterizing anything)
+    pv = os.path.join(iocells.cell_dir(part), f"{part}.v")
+    _, head, _ = vlogcheck.parse(pv)
+    c_pf = vlogcheck.condition(pv, part, head)[3]
     title = (f"{cell}: umbrellapad {'3.3 V ' if hv else ''}I/O cell: {', '.join(spec['parts'])} "
              f"on one bond pad; the function is {part}'s, the delays the I/O cell's own.")
     if hv:
-        return verilog.hv_text(part, name=cell, what_of=title)
-    return verilog.text(part, name=cell, what_of=title)
+        return verilog.hv_text(part, name=cell, what_of=title, c_pf=c_pf)
+    return verilog.text(part, name=cell, what_of=title, c_pf=c_pf)
 
 
 def verilog_text(cell):

@@ -106,17 +106,20 @@ def module(cell, comments, ports, body, timescale=True, supplies=("VDD", "VSS"))
             + f"{keep}module {cell} (\n`ifdef USE_POWER_PINS\n{power}`endif\n{plist});\n{body}endmodule\n`endcelldefine\n")
 
 
-def text(cell, b=None, corner=C.TYPICAL, name=None, what_of=None, timescale=True):
+def text(cell, b=None, corner=C.TYPICAL, name=None, what_of=None, timescale=True, c_pf=None):
     """A 1.8 V driver's or receiver's view; delays from the corner's Liberty (b: unused,
     kept for callers that pass the results).  name: a pad cell holding this slice
     (umbrellapad.ioviews): the function is the slice's, the module and its delays the
-    pad cell's own Liberty entry's, at the same condition; what_of: its title."""
+    pad cell's own Liberty entry's, at the same condition; what_of: its title; c_pf:
+    the load the slice's view states (so that the pad cell's view needs no
+    characterization result: the build writes it before any)."""
     from . import slices
     sz = slices.load(cell)[2]
     ip, op = sz.pins["in"], sz.pins["out"]
     lp, lib = liberty_of(corner)
     mod = name or cell
-    tr_ns, c_pf = SPEC_TR * 1e9, round(SPEC_N * inv1_cap(corner) * 1e12, 4)
+    tr_ns = SPEC_TR * 1e9
+    c_pf = round(SPEC_N * inv1_cap(corner) * 1e12, 4) if c_pf is None else c_pf
     tplh, tphl = lib_delays(lib, mod, ip, op, "combinational", tr_ns, c_pf)
     cond = condition_text(lp, tr_ns, c_pf, f"{SPEC_N} minimum inverters, corner {corner.name}")
     if sz.kind == "tristate":
@@ -185,7 +188,7 @@ def write(cells, corner=C.TYPICAL):
     return out
 
 
-def hv_text(cell, b=None, name=None, what_of=None, timescale=True):
+def hv_text(cell, b=None, name=None, what_of=None, timescale=True, c_pf=None):
     """A 3.3 V slice: function, and for a driver or receiver a specify block read from
     the typical 3.3 V corner's Liberty: SPEC_TR input transition, PAD load HV_SPEC_PF
     (drivers) / Y behind SPEC_N minimum core inverters (receivers) (b: unused).
@@ -211,7 +214,7 @@ def hv_text(cell, b=None, name=None, what_of=None, timescale=True):
     mod = name or cell
     tr_ns = SPEC_TR * 1e9
     if rx:
-        c_pf = round(SPEC_N * inv1_cap(C.TYPICAL) * 1e12, 4)
+        c_pf = round(SPEC_N * inv1_cap(C.TYPICAL) * 1e12, 4) if c_pf is None else c_pf
         load_what = f"Y behind {SPEC_N} minimum core inverters (C_in at {C.TYPICAL.name}), corner {c.name}"
     else:
         c_pf, load_what = HV_SPEC_PF, f"on PAD, corner {c.name}"
