@@ -11,9 +11,9 @@ Rows: 87; not met: **35**.
 
 | group | figure | target | measured | worst case |
 |---|---|---|---|---|
-| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 1425 s on 8 core(s) (not a 2-core run: not the figure) |  |
-| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 8 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 |
-| hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.44% | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 |
+| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 2759 s on 2 core(s) |  |
+| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 8 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 (committed run of `make hv-kitref`) | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 |
+| hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.44% (committed run of `make hv-mismatch`) | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 |
 | hv_proof | 3.3 V slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.767 | umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF |
 | hv_proof | 3.3 V fast-edge delay ratio asym/sym, worst over corner x drive x load | <= 0.85 | 0.993 | umb_hv_drv_tsf_x1 sf_025C_1v80_3v30 25 pF |
 | hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF |
@@ -58,7 +58,7 @@ Rows: 87; not met: **35**.
 | benches | 3.3 V pad clamp verdict (leakage, off slow, on beyond the rails; at VDDIO) | every cell, every corner | 10/10 hold |  | yes |
 | benches | 3.3 V rail clamp verdict (off under a 100 us VDDIO power-up, on under a 1 ns ramp, leakage) | every cell, every corner | 5/5 hold |  | yes |
 | benches | tri-state verdict (drives both levels, Z, no shoot-through) | every cell, every corner | 8/8 hold |  | yes |
-| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 1425 s on 8 core(s) (not a 2-core run: not the figure) |  | **no** |
+| ci | make test (the sign-off) wall time on 2 cores | <= 1800 s on 2 cores | 2759 s on 2 core(s) |  | **no** |
 | hv | 3.3 V drivers: PAD follows A with the full I/O swing at 5, 10 and 25 pF (post-extraction) | every corner and load | 150 of 150 corner x load points at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
 | hv | 3.3 V level-shifting receivers: Y follows PAD with the core swing behind 10/100/1000 core inverters; thresholds inside 10-90 % of VDDIO | every corner | thresholds 27.3-58.6 % of VDDIO at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
 | hv | 3.3 V receivers: input thresholds inside the LVCMOS 3.3 V input levels (VIL 0.8 V, VIH 2.0 V) | 0.8 V < Vt < 2.0 V at every corner | 0.903-1.932 V at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 |  | yes |
@@ -75,9 +75,9 @@ Rows: 87; not met: **35**.
 | hv | umb_hv_drv_sf_x4: fast-edge (rise) delay / umb_hv_drv_sym_x4's | <= 1 at every corner and load | worst 0.932 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | fs_025C_1v80_3v30 25pF | yes |
 | hv | umb_hv_drv_sr_x4: slow-edge (rise) peak supply current / umb_hv_drv_sym_x4's | < 1 at every corner and load | worst 0.706 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ff_n40C_1v95_3v60 25pF | yes |
 | hv | umb_hv_drv_sr_x4: fast-edge (fall) delay / umb_hv_drv_sym_x4's | <= 1 at every corner and load | worst 0.964 at tt_025C_1v80_3v30, ss_100C_1v60_3v00, ff_n40C_1v95_3v60, sf_025C_1v80_3v30, fs_025C_1v80_3v30 | ff_n40C_1v95_3v60 25pF | yes |
-| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 8 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 | **no** |
-| hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.44% | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 | **no** |
-| hv_mismatch | 3.3 V asymmetric drivers: slow-edge peak below the symmetric driver's in every paired mismatch sample (200 samples, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | all samples | 2800/2800 samples, worst ratio 0.720 | umb_hv_drv_tsf_x1 tt_025C_1v80_3v30 | yes |
+| hv_kitref | gpiov2 at 3.3 V (DM = 110, SLOW = 0 and 1) beside our 3.3 V drivers on the same loads (5/10/25 pF), every 3.3 V corner | 10 sessions | 8 of 10 corner x SLOW sessions measured; blocked: ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 (committed run of `make hv-kitref`) | ff_n40C_1v95_3v60 SLOW=0, ff_n40C_1v95_3v60 SLOW=1 | **no** |
+| hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.44% (committed run of `make hv-mismatch`) | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 | **no** |
+| hv_mismatch | 3.3 V asymmetric drivers: slow-edge peak below the symmetric driver's in every paired mismatch sample (200 samples, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | all samples | 2800/2800 samples, worst ratio 0.720 (committed run of `make hv-mismatch`) | umb_hv_drv_tsf_x1 tt_025C_1v80_3v30 | yes |
 | hv_proof | 3.3 V asymmetric drivers: slow-edge peak I/O supply current below the symmetric driver's (every corner, drive, 5/10/25 pF) | all cases | 105/105 cases | ratio 0.767 at umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF | yes |
 | hv_proof | 3.3 V asymmetric drivers: fast-edge delay no longer than the symmetric driver's (every corner, drive, 5/10/25 pF) | all cases | 105/105 cases | ratio 0.993 at umb_hv_drv_tsf_x1 sf_025C_1v80_3v30 25 pF | yes |
 | hv_proof | 3.3 V slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.767 | umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF | **no** |
