@@ -5,7 +5,7 @@ each figure (build/figures/<group>.json).  Every target the library states is a 
 measured value.  A row not met is the only thing that may miss its target without failing the
 run; `make release` refuses while any row is not met.
 
-Rows: 87; not met: **35**.
+Rows: 86; not met: **37**.
 
 ## Not met
 
@@ -16,12 +16,14 @@ Rows: 87; not met: **35**.
 | hv_mismatch | 3.3 V drivers: fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, 10 pF, tt_025C_1v80_3v30, ss_100C_1v60_3v00) | <= 5% | 6.44% (committed run of `make hv-mismatch`) | umb_hv_drv_sym_x4 tplh ss_100C_1v60_3v00 |
 | hv_proof | 3.3 V slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.767 | umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF |
 | hv_proof | 3.3 V fast-edge delay ratio asym/sym, worst over corner x drive x load | <= 0.85 | 0.993 | umb_hv_drv_tsf_x1 sf_025C_1v80_3v30 25 pF |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +4.7 ps (129.1 vs 124.4 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +53.8 ps (984.0 vs 930.2 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
-| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.566 (405 / 716 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +9.4 ps (144.9 vs 135.5 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 5 pF |
-| hv_ssn | 3.3 V SSN sweep: corners run | all 5 | 4 of 5 (not run: ff_n40C_1v95_3v60) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60 |
+| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.604 (959 / 1588 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=8, 5 pF |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +19.9 ps (322.3 vs 302.3 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x2, N=8, 25 pF |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.668 (902 / 1351 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=8, 25 pF |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +5.8 ps (161.9 vs 156.1 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x2, N=8, 25 pF |
+| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.698 (1392 / 1993 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=16, 5 pF |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +53.9 ps (984.1 vs 930.2 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.730 (1194 / 1635 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=16, 25 pF |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +30.5 ps (341.8 vs 311.3 ps) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x1, N=16, 25 pF |
 | mismatch | fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, worst driver and edge) | <= 5% | 7.23% (committed run of `make mismatch`) | umb_drv_sf_x1 tplh tt_025C_1v80 |
 | parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +25.5 %; tt tphl +22.5 %; ss tplh +22.7 %; ss tphl +20.8 % | tt_025C_1v80 tplh M=100 |
 | parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +32.5 %; tt tphl +23.2 %; ss tplh +27.6 %; ss tphl +21.2 % | tt_025C_1v80 tplh M=100 |
@@ -83,19 +85,18 @@ Rows: 87; not met: **35**.
 | hv_proof | 3.3 V slow-edge peak ratio asym/sym, worst over corner x drive x load | <= 0.55 | 0.767 | umb_hv_drv_tsf_x1 ff_n40C_1v95_3v60 25 pF | **no** |
 | hv_proof | 3.3 V fast-edge delay ratio asym/sym, worst over corner x drive x load | <= 0.85 | 0.993 | umb_hv_drv_tsf_x1 sf_025C_1v80_3v30 25 pF | **no** |
 | hv_proof | 3.3 V level-shifting receivers: Y follows PAD behind 10, 100 and 1000 minimum 1.8 V inverters (every corner) | every corner and load | 60/60 cases, slowest delay 3.27 ns | umb_hv_rx_pu ss_100C_1v60_3v00 N=1000 | yes |
-| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.410 (219 / 533 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +19.6 ps (292.1 vs 272.5 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF | **no** |
-| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.466 (5 / 10 mV) (committed run of `make hv-ssn`) | ss_100C_1v60_3v00, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.510 (242 / 475 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +4.7 ps (129.1 vs 124.4 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF | **no** |
-| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 8 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.513 (16 / 31 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=8, 25 pF | yes |
-| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.439 (385 / 876 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 25 pF | yes |
-| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +53.8 ps (984.0 vs 930.2 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
-| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.533 (25 / 48 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | yes |
-| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0.55 | worst 0.566 (405 / 716 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
-| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | <= 0 ps | worst +9.4 ps (144.9 vs 135.5 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 5 pF | **no** |
-| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 16 (3.3 V, partial run: tt_025C_1v80_3v30, ss_100C_1v60_3v00, sf_025C_1v80_3v30, fs_025C_1v80_3v30; x1; 5 pF, 25 pF) | < 1 | worst 0.524 (47 / 90 mV) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x1, N=16, 25 pF | yes |
-| hv_ssn | 3.3 V SSN sweep: corners run | all 5 | 4 of 5 (not run: ff_n40C_1v95_3v60) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60 | **no** |
+| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.604 (959 / 1588 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=8, 5 pF | **no** |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +19.9 ps (322.3 vs 302.3 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x2, N=8, 25 pF | **no** |
+| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 8 (3.3 V, every 3.3 V corner, drive and load) | < 1 | worst 0.466 (5 / 10 mV) (committed run of `make hv-ssn`) | ss_100C_1v60_3v00, x1, N=8, 25 pF | yes |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.668 (902 / 1351 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=8, 25 pF | **no** |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 8 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +5.8 ps (161.9 vs 156.1 ps) (committed run of `make hv-ssn`) | fs_025C_1v80_3v30, x2, N=8, 25 pF | **no** |
+| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 8 (3.3 V, every 3.3 V corner, drive and load) | < 1 | worst 0.518 (21 / 41 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x1, N=8, 25 pF | yes |
+| hv_ssn | SSN sf, slow edge (fall): on-die VSS bounce sf/sym, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.698 (1392 / 1993 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=16, 5 pF | **no** |
+| hv_ssn | SSN sf, fast edge (rise): delay push-out minus sym's, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +53.9 ps (984.1 vs 930.2 ps) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | **no** |
+| hv_ssn | SSN sf, slow edge (fall): quiet-pin glitch sf/sym, N = 16 (3.3 V, every 3.3 V corner, drive and load) | < 1 | worst 0.532 (25 / 48 mV) (committed run of `make hv-ssn`) | sf_025C_1v80_3v30, x1, N=16, 25 pF | yes |
+| hv_ssn | SSN sr, slow edge (rise): on-die VDD droop sr/sym, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0.55 | worst 0.730 (1194 / 1635 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x4, N=16, 25 pF | **no** |
+| hv_ssn | SSN sr, fast edge (fall): delay push-out minus sym's, N = 16 (3.3 V, every 3.3 V corner, drive and load) | <= 0 ps | worst +30.5 ps (341.8 vs 311.3 ps) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x1, N=16, 25 pF | **no** |
+| hv_ssn | SSN sr, slow edge (rise): quiet-pin glitch sr/sym, N = 16 (3.3 V, every 3.3 V corner, drive and load) | < 1 | worst 0.531 (62 / 117 mV) (committed run of `make hv-ssn`) | ff_n40C_1v95_3v60, x1, N=16, 25 pF | yes |
 | mismatch | fast-edge delay 3 sigma / mean under local mismatch (200 samples per driver, worst driver and edge) | <= 5% | 7.23% (committed run of `make mismatch`) | umb_drv_sf_x1 tplh tt_025C_1v80 | **no** |
 | parasitics | umb_drv_sf_x1: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +25.5 %; tt tphl +22.5 %; ss tplh +22.7 %; ss tphl +20.8 % | tt_025C_1v80 tplh M=100 | **no** |
 | parasitics | umb_drv_sf_x2: post-layout tpLH / tpHL vs schematic, M = 100 | within 10 % | tt tplh +32.5 %; tt tphl +23.2 %; ss tplh +27.6 %; ss tphl +21.2 % | tt_025C_1v80 tplh M=100 | **no** |
