@@ -23,7 +23,8 @@ def _modules():
             parts[name] = []
         elif name is not None:
             parts[name].append(ln)
-    head = "\n".join(parts.pop("HEAD")) + "\n\n\n"
+    # the skip forms the damaged modules use, bound here (see the case file's head)
+    head = "\n".join(parts.pop("HEAD") + ["SKIP = unittest.skip", "SKIP_NOW = unittest.TestCase.skipTest"]) + "\n\n\n"
     return {m: head + "\n".join(b) + ("\n" if b else "") for m, b in parts.items()}
 
 
