@@ -320,14 +320,9 @@ def join_pieces(spice, pieces):
                 raise tools.ToolError(f"{spice}: node {t}: more than {PIECE_NODES} nodes on one piece")
             return f"{m.group(1)}.{m.group(3)}{int(m.group(2)) * PIECE_NODES + int(m.group(4))}"
         return t
+    from .cdl import joined_lines
     with open(spice) as f:
-        text = f.read().splitlines()
-    out, sub_line = [], None
-    for ln in text:
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln)
+        out = joined_lines(f.read().splitlines())
     res = []
     for ln in out:
         w = ln.split()
@@ -350,13 +345,9 @@ def port_terminals(spice):
     node of the subcircuit itself.  In an R+C netlist the port node is where the net
     enters the cell (its label on a strap or pin); a device terminal there has no
     path from it: extresist put it there because it could not reach the terminal."""
+    from .cdl import joined_lines
     with open(spice) as f:
-        lines = []
-        for ln in f.read().splitlines():
-            if ln.startswith("+") and lines:
-                lines[-1] += " " + ln[1:].strip()
-            else:
-                lines.append(ln)
+        lines = joined_lines(f.read().splitlines())
     ports, out = set(), []
     for ln in lines:
         w = ln.split()
